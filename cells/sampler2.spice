@@ -9,10 +9,12 @@ xcap topp botp cap_cmim w=28.81u l=28.81u   $ Ca2 = 1.25 pF, a2 = 1.25 with CI2 
 xcan topn botn cap_cmim w=28.81u l=28.81u   $ matched to xcap
 
 * bottom plate to I1 on phase 1 delayed
-xnip botp phi1d i1p vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u     $ 6 kOhm worst at 0.6 V and ss_cold, 7 time constants in 60 ns
-xpip botp phi1db i1p vdd sg13_lv_pmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u    $ PMOS half of the gate
-xnin botn phi1d i1n vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u     $ second side
-xpin botn phi1db i1n vdd sg13_lv_pmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
+* The gates' channel and overlap charge reaches the OTA1 outputs through Ca2
+* at the phase 1d rise, so they are no wider than settling needs.
+xnip botp phi1d i1p vss sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u      $ 7.6 kOhm worst at 0.6 V and ss_cold, 6.3 time constants in 60 ns
+xpip botp phi1db i1p vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u     $ PMOS half of the gate
+xnin botn phi1d i1n vss sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u      $ second side
+xpin botn phi1db i1n vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
 * bottom plate to vcm on phase 2 delayed
 xnrp botp phi2d vcm vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u     $ sits in the charge-transfer path, sized as the input gate
@@ -25,8 +27,8 @@ xtcp topp phi1 vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6
 xtcn topn phi1 vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * top plate to virtual ground on phase 2
-xtgp topp phi2 vgp vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u     $ NMOS at 0.3 V, small to limit injection on the virtual ground
-xtgn topn phi2 vgn vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xtgp topp phi2 vgp vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u     $ 1.4 kOhm worst at 0.3 V, 2.4 ns with 1.7 pF; its turn-on charge kicks the OTA2 input common mode
+xtgn topn phi2 vgn vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * wiring
 cw_topp topp vss 30f   $ estimated top-plate route to DAC2

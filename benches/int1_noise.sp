@@ -1,0 +1,190 @@
+first integrator noise estimate
+* Small-signal noise of the first integrator in its two phase networks, each
+* switch held on or off at its phase. ngspice has no periodic noise analysis,
+* so the post script folds the sampled totals into the band as an estimate.
+* Sensors are noiseless controlled sources that draw no current from the IP.
+
+.include cells/ota.spice
+.include cells/cmfb.spice
+
+.param iib=30u
+.param unit_ratio=0.125
+.param half_ratio=0.0625
+.param transfer=5
+
+* bench supplies and references, noiseless
+vdd vdd 0 {vdd}
+vrefp vrefp 0 1.0
+vrefn vrefn 0 0.2
+vcm vcm 0 0.6
+vcmi vcmi 0 0.3
+vinp inp_s 0 dc 0.6 ac 1
+vinn inn_s 0 dc 0.6
+rinp inp_s inp 100 noisy=0
+rinn inn_s inn 100 noisy=0
+
+* one unit with its input gate, as in phase 1
+.subckt sample_unit in top bottom vdd
+xc top bottom cap_cmim w=6.40u l=6.40u
+xn bottom vdd in 0 sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xp bottom 0 in vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+.ends sample_unit
+
+* one unit on its zero gate, as in phase 2 at code 8
+.subckt zero_unit vcm top bottom vdd
+xc top bottom cap_cmim w=6.40u l=6.40u
+xn bottom vdd vcm 0 sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xp bottom 0 vcm vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+.ends zero_unit
+
+* phase 1: units sample the input, top plates on vcmi
+xs0p inp t1p b0p vdd sample_unit
+xs1p inp t1p b1p vdd sample_unit
+xs2p inp t1p b2p vdd sample_unit
+xs3p inp t1p b3p vdd sample_unit
+xs4p inp t1p b4p vdd sample_unit
+xs5p inp t1p b5p vdd sample_unit
+xs6p inp t1p b6p vdd sample_unit
+xs7p inp t1p b7p vdd sample_unit
+xs0n inn t1n b0n vdd sample_unit
+xs1n inn t1n b1n vdd sample_unit
+xs2n inn t1n b2n vdd sample_unit
+xs3n inn t1n b3n vdd sample_unit
+xs4n inn t1n b4n vdd sample_unit
+xs5n inn t1n b5n vdd sample_unit
+xs6n inn t1n b6n vdd sample_unit
+xs7n inn t1n b7n vdd sample_unit
+
+* phase 1: half units reset to vcm
+xchp1 t1p bh1p cap_cmim w=4.51u l=4.51u
+xhnp1 bh1p vdd vcm 0 sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xhpp1 bh1p 0 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xchn1 t1n bh1n cap_cmim w=4.51u l=4.51u
+xhnn1 bh1n vdd vcm 0 sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xhpn1 bh1n 0 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
+* phase 1: top-plate gates to vcmi
+xtcp t1p vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xtcn t1n vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+ctw1p t1p 0 30f
+ctw1n t1n 0 30f
+
+* phase 1 sensor: top-plate charge over Cs, frozen when phase 1 opens
+e1p0 q1p0 0 t1p b0p {unit_ratio}
+e1p1 q1p1 q1p0 t1p b1p {unit_ratio}
+e1p2 q1p2 q1p1 t1p b2p {unit_ratio}
+e1p3 q1p3 q1p2 t1p b3p {unit_ratio}
+e1p4 q1p4 q1p3 t1p b4p {unit_ratio}
+e1p5 q1p5 q1p4 t1p b5p {unit_ratio}
+e1p6 q1p6 q1p5 t1p b6p {unit_ratio}
+e1p7 q1p7 q1p6 t1p b7p {unit_ratio}
+e1ph q1p q1p7 t1p bh1p {half_ratio}
+e1n0 q1n0 0 t1n b0n {unit_ratio}
+e1n1 q1n1 q1n0 t1n b1n {unit_ratio}
+e1n2 q1n2 q1n1 t1n b2n {unit_ratio}
+e1n3 q1n3 q1n2 t1n b3n {unit_ratio}
+e1n4 q1n4 q1n3 t1n b4n {unit_ratio}
+e1n5 q1n5 q1n4 t1n b5n {unit_ratio}
+e1n6 q1n6 q1n5 t1n b6n {unit_ratio}
+e1n7 q1n7 q1n6 t1n b7n {unit_ratio}
+e1nh q1n q1n7 t1n bh1n {half_ratio}
+
+* phase 2: units on vcm, half units on the references
+xz0p vcm t2p z0p vdd zero_unit
+xz1p vcm t2p z1p vdd zero_unit
+xz2p vcm t2p z2p vdd zero_unit
+xz3p vcm t2p z3p vdd zero_unit
+xz4p vcm t2p z4p vdd zero_unit
+xz5p vcm t2p z5p vdd zero_unit
+xz6p vcm t2p z6p vdd zero_unit
+xz7p vcm t2p z7p vdd zero_unit
+xz0n vcm t2n z0n vdd zero_unit
+xz1n vcm t2n z1n vdd zero_unit
+xz2n vcm t2n z2n vdd zero_unit
+xz3n vcm t2n z3n vdd zero_unit
+xz4n vcm t2n z4n vdd zero_unit
+xz5n vcm t2n z5n vdd zero_unit
+xz6n vcm t2n z6n vdd zero_unit
+xz7n vcm t2n z7n vdd zero_unit
+xchp2 t2p bh2p cap_cmim w=4.51u l=4.51u
+xhsp2 bh2p 0 vrefp vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xchn2 t2n bh2n cap_cmim w=4.51u l=4.51u
+xhsn2 bh2n vdd vrefn 0 sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
+* phase 2: top-plate gates to the virtual grounds
+xtgp t2p vdd vgp 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xtgn t2n vdd vgn 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+ctw2p t2p 0 30f
+ctw2n t2n 0 30f
+
+* phase 2: amplifier, integrating capacitors and output loads
+iib ib 0 {iib}
+rib ib 0 20meg noisy=0
+xota vgn vgp i1p i1n cmfb vbcm ib vdd 0 ota
+xcmfb i1p i1n cmfb vcm vbcm 0 vdd vdd 0 vdd 0 cmfb
+xcip vgp i1p cap_cmim w=40.77u l=40.77u
+xcin vgn i1n cap_cmim w=40.77u l=40.77u
+cvgp vgp 0 20f
+cvgn vgn 0 20f
+ci1p i1p 0 50f
+ci1n i1n 0 50f
+
+* phase 2 DC paths
+* The 1 GOhm paths hold the virtual grounds 0.3 V under the outputs and the
+* CMFB node at a searched level. They are noiseless so that only the IP counts.
+vshp i1p fbp dc 0.3
+vshn i1n fbn dc 0.3
+rfp fbp vgp 1g noisy=0
+rfn fbn vgn 1g noisy=0
+vcf cmhold 0 dc 0.4
+rcf cmhold cmfb 1g noisy=0
+
+* phase 2 sensor: charge on CI over Cs, frozen when phase 2 opens
+e2p q2p 0 vgp i1p {transfer}
+e2n q2n 0 vgn i1n {transfer}
+
+* rppd thermal noise check against kT/C
+vrc rc_s 0 dc 0.6 ac 1
+xrc rc_s rc 0 rppd w=1e-6 l=10e-6
+crc rc 0 1p
+
+.control
+set noaskquit
+
+* centre the output common mode by bisection on the CMFB hold
+set low = 0.05
+set high = 0.95
+repeat 22
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vcf dc = $middle
+  op
+  if (v(i1p) + v(i1n))/2 > 0.6
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+op
+let output_cm = (v(i1p) + v(i1n))/2
+let output_diff_mv = (v(i1p) - v(i1n))*1e3
+echo "operating point: output common mode $&output_cm V, differential $&output_diff_mv mV"
+
+* leakage into the virtual ground, through the noiseless DC path
+let leakage_current = (v(fbp) - v(vgp))/1e9
+print leakage_current > leakage_current.txt
+
+* sampled totals of both phases and the in-band part of phase 2
+* Each noise run leaves its integrated plot current, which print writes out.
+noise v(q1p,q1n) vinp dec 20 1 100g 1
+print all > noise_phase1.txt
+noise v(q2p,q2n) vinp dec 20 1 100g 1
+print all > noise_phase2.txt
+noise v(q2p,q2n) vinp dec 40 1 125k 1
+print all > noise_band.txt
+
+* rppd check
+noise v(rc) vrc dec 20 1 100g 1
+print onoise_total > noise_rppd.txt
+.endc
+.end

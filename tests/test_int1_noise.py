@@ -1,0 +1,131 @@
+"""Folding of the first integrator's .noise totals."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import int1_noise  # noqa: E402
+
+KELVIN_27 = 300.15
+
+
+def ktc(kelvin, cap=1e-12):
+    return math.sqrt(1.380649e-23 * kelvin / cap)
+
+
+def write_case(folder, phase1, phase2, band, rppd=None, leakage=-1e-11):
+    """Print files as ngspice writes them, each part given as (name, volts)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, parts in (("noise_phase1.txt", phase1), ("noise_phase2.txt", phase2),
+                        ("noise_band.txt", band)):
+        total = math.sqrt(sum(value ** 2 for _, value in parts))
+        lines = [f"inoise_total = {total * 3:.10e}", f"onoise_total = {total:.10e}"]
+        for part, value in parts:
+            device = part.rsplit("_", 1)[0]
+            lines.append(f"onoise_total_{device} = {value * 1e10:.10e}")
+            lines.append(f"onoise_total_{part} = {value:.10e}")
+        (folder / name).write_text("\n".join(lines) + "\n")
+    rppd = ktc(KELVIN_27) if rppd is None else rppd
+    (folder / "noise_rppd.txt").write_text(f"onoise_total = {rppd:.10e}\n")
+    (folder / "leakage_current.txt").write_text(f"leakage_current = {leakage:.10e}\n")
+    return folder
+
+
+SWITCH = "n.xtgp.nsg13_lv_nmos_idid"
+OTA_THERMAL = "n.xota.xm1.nsg13_lv_pmos_idid"
+OTA_FLICKER = "n.xota.xm1.nsg13_lv_pmos_flicker"
+OTA_GATE = "n.xota.xm1.nsg13_lv_pmos_igs"
+SWITCH_JUNCTION = "n.xtgp.nsg13_lv_nmos_ibs"
+
+
+def test_known_totals(tmp_path):
+    print("folding 120 uV and 100 uV sampled, 160 uV of OTA and 40 uV in band")
+    case = write_case(tmp_path, [(SWITCH, 120e-6)], [(SWITCH, 100e-6), (OTA_THERMAL, 160e-6)],
+                      [(OTA_FLICKER, 40e-6)])
+    figures = int1_noise.estimate(case, 27)
+    assert figures["noise_uv"] == pytest.approx(math.sqrt((120 ** 2 + 100 ** 2 + 160 ** 2) / 32 + 40 ** 2), rel=1e-6)
+    assert figures["ota_noise_uv"] == pytest.approx(math.sqrt(160 ** 2 / 32 + 40 ** 2), rel=1e-6)
+    assert figures["ktc_noise_uv"] == pytest.approx(math.sqrt((120 ** 2 + 100 ** 2) / 32), rel=1e-6)
+    assert figures["rppd_ktc_ratio"] == pytest.approx(1, abs=1e-6)
+
+
+def test_doubled_ota_noise_moves_its_share(tmp_path):
+    print("doubling the OTA thermal part")
+    base = int1_noise.estimate(write_case(tmp_path / "base", [(SWITCH, 120e-6)],
+                                          [(OTA_THERMAL, 160e-6)], [(OTA_FLICKER, 1e-9)]), 27)
+    double = int1_noise.estimate(write_case(tmp_path / "double", [(SWITCH, 120e-6)],
+                                            [(OTA_THERMAL, 320e-6)], [(OTA_FLICKER, 1e-9)]), 27)
+    assert double["ota_noise_uv"] == pytest.approx(2 * base["ota_noise_uv"], rel=1e-4)
+
+
+def test_leakage_parts_left_out(tmp_path):
+    print("adding large gate and junction current parts")
+    plain = write_case(tmp_path / "plain", [(SWITCH, 120e-6)], [(OTA_THERMAL, 160e-6)], [(OTA_FLICKER, 40e-6)])
+    gated = write_case(tmp_path / "gated", [(SWITCH, 120e-6)], [(OTA_THERMAL, 160e-6), (OTA_GATE, 900e-6)],
+                       [(OTA_FLICKER, 40e-6), (OTA_GATE, 900e-6), (SWITCH_JUNCTION, 500e-6)])
+    assert int1_noise.estimate(gated, 27)["noise_uv"] == pytest.approx(
+        int1_noise.estimate(plain, 27)["noise_uv"], rel=1e-9)
+
+
+def test_leakage_charge(tmp_path):
+    print("leakage of 100 pA")
+    figures = int1_noise.estimate(write_case(tmp_path, [(SWITCH, 1e-6)], [(OTA_THERMAL, 1e-6)],
+                                             [(OTA_FLICKER, 1e-9)], leakage=1e-10), 27)
+    expected = math.sqrt(2 * 1.602176634e-19 * 1e-10 * 125e-9 / 0.5e-12 ** 2 / 32) * 1e6
+    assert figures["leakage_noise_uv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_rppd_without_thermal_noise_fails(tmp_path):
+    print("rppd giving half of kT/C")
+    case = write_case(tmp_path, [(SWITCH, 1e-4)], [(OTA_THERMAL, 1e-4)], [(OTA_FLICKER, 1e-5)],
+                      rppd=ktc(KELVIN_27) / 2)
+    with pytest.raises(int1_noise.NoiseError, match="rppd"):
+        int1_noise.estimate(case, 27)
+
+
+def test_rppd_check_uses_the_corner_temperature(tmp_path):
+    print("kT/C at 125 C judged at 125 C and at -40 C")
+    case = write_case(tmp_path, [(SWITCH, 1e-4)], [(OTA_THERMAL, 1e-4)], [(OTA_FLICKER, 1e-5)],
+                      rppd=ktc(398.15))
+    assert int1_noise.estimate(case, 125)["rppd_ktc_ratio"] == pytest.approx(1, abs=1e-6)
+    with pytest.raises(int1_noise.NoiseError, match="rppd"):
+        int1_noise.estimate(case, -40)
+
+
+def test_missing_ota_parts_fail(tmp_path):
+    print("integrating network without OTA parts")
+    case = write_case(tmp_path, [(SWITCH, 1e-4)], [(SWITCH, 1e-4)], [(SWITCH, 1e-5)])
+    with pytest.raises(int1_noise.NoiseError, match="OTA"):
+        int1_noise.estimate(case, 27)
+
+
+def test_missing_file_fails(tmp_path):
+    print("band file removed")
+    case = write_case(tmp_path, [(SWITCH, 1e-4)], [(OTA_THERMAL, 1e-4)], [(OTA_FLICKER, 1e-5)])
+    (case / "noise_band.txt").unlink()
+    with pytest.raises(int1_noise.NoiseError, match="missing"):
+        int1_noise.estimate(case, 27)
+
+
+def test_garbled_line_fails(tmp_path):
+    print("phase 2 file with a cut line")
+    case = write_case(tmp_path, [(SWITCH, 1e-4)], [(OTA_THERMAL, 1e-4)], [(OTA_FLICKER, 1e-5)])
+    path = case / "noise_phase2.txt"
+    path.write_text(path.read_text() + "onoise_total_n.xota.xm2.nsg13_lv_pmos_idid = 3.1e\n")
+    with pytest.raises(int1_noise.NoiseError, match="no number"):
+        int1_noise.estimate(case, 27)
+
+
+def test_command_fails_without_files(tmp_path):
+    print("running the post script in an empty folder")
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "int1_noise.py")],
+                         env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PATH": "/usr/bin:/bin"},
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "noise_uv" not in run.stdout
