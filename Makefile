@@ -19,6 +19,16 @@ $(LOGIC_COSIM): $(LOGIC_SOURCES) | $(LOGIC_DIR)
 $(LOGIC_DIR):
 	mkdir -p $@
 
+# Draw DAC1 with the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+
+layout: $(BUILD_DIR)/layout/dac1.gds
+
+$(BUILD_DIR)/layout/dac1.gds: layout/dac1.py
+	$(LAYOUT_PYTHON) layout/dac1.py $@
+
 # Regenerate the OTA loop benches
 benches:
 	python3 benches/loop_benches.py

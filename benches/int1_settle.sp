@@ -1,9 +1,20 @@
 first integrator settling testbench
 * Every element is held at zero. The input steps from 0 to +0.8 V differential
 * ahead of the phase 1 of clock 8, and the phase 2 of clock 8 integrates it.
-* The settling time runs from that phase 2 rise to the last time the output
-* leaves a band of 0.1 % of the step around its value at the end of phase 2.
+* That phase 2 is held four times as long as a normal one and the run ends
+* with it, so its first 60 ns are exactly a normal phase 2. The settling time
+* runs from the phase 2 rise to the last time the output leaves a band of
+* 0.1 % of the step around its value at the end of the long phase.
 
+* blocks other than the drawn DAC
+.include cells/dac1_drive.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/bias.spice
+.include cells/ladder.spice
+.include cells/clocks.spice
+.include cells/sampler2.spice
+.include cells/dac2.spice
 .include levels/integrator1.spice
 .include levels/integrator2.spice
 
@@ -20,14 +31,16 @@ rbias vbias_s ibias 10Meg
 xbias ibias ib1 ib2 vdd 0 bias
 xladder vrefp vrefn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi 0 ladder
 
-* phases
-vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n 125n)
+* phases of clocks 0 to 8, the phase 2 of clock 8 held from 1067.5 ns to the end
+vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n 125n 9)
 rphi1 phi1_s phi1_in 50
-vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n 125n)
+vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n 125n 9)
 rphi1d phi1d_s phi1d_in 50
-vphi2 phi2_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n)
+vphi2 phi2_s phi2_long pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n 8)
+vphi2_long phi2_long 0 pwl(0 0 1067.5n 0 1067.7n {vdd})
 rphi2 phi2_s phi2_in 50
-vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
+vphi2d phi2d_s phi2d_long pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n 8)
+vphi2d_long phi2d_long 0 pwl(0 0 1067.5n 0 1067.7n {vdd})
 rphi2d phi2d_s phi2d_in 50
 xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
@@ -57,20 +70,23 @@ cflash_n i2n 0 75f
 
 .control
 save v(i1p) v(i1n)
-tran 0.1n 1.14u 0 0.2n uic
+tran 0.1n 1.3075u 0 0.2n uic
 let d = v(i1p) - v(i1n)
 
-* phase 2 of clock 8 rises at 5 + 8 x 125 + 62.5 ns
+* phase 2 of clock 8 rises at 5 + 8 x 125 + 62.5 ns and is held for 240 ns
 let t_rise = 5e-9 + 8*125e-9 + 62.5e-9
-let t_end = t_rise + 59.5e-9
+let t_ref = t_rise + 239.5e-9
 meas tran d_start find d at=$&t_rise
-meas tran d_end find d at=$&t_end
-let step = d_end - d_start
+meas tran d_ref find d at=$&t_ref
+let step = d_ref - d_start
 let band = abs(step)*1e-3
-let error = abs(d - d_end)
-meas tran t_out when error=$&band cross=last from=$&t_rise to=$&t_end
+let error = abs(d - d_ref)
+meas tran t_out when error=$&band cross=last from=$&t_rise to=$&t_ref
 let settle_ns = (t_out - t_rise)*1e9
 echo "step_v = $&step"
 echo "settle_ns = $&settle_ns"
+
+* simulator cost
+rusage time
 .endc
 .end

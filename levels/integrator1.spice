@@ -4,8 +4,13 @@
 + ib phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
 * input and feedback DAC
+xdac1_drive p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7 phi2d
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 zb0 zb1 zb2 zb3 zb4 zb5 zb6 zb7
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nh0 nh1 nh2 nh3 nh4 nh5 nh6 nh7 zh0 zh1 zh2 zh3 zh4 zh5 zh6 zh7
++ vdd vss dac1_drive
 xdac1 inp inn vrefp vrefn vcm vcmi vgp vgn
-+ p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 zb0 zb1 zb2 zb3 zb4 zb5 zb6 zb7
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nh0 nh1 nh2 nh3 nh4 nh5 nh6 nh7 zh0 zh1 zh2 zh3 zh4 zh5 zh6 zh7
 + phi1 phi1d phi1db phi2 phi2d phi2db vdd vss dac1
 
 * amplifier, the p-side virtual ground feeds the inverting input
