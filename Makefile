@@ -34,11 +34,11 @@ benches:
 	python3 benches/loop_benches.py
 
 # Convert +0.25 V at tt and print the codes and their mean
-run: logic
+run: logic layout
 	signoff sim signoff/modulator.toml modulator_dc --corner tt
 
-# Unit tests, then every sign-off configuration whole
-test: logic
+# Unit tests, then every sign-off configuration whole on the drawn DAC1
+test: logic layout
 	python3 -m pytest -q tests
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 

@@ -67,3 +67,128 @@ The plan was reviewed before any circuit was designed, by three independent read
      - minor
      - Time constant at most 6 ns at ss_hot.
      - ``int1_settle`` (full-scale step to 0.1 % at every corner).
+
+Review of the changed plan
+--------------------------
+
+After the first circuit was measured, the plan was changed and read once more against the specification, the locked rows and the first circuit. Each finding below was worked as a case and checked against the plan and the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The DC run took 18.8 CPU minutes and the sine 25.2, so nine transients and start-up came to 190 CPU minutes before the loop benches, extraction and faults, and a two-core machine could not finish CI in 120 minutes.
+     - serious
+     - Each 120-clock transient is brought to about 12 CPU minutes, the sine record shrinks to 24 + 96 clocks, and the whole sign-off run is held to 180 CPU minutes with each bench's time in the README.
+     - COST_COVERED
+   * - R13
+     - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
+     - serious
+     - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it.
+     - R13_COVERED
+   * - R14
+     - No gating row saw random comparator offsets, so a 15.9 mV comparator and a perfect one gave the same figures.
+     - serious
+     - A row of the project's own configuration holds the trip-point sigma to 6 mV at tt over 20 samples. The model's four draws at that bound are not built yet.
+     - R14_COVERED
+   * - R15
+     - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
+     - serious
+     - Only the pointer is released through the reset synchroniser. The freeze and ptr_set synchronisers keep sampling during reset, and the README's timing table states the release sequence.
+     - R15_COVERED
+   * - R16
+     - The 13 mV kickback shift of the trip points raises the 96-clock window error to about 4.25 mV, above the 4 mV agreement row.
+     - serious
+     - The DC bench runs the model silent with this corner's trip points, started from the transistor run's integrator states at clock 24.
+     - Not built yet: the model and its agreement figure are pending.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as at a design review (netlists, benches, the sign-off run and whole-circuit runs beyond the benches). Each repair below is fixed at its cause and noted in the failures log where it is a design failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - In a 0 V whole-circuit run at tt the ptr outputs read 0, 2, 4, 6, 0, ... because the logic is clocked twice at every phase 1 rise, so the rotation used four of its eight positions while the cosimulation test, clocked by an ideal 0.2 ns edge, passed.
+     - serious
+     - R17_FIX
+     - R17_COVERED
+   * - R18
+     - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.
+     - serious
+     - R18_FIX
+     - R18_COVERED
+   * - C1
+     - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
+     - serious
+     - C1_FIX
+     - C1_COVERED
+   * - C2
+     - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
+     - serious
+     - The pointer reset is released through a two-flop synchroniser on the phase 1 clock (asynchronous assertion, synchronous release).
+     - C2_COVERED
+   * - C3
+     - The start-up bench read 26.8 mV at ff_cold against 25 mV, set by glitches after the phase 1d and phase 2 rises.
+     - minor
+     - Sampler2's sampling gates are 8 um instead of 12 um and its phase 2 top-plate gates 2 um instead of 4 um, because their switching charge reached both OTA outputs.
+     - ``startup`` at every corner (worst 22.0 mV at ff_cold).
+   * - C4
+     - The README's cost section quoted time points from a run with a behavioural OTA stand-in and an 8-clock figure from a scratch run it did not name.
+     - minor
+     - The cost figures are replaced by those of the final sign-off run, each naming its run.
+     - The README's cost table.
+   * - C5
+     - The DC and sine decks repeated the code-sampling loop, and the sine deck wrote its stimulus as literals that copied its parameters.
+     - minor
+     - C5_FIX
+     - C5_COVERED
+   * - C6
+     - The planted OTA fault was caught because three of its four runs gave no value, not because the gain fell below 55 dB.
+     - minor
+     - C6_FIX
+     - C6_COVERED
+   * - C7
+     - int1_settle settled against the value at the end of its own 60 ns phase 2, so a slow tail could hide inside its reference.
+     - minor
+     - C7_FIX
+     - C7_COVERED
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification worked two cases through the model. Both held, and both fall on the model, which is not built yet. Their rules stand in the model's entry of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model's SNDR counted kT/C noise but not the OTA's, so a circuit whose OTA1 noise alone takes the total past 126 uV could print a passing model_sndr. The .noise estimate now gives 44 to 86 uV for the OTA's in-band share, well above the 30 uV of the plan's budget.
+     - serious
+     - model_sndr adds the same corner's ota_noise_uv (the OTA's share without kT/C) to its input noise, exits non-zero when it is missing, and says that its SNDR includes an estimate.
+     - Not built yet: the model is pending. ``int1_noise`` prints ota_noise_uv at every corner.
+   * - S2
+     - With no tone frequency given, any tone above 41.7 kHz puts the third harmonic out of band, so a 45 dB swing-end gain could pass at 60 or 125 kHz and miss 70 dB at 20 kHz.
+     - serious
+     - model_sndr runs two coherent tones at -3 dBFS, one below 25 kHz so that the third and fifth harmonics are in band and one near 120 kHz, counts every in-band harmonic as distortion and reports the worse tone.
+     - Not built yet: the model is pending.

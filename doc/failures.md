@@ -53,3 +53,15 @@ A single sg13_lv finger 60 um wide carried 0.34 uA instead of 32 uA. The OTA kee
 ## OTA2 phase 1 margin below 60 degrees
 
 Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. Each OTA output now carries 0.25 pF to vss, which gives at least 66 degrees at every corner.
+
+## Start-up common-mode error at ff_cold
+
+The start-up bench read 26.8 mV of common-mode error in clock 40 at ff_cold against the 25 mV bound, while the settled error at the end of each phase was 10.3 mV. Waveforms of the same run showed the peaks on I1 at the phase 1d rise and on I2 at the phase 2 rise. Delaying phase 1d by 1 ns moved the I1 peak with it, and halving sampler2's 12 um input gates took the I1 peak from 28.3 to 19.7 mV (trapezoidal scratch runs), so the cause is the channel and overlap charge of Ca2's sampling gates, which reaches I1 through Ca2 when they turn on. The I2 peak comes from sampler2's phase 2 top-plate gates kicking OTA2's input common mode. The input gates are now 8 um (7.6 kOhm worst, 6.3 time constants in 60 ns) and the top-plate gates 2 um (1.4 kOhm worst), which gives 22.0 mV at ff_cold and at most 21.0 mV elsewhere.
+
+## Leakage currents counted as 1/f^2 noise
+
+The first .noise estimate of the first integrator gave 406 uV sampled in phase 2 and 293 uV directly in band, most of it from the PSP gate and junction current parts of the OTA input devices and the top-plate switch. In the static network these currents charge a virtual ground whose only DC path is a noiseless 1 GOhm resistor, so .noise integrates them on CI as 1/f^2 from 1 Hz. In the clocked integrator only the charge of one clock counts. The estimate now leaves those parts out of the sums and adds the shot noise of the measured leakage per clock, which is below 1 uV.
+
+## Device totals of the noise summary
+
+The per-device totals that ngspice prints for the kit's OSDI devices in the integrated noise plot are the drain noise part scaled by 1e10, while the parts themselves add up to the circuit total. The estimate sums the parts.
