@@ -14,26 +14,41 @@ module allocation (
     output logic [2:0]  ptr
 );
 
+    logic [1:0] reset_sync;
+    logic       ptr_rst_n;
     logic [1:0] freeze_sync;
     logic [2:0] ptr_set_meta;
     logic [2:0] ptr_set_sync;
 
-    // Synchronise tester inputs and advance pointer
+    // Release pointer reset on phase 1
+    // rst_n asserts at once and is released two rises later, so the pointer
+    // never leaves reset close to a clock edge.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            freeze_sync  <= 2'b00;
-            ptr_set_meta <= 3'd0;
-            ptr_set_sync <= 3'd0;
-            ptr          <= 3'd0;
-        end else begin
-            freeze_sync  <= {freeze_sync[0], freeze};
-            ptr_set_meta <= ptr_set;
-            ptr_set_sync <= ptr_set_meta;
-            if (freeze_sync[1])
-                ptr <= ptr_set_sync;
-            else
-                ptr <= ptr + 3'd1;
-        end
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign ptr_rst_n = reset_sync[1];
+
+    // Synchronise tester inputs
+    // These flops have no reset and keep sampling while rst_n is low, so a
+    // freeze held through reset loads the pointer at its first step.
+    always_ff @(posedge clk) begin
+        freeze_sync  <= {freeze_sync[0], freeze};
+        ptr_set_meta <= ptr_set;
+        ptr_set_sync <= ptr_set_meta;
+    end
+
+    // Advance or load pointer
+    always_ff @(posedge clk or negedge ptr_rst_n) begin
+        if (!ptr_rst_n)
+            ptr <= 3'd0;
+        else if (freeze_sync[1])
+            ptr <= ptr_set_sync;
+        else
+            ptr <= ptr + 3'd1;
     end
 
     // Count comparators above threshold

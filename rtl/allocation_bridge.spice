@@ -12,7 +12,11 @@
 + vdd vss
 
 * Bridge models
-.model allocation_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
+* One threshold at half the supply, as a CMOS input has. With two thresholds
+* the bridge passes an unknown state while an edge lies between them, and
+* Verilog takes both 0 to x and x to 1 as a rising edge, so a slow phase 1
+* edge clocked the pointer twice.
+.model allocation_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 .model allocation_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1e-12 t_rise=0.1n t_fall=0.1n

@@ -28,6 +28,10 @@ def test_allocation_reset(tmp_path):
     assert run.returncode == 0, f"vvp exited with {run.returncode}"
     unknown = [line for line in run.stdout.splitlines() if line.startswith("UNKNOWN")]
     assert not unknown, f"{len(unknown)} checks saw an unknown output"
+    mismatched = [line for line in run.stdout.splitlines() if line.startswith("MISMATCH")]
+    assert not mismatched, f"{len(mismatched)} checks saw a wrong pointer"
+    releases = [line for line in run.stdout.splitlines() if line.startswith("release at")]
+    assert len(releases) == 18, f"expected 18 reset releases, saw {len(releases)}"
     assert "RESET TEST PASSED" in run.stdout, "testbench did not report a pass"
 
 

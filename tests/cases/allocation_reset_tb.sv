@@ -4,6 +4,9 @@
 
 module allocation_reset_tb;
 
+    localparam real PERIOD = 125.0;
+    localparam int  CLOCKS = 12;
+
     logic        clk = 1'b0;
     logic        rst_n;
     logic        freeze;
@@ -16,21 +19,96 @@ module allocation_reset_tb;
     logic [3:0]  code;
     logic [2:0]  ptr;
     int          unknowns = 0;
+    int          mismatches = 0;
     int          checks = 0;
+    int          seen [0:CLOCKS];
 
     allocation dut (.*);
 
-    always #62.5 clk = ~clk;
+    always #(PERIOD / 2) clk = ~clk;
 
     task automatic check(input string when);
         checks++;
         // Reduce to one bit because an X or Z anywhere makes the XOR unknown
         if ((^{p, n, z, bin, code, ptr}) === 1'bx) begin
             unknowns++;
-            $display("UNKNOWN at %0d ns (%s): p=%b n=%b z=%b bin=%b code=%b ptr=%b",
+            $display("UNKNOWN at %0t ns (%s): p=%b n=%b z=%b bin=%b code=%b ptr=%b",
                      $time, when, p, n, z, bin, code, ptr);
         end
     endtask
+
+    task automatic expect_ptr(input int expected, input string when);
+        checks++;
+        if (ptr !== 3'(expected)) begin
+            mismatches++;
+            $display("MISMATCH at %0t ns (%s): ptr=%b, expected %0d", $time, when, ptr, expected);
+        end
+    endtask
+
+    // Pointer of clock n after release, clock 1 being the first rise after rst_n rises
+    function automatic int release_ptr(input int clock, input bit frozen, input int position);
+        if (clock <= 2)
+            return 0;
+        if (frozen)
+            return position;
+        return (clock - 2) % 8;
+    endfunction
+
+    // Hold reset over three rises, release it at an offset to a rise, record ptr after each rise
+    // A negative offset releases before the rise, zero releases on it.
+    task automatic release_at(input real offset, input bit frozen, input int position);
+        #17 rst_n = 1'b0;
+        #1 expect_ptr(0, "reset asserted");
+        freeze  = frozen;
+        ptr_set = 3'(position);
+        repeat (3) @(posedge clk);
+        #(PERIOD + offset) rst_n = 1'b1;
+        if (offset < 0.0) begin
+            seen[0] = -1;
+        end else begin
+            #30 seen[0] = ptr;
+        end
+        for (int clock = 1; clock <= CLOCKS; clock++) begin
+            @(posedge clk) #30 seen[clock] = ptr;
+            check("after release");
+        end
+    endtask
+
+    // Compare the record with the release sequence
+    // Released exactly on a rise, that rise may count as clock 1 or not.
+    task automatic check_release(input real offset, input bit frozen, input int position);
+        bit after_rise = 1'b1;
+        bit on_rise = (offset == 0.0);
+        string mode = "normal";
+        if (frozen)
+            mode = $sformatf("frozen at %0d", position);
+        for (int clock = 1; clock <= CLOCKS; clock++)
+            if (seen[clock] != release_ptr(clock, frozen, position))
+                after_rise = 1'b0;
+        if (seen[0] != -1 && seen[0] != 0)
+            after_rise = 1'b0;
+        if (on_rise) begin
+            if (seen[0] != release_ptr(1, frozen, position))
+                on_rise = 1'b0;
+            for (int clock = 1; clock <= CLOCKS; clock++)
+                if (seen[clock] != release_ptr(clock + 1, frozen, position))
+                    on_rise = 1'b0;
+        end
+        checks++;
+        if (after_rise || on_rise) begin
+            $display("release at %0.3f ns to the rise, %s: ptr %0d %0d %0d %0d %0d %0d %0d %0d",
+                     offset, mode,
+                     seen[1], seen[2], seen[3], seen[4], seen[5], seen[6], seen[7], seen[8]);
+        end else begin
+            mismatches++;
+            $display("MISMATCH release at %0.3f ns, %s: ptr %0d | %0d %0d %0d %0d %0d %0d %0d %0d",
+                     offset, mode, seen[0],
+                     seen[1], seen[2], seen[3], seen[4], seen[5], seen[6], seen[7], seen[8]);
+        end
+    endtask
+
+    real offsets [9] = '{-60.0, -20.0, -1.0, -0.001, 0.0, 0.001, 1.0, 20.0, 60.0};
+    int  frozen_ptr [4] = '{0, 1, 6, 6};
 
     initial begin
         // Assert reset with tester inputs still unknown
@@ -49,28 +127,50 @@ module allocation_reset_tb;
             @(posedge clk) #5 check("clock in reset");
         end
 
-        // Drive tester inputs and release reset
-        freeze  = 1'b0;
-        ptr_set = 3'd0;
-        @(negedge clk) rst_n = 1'b1;
+        // Drive tester inputs only at release
+        @(negedge clk) begin
+            freeze  = 1'b0;
+            ptr_set = 3'd0;
+            rst_n   = 1'b1;
+        end
         #1 check("reset released");
 
         // Run rotation over every code
-        for (int clock = 0; clock < 16; clock++) begin
-            @(posedge clk) #3 therm = 15'((1 << clock) - 1);
+        for (int clock = 1; clock <= 16; clock++) begin
+            @(posedge clk) #3 therm = 15'((1 << (clock - 1)) - 1);
             #60 check("rotating");
+            expect_ptr(release_ptr(clock, 1'b0, 0), "rotating");
         end
 
-        // Freeze and load a position
-        freeze  = 1'b1;
-        ptr_set = 3'd6;
-        repeat (4) begin
+        // Freeze and load a position, two clocks after the rise that samples it
+        @(negedge clk) begin
+            freeze  = 1'b1;
+            ptr_set = 3'd6;
+        end
+        foreach (frozen_ptr[clock]) begin
             @(posedge clk) #3 therm = 15'h0155;
             #60 check("frozen");
+            expect_ptr(frozen_ptr[clock], "freeze");
         end
 
-        $display("reset test: %0d checks, %0d unknown", checks, unknowns);
-        if (unknowns == 0)
+        // Release reset at offsets to the rise, in normal mode and frozen
+        foreach (offsets[i]) begin
+            release_at(offsets[i], 1'b0, 0);
+            check_release(offsets[i], 1'b0, 0);
+        end
+        foreach (offsets[i]) begin
+            release_at(offsets[i], 1'b1, 5);
+            check_release(offsets[i], 1'b1, 5);
+        end
+
+        // Leave freeze after a release frozen
+        @(negedge clk) freeze = 1'b0;
+        for (int clock = 1; clock <= 3; clock++) begin
+            @(posedge clk) #30 expect_ptr(clock < 3 ? 5 : 6, "freeze left");
+        end
+
+        $display("reset test: %0d checks, %0d unknown, %0d mismatched", checks, unknowns, mismatches);
+        if (unknowns == 0 && mismatches == 0)
             $display("RESET TEST PASSED");
         else
             $display("RESET TEST FAILED");
