@@ -1,6 +1,7 @@
 """Allocation bridge in an ngspice transient."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -20,13 +21,17 @@ CLOCKS = 16
 # Stimuli of the deck, clock by clock
 CODES = [8, 0, 15, 9, 7, 12, 3, 14, 1, 10, 5, 11, 6, 13, 2, 4]
 BUBBLES = {6: 0b000000000010101, 10: 0b000000001011011}
-RESET_LOW = [(0.0, 82.5e-9), (FIRST_RISE + 9 * PERIOD + 40e-9, FIRST_RISE + 9 * PERIOD + 70e-9)]
+RESET_LOW = [(0.0, 82.5e-9), (FIRST_RISE + 9 * PERIOD + 40e-9, FIRST_RISE + 10 * PERIOD + 5e-9)]
 FREEZE_HIGH = [(FIRST_RISE + 3 * PERIOD + 40e-9, FIRST_RISE + 12 * PERIOD + 40e-9)]
 PTR_SET = [(0.0, 0), (FIRST_RISE + 3 * PERIOD + 40e-9, 3), (FIRST_RISE + 5 * PERIOD + 40e-9, 2)]
 THERM_DELAY = 3e-9
 
 # Sample early and late in each clock
 SAMPLE_OFFSETS = [65e-9, 100e-9]
+
+# Clock loads and the 10 to 90 % rise that each must give: the buffered phase 1
+# of the whole-circuit transient at tt (0.29 ns) and a slower edge
+CLOCK_EDGES = {"phase1": ("110f", 0.2e-9, 0.4e-9), "slow": ("1.4p", 2.5e-9, 4e-9)}
 
 INPUTS = (["clk", "rst_n", "freeze"] + [f"ptr_set{i}" for i in (2, 1, 0)]
           + [f"therm{i}" for i in range(14, -1, -1)])
@@ -78,31 +83,49 @@ def allocate(code, pointer):
     return levels
 
 
-def pointer_at(time):
-    """Pointer and synchronisers, edge by edge, with asynchronous reset."""
-    state = {"freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0}
+def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET, clocks=CLOCKS):
+    """Pointer, its reset synchroniser and the tester synchronisers, edge by edge.
 
-    def clear():
-        for key in state:
-            state[key] = 0
+    rst_n clears the pointer and the reset synchroniser at once. The pointer
+    leaves reset at the second rise after rst_n rises. The freeze and ptr_set
+    synchronisers have no reset and sample at every rise.
+    """
+    def set_at(moment):
+        value = 0
+        for start, level in ptr_set:
+            if moment >= start:
+                value = level
+        return value
+
+    state = {"sync1": 0, "sync2": 0, "freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0}
 
     previous = -1.0
-    for edge in [rise(n) for n in range(CLOCKS) if rise(n) <= time]:
-        if any(previous < start <= edge for start, _ in RESET_LOW):
-            clear()
-        if not in_intervals(edge, RESET_LOW):
-            if state["freeze2"]:
-                state["ptr"] = state["set2"]
-            else:
-                state["ptr"] = (state["ptr"] + 1) % 8
-            state["freeze2"] = state["freeze1"]
-            state["set2"] = state["set1"]
-            state["freeze1"] = int(in_intervals(edge, FREEZE_HIGH))
-            state["set1"] = ptr_set_at(edge)
+    for edge in [rise(n) for n in range(clocks) if rise(n) <= time]:
+        if any(previous < start <= edge for start, _ in reset_low):
+            state.update(sync1=0, sync2=0, ptr=0)
+        if state["sync2"]:
+            state["ptr"] = state["set2"] if state["freeze2"] else (state["ptr"] + 1) % 8
+        if in_intervals(edge, reset_low):
+            state.update(sync1=0, sync2=0)
+        else:
+            state.update(sync2=state["sync1"], sync1=1)
+        state.update(freeze2=state["freeze1"], set2=state["set1"])
+        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=set_at(edge))
         previous = edge
-    if any(previous < start <= time for start, _ in RESET_LOW):
-        clear()
+    if any(previous < start <= time for start, _ in reset_low):
+        state["ptr"] = 0
     return state["ptr"]
+
+
+def release_sequence(offset, frozen, position=5, clocks=12):
+    """Pointer of the first clocks after a release at offset to rise(2)."""
+    release = rise(2) + offset
+    freeze_high = [(0.0, 1.0)] if frozen else []
+    ptr_set = [(0.0, position)]
+    reset_low = [(0.0, release)]
+    first = 2 if offset <= 0 else 3
+    return [pointer_at(rise(first + k) + 30e-9, reset_low, freeze_high, ptr_set, first + clocks)
+            for k in range(clocks)]
 
 
 def expected_inputs(time):
@@ -149,6 +172,26 @@ def test_reference_tables():
     assert allocate(10, 7) == [0, 1, 1, 0, 0, 0, 0, 0]
 
 
+def test_reference_release():
+    # Check the model against the release sequence: clock n is the n-th rise
+    # after rst_n rises, the pointer reads 0 in clocks 1 and 2, then (n - 2) mod 8,
+    # or the ptr_set value when freeze is held through reset
+    for offset in (-60e-9, -20e-9, -1e-9, -1e-12, 0.0, 1e-12, 1e-9, 20e-9, 60e-9):
+        normal = release_sequence(offset, frozen=False)
+        frozen = release_sequence(offset, frozen=True)
+        print(f"release at {offset * 1e9:7.3f} ns: normal {normal}, frozen {frozen}")
+        assert normal == [0, 0, 1, 2, 3, 4, 5, 6, 7, 0, 1, 2]
+        assert frozen == [0, 0] + [5] * 10
+
+
+def test_reference_freeze_through_reset():
+    # A freeze held through the second reset of the deck loads ptr_set = 2 at
+    # the third rise after release and holds it until two clocks after freeze falls
+    sequence = [pointer_at(rise(n) + 30e-9) for n in range(CLOCKS)]
+    print(f"deck pointer by clock: {sequence}")
+    assert sequence == [0, 0, 0, 1, 2, 3, 3, 3, 2, 2, 0, 0, 0, 2, 2, 3]
+
+
 def read_waveforms(path):
     lines = path.read_text().split("\n")
     header = lines[0].split()
@@ -176,7 +219,8 @@ def value_at(names, rows, name, time):
     return row[column]
 
 
-def test_allocation_cosim(tmp_path):
+@pytest.mark.parametrize("edge", CLOCK_EDGES)
+def test_allocation_cosim(tmp_path, edge):
     print("building cosimulation object with make logic")
     build = subprocess.run(["make", "logic"], cwd=ROOT, capture_output=True, text=True)
     print(build.stdout, build.stderr)
@@ -189,8 +233,17 @@ def test_allocation_cosim(tmp_path):
     osdi = KIT / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
-    print(f"running ngspice on {DECK} in {tmp_path}")
-    run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True,
+    # Copy deck with this clock load
+    load, fastest, slowest = CLOCK_EDGES[edge]
+    text = DECK.read_text()
+    for old, new in [("../../rtl/", f"{ROOT}/rtl/"), (".param clock_load=110f", f".param clock_load={load}")]:
+        assert old in text, f"{DECK} lacks '{old}'"
+        text = text.replace(old, new)
+    deck = tmp_path / DECK.name
+    deck.write_text(text)
+
+    print(f"running ngspice on {DECK.name} with a {load} clock load in {tmp_path}")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=600)
     log = run.stdout + run.stderr
     (tmp_path / "ngspice.log").write_text(log)
@@ -198,6 +251,13 @@ def test_allocation_cosim(tmp_path):
     for message in ["Unable to open input file", "mismatched XSPICE/co-simulator",
                     "Error", "error:"]:
         assert message not in log, f"ngspice reported '{message}':\n{log[-2000:]}"
+
+    # Check clock edge
+    found = re.search(r"^clock_rise\s*=\s*(\S+)", log, re.M)
+    assert found, "ngspice printed no clock_rise"
+    clock_rise = float(found.group(1))
+    print(f"clock rise (10 to 90 %): {clock_rise * 1e9:.3f} ns")
+    assert fastest <= clock_rise <= slowest, f"clock rise {clock_rise:.3g} s is out of range"
 
     output = tmp_path / OUTPUT
     assert output.is_file(), f"ngspice wrote no {OUTPUT}"

@@ -10,13 +10,18 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * Phase 1 clock, first rise at 20 ns
+* The load sets the edge. 110 fF gives the 0.29 ns (10 to 90 %) of the
+* buffered phase 1 in the whole-circuit transient at tt.
+.param clock_load=110f
 vclk clk_source 0 pulse(0 {vdd} 20n 0.2n 0.2n 60n 125n)
 rclk clk_source clk 1k
+cclk clk vss {clock_load}
 
-* Reset, released before clock 1 and pulsed again in clock 9
+* Reset, released before clock 1, asserted again in clock 9 and released
+* 5 ns after the rise of clock 10
 vrst_n rst_n_source 0 pwl(
 + 0n 0  82.5n 0  82.7n {vdd}  1185n {vdd}
-+ 1185.2n 0  1215n 0  1215.2n {vdd}
++ 1185.2n 0  1275n 0  1275.2n {vdd}
 + )
 rrst_n rst_n_source rst_n 1k
 
@@ -212,6 +217,7 @@ cload_ptr0 ptr0 vss 10f
 set wr_singlescale
 set wr_vecnames
 tran 5n 2005n
+meas tran clock_rise trig v(clk) val=0.12 rise=2 targ v(clk) val=1.08 rise=2
 linearize
 wrdata allocation_cosim.txt
 + v(clk) v(rst_n) v(freeze) v(ptr_set2) v(ptr_set1) v(ptr_set0) v(therm14) v(therm13)
