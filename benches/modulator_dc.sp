@@ -5,46 +5,39 @@ modulator DC testbench
 .include benches/modulator_harness.spice
 
 .param vin_diff=0.25
+.param clocks=120
+.csparam clocks={clocks}
 
 * differential DC input around 0.6 V
 vinp_src inp_s 0 {0.6 + vin_diff/2}
 vinn_src inn_s 0 {0.6 - vin_diff/2}
 
 .control
-save v(code3) v(code2) v(code1) v(code0) v(vdd_src) v(vrefp_s) v(vrefn_s) v(vbias_s) v(inp_s) v(inn_s)
+save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
++ v(vdd_src) v(vrefp_s) v(vrefn_s) v(vbias_s) v(inp_s) v(inn_s)
 + i(vsup) i(vrefp_src) i(vrefn_src) i(vbias_sup) i(vinp_src) i(vinn_src)
 + v(phi1_s) v(phi1d_s) v(phi2_s) v(phi2d_s) i(vphi1) i(vphi1d) i(vphi2) i(vphi2d)
-tran 1n 15.12u 0 5n uic
+let stop = first_rise + clocks*tclk + 115e-9
+tran 1n $&stop 0 5n uic
 
-* sample the code of every clock 100 ns after its phase 1 rise
-let vth = vecmax(v(vdd_src))/2
-let codev = 8*(v(code3) gt vth) + 4*(v(code2) gt vth) + 2*(v(code1) gt vth) + (v(code0) gt vth)
-let codes = 0*vector(120)
-let n = 1
-while n < 120
-  let t = 5e-9 + n*125e-9 + 100e-9
-  meas tran sample find codev at=$&t
-  let codes[n] = sample
-  let n = n + 1
-end
+.include benches/modulator_record.spice
 
 * mean of clocks 24 to 119 and its input-referred error
 let total = 0
 let n = 24
-while n < 120
+while n < clocks
   let total = total + codes[n]
   let n = n + 1
 end
-let mean_code = total/96
+let mean_code = total/(clocks - 24)
 let level = 0.1*(mean_code - 7.5)
 let dc_error_mv = abs(level - 0.25)*1000
 echo "mean_code = $&mean_code"
 echo "dc_error_mv = $&dc_error_mv"
-echo "clock codes: $&codes"
 
 * power from every bench source over clocks 24 to 119
-let t0 = 5e-9 + 24*125e-9
-let t1 = 5e-9 + 120*125e-9
+let t0 = first_rise + 24*tclk
+let t1 = first_rise + clocks*tclk
 let p_sup = v(vdd_src)*i(vsup)
 let p_refp = v(vrefp_s)*i(vrefp_src)
 let p_refn = v(vrefn_s)*i(vrefn_src)
@@ -65,16 +58,5 @@ let supply_mw = 1000*abs(m_sup)
 let reference_mw = 1000*(abs(m_refp) + abs(m_refn))
 echo "supply power (mW): $&supply_mw  references (mW): $&reference_mw"
 
-* simulator cost
-let points_per_clock = length(time)/121
-echo "points_per_clock = $&points_per_clock"
-rusage time
-rusage tranpoints
-
-* code record
-setplot new
-let clock = vector(120)
-let code = tran1.codes
-wrdata codes.txt code
 .endc
 .end

@@ -9,6 +9,9 @@
 .include rtl/allocation_bridge.spice
 
 .param tclk=125n
+.param first_rise=5n
+.csparam tclk={tclk}
+.csparam first_rise={first_rise}
 
 * supply and references through their source impedance, ramped over 50 ns
 * because a step from zero stopped trapezoidal integration at ss_hot
@@ -25,13 +28,13 @@ ibias_src vbias_s ibias 10u
 rbias vbias_s ibias 10Meg
 
 * four non-overlapping phases, 0.2 ns edges, 50 Ohm drivers
-vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n {tclk})
+vphi1 phi1_s 0 pulse(0 {vdd} {first_rise} 0.2n 0.2n 59.8n {tclk})
 rphi1 phi1_s phi1_in 50
-vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n {tclk})
+vphi1d phi1d_s 0 pulse(0 {vdd} {first_rise} 0.2n 0.2n 60.8n {tclk})
 rphi1d phi1d_s phi1d_in 50
-vphi2 phi2_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n {tclk})
+vphi2 phi2_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 59.8n {tclk})
 rphi2 phi2_s phi2_in 50
-vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n {tclk})
+vphi2d phi2d_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 60.8n {tclk})
 rphi2d phi2d_s phi2d_in 50
 
 * reset released at 60 ns, test pins low

@@ -25,7 +25,7 @@ def stimulus(**changes):
         "sample_offset_s": 60e-9,
         "phase_rad": 0.0,
         "settle_clocks": 24,
-        "record_clocks": 128,
+        "record_clocks": 96,
     }
     values.update(changes)
     return values
@@ -44,6 +44,10 @@ def ideal_codes(values, clocks):
         i1 = i1 + 0.2 * (u - v)
         codes.append(code)
     return codes
+
+
+def record_length(values):
+    return int(values["settle_clocks"] + values["record_clocks"])
 
 
 def write_record(folder, codes, values):
@@ -71,7 +75,7 @@ def test_known_tone_ratio():
 def test_ideal_loop_record(tmp_path):
     print("ideal loop record: tracks with no gain or phase error")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(values, 152), values)
+    write_record(tmp_path, ideal_codes(values, record_length(values)), values)
     result = st.analyse(str(tmp_path))
     assert result["tracking_db"] > 45
     assert abs(result["gain_error_db"]) < 0.2
@@ -81,7 +85,7 @@ def test_ideal_loop_record(tmp_path):
 def test_half_amplitude_is_caught(tmp_path):
     print("codes at half the stated amplitude must fail")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(stimulus(amplitude_v=AMPLITUDE / 2), 152), values)
+    write_record(tmp_path, ideal_codes(stimulus(amplitude_v=AMPLITUDE / 2), record_length(values)), values)
     with pytest.raises(st.RecordError, match="dB from the input sine"):
         st.analyse(str(tmp_path))
 
@@ -89,7 +93,7 @@ def test_half_amplitude_is_caught(tmp_path):
 def test_double_amplitude_is_caught(tmp_path):
     print("stated amplitude twice the converted one must fail")
     values = stimulus(amplitude_v=AMPLITUDE / 2)
-    write_record(tmp_path, ideal_codes(stimulus(), 152), values)
+    write_record(tmp_path, ideal_codes(stimulus(), record_length(values)), values)
     with pytest.raises(st.RecordError, match="dB from the input sine"):
         st.analyse(str(tmp_path))
 
@@ -97,7 +101,7 @@ def test_double_amplitude_is_caught(tmp_path):
 def test_swapped_sign_is_caught(tmp_path):
     print("inverted input must fail on phase")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(stimulus(phase_rad=math.pi), 152), values)
+    write_record(tmp_path, ideal_codes(stimulus(phase_rad=math.pi), record_length(values)), values)
     with pytest.raises(st.RecordError, match="phase"):
         st.analyse(str(tmp_path))
 
@@ -105,7 +109,7 @@ def test_swapped_sign_is_caught(tmp_path):
 def test_missing_code_file(tmp_path):
     print("missing code record must fail")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(values, 152), values)
+    write_record(tmp_path, ideal_codes(values, record_length(values)), values)
     os.remove(tmp_path / "codes.txt")
     with pytest.raises(st.RecordError, match="missing"):
         st.analyse(str(tmp_path))
@@ -114,7 +118,7 @@ def test_missing_code_file(tmp_path):
 def test_garbled_code_line(tmp_path):
     print("a garbled code line must fail")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(values, 152), values)
+    write_record(tmp_path, ideal_codes(values, record_length(values)), values)
     lines = (tmp_path / "codes.txt").read_text().splitlines()
     lines[40] = " 4.0000000000e+01  nan?"
     (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
@@ -125,7 +129,7 @@ def test_garbled_code_line(tmp_path):
 def test_code_out_of_range(tmp_path):
     print("a code above 15 must fail")
     values = stimulus()
-    codes = ideal_codes(values, 152)
+    codes = ideal_codes(values, record_length(values))
     codes[60] = 17
     write_record(tmp_path, codes, values)
     with pytest.raises(st.RecordError, match="4-bit code"):
@@ -135,7 +139,7 @@ def test_code_out_of_range(tmp_path):
 def test_truncated_record(tmp_path):
     print("a record cut short must fail")
     values = stimulus()
-    write_record(tmp_path, ideal_codes(values, 100), values)
+    write_record(tmp_path, ideal_codes(values, record_length(values) - 1), values)
     with pytest.raises(st.RecordError, match="expected"):
         st.analyse(str(tmp_path))
 
@@ -145,6 +149,6 @@ def test_main_exit_code(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert st.main() == 1
     values = stimulus()
-    write_record(tmp_path, ideal_codes(values, 152), values)
+    write_record(tmp_path, ideal_codes(values, record_length(values)), values)
     assert st.main() == 0
     assert "tracking_db = " in capsys.readouterr().out
