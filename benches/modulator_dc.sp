@@ -5,8 +5,11 @@ modulator DC testbench
 .include benches/modulator_harness.spice
 
 .param vin_diff=0.25
-.param clocks=120
-.csparam clocks={clocks}
+.csparam vin_diff={vin_diff}
+.param settle_clocks=24
+.param clock_count=120
+.csparam settle_clocks={settle_clocks}
+.csparam clock_count={clock_count}
 
 * differential DC input around 0.6 V
 vinp_src inp_s 0 {0.6 + vin_diff/2}
@@ -17,27 +20,24 @@ save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
 + v(vdd_src) v(vrefp_s) v(vrefn_s) v(vbias_s) v(inp_s) v(inn_s)
 + i(vsup) i(vrefp_src) i(vrefn_src) i(vbias_sup) i(vinp_src) i(vinn_src)
 + v(phi1_s) v(phi1d_s) v(phi2_s) v(phi2d_s) i(vphi1) i(vphi1d) i(vphi2) i(vphi2d)
-let stop = first_rise + clocks*tclk + 115e-9
-tran 1n $&stop 0 5n uic
-
-.include benches/modulator_record.spice
+.include benches/modulator_run.spice
 
 * mean of clocks 24 to 119 and its input-referred error
 let total = 0
-let n = 24
-while n < clocks
+let n = settle_clocks
+while n < clock_count
   let total = total + codes[n]
   let n = n + 1
 end
-let mean_code = total/(clocks - 24)
+let mean_code = total/(clock_count - settle_clocks)
 let level = 0.1*(mean_code - 7.5)
-let dc_error_mv = abs(level - 0.25)*1000
+let dc_error_mv = abs(level - vin_diff)*1000
 echo "mean_code = $&mean_code"
 echo "dc_error_mv = $&dc_error_mv"
 
 * power from every bench source over clocks 24 to 119
-let t0 = first_rise + 24*tclk
-let t1 = first_rise + clocks*tclk
+let t0 = first_rise + settle_clocks*tclk
+let t1 = first_rise + clock_count*tclk
 let p_sup = v(vdd_src)*i(vsup)
 let p_refp = v(vrefp_s)*i(vrefp_src)
 let p_refn = v(vrefn_s)*i(vrefn_src)

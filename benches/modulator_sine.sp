@@ -12,7 +12,7 @@ modulator sine testbench
 .csparam frequency={frequency}
 .csparam settle_clocks={settle_clocks}
 .csparam record_clocks={record_clocks}
-.csparam clocks={settle_clocks + record_clocks}
+.csparam clock_count={settle_clocks + record_clocks}
 
 * differential sine around 0.6 V, zero phase at t = 0
 vinp_src inp_s 0 sin(0.6 {amplitude/2} {frequency} 0 0 0)
@@ -20,10 +20,7 @@ vinn_src inn_s 0 sin(0.6 {-amplitude/2} {frequency} 0 0 0)
 
 .control
 save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0) v(vdd_src)
-let stop = first_rise + clocks*tclk + 115e-9
-tran 1n $&stop 0 5n uic
-
-.include benches/modulator_record.spice
+.include benches/modulator_run.spice
 
 * record the stimulus for the post script
 * The input is sampled at the end of phase 1, 60 ns after its rise.
