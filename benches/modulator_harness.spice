@@ -69,7 +69,8 @@ cptr0 ptr0 0 10f
 * Most time points resolved the gate charges of the switches and buffers,
 * which fall under the default chgtol of 10 fC. chgtol = 0.1 pC gave the same
 * 16 codes at tt with I1 within 0.02 mV and I2 within 0.3 mV and half the points,
-* while the integrator charges stay under reltol. At 1 pC the codes changed.
+* while the integrator charges stay under reltol. At 1 pC the codes changed,
+* and over 120 clocks at tt 0.1 pC moved some 11 and 9 code pairs by one clock.
 .option reltol=1e-3 chgtol=1e-13
 
 * input source impedance

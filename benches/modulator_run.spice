@@ -7,6 +7,9 @@
 * xtrtol = 2 gave the same 16 codes as trtol = 1 at tt with I1 within 0.01 mV
 * and I2 within 0.06 mV, with 19 % fewer time points.
 set xtrtol=2
+save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.therm4)
++ v(xcore.therm5) v(xcore.therm6) v(xcore.therm7) v(xcore.therm8) v(xcore.therm9)
++ v(xcore.therm10) v(xcore.therm11) v(xcore.therm12) v(xcore.therm13) v(xcore.therm14)
 let stop = first_rise + clock_count*tclk + 115e-9
 tran 1n $&stop 0 5n uic
 
@@ -14,8 +17,14 @@ tran 1n $&stop 0 5n uic
 let vth = vecmax(v(vdd_src))/2
 let codev = 8*(v(code3) gt vth) + 4*(v(code2) gt vth) + 2*(v(code1) gt vth) + (v(code0) gt vth)
 let ptrv = 4*(v(ptr2) gt vth) + 2*(v(ptr1) gt vth) + (v(ptr0) gt vth)
+let countv = (v(xcore.therm0) gt vth) + (v(xcore.therm1) gt vth) + (v(xcore.therm2) gt vth)
++ + (v(xcore.therm3) gt vth) + (v(xcore.therm4) gt vth) + (v(xcore.therm5) gt vth)
++ + (v(xcore.therm6) gt vth) + (v(xcore.therm7) gt vth) + (v(xcore.therm8) gt vth)
++ + (v(xcore.therm9) gt vth) + (v(xcore.therm10) gt vth) + (v(xcore.therm11) gt vth)
++ + (v(xcore.therm12) gt vth) + (v(xcore.therm13) gt vth) + (v(xcore.therm14) gt vth)
 let codes = 0*vector(clock_count)
 let pointers = 0*vector(clock_count)
+let counts = 0*vector(clock_count)
 let n = 1
 while n < clock_count
   let t = first_rise + n*tclk + 100e-9
@@ -23,10 +32,26 @@ while n < clock_count
   let codes[n] = sample
   meas tran sample find ptrv at=$&t
   let pointers[n] = sample
+  meas tran sample find countv at=$&t
+  let counts[n] = sample
   let n = n + 1
 end
 echo "clock codes: $&codes"
 echo "clock pointers: $&pointers"
+
+* count clocks whose code is not the number of comparators set
+* d_cosim cannot take back a time step, and a step that ngspice abandoned
+* after a comparator output changed once left the logic with a code that no
+* set of its inputs gives, so every record checks the code against therm.
+let code_errors = 0
+let n = 1
+while n < clock_count
+  if codes[n] ne counts[n]
+    let code_errors = code_errors + 1
+  end
+  let n = n + 1
+end
+echo "code_errors = $&code_errors"
 
 * count clocks off the release sequence
 * The pointer leaves reset at the second rise after rst_n rises, so it reads
