@@ -40,9 +40,9 @@ echo "clock codes: $&codes"
 echo "clock pointers: $&pointers"
 
 * count clocks whose code is not the number of comparators set
-* d_cosim cannot take back a time step, and a step that ngspice abandoned
-* after a comparator output changed once left the logic with a code that no
-* set of its inputs gives, so every record checks the code against therm.
+* d_cosim cannot take back a time step that ngspice abandons. In a short run
+* with a looser step control the logic once held a code that its comparator
+* inputs did not give, so every record checks the code against therm.
 let code_errors = 0
 let n = 1
 while n < clock_count
