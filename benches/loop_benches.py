@@ -45,25 +45,28 @@ def tg(name, a, b, on, wn=4, wp=4):
     gn, gp = ('vdd', '0') if on else ('0', 'vdd')
     return [mos(name + 'n', a, gn, b, '0', 'n', wn), mos(name + 'p', a, gp, b, 'vdd', 'p', wp)]
 
-def network(ota, ph, mode):
-    """one OTA in one phase network, excited for one injection mode"""
-    k = f"{ph}{mode}"
+def network(ota, ph):
+    """one OTA in one phase network, with the loop probe of every injection"""
+    k = f"{ph}"
     L = []
     ib = 30 if ota == 1 else 20
     ci = 2500 if ota == 1 else 1000
-    L.append(f"* phase {ph} network, {names[mode]}")
+    L.append(f"* phase {ph} network")
     L.append(f"iib{k} ib{k} 0 {{iib}}")
     L.append(f"rib{k} ib{k} 0 20meg")
     L.append(f"vddo{k} vdd{k} 0 {{vdd}}")
     L.append(f"xota{k} inp{k} inn{k} oap{k} oan{k} cmfb{k} vbcm{k} ib{k} vdd{k} 0 ota")
     L.append("")
-    L.append("* loop probe at the outputs")
-    vac = {'vd': ('0.5', '0.5 180'), 'vc': ('0.5', '0.5')}.get(mode, ('0', '0'))
-    iac = {'id': ('0.5', '0.5 180'), 'ic': ('0.5', '0.5')}.get(mode, ('0', '0'))
-    for s, n in (('p', 0), ('n', 1)):
-        L.append(f"vinj{s}{k} oa{s}{k} out{s}{k} dc 0 ac {vac[n]}")
-        L.append(f"iinj{s}{k} 0 out{s}{k} dc 0 ac {iac[n]}")
+    L.append("* loop probe at the outputs, excited by the control section")
+    for s in 'pn':
+        L.append(f"vinj{s}{k} oa{s}{k} out{s}{k} dc 0 ac 0")
+        L.append(f"iinj{s}{k} 0 out{s}{k} dc 0 ac 0")
     L.append("")
+    if ota == 1:
+        L.append("* output capacitors of the first integrator")
+        L.append(cap(f"xcop{k}", f"oap{k}", "0", 250))
+        L.append(cap(f"xcon{k}", f"oan{k}", "0", 250))
+        L.append("")
     L.append("* integration capacitors")
     L.append(cap(f"xci{k}p", f"outp{k}", f"inn{k}", ci))
     L.append(cap(f"xci{k}n", f"outn{k}", f"inp{k}", ci))
@@ -140,12 +143,30 @@ def network(ota, ph, mode):
             if ph == 2:
                 L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
+        clock = '0' if ph == 1 else 'vdd'
+        state = 'evaluating' if ph == 1 else 'in reset'
+        L.append(f"* flash, clocks {state}")
+        if ph == 1:
+            L.append("* An evaluating latch held at DC settles at its balance point, with the input")
+            L.append("* pairs conducting as they do while the flash decides.")
         for j in range(15):
-            L.append(f"xcmp{j+1}{k} outp{k} outn{k} rp{j+1} rn{j+1} 0 q{j+1}{k} qb{j+1}{k} vdd 0 comparator")
+            L.append(f"xcmp{k}_{j+1} outp{k} outn{k} rp{j+1} rn{j+1} {clock} q{k}_{j+1} qb{k}_{j+1} vdd 0 comparator")
     L.append("")
     return L
 
-names = {'vd': 'differential voltage injection', 'id': 'differential current injection', 'vc': 'common-mode voltage injection', 'ic': 'common-mode current injection'}
+INJECTIONS = [("differential voltage", "vinj", "180"), ("differential current", "iinj", "180"),
+              ("common-mode voltage", "vinj", "0"), ("common-mode current", "iinj", "0")]
+
+def inject(kind, phase_n):
+    """alter lines that excite one injection in both networks and silence the rest"""
+    lines = []
+    for k in (1, 2):
+        for source in ("vinj", "iinj"):
+            on = source == kind
+            lines.append(f"alter {source}p{k} acmag = {0.5 if on else 0}")
+            lines.append(f"alter {source}n{k} acmag = {0.5 if on else 0}")
+            lines.append(f"alter {source}n{k} acphase = {phase_n if on else 0}")
+    return "\n".join(lines)
 
 def search(tag, narrow=False):
     if narrow:
@@ -176,12 +197,12 @@ set hi2 = 0.95
   alter vcf1 dc = $mid1
   alter vcf2 dc = $mid2
   op
-  if (v(outp1vd) + v(outn1vd))/2 > 0.6
+  if (v(outp1) + v(outn1))/2 > 0.6
     set lo1 = $mid1
   else
     set hi1 = $mid1
   end
-  if (v(outp2vd) + v(outn2vd))/2 > 0.6
+  if (v(outp2) + v(outn2))/2 > 0.6
     set lo2 = $mid2
   else
     set hi2 = $mid2
@@ -195,29 +216,41 @@ def vmin(a, b):
 
 def control(ota, optable, rb):
     lo, hi = (0.475, 0.725) if ota == 1 else (0.51, 0.69)
-    c = [".control", "set noaskquit"]
+    c = [".control", "set noaskquit", "set num_threads=1"]
     c.append(search("output common mode"))
     c.append("""* report the operating point of the phase 2 network
-let vout = (v(outp2vd) + v(outn2vd))/2
-let offset_mv = (v(cmfb2vd) - v(vbcm2vd))*1e3
-let supply_ua = -i(vddo2vd)*1e6
-let vib = v(ib2vd)
+let vout = (v(outp2) + v(outn2))/2
+let offset_mv = (v(cmfb2) - v(vbcm2))*1e3
+let supply_ua = -i(vddo2)*1e6
+let vib = v(ib2)
 echo "operating point, phase 2 network: output common mode $&vout V, cmfb minus vbcm $&offset_mv mV, ota supply $&supply_ua uA, ib pin $&vib V"
 echo "device  vds  vdsat  margin (V), drain current (uA), gm (uS), ro (kOhm)"
 """ + optable)
-    c.append("* one sweep serves the four injections of both networks")
-    c.append("ac dec 20 1 10g")
+    plots = {}
+    for number, (name, kind, phase_n) in enumerate(INJECTIONS, 1):
+        plots[name] = f"{{$plot{number}}}"
+        c.append(f"\n* {name} injection, both networks in one sweep")
+        c.append(inject(kind, phase_n))
+        c.append("ac dec 20 1 10g")
+        c.append(f"set plot{number} = $curplot")
+        for k in (1, 2):
+            if name == "differential voltage":
+                c.append(f"let tv{k} = -(v(oap{k}) - v(oan{k}))/(v(outp{k}) - v(outn{k}))")
+                c.append(f"let gain{k} = db((v(oap{k}) - v(oan{k}))/(v(inp{k}) - v(inn{k})))")
+            elif name == "differential current":
+                c.append(f"let ij{k} = i(vinjp{k}) - i(vinjn{k})")
+                c.append(f"let ti{k} = -ij{k}/(1 + ij{k})")
+            elif name == "common-mode voltage":
+                c.append(f"let tvc{k} = -(v(oap{k}) + v(oan{k}))/(v(outp{k}) + v(outn{k}))")
+            else:
+                c.append(f"let ijc{k} = i(vinjp{k}) + i(vinjn{k})")
+                c.append(f"let tic{k} = -ijc{k}/(1 + ijc{k})")
+    vd, di, cv = plots["differential voltage"], plots["differential current"], plots["common-mode voltage"]
     for k in (1, 2):
         c.append(f"""
 * phase {k} network
-let tv = -(v(oap{k}vd) - v(oan{k}vd))/(v(outp{k}vd) - v(outn{k}vd))
-let ij = i(vinjp{k}id) - i(vinjn{k}id)
-let ti = -ij/(1 + ij)
-let loop{k} = (tv*ti - 1)/(tv + ti + 2)
-let tv = -(v(oap{k}vc) + v(oan{k}vc))/(v(outp{k}vc) + v(outn{k}vc))
-let ij = i(vinjp{k}ic) + i(vinjn{k}ic)
-let ti = -ij/(1 + ij)
-let cmloop{k} = (tv*ti - 1)/(tv + ti + 2)
+let loop{k} = ({vd}.tv{k}*{di}.ti{k} - 1)/({vd}.tv{k} + {di}.ti{k} + 2)
+let cmloop{k} = ({cv}.tvc{k}*tic{k} - 1)/({cv}.tvc{k} + tic{k} + 2)
 let loop_db{k} = db(loop{k})
 let loop_deg{k} = 180/pi*cph(loop{k})
 let cmloop_db{k} = db(cmloop{k})
@@ -226,7 +259,7 @@ meas ac ugf_ph{k}_hz when loop_db{k}=0 fall=last
 meas ac loop_phase_ph{k}_deg find loop_deg{k} when loop_db{k}=0 fall=last
 meas ac cm_ugf_ph{k}_hz when cmloop_db{k}=0 fall=last
 meas ac cm_loop_phase_ph{k}_deg find cmloop_deg{k} when cmloop_db{k}=0 fall=last
-let gain = db((v(oap{k}vd) - v(oan{k}vd))/(v(inp{k}vd) - v(inn{k}vd)))
+let gain = {vd}.gain{k}
 let dc_gain_ph{k}_db = gain[0]
 let dc_loop_gain_ph{k}_db = loop_db{k}[0]
 let pm_ph{k}_deg = 180 + loop_phase_ph{k}_deg
@@ -251,12 +284,13 @@ print cm_pm_deg""")
             c.append(f"alter vsrcn{k} dc = {0.3 + dn:.5f}")
             c.append(f"alter vsrcp{k} dc = {0.3 + dp:.5f}")
         c.append(search(f"swing end {end}", True))
-        c.append(f"""let outp_ph1 = v(outp1vd)
-let outp_ph2 = v(outp2vd)
+        c.append(inject("vinj", "180"))
+        c.append(f"""let outp_ph1 = v(outp1)
+let outp_ph2 = v(outp2)
 echo "swing end {end}: outp at $&outp_ph1 V (phase 1), $&outp_ph2 V (phase 2)"
 ac dec 2 1 10
-let gsw1 = db((v(oap1vd) - v(oan1vd))/(v(inp1vd) - v(inn1vd)))
-let gsw2 = db((v(oap2vd) - v(oan2vd))/(v(inp2vd) - v(inn2vd)))
+let gsw1 = db((v(oap1) - v(oan1))/(v(inp1) - v(inn1)))
+let gsw2 = db((v(oap2) - v(oan2))/(v(inp2) - v(inn2)))
 meas ac dc_gain_{end}_ph1_db find gsw1 at=1
 meas ac dc_gain_{end}_ph2_db find gsw2 at=1
 let dc_gain_{end}_db = {vmin(f'dc_gain_{end}_ph1_db', f'dc_gain_{end}_ph2_db')}
@@ -271,6 +305,11 @@ def deck(ota, path):
     if ota == 2:
         L.append(".include cells/comparator.spice")
     L.append(f".param iib={30 if ota == 1 else 20}u")
+    if ota == 2:
+        L.append("")
+        L.append("* Newton from zero wanders among the latch solutions of the 30 comparators and")
+        L.append("* falls back to a transient, so every operating point is found by source stepping.")
+        L.append(".option noopiter gminsteps=0")
     L += ["", "* supplies and references", "vdd vdd 0 {vdd}", "vrefp vrefp 0 1.0", "vrefn vrefn 0 0.2", "vcm vcm 0 0.6", "vcmi vcmi 0 0.3"]
     if ota == 2:
         L.append("")
@@ -283,17 +322,15 @@ def deck(ota, path):
     rb = {}
     for ph in (1, 2):
         L.append(f"* phase {ph} DC paths and common-mode hold")
-        L.append("* Each network is built once per injection, so one AC sweep gives all four.")
         L.append(f"vsrcp{ph} srcp{ph} 0 dc 0.3")
         L.append(f"vsrcn{ph} srcn{ph} 0 dc 0.3")
         L.append(f"vcf{ph} cmhold{ph} 0 dc 0.4")
         L.append("")
-        for mode in ('vd', 'id', 'vc', 'ic'):
-            L += network(ota, ph, mode)
+        L += network(ota, ph)
         ci = 2500 if ota == 1 else 1000
         crest = {(1, 2): 680, (1, 1): 170, (2, 2): 2750, (2, 1): 170}[(ota, ph)]
         rb[ph] = 1e9 * ci / crest
-    L.append(control(ota, operating_table("xota2vd"), rb))
+    L.append(control(ota, operating_table("xota2"), rb))
     L.append(".end")
     open(path, 'w').write("\n".join(L) + "\n")
 

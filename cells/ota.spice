@@ -43,8 +43,4 @@ xmr vbcm vbcm vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 * PMOS cascode bias
 xmpf vbcp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ copy of xmn, 10 uA
 xmp vbcp vbcp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ about 10 uA/um, leaves 0.19 to 0.26 V across the loads
-
-* output compensation
-xcop outp vss cap_cmim w=12.86u l=12.86u   $ 0.25 pF, holds the OTA2 phase 1 crossover where the phase margin stays above 60 degrees
-xcon outn vss cap_cmim w=12.86u l=12.86u   $ matches xcop
 .ends ota

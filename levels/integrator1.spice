@@ -10,6 +10,8 @@ xdac1 inp inn vrefp vrefn vcm vcmi vgp vgn
 
 * amplifier, the p-side virtual ground feeds the inverting input
 xota vgn vgp i1p i1n cmfb vbcm ib vdd vss ota
+xcop i1p vss cap_cmim w=12.86u l=12.86u   $ 0.25 pF output load, keeps the phase 1 margin of OTA1
+xcon i1n vss cap_cmim w=12.86u l=12.86u   $ matches xcop
 xcmfb i1p i1n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * integrating capacitors, top plate on the virtual ground
