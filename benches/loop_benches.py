@@ -309,7 +309,9 @@ def deck(ota, path):
         L.append("")
         L.append("* Newton from zero wanders among the latch solutions of the 30 comparators and")
         L.append("* falls back to a transient, so every operating point is found by source stepping.")
-        L.append(".option noopiter gminsteps=0")
+        L.append("* The 10 TOhm shunts give the floating latch and tail nodes a DC path. They load")
+        L.append("* the 1 to 6 GOhm DC paths of the bench by under 0.1 %.")
+        L.append(".option noopiter gminsteps=0 rshunt=1e13")
     L += ["", "* supplies and references", "vdd vdd 0 {vdd}", "vrefp vrefp 0 1.0", "vrefn vrefn 0 0.2", "vcm vcm 0 0.6", "vcmi vcmi 0 0.3"]
     if ota == 2:
         L.append("")

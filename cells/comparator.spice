@@ -3,11 +3,14 @@
 * against 3.9 mV um for NMOS, so the same offset needs less than a third of the gate
 * area on the OTA2 outputs. A preamplifier was not used: its own four input devices
 * would need the same area for the same offset, and its 7 devices a comparator would
-* add 105 devices to the whole-circuit transient. Fifteen comparators load each OTA2
-* output with about 0.3 pF, which replaces the OTA2 output capacitor.
+* add 105 devices to the whole-circuit transient, against 4 for the kickback dummies.
+* At tt the 15 comparators load each OTA2 output with about 0.67 pF while they
+* evaluate and 0.46 pF in reset (1 MHz AC of the cell alone, schematic), which
+* replaces the OTA2 output capacitor.
 * Trip-point sigma over the 20 fixed-seed samples of comparator_trip at tt
-* (schematic): 4.9 mV. Of that, the input pairs give about 3.4 mV, the regenerative
-* latch 2.2 mV and the SR latch 1.1 mV (samples with mismatch on one group alone).
+* (schematic): 3.9 mV. Before the dummies were added it was 4.9 mV, of which the input
+* pairs gave about 3.4 mV, the regenerative latch 2.2 mV and the SR latch 1.1 mV
+* (samples with mismatch on one group of devices alone).
 .subckt comparator ip in rp rn clkb q qb vdd vss
 
 * tail switch
@@ -18,6 +21,16 @@ xm1 xa ip tail vdd sg13_lv_pmos w=8u l=0.4u ad=2.72p as=2.72p pd=16.68u ps=16.68
 xm2 xb in tail vdd sg13_lv_pmos w=8u l=0.4u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ matches xm1
 xm3 xb rp tail vdd sg13_lv_pmos w=8u l=0.4u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ equal to the signal pair so the threshold gain is one at every corner
 xm4 xa rn tail vdd sg13_lv_pmos w=8u l=0.4u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ matches xm3
+
+* kickback compensation
+* The input pairs take their channel charge from their gates when the tail rises,
+* which pulled I2 by more than its own differential and the ladder taps by several
+* mV. Every input carries a dummy with source and drain on clkb that gives the same
+* charge back as clkb falls.
+xm21 clkb ip clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u   $ sized by flash_kickback, 0.48 of xm1 left the in-circuit trip points within 3 mV
+xm22 clkb in clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u   $ matches xm21
+xm23 clkb rp clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u   $ matches xm21
+xm24 clkb rn clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u   $ matches xm21
 
 * regenerative latch
 xm5 la lb xa vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ 1 um2, longer devices here and in xm7 raised the offset and the decision time

@@ -7,8 +7,8 @@
 * clock driver
 * The comparators evaluate on a low clkb, so one shared inverter serves all 15
 * rather than one in each cell.
-xclkn clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ 15 tail and reset gates, about 0.3 pF with the route
-xclkp clkb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xclkn clkb clk vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 15 tails, resets and kickback dummies, about 1.4 pF with the route
+xclkp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 cw_clkb clkb vss 20f   $ estimated route along the flash
 
 * comparators

@@ -8,7 +8,7 @@ xdac2 vrefp vrefn vcm topp topn bin0 bin1 bin2 bin3 phi1d phi1db phi2d vdd vss d
 
 * amplifier
 * OTA2 has no output capacitor of its own, because the flash input gates (about
-* 0.3 pF a side) hold its phase 1 crossover.
+* 0.67 pF a side while the flash evaluates) hold its phase 1 crossover.
 xota vgn vgp i2p i2n cmfb vbcm ib vdd vss ota
 xcmfb i2p i2n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
