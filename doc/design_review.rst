@@ -86,7 +86,7 @@ After the first circuit was measured, the plan was changed and read once more ag
      - The DC run took 18.8 CPU minutes and the sine 25.2, so nine transients and start-up came to 190 CPU minutes before the loop benches, extraction and faults, and a two-core machine could not finish CI in 120 minutes.
      - serious
      - Each 120-clock transient is brought to about 12 CPU minutes, the sine record shrinks to 24 + 96 clocks, and the whole sign-off run is held to 180 CPU minutes with each bench's time in the README.
-     - COST_COVERED
+     - The README's cost table, from the final sign-off run, with the CPU time of each bench at each corner.
    * - R13
      - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
      - serious
@@ -101,7 +101,7 @@ After the first circuit was measured, the plan was changed and read once more ag
      - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
      - serious
      - Only the pointer is released through the reset synchroniser. The freeze and ptr_set synchronisers keep sampling during reset, and the README's timing table states the release sequence.
-     - R15_COVERED
+     - ``test_allocation_reset`` with freeze held through reset, and the release sequence in the README's timing section.
    * - R16
      - The 13 mV kickback shift of the trip points raises the 96-clock window error to about 4.25 mV, above the 4 mV agreement row.
      - serious
@@ -125,8 +125,8 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - R17
      - In a 0 V whole-circuit run at tt the ptr outputs read 0, 2, 4, 6, 0, ... because the logic is clocked twice at every phase 1 rise, so the rotation used four of its eight positions while the cosimulation test, clocked by an ideal 0.2 ns edge, passed.
      - serious
-     - R17_FIX
-     - R17_COVERED
+     - The allocation bridge senses every input at one threshold, half the supply, so it never passes the unknown state that Verilog counts as a second rising edge.
+     - ``test_allocation_cosim`` clocked through a 0.30 ns and a 3.0 ns edge (both fail with the old bridge), and the pointer_dc and pointer_sine rows on ``modulator_dc`` and ``modulator_sine``.
    * - R18
      - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.
      - serious
@@ -141,7 +141,7 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
      - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
      - serious
      - The pointer reset is released through a two-flop synchroniser on the phase 1 clock (asynchronous assertion, synchronous release).
-     - C2_COVERED
+     - ``test_allocation_reset``: releases at nine offsets from -60 to +60 ns around the rise, in normal mode and with freeze held through reset (300 checks, of which the old logic fails 36).
    * - C3
      - The start-up bench read 26.8 mV at ff_cold against 25 mV, set by glitches after the phase 1d and phase 2 rises.
      - minor
@@ -155,8 +155,8 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - C5
      - The DC and sine decks repeated the code-sampling loop, and the sine deck wrote its stimulus as literals that copied its parameters.
      - minor
-     - C5_FIX
-     - C5_COVERED
+     - The transient and the code and pointer record are in benches/modulator_run.spice, which both decks include in their control block, and the sine stimulus is written from the deck's own parameters.
+     - ``modulator_dc`` and ``modulator_sine`` in every run, and ``test_sine_tracking``, which takes the record length from the stimulus.
    * - C6
      - The planted OTA fault was caught because three of its four runs gave no value, not because the gain fell below 55 dB.
      - minor
@@ -165,8 +165,8 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - C7
      - int1_settle settled against the value at the end of its own 60 ns phase 2, so a slow tail could hide inside its reference.
      - minor
-     - C7_FIX
-     - C7_COVERED
+     - The phase 2 of the step's clock is held for 240 ns and the run ends there, so the reference is the value at its end and its first 60 ns are a normal phase 2.
+     - ``int1_settle`` in the dac1 configuration, on the extracted DAC1, at every corner.
 
 Second review of the plan
 -------------------------
