@@ -66,12 +66,11 @@ cptr0 ptr0 0 10f
 * 1e-4, with I1 within 0.02 mV and I2 within 0.4 mV, at 40 % of its time points.
 .ic v(xcore.xint1.vgp)=0.3 v(xcore.xint1.vgn)=0.3 v(xcore.xint2.vgp)=0.3 v(xcore.xint2.vgn)=0.3
 
-* Most time points resolved the gate charges of the switches and buffers,
-* which fall under the default chgtol of 10 fC. chgtol = 0.1 pC gave the same
-* 16 codes at tt with I1 within 0.02 mV and I2 within 0.3 mV and half the points,
-* while the integrator charges stay under reltol. At 1 pC the codes changed,
-* and over 120 clocks at tt 0.1 pC moved some 11 and 9 code pairs by one clock.
-.option reltol=1e-3 chgtol=1e-13
+* chgtol stays at its default of 10 fC. At 0.1 pC it halved the time points,
+* but with the flash's PMOS comparators three of eight 120-clock runs left the
+* logic holding a code that its comparator outputs did not give, after which
+* the loop stayed saturated (tt: code 7 from clock 3 on).
+.option reltol=1e-3
 
 * input source impedance
 rinp inp_s inp 100

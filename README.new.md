@@ -1,0 +1,120 @@
+# 4-bit second-order delta-sigma modulator on IHP SG13G2
+
+This IP is the readout converter of a sensor chip. It is a fully differential, second-order, switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built on the IHP SG13G2 kit with sg13_lv transistors, cap_cmim capacitors and rppd resistors. It is specified for 70 dB SNDR in a 125 kHz band at an 8 MHz clock (OSR 32), from 1.08 to 1.32 V and from -40 to 125 C. Full scale is +-0.8 V differential around 0.6 V.
+
+The first integrator's sampling capacitor is also its feedback DAC, split into eight 62.5 fF three-level elements per side. The allocation logic rotates the elements by one position every clock (dynamic barrel shifting), which moves the element mismatch error out of the signal band. A test mode freezes the rotation at a chosen position so that a tester can measure the elements. The DAC array with its switches is drawn, and the whole circuit runs on its extracted netlist.
+
+## Block diagram
+
+```
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
+          |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
+          |   dac1_drive (phase 2d gating)                                       ^                                       v
+          |        ^                                                      bin[3:0] (plain)      15 PMOS-input StrongARM comparators
+          |   p/n/z x 8 (rotated)                                                |              with SR latches on the
+          |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
+          |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
+```
+
+Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2, a2 = 1.25, b2 = 0.5 and a quantizer gain of 4, the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V.
+
+## Results
+
+@RESULTS@
+
+## Using the IP
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`, or `python3` when it is unset), Python 3 with numpy and pytest, and the project's sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the modulator ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not met or not built yet, and the drawn DAC1 ends `SIGNOFF PASS`.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
+| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error and the power (with its four mismatch samples; add `--samples 0` to the `signoff sim` line to leave them out) |
+| `make test` | builds the logic and the layout, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Blocks
+
+Each leaf block is one hand-written subcircuit under `cells/`, with the reason for each device size beside it. The levels above them are plain SPICE files under `levels/`, which the benches include.
+
+| Block | File | Contents | MOSFETs |
+|---|---|---|---|
+| ota | `cells/ota.spice` | folded cascode with a PMOS input pair, regulated NMOS cascodes, PMOS cascode loads, split NMOS sinks of which one part takes the CMFB control, internal biases mirrored from `ib` | 24 |
+| cmfb | `cells/cmfb.spice` | switched-capacitor CMFB, two 50 fF sense and two 50 fF refresh capacitors, eight switches | 12 |
+| bias | `cells/bias.spice` | mirrors of the 10 uA bench current to 30 uA (OTA1) and 20 uA (OTA2) | 3 |
+| dac1 | `cells/dac1.spice`, drawn by `layout/dac1.py` | 16 unit and 2 half-unit capacitors with their input, reference, zero and top-plate switches | 106 |
+| dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
+| dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
+| sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
+| comparator | `cells/comparator.spice` | four-input StrongARM latch with PMOS input pairs, kickback dummies and a NOR SR latch | 25 |
+| ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
+| clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
+| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze and ptr_set through two-flop synchronisers | logic |
+
+The OTA output capacitors are set at the integrator level: OTA1 carries 0.25 pF per output, and OTA2 none, because the flash input gates hold its phase 1 crossover. The flash (`levels/flash.spice`) adds one clock inverter for its 15 comparators. The whole circuit (`levels/modulator_core.spice`) holds 826 MOSFETs. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its inputs pass adc_bridge models with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+
+### Ports of modulator_core
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential input, 0.6 V common mode, +-0.8 V full scale |
+| vrefp, vrefn | in | references, 1.0 V and 0.2 V |
+| ibias | in | bias current, 10 uA into the pin |
+| phi1_in, phi1d_in, phi2_in, phi2d_in | in | non-overlapping phases at 8 MHz |
+| rst_n | in | active-low reset of the pointer, asserted at once and released through a synchroniser |
+| freeze, ptr_set2..0 | in | test mode: freeze high loads ptr_set into the pointer and holds it, two clocks after the change |
+| code3..0 | out | output code |
+| ptr2..0 | out | element pointer |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+### Timing
+
+The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
+
+rst_n clears the pointer at once, and its release reaches the pointer through a two-flop synchroniser on phase 1. The pointer therefore leaves reset at the second phase 1 rise after rst_n rises and first advances at the third. The freeze and ptr_set synchronisers are not reset, so a freeze held through reset loads ptr_set at clock 3, and a change of freeze or ptr_set that clock k samples acts at clock k + 2. If rst_n rises exactly on a phase 1 rise, that rise may or may not count as clock 1.
+
+| Clock n | 1 | 2 | 3 | 4 | n >= 3 |
+|---|---|---|---|---|---|
+| pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
+| pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
+
+## Layout
+
+`layout/dac1.py` draws DAC1 (the array and its switches, not dac1_drive) with klayout.db and the kit's PCells, placed one at a time. The 16 unit and 2 half units sit in an 11 x 4 slot array inside a ring of 26 dummy units, which LVS drops as shorted dummies. Every p unit sits in the left half and every n unit in the right, each point-symmetric to its element's p unit about the array centre, so a linear gradient cancels in every differential element. The half units sit in the centre column. The eight switch tiles and the half tile form one row below the array. Bottom plates drop on Metal4, cross on one Metal3 track each and meet their tile on Metal2, and the top plates are joined on TopMetal1 and carried on TopMetal2 to the top-plate switches above the array, away from the phase lines. `layout/dac1_picture.py` writes the picture below.
+
+![DAC1 layout](doc/dac1_layout.png)
+
+| Figure | Value |
+|---|---|
+| area | 7445.3 um2 (99.35 x 74.94 um) |
+| DRC (kit KLayout deck) | no violations |
+| LVS | 124 devices and 64 ports match |
+| extracted wiring capacitance | 404.5 fF in total, about 23.5 fF on each top plate and 12.6 to 22.9 fF on each bottom plate |
+
+## Benches
+
+Each bench is one plain ngspice deck under `benches/`, fed through real source impedances with real edges, loaded by its next stage and supplied from `{vdd}`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| modulator_dc | whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors | mean_code, dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, points_per_clock |
+| modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors |
+| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the flash with its clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
+| int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
+| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
+| startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
+| comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
+| comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
+| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing | trip9_mv, trip10_mv, trip11_mv |
+
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors and code_errors to zero.
+
+### Noise estimate
+
+ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
+
+## Cost of the sign-off run
+
+@COST@
