@@ -91,12 +91,12 @@ After the first circuit was measured, the plan was changed and read once more ag
      - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
      - serious
      - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it.
-     - R13_COVERED
+     - ``ota2_loop`` at every corner (phase margin 75.4 to 77.5 degrees with no output capacitor of its own), and the integrator levels, which hold OTA1's 0.25 pF.
    * - R14
      - No gating row saw random comparator offsets, so a 15.9 mV comparator and a perfect one gave the same figures.
      - serious
      - A row of the project's own configuration holds the trip-point sigma to 6 mV at tt over 20 samples. The model's four draws at that bound are not built yet.
-     - R14_COVERED
+     - The comparator_offset row on ``comparator_trip`` (3.9 mV over 20 samples at tt).
    * - R15
      - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
      - serious
@@ -130,13 +130,13 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - R18
      - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.
      - serious
-     - R18_FIX
-     - R18_COVERED
+     - The bench builds one network a phase and excites its four injections by alter, finds its operating points by source stepping, and gives floating nodes a 10 TOhm path to ground.
+     - ``ota2_loop`` at every corner, with no transient fallback and a valid swing-end gain (64.8 dB at ss_hot, 71.2 dB at ss_cold).
    * - C1
      - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
      - serious
-     - C1_FIX
-     - C1_COVERED
+     - PMOS input pairs of 8 um by 0.4 um (a third of the NMOS mismatch for the area), kickback dummies at 0.48 of the input devices on all four inputs, and one shared clock inverter for the flash. OTA2 drops its own output capacitor, because the flash gates carry its phase 1 load.
+     - The comparator_offset row on ``comparator_trip`` (3.9 mV over 20 samples at tt, limit 6 mV), ``comparator_check`` (no wrong decision, 4.7 ns at worst), and ``flash_kickback``, which puts the in-circuit trip points within 3 mV of their thresholds (before: up to 16.6 mV).
    * - C2
      - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
      - serious
@@ -160,8 +160,8 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - C6
      - The planted OTA fault was caught because three of its four runs gave no value, not because the gain fell below 55 dB.
      - minor
-     - C6_FIX
-     - C6_COVERED
+     - The fault draws the PMOS cascodes of the OTA as one finger at minimum length instead of eight fingers at 0.5 um.
+     - The [[fault]] entry on ota1_gain: 41.7 to 49.5 dB at the four corners, every run measured.
    * - C7
      - int1_settle settled against the value at the end of its own 60 ns phase 2, so a slow tail could hide inside its reference.
      - minor

@@ -8,7 +8,7 @@ With every phase low at time zero, each switched-capacitor node of both integrat
 
 ## Transient took four times its time-step budget
 
-The first whole-circuit run took 1115 time points a clock at `method=gear reltol=1e-4`, against a budget of 250. Almost every point sat within 3 ns of one of the six phase edges, where the breakpoints of the sources and bridges restart the step at a tenth of the edge. Trapezoidal integration at the default `reltol=1e-3` took 425 points a clock on the same circuit.
+The first whole-circuit runs with the real OTA took 795 time points a clock at `method=gear reltol=1e-4` and about 313 with trapezoidal integration at `reltol=1e-3` (40 clocks at tt, scratch runs of the signoff deck). Almost every point sat within 3 ns of one of the six phase edges. ngspice also lowers trtol from 7 to 1 whenever XSPICE devices are present and ignores `.options trtol`, which is why raising trtol removed under 2 % of the points. `set xtrtol=2` cut a 16-clock run at tt by 20 % with the same codes, I1 within 0.01 mV and I2 within 0.06 mV.
 
 ## d_cosim port wider than 32 bits hung ngspice
 
@@ -28,7 +28,7 @@ With the NAND SR latch wired straight to the StrongARM outputs, the stored state
 
 ## Comparator offset above its target
 
-With 1 um by 0.4 um input devices the trip point has a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), against an aim of 3 mV. Meeting 3 mV needs about 7 um2 a device and 1.2 pF on each OTA2 output instead of 75 fF. The input devices were kept small because the loop shapes quantizer errors by the second-order noise transfer function.
+With 1 um by 0.4 um NMOS input devices the trip point had a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), 0.64 of the 25 mV flash step. The input pairs are now PMOS, whose threshold mismatch is about a third of the NMOS one for the same area, at 8 um by 0.4 um, which gives 3.9 mV. Longer latch devices (2 um by 1 um and 4 um by 1 um) raised the sigma to 8.0 mV and were taken back.
 
 ## Whole circuit stopped on a time step at ss_hot
 
@@ -40,7 +40,7 @@ Started from discharged capacitors with the supply and references stepped to the
 
 ## Comparator kickback moves I2 as the flash decides
 
-At the phase 1 rise the fifteen comparators turn on together, and in the tt DC run I2's common mode fell by 45 mV and its differential value by 5 mV within 1 ns, while the latches decided. Codes 10 and 11 then changed over near 88 mV of I2 instead of the 75 mV threshold. The loop shapes such threshold errors like quantization noise, so the first cut keeps the comparator as it is. The kickback is a candidate for a preamplifier or for input devices behind a cascode in a later revision.
+At the phase 1 rise the fifteen NMOS-input comparators moved I2's common mode by 45 mV and its differential value by 5 mV, and the in-circuit trip points sat 8.9 to 16.6 mV outside their thresholds of 50 to 100 mV. The first PMOS-input flash was far worse, because its large gates took their channel charge from I2 as the clock fell, and code 9 tripped at 164 mV. Four dummy transistors in each comparator, one on each input, now hand that charge back. Dummies on the signal inputs alone still kicked the ladder taps (four wrong decisions in the comparator check), and dummies at 0.68 of the input size moved the trip points 16 to 21 mV inward. At 0.48 the trip points lie within 3 mV of their thresholds (flash_kickback at tt).
 
 ## Plain folded cascode short of the gain row
 
@@ -52,7 +52,7 @@ A single sg13_lv finger 60 um wide carried 0.34 uA instead of 32 uA. The OTA kee
 
 ## OTA2 phase 1 margin below 60 degrees
 
-Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. Each OTA output now carries 0.25 pF to vss, which gives at least 66 degrees at every corner.
+Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. The OTA outputs then carried 0.25 pF each. That capacitor now sits at the integrator level for OTA1 alone, because the PMOS-input flash loads each OTA2 output with 0.40 to 0.73 pF, which gives OTA2 at least 75 degrees at every corner.
 
 ## Start-up common-mode error at ff_cold
 
@@ -65,3 +65,27 @@ The first .noise estimate of the first integrator gave 406 uV sampled in phase 2
 ## Device totals of the noise summary
 
 The per-device totals that ngspice prints for the kit's OSDI devices in the integrated noise plot are the drain noise part scaled by 1e10, while the parts themselves add up to the circuit total. The estimate sums the parts.
+
+## Pointer stepped twice at every clock
+
+The allocation bridge sensed its inputs with two thresholds, 0.35 and 0.65 of the supply, and passed an unknown state while an edge lay between them. Verilog counts both 0 to x and x to 1 as a rising edge, so the buffered phase 1 edge (0.29 ns, 0.094 ns inside the band) clocked the pointer twice and the rotation used only the even positions. The cosimulation test missed it, because its ideal 0.2 ns edge never got a time point inside the band. The bridge now has one threshold at half the supply, and the test is clocked through a 0.30 ns and a 3.0 ns edge, both of which fail with the old bridge.
+
+## Pointer reset released asynchronously
+
+rst_n cleared and released the pointer and the synchronisers directly, so a release near the phase 1 rise could leave the pointer one step off. The pointer's reset is now released through a two-flop synchroniser on phase 1, and the freeze and ptr_set synchronisers are not reset. The Icarus test releases reset at nine offsets around the rise, with and without a freeze held through reset, and the old logic fails 36 of its 300 checks.
+
+## Parameter name taken by a subcircuit
+
+`.param clocks` in the whole-circuit decks collided with the `clocks` subcircuit ("Undefined parameter [clocks]"). The record length is now `clock_count`.
+
+## Logic held codes that its comparators did not give
+
+With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, and a 16-clock check gave the same codes. Over 120 clocks on the PMOS-input flash, three of eight runs then printed clocks whose code was not the number of comparators set. At tt the code stuck at 7 from clock 3 on, and the loop stayed saturated (mean code 7, 300 mV error). d_cosim cannot take back a time step that ngspice abandons, so a comparator edge seen in such a step can leave the logic with a stale input. chgtol is back at its default, and every DC record checks its codes against the comparator outputs (code_dc row).
+
+## OTA2 loop bench on the transient fallback
+
+ota2_loop built each network once per injection, and its operating points fell back to a transient at every corner (517 to 1120 s a corner), with a swing-end hold at ss_cold that did not converge. It now builds one network a phase, excites the four injections by alter, finds the operating points by source stepping and gives floating nodes a 10 TOhm path to ground, which shifts its GOhm DC paths by under 0.1 %. Every corner converges directly. Node sets on the latch nodes of the evaluating comparators did not hold, so in phase 1 they settle at their balance point.
+
+## Planted OTA fault caught without a figure
+
+The first planted OTA fault (cascode gates on the sink bias) was caught because three of its four runs gave no value. Slips of headroom left ff_cold above 55 dB, and a 40 times bias diode gave no values at all. The fault now draws the PMOS cascodes as one minimum-length finger, which measures 41.7 to 49.5 dB at the four corners.
