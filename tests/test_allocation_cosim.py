@@ -52,9 +52,9 @@ def in_intervals(time, intervals):
     return any(start <= time < stop for start, stop in intervals)
 
 
-def ptr_set_at(time):
+def ptr_set_at(time, schedule=PTR_SET):
     value = 0
-    for start, level in PTR_SET:
+    for start, level in schedule:
         if time >= start:
             value = level
     return value
@@ -90,13 +90,6 @@ def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_S
     leaves reset at the second rise after rst_n rises. The freeze and ptr_set
     synchronisers have no reset and sample at every rise.
     """
-    def set_at(moment):
-        value = 0
-        for start, level in ptr_set:
-            if moment >= start:
-                value = level
-        return value
-
     state = {"sync1": 0, "sync2": 0, "freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0}
 
     previous = -1.0
@@ -110,7 +103,7 @@ def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_S
         else:
             state.update(sync2=state["sync1"], sync1=1)
         state.update(freeze2=state["freeze1"], set2=state["set1"])
-        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=set_at(edge))
+        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=ptr_set_at(edge, ptr_set))
         previous = edge
     if any(previous < start <= time for start, _ in reset_low):
         state["ptr"] = 0
