@@ -121,6 +121,8 @@ ctw2n t2n 0 30f
 iib ib 0 {iib}
 rib ib 0 20meg noisy=0
 xota vgn vgp i1p i1n cmfb vbcm ib vdd 0 ota
+xcop i1p 0 cap_cmim w=12.86u l=12.86u
+xcon i1n 0 cap_cmim w=12.86u l=12.86u
 xcmfb i1p i1n cmfb vcm vbcm 0 vdd vdd 0 vdd 0 cmfb
 xcip vgp i1p cap_cmim w=40.77u l=40.77u
 xcin vgn i1n cap_cmim w=40.77u l=40.77u
