@@ -62,11 +62,10 @@ def network(ota, ph):
         L.append(f"vinj{s}{k} oa{s}{k} out{s}{k} dc 0 ac 0")
         L.append(f"iinj{s}{k} 0 out{s}{k} dc 0 ac 0")
     L.append("")
-    if ota == 1:
-        L.append("* output capacitors of the first integrator")
-        L.append(cap(f"xcop{k}", f"oap{k}", "0", 250))
-        L.append(cap(f"xcon{k}", f"oan{k}", "0", 250))
-        L.append("")
+    L.append("* output capacitors of the integrator")
+    L.append(cap(f"xcop{k}", f"oap{k}", "0", 250))
+    L.append(cap(f"xcon{k}", f"oan{k}", "0", 250))
+    L.append("")
     L.append("* integration capacitors")
     L.append(cap(f"xci{k}p", f"outp{k}", f"inn{k}", ci))
     L.append(cap(f"xci{k}n", f"outn{k}", f"inp{k}", ci))
@@ -143,7 +142,7 @@ def network(ota, ph):
             if ph == 2:
                 L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
-        clock = '0' if ph == 1 else 'vdd'
+        clock = 'vdd' if ph == 1 else '0'
         state = 'evaluating' if ph == 1 else 'in reset'
         L.append(f"* flash, clocks {state}")
         if ph == 1:

@@ -90,13 +90,13 @@ After the first circuit was measured, the plan was changed and read once more ag
    * - R13
      - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
      - serious
-     - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it.
-     - ``ota2_loop`` at every corner (phase margin 75.4 to 77.5 degrees with no output capacitor of its own), and the integrator levels, which hold OTA1's 0.25 pF.
+     - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it. With the NMOS comparator both integrators keep 0.25 pF.
+     - ``ota2_loop`` at every corner, with the flash in each phase's clock state, and the integrator levels, which hold each OTA's 0.25 pF.
    * - R14
      - No gating row saw random comparator offsets, so a 15.9 mV comparator and a perfect one gave the same figures.
      - serious
      - A row of the project's own configuration holds the trip-point sigma to 6 mV at tt over 20 samples. The model's four draws at that bound are not built yet.
-     - The comparator_offset row on ``comparator_trip`` (3.9 mV over 20 samples at tt).
+     - The comparator_offset row on ``comparator_trip`` (20 samples at tt), pending at 14.3 mV.
    * - R15
      - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
      - serious
@@ -135,8 +135,8 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - C1
      - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
      - serious
-     - PMOS input pairs of 8 um by 0.4 um (a third of the NMOS mismatch for the area), kickback dummies at 0.48 of the input devices on all four inputs, and one shared clock inverter for the flash. OTA2 drops its own output capacitor, because the flash gates carry its phase 1 load.
-     - The comparator_offset row on ``comparator_trip`` (3.9 mV over 20 samples at tt, limit 6 mV), ``comparator_check`` (no wrong decision, 4.7 ns at worst), and ``flash_kickback``, which puts the in-circuit trip points within 3 mV of their thresholds (before: up to 16.6 mV).
+     - Still open. A comparator with PMOS input pairs of 8 um by 0.4 um, kickback dummies on all four inputs and a shared clock inverter met the row, but three of the eight whole-circuit DC runs failed on it, so the circuit keeps the NMOS comparator until the cause is found.
+     - The comparator_offset row on ``comparator_trip`` (14.3 mV over 20 samples at tt against 6 mV), listed as pending. ``flash_kickback`` measures the in-circuit trip-point shift (8.9 to 16.6 mV with the NMOS comparator, within 3 mV with the PMOS one).
    * - C2
      - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
      - serious

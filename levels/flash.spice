@@ -4,29 +4,22 @@
 .subckt flash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm clk
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss
 
-* clock driver
-* The comparators evaluate on a low clkb, so one shared inverter serves all 15
-* rather than one in each cell.
-xclkn clkb clk vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 15 tails, resets and kickback dummies, about 1.4 pF with the route
-xclkp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-cw_clkb clkb vss 20f   $ estimated route along the flash
-
 * comparators
-xc0 i2p i2n tn7 tp7 clkb therm0 thermb0 vdd vss comparator
-xc1 i2p i2n tn6 tp6 clkb therm1 thermb1 vdd vss comparator
-xc2 i2p i2n tn5 tp5 clkb therm2 thermb2 vdd vss comparator
-xc3 i2p i2n tn4 tp4 clkb therm3 thermb3 vdd vss comparator
-xc4 i2p i2n tn3 tp3 clkb therm4 thermb4 vdd vss comparator
-xc5 i2p i2n tn2 tp2 clkb therm5 thermb5 vdd vss comparator
-xc6 i2p i2n tn1 tp1 clkb therm6 thermb6 vdd vss comparator
-xc7 i2p i2n vcm vcm clkb therm7 thermb7 vdd vss comparator
-xc8 i2p i2n tp1 tn1 clkb therm8 thermb8 vdd vss comparator
-xc9 i2p i2n tp2 tn2 clkb therm9 thermb9 vdd vss comparator
-xc10 i2p i2n tp3 tn3 clkb therm10 thermb10 vdd vss comparator
-xc11 i2p i2n tp4 tn4 clkb therm11 thermb11 vdd vss comparator
-xc12 i2p i2n tp5 tn5 clkb therm12 thermb12 vdd vss comparator
-xc13 i2p i2n tp6 tn6 clkb therm13 thermb13 vdd vss comparator
-xc14 i2p i2n tp7 tn7 clkb therm14 thermb14 vdd vss comparator
+xc0 i2p i2n tn7 tp7 clk therm0 thermb0 vdd vss comparator
+xc1 i2p i2n tn6 tp6 clk therm1 thermb1 vdd vss comparator
+xc2 i2p i2n tn5 tp5 clk therm2 thermb2 vdd vss comparator
+xc3 i2p i2n tn4 tp4 clk therm3 thermb3 vdd vss comparator
+xc4 i2p i2n tn3 tp3 clk therm4 thermb4 vdd vss comparator
+xc5 i2p i2n tn2 tp2 clk therm5 thermb5 vdd vss comparator
+xc6 i2p i2n tn1 tp1 clk therm6 thermb6 vdd vss comparator
+xc7 i2p i2n vcm vcm clk therm7 thermb7 vdd vss comparator
+xc8 i2p i2n tp1 tn1 clk therm8 thermb8 vdd vss comparator
+xc9 i2p i2n tp2 tn2 clk therm9 thermb9 vdd vss comparator
+xc10 i2p i2n tp3 tn3 clk therm10 thermb10 vdd vss comparator
+xc11 i2p i2n tp4 tn4 clk therm11 thermb11 vdd vss comparator
+xc12 i2p i2n tp5 tn5 clk therm12 thermb12 vdd vss comparator
+xc13 i2p i2n tp6 tn6 clk therm13 thermb13 vdd vss comparator
+xc14 i2p i2n tp7 tn7 clk therm14 thermb14 vdd vss comparator
 
 * wiring
 cw_t0 therm0 vss 10f   $ estimated route to the logic

@@ -28,7 +28,7 @@ With the NAND SR latch wired straight to the StrongARM outputs, the stored state
 
 ## Comparator offset above its target
 
-With 1 um by 0.4 um NMOS input devices the trip point had a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), 0.64 of the 25 mV flash step. The input pairs are now PMOS, whose threshold mismatch is about a third of the NMOS one for the same area, at 8 um by 0.4 um, which gives 3.9 mV. Longer latch devices (2 um by 1 um and 4 um by 1 um) raised the sigma to 8.0 mV and were taken back.
+With 1 um by 0.4 um NMOS input devices the trip point has a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), 0.64 of the 25 mV flash step. A comparator with PMOS input pairs of 8 um by 0.4 um (about a third of the NMOS mismatch for the area), kickback dummies on all four inputs and one shared clock inverter gave 3.9 mV, and its kickback left the in-circuit trip points within 3 mV of their thresholds. In the whole circuit, though, three of its eight 120-clock DC runs failed: at ff_cold the code stuck low (mean code 2.6, 735 mV of error, 119 clocks whose code was not the number of comparators set), one tt mismatch sample converted to mean code 11.6 (162 mV) with every code matching its comparators, and ss_cold and another sample showed 3 and 4 such code errors. The cause was not found in the time left, so the flash is back on the NMOS comparator and the offset row stays open. Longer latch devices (2 um by 1 um and 4 um by 1 um) in the PMOS version had raised the sigma to 8.0 mV.
 
 ## Whole circuit stopped on a time step at ss_hot
 
@@ -40,7 +40,7 @@ Started from discharged capacitors with the supply and references stepped to the
 
 ## Comparator kickback moves I2 as the flash decides
 
-At the phase 1 rise the fifteen NMOS-input comparators moved I2's common mode by 45 mV and its differential value by 5 mV, and the in-circuit trip points sat 8.9 to 16.6 mV outside their thresholds of 50 to 100 mV. The first PMOS-input flash was far worse, because its large gates took their channel charge from I2 as the clock fell, and code 9 tripped at 164 mV. Four dummy transistors in each comparator, one on each input, now hand that charge back. Dummies on the signal inputs alone still kicked the ladder taps (four wrong decisions in the comparator check), and dummies at 0.68 of the input size moved the trip points 16 to 21 mV inward. At 0.48 the trip points lie within 3 mV of their thresholds (flash_kickback at tt).
+At the phase 1 rise the fifteen NMOS-input comparators move I2's common mode by 45 mV and its differential value by 5 mV, and the in-circuit trip points sit 8.9 to 16.6 mV outside their thresholds of 50 to 100 mV (flash_kickback at tt). The first PMOS-input flash was far worse, because its large gates took their channel charge from I2 as the clock fell, and code 9 tripped at 164 mV. Four dummy transistors in each comparator, one on each input at 0.48 of the input size, brought the trip points within 3 mV. Dummies on the signal inputs alone still kicked the ladder taps, and dummies at 0.68 moved the trip points 16 to 21 mV inward. That comparator is not in the circuit (see the offset entry).
 
 ## Plain folded cascode short of the gain row
 
@@ -52,7 +52,7 @@ A single sg13_lv finger 60 um wide carried 0.34 uA instead of 32 uA. The OTA kee
 
 ## OTA2 phase 1 margin below 60 degrees
 
-Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. The OTA outputs then carried 0.25 pF each. That capacitor now sits at the integrator level for OTA1 alone, because the PMOS-input flash loads each OTA2 output with 0.40 to 0.73 pF, which gives OTA2 at least 75 degrees at every corner.
+Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. The OTA outputs then carried 0.25 pF each. That capacitor now sits at the integrator level of each OTA, so that a flash with a larger load can take its place at OTA2.
 
 ## Start-up common-mode error at ff_cold
 
@@ -80,7 +80,7 @@ rst_n cleared and released the pointer and the synchronisers directly, so a rele
 
 ## Logic held codes that its comparators did not give
 
-With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, and a 16-clock check gave the same codes. Over 120 clocks on the PMOS-input flash, three of eight runs then printed clocks whose code was not the number of comparators set. At tt the code stuck at 7 from clock 3 on, and the loop stayed saturated (mean code 7, 300 mV error). d_cosim cannot take back a time step that ngspice abandons, so a comparator edge seen in such a step can leave the logic with a stale input. chgtol is back at its default, and every DC record checks its codes against the comparator outputs (code_dc row).
+With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, and a 16-clock check gave the same codes. Over 120 clocks on the PMOS-input flash, three of eight runs then printed clocks whose code was not the number of comparators set. At tt the code stuck at 7 from clock 3 on, and the loop stayed saturated (mean code 7, 300 mV error). d_cosim cannot take back a time step that ngspice abandons, so a comparator edge seen in such a step can leave the logic with a stale input. chgtol is back at its default, and every DC record checks its codes against the comparator outputs (code_dc row). The same flash still failed at the default chgtol (offset entry), so the stale input is not shown to be the only cause.
 
 ## OTA2 loop bench on the transient fallback
 
