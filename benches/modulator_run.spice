@@ -4,9 +4,9 @@
 
 * run the transient
 * XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol is set.
-* xtrtol = 2 gave the same 16 codes as trtol = 1 at tt with I1 within 0.01 mV
-* and I2 within 0.06 mV, with 19 % fewer time points.
-set xtrtol=2
+* xtrtol = 2 took 19 % fewer time points with the same 16 codes at tt, but a
+* 120-clock DC run at tt on the extracted DAC1 then stopped at 11.9 us with
+* "timestep too small", so the transient keeps ngspice's trtol of 1.
 save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.therm4)
 + v(xcore.therm5) v(xcore.therm6) v(xcore.therm7) v(xcore.therm8) v(xcore.therm9)
 + v(xcore.therm10) v(xcore.therm11) v(xcore.therm12) v(xcore.therm13) v(xcore.therm14)

@@ -131,7 +131,7 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
      - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.
      - serious
      - The bench builds one network a phase and excites its four injections by alter, finds its operating points by source stepping, and gives floating nodes a 10 TOhm path to ground.
-     - ``ota2_loop`` at every corner, with no transient fallback and a valid swing-end gain (64.8 dB at ss_hot, 71.2 dB at ss_cold).
+     - ``ota2_loop`` at every corner, with a valid swing-end gain (64.8 dB at ss_hot, 71.2 dB at ss_cold). With the NMOS comparator one of its operating points at tt still falls back to a transient, which stays on the pending list.
    * - C1
      - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
      - serious

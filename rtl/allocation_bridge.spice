@@ -12,11 +12,15 @@
 + vdd vss
 
 * Bridge models
-* One threshold at half the supply, as a CMOS input has. With two thresholds
-* the bridge passes an unknown state while an edge lies between them, and
-* Verilog takes both 0 to x and x to 1 as a rising edge, so a slow phase 1
-* edge clocked the pointer twice.
-.model allocation_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+* The clock has one threshold at half the supply, as a CMOS input has. With
+* two thresholds the bridge passes an unknown state while an edge lies between
+* them, and Verilog takes both 0 to x and x to 1 as a rising edge, so a slow
+* phase 1 edge clocked the pointer twice. The data inputs keep a band between
+* two thresholds: with one threshold a whole-circuit DC run left the logic
+* holding a code that its comparator outputs did not give.
+.model allocation_clock adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=0.1n fall_delay=0.1n
+.model allocation_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 .model allocation_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1e-12 t_rise=0.1n t_fall=0.1n
@@ -28,12 +32,13 @@
 + sim_args=["$ROOT/build/logic/allocation_cosim.vvp"] delay=1n
 
 * Sense inputs
+aclock [ clk ] [ d_clk ] allocation_clock
 ainputs [
-+ clk rst_n freeze ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ rst_n freeze ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + ] [
-+ d_clk d_rst_n d_freeze d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
++ d_rst_n d_freeze d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
 + d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + ] allocation_in

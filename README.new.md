@@ -11,7 +11,7 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
-          |        ^                                                      bin[3:0] (plain)      15 PMOS-input StrongARM comparators
+          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
           |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
@@ -48,12 +48,12 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
-| comparator | `cells/comparator.spice` | four-input StrongARM latch with PMOS input pairs, kickback dummies and a NOR SR latch | 25 |
+| comparator | `cells/comparator.spice` | four-input StrongARM latch with NMOS input pairs and a NAND SR latch | 21 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
 | allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze and ptr_set through two-flop synchronisers | logic |
 
-The OTA output capacitors are set at the integrator level: OTA1 carries 0.25 pF per output, and OTA2 none, because the flash input gates hold its phase 1 crossover. The flash (`levels/flash.spice`) adds one clock inverter for its 15 comparators. The whole circuit (`levels/modulator_core.spice`) holds 826 MOSFETs. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its inputs pass adc_bridge models with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+The OTA output capacitors (0.25 pF per output) are set at the integrator level rather than in the shared ota cell, so that a flash with a larger input load can take the place of OTA2's. The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 315 of them in the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its inputs pass adc_bridge models with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
@@ -101,7 +101,7 @@ Each bench is one plain ngspice deck under `benches/`, fed through real source i
 |---|---|---|
 | modulator_dc | whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors | mean_code, dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, points_per_clock |
 | modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors |
-| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the flash with its clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
+| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
 | int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
 | startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |

@@ -84,8 +84,12 @@ With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, a
 
 ## OTA2 loop bench on the transient fallback
 
-ota2_loop built each network once per injection, and its operating points fell back to a transient at every corner (517 to 1120 s a corner), with a swing-end hold at ss_cold that did not converge. It now builds one network a phase, excites the four injections by alter, finds the operating points by source stepping and gives floating nodes a 10 TOhm path to ground, which shifts its GOhm DC paths by under 0.1 %. Every corner converges directly. Node sets on the latch nodes of the evaluating comparators did not hold, so in phase 1 they settle at their balance point.
+ota2_loop built each network once per injection, and its operating points fell back to a transient at every corner (517 to 1120 s a corner), with a swing-end hold at ss_cold that did not converge. It now builds one network a phase, excites the four injections by alter, finds the operating points by source stepping and gives floating nodes a 10 TOhm path to ground, which shifts its GOhm DC paths by under 0.1 %. With the PMOS-input comparator every corner converged directly. With the NMOS comparator back in the flash, one operating point at tt still falls back to a transient. Node sets on the latch nodes of the evaluating comparators did not hold, so in phase 1 they settle at their balance point.
 
 ## Planted OTA fault caught without a figure
 
 The first planted OTA fault (cascode gates on the sink bias) was caught because three of its four runs gave no value. Slips of headroom left ff_cold above 55 dB, and a 40 times bias diode gave no values at all. The fault now draws the PMOS cascodes as one minimum-length finger, which measures 41.7 to 49.5 dB at the four corners.
+
+## Whole-circuit run stopped on a time step
+
+With `xtrtol = 2` the 120-clock DC run at tt on the extracted DAC1 stopped at 11.9 us with "timestep too small" (time step 6e-21 s, cause unrecorded), and its record after clock 95 was void. The same run at the other corners and samples finished, but tt sample 2 showed one clock whose code was not the number of comparators set, with the clock and the data inputs of the logic sensed at one threshold. The whole-circuit benches are back at ngspice's trtol of 1, and only the clock keeps the single threshold that the pointer needs. The data inputs keep the band between 0.35 and 0.65 of the supply that the first circuit converted with at every corner.
