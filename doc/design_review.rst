@@ -125,7 +125,7 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
    * - R17
      - In a 0 V whole-circuit run at tt the ptr outputs read 0, 2, 4, 6, 0, ... because the logic is clocked twice at every phase 1 rise, so the rotation used four of its eight positions while the cosimulation test, clocked by an ideal 0.2 ns edge, passed.
      - serious
-     - The allocation bridge senses every input at one threshold, half the supply, so it never passes the unknown state that Verilog counts as a second rising edge.
+     - The allocation bridge senses the clock at one threshold, half the supply, so it never passes the unknown state that Verilog counts as a second rising edge. The data inputs keep their band between two thresholds.
      - ``test_allocation_cosim`` clocked through a 0.30 ns and a 3.0 ns edge (both fail with the old bridge), and the pointer_dc and pointer_sine rows on ``modulator_dc`` and ``modulator_sine``.
    * - R18
      - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.

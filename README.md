@@ -2,56 +2,77 @@
 
 This IP is the readout converter of a sensor chip. It is a fully differential, second-order, switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built on the IHP SG13G2 kit with sg13_lv transistors, cap_cmim capacitors and rppd resistors. It is specified for 70 dB SNDR in a 125 kHz band at an 8 MHz clock (OSR 32), from 1.08 to 1.32 V and from -40 to 125 C. Full scale is +-0.8 V differential around 0.6 V.
 
-The first integrator's sampling capacitor is also its feedback DAC, split into eight 62.5 fF three-level elements per side. The allocation logic rotates the elements by one position every clock (dynamic barrel shifting), which moves the element mismatch error out of the signal band. A test mode freezes the rotation at a chosen position so that a tester can measure the elements.
+The first integrator's sampling capacitor is also its feedback DAC, split into eight 62.5 fF three-level elements per side. The allocation logic rotates the elements by one position every clock (dynamic barrel shifting), which moves the element mismatch error out of the signal band. A test mode freezes the rotation at a chosen position so that a tester can measure the elements. The DAC array with its switches is drawn, and the whole circuit runs on its extracted netlist.
 
 ## Block diagram
 
 ```
- inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
-          |        ^                                  |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
-          |        |   half element (31.25 fF, +1) ---+        [DAC2: 4-bit binary, shared top plates]-+            |
-          |        |                                                  ^                                             v
-          |   p/n/z x 8 (rotated)                              bin[3:0] (plain)          15 StrongARM comparators
-          |        |                                                  |                  with SR latches on the
-          |        +---------- allocation logic (SystemVerilog, d_cosim) <--------------- rppd ladder: therm[14:0]
-          |                     pointer, freeze, ptr_set, code[3:0], ptr[2:0]
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
+          |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
+          |   dac1_drive (phase 2d gating)                                       ^                                       v
+          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
+          |   p/n/z x 8 (rotated)                                                |              with SR latches on the
+          |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
+          |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
 ```
 
 Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2, a2 = 1.25, b2 = 0.5 and a quantizer gain of 4, the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V.
 
 ## Results
 
-The table gives each transistor row of the specification at the four corners, from the sign-off run `signoff run signoff/modulator.toml` that `.ci/run` made on a clean clone of commit 9b31206 (`build/signoff/modulator/spec/values.csv`). Every figure comes from the schematic, because no block is drawn yet. The verdict was SIGNOFF OPEN.
+The verdicts and figures below come from the runs that each table names. No sign-off run of the final commit was completed in the development session: the clean-clone `.ci/run` of commit 8c354af ended its DC runs but was stopped before its sine, start-up and comparator runs, because the DC run at tt had stopped on a time step (below). The bench settings were then changed (ngspice's trtol of 1, one bridge threshold on the clock only), so the whole-circuit figures of the final commit come from its own CI run, which had not run when this page was written.
+
+### Drawn DAC1 (extracted)
+
+`signoff run signoff/dac1.toml` in the clean-clone `.ci/run` of commit 8c354af ended SIGNOFF PASS: no DRC violations, an LVS match, the planted layout fault caught by LVS.
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of 96 clocks) | at most 10 | 0 | 1.04 | 0 | 0 |
-| dc_error_mismatch (mV, 4 samples at tt) | at most 10 | 1.04 to 3.13 | | | |
-| power (mW, every bench source) | at most 2.0 | 0.768 | | | |
-| sine_tracking (dB, -3 dBFS at 125 kHz) | at least 40 | 57.2 | | | |
-| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 |
-| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 68.7 | 80.0 |
-| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 |
-| ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 75.0 |
-| ota2_pm (deg) | at least 60 | 67.4 | 68.0 | 68.5 | 66.0 |
-| ota2_cm_pm (deg) | at least 60 | 85.8 | 86.6 | 86.7 | 85.3 |
-| int1_settle (ns to 0.1 %) | at most 50 | 17.9 | 22.5 | 19.7 | 14.6 |
-| startup (mV, worst CM error in clock 40) | at most 25 | 21.5 | 22.4 | 21.9 | 26.8 (missed) |
+| int1_settle (ns to 0.1 %, extracted DAC1) | at most 50 | 17.9 | 22.5 | 23.4 | 14.6 |
+| dac1_area (um2) | reported | 7445 | | | |
 
-The same run gives these figures that no row bounds. The sine record's fitted amplitude is 0.02 dB and its phase 0.02 degrees from the input sine, and an ideal loop with the same coefficients tracks the same sine at 58.3 dB (model, `tests/test_sine_tracking.py`). Power is 0.65 mW at ss_hot, 0.67 mW at ss_cold and 0.90 mW at ff_cold. The settled common-mode error at the end of each phase of clock 40 is 5.8, 5.1, 13.5 and 10.3 mV at tt, ss_hot, ss_cold and ff_cold, so the start-up miss at ff_cold comes from the switching glitch after the phase 1 rise. The OTA gain at the ends of the -3 dBFS swing is lowest at ss_hot, 57.1 dB for OTA1 and 64.8 dB for OTA2. OTA2's swing-end hold does not converge at ss_cold, so its printed 51.3 dB is not valid.
+### Whole circuit (extracted DAC1 in the schematic of the rest)
 
-The rows of the behavioural model, the calibration procedure, the logic bench and the logic flow are not built yet and stand in `signoff/pending`, with the drawn DAC1, the .noise estimate and the datasheet. dc_error and int1_settle are specified on the extracted DAC1 and run on its schematic until it is drawn. The planted OTA fault (`tests/faults/ota_cascode_gate.patch`) failed ota1_gain, as it must.
+From the same `.ci/run` of commit 8c354af, with the whole-circuit benches at `xtrtol = 2`, the setting that was changed afterwards. The run at tt stopped at 11.9 us with "timestep too small" and its record after clock 95 is void, and tt sample 2 had one clock whose code was not the number of comparators set.
+
+| Row | Bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | void (26.0) | 1.04 | 1.04 | 1.04 |
+| dc_error_mismatch (mV, 4 samples at tt) | at most 10 | 1.04, 7.29, 1.04, 2.08 | | | |
+| power (mW, every bench source) | at most 2.0 | 0.768 | 0.653 | 0.672 | 0.903 |
+| pointer_dc (clocks off the release sequence) | 0 | void (25) | 0 | 0 | 0 |
+| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 (samples: 0, 1, 0, 0) |
+
+sine_tracking and pointer_sine were not completed in that run. The time points a clock were 195 (tt, to its stop), 234 (ss_hot), 242 (ss_cold), 261 (ff_cold) and 245 to 253 (samples).
+
+### Blocks (schematic)
+
+| Row | Bound | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 | `.ci/run`, 8c354af |
+| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 72.7 | 80.0 | `.ci/run`, 8c354af |
+| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 | `.ci/run`, 8c354af |
+| ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 | `.ci/run`, 8c354af |
+| ota2_pm (deg) | at least 60 | 69.1 | 69.3 | 70.0 | 68.1 | `.ci/run`, 8c354af |
+| ota2_cm_pm (deg) | at least 60 | 86.8 | 87.4 | 87.6 | 86.5 | `.ci/run`, 8c354af |
+| startup (mV, worst CM error in clock 40) | at most 25 | 15.7 | 15.2 | 21.0 | 22.0 | `signoff sim signoff/modulator.toml startup`, 7fcdaf6 |
+| comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 14.3 (missed) | | | | `signoff sim signoff/modulator.toml comparator_trip --samples 20`, 8c354af |
+| int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 | `signoff sim signoff/modulator.toml int1_noise`, 9546deb |
+
+The OTA gains at the ends of the -3 dBFS swing are 69.9, 57.1, 67.9 and 73.4 dB for OTA1 and 71.5, 64.8, 71.2 and 74.8 dB for OTA2 at tt, ss_hot, ss_cold and ff_cold (OTA2 from `signoff sim signoff/modulator.toml ota2_loop` on 8c354af, whose swing-end holds converged at every corner; one operating point at tt fell back to a transient). The start-up figure includes the switching glitches. The settled common-mode error at the end of each phase of clock 40 is 6.3, 4.9, 13.5 and 11.1 mV. Of the noise estimate, the OTA's share without kT/C is 65.9, 61.5, 43.8 and 85.9 uV, and the switches' kT/C share 32.3, 40.4, 36.1 and 27.2 uV, well above the plan's 30 uV budget for OTA1. With the PMOS-input comparator that was tried (`comparator_trip --samples 20` on 5c57a57), the sigma was 3.9 mV, and the decision at +-2 mV overdrive took 2.5, 4.2, 4.7 and 1.6 ns.
+
+The planted OTA fault (`tests/faults/ota_cascode_length.patch`) gave 47.7, 45.8, 41.7 and 49.5 dB of ota1_gain, every run measured (scratch copy with the patch applied, ota1_loop at four corners).
 
 ## Using the IP
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3 with numpy and pytest, and the project's sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the modulator ends `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not met or not built yet.
-
-Two commands do the set-up and the work:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`, or `python3` when it is unset), Python 3 with numpy and pytest, and the project's sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn DAC1 ended `SIGNOFF PASS` in the last clean-clone run. The modulator cannot pass yet, because the rows and parts in `signoff/pending` are not met or not built, and no complete run of its final commit is on record (see Results).
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the allocation logic and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code, the mean code of clocks 24 to 119, its input-referred error and the power |
-| `make test` | builds the logic, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
+| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error and the power (with its four mismatch samples; add `--samples 0` to the `signoff sim` line to leave them out) |
+| `make test` | builds the logic and the layout, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -64,15 +85,16 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | ota | `cells/ota.spice` | folded cascode with a PMOS input pair, regulated NMOS cascodes, PMOS cascode loads, split NMOS sinks of which one part takes the CMFB control, internal biases mirrored from `ib` | 24 |
 | cmfb | `cells/cmfb.spice` | switched-capacitor CMFB, two 50 fF sense and two 50 fF refresh capacitors, eight switches | 12 |
 | bias | `cells/bias.spice` | mirrors of the 10 uA bench current to 30 uA (OTA1) and 20 uA (OTA2) | 3 |
-| dac1 | `cells/dac1.spice` | eight three-level elements per side with input, reference and zero gates and their phase-2 gating, the half element, and the top-plate switches | 250 |
+| dac1 | `cells/dac1.spice`, drawn by `layout/dac1.py` | 16 unit and 2 half-unit capacitors with their input, reference, zero and top-plate switches | 106 |
+| dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
-| comparator | `cells/comparator.spice` | four-input StrongARM latch and NAND SR latch | 21 |
+| comparator | `cells/comparator.spice` | four-input StrongARM latch with NMOS input pairs and a NAND SR latch | 21 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
-| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with freeze and ptr_set through two-flop synchronisers | logic |
+| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze and ptr_set through two-flop synchronisers | logic |
 
-The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 15 of them comparators of 21 devices each. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its inputs pass adc_bridge models with vdd-referred thresholds, and each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+The OTA output capacitors (0.25 pF per output) are set at the integrator level rather than in the shared ota cell, so that a flash with a larger input load can take the place of OTA2's. The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 315 of them in the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
@@ -82,7 +104,7 @@ The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 15 of them 
 | vrefp, vrefn | in | references, 1.0 V and 0.2 V |
 | ibias | in | bias current, 10 uA into the pin |
 | phi1_in, phi1d_in, phi2_in, phi2d_in | in | non-overlapping phases at 8 MHz |
-| rst_n | in | active-low reset of the pointer and synchronisers |
+| rst_n | in | active-low reset of the pointer, asserted at once and released through a synchroniser |
 | freeze, ptr_set2..0 | in | test mode: freeze high loads ptr_set into the pointer and holds it, two clocks after the change |
 | code3..0 | out | output code |
 | ptr2..0 | out | element pointer |
@@ -90,9 +112,27 @@ The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 15 of them 
 
 ### Timing
 
-The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n is released. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
+The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
 
-After reset the pointer is 0 until the first phase 1 rise, so clock n of a record uses the pointer value n mod 8.
+rst_n clears the pointer at once, and its release reaches the pointer through a two-flop synchroniser on phase 1. The pointer therefore leaves reset at the second phase 1 rise after rst_n rises and first advances at the third. The freeze and ptr_set synchronisers are not reset, so a freeze held through reset loads ptr_set at clock 3, and a change of freeze or ptr_set that clock k samples acts at clock k + 2. If rst_n rises exactly on a phase 1 rise, that rise may or may not count as clock 1.
+
+| Clock n | 1 | 2 | 3 | 4 | n >= 3 |
+|---|---|---|---|---|---|
+| pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
+| pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
+
+## Layout
+
+`layout/dac1.py` draws DAC1 (the array and its switches, not dac1_drive) with klayout.db and the kit's PCells, placed one at a time. The 16 unit and 2 half units sit in an 11 x 4 slot array inside a ring of 26 dummy units, which LVS drops as shorted dummies. Every p unit sits in the left half and every n unit in the right, each point-symmetric to its element's p unit about the array centre, so a linear gradient cancels in every differential element. The half units sit in the centre column. The eight switch tiles and the half tile form one row below the array. Bottom plates drop on Metal4, cross on one Metal3 track each and meet their tile on Metal2, and the top plates are joined on TopMetal1 and carried on TopMetal2 to the top-plate switches above the array, away from the phase lines. `layout/dac1_picture.py` writes the picture below.
+
+![DAC1 layout](doc/dac1_layout.png)
+
+| Figure | Value |
+|---|---|
+| area | 7445.3 um2 (99.35 x 74.94 um) |
+| DRC (kit KLayout deck) | no violations |
+| LVS | 124 devices and 64 ports match |
+| extracted wiring capacitance | 404.5 fF in total, about 23.5 fF on each top plate and 12.6 to 22.9 fF on each bottom plate |
 
 ## Benches
 
@@ -100,17 +140,51 @@ Each bench is one plain ngspice deck under `benches/`, fed through real source i
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | whole circuit with its logic, +0.25 V differential DC, 120 clocks from discharged capacitors | mean_code, dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), points_per_clock |
-| modulator_sine | whole circuit, -3 dBFS sine at 125 kHz, 24 + 128 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg |
-| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
-| int1_settle | first integrator with its switches and the second integrator as load, +0.8 V step with every element at zero | settle_ns to 0.1 % |
+| modulator_dc | whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors | mean_code, dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, points_per_clock |
+| modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors |
+| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
+| int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
+| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
 | startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
+| comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
+| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing | trip9_mv, trip10_mv, trip11_mv |
 
-The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors and code_errors to zero.
 
-## Cost of the whole transient
+### Noise estimate
 
-In the sign-off run above, the 120-clock `modulator_dc` run at tt took 306.5 accepted time points a clock and 1129 s of ngspice analysis time (19 minutes), while eight whole-circuit runs shared the 8 cores. The 152-clock sine run took 321 points a clock and 1511 s. An 8-clock run of the same circuit alone took 2 minutes 11 s for 4210 points, 31 ms a point with 3.5 Newton iterations a point and 86 % of the time in device evaluation. The plan's budget is 250 points a clock and about 14 CPU minutes. The whole sign-off run took 44 minutes on 8 cores.
+ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
-The time step was brought down from 1115 points a clock (`method=gear reltol=1e-4`) to about 310 by trapezoidal integration at `reltol=1e-3`, which gave the same 40 codes with I1 within 0.02 mV and I2 within 0.4 mV. Nearly every remaining point lies within 3 ns of one of the six phase edges, where source and bridge breakpoints restart the step. Raising trtol to 15 or the largest step to 10 ns removed under 2 % of the points. The next saving would have to come from fewer devices, of which the flash holds 315.
+## Cost of the sign-off run
+
+The whole sign-off run is over its budget of 180 CPU minutes. The CPU times below were sampled from the ngspice processes of the clean-clone `.ci/run` of commit 8c354af (one sample every 5 s), with the whole-circuit benches at `xtrtol = 2`. The final commit runs them at ngspice's trtol of 1, which took about 20 % more time points in a 16-clock run at tt, so its DC runs will take longer.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
+|---|---|---|---|---|---|---|
+| modulator_dc (CPU min) | 19.0 (stopped at clock 95) | 21.6 | 24.5 | 25.9 | 23.5, 24.7, 23.9, 24.6 | 187.8 |
+| int1_settle (dac1 configuration) | 3.2 | 3.0 | 3.2 | 3.3 | | 12.7 |
+| ota2_loop | 2.7 | 1.9 | 2.2 | 2.1 | | 9.0 |
+| ota1_loop | 0.6 | 0.5 | 1.0 | 0.7 | | 2.8 |
+| startup (7fcdaf6, four corners at once) | | | | | | 14.5 |
+| int1_noise | | | | | | under 0.5 |
+
+That run was stopped before its sine record, comparator samples and fault runs ended. A 24 + 96-clock sine record took 714 s of analysis at `xtrtol = 2` and chgtol 0.1 pC on the first flash, so at the final settings it can be expected near the DC run's time. Counted with it, the sign-off run comes to about 250 CPU minutes at the settings of 8c354af and more at the final ones. On 8 cores the eight DC runs run at once and take about 26 minutes of wall time, and the dac1 configuration took 3 minutes 50 s. A machine with two cores would not finish CI within 120 minutes, which stays on the pending list.
+
+The whole-circuit transient is where the time goes: 764 MOSFETs, 195 to 261 accepted time points a clock, about 30 of them at each buffered phase edge. The steps that were tried are these, each on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s):
+
+| Change | Points a clock | CPU | Codes | Kept |
+|---|---|---|---|---|
+| `.options klu` | 386 | +4 % | same | no |
+| 1 ns phase-source ramps | 387 | +16 % | same | no |
+| smooth phase sources with no breakpoints | stopped on a time step | | | no |
+| abstol 1e-10 | 388 | -5 % | same | no |
+| largest step 20 ns | 376 | -5 % | same | no |
+| d_cosim delay 0.1 ns | 368 | -12 % | same | no |
+| xtrtol 2 | 313 | -20 % | same | no, a 120-clock run at tt stopped on a time step |
+| xtrtol 3 | 279 | -21 % | same | no |
+| xtrtol 7 | 214 | -36 % | differ | no |
+| chgtol 0.1 pC | 220 | -31 % | same | no, codes off their comparators in 120-clock runs |
+| chgtol 0.1 pC and xtrtol 2 | 193 | -40 % | same | no, as above |
+
+The next saving has to come from the circuit: fewer devices (the flash holds 315 and dac1_drive 144) or a quantizer whose decisions take fewer time points.

@@ -68,7 +68,7 @@ The per-device totals that ngspice prints for the kit's OSDI devices in the inte
 
 ## Pointer stepped twice at every clock
 
-The allocation bridge sensed its inputs with two thresholds, 0.35 and 0.65 of the supply, and passed an unknown state while an edge lay between them. Verilog counts both 0 to x and x to 1 as a rising edge, so the buffered phase 1 edge (0.29 ns, 0.094 ns inside the band) clocked the pointer twice and the rotation used only the even positions. The cosimulation test missed it, because its ideal 0.2 ns edge never got a time point inside the band. The bridge now has one threshold at half the supply, and the test is clocked through a 0.30 ns and a 3.0 ns edge, both of which fail with the old bridge.
+The allocation bridge sensed its inputs with two thresholds, 0.35 and 0.65 of the supply, and passed an unknown state while an edge lay between them. Verilog counts both 0 to x and x to 1 as a rising edge, so the buffered phase 1 edge (0.29 ns, 0.094 ns inside the band) clocked the pointer twice and the rotation used only the even positions. The cosimulation test missed it, because its ideal 0.2 ns edge never got a time point inside the band. The bridge now senses the clock at one threshold at half the supply, and the test is clocked through a 0.30 ns and a 3.0 ns edge, both of which fail with the old bridge.
 
 ## Pointer reset released asynchronously
 
