@@ -60,7 +60,7 @@ sine_tracking and pointer_sine were not completed in that run. The time points a
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 14.3 (missed) | | | | `signoff sim signoff/modulator.toml comparator_trip --samples 20`, 8c354af |
 | int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 | `signoff sim signoff/modulator.toml int1_noise`, 9546deb |
 
-The OTA gains at the ends of the -3 dBFS swing are 69.9, 57.1, 67.9 and 73.4 dB for OTA1 and 71.5, 64.8, 71.2 and 74.8 dB for OTA2 at tt, ss_hot, ss_cold and ff_cold (OTA2 from `signoff sim signoff/modulator.toml ota2_loop` on 8c354af, whose swing-end holds converged at every corner; one operating point at tt fell back to a transient). The start-up figure includes the switching glitches. The settled common-mode error at the end of each phase of clock 40 is 6.3, 4.9, 13.5 and 11.1 mV. Of the noise estimate, the OTA's share without kT/C is 65.9, 61.5, 43.8 and 85.9 uV, and the switches' kT/C share 32.3, 40.4, 36.1 and 27.2 uV, well above the plan's 30 uV budget for OTA1. With the PMOS-input comparator that was tried (`comparator_trip --samples 20` on 5c57a57), the sigma was 3.9 mV, and the decision at +-2 mV overdrive took 2.5, 4.2, 4.7 and 1.6 ns.
+The OTA gains at the ends of the -3 dBFS swing are 69.9, 57.1, 67.9 and 73.4 dB for OTA1 and 71.5, 64.8, 71.2 and 74.8 dB for OTA2 at tt, ss_hot, ss_cold and ff_cold (OTA2 from `signoff sim signoff/modulator.toml ota2_loop` on 8c354af, whose swing-end holds converged at every corner; one operating point at tt fell back to a transient). The start-up figure includes the switching glitches. The settled common-mode error at the end of each phase of clock 40 is 6.3, 4.9, 13.5 and 11.1 mV. Of the noise estimate, the OTA's share without kT/C is 65.9, 61.5, 43.8 and 85.9 uV, well above the plan's 30 uV budget for OTA1, and the switches' kT/C share is 32.3, 40.4, 36.1 and 27.2 uV. With the PMOS-input comparator that was tried (`comparator_trip --samples 20` on 5c57a57), the sigma was 3.9 mV, and the decision at +-2 mV overdrive took 2.5, 4.2, 4.7 and 1.6 ns.
 
 The planted OTA fault (`tests/faults/ota_cascode_length.patch`) gave 47.7, 45.8, 41.7 and 49.5 dB of ota1_gain, every run measured (scratch copy with the patch applied, ota1_loop at four corners).
 
