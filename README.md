@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-The verdicts and figures below come from the runs that each table names. No sign-off run of the final commit was completed in the development session: the clean-clone `.ci/run` of commit 8c354af ended its DC runs but was stopped before its sine, start-up and comparator runs, because the DC run at tt had stopped on a time step (below). The bench settings were then changed (ngspice's trtol of 1, one bridge threshold on the clock only), so the whole-circuit figures of the final commit come from its own CI run, which had not run when this page was written.
+The figures below come from the runs that each table names. No complete sign-off run of the final commit is on record: the clean-clone `.ci/run` of commit 8c354af passed the dac1 configuration and ran every DC run of the modulator, but its DC run at tt stopped on a time step at `xtrtol = 2`, so it was stopped. The whole-circuit benches were then set back to ngspice's trtol of 1, with one bridge threshold on the clock only, and rerun at 98f2271.
 
 ### Drawn DAC1 (extracted)
 
@@ -34,17 +34,18 @@ The verdicts and figures below come from the runs that each table names. No sign
 
 ### Whole circuit (extracted DAC1 in the schematic of the rest)
 
-From the same `.ci/run` of commit 8c354af, with the whole-circuit benches at `xtrtol = 2`, the setting that was changed afterwards. The run at tt stopped at 11.9 us with "timestep too small" and its record after clock 95 is void, and tt sample 2 had one clock whose code was not the number of comparators set.
+From `signoff sim signoff/modulator.toml modulator_dc modulator_sine` on commit 98f2271, whose circuit and benches the final commit keeps. Every run finished, and the cells of each run carry the extracted DAC1.
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | void (26.0) | 1.04 | 1.04 | 1.04 |
-| dc_error_mismatch (mV, 4 samples at tt) | at most 10 | 1.04, 7.29, 1.04, 2.08 | | | |
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 1.04 | 0 | 1.04 | 1.04 |
+| dc_error_mismatch (mV, 4 samples at tt) | at most 10 | 1.04, 3.13, 1.04, 1.04 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.768 | 0.653 | 0.672 | 0.903 |
-| pointer_dc (clocks off the release sequence) | 0 | void (25) | 0 | 0 | 0 |
-| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 (samples: 0, 1, 0, 0) |
+| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 56.6 | | | |
+| pointer_dc and pointer_sine (clocks off the release sequence) | 0 | 0 and 0 | 0 | 0 | 0 |
+| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 (samples: 0) |
 
-sine_tracking and pointer_sine were not completed in that run. The time points a clock were 195 (tt, to its stop), 234 (ss_hot), 242 (ss_cold), 261 (ff_cold) and 245 to 253 (samples).
+The sine record's fitted amplitude is 0.025 dB and its phase 0.097 degrees from the input sine. The runs took 293 to 329 accepted time points a clock. The earlier `.ci/run` of 8c354af at `xtrtol = 2` gave 1.04 mV at ss_hot, ss_cold and ff_cold, a void tt run and one code error in tt sample 2.
 
 ### Blocks (schematic)
 
@@ -158,20 +159,21 @@ ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise
 
 ## Cost of the sign-off run
 
-The whole sign-off run is over its budget of 180 CPU minutes. The CPU times below were sampled from the ngspice processes of the clean-clone `.ci/run` of commit 8c354af (one sample every 5 s), with the whole-circuit benches at `xtrtol = 2`. The final commit runs them at ngspice's trtol of 1, which took about 20 % more time points in a 16-clock run at tt, so its DC runs will take longer.
+The whole sign-off run is over its budget of 180 CPU minutes. The whole-circuit times at the final settings come from ngspice's analysis time in the run of 98f2271 above (nine runs at once on 8 cores). The others were sampled from the ngspice processes of the clean-clone `.ci/run` of commit 8c354af (one sample every 5 s).
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc (CPU min) | 19.0 (stopped at clock 95) | 21.6 | 24.5 | 25.9 | 23.5, 24.7, 23.9, 24.6 | 187.8 |
+| modulator_dc (CPU min, 98f2271) | 32.6 | 30.2 | 33.4 | 34.4 | 31.5, 32.1, 32.0, 32.8 | 259 |
+| modulator_sine (98f2271) | 32.0 | | | | | 32.0 |
 | int1_settle (dac1 configuration) | 3.2 | 3.0 | 3.2 | 3.3 | | 12.7 |
 | ota2_loop | 2.7 | 1.9 | 2.2 | 2.1 | | 9.0 |
 | ota1_loop | 0.6 | 0.5 | 1.0 | 0.7 | | 2.8 |
 | startup (7fcdaf6, four corners at once) | | | | | | 14.5 |
 | int1_noise | | | | | | under 0.5 |
 
-That run was stopped before its sine record, comparator samples and fault runs ended. A 24 + 96-clock sine record took 714 s of analysis at `xtrtol = 2` and chgtol 0.1 pC on the first flash, so at the final settings it can be expected near the DC run's time. Counted with it, the sign-off run comes to about 250 CPU minutes at the settings of 8c354af and more at the final ones. On 8 cores the eight DC runs run at once and take about 26 minutes of wall time, and the dac1 configuration took 3 minutes 50 s. A machine with two cores would not finish CI within 120 minutes, which stays on the pending list.
+The comparator samples and the fault runs add a few minutes more, so the sign-off run comes to about 330 CPU minutes. On 8 cores the eight DC runs and the sine record run at once and take about 35 minutes of wall time, and the dac1 configuration took 3 minutes 50 s. A machine with two cores would not finish CI within 120 minutes, which stays on the pending list.
 
-The whole-circuit transient is where the time goes: 764 MOSFETs, 195 to 261 accepted time points a clock, about 30 of them at each buffered phase edge. The steps that were tried are these, each on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s):
+The whole-circuit transient is where the time goes: 764 MOSFETs, 293 to 329 accepted time points a clock, about 30 of them at each buffered phase edge. The steps that were tried are these, each on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s):
 
 | Change | Points a clock | CPU | Codes | Kept |
 |---|---|---|---|---|
