@@ -15,9 +15,10 @@
 * The clock has one threshold at half the supply, as a CMOS input has. With
 * two thresholds the bridge passes an unknown state while an edge lies between
 * them, and Verilog takes both 0 to x and x to 1 as a rising edge, so a slow
-* phase 1 edge clocked the pointer twice. The data inputs keep a band between
-* two thresholds: with one threshold a whole-circuit DC run left the logic
-* holding a code that its comparator outputs did not give.
+* phase 1 edge clocked the pointer twice. The data inputs keep the band between
+* two thresholds that the first circuit converted with, because one of eight DC
+* runs with one threshold on every input (at xtrtol 2) left the logic holding a
+* code that its comparator outputs did not give.
 .model allocation_clock adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 .model allocation_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
