@@ -1,0 +1,1 @@
+"""Modulator model and test procedure."""

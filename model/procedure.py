@@ -1,0 +1,350 @@
+"""DAC1 element recovery
+
+Run it from the project root on the eight records of one device, in any order:
+
+    python3 -m model.procedure RECORD ... [--output FILE]
+
+Record format
+
+A record holds one DC conversion with the pointer frozen at one position. It is
+a plain text file with a header, a column line and one line per clock:
+
+    # DAC1 frozen-pointer record, device 12, ptr_set 3
+    input_v 0.15
+    clocks 16384
+    clock code ptr
+    1 7 0
+    2 8 0
+    3 9 3
+    ...
+    16384 9 3
+
+Lines that begin with # are comments and are allowed in the header only. The
+header holds two keys, each exactly once and in any order:
+
+    input_v   DC input of the record in volts, differential (decimal number)
+    clocks    number of clock lines that follow (positive integer)
+
+The line "clock code ptr" ends the header. Every line after it holds three
+integers separated by white space: the clock number, the code output (0 to 15)
+and the ptr output (0 to 7) of that clock. Clock 1 is the first phase 1 rise
+after rst_n rises, and the clock numbers run 1, 2, 3 and so on up to the value
+of clocks, with none left out. Blank lines are allowed at the end of the file
+only.
+
+Clocks 1 to 64 are settling clocks. They cover the release sequence (ptr reads
+0 in clocks 1 and 2, and a freeze or ptr_set change that clock k samples acts
+at clock k + 2) and the start of the loop. A freeze held through reset settles
+the pointer at clock 3, and a freeze raised by clock 62 still leaves every
+clock from 65 on at the frozen position. The ptr output must be the same from
+clock 65 to the end of the record, and that value is the record's position.
+A record needs at least 1024 clocks after the settling clocks.
+
+The procedure refuses, with a message and a non-zero exit, a record that
+breaks any rule above, a set that has two records at one position or lacks a
+position, and a usage matrix whose smallest singular value is below 0.3. The
+results are written only when every check has passed, and never over a record.
+
+Results
+
+The element errors are given in % of the mean element and sum to zero. The
+offset is input-referred in mV, such that the DC input plus the offset equals
+the record's mean DAC1 level with a nominal 0.05 V half element, so an error
+of the half element appears in the offset.
+"""
+
+import argparse
+import itertools
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+POSITIONS = 8
+ELEMENTS = 8
+UNIT_VOLTS = 0.1
+HALF_ELEMENT_VOLTS = 0.05
+SETTLING_CLOCKS = 64
+MINIMUM_WINDOW_CLOCKS = 1024
+MINIMUM_SINGULAR_VALUE = 0.3
+COLUMN_LINE = ["clock", "code", "ptr"]
+HEADER_KEYS = ("input_v", "clocks")
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    path: Path
+    input_v: float
+    codes: np.ndarray
+    pointers: np.ndarray
+    position: int = -1
+
+
+@dataclass
+class Recovery:
+    records: list
+    usage: np.ndarray
+    singular_values: np.ndarray
+    errors_pct: np.ndarray
+    offset_mv: float
+
+
+def intermediate_codes():
+    """Three-level codes B_1..B_8 of every output code, one row a code."""
+    table = np.zeros((16, ELEMENTS), dtype=int)
+    for code in range(16):
+        if code >= 9:
+            table[code, : code - 8] = 1
+        elif code <= 7:
+            table[code, : 8 - code] = -1
+    return table
+
+
+def element_levels(codes, pointer):
+    """Level of each element for each clock at a fixed pointer."""
+    table = intermediate_codes()
+    order = [(element + pointer) % ELEMENTS for element in range(ELEMENTS)]
+    return table[codes][:, order]
+
+
+def sinc3_window(length):
+    """Normalised sinc3 weights that fit in the given number of clocks."""
+    box = np.ones(length // 3)
+    weights = np.convolve(np.convolve(box, box), box)
+    weights /= weights.sum()
+    window = np.zeros(length)
+    start = (length - weights.size) // 2
+    window[start : start + weights.size] = weights
+    return window
+
+
+def parse_integers(fields, where):
+    try:
+        return [int(field) for field in fields]
+    except ValueError:
+        raise RecordError(f"{where}: expected integers, found '{' '.join(fields)}'") from None
+
+
+def read_record(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such record") from None
+    except UnicodeDecodeError:
+        raise RecordError(f"{path}: not a text record") from None
+    except OSError as error:
+        raise RecordError(f"{path}: cannot be read ({error.strerror})") from None
+
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+
+    # Read header
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].split() != COLUMN_LINE:
+        fields = lines[index].split()
+        where = f"{path} line {index + 1}"
+        index += 1
+        if not fields:
+            raise RecordError(f"{where}: blank line in the header")
+        if fields[0].startswith("#"):
+            continue
+        if len(fields) == 3 and all(field.lstrip("-").isdigit() for field in fields):
+            raise RecordError(f"{where}: clock line where the header was expected (missing header)")
+        if len(fields) != 2 or fields[0] not in HEADER_KEYS:
+            raise RecordError(f"{where}: expected 'input_v VOLTS' or 'clocks COUNT', found '{' '.join(fields)}'")
+        if fields[0] in header:
+            raise RecordError(f"{where}: {fields[0]} is given twice")
+        header[fields[0]] = (fields[1], where)
+    if index == len(lines):
+        raise RecordError(f"{path}: header has no column line '{' '.join(COLUMN_LINE)}'")
+    index += 1
+
+    for key in HEADER_KEYS:
+        if key not in header:
+            raise RecordError(f"{path}: header lacks {key}")
+
+    # Check header values
+    value, where = header["input_v"]
+    try:
+        input_v = float(value)
+    except ValueError:
+        raise RecordError(f"{where}: input_v '{value}' is not a number") from None
+    if not math.isfinite(input_v):
+        raise RecordError(f"{where}: input_v '{value}' is not a number")
+    value, where = header["clocks"]
+    if not value.isdigit() or int(value) == 0:
+        raise RecordError(f"{where}: clocks '{value}' is not a positive integer")
+    clocks = int(value)
+    if clocks < SETTLING_CLOCKS + MINIMUM_WINDOW_CLOCKS:
+        raise RecordError(f"{where}: {clocks} clocks, at least {SETTLING_CLOCKS + MINIMUM_WINDOW_CLOCKS} are needed")
+
+    # Read clock lines
+    body = lines[index:]
+    if len(body) < clocks:
+        raise RecordError(f"{path}: truncated, {len(body)} of {clocks} clock lines")
+    if len(body) > clocks:
+        raise RecordError(f"{path}: {len(body)} clock lines, the header says {clocks}")
+    rows = [line.split() for line in body]
+    for offset, fields in enumerate(rows):
+        if len(fields) != 3:
+            where = f"{path} line {index + offset + 1}"
+            raise RecordError(f"{where}: expected 3 fields (clock code ptr), found {len(fields)}")
+    try:
+        fields = itertools.chain.from_iterable(rows)
+        samples = np.fromiter(map(int, fields), dtype=int, count=3 * clocks).reshape(clocks, 3)
+    except ValueError:
+        for offset, fields in enumerate(rows):
+            parse_integers(fields, f"{path} line {index + offset + 1}")
+        raise
+
+    # Check clock lines
+    clock_numbers, codes, pointers = samples.T
+    wrong = np.flatnonzero(clock_numbers != np.arange(1, clocks + 1))
+    if wrong.size:
+        first = wrong[0]
+        raise RecordError(f"{path} line {index + first + 1}: clock {clock_numbers[first]} where clock {first + 1} was expected")
+    for name, values, top in (("code", codes, 15), ("ptr", pointers, 7)):
+        wrong = np.flatnonzero((values < 0) | (values > top))
+        if wrong.size:
+            first = wrong[0]
+            raise RecordError(f"{path} line {index + first + 1}: {name} {values[first]} is outside 0 to {top}")
+
+    return Record(path=path, input_v=input_v, codes=codes.copy(), pointers=pointers.copy())
+
+
+def frozen_position(record):
+    settled = record.pointers[SETTLING_CLOCKS:]
+    position = int(settled[0])
+    moved = np.flatnonzero(settled != position)
+    if moved.size:
+        clock = SETTLING_CLOCKS + moved[0] + 1
+        raise RecordError(
+            f"{record.path}: ptr changes from {position} to {settled[moved[0]]} at clock {clock}, "
+            f"after the {SETTLING_CLOCKS} settling clocks"
+        )
+    return position
+
+
+def element_usage(record):
+    """Sinc3-weighted mean level of each element over the settled clocks."""
+    codes = record.codes[SETTLING_CLOCKS:]
+    levels = element_levels(codes, record.position)
+    return sinc3_window(codes.size) @ levels
+
+
+def order_by_position(records):
+    by_position = {}
+    for record in records:
+        record.position = frozen_position(record)
+        if record.position in by_position:
+            raise RecordError(
+                f"{by_position[record.position].path} and {record.path} are both at position {record.position}"
+            )
+        by_position[record.position] = record
+    missing = [position for position in range(POSITIONS) if position not in by_position]
+    if missing:
+        raise RecordError(f"no record at position {', '.join(str(position) for position in missing)}")
+    return [by_position[position] for position in range(POSITIONS)]
+
+
+def recover(records):
+    """Element errors relative to their mean and the offset, from eight records."""
+    records = order_by_position(records)
+    usage = np.array([element_usage(record) for record in records])
+
+    # Refuse ill-conditioned usage
+    singular_values = np.linalg.svd(usage, compute_uv=False)
+    if singular_values.min() < MINIMUM_SINGULAR_VALUE:
+        raise RecordError(
+            f"usage matrix is ill-conditioned, smallest singular value {singular_values.min():.3g} "
+            f"is below {MINIMUM_SINGULAR_VALUE} (use records at +0.15 V, where one element is on)"
+        )
+
+    # Solve errors and constant
+    # The mean DAC1 level of each record equals its input, so
+    # 0.1 V x sum(usage x (1 + error)) + constant = input, with the errors summing to zero.
+    inputs = np.array([record.input_v for record in records])
+    system = np.zeros((POSITIONS + 1, ELEMENTS + 1))
+    system[:POSITIONS, :ELEMENTS] = UNIT_VOLTS * usage
+    system[:POSITIONS, ELEMENTS] = 1.0
+    system[POSITIONS, :ELEMENTS] = 1.0
+    target = np.append(inputs - UNIT_VOLTS * usage.sum(axis=1), 0.0)
+    solution = np.linalg.lstsq(system, target, rcond=None)[0]
+
+    return Recovery(
+        records=records,
+        usage=usage,
+        singular_values=singular_values,
+        errors_pct=100.0 * solution[:ELEMENTS],
+        offset_mv=1e3 * (HALF_ELEMENT_VOLTS - solution[ELEMENTS]),
+    )
+
+
+def format_results(recovery):
+    lines = ["Records", "", "| Position | Input (V) | Record |", "|---|---|---|"]
+    for record in recovery.records:
+        lines.append(f"| {record.position} | {record.input_v:+.4f} | {record.path} |")
+    lines += ["", f"Smallest singular value of the usage matrix: {recovery.singular_values.min():.4f}", ""]
+    lines += ["DAC1 element errors", "", "| Element | Error (% of a unit) |", "|---|---|"]
+    for element, error in enumerate(recovery.errors_pct):
+        lines.append(f"| {element} | {error:+.4f} |")
+    lines += ["", f"Offset (input-referred, mV): {recovery.offset_mv:+.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(arguments):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.procedure",
+        description="Recover the eight DAC1 element errors from frozen-pointer DC records.",
+    )
+    parser.add_argument("records", nargs="+", metavar="RECORD", help="record of one frozen position")
+    parser.add_argument("--output", metavar="FILE", help="also write the results to FILE")
+    options = parser.parse_args(arguments)
+
+    # Refuse an output that is a record
+    if options.output:
+        output = Path(options.output).resolve()
+        if any(Path(name).resolve() == output for name in options.records):
+            raise RecordError(f"{options.output} is one of the records and will not be overwritten")
+
+    # Read records
+    records = []
+    for name in options.records:
+        record = read_record(name)
+        print(f"read {name}: {record.codes.size} clocks at {record.input_v:+.4f} V", flush=True)
+        records.append(record)
+
+    # Solve and report
+    recovery = recover(records)
+    text = format_results(recovery)
+    print()
+    print(text, end="")
+    if options.output:
+        try:
+            Path(options.output).write_text(text)
+        except OSError as error:
+            raise RecordError(f"{options.output}: cannot be written ({error.strerror})") from None
+        print(f"\nwrote {options.output}")
+    return recovery
+
+
+def main(arguments=None):
+    try:
+        run(sys.argv[1:] if arguments is None else arguments)
+    except RecordError as error:
+        print(f"procedure: refused: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
