@@ -35,10 +35,11 @@ only.
 Clocks 1 to 64 are settling clocks. They cover the release sequence (ptr reads
 0 in clocks 1 and 2, and a freeze or ptr_set change that clock k samples acts
 at clock k + 2) and the start of the loop. A freeze held through reset settles
-the pointer at clock 3, and a freeze raised by clock 62 still leaves every
-clock from 65 on at the frozen position. The ptr output must be the same from
-clock 65 to the end of the record, and that value is the record's position.
-A record needs at least 1024 clocks after the settling clocks.
+the pointer at clock 3, and a freeze or ptr_set change that clock 63 or an
+earlier clock samples leaves every clock from 65 on at one position. The ptr
+output must be the same from clock 65 to the end of the record, and that value
+is the record's position. A record needs at least 1024 clocks after the
+settling clocks.
 
 The procedure refuses, with a message and a non-zero exit, a record that
 breaks any rule above, a set that has two records at one position or lacks a

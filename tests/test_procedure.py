@@ -183,7 +183,7 @@ def test_records_out_of_order(sets):
 
 @pytest.mark.parametrize("name, ptr_set, sequence", [
     ("freeze raised after release", 3, {"freeze_clock": 40}),
-    ("ptr_set changed in the last settling clock", 6, {"ptr_set_changes": {62: 3}}),
+    ("ptr_set change acting at the first settled clock", 6, {"ptr_set_changes": {63: 3}}),
 ])
 def test_settling_change_accepted(sets, tmp_path, name, ptr_set, sequence):
     paths = list(sets("alternating", ALTERNATING))
@@ -198,6 +198,14 @@ def test_ptr_change_refused(sets, tmp_path, capsys, change_clock):
     status, message = refusal(paths, capsys)
     assert status != 0
     assert "ptr changes from 3 to 4" in message
+
+
+def test_unfrozen_record_refused(sets, tmp_path, capsys):
+    paths = list(sets("alternating", ALTERNATING))
+    paths[3] = one_record(tmp_path, 3, freeze_clock=10**6)
+    status, message = refusal(paths, capsys)
+    assert status != 0
+    assert "ptr changes from 7 to 0 at clock 66" in message
 
 
 # Conditioning
