@@ -20,7 +20,19 @@ save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
 + v(vdd_src) v(vrefp_s) v(vrefn_s) v(vbias_s) v(inp_s) v(inn_s)
 + i(vsup) i(vrefp_src) i(vrefn_src) i(vbias_sup) i(vinp_src) i(vinn_src)
 + v(phi1_s) v(phi1d_s) v(phi2_s) v(phi2d_s) i(vphi1) i(vphi1d) i(vphi2) i(vphi2d)
++ v(xcore.i1p) v(xcore.i1n) v(xcore.i2p) v(xcore.i2n)
 .include benches/modulator_run.spice
+
+* integrator states that clock 24 starts from, for the model
+let t_start = first_rise + settle_clocks*tclk - 1e-9
+meas tran start_i1p find v(xcore.i1p) at=$&t_start
+meas tran start_i1n find v(xcore.i1n) at=$&t_start
+meas tran start_i2p find v(xcore.i2p) at=$&t_start
+meas tran start_i2n find v(xcore.i2n) at=$&t_start
+let start_i1_v = start_i1p - start_i1n
+let start_i2_v = start_i2p - start_i2n
+echo "start_i1_v = $&start_i1_v"
+echo "start_i2_v = $&start_i2_v"
 
 * mean of clocks 24 to 119 and its input-referred error
 let total = 0

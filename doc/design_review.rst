@@ -36,27 +36,27 @@ The plan was reviewed before any circuit was designed, by three independent read
      - With a1 = 0.25, I1 peaks at 0.754 V at ss_hot and the gain there falls to 40 dB, an unshaped error that the gain row at 0.6 V never sees.
      - serious
      - a1 = 0.2 (CI1 = 2.5 pF, Ca2 = 1.25 pF, a2 = 1.25), peak 0.725 V.
-     - ``ota1_loop`` and ``ota2_loop`` print the gain at both ends of the -3 dBFS swing. The model's use of the gain across the swing is not built yet.
+     - ``ota1_loop`` and ``ota2_loop`` print the gain at both ends of the -3 dBFS swing. The model takes each OTA's gain at 19 output levels from the ``ota_transfer`` block run (``model/blocks.py``) and applies it at every clock.
    * - R6
      - Calibration records at +0.05 V give a usage matrix with a smallest singular value of 0.0034 and element errors 1 to 2 % wrong.
      - serious
      - Records at +0.15 V, position from each record's ptr samples, refusal of a changing ptr and of a singular value below 0.3.
-     - Not built yet: the test procedure and its calibration bench are pending.
+     - ``model/procedure.py`` with ``tests/test_procedure.py`` (a +0.05 V set refused, a ptr change refused), and the ``calibration`` bench on model records at +0.15 V.
    * - R7
      - A 96-clock mean of the noisy model misses the true level by up to 2.1 mV, so two honest runs can differ by 4.2 mV against the 4 mV agreement row.
      - serious
      - The model mean is averaged over 32 seeds.
-     - Not built yet: the model agreement bench is pending.
+     - ``modulator_dc`` runs the model silent from the transistor run's own states (R16), so the seed noise that this finding measured does not enter the agreement figure, and no seed average is needed.
    * - R8
      - A model that falls back to ideal elements when extraction fails reports the ideal 79 dB.
      - serious
      - Element charges come from a block run of this run's netlist, and the model exits non-zero without them.
-     - Not built yet: the model and the drawn DAC1 are pending.
+     - ``model.modulator.Parameters.from_blocks`` refuses a block record with any figure missing, and the ``dac1_elements`` block run reads the element capacitances of this run's netlist (extracted DAC1). ``tests/test_model.py`` removes a figure and expects the refusal.
    * - R9
      - An unclipped model driven at +0.8 V never recovers, its quantizer input reaching 340 V.
      - minor
      - The model clips each integrator at its measured range.
-     - Not built yet: the model is pending.
+     - ``model/modulator.py`` clips each integrator at the range of the ``ota_transfer`` block run.
    * - R10
      - 13 whole-circuit runs, a fault aimed at dc_error and an unmeasured point density could take CI past its time-out.
      - serious
@@ -95,8 +95,8 @@ After the first circuit was measured, the plan was changed and read once more ag
    * - R14
      - No gating row saw random comparator offsets, so a 15.9 mV comparator and a perfect one gave the same figures.
      - serious
-     - A row of the project's own configuration holds the trip-point sigma to 6 mV at tt over 20 samples. The model's four draws at that bound are not built yet.
-     - The comparator_offset row on ``comparator_trip`` (20 samples at tt), pending at 14.3 mV.
+     - A row of the project's own configuration holds the trip-point sigma to 6 mV at tt over 20 samples, and model_sndr adds fifteen fixed-seed trip-point errors at that bound in four draws and reports the worst.
+     - The comparator_offset row on ``comparator_trip`` (20 samples at tt) and ``model_sndr`` (four draws at 6 mV on the trip points of the ``flash_trip`` block run).
    * - R15
      - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
      - serious
@@ -106,7 +106,7 @@ After the first circuit was measured, the plan was changed and read once more ag
      - The 13 mV kickback shift of the trip points raises the 96-clock window error to about 4.25 mV, above the 4 mV agreement row.
      - serious
      - The DC bench runs the model silent with this corner's trip points, started from the transistor run's integrator states at clock 24.
-     - Not built yet: the model and its agreement figure are pending.
+     - ``modulator_dc`` (command): its agreement_mv compares the transistor and model means over clocks 24 to 119, listed in as_printed.
 
 Review of the first circuit
 ---------------------------
@@ -171,7 +171,7 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification worked two cases through the model. Both held, and both fall on the model, which is not built yet. Their rules stand in the model's entry of the pending list.
+A second reading of the plan and the specification worked two cases through the model. Both held, and the model follows both rules.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +186,9 @@ A second reading of the plan and the specification worked two cases through the 
      - The model's SNDR counted kT/C noise but not the OTA's, so a circuit whose OTA1 noise alone takes the total past 126 uV could print a passing model_sndr. The .noise estimate now gives 44 to 86 uV for the OTA's in-band share, well above the 30 uV of the plan's budget.
      - serious
      - model_sndr adds the same corner's ota_noise_uv (the OTA's share without kT/C) to its input noise, exits non-zero when it is missing, and says that its SNDR includes an estimate.
-     - Not built yet: the model is pending. ``int1_noise`` prints ota_noise_uv at every corner.
+     - ``model_sndr`` at every corner, on the ``int1_noise`` block run of the same corner. ``tests/test_model.py`` checks the input noise against kT/C and the OTA figure, and that a record without ota_noise_uv is refused.
    * - S2
      - With no tone frequency given, any tone above 41.7 kHz puts the third harmonic out of band, so a 45 dB swing-end gain could pass at 60 or 125 kHz and miss 70 dB at 20 kHz.
      - serious
      - model_sndr runs two coherent tones at -3 dBFS, one below 25 kHz so that the third and fifth harmonics are in band and one near 120 kHz, counts every in-band harmonic as distortion and reports the worse tone.
-     - Not built yet: the model is pending.
+     - ``model_sndr`` at every corner (tones near 20.1 and 120.0 kHz, 65536 clocks, Hann window). ``tests/test_model.py`` checks that harmonics count as distortion.

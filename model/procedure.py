@@ -290,6 +290,14 @@ def recover(records):
     )
 
 
+def write_record(path, input_v, codes, pointers, comment="DAC1 frozen-pointer record"):
+    """Write one record in the tester's format."""
+    lines = [f"# {comment}", f"input_v {input_v}", f"clocks {len(codes)}", " ".join(COLUMN_LINE)]
+    lines += [f"{clock} {code} {pointer}" for clock, (code, pointer) in enumerate(zip(codes, pointers), 1)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 def format_results(recovery):
     lines = ["Records", "", "| Position | Input (V) | Record |", "|---|---|---|"]
     for record in recovery.records:

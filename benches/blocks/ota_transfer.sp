@@ -1,0 +1,100 @@
+OTA open-loop transfer
+* Each OTA runs open loop from its bias branch, inputs at vcmi, with its
+* switched-capacitor CMFB frozen in phase 1 and the control held through
+* 1 GOhm at the level that centres the output common mode. The driver takes
+* the gain at each output level and the clipping range from the DC sweep.
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.6
+vbias_sup vbias_s 0 {vdd}
+ibias_src vbias_s ibias 10u
+rbias vbias_s ibias 10Meg
+xbias ibias ib1 ib2 vdd 0 bias
+
+* OTA1
+vin1 d1 0 0
+ein1p inp1 vcmi1 d1 0 0.5
+ein1n inn1 vcmi1 d1 0 -0.5
+vcmi1 vcmi1 0 0.3
+xota1 inp1 inn1 o1p o1n cmfb1 vbcm1 ib1 vdd 0 ota
+xcmfb1 o1p o1n cmfb1 vcm vbcm1 vdd 0 0 vdd vdd 0 cmfb
+vcf1 hold1 0 dc 0.4
+rcf1 hold1 cmfb1 1g
+
+* OTA2
+vin2 d2 0 0
+ein2p inp2 vcmi2 d2 0 0.5
+ein2n inn2 vcmi2 d2 0 -0.5
+vcmi2 vcmi2 0 0.3
+xota2 inp2 inn2 o2p o2n cmfb2 vbcm2 ib2 vdd 0 ota
+xcmfb2 o2p o2n cmfb2 vcm vbcm2 vdd 0 0 vdd vdd 0 cmfb
+vcf2 hold2 0 dc 0.4
+rcf2 hold2 cmfb2 1g
+
+.control
+set noaskquit
+
+* centre both output common modes by bisection on the held controls
+set lo1 = 0.05
+set hi1 = 1.0
+set lo2 = 0.05
+set hi2 = 1.0
+repeat 24
+  let mid = ($lo1 + $hi1)/2
+  set mid1 = "$&mid"
+  let mid = ($lo2 + $hi2)/2
+  set mid2 = "$&mid"
+  alter vcf1 dc = $mid1
+  alter vcf2 dc = $mid2
+  op
+  if (v(o1p) + v(o1n))/2 > 0.6
+    set lo1 = $mid1
+  else
+    set hi1 = $mid1
+  end
+  if (v(o2p) + v(o2n))/2 > 0.6
+    set lo2 = $mid2
+  else
+    set hi2 = $mid2
+  end
+end
+
+* find the input offsets by bisection on the output difference
+set alo1 = -0.01
+set ahi1 = 0.01
+set alo2 = -0.01
+set ahi2 = 0.01
+repeat 30
+  let mid = ($alo1 + $ahi1)/2
+  set amid1 = "$&mid"
+  let mid = ($alo2 + $ahi2)/2
+  set amid2 = "$&mid"
+  alter vin1 dc = $amid1
+  alter vin2 dc = $amid2
+  op
+  if v(o1p) - v(o1n) > 0
+    set ahi1 = $amid1
+  else
+    set alo1 = $amid1
+  end
+  if v(o2p) - v(o2n) > 0
+    set ahi2 = $amid2
+  else
+    set alo2 = $amid2
+  end
+end
+echo "offset1_v = $amid1"
+echo "offset2_v = $amid2"
+
+* sweep each input 2 mV either side of its offset
+let start = $amid1 - 2e-3
+let stop = $amid1 + 2e-3
+dc vin1 $&start $&stop 2e-6
+let out1 = v(o1p) - v(o1n)
+wrdata ota1_transfer.txt out1
+let start = $amid2 - 2e-3
+let stop = $amid2 + 2e-3
+dc vin2 $&start $&stop 2e-6
+let out2 = v(o2p) - v(o2n)
+wrdata ota2_transfer.txt out2
+.endc

@@ -1,0 +1,102 @@
+"""Whole-circuit DC record on transistors, and the model's mean code from the same start."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+from model.modulator import ModelError, Parameters, simulate  # noqa: E402
+
+DECK = ROOT / "benches" / "modulator_dc.sp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SETTLE_CLOCKS = 24
+CLOCKS = 120
+INPUT_V = 0.25
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise ModelError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def inline(path, depth=0):
+    """Deck text with the project's include files written out and $ROOT replaced."""
+    if depth > 8:
+        raise ModelError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
+
+
+def transistor_run(folder):
+    """Run the DC deck after this corner's header and netlist. Returns its printed figures and codes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = inline(DECK).partition("\n")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    (folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    print(f"transistor run in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if blocks.ERROR_LINE.search(line)]
+    if done.returncode != 0 or errors:
+        raise ModelError(f"the transistor run failed: {'; '.join(errors[:3]) or done.returncode} (see {folder / 'run.log'})")
+    values = {name: value for name, value in VALUE.findall(log)}
+    needed = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "start_i1_v", "start_i2_v", "mean_code"]
+    if missing := [name for name in needed if name not in values]:
+        raise ModelError(f"the transistor run printed no {', '.join(missing)}")
+    codes = re.search(r'clock codes: "?([-\d. ]+)"?', log)
+    if not codes:
+        raise ModelError("the transistor run printed no clock codes")
+    codes = [float(word) for word in codes[1].split()]
+    if len(codes) != CLOCKS:
+        raise ModelError(f"the transistor run printed {len(codes)} codes, not {CLOCKS}")
+    for line in log.splitlines():
+        if line.startswith(("clock codes", "clock pointers", "supply power", "points_per_clock")):
+            print(line)
+    return values, codes
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    values, codes = transistor_run(folder / "transistors")
+    for name in ("dc_error_mv", "power_mw", "code_errors", "pointer_errors"):
+        print(f"{name} = {values[name]}", flush=True)
+
+    # The agreement row is judged at the corners, so a mismatch sample runs the transistors alone
+    corner = environment("SIGNOFF_CORNER")
+    if os.environ.get("SIGNOFF_SEED"):
+        print("mismatch sample: the model is run at the corners only")
+        return
+
+    # model from the transistor run's own states at clock 24, silent as the transistors are
+    record = blocks.cached(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), corner)
+    parameters = Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), corner)
+    start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
+    model = simulate(parameters, np.full(CLOCKS - SETTLE_CLOCKS, INPUT_V), noise=False,
+                     start=start, first_clock=SETTLE_CLOCKS)
+    transistor_mean = float(np.mean(codes[SETTLE_CLOCKS:]))
+    model_mean = float(np.mean(model.codes))
+    print(f"model codes: {' '.join(str(code) for code in model.codes)}")
+    print(f"mean code over clocks {SETTLE_CLOCKS} to {CLOCKS - 1}: transistors {transistor_mean:.4f}, "
+          f"model {model_mean:.4f}")
+    print(f"agreement_mv = {abs(model_mean - transistor_mean) * 100:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, blocks.BlockError) as error:
+        print(f"modulator_dc: {error}", file=sys.stderr)
+        sys.exit(1)

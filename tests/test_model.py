@@ -1,0 +1,220 @@
+"""Behavioural model, its spectrum figures and its block-run parsers."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, spectrum  # noqa: E402
+from model.modulator import Integrator, ModelError, Parameters, simulate  # noqa: E402
+
+LENGTH = 65536
+
+
+def ideal_parameters(element_errors=None):
+    """The plan's coefficients with equal elements, infinite gain and no noise."""
+    perfect = Integrator(0.0, [-1.0, 1.0], [1e12, 1e12], (-10.0, 10.0), 1e-12, 1e12)
+    elements = 0.02 * (1 + np.asarray(element_errors if element_errors is not None else np.zeros(8)))
+    return Parameters(0.2, -0.01, list(elements), list(elements), 1.25, 0.375,
+                      [0.05 * 2 ** bit for bit in range(4)], [(k - 7) * 0.025 for k in range(15)],
+                      perfect, perfect, 0.0)
+
+
+def block_record():
+    return {
+        "elements": {"p_f": [62.5e-15] * 8, "n_f": [62.5e-15] * 8, "baseline_p_f": 31.25e-15, "baseline_n_f": 31.25e-15},
+        "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_plus_v": 0.02, "element_minus_v": 0.02,
+                 "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
+                 "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},
+        "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
+        "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
+        "trips_v": [(k - 7) * 0.025 for k in range(15)],
+        "noise": {"ota_noise_uv": 50.0, "noise_uv": 70.0},
+    }
+
+
+def test_dc_mean_follows_the_input():
+    print("ideal loop at +0.25 V and -0.13 V")
+    for level in (0.25, -0.13):
+        record = simulate(ideal_parameters(), np.full(2048, level), noise=False)
+        mean = float(np.mean(record.levels_v[24:]))
+        print(f"  input {level:+.3f} V, mean level {mean:+.5f} V")
+        assert abs(mean - level) < 1e-3
+
+
+def test_ideal_sqnr_against_the_difference_equations():
+    print("ideal loop at -3 dBFS")
+    for frequency in (20e3, 120e3):
+        bin_number = spectrum.coherent_bin(frequency, LENGTH)
+        inputs = spectrum.tone(0.8 * 10 ** (-3 / 20), bin_number, LENGTH)
+        record = simulate(ideal_parameters(), inputs, noise=False)
+        sqnr = spectrum.sndr_db(record.levels_v, bin_number)
+        print(f"  tone bin {bin_number}: SQNR {sqnr:.2f} dB")
+        assert 83 < sqnr < 88
+
+
+def test_one_element_error_doubled_doubles_its_noise():
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    inputs = spectrum.tone(0.5, bin_number, LENGTH)
+    single = np.zeros(8)
+    single[3] = 0.002
+    rms = []
+    for errors in (single, 2 * single):
+        record = simulate(ideal_parameters(errors), inputs, noise=False, frozen=0)
+        rms.append(spectrum.in_band_rms(record.element_error_v))
+        print(f"element 3 at {errors[3] * 100:.2f} %: in-band element error {rms[-1] * 1e6:.2f} uV")
+    assert 1.8 < rms[1] / rms[0] < 2.2
+
+
+def test_rotation_moves_element_error_out_of_band():
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    inputs = spectrum.tone(0.5, bin_number, LENGTH)
+    errors = np.array([0.3, -0.2, 0.1, -0.4, 0.25, 0.05, -0.15, 0.05]) / 100
+    rotating = simulate(ideal_parameters(errors), inputs, noise=False)
+    frozen = simulate(ideal_parameters(errors), inputs, noise=False, frozen=0)
+    suppression = 20 * np.log10(spectrum.in_band_rms(frozen.element_error_v) / spectrum.in_band_rms(rotating.element_error_v))
+    print(f"rotation against frozen: {suppression:.1f} dB")
+    assert suppression > 10
+
+
+def test_block_record_gives_parameters_and_a_missing_figure_fails():
+    parameters = Parameters.from_blocks(block_record(), 27.0)
+    print(f"input noise {parameters.input_noise_v * 1e6:.1f} uV a clock")
+    # kT/C of 0.53 pF at 300 K and 50 uV in band at OSR 32
+    expected = np.sqrt(4 * 1.380649e-23 * 300.15 / 0.53125e-12 + (50e-6) ** 2 * 32)
+    assert parameters.input_noise_v == pytest.approx(expected, rel=1e-6)
+    for group, name in (("noise", "ota_noise_uv"), ("loop", "tau1_s"), ("elements", "p_f")):
+        record = block_record()
+        del record[group][name]
+        with pytest.raises(ModelError, match=name):
+            Parameters.from_blocks(record, 27.0)
+    record = block_record()
+    record["trips_v"] = record["trips_v"][:14]
+    with pytest.raises(ModelError, match="trips_v"):
+        Parameters.from_blocks(record, 27.0)
+
+
+def test_bench_without_its_corner_exits_non_zero(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    for bench in ("model_sndr.py", "calibration.py", "modulator_dc.py"):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=tmp_path,
+                              capture_output=True, text=True, env=environment)
+        print(f"{bench}: exit {done.returncode}, {done.stderr.strip()}")
+        assert done.returncode != 0
+        assert "is not set" in done.stderr
+
+
+def test_sndr_of_a_tone_with_known_noise():
+    rng = np.random.default_rng(3)
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    signal = spectrum.tone(0.5, bin_number, LENGTH)
+    noise = rng.normal(0.0, 1e-3, LENGTH)
+    # white noise of 1 mV rms puts 1/32 of its power in band
+    expected = 10 * np.log10(0.5 ** 2 / 2 / (1e-6 / 32))
+    measured = spectrum.sndr_db(signal + noise, bin_number)
+    print(f"SNDR {measured:.2f} dB against {expected:.2f} dB")
+    assert measured == pytest.approx(expected, abs=0.3)
+    assert spectrum.sndr_db(signal + 2 * noise, bin_number) == pytest.approx(expected - 6.02, abs=0.3)
+    assert spectrum.in_band_rms(noise) == pytest.approx(1e-3 / np.sqrt(32), rel=0.05)
+
+
+def test_harmonics_count_as_distortion():
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    signal = spectrum.tone(0.5, bin_number, LENGTH)
+    third = spectrum.tone(0.5e-3, 3 * bin_number, LENGTH)
+    fifth = spectrum.tone(0.5e-3, 5 * bin_number, LENGTH)
+    measured = spectrum.sndr_db(signal + third + fifth, bin_number)
+    print(f"two harmonics at -60 dBc: SNDR {measured:.2f} dB")
+    assert measured == pytest.approx(60 - 10 * np.log10(2), abs=0.2)
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(signal, 2000)
+
+
+def test_element_capacitances_parse_and_refuse():
+    lines = ["baseline cp_f = 3.0E-14", "baseline cn_f = 3.1E-14"]
+    for element in range(8):
+        lines += [f"element {element} cp_f = {9.3e-14 + element * 1e-17:.6E}", f"element {element} cn_f = 9.4E-14"]
+    found = blocks.element_capacitances("\n".join(lines))
+    print(found)
+    assert found["p_f"][7] == pytest.approx(6.3e-14 + 7e-17)
+    assert found["n_f"][0] == pytest.approx(6.3e-14)
+    with pytest.raises(blocks.BlockError, match=r"\[5\]"):
+        blocks.element_capacitances("\n".join(line for line in lines if not line.startswith("element 5 cn")))
+    with pytest.raises(blocks.BlockError, match="no capacitance"):
+        blocks.element_capacitances("\n".join(lines).replace("element 2 cp_f = 9.302", "element 2 cp_f = 2.902"))
+
+
+def test_settling_time_constant_and_slope():
+    time = np.linspace(0, 60e-9, 6001)
+    for tau in (3e-9, 6e-9):
+        values = 0.1 * (1 - np.exp(-time / tau))
+        found, slope = blocks.settling(time, values, 0.0, 60e-9)
+        print(f"tau {tau * 1e9:.1f} ns found {found * 1e9:.3f} ns, slope {slope:.3g} V/s")
+        assert found == pytest.approx(tau, rel=0.02)
+        assert slope == pytest.approx(0.1 / tau, rel=0.02)
+    falling = -0.1 * (1 - np.exp(-time / 3e-9))
+    assert blocks.settling(time, falling, 0.0, 60e-9)[0] == pytest.approx(3e-9, rel=0.02)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(time, np.zeros_like(time), 0.0, 60e-9)
+
+
+def test_ota_transfer_gain_and_clipping():
+    inputs = np.linspace(-2e-3, 2e-3, 2001)
+    outputs = 0.7 * np.tanh(inputs * 3000 / 0.7)
+    found = blocks.ota_transfer(np.column_stack([inputs, outputs]))
+    middle = found["gains"][len(found["gains"]) // 2]
+    print(f"gain at the centre {middle:.1f}, clip {found['clip_v']}")
+    assert middle == pytest.approx(3000, rel=0.01)
+    assert found["clip_v"][1] == pytest.approx(0.7, rel=0.01)
+    assert found["gains"][0] < 0.5 * middle
+    with pytest.raises(blocks.BlockError):
+        blocks.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1)]))
+
+
+def synthetic_trip_table(trips):
+    levels = blocks.trip_schedule()
+    rows = []
+    for clock, level in enumerate(levels):
+        rise = blocks.FIRST_RISE_S + clock * blocks.CLOCK_S
+        for time in (rise - 62e-9, rise + 10e-9, rise + 50e-9):
+            decided = [1.2 if level > trip else 0.0 for trip in trips]
+            row = [time, level]
+            for value in decided + [1.2]:
+                row += [time, value]
+            rows.append(row)
+    # the level moves in phase 2, so the rows just before each rise hold it
+    return np.array(rows)
+
+
+def test_trip_points_from_a_sweep():
+    trips = [(k - 7) * 0.03 + 0.001 for k in range(15)]
+    found = blocks.trip_points(synthetic_trip_table(trips), blocks.trip_schedule())
+    print(np.round(np.array(found) * 1e3, 2))
+    assert np.allclose(found, trips, atol=blocks.TRIP_STEP_V / 2 + 1e-9)
+    outside = [(k - 7) * 0.04 for k in range(15)]
+    with pytest.raises(blocks.BlockError, match="comparator 0"):
+        blocks.trip_points(synthetic_trip_table(outside), blocks.trip_schedule())
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1 x\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(garbled, 2)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("0 1\n1 2\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(narrow, 4)
+
+
+if __name__ == "__main__":
+    raise SystemExit(pytest.main([__file__, "-s", "-v"]))

@@ -1,0 +1,97 @@
+# 4-bit second-order delta-sigma modulator, IHP SG13G2
+
+The modulator converts a differential input of +-0.8 V around 0.6 V into a 4-bit code at 8 MHz for a 125 kHz signal band (OSR 32). It is a fully differential, second-order switched-capacitor loop with a 15-comparator flash quantizer. The first integrator's sampling capacitor is its feedback DAC, eight three-level elements of 62.5 fF per side whose assignment rotates by one position every clock (dynamic barrel shifting), so the element mismatch error is moved out of the band. A test mode freezes the rotation so that a tester can measure the eight elements. The IP runs from 1.08 to 1.32 V between -40 and 125 C.
+
+You integrate the IP as `levels/modulator_core.spice` with the leaf cells under `cells/`, the allocation logic `rtl/allocation.sv`, and the drawn DAC1 (`layout/dac1.py`). The code stream is decimated outside the IP.
+
+## Block diagram
+
+```
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
+          |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
+          |   dac1_drive (phase 2d gating)                                       ^                                       v
+          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
+          |   p/n/z x 8 (rotated)                                                |              with SR latches on the
+          |        +---------- allocation logic (SystemVerilog) <---------------------------------- rppd ladder: therm[14:0]
+          |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
+```
+
+The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V. The signal transfer function is z^-2 and the noise transfer function (1 - z^-1)^2.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | analog in | differential input, 0.6 V common mode, +-0.8 V full scale, sampled at the end of phase 1 |
+| vrefp, vrefn | analog in | references, 1.0 V and 0.2 V, each from a source of at most 10 Ohm |
+| ibias | analog in | bias current, 10 uA into the pin |
+| phi1_in, phi1d_in, phi2_in, phi2d_in | clock in | four non-overlapping phases at 8 MHz (see Timing) |
+| rst_n | digital in | active-low reset of the element pointer |
+| code3..code0 | digital out | output code, valid from 30 ns after each phase 1 rise to the next rise |
+| ptr2..ptr0 | digital out | element pointer of the current clock |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+### Test-mode pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| freeze | digital in | high: the pointer loads ptr_set and holds it; passes a two-flop synchroniser |
+| ptr_set2..ptr_set0 | digital in | frozen pointer position 0 to 7; passes a two-flop synchroniser |
+
+## Timing
+
+The phases come from the host with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1. Phase 2 and phase 2d follow 2.5 ns after phase 1 falls in the same pattern.
+
+| Event (ns from the phase 1 rise) | Action |
+|---|---|
+| 0 | the comparators decide on I2, the pointer register advances |
+| 0 to 8 | the StrongARM latches decide, the SR latches update therm[14:0] |
+| 8 to 30 | the logic settles the DAC controls and code[3:0] |
+| 0 to 60 | DAC1 and Ca2 sample, the half element and DAC2 reset |
+| 62.5 to 122.5 | both integrators integrate |
+
+Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
+
+rst_n clears the pointer at once, and its release reaches the pointer through a two-flop synchroniser on phase 1. The freeze and ptr_set synchronisers are not reset. A change of freeze or ptr_set that clock k samples acts at clock k + 2.
+
+| Clock n | 1 | 2 | 3 | 4 | n >= 3 |
+|---|---|---|---|---|---|
+| pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
+| pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
+
+## Measuring the elements
+
+A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
+
+1. Apply +0.15 V differential DC around 0.6 V.
+2. Hold freeze high and ptr_set at the first position, then release rst_n (or change ptr_set while frozen and wait two clocks).
+3. Record code[3:0] and ptr[2:0] of 16384 clocks after the release, clock 1 first, in the record format below.
+4. Repeat for the other seven positions.
+5. Run `python3 -m model.procedure RECORD ... --output results.md` on the eight records, in any order.
+
+RECORD_FORMAT
+
+## Area
+
+| Block | Area |
+|---|---|
+| DAC1 with its switches, drawn | AREA_TABLE |
+
+![DAC1 layout](dac1_layout.png)
+
+## Plots
+
+The plots come from `python3 doc/plots.py build/blocks/*/blocks.json` on the block runs of the sign-off run named above.
+
+![Model output spectrum](spectrum.png)
+
+![DAC1 element error with rotation and frozen](mismatch.png)
+
+![First integrator settling](settling.png)
