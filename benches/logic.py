@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""Allocation logic bench"""
+
+import argparse
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import allocation  # noqa: E402
+
+RTL = ROOT / "rtl" / "allocation.sv"
+BENCH = ROOT / "tests" / "cases" / "allocation_logic_tb.sv"
+RESET_BENCH = ROOT / "tests" / "cases" / "allocation_reset_tb.sv"
+MAX_ROWS = 8192
+SEED = 1
+RESET_LOW, RESET_HIGH, RESET_PULSE = 0, 1, 2
+VECTOR_LINE = re.compile(r"^([0-2]) ([01]) ([0-7]) ([0-7][0-9a-f]{3}) ([0-9a-f]{2}) ([0-9a-f]{2}) "
+                         r"([0-9a-f]{2}) ([0-9a-f]) ([0-9a-f]) ([0-7])$")
+BENCH_SUMMARY = re.compile(r"^logic bench: rows (\d+), checks (\d+), failures (\d+), unknowns (\d+)$",
+                           re.MULTILINE)
+RESET_SUMMARY = re.compile(r"^reset test: (\d+) checks, (\d+) unknown, (\d+) mismatched$", re.MULTILINE)
+OUTPUTS = 6
+
+
+class BenchError(Exception):
+    pass
+
+
+def therm_word(code, rng):
+    """Return a 15-bit word with code bits set, in thermometer order or with bubbles."""
+    if rng.random() < 0.5:
+        return (1 << code) - 1
+    return sum(1 << bit for bit in rng.sample(range(allocation.COMPARATORS), code))
+
+
+class Stimulus:
+    """Rows of tester and comparator inputs, one a clock."""
+
+    def __init__(self, seed=SEED):
+        self.rng = random.Random(seed)
+        self.rows = []
+        self.reset = RESET_LOW
+        self.freeze = 0
+        self.ptr_set = 0
+
+    def add(self, code, reset=None, freeze=None, ptr_set=None, therm=None):
+        if reset is not None:
+            self.reset = reset
+        if freeze is not None:
+            self.freeze = freeze
+        if ptr_set is not None:
+            self.ptr_set = ptr_set
+        word = therm_word(code, self.rng) if therm is None else therm
+        self.rows.append((self.reset, self.freeze, self.ptr_set, word))
+        if self.reset == RESET_PULSE:
+            self.reset = RESET_HIGH
+
+    def random_code(self):
+        return self.rng.randrange(allocation.CODES)
+
+
+def expected_rows(stimulus_rows):
+    """Return each row with the outputs that the model gives at its check."""
+    pointer = allocation.Pointer()
+    previous = None
+    rows = []
+    for index, (reset, freeze, ptr_set, therm) in enumerate(stimulus_rows):
+        if index == 0 and reset != RESET_LOW:
+            raise BenchError("the first row must hold rst_n low")
+        if previous is not None:
+            pointer.rise(freeze=previous[1], ptr_set=previous[2])
+        if reset == RESET_LOW:
+            pointer.assert_reset()
+        elif reset == RESET_PULSE:
+            pointer.assert_reset()
+            pointer.release_reset()
+        else:
+            pointer.release_reset()
+        if pointer.value is None:
+            raise BenchError(f"row {index}: the model pointer is unknown")
+        code = allocation.thermometer_count(therm)
+        lines = allocation.allocate(code, pointer.value)
+        rows.append((reset, freeze, ptr_set, therm, allocation.pack(lines.p), allocation.pack(lines.n),
+                     allocation.pack(lines.z), code, code, pointer.value))
+        previous = (reset, freeze, ptr_set)
+    return rows
+
+
+def build_stimulus():
+    """Return the rows of the bench and the (code, pointer) pairs met in normal mode."""
+    stimulus = Stimulus()
+
+    # Hold reset over three rises, then release
+    for _ in range(3):
+        stimulus.add(8, reset=RESET_LOW, freeze=0, ptr_set=0)
+    stimulus.add(8, reset=RESET_HIGH)
+    stimulus.add(8)
+
+    # Give every code at every pointer while rotating
+    order = {position: stimulus.rng.sample(range(allocation.CODES), allocation.CODES)
+             for position in range(allocation.POSITIONS)}
+    pointer = 0
+    for _ in range(allocation.CODES * allocation.POSITIONS):
+        stimulus.add(order[pointer].pop())
+        pointer = (pointer + 1) % allocation.POSITIONS
+
+    # Freeze at each position and move ptr_set while frozen
+    for position in (3, 0, 7, 1, 6, 2, 5, 4):
+        for _ in range(4):
+            stimulus.add(stimulus.random_code(), freeze=1, ptr_set=position)
+    for _ in range(3):
+        stimulus.add(stimulus.random_code(), freeze=0)
+
+    # Pulse freeze for one clock
+    stimulus.add(stimulus.random_code(), freeze=1, ptr_set=6)
+    for _ in range(4):
+        stimulus.add(stimulus.random_code(), freeze=0)
+
+    # Reset in the run in normal mode
+    for _ in range(2):
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+    for _ in range(12):
+        stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
+
+    # Reset with freeze held through it, then leave freeze
+    stimulus.add(stimulus.random_code(), freeze=1, ptr_set=5)
+    for _ in range(3):
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+    for _ in range(6):
+        stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
+    for _ in range(5):
+        stimulus.add(stimulus.random_code(), freeze=0)
+
+    # Pulse reset between two rises
+    for _ in range(3):
+        stimulus.add(stimulus.random_code())
+    stimulus.add(stimulus.random_code(), reset=RESET_PULSE)
+    for _ in range(6):
+        stimulus.add(stimulus.random_code())
+
+    # Change tester inputs at random
+    for _ in range(400):
+        draw = stimulus.rng.random()
+        if stimulus.reset == RESET_LOW and draw < 0.5:
+            stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
+        elif draw < 0.02:
+            stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+        elif draw < 0.03:
+            stimulus.add(stimulus.random_code(), reset=RESET_PULSE)
+        elif draw < 0.10:
+            stimulus.add(stimulus.random_code(), freeze=1 - stimulus.freeze)
+        elif draw < 0.20:
+            stimulus.add(stimulus.random_code(), ptr_set=stimulus.rng.randrange(allocation.POSITIONS))
+        else:
+            stimulus.add(stimulus.random_code())
+
+    # End on every comparator set and none
+    stimulus.add(15, therm=0x7FFF)
+    stimulus.add(0, therm=0)
+    return stimulus.rows
+
+
+def normal_pairs(rows):
+    """Return the (code, pointer) pairs of rows that rotate out of reset."""
+    pairs = set()
+    for row in rows:
+        if row[0] == RESET_HIGH and row[1] == 0:
+            pairs.add((row[8], row[9]))
+    return pairs
+
+
+def format_row(row):
+    reset, freeze, ptr_set, therm, p, n, z, bin_code, code, pointer = row
+    return (f"{reset:x} {freeze:x} {ptr_set:x} {therm:04x} {p:02x} {n:02x} {z:02x} "
+            f"{bin_code:x} {code:x} {pointer:x}")
+
+
+def write_vectors(path):
+    rows = expected_rows(build_stimulus())
+    missing = {(code, pointer) for code in range(16) for pointer in range(8)} - normal_pairs(rows)
+    if missing:
+        raise BenchError(f"the stimulus leaves {len(missing)} code and pointer pairs out")
+    with open(path, "w") as vectors:
+        vectors.write("# Written by benches/logic.py from model/allocation.py\n")
+        vectors.write("# rst freeze ptr_set therm | p n z bin code ptr, hexadecimal, one row a clock\n")
+        for row in rows:
+            vectors.write(format_row(row) + "\n")
+    return len(rows)
+
+
+def read_vectors(path):
+    """Return the number of rows of a vector file, refusing any line out of format."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing vector file {path}")
+    rows = 0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line or line.startswith("#"):
+            continue
+        if not VECTOR_LINE.match(line):
+            raise BenchError(f"vector file {path} line {number} is out of format: {line!r}")
+        rows += 1
+    if rows == 0:
+        raise BenchError(f"vector file {path} holds no rows")
+    if rows > MAX_ROWS:
+        raise BenchError(f"vector file {path} holds {rows} rows, more than {MAX_ROWS}")
+    return rows
+
+
+def simulate(name, sources, top, work, plusargs=()):
+    """Compile with iverilog, run with vvp and return what it printed."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"missing tool: {tool}")
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"missing source {source}")
+    program = work / f"{name}.vvp"
+    print(f"compiling {name} with iverilog", flush=True)
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
+                            "-o", str(program)] + [str(source) for source in sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0 or not program.is_file():
+        raise BenchError(f"iverilog failed on {name}:\n{build.stdout}{build.stderr}")
+    print(f"running {name} with vvp", flush=True)
+    try:
+        run = subprocess.run(["vvp", "-n", str(program)] + list(plusargs), cwd=work,
+                             capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"vvp ran {name} longer than 300 s") from None
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "VECTOR ERROR" in run.stdout + run.stderr:
+        raise BenchError(f"vvp failed on {name} (exit {run.returncode}):\n{run.stdout[-2000:]}{run.stderr}")
+    return run.stdout
+
+
+def one_match(pattern, text, what):
+    matches = pattern.findall(text)
+    if len(matches) != 1:
+        raise BenchError(f"expected one summary line of the {what}, found {len(matches)}")
+    return [int(field) for field in matches[0]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the allocation RTL against the model")
+    parser.add_argument("--rtl", type=Path, default=RTL, help="allocation RTL to check")
+    parser.add_argument("--vectors", type=Path, help="vector file to use in place of fresh ones")
+    parser.add_argument("--work", type=Path, help="folder for the vectors, programs and logs")
+    options = parser.parse_args(argv)
+
+    work = options.work or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+
+        # Write or read the expected vectors
+        if options.vectors is None:
+            vectors = work / "allocation_vectors.txt"
+            rows = write_vectors(vectors)
+            print(f"wrote {rows} rows of expected vectors to {vectors}", flush=True)
+        else:
+            vectors = options.vectors.resolve()
+        rows = read_vectors(vectors)
+
+        # Run the vector bench
+        output = simulate("allocation_logic_tb", [options.rtl, BENCH], "allocation_logic_tb", work,
+                          [f"+vectors={vectors}"])
+        for line in output.splitlines():
+            if line.startswith(("MISMATCH", "UNKNOWN", "read ")) or line.endswith("not shown"):
+                print(line)
+        bench_rows, checks, failures, unknowns = one_match(BENCH_SUMMARY, output, "logic bench")
+        if bench_rows != rows or checks != OUTPUTS * rows:
+            raise BenchError(f"the bench checked {bench_rows} rows and {checks} outputs "
+                             f"of {rows} rows in the file")
+        print(f"logic bench: {checks} checks over {rows} clocks, {failures} failed, {unknowns} unknown")
+
+        # Run the reset test
+        output = simulate("allocation_reset_tb", [options.rtl, RESET_BENCH], "allocation_reset_tb", work)
+        for line in output.splitlines():
+            if line.startswith(("MISMATCH", "UNKNOWN")):
+                print(line)
+        reset_checks, reset_unknowns, reset_mismatches = one_match(RESET_SUMMARY, output, "reset test")
+        if reset_checks == 0:
+            raise BenchError("the reset test made no checks")
+        print(f"reset test: {reset_checks} checks, {reset_unknowns} unknown, "
+              f"{reset_mismatches} mismatched")
+    except BenchError as error:
+        print(f"logic bench error: {error}", flush=True)
+        return 1
+
+    print(f"failures = {failures + reset_mismatches}")
+    print(f"reset_unknowns = {reset_unknowns + unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

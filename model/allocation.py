@@ -1,0 +1,168 @@
+"""DAC1 element allocation
+
+The functions follow Table 3.1 (thermometer to intermediate code) and Table 3.2
+(allocation sequence) of "Multi-bit sigma-delta analog-to-digital converters
+with nonlinearity correction using dynamic barrel shifting" (Y. Sakina,
+UC Berkeley ERL memorandum M93/63, 1993). Elements are numbered 0 to 7 here,
+so element e is C_(e+1) of the report.
+"""
+
+from dataclasses import dataclass
+
+ELEMENTS = 8
+CODES = 16
+POSITIONS = 8
+ZERO_CODE = 8
+COMPARATORS = 15
+
+
+@dataclass(frozen=True)
+class Allocation:
+    """One-hot p, n and z of elements 0 to 7."""
+
+    p: tuple
+    n: tuple
+    z: tuple
+
+
+def _check_code(code):
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise ValueError(f"code must be an integer from 0 to {CODES - 1}, not {code!r}")
+
+
+def _check_position(pointer):
+    if not isinstance(pointer, int) or isinstance(pointer, bool) or not 0 <= pointer < POSITIONS:
+        raise ValueError(f"pointer must be an integer from 0 to {POSITIONS - 1}, not {pointer!r}")
+
+
+def thermometer_count(therm):
+    """Return the number of comparators set in a 15-bit word, bubbles included."""
+    if not isinstance(therm, int) or not 0 <= therm < 1 << COMPARATORS:
+        raise ValueError(f"therm must be a {COMPARATORS}-bit integer, not {therm!r}")
+    return bin(therm).count("1")
+
+
+def intermediate_codes(code):
+    """Return B_1 to B_8 of Table 3.1 for a code from 0 to 15.
+
+    Codes below 8 set the first 8 - code entries to -1, codes above 8 set the
+    first code - 8 entries to +1, and code 8 leaves every entry at 0.
+    """
+    _check_code(code)
+    if code < ZERO_CODE:
+        return [-1 if m <= ZERO_CODE - code else 0 for m in range(1, ELEMENTS + 1)]
+    return [+1 if m <= code - ZERO_CODE else 0 for m in range(1, ELEMENTS + 1)]
+
+
+def element_of(m, pointer):
+    """Return the element that B_m drives at this pointer (Table 3.2)."""
+    _check_position(pointer)
+    if not 1 <= m <= ELEMENTS:
+        raise ValueError(f"m must be from 1 to {ELEMENTS}, not {m!r}")
+    return (m - 1 - pointer) % ELEMENTS
+
+
+def element_levels(code, pointer):
+    """Return the level (-1, 0 or +1) of elements 0 to 7."""
+    levels = [0] * ELEMENTS
+    for m, level in enumerate(intermediate_codes(code), start=1):
+        levels[element_of(m, pointer)] = level
+    return levels
+
+
+def allocate(code, pointer):
+    """Return the p, n and z lines of elements 0 to 7 for a code and a pointer."""
+    levels = element_levels(code, pointer)
+    return Allocation(
+        p=tuple(int(level > 0) for level in levels),
+        n=tuple(int(level < 0) for level in levels),
+        z=tuple(int(level == 0) for level in levels),
+    )
+
+
+def pack(bits):
+    """Return a list of 0/1 as an integer, element 0 in bit 0."""
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+class Pointer:
+    """Pointer register of the allocation logic, clocked on phase 1.
+
+    rst_n clears the pointer at once and is released to it through a two-flop
+    synchroniser. freeze and ptr_set pass two-flop synchronisers that are never
+    reset and keep sampling through reset. An unknown state is None.
+
+    Drive it in the order of the circuit:
+
+        pointer = Pointer()
+        pointer.assert_reset()
+        pointer.release_reset()
+        pointer.rise(freeze=0, ptr_set=0)   # clock 1, returns 0
+        pointer.rise(freeze=0, ptr_set=0)   # clock 2, returns 0
+        pointer.rise(freeze=0, ptr_set=0)   # clock 3, returns 1
+
+    rise() takes the levels of freeze and ptr_set at the phase 1 rise and
+    returns the pointer after it. With the inputs settled, clock n after a
+    release reads 0 in clocks 1 and 2 and then (n - 2) mod 8, or ptr_set from
+    clock 3 on when freeze was held through reset.
+    """
+
+    def __init__(self):
+        self.rst_n = None
+        self.reset_sync = [None, None]
+        self.freeze_sync = [None, None]
+        self.ptr_set_meta = None
+        self.ptr_set_sync = None
+        self.value = None
+
+    def assert_reset(self):
+        """Pull rst_n low, which clears the pointer and its release flops at once."""
+        self.rst_n = 0
+        self.reset_sync = [0, 0]
+        self.value = 0
+
+    def release_reset(self):
+        """Let rst_n rise between two phase 1 rises."""
+        self.rst_n = 1
+
+    def rise(self, freeze, ptr_set):
+        """Clock every register once and return the pointer."""
+        if freeze not in (0, 1):
+            raise ValueError(f"freeze must be 0 or 1, not {freeze!r}")
+        _check_position(ptr_set)
+
+        # Update the pointer from the flops as they were before the edge
+        if self.reset_sync[1] == 0:
+            value = 0
+        elif self.reset_sync[1] is None or self.value is None:
+            value = None
+        elif self.freeze_sync[1] is None:
+            value = None
+        elif self.freeze_sync[1]:
+            value = self.ptr_set_sync
+        else:
+            value = (self.value + 1) % POSITIONS
+
+        # Shift the synchronisers
+        if self.rst_n == 0:
+            reset_sync = [0, 0]
+        elif self.rst_n is None:
+            reset_sync = [None, self.reset_sync[0]]
+        else:
+            reset_sync = [1, self.reset_sync[0]]
+        self.reset_sync = reset_sync
+        self.freeze_sync = [freeze, self.freeze_sync[0]]
+        self.ptr_set_sync = self.ptr_set_meta
+        self.ptr_set_meta = ptr_set
+        self.value = value
+        return value
+
+
+def release_sequence(clocks, freeze=0, ptr_set=0):
+    """Return the pointer of clocks 1 to clocks after a release with settled inputs."""
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(freeze, ptr_set)
+    pointer.release_reset()
+    return [pointer.rise(freeze, ptr_set) for _ in range(clocks)]
