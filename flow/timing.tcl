@@ -1,0 +1,17 @@
+# Routed allocation logic at one corner
+
+read_db $::env(TIMING_ODB)
+read_liberty $::env(TIMING_LIB)
+read_sdc $::env(TIMING_SDC)
+read_spef $::env(TIMING_SPEF)
+set_propagated_clock [all_clocks]
+
+puts "corner $::env(TIMING_CORNER)"
+check_setup -verbose
+
+report_checks -path_delay max -fields {slew cap input_pins} -digits 3
+report_checks -path_delay min -fields {slew cap input_pins} -digits 3
+report_checks -path_delay max -from [get_ports {freeze ptr_set[*] rst_n}] -digits 3
+
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
