@@ -101,7 +101,7 @@ After the first circuit was measured, the plan was changed and read once more ag
      - A reset synchroniser that also clears the tester synchronisers makes a freeze held through reset act four clocks after release, and normal mode run on (n - 2) mod 8.
      - serious
      - Only the pointer is released through the reset synchroniser. The freeze and ptr_set synchronisers keep sampling during reset, and the README's timing table states the release sequence.
-     - ``test_allocation_reset`` with freeze held through reset, and the release sequence in the README's timing section.
+     - ``test_allocation_reset`` with freeze held through reset, the model's pointer against the README's release table (``test_model_allocation``), and the logic bench (rows logic_failures and logic_reset), whose vectors hold resets in the run with and without a freeze held through them.
    * - R16
      - The 13 mV kickback shift of the trip points raises the 96-clock window error to about 4.25 mV, above the 4 mV agreement row.
      - serious
