@@ -106,5 +106,14 @@ def test_missing_reports(tmp_path, monkeypatch):
         run_flow.time_corner(tmp_path, {}, "slow")
 
 
+def test_missing_flow(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(run_flow.FlowError, match="no ORFS flow"):
+        run_flow.flow_environment()
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(run_flow.FlowError, match="FLOW_HOME"):
+        run_flow.flow_environment()
+
+
 if __name__ == "__main__":
     raise SystemExit(pytest.main([__file__, "-s", "-v"]))
