@@ -3,8 +3,8 @@
 current_design allocation
 
 # Phase 1 clock at 8 MHz
-set period 125.0
-create_clock -name clk -period $period [get_ports clk]
+set clk_period 125.0
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -29,7 +29,7 @@ set_input_delay -clock clk -min 0.0 $therm_ports
 # DAC controls, code and pointer
 # Every output must settle before phase 1 falls at 60 ns, which leaves the
 # 2.5 ns gap before phase 2d for the gating of dac1_drive.
-set_output_delay -clock clk -max [expr {$period - 60.0}] [all_outputs]
+set_output_delay -clock clk -max [expr {$clk_period - 60.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Asynchronous tester pins
