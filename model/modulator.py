@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.allocation import element_levels, release_sequence
+
 BOLTZMANN = 1.380649e-23
 OVERSAMPLING = 32
 PHASE2_S = 60e-9
@@ -22,33 +24,6 @@ REQUIRED = {
 
 class ModelError(Exception):
     pass
-
-
-def element_codes(code, pointer):
-    """Three-level code of each DAC1 element for an output code and a pointer position."""
-    codes = []
-    for element in range(ELEMENTS):
-        index = (element + pointer) % ELEMENTS
-        if code > 8 and index < code - 8:
-            codes.append(1)
-        elif code < 8 and index + code < 8:
-            codes.append(-1)
-        else:
-            codes.append(0)
-    return codes
-
-
-def pointer_sequence(clocks, frozen=None):
-    """Pointer of clocks 1 to clocks after reset: 0 in clocks 1 and 2, then it advances or holds."""
-    pointers = []
-    for clock in range(1, clocks + 1):
-        if clock < 3:
-            pointers.append(0)
-        elif frozen is None:
-            pointers.append((clock - 2) % ELEMENTS)
-        else:
-            pointers.append(frozen)
-    return pointers
 
 
 @dataclass
@@ -155,7 +130,8 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     """
     clocks = len(inputs_v)
     trips = np.sort(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
-    pointers = pointer_sequence(first_clock + clocks - 1, frozen)[first_clock - 1:]
+    held = frozen is not None
+    pointers = release_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
     rng = np.random.default_rng(seed)
     noise_v = rng.normal(0.0, parameters.input_noise_v, clocks) if noise else np.zeros(clocks)
     mean_plus = float(np.mean(parameters.element_plus_v))
@@ -169,7 +145,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         code = int(np.searchsorted(trips, second, side="left"))
         dac1 = 0.0
         error = 0.0
-        for element, level in enumerate(element_codes(code, pointers[clock])):
+        for element, level in enumerate(element_levels(code, pointers[clock])):
             if level == 1:
                 dac1 += parameters.element_plus_v[element]
                 error += parameters.element_plus_v[element] - mean_plus
