@@ -55,7 +55,7 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 .control
 save v(i2p) v(i2n) v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
 + v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
-tran 0.1n $&stop_time 0 1n uic
+tran 0.1n $&stop_time 0 5n uic
 let i2 = v(i2p) - v(i2n)
 wrdata flash_trip.txt i2 v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
 + v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(vdd)

@@ -52,7 +52,7 @@ cflash_n i2n 0 75f
 
 .control
 save v(i1p) v(i1n) v(i2p) v(i2n)
-tran 0.1n $&stop_time 0 1n uic
+tran 0.1n $&stop_time 0 5n uic
 let i1 = v(i1p) - v(i1n)
 let i2 = v(i2p) - v(i2n)
 wrdata integrators.txt i1 i2

@@ -157,6 +157,80 @@ The whole-circuit benches share their transient and record in `benches/modulator
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
+## Behavioural model
+
+`model/modulator.py` runs the loop's difference equations one clock at a time. Clock n decides its code on I2 at the end of clock n - 1, drives DAC1 through the pointer of clock n and DAC2 with the code, and integrates:
+
+    I1[n+1] = I1[n] + g1 (u[n] + noise[n]) + c1 - sum of the DAC1 element steps
+    I2[n+1] = I2[n] + a2 I1[n] + c2 - sum of the DAC2 bit weights
+
+Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
+
+Every parameter comes from block runs of the corner's own netlist (`model/blocks.py`, decks in `benches/blocks/`), each in its own folder with one thread:
+
+| Block run | What it runs | Parameters |
+|---|---|---|
+| dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
+| ota_transfer | each OTA open loop with its CMFB frozen, DC sweep | gain at 19 output levels across the swing, clipping range |
+| flash_trip | the second integrator and the flash from their own clock buffers, I2 swept in 5 mV steps, one step each clock | the fifteen trip points in I2 volts, kickback included |
+| int1_noise | the int1_noise deck and its script | ota_noise_uv |
+
+The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements reaches the model as an element error. The model adds white input noise of 4kT/Cs a clock (Cs the sampling capacitance with the half element, at the corner's temperature) and the OTA's in-band share of the .noise estimate spread over every clock, both from fixed seeds. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value. The block runs of one corner are measured once and shared by the benches of that corner through `build/blocks/`, keyed by the header, the netlist, the decks and the model code.
+
+`model_sndr` runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone over four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at clock 24, and prints agreement_mv, the difference of the two means over clocks 24 to 119, input-referred. `calibration` writes model records of 16384 clocks at +0.15 V with the pointer frozen at each position, for a known alternating set of element errors (+-0.5 %) and two fixed-seed random sets (largest 0.5 %, sum zero), and runs them through the test procedure. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted one).
+
+## Element test procedure
+
+A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position, and `python3 -m model.procedure RECORD ... [--output FILE]` recovers each element's error relative to their mean and the modulator offset. The procedure reads each record's position from its own ptr samples, forms each record's element usage with a sinc3 window, and solves the eight errors and one constant by least squares.
+
+### Record format
+
+A record holds one DC conversion with the pointer frozen at one position. You write it as a plain text file with a header, a column line and one line per clock:
+
+```
+# DAC1 frozen-pointer record, device 12, ptr_set 3
+input_v 0.15
+clocks 16384
+clock code ptr
+1 7 0
+2 8 0
+3 9 3
+...
+16384 9 3
+```
+
+Lines that begin with `#` are comments and are allowed in the header only. The header must hold each of these keys exactly once, in any order:
+
+| Key | Value |
+|---|---|
+| input_v | DC input of the record in volts, differential (decimal number) |
+| clocks | number of clock lines that follow (positive integer) |
+
+The line `clock code ptr` ends the header. Every line after it holds three integers separated by white space: the clock number, the code output (0 to 15) and the ptr output (0 to 7) of that clock. Clock 1 is the first phase 1 rise after rst_n rises, and the clock numbers must run 1, 2, 3 and so on up to the value of `clocks`. Blank lines are allowed at the end of the file only.
+
+Clocks 1 to 64 are settling clocks. They cover the release sequence and the start of the loop. If you hold freeze through reset, the pointer settles at clock 3, and a freeze or ptr_set change that clock 63 or an earlier clock samples still leaves every clock from 65 on at one position. The ptr output must be the same from clock 65 to the end of the record, and that value is the record's position. A record needs at least 1088 clocks.
+
+The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
+
+With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0078 % of a unit element. At +0.15 V the smallest singular value is 0.45 to 0.54, at +0.05 V about 0.003.
+
+## Allocation logic bench and flow
+
+`benches/logic.py` writes expected vectors for the allocation logic from `model/allocation.py`, 614 clocks in all: every code at every pointer position while rotating, freeze at each position, ptr_set changes while frozen, resets in the run with and without a freeze held through them, a reset pulse between two rises, and 400 clocks of random tester inputs with thermometer bubbles. An Icarus testbench around `rtl/allocation.sv` (`tests/cases/allocation_logic_tb.sv`) checks all six outputs 60 ns after every phase 1 rise, and the reset test then checks that no output is unknown after reset. The bench prints failures and reset_unknowns.
+
+`flow/run_flow.py` runs the stock OpenROAD flow scripts for ihp-sg13g2 on the logic into `build/flow/` and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The platform has one set of extraction rules, so both corners use the same parasitics. The flow prints the worse setup and hold slack of the two corners and the detailed-route violations. The ports are constrained as follows.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| clk (phase 1) | 125 ns, uncertainty 0.2 ns setup and 0.05 ns hold, 5 % derate on cells and nets | 8 MHz |
+| therm[14:0] | input delay 8 ns max, 0 ns min | the comparators decide 0 to 8 ns after the rise, and the SR latches hold the old value until it |
+| every output | output delay 65 ns max (settled by 60 ns after the rise), 0 ns min, 25 fF load | settled at the phase 1 fall, which leaves the 2.5 ns before phase 2d for dac1_drive |
+| freeze, ptr_set, rst_n | zero input delay, 5 ns maximum delay, no hold check | asynchronous tester pins, the bound keeps the ptr_set bits together |
+| every input | driven by sg13g2_buf_1 | a minimum cell stands for the SR latch and the tester buffers |
+
+The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) turns the rotation the wrong way and is caught by logic_failures.
+
 ## Cost of the sign-off run
 
 The whole sign-off run is over its budget of 180 CPU minutes. The whole-circuit times at the final settings come from ngspice's analysis time in the run of 98f2271 above (nine runs at once on 8 cores). The others were sampled from the ngspice processes of the clean-clone `.ci/run` of commit 8c354af (one sample every 5 s).

@@ -76,7 +76,36 @@ A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen 
 4. Repeat for the other seven positions.
 5. Run `python3 -m model.procedure RECORD ... --output results.md` on the eight records, in any order.
 
-RECORD_FORMAT
+### Record format
+
+A record holds one DC conversion with the pointer frozen at one position. You write it as a plain text file with a header, a column line and one line per clock:
+
+```
+# DAC1 frozen-pointer record, device 12, ptr_set 3
+input_v 0.15
+clocks 16384
+clock code ptr
+1 7 0
+2 8 0
+3 9 3
+...
+16384 9 3
+```
+
+Lines that begin with `#` are comments and are allowed in the header only. The header must hold each of these keys exactly once, in any order:
+
+| Key | Value |
+|---|---|
+| input_v | DC input of the record in volts, differential (decimal number) |
+| clocks | number of clock lines that follow (positive integer) |
+
+The line `clock code ptr` ends the header. Every line after it holds three integers separated by white space: the clock number, the code output (0 to 15) and the ptr output (0 to 7) of that clock. Clock 1 is the first phase 1 rise after rst_n rises, and the clock numbers must run 1, 2, 3 and so on up to the value of `clocks`. Blank lines are allowed at the end of the file only.
+
+Clocks 1 to 64 are settling clocks. They cover the release sequence and the start of the loop. If you hold freeze through reset, the pointer settles at clock 3, and a freeze or ptr_set change that clock 63 or an earlier clock samples still leaves every clock from 65 on at one position. The ptr output must be the same from clock 65 to the end of the record, and that value is the record's position. A record needs at least 1088 clocks.
+
+The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
+
+With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0078 % of a unit element. At +0.15 V the smallest singular value is 0.45 to 0.54, at +0.05 V about 0.003.
 
 ## Area
 
