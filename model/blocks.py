@@ -310,7 +310,10 @@ def measure(header, netlist, folder):
 
 def cached(header, netlist, corner):
     """Block parameters of this netlist at this corner, measured once and shared by the benches."""
-    text = Path(header).read_text() + Path(netlist).read_text()
+    # Comment lines name the bench and the point, which leave the simulation unchanged
+    cards = [line for path in (header, netlist) for line in Path(path).read_text().splitlines()
+             if not line.startswith("*")]
+    text = "\n".join(cards)
     for path in sorted(DECKS.glob("*.sp")) + sorted((ROOT / "levels").glob("*.spice")):
         text += path.read_text()
     for path in (Path(__file__), ROOT / "benches" / "int1_noise.sp", ROOT / "benches" / "int1_noise.py"):

@@ -93,3 +93,11 @@ The first planted OTA fault (cascode gates on the sink bias) was caught because 
 ## Whole-circuit run stopped on a time step
 
 With `xtrtol = 2` the 120-clock DC run at tt on the extracted DAC1 stopped at 11.9 us with "timestep too small" (time step 6e-21 s, cause unrecorded), and its record after clock 95 was void. The same run at the other corners and samples finished, but tt sample 2 showed one clock whose code was not the number of comparators set, with the clock and the data inputs of the logic sensed at one threshold. The whole-circuit benches are back at ngspice's trtol of 1, and only the clock keeps the single threshold that the pointer needs. The data inputs keep the band between 0.35 and 0.65 of the supply that the first circuit converted with at every corner.
+
+## Whole-circuit transient over its CPU budget
+
+At ngspice's trtol of 1 the 120-clock DC run takes 30 to 34 CPU minutes against about 12 planned. A 16-clock run at tt (311 accepted time points a clock, 217 s) spends 185 s in device evaluation, 8.2 ms for each of its 22440 Newton iterations, so the PSP evaluation of the 764 MOSFETs sets the cost, and 270 of the 311 points fall within 3 ns of the phase edges. Three attempts are recorded, each on that 16-clock run. Looser step control halves the points (`xtrtol = 7`: 174 a clock) but broke runs: at `xtrtol = 7` the Icarus shim reported a time reversal, because d_cosim shortens an ngspice step that overruns its 1 ns output delay and the step is then redone behind the logic's own time. A d_cosim delay of 10 ns, longer than the largest step of 5 ns, removed that (no time reversal, the same codes, 177 points a clock), but `xtrtol = 4` and `xtrtol = 7` with chgtol at 0.1 pC then stopped on "timestep too small" within the first 8 clocks, each at a comparator decision just after a phase 1 rise. Gear integration took 398 points a clock, the 35 bridge resistors as plain resistors and 0.5 ns bridge edges changed nothing. The transient therefore stays at trtol 1 with the 1 ns delay, and the saving has to come from fewer devices.
+
+## Flash trip windows missed the in-circuit thresholds
+
+The first flash trip block run swept I2 in 2 mV steps within 6 mV of each nominal threshold, on OTA2 in the static phase 1 network of the kickback bench. Every comparator but the middle one decided the same way across its window, because in that network the trip points sat 30 to 62 mV outside their thresholds: the network leaves out the 0.25 pF output capacitors that the second integrator carries, so the kickback moved I2 far more than in the loop. The block run now runs the second integrator itself (OTA2 with its output capacitors and CMFB, sampler2 and DAC2) from an I1 source and sweeps I2 across the whole range in 5 mV steps. At tt the fifteen trip points then lie at -211 to +211 mV for thresholds of -175 to +175 mV, so the in-circuit quantizer step is about 30 mV, not 25 mV. The model takes these trip points as they are.
