@@ -20,6 +20,7 @@ ELEMENTS = 8
 TRIP_SWEEP_V = 0.26
 TRIP_STEP_V = 5e-3
 TRIP_WARM_UP = 4
+TRIP_STRAY_V = 0.02
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)
 
@@ -219,9 +220,10 @@ def ota_transfer(table):
 # Flash trip points
 
 def trip_schedule():
-    """I2 levels of the trip run: clocks at zero, then one sweep across every threshold."""
+    """I2 levels of the trip run: zero, a ramp to the sweep start, then one sweep across every threshold."""
     steps = int(round(2 * TRIP_SWEEP_V / TRIP_STEP_V))
-    return [0.0] * TRIP_WARM_UP + [-TRIP_SWEEP_V + step * TRIP_STEP_V for step in range(steps + 1)]
+    ramp = [-TRIP_SWEEP_V * step / (TRIP_WARM_UP - 1) for step in range(TRIP_WARM_UP)]
+    return ramp + [-TRIP_SWEEP_V + step * TRIP_STEP_V for step in range(steps + 1)]
 
 
 def trip_sources(levels, loop):
@@ -253,12 +255,23 @@ def trip_points(table, levels):
     for comparator in range(15):
         decided = np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1]) > supply / 2
         sweep = decided[TRIP_WARM_UP:]
-        changes = np.nonzero(sweep[1:] != sweep[:-1])[0]
-        if len(changes) != 1 or sweep[0] or not sweep[-1]:
-            raise BlockError(f"comparator {comparator} did not trip exactly once across the sweep "
+        lows = np.nonzero(~sweep)[0]
+        if not sweep[-1] or len(lows) == 0:
+            raise BlockError(f"comparator {comparator} did not trip inside the sweep "
                              f"({''.join(str(int(value)) for value in sweep)})")
-        clock = TRIP_WARM_UP + changes[0] + 1
-        trips.append(float((before[clock] + before[clock - 1]) / 2))
+
+        # The trip lies above the highest level decided low. A high decision far below it comes
+        # from a comparator input driven out of its range at the end of the sweep.
+        clock = TRIP_WARM_UP + lows[-1] + 1
+        trip = float((before[clock] + before[clock - 1]) / 2)
+        strays = [float(before[TRIP_WARM_UP + index]) for index in np.nonzero(sweep[:lows[-1]])[0]]
+        if any(level > trip - TRIP_STRAY_V for level in strays):
+            raise BlockError(f"comparator {comparator} decided high {TRIP_STRAY_V * 1e3:.0f} mV or less below its "
+                             f"trip point of {trip * 1e3:.1f} mV ({''.join(str(int(value)) for value in sweep)})")
+        if strays:
+            print(f"comparator {comparator}: high decisions at {[round(level * 1e3, 1) for level in strays]} mV, "
+                  f"far below its trip point of {trip * 1e3:.1f} mV, left out")
+        trips.append(trip)
     return trips
 
 

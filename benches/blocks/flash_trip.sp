@@ -50,7 +50,7 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
-.option reltol=1e-3
+.option reltol=1e-3 trtol=1
 
 .control
 save v(i2p) v(i2n) v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
