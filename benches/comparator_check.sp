@@ -7,6 +7,11 @@ vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 25n 0.2n 0.2n 59.8n 125n)
 rclk clk_src clk 200
 
+* flash clock driver
+xdrvn clkb clk 0 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdrvp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+cw_clkb clkb 0 1.3p   $ the other 14 comparators and the route
+
 * second integrator outputs
 vip ip_src 0 pwl(0 {cm+(thr-0.1)/2} 90n {cm+(thr-0.1)/2} 91n {cm+(thr+od)/2}
 + 215n {cm+(thr+od)/2} 216n {cm+(thr-od)/2} 465n {cm+(thr-od)/2} 466n {cm+(-thr+od)/2}
@@ -28,7 +33,7 @@ xcrp rp 0 cap_cmim w=25.8u l=25.8u
 xcrn rn 0 cap_cmim w=25.8u l=25.8u
 
 * comparator with its wire and logic loads
-xdut ip in rp rn clk q qb vdd 0 comparator
+xdut ip in rp rn clkb q qb vdd 0 comparator
 cq q 0 12f
 cqb qb 0 12f
 
@@ -36,6 +41,7 @@ cqb qb 0 12f
 .tran 0.02n 900n 0 0.05n
 
 .control
+set num_threads=1
 run
 
 * Decision 0 only sets q low. The rest toggle or repeat around +175 mV, then -175 mV.

@@ -62,9 +62,9 @@ xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n high low low low
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-* flash input gates, 15 x 5 fF
-cflash_p i2p 0 75f
-cflash_n i2n 0 75f
+* flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)
+cflash_p i2p 0 460f
+cflash_n i2n 0 460f
 
 .ic v(xint1.vgp)=0.3 v(xint1.vgn)=0.3 v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
 .option method=gear reltol=1e-4

@@ -62,10 +62,11 @@ def network(ota, ph):
         L.append(f"vinj{s}{k} oa{s}{k} out{s}{k} dc 0 ac 0")
         L.append(f"iinj{s}{k} 0 out{s}{k} dc 0 ac 0")
     L.append("")
-    L.append("* output capacitors of the integrator")
-    L.append(cap(f"xcop{k}", f"oap{k}", "0", 250))
-    L.append(cap(f"xcon{k}", f"oan{k}", "0", 250))
-    L.append("")
+    if ota == 1:
+        L.append("* output capacitors of the first integrator")
+        L.append(cap(f"xcop{k}", f"oap{k}", "0", 250))
+        L.append(cap(f"xcon{k}", f"oan{k}", "0", 250))
+        L.append("")
     L.append("* integration capacitors")
     L.append(cap(f"xci{k}p", f"outp{k}", f"inn{k}", ci))
     L.append(cap(f"xci{k}n", f"outn{k}", f"inp{k}", ci))
@@ -142,7 +143,7 @@ def network(ota, ph):
             if ph == 2:
                 L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
-        clock = 'vdd' if ph == 1 else '0'
+        clock = '0' if ph == 1 else 'vdd'
         state = 'evaluating' if ph == 1 else 'in reset'
         L.append(f"* flash, clocks {state}")
         if ph == 1:
@@ -150,6 +151,9 @@ def network(ota, ph):
             L.append("* pairs conducting as they do while the flash decides.")
         for j in range(15):
             L.append(f"xcmp{k}_{j+1} outp{k} outn{k} rp{j+1} rn{j+1} {clock} q{k}_{j+1} qb{k}_{j+1} vdd 0 comparator")
+        L.append("* kickback dummies of the flash on the OTA2 outputs")
+        for s in 'pn':
+            L.append(f"xkb{s}{k} {clock} out{s}{k} {clock} vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15")
     L.append("")
     return L
 

@@ -53,9 +53,9 @@ xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n odd odd odd even
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-* flash input gates, 15 x 5 fF
-cflash_p i2p 0 75f
-cflash_n i2n 0 75f
+* flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)
+cflash_p i2p 0 460f
+cflash_n i2n 0 460f
 
 * gear at reltol 1e-3 read the ff_cold figure 0.7 mV above reltol 1e-4 in
 * 57 % of its time, so the figure errs on the safe side

@@ -7,9 +7,9 @@ xs2 i1p i1n vcm vcmi topp topn vgp vgn phi1 phi1d phi1db phi2 phi2d phi2db vdd v
 xdac2 vrefp vrefn vcm topp topn bin0 bin1 bin2 bin3 phi1d phi1db phi2d vdd vss dac2
 
 * amplifier
+* OTA2 has no output capacitor of its own, because the flash input gates (about
+* 0.67 pF a side while the flash evaluates) hold its phase 1 crossover.
 xota vgn vgp i2p i2n cmfb vbcm ib vdd vss ota
-xcop i2p vss cap_cmim w=12.86u l=12.86u   $ 0.25 pF output load, holds the phase 1 margin with the 75 fF flash
-xcon i2n vss cap_cmim w=12.86u l=12.86u   $ matches xcop
 xcmfb i2p i2n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * integrating capacitors
