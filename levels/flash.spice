@@ -11,14 +11,12 @@ xclkp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps
 cw_clkb clkb vss 20f   $ estimated route along the flash
 
 * kickback dummies
-* The input pairs draw their channel charge from their gates as clkb falls, which
-* moved I2 by a part of its own value and the taps by several mV. A dummy on every
-* flash node, with source and drain on clkb, gives the same charge back. Each
-* dummy is 0.48 of an input device times the number of input gates on its node
-* (m = 15 on I2, m = 2 on each tap), which sized in the cell had left the in-circuit
-* trip points within 3 mV. One dummy a node rather than one a gate keeps the
-* comparator at 21 devices and the flash at 334.
-xkb_i2p clkb i2p clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15   $ 0.48 of xm1 in each of the 15 comparators
+* The input pairs draw their channel charge from their gates as clkb falls. A
+* dummy with source and drain on clkb gives that charge back, at 0.48 of an input
+* device for every input gate on its node (m = 15 on I2, m = 2 on each tap). One
+* dummy a node rather than one a gate keeps each comparator at 21 devices and the
+* flash at 334.
+xkb_i2p clkb i2p clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15   $ 0.48 of xm1, left the in-circuit trip points within 3 mV
 xkb_i2n clkb i2n clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15   $ matches xkb_i2p
 xkb_tp1 clkb tp1 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2   $ two comparator gates on every tap
 xkb_tp2 clkb tp2 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
