@@ -28,7 +28,8 @@ With the NAND SR latch wired straight to the StrongARM outputs, the stored state
 
 ## Comparator offset above its target
 
-With 1 um by 0.4 um NMOS input devices the trip point has a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), 0.64 of the 25 mV flash step. A comparator with PMOS input pairs of 8 um by 0.4 um (about a third of the NMOS mismatch for the area), kickback dummies on all four inputs and one shared clock inverter gave 3.9 mV, and its kickback left the in-circuit trip points within 3 mV of their thresholds. In the whole circuit, though, three of its eight 120-clock DC runs failed: at ff_cold the code stuck low (mean code 2.6, 735 mV of error, 119 clocks whose code was not the number of comparators set), one tt mismatch sample converted to mean code 11.6 (162 mV) with every code matching its comparators, and ss_cold and another sample showed 3 and 4 such code errors. The cause was not found in the time left, so the flash is back on the NMOS comparator and the offset row stays open. Longer latch devices (2 um by 1 um and 4 um by 1 um) in the PMOS version had raised the sigma to 8.0 mV.
+With 1 um by 0.4 um NMOS input devices the trip point has a sigma of 15.9 mV at tt (20 fixed-seed mismatch samples), 0.64 of the 25 mV flash step. The comparator now has PMOS input pairs of 8 um by 0.4 um, which need about a third of the NMOS gate area for the same mismatch, and a sigma of 4.8 mV (`signoff sim signoff/modulator.toml comparator_trip --corner tt --samples 20` on d713a27, schematic). The first PMOS version carried four kickback dummies in each cell and gave 3.9 mV, and 4.9 mV before its dummies were added. Its dummies now sit in the flash, one on each node (kickback entry). Longer latch devices (2 um by 1 um and 4 um by 1 um) had raised the sigma to 8.0 mV. The first PMOS version also failed three of eight whole-circuit DC runs, for a cause that lay in the cosimulation rather than in the comparator (see the entry on lost logic outputs).
+
 
 ## Whole circuit stopped on a time step at ss_hot
 
@@ -40,7 +41,8 @@ Started from discharged capacitors with the supply and references stepped to the
 
 ## Comparator kickback moves I2 as the flash decides
 
-At the phase 1 rise the fifteen NMOS-input comparators move I2's common mode by 45 mV and its differential value by 5 mV, and the in-circuit trip points sit 8.9 to 16.6 mV outside their thresholds of 50 to 100 mV (flash_kickback at tt). The first PMOS-input flash was far worse, because its large gates took their channel charge from I2 as the clock fell, and code 9 tripped at 164 mV. Four dummy transistors in each comparator, one on each input at 0.48 of the input size, brought the trip points within 3 mV. Dummies on the signal inputs alone still kicked the ladder taps, and dummies at 0.68 moved the trip points 16 to 21 mV inward. That comparator is not in the circuit (see the offset entry).
+At the phase 1 rise the fifteen NMOS-input comparators moved I2's common mode by 45 mV and its differential value by 5 mV, and the in-circuit trip points sat 8.9 to 16.6 mV outside their thresholds of 50 to 100 mV (flash_kickback at tt). The first PMOS-input flash was far worse, because its large gates took their channel charge from I2 as the clock fell, and code 9 tripped at 164 mV. Dummy transistors at 0.48 of the input size, with source and drain on the comparator clock, give that charge back. Dummies on the signal inputs alone still kicked the ladder taps, and dummies at 0.68 moved the trip points 16 to 21 mV inward. The flash now has one dummy on each of its 17 input nodes, scaled by the number of input gates on the node (m = 15 on I2, m = 2 on each tap), in place of four in each comparator. It puts the trip points of codes 9 to 11 at 51.0, 76.8 and 102.7 mV (`signoff sim signoff/modulator.toml flash_kickback --corner tt` on d713a27, schematic), within the 2.5 mV step of the bench's I2 staircase.
+
 
 ## Plain folded cascode short of the gain row
 
@@ -52,11 +54,11 @@ A single sg13_lv finger 60 um wide carried 0.34 uA instead of 32 uA. The OTA kee
 
 ## OTA2 phase 1 margin below 60 degrees
 
-Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. The OTA outputs then carried 0.25 pF each. That capacitor now sits at the integrator level of each OTA, so that a flash with a larger load can take its place at OTA2.
+Without load capacitance of its own, OTA2 reached 54 degrees in its phase 1 network (beta near 0.9, 0.3 pF), where its crossover is highest. The OTA outputs then carried 0.25 pF each. That capacitor now sits at the integrator level of each OTA, so that a flash with a larger load can take its place at OTA2. The PMOS-input flash does so, and OTA2 without a capacitor of its own reaches 75.4 to 77.4 degrees (`signoff sim signoff/modulator.toml ota2_loop` on d713a27, schematic).
 
 ## Start-up common-mode error at ff_cold
 
-The start-up bench read 26.8 mV of common-mode error in clock 40 at ff_cold against the 25 mV bound, while the settled error at the end of each phase was 10.3 mV. Waveforms of the same run showed the peaks on I1 at the phase 1d rise and on I2 at the phase 2 rise. Delaying phase 1d by 1 ns moved the I1 peak with it, and halving sampler2's 12 um input gates took the I1 peak from 28.3 to 19.7 mV (trapezoidal scratch runs), so the cause is the channel and overlap charge of Ca2's sampling gates, which reaches I1 through Ca2 when they turn on. The I2 peak comes from sampler2's phase 2 top-plate gates kicking OTA2's input common mode. The input gates are now 8 um (7.6 kOhm worst, 6.3 time constants in 60 ns) and the top-plate gates 2 um (1.4 kOhm worst), which gives 22.0 mV at ff_cold and at most 21.0 mV elsewhere.
+The start-up bench read 26.8 mV of common-mode error in clock 40 at ff_cold against the 25 mV bound, while the settled error at the end of each phase was 10.3 mV. Waveforms of the same run showed the peaks on I1 at the phase 1d rise and on I2 at the phase 2 rise. Delaying phase 1d by 1 ns moved the I1 peak with it, and halving sampler2's 12 um input gates took the I1 peak from 28.3 to 19.7 mV (trapezoidal scratch runs), so the cause is the channel and overlap charge of Ca2's sampling gates, which reaches I1 through Ca2 when they turn on. The I2 peak comes from sampler2's phase 2 top-plate gates kicking OTA2's input common mode. The input gates are now 8 um (7.6 kOhm worst, 6.3 time constants in 60 ns) and the top-plate gates 2 um (1.4 kOhm worst), which gives 22.0 mV at ff_cold and at most 21.0 mV elsewhere. With the PMOS-input flash of d713a27 as the 460 fF load the ff_cold figure is 22.2 mV (`signoff sim signoff/modulator.toml startup --corner ff_cold`, schematic).
 
 ## Leakage currents counted as 1/f^2 noise
 
@@ -80,11 +82,12 @@ rst_n cleared and released the pointer and the synchronisers directly, so a rele
 
 ## Logic held codes that its comparators did not give
 
-With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, and a 16-clock check gave the same codes. Over 120 clocks on the PMOS-input flash, three of eight runs then printed clocks whose code was not the number of comparators set. At tt the code stuck at 7 from clock 3 on, and the loop stayed saturated (mean code 7, 300 mV error). d_cosim cannot take back a time step that ngspice abandons, so a comparator edge seen in such a step can leave the logic with a stale input. chgtol is back at its default, and every DC record checks its codes against the comparator outputs (code_dc row). The same flash still failed at the default chgtol (offset entry), so the stale input is not shown to be the only cause.
+With chgtol raised to 0.1 pC the whole-circuit runs took half the time points, and a 16-clock check gave the same codes. Over 120 clocks on the PMOS-input flash, three of eight runs then printed clocks whose code was not the number of comparators set. At tt the code stuck at 7 from clock 3 on, and the loop stayed saturated (mean code 7, 300 mV error). d_cosim cannot take back a time step that ngspice abandons, so a comparator edge seen in such a step can leave the logic with a stale input. chgtol is back at its default, and every DC record checks its codes against the comparator outputs (code_dc row). The same flash still failed at the default chgtol while the transient ran at xtrtol 2, which the entry on lost logic outputs explains.
+
 
 ## OTA2 loop bench on the transient fallback
 
-ota2_loop built each network once per injection, and its operating points fell back to a transient at every corner (517 to 1120 s a corner), with a swing-end hold at ss_cold that did not converge. It now builds one network a phase, excites the four injections by alter, finds the operating points by source stepping and gives floating nodes a 10 TOhm path to ground, which shifts its GOhm DC paths by under 0.1 %. With the PMOS-input comparator every corner converged directly. With the NMOS comparator back in the flash, one operating point at tt still falls back to a transient. Node sets on the latch nodes of the evaluating comparators did not hold, so in phase 1 they settle at their balance point.
+ota2_loop built each network once per injection, and its operating points fell back to a transient at every corner (517 to 1120 s a corner), with a swing-end hold at ss_cold that did not converge. It now builds one network a phase, excites the four injections by alter, finds the operating points by source stepping and gives floating nodes a 10 TOhm path to ground, which shifts its GOhm DC paths by under 0.1 %. With the NMOS-input comparator in the flash, one operating point at tt fell back to a transient. With the PMOS-input comparator every operating point converges directly at all four corners (`signoff sim signoff/modulator.toml ota2_loop` on d713a27). Node sets on the latch nodes of the evaluating comparators did not hold, so in phase 1 they settle at their balance point.
 
 ## Planted OTA fault caught without a figure
 
@@ -93,3 +96,9 @@ The first planted OTA fault (cascode gates on the sink bias) was caught because 
 ## Whole-circuit run stopped on a time step
 
 With `xtrtol = 2` the 120-clock DC run at tt on the extracted DAC1 stopped at 11.9 us with "timestep too small" (time step 6e-21 s, cause unrecorded), and its record after clock 95 was void. The same run at the other corners and samples finished, but tt sample 2 showed one clock whose code was not the number of comparators set, with the clock and the data inputs of the logic sensed at one threshold. The whole-circuit benches are back at ngspice's trtol of 1, and only the clock keeps the single threshold that the pointer needs. The data inputs keep the band between 0.35 and 0.65 of the supply that the first circuit converted with at every corner.
+
+## Logic outputs lost at rejected time steps
+
+The first PMOS-input flash failed three of eight 120-clock DC runs while the whole-circuit transient ran at xtrtol 2 with every logic input sensed at one threshold (ff_cold stuck at mean code 2.6, a tt sample at 11.6). A 16-clock scratch run of the ff_cold deck with that flash and those two settings failed in the same way from clock 1, with a code error in each of its 15 clocks. Its waveforms showed correct comparators (in clock 1, I2 at 75 mV and 13 comparators set, each output settled within 1.8 ns of the clock and inside the 0.35 to 0.65 band for at most 0.15 ns). The logic outputs that ngspice saw matched no state of the logic, though. code3 and bin3 stayed low, so the code read 5, and element 0 had p0 and n0 high at once. These are the outputs that change when the count passes from 7 to 8 as the comparators resolve one after another. d_cosim cannot take back a time step that ngspice rejects, which is the likely way an output event was dropped while Icarus kept its new state and never sent it again. The count then stayed at 8 or above, so code3 was never repaired, and the loop fed back the code less 8 and ran to low codes. The tt sample at mean code 11.6 with every code matching its comparators fits the same loss on an element control, which the code_dc row does not check.
+
+The harness has since returned to ngspice's trtol of 1 and senses the data inputs between 0.35 and 0.65 of the supply. On these settings the same flash gave no code error in 16 clocks at ff_cold and in 30 clocks at tt samples 1 and 2 (scratch runs of the signoff decks). Each of the two settings alone (xtrtol 2 with the band, or trtol 1 with one threshold) also gave no code error in those 16 clocks at ff_cold, so only their combination is shown to drop events. The PMOS-input flash is back in the circuit.
