@@ -101,4 +101,4 @@ With `xtrtol = 2` the 120-clock DC run at tt on the extracted DAC1 stopped at 11
 
 The first PMOS-input flash failed three of eight 120-clock DC runs while the whole-circuit transient ran at xtrtol 2 with every logic input sensed at one threshold (ff_cold stuck at mean code 2.6, a tt sample at 11.6). A 16-clock scratch run of the ff_cold deck with that flash and those two settings failed in the same way from clock 1, with a code error in each of its 15 clocks. Its waveforms showed correct comparators (in clock 1, I2 at 75 mV and 13 comparators set, each output settled within 1.8 ns of the clock and inside the 0.35 to 0.65 band for at most 0.15 ns). The logic outputs that ngspice saw matched no state of the logic, though. code3 and bin3 stayed low, so the code read 5, and element 0 had p0 and n0 high at once. These are the outputs that change when the count passes from 7 to 8 as the comparators resolve one after another. d_cosim cannot take back a time step that ngspice rejects, which is the likely way an output event was dropped while Icarus kept its new state and never sent it again. The count then stayed at 8 or above, so code3 was never repaired, and the loop fed back the code less 8 and ran to low codes. The tt sample at mean code 11.6 with every code matching its comparators fits the same loss on an element control, which the code_dc row does not check.
 
-The harness has since returned to ngspice's trtol of 1 and senses the data inputs between 0.35 and 0.65 of the supply. On these settings the same flash gave no code error in 16 clocks at ff_cold and in 30 clocks at tt samples 1 and 2 (scratch runs of the signoff decks). Each of the two settings alone (xtrtol 2 with the band, or trtol 1 with one threshold) also gave no code error in those 16 clocks at ff_cold, so only their combination is shown to drop events. The PMOS-input flash is back in the circuit, and with it the 120-clock DC runs at tt, ss_cold, ff_cold and tt samples 1 to 4 gave no code or pointer error and at most 3.1 mV of DC error (`signoff sim signoff/modulator.toml modulator_dc` on d713a27 with the extracted DAC1, samples 3 and 4 from the same decks run by ngspice).
+The harness has since returned to ngspice's trtol of 1 and senses the data inputs between 0.35 and 0.65 of the supply. On these settings the same flash gave no code error in 16 clocks at ff_cold and in 30 clocks at tt samples 1 and 2 (scratch runs of the signoff decks). Each of the two settings alone (xtrtol 2 with the band, or trtol 1 with one threshold) also gave no code error in those 16 clocks at ff_cold, so only their combination is shown to drop events. The PMOS-input flash is back in the circuit, and with it the 120-clock DC runs at all four corners and tt samples 1 to 4 gave no code or pointer error and at most 3.1 mV of DC error (`signoff sim signoff/modulator.toml modulator_dc` on d713a27 with the extracted DAC1, samples 3 and 4 from the same decks run by ngspice).
