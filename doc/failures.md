@@ -102,10 +102,11 @@ With `xtrtol = 2` the 120-clock DC run at tt on the extracted DAC1 stopped at 11
 The first PMOS-input flash failed three of eight 120-clock DC runs while the whole-circuit transient ran at xtrtol 2 with every logic input sensed at one threshold (ff_cold stuck at mean code 2.6, a tt sample at 11.6). A 16-clock scratch run of the ff_cold deck with that flash and those two settings failed in the same way from clock 1, with a code error in each of its 15 clocks. Its waveforms showed correct comparators (in clock 1, I2 at 75 mV and 13 comparators set, each output settled within 1.8 ns of the clock and inside the 0.35 to 0.65 band for at most 0.15 ns). The logic outputs that ngspice saw matched no state of the logic, though. code3 and bin3 stayed low, so the code read 5, and element 0 had p0 and n0 high at once. These are the outputs that change when the count passes from 7 to 8 as the comparators resolve one after another. d_cosim cannot take back a time step that ngspice rejects, which is the likely way an output event was dropped while Icarus kept its new state and never sent it again. The count then stayed at 8 or above, so code3 was never repaired, and the loop fed back the code less 8 and ran to low codes. The tt sample at mean code 11.6 with every code matching its comparators fits the same loss on an element control, which the code_dc row does not check.
 
 The harness has since returned to ngspice's trtol of 1 and senses the data inputs between 0.35 and 0.65 of the supply. On these settings the same flash gave no code error in 16 clocks at ff_cold and in 30 clocks at tt samples 1 and 2 (scratch runs of the signoff decks). Each of the two settings alone (xtrtol 2 with the band, or trtol 1 with one threshold) also gave no code error in those 16 clocks at ff_cold, so only their combination is shown to drop events. The PMOS-input flash is back in the circuit, and with it the 120-clock DC runs at all four corners and tt samples 1 to 4 gave no code or pointer error and at most 3.1 mV of DC error (`signoff sim signoff/modulator.toml modulator_dc` on d713a27 with the extracted DAC1, samples 3 and 4 from the same decks run by ngspice).
+
 ## Whole-circuit transient over its CPU budget
 
 At ngspice's trtol of 1 the 120-clock DC run takes 30 to 34 CPU minutes against about 12 planned. A 16-clock run at tt (311 accepted time points a clock, 217 s) spends 185 s in device evaluation, 8.2 ms for each of its 22440 Newton iterations, so the PSP evaluation of the 764 MOSFETs sets the cost, and 270 of the 311 points fall within 3 ns of the phase edges. Three attempts are recorded, each on that 16-clock run. Looser step control halves the points (`xtrtol = 7`: 174 a clock) but broke runs: at `xtrtol = 7` the Icarus shim reported a time reversal, because d_cosim shortens an ngspice step that overruns its 1 ns output delay and the step is then redone behind the logic's own time. A d_cosim delay of 10 ns, longer than the largest step of 5 ns, removed that (no time reversal, the same codes, 177 points a clock), but `xtrtol = 4` and `xtrtol = 7` with chgtol at 0.1 pC then stopped on "timestep too small" within the first 8 clocks, each at a comparator decision just after a phase 1 rise. Gear integration took 398 points a clock, the 35 bridge resistors as plain resistors and 0.5 ns bridge edges changed nothing. The transient therefore stays at trtol 1 with the 1 ns delay, and the saving has to come from fewer devices.
 
 ## Flash trip windows missed the in-circuit thresholds
 
-The first flash trip block run swept I2 in 2 mV steps within 6 mV of each nominal threshold, on OTA2 in the static phase 1 network of the kickback bench. Every comparator but the middle one decided the same way across its window, because in that network the trip points sat 30 to 62 mV outside their thresholds: the network leaves out the 0.25 pF output capacitors that the second integrator carries, so the kickback moved I2 far more than in the loop. The block run now runs the second integrator itself (OTA2 with its output capacitors and CMFB, sampler2 and DAC2) from an I1 source and sweeps I2 across the whole range in 5 mV steps. At tt the fifteen trip points then lie at -211 to +211 mV for thresholds of -175 to +175 mV, so the in-circuit quantizer step is about 30 mV, not 25 mV. The model takes these trip points as they are.
+The first flash trip block run, on the NMOS-input flash, swept I2 in 2 mV steps within 6 mV of each nominal threshold, on OTA2 in the static phase 1 network of the kickback bench. Every comparator but the middle one decided the same way across its window, because in that network the trip points sat 30 to 62 mV outside their thresholds: the network leaves out the 0.25 pF output capacitors that the second integrator carries, so the kickback moved I2 far more than in the loop. The block run now runs the second integrator itself (OTA2 with its output capacitors and CMFB, sampler2 and DAC2) from an I1 source and sweeps I2 across the whole range in 5 mV steps. With the NMOS-input flash the fifteen trip points then lay at -211 to +211 mV at tt for thresholds of -175 to +175 mV, a quantizer step of about 30 mV rather than 25 mV. The model takes the trip points as they are measured.
