@@ -1,7 +1,6 @@
 """Element recovery from model records at one corner."""
 
 import copy
-import os
 import sys
 from pathlib import Path
 
@@ -9,20 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import blocks, procedure  # noqa: E402
-from model.modulator import ModelError, Parameters, simulate  # noqa: E402
+from model import blocks, corner, procedure  # noqa: E402
+from model.modulator import ModelError, simulate  # noqa: E402
 
 CLOCKS = 16384
 INPUT_V = 0.15
 LARGEST_PCT = 0.5
 RANDOM_SEEDS = (11, 12)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise ModelError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def injected_sets():
@@ -44,10 +36,8 @@ def with_errors(parameters, errors_pct):
 
 
 def main():
-    corner = environment("SIGNOFF_CORNER")
-    folder = Path(environment("SIGNOFF_DIR")) / "records"
-    record = blocks.cached(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), corner)
-    parameters = Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), corner)
+    folder = Path(corner.environment("SIGNOFF_DIR")) / "records"
+    parameters = corner.parameters()
 
     worst = 0.0
     for name, errors in injected_sets().items():
@@ -62,7 +52,7 @@ def main():
             path = folder / name.replace(" ", "_") / f"position{position}.txt"
             path.parent.mkdir(parents=True, exist_ok=True)
             paths.append(procedure.write_record(path, INPUT_V, run.codes, run.pointers,
-                                                comment=f"model record at {corner}, ptr_set {position}"))
+                                                comment=f"model record at {parameters.label}, ptr_set {position}"))
         recovery = procedure.recover([procedure.read_record(path) for path in paths])
         miss = float(np.abs(recovery.errors_pct - expected).max())
         worst = max(worst, miss)

@@ -1,6 +1,5 @@
 """Model SNDR at one corner from its block runs."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import blocks, spectrum  # noqa: E402
-from model.modulator import ModelError, Parameters, simulate  # noqa: E402
+from model import blocks, corner, spectrum  # noqa: E402
+from model.modulator import ModelError, simulate  # noqa: E402
 
 LENGTH = 65536
 WARM_UP = 512
@@ -19,21 +18,6 @@ TRIP_SIGMA_V = 6e-3
 TRIP_DRAWS = 4
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise ModelError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def corner_parameters():
-    corner = environment("SIGNOFF_CORNER")
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    label = corner + (f"-sample{seed}" if seed else "")
-    record = blocks.cached(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), label)
-    return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label)
-
-
 def tone_sndr(parameters, bin_number, trip_errors, frozen=None):
     inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH)])
     record = simulate(parameters, inputs, trip_errors, frozen=frozen, seed=bin_number)
@@ -41,7 +25,7 @@ def tone_sndr(parameters, bin_number, trip_errors, frozen=None):
 
 
 def main():
-    parameters = corner_parameters()
+    parameters = corner.parameters()
     print(f"model at {parameters.label}: input noise {parameters.input_noise_v * 1e6:.1f} uV rms a clock "
           "(kT/C and the OTA's .noise estimate)", flush=True)
 

@@ -11,8 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks  # noqa: E402
-from model.modulator import ModelError, Parameters, simulate  # noqa: E402
+from model import blocks, corner  # noqa: E402
+from model.corner import environment  # noqa: E402
+from model.modulator import ModelError, simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_dc.sp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
@@ -20,13 +21,6 @@ VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SETTLE_CLOCKS = 24
 CLOCKS = 120
 INPUT_V = 0.25
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise ModelError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def inline(path, depth=0):
@@ -75,14 +69,12 @@ def main():
         print(f"{name} = {values[name]}", flush=True)
 
     # The agreement row is judged at the corners, so a mismatch sample runs the transistors alone
-    corner = environment("SIGNOFF_CORNER")
     if os.environ.get("SIGNOFF_SEED"):
         print("mismatch sample: the model is run at the corners only")
         return
 
     # model from the transistor run's own states at clock 24, silent as the transistors are
-    record = blocks.cached(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), corner)
-    parameters = Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), corner)
+    parameters = corner.parameters()
     start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
     model = simulate(parameters, np.full(CLOCKS - SETTLE_CLOCKS, INPUT_V), noise=False,
                      start=start, first_clock=SETTLE_CLOCKS)

@@ -90,8 +90,8 @@ After the first circuit was measured, the plan was changed and read once more ag
    * - R13
      - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
      - serious
-     - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it. With the NMOS comparator both integrators keep 0.25 pF.
-     - ``ota2_loop`` at every corner, with the flash in each phase's clock state, and the integrator levels, which hold each OTA's 0.25 pF.
+     - OTA output capacitors are set at the integrator level, and ota2_loop loads OTA2 with the flash as each phase sees it. OTA1 keeps 0.25 pF, and OTA2 takes the PMOS-input flash as its load, with no capacitor of its own.
+     - ``ota2_loop`` at every corner, with the flash and its kickback dummies in each phase's clock state (75.4 to 77.4 degrees in the worse network).
    * - R14
      - No gating row saw random comparator offsets, so a 15.9 mV comparator and a perfect one gave the same figures.
      - serious
@@ -131,12 +131,12 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
      - ota2_loop's operating point fell back to a transient at every corner (517 to 1120 s a corner) and its swing-end hold did not converge at ss_cold, so its 51.3 dB was not valid.
      - serious
      - The bench builds one network a phase and excites its four injections by alter, finds its operating points by source stepping, and gives floating nodes a 10 TOhm path to ground.
-     - ``ota2_loop`` at every corner, with a valid swing-end gain (64.8 dB at ss_hot, 71.2 dB at ss_cold). With the NMOS comparator one of its operating points at tt still falls back to a transient, which stays on the pending list.
+     - ``ota2_loop`` at every corner: with the PMOS-input flash every operating point converges directly by source stepping, with no transient fallback in any log, and every swing-end hold gives its gain.
    * - C1
      - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
      - serious
-     - Still open. A comparator with PMOS input pairs of 8 um by 0.4 um, kickback dummies on all four inputs and a shared clock inverter met the row, but three of the eight whole-circuit DC runs failed on it, so the circuit keeps the NMOS comparator until the cause is found.
-     - The comparator_offset row on ``comparator_trip`` (14.3 mV over 20 samples at tt against 6 mV), listed as pending. ``flash_kickback`` measures the in-circuit trip-point shift (8.9 to 16.6 mV with the NMOS comparator, within 3 mV with the PMOS one).
+     - PMOS input pairs of 8 um by 0.4 um (4.82 mV), one shared clock inverter, and one kickback dummy on each of the flash's input nodes. The earlier whole-circuit failures of a PMOS flash came from logic outputs that the cosimulation lost at xtrtol 2 with one threshold on every logic input, not from the comparator.
+     - The comparator_offset row on ``comparator_trip`` (20 samples at tt), ``flash_kickback`` (trip points of codes 9 to 11 within 2.7 mV of their thresholds at tt), and the whole-circuit DC runs at every corner and sample.
    * - C2
      - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
      - serious

@@ -81,36 +81,6 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 
 `.ci/run` installs what the tests use and calls `make test`.
 
-## Blocks (schematic)
-
-| Row | Bound | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 | `.ci/run`, 8c354af |
-| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 72.7 | 80.0 | `.ci/run`, 8c354af |
-| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 | `.ci/run`, 8c354af |
-| ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 | `.ci/run`, 8c354af |
-| ota2_pm (deg) | at least 60 | 69.1 | 69.3 | 70.0 | 68.1 | `.ci/run`, 8c354af |
-| ota2_cm_pm (deg) | at least 60 | 86.8 | 87.4 | 87.6 | 86.5 | `.ci/run`, 8c354af |
-| startup (mV, worst CM error in clock 40) | at most 25 | 15.7 | 15.2 | 21.0 | 22.0 | `signoff sim signoff/modulator.toml startup`, 7fcdaf6 |
-| comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 14.3 (missed) | | | | `signoff sim signoff/modulator.toml comparator_trip --samples 20`, 8c354af |
-| int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 | `signoff sim signoff/modulator.toml int1_noise`, 9546deb |
-
-The OTA gains at the ends of the -3 dBFS swing are 69.9, 57.1, 67.9 and 73.4 dB for OTA1 and 71.5, 64.8, 71.2 and 74.8 dB for OTA2 at tt, ss_hot, ss_cold and ff_cold (OTA2 from `signoff sim signoff/modulator.toml ota2_loop` on 8c354af, whose swing-end holds converged at every corner; one operating point at tt fell back to a transient). The start-up figure includes the switching glitches. The settled common-mode error at the end of each phase of clock 40 is 6.3, 4.9, 13.5 and 11.1 mV. Of the noise estimate, the OTA's share without kT/C is 65.9, 61.5, 43.8 and 85.9 uV, well above the plan's 30 uV budget for OTA1, and the switches' kT/C share is 32.3, 40.4, 36.1 and 27.2 uV. With the PMOS-input comparator that was tried (`comparator_trip --samples 20` on 5c57a57), the sigma was 3.9 mV, and the decision at +-2 mV overdrive took 2.5, 4.2, 4.7 and 1.6 ns.
-
-The planted OTA fault (`tests/faults/ota_cascode_length.patch`) gave 47.7, 45.8, 41.7 and 49.5 dB of ota1_gain, every run measured (scratch copy with the patch applied, ota1_loop at four corners).
-
-## Using the IP
-
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`, or `python3` when it is unset), Python 3 with numpy and pytest, and the project's sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn DAC1 ended `SIGNOFF PASS` in the last clean-clone run. The modulator cannot pass yet, because the rows and parts in `signoff/pending` are not met or not built, and no complete run of its final commit is on record (see Results).
-
-| Command | What it does |
-|---|---|
-| `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
-| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error and the power (with its four mismatch samples; add `--samples 0` to the `signoff sim` line to leave them out) |
-| `make test` | builds the logic and the layout, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
-
-`.ci/run` installs what the tests use and calls `make test`.
-
 ## Blocks
 
 Each leaf block is one hand-written subcircuit under `cells/`, with the reason for each device size beside it. The levels above them are plain SPICE files under `levels/`, which the benches include.
@@ -124,12 +94,13 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
-| comparator | `cells/comparator.spice` | four-input StrongARM latch with NMOS input pairs and a NAND SR latch | 21 |
+| comparator | `cells/comparator.spice` | four-input StrongARM latch with 8 um by 0.4 um PMOS input pairs and a NOR SR latch | 21 |
+| flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
 | allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze and ptr_set through two-flop synchronisers | logic |
 
-The OTA output capacitors (0.25 pF per output) are set at the integrator level rather than in the shared ota cell, so that a flash with a larger input load can take the place of OTA2's. The whole circuit (`levels/modulator_core.spice`) holds 764 MOSFETs, 315 of them in the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+OTA1's output capacitors (0.25 pF per output) are set at the first integrator's level rather than in the shared ota cell, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 783 MOSFETs, 334 of them in the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
