@@ -142,19 +142,23 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 
 ## Benches
 
-Each bench is one plain ngspice deck under `benches/`, fed through real source impedances with real edges, loaded by its next stage and supplied from `{vdd}`.
+Each bench is one plain ngspice deck or one command under `benches/`, fed through real source impedances with real edges, loaded by its next stage and supplied from `{vdd}`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors | mean_code, dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, points_per_clock |
+| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner the block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, agreement_mv |
 | modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
 | int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
 | startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
+| model_sndr | command `benches/model_sndr.py`: block runs of the corner, then the model at two tones and four trip-point draws | sndr_db (estimate), mismatch_suppression_db |
+| calibration | command `benches/calibration.py`: block runs of the corner, model records at the eight frozen positions for three element sets, the test procedure | error_pct |
+| logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
+| flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
-| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing | trip9_mv, trip10_mv, trip11_mv |
+| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block run) | trip9_mv, trip10_mv, trip11_mv |
 
 The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors and code_errors to zero.
 
