@@ -86,7 +86,7 @@ After the first circuit was measured, the plan was changed and read once more ag
      - The DC run took 18.8 CPU minutes and the sine 25.2, so nine transients and start-up came to 190 CPU minutes before the loop benches, extraction and faults, and a two-core machine could not finish CI in 120 minutes.
      - serious
      - Each 120-clock transient is brought to about 12 CPU minutes, the sine record shrinks to 24 + 96 clocks, and the whole sign-off run is held to 180 CPU minutes with each bench's time in the README.
-     - The README's cost table, from the final sign-off run, with the CPU time of each bench at each corner.
+     - The README's cost table, sampled from the processes of the final clean-clone run, with the CPU time of each bench at each corner. The run stays over its budget, and the item is on the pending list with its three recorded attempts at step control and bench settings.
    * - R13
      - A comparator designed for 6 mV puts about 0.5 pF on each OTA2 output, and taking the 0.25 pF output capacitor out of the shared ota cell would also take it from OTA1.
      - serious

@@ -21,49 +21,66 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-The figures below come from the runs that each table names. No complete sign-off run of the final commit is on record: the clean-clone `.ci/run` of commit 8c354af passed the dac1 configuration and ran every DC run of the modulator, but its DC run at tt stopped on a time step at `xtrtol = 2`, so it was stopped. The whole-circuit benches were then set back to ngspice's trtol of 1, with one bridge threshold on the clock only, and rerun at 98f2271.
+Every figure below comes from the clean-clone `.ci/run` of commit a188cd5, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator's spec group OPEN with 22 of 23 items passed, calibration on the pending list). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
-`signoff run signoff/dac1.toml` in the clean-clone `.ci/run` of commit 8c354af ended SIGNOFF PASS: no DRC violations, an LVS match, the planted layout fault caught by LVS.
+The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the planted layout fault (one n unit drawn at half size) caught by LVS.
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1_settle (ns to 0.1 %, extracted DAC1) | at most 50 | 17.9 | 22.5 | 23.4 | 14.6 |
-| dac1_area (um2) | reported | 7445 | | | |
+| int1_settle (ns to 0.1 %, extracted) | at most 50 | 17.9 | 22.5 | 23.4 | 14.6 |
+| dac1_area (um2, drawn) | reported | 7445 (99.35 x 74.94 um) | | | |
 
-### Whole circuit (extracted DAC1 in the schematic of the rest)
-
-From `signoff sim signoff/modulator.toml modulator_dc modulator_sine` on commit 98f2271, whose circuit and benches the final commit keeps. Every run finished, and the cells of each run carry the extracted DAC1.
+### Whole circuit (transistors with the extracted DAC1)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 1.04 | 0 | 1.04 | 1.04 |
-| dc_error_mismatch (mV, 4 samples at tt) | at most 10 | 1.04, 3.13, 1.04, 1.04 | | | |
-| power (mW, every bench source) | at most 2.0 | 0.768 | 0.653 | 0.672 | 0.903 |
-| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 56.6 | | | |
-| pointer_dc and pointer_sine (clocks off the release sequence) | 0 | 0 and 0 | 0 | 0 | 0 |
-| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 (samples: 0) |
-
-The sine record's fitted amplitude is 0.025 dB and its phase 0.097 degrees from the input sine. The runs took 293 to 329 accepted time points a clock. The earlier `.ci/run` of 8c354af at `xtrtol = 2` gave 1.04 mV at ss_hot, ss_cold and ff_cold, a void tt run and one code error in tt sample 2.
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 1.04 | 0 | 0 |
+| dc_error_mismatch (mV, four samples at tt) | at most 10 | 3.13, 1.04, 2.08, 0 | | | |
+| power (mW, every bench source) | at most 2.0 | 0.791 | 0.670 | 0.686 | 0.935 |
+| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.8 |  |  |  |
+| pointer_dc (clocks off the release sequence) | 0 | 0 | 0 | 0 | 0 |
+| pointer_sine (clocks off the release sequence) | 0 | 0 |  |  |  |
+| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 |
 
 ### Blocks (schematic)
 
-| Row | Bound | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 | `.ci/run`, 8c354af |
-| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 72.7 | 80.0 | `.ci/run`, 8c354af |
-| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 | `.ci/run`, 8c354af |
-| ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 | `.ci/run`, 8c354af |
-| ota2_pm (deg) | at least 60 | 69.1 | 69.3 | 70.0 | 68.1 | `.ci/run`, 8c354af |
-| ota2_cm_pm (deg) | at least 60 | 86.8 | 87.4 | 87.6 | 86.5 | `.ci/run`, 8c354af |
-| startup (mV, worst CM error in clock 40) | at most 25 | 15.7 | 15.2 | 21.0 | 22.0 | `signoff sim signoff/modulator.toml startup`, 7fcdaf6 |
-| comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 14.3 (missed) | | | | `signoff sim signoff/modulator.toml comparator_trip --samples 20`, 8c354af |
-| int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 | `signoff sim signoff/modulator.toml int1_noise`, 9546deb |
+| Row | Bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 |
+| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 72.7 | 80.0 |
+| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 |
+| ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 |
+| ota2_pm (deg) | at least 60 | 76.9 | 75.4 | 76.3 | 77.4 |
+| ota2_cm_pm (deg) | at least 60 | 91.2 | 90.7 | 91.1 | 90.0 |
+| startup (mV, worst common-mode error in clock 40) | at most 25 | 14.0 | 13.7 | 19.9 | 22.2 |
+| comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
+| int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 |
 
-The OTA gains at the ends of the -3 dBFS swing are 69.9, 57.1, 67.9 and 73.4 dB for OTA1 and 71.5, 64.8, 71.2 and 74.8 dB for OTA2 at tt, ss_hot, ss_cold and ff_cold (OTA2 from `signoff sim signoff/modulator.toml ota2_loop` on 8c354af, whose swing-end holds converged at every corner; one operating point at tt fell back to a transient). The start-up figure includes the switching glitches. The settled common-mode error at the end of each phase of clock 40 is 6.3, 4.9, 13.5 and 11.1 mV. Of the noise estimate, the OTA's share without kT/C is 65.9, 61.5, 43.8 and 85.9 uV, well above the plan's 30 uV budget for OTA1, and the switches' kT/C share is 32.3, 40.4, 36.1 and 27.2 uV. With the PMOS-input comparator that was tried (`comparator_trip --samples 20` on 5c57a57), the sigma was 3.9 mV, and the decision at +-2 mV overdrive took 2.5, 4.2, 4.7 and 1.6 ns.
+### Model (block runs of each corner's netlist)
 
-The planted OTA fault (`tests/faults/ota_cascode_length.patch`) gave 47.7, 45.8, 41.7 and 49.5 dB of ota1_gain, every run measured (scratch copy with the patch applied, ota1_loop at four corners).
+| Row | Bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| model_sndr (dB, worse of two tones and four trip-point draws, includes the noise estimate) | at least 70 | 72.1 | 71.5 | 75.3 | 71.5 |
+| model_sndr_76 (dB, stretch) | at least 76 | 72.1 | 71.5 | 75.3 | 71.5 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.8 | 16.6 | 15.6 | 16.1 |
+| model_agreement (mV, model against transistors over clocks 24 to 119) | at most 4 | 1.04 | 0 | 1.04 | 1.04 |
+| calibration (%, worst recovered element error, pending) | at most 0.02 | 0.0224 | 0.0185 | refused (smallest singular value 0.293) | 0.0292 |
+
+### Allocation logic
+
+| Row | Bound | Figure |
+|---|---|---|
+| logic_failures (failed checks) | 0 | 0 |
+| logic_reset (outputs unknown after reset) | 0 | 0 |
+| flow_setup (ns, worse of slow and fast corners) | at least 0 | 4.63 |
+| flow_hold (ns, worse of slow and fast corners) | at least 0 | 0.127 |
+| flow_route (detailed-route violations) | 0 | 0 |
+
+The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of the OTA drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by model_sndr through the loop_filter block run), and the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures). The modulator's faults check passed with all three of its faults caught, and the dac1 configuration's with its one.
+
+The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. Every ota2_loop operating point converged directly at all four corners. Of the noise estimate, the OTA's share without kT/C is the ota_noise_uv that the model adds. The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
 ## Using the IP
 
@@ -242,21 +259,27 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The whole sign-off run is over its budget of 180 CPU minutes. The whole-circuit times at the final settings come from ngspice's analysis time in the run of 98f2271 above (nine runs at once on 8 cores). The others were sampled from the ngspice processes of the clean-clone `.ci/run` of commit 8c354af (one sample every 5 s).
+The whole sign-off run is over its budget of 180 CPU minutes, and the item stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of the clean-clone `.ci/run` of a188cd5 on 8 cores, where up to eight runs share the machine, so each run is slower than alone.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc (CPU min, 98f2271) | 32.6 | 30.2 | 33.4 | 34.4 | 31.5, 32.1, 32.0, 32.8 | 259 |
-| modulator_sine (98f2271) | 32.0 | | | | | 32.0 |
-| int1_settle (dac1 configuration) | 3.2 | 3.0 | 3.2 | 3.3 | | 12.7 |
-| ota2_loop | 2.7 | 1.9 | 2.2 | 2.1 | | 9.0 |
-| ota1_loop | 0.6 | 0.5 | 1.0 | 0.7 | | 2.8 |
-| startup (7fcdaf6, four corners at once) | | | | | | 14.5 |
-| int1_noise | | | | | | under 0.5 |
+| modulator_dc, transistors | 31.0 | 28.4 | 33.4 | 32.8 | 31.3, 31.3, 31.7, 30.1 | 250.0 |
+| modulator_sine | 31.1 | | | | | 31.1 |
+| block runs (flash_trip, loop_filter, ota_transfer, dac1_elements, int1_noise) | 15.9 | 14.4 | 16.8 | 17.7 | | 64.8 |
+| model_sndr and calibration, model only | | | | | | 3.5 |
+| int1_settle (dac1 configuration) | 3.1 | 2.9 | 3.1 | 3.2 | | 12.4 |
+| startup | 4.2 | 3.9 | 4.1 | 4.3 | | 16.4 |
+| ota2_loop | 2.3 | 1.5 | 2.9 | 3.0 | | 9.7 |
+| ota1_loop | 0.5 | 0.5 | 0.8 | 0.6 | | 2.4 |
+| comparator_trip (20 samples at tt) | | | | | 2.1 in all | 2.1 |
+| int1_noise | | | | | | 0.3 |
+| flow (215 s under `signoff sim` at 5448cda, sampled separately) | | | | | | 3.6 |
+| DAC2 fault (block runs and model_sndr at four corners) | 14.2 | 13.4 | 14.8 | 15.9 | | 58.3 |
+| OTA fault (ota1_loop at four corners) | 0.4 | 0.4 | 0.6 | 0.4 | | 1.9 |
 
-The comparator samples and the fault runs add a few minutes more, so the sign-off run comes to about 330 CPU minutes. On 8 cores the eight DC runs and the sine record run at once and take about 35 minutes of wall time, and the dac1 configuration took 3 minutes 50 s. A machine with two cores would not finish CI within 120 minutes, which stays on the pending list.
+The sign-off run comes to about 460 CPU minutes, two and a half times its budget, and took 98 minutes of wall time on 8 cores. The whole-circuit transients take 281 of them, and the flash_trip block run (about 14 CPU minutes a corner, twice with the DAC2 fault) most of the rest.
 
-The whole-circuit transient is where the time goes: 764 MOSFETs, 293 to 329 accepted time points a clock, about 30 of them at each buffered phase edge. The steps that were tried are these, each on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s):
+The whole-circuit transient is where the time goes: 783 MOSFETs, 308 to 349 accepted time points a clock, most of them within 3 ns of the phase edges, and the PSP evaluation of the MOSFETs takes 85 % of the analysis time. The step settings below were tried on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s), with the NMOS-input flash:
 
 | Change | Points a clock | CPU | Codes | Kept |
 |---|---|---|---|---|
@@ -272,4 +295,4 @@ The whole-circuit transient is where the time goes: 764 MOSFETs, 293 to 329 acce
 | chgtol 0.1 pC | 220 | -31 % | same | no, codes off their comparators in 120-clock runs |
 | chgtol 0.1 pC and xtrtol 2 | 193 | -40 % | same | no, as above |
 
-The next saving has to come from the circuit: fewer devices (the flash holds 315 and dac1_drive 144) or a quantizer whose decisions take fewer time points.
+A later attempt set the d_cosim delay to 10 ns, longer than the 5 ns largest step, so that d_cosim never shortens a step behind the logic's own time. With `xtrtol = 7` that halved the points (177 a clock) with the same codes and no time reversal, but `xtrtol = 4`, and `xtrtol = 7` with chgtol at 0.1 pC, stopped on "timestep too small" at a comparator decision within the first 8 clocks, so the transient stays at ngspice's trtol of 1. Gear integration (398 points a clock), plain resistors for the 35 bridge outputs and 0.5 ns bridge edges gained nothing. The next saving has to come from the circuit: fewer devices (the flash holds 334 and dac1_drive 144) or a quantizer whose decisions take fewer time points.
