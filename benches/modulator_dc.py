@@ -47,7 +47,7 @@ def transistor_run(folder):
     if done.returncode != 0 or errors:
         raise ModelError(f"the transistor run failed: {'; '.join(errors[:3]) or done.returncode} (see {folder / 'run.log'})")
     values = {name: value for name, value in VALUE.findall(log)}
-    needed = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "start_i1_v", "start_i2_v", "mean_code"]
+    needed = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors", "start_i1_v", "start_i2_v", "mean_code"]
     if missing := [name for name in needed if name not in values]:
         raise ModelError(f"the transistor run printed no {', '.join(missing)}")
     codes = re.search(r'clock codes: "?([-\d. ]+)"?', log)
@@ -65,7 +65,7 @@ def transistor_run(folder):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     values, codes = transistor_run(folder / "transistors")
-    for name in ("dc_error_mv", "power_mw", "code_errors", "pointer_errors"):
+    for name in ("dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors"):
         print(f"{name} = {values[name]}", flush=True)
 
     # The agreement row is judged at the corners, so a mismatch sample runs the transistors alone

@@ -10,6 +10,9 @@
 save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.therm4)
 + v(xcore.therm5) v(xcore.therm6) v(xcore.therm7) v(xcore.therm8) v(xcore.therm9)
 + v(xcore.therm10) v(xcore.therm11) v(xcore.therm12) v(xcore.therm13) v(xcore.therm14)
+save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
++ v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(xcore.n5) v(xcore.n6) v(xcore.n7)
++ v(xcore.z0) v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7)
 let stop = first_rise + clock_count*tclk + 115e-9
 tran 1n $&stop 0 5n uic
 
@@ -22,9 +25,22 @@ let countv = (v(xcore.therm0) gt vth) + (v(xcore.therm1) gt vth) + (v(xcore.ther
 + + (v(xcore.therm6) gt vth) + (v(xcore.therm7) gt vth) + (v(xcore.therm8) gt vth)
 + + (v(xcore.therm9) gt vth) + (v(xcore.therm10) gt vth) + (v(xcore.therm11) gt vth)
 + + (v(xcore.therm12) gt vth) + (v(xcore.therm13) gt vth) + (v(xcore.therm14) gt vth)
+* element controls as one 8-bit word each, bit e for element e
+let pwordv = (v(xcore.p0) gt vth) + 2*(v(xcore.p1) gt vth) + 4*(v(xcore.p2) gt vth)
++ + 8*(v(xcore.p3) gt vth) + 16*(v(xcore.p4) gt vth) + 32*(v(xcore.p5) gt vth)
++ + 64*(v(xcore.p6) gt vth) + 128*(v(xcore.p7) gt vth)
+let nwordv = (v(xcore.n0) gt vth) + 2*(v(xcore.n1) gt vth) + 4*(v(xcore.n2) gt vth)
++ + 8*(v(xcore.n3) gt vth) + 16*(v(xcore.n4) gt vth) + 32*(v(xcore.n5) gt vth)
++ + 64*(v(xcore.n6) gt vth) + 128*(v(xcore.n7) gt vth)
+let zwordv = (v(xcore.z0) gt vth) + 2*(v(xcore.z1) gt vth) + 4*(v(xcore.z2) gt vth)
++ + 8*(v(xcore.z3) gt vth) + 16*(v(xcore.z4) gt vth) + 32*(v(xcore.z5) gt vth)
++ + 64*(v(xcore.z6) gt vth) + 128*(v(xcore.z7) gt vth)
 let codes = 0*vector(clock_count)
 let pointers = 0*vector(clock_count)
 let counts = 0*vector(clock_count)
+let pwords = 0*vector(clock_count)
+let nwords = 0*vector(clock_count)
+let zwords = 0*vector(clock_count)
 let n = 1
 while n < clock_count
   let t = first_rise + n*tclk + 100e-9
@@ -34,6 +50,12 @@ while n < clock_count
   let pointers[n] = sample
   meas tran sample find countv at=$&t
   let counts[n] = sample
+  meas tran sample find pwordv at=$&t
+  let pwords[n] = sample
+  meas tran sample find nwordv at=$&t
+  let nwords[n] = sample
+  meas tran sample find zwordv at=$&t
+  let zwords[n] = sample
   let n = n + 1
 end
 echo "clock codes: $&codes"
@@ -72,6 +94,42 @@ while n < clock_count
   let n = n + 1
 end
 echo "pointer_errors = $&pointer_errors"
+
+* count clocks whose element controls are not those of their code and pointer
+* Element e takes three-level code m = (e + ptr) mod 8, counted from 0: +1
+* when m < code - 8, -1 when m + code < 8, and 0 otherwise, so each clock's
+* p, n and z words follow from its sampled code and pointer alone. A logic
+* output event that d_cosim loses on an element control shows here, though
+* code and ptr are right.
+let element_errors = 0
+let n = 1
+while n < clock_count
+  let pword = 0
+  let nword = 0
+  let zword = 0
+  let element = 0
+  let weight = 1
+  while element < 8
+    let place = element + pointers[n]
+    let place = place - 8*(place gt 7)
+    let plus = (codes[n] gt 8) * ((place + 8) lt codes[n])
+    let minus = (codes[n] lt 8) * ((place + codes[n]) lt 8)
+    let pword = pword + weight*plus
+    let nword = nword + weight*minus
+    let zword = zword + weight*(1 - plus - minus)
+    let weight = 2*weight
+    let element = element + 1
+  end
+  * sampled words are interpolated between time points, so they differ from
+  * whole numbers by rounding; any wrong control moves a word by at least 1
+  let wrong = (abs(pwords[n] - pword) gt 0.5) + (abs(nwords[n] - nword) gt 0.5)
+  + + (abs(zwords[n] - zword) gt 0.5)
+  if wrong gt 0
+    let element_errors = element_errors + 1
+  end
+  let n = n + 1
+end
+echo "element_errors = $&element_errors"
 
 * report simulator cost
 let points_per_clock = length(time)/(clock_count + 1)
