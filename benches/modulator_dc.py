@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,17 +34,9 @@ def inline(path, depth=0):
 
 def transistor_run(folder):
     """Run the DC deck after this corner's header and netlist. Returns its printed figures and codes."""
-    folder.mkdir(parents=True, exist_ok=True)
     title, _, body = inline(DECK).partition("\n")
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    (folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    print(f"transistor run in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if blocks.ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"the transistor run failed: {'; '.join(errors[:3]) or done.returncode} (see {folder / 'run.log'})")
+    log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
+                          environment("SIGNOFF_NETLIST"))
     values = {name: value for name, value in VALUE.findall(log)}
     needed = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "start_i1_v", "start_i2_v", "mean_code"]
     if missing := [name for name in needed if name not in values]:
