@@ -70,6 +70,7 @@ HALF_ELEMENT_VOLTS = 0.05
 SETTLING_CLOCKS = 64
 MINIMUM_WINDOW_CLOCKS = 1024
 MINIMUM_SINGULAR_VALUE = 0.3
+RAMP_FRACTION = 1 / 8
 COLUMN_LINE = ["clock", "code", "ptr"]
 HEADER_KEYS = ("input_v", "clocks")
 
@@ -114,15 +115,21 @@ def element_levels(codes, pointer):
     return table[codes][:, order]
 
 
-def sinc3_window(length):
-    """Normalised sinc3 weights that fit in the given number of clocks."""
-    box = np.ones(length // 3)
-    weights = np.convolve(np.convolve(box, box), box)
-    weights /= weights.sum()
-    window = np.zeros(length)
-    start = (length - weights.size) // 2
-    window[start : start + weights.size] = weights
-    return window
+def record_window(length):
+    """Normalised weights of the settled clocks: flat, with raised-cosine ends.
+
+    Each end rises over RAMP_FRACTION of the window. The smooth ends take out
+    the end terms that a plain mean keeps of the loop's shaped error (up to
+    2/16384 of an LSB), and the flat middle weights the white input noise
+    almost as evenly as a plain mean does; a sinc3 of the full length leaves
+    1.65 times the noise power of a plain mean.
+    """
+    ramp = max(int(length * RAMP_FRACTION), 1)
+    weights = np.ones(length)
+    rise = 0.5 - 0.5 * np.cos(np.pi * (np.arange(ramp) + 0.5) / ramp)
+    weights[:ramp] = rise
+    weights[length - ramp:] = rise[::-1]
+    return weights / weights.sum()
 
 
 def parse_integers(fields, where):
@@ -236,10 +243,10 @@ def frozen_position(record):
 
 
 def element_usage(record):
-    """Sinc3-weighted mean level of each element over the settled clocks."""
+    """Weighted mean level of each element over the settled clocks."""
     codes = record.codes[SETTLING_CLOCKS:]
     levels = element_levels(codes, record.position)
-    return sinc3_window(codes.size) @ levels
+    return record_window(codes.size) @ levels
 
 
 def order_by_position(records):

@@ -117,12 +117,22 @@ def test_usage_of_steady_code(code, pointer, expected):
 def test_window_removes_boundary_error():
     # Compare with a plain mean, which keeps the end terms of a second difference
     ripple = np.diff(np.random.default_rng(3).uniform(-1.0, 1.0, 4098), 2)
-    window = procedure.sinc3_window(ripple.size)
-    print(f"plain mean {abs(ripple.mean()):.2e}, sinc3 {abs(window @ ripple):.2e}")
+    window = procedure.record_window(ripple.size)
+    print(f"plain mean {abs(ripple.mean()):.2e}, window {abs(window @ ripple):.2e}")
     assert abs(window.sum() - 1.0) < 1e-12
-    weights = window[window > 0]
-    assert np.allclose(weights, weights[::-1])
+    assert np.all(window > 0)
+    assert np.allclose(window, window[::-1])
     assert abs(window @ ripple) < abs(ripple.mean()) / 100
+
+
+def test_window_weights_white_noise_nearly_evenly():
+    # Noise power of the weighted mean against a plain mean of the same clocks: 1 for a
+    # plain mean, 1.65 for a full-length sinc3; the flat middle keeps it below 1.2
+    window = procedure.record_window(16320)
+    ratio = window.size * np.sum(window ** 2)
+    print(f"noise power against a plain mean: {ratio:.3f}")
+    assert 1.0 < ratio < 1.2
+    assert window[window.size // 2] == pytest.approx(1 / (window.size * (1 - procedure.RAMP_FRACTION)), rel=1e-3)
 
 
 # Recovery
