@@ -65,10 +65,12 @@ echo "clock pointers: $&pointers"
 * d_cosim cannot take back a time step that ngspice abandons. In a short run
 * with a looser step control the logic once held a code that its comparator
 * inputs did not give, so every record checks the code against therm.
+* Sampled values are interpolated between time points, so they differ from
+* whole numbers by rounding; a wrong value differs by at least 1.
 let code_errors = 0
 let n = 1
 while n < clock_count
-  if codes[n] ne counts[n]
+  if abs(codes[n] - counts[n]) gt 0.5
     let code_errors = code_errors + 1
   end
   let n = n + 1
@@ -79,16 +81,17 @@ echo "code_errors = $&code_errors"
 * The pointer leaves reset at the second rise after rst_n rises, so it reads
 * 0 in clocks 1 and 2 and must then advance by exactly one every clock.
 let pointer_errors = 0
-if pointers[1] ne 0
+if abs(pointers[1]) gt 0.5
   let pointer_errors = pointer_errors + 1
 end
-if pointers[2] ne 0
+if abs(pointers[2]) gt 0.5
   let pointer_errors = pointer_errors + 1
 end
 let n = 3
 while n < clock_count
   let step = pointers[n] - pointers[n - 1]
-  if (step ne 1) and (step ne -7)
+  let off = (abs(step - 1) gt 0.5) * (abs(step + 7) gt 0.5)
+  if off gt 0
     let pointer_errors = pointer_errors + 1
   end
   let n = n + 1
@@ -120,8 +123,7 @@ while n < clock_count
     let weight = 2*weight
     let element = element + 1
   end
-  * sampled words are interpolated between time points, so they differ from
-  * whole numbers by rounding; any wrong control moves a word by at least 1
+  * any wrong control moves a word by at least 1
   let wrong = (abs(pwords[n] - pword) gt 0.5) + (abs(nwords[n] - nword) gt 0.5)
   + + (abs(zwords[n] - zword) gt 0.5)
   if wrong gt 0

@@ -53,11 +53,14 @@ def bit(word, index):
     return (word >> index) & 1
 
 
-def deck(codes, pointers, words, leave_out=()):
-    """Deck with the nets of the record driven by sources; leave_out lists nets not driven."""
+def deck(codes, pointers, words, leave_out=(), therm=None):
+    """Deck with the nets of the record driven by sources; leave_out lists nets not driven.
+
+    The comparators give therm, the codes unless told otherwise.
+    """
     lines = ["record checks on known logic levels", f"vsupply vdd_src 0 {VDD}", ".subckt core"]
     for index in range(15):
-        lines.append(f"vtherm{index} therm{index} 0 {staircase([int(code > index) for code in codes])}")
+        lines.append(f"vtherm{index} therm{index} 0 {staircase([int(code > index) for code in therm or codes])}")
     for group in "pnz":
         for element in range(8):
             net = f"{group}{element}"
@@ -85,6 +88,10 @@ def deck(codes, pointers, words, leave_out=()):
 def counts(tmp_path, codes=CODES, pointers=POINTERS, words=None, leave_out=()):
     words = words or [controls(code, pointer) for code, pointer in zip(codes, pointers)]
     (tmp_path / "record.sp").write_text(deck(codes, pointers, words, leave_out))
+    return run(tmp_path)
+
+
+def run(tmp_path):
     done = subprocess.run(["ngspice", "-b", "record.sp"], cwd=tmp_path, capture_output=True, text=True,
                           timeout=300)
     log = done.stdout + done.stderr
@@ -145,3 +152,23 @@ def test_pointer_rotating_the_other_way(tmp_path):
 def test_undriven_control_is_not_a_pass(tmp_path):
     result, log = counts(tmp_path, leave_out=("p3",))
     assert result.get("element_errors", 1) > 0, log
+
+
+def test_code_that_its_comparators_did_not_give(tmp_path):
+    """code reads 12 in clock 6 while 15 comparators are set: one code error, and its controls are those of 15."""
+    wrong = list(CODES)
+    wrong[6] = 12
+    therm = list(CODES)
+    words = [controls(code, pointer) for code, pointer in zip(CODES, POINTERS)]
+    (tmp_path / "record.sp").write_text(deck(wrong, POINTERS, words, therm=therm))
+    result, log = run(tmp_path)
+    assert result == {"code_errors": 1, "pointer_errors": 0, "element_errors": 1}, log
+
+
+@pytest.mark.parametrize("clock, pointer, errors", [(1, 3, 1), (2, 7, 2), (9, 0, 2), (19, 0, 1)])
+def test_pointer_off_the_release_sequence(tmp_path, clock, pointer, errors):
+    pointers = list(POINTERS)
+    pointers[clock] = pointer
+    words = [controls(code, position) for code, position in zip(CODES, pointers)]
+    result, log = counts(tmp_path, pointers=pointers, words=words)
+    assert result == {"code_errors": 0, "pointer_errors": errors, "element_errors": 0}, log

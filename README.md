@@ -163,8 +163,8 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner the block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, agreement_mv |
-| modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors |
+| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner the block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
+| modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
 | int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
@@ -177,7 +177,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
 | flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block run) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors and code_errors to zero.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors, code_errors and element_errors to zero. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, and element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give. `tests/test_record_checks.py` runs the record on a deck of sources with known answers.
 
 ### Noise estimate
 
@@ -208,7 +208,7 @@ The element steps are the mean steps of the loop_filter run shared out in propor
 
 ## Element test procedure
 
-A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position, and `python3 -m model.procedure RECORD ... [--output FILE]` recovers each element's error relative to their mean and the modulator offset. The procedure reads each record's position from its own ptr samples, forms each record's element usage with a sinc3 window, and solves the eight errors and one constant by least squares.
+A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position, and `python3 -m model.procedure RECORD ... [--output FILE]` recovers each element's error relative to their mean and the modulator offset. The procedure reads each record's position from its own ptr samples, forms each record's element usage with a window that is flat with raised-cosine ends of one eighth of the record (the smooth ends take out the end terms of the loop's shaped error, the flat middle averages the white noise almost as well as a plain mean), and solves the eight errors and one constant by least squares.
 
 ### Record format
 

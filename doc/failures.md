@@ -110,3 +110,11 @@ At ngspice's trtol of 1 the 120-clock DC run takes 30 to 34 CPU minutes against 
 ## Flash trip windows missed the in-circuit thresholds
 
 The first flash trip block run, on the NMOS-input flash, swept I2 in 2 mV steps within 6 mV of each nominal threshold, on OTA2 in the static phase 1 network of the kickback bench. Every comparator but the middle one decided the same way across its window, because in that network the trip points sat 30 to 62 mV outside their thresholds: the network leaves out the 0.25 pF output capacitors that the second integrator carries, so the kickback moved I2 far more than in the loop. The block run now runs the second integrator itself (OTA2 with its output capacitors and CMFB, sampler2 and DAC2) from an I1 source and sweeps I2 across the whole range in 5 mV steps. With the NMOS-input flash the fifteen trip points then lay at -211 to +211 mV at tt for thresholds of -175 to +175 mV, a quantizer step of about 30 mV rather than 25 mV. The model takes the trip points as they are measured.
+
+## Element-control check counted right clocks as wrong
+
+The first element-control check in the whole-circuit record counted 16 of 19 clocks as wrong on a deck of sources that drove every control right (`tests/test_record_checks.py`). Its loop variable was named `e`, which ngspice's control language also knows as a constant; renamed, the count fell to 8. Echoing each clock's words then showed the cause of the rest: the sampled words, read by `meas ... find at=` between two time points, differed from whole numbers by about 3e-14, so `ne` called them different. The check now counts a clock when any word is more than 0.5 from its expected value, and the same deck gives 0 with every control right and exactly the planted count for a flipped bit, swapped p and n, reversed elements and a pointer that turns the other way.
+
+## Element recovery limited by the input noise
+
+The first element recovery weighted each record with a full-length sinc3 and missed 0.02 % at tt (0.0224 %) and ff_cold (0.0292 %); with the model's noise off the same records missed by 0.0008 %, so noise sets the miss. A sinc3 of the full record leaves 1.65 times the white-noise power of a plain mean. The window is now flat with raised-cosine ends of one eighth of the record each (1.10 times a plain mean, and 0.00004 % with the noise off); over six seeds of the three sets at tt the rms miss fell from 0.0073 % to 0.0064 %, and the bench gives 0.0185 % at tt and 0.0245 % at ff_cold. Solving 3 to 31 overlapping Hann-shaped parts of each record together, weighted by their noise, gave 0.0063 to 0.0065 % rms at tt and was not kept. The records' codes show why the usage stays poorly conditioned: at +0.15 V the loop does not stay on code 9 but falls into 10, 8, 10, 8 runs (a period-2 pattern whose quantization error of +-1/4 LSB the double integrator sustains), which use two elements at once. Were every record on codes 8 to 10 alone with the same shares, the smallest singular value would be the share of clocks on code 9; the records hold 18 to 82 % of their clocks on code 9, and the smallest singular values are 0.37 to 0.48 at tt and ff_cold. The OTA noise is 86 uV of the 90 uV in-band estimate at ff_cold, and of its low-frequency part the flicker noise of the input pair makes 55 uV and of the folding-node sinks 33 uV. In the model the ff_cold miss falls below 0.02 % only when the OTA noise falls from 86 to about 65 uV, which needs about four times the input-pair area and twice the sink area, a change of the OTA that both integrators use. (Figures from the model on the tt and ff_cold block runs, `signoff sim signoff/modulator.toml calibration --corner tt` and `--corner ff_cold` with the procedure of acdf1d4; the seed sweeps and the noise scaling were scratch runs of the same model.)
