@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by three independent read
      - Calibration records at +0.05 V give a usage matrix with a smallest singular value of 0.0034 and element errors 1 to 2 % wrong.
      - serious
      - Records at +0.15 V, position from each record's ptr samples, refusal of a changing ptr and of a singular value below 0.3.
-     - ``model/procedure.py`` with ``tests/test_procedure.py`` (a +0.05 V set refused, a ptr change refused), and the ``calibration`` bench on model records at +0.15 V.
+     - ``model/procedure.py`` with ``tests/test_procedure.py`` (a +0.05 V set refused, a ptr change refused), and the ``calibration`` bench on model records at +0.15 V. In the clean-clone run of f4af513 the smallest singular value at +0.15 V was 0.37 to 0.56 at tt, ss_hot and ff_cold, but 0.293 for one set at ss_cold, which the procedure refused: the loop's 10, 8, 10, 8 runs leave only 26 to 32 % of the clocks on code 9 there. The calibration row is on the pending list.
    * - R7
      - A 96-clock mean of the noisy model misses the true level by up to 2.1 mV, so two honest runs can differ by 4.2 mV against the 4 mV agreement row.
      - serious

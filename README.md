@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit a188cd5, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator's spec group OPEN with 22 of 23 items passed, calibration on the pending list). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit f4af513, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator SIGNOFF OPEN, its spec group with 24 of 25 items passed and calibration on the pending list, its faults group with all three faults caught). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -43,6 +43,8 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | pointer_dc (clocks off the release sequence) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine (clocks off the release sequence) | 0 | 0 |  |  |  |
 | code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 |
+| elements_dc (clocks whose p, n and z are not those of code and pointer; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
+| elements_sine (the same in the sine record) | 0 | 0 |  |  |  |
 
 ### Blocks (schematic)
 
@@ -66,7 +68,7 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | model_sndr_76 (dB, stretch) | at least 76 | 72.1 | 71.5 | 75.3 | 71.5 |
 | mismatch_suppression (dB, stretch) | at least 20 | 16.8 | 16.6 | 15.6 | 16.1 |
 | model_agreement (mV, model against transistors over clocks 24 to 119) | at most 4 | 1.04 | 0 | 1.04 | 1.04 |
-| calibration (%, worst recovered element error, pending) | at most 0.02 | 0.0224 | 0.0185 | refused (smallest singular value 0.293) | 0.0292 |
+| calibration (%, worst recovered element error, pending) | at most 0.02 | 0.0185 | 0.0150 | refused (smallest singular value 0.293) | 0.0245 |
 
 ### Allocation logic
 
@@ -239,7 +241,7 @@ Clocks 1 to 64 are settling clocks. They cover the release sequence and the star
 
 The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
-With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0078 % of a unit element. At +0.15 V the smallest singular value is 0.45 to 0.54, at +0.05 V about 0.003.
+With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0061 % of a unit element, and within 1.3e-6 % with the noise off. At +0.15 V the smallest singular value is 0.47 to 0.54, at +0.05 V about 0.003 (`python3 -m pytest -s tests/test_procedure.py` on f4af513).
 
 ## Allocation logic bench and flow
 
@@ -259,25 +261,22 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The whole sign-off run is over its budget of 180 CPU minutes, and the item stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of the clean-clone `.ci/run` of a188cd5 on 8 cores, where up to eight runs share the machine, so each run is slower than alone.
+The whole sign-off run is over its budget of 180 CPU minutes, and the item stays on the pending list. The table gives the CPU minutes of each bench, sampled every 20 s from the processes of the clean-clone `.ci/run` of f4af513 on 8 cores, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 31.0 | 28.4 | 33.4 | 32.8 | 31.3, 31.3, 31.7, 30.1 | 250.0 |
-| modulator_sine | 31.1 | | | | | 31.1 |
-| block runs (flash_trip, loop_filter, ota_transfer, dac1_elements, int1_noise) | 15.9 | 14.4 | 16.8 | 17.7 | | 64.8 |
-| model_sndr and calibration, model only | | | | | | 3.5 |
-| int1_settle (dac1 configuration) | 3.1 | 2.9 | 3.1 | 3.2 | | 12.4 |
-| startup | 4.2 | 3.9 | 4.1 | 4.3 | | 16.4 |
-| ota2_loop | 2.3 | 1.5 | 2.9 | 3.0 | | 9.7 |
-| ota1_loop | 0.5 | 0.5 | 0.8 | 0.6 | | 2.4 |
-| comparator_trip (20 samples at tt) | | | | | 2.1 in all | 2.1 |
-| int1_noise | | | | | | 0.3 |
-| flow (215 s under `signoff sim` at 5448cda, sampled separately) | | | | | | 3.6 |
-| DAC2 fault (block runs and model_sndr at four corners) | 14.2 | 13.4 | 14.8 | 15.9 | | 58.3 |
-| OTA fault (ota1_loop at four corners) | 0.4 | 0.4 | 0.6 | 0.4 | | 1.9 |
+| modulator_dc, transistors | 33.0 | 29.6 | 36.3 | 35.6 | 34.0, 34.0, 34.0, 32.7 | 269.1 |
+| modulator_sine | 29.0 | | | | | 29.0 |
+| block runs (flash_trip, loop_filter, ota_transfer; dac1_elements and int1_noise too short to sample) | 14.8 | 14.2 | 16.2 | 17.3 | | 62.5 |
+| int1_settle (dac1 configuration) | 3.0 | 2.7 | 3.4 | 3.0 | | 12.1 |
+| startup | 4.2 | 3.7 | 4.0 | 4.4 | | 16.2 |
+| ota2_loop | 1.8 | 1.1 | 2.7 | 2.7 | | 8.3 |
+| ota1_loop | 0.5 | 0.4 | 0.7 | 0.5 | | 2.1 |
+| DAC2 fault (block runs and model_sndr at four corners) | 16.6 | 14.3 | 13.6 | 13.6 | | 59.0 |
+| OTA fault (ota1_loop at four corners) | 0.2 | 0.2 | 0.5 | | | 0.8 |
+| flow, comparator_trip, model_sndr and calibration models, pytest, layout, DRC, LVS and the rest | | | | | | 6.8 |
 
-The sign-off run comes to about 460 CPU minutes, two and a half times its budget, and took 98 minutes of wall time on 8 cores. The whole-circuit transients take 281 of them, and the flash_trip block run (about 14 CPU minutes a corner, twice with the DAC2 fault) most of the rest.
+The sign-off run comes to about 466 CPU minutes, two and a half times its budget, and took 99.5 minutes of wall time on 8 cores (5968 s for the whole `.ci/run`). The whole-circuit transients take 298 of them, and the flash_trip block run (12 to 16 CPU minutes a corner, twice with the DAC2 fault) most of the rest.
 
 The whole-circuit transient is where the time goes: 783 MOSFETs, 308 to 349 accepted time points a clock, most of them within 3 ns of the phase edges, and the PSP evaluation of the MOSFETs takes 85 % of the analysis time. The step settings below were tried on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s), with the NMOS-input flash:
 

@@ -62,7 +62,7 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit a188cd5 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt.
+The figures come from the clean-clone `.ci/run` of commit f4af513 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -80,11 +80,11 @@ The figures come from the clean-clone `.ci/run` of commit a188cd5 (`signoff run`
 | OTA2 phase margin (deg) | worse of the two phase networks | 75.4 | 76.9 | 77.4 | at least 60 | schematic |
 | Start-up (mV) | common-mode error in clock 40 from power-up | 13.7 | 14.0 | 22.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
-| Element recovery (%) | 16384-clock records at +0.15 V, refused at ss_cold (singular value 0.293) | 0.0185 | 0.0224 | 0.0292 | at most 0.02 | model |
+| Element recovery (%) | 16384-clock records at +0.15 V, refused at ss_cold (singular value 0.293) | 0.0150 | 0.0185 | 0.0245 | at most 0.02 | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.63 | 4.63 | 4.63 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.127 | 0.127 | 0.127 | at least 0 | routed logic |
 
-The DC error has a resolution of 1.04 mV, one code in the 96-clock mean. The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) and the OTA noise estimate. The element recovery misses its bound at three corners and stays on the pending list (`signoff/pending`).
+The DC error has a resolution of 1.04 mV, one code in the 96-clock mean. The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) and the OTA noise estimate. The element recovery meets its bound at tt and ss_hot, misses it at ff_cold and is refused at ss_cold, and stays on the pending list (`signoff/pending`): the kT/C and OTA noise estimate sets the miss, and at ss_cold the loop's 10, 8, 10, 8 runs at +0.15 V leave too few clocks on code 9 for a well-conditioned usage matrix. In the whole-circuit records every clock's element controls p, n and z matched its code and pointer at every corner and sample.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -127,7 +127,7 @@ Clocks 1 to 64 are settling clocks. They cover the release sequence and the star
 
 The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
-With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0078 % of a unit element. At +0.15 V the smallest singular value is 0.45 to 0.54, at +0.05 V about 0.003.
+The procedure weights each record's settled clocks evenly, with raised-cosine ends of one eighth of the record each, so that the ends of the loop's shaped quantization error cancel and the white noise averages almost as in a plain mean. With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0061 % of a unit element, and within 1.3e-6 % with the noise off. At +0.15 V the smallest singular value is 0.47 to 0.54, at +0.05 V about 0.003 (`python3 -m pytest -s tests/test_procedure.py` on f4af513).
 
 ## Area
 
