@@ -117,4 +117,4 @@ The first element-control check in the whole-circuit record counted 16 of 19 clo
 
 ## Element recovery limited by the input noise
 
-The first element recovery weighted each record with a full-length sinc3 and missed 0.02 % at tt (0.0224 %) and ff_cold (0.0292 %); with the model's noise off the same records missed by 0.0008 %, so noise sets the miss. A sinc3 of the full record leaves 1.65 times the white-noise power of a plain mean. The window is now flat with raised-cosine ends of one eighth of the record each (1.10 times a plain mean, and 0.00004 % with the noise off); over six seeds of the three sets at tt the rms miss fell from 0.0073 % to 0.0064 %, and the bench gives 0.0185 % at tt and 0.0245 % at ff_cold. Solving 3 to 31 overlapping Hann-shaped parts of each record together, weighted by their noise, gave 0.0063 to 0.0065 % rms at tt and was not kept. The records' codes show why the usage stays poorly conditioned: at +0.15 V the loop does not stay on code 9 but falls into 10, 8, 10, 8 runs (a period-2 pattern whose quantization error of +-1/4 LSB the double integrator sustains), which use two elements at once. Were every record on codes 8 to 10 alone with the same shares, the smallest singular value would be the share of clocks on code 9; the records hold 18 to 82 % of their clocks on code 9, and the smallest singular values are 0.37 to 0.48 at tt and ff_cold. The OTA noise is 86 uV of the 90 uV in-band estimate at ff_cold, and of its low-frequency part the flicker noise of the input pair makes 55 uV and of the folding-node sinks 33 uV. In the model the ff_cold miss falls below 0.02 % only when the OTA noise falls from 86 to about 65 uV, which needs about four times the input-pair area and twice the sink area, a change of the OTA that both integrators use. (Figures from the model on the tt and ff_cold block runs, `signoff sim signoff/modulator.toml calibration --corner tt` and `--corner ff_cold` with the procedure of acdf1d4; the seed sweeps and the noise scaling were scratch runs of the same model.)
+The first element recovery weighted each record with a full-length sinc3 and missed 0.02 % at tt (0.0224 %) and ff_cold (0.0292 %); with the model's noise off the same records missed by 0.0008 %, so noise sets the miss. A sinc3 of the full record leaves 1.65 times the white-noise power of a plain mean. The window is now flat with raised-cosine ends of one eighth of the record each (1.10 times a plain mean; with the noise off the worst miss is 0.00007 % at tt and 0.0008 % at ff_cold, as with the sinc3); over six seeds of the three sets at tt the rms miss fell from 0.0073 % to 0.0064 %, and the bench gives 0.0185 % at tt and 0.0245 % at ff_cold. Solving 3 to 31 overlapping Hann-shaped parts of each record together, weighted by their noise, gave 0.0063 to 0.0065 % rms at tt and was not kept. The records' codes show why the usage stays poorly conditioned: at +0.15 V the loop does not stay on code 9 but falls into 10, 8, 10, 8 runs (a period-2 pattern whose quantization error of +-1/4 LSB the double integrator sustains), which use two elements at once. Were every record on codes 8 to 10 alone with the same shares, the smallest singular value would be the share of clocks on code 9; the records hold 18 to 82 % of their clocks on code 9, and the smallest singular values are 0.37 to 0.48 at tt and ff_cold. The OTA noise is 86 uV of the 90 uV in-band estimate at ff_cold, and of its low-frequency part the flicker noise of the input pair makes 55 uV and of the folding-node sinks 33 uV. In the model the ff_cold miss falls below 0.02 % only when the OTA noise falls from 86 to about 65 uV, which needs about four times the input-pair area and twice the sink area, a change of the OTA that both integrators use. (Figures from the model on the tt and ff_cold block runs, `signoff sim signoff/modulator.toml calibration --corner tt` and `--corner ff_cold` with the procedure of acdf1d4; the seed sweeps and the noise scaling were scratch runs of the same model.)
