@@ -14,6 +14,18 @@ SAMPLING_CAP_F = 0.5e-12
 RPPD_CHECK_CAP_F = 1e-12
 RPPD_TOLERANCE = 0.1
 
+# OTA white and flicker split
+# The flicker part is counted from 1 Hz to the band edge, the same span as the
+# band run, so that it lines up with the direct part of ota_noise_uv.
+FLICKER_LOW_HZ = 1.0
+BAND_HZ = 125e3
+DENSITY_FILES = ((1e3, "noise_density_1k.txt"), (1e4, "noise_density_10k.txt"),
+                 (1e5, "noise_density_100k.txt"), (1e6, "noise_density_1meg.txt"),
+                 (2e6, "noise_density_2meg.txt"))
+FIT_LOW_HZ = 1e3
+FIT_TOLERANCE = 0.03
+FREQUENCY_TOLERANCE = 1e-6
+
 # PSP gate and junction current parts
 # In the static network these currents charge the virtual ground, which has no
 # DC path but a noiseless 1 GOhm, so .noise integrates them as 1/f^2 from 1 Hz.
@@ -48,13 +60,13 @@ def read_totals(path):
     return entries
 
 
-def device_parts(entries):
+def device_parts(entries, prefix="onoise_total_"):
     """Output noise parts of each device, without the device totals."""
     parts = []
     for name, value in entries:
-        if not name.startswith("onoise_total_"):
+        if not name.startswith(prefix) or name == "onoise_spectrum":
             continue
-        part = name[len("onoise_total_"):]
+        part = name[len(prefix):]
         if DEVICE_TOTAL.search(part):
             continue
         if not math.isfinite(value) or value < 0:
@@ -65,10 +77,59 @@ def device_parts(entries):
     return parts
 
 
-def root_sum_square(parts, within=None):
+def root_sum_square(parts, within=None, white_only=False):
     return math.sqrt(sum(value ** 2 for name, value in parts
                          if not LEAKAGE_PART.search(name)
-                         and (within is None or within in name)))
+                         and (within is None or within in name)
+                         and not (white_only and name.endswith("_flicker"))))
+
+
+def ota_density(path, frequency):
+    """OTA density in V^2/Hz of one single-frequency print file."""
+    entries = read_totals(path)
+    labels = [value for name, value in entries if name == "frequency"]
+    if len(labels) != 1:
+        raise NoiseError(f"{path} holds {len(labels)} frequency lines, not one")
+    if abs(labels[0] / frequency - 1) > FREQUENCY_TOLERANCE:
+        raise NoiseError(f"{path} is at {labels[0]:.6g} Hz, not at {frequency:.6g} Hz")
+    parts = device_parts(entries, prefix="onoise_")
+    if not any(".xota." in name for name, _ in parts):
+        raise NoiseError(f"{path} has no OTA noise parts")
+    return root_sum_square(parts, ".xota.") ** 2
+
+
+def fit_flicker(points):
+    """White level W and flicker coefficient K of S(f) = W + K/f, fitted in relative error."""
+    if len(points) < 3:
+        raise NoiseError(f"the fit needs at least 3 densities, got {len(points)}")
+
+    # solve the 2 by 2 normal equations of rows (1/S, 1/(f S)) against 1
+    sums = [[0.0, 0.0], [0.0, 0.0]]
+    right = [0.0, 0.0]
+    for frequency, density in points:
+        if not density > 0:
+            raise NoiseError(f"the OTA density at {frequency:.6g} Hz is {density}")
+        row = (1 / density, 1 / (frequency * density))
+        for i in range(2):
+            right[i] += row[i]
+            for j in range(2):
+                sums[i][j] += row[i] * row[j]
+    determinant = sums[0][0] * sums[1][1] - sums[0][1] * sums[1][0]
+    if determinant <= 0:
+        raise NoiseError("the density fit is singular")
+    white = (right[0] * sums[1][1] - right[1] * sums[0][1]) / determinant
+    flicker = (right[1] * sums[0][0] - right[0] * sums[1][0]) / determinant
+
+    # check signs and every point
+    if white < 0 or flicker < 0:
+        raise NoiseError(f"the density fit gives W = {white:.4g} V^2/Hz and K = {flicker:.4g} V^2, "
+                         "and neither may be negative")
+    for frequency, density in points:
+        miss = (white + flicker / frequency) / density - 1
+        if abs(miss) > FIT_TOLERANCE:
+            raise NoiseError(f"the W + K/f fit misses the OTA density at {frequency:.6g} Hz by "
+                             f"{miss * 100:+.1f} %, more than {FIT_TOLERANCE * 100:.0f} %")
+    return white, flicker
 
 
 def estimate(folder, temperature_c):
@@ -99,14 +160,39 @@ def estimate(folder, temperature_c):
     ota = math.sqrt(ota_phase2 ** 2 / OVERSAMPLING + ota_direct ** 2)
     switches = math.sqrt(max(phase1 ** 2 + phase2 ** 2 - ota_phase2 ** 2, 0) / OVERSAMPLING)
 
+    # split the OTA share into white and flicker parts
+    # The sampled total loses its flicker parts, which the model draws as 1/f
+    # only, and keeps its white parts folded as in ota_noise_uv.
+    points = [(frequency, ota_density(folder / name, frequency)) for frequency, name in DENSITY_FILES]
+    white_density, flicker_k = fit_flicker(points)
+    ota_white = math.sqrt(root_sum_square(integrating, ".xota.", white_only=True) ** 2 / OVERSAMPLING
+                          + white_density * (BAND_HZ - FLICKER_LOW_HZ))
+    ota_flicker = math.sqrt(flicker_k * math.log(BAND_HZ / FLICKER_LOW_HZ))
+
+    # check the fit against the band run above its lowest point
+    # Below 1 kHz the static network's 1 GOhm DC path shapes the band run, by
+    # a factor of 0.7 to 3 in power depending on the corner, so ota_noise_uv is
+    # compared with the split as a figure and not checked against it.
+    fit_span = root_sum_square(device_parts(read_totals(folder / "noise_band_fit.txt")), ".xota.") ** 2
+    fitted = white_density * (BAND_HZ - FIT_LOW_HZ) + flicker_k * math.log(BAND_HZ / FIT_LOW_HZ)
+    band_miss = fitted / fit_span - 1 if fit_span > 0 else math.inf
+    if abs(band_miss) > FIT_TOLERANCE:
+        raise NoiseError(f"the W + K/f fit gives {band_miss * 100:+.1f} % of the OTA power of the band run "
+                         f"from 1 kHz to 125 kHz, more than {FIT_TOLERANCE * 100:.0f} %")
+    split = math.hypot(ota_white, ota_flicker) / ota - 1
+
     # leakage shot noise as the charge it adds in a clock
     leakage = dict(read_totals(folder / "leakage_current.txt"))
     if "leakage_current" not in leakage:
         raise NoiseError("leakage_current.txt has no leakage_current")
     leakage_variance = 2 * ELECTRON * abs(leakage["leakage_current"]) * CLOCK_S / SAMPLING_CAP_F ** 2
     leakage_noise = math.sqrt(leakage_variance / OVERSAMPLING)
-    return {"noise_uv": total * 1e6, "ota_noise_uv": ota * 1e6, "ktc_noise_uv": switches * 1e6,
-            "leakage_noise_uv": leakage_noise * 1e6, "rppd_ktc_ratio": ratio}
+    return {"noise_uv": total * 1e6, "ota_noise_uv": ota * 1e6, "ota_white_uv": ota_white * 1e6,
+            "ota_flicker_k": flicker_k, "ota_flicker_uv": ota_flicker * 1e6,
+            "ota_white_density": white_density, "ota_band_fit_pct": band_miss * 100,
+            "ota_split_pct": split * 100,
+            "ktc_noise_uv": switches * 1e6, "leakage_noise_uv": leakage_noise * 1e6,
+            "rppd_ktc_ratio": ratio}
 
 
 def main():
@@ -122,6 +208,8 @@ def main():
         return 1
     print("Estimates from .noise, folded into 125 kHz at OSR 32, input-referred, differential.")
     print("Gate and junction current parts are left out of the sums and estimated per clock from the leakage.")
+    print("The OTA share is split by a W + K/f fit of its phase 2 density from 1 kHz to 2 MHz, "
+          "flicker counted from 1 Hz to 125 kHz.")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -178,14 +178,44 @@ print leakage_current > leakage_current.txt
 
 * sampled totals of both phases and the in-band part of phase 2
 * Each noise run leaves its integrated plot current, which print writes out.
+* destroy all comes first, so that a failed run prints only the constants
+* instead of the previous run's values.
+destroy all
 noise v(q1p,q1n) vinp dec 20 1 100g 1
 print all > noise_phase1.txt
+destroy all
 noise v(q2p,q2n) vinp dec 20 1 100g 1
 print all > noise_phase2.txt
+destroy all
 noise v(q2p,q2n) vinp dec 40 1 125k 1
 print all > noise_band.txt
 
+* phase 2 densities for the white and flicker fit
+* A run at one frequency leaves its density plot current, with the frequency.
+* The points start at 1 kHz because the 1 GOhm DC path across CI shapes the
+* static network's density below about 500 Hz, and the clocked loop has no
+* such path. The band run from 1 kHz checks the fit between the points.
+destroy all
+noise v(q2p,q2n) vinp dec 40 1k 125k 1
+print all > noise_band_fit.txt
+destroy all
+noise v(q2p,q2n) vinp lin 1 1k 1k 1
+print all > noise_density_1k.txt
+destroy all
+noise v(q2p,q2n) vinp lin 1 10k 10k 1
+print all > noise_density_10k.txt
+destroy all
+noise v(q2p,q2n) vinp lin 1 100k 100k 1
+print all > noise_density_100k.txt
+destroy all
+noise v(q2p,q2n) vinp lin 1 1meg 1meg 1
+print all > noise_density_1meg.txt
+destroy all
+noise v(q2p,q2n) vinp lin 1 2meg 2meg 1
+print all > noise_density_2meg.txt
+
 * rppd check
+destroy all
 noise v(rc) vrc dec 20 1 100g 1
 print onoise_total > noise_rppd.txt
 .endc

@@ -19,8 +19,24 @@ def ktc(kelvin, cap=1e-12):
     return math.sqrt(1.380649e-23 * kelvin / cap)
 
 
-def write_case(folder, phase1, phase2, band, rppd=None, leakage=-1e-11):
-    """Print files as ngspice writes them, each part given as (name, volts)."""
+def write_density(folder, frequency, white, flicker, name=None):
+    """Single-frequency print file with OTA parts of W and K/f, a switch and a leakage part."""
+    parts = [("onoise_spectrum", 1.0), ("inoise_spectrum", 1e6),
+             ("onoise_n.xota.xm1.nsg13_lv_pmos", 1e3),
+             ("onoise_n.xota.xm1.nsg13_lv_pmos_flicker", math.sqrt(flicker / frequency)),
+             ("onoise_n.xota.xm1.nsg13_lv_pmos_idid", math.sqrt(white)),
+             ("onoise_n.xota.xm1.nsg13_lv_pmos_igs", 1e-3),
+             ("onoise_n.xtgp.nsg13_lv_nmos_idid", 1e-6)]
+    lines = [f"frequency = {frequency:.10e}"] + [f"{part} = {value:.10e}" for part, value in parts]
+    name = name or dict(int1_noise.DENSITY_FILES)[frequency]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def write_case(folder, phase1, phase2, band, rppd=None, leakage=-1e-11, white=None, flicker=None):
+    """Print files as ngspice writes them, each part given as (name, volts).
+
+    The OTA densities default to a flicker law that carries the band's OTA parts.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for name, parts in (("noise_phase1.txt", phase1), ("noise_phase2.txt", phase2),
                         ("noise_band.txt", band)):
@@ -34,6 +50,17 @@ def write_case(folder, phase1, phase2, band, rppd=None, leakage=-1e-11):
     rppd = ktc(KELVIN_27) if rppd is None else rppd
     (folder / "noise_rppd.txt").write_text(f"onoise_total = {rppd:.10e}\n")
     (folder / "leakage_current.txt").write_text(f"leakage_current = {leakage:.10e}\n")
+
+    # densities and the band power above 1 kHz
+    band_ota = sum(value ** 2 for part, value in band if ".xota." in part and "_ig" not in part)
+    white = 1e-22 if white is None else white
+    flicker = band_ota / math.log(125e3) if flicker is None else flicker
+    for frequency, _ in int1_noise.DENSITY_FILES:
+        write_density(folder, frequency, white, flicker)
+    fit_span = white * (125e3 - 1e3) + flicker * math.log(125)
+    (folder / "noise_band_fit.txt").write_text(
+        f"onoise_total = {math.sqrt(fit_span):.10e}\n"
+        f"onoise_total_n.xota.xm1.nsg13_lv_pmos_flicker = {math.sqrt(fit_span):.10e}\n")
     return folder
 
 
@@ -129,3 +156,121 @@ def test_command_fails_without_files(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "noise_uv" not in run.stdout
+
+
+# white and flicker split
+
+W_V2HZ = 2.65e-16
+K_V2 = 1.9e-10
+
+
+def split_case(folder, white=W_V2HZ, flicker=K_V2):
+    return write_case(folder, [(SWITCH, 120e-6)], [(SWITCH, 100e-6), (OTA_THERMAL, 200e-6)],
+                      [(OTA_FLICKER, math.sqrt(white * 125e3 + flicker * math.log(125e3)))],
+                      white=white, flicker=flicker)
+
+
+def test_fit_recovers_known_law():
+    print("densities of W + K/f at the fit points")
+    points = [(frequency, W_V2HZ + K_V2 / frequency) for frequency, _ in int1_noise.DENSITY_FILES]
+    white, flicker = int1_noise.fit_flicker(points)
+    assert white == pytest.approx(W_V2HZ, rel=1e-9)
+    assert flicker == pytest.approx(K_V2, rel=1e-9)
+
+
+def test_split_figures(tmp_path):
+    print("split of 200 uV sampled white and a known W + K/f")
+    figures = int1_noise.estimate(split_case(tmp_path), 27)
+    assert figures["ota_flicker_k"] == pytest.approx(K_V2, rel=1e-6)
+    assert figures["ota_white_density"] == pytest.approx(W_V2HZ, rel=1e-6)
+    assert figures["ota_flicker_uv"] == pytest.approx(math.sqrt(K_V2 * math.log(125e3)) * 1e6, rel=1e-6)
+    white = math.sqrt(200e-6 ** 2 / 32 + W_V2HZ * (125e3 - 1)) * 1e6
+    assert figures["ota_white_uv"] == pytest.approx(white, rel=1e-6)
+    assert math.hypot(figures["ota_white_uv"], figures["ota_flicker_uv"]) == pytest.approx(
+        figures["ota_noise_uv"], rel=1e-4)
+    assert figures["ota_split_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_doubled_flicker_is_caught(tmp_path):
+    print("densities with 2 K, band power with K")
+    doubled = int1_noise.estimate(split_case(tmp_path / "doubled", flicker=2 * K_V2), 27)["ota_flicker_k"]
+    assert abs(doubled / K_V2 - 1) > int1_noise.FIT_TOLERANCE
+    case = split_case(tmp_path / "mixed")
+    for frequency, _ in int1_noise.DENSITY_FILES:
+        write_density(case, frequency, W_V2HZ, 2 * K_V2)
+    with pytest.raises(int1_noise.NoiseError, match="band run"):
+        int1_noise.estimate(case, 27)
+
+
+def test_one_doubled_point_misses_the_fit(tmp_path):
+    print("flicker doubled at 10 kHz only")
+    case = split_case(tmp_path)
+    write_density(case, 1e4, W_V2HZ, 2 * K_V2)
+    with pytest.raises(int1_noise.NoiseError, match="misses"):
+        int1_noise.estimate(case, 27)
+
+
+def test_swapped_files_fail(tmp_path):
+    print("1 kHz and 10 kHz files swapped")
+    case = split_case(tmp_path)
+    low, high = case / "noise_density_1k.txt", case / "noise_density_10k.txt"
+    text = low.read_text()
+    low.write_text(high.read_text())
+    high.write_text(text)
+    with pytest.raises(int1_noise.NoiseError, match="not at"):
+        int1_noise.estimate(case, 27)
+
+
+def test_swapped_values_fail(tmp_path):
+    print("1 kHz and 10 kHz densities swapped under their own frequency lines")
+    case = split_case(tmp_path)
+    for frequency, other in ((1e3, 1e4), (1e4, 1e3)):
+        text = (case / dict(int1_noise.DENSITY_FILES)[other]).read_text().splitlines()
+        text[0] = f"frequency = {frequency:.10e}"
+        (case / dict(int1_noise.DENSITY_FILES)[frequency]).write_text("\n".join(text) + "\n")
+    with pytest.raises(int1_noise.NoiseError, match="negative|misses"):
+        int1_noise.estimate(case, 27)
+
+
+def test_missing_frequency_fails(tmp_path):
+    print("1 MHz file removed, then its frequency line removed")
+    case = split_case(tmp_path)
+    path = case / "noise_density_1meg.txt"
+    text = path.read_text()
+    path.unlink()
+    with pytest.raises(int1_noise.NoiseError, match="missing"):
+        int1_noise.estimate(case, 27)
+    path.write_text("\n".join(text.splitlines()[1:]) + "\n")
+    with pytest.raises(int1_noise.NoiseError, match="0 frequency lines"):
+        int1_noise.estimate(case, 27)
+
+
+def test_constants_only_fail(tmp_path):
+    print("density file from a failed run, which prints the constants")
+    case = split_case(tmp_path)
+    (case / "noise_density_2meg.txt").write_text("false = 0\ntrue = 1\nboltz = 1.38e-23\npi = 3.14159\n")
+    with pytest.raises(int1_noise.NoiseError, match="frequency"):
+        int1_noise.estimate(case, 27)
+
+
+def test_garbled_density_fails(tmp_path):
+    print("density file with a cut line")
+    case = split_case(tmp_path)
+    path = case / "noise_density_100k.txt"
+    path.write_text(path.read_text() + "onoise_n.xota.xm2.nsg13_lv_pmos_idid = 4.2e-\n")
+    with pytest.raises(int1_noise.NoiseError, match="no number"):
+        int1_noise.estimate(case, 27)
+
+
+def test_negative_white_fails():
+    print("densities falling faster than 1/f")
+    points = [(frequency, K_V2 / frequency - 2e-17) for frequency, _ in int1_noise.DENSITY_FILES]
+    with pytest.raises(int1_noise.NoiseError, match="negative"):
+        int1_noise.fit_flicker(points)
+
+
+def test_negative_flicker_fails():
+    print("densities rising with frequency")
+    points = [(frequency, W_V2HZ - 1e-14 / frequency) for frequency, _ in int1_noise.DENSITY_FILES]
+    with pytest.raises(int1_noise.NoiseError, match="negative"):
+        int1_noise.fit_flicker(points)
