@@ -35,7 +35,7 @@ benches:
 
 # Convert +0.25 V at tt and print the codes and their mean
 run: logic layout
-	signoff sim signoff/modulator.toml modulator_dc --corner tt
+	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0
 
 # Unit tests, then every sign-off configuration whole on the drawn DAC1
 test: logic layout

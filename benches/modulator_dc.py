@@ -65,7 +65,7 @@ def main():
         return
 
     # model from the transistor run's own states at clock 24, silent as the transistors are
-    parameters = corner.parameters()
+    parameters = corner.parameters(Path(environment("SIGNOFF_DIR")) / "blocks")
     start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
     model = simulate(parameters, np.full(CLOCKS - SETTLE_CLOCKS, INPUT_V), noise=False,
                      start=start, first_clock=SETTLE_CLOCKS)

@@ -1,4 +1,4 @@
-"""Datasheet plots from the block runs of a sign-off run."""
+"""Datasheet plots from the model bench's block runs of a sign-off run."""
 
 import json
 import sys
@@ -13,36 +13,42 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import model_sndr  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from model import blocks, spectrum  # noqa: E402
 from model.modulator import Parameters  # noqa: E402
 
 TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ss_cold": -40.0, "ff_cold": -40.0}
 
 
-def load(folder):
-    corner = folder.name.rsplit("-", 1)[0]
-    if corner not in TEMPERATURES:
-        raise SystemExit(f"plots: {folder} is not a corner's block folder")
+def block_folders(run):
+    """Block-run folders of the model bench at the four corners of one sign-off run."""
+    folders = {corner: Path(run) / "spec" / "model" / corner / "blocks" for corner in TEMPERATURES}
+    missing = [str(folder) for folder in folders.values() if not (folder / "blocks.json").is_file()]
+    if missing:
+        raise SystemExit(f"plots: no block record in {', '.join(missing)}")
+    return folders
+
+
+def load(corner, folder):
     record = json.loads((folder / "blocks.json").read_text())
-    return corner, Parameters.from_blocks(record, TEMPERATURES[corner], corner)
+    return Parameters.from_blocks(record, TEMPERATURES[corner], corner)
 
 
 def worst_tone(parameters):
-    """Tone and draw with the lowest SNDR, as model_sndr reports it."""
+    """Tone and draw with the lowest SNDR, as the model bench reports it at a corner."""
     worst = None
-    for draw in range(1, model_sndr.TRIP_DRAWS + 1):
-        errors = np.random.default_rng(draw).normal(0.0, model_sndr.TRIP_SIGMA_V, 15)
-        for frequency in model_sndr.TONES_HZ:
-            bin_number = spectrum.coherent_bin(frequency, model_sndr.LENGTH)
-            sndr, record = model_sndr.tone_sndr(parameters, bin_number, errors)
+    for draw in range(1, model_bench.TRIP_DRAWS + 1):
+        errors = np.random.default_rng(draw).normal(0.0, model_bench.TRIP_SIGMA_V, 15)
+        for frequency in model_bench.TONES_HZ:
+            bin_number = spectrum.coherent_bin(frequency, model_bench.LENGTH)
+            sndr, record = model_bench.tone_sndr(parameters, bin_number, errors)
             if worst is None or sndr < worst[0]:
                 worst = (sndr, bin_number, record)
     return worst
 
 
 def spectrum_plot(corner, sndr, bin_number, record, path):
-    levels = record.levels_v[model_sndr.WARM_UP:]
+    levels = record.levels_v[model_bench.WARM_UP:]
     window = np.hanning(len(levels))
     power = np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2
     peak = power[bin_number - 3: bin_number + 4].sum()
@@ -63,11 +69,11 @@ def spectrum_plot(corner, sndr, bin_number, record, path):
 
 
 def mismatch_plot(corner, parameters, path):
-    bin_number = spectrum.coherent_bin(model_sndr.TONES_HZ[0], model_sndr.LENGTH)
+    bin_number = spectrum.coherent_bin(model_bench.TONES_HZ[0], model_bench.LENGTH)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for label, frozen in (("rotating", None), ("frozen at 0", 0)):
-        _, record = model_sndr.tone_sndr(parameters, bin_number, None, frozen=frozen)
-        error = record.element_error_v[model_sndr.WARM_UP:]
+        _, record = model_bench.tone_sndr(parameters, bin_number, None, frozen=frozen)
+        error = record.element_error_v[model_bench.WARM_UP:]
         power = np.abs(np.fft.rfft(error * np.hanning(len(error)))) ** 2
         frequency = np.arange(len(power)) * spectrum.CLOCK_HZ / len(error)
         rms = spectrum.in_band_rms(error)
@@ -90,13 +96,13 @@ def settling_plot(folders, path):
     schedule = blocks.loop_schedule()
     full = len(schedule) - 4
     start = blocks.FIRST_RISE_S + full * blocks.CLOCK_S + 62.5e-9
-    for folder in folders:
+    for corner, folder in folders.items():
         table = blocks.read_columns(folder / "loop_filter" / "integrators.txt", 4)
         window = (table[:, 0] >= start - 2e-9) & (table[:, 0] <= start + 60e-9)
         time = (table[window, 0] - start) * 1e9
         values = table[window, 1]
         final = np.interp(start + 59.5e-9, table[:, 0], table[:, 1])
-        axes.plot(time, (values - final) * 1e3, linewidth=0.8, label=folder.name.rsplit("-", 1)[0])
+        axes.plot(time, (values - final) * 1e3, linewidth=0.8, label=corner)
     axes.set_xlabel("time from the phase 2 rise (ns)")
     axes.set_ylabel("I1 from its final value (mV)")
     axes.set_title("First integrator, full-scale DAC1 step, extracted DAC1 (block run)", fontsize=9)
@@ -108,12 +114,12 @@ def settling_plot(folders, path):
 
 
 def main():
-    folders = sorted({Path(name).resolve().parent for name in sys.argv[1:]})
-    if not folders:
-        raise SystemExit("usage: python3 doc/plots.py build/blocks/CORNER-KEY/blocks.json ...")
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 doc/plots.py build/signoff/modulator")
+    folders = block_folders(sys.argv[1])
     worst = None
-    for folder in folders:
-        corner, parameters = load(folder)
+    for corner, folder in folders.items():
+        parameters = load(corner, folder)
         sndr, bin_number, record = worst_tone(parameters)
         print(f"{corner}: worst SNDR {sndr:.2f} dB at bin {bin_number}", flush=True)
         if worst is None or sndr < worst[0]:

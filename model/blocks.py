@@ -1,8 +1,5 @@
 """Block runs for the behavioural model."""
 
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -285,13 +282,18 @@ def trip_points(table, levels):
 
 # Noise estimate
 
+NOISE_FIGURES = ("noise_uv", "ota_noise_uv", "ota_white_uv", "ota_flicker_k")
+
+
 def noise_estimate(folder):
     done = subprocess.run(["python3", str(ROOT / "benches" / "int1_noise.py")], cwd=folder,
                           capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     values = dict(re.findall(r"(?m)^(\w+) = (\S+)", done.stdout))
-    if done.returncode != 0 or "ota_noise_uv" not in values:
-        raise BlockError(f"int1_noise.py gave no ota_noise_uv: {done.stdout[-400:]} {done.stderr[-400:]}")
-    return {"ota_noise_uv": float(values["ota_noise_uv"]), "noise_uv": float(values["noise_uv"])}
+    missing = [name for name in NOISE_FIGURES if name not in values]
+    if done.returncode != 0 or missing:
+        raise BlockError(f"int1_noise.py gave no {', '.join(missing) or 'result'}: "
+                         f"{done.stdout[-400:]} {done.stderr[-400:]}")
+    return {name: float(values[name]) for name in NOISE_FIGURES}
 
 
 # All blocks at one corner
@@ -321,26 +323,3 @@ def measure(header, netlist, folder):
 
     return {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips, "noise": noise}
 
-
-def cached(header, netlist, corner):
-    """Block parameters of this netlist at this corner, measured once and shared by the benches."""
-    # Comment lines name the bench and the point, which leave the simulation unchanged
-    cards = [line for path in (header, netlist) for line in Path(path).read_text().splitlines()
-             if not line.startswith("*")]
-    text = "\n".join(cards)
-    for path in sorted(DECKS.glob("*.sp")) + sorted((ROOT / "levels").glob("*.spice")):
-        text += path.read_text()
-    for path in (Path(__file__), ROOT / "benches" / "int1_noise.sp", ROOT / "benches" / "int1_noise.py"):
-        text += path.read_text()
-    key = hashlib.sha256(text.encode()).hexdigest()[:16]
-    folder = ROOT / "build" / "blocks" / f"{corner}-{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "blocks.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result.is_file():
-            print(f"block parameters from {result}", flush=True)
-            return json.loads(result.read_text())
-        parameters = measure(header, netlist, folder)
-        result.write_text(json.dumps(parameters, indent=1))
-        return parameters

@@ -1,14 +1,17 @@
 """Behavioural model of the modulator."""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.noise import flicker, white
 from model.allocation import element_levels, release_sequence
 
 BOLTZMANN = 1.380649e-23
 OVERSAMPLING = 32
+CLOCK_HZ = 8e6
 PHASE2_S = 60e-9
 ELEMENTS = 8
 LEVEL_STEP_V = 0.1
@@ -18,7 +21,7 @@ REQUIRED = {
              "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
     "ota1": ["levels_v", "gains", "clip_v"],
     "ota2": ["levels_v", "gains", "clip_v"],
-    "noise": ["ota_noise_uv"],
+    "noise": ["ota_white_uv", "ota_flicker_k"],
 }
 
 
@@ -37,7 +40,15 @@ class Integrator:
     slew_v_per_s: float
 
     def gain(self, output):
-        return float(np.interp(output, self.levels_v, self.gains))
+        """Gain at an output level, linear between the measured levels and held beyond them."""
+        levels, gains = self.levels_v, self.gains
+        if output <= levels[0]:
+            return gains[0]
+        if output >= levels[-1]:
+            return gains[-1]
+        index = bisect.bisect_right(levels, output)
+        share = (output - levels[index - 1]) / (levels[index] - levels[index - 1])
+        return gains[index - 1] + share * (gains[index] - gains[index - 1])
 
     def settle(self, start, target):
         """Output at the end of phase 2 for a step from start towards target."""
@@ -67,7 +78,9 @@ class Parameters:
     trips_v: list
     first: Integrator
     second: Integrator
-    input_noise_v: float
+    ktc_noise_v: float
+    ota_white_v: float
+    ota_flicker_k: float
     label: str = ""
     notes: list = field(default_factory=list)
 
@@ -86,11 +99,18 @@ class Parameters:
         weights = np.add(elements["p_f"], elements["n_f"])
         weights = weights / weights.mean()
 
-        # kT/C of the sampling capacitor with the half element, and the OTA's share of the .noise estimate
-        sampling_f = (sum(elements["p_f"]) + sum(elements["n_f"]) + elements["baseline_p_f"] + elements["baseline_n_f"]) / 2
+        # kT/C of both phases and both sides, input-referred: 4kT C/Cs^2 a clock, with C the
+        # sampling capacitance with the half element and Cs the part that samples the input
+        input_f = (sum(elements["p_f"]) + sum(elements["n_f"])) / 2
+        sampling_f = input_f + (elements["baseline_p_f"] + elements["baseline_n_f"]) / 2
         kelvin = temperature_c + 273.15
-        ktc_variance = 4 * BOLTZMANN * kelvin / sampling_f
-        ota_variance = (blocks["noise"]["ota_noise_uv"] * 1e-6) ** 2 * OVERSAMPLING
+        ktc_variance = 4 * BOLTZMANN * kelvin * sampling_f / input_f ** 2
+
+        # OTA white part folded into the band, spread over every clock; its flicker part as K/f
+        ota_white_variance = (blocks["noise"]["ota_white_uv"] * 1e-6) ** 2 * OVERSAMPLING
+        flicker_k = float(blocks["noise"]["ota_flicker_k"])
+        if not math.isfinite(flicker_k) or flicker_k < 0:
+            raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
         dac2_ratio = sum(loop["dac2_weights_v"]) / 0.8
 
         def integrator(ota, ratio, tau, slew):
@@ -104,7 +124,17 @@ class Parameters:
             dac2_weights_v=list(loop["dac2_weights_v"]), trips_v=list(blocks["trips_v"]),
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
-            input_noise_v=math.sqrt(ktc_variance + ota_variance), label=label)
+            ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=math.sqrt(ota_white_variance),
+            ota_flicker_k=flicker_k, label=label)
+
+    @property
+    def white_noise_v(self):
+        """Input-referred white noise a clock: kT/C and the OTA's white part."""
+        return math.hypot(self.ktc_noise_v, self.ota_white_v)
+
+    def input_noise(self, clocks, seed):
+        """Input-referred noise of one record: white from one seed, 1/f from the next."""
+        return white(self.white_noise_v, clocks, seed) + flicker(self.ota_flicker_k, clocks, seed + 1, CLOCK_HZ)
 
 
 @dataclass
@@ -121,44 +151,62 @@ class Record:
 
 
 def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
-             start=(0.0, 0.0), first_clock=1):
+             start=(0.0, 0.0), first_clock=1, noise_v=None):
     """Run the difference equations for one input sample a clock.
 
     Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
     through the pointer of clock n and to DAC2, and integrates the input that
-    DAC1 sampled in its phase 1.
+    DAC1 sampled in its phase 1. The input noise is drawn from seed, or taken
+    from noise_v (one value a clock) where the caller draws it over a longer span.
     """
     clocks = len(inputs_v)
-    trips = np.sort(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
+    trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
     pointers = release_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
-    rng = np.random.default_rng(seed)
-    noise_v = rng.normal(0.0, parameters.input_noise_v, clocks) if noise else np.zeros(clocks)
-    mean_plus = float(np.mean(parameters.element_plus_v))
-    mean_minus = float(np.mean(parameters.element_minus_v))
+    if noise_v is not None:
+        if len(noise_v) != clocks:
+            raise ModelError(f"{len(noise_v)} noise values for {clocks} clocks")
+    elif noise:
+        noise_v = parameters.input_noise(clocks, seed)
+    else:
+        noise_v = np.zeros(clocks)
+
+    # DAC1 level and element error of every code at every pointer, DAC2 level of every code
+    plus, minus = parameters.element_plus_v, parameters.element_minus_v
+    mean_plus, mean_minus = float(np.mean(plus)), float(np.mean(minus))
+    dac1 = [[0.0] * ELEMENTS for _ in range(16)]
+    error = [[0.0] * ELEMENTS for _ in range(16)]
+    for code in range(16):
+        for pointer in range(ELEMENTS):
+            for element, level in enumerate(element_levels(code, pointer)):
+                if level == 1:
+                    dac1[code][pointer] += plus[element]
+                    error[code][pointer] += plus[element] - mean_plus
+                elif level == -1:
+                    dac1[code][pointer] -= minus[element]
+                    error[code][pointer] -= minus[element] - mean_minus
+    dac2 = [sum(weight for bit, weight in enumerate(parameters.dac2_weights_v) if code >> bit & 1)
+            for code in range(16)]
+
+    # clock by clock
+    inputs = (np.asarray(inputs_v, dtype=float) + noise_v).tolist()
+    gain1, gain2 = parameters.input_gain, parameters.interstage_gain
+    offset1, offset2 = parameters.offset1_v, parameters.offset2_v
     first, second = start
-    codes = np.zeros(clocks, dtype=int)
-    first_states = np.zeros(clocks)
-    second_states = np.zeros(clocks)
-    element_error = np.zeros(clocks)
+    codes = [0] * clocks
+    first_states = [0.0] * clocks
+    second_states = [0.0] * clocks
+    element_error = [0.0] * clocks
     for clock in range(clocks):
-        code = int(np.searchsorted(trips, second, side="left"))
-        dac1 = 0.0
-        error = 0.0
-        for element, level in enumerate(element_levels(code, pointers[clock])):
-            if level == 1:
-                dac1 += parameters.element_plus_v[element]
-                error += parameters.element_plus_v[element] - mean_plus
-            elif level == -1:
-                dac1 -= parameters.element_minus_v[element]
-                error -= parameters.element_minus_v[element] - mean_minus
-        dac2 = sum(weight for bit, weight in enumerate(parameters.dac2_weights_v) if code >> bit & 1)
-        target1 = first + parameters.input_gain * (inputs_v[clock] + noise_v[clock]) + parameters.offset1_v - dac1
-        target2 = second + parameters.interstage_gain * first + parameters.offset2_v - dac2
+        code = bisect.bisect_left(trips, second)
+        pointer = pointers[clock]
+        target1 = first + gain1 * inputs[clock] + offset1 - dac1[code][pointer]
+        target2 = second + gain2 * first + offset2 - dac2[code]
         first = parameters.first.settle(first, target1)
         second = parameters.second.settle(second, target2)
         codes[clock] = code
         first_states[clock] = first
         second_states[clock] = second
-        element_error[clock] = error / parameters.input_gain
-    return Record(codes, np.array(pointers), first_states, second_states, element_error)
+        element_error[clock] = error[code][pointer] / gain1
+    return Record(np.array(codes), np.array(pointers), np.array(first_states), np.array(second_states),
+                  np.array(element_error))

@@ -10,7 +10,7 @@ A record holds one DC conversion with the pointer frozen at one position. It is
 a plain text file with a header, a column line and one line per clock:
 
     # DAC1 frozen-pointer record, device 12, ptr_set 3
-    input_v 0.15
+    input_v 0.175
     clocks 16384
     clock code ptr
     1 7 0
@@ -274,7 +274,7 @@ def recover(records):
     if singular_values.min() < MINIMUM_SINGULAR_VALUE:
         raise RecordError(
             f"usage matrix is ill-conditioned, smallest singular value {singular_values.min():.3g} "
-            f"is below {MINIMUM_SINGULAR_VALUE} (use records at +0.15 V, where one element is on)"
+            f"is below {MINIMUM_SINGULAR_VALUE} (use records between the code 9 and code 10 levels, such as +0.175 V)"
         )
 
     # Solve errors and constant

@@ -1,6 +1,13 @@
-"""Frozen-pointer test records"""
+"""Frozen-pointer test records of an ideal loop"""
+
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.allocation import Pointer  # noqa: E402
 
 ELEMENTS = 8
 UNIT_VOLTS = 0.1
@@ -29,24 +36,21 @@ def dac1_level(code, pointer, errors):
 
 
 def pointer_sequence(clocks, ptr_set, freeze_clock=1, ptr_set_changes=None):
-    """ptr of clocks 1 to clocks after the release, with freeze high from the clock that first samples it."""
+    """ptr of clocks 1 to clocks after the release, with freeze high from the clock that first samples it.
+
+    The pointer is the allocation model's, so the records follow the logic's release sequence.
+    """
     changes = dict(ptr_set_changes or {})
-    sampled_set = []
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(int(freeze_clock <= 1), ptr_set)
+    pointer.release_reset()
+    pointers = []
     value = ptr_set
     for clock in range(1, clocks + 1):
         value = changes.get(clock, value)
-        sampled_set.append(value)
-
-    pointers = []
-    pointer = 0
-    for clock in range(1, clocks + 1):
-        # Hold reset for two clocks, then act on what clock - 2 sampled
-        if clock >= 3:
-            if clock - 2 >= freeze_clock:
-                pointer = sampled_set[clock - 3]
-            else:
-                pointer = (pointer + 1) % ELEMENTS
-        pointers.append(pointer)
+        pointers.append(pointer.rise(int(clock >= freeze_clock), value))
     return pointers
 
 
@@ -80,7 +84,7 @@ def write_record(path, input_v, codes, pointers, comment="DAC1 frozen-pointer re
     return path
 
 
-def write_set(folder, errors, input_v=0.15, clocks=16384, offset_v=0.0, seed=1, noise_v=NOISE_V):
+def write_set(folder, errors, input_v=0.175, clocks=16384, offset_v=0.0, seed=1, noise_v=NOISE_V):
     """One record at each frozen position, with freeze held through reset."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

@@ -24,7 +24,7 @@ def ideal_parameters(element_errors=None):
     elements = 0.02 * (1 + np.asarray(element_errors if element_errors is not None else np.zeros(8)))
     return Parameters(0.2, -0.01, list(elements), list(elements), 1.25, 0.375,
                       [0.05 * 2 ** bit for bit in range(4)], [(k - 7) * 0.025 for k in range(15)],
-                      perfect, perfect, 0.0)
+                      perfect, perfect, 0.0, 0.0, 0.0)
 
 
 def block_record():
@@ -36,7 +36,7 @@ def block_record():
         "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
-        "noise": {"ota_noise_uv": 50.0, "noise_uv": 70.0},
+        "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0},
     }
 
 
@@ -86,11 +86,14 @@ def test_rotation_moves_element_error_out_of_band():
 
 def test_block_record_gives_parameters_and_a_missing_figure_fails():
     parameters = Parameters.from_blocks(block_record(), 27.0)
-    print(f"input noise {parameters.input_noise_v * 1e6:.1f} uV a clock")
-    # kT/C of 0.53 pF at 300 K and 50 uV in band at OSR 32
-    expected = np.sqrt(4 * 1.380649e-23 * 300.15 / 0.53125e-12 + (50e-6) ** 2 * 32)
-    assert parameters.input_noise_v == pytest.approx(expected, rel=1e-6)
-    for group, name in (("noise", "ota_noise_uv"), ("loop", "tau1_s"), ("elements", "p_f")):
+    print(f"white input noise {parameters.white_noise_v * 1e6:.1f} uV a clock")
+    # kT/C as 4kT C/Cs^2 with C = 0.53125 pF and Cs = 0.5 pF at 300 K, and 30 uV of white OTA noise in band
+    ktc = np.sqrt(4 * 1.380649e-23 * 300.15 * 0.53125e-12 / 0.5e-12 ** 2)
+    assert parameters.ktc_noise_v == pytest.approx(ktc, rel=1e-6)
+    assert parameters.ota_white_v == pytest.approx(30e-6 * np.sqrt(32), rel=1e-6)
+    assert parameters.white_noise_v == pytest.approx(np.hypot(ktc, 30e-6 * np.sqrt(32)), rel=1e-6)
+    assert parameters.ota_flicker_k == 1.6e-10
+    for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f")):
         record = block_record()
         del record[group][name]
         with pytest.raises(ModelError, match=name):
@@ -103,7 +106,7 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
 
 def test_bench_without_its_corner_exits_non_zero(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    for bench in ("model_sndr.py", "calibration.py", "modulator_dc.py"):
+    for bench in ("model.py", "modulator_dc.py"):
         done = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=tmp_path,
                               capture_output=True, text=True, env=environment)
         print(f"{bench}: exit {done.returncode}, {done.stderr.strip()}")

@@ -64,8 +64,8 @@ def refusal(arguments, capsys):
 
 def one_record(folder, ptr_set, **sequence):
     pointers = writer.pointer_sequence(16384, ptr_set, **sequence)
-    codes = writer.simulate(0.15, ALTERNATING, pointers, OFFSET_V, seed=100 + ptr_set)
-    return writer.write_record(folder / "changed.txt", 0.15, codes, pointers)
+    codes = writer.simulate(0.175, ALTERNATING, pointers, OFFSET_V, seed=100 + ptr_set)
+    return writer.write_record(folder / "changed.txt", 0.175, codes, pointers)
 
 
 def digest(paths):
@@ -77,7 +77,7 @@ def sets(tmp_path_factory):
     folder = tmp_path_factory.mktemp("records")
     cache = {}
 
-    def get(name, errors, input_v=0.15):
+    def get(name, errors, input_v=0.175):
         if name not in cache:
             print(f"writing set {name}")
             cache[name] = writer.write_set(folder / name, errors, input_v=input_v, offset_v=OFFSET_V)
@@ -275,7 +275,7 @@ GARBLED = {
     "clock skipped": (lambda lines: edit_line(lines, 700, "701 9 3"), "clock 701 where clock 700"),
     "no header": (lambda lines: lines[lines.index("clock code ptr") + 1:], "missing header"),
     "no input": (lambda lines: [line for line in lines if not line.startswith("input_v")], "lacks input_v"),
-    "bad input": (lambda lines: [line.replace("input_v 0.15", "input_v 0.15V") for line in lines], "not a number"),
+    "bad input": (lambda lines: [line.replace("input_v 0.175", "input_v 0.175V") for line in lines], "not a number"),
     "bad clocks": (lambda lines: [line.replace("clocks 16384", "clocks many") for line in lines], "not a positive"),
     "input twice": (lambda lines: lines[:2] + ["input_v 0.25"] + lines[2:], "input_v is given twice"),
     "short record": (lambda lines: [line.replace("clocks 16384", "clocks 1000") for line in lines[:1004]],

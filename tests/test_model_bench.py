@@ -1,0 +1,49 @@
+"""Injected sets and test-record noise of the model bench."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import model as bench  # noqa: E402
+from model import noise  # noqa: E402
+from model.modulator import CLOCK_HZ  # noqa: E402
+from test_model import ideal_parameters  # noqa: E402
+
+
+def test_injected_sets_are_eight_draws_summing_to_zero():
+    sets = bench.injected_sets()
+    print(f"{len(sets)} injected sets: {', '.join(sets)}")
+    assert len(sets) >= 8
+    for name, errors in sets.items():
+        assert abs(errors.sum()) < 1e-12, name
+        assert np.abs(errors).max() == np.float64(bench.LARGEST_PCT), name
+    assert len({tuple(np.round(errors, 9)) for errors in sets.values()}) == len(sets)
+
+
+def test_record_level_lies_between_two_quantizer_levels():
+    levels = [0.1 * (code - 7.5) for code in range(16)]
+    below = max(level for level in levels if level < bench.RECORD_INPUT_V)
+    above = min(level for level in levels if level > bench.RECORD_INPUT_V)
+    print(f"record level {bench.RECORD_INPUT_V} V between {below:.2f} and {above:.2f} V")
+    assert min(bench.RECORD_INPUT_V - below, above - bench.RECORD_INPUT_V) >= 0.02
+
+
+def test_flicker_runs_on_across_the_records_and_their_gaps():
+    parameters = ideal_parameters()
+    parameters.ota_flicker_k = 1e-10
+    records = bench.test_noise(parameters, 5)
+    span = 8 * bench.RECORD_CLOCKS + 7 * bench.RECORD_GAP_CLOCKS
+    slow = noise.flicker(parameters.ota_flicker_k, span, 6, CLOCK_HZ, lowest_hz=1.0)
+    print(f"{len(records)} records of {bench.RECORD_CLOCKS} clocks, {bench.RECORD_GAP_CLOCKS} clocks apart")
+    assert len(records) == 8
+    for position, record in enumerate(records):
+        begin = position * (bench.RECORD_CLOCKS + bench.RECORD_GAP_CLOCKS)
+        assert np.array_equal(record, slow[begin: begin + bench.RECORD_CLOCKS])
+
+    # a second device draws other noise
+    other = bench.test_noise(parameters, 7)
+    assert not np.array_equal(other[0], records[0])
