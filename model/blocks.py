@@ -14,10 +14,24 @@ CLOCK_S = 125e-9
 FIRST_RISE_S = 5e-9
 PHASE2_S = 60e-9
 ELEMENTS = 8
-TRIP_SWEEP_V = 0.26
+# Fit residual bounds, at about four and two times the largest residuals of the loop filter
+# run at tt, ss_hot, ss_cold and ff_cold (26 uV and 411 uV, both at ss_cold, where OTA2
+# leaves its largest steps short of settled). A misread DAC2 bit alone leaves a step error
+# of 50 mV.
+FIT1_BOUND_V = 100e-6
+FIT2_BOUND_V = 1e-3
+TRIP_SPACING_V = 0.025
 TRIP_STEP_V = 5e-3
-TRIP_WARM_UP = 4
-TRIP_STRAY_V = 0.02
+TRIP_PROBE_V = 4e-3
+TRIP_REACH_V = 0.045
+TRIP_OVERLAP_V = 1e-3
+# The CMFB of the second integrator halves its error each clock from start-up, and the
+# trip points follow the common mode of I2, so every round waits eight clocks. With I2
+# jumping from zero to the first level of a round, that trip point came out 3.6 mV high
+# at tt, so the warm-up ramps there.
+TRIP_WARM_UP = 8
+TRIP_SETTLED_V = 2e-3
+TRIP_ROUNDS = 6
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)
 
@@ -165,20 +179,27 @@ def settling(time, values, start, stop):
     slope = np.max(np.abs(np.diff(v) / np.diff(t)))
 
     # fit the linear tail between 1 % and 0.1 % of the step
-    outside = error > step * 1e-2
-    inside = error > step * 1e-3
-    if not outside.any() or not inside.any() or inside.all():
-        raise BlockError("the settling step never fell through 1 % and 0.1 %")
-    late = t[np.nonzero(outside)[0][-1]]
-    later = t[np.nonzero(inside)[0][-1]]
-    if later <= late:
+    # A ringing step can fall through both levels in one time step, so each crossing is
+    # placed on the logarithm of the error between the two points around it.
+    crossings = []
+    for level in (step * 1e-2, step * 1e-3):
+        above = np.nonzero(error > level)[0]
+        if len(above) == 0 or above[-1] == len(t) - 1:
+            raise BlockError("the settling step never fell through 1 % and 0.1 %")
+        point = above[-1]
+        share = math.log(error[point] / level) / math.log(error[point] / max(error[point + 1], level * 1e-6))
+        crossings.append(t[point] + share * (t[point + 1] - t[point]))
+    if crossings[1] <= crossings[0]:
         raise BlockError("the settling tail is not monotonic")
-    return (later - late) / math.log(10), slope
+    return (crossings[1] - crossings[0]) / math.log(10), slope
 
 
 def loop_parameters(table, schedule, capacitances):
     """Least-squares fit of both integrators to the end-of-phase-2 values of every clock."""
     time = table[:, 0]
+    if not np.isfinite(table).all() or time[-1] < phase2_ends(len(schedule))[-1]:
+        raise BlockError(f"the loop filter table is not finite or ends at {time[-1] * 1e9:.1f} ns, "
+                         f"before the last phase 2 of {len(schedule)} clocks")
     first = np.interp(phase2_ends(len(schedule)), time, table[:, 1])
     second = np.interp(phase2_ends(len(schedule)), time, table[:, 3])
     weights = np.add(capacitances["p_f"], capacitances["n_f"])
@@ -197,6 +218,10 @@ def loop_parameters(table, schedule, capacitances):
     fit2, residual2, _, _ = np.linalg.lstsq(np.array(rows2), np.array(steps2), rcond=None)
     spread1 = float(np.std(np.array(rows1) @ fit1 - steps1))
     spread2 = float(np.std(np.array(rows2) @ fit2 - steps2))
+    for name, spread, bound in (("fit1", spread1, FIT1_BOUND_V), ("fit2", spread2, FIT2_BOUND_V)):
+        if not spread <= bound:
+            raise BlockError(f"loop filter {name} leaves a residual of {spread * 1e6:.1f} uV, "
+                             f"above its bound of {bound * 1e6:.0f} uV")
 
     # settle the full-scale DAC1 step and the largest DAC2 step
     full = len(schedule) - 4
@@ -230,15 +255,15 @@ def ota_transfer(table):
 
 # Flash trip points
 
-def trip_schedule():
-    """I2 levels of the trip run: zero, a ramp to the sweep start, then one sweep across every threshold."""
-    steps = int(round(2 * TRIP_SWEEP_V / TRIP_STEP_V))
-    ramp = [-TRIP_SWEEP_V * step / (TRIP_WARM_UP - 1) for step in range(TRIP_WARM_UP)]
-    return ramp + [-TRIP_SWEEP_V + step * TRIP_STEP_V for step in range(steps + 1)]
+def trip_schedule(targets):
+    """I2 levels of one trip round: a ramp from zero to the lowest target while the bench starts, then
+    every target once, lowest first."""
+    targets = sorted(targets)
+    return [targets[0] * clock / (TRIP_WARM_UP - 1) for clock in range(TRIP_WARM_UP)] + targets
 
 
 def trip_sources(levels, loop):
-    """I1 source levels that step I2 through the sweep, one step in each phase 2, DAC2 at code 8."""
+    """I1 source levels that step I2 through the levels, one step in each phase 2, DAC2 at code 8."""
     edge = 2e-9
     steps_v = [(levels[clock + 1] if clock + 1 < len(levels) else levels[clock]) - levels[clock]
                for clock in range(len(levels))]
@@ -250,34 +275,142 @@ def trip_sources(levels, loop):
     return "\n".join(lines) + "\n"
 
 
-def trip_points(table, levels):
-    """Trip point of each comparator in I2 volts, kickback included."""
+def trip_decisions(table, count):
+    """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
     time, second = table[:, 0], table[:, 1]
+    if time[-1] < FIRST_RISE_S + (count - 1) * CLOCK_S + 40e-9:
+        raise BlockError(f"the flash trip table ends at {time[-1] * 1e9:.1f} ns, before its last decision")
     supply = table[-1, -1]
-    rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(len(levels))]
+    common = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
+                       time, table[:, 2 + 2 * 15 + 1])
+    if abs(common[1] - common[0]) > TRIP_SETTLED_V:
+        raise BlockError(f"the common mode of I2 still moved {abs(common[1] - common[0]) * 1e3:.1f} mV in the "
+                         f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
+    rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(TRIP_WARM_UP, count)]
     before = np.interp([rise - 1e-9 for rise in rises], time, second)
-    trips = []
-    for comparator in range(15):
-        decided = np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1]) > supply / 2
-        sweep = decided[TRIP_WARM_UP:]
-        lows = np.nonzero(~sweep)[0]
-        if not sweep[-1] or len(lows) == 0:
-            raise BlockError(f"comparator {comparator} did not trip inside the sweep "
-                             f"({''.join(str(int(value)) for value in sweep)})")
+    decided = np.array([np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1])
+                        for comparator in range(15)]).T > supply / 2
+    return before, decided
 
-        # The trip lies above the highest level decided low. A high decision far below it comes
-        # from a comparator input driven out of its range at the end of the sweep.
-        clock = TRIP_WARM_UP + lows[-1] + 1
-        trip = float((before[clock] + before[clock - 1]) / 2)
-        strays = [float(before[TRIP_WARM_UP + index]) for index in np.nonzero(sweep[:lows[-1]])[0]]
-        if any(level > trip - TRIP_STRAY_V for level in strays):
-            raise BlockError(f"comparator {comparator} decided high {TRIP_STRAY_V * 1e3:.0f} mV or less below its "
-                             f"trip point of {trip * 1e3:.1f} mV ({''.join(str(int(value)) for value in sweep)})")
-        if strays:
-            print(f"comparator {comparator}: high decisions at {[round(level * 1e3, 1) for level in strays]} mV, "
-                  f"far below its trip point of {trip * 1e3:.1f} mV, left out")
-        trips.append(trip)
+
+def trip_brackets(tests):
+    """Highest level decided low and lowest decided high of every comparator, from (level, decisions) pairs.
+
+    Only levels within TRIP_REACH_V of a comparator's threshold count for it, because a
+    comparator input driven far out of its range can decide either way."""
+    brackets = []
+    for comparator in range(15):
+        threshold = (comparator - 7) * TRIP_SPACING_V
+        near = [(level, high[comparator]) for level, high in tests if abs(level - threshold) <= TRIP_REACH_V]
+        lows = [level for level, high in near if not high]
+        highs = [level for level, high in near if high]
+        low = max(lows) if lows else None
+        high = min(highs) if highs else None
+
+        # A comparator decided both ways within 0.1 mV at ss_cold, so an overlap up to
+        # TRIP_OVERLAP_V brackets the trip point itself.
+        if low is not None and high is not None and high <= low:
+            if low - high > TRIP_OVERLAP_V:
+                raise BlockError(f"comparator {comparator} decided high at {high * 1e3:.1f} mV and low at "
+                                 f"{low * 1e3:.1f} mV, so its trip point is not unique")
+            low, high = high, low
+        brackets.append((low, high))
+    return brackets
+
+
+def trip_centres(brackets):
+    """Expected trip point of every comparator on a line through the brackets found so far.
+
+    The trip points of one corner share a gain and an offset (at ss_cold they sat up to 25 mV
+    inside their thresholds), so every bracket helps to aim the others. Of the lines that
+    pass through the most brackets, the one nearest the thresholds is taken."""
+    thresholds = (np.arange(15) - 7) * TRIP_SPACING_V
+    lows = np.array([-np.inf if low is None else low for low, _ in brackets])
+    highs = np.array([np.inf if high is None else high for _, high in brackets])
+    slopes, offsets = np.meshgrid(np.linspace(0.7, 1.3, 121), np.linspace(-0.03, 0.03, 121), indexing="ij")
+    lines = slopes[..., None] * thresholds + offsets[..., None]
+    inside = ((lines > lows) & (lines < highs)).sum(axis=-1)
+    distance = np.hypot((slopes - 1) * thresholds[-1], offsets)
+    best = np.argmin(np.where(inside == inside.max(), distance, np.inf))
+    return list(slopes.flat[best] * thresholds + offsets.flat[best])
+
+
+def trip_targets(brackets):
+    """Next I2 level to try for every comparator whose bracket is still wider than TRIP_STEP_V."""
+    targets = {}
+    for comparator, ((low, high), line) in enumerate(zip(brackets, trip_centres(brackets))):
+        threshold = (comparator - 7) * TRIP_SPACING_V
+        centre = min(max(line, -np.inf if low is None else low), np.inf if high is None else high)
+        if low is None and high is None:
+            targets[comparator] = threshold
+        elif low is not None and high is not None and high - low <= TRIP_STEP_V:
+            continue
+        elif low is not None and high is not None and high - low <= 2 * TRIP_STEP_V:
+            targets[comparator] = (low + high) / 2
+        elif low is not None and low >= centre - TRIP_PROBE_V / 2:
+            # step out from a side at the centre, further each round, but never past the middle
+            target = low + max(TRIP_PROBE_V, low - line)
+            targets[comparator] = target if high is None else min(target, (low + high) / 2)
+        elif high is not None and high <= centre + TRIP_PROBE_V / 2:
+            target = high - max(TRIP_PROBE_V, line - high)
+            targets[comparator] = target if low is None else max(target, (low + high) / 2)
+        else:
+            targets[comparator] = centre
+        if comparator in targets and abs(targets[comparator] - threshold) > TRIP_REACH_V:
+            raise BlockError(f"comparator {comparator} did not trip within {TRIP_REACH_V * 1e3:.0f} mV of its "
+                             f"threshold ({brackets[comparator]})")
+    return targets
+
+
+def trip_points(brackets):
+    """Trip point of each comparator in I2 volts, kickback included, midway in its bracket."""
+    trips = []
+    for comparator, (low, high) in enumerate(brackets):
+        if low is None or high is None:
+            raise BlockError(f"comparator {comparator} was not bracketed ({low}, {high})")
+        if high - low > TRIP_STEP_V:
+            raise BlockError(f"comparator {comparator} is bracketed only to {(high - low) * 1e3:.1f} mV, "
+                             f"coarser than {TRIP_STEP_V * 1e3:.0f} mV")
+        trips.append((low + high) / 2)
     return trips
+
+
+def trip_search(folder, header, netlist, loop):
+    """Bracket every trip point in rounds of flash trip runs, each round aimed by the ones before."""
+    tests = []
+    transfer = dict(loop)
+    aim = 0.0
+    for round_number in range(TRIP_ROUNDS + 1):
+        brackets = trip_brackets(tests)
+        targets = trip_targets(brackets)
+        if not targets:
+            return trip_points(brackets)
+        if round_number == TRIP_ROUNDS:
+            raise BlockError(f"comparators {sorted(targets)} were not bracketed to {TRIP_STEP_V * 1e3:.0f} mV "
+                             f"in {TRIP_ROUNDS} rounds")
+
+        # run one round with every target once
+        levels = trip_schedule([target - aim for target in targets.values()])
+        round_folder = Path(folder) / f"round{round_number}"
+        run_deck(DECKS / "flash_trip.sp", round_folder, header, netlist,
+                 {"staircase.spice": trip_sources(levels, transfer)})
+        table = read_columns(round_folder / "flash_trip.txt", 36)
+        before, decided = trip_decisions(table, len(levels))
+        tests += list(zip(before, decided))
+
+        # The bench's own step offset differed from the loop filter's fit by 0.7 to 1.5 mV a
+        # clock at ss_cold, which adds up over a round, so later rounds aim with the mean
+        # step error of this one, leaving out its first two clocks of start-up. What the
+        # start-up leaves (2.1 mV at ss_cold) moves every later target.
+        reached = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in range(len(levels))],
+                            table[:, 0], table[:, 1])
+        step_error = float(np.mean(np.diff(reached)[2:] - np.diff(levels)[2:]))
+        transfer["offset2_v"] += step_error
+        landing = reached - levels - step_error * np.arange(len(levels))
+        aim = float(np.mean(landing[TRIP_WARM_UP:]))
+        print(f"flash trip round {round_number}: {len(targets)} levels for comparators {sorted(targets)}, "
+              f"I2 steps off by {step_error * 1e3:+.2f} mV, levels by {np.mean(landing[TRIP_WARM_UP:]) * 1e3:+.2f} mV",
+              flush=True)
 
 
 # Noise estimate
@@ -313,9 +446,7 @@ def measure(header, netlist, folder):
     ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2))
     ota2 = ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
-    levels = trip_schedule()
-    run_deck(DECKS / "flash_trip.sp", folder / "flash_trip", header, netlist, {"staircase.spice": trip_sources(levels, loop)})
-    trips = trip_points(read_columns(folder / "flash_trip" / "flash_trip.txt", 34), levels)
+    trips = trip_search(folder / "flash_trip", header, netlist, loop)
 
     noise_folder = folder / "int1_noise"
     run_deck(ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist)

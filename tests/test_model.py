@@ -181,45 +181,6 @@ def test_ota_transfer_gain_and_clipping():
         blocks.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1)]))
 
 
-def synthetic_trip_table(trips, stray=None):
-    levels = blocks.trip_schedule()
-    rows = []
-    for clock, level in enumerate(levels):
-        rise = blocks.FIRST_RISE_S + clock * blocks.CLOCK_S
-        for time in (rise - 62e-9, rise + 10e-9, rise + 50e-9):
-            decided = [1.2 if level > trip or (stray and clock == stray[1] and index == stray[0]) else 0.0
-                       for index, trip in enumerate(trips)]
-            row = [time, level]
-            for value in decided + [1.2]:
-                row += [time, value]
-            rows.append(row)
-    # the level moves in phase 2, so the rows just before each rise hold it
-    return np.array(rows)
-
-
-def test_trip_points_from_a_sweep():
-    trips = [(k - 7) * 0.03 + 0.001 for k in range(15)]
-    found = blocks.trip_points(synthetic_trip_table(trips), blocks.trip_schedule())
-    print(np.round(np.array(found) * 1e3, 2))
-    assert np.allclose(found, trips, atol=blocks.TRIP_STEP_V / 2 + 1e-9)
-    outside = [(k - 7) * 0.04 for k in range(15)]
-    with pytest.raises(blocks.BlockError, match="comparator 0 did not trip"):
-        blocks.trip_points(synthetic_trip_table(outside), blocks.trip_schedule())
-
-
-def test_trip_points_leave_out_only_far_stray_decisions():
-    trips = [(k - 7) * 0.03 for k in range(15)]
-    schedule = blocks.trip_schedule()
-    first = blocks.TRIP_WARM_UP
-    # comparator 0 trips near -210 mV; a high decision at the sweep start (-260 mV) is left out
-    found = blocks.trip_points(synthetic_trip_table(trips, stray=(0, first)), schedule)
-    assert found[0] == pytest.approx(trips[0], abs=blocks.TRIP_STEP_V / 2 + 1e-9)
-    # one 10 mV below the trip point is not
-    near = first + int(round((trips[0] + 0.26 - 0.01) / blocks.TRIP_STEP_V))
-    with pytest.raises(blocks.BlockError, match="comparator 0 decided high"):
-        blocks.trip_points(synthetic_trip_table(trips, stray=(0, near)), schedule)
-
-
 def test_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="missing"):
         blocks.read_columns(tmp_path / "absent.txt", 2)

@@ -1,11 +1,11 @@
 flash trip points on the second integrator
 * The second integrator and the flash run as in the loop, from their own
 * clock buffers, with DAC2 held at code 8. The driver writes staircase.spice:
-* an I1 source level for every clock, so that each phase 2 moves I2 one step
-* of a sweep across every threshold. The comparators decide on every phase 1
-* rise and kick I2 and the ladder taps as in the loop. The driver takes each
-* trip point midway between the last I2 level decided low and the first
-* decided high, I2 read 1 ns before the rise.
+* an I1 source level for every clock, so that each phase 2 moves I2 to the
+* next level of the round. The comparators decide on every phase 1 rise and
+* kick I2 and the ladder taps as in the loop. The driver reads I2 1 ns before
+* the rise and aims the levels of the next round between the nearest levels
+* decided low and high of every comparator.
 
 .include levels/integrator2.spice
 .include levels/flash.spice
@@ -50,14 +50,17 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
-.option reltol=1e-3 trtol=1
+* At trtol 7 a clock took 170 time points against 297 at trtol 1, and every trip
+* bracket at tt overlapped the one of the trtol 1 sweep in 5 mV steps.
+.option reltol=1e-3 trtol=7
 
 .control
 save v(i2p) v(i2n) v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
 + v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 tran 0.1n $&stop_time 0 5n uic
 let i2 = v(i2p) - v(i2n)
+let i2_common = (v(i2p) + v(i2n)) / 2
 wrdata flash_trip.txt i2 v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
-+ v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(vdd)
++ v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) i2_common v(vdd)
 rusage time
 .endc
