@@ -4,9 +4,12 @@
 
 * run the transient
 * XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol is set.
-* xtrtol = 2 took 19 % fewer time points with the same 16 codes at tt, but a
-* 120-clock DC run at tt on the extracted DAC1 then stopped at 11.9 us with
-* "timestep too small", so the transient keeps ngspice's trtol of 1.
+* xtrtol = 7 restores it. With the d_cosim delay at 10 ns, longer than the
+* 5 ns largest step, 120-clock DC runs at every corner took 175 to 192 points
+* a clock instead of about 310, with the same codes and DC errors. A trial at
+* xtrtol = 4, and one at 7 with chgtol at 0.1 pC, stopped on "timestep too
+* small", so the setting rests on every record's code, pointer and element
+* checks at each corner.
 save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.therm4)
 + v(xcore.therm5) v(xcore.therm6) v(xcore.therm7) v(xcore.therm8) v(xcore.therm9)
 + v(xcore.therm10) v(xcore.therm11) v(xcore.therm12) v(xcore.therm13) v(xcore.therm14)
@@ -14,6 +17,7 @@ save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(x
 + v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(xcore.n5) v(xcore.n6) v(xcore.n7)
 + v(xcore.z0) v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7)
 let stop = first_rise + clock_count*tclk + 115e-9
+set xtrtol=7
 tran 1n $&stop 0 5n uic
 
 * sample code and pointer 100 ns after each phase 1 rise

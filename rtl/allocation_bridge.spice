@@ -29,8 +29,11 @@
 * ngspice passes this string to Icarus in lower case, so the path must be
 * lower case. signoff replaces $ROOT by a link in the run folder. A plain run
 * needs a link named $root to the project root in its own folder.
+* The delay is 10 ns, longer than the 5 ns largest step of the whole-circuit
+* transient, so that d_cosim never cuts a step short behind the logic's own
+* time. The outputs still settle long before phase 2.
 .model allocation_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/logic/allocation_cosim.vvp"] delay=1n
++ sim_args=["$ROOT/build/logic/allocation_cosim.vvp"] delay=10n
 
 * Sense inputs
 aclock [ clk ] [ d_clk ] allocation_clock
