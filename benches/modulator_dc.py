@@ -15,48 +15,28 @@ from model.corner import environment  # noqa: E402
 from model.modulator import ModelError, simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_dc.sp"
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
-VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SETTLE_CLOCKS = 24
 CLOCKS = 120
 INPUT_V = 0.25
-
-
-def inline(path, depth=0):
-    """Deck text with the project's include files written out and $ROOT replaced."""
-    if depth > 8:
-        raise ModelError(f"includes nest too deep at {path}")
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    text = path.read_text().replace("$ROOT", str(ROOT))
-    return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
+FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors"]
 
 
 def transistor_run(folder):
     """Run the DC deck after this corner's header and netlist. Returns its printed figures and codes."""
-    title, _, body = inline(DECK).partition("\n")
-    log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
-                          environment("SIGNOFF_NETLIST"))
-    values = {name: value for name, value in VALUE.findall(log)}
-    needed = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors", "start_i1_v", "start_i2_v", "mean_code"]
-    if missing := [name for name in needed if name not in values]:
-        raise ModelError(f"the transistor run printed no {', '.join(missing)}")
+    log, values = corner.transistor_run(DECK, folder, FIGURES + ["start_i1_v", "start_i2_v", "mean_code"])
     codes = re.search(r'clock codes: "?([-\d. ]+)"?', log)
     if not codes:
         raise ModelError("the transistor run printed no clock codes")
     codes = [float(word) for word in codes[1].split()]
     if len(codes) != CLOCKS:
         raise ModelError(f"the transistor run printed {len(codes)} codes, not {CLOCKS}")
-    for line in log.splitlines():
-        if line.startswith(("clock codes", "clock pointers", "supply power", "points_per_clock")):
-            print(line)
     return values, codes
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     values, codes = transistor_run(folder / "transistors")
-    for name in ("dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors"):
+    for name in FIGURES:
         print(f"{name} = {values[name]}", flush=True)
 
     # The agreement row is judged at the corners, so a mismatch sample runs the transistors alone

@@ -1,6 +1,7 @@
 modulator sine testbench
 * A -3 dBFS sine at 125 kHz is converted for 24 settling clocks and a record
-* of 96 clocks. The post script filters the codes and fits the known sine.
+* of 96 clocks. benches/modulator_sine.py filters the codes, fits the known
+* sine and runs the model on the same sine from the states at clock 24.
 
 .include benches/modulator_harness.spice
 
@@ -20,7 +21,19 @@ vinn_src inn_s 0 sin(0.6 {-amplitude/2} {frequency} 0 0 0)
 
 .control
 save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0) v(vdd_src)
++ v(xcore.i1p) v(xcore.i1n) v(xcore.i2p) v(xcore.i2n)
 .include benches/modulator_run.spice
+
+* integrator states that clock 24 starts from, for the model
+let t_start = first_rise + settle_clocks*tclk - 1e-9
+meas tran start_i1p find v(xcore.i1p) at=$&t_start
+meas tran start_i1n find v(xcore.i1n) at=$&t_start
+meas tran start_i2p find v(xcore.i2p) at=$&t_start
+meas tran start_i2n find v(xcore.i2n) at=$&t_start
+let start_i1_v = start_i1p - start_i1n
+let start_i2_v = start_i2p - start_i2n
+echo "start_i1_v = $&start_i1_v"
+echo "start_i2_v = $&start_i2_v"
 
 * record the stimulus for the post script
 * The input is sampled at the end of phase 1, 60 ns after its rise.

@@ -13,6 +13,7 @@ MID_CODE = 7.5
 STF_DELAY_CLOCKS = 2
 GAIN_TOLERANCE_DB = 1.0
 PHASE_TOLERANCE_DEG = 20.0
+AGREEMENT_CAP_DB = 200.0
 STIMULUS_KEYS = ("frequency_hz", "amplitude_v", "clock_s", "first_clock_s",
                  "sample_offset_s", "phase_rad", "settle_clocks", "record_clocks")
 
@@ -123,6 +124,44 @@ def track(levels, stimulus, first_clock):
         "phase_error_deg": phase_error,
         "fitted_amplitude_v": amplitude,
     }
+
+
+def decimate(levels):
+    """Sinc3 output at every clock, over the clocks that fill the whole kernel."""
+    return np.convolve(levels, sinc3_kernel(), mode="valid")
+
+
+def agreement_db(levels, other_levels, amplitude_v, omega):
+    """Rms of the difference of two decimated records, in dB below the decimated input sine.
+
+    Both records hold one input-referred level a clock over the same clocks.
+    Identical records give AGREEMENT_CAP_DB.
+    """
+    first = np.asarray(levels, dtype=float)
+    second = np.asarray(other_levels, dtype=float)
+    if first.ndim != 1 or second.ndim != 1 or len(first) != len(second):
+        raise RecordError(f"records of {first.size} and {second.size} clocks cannot be compared")
+    if len(first) <= len(sinc3_kernel()):
+        raise RecordError(f"a record of {len(first)} clocks is shorter than the filter")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise RecordError("a record holds a value that is not a number")
+    if not amplitude_v > 0:
+        raise RecordError(f"input amplitude {amplitude_v} is not positive")
+    signal_rms = amplitude_v * sinc3_gain(omega) / math.sqrt(2)
+    difference_rms = math.sqrt(float(np.mean((decimate(first) - decimate(second)) ** 2)))
+    if difference_rms == 0:
+        return AGREEMENT_CAP_DB
+    return min(20 * math.log10(signal_rms / difference_rms), AGREEMENT_CAP_DB)
+
+
+def check_codes(codes, count, name):
+    """Codes of one record as levels, refused unless they are count 4-bit codes."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) != count:
+        raise RecordError(f"the {name} record holds {codes.size} codes, {count} expected")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > 15)):
+        raise RecordError(f"the {name} record holds a value that is not a 4-bit code")
+    return LEVEL_STEP_V * (codes.astype(float) - MID_CODE)
 
 
 def check(result):

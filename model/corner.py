@@ -2,10 +2,17 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 from model import blocks
 from model.modulator import ModelError, Parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SHOWN = ("clock codes", "clock pointers", "supply power", "points_per_clock")
+CPU_LINES = ("Total analysis time", "Total elapsed time", "Total CPU time")
 
 
 def environment(name):
@@ -31,3 +38,40 @@ def parameters(folder):
     record = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
     (folder / "blocks.json").write_text(json.dumps(record, indent=1))
     return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label())
+
+
+def inline(path, depth=0):
+    """Deck text with the project's include files written out and $ROOT replaced."""
+    if depth > 8:
+        raise ModelError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
+
+
+def transistor_run(deck, folder, needed):
+    """Run a whole-circuit deck after this corner's header and netlist in folder.
+
+    Returns the log and its printed figures, each needed one a number.
+    """
+    title, _, body = inline(Path(deck)).partition("\n")
+    log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
+                          environment("SIGNOFF_NETLIST"))
+    values = dict(VALUE.findall(log))
+    if missing := [name for name in needed if name not in values]:
+        raise ModelError(f"the transistor run printed no {', '.join(missing)}")
+    for name in needed:
+        try:
+            float(values[name])
+        except ValueError:
+            raise ModelError(f"the transistor run printed {name} = {values[name]}, not a number") from None
+
+    # show the record lines without the quotes that echo leaves around vectors
+    for line in log.splitlines():
+        line = line.strip().strip('"')
+        if line.startswith(SHOWN):
+            print(line)
+        elif line.startswith(CPU_LINES):
+            print("transistor run: " + line.replace(" = ", ": "))
+    return log, values
