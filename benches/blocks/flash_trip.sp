@@ -51,8 +51,11 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 
 .ic v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
 * At trtol 7 a clock took 170 time points against 297 at trtol 1, and every trip
-* bracket at tt overlapped the one of the trtol 1 sweep in 5 mV steps.
-.option reltol=1e-3 trtol=7
+* bracket at tt overlapped the one of the trtol 1 sweep in 5 mV steps. With the
+* default abstol and vntol, trtol 7 stopped on "timestep too small" during the
+* supply ramp at ss_hot and in two tt samples. abstol 1e-10 and vntol 1e-5 ran
+* them all, with the same decisions and I2 levels within 0.03 mV of trtol 1.
+.option reltol=1e-3 trtol=7 abstol=1e-10 vntol=1e-5
 
 .control
 save v(i2p) v(i2n) v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
