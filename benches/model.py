@@ -102,8 +102,12 @@ def test_noise(parameters, seed):
 
 
 def element_recovery(parameters, folder):
-    """Worst recovered element error over every injected set, each with its own noise seeds."""
+    """Worst recovered element error over every injected set, each with its own noise seeds.
+
+    Returns None when the procedure refuses any set, since the device then has no recovery at this level.
+    """
     worst = 0.0
+    refused = []
     for number, (name, errors) in enumerate(injected_sets().items()):
         model = with_errors(parameters, errors)
         elements = np.asarray(model.element_plus_v)
@@ -118,13 +122,22 @@ def element_recovery(parameters, folder):
             path.parent.mkdir(parents=True, exist_ok=True)
             paths.append(procedure.write_record(path, RECORD_INPUT_V, run.codes, run.pointers,
                                                 comment=f"model record at {parameters.label}, ptr_set {position}"))
-        recovery = procedure.recover([procedure.read_record(path) for path in paths])
-        miss = float(np.abs(recovery.errors_pct - expected).max())
-        worst = max(worst, miss)
         print(f"{name}: injected {np.round(errors, 4).tolist()} %")
         print(f"  model elements against their mean {np.round(expected, 4).tolist()} %")
+        try:
+            recovery = procedure.recover([procedure.read_record(path) for path in paths])
+        except procedure.RecordError as error:
+            print(f"  refused: {error}", flush=True)
+            refused.append(name)
+            continue
+        miss = float(np.abs(recovery.errors_pct - expected).max())
+        worst = max(worst, miss)
         print(f"  recovered {np.round(recovery.errors_pct, 4).tolist()} %, offset {recovery.offset_mv:+.4f} mV, "
               f"smallest singular value {recovery.singular_values.min():.3f}, worst miss {miss:.4f} %", flush=True)
+    if refused:
+        print(f"element recovery refused for {len(refused)} of {len(injected_sets())} sets ({', '.join(refused)}), "
+              f"so this device has no error_pct")
+        return None
     return worst
 
 
@@ -142,7 +155,8 @@ def main():
     print("SNDR and element recovery are estimates: their noise includes the OTA noise estimate from .noise")
     print(f"sndr_db = {sndr:.3f}")
     print(f"mismatch_suppression_db = {suppression:.3f}")
-    print(f"error_pct = {error:.5f}")
+    if error is not None:
+        print(f"error_pct = {error:.5f}")
 
 
 if __name__ == "__main__":

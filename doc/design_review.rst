@@ -192,3 +192,78 @@ A second reading of the plan and the specification worked two cases through the 
      - serious
      - model_sndr runs two coherent tones at -3 dBFS, one below 25 kHz so that the third and fifth harmonics are in band and one near 120 kHz, counts every in-band harmonic as distortion and reports the worse tone.
      - ``model_sndr`` at every corner (tones near 20.1 and 120.0 kHz, 65536 clocks, Hann window). ``tests/test_model.py`` checks that harmonics count as distortion.
+
+Review of the built specification
+---------------------------------
+
+With every part of the specification built, the circuit, its benches, the model, the procedure and the sign-off run were read again, once as an analog designer and once on how each figure is obtained. R21, R23, R31 and R32 belong to the chopped first integrator, which is the next step of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The block runs were shared between modulator_dc, model_sndr and calibration through a cache under build/blocks/, keyed without the kit's model files, ngspice or the OSDI build, and two of the three benches held no decks or logs for the parameters that they used.
+     - serious
+     - The cache is removed. Every bench that needs block runs runs them in its own folder (``SIGNOFF_DIR/blocks``) and writes its record there for its own use. The model's figures come from one command bench, ``model``, and the block runs of one corner are made short instead of shared.
+     - ``model`` at the four corners and four samples, ``modulator_dc`` and ``modulator_sine`` on their own block runs; ``model/blocks.py`` and ``model/corner.py`` hold no cache and read no other bench's folder.
+   * - R20
+     - The model drew the OTA's in-band noise, mostly flicker, as white noise spread over every clock, so a 16384-clock record mean carried about 4 uV of it and the element recovery looked several times better than a tester would see.
+     - serious
+     - int1_noise prints the OTA's white part and its flicker coefficient from a W + K/f fit of single-frequency .noise runs from 1 kHz to 2 MHz. The model draws kT/C and the white part as white noise and the flicker part as 1/f noise (``model/noise.py``), over each SNDR record and continuous over the eight records of an element test with 1 ms gaps.
+     - ``int1_noise`` at every corner (the fit must meet every point and a 1 kHz to 125 kHz band run within 3 %), ``tests/test_int1_noise.py``, ``tests/test_noise.py`` (slope, level and a factor of 2 in K) and ``tests/test_model_bench.py`` (the flicker runs on across the records and their gaps).
+   * - R21
+     - OTA1 noise is three times its budget and mostly flicker.
+     - serious
+     - The chopped first integrator and the OTA1 redesign.
+     - Not built yet: the next step of the design. The calibration row stays pending with the figure of the unchopped OTA.
+   * - R22
+     - The element test took its records at +0.15 V, the code 9 level, where the loop's limit cycles set the conditioning, and the three injected sets shared one noise draw per position.
+     - serious
+     - The records are taken at +0.175 V, between the code 9 and code 10 levels, and error_pct is the worst over eight injected sets (the alternating set and seven fixed-seed random sets), each with its own noise seeds.
+     - ``model`` at every corner and sample (smallest singular values in its log), ``tests/test_model_bench.py`` (eight distinct sets summing to zero, the level between two quantizer levels) and ``tests/test_procedure.py`` at +0.175 V.
+   * - R23
+     - OTA1's PMOS cascode leaves saturation at the -3 dBFS swing end at ss_hot.
+     - serious
+     - The OTA1 redesign with a row on the swing-end gain.
+     - Not built yet: the next step of the design.
+   * - R24
+     - The loop-filter block run never bounded its fit residuals and loaded I2 with 75 fF instead of the flash.
+     - moderate
+     - The block run fails when a fit residual exceeds its stated bound, and I2 is loaded by the flash as in the loop.
+     - The loop_filter block run of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner, and ``tests/test_blocks.py`` (known-answer fits, a disturbed clock that fails the bound, a garbled table).
+   * - R25
+     - The model's SNDR and suppression saw only the extracted element errors, never the kit's random capacitor, comparator and OTA mismatch.
+     - moderate
+     - The model bench also runs at the four mismatch samples at tt, where its block runs measure the sample's own element capacitances, trip points and offsets, and no trip-point draws are added.
+     - The model_sndr_mismatch row of the project's own configuration on ``model`` (four samples, at least 70 dB each).
+   * - R26
+     - The agreement row compares two means at the code 10 level, so it moves in steps of 1.04 mV and cannot see a dynamic error of the model.
+     - moderate
+     - modulator_sine runs the model on the same sine from the transistor run's states at clock 24 and compares both decimated outputs.
+     - The sine_agreement row of the project's own configuration on ``modulator_sine`` at tt, and ``tests/test_sine_tracking.py``.
+   * - R27
+     - The test record writer had its own release sequence, and its recovery figure was quoted as the procedure's accuracy.
+     - minor
+     - The writer takes the pointer from ``model/allocation.py``, and its figure is labelled as an ideal-loop case.
+     - ``tests/test_procedure.py`` through ``tests/record_writer.py``, and the README and datasheet wording.
+   * - R28
+     - The input drive was not specified, though DAC1 takes code-dependent charge from the input at each phase 1 rise.
+     - minor
+     - The datasheet states the source impedance that the rows hold for.
+     - The datasheet's input section. No bench runs a larger source impedance yet.
+   * - R29
+     - The 76 dB budget booked too little quantisation and OTA noise, and the model drew kT/C as 4kT/C.
+     - serious
+     - The model draws kT/C as 4kT C/Cs^2 a clock, with C the sampling capacitance with the half element and Cs the part that samples the input. The comparator part waits for the comparator's redesign.
+     - ``tests/test_model.py`` (the kT/C and white OTA parts of a block record). The comparator part is not built yet.
+   * - R30
+     - The 400 CPU-minute cap could not hold at trtol 1.
+     - serious
+     - The whole-circuit transients run with the d_cosim delay at 10 ns and xtrtol 7, kept because every record check stays at 0 at every corner and sample of the sign-off run.
+     - The code_dc, pointer_dc and elements_dc rows at every corner, the same checks in the four samples' logs, pointer_sine and elements_sine, and the README's cost table.

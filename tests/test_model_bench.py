@@ -47,3 +47,18 @@ def test_flicker_runs_on_across_the_records_and_their_gaps():
     # a second device draws other noise
     other = bench.test_noise(parameters, 7)
     assert not np.array_equal(other[0], records[0])
+
+
+def test_a_refused_set_leaves_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "RECORD_CLOCKS", 2048)
+    monkeypatch.setattr(bench, "RECORD_GAP_CLOCKS", 100)
+    parameters = ideal_parameters(np.linspace(-0.002, 0.002, 8))
+    monkeypatch.setattr(bench, "RANDOM_SEEDS", (11,))
+
+    # +0.175 V recovers both sets of a silent ideal loop, +0.05 V leaves every element at zero
+    worst = bench.element_recovery(parameters, tmp_path / "between")
+    print(f"+0.175 V: worst miss {worst:.2e} %")
+    assert worst is not None and worst < 0.005
+    monkeypatch.setattr(bench, "RECORD_INPUT_V", 0.05)
+    assert bench.element_recovery(parameters, tmp_path / "zero") is None
+    assert "refused for 2 of 2 sets" in capsys.readouterr().out

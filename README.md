@@ -93,10 +93,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 | Command | What it does |
 |---|---|
 | `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
-| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error, the power and the model's agreement (with its four mismatch samples; add `--samples 0` to the `signoff sim` line to leave them out) |
+| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error, the power and the model's agreement. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator_dc --corner tt` to add them |
 | `make test` | builds the logic and the layout, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
-| `python3 doc/plots.py build/blocks/*/blocks.json` | draws the datasheet plots from the block runs of a sign-off run |
+| `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -165,25 +165,27 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner the block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
-| modulator_sine | the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks; `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors |
+| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner its own block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
+| modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks), then its own block runs and the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
 | int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
-| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band | noise_uv, ota_noise_uv (estimates) |
+| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band and splits the OTA's share into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv (estimates) |
 | startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model_sndr | command `benches/model_sndr.py`: block runs of the corner, then the model at two tones and four trip-point draws | sndr_db (estimate), mismatch_suppression_db |
-| calibration | command `benches/calibration.py`: block runs of the corner, model records at the eight frozen positions for three element sets, the test procedure | error_pct |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four trip-point draws at a corner), the mismatch suppression, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct |
+| dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
-| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block run) | trip9_mv, trip10_mv, trip11_mv |
+| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, and pointer_errors, code_errors and element_errors to zero. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, and element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give. `tests/test_record_checks.py` runs the record on a deck of sources with known answers.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors and element_errors to zero, the DAC2 weight error to 0.2 % at every corner, the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), and the sine agreement to 34 dB at tt. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, and element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give. `tests/test_record_checks.py` runs the record on a deck of sources with known answers.
 
 ### Noise estimate
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
+
+The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -33 to +11 % (ota_split_pct), and the model no longer uses ota_noise_uv.
 
 ## Behavioural model
 
@@ -194,23 +196,27 @@ ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise
 
 Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's own netlist (`model/blocks.py`, decks in `benches/blocks/`), each in its own folder with one thread:
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks` with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. No bench reads another bench's block runs.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
 | ota_transfer | each OTA open loop with its CMFB frozen, DC sweep | gain at 19 output levels across the swing, clipping range |
-| flash_trip | the second integrator and the flash from their own clock buffers, I2 swept in 5 mV steps, one step each clock | the fifteen trip points in I2 volts, kickback included |
-| int1_noise | the int1_noise deck and its script | ota_noise_uv |
+| flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
+| int1_noise | the int1_noise deck and its script | ota_white_uv, ota_flicker_k |
 
-The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements reaches the model as an element error. The model adds white input noise of 4kT/Cs a clock (Cs the sampling capacitance with the half element, at the corner's temperature) and the OTA's in-band share of the .noise estimate spread over every clock, both from fixed seeds. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value. The block runs of one corner are measured once and shared by the benches of that corner through `build/blocks/`, keyed by the header, the netlist, the decks and the model code.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search starts each comparator at its nominal threshold and then aims it from its bracket and from a gain-and-offset line through every bracket found so far, until every trip point is bracketed within 5 mV (at most ten rounds; the tt samples took up to six). It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. At tt the fifteen trip points of two rounds agree with those of the former 5 mV sweep within 3.7 mV.
 
-`model_sndr` runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone over four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at clock 24, and prints agreement_mv, the difference of the two means over clocks 24 to 119, input-referred. `calibration` writes model records of 16384 clocks at +0.15 V with the pointer frozen at each position, for a known alternating set of element errors (+-0.5 %) and two fixed-seed random sets (largest 0.5 %, sum zero), and runs them through the test procedure. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted one).
+The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
+
+The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst. At a mismatch sample the block runs measure the sample's own element capacitances, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. For the element recovery the bench writes model records of 16384 clocks at +0.175 V with the pointer frozen at each position, for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one).
+
+`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at clock 24, and prints agreement_mv, the difference of the two means over clocks 24 to 119, input-referred. `modulator_sine` does the same on the sine, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 
 ## Element test procedure
 
-A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position, and `python3 -m model.procedure RECORD ... [--output FILE]` recovers each element's error relative to their mean and the modulator offset. The procedure reads each record's position from its own ptr samples, forms each record's element usage with a window that is flat with raised-cosine ends of one eighth of the record (the smooth ends take out the end terms of the loop's shaped error, the flat middle averages the white noise almost as well as a plain mean), and solves the eight errors and one constant by least squares.
+A tester measures the eight DAC1 elements at +0.175 V DC with the pointer frozen at each position, and `python3 -m model.procedure RECORD ... [--output FILE]` recovers each element's error relative to their mean and the modulator offset. The procedure reads each record's position from its own ptr samples, forms each record's element usage with a window that is flat with raised-cosine ends of one eighth of the record (the smooth ends take out the end terms of the loop's shaped error, the flat middle averages the white noise almost as well as a plain mean), and solves the eight errors and one constant by least squares.
 
 ### Record format
 
@@ -218,7 +224,7 @@ A record holds one DC conversion with the pointer frozen at one position. You wr
 
 ```
 # DAC1 frozen-pointer record, device 12, ptr_set 3
-input_v 0.15
+input_v 0.175
 clocks 16384
 clock code ptr
 1 7 0
@@ -241,7 +247,7 @@ Clocks 1 to 64 are settling clocks. They cover the release sequence and the star
 
 The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
-With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0061 % of a unit element, and within 1.3e-6 % with the noise off. At +0.15 V the smallest singular value is 0.47 to 0.54, at +0.05 V about 0.003 (`python3 -m pytest -s tests/test_procedure.py` on f4af513).
+The procedure's own tests run on records of an ideal loop (`tests/record_writer.py`, ideal integrators and trip points, 0.215 mV of white input noise a clock, the pointer of `model/allocation.py`), so their figures show the procedure's arithmetic and not what a tester will see. On 16384-clock records at +0.175 V they recover every injected set within 0.0054 % of a unit element, and within 2.3e-6 % with the noise off, and the smallest singular value is 0.49 to 0.50 (0.003 at +0.05 V), from `python3 -m pytest -s tests/test_procedure.py` on a025cbb. The figure for the circuit is the model bench's error_pct, whose records carry the measured white and 1/f noise.
 
 ## Allocation logic bench and flow
 

@@ -19,11 +19,13 @@ You integrate the IP as `levels/modulator_core.spice` with the leaf cells under 
 
 The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V. The signal transfer function is z^-2 and the noise transfer function (1 - z^-1)^2.
 
+DAC1's elements are the input sampling capacitors, so at every phase 1 rise the input pins see the elements that phase 2 left on the references: up to about 0.4 pC per side, depending on the previous code. Every figure below holds for a source impedance of at most 100 Ohm per side, which is what the benches drive the input through. A larger source impedance, or a driver that cannot settle that charge within the 60 ns of phase 1, is not covered by these figures.
+
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | analog in | differential input, 0.6 V common mode, +-0.8 V full scale, sampled at the end of phase 1 |
+| inp, inn | analog in | differential input, 0.6 V common mode, +-0.8 V full scale, sampled at the end of phase 1, from a source of at most 100 Ohm per side |
 | vrefp, vrefn | analog in | references, 1.0 V and 0.2 V, each from a source of at most 10 Ohm |
 | ibias | analog in | bias current, 10 uA into the pin |
 | phi1_in, phi1d_in, phi2_in, phi2d_in | clock in | four non-overlapping phases at 8 MHz (see Timing) |
@@ -90,9 +92,9 @@ Sources: *schematic* is a transistor-level simulation of the schematic netlists,
 
 ## Measuring the elements
 
-A tester measures the eight DAC1 elements at +0.15 V DC with the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
+A tester measures the eight DAC1 elements at +0.175 V DC with the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
 
-1. Apply +0.15 V differential DC around 0.6 V.
+1. Apply +0.175 V differential DC around 0.6 V. It lies between the code 9 and code 10 levels, so the input sets the mix of the two codes. On a quantizer level (+0.15 V) the loop's limit cycles set it instead, and the recovery depends on the device's offset and noise.
 2. Hold freeze high and ptr_set at the first position, then release rst_n (or change ptr_set while frozen and wait two clocks).
 3. Record code[3:0] and ptr[2:0] of 16384 clocks after the release, clock 1 first, in the record format below.
 4. Repeat for the other seven positions.
@@ -104,7 +106,7 @@ A record holds one DC conversion with the pointer frozen at one position. You wr
 
 ```
 # DAC1 frozen-pointer record, device 12, ptr_set 3
-input_v 0.15
+input_v 0.175
 clocks 16384
 clock code ptr
 1 7 0
@@ -127,7 +129,7 @@ Clocks 1 to 64 are settling clocks. They cover the release sequence and the star
 
 The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
-The procedure weights each record's settled clocks evenly, with raised-cosine ends of one eighth of the record each, so that the ends of the loop's shaped quantization error cancel and the white noise averages almost as in a plain mean. With 16384-clock records from the test record writer (`tests/record_writer.py`, an ideal loop with 0.215 mV of input noise a clock), the pytest cases recover every injected set within 0.0061 % of a unit element, and within 1.3e-6 % with the noise off. At +0.15 V the smallest singular value is 0.47 to 0.54, at +0.05 V about 0.003 (`python3 -m pytest -s tests/test_procedure.py` on f4af513).
+The procedure weights each record's settled clocks evenly, with raised-cosine ends of one eighth of the record each, so that the ends of the loop's shaped quantization error cancel and the white noise averages almost as in a plain mean. On records of an ideal loop (`tests/record_writer.py`: ideal integrators and trip points, 0.215 mV of white input noise a clock), the procedure recovers every injected set within 0.0054 % of a unit element, and within 2.3e-6 % with the noise off, and the smallest singular value at +0.175 V is 0.49 to 0.50 (about 0.003 at +0.05 V), from `python3 -m pytest -s tests/test_procedure.py` on a025cbb. These are ideal-loop figures of the procedure's arithmetic. The recovery that you can expect of the circuit is the element recovery row above, whose model records carry the measured white and 1/f noise of the first integrator.
 
 ## Area
 
@@ -139,7 +141,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/blocks/*/blocks.json` on the block runs of the sign-off run named above.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above.
 
 ![Model output spectrum](spectrum.png)
 

@@ -118,3 +118,31 @@ The first element-control check in the whole-circuit record counted 16 of 19 clo
 ## Element recovery limited by the input noise
 
 The first element recovery weighted each record with a full-length sinc3 and missed 0.02 % at tt (0.0224 %) and ff_cold (0.0292 %); with the model's noise off the same records missed by 0.0008 %, so noise sets the miss. A sinc3 of the full record leaves 1.65 times the white-noise power of a plain mean. The window is now flat with raised-cosine ends of one eighth of the record each (1.10 times a plain mean; with the noise off the worst miss is 0.00007 % at tt and 0.0008 % at ff_cold, as with the sinc3); over six seeds of the three sets at tt the rms miss fell from 0.0073 % to 0.0064 %, and the bench gives 0.0185 % at tt and 0.0245 % at ff_cold. Solving 3 to 31 overlapping Hann-shaped parts of each record together, weighted by their noise, gave 0.0063 to 0.0065 % rms at tt and was not kept. The records' codes show why the usage stays poorly conditioned: at +0.15 V the loop does not stay on code 9 but falls into 10, 8, 10, 8 runs (a period-2 pattern whose quantization error of +-1/4 LSB the double integrator sustains), which use two elements at once. Were every record on codes 8 to 10 alone with the same shares, the smallest singular value would be the share of clocks on code 9; the records hold 18 to 82 % of their clocks on code 9, and the smallest singular values are 0.37 to 0.48 at tt and ff_cold. The OTA noise is 86 uV of the 90 uV in-band estimate at ff_cold, and of its low-frequency part the flicker noise of the input pair makes 55 uV and of the folding-node sinks 33 uV. In the model the ff_cold miss falls below 0.02 % only when the OTA noise falls from 86 to about 65 uV, which needs about four times the input-pair area and twice the sink area, a change of the OTA that both integrators use. (Figures from the model on the tt and ff_cold block runs, `signoff sim signoff/modulator.toml calibration --corner tt` and `--corner ff_cold` with the procedure of acdf1d4; the seed sweeps and the noise scaling were scratch runs of the same model.)
+
+## Element recovery on records with 1/f noise
+
+With the OTA's flicker noise drawn as 1/f noise, continuous over the eight records of a device with 1 ms gaps, the element recovery misses its 0.02 % row by more than two times: 0.049 % at tt (`signoff sim signoff/modulator.toml model --corner tt` on a025cbb, model). The former figure of 0.0185 % at tt came from a model that spread the OTA's in-band noise as white noise over every clock, so a 16384-clock record mean carried almost none of it. The flicker coefficient K of 1.4 to 2.5e-10 V^2 (int1_noise) moves each record mean by tens of microvolts, which a least-squares solve of eight records cannot average out. This fourth attempt also moved the records from +0.15 V, the code 9 level, to +0.175 V between the code 9 and code 10 levels, where the smallest singular value is 0.49 to 0.50 for every set at every corner run so far and the ss_cold refusal is gone, and gave each of the eight injected sets its own noise seeds. The remaining miss is set by the OTA's flicker noise, which the chopped first integrator moves to 4 MHz.
+
+## Flash trip sweep over its CPU budget
+
+The flash trip block run swept I2 across every threshold in 5 mV steps, one step a clock, 109 clocks at trtol 1, and took 12 to 16 CPU minutes a corner. It now brackets each trip point in rounds of short transients, each aimed by the rounds before. Two warm-up clocks a round were too few, because the CMFB of the second integrator halves its error each clock from start-up (0.50 V at clock 2, 0.597 V by clock 9), which moved the first decisions by more than 25 mV, so every round waits eight clocks and checks that the common mode has settled. Setting I2 and the CMFB nodes by `.ic` to shorten the warm-up discharged the sense capacitors and left the common mode at 0.29 V, and was not kept. A jump of I2 from zero to a round's first level moved that trip point 3.6 mV, so the warm-up ramps I2. At ss_cold the first search did not converge in six rounds, because the bench's own step offset differs from the loop fit by 0.6 to 1.5 mV a clock, and the trip points sit up to 25 mV inside their thresholds. Later rounds now correct the step and level errors of the one before and aim along a gain-and-offset line through every bracket. At tt the new search takes two rounds and about 3.5 CPU minutes, and its fifteen trip points agree with the old sweep within 3.7 mV. With the flash on I2 in the loop-filter run the block runs of one corner still come to about 6.5 CPU minutes at tt and about 9 at ss_cold, against 5 planned.
+
+## Flash trip rounds stopped on a time step
+
+The flash trip deck at trtol 7 with the default abstol and vntol stopped on "timestep too small" about 26 ns into the supply ramp at ss_hot and in two of the four tt samples, with ngspice naming the node vdd. At abstol 1e-10 and vntol 1e-5 every failing round ran, and at ss_hot and tt its decisions matched those of trtol 1 and of the first setting, with I2 levels within 0.03 mV. Gear integration also ran them, 40 % slower.
+
+## Loop-filter run with a settling step inside one time step
+
+At ss_cold the loop-filter run raised "the settling tail is not monotonic", because I1 fell through both 1 % and 0.1 % of its step within one time step. Each crossing is now placed on the logarithm of the error between the two points around it.
+
+## DAC2 fault stopped the model bench
+
+With the fit residual of the loop-filter run bounded to 1 mV, the planted DAC2 fault (four units in place of eight on the p side of the MSB) left a residual of 3.9 mV at ss_cold, so the model bench stopped instead of printing a figure, and a run that stops catches no fault. The fault now aims at a short bench of its own, dac2_weights, which measures each bit's capacitance on each side by AC and finds the faulty bit 42 % off its binary weight against a 0.2 % row.
+
+## OTA noise below 1 kHz in the static noise network
+
+The int1_noise band run integrates the phase 2 network's noise from 1 Hz. Below about 500 Hz the network's 1 GOhm DC path across CI1, which the clocked loop does not have, changes how the OTA's flicker noise reaches the output: at ff_cold f S(f) climbs from 150e-12 above 1 kHz to 1060e-12 at 1 Hz, and at the ss corners it falls instead. Raising the path to 10 GOhm moved the rise. The white and flicker split is therefore fitted from 1 kHz to 2 MHz, and the figure that the model draws (ota_flicker_k) does not carry the artefact. ota_noise_uv still integrates it and is reported only.
+
+## Whole-circuit record lines not shown
+
+ngspice prints a vector in an `echo` line with its quotes, so a filter on lines that begin with "clock codes" found none, and the DC bench never showed its clock codes and pointers. The shared transistor-run step strips the quotes before it matches.
