@@ -23,7 +23,7 @@ FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_
 
 def transistor_run(folder):
     """Run the DC deck after this corner's header and netlist. Returns its printed figures and codes."""
-    log, values = corner.transistor_run(DECK, folder, FIGURES + ["start_i1_v", "start_i2_v", "mean_code"])
+    log, values, _ = corner.transistor_run(DECK, folder, FIGURES + ["start_i1_v", "start_i2_v", "mean_code"])
     codes = re.search(r'clock codes: "?([-\d. ]+)"?', log)
     if not codes:
         raise ModelError("the transistor run printed no clock codes")

@@ -70,10 +70,7 @@ cptr0 ptr0 0 10f
 * but with the flash's PMOS comparators three of eight 120-clock runs left the
 * logic holding a code that its comparator outputs did not give, after which
 * the loop stayed saturated (tt: code 7 from clock 3 on).
-* At xtrtol 7 with the default abstol and vntol the DC run of the third tt
-* sample stopped on "timestep too small" 24 ns into the supply ramp. abstol
-* 1e-10 and vntol 1e-5 carried it through, as they did the flash trip rounds.
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * input source impedance
 rinp inp_s inp 100

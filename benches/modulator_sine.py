@@ -27,8 +27,7 @@ def sampled_inputs(stimulus, first_clock, count):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    transistors = folder / "transistors"
-    _, values = corner.transistor_run(DECK, transistors, NEEDED)
+    _, values, transistors = corner.transistor_run(DECK, folder / "transistors", NEEDED)
 
     # track the transistor record
     tracking = sine_tracking.analyse(str(transistors))

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SHOWN = ("clock codes", "clock pointers", "supply power", "points_per_clock")
+LOOSE_STEP = "set xtrtol=7\n"
 CPU_LINES = ("Total analysis time", "Total elapsed time", "Total CPU time")
 
 
@@ -53,11 +54,23 @@ def inline(path, depth=0):
 def transistor_run(deck, folder, needed):
     """Run a whole-circuit deck after this corner's header and netlist in folder.
 
-    Returns the log and its printed figures, each needed one a number.
+    Returns the log, its printed figures, each needed one a number, and the folder
+    of the run. A run at xtrtol 7 that stops on a time step is run again at
+    ngspice's trtol of 1 in folder/trtol1, and that run's record stands.
     """
     title, _, body = inline(Path(deck)).partition("\n")
-    log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
-                          environment("SIGNOFF_NETLIST"))
+    if LOOSE_STEP not in body:
+        raise ModelError(f"{deck} does not set its step control by '{LOOSE_STEP.strip()}'")
+    try:
+        log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
+                              environment("SIGNOFF_NETLIST"))
+    except blocks.BlockError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"transistor run at xtrtol 7 stopped on a time step ({error}); running it again at trtol 1", flush=True)
+        folder = Path(folder) / "trtol1"
+        log = blocks.run_text("transistor at trtol 1", title, body.replace(LOOSE_STEP, ""), folder,
+                              environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     values = dict(VALUE.findall(log))
     if missing := [name for name in needed if name not in values]:
         raise ModelError(f"the transistor run printed no {', '.join(missing)}")
@@ -74,4 +87,4 @@ def transistor_run(deck, folder, needed):
             print(line)
         elif line.startswith(CPU_LINES):
             print("transistor run: " + line.replace(" = ", ": "))
-    return log, values
+    return log, values, Path(folder)
