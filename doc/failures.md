@@ -107,7 +107,7 @@ The harness has since returned to ngspice's trtol of 1 and senses the data input
 
 At ngspice's trtol of 1 the 120-clock DC run takes 30 to 34 CPU minutes against about 12 planned. A 16-clock run at tt (311 accepted time points a clock, 217 s) spends 185 s in device evaluation, 8.2 ms for each of its 22440 Newton iterations, so the PSP evaluation of the 764 MOSFETs sets the cost, and 270 of the 311 points fall within 3 ns of the phase edges. Three attempts are recorded, each on that 16-clock run. Looser step control halves the points (`xtrtol = 7`: 174 a clock) but broke runs: at `xtrtol = 7` the Icarus shim reported a time reversal, because d_cosim shortens an ngspice step that overruns its 1 ns output delay and the step is then redone behind the logic's own time. A d_cosim delay of 10 ns, longer than the largest step of 5 ns, removed that (no time reversal, the same codes, 177 points a clock), but `xtrtol = 4` and `xtrtol = 7` with chgtol at 0.1 pC then stopped on "timestep too small" within the first 8 clocks, each at a comparator decision just after a phase 1 rise. Gear integration took 398 points a clock, the 35 bridge resistors as plain resistors and 0.5 ns bridge edges changed nothing. The transient therefore stays at trtol 1 with the 1 ns delay, and the saving has to come from fewer devices.
 
-A fourth attempt ran every whole-circuit transient of the sign-off run at `xtrtol = 7` with the 10 ns d_cosim delay. In the clean-clone run of 35991a1 the DC runs at the four corners and three of the four tt samples, and the sine run, took 175 to 192 points a clock with every code, pointer and element check at 0 and the DC errors of the trtol 1 runs, but the DC run of the third tt sample stopped on "timestep too small" 24 ns into the supply ramp. With abstol at 1e-10 A and vntol at 1e-5 V, as in the flash trip rounds, a 30-clock run of that sample's deck passed the ramp with its checks at 0 (195 points a clock), and the whole-circuit benches now run with both.
+A fourth attempt ran every whole-circuit transient of the sign-off run at `xtrtol = 7` with the 10 ns d_cosim delay. In the clean-clone run of 35991a1 the DC runs at the four corners and three of the four tt samples, and the sine run, took 175 to 192 points a clock with every code, pointer and element check at 0 and the DC errors of the trtol 1 runs, but the DC run of the third tt sample stopped on "timestep too small" 24 ns into the supply ramp. With abstol at 1e-10 A and vntol at 1e-5 V, as in the flash trip rounds, a 30-clock run of that sample's deck passed the ramp with its checks at 0 (195 points a clock), but in the clean-clone run of 038dc55 with both settings the DC runs at tt and ss_cold stopped on a time step instead, at 4.0 us and 38 ns. The stops at xtrtol 7 therefore move from run to run rather than follow one setting, and the tolerances were taken out again. A whole-circuit deck that stops on a time step at xtrtol 7 is now run again by the bench command at ngspice's trtol of 1, which has finished every whole-circuit run so far, and that run's record stands.
 
 ## Flash trip windows missed the in-circuit thresholds
 
