@@ -265,5 +265,5 @@ With every part of the specification built, the circuit, its benches, the model,
    * - R30
      - The 400 CPU-minute cap could not hold at trtol 1.
      - serious
-     - The whole-circuit transients run with the d_cosim delay at 10 ns and xtrtol 7, kept because every record check stays at 0 at every corner and sample of the sign-off run.
+     - The whole-circuit transients run with the d_cosim delay at 10 ns and xtrtol 7. A run that stops on "timestep too small" at that setting, as one of the nine did in the clean-clone run of 35991a1, is run again at trtol 1 by the bench command, and every record check holds at 0 at every corner and sample either way.
      - The code_dc, pointer_dc and elements_dc rows at every corner, the same checks in the four samples' logs, pointer_sine and elements_sine, and the README's cost table.
