@@ -31,7 +31,7 @@ TRIP_OVERLAP_V = 1e-3
 # at tt, so the warm-up ramps there.
 TRIP_WARM_UP = 8
 TRIP_SETTLED_V = 2e-3
-# The tt mismatch samples took up to six rounds
+# The tt mismatch samples took up to seven rounds
 TRIP_ROUNDS = 10
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)

@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f4af513, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator SIGNOFF OPEN, its spec group with 24 of 25 items passed and calibration on the pending list, its faults group with all three faults caught). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 3e1745e, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator SIGNOFF OPEN, every spec item passed but calibration, which is on the pending list, and its faults group with all three faults caught). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -36,15 +36,18 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 1.04 | 0 | 0 |
-| dc_error_mismatch (mV, four samples at tt) | at most 10 | 3.13, 1.04, 2.08, 0 | | | |
-| power (mW, every bench source) | at most 2.0 | 0.791 | 0.670 | 0.686 | 0.935 |
-| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.8 |  |  |  |
-| pointer_dc (clocks off the release sequence) | 0 | 0 | 0 | 0 | 0 |
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 0 | 0 | 0 |
+| dc_error_mismatch (mV, four samples at tt) | at most 10 | 3.13, 0, 2.08, 0 | | | |
+| power (mW, every bench source) | at most 2.0 | 0.791 | 0.669 | 0.685 | 0.935 |
+| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 58.9 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 56.4 |  |  |  |
+| pointer_dc (clocks off the release sequence; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine (clocks off the release sequence) | 0 | 0 |  |  |  |
-| code_dc (clocks whose code is not the comparator count) | 0 | 0 | 0 | 0 | 0 |
+| code_dc (clocks whose code is not the comparator count; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | elements_dc (clocks whose p, n and z are not those of code and pointer; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | elements_sine (the same in the sine record) | 0 | 0 |  |  |  |
+
+Every whole-circuit transient ran at xtrtol 7 (174.6 to 192.0 time points a clock) except the DC run of the third tt sample, which stopped on "timestep too small" 24 ns into the supply ramp and was run again at trtol 1 (341.8 points a clock).
 
 ### Blocks (schematic)
 
@@ -58,17 +61,29 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | ota2_cm_pm (deg) | at least 60 | 91.2 | 90.7 | 91.1 | 90.0 |
 | startup (mV, worst common-mode error in clock 40) | at most 25 | 14.0 | 13.7 | 19.9 | 22.2 |
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
+| dac2_weights (%, worst bit against its binary weight) | at most 0.2 | 0.0009 | 0.0008 | 0.0007 | 0.0004 |
 | int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 |
+| ota_white_uv (uV in band, the OTA's white part) | reported | 38.8 | 38.8 | 26.0 | 39.0 |
+| ota_flicker_k (1e-10 V^2, the OTA's K/f density) | reported | 1.90 | 2.50 | 1.43 | 1.51 |
+| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz) | reported | 47.3 | 54.2 | 41.0 | 42.1 |
 
-### Model (block runs of each corner's netlist)
+### Model (the model bench's own block runs of each corner's netlist)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, worse of two tones and four trip-point draws, includes the noise estimate) | at least 70 | 72.1 | 71.5 | 75.3 | 71.5 |
-| model_sndr_76 (dB, stretch) | at least 76 | 72.1 | 71.5 | 75.3 | 71.5 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.8 | 16.6 | 15.6 | 16.1 |
-| model_agreement (mV, model against transistors over clocks 24 to 119) | at most 4 | 1.04 | 0 | 1.04 | 1.04 |
-| calibration (%, worst recovered element error, pending) | at most 0.02 | 0.0185 | 0.0150 | refused (smallest singular value 0.293) | 0.0245 |
+| model_sndr (dB, worse of two tones and four trip-point draws, includes the noise estimate) | at least 70 | 72.8 | 71.8 | 75.1 | 73.3 |
+| model_sndr_76 (dB, stretch) | at least 76 | 72.8 | 71.8 | 75.1 | 73.3 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.3 | 16.6 | 16.0 | 16.8 |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 0 |
+| calibration (%, worst recovered element error of eight sets at +0.175 V, pending) | at most 0.02 | 0.0492 | 0.0564 | 0.0423 | 0.0443 |
+
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At samples 3 and 4 the test procedure refuses every injected set, because the sample's trip points change the loop's code mix at +0.175 V and leave the usage matrix with a smallest singular value below 0.3, so these two devices have no element recovery at that level.
+
+| Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|
+| model_sndr_mismatch (dB, worse of two tones) | at least 70 | 74.7 | 73.3 | 73.3 | 70.1 |
+| mismatch suppression (dB, reported) | | 25.4 | 13.3 | 16.5 | 16.2 |
+| element recovery (%, reported; refused gives the smallest singular values of the eight sets) | | 0.0494 | 0.0476 | refused (0.294 to 0.297) | refused (0.221 to 0.224) |
 
 ### Allocation logic
 
@@ -80,9 +95,9 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | flow_hold (ns, worse of slow and fast corners) | at least 0 | 0.127 |
 | flow_route (detailed-route violations) | 0 | 0 |
 
-The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of the OTA drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by model_sndr through the loop_filter block run), and the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures). The modulator's faults check passed with all three of its faults caught, and the dac1 configuration's with its one.
+The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of the OTA drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights, 42.3 % at every corner), and the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures). The modulator's faults check passed with all three of its faults caught, and the dac1 configuration's with its one.
 
-The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. Every ota2_loop operating point converged directly at all four corners. Of the noise estimate, the OTA's share without kT/C is the ota_noise_uv that the model adds. The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
+The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
 ## Using the IP
 
@@ -206,7 +221,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
 | int1_noise | the int1_noise deck and its script | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search starts each comparator at its nominal threshold and then aims it from its bracket and from a gain-and-offset line through every bracket found so far, until every trip point is bracketed within 5 mV (at most ten rounds; the tt samples took up to six). It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. At tt the fifteen trip points of two rounds agree with those of the former 5 mV sweep within 3.7 mV.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search starts each comparator at its nominal threshold and then aims it from its bracket and from a gain-and-offset line through every bracket found so far, until every trip point is bracketed within 5 mV (at most ten rounds; the tt samples took up to seven). It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. At tt the fifteen trip points of two rounds agree with those of the former 5 mV sweep within 3.7 mV.
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -267,37 +282,20 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The whole sign-off run is over its budget of 180 CPU minutes, and the item stays on the pending list. The table gives the CPU minutes of each bench, sampled every 20 s from the processes of the clean-clone `.ci/run` of f4af513 on 8 cores, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
+The sign-off run of both configurations took 352 CPU minutes and 51.3 minutes of wall time (3080 s for the whole `.ci/run`) in the clean-clone run of 73c9791 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds. The run of 3e1745e that the results quote differs from it only in the words of one printed line, and every figure of the two runs is the same.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 33.0 | 29.6 | 36.3 | 35.6 | 34.0, 34.0, 34.0, 32.7 | 269.1 |
-| modulator_sine | 29.0 | | | | | 29.0 |
-| block runs (flash_trip, loop_filter, ota_transfer; dac1_elements and int1_noise too short to sample) | 14.8 | 14.2 | 16.2 | 17.3 | | 62.5 |
-| int1_settle (dac1 configuration) | 3.0 | 2.7 | 3.4 | 3.0 | | 12.1 |
-| startup | 4.2 | 3.7 | 4.0 | 4.4 | | 16.2 |
-| ota2_loop | 1.8 | 1.1 | 2.7 | 2.7 | | 8.3 |
-| ota1_loop | 0.5 | 0.4 | 0.7 | 0.5 | | 2.1 |
-| DAC2 fault (block runs and model_sndr at four corners) | 16.6 | 14.3 | 13.6 | 13.6 | | 59.0 |
-| OTA fault (ota1_loop at four corners) | 0.2 | 0.2 | 0.5 | | | 0.8 |
-| flow, comparator_trip, model_sndr and calibration models, pytest, layout, DRC, LVS and the rest | | | | | | 6.8 |
+| modulator_dc, transistors | 19.2 | 17.0 | 18.9 | 19.3 | 18.7, 17.9, 33.6 (xtrtol 7 stop, then trtol 1), 17.7 | 162.3 |
+| modulator_dc, its block runs | 6.6 | 9.3 | 9.0 | 9.1 | | 34.0 |
+| modulator_sine, transistors and its block runs | 17.8 + 7.4 | | | | | 25.2 |
+| model, block runs | 6.9 | 10.6 | 9.6 | 9.9 | 11.8, 11.2, 12.4, 10.0 | 82.4 |
+| model, Python (all eight runs) | | | | | | 4.0 |
+| startup | 3.8 | 4.1 | 4.5 | 4.6 | | 17.0 |
+| ota2_loop | 2.2 | 1.3 | 2.4 | 2.9 | | 8.9 |
+| int1_settle (dac1 configuration) | 2.4 | 2.0 | 2.1 | 2.2 | | 8.7 |
+| ota1_loop | 0.7 | 0.4 | 0.7 | 0.5 | | 2.3 |
+| OTA fault (ota1_loop at four corners) | 0.3 | 0.4 | 0.5 | 0.4 | | 1.5 |
+| flow, comparator_trip (20 samples), int1_noise, dac2_weights, logic, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 5.6 |
 
-The sign-off run comes to about 466 CPU minutes, two and a half times its budget, and took 99.5 minutes of wall time on 8 cores (5968 s for the whole `.ci/run`). The whole-circuit transients take 298 of them, and the flash_trip block run (12 to 16 CPU minutes a corner, twice with the DAC2 fault) most of the rest.
-
-The whole-circuit transient is where the time goes: 783 MOSFETs, 308 to 349 accepted time points a clock, most of them within 3 ns of the phase edges, and the PSP evaluation of the MOSFETs takes 85 % of the analysis time. The step settings below were tried on a 16-clock run at tt against the same run with the new bridge and logic (386 points a clock, 205 s), with the NMOS-input flash:
-
-| Change | Points a clock | CPU | Codes | Kept |
-|---|---|---|---|---|
-| `.options klu` | 386 | +4 % | same | no |
-| 1 ns phase-source ramps | 387 | +16 % | same | no |
-| smooth phase sources with no breakpoints | stopped on a time step | | | no |
-| abstol 1e-10 | 388 | -5 % | same | no |
-| largest step 20 ns | 376 | -5 % | same | no |
-| d_cosim delay 0.1 ns | 368 | -12 % | same | no |
-| xtrtol 2 | 313 | -20 % | same | no, a 120-clock run at tt stopped on a time step |
-| xtrtol 3 | 279 | -21 % | same | no |
-| xtrtol 7 | 214 | -36 % | differ | no |
-| chgtol 0.1 pC | 220 | -31 % | same | no, codes off their comparators in 120-clock runs |
-| chgtol 0.1 pC and xtrtol 2 | 193 | -40 % | same | no, as above |
-
-A later attempt set the d_cosim delay to 10 ns, longer than the 5 ns largest step, so that d_cosim never shortens a step behind the logic's own time. With `xtrtol = 7` that halved the points (177 a clock) with the same codes and no time reversal, but `xtrtol = 4`, and `xtrtol = 7` with chgtol at 0.1 pC, stopped on "timestep too small" at a comparator decision within the first 8 clocks, so the transient stays at ngspice's trtol of 1. Gear integration (398 points a clock), plain resistors for the 35 bridge outputs and 0.5 ns bridge edges gained nothing. The next saving has to come from the circuit: fewer devices (the flash holds 334 and dac1_drive 144) or a quantizer whose decisions take fewer time points.
+The whole-circuit transients take 180 of the 352 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 174.6 to 192.0 time points a clock against about 310 at ngspice's trtol of 1. A run that stops on "timestep too small" at that setting is run again at trtol 1 by the bench command, and its record stands: in this run only the third tt sample's DC run stopped (24 ns into the supply ramp) and took 341.8 points a clock at trtol 1. Every record check was 0 in every run. The block runs of one corner come to 6.6 to 12.4 CPU minutes, against 5 planned, most of it the loop-filter run with the flash on I2 and the eight warm-up clocks of every flash trip round (two rounds at tt, four or five at the other corners and four to seven at the samples, of at most ten). The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.

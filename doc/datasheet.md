@@ -64,17 +64,22 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit f4af513 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt.
+The figures come from the clean-clone `.ci/run` of commit 3e1745e (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
-| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed | 0 | 0 | 1.04 | at most 10 | extracted |
-| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.670 | 0.791 | 0.935 | at most 2.0 | extracted |
-| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.8 | 57.8 | 57.8 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band | 71.5 | 72.1 | 75.3 | at least 70 | model with the noise estimate |
-| Element error suppression by rotation (dB) | in band, against a frozen pointer | 15.6 | 16.8 | 16.8 | at least 20 (stretch) | model, extracted elements |
-| Model against transistors (mV) | mean code of clocks 24 to 119 | 0 | 1.04 | 1.04 | at most 4 | model and extracted |
+| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed | 0 | 0 | 0 | at most 10 | extracted |
+| DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 3.13 | at most 10 | extracted |
+| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.669 | 0.791 | 0.935 | at most 2.0 | extracted |
+| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 58.9 | 58.9 | 58.9 | at least 40 | extracted |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 71.8 | 72.8 | 75.1 | at least 70 | model with the noise estimate |
+| SNDR with mismatch (dB) | the same at four mismatch samples at tt, the samples' own trip points | 70.1 | | 74.7 | at least 70 | model with the noise estimate |
+| Element error suppression by rotation (dB) | in band, against a frozen pointer | 16.0 | 16.3 | 16.8 | at least 20 (stretch) | model, extracted elements |
+| Model against transistors (mV) | mean code of clocks 24 to 119 | 0 | 0 | 1.04 | at most 4 | model and extracted |
+| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 56.4 | 56.4 | 56.4 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred | 57.0 | 73.4 | 90.1 | reported | estimate from .noise |
+| OTA1 white noise (uV) | in band, input-referred | 26.0 | 38.8 | 39.0 | reported | estimate from .noise |
+| OTA1 flicker noise (uV) | K/f from 1 Hz to 125 kHz, input-referred | 41.0 | 47.3 | 54.2 | reported | estimate from .noise |
 | First integrator settling (ns) | full-scale step to 0.1 % | 14.6 | 17.9 | 23.4 | at most 50 | extracted |
 | OTA1 DC gain (dB) | in its integrator network | 64.9 | 70.5 | 73.6 | at least 55 | schematic |
 | OTA1 phase margin (deg) | worse of the two phase networks | 72.7 | 82.4 | 85.3 | at least 60 | schematic |
@@ -82,11 +87,12 @@ The figures come from the clean-clone `.ci/run` of commit f4af513 (`signoff run`
 | OTA2 phase margin (deg) | worse of the two phase networks | 75.4 | 76.9 | 77.4 | at least 60 | schematic |
 | Start-up (mV) | common-mode error in clock 40 from power-up | 13.7 | 14.0 | 22.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
-| Element recovery (%) | 16384-clock records at +0.15 V, refused at ss_cold (singular value 0.293) | 0.0150 | 0.0185 | 0.0245 | at most 0.02 | model |
+| DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
+| Element recovery (%) | 16384-clock records at +0.175 V, worst of eight injected sets, 1/f noise | 0.0423 | 0.0492 | 0.0564 | at most 0.02 | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.63 | 4.63 | 4.63 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.127 | 0.127 | 0.127 | at least 0 | routed logic |
 
-The DC error has a resolution of 1.04 mV, one code in the 96-clock mean. The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) and the OTA noise estimate. The element recovery meets its bound at tt and ss_hot, misses it at ff_cold and is refused at ss_cold, and stays on the pending list (`signoff/pending`): the kT/C and OTA noise estimate sets the miss, and at ss_cold the loop's 10, 8, 10, 8 runs at +0.15 V leave too few clocks on code 9 for a well-conditioned usage matrix. In the whole-circuit records every clock's element controls p, n and z matched its code and pointer at every corner and sample.
+The DC error has a resolution of 1.04 mV, one code in the 96-clock mean. The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white and 1/f noise of the first integrator from the .noise estimate. The element recovery misses its bound at every corner and stays on the pending list (`signoff/pending`). Its miss is set by the OTA's flicker noise, which moves each record mean by tens of microvolts, and a chopped first integrator is the planned remedy. At two of the four mismatch samples the procedure refuses the records, because the sample's trip points leave the usage matrix with a smallest singular value of 0.22 to 0.30, below the procedure's 0.3. In the whole-circuit records every clock's element controls p, n and z matched its code and pointer at every corner and sample.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 

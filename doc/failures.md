@@ -123,7 +123,7 @@ The first element recovery weighted each record with a full-length sinc3 and mis
 
 ## Element recovery on records with 1/f noise
 
-With the OTA's flicker noise drawn as 1/f noise, continuous over the eight records of a device with 1 ms gaps, the element recovery misses its 0.02 % row by more than two times: 0.049 % at tt (`signoff sim signoff/modulator.toml model --corner tt` on a025cbb, model). The former figure of 0.0185 % at tt came from a model that spread the OTA's in-band noise as white noise over every clock, so a 16384-clock record mean carried almost none of it. The flicker coefficient K of 1.4 to 2.5e-10 V^2 (int1_noise) moves each record mean by tens of microvolts, which a least-squares solve of eight records cannot average out. This fourth attempt also moved the records from +0.15 V, the code 9 level, to +0.175 V between the code 9 and code 10 levels, where the smallest singular value is 0.49 to 0.50 for every set at every corner run so far and the ss_cold refusal is gone, and gave each of the eight injected sets its own noise seeds. The remaining miss is set by the OTA's flicker noise, which the chopped first integrator moves to 4 MHz.
+With the OTA's flicker noise drawn as 1/f noise, continuous over the eight records of a device with 1 ms gaps, the element recovery misses its 0.02 % row by two to three times: 0.0492 % at tt, 0.0564 % at ss_hot, 0.0423 % at ss_cold and 0.0443 % at ff_cold (model bench in the clean-clone run of 3e1745e, model). The former figures of 0.015 to 0.025 % came from a model that spread the OTA's in-band noise as white noise over every clock, so a 16384-clock record mean carried almost none of it. The flicker coefficient K of 1.4 to 2.5e-10 V^2 (int1_noise) moves each record mean by tens of microvolts, which a least-squares solve of eight records cannot average out. This fourth attempt also moved the records from +0.15 V, the code 9 level, to +0.175 V between the code 9 and code 10 levels, and gave each of the eight injected sets its own noise seeds. At the four corners the smallest singular value is now 0.49 to 0.56 for every set (0.55 to 0.62 at the first two samples) and the ss_cold refusal is gone, but at two of the four tt mismatch samples the procedure refuses every set (smallest singular values 0.294 to 0.297 and 0.221 to 0.224), because the sample's own trip points change the loop's code mix. In the ideal loop with random trip-point errors of 6 mV sigma the smallest singular value fell to 0.25 at +0.175 V and to 0.41 at +0.2 V in 12 draws without noise, but to 0.14 and 0.18 in one draw with white noise, so no single level avoids the refusals (scratch runs of the model). The remaining miss is set by the OTA's flicker noise, which the chopped first integrator moves to 4 MHz, and the refusals by the comparator offsets, which the comparator's next step reduces.
 
 ## Flash trip sweep over its CPU budget
 
