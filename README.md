@@ -282,20 +282,20 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 352 CPU minutes and 51.3 minutes of wall time (3080 s for the whole `.ci/run`) in the clean-clone run of 73c9791 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds. The run of 3e1745e that the results quote differs from it only in the words of one printed line, and every figure of the two runs is the same.
+The sign-off run of both configurations took 363 CPU minutes and 52.7 minutes of wall time (3159 s for the whole `.ci/run`) in the clean-clone run of 3e1745e on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 19.2 | 17.0 | 18.9 | 19.3 | 18.7, 17.9, 33.6 (xtrtol 7 stop, then trtol 1), 17.7 | 162.3 |
-| modulator_dc, its block runs | 6.6 | 9.3 | 9.0 | 9.1 | | 34.0 |
-| modulator_sine, transistors and its block runs | 17.8 + 7.4 | | | | | 25.2 |
-| model, block runs | 6.9 | 10.6 | 9.6 | 9.9 | 11.8, 11.2, 12.4, 10.0 | 82.4 |
-| model, Python (all eight runs) | | | | | | 4.0 |
-| startup | 3.8 | 4.1 | 4.5 | 4.6 | | 17.0 |
-| ota2_loop | 2.2 | 1.3 | 2.4 | 2.9 | | 8.9 |
-| int1_settle (dac1 configuration) | 2.4 | 2.0 | 2.1 | 2.2 | | 8.7 |
-| ota1_loop | 0.7 | 0.4 | 0.7 | 0.5 | | 2.3 |
-| OTA fault (ota1_loop at four corners) | 0.3 | 0.4 | 0.5 | 0.4 | | 1.5 |
-| flow, comparator_trip (20 samples), int1_noise, dac2_weights, logic, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 5.6 |
+| modulator_dc, transistors | 20.2 | 18.2 | 20.6 | 21.1 | 20.9, 20.3, 35.5 (xtrtol 7 stop, then trtol 1), 19.9 | 176.7 |
+| modulator_dc, its block runs | 7.1 | 10.2 | 10.1 | 10.1 | | 37.5 |
+| modulator_sine, transistors and its block runs | 18.0 + 6.1 | | | | | 24.1 |
+| model, block runs | 6.4 | 9.0 | 8.9 | 9.0 | 10.2, 9.7, 10.8, 8.6 | 72.6 |
+| model, Python (all eight runs) | | | | | | 3.8 |
+| startup | 4.4 | 4.1 | 4.1 | 4.6 | | 17.2 |
+| ota2_loop | 2.5 | 1.6 | 3.0 | 3.1 | | 10.0 |
+| int1_settle (dac1 configuration) | 2.4 | 2.3 | 2.5 | 2.5 | | 9.7 |
+| ota1_loop | 0.7 | 0.4 | 1.1 | 0.8 | | 3.0 |
+| OTA fault (ota1_loop at four corners) | | | | | | 1.3 |
+| flow, comparator_trip (20 samples), int1_noise, dac2_weights and its fault, logic, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 6.8 |
 
-The whole-circuit transients take 180 of the 352 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 174.6 to 192.0 time points a clock against about 310 at ngspice's trtol of 1. A run that stops on "timestep too small" at that setting is run again at trtol 1 by the bench command, and its record stands: in this run only the third tt sample's DC run stopped (24 ns into the supply ramp) and took 341.8 points a clock at trtol 1. Every record check was 0 in every run. The block runs of one corner come to 6.6 to 12.4 CPU minutes, against 5 planned, most of it the loop-filter run with the flash on I2 and the eight warm-up clocks of every flash trip round (two rounds at tt, four or five at the other corners and four to seven at the samples, of at most ten). The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.
+The whole-circuit transients take 195 of the 363 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 174.6 to 192.0 time points a clock against about 310 at ngspice's trtol of 1. A run that stops on "timestep too small" at that setting is run again at trtol 1 by the bench command, and its record stands: only the third tt sample's DC run stopped (24 ns into the supply ramp, in each of three sign-off runs) and took 341.8 points a clock at trtol 1. Every record check was 0 in every run. The block runs of one corner come to 6.1 to 10.8 CPU minutes, against 5 planned, most of it the loop-filter run with the flash on I2 and the eight warm-up clocks of every flash trip round (two rounds at tt, four or five at the other corners and four to seven at the samples, of at most ten). The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.
