@@ -108,7 +108,8 @@ def element_recovery(parameters, folder):
     """
     worst = 0.0
     refused = []
-    for number, (name, errors) in enumerate(injected_sets().items()):
+    sets = injected_sets()
+    for number, (name, errors) in enumerate(sets.items()):
         model = with_errors(parameters, errors)
         elements = np.asarray(model.element_plus_v)
         expected = 100 * (elements / elements.mean() - 1)
@@ -135,7 +136,7 @@ def element_recovery(parameters, folder):
         print(f"  recovered {np.round(recovery.errors_pct, 4).tolist()} %, offset {recovery.offset_mv:+.4f} mV, "
               f"smallest singular value {recovery.singular_values.min():.3f}, worst miss {miss:.4f} %", flush=True)
     if refused:
-        print(f"element recovery refused for {len(refused)} of {len(injected_sets())} sets ({', '.join(refused)}), "
+        print(f"element recovery refused for {len(refused)} of {len(sets)} sets ({', '.join(refused)}), "
               f"so this device has no error_pct")
         return None
     return worst

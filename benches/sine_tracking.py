@@ -99,7 +99,7 @@ def track(levels, stimulus, first_clock):
     omega = 2 * math.pi * stimulus["frequency_hz"] * clock
     kernel = sinc3_kernel()
     delay = (len(kernel) - 1) / 2
-    filtered = np.convolve(levels, kernel, mode="valid")
+    filtered = decimate(levels)
     if len(filtered) < 2 * math.pi / omega:
         raise RecordError("record shorter than one period after filtering")
 
@@ -178,8 +178,7 @@ def analyse(folder):
     count = int(stimulus["record_clocks"])
     if len(codes) < settle + count:
         raise RecordError(f"code record holds {len(codes)} clocks, {settle + count} expected")
-    levels = LEVEL_STEP_V * (codes[settle:settle + count] - MID_CODE)
-    result = track(levels, stimulus, settle)
+    result = track(check_codes(codes[settle:settle + count], count, "code"), stimulus, settle)
     check(result)
     return result
 
