@@ -21,12 +21,12 @@ RESET_BENCH = ROOT / "tests" / "cases" / "allocation_reset_tb.sv"
 MAX_ROWS = 8192
 SEED = 1
 RESET_LOW, RESET_HIGH, RESET_PULSE = 0, 1, 2
-VECTOR_LINE = re.compile(r"^([0-2]) ([01]) ([0-7]) ([0-7][0-9a-f]{3}) ([0-9a-f]{2}) ([0-9a-f]{2}) "
-                         r"([0-9a-f]{2}) ([0-9a-f]) ([0-9a-f]) ([0-7])$")
+VECTOR_LINE = re.compile(r"^([0-2]) ([01]) ([01]) ([0-7]) ([0-7][0-9a-f]{3}) "
+                         r"([0-9a-f]{2}) ([0-9a-f]{2}) ([0-9a-f]{2}) ([0-9a-f]) ([0-9a-f]) ([0-7]) ([01])$")
 BENCH_SUMMARY = re.compile(r"^logic bench: rows (\d+), checks (\d+), failures (\d+), unknowns (\d+)$",
                            re.MULTILINE)
 RESET_SUMMARY = re.compile(r"^reset test: (\d+) checks, (\d+) unknown, (\d+) mismatched$", re.MULTILINE)
-OUTPUTS = 6
+OUTPUTS = 7
 
 
 class BenchError(Exception):
@@ -48,17 +48,20 @@ class Stimulus:
         self.rows = []
         self.reset = RESET_LOW
         self.freeze = 0
+        self.chop_en = 0
         self.ptr_set = 0
 
-    def add(self, code, reset=None, freeze=None, ptr_set=None, therm=None):
+    def add(self, code, reset=None, freeze=None, chop_en=None, ptr_set=None, therm=None):
         if reset is not None:
             self.reset = reset
         if freeze is not None:
             self.freeze = freeze
+        if chop_en is not None:
+            self.chop_en = chop_en
         if ptr_set is not None:
             self.ptr_set = ptr_set
         word = therm_word(code, self.rng) if therm is None else therm
-        self.rows.append((self.reset, self.freeze, self.ptr_set, word))
+        self.rows.append((self.reset, self.freeze, self.chop_en, self.ptr_set, word))
         if self.reset == RESET_PULSE:
             self.reset = RESET_HIGH
 
@@ -71,11 +74,11 @@ def expected_rows(stimulus_rows):
     pointer = allocation.Pointer()
     previous = None
     rows = []
-    for index, (reset, freeze, ptr_set, therm) in enumerate(stimulus_rows):
+    for index, (reset, freeze, chop_en, ptr_set, therm) in enumerate(stimulus_rows):
         if index == 0 and reset != RESET_LOW:
             raise BenchError("the first row must hold rst_n low")
         if previous is not None:
-            pointer.rise(freeze=previous[1], ptr_set=previous[2])
+            pointer.rise(freeze=previous[1], ptr_set=previous[3], chop_en=previous[2])
         if reset == RESET_LOW:
             pointer.assert_reset()
         elif reset == RESET_PULSE:
@@ -83,13 +86,14 @@ def expected_rows(stimulus_rows):
             pointer.release_reset()
         else:
             pointer.release_reset()
-        if pointer.value is None:
-            raise BenchError(f"row {index}: the model pointer is unknown")
+        if pointer.value is None or pointer.chop is None:
+            raise BenchError(f"row {index}: the model pointer or chop is unknown")
         code = allocation.thermometer_count(therm)
         lines = allocation.allocate(code, pointer.value)
-        rows.append((reset, freeze, ptr_set, therm, allocation.pack(lines.p), allocation.pack(lines.n),
-                     allocation.pack(lines.z), code, code, pointer.value))
-        previous = (reset, freeze, ptr_set)
+        rows.append((reset, freeze, chop_en, ptr_set, therm, allocation.pack(lines.p),
+                     allocation.pack(lines.n), allocation.pack(lines.z), code, code, pointer.value,
+                     pointer.chop))
+        previous = (reset, freeze, chop_en, ptr_set)
     return rows
 
 
@@ -97,18 +101,20 @@ def build_stimulus():
     """Return the rows of the bench and the (code, pointer) pairs met in normal mode."""
     stimulus = Stimulus()
 
-    # Hold reset over three rises, then release
+    # Hold reset over three rises with the chopper on, then release
     for _ in range(3):
-        stimulus.add(8, reset=RESET_LOW, freeze=0, ptr_set=0)
+        stimulus.add(8, reset=RESET_LOW, freeze=0, chop_en=1, ptr_set=0)
     stimulus.add(8, reset=RESET_HIGH)
     stimulus.add(8)
 
     # Give every code at every pointer while rotating
+    # chop_en drops for one clock, then for twenty, and rises for one clock.
+    chop_changes = {40: 0, 41: 1, 80: 0, 100: 1, 110: 0, 111: 1}
     order = {position: stimulus.rng.sample(range(allocation.CODES), allocation.CODES)
              for position in range(allocation.POSITIONS)}
     pointer = 0
-    for _ in range(allocation.CODES * allocation.POSITIONS):
-        stimulus.add(order[pointer].pop())
+    for clock in range(allocation.CODES * allocation.POSITIONS):
+        stimulus.add(order[pointer].pop(), chop_en=chop_changes.get(clock))
         pointer = (pointer + 1) % allocation.POSITIONS
 
     # Freeze at each position and move ptr_set while frozen
@@ -129,21 +135,24 @@ def build_stimulus():
     for _ in range(12):
         stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
 
-    # Reset with freeze held through it, then leave freeze
-    stimulus.add(stimulus.random_code(), freeze=1, ptr_set=5)
-    for _ in range(3):
-        stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+    # Reset with freeze held through it and chop_en raised in it, then leave freeze
+    stimulus.add(stimulus.random_code(), freeze=1, chop_en=0, ptr_set=5)
+    stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+    for _ in range(2):
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW, chop_en=1)
     for _ in range(6):
         stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
     for _ in range(5):
         stimulus.add(stimulus.random_code(), freeze=0)
 
-    # Pulse reset between two rises
+    # Pulse reset between two rises, then drop chop_en for good
     for _ in range(3):
         stimulus.add(stimulus.random_code())
     stimulus.add(stimulus.random_code(), reset=RESET_PULSE)
-    for _ in range(6):
+    for _ in range(3):
         stimulus.add(stimulus.random_code())
+    for _ in range(3):
+        stimulus.add(stimulus.random_code(), chop_en=0)
 
     # Change tester inputs at random
     for _ in range(400):
@@ -158,6 +167,8 @@ def build_stimulus():
             stimulus.add(stimulus.random_code(), freeze=1 - stimulus.freeze)
         elif draw < 0.20:
             stimulus.add(stimulus.random_code(), ptr_set=stimulus.rng.randrange(allocation.POSITIONS))
+        elif draw < 0.28:
+            stimulus.add(stimulus.random_code(), chop_en=1 - stimulus.chop_en)
         else:
             stimulus.add(stimulus.random_code())
 
@@ -172,14 +183,14 @@ def normal_pairs(rows):
     pairs = set()
     for row in rows:
         if row[0] == RESET_HIGH and row[1] == 0:
-            pairs.add((row[8], row[9]))
+            pairs.add((row[9], row[10]))
     return pairs
 
 
 def format_row(row):
-    reset, freeze, ptr_set, therm, p, n, z, bin_code, code, pointer = row
-    return (f"{reset:x} {freeze:x} {ptr_set:x} {therm:04x} {p:02x} {n:02x} {z:02x} "
-            f"{bin_code:x} {code:x} {pointer:x}")
+    reset, freeze, chop_en, ptr_set, therm, p, n, z, bin_code, code, pointer, chop = row
+    return (f"{reset:x} {freeze:x} {chop_en:x} {ptr_set:x} {therm:04x} {p:02x} {n:02x} {z:02x} "
+            f"{bin_code:x} {code:x} {pointer:x} {chop:x}")
 
 
 def write_vectors(path):
@@ -189,7 +200,8 @@ def write_vectors(path):
         raise BenchError(f"the stimulus leaves {len(missing)} code and pointer pairs out")
     with open(path, "w") as vectors:
         vectors.write("# Written by benches/logic.py from model/allocation.py\n")
-        vectors.write("# rst freeze ptr_set therm | p n z bin code ptr, hexadecimal, one row a clock\n")
+        vectors.write("# rst freeze chop_en ptr_set therm | p n z bin code ptr chop, hexadecimal, "
+                      "one row a clock\n")
         for row in rows:
             vectors.write(format_row(row) + "\n")
     return len(rows)

@@ -40,6 +40,17 @@ def parse_worst_slack(text, kind):
     return value
 
 
+def parse_arrival(text, marker):
+    """Return the data arrival time of the one path report that follows a marker line."""
+    sections = re.split(rf"^{re.escape(marker)}\s*$", text, flags=re.MULTILINE)
+    if len(sections) != 2:
+        raise FlowError(f"expected one '{marker}' section, found {len(sections) - 1}")
+    found = re.search(r"^\s*(\d+\.\d+)\s+data arrival time\s*$", sections[1], re.MULTILINE)
+    if not found:
+        raise FlowError(f"the '{marker}' section holds no data arrival time")
+    return float(found.group(1))
+
+
 def parse_route_violations(log_text, report_text):
     """Return the violations left by detailed routing.
 
@@ -121,7 +132,7 @@ def time_corner(flow_home, env, corner):
     run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "timing.tcl")],
                log_path, corner_env, 10)
     text = log_path.read_text(errors="replace")
-    return parse_worst_slack(text, "max"), parse_worst_slack(text, "min")
+    return parse_worst_slack(text, "max"), parse_worst_slack(text, "min"), parse_arrival(text, "chop output")
 
 
 def route_violations():
@@ -146,11 +157,12 @@ def main():
         run_flow(flow_home, env)
 
         # Time the routed design at each corner
-        setup, hold = {}, {}
+        setup, hold, chop = {}, {}, {}
         for corner in CORNERS:
-            setup[corner], hold[corner] = time_corner(flow_home, env, corner)
+            setup[corner], hold[corner], chop[corner] = time_corner(flow_home, env, corner)
             print(f"{corner} corner: setup slack {setup[corner]:.3f} ns, "
-                  f"hold slack {hold[corner]:.3f} ns", flush=True)
+                  f"hold slack {hold[corner]:.3f} ns, chop arrives {chop[corner]:.3f} ns "
+                  f"after the phase 1 rise", flush=True)
 
         # Count detailed-route violations
         violations = route_violations()
@@ -162,7 +174,10 @@ def main():
     hold_corner, hold_slack = worst_of(hold)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start_cpu.ru_utime) + (used.ru_stime - start_cpu.ru_stime)
+    chop_corner = max(chop, key=chop.get)
     print(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
+    print(f"chop arrives at most {chop[chop_corner]:.3f} ns after the phase 1 rise "
+          f"({chop_corner} corner)")
     print(f"setup_slack_ns = {setup_slack:.3f}")
     print(f"hold_slack_ns = {hold_slack:.3f}")
     print(f"route_violations = {violations}")

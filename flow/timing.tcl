@@ -11,7 +11,10 @@ check_setup -verbose
 
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
-report_checks -path_delay max -from [get_ports {freeze ptr_set[*] rst_n}] -digits 3
+report_checks -path_delay max -from [get_ports {freeze chop_en ptr_set[*] rst_n}] -digits 3
+
+puts "chop output"
+report_checks -path_delay max -to [get_ports chop] -digits 3
 
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

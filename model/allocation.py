@@ -86,11 +86,12 @@ def pack(bits):
 
 
 class Pointer:
-    """Pointer register of the allocation logic, clocked on phase 1.
+    """Pointer and chop registers of the allocation logic, clocked on phase 1.
 
-    rst_n clears the pointer at once and is released to it through a two-flop
-    synchroniser. freeze and ptr_set pass two-flop synchronisers that are never
-    reset and keep sampling through reset. An unknown state is None.
+    rst_n clears the pointer and chop at once and is released to them through
+    a two-flop synchroniser. freeze, ptr_set and chop_en pass two-flop
+    synchronisers that are never reset and keep sampling through reset. An
+    unknown state is None.
 
     Drive it in the order of the circuit:
 
@@ -101,10 +102,12 @@ class Pointer:
         pointer.rise(freeze=0, ptr_set=0)   # clock 2, returns 0
         pointer.rise(freeze=0, ptr_set=0)   # clock 3, returns 1
 
-    rise() takes the levels of freeze and ptr_set at the phase 1 rise and
-    returns the pointer after it. With the inputs settled, clock n after a
-    release reads 0 in clocks 1 and 2 and then (n - 2) mod 8, or ptr_set from
-    clock 3 on when freeze was held through reset.
+    rise() takes the levels of freeze, ptr_set and chop_en at the phase 1 rise
+    and returns the pointer after it, and the chop attribute then holds chop.
+    With the inputs settled, clock n after a release reads 0 in clocks 1 and 2
+    and then (n - 2) mod 8, or ptr_set from clock 3 on when freeze was held
+    through reset. With chop_en held high through reset, chop reads 0 in clocks
+    1 and 2 and then (n - 2) mod 2.
     """
 
     def __init__(self):
@@ -113,22 +116,27 @@ class Pointer:
         self.freeze_sync = [None, None]
         self.ptr_set_meta = None
         self.ptr_set_sync = None
+        self.chop_en_sync = [None, None]
         self.value = None
+        self.chop = None
 
     def assert_reset(self):
-        """Pull rst_n low, which clears the pointer and its release flops at once."""
+        """Pull rst_n low, which clears the pointer, chop and their release flops at once."""
         self.rst_n = 0
         self.reset_sync = [0, 0]
         self.value = 0
+        self.chop = 0
 
     def release_reset(self):
         """Let rst_n rise between two phase 1 rises."""
         self.rst_n = 1
 
-    def rise(self, freeze, ptr_set):
+    def rise(self, freeze, ptr_set, chop_en=0):
         """Clock every register once and return the pointer."""
         if freeze not in (0, 1):
             raise ValueError(f"freeze must be 0 or 1, not {freeze!r}")
+        if chop_en not in (0, 1):
+            raise ValueError(f"chop_en must be 0 or 1, not {chop_en!r}")
         _check_position(ptr_set)
 
         # Update the pointer from the flops as they were before the edge
@@ -143,6 +151,18 @@ class Pointer:
         else:
             value = (self.value + 1) % POSITIONS
 
+        # Toggle or clear chop from the same flops
+        if self.reset_sync[1] == 0:
+            chop = 0
+        elif self.reset_sync[1] is None or self.chop_en_sync[1] is None:
+            chop = None
+        elif not self.chop_en_sync[1]:
+            chop = 0
+        elif self.chop is None:
+            chop = None
+        else:
+            chop = 1 - self.chop
+
         # Shift the synchronisers
         if self.rst_n == 0:
             reset_sync = [0, 0]
@@ -154,7 +174,9 @@ class Pointer:
         self.freeze_sync = [freeze, self.freeze_sync[0]]
         self.ptr_set_sync = self.ptr_set_meta
         self.ptr_set_meta = ptr_set
+        self.chop_en_sync = [chop_en, self.chop_en_sync[0]]
         self.value = value
+        self.chop = chop
         return value
 
 
@@ -166,3 +188,17 @@ def release_sequence(clocks, freeze=0, ptr_set=0):
         pointer.rise(freeze, ptr_set)
     pointer.release_reset()
     return [pointer.rise(freeze, ptr_set) for _ in range(clocks)]
+
+
+def chop_sequence(clocks, chop_en=1):
+    """Return chop of clocks 1 to clocks after a release with chop_en settled."""
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(0, 0, chop_en)
+    pointer.release_reset()
+    sequence = []
+    for _ in range(clocks):
+        pointer.rise(0, 0, chop_en)
+        sequence.append(pointer.chop)
+    return sequence

@@ -4,6 +4,7 @@ module allocation (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        freeze,
+    input  logic        chop_en,
     input  logic [2:0]  ptr_set,
     input  logic [14:0] therm,
     output logic [7:0]  p,
@@ -11,7 +12,8 @@ module allocation (
     output logic [7:0]  z,
     output logic [3:0]  bin,
     output logic [3:0]  code,
-    output logic [2:0]  ptr
+    output logic [2:0]  ptr,
+    output logic        chop
 );
 
     logic [1:0] reset_sync;
@@ -19,6 +21,7 @@ module allocation (
     logic [1:0] freeze_sync;
     logic [2:0] ptr_set_meta;
     logic [2:0] ptr_set_sync;
+    logic [1:0] chop_en_sync;
 
     // Release pointer reset on phase 1
     // rst_n asserts at once and is released two rises later, so the pointer
@@ -34,11 +37,12 @@ module allocation (
 
     // Synchronise tester inputs
     // These flops have no reset and keep sampling while rst_n is low, so a
-    // freeze held through reset loads the pointer at its first step.
+    // freeze or chop_en held through reset acts at the first step.
     always_ff @(posedge clk) begin
         freeze_sync  <= {freeze_sync[0], freeze};
         ptr_set_meta <= ptr_set;
         ptr_set_sync <= ptr_set_meta;
+        chop_en_sync <= {chop_en_sync[0], chop_en};
     end
 
     // Advance or load pointer
@@ -49,6 +53,18 @@ module allocation (
             ptr <= ptr_set_sync;
         else
             ptr <= ptr + 3'd1;
+    end
+
+    // Toggle chopper with the pointer
+    // chop comes straight from its flop on the pointer's reset, so it changes
+    // at the same phase 1 rise and its delay is one clock-to-output.
+    always_ff @(posedge clk or negedge ptr_rst_n) begin
+        if (!ptr_rst_n)
+            chop <= 1'b0;
+        else if (chop_en_sync[1])
+            chop <= !chop;
+        else
+            chop <= 1'b0;
     end
 
     // Count comparators above threshold

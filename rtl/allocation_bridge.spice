@@ -1,14 +1,14 @@
 * Allocation logic bridge
 
 .subckt allocation_bridge
-+ clk rst_n freeze ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ clk rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + p7 p6 p5 p4 p3 p2 p1 p0
 + n7 n6 n5 n4 n3 n2 n1 n0
 + z7 z6 z5 z4 z3 z2 z1 z0
 + bin3 bin2 bin1 bin0 code3 code2 code1 code0
-+ ptr2 ptr1 ptr0
++ ptr2 ptr1 ptr0 chop
 + vdd vss
 
 * Bridge models
@@ -38,18 +38,18 @@
 * Sense inputs
 aclock [ clk ] [ d_clk ] allocation_clock
 ainputs [
-+ rst_n freeze ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + ] [
-+ d_rst_n d_freeze d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
++ d_rst_n d_freeze d_chop_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
 + d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + ] allocation_in
 
 * Run allocation logic
 alogic [
-+ d_clk d_rst_n d_freeze d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
++ d_clk d_rst_n d_freeze d_chop_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
 + d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + ] [
@@ -57,7 +57,7 @@ alogic [
 + q_n7 q_n6 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0
 + q_z7 q_z6 q_z5 q_z4 q_z3 q_z2 q_z1 q_z0
 + q_bin3 q_bin2 q_bin1 q_bin0 q_code3 q_code2 q_code1 q_code0
-+ q_ptr2 q_ptr1 q_ptr0
++ q_ptr2 q_ptr1 q_ptr0 q_chop
 + ] allocation_logic
 
 * Drive outputs
@@ -66,13 +66,13 @@ aoutputs [
 + q_n7 q_n6 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0
 + q_z7 q_z6 q_z5 q_z4 q_z3 q_z2 q_z1 q_z0
 + q_bin3 q_bin2 q_bin1 q_bin0 q_code3 q_code2 q_code1 q_code0
-+ q_ptr2 q_ptr1 q_ptr0
++ q_ptr2 q_ptr1 q_ptr0 q_chop
 + ] [
 + a_p7 a_p6 a_p5 a_p4 a_p3 a_p2 a_p1 a_p0
 + a_n7 a_n6 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0
 + a_z7 a_z6 a_z5 a_z4 a_z3 a_z2 a_z1 a_z0
 + a_bin3 a_bin2 a_bin1 a_bin0 a_code3 a_code2 a_code1 a_code0
-+ a_ptr2 a_ptr1 a_ptr0
++ a_ptr2 a_ptr1 a_ptr0 a_chop
 + ] allocation_out
 
 * Standard-cell output resistance, 2 kOhm in rppd
@@ -113,5 +113,6 @@ xr_code0 a_code0 code0 vss rppd w=0.5e-6 l=3.66e-6
 xr_ptr2 a_ptr2 ptr2 vss rppd w=0.5e-6 l=3.66e-6
 xr_ptr1 a_ptr1 ptr1 vss rppd w=0.5e-6 l=3.66e-6
 xr_ptr0 a_ptr0 ptr0 vss rppd w=0.5e-6 l=3.66e-6
+xr_chop a_chop chop vss rppd w=0.5e-6 l=3.66e-6
 
 .ends allocation_bridge

@@ -5,9 +5,9 @@
 // The shim of ngspice 45 carries at most 32 bits per port, so the outputs
 // are split into two vectors that d_cosim lists one after the other.
 module allocation_cosim (
-    input  logic [20:0] din,
+    input  logic [21:0] din,
     output logic [23:0] dout_switch,
-    output logic [10:0] dout_code
+    output logic [11:0] dout_code
 );
 
     logic [7:0] p;
@@ -16,11 +16,13 @@ module allocation_cosim (
     logic [3:0] bin;
     logic [3:0] code;
     logic [2:0] ptr;
+    logic       chop;
 
     allocation logic_core (
-        .clk     (din[20]),
-        .rst_n   (din[19]),
-        .freeze  (din[18]),
+        .clk     (din[21]),
+        .rst_n   (din[20]),
+        .freeze  (din[19]),
+        .chop_en (din[18]),
         .ptr_set (din[17:15]),
         .therm   (din[14:0]),
         .p       (p),
@@ -28,10 +30,11 @@ module allocation_cosim (
         .z       (z),
         .bin     (bin),
         .code    (code),
-        .ptr     (ptr)
+        .ptr     (ptr),
+        .chop    (chop)
     );
 
     assign dout_switch = {p, n, z};
-    assign dout_code   = {bin, code, ptr};
+    assign dout_code   = {bin, code, ptr, chop};
 
 endmodule

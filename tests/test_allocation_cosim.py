@@ -23,6 +23,7 @@ CODES = [8, 0, 15, 9, 7, 12, 3, 14, 1, 10, 5, 11, 6, 13, 2, 4]
 BUBBLES = {6: 0b000000000010101, 10: 0b000000001011011}
 RESET_LOW = [(0.0, 82.5e-9), (FIRST_RISE + 9 * PERIOD + 40e-9, FIRST_RISE + 10 * PERIOD + 5e-9)]
 FREEZE_HIGH = [(FIRST_RISE + 3 * PERIOD + 40e-9, FIRST_RISE + 12 * PERIOD + 40e-9)]
+CHOP_EN_HIGH = [(0.0, FIRST_RISE + 6 * PERIOD + 40e-9), (FIRST_RISE + 9 * PERIOD + 70e-9, 1.0)]
 PTR_SET = [(0.0, 0), (FIRST_RISE + 3 * PERIOD + 40e-9, 3), (FIRST_RISE + 5 * PERIOD + 40e-9, 2)]
 THERM_DELAY = 3e-9
 
@@ -33,11 +34,11 @@ SAMPLE_OFFSETS = [65e-9, 100e-9]
 # of the whole-circuit transient at tt (0.29 ns) and a slower edge
 CLOCK_EDGES = {"phase1": ("110f", 0.2e-9, 0.4e-9), "slow": ("1.4p", 2.5e-9, 4e-9)}
 
-INPUTS = (["clk", "rst_n", "freeze"] + [f"ptr_set{i}" for i in (2, 1, 0)]
+INPUTS = (["clk", "rst_n", "freeze", "chop_en"] + [f"ptr_set{i}" for i in (2, 1, 0)]
           + [f"therm{i}" for i in range(14, -1, -1)])
 OUTPUTS = ([f"{group}{i}" for group in "pnz" for i in range(7, -1, -1)]
            + [f"bin{i}" for i in range(3, -1, -1)] + [f"code{i}" for i in range(3, -1, -1)]
-           + [f"ptr{i}" for i in (2, 1, 0)])
+           + [f"ptr{i}" for i in (2, 1, 0)] + ["chop"])
 
 
 def rise(clock):
@@ -83,31 +84,43 @@ def allocate(code, pointer):
     return levels
 
 
-def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET, clocks=CLOCKS):
-    """Pointer, its reset synchroniser and the tester synchronisers, edge by edge.
+def registers_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET,
+                 chop_en_high=CHOP_EN_HIGH, clocks=CLOCKS):
+    """Pointer and chop, their reset synchroniser and the tester synchronisers, edge by edge.
 
-    rst_n clears the pointer and the reset synchroniser at once. The pointer
-    leaves reset at the second rise after rst_n rises. The freeze and ptr_set
-    synchronisers have no reset and sample at every rise.
+    rst_n clears the pointer, chop and the reset synchroniser at once. Both
+    leave reset at the second rise after rst_n rises. The freeze, ptr_set and
+    chop_en synchronisers have no reset and sample at every rise.
     """
-    state = {"sync1": 0, "sync2": 0, "freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0}
+    state = {"sync1": 0, "sync2": 0, "freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0,
+             "chop_en1": 0, "chop_en2": 0, "chop": 0}
 
     previous = -1.0
     for edge in [rise(n) for n in range(clocks) if rise(n) <= time]:
         if any(previous < start <= edge for start, _ in reset_low):
-            state.update(sync1=0, sync2=0, ptr=0)
+            state.update(sync1=0, sync2=0, ptr=0, chop=0)
         if state["sync2"]:
             state["ptr"] = state["set2"] if state["freeze2"] else (state["ptr"] + 1) % 8
+            state["chop"] = 1 - state["chop"] if state["chop_en2"] else 0
         if in_intervals(edge, reset_low):
             state.update(sync1=0, sync2=0)
         else:
             state.update(sync2=state["sync1"], sync1=1)
-        state.update(freeze2=state["freeze1"], set2=state["set1"])
-        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=ptr_set_at(edge, ptr_set))
+        state.update(freeze2=state["freeze1"], set2=state["set1"], chop_en2=state["chop_en1"])
+        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=ptr_set_at(edge, ptr_set),
+                     chop_en1=int(in_intervals(edge, chop_en_high)))
         previous = edge
     if any(previous < start <= time for start, _ in reset_low):
-        state["ptr"] = 0
-    return state["ptr"]
+        state.update(ptr=0, chop=0)
+    return state["ptr"], state["chop"]
+
+
+def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET, clocks=CLOCKS):
+    return registers_at(time, reset_low, freeze_high, ptr_set, clocks=clocks)[0]
+
+
+def chop_at(time):
+    return registers_at(time)[1]
 
 
 def release_sequence(offset, frozen, position=5, clocks=12):
@@ -124,7 +137,8 @@ def release_sequence(offset, frozen, position=5, clocks=12):
 def expected_inputs(time):
     clk_high = ((time - FIRST_RISE) % PERIOD) < 60e-9 and time >= FIRST_RISE
     values = {"clk": int(clk_high), "rst_n": int(not in_intervals(time, RESET_LOW)),
-              "freeze": int(in_intervals(time, FREEZE_HIGH))}
+              "freeze": int(in_intervals(time, FREEZE_HIGH)),
+              "chop_en": int(in_intervals(time, CHOP_EN_HIGH))}
     for bit in (2, 1, 0):
         values[f"ptr_set{bit}"] = (ptr_set_at(time) >> bit) & 1
     word = therm_at(time)
@@ -148,6 +162,7 @@ def expected_outputs(time):
         values[f"code{bit}"] = (code >> bit) & 1
     for bit in range(3):
         values[f"ptr{bit}"] = (pointer >> bit) & 1
+    values["chop"] = chop_at(time)
     return values
 
 
@@ -183,6 +198,18 @@ def test_reference_freeze_through_reset():
     sequence = [pointer_at(rise(n) + 30e-9) for n in range(CLOCKS)]
     print(f"deck pointer by clock: {sequence}")
     assert sequence == [0, 0, 0, 1, 2, 3, 3, 3, 2, 2, 0, 0, 0, 2, 2, 3]
+
+
+def test_reference_chop():
+    # chop_en is held through the first reset, dropped after clock 6 and raised
+    # again in the second reset, so chop toggles from clock 3, is low from clock 9
+    # and toggles again from the third rise after the second release
+    sequence = [chop_at(rise(n) + 30e-9) for n in range(CLOCKS)]
+    print(f"deck chop by clock: {sequence}")
+    assert sequence == [0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 1, 0, 1]
+    # Before freeze acts at clock 6, chop is the pointer's low bit
+    pointers = [pointer_at(rise(n) + 30e-9) for n in range(6)]
+    assert all(chop == pointer % 2 for chop, pointer in zip(sequence, pointers))
 
 
 def read_waveforms(path):
@@ -281,7 +308,7 @@ def test_allocation_cosim(tmp_path, edge):
                                     f"expected {level}")
             code = bin(therm_at(time)).count("1")
             print(f"clock {clock:2d} at {time * 1e9:6.1f} ns: code {code:2d}, "
-                  f"ptr {pointer_at(time)}, checked {len(expected)} outputs")
+                  f"ptr {pointer_at(time)}, chop {chop_at(time)}, checked {len(expected)} outputs")
 
     for failure in failures:
         print("FAIL", failure)

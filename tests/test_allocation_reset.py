@@ -32,6 +32,9 @@ def test_allocation_reset(tmp_path):
     assert not mismatched, f"{len(mismatched)} checks saw a wrong pointer"
     releases = [line for line in run.stdout.splitlines() if line.startswith("release at")]
     assert len(releases) == 18, f"expected 18 reset releases, saw {len(releases)}"
+    chopping = [line for line in releases if "chopping" in line]
+    assert len(chopping) == 9, f"expected 9 releases with chop_en held, saw {len(chopping)}"
+    assert all(", chop " in line for line in releases), "a release line lacks chop"
     assert "RESET TEST PASSED" in run.stdout, "testbench did not report a pass"
 
 

@@ -18,6 +18,34 @@ worst slack max 4.6239
 worst slack min 0.3719
 """
 
+CHOP_REPORT = """corner slow
+Startpoint: therm[7] (input port clocked by clk)
+Endpoint: z[7] (output port clocked by clk)
+                             13.125   data arrival time
+                             46.675   slack (MET)
+chop output
+Startpoint: chop$_DFF_PN0_
+            (rising edge-triggered flip-flop clocked by clk)
+Endpoint: chop (output port clocked by clk)
+Path Group: clk
+Path Type: max
+   0.028    0.183    0.243    1.204 ^ output60/X (sg13g2_buf_1)
+            0.184    0.002    1.206 ^ chop (out)
+                              1.206   data arrival time
+
+                   125.000  125.000   clock clk (rise edge)
+                  -110.000   14.800   output external delay
+                             14.800   data required time
+---------------------------------------------------------------------------
+                             14.800   data required time
+                             -1.206   data arrival time
+---------------------------------------------------------------------------
+                             13.594   slack (MET)
+
+worst slack max 4.6239
+worst slack min 0.3719
+"""
+
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
     Completing 100% with 41 violations.
 [INFO DRT-0199]   Number of violations = 41.
@@ -59,6 +87,21 @@ def test_negative_slack():
 def test_garbled_slack(text):
     with pytest.raises(run_flow.FlowError):
         run_flow.parse_worst_slack(text, "min")
+
+
+def test_chop_arrival():
+    assert run_flow.parse_arrival(CHOP_REPORT, "chop output") == pytest.approx(1.206)
+
+
+@pytest.mark.parametrize("text", [
+    TIMING_REPORT,
+    CHOP_REPORT.replace("                              1.206   data arrival time\n", ""),
+    CHOP_REPORT + "chop output\n",
+    "chop output\nNo paths found.\n",
+])
+def test_garbled_chop_arrival(text):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.parse_arrival(text, "chop output")
 
 
 @pytest.mark.parametrize("slacks, corner, value", [

@@ -45,7 +45,7 @@ def test_wrong_expected_pointer(tmp_path, capsys):
     logic_bench.write_vectors(vectors)
     lines = vectors.read_text().splitlines()
     fields = lines[200].split()
-    fields[-1] = f"{(int(fields[-1], 16) + 1) % 8:x}"
+    fields[10] = f"{(int(fields[10], 16) + 1) % 8:x}"
     lines[200] = " ".join(fields)
     vectors.write_text("\n".join(lines) + "\n")
     code, output = run_bench(capsys, "--vectors", vectors, "--work", tmp_path)
@@ -58,12 +58,36 @@ def test_wrong_expected_element(tmp_path, capsys):
     logic_bench.write_vectors(vectors)
     lines = vectors.read_text().splitlines()
     fields = lines[-5].split()
-    fields[4] = f"{int(fields[4], 16) ^ 0x80:02x}"
+    fields[5] = f"{int(fields[5], 16) ^ 0x80:02x}"
     lines[-5] = " ".join(fields)
     vectors.write_text("\n".join(lines) + "\n")
     code, output = run_bench(capsys, "--vectors", vectors, "--work", tmp_path)
     assert code == 0
     assert figures(output)["failures"] == 1
+
+
+def test_wrong_expected_chop(tmp_path, capsys):
+    vectors = tmp_path / "vectors.txt"
+    logic_bench.write_vectors(vectors)
+    lines = vectors.read_text().splitlines()
+    fields = lines[60].split()
+    fields[11] = f"{1 - int(fields[11]):x}"
+    lines[60] = " ".join(fields)
+    vectors.write_text("\n".join(lines) + "\n")
+    code, output = run_bench(capsys, "--vectors", vectors, "--work", tmp_path)
+    assert code == 0
+    assert figures(output)["failures"] == 1
+
+
+def test_vectors_turn_chop_on_and_off():
+    rows = logic_bench.expected_rows(logic_bench.build_stimulus())
+    enables = [row[2] for row in rows]
+    changes = sum(1 for before, after in zip(enables, enables[1:]) if before != after)
+    in_reset = {row[2] for row in rows if row[0] == logic_bench.RESET_LOW}
+    print(f"chop_en changes {changes} times, levels held in reset {sorted(in_reset)}")
+    assert changes >= 10
+    assert in_reset == {0, 1}
+    assert {row[11] for row in rows} == {0, 1}
 
 
 def test_popcount_slip(tmp_path, capsys):
@@ -78,6 +102,27 @@ def test_ptr_set_latency_slip(tmp_path, capsys):
     code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
     assert code == 0
     assert figures(output)["failures"] > 0
+
+
+def test_chop_enable_latency_slip(tmp_path, capsys):
+    rtl = slipped_rtl(tmp_path, "else if (chop_en_sync[1])", "else if (chop_en_sync[0])")
+    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
+    assert code == 0
+    assert figures(output)["failures"] > 0
+
+
+def test_chop_held_when_disabled(tmp_path, capsys):
+    rtl = slipped_rtl(tmp_path, "            chop <= 1'b0;\n    end", "            chop <= chop;\n    end")
+    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
+    assert code == 0
+    assert figures(output)["failures"] > 0
+
+
+def test_chop_without_reset(tmp_path, capsys):
+    rtl = slipped_rtl(tmp_path, "chop <= 1'b0;", "chop <= chop;")
+    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
+    assert code == 0
+    assert figures(output)["reset_unknowns"] > 0
 
 
 def test_pointer_without_reset(tmp_path, capsys):
@@ -112,7 +157,7 @@ def test_garbled_vectors(tmp_path, capsys, damage):
 
 def test_testbench_refuses_garbled_line(tmp_path):
     vectors = tmp_path / "vectors.txt"
-    vectors.write_text("0 0 0 00ff 00 00 ff 8 8 0\n0 0 0 00ff 00 00 ff 8 8\n")
+    vectors.write_text("0 0 0 0 00ff 00 00 ff 8 8 0 0\n0 0 0 0 00ff 00 00 ff 8 8 0\n")
     with pytest.raises(logic_bench.BenchError, match="VECTOR ERROR"):
         logic_bench.simulate("allocation_logic_tb", [RTL, logic_bench.BENCH], "allocation_logic_tb",
                              tmp_path, [f"+vectors={vectors}"])

@@ -155,5 +155,81 @@ def test_unknown_before_reset():
     assert pointer.rise(0, 0) == 0
 
 
+def chops(pointer, levels):
+    """Clock the registers once for each chop_en level and return chop after each rise."""
+    sequence = []
+    for level in levels:
+        pointer.rise(0, 0, level)
+        sequence.append(pointer.chop)
+    return sequence
+
+
+def test_chop_toggles_while_enabled():
+    sequence = allocation.chop_sequence(12)
+    print(f"chop_en held through reset: {sequence}")
+    assert sequence == [0, 0] + [1, 0] * 5
+
+
+def test_chop_follows_pointer_parity():
+    pointer = allocation.Pointer()
+    pointer.assert_reset()
+    pointer.rise(0, 0, 1)
+    pointer.release_reset()
+    for clock in range(1, 20):
+        value = pointer.rise(0, 0, 1)
+        assert pointer.chop == value % 2, f"clock {clock}"
+
+
+def test_chop_low_while_disabled():
+    sequence = allocation.chop_sequence(12, chop_en=0)
+    print(f"chop_en low through reset: {sequence}")
+    assert sequence == [0] * 12
+
+
+def test_chop_enable_latency():
+    pointer = allocation.Pointer()
+    pointer.assert_reset()
+    pointer.rise(0, 0, 0)
+    pointer.release_reset()
+    sequence = chops(pointer, [0] * 5 + [1] * 5 + [0] * 4)
+    print(f"chop_en sampled high at clock 6, low at clock 11: {sequence}")
+    assert sequence == [0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0]
+
+
+def test_chop_one_clock_pulses():
+    pointer = allocation.Pointer()
+    pointer.assert_reset()
+    pointer.rise(0, 0, 1)
+    pointer.release_reset()
+    sequence = chops(pointer, [1] * 6 + [0] + [1] * 4 + [0] * 3 + [1] + [0] * 4)
+    print(f"chop_en low at clock 7, high at clock 15: {sequence}")
+    assert sequence == [0, 0, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 0, 0, 0, 1, 0, 0]
+
+
+def test_chop_cleared_by_reset():
+    pointer = allocation.Pointer()
+    pointer.assert_reset()
+    pointer.release_reset()
+    sequence = chops(pointer, [1] * 5)
+    assert pointer.chop == 1
+    pointer.assert_reset()
+    assert pointer.chop == 0
+    sequence += chops(pointer, [1] * 2)
+    pointer.release_reset()
+    sequence += chops(pointer, [1] * 5)
+    print(f"reset after clock 5: {sequence}")
+    assert sequence == [0, 0, 1, 0, 1, 0, 0, 0, 0, 1, 0, 1]
+
+
+def test_chop_unknown_before_reset():
+    pointer = allocation.Pointer()
+    pointer.rise(0, 0, 1)
+    assert pointer.chop is None
+    pointer.assert_reset()
+    assert pointer.chop == 0
+    with pytest.raises(ValueError):
+        pointer.rise(0, 0, 2)
+
+
 if __name__ == "__main__":
     raise SystemExit(pytest.main([__file__, "-s", "-v"]))

@@ -32,6 +32,14 @@ vfreeze freeze_source 0 pwl(
 + )
 rfreeze freeze_source freeze 1k
 
+* Chopper enable, held through the first reset, low from clock 6 and raised in
+* the second reset
+vchop_en chop_en_source 0 pwl(
++ 0n {vdd}  810n {vdd}  810.2n 0  1215n 0
++ 1215.2n {vdd}
++ )
+rchop_en chop_en_source chop_en 1k
+
 * Pointer position, 3 then 2 while frozen
 vptr_set2 ptr_set2_source 0 pwl(
 + 0n 0
@@ -166,14 +174,14 @@ rtherm0 therm0_source therm0 1k
 
 * Logic under test
 xlogic
-+ clk rst_n freeze ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ clk rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + p7 p6 p5 p4 p3 p2 p1 p0
 + n7 n6 n5 n4 n3 n2 n1 n0
 + z7 z6 z5 z4 z3 z2 z1 z0
 + bin3 bin2 bin1 bin0 code3 code2 code1 code0
-+ ptr2 ptr1 ptr0
++ ptr2 ptr1 ptr0 chop
 + vdd vss allocation_bridge
 
 * Switch driver inputs
@@ -212,6 +220,7 @@ cload_code0 code0 vss 10f
 cload_ptr2 ptr2 vss 10f
 cload_ptr1 ptr1 vss 10f
 cload_ptr0 ptr0 vss 10f
+cload_chop chop vss 10f
 
 .control
 set wr_singlescale
@@ -220,13 +229,14 @@ tran 5n 2005n
 meas tran clock_rise trig v(clk) val=0.12 rise=2 targ v(clk) val=1.08 rise=2
 linearize
 wrdata allocation_cosim.txt
-+ v(clk) v(rst_n) v(freeze) v(ptr_set2) v(ptr_set1) v(ptr_set0) v(therm14) v(therm13)
++ v(clk) v(rst_n) v(freeze) v(chop_en) v(ptr_set2) v(ptr_set1) v(ptr_set0) v(therm14) v(therm13)
 + v(therm12) v(therm11) v(therm10) v(therm9) v(therm8) v(therm7) v(therm6) v(therm5)
 + v(therm4) v(therm3) v(therm2) v(therm1) v(therm0) v(p7) v(p6) v(p5)
 + v(p4) v(p3) v(p2) v(p1) v(p0) v(n7) v(n6) v(n5)
 + v(n4) v(n3) v(n2) v(n1) v(n0) v(z7) v(z6) v(z5)
 + v(z4) v(z3) v(z2) v(z1) v(z0) v(bin3) v(bin2) v(bin1)
 + v(bin0) v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
++ v(chop)
 quit
 .endc
 

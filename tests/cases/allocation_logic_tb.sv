@@ -14,6 +14,7 @@ module allocation_logic_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        freeze;
+    logic        chop_en;
     logic [2:0]  ptr_set;
     logic [14:0] therm;
     logic [7:0]  p;
@@ -22,9 +23,11 @@ module allocation_logic_tb;
     logic [3:0]  bin;
     logic [3:0]  code;
     logic [2:0]  ptr;
+    logic        chop;
 
     logic [1:0]  row_reset   [MAX_ROWS];
     logic        row_freeze  [MAX_ROWS];
+    logic        row_chop_en [MAX_ROWS];
     logic [2:0]  row_ptr_set [MAX_ROWS];
     logic [14:0] row_therm   [MAX_ROWS];
     logic [7:0]  row_p       [MAX_ROWS];
@@ -33,6 +36,7 @@ module allocation_logic_tb;
     logic [3:0]  row_bin     [MAX_ROWS];
     logic [3:0]  row_code    [MAX_ROWS];
     logic [2:0]  row_ptr     [MAX_ROWS];
+    logic        row_chop    [MAX_ROWS];
 
     int rows = 0;
     int checks = 0;
@@ -48,14 +52,14 @@ module allocation_logic_tb;
         forever #(PERIOD / 2) clk = ~clk;
     end
 
-    // Read the vector file, refusing any line that is not ten fields
+    // Read the vector file, refusing any line that is not twelve fields
     task automatic read_vectors(input string path);
         int    file;
         int    line_number = 0;
         int    fields;
         string line;
-        int    reset_value, freeze_value, ptr_set_value, therm_value;
-        int    p_value, n_value, z_value, bin_value, code_value, ptr_value;
+        int    reset_value, freeze_value, chop_en_value, ptr_set_value, therm_value;
+        int    p_value, n_value, z_value, bin_value, code_value, ptr_value, chop_value;
         string rest;
 
         file = $fopen(path, "r");
@@ -66,17 +70,20 @@ module allocation_logic_tb;
             if (line.len() == 0 || line[0] == "#" || line == "\n")
                 continue;
             rest = "";
-            fields = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %s",
-                             reset_value, freeze_value, ptr_set_value, therm_value,
-                             p_value, n_value, z_value, bin_value, code_value, ptr_value, rest);
-            if (fields != 10 || reset_value > 2 || freeze_value > 1 || ptr_set_value > 7
-                || therm_value > 16'h7fff || p_value > 8'hff || n_value > 8'hff || z_value > 8'hff
-                || bin_value > 15 || code_value > 15 || ptr_value > 7)
+            fields = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %h %h %s",
+                             reset_value, freeze_value, chop_en_value, ptr_set_value, therm_value,
+                             p_value, n_value, z_value, bin_value, code_value, ptr_value, chop_value,
+                             rest);
+            if (fields != 12 || reset_value > 2 || freeze_value > 1 || chop_en_value > 1
+                || ptr_set_value > 7 || therm_value > 16'h7fff || p_value > 8'hff || n_value > 8'hff
+                || z_value > 8'hff || bin_value > 15 || code_value > 15 || ptr_value > 7
+                || chop_value > 1)
                 $fatal(1, "VECTOR ERROR line %0d: %s", line_number, line);
             if (rows == MAX_ROWS)
                 $fatal(1, "VECTOR ERROR more than %0d rows", MAX_ROWS);
             row_reset[rows]   = 2'(reset_value);
             row_freeze[rows]  = 1'(freeze_value);
+            row_chop_en[rows] = 1'(chop_en_value);
             row_ptr_set[rows] = 3'(ptr_set_value);
             row_therm[rows]   = 15'(therm_value);
             row_p[rows]       = 8'(p_value);
@@ -85,6 +92,7 @@ module allocation_logic_tb;
             row_bin[rows]     = 4'(bin_value);
             row_code[rows]    = 4'(code_value);
             row_ptr[rows]     = 3'(ptr_value);
+            row_chop[rows]    = 1'(chop_value);
             rows++;
         end
         $fclose(file);
@@ -123,6 +131,7 @@ module allocation_logic_tb;
             #(APPLY_AT);
             therm   = row_therm[row];
             freeze  = row_freeze[row];
+            chop_en = row_chop_en[row];
             ptr_set = row_ptr_set[row];
             rst_n   = (row_reset[row] == 2'd1);
             if (row_reset[row] == 2'd2) begin
@@ -137,6 +146,7 @@ module allocation_logic_tb;
             compare(row, "bin", {4'd0, bin}, {4'd0, row_bin[row]});
             compare(row, "code", {4'd0, code}, {4'd0, row_code[row]});
             compare(row, "ptr", {5'd0, ptr}, {5'd0, row_ptr[row]});
+            compare(row, "chop", {7'd0, chop}, {7'd0, row_chop[row]});
             #(PERIOD - CHECK_AT);
         end
 

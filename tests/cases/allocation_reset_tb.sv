@@ -10,6 +10,7 @@ module allocation_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        freeze;
+    logic        chop_en;
     logic [2:0]  ptr_set;
     logic [14:0] therm;
     logic [7:0]  p;
@@ -18,10 +19,12 @@ module allocation_reset_tb;
     logic [3:0]  bin;
     logic [3:0]  code;
     logic [2:0]  ptr;
+    logic        chop;
     int          unknowns = 0;
     int          mismatches = 0;
     int          checks = 0;
     int          seen [0:CLOCKS];
+    int          seen_chop [0:CLOCKS];
 
     allocation dut (.*);
 
@@ -30,10 +33,10 @@ module allocation_reset_tb;
     task automatic check(input string when);
         checks++;
         // Reduce to one bit because an X or Z anywhere makes the XOR unknown
-        if ((^{p, n, z, bin, code, ptr}) === 1'bx) begin
+        if ((^{p, n, z, bin, code, ptr, chop}) === 1'bx) begin
             unknowns++;
-            $display("UNKNOWN at %0t ns (%s): p=%b n=%b z=%b bin=%b code=%b ptr=%b",
-                     $time, when, p, n, z, bin, code, ptr);
+            $display("UNKNOWN at %0t ns (%s): p=%b n=%b z=%b bin=%b code=%b ptr=%b chop=%b",
+                     $time, when, p, n, z, bin, code, ptr, chop);
         end
     endtask
 
@@ -42,6 +45,14 @@ module allocation_reset_tb;
         if (ptr !== 3'(expected)) begin
             mismatches++;
             $display("MISMATCH at %0t ns (%s): ptr=%b, expected %0d", $time, when, ptr, expected);
+        end
+    endtask
+
+    task automatic expect_chop(input int expected, input string when);
+        checks++;
+        if (chop !== 1'(expected)) begin
+            mismatches++;
+            $display("MISMATCH at %0t ns (%s): chop=%b, expected %0d", $time, when, chop, expected);
         end
     endtask
 
@@ -54,56 +65,80 @@ module allocation_reset_tb;
         return (clock - 2) % 8;
     endfunction
 
-    // Hold reset over three rises, release it at an offset to a rise, record ptr after each rise
-    // A negative offset releases before the rise, zero releases on it.
-    task automatic release_at(input real offset, input bit frozen, input int position);
+    // chop of clock n after release with chop_en settled through reset
+    function automatic int release_chop(input int clock, input bit enabled);
+        if (clock <= 2 || !enabled)
+            return 0;
+        return (clock - 2) % 2;
+    endfunction
+
+    // Hold reset over three rises, release it at an offset to a rise, record after each rise
+    // A negative offset releases before the rise, zero releases on it. ptr and chop are
+    // recorded 30 ns after every rise.
+    task automatic release_at(input real offset, input bit frozen, input int position,
+                              input bit enabled);
         #17 rst_n = 1'b0;
         #1 expect_ptr(0, "reset asserted");
+        expect_chop(0, "reset asserted");
         freeze  = frozen;
+        chop_en = enabled;
         ptr_set = 3'(position);
         repeat (3) @(posedge clk);
         #(PERIOD + offset) rst_n = 1'b1;
         if (offset < 0.0) begin
             seen[0] = -1;
+            seen_chop[0] = -1;
         end else begin
             #30 seen[0] = ptr;
+            seen_chop[0] = chop;
         end
         for (int clock = 1; clock <= CLOCKS; clock++) begin
             @(posedge clk) #30 seen[clock] = ptr;
+            seen_chop[clock] = chop;
             check("after release");
         end
     endtask
 
     // Compare the record with the release sequence
     // Released exactly on a rise, that rise may count as clock 1 or not.
-    task automatic check_release(input real offset, input bit frozen, input int position);
+    task automatic check_release(input real offset, input bit frozen, input int position,
+                                 input bit enabled);
         bit after_rise = 1'b1;
         bit on_rise = (offset == 0.0);
         string mode = "normal";
+        string ptr_text = "";
+        string chop_text = "";
         if (frozen)
             mode = $sformatf("frozen at %0d", position);
+        if (enabled)
+            mode = {mode, ", chopping"};
         for (int clock = 1; clock <= CLOCKS; clock++)
-            if (seen[clock] != release_ptr(clock, frozen, position))
+            if (seen[clock] != release_ptr(clock, frozen, position)
+                || seen_chop[clock] != release_chop(clock, enabled))
                 after_rise = 1'b0;
-        if (seen[0] != -1 && seen[0] != 0)
+        if ((seen[0] != -1 && seen[0] != 0) || (seen_chop[0] != -1 && seen_chop[0] != 0))
             after_rise = 1'b0;
         if (on_rise) begin
-            if (seen[0] != release_ptr(1, frozen, position))
+            if (seen[0] != release_ptr(1, frozen, position)
+                || seen_chop[0] != release_chop(1, enabled))
                 on_rise = 1'b0;
             for (int clock = 1; clock <= CLOCKS; clock++)
-                if (seen[clock] != release_ptr(clock + 1, frozen, position))
+                if (seen[clock] != release_ptr(clock + 1, frozen, position)
+                    || seen_chop[clock] != release_chop(clock + 1, enabled))
                     on_rise = 1'b0;
+        end
+        for (int clock = 1; clock <= 8; clock++) begin
+            ptr_text  = {ptr_text, $sformatf(" %0d", seen[clock])};
+            chop_text = {chop_text, $sformatf("%0d", seen_chop[clock])};
         end
         checks++;
         if (after_rise || on_rise) begin
-            $display("release at %0.3f ns to the rise, %s: ptr %0d %0d %0d %0d %0d %0d %0d %0d",
-                     offset, mode,
-                     seen[1], seen[2], seen[3], seen[4], seen[5], seen[6], seen[7], seen[8]);
+            $display("release at %0.3f ns to the rise, %s: ptr%s, chop %s", offset, mode, ptr_text,
+                     chop_text);
         end else begin
             mismatches++;
-            $display("MISMATCH release at %0.3f ns, %s: ptr %0d | %0d %0d %0d %0d %0d %0d %0d %0d",
-                     offset, mode, seen[0],
-                     seen[1], seen[2], seen[3], seen[4], seen[5], seen[6], seen[7], seen[8]);
+            $display("MISMATCH release at %0.3f ns, %s: ptr %0d |%s, chop %0d | %s", offset, mode,
+                     seen[0], ptr_text, seen_chop[0], chop_text);
         end
     endtask
 
@@ -114,12 +149,13 @@ module allocation_reset_tb;
         // Assert reset with tester inputs still unknown
         rst_n   = 1'b0;
         freeze  = 1'bx;
+        chop_en = 1'bx;
         ptr_set = 3'bxxx;
         therm   = 15'h00ff;
         #1 check("reset asserted");
-        if (ptr !== 3'd0) begin
+        if (ptr !== 3'd0 || chop !== 1'b0) begin
             unknowns++;
-            $display("UNKNOWN ptr %b in reset", ptr);
+            $display("UNKNOWN ptr %b or chop %b in reset", ptr, chop);
         end
 
         // Clock through reset
@@ -130,6 +166,7 @@ module allocation_reset_tb;
         // Drive tester inputs only at release
         @(negedge clk) begin
             freeze  = 1'b0;
+            chop_en = 1'b1;
             ptr_set = 3'd0;
             rst_n   = 1'b1;
         end
@@ -140,6 +177,7 @@ module allocation_reset_tb;
             @(posedge clk) #3 therm = 15'((1 << (clock - 1)) - 1);
             #60 check("rotating");
             expect_ptr(release_ptr(clock, 1'b0, 0), "rotating");
+            expect_chop(release_chop(clock, 1'b1), "rotating");
         end
 
         // Freeze and load a position, two clocks after the rise that samples it
@@ -153,20 +191,30 @@ module allocation_reset_tb;
             expect_ptr(frozen_ptr[clock], "freeze");
         end
 
-        // Release reset at offsets to the rise, in normal mode and frozen
+        // Release reset at offsets to the rise, chopping in normal mode, not chopping frozen
         foreach (offsets[i]) begin
-            release_at(offsets[i], 1'b0, 0);
-            check_release(offsets[i], 1'b0, 0);
+            release_at(offsets[i], 1'b0, 0, 1'b1);
+            check_release(offsets[i], 1'b0, 0, 1'b1);
         end
         foreach (offsets[i]) begin
-            release_at(offsets[i], 1'b1, 5);
-            check_release(offsets[i], 1'b1, 5);
+            release_at(offsets[i], 1'b1, 5, 1'b0);
+            check_release(offsets[i], 1'b1, 5, 1'b0);
         end
 
-        // Leave freeze after a release frozen
-        @(negedge clk) freeze = 1'b0;
+        // Leave freeze and start chopping after a release frozen
+        @(negedge clk) begin
+            freeze  = 1'b0;
+            chop_en = 1'b1;
+        end
+        for (int clock = 1; clock <= 4; clock++) begin
+            @(posedge clk) #30 expect_ptr(clock < 3 ? 5 : clock + 3, "freeze left");
+            expect_chop(clock < 3 ? 0 : (clock - 2) % 2, "chop_en raised");
+        end
+
+        // Stop chopping
+        @(negedge clk) chop_en = 1'b0;
         for (int clock = 1; clock <= 3; clock++) begin
-            @(posedge clk) #30 expect_ptr(clock < 3 ? 5 : 6, "freeze left");
+            @(posedge clk) #30 expect_chop(clock == 1 ? 1 : 0, "chop_en dropped");
         end
 
         $display("reset test: %0d checks, %0d unknown, %0d mismatched", checks, unknowns, mismatches);
