@@ -34,6 +34,13 @@ FREQUENCY_TOLERANCE = 1e-6
 LEAKAGE_PART = re.compile(r"_i[gb][a-z]*$")
 DEVICE_TOTAL = re.compile(r"n(sg13_lv_[np]mos|r\d+)$")
 
+# OTA share
+# The chopper's switches sit in series with the OTA through the integrating
+# phase, so their noise counts with the OTA's and not with the sampled kT/C.
+AMPLIFIER = ".xota."
+CHOPPER = ".xchop."
+OTA_PARTS = (AMPLIFIER, CHOPPER)
+
 
 class NoiseError(Exception):
     pass
@@ -78,9 +85,10 @@ def device_parts(entries, prefix="onoise_total_"):
 
 
 def root_sum_square(parts, within=None, white_only=False):
+    """Root sum square of the parts, optionally only those whose name holds one of within."""
     return math.sqrt(sum(value ** 2 for name, value in parts
                          if not LEAKAGE_PART.search(name)
-                         and (within is None or within in name)
+                         and (within is None or any(device in name for device in within))
                          and not (white_only and name.endswith("_flicker"))))
 
 
@@ -93,9 +101,9 @@ def ota_density(path, frequency):
     if abs(labels[0] / frequency - 1) > FREQUENCY_TOLERANCE:
         raise NoiseError(f"{path} is at {labels[0]:.6g} Hz, not at {frequency:.6g} Hz")
     parts = device_parts(entries, prefix="onoise_")
-    if not any(".xota." in name for name, _ in parts):
+    if not any(AMPLIFIER in name for name, _ in parts):
         raise NoiseError(f"{path} has no OTA noise parts")
-    return root_sum_square(parts, ".xota.") ** 2
+    return root_sum_square(parts, OTA_PARTS) ** 2
 
 
 def fit_flicker(points):
@@ -138,7 +146,7 @@ def estimate(folder, temperature_c):
     sampling = device_parts(read_totals(folder / "noise_phase1.txt"))
     integrating = device_parts(read_totals(folder / "noise_phase2.txt"))
     band = device_parts(read_totals(folder / "noise_band.txt"))
-    if not any(".xota." in name for name, _ in integrating):
+    if not any(AMPLIFIER in name for name, _ in integrating):
         raise NoiseError("the integrating network has no OTA noise parts")
 
     # check that rppd makes thermal noise
@@ -154,18 +162,20 @@ def estimate(folder, temperature_c):
     phase1 = root_sum_square(sampling)
     phase2 = root_sum_square(integrating)
     direct = root_sum_square(band)
-    ota_phase2 = root_sum_square(integrating, ".xota.")
-    ota_direct = root_sum_square(band, ".xota.")
+    ota_phase2 = root_sum_square(integrating, OTA_PARTS)
+    ota_direct = root_sum_square(band, OTA_PARTS)
     total = math.sqrt((phase1 ** 2 + phase2 ** 2) / OVERSAMPLING + direct ** 2)
     ota = math.sqrt(ota_phase2 ** 2 / OVERSAMPLING + ota_direct ** 2)
     switches = math.sqrt(max(phase1 ** 2 + phase2 ** 2 - ota_phase2 ** 2, 0) / OVERSAMPLING)
+    chopper = math.sqrt(root_sum_square(integrating, (CHOPPER,)) ** 2 / OVERSAMPLING
+                        + root_sum_square(band, (CHOPPER,)) ** 2)
 
     # split the OTA share into white and flicker parts
     # The sampled total loses its flicker parts, which the model draws as 1/f
     # only, and keeps its white parts folded as in ota_noise_uv.
     points = [(frequency, ota_density(folder / name, frequency)) for frequency, name in DENSITY_FILES]
     white_density, flicker_k = fit_flicker(points)
-    ota_white = math.sqrt(root_sum_square(integrating, ".xota.", white_only=True) ** 2 / OVERSAMPLING
+    ota_white = math.sqrt(root_sum_square(integrating, OTA_PARTS, white_only=True) ** 2 / OVERSAMPLING
                           + white_density * (BAND_HZ - FLICKER_LOW_HZ))
     ota_flicker = math.sqrt(flicker_k * math.log(BAND_HZ / FLICKER_LOW_HZ))
 
@@ -173,7 +183,7 @@ def estimate(folder, temperature_c):
     # Below 1 kHz the static network's 1 GOhm DC path shapes the band run, by
     # a factor of 0.7 to 3 in power depending on the corner, so ota_noise_uv is
     # compared with the split as a figure and not checked against it.
-    fit_span = root_sum_square(device_parts(read_totals(folder / "noise_band_fit.txt")), ".xota.") ** 2
+    fit_span = root_sum_square(device_parts(read_totals(folder / "noise_band_fit.txt")), OTA_PARTS) ** 2
     fitted = white_density * (BAND_HZ - FIT_LOW_HZ) + flicker_k * math.log(BAND_HZ / FIT_LOW_HZ)
     band_miss = fitted / fit_span - 1 if fit_span > 0 else math.inf
     if abs(band_miss) > FIT_TOLERANCE:
@@ -190,7 +200,7 @@ def estimate(folder, temperature_c):
     return {"noise_uv": total * 1e6, "ota_noise_uv": ota * 1e6, "ota_white_uv": ota_white * 1e6,
             "ota_flicker_k": flicker_k, "ota_flicker_uv": ota_flicker * 1e6,
             "ota_white_density": white_density, "ota_band_fit_pct": band_miss * 100,
-            "ota_split_pct": split * 100,
+            "ota_split_pct": split * 100, "chopper_noise_uv": chopper * 1e6,
             "ktc_noise_uv": switches * 1e6, "leakage_noise_uv": leakage_noise * 1e6,
             "rppd_ktc_ratio": ratio}
 

@@ -4,7 +4,8 @@ first integrator noise estimate
 * so the post script folds the sampled totals into the band as an estimate.
 * Sensors are noiseless controlled sources that draw no current from the IP.
 
-.include cells/ota.spice
+.include cells/ota1.spice
+.include cells/chopper.spice
 .include cells/cmfb.spice
 
 .param iib=30u
@@ -117,12 +118,20 @@ xtgn t2n vdd vgn 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 ctw2p t2p 0 30f
 ctw2n t2n 0 30f
 
-* phase 2: amplifier, integrating capacitors and output loads
+* phase 2: chopped amplifier, integrating capacitors and output loads
+* The chopper is held straight, chop tied low.
 iib ib 0 {iib}
 rib ib 0 20meg noisy=0
-xota vgn vgp i1p i1n cmfb vbcm ib vdd 0 ota
-xcop i1p 0 cap_cmim w=12.86u l=12.86u
-xcon i1n 0 cap_cmim w=12.86u l=12.86u
+xchop vgp vgn ainp ainn aoutp aoutn i1p i1n 0 0 0 vdd vdd 0 chopper
+* start the chopper's logic in its held-straight state, which spares the
+* operating point the source stepping that its latches otherwise cost
+.nodeset v(xchop.chopb)={vdd} v(xchop.held)=0 v(xchop.heldb)={vdd} v(xchop.heldf)=0 v(xchop.state)=0
+.nodeset v(xchop.stateb)={vdd} v(xchop.statef)=0 v(xchop.ss)={vdd} v(xchop.csb)=0 v(xchop.cs)={vdd}
+.nodeset v(xchop.sx)=0 v(xchop.cxb)={vdd} v(xchop.cx)=0 v(xchop.opens)={vdd} v(xchop.opensb)=0
+.nodeset v(xchop.takes)=0 v(xchop.takesb)={vdd} v(xchop.phi2b_local)={vdd} v(xchop.phi2db_local)=0
+xota ainp ainn aoutp aoutn cmfb vbcm ib vdd 0 ota1
+xcop i1p 0 cap_cmim w=28.81u l=28.81u
+xcon i1n 0 cap_cmim w=28.81u l=28.81u
 xcmfb i1p i1n cmfb vcm vbcm 0 vdd vdd 0 vdd 0 cmfb
 xcip vgp i1p cap_cmim w=40.77u l=40.77u
 xcin vgn i1n cap_cmim w=40.77u l=40.77u
@@ -130,6 +139,10 @@ cvgp vgp 0 20f
 cvgn vgn 0 20f
 ci1p i1p 0 50f
 ci1n i1n 0 50f
+cainp ainp 0 5f
+cainn ainn 0 5f
+caoutp aoutp 0 5f
+caoutn aoutn 0 5f
 
 * phase 2 DC paths
 * The 1 GOhm paths hold the virtual grounds 0.3 V under the outputs and the

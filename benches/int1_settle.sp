@@ -9,6 +9,8 @@ first integrator settling testbench
 * blocks other than the drawn DAC
 .include cells/dac1_drive.spice
 .include cells/ota.spice
+.include cells/ota1.spice
+.include cells/chopper.spice
 .include cells/cmfb.spice
 .include cells/bias.spice
 .include cells/ladder.spice
@@ -56,10 +58,18 @@ rlow low_s low 2k
 vhigh high_s 0 {vdd}
 rhigh high_s high 2k
 
+* chopper state toggling 10 ns after each phase 1 rise
+* chop toggles as the logic drives it, so that the step of I1 at the toggle
+* of clock 8 must settle within its phase 1 and the phase 2 step starts from
+* where it left I1. The long phase 2 has no phase 1 rise, so chop stays put.
+vchop chop_s chop_last pulse(0 {vdd} 15n 0.1n 0.1n 124.9n 250n 4)
+vchop_last chop_last 0 pwl(0 0 1015n 0 1015.1n {vdd})
+rchop chop_s chop 2k
+
 * first integrator, loaded by the second
 xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + low low low low low low low low low low low low low low low low high high high high high high high high
-+ ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
++ chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n high low low low
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
 * flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)

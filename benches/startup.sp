@@ -47,10 +47,16 @@ rlow low_s low 2k
 vhigh high_s 0 {vdd}
 rhigh high_s high 2k
 
+* chopper state toggling 10 ns after each phase 1 rise
+* chop toggles as the logic drives it, because each toggle steps I1 and the
+* common mode must recover from it as in the loop.
+vchop chop_s 0 pulse(0 {vdd} 15n 0.1n 0.1n 124.9n 250n)
+rchop chop_s chop 2k
+
 * both integrators
 xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + low low low low low low low low odd low low low low low low low even high high high high high high high
-+ ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
++ chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n odd odd odd even
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
 * flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)

@@ -1,7 +1,7 @@
 * first integrator
 .subckt integrator1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7
-+ ib phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
++ chop ib phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
 * input and feedback DAC
 xdac1_drive p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7 phi2d
@@ -13,10 +13,13 @@ xdac1 inp inn vrefp vrefn vcm vcmi vgp vgn
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nh0 nh1 nh2 nh3 nh4 nh5 nh6 nh7 zh0 zh1 zh2 zh3 zh4 zh5 zh6 zh7
 + phi1 phi1d phi1db phi2 phi2d phi2db vdd vss dac1
 
-* amplifier, the p-side virtual ground feeds the inverting input
-xota vgn vgp i1p i1n cmfb vbcm ib vdd vss ota
-xcop i1p vss cap_cmim w=12.86u l=12.86u   $ 0.25 pF output load, keeps the phase 1 margin of OTA1
-xcon i1n vss cap_cmim w=12.86u l=12.86u   $ matches xcop
+* chopped amplifier
+* In the straight state the p-side virtual ground feeds the inverting input.
+* The chopper takes chop in the gap after phase 2.
+xchop vgp vgn ainp ainn aoutp aoutn i1p i1n chop phi1 phi2 phi2d vdd vss chopper
+xota ainp ainn aoutp aoutn cmfb vbcm ib vdd vss ota1
+xcop i1p vss cap_cmim w=28.81u l=28.81u   $ 1.25 pF output load, lowers the sampled white noise of OTA1
+xcon i1n vss cap_cmim w=28.81u l=28.81u   $ matches xcop
 xcmfb i1p i1n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * integrating capacitors, top plate on the virtual ground
@@ -28,4 +31,8 @@ cw_vgp vgp vss 20f    $ estimated virtual-ground route
 cw_vgn vgn vss 20f
 cw_i1p i1p vss 50f    $ estimated route to Ca2 and the CMFB
 cw_i1n i1n vss 50f
+cw_ainp ainp vss 5f   $ quads placed beside the input pair
+cw_ainn ainn vss 5f
+cw_aoutp aoutp vss 5f
+cw_aoutn aoutn vss 5f
 .ends integrator1

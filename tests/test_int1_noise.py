@@ -69,6 +69,7 @@ OTA_THERMAL = "n.xota.xm1.nsg13_lv_pmos_idid"
 OTA_FLICKER = "n.xota.xm1.nsg13_lv_pmos_flicker"
 OTA_GATE = "n.xota.xm1.nsg13_lv_pmos_igs"
 SWITCH_JUNCTION = "n.xtgp.nsg13_lv_nmos_ibs"
+CHOPPER_THERMAL = "n.xchop.xis1.nsg13_lv_nmos_idid"
 
 
 def test_known_totals(tmp_path):
@@ -89,6 +90,16 @@ def test_doubled_ota_noise_moves_its_share(tmp_path):
     double = int1_noise.estimate(write_case(tmp_path / "double", [(SWITCH, 120e-6)],
                                             [(OTA_THERMAL, 320e-6)], [(OTA_FLICKER, 1e-9)]), 27)
     assert double["ota_noise_uv"] == pytest.approx(2 * base["ota_noise_uv"], rel=1e-4)
+
+
+def test_chopper_parts_count_with_the_ota(tmp_path):
+    print("adding 120 uV of input-quad switch noise in phase 2")
+    case = write_case(tmp_path, [(SWITCH, 120e-6)], [(OTA_THERMAL, 160e-6), (CHOPPER_THERMAL, 120e-6)],
+                      [(OTA_FLICKER, 40e-6)])
+    figures = int1_noise.estimate(case, 27)
+    assert figures["ota_noise_uv"] == pytest.approx(math.sqrt((160 ** 2 + 120 ** 2) / 32 + 40 ** 2), rel=1e-6)
+    assert figures["ktc_noise_uv"] == pytest.approx(120 / math.sqrt(32), rel=1e-6)
+    assert figures["chopper_noise_uv"] == pytest.approx(120 / math.sqrt(32), rel=1e-6)
 
 
 def test_leakage_parts_left_out(tmp_path):

@@ -41,10 +41,16 @@ xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi
 rinp inp_s inp 100
 rinn inn_s inn 100
 
+* hold the chopper straight
+* The fit has one offset term, so the chopper stays in one state as it does
+* with chop_en low.
+vchop chop_s 0 0
+rchop chop_s chop 2k
+
 * both integrators and the flash
 xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7
-+ ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
++ chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n bin0 bin1 bin2 bin3
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
 xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1

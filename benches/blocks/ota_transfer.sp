@@ -3,6 +3,8 @@ OTA open-loop transfer
 * switched-capacitor CMFB frozen in phase 1 and the control held through
 * 1 GOhm at the level that centres the output common mode. The driver takes
 * the gain at each output level and the clipping range from the DC sweep.
+* OTA1 sits between its choppers held straight, so that its offset is read
+* through the switches of the integrator.
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
@@ -16,7 +18,14 @@ vin1 d1 0 0
 ein1p inp1 vcmi1 d1 0 0.5
 ein1n inn1 vcmi1 d1 0 -0.5
 vcmi1 vcmi1 0 0.3
-xota1 inp1 inn1 o1p o1n cmfb1 vbcm1 ib1 vdd 0 ota
+xchop1 inn1 inp1 a1p a1n ao1p ao1n o1p o1n 0 0 0 vdd vdd 0 chopper
+* start the chopper's logic in its held-straight state, which spares the
+* operating point the source stepping that its latches otherwise cost
+.nodeset v(xchop1.chopb)={vdd} v(xchop1.held)=0 v(xchop1.heldb)={vdd} v(xchop1.heldf)=0 v(xchop1.state)=0
+.nodeset v(xchop1.stateb)={vdd} v(xchop1.statef)=0 v(xchop1.ss)={vdd} v(xchop1.csb)=0 v(xchop1.cs)={vdd}
+.nodeset v(xchop1.sx)=0 v(xchop1.cxb)={vdd} v(xchop1.cx)=0 v(xchop1.opens)={vdd} v(xchop1.opensb)=0
+.nodeset v(xchop1.takes)=0 v(xchop1.takesb)={vdd} v(xchop1.phi2b_local)={vdd} v(xchop1.phi2db_local)=0
+xota1 a1p a1n ao1p ao1n cmfb1 vbcm1 ib1 vdd 0 ota1
 xcmfb1 o1p o1n cmfb1 vcm vbcm1 vdd 0 0 vdd vdd 0 cmfb
 vcf1 hold1 0 dc 0.4
 rcf1 hold1 cmfb1 1g
@@ -85,6 +94,13 @@ repeat 30
 end
 echo "offset1_v = $amid1"
 echo "offset2_v = $amid2"
+
+* take the capacitance of one OTA1 input at 1 MHz, differential drive at the offset
+alter vin1 ac = 1
+ac lin 1 1e6 1e6
+let ota1_input_f = abs(imag(i(ein1p)))/(2*pi*1e6*0.5)
+print ota1_input_f
+alter vin1 ac = 0
 
 * sweep each input 2 mV either side of its offset
 let start = $amid1 - 2e-3
