@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
 from model import blocks, spectrum  # noqa: E402
-from model.modulator import Parameters  # noqa: E402
+from model.modulator import Parameters, simulate  # noqa: E402
 
 TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ss_cold": -40.0, "ff_cold": -40.0}
 
@@ -34,6 +34,19 @@ def load(corner, folder):
     return Parameters.from_blocks(record, TEMPERATURES[corner], corner)
 
 
+def sample_elements(run):
+    """Element capacitances of the mismatch sample whose elements spread the most."""
+    found = {}
+    for path in sorted((Path(run) / "spec" / "model").glob("tt_sample_*/blocks/blocks.json")):
+        elements = json.loads(path.read_text())["elements"]
+        units = np.add(elements["p_f"], elements["n_f"])
+        found[path.parts[-3]] = (float(np.std(units / units.mean())), elements)
+    if not found:
+        raise SystemExit(f"plots: no mismatch sample's block record in {run}")
+    name = max(found, key=lambda key: found[key][0])
+    return name, found[name][1]
+
+
 def worst_tone(parameters):
     """Tone and draw with the lowest SNDR, as the model bench reports it at a corner."""
     worst = None
@@ -43,8 +56,38 @@ def worst_tone(parameters):
             bin_number = spectrum.coherent_bin(frequency, model_bench.LENGTH)
             sndr, record = model_bench.tone_sndr(parameters, bin_number, errors)
             if worst is None or sndr < worst[0]:
-                worst = (sndr, bin_number, record)
+                worst = (sndr, bin_number, record, errors)
     return worst
+
+
+def amplitude_plot(corner, record, errors, sample, path):
+    """Model SNDR against input amplitude, rotation on and frozen, on a mismatch sample's elements."""
+    name, elements = sample
+    record = dict(record, elements=elements)
+    parameters = Parameters.from_blocks(record, TEMPERATURES[corner], corner)
+    bin_number = spectrum.coherent_bin(model_bench.TONES_HZ[0], model_bench.LENGTH)
+    amplitudes = np.arange(-60, 0, 3.0).tolist() + [-1.0]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for label, frozen in (("rotating", None), ("frozen at 0", 0)):
+        sndrs = []
+        for dbfs in amplitudes:
+            inputs = np.concatenate([np.zeros(model_bench.WARM_UP),
+                                     spectrum.tone(0.8 * 10 ** (dbfs / 20), bin_number, model_bench.LENGTH)])
+            run = simulate(parameters, inputs, errors, frozen=frozen, seed=bin_number)
+            sndrs.append(spectrum.sndr_db(run.levels_v[model_bench.WARM_UP:], bin_number))
+        print(f"{label}: SNDR {sndrs[0]:.1f} dB at {amplitudes[0]:.0f} dBFS, {max(sndrs):.1f} dB at best, "
+              f"{sndrs[-1]:.1f} dB at -1 dBFS", flush=True)
+        axes.plot(amplitudes, sndrs, marker=".", linewidth=0.8, label=f"{label}, peak {max(sndrs):.1f} dB")
+    axes.axhline(70, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input amplitude (dBFS)")
+    axes.set_ylabel("SNDR in 125 kHz (dB)")
+    axes.set_title(f"Model SNDR at {corner}, {bin_number * spectrum.CLOCK_HZ / model_bench.LENGTH / 1e3:.1f} kHz, "
+                   f"elements of {name.replace('_', ' ')} (estimate)", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def spectrum_plot(corner, sndr, bin_number, record, path):
@@ -117,18 +160,21 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: python3 doc/plots.py build/signoff/modulator")
     folders = block_folders(sys.argv[1])
+    sample = sample_elements(sys.argv[1])
     worst = None
     for corner, folder in folders.items():
         parameters = load(corner, folder)
-        sndr, bin_number, record = worst_tone(parameters)
+        sndr, bin_number, record, errors = worst_tone(parameters)
         print(f"{corner}: worst SNDR {sndr:.2f} dB at bin {bin_number}", flush=True)
         if worst is None or sndr < worst[0]:
-            worst = (sndr, corner, parameters, bin_number, record)
-    sndr, corner, parameters, bin_number, record = worst
+            worst = (sndr, corner, parameters, bin_number, record, errors)
+    sndr, corner, parameters, bin_number, record, errors = worst
     spectrum_plot(corner, sndr, bin_number, record, ROOT / "doc" / "spectrum.png")
     mismatch_plot(corner, parameters, ROOT / "doc" / "mismatch.png")
     settling_plot(folders, ROOT / "doc" / "settling.png")
-    print("wrote doc/spectrum.png, doc/mismatch.png and doc/settling.png")
+    block_record = json.loads((folders[corner] / "blocks.json").read_text())
+    amplitude_plot(corner, block_record, errors, sample, ROOT / "doc" / "amplitude.png")
+    print("wrote doc/spectrum.png, doc/mismatch.png, doc/settling.png and doc/amplitude.png")
 
 
 if __name__ == "__main__":

@@ -254,6 +254,20 @@ def ota_transfer(table):
     return {"levels_v": list(levels), "gains": list(gains), "clip_v": [low, high]}
 
 
+def ota1_input(log):
+    """OTA1's input offset at its zero crossing and the capacitance of one input, chopper included."""
+    values = {}
+    for name in ("offset1_v", "ota1_input_f"):
+        found = re.findall(rf"(?m)^{name} = (\S+)", log)
+        if len(found) != 1:
+            raise BlockError(f"ota_transfer printed {len(found)} values of {name}, expected one")
+        values[name] = float(found[0])
+    if not 0 < values["ota1_input_f"] < 10e-12 or not abs(values["offset1_v"]) < 9.9e-3:
+        raise BlockError(f"ota_transfer gave an input capacitance of {values['ota1_input_f']:.3g} F and an "
+                         f"offset of {values['offset1_v']:.3g} V, outside the bisection and a gate's range")
+    return {"offset_v": values["offset1_v"], "input_f": values["ota1_input_f"]}
+
+
 # Flash trip points
 
 def trip_schedule(targets):
@@ -443,8 +457,8 @@ def measure(header, netlist, folder):
     table = read_columns(folder / "loop_filter" / "integrators.txt", 4)
     loop = loop_parameters(table, schedule, capacitances)
 
-    run_deck(DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist)
-    ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2))
+    log = run_deck(DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist)
+    ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) | ota1_input(log)
     ota2 = ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
     trips = trip_search(folder / "flash_trip", header, netlist, loop)

@@ -15,11 +15,12 @@ CLOCK_HZ = 8e6
 PHASE2_S = 60e-9
 ELEMENTS = 8
 LEVEL_STEP_V = 0.1
+VIRTUAL_GROUND_WIRING_F = 20e-15
 REQUIRED = {
     "elements": ["p_f", "n_f", "baseline_p_f", "baseline_n_f"],
     "loop": ["input_gain", "offset1_v", "element_plus_v", "element_minus_v", "interstage_gain", "offset2_v",
              "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
-    "ota1": ["levels_v", "gains", "clip_v"],
+    "ota1": ["levels_v", "gains", "clip_v", "offset_v", "input_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k"],
 }
@@ -81,6 +82,9 @@ class Parameters:
     ktc_noise_v: float
     ota_white_v: float
     ota_flicker_k: float
+    ota_offset_v: float
+    chop_step_gain: float
+    chop: bool = True
     label: str = ""
     notes: list = field(default_factory=list)
 
@@ -113,6 +117,15 @@ class Parameters:
             raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
         dac2_ratio = sum(loop["dac2_weights_v"]) / 0.8
 
+        # I1 steps by (1 + Cp/CI1) times a change of the OTA's offset while CI1 keeps its charge,
+        # Cp being the OTA input with its chopper and the route, and CI1 the input capacitance
+        # over the fitted input gain
+        integrating_f = input_f / loop["input_gain"]
+        parasitic_f = blocks["ota1"]["input_f"] + VIRTUAL_GROUND_WIRING_F
+        if not integrating_f > 0 or not parasitic_f > 0:
+            raise ModelError(f"no integrating capacitance ({integrating_f:.3g} F) or virtual-ground "
+                             f"parasitic ({parasitic_f:.3g} F) to scale the chopper step")
+
         def integrator(ota, ratio, tau, slew):
             return Integrator(ratio, ota["levels_v"], ota["gains"], tuple(ota["clip_v"]), tau, slew)
 
@@ -125,7 +138,8 @@ class Parameters:
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
             ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=math.sqrt(ota_white_variance),
-            ota_flicker_k=flicker_k, label=label)
+            ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["offset_v"]),
+            chop_step_gain=1 + parasitic_f / integrating_f, label=label)
 
     @property
     def white_noise_v(self):
@@ -133,8 +147,8 @@ class Parameters:
         return math.hypot(self.ktc_noise_v, self.ota_white_v)
 
     def input_noise(self, clocks, seed):
-        """Input-referred noise of one record: white from one seed, 1/f from the next."""
-        return white(self.white_noise_v, clocks, seed) + flicker(self.ota_flicker_k, clocks, seed + 1, CLOCK_HZ)
+        """Input-referred white noise of one record from one seed, and the OTA's 1/f noise from the next."""
+        return white(self.white_noise_v, clocks, seed), flicker(self.ota_flicker_k, clocks, seed + 1, CLOCK_HZ)
 
 
 @dataclass
@@ -150,26 +164,56 @@ class Record:
         return LEVEL_STEP_V * (self.codes - 7.5)
 
 
+def chop_states(first_clock, clocks, enabled=True):
+    """Chopper sign of each clock: +1 with the quads straight, as the block runs hold them, -1 crossed.
+
+    chop is cleared through reset and follows the pointer's release, low in clocks 1 and 2
+    and (n - 2) mod 2 from clock 3 on, while enabled. The chopper takes it in the gap
+    after phase 2, so clock n runs in the state of chop of clock n - 1.
+    """
+    numbers = np.arange(first_clock, first_clock + clocks)
+    if not enabled:
+        return np.ones(clocks)
+    return np.where((numbers <= 3) | (numbers % 2 == 1), 1.0, -1.0)
+
+
 def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
-             start=(0.0, 0.0), first_clock=1, noise_v=None):
+             start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None):
     """Run the difference equations for one input sample a clock.
 
     Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
     through the pointer of clock n and to DAC2, and integrates the input that
-    DAC1 sampled in its phase 1. The input noise is drawn from seed, or taken
-    from noise_v (one value a clock) where the caller draws it over a longer span.
+    DAC1 sampled in its phase 1. The white input noise and the OTA's 1/f noise
+    are drawn from seed, or taken from noise_v and ota_v (one value a clock)
+    where the caller draws them over a longer span.
+
+    The OTA's offset and 1/f noise reach the differential virtual ground with
+    the chopper's sign. They enter the integration as an input would, and
+    every change of them steps I1 by chop_step_gain times the change at the
+    toggle, in the gap before phase 1, so before Ca2 samples I1. The block runs
+    hold the chopper straight, so their fitted offsets already hold the
+    straight state.
     """
     clocks = len(inputs_v)
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
     pointers = release_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
-    if noise_v is not None:
-        if len(noise_v) != clocks:
-            raise ModelError(f"{len(noise_v)} noise values for {clocks} clocks")
+    given = [values is not None for values in (noise_v, ota_v)]
+    if any(given) and not all(given):
+        raise ModelError("noise_v and ota_v must be given together")
+    if all(given):
+        if len(noise_v) != clocks or len(ota_v) != clocks:
+            raise ModelError(f"{len(noise_v)} white and {len(ota_v)} OTA noise values for {clocks} clocks")
     elif noise:
-        noise_v = parameters.input_noise(clocks, seed)
+        noise_v, ota_v = parameters.input_noise(clocks, seed)
     else:
-        noise_v = np.zeros(clocks)
+        noise_v, ota_v = np.zeros(clocks), np.zeros(clocks)
+
+    # differential virtual-ground offset of every clock and of the clock before the first
+    signs = chop_states(first_clock - 1, clocks + 1, parameters.chop if chop is None else chop)
+    ota = parameters.ota_offset_v + np.asarray(ota_v, dtype=float)
+    ground = -signs * np.concatenate([ota[:1], ota])
+    straight = -parameters.ota_offset_v
 
     # DAC1 level and element error of every code at every pointer, DAC2 level of every code
     plus, minus = parameters.element_plus_v, parameters.element_minus_v
@@ -189,7 +233,8 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
             for code in range(16)]
 
     # clock by clock
-    inputs = (np.asarray(inputs_v, dtype=float) + noise_v).tolist()
+    inputs = (np.asarray(inputs_v, dtype=float) + noise_v + ground[1:] - straight).tolist()
+    toggles = (parameters.chop_step_gain * np.diff(ground)).tolist()
     gain1, gain2 = parameters.input_gain, parameters.interstage_gain
     offset1, offset2 = parameters.offset1_v, parameters.offset2_v
     first, second = start
@@ -200,6 +245,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     for clock in range(clocks):
         code = bisect.bisect_left(trips, second)
         pointer = pointers[clock]
+        first += toggles[clock]
         target1 = first + gain1 * inputs[clock] + offset1 - dac1[code][pointer]
         target2 = second + gain2 * first + offset2 - dac2[code]
         first = parameters.first.settle(first, target1)

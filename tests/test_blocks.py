@@ -238,3 +238,22 @@ def test_search_rounds_aim_past_the_bench_errors(tmp_path, monkeypatch):
     assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
     assert planned["rounds"] <= 4
     print(f"{planned['rounds']} rounds")
+
+
+def test_ota1_input_read_from_the_transfer_log():
+    log = "offset1_v = -1.25e-03\noffset2_v = 4.0e-04\nota1_input_f = 2.94e-13\n"
+    found = blocks.ota1_input(log)
+    print(f"OTA1 offset {found['offset_v']} V, input {found['input_f']} F")
+    assert found == {"offset_v": -1.25e-3, "input_f": 2.94e-13}
+
+
+@pytest.mark.parametrize("log", [
+    "offset1_v = 1e-3\n",
+    "offset1_v = 1e-3\nota1_input_f = 3e-13\nota1_input_f = 3e-13\n",
+    "offset1_v = 1e-3\nota1_input_f = nan\n",
+    "offset1_v = 0.00999\nota1_input_f = 3e-13\n",
+    "offset1_v = garbled\nota1_input_f = 3e-13\n",
+])
+def test_missing_or_garbled_ota1_input_fails(log):
+    with pytest.raises((blocks.BlockError, ValueError)):
+        blocks.ota1_input(log)

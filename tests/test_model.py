@@ -13,18 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, spectrum  # noqa: E402
-from model.modulator import Integrator, ModelError, Parameters, simulate  # noqa: E402
+from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate  # noqa: E402
 
 LENGTH = 65536
 
 
-def ideal_parameters(element_errors=None):
-    """The plan's coefficients with equal elements, infinite gain and no noise."""
+def ideal_parameters(element_errors=None, offset_v=0.0, step_gain=1.0, flicker_k=0.0):
+    """The plan's coefficients with equal elements, infinite gain and no noise unless given."""
     perfect = Integrator(0.0, [-1.0, 1.0], [1e12, 1e12], (-10.0, 10.0), 1e-12, 1e12)
     elements = 0.02 * (1 + np.asarray(element_errors if element_errors is not None else np.zeros(8)))
     return Parameters(0.2, -0.01, list(elements), list(elements), 1.25, 0.375,
                       [0.05 * 2 ** bit for bit in range(4)], [(k - 7) * 0.025 for k in range(15)],
-                      perfect, perfect, 0.0, 0.0, 0.0)
+                      perfect, perfect, 0.0, 0.0, flicker_k, offset_v, step_gain)
 
 
 def block_record():
@@ -33,7 +33,8 @@ def block_record():
         "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_plus_v": 0.02, "element_minus_v": 0.02,
                  "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
                  "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},
-        "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
+        "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7],
+                 "offset_v": 1e-3, "input_f": 280e-15},
         "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
         "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0},
@@ -93,7 +94,11 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
     assert parameters.ota_white_v == pytest.approx(30e-6 * np.sqrt(32), rel=1e-6)
     assert parameters.white_noise_v == pytest.approx(np.hypot(ktc, 30e-6 * np.sqrt(32)), rel=1e-6)
     assert parameters.ota_flicker_k == 1.6e-10
-    for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f")):
+    # CI1 = 0.5 pF / 0.2 and Cp = 280 fF of OTA input and 20 fF of route
+    assert parameters.chop_step_gain == pytest.approx(1 + 0.3e-12 / 2.5e-12, rel=1e-9)
+    assert parameters.ota_offset_v == 1e-3
+    for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f"),
+                        ("ota1", "offset_v"), ("ota1", "input_f")):
         record = block_record()
         del record[group][name]
         with pytest.raises(ModelError, match=name):
@@ -196,3 +201,51 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 if __name__ == "__main__":
     raise SystemExit(pytest.main([__file__, "-s", "-v"]))
+
+
+def test_chop_states_follow_the_release_sequence():
+    assert chop_states(1, 6).tolist() == [1.0, 1.0, 1.0, -1.0, 1.0, -1.0]
+    assert chop_states(0, 2).tolist() == [1.0, 1.0]
+    assert chop_states(24, 3).tolist() == [-1.0, 1.0, -1.0]
+    assert chop_states(1, 3, enabled=False).tolist() == [1.0, 1.0, 1.0]
+
+
+def test_chopping_removes_the_ota_offset_from_the_mean():
+    # The block runs hold the chopper straight, so their offsets hold the straight
+    # state's -Vos. Chopping averages the virtual ground to zero, which moves the
+    # mean by +Vos input-referred.
+    means = {}
+    for offset in (4e-3, -2e-3):
+        for chop in (True, False):
+            record = simulate(ideal_parameters(offset_v=offset, step_gain=1.12), np.full(4096, 0.175), noise=False,
+                              chop=chop)
+            means[offset, chop] = float(np.mean(record.levels_v[64:]))
+        shift = means[offset, True] - means[offset, False]
+        print(f"offset {offset * 1e3:+.1f} mV: mean moves by {shift * 1e3:+.3f} mV with the chopper on")
+        assert shift == pytest.approx(offset, rel=0.1)
+
+
+def test_chopping_moves_ota_flicker_out_of_band():
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    inputs = spectrum.tone(0.5, bin_number, LENGTH)
+    sndr = {}
+    for chop in (False, True):
+        record = simulate(ideal_parameters(offset_v=1e-3, step_gain=1.12, flicker_k=1e-8), inputs, seed=5, chop=chop)
+        sndr[chop] = spectrum.sndr_db(record.levels_v, bin_number)
+        print(f"chopper {'on' if chop else 'off'}: SNDR {sndr[chop]:.2f} dB with 1/f noise of 1e-8 V^2")
+    assert sndr[True] > sndr[False] + 10
+
+
+def test_noise_sequences_must_come_together():
+    with pytest.raises(ModelError, match="together"):
+        simulate(ideal_parameters(), np.zeros(16), noise_v=np.zeros(16))
+    with pytest.raises(ModelError, match="16 clocks"):
+        simulate(ideal_parameters(), np.zeros(16), noise_v=np.zeros(15), ota_v=np.zeros(16))
+
+
+def test_chop_states_match_the_logic_model():
+    from model.allocation import chop_sequence
+    # the chopper runs clock n in the state that chop had in clock n - 1
+    logic = np.array([0] + chop_sequence(40)[:-1])
+    print(f"chopper state of clocks 1 to 8: {logic[:8].tolist()}")
+    assert chop_states(1, 40).tolist() == np.where(logic == 0, 1.0, -1.0).tolist()

@@ -40,13 +40,14 @@ def test_flicker_runs_on_across_the_records_and_their_gaps():
     slow = noise.flicker(parameters.ota_flicker_k, span, 6, CLOCK_HZ, lowest_hz=1.0)
     print(f"{len(records)} records of {bench.RECORD_CLOCKS} clocks, {bench.RECORD_GAP_CLOCKS} clocks apart")
     assert len(records) == 8
-    for position, record in enumerate(records):
+    for position, (white, drift) in enumerate(records):
         begin = position * (bench.RECORD_CLOCKS + bench.RECORD_GAP_CLOCKS)
-        assert np.array_equal(record, slow[begin: begin + bench.RECORD_CLOCKS])
+        assert np.array_equal(drift, slow[begin: begin + bench.RECORD_CLOCKS])
+        assert not white.any()
 
     # a second device draws other noise
     other = bench.test_noise(parameters, 7)
-    assert not np.array_equal(other[0], records[0])
+    assert not np.array_equal(other[0][1], records[0][1])
 
 
 def test_a_refused_set_leaves_no_figure(tmp_path, monkeypatch, capsys):
@@ -62,3 +63,22 @@ def test_a_refused_set_leaves_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "RECORD_INPUT_V", 0.05)
     assert bench.element_recovery(parameters, tmp_path / "zero") is None
     assert "refused for 2 of 2 sets" in capsys.readouterr().out
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    # a short run of the whole bench on an ideal loop with a chopped OTA offset
+    parameters = ideal_parameters(np.linspace(-0.002, 0.002, 8), offset_v=1e-3, step_gain=1.12)
+    monkeypatch.setattr(bench.corner, "parameters", lambda folder: parameters)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
+                        ("TRIP_DRAWS", 1)):
+        monkeypatch.setattr(bench, name, value)
+    bench.main()
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
+    print(f"figures: {figures}")
+    for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "sndr_unchopped_db", "sndr_3mv_db",
+                 "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct"):
+        assert name in figures, name
+        float(figures[name])
