@@ -220,8 +220,8 @@ With every part of the specification built, the circuit, its benches, the model,
    * - R21
      - OTA1 noise is three times its budget and mostly flicker.
      - serious
-     - The chopped first integrator and the OTA1 redesign.
-     - Not built yet: the next step of the design. The calibration row stays pending with the figure of the unchopped OTA.
+     - OTA1 is chopped at 4 MHz (``cells/chopper.spice``), and the model multiplies its offset and 1/f noise by the chopper state. OTA1 is its own cell (``cells/ota1.spice``) with long sinks that carry less gm than the input pair, long CMFB control devices at about 10 uA, 15 uA loads and a 1.25 pF load, which takes its white part from 38.8 to 27.2 uV at tt before the chopper's own 16 uV.
+     - ``int1_noise`` and ``model`` at every corner in the clean-clone run of COMMIT, where calibration is met at every corner with the chopper on and missed with it off (both printed), and ``tests/test_model.py`` (the chopped offset leaves the mean, chopped 1/f noise leaves the band).
    * - R22
      - The element test took its records at +0.15 V, the code 9 level, where the loop's limit cycles set the conditioning, and the three injected sets shared one noise draw per position.
      - serious
@@ -230,8 +230,8 @@ With every part of the specification built, the circuit, its benches, the model,
    * - R23
      - OTA1's PMOS cascode leaves saturation at the -3 dBFS swing end at ss_hot.
      - serious
-     - The OTA1 redesign with a row on the swing-end gain.
-     - Not built yet: the next step of the design.
+     - The OTA1 redesign mirrors its loads from a reference at 1.25 uA a finger and runs 15 uA in the cascodes, which leaves the PMOS cascode 27 mV in saturation at the 0.725 V swing end at ss_hot. The ota1_swing_gain row of the project's own configuration binds the worse swing-end gain of ota1_loop to 55 dB at every corner.
+     - ``ota1_loop`` at every corner in the clean-clone run of COMMIT (ota1_swing_gain), with the chopper held straight in its networks.
    * - R24
      - The loop-filter block run never bounded its fit residuals and loaded I2 with 75 fF instead of the flash.
      - moderate
@@ -267,3 +267,13 @@ With every part of the specification built, the circuit, its benches, the model,
      - serious
      - The whole-circuit transients run with the d_cosim delay at 10 ns and xtrtol 7. A run that stops on "timestep too small" at that setting, as one of the nine did in the clean-clone run of 35991a1, is run again at trtol 1 by the bench command, and every record check holds at 0 at every corner and sample either way.
      - The code_dc, pointer_dc and elements_dc rows at every corner, the same checks in the four samples' logs, pointer_sine and elements_sine, and the README's cost table.
+   * - R31
+     - The chopped offset reaches I1 directly, as a step of 2 (1 + Cp/CI1) Vos at each toggle.
+     - serious
+     - The model applies OTA1's offset and 1/f noise with the chopper's sign at the input of the integration and as the I1 step at each toggle, scaled by 1 + Cp/CI1 with Cp the OTA input with its chopper (an AC run of ``ota_transfer``) and the route. The offset comes from ota_transfer's zero crossing, and loop_filter holds the chopper straight. The model bench checks I2 and the SNDR at -3 dBFS with the offset at three times the ota1_offset bound (4.5 mV).
+     - ``model`` at every corner (overload_margin_mv and offset_sndr_db, reported), the ota1_offset row (sigma of 20 samples at tt), ``tests/test_model.py`` and ``tests/test_blocks.py`` (the OTA1 input record).
+   * - R32
+     - The toggle instant did not match its source.
+     - moderate
+     - chop leaves the logic with the pointer and the flow bounds its output delay to 15 ns. The chopper takes it through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so the quads change state before the next phase 1, when the virtual grounds are settled, and I1 settles in phase 1 before Ca2 samples it. A toggle 10 ns after the phase 1 rise had left 1.9 to 6.0 mV of offset, as the failure notes record.
+     - ``flow`` (chop's arrival), ``logic`` (chop in every vector and after reset), the whole-circuit benches with chop_en high, and a scratch transient of both integrators with one mismatch sample (-0.002 mV at tt, -0.009 mV at ss_hot).

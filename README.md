@@ -7,14 +7,14 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
 ## Block diagram
 
 ```
- inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
-          |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
+          |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
 ```
 
 Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2, a2 = 1.25, b2 = 0.5 and a quantizer gain of 4, the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V.
@@ -121,7 +121,9 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 
 | Block | File | Contents | MOSFETs |
 |---|---|---|---|
-| ota | `cells/ota.spice` | folded cascode with a PMOS input pair, regulated NMOS cascodes, PMOS cascode loads, split NMOS sinks of which one part takes the CMFB control, internal biases mirrored from `ib` | 24 |
+| ota1 | `cells/ota1.spice` | OTA1: folded cascode with a PMOS input pair, long NMOS sinks with less gm than the pair, long CMFB control devices carrying about 10 uA, regulated NMOS cascodes, 15 uA PMOS cascode loads, internal biases mirrored from `ib` | 24 |
+| chopper | `cells/chopper.spice` | OTA1's input quad (NMOS) and output quad (transmission gates), their break-before-make enables, and the master and slave latches that take chop in the gap after phase 2 | 65 |
+| ota | `cells/ota.spice` | OTA2: folded cascode with a PMOS input pair, regulated NMOS cascodes, PMOS cascode loads, split NMOS sinks of which one part takes the CMFB control | 24 |
 | cmfb | `cells/cmfb.spice` | switched-capacitor CMFB, two 50 fF sense and two 50 fF refresh capacitors, eight switches | 12 |
 | bias | `cells/bias.spice` | mirrors of the 10 uA bench current to 30 uA (OTA1) and 20 uA (OTA2) | 3 |
 | dac1 | `cells/dac1.spice`, drawn by `layout/dac1.py` | 16 unit and 2 half-unit capacitors with their input, reference, zero and top-plate switches | 106 |
@@ -132,9 +134,9 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
-| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze and ptr_set through two-flop synchronisers | logic |
+| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze, chop_en and ptr_set through two-flop synchronisers, chop | logic |
 
-OTA1's output capacitors (0.25 pF per output) are set at the first integrator's level rather than in the shared ota cell, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 783 MOSFETs, 334 of them in the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 848 MOSFETs, 334 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
@@ -146,6 +148,7 @@ OTA1's output capacitors (0.25 pF per output) are set at the first integrator's 
 | phi1_in, phi1d_in, phi2_in, phi2d_in | in | non-overlapping phases at 8 MHz |
 | rst_n | in | active-low reset of the pointer, asserted at once and released through a synchroniser |
 | freeze, ptr_set2..0 | in | test mode: freeze high loads ptr_set into the pointer and holds it, two clocks after the change |
+| chop_en | in | high: OTA1 is chopped, the chopper changes state in every clock; low: the chopper stays straight. Passes a two-flop synchroniser |
 | code3..0 | out | output code |
 | ptr2..0 | out | element pointer |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -160,6 +163,10 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 |---|---|---|---|---|---|
 | pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
 | pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
+| chop, chop_en held high through reset | 0 | 0 | 1 | 0 | (n - 2) mod 2 |
+| chopper state (1 crossed), chop_en held high through reset | 0 | 0 | 0 | 1 | (n - 3) mod 2 for n >= 4 |
+
+chop leaves the logic with the pointer, at most 15 ns after the phase 1 rise (the flow's bound on its output delay). The chopper takes it through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so its quads change state in the gap before the next phase 1, about 1 ns after phase 2 falls, and clock n runs in the state of chop of clock n - 1. At that instant the virtual grounds are settled from the integration. I1 then steps by about 2 (1 + Cp/CI1) times OTA1's offset and settles again in phase 1 before Ca2 samples it. The quads' enables break before they make. chop_en low holds chop, and so the chopper, in the straight state.
 
 ## Layout
 

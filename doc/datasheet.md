@@ -1,20 +1,20 @@
 # 4-bit second-order delta-sigma modulator, IHP SG13G2
 
-The modulator converts a differential input of +-0.8 V around 0.6 V into a 4-bit code at 8 MHz for a 125 kHz signal band (OSR 32). It is a fully differential, second-order switched-capacitor loop with a 15-comparator flash quantizer. The first integrator's sampling capacitor is its feedback DAC, eight three-level elements of 62.5 fF per side whose assignment rotates by one position every clock (dynamic barrel shifting), so the element mismatch error is moved out of the band. A test mode freezes the rotation so that a tester can measure the eight elements. The IP runs from 1.08 to 1.32 V between -40 and 125 C.
+The modulator converts a differential input of +-0.8 V around 0.6 V into a 4-bit code at 8 MHz for a 125 kHz signal band (OSR 32). It is a fully differential, second-order switched-capacitor loop with a 15-comparator flash quantizer. The first integrator's sampling capacitor is its feedback DAC, eight three-level elements of 62.5 fF per side whose assignment rotates by one position every clock (dynamic barrel shifting), so the element mismatch error is moved out of the band. The first integrator's OTA is chopped at half the clock rate, which moves its offset and 1/f noise to 4 MHz. A test mode freezes the rotation so that a tester can measure the eight elements. The IP runs from 1.08 to 1.32 V between -40 and 125 C.
 
 You integrate the IP as `levels/modulator_core.spice` with the leaf cells under `cells/`, the allocation logic `rtl/allocation.sv`, and the drawn DAC1 (`layout/dac1.py`). The code stream is decimated outside the IP.
 
 ## Block diagram
 
 ```
- inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[OTA1 + SC CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog) <---------------------------------- rppd ladder: therm[14:0]
-          |                     pointer with reset synchroniser, freeze, ptr_set, code[3:0], ptr[2:0]
+          |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
 ```
 
 The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V. The signal transfer function is z^-2 and the noise transfer function (1 - z^-1)^2.
@@ -29,7 +29,8 @@ DAC1's elements are the input sampling capacitors, so at every phase 1 rise the 
 | vrefp, vrefn | analog in | references, 1.0 V and 0.2 V, each from a source of at most 10 Ohm |
 | ibias | analog in | bias current, 10 uA into the pin |
 | phi1_in, phi1d_in, phi2_in, phi2d_in | clock in | four non-overlapping phases at 8 MHz (see Timing) |
-| rst_n | digital in | active-low reset of the element pointer |
+| rst_n | digital in | active-low reset of the element pointer and of chop |
+| chop_en | digital in | high for normal operation: OTA1 is chopped. Low holds the chopper straight, for characterisation. Passes a two-flop synchroniser |
 | code3..code0 | digital out | output code, valid from 30 ns after each phase 1 rise to the next rise |
 | ptr2..ptr0 | digital out | element pointer of the current clock |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -47,11 +48,12 @@ The phases come from the host with 0.2 ns edges. Phase 1 and phase 1d rise toget
 
 | Event (ns from the phase 1 rise) | Action |
 |---|---|
-| 0 | the comparators decide on I2, the pointer register advances |
+| 0 | the comparators decide on I2, the pointer register advances and chop toggles |
 | 0 to 8 | the StrongARM latches decide, the SR latches update therm[14:0] |
 | 8 to 30 | the logic settles the DAC controls and code[3:0] |
 | 0 to 60 | DAC1 and Ca2 sample, the half element and DAC2 reset |
-| 62.5 to 122.5 | both integrators integrate |
+| 62.5 to 122.5 | both integrators integrate, the chopper's master latch takes chop |
+| 122.5 to 123.5 | the chopper's quads change state (phase 2 low, phase 2d high), before the next phase 1 |
 
 Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
 

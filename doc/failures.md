@@ -148,3 +148,39 @@ The int1_noise band run integrates the phase 2 network's noise from 1 Hz. Below 
 ## Whole-circuit record lines not shown
 
 ngspice prints a vector in an `echo` line with its quotes, so a filter on lines that begin with "clock codes" found none, and the DC bench never showed its clock codes and pointers. The shared transistor-run step strips the quotes before it matches.
+
+## Chopper toggled while the virtual grounds recovered
+
+The first chopper took chop straight from the logic, so its quads toggled 10 ns after the phase 1 rise in the whole-circuit transient (the d_cosim delay) and about 1 ns after it in silicon. A transient of both integrators with every element at zero and one mismatch sample (scratch decks, schematic DAC1) left a residual offset of 1.86 mV at tt and 5.97 mV at ss_hot, against 0.2 to 0.7 mV planned, and the same offset appeared without mismatch. Each toggle moves the OTA input capacitance from one virtual ground to the other, and 10 ns after the rise the virtual grounds still recover from the kick of Ca2 and the top-plate switches, so part of that kick is left on CI1 with the same sign at every clock. The chopper now takes chop through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so the quads toggle in the gap before phase 1, where the virtual grounds are settled from the integration. The same decks then gave -0.002 mV at tt and -0.009 mV at ss_hot, and I1 stepped by 0.59 mV and 0.46 mV at each toggle.
+
+## Chopper latch toggled every other clock
+
+The first latched chopper opened its slave whenever both phases were low and cleared its master while chop was low, so that a static bench had one operating point. The clear took the master low as soon as chop fell in phase 1, and the slave passed that in the gap after phase 1, so the quads returned to straight every other clock and the residual offset came out at -1.24 mV, the unchopped offset with its sign turned. The slave now opens only from the phase 2 fall to the phase 2d fall, which that gap does not contain.
+
+## Chopper latches slowed the static operating points
+
+With the latches in the chopper, each operating point of ota1_loop needed true gmin and source stepping (74 times in one run at tt), and the bench took about five times as long. The static benches now set the chopper's logic nodes with `.nodeset` to their held-straight levels, which removes every stepping and gives the same gains and margins.
+
+## OTA1 white noise did not fall with its load
+
+Raising OTA1's load from 0.25 to 1 pF alone took its sampled white noise only from 38.8 to 35.9 uV at ss_hot (int1_noise, schematic), and an input pair of 160 um sized for flicker raised it. The sampled noise is set mostly by the noise gain (Cs + Cp + Cin)/Cs rather than by kT/C of the load. The pair is now 70 um, the sinks are long and carry less gm than the pair, the CMFB devices carry about 10 uA instead of 23 uA, and the load is 1.25 pF, which gave 27.4 uV at ss_hot without the chopper.
+
+## OTA1 phase margin lost in the output quad
+
+With wide cascodes and a 0.5 pF, then 1 pF load, OTA1's phase margin in ota1_loop fell to 24 and then 37.6 degrees at ss_cold. The output quad's on-resistance is 8.3 kOhm at 0.6 V at ss_cold, because both devices of each gate are close to cut-off there, and it makes a pole with the OTA's output node. The cascodes are now narrow, the pair smaller and the boosters at 10 uA, which gives 68.2 degrees with the 1.25 pF load.
+
+## OTA1 headroom adjustments
+
+A 5 um PMOS cascode bias diode left the loads 14 mV below saturation at ss_hot, and a booster of 10/1 um at 5 uA put the folding node at 0.222 V, 25 to 29 mV above the sinks' saturation. The diode is 2 um wide and the boosters carry 10 uA, which leaves the PMOS cascode 27 mV and the NMOS cascode 57 mV in saturation at the -3 dBFS swing ends at ss_hot.
+
+## OTA1 offset above its row
+
+The ota1_offset row (sigma of 20 mismatch samples at tt, at most 1.5 mV) gave 1.83 mV on the first OTA1, whose sinks carried more gm than the input pair. The redesigned OTA1 gives 0.87 mV.
+
+## Model bench lost a function in an edit
+
+An edit of `benches/model.py` removed `mismatch_suppression`, and the model bench stopped with a NameError after its block runs. `tests/test_model_bench.py` now runs the bench's main on a short ideal loop and checks that it prints every figure.
+
+## Planted chopper fault too slow to run at every corner
+
+A patch that gave the output quad the crossed enables where the straight ones belong turned ota1_loop's networks into positive feedback, and ota1_pm caught it (-97.9 degrees at tt). Every operating point then needed gmin and source stepping, and the run at tt took more than 6.5 CPU minutes against about 1, so the fault would have cost about 30 CPU minutes at the four corners. The planted chopper fault is now in chop's generation (chop held when chop_en falls instead of returning low), which the logic bench catches with 187 failed checks.
