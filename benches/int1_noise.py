@@ -35,11 +35,17 @@ LEAKAGE_PART = re.compile(r"_i[gb][a-z]*$")
 DEVICE_TOTAL = re.compile(r"n(sg13_lv_[np]mos|r\d+)$")
 
 # OTA share
-# The chopper's switches sit in series with the OTA through the integrating
-# phase, so their noise counts with the OTA's and not with the sampled kT/C.
+# The chopper's straight switches sit in series with the OTA through the
+# integrating phase, so their noise counts with the OTA's and not with the
+# sampled kT/C. The crossed switches are off in the held state, and their
+# channel part is then the shot noise of their leakage current, which the
+# static network integrates on the virtual ground with no DC path, as it does
+# the gate and junction current parts, so they are left out with those.
 AMPLIFIER = ".xota."
 CHOPPER = ".xchop."
-OTA_PARTS = (AMPLIFIER, CHOPPER)
+CHOPPER_ON = (".xchop.xis", ".xchop.xos")
+CHOPPER_OFF = re.compile(r"\.xchop\.x[io]x")
+OTA_PARTS = (AMPLIFIER,) + CHOPPER_ON
 
 
 class NoiseError(Exception):
@@ -87,7 +93,7 @@ def device_parts(entries, prefix="onoise_total_"):
 def root_sum_square(parts, within=None, white_only=False):
     """Root sum square of the parts, optionally only those whose name holds one of within."""
     return math.sqrt(sum(value ** 2 for name, value in parts
-                         if not LEAKAGE_PART.search(name)
+                         if not LEAKAGE_PART.search(name) and not CHOPPER_OFF.search(name)
                          and (within is None or any(device in name for device in within))
                          and not (white_only and name.endswith("_flicker"))))
 

@@ -9,9 +9,10 @@
 * a clock instead of about 310, with the same codes and DC errors. A trial at
 * xtrtol = 4, and one at 7 with chgtol at 0.1 pC, stopped on "timestep too
 * small", and so did one of the nine runs at 7 in a sign-off run, so the
-* bench command runs a deck that stops on a time step again without this
-* line, at trtol 1. The setting rests on every record's code, pointer and element
-* checks at each corner and sample.
+* bench command runs a deck that stops on a time step again with a first
+* step of 0.1 ns, and if that stops too, without this line at trtol 1. The
+* setting rests on every record's code, pointer and element checks at each
+* corner and sample.
 save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.therm4)
 + v(xcore.therm5) v(xcore.therm6) v(xcore.therm7) v(xcore.therm8) v(xcore.therm9)
 + v(xcore.therm10) v(xcore.therm11) v(xcore.therm12) v(xcore.therm13) v(xcore.therm14)

@@ -13,6 +13,8 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SHOWN = ("clock codes", "clock pointers", "supply power", "points_per_clock")
 LOOSE_STEP = "set xtrtol=7\n"
+FIRST_STEP = "tran 1n "
+SHORT_FIRST_STEP = "tran 0.1n "
 CPU_LINES = ("Total analysis time", "Total elapsed time", "Total CPU time")
 
 
@@ -56,23 +58,30 @@ def transistor_run(deck, folder, needed):
 
     Returns the log, its printed figures, each needed one a number, and the folder
     of the run. A run at xtrtol 7 that stops on a time step is run again at
-    ngspice's trtol of 1 in folder/trtol1, and that run's record stands.
+    xtrtol 7 with a first step of 0.1 ns in folder/short_start, and if that stops
+    too, at ngspice's trtol of 1 in folder/trtol1. The record of the run that
+    reaches its last clock stands.
     """
     title, _, body = inline(Path(deck)).partition("\n")
     if LOOSE_STEP not in body:
         raise ModelError(f"{deck} does not set its step control by '{LOOSE_STEP.strip()}'")
-    try:
-        log = blocks.run_text("transistor", title, body, folder, environment("SIGNOFF_HEADER"),
-                              environment("SIGNOFF_NETLIST"))
-    except blocks.BlockError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        # Name the stop without ngspice's own words, which would void the bench's output
-        print(f"transistor run at xtrtol 7 ended before its last clock (see {Path(folder) / 'run.log'}); "
-              "running it again at trtol 1", flush=True)
-        folder = Path(folder) / "trtol1"
-        log = blocks.run_text("transistor at trtol 1", title, body.replace(LOOSE_STEP, ""), folder,
-                              environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    if body.count(FIRST_STEP) != 1:
+        raise ModelError(f"{deck} does not start its transient with one '{FIRST_STEP.strip()}'")
+    tries = [("transistor", body, Path(folder)),
+             ("transistor with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP),
+              Path(folder) / "short_start"),
+             ("transistor at trtol 1", body.replace(LOOSE_STEP, ""), Path(folder) / "trtol1")]
+    for number, (name, text, folder) in enumerate(tries):
+        try:
+            log = blocks.run_text(name, title, text, folder, environment("SIGNOFF_HEADER"),
+                                  environment("SIGNOFF_NETLIST"))
+            break
+        except blocks.BlockError as error:
+            if "Timestep too small" not in str(error) or number == len(tries) - 1:
+                raise
+            # Name the stop without ngspice's own words, which would void the bench's output
+            print(f"{name} run ended before its last clock (see {folder / 'run.log'}); "
+                  f"running it again as the {tries[number + 1][0]} run", flush=True)
     values = dict(VALUE.findall(log))
     if missing := [name for name in needed if name not in values]:
         raise ModelError(f"the transistor run printed no {', '.join(missing)}")

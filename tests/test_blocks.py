@@ -257,3 +257,28 @@ def test_ota1_input_read_from_the_transfer_log():
 def test_missing_or_garbled_ota1_input_fails(log):
     with pytest.raises((blocks.BlockError, ValueError)):
         blocks.ota1_input(log)
+
+
+def test_a_block_run_that_stops_on_a_time_step_runs_again_with_a_short_first_step(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("block deck\n.control\ntran 0.1n 1u 0 5n uic\n.endc\n")
+    calls = []
+
+    def run_text(name, title, body, folder, header, netlist, files=None):
+        calls.append(body)
+        (folder / "run.log").write_text("log")
+        if len(calls) == 1:
+            raise blocks.BlockError("block deck run failed: doAnalyses: TRAN:  Timestep too small; time = 2.8e-08")
+        return "done"
+
+    monkeypatch.setattr(blocks, "run_text", run_text)
+    tmp_path.joinpath("run").mkdir()
+    assert blocks.run_deck(deck, tmp_path / "run", "h", "n") == "done"
+    print(f"second body: {calls[1].strip()}")
+    assert "tran 0.01n 1u" in calls[1] and (tmp_path / "run" / "stopped.log").is_file()
+
+    # another failure, or a second stop, is not retried again
+    calls.clear()
+    monkeypatch.setattr(blocks, "run_text", lambda *args, **kwargs: (_ for _ in ()).throw(blocks.BlockError("no vector")))
+    with pytest.raises(blocks.BlockError, match="no vector"):
+        blocks.run_deck(deck, tmp_path / "run", "h", "n")

@@ -285,3 +285,11 @@ def test_negative_flicker_fails():
     points = [(frequency, W_V2HZ - 1e-14 / frequency) for frequency, _ in int1_noise.DENSITY_FILES]
     with pytest.raises(int1_noise.NoiseError, match="negative"):
         int1_noise.fit_flicker(points)
+
+
+def test_the_off_chopper_switches_are_left_out():
+    parts = [("n.xota.xm1.nsg13_lv_pmos_idid", 3e-6), ("n.xchop.xis1.nsg13_lv_nmos_idid", 4e-6),
+             ("n.xchop.xix1.nsg13_lv_nmos_idid", 100e-6), ("n.xchop.xoxn2.nsg13_lv_nmos_idid", 100e-6)]
+    print("OTA share of an OTA part, a straight switch and two crossed switches")
+    assert int1_noise.root_sum_square(parts, int1_noise.OTA_PARTS) == pytest.approx(5e-6, rel=1e-9)
+    assert int1_noise.root_sum_square(parts) == pytest.approx(5e-6, rel=1e-9)

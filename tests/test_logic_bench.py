@@ -90,29 +90,14 @@ def test_vectors_turn_chop_on_and_off():
     assert {row[11] for row in rows} == {0, 1}
 
 
-def test_popcount_slip(tmp_path, capsys):
-    rtl = slipped_rtl(tmp_path, "i < 15", "i < 14")
-    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
-    assert code == 0
-    assert figures(output)["failures"] > 0
-
-
-def test_ptr_set_latency_slip(tmp_path, capsys):
-    rtl = slipped_rtl(tmp_path, "ptr <= ptr_set_sync;", "ptr <= ptr_set_meta;")
-    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
-    assert code == 0
-    assert figures(output)["failures"] > 0
-
-
-def test_chop_enable_latency_slip(tmp_path, capsys):
-    rtl = slipped_rtl(tmp_path, "else if (chop_en_sync[1])", "else if (chop_en_sync[0])")
-    code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
-    assert code == 0
-    assert figures(output)["failures"] > 0
-
-
-def test_chop_held_when_disabled(tmp_path, capsys):
-    rtl = slipped_rtl(tmp_path, "            chop <= 1'b0;\n    end", "            chop <= chop;\n    end")
+@pytest.mark.parametrize("old, new", [
+    ("i < 15", "i < 14"),
+    ("ptr <= ptr_set_sync;", "ptr <= ptr_set_meta;"),
+    ("else if (chop_en_sync[1])", "else if (chop_en_sync[0])"),
+    ("            chop <= 1'b0;\n    end", "            chop <= chop;\n    end"),
+], ids=["popcount", "ptr_set latency", "chop_en latency", "chop held when disabled"])
+def test_slip_fails_checks(tmp_path, capsys, old, new):
+    rtl = slipped_rtl(tmp_path, old, new)
     code, output = run_bench(capsys, "--rtl", rtl, "--work", tmp_path)
     assert code == 0
     assert figures(output)["failures"] > 0

@@ -45,15 +45,36 @@ def test_a_clean_run_is_taken_as_it_is(deck, tmp_path, monkeypatch):
     assert len(calls) == 1 and "set xtrtol=7" in calls[0][0]
 
 
-def test_a_time_step_stop_runs_again_at_trtol_1(deck, tmp_path, monkeypatch):
+def test_a_time_step_stop_runs_again_with_a_short_first_step(deck, tmp_path, monkeypatch):
     stop = blocks.BlockError("transistor run failed: doAnalyses: TRAN:  Timestep too small; time = 2.4e-08")
     calls = fake_runs(monkeypatch, [stop, LOG])
     _, values, folder = corner.transistor_run(deck, tmp_path / "transistors", ["dc_error_mv"])
     print(f"second run in {folder}")
-    assert folder == tmp_path / "transistors" / "trtol1"
+    assert folder == tmp_path / "transistors" / "short_start"
     assert len(calls) == 2
-    assert "set xtrtol=7" not in calls[1][0] and "tran 1n 1u" in calls[1][0]
+    assert "set xtrtol=7" in calls[1][0] and "tran 0.1n 1u" in calls[1][0]
     assert values["dc_error_mv"] == "1.04"
+
+
+def test_a_second_stop_runs_again_at_trtol_1(deck, tmp_path, monkeypatch):
+    stop = blocks.BlockError("transistor run failed: doAnalyses: TRAN:  Timestep too small; time = 2.4e-08")
+    calls = fake_runs(monkeypatch, [stop, stop, LOG])
+    _, values, folder = corner.transistor_run(deck, tmp_path / "transistors", ["dc_error_mv"])
+    print(f"third run in {folder}")
+    assert folder == tmp_path / "transistors" / "trtol1"
+    assert len(calls) == 3
+    assert "set xtrtol=7" not in calls[2][0] and "tran 1n 1u" in calls[2][0]
+    assert values["dc_error_mv"] == "1.04"
+
+
+def test_a_deck_without_its_first_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    path = tmp_path / "deck.sp"
+    path.write_text("test deck\n.control\nset xtrtol=7\ntran 2n 1u\n.endc\n")
+    fake_runs(monkeypatch, [LOG])
+    with pytest.raises(ModelError, match="tran 1n"):
+        corner.transistor_run(path, tmp_path / "transistors", ["dc_error_mv"])
 
 
 def test_other_failures_and_a_second_stop_fail(deck, tmp_path, monkeypatch):
@@ -61,7 +82,7 @@ def test_other_failures_and_a_second_stop_fail(deck, tmp_path, monkeypatch):
     with pytest.raises(blocks.BlockError, match="no such vector"):
         corner.transistor_run(deck, tmp_path / "one", ["dc_error_mv"])
     stop = blocks.BlockError("Timestep too small")
-    fake_runs(monkeypatch, [stop, stop])
+    fake_runs(monkeypatch, [stop, stop, stop])
     with pytest.raises(blocks.BlockError):
         corner.transistor_run(deck, tmp_path / "two", ["dc_error_mv"])
     fake_runs(monkeypatch, ["points_per_clock = 180\n"])

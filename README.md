@@ -189,11 +189,12 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 |---|---|---|
 | modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner its own block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
 | modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks), then its own block runs and the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
-| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), swing-end gains, an operating-point table |
-| int1_settle | first integrator with the extracted DAC1 and its switches, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
-| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches; `benches/int1_noise.py` folds the sampled totals into the band and splits the OTA's share into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv (estimates) |
-| startup | both integrators with CMFB and bias, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four trip-point draws at a corner), the mismatch suppression, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct |
+| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
+| ota1_offset | OTA1 between its choppers held straight, CMFB frozen, unity differential feedback through controlled sources, 20 mismatch samples at tt | offset_mv |
+| int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
+| int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight; `benches/int1_noise.py` folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
+| startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four trip-point draws at a corner) with the chopper on and off, the mismatch suppression, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct; reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
@@ -201,30 +202,32 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
 | flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors and element_errors to zero, the DAC2 weight error to 0.2 % at every corner, the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), and the sine agreement to 34 dB at tt. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, and element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give. `tests/test_record_checks.py` runs the record on a deck of sources with known answers.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors and element_errors to zero, the DAC2 weight error to 0.2 % at every corner, the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, and element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give. `tests/test_record_checks.py` runs the record on a deck of sources with known answers.
 
 ### Noise estimate
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
-The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -33 to +11 % (ota_split_pct), and the model no longer uses ota_noise_uv.
+The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -33 to +11 % (ota_split_pct), and the model no longer uses ota_noise_uv.
 
 ## Behavioural model
 
 `model/modulator.py` runs the loop's difference equations one clock at a time. Clock n decides its code on I2 at the end of clock n - 1, drives DAC1 through the pointer of clock n and DAC2 with the code, and integrates:
 
-    I1[n+1] = I1[n] + g1 (u[n] + noise[n]) + c1 - sum of the DAC1 element steps
-    I2[n+1] = I2[n] + a2 I1[n] + c2 - sum of the DAC2 bit weights
+    v[n]    = -s[n] (Vos + f[n])                              (OTA1's virtual ground, chopper sign s = +-1)
+    I1'[n]  = I1[n] + k (v[n] - v[n-1])                       (I1 step at the toggle, k = 1 + Cp/CI1)
+    I1[n+1] = I1'[n] + g1 (u[n] + w[n] + v[n] + Vos) + c1 - sum of the DAC1 element steps
+    I2[n+1] = I2[n] + a2 I1'[n] + c2 - sum of the DAC2 bit weights
 
-Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
+Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
 Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks` with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. No bench reads another bench's block runs.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
-| ota_transfer | each OTA open loop with its CMFB frozen, DC sweep | gain at 19 output levels across the swing, clipping range |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, the chopper held straight, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
+| ota_transfer | each OTA open loop with its CMFB frozen, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
 | flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
 | int1_noise | the int1_noise deck and its script | ota_white_uv, ota_flicker_k |
 
@@ -232,7 +235,7 @@ The loop_filter fit must leave a residual of at most 100 uV on the first integra
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
-The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst. At a mismatch sample the block runs measure the sample's own element capacitances, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. For the element recovery the bench writes model records of 16384 clocks at +0.175 V with the pointer frozen at each position, for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one).
+The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the sample's own element capacitances, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. For the element recovery the bench writes model records of 16384 clocks at +0.175 V with the pointer frozen at each position, for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one), with the chopper on. At a corner the bench repeats the recovery with the chopper off (error_unchopped_pct, reported).
 
 `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at clock 24, and prints agreement_mv, the difference of the two means over clocks 24 to 119, input-referred. `modulator_sine` does the same on the sine, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 

@@ -184,3 +184,15 @@ An edit of `benches/model.py` removed `mismatch_suppression`, and the model benc
 ## Planted chopper fault too slow to run at every corner
 
 A patch that gave the output quad the crossed enables where the straight ones belong turned ota1_loop's networks into positive feedback, and ota1_pm caught it (-97.9 degrees at tt). Every operating point then needed gmin and source stepping, and the run at tt took more than 6.5 CPU minutes against about 1, so the fault would have cost about 30 CPU minutes at the four corners. The planted chopper fault is now in chop's generation (chop held when chop_en falls instead of returning low), which the logic bench catches with 187 failed checks.
+
+## Noise fit missed at ss_hot with the chopper in the network
+
+With the chopper held straight in int1_noise, its crossed switches are off, and their channel part is then the shot noise of their leakage current, which the static network integrates on the virtual ground with no DC path. At 125 C it made the OTA share rise as 1/f^2 below 10 kHz, and the W + K/f fit missed the density at 1 kHz by -10 %, so int1_noise, the model bench and the DC bench's block runs stopped at ss_hot and ff_cold (clean-clone run of 6dc40ff). The off switches are now left out with the gate and junction current parts, and the OTA share holds the OTA and the straight switches, which the fit meets at every corner on the same run's files.
+
+## Block run stopped on a time step at a mismatch sample
+
+The loop-filter block run of the third tt sample stopped on "timestep too small" 28 ns into the supply ramp (clean-clone run of 6dc40ff), as that sample's whole-circuit runs had done at 22 ns. A block deck that stops on a time step now runs once more in its folder with its first step of 0.01 ns instead of 0.1 ns, which passes the ramp on that sample (scratch run of the first 300 ns), and a whole-circuit run is tried at xtrtol 7 with a first step of 0.1 ns before it falls back to trtol 1.
+
+## Start-up common mode at ss_cold with the redesigned OTA1
+
+With the redesigned OTA1, startup gave 32.7 mV at ss_cold against 25 mV (clean-clone run of 6dc40ff), and the first integrator's common mode still sat 28.5 mV off at the end of clock 40, against 19.9 mV with the first OTA1. The row stays on the pending list.
