@@ -19,12 +19,6 @@ ein1p inp1 vcmi1 d1 0 0.5
 ein1n inn1 vcmi1 d1 0 -0.5
 vcmi1 vcmi1 0 0.3
 xchop1 inn1 inp1 a1p a1n ao1p ao1n o1p o1n 0 0 0 vdd vdd 0 chopper
-* start the chopper's logic in its held-straight state, which spares the
-* operating point the source stepping that its latches otherwise cost
-.nodeset v(xchop1.chopb)={vdd} v(xchop1.held)=0 v(xchop1.heldb)={vdd} v(xchop1.heldf)=0 v(xchop1.state)=0
-.nodeset v(xchop1.stateb)={vdd} v(xchop1.statef)=0 v(xchop1.ss)={vdd} v(xchop1.csb)=0 v(xchop1.cs)={vdd}
-.nodeset v(xchop1.sx)=0 v(xchop1.cxb)={vdd} v(xchop1.cx)=0 v(xchop1.opens)={vdd} v(xchop1.opensb)=0
-.nodeset v(xchop1.takes)=0 v(xchop1.takesb)={vdd} v(xchop1.phi2b_local)={vdd} v(xchop1.phi2db_local)=0
 xota1 a1p a1n ao1p ao1n cmfb1 vbcm1 ib1 vdd 0 ota1
 xcmfb1 o1p o1n cmfb1 vcm vbcm1 vdd 0 0 vdd vdd 0 cmfb
 vcf1 hold1 0 dc 0.4

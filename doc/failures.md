@@ -196,3 +196,7 @@ The loop-filter block run of the third tt sample stopped on "timestep too small"
 ## Start-up common mode at ss_cold with the redesigned OTA1
 
 With the redesigned OTA1, startup gave 32.7 mV at ss_cold against 25 mV (clean-clone run of 6dc40ff), and the first integrator's common mode still sat 28.5 mV off at the end of clock 40, against 19.9 mV with the first OTA1. The row stays on the pending list.
+
+## Operating points of the OTA transfer run failed at ss_cold
+
+With the chopper's logic nodes set by `.nodeset`, the open-loop OTA1 of the ota_transfer block run lost its operating points at ss_cold: gmin and source stepping failed in the bisections, both offsets came out at the same 0.625 mV, and the run stopped (clean-clone run of 6dc40ff). The same deck without the nodesets converges and gives the expected offset and input capacitance, so ota_transfer runs without them. The closed-loop benches keep theirs.
