@@ -39,6 +39,7 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulat
 
 FIRST_STEP = "tran 0.1n "
 SHORT_FIRST_STEP = "tran 0.01n "
+GEAR = ".option method=gear\n"
 
 
 class BlockError(Exception):
@@ -66,25 +67,30 @@ def run_text(name, title, body, folder, header, netlist, files=None):
 def run_deck(deck, folder, header, netlist, files=None):
     """Run one deck file after the corner's header and netlist. Returns the log text.
 
-    A transient that stops on a time step is run once more in the same folder with
-    its first step a tenth as long, and the stopped run's log is kept as stopped.log.
+    A transient that stops on a time step is run again in the same folder with its
+    first step a tenth as long, and if that stops too, with gear integration. The
+    log of each stopped run is kept as stopped1.log, stopped2.log.
     """
     deck = Path(deck)
     if not deck.is_file():
         raise BlockError(f"deck {deck} is missing")
     title, _, body = deck.read_text().partition("\n")
     name = f"block {deck.stem}"
-    try:
-        return run_text(name, title, body, folder, header, netlist, files)
-    except BlockError as error:
-        if "Timestep too small" not in str(error) or body.count(FIRST_STEP) != 1:
-            raise
-        # Name the stop without ngspice's own words, which would void the bench's output
-        (Path(folder) / "run.log").replace(Path(folder) / "stopped.log")
-        print(f"{name} ended before its last clock (see {Path(folder) / 'stopped.log'}); "
-              "running it again with a first step of 0.01 ns", flush=True)
-        return run_text(f"{name} with a short first step", title, body.replace(FIRST_STEP, SHORT_FIRST_STEP),
-                        folder, header, netlist, files)
+    tries = [(name, body)]
+    if body.count(FIRST_STEP) == 1 and body.count(".control") == 1:
+        tries += [(f"{name} with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP)),
+                  (f"{name} with gear integration", body.replace(".control", GEAR + ".control"))]
+    for number, (label, text) in enumerate(tries):
+        try:
+            return run_text(label, title, text, folder, header, netlist, files)
+        except BlockError as error:
+            if "Timestep too small" not in str(error) or number == len(tries) - 1:
+                raise
+            # Name the stop without ngspice's own words, which would void the bench's output
+            stopped = Path(folder) / f"stopped{number + 1}.log"
+            (Path(folder) / "run.log").replace(stopped)
+            print(f"{label} ended before its last clock (see {stopped}); running it again as the "
+                  f"{tries[number + 1][0]} run", flush=True)
 
 
 def read_columns(path, columns):

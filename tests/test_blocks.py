@@ -259,26 +259,48 @@ def test_missing_or_garbled_ota1_input_fails(log):
         blocks.ota1_input(log)
 
 
-def test_a_block_run_that_stops_on_a_time_step_runs_again_with_a_short_first_step(tmp_path, monkeypatch):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("block deck\n.control\ntran 0.1n 1u 0 5n uic\n.endc\n")
+STOP = "block deck run failed: doAnalyses: TRAN:  Timestep too small; time = 2.8e-08"
+
+
+def stopping_runs(monkeypatch, stops):
+    """Fake block runs: the first stops end on a time step, the next one returns 'done'."""
     calls = []
 
     def run_text(name, title, body, folder, header, netlist, files=None):
         calls.append(body)
         (folder / "run.log").write_text("log")
-        if len(calls) == 1:
-            raise blocks.BlockError("block deck run failed: doAnalyses: TRAN:  Timestep too small; time = 2.8e-08")
+        if len(calls) <= stops:
+            raise blocks.BlockError(STOP)
         return "done"
 
     monkeypatch.setattr(blocks, "run_text", run_text)
+    return calls
+
+
+def test_a_block_run_that_stops_on_a_time_step_runs_again_with_a_short_first_step(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("block deck\n.control\ntran 0.1n 1u 0 5n uic\n.endc\n")
+    calls = stopping_runs(monkeypatch, 1)
     tmp_path.joinpath("run").mkdir()
     assert blocks.run_deck(deck, tmp_path / "run", "h", "n") == "done"
     print(f"second body: {calls[1].strip()}")
-    assert "tran 0.01n 1u" in calls[1] and (tmp_path / "run" / "stopped.log").is_file()
+    assert "tran 0.01n 1u" in calls[1] and (tmp_path / "run" / "stopped1.log").is_file()
 
-    # another failure, or a second stop, is not retried again
-    calls.clear()
+    # another failure is not run again
     monkeypatch.setattr(blocks, "run_text", lambda *args, **kwargs: (_ for _ in ()).throw(blocks.BlockError("no vector")))
     with pytest.raises(blocks.BlockError, match="no vector"):
+        blocks.run_deck(deck, tmp_path / "run", "h", "n")
+
+
+def test_a_second_stop_runs_again_with_gear_and_a_third_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("block deck\n.option reltol=1e-3\n.control\ntran 0.1n 1u 0 5n uic\n.endc\n")
+    calls = stopping_runs(monkeypatch, 2)
+    tmp_path.joinpath("run").mkdir()
+    assert blocks.run_deck(deck, tmp_path / "run", "h", "n") == "done"
+    print(f"third body: {calls[2].strip()}")
+    assert ".option method=gear\n.control" in calls[2] and "tran 0.1n 1u" in calls[2]
+    assert (tmp_path / "run" / "stopped2.log").is_file()
+    stopping_runs(monkeypatch, 3)
+    with pytest.raises(blocks.BlockError, match="Timestep too small"):
         blocks.run_deck(deck, tmp_path / "run", "h", "n")

@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 3e1745e, which runs `signoff run` on both configurations (dac1 SIGNOFF PASS; the modulator SIGNOFF OPEN, every spec item passed but calibration, which is on the pending list, and its faults group with all three faults caught). Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 28adc73, which runs `signoff run` on both configurations. The dac1 configuration ended SIGNOFF PASS. The modulator's run ended with its spec check in error, because the model bench stopped at the third tt sample (a flash trip round stopped on a time step at 1.5 us, see below), and with startup at ss_cold on the pending list. Every other spec item passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -29,73 +29,84 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1_settle (ns to 0.1 %, extracted) | at most 50 | 17.9 | 22.5 | 23.4 | 14.6 |
+| int1_settle (ns to 0.1 %, extracted, chopper driven as the logic drives it) | at most 50 | 25.6 | 30.9 | 31.3 | 21.0 |
 | dac1_area (um2, drawn) | reported | 7445 (99.35 x 74.94 um) | | | |
 
-### Whole circuit (transistors with the extracted DAC1)
+### Whole circuit (transistors with the extracted DAC1, chop_en high)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 0 | 0 | 0 |
-| dc_error_mismatch (mV, four samples at tt) | at most 10 | 3.13, 0, 2.08, 0 | | | |
-| power (mW, every bench source) | at most 2.0 | 0.791 | 0.669 | 0.685 | 0.935 |
-| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 58.9 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 56.4 |  |  |  |
-| pointer_dc (clocks off the release sequence; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
-| pointer_sine (clocks off the release sequence) | 0 | 0 |  |  |  |
-| code_dc (clocks whose code is not the comparator count; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
-| elements_dc (clocks whose p, n and z are not those of code and pointer; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
-| elements_sine (the same in the sine record) | 0 | 0 |  |  |  |
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 1.04 | 0 | 1.04 |
+| dc_error_mismatch (mV, four samples at tt) | at most 10 | 0, 0, 0, 1.04 | | | |
+| power (mW, every bench source) | at most 2.0 | 0.733 | 0.622 | 0.636 | 0.867 |
+| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 59.3 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 52.9 |  |  |  |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 0 | 2.08 |
+| pointer_dc, code_dc, elements_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
+| pointer_sine, elements_sine | 0 | 0 |  |  |  |
 
-Every whole-circuit transient ran at xtrtol 7 (174.6 to 192.0 time points a clock) except the DC run of the third tt sample, which stopped on "timestep too small" 24 ns into the supply ramp and was run again at trtol 1 (341.8 points a clock).
+The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit transients ran at xtrtol 7 with 170.2 to 196.3 time points a clock. The DC runs of the third and fourth tt samples stopped on "timestep too small" 22 ns into the supply ramp and were run again at xtrtol 7 with a first step of 0.1 ns, which reached their last clock (178.4 and 191.2 points a clock).
 
 ### Blocks (schematic)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ota1_gain (dB) | at least 55 | 70.5 | 64.9 | 69.7 | 73.6 |
-| ota1_pm (deg) | at least 60 | 82.4 | 85.3 | 72.7 | 80.0 |
-| ota1_cm_pm (deg) | at least 60 | 88.8 | 89.8 | 88.7 | 88.3 |
+| ota1_gain (dB, chopper held straight) | at least 55 | 77.1 | 72.2 | 76.2 | 80.1 |
+| ota1_pm (deg) | at least 60 | 82.2 | 82.2 | 68.2 | 81.6 |
+| ota1_cm_pm (deg) | at least 60 | 94.4 | 94.8 | 93.4 | 94.5 |
+| ota1_swing_gain (dB, worse -3 dBFS swing end) | at least 55 | 76.8 | 70.5 | 75.4 | 80.0 |
 | ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 |
 | ota2_pm (deg) | at least 60 | 76.9 | 75.4 | 76.3 | 77.4 |
 | ota2_cm_pm (deg) | at least 60 | 91.2 | 90.7 | 91.1 | 90.0 |
-| startup (mV, worst common-mode error in clock 40) | at most 25 | 14.0 | 13.7 | 19.9 | 22.2 |
+| startup (mV, worst common-mode error in clock 40, chopper toggling; pending at ss_cold) | at most 25 | 13.3 | 13.7 | 32.7 | 18.2 |
+| ota1_offset (mV, sigma of 20 samples at tt, chopper held straight) | at most 1.5 | 0.56 |  |  |  |
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
 | dac2_weights (%, worst bit against its binary weight) | at most 0.2 | 0.0009 | 0.0008 | 0.0007 | 0.0004 |
-| int1_noise (uV in band, estimate from .noise) | reported | 73.4 | 73.7 | 57.0 | 90.1 |
-| ota_white_uv (uV in band, the OTA's white part) | reported | 38.8 | 38.8 | 26.0 | 39.0 |
-| ota_flicker_k (1e-10 V^2, the OTA's K/f density) | reported | 1.90 | 2.50 | 1.43 | 1.51 |
-| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz) | reported | 47.3 | 54.2 | 41.0 | 42.1 |
+| int1_noise (uV in band, estimate from .noise) | reported | 66.5 | 66.8 | 52.5 | 85.2 |
+| ota_white_uv (uV in band, OTA1 and its straight switches, white part) | reported | 32.8 | 34.4 | 24.7 | 32.5 |
+| chopper_noise_uv (uV in band, the chopper's switches alone) | reported | 16.9 | 19.0 | 15.4 | 16.0 |
+| ota_flicker_k (1e-10 V^2, OTA1's K/f density, chopped to 4 MHz in the model) | reported | 1.21 | 1.58 | 0.92 | 0.97 |
+| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz, without chopping) | reported | 37.7 | 43.1 | 32.9 | 33.8 |
+
+The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest.
 
 ### Model (the model bench's own block runs of each corner's netlist)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, worse of two tones and four trip-point draws, includes the noise estimate) | at least 70 | 72.8 | 71.8 | 75.1 | 73.3 |
-| model_sndr_76 (dB, stretch) | at least 76 | 72.8 | 71.8 | 75.1 | 73.3 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.3 | 16.6 | 16.0 | 16.8 |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 0 |
-| calibration (%, worst recovered element error of eight sets at +0.175 V, pending) | at most 0.02 | 0.0492 | 0.0564 | 0.0423 | 0.0443 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.4 | 71.6 | 75.8 | 74.0 |
+| model_sndr_76 (dB, stretch) | at least 76 | 73.4 | 71.6 | 75.8 | 74.0 |
+| SNDR with the chopper off (dB, reported) | | 72.8 | 71.2 | 75.2 | 73.6 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.0 | 73.1 | 76.4 | 76.2 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.6 | 16.8 | 15.7 | 16.6 |
+| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0048 | 0.0051 | 0.0044 | 0.0049 |
+| element recovery with the chopper off (%, reported) | | 0.0420 | 0.0478 | 0.0370 | 0.0360 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -9.5 | -2.8 | -40.2 | -10.8 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 76.5 | 74.3 | 77.6 | 77.7 |
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At samples 3 and 4 the test procedure refuses every injected set, because the sample's trip points change the loop's code mix at +0.175 V and leave the usage matrix with a smallest singular value below 0.3, so these two devices have no element recovery at that level.
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 40 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 74.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add.
+
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At the third sample the second flash trip round stopped on "timestep too small" at 1.5 us, also with a first step of 0.01 ns, so that sample has no model figures in this run. At samples 3 and 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, worse of two tones) | at least 70 | 74.7 | 73.3 | 73.3 | 70.1 |
-| mismatch suppression (dB, reported) | | 25.4 | 13.3 | 16.5 | 16.2 |
-| element recovery (%, reported; refused gives the smallest singular values of the eight sets) | | 0.0494 | 0.0476 | refused (0.294 to 0.297) | refused (0.221 to 0.224) |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.4 | 75.9 | not measured | 73.3 |
+| SNDR with the chopper off (dB, reported) | | 74.8 | 75.1 | | 72.7 |
+| mismatch suppression (dB, reported) | | 25.6 | 13.3 | | 16.2 |
+| element recovery (%, reported) | | 0.0051 | 0.0044 | | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.8 | 75.8 | | 73.4 |
 
 ### Allocation logic
 
 | Row | Bound | Figure |
 |---|---|---|
-| logic_failures (failed checks) | 0 | 0 |
+| logic_failures (failed checks, chop included) | 0 | 0 |
 | logic_reset (outputs unknown after reset) | 0 | 0 |
-| flow_setup (ns, worse of slow and fast corners) | at least 0 | 4.63 |
-| flow_hold (ns, worse of slow and fast corners) | at least 0 | 0.127 |
+| flow_setup (ns, worse of slow and fast corners) | at least 0 | 4.62 |
+| flow_hold (ns, worse of slow and fast corners) | at least 0 | 0.103 |
 | flow_route (detailed-route violations) | 0 | 0 |
 
-The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of the OTA drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights, 42.3 % at every corner), and the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures). The modulator's faults check passed with all three of its faults caught, and the dac1 configuration's with its one.
+chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), and chop held instead of cleared when chop_en falls (caught by logic_failures). The modulator's faults check passed with all four of its faults caught, and the dac1 configuration's with its one.
 
 The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
@@ -208,7 +219,7 @@ The whole-circuit benches share their transient and record in `benches/modulator
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
-The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -33 to +11 % (ota_split_pct), and the model no longer uses ota_noise_uv.
+The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -41 to +9 % (ota_split_pct, clean-clone run of 28adc73), and the model no longer uses ota_noise_uv.
 
 ## Behavioural model
 
@@ -292,20 +303,20 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 363 CPU minutes and 52.7 minutes of wall time (3159 s for the whole `.ci/run`) in the clean-clone run of 3e1745e on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
+The sign-off run of both configurations took 339 CPU minutes and 53.4 minutes of wall time (3205 s for the whole `.ci/run`) in the clean-clone run of 28adc73 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The model bench of the third tt sample stopped after 7.6 CPU minutes of block runs in that run, and a complete one takes about 10, so a run in which it completes comes to about 345. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 20.2 | 18.2 | 20.6 | 21.1 | 20.9, 20.3, 35.5 (xtrtol 7 stop, then trtol 1), 19.9 | 176.7 |
-| modulator_dc, its block runs | 7.1 | 10.2 | 10.1 | 10.1 | | 37.5 |
-| modulator_sine, transistors and its block runs | 18.0 + 6.1 | | | | | 24.1 |
-| model, block runs | 6.4 | 9.0 | 8.9 | 9.0 | 10.2, 9.7, 10.8, 8.6 | 72.6 |
-| model, Python (all eight runs) | | | | | | 3.8 |
-| startup | 4.4 | 4.1 | 4.1 | 4.6 | | 17.2 |
-| ota2_loop | 2.5 | 1.6 | 3.0 | 3.1 | | 10.0 |
-| int1_settle (dac1 configuration) | 2.4 | 2.3 | 2.5 | 2.5 | | 9.7 |
-| ota1_loop | 0.7 | 0.4 | 1.1 | 0.8 | | 3.0 |
-| OTA fault (ota1_loop at four corners) | | | | | | 1.3 |
-| flow, comparator_trip (20 samples), int1_noise, dac2_weights and its fault, logic, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 6.8 |
+| modulator_dc, transistors | 16.1 | 14.9 | 17.5 | 17.7 | 17.4, 16.0, 16.5, 27.3 (a second run with a short first step) | 143.4 |
+| modulator_dc, its block runs | 7.5 | 8.7 | 9.3 | 9.3 | | 34.8 |
+| modulator_sine, transistors and its block runs | 19.3 + 6.6 | | | | | 25.9 |
+| model, block runs | 7.2 | 8.8 | 8.7 | 8.5 | 8.6, 10.0, 7.6 (stopped), 8.8 | 68.2 |
+| startup | 4.9 | 4.7 | 4.9 | 5.4 | | 19.9 |
+| int1_settle (dac1 configuration) | 2.9 | 2.7 | 3.0 | 3.0 | | 11.6 |
+| ota2_loop | 1.9 | 1.3 | 2.7 | 2.8 | | 8.8 |
+| ota1_loop | 1.4 | 1.3 | 1.5 | 2.1 | | 6.3 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults) | | | | | | 5.5 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 5.4 |
+| flow, logic, model Python, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 9.3 |
 
-The whole-circuit transients take 195 of the 363 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 174.6 to 192.0 time points a clock against about 310 at ngspice's trtol of 1. A run that stops on "timestep too small" at that setting is run again at trtol 1 by the bench command, and its record stands: only the third tt sample's DC run stopped (24 ns into the supply ramp, in each of three sign-off runs) and took 341.8 points a clock at trtol 1. Every record check was 0 in every run. The block runs of one corner come to 6.1 to 10.8 CPU minutes, against 5 planned, most of it the loop-filter run with the flash on I2 and the eight warm-up clocks of every flash trip round (two rounds at tt, four or five at the other corners and four to seven at the samples, of at most ten). The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.
+The whole-circuit transients take 163 of the 339 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 170.2 to 196.3 time points a clock. A run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC runs of the third and fourth tt samples stopped 22 ns into the supply ramp and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.

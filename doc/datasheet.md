@@ -63,44 +63,59 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 |---|---|---|---|---|---|
 | pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
 | pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
+| chopper state (1 crossed), chop_en held high | 0 | 0 | 0 | 1 | (n - 3) mod 2 for n >= 4 |
+
+### Chopper
+
+OTA1 sits between two switch quads, one between the virtual grounds and its inputs and one between its outputs and I1, with CI1, the output load, the CMFB and Ca2 outside them. The logic toggles chop with the pointer, within 15 ns of the phase 1 rise. The chopper takes chop through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so the quads change state in the gap before the next phase 1, when the virtual grounds are settled from the integration, and clock n runs in the state of chop of clock n - 1. The enables of the two quads break before they make, with a gap of 0.16 to 0.41 ns at half the supply from ff_cold to ss_cold (scratch transients of the schematic chopper, not a sign-off bench). At each toggle I1 steps by about 2 (1 + Cp/CI1) times OTA1's offset and settles in phase 1 before Ca2 samples it. The chopper moves OTA1's offset and 1/f noise to 4 MHz, and its switches add their own white noise (chopper_noise_uv below).
+
+You hold chop_en high in normal operation and during the element test. With chop_en low the chopper stays straight, and the modulator then carries OTA1's offset and 1/f noise in band, which the figures with the chopper off below show.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit 3e1745e (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt.
+The figures come from the clean-clone `.ci/run` of commit 28adc73 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
-| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed | 0 | 0 | 0 | at most 10 | extracted |
-| DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 3.13 | at most 10 | extracted |
-| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.669 | 0.791 | 0.935 | at most 2.0 | extracted |
-| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 58.9 | 58.9 | 58.9 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 71.8 | 72.8 | 75.1 | at least 70 | model with the noise estimate |
-| SNDR with mismatch (dB) | the same at four mismatch samples at tt, the samples' own trip points | 70.1 | | 74.7 | at least 70 | model with the noise estimate |
-| Element error suppression by rotation (dB) | in band, against a frozen pointer | 16.0 | 16.3 | 16.8 | at least 20 (stretch) | model, extracted elements |
-| Model against transistors (mV) | mean code of clocks 24 to 119 | 0 | 0 | 1.04 | at most 4 | model and extracted |
-| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 56.4 | 56.4 | 56.4 | at least 34 | model and extracted |
-| First integrator noise (uV) | in band, input-referred | 57.0 | 73.4 | 90.1 | reported | estimate from .noise |
-| OTA1 white noise (uV) | in band, input-referred | 26.0 | 38.8 | 39.0 | reported | estimate from .noise |
-| OTA1 flicker noise (uV) | K/f from 1 Hz to 125 kHz, input-referred | 41.0 | 47.3 | 54.2 | reported | estimate from .noise |
-| First integrator settling (ns) | full-scale step to 0.1 % | 14.6 | 17.9 | 23.4 | at most 50 | extracted |
-| OTA1 DC gain (dB) | in its integrator network | 64.9 | 70.5 | 73.6 | at least 55 | schematic |
-| OTA1 phase margin (deg) | worse of the two phase networks | 72.7 | 82.4 | 85.3 | at least 60 | schematic |
+| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed, chopper residual included | 0 | 0 | 1.04 | at most 10 | extracted |
+| DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
+| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.622 | 0.733 | 0.867 | at most 2.0 | extracted |
+| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 59.3 | 59.3 | 59.3 | at least 40 | extracted |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 71.6 | 73.4 | 75.8 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same with chop_en low | 71.2 | 72.8 | 75.2 | reported | model with the noise estimate |
+| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 73.1 | 75.0 | 76.4 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | three of four mismatch samples at tt, the samples' own trip points | 73.3 | | 75.9 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 71.6 dB, 0.622 mW) | | 154.6 | | reported | model and extracted |
+| Element error suppression by rotation (dB) | in band, against a frozen pointer | 15.7 | 16.6 | 16.8 | at least 20 (stretch) | model, extracted elements |
+| Model against transistors (mV) | mean code of clocks 24 to 119 | 0 | 0 | 2.08 | at most 4 | model and extracted |
+| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 52.9 | 52.9 | 52.9 | at least 34 | model and extracted |
+| First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 52.5 | 66.5 | 85.2 | reported | estimate from .noise |
+| OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 24.7 | 32.8 | 34.4 | reported | estimate from .noise |
+| Chopper switch noise (uV) | in band, input-referred, part of the white noise above | 15.4 | 16.9 | 19.0 | reported | estimate from .noise |
+| OTA1 flicker noise (uV) | K/f from 1 Hz to 125 kHz, input-referred, without chopping; chopping moves it to 4 MHz | 32.9 | 37.7 | 43.1 | reported | estimate from .noise |
+| OTA1 offset sigma (mV) | 20 mismatch samples at tt, chopper held straight | | 0.56 | | at most 1.5 | schematic |
+| First integrator settling (ns) | full-scale step to 0.1 %, chopper toggling | 21.0 | 25.6 | 31.3 | at most 50 | extracted |
+| OTA1 DC gain (dB) | in its integrator network, chopper held straight | 72.2 | 77.1 | 80.1 | at least 55 | schematic |
+| OTA1 gain at the -3 dBFS swing ends (dB) | outputs held at 0.475 and 0.725 V | 70.5 | 76.8 | 80.0 | at least 55 | schematic |
+| OTA1 phase margin (deg) | worse of the two phase networks | 68.2 | 82.2 | 82.2 | at least 60 | schematic |
 | OTA2 DC gain (dB) | in its integrator network | 66.6 | 71.7 | 74.9 | at least 55 | schematic |
 | OTA2 phase margin (deg) | worse of the two phase networks | 75.4 | 76.9 | 77.4 | at least 60 | schematic |
-| Start-up (mV) | common-mode error in clock 40 from power-up | 13.7 | 14.0 | 22.2 | at most 25 | schematic |
+| Start-up (mV) | common-mode error in clock 40 from power-up | 13.3 | 13.3 | 32.7 | at most 25, missed at ss_cold | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| Element recovery (%) | 16384-clock records at +0.175 V, worst of eight injected sets, 1/f noise | 0.0423 | 0.0492 | 0.0564 | at most 0.02 | model |
-| Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.63 | 4.63 | 4.63 | at least 0 | routed logic |
-| Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.127 | 0.127 | 0.127 | at least 0 | routed logic |
+| Element recovery (%) | 16384-clock records at +0.175 V, worst of eight injected sets, 1/f noise | 0.0044 | 0.0048 | 0.0051 | at most 0.02 | model |
+| Element recovery, chopper off (%) | the same with chop_en low | 0.0360 | 0.0420 | 0.0478 | reported | model |
+| Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
+| Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
+| chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The DC error has a resolution of 1.04 mV, one code in the 96-clock mean. The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white and 1/f noise of the first integrator from the .noise estimate. The element recovery misses its bound at every corner and stays on the pending list (`signoff/pending`). Its miss is set by the OTA's flicker noise, which moves each record mean by tens of microvolts, and a chopped first integrator is the planned remedy. At two of the four mismatch samples the procedure refuses the records, because the sample's trip points leave the usage matrix with a smallest singular value of 0.22 to 0.30, below the procedure's 0.3. In the whole-circuit records every clock's element controls p, n and z matched its code and pointer at every corner and sample.
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the OTA transfer run. The chopper takes the element recovery from 0.036 to 0.048 % down to 0.0044 to 0.0051 %, since OTA1's 1/f noise no longer moves the record means, and it adds 0.4 to 0.7 dB of SNDR. The white noise now sets the SNDR at the worst corner. At the third mismatch sample the model bench stopped in a flash trip block run (a time step at 1.5 us), so the SNDR with mismatch covers three samples, and at samples 3 and 4 the procedure refuses the element records. The start-up row misses its bound at ss_cold, where the first integrator's common mode sits 28.5 mV off after 40 clocks, and stays on the pending list (`signoff/pending`).
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
 ## Measuring the elements
 
-A tester measures the eight DAC1 elements at +0.175 V DC with the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
+A tester measures the eight DAC1 elements at +0.175 V DC with chop_en high and the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
 
 1. Apply +0.175 V differential DC around 0.6 V. It lies between the code 9 and code 10 levels, so the input sets the mix of the two codes. On a quantizer level (+0.15 V) the loop's limit cycles set it instead, and the recovery depends on the device's offset and noise.
 2. Hold freeze high and ptr_set at the first position, then release rst_n (or change ptr_set while frozen and wait two clocks).
@@ -149,10 +164,12 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of 28adc73). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 
 ![DAC1 element error with rotation and frozen](mismatch.png)
+
+![Model SNDR against input amplitude](amplitude.png)
 
 ![First integrator settling](settling.png)

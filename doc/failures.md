@@ -200,3 +200,7 @@ With the redesigned OTA1, startup gave 32.7 mV at ss_cold against 25 mV (clean-c
 ## Operating points of the OTA transfer run failed at ss_cold
 
 With the chopper's logic nodes set by `.nodeset`, the open-loop OTA1 of the ota_transfer block run lost its operating points at ss_cold: gmin and source stepping failed in the bisections, both offsets came out at the same 0.625 mV, and the run stopped (clean-clone run of 6dc40ff). The same deck without the nodesets converges and gives the expected offset and input capacitance, so ota_transfer runs without them. The closed-loop benches keep theirs.
+
+## Flash trip round stopped mid-run at a mismatch sample
+
+In the clean-clone run of 28adc73 the second flash trip round of the third tt sample stopped on "timestep too small" at 1.5 us, after the supply ramp, and the shorter first step did not help, so that sample's model bench gave no figures. The same round deck with gear integration reached its end (scratch run), and a block run that stops on a time step twice is now run a third time with `.option method=gear`.
