@@ -86,15 +86,15 @@ The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.
 
 With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 40 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 74.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add.
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At the third sample the second flash trip round stopped on "timestep too small" at 1.5 us, also with a first step of 0.01 ns, so that sample has no model figures in this run. At samples 3 and 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At the third sample the second flash trip round stopped on "timestep too small" at 1.5 us, also with a first step of 0.01 ns, so that sample has no model figures in that run. With the third try at gear integration added after it, `signoff sim signoff/modulator.toml model --corner tt --samples 3` on 0b7dccb (a scratch copy, not a clean-clone CI run) gave the third sample's figures in the column below. At sample 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.4 | 75.9 | not measured | 73.3 |
-| SNDR with the chopper off (dB, reported) | | 74.8 | 75.1 | | 72.7 |
-| mismatch suppression (dB, reported) | | 25.6 | 13.3 | | 16.2 |
-| element recovery (%, reported) | | 0.0051 | 0.0044 | | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.8 | 75.8 | | 73.4 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.4 | 75.9 | 73.2 (signoff sim on 0b7dccb) | 73.3 |
+| SNDR with the chopper off (dB, reported) | | 74.8 | 75.1 | 72.7 | 72.7 |
+| mismatch suppression (dB, reported) | | 25.6 | 13.3 | 16.8 | 16.2 |
+| element recovery (%, reported) | | 0.0051 | 0.0044 | 0.0066 | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.8 | 75.8 | 73.9 | 73.4 |
 
 ### Allocation logic
 

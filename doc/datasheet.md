@@ -84,7 +84,7 @@ The figures come from the clean-clone `.ci/run` of commit 28adc73 (`signoff run`
 | SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 71.6 | 73.4 | 75.8 | at least 70 | model with the noise estimate |
 | SNDR, chopper off (dB) | the same with chop_en low | 71.2 | 72.8 | 75.2 | reported | model with the noise estimate |
 | SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 73.1 | 75.0 | 76.4 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | three of four mismatch samples at tt, the samples' own trip points | 73.3 | | 75.9 | at least 70 | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points (the third from `signoff sim` on 0b7dccb) | 73.2 | | 75.9 | at least 70 | model with the noise estimate |
 | Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 71.6 dB, 0.622 mW) | | 154.6 | | reported | model and extracted |
 | Element error suppression by rotation (dB) | in band, against a frozen pointer | 15.7 | 16.6 | 16.8 | at least 20 (stretch) | model, extracted elements |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0 | 0 | 2.08 | at most 4 | model and extracted |
@@ -109,7 +109,7 @@ The figures come from the clean-clone `.ci/run` of commit 28adc73 (`signoff run`
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the OTA transfer run. The chopper takes the element recovery from 0.036 to 0.048 % down to 0.0044 to 0.0051 %, since OTA1's 1/f noise no longer moves the record means, and it adds 0.4 to 0.7 dB of SNDR. The white noise now sets the SNDR at the worst corner. At the third mismatch sample the model bench stopped in a flash trip block run (a time step at 1.5 us), so the SNDR with mismatch covers three samples, and at samples 3 and 4 the procedure refuses the element records. The start-up row misses its bound at ss_cold, where the first integrator's common mode sits 28.5 mV off after 40 clocks, and stays on the pending list (`signoff/pending`).
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the OTA transfer run. The chopper takes the element recovery from 0.036 to 0.048 % down to 0.0044 to 0.0051 %, since OTA1's 1/f noise no longer moves the record means, and it adds 0.4 to 0.7 dB of SNDR. The white noise now sets the SNDR at the worst corner. At the third mismatch sample the model bench stopped in a flash trip block run (a time step at 1.5 us) in that run, and its figure comes from `signoff sim signoff/modulator.toml model --corner tt --samples 3` on 0b7dccb, whose block runs retry such a stop with gear integration. At sample 4 the procedure refuses the element records. The start-up row misses its bound at ss_cold, where the first integrator's common mode sits 28.5 mV off after 40 clocks, and stays on the pending list (`signoff/pending`).
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 

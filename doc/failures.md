@@ -203,4 +203,4 @@ With the chopper's logic nodes set by `.nodeset`, the open-loop OTA1 of the ota_
 
 ## Flash trip round stopped mid-run at a mismatch sample
 
-In the clean-clone run of 28adc73 the second flash trip round of the third tt sample stopped on "timestep too small" at 1.5 us, after the supply ramp, and the shorter first step did not help, so that sample's model bench gave no figures. The same round deck with gear integration reached its end (scratch run), and a block run that stops on a time step twice is now run a third time with `.option method=gear`.
+In the clean-clone run of 28adc73 the second flash trip round of the third tt sample stopped on "timestep too small" at 1.5 us, after the supply ramp, and the shorter first step did not help, so that sample's model bench gave no figures. The same round deck with gear integration reached its end (scratch run), and a block run that stops on a time step twice is now run a third time with `.option method=gear`. `signoff sim signoff/modulator.toml model --corner tt --samples 3` on 0b7dccb then passed every round of that sample and gave 73.2 dB and 0.0066 %.
