@@ -76,21 +76,32 @@ def run_deck(deck, folder, header, netlist, files=None):
         raise BlockError(f"deck {deck} is missing")
     title, _, body = deck.read_text().partition("\n")
     name = f"block {deck.stem}"
-    tries = [(name, body)]
+    tries = [(name, body, folder)]
     if body.count(FIRST_STEP) == 1 and body.count(".control") == 1:
-        tries += [(f"{name} with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP)),
-                  (f"{name} with gear integration", body.replace(".control", GEAR + ".control"))]
-    for number, (label, text) in enumerate(tries):
+        tries += [(f"{name} with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP), folder),
+                  (f"{name} with gear integration", body.replace(".control", GEAR + ".control"), folder)]
+    log, _ = run_tries(tries, title, header, netlist, files)
+    return log
+
+
+def run_tries(tries, title, header, netlist, files=None):
+    """Run (name, body, folder) tries in turn, each next one only after a time-step stop.
+
+    Returns the log of the first run that reaches its end and its folder. A stopped
+    run's log is kept as stoppedN.log where the next try reuses its folder.
+    """
+    for number, (name, body, folder) in enumerate(tries):
         try:
-            return run_text(label, title, text, folder, header, netlist, files)
+            return run_text(name, title, body, folder, header, netlist, files), Path(folder)
         except BlockError as error:
             if "Timestep too small" not in str(error) or number == len(tries) - 1:
                 raise
+            log = Path(folder) / "run.log"
+            if Path(tries[number + 1][2]) == Path(folder):
+                log = log.replace(Path(folder) / f"stopped{number + 1}.log")
             # Name the stop without ngspice's own words, which would void the bench's output
-            stopped = Path(folder) / f"stopped{number + 1}.log"
-            (Path(folder) / "run.log").replace(stopped)
-            print(f"{label} ended before its last clock (see {stopped}); running it again as the "
-                  f"{tries[number + 1][0]} run", flush=True)
+            print(f"{name} run ended before its last clock (see {log}); "
+                  f"running it again as the {tries[number + 1][0]} run", flush=True)
 
 
 def read_columns(path, columns):

@@ -71,17 +71,7 @@ def transistor_run(deck, folder, needed):
              ("transistor with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP),
               Path(folder) / "short_start"),
              ("transistor at trtol 1", body.replace(LOOSE_STEP, ""), Path(folder) / "trtol1")]
-    for number, (name, text, folder) in enumerate(tries):
-        try:
-            log = blocks.run_text(name, title, text, folder, environment("SIGNOFF_HEADER"),
-                                  environment("SIGNOFF_NETLIST"))
-            break
-        except blocks.BlockError as error:
-            if "Timestep too small" not in str(error) or number == len(tries) - 1:
-                raise
-            # Name the stop without ngspice's own words, which would void the bench's output
-            print(f"{name} run ended before its last clock (see {folder / 'run.log'}); "
-                  f"running it again as the {tries[number + 1][0]} run", flush=True)
+    log, folder = blocks.run_tries(tries, title, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     values = dict(VALUE.findall(log))
     if missing := [name for name in needed if name not in values]:
         raise ModelError(f"the transistor run printed no {', '.join(missing)}")

@@ -171,9 +171,9 @@ def chop_states(first_clock, clocks, enabled=True):
     and (n - 2) mod 2 from clock 3 on, while enabled. The chopper takes it in the gap
     after phase 2, so clock n runs in the state of chop of clock n - 1.
     """
-    numbers = np.arange(first_clock, first_clock + clocks)
     if not enabled:
         return np.ones(clocks)
+    numbers = np.arange(first_clock, first_clock + clocks)
     return np.where((numbers <= 3) | (numbers % 2 == 1), 1.0, -1.0)
 
 
