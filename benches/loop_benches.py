@@ -15,16 +15,21 @@ CHOPPER_HELD = [("chopb", 1), ("held", 0), ("heldb", 1), ("heldf", 0), ("state",
                 ("ss", 1), ("csb", 0), ("cs", 1), ("sx", 0), ("cxb", 1), ("cx", 0), ("opens", 1), ("opensb", 0),
                 ("takes", 0), ("takesb", 1), ("phi2b_local", 1), ("phi2db_local", 0)]
 
-OTA_DEVICES = [("xm3c", "n"), ("xm4c", "n"), ("xm11", "n"), ("xm12", "n"), ("xm13", "p"), ("xm14", "p"),
-               ("xmb", "p"), ("xmt", "p"), ("xm1", "p"), ("xm2", "p"), ("xm3", "n"), ("xm4", "n"),
-               ("xm5", "n"), ("xm6", "n"), ("xm7", "p"), ("xm8", "p"), ("xm9", "p"), ("xm10", "p"),
-               ("xmrf", "p"), ("xmr", "n"), ("xmnf", "p"), ("xmn", "n"), ("xmpf", "n"), ("xmp", "p")]
+CORE_DEVICES = [("xm3c", "n"), ("xm4c", "n"), ("xm11", "n"), ("xm12", "n"), ("xm13", "p"), ("xm14", "p"),
+                ("xmb", "p"), ("xmt", "p"), ("xm1", "p"), ("xm2", "p"), ("xm3", "n"), ("xm4", "n"),
+                ("xm5", "n"), ("xm6", "n"), ("xm7", "p"), ("xm8", "p"), ("xm9", "p"), ("xm10", "p")]
+BIAS_DEVICES = [("xmnf", "p"), ("xmn", "n"), ("xmpf", "n"), ("xmp", "p")]
+# OTA2 sets vbcm with one controlled-sink finger as a diode, OTA1 with a
+# quarter-scale replica of a folding node
+OTA_DEVICES = {1: CORE_DEVICES + [("xrt", "p"), ("xrip", "p"), ("xrin", "p"), ("xrl", "p"), ("xrc", "p"),
+                                  ("xrs", "n"), ("xrcd", "n")] + BIAS_DEVICES,
+               2: CORE_DEVICES + [("xmrf", "p"), ("xmr", "n")] + BIAS_DEVICES}
 
 
-def operating_table(instance):
+def operating_table(instance, ota):
     """Control lines that echo each OTA device's margin to saturation."""
     lines = []
-    for device, kind in OTA_DEVICES:
+    for device, kind in OTA_DEVICES[ota]:
         probe = f"@n.{instance}.{device}.nsg13_lv_{kind}mos"
         lines += [f"let vds = abs({probe}[vds])",
                   f"let vdsat = {probe}[vdss]",
@@ -363,7 +368,7 @@ def deck(ota, path):
         ci = 2500 if ota == 1 else 1000
         crest = {(1, 2): 680, (1, 1): 170, (2, 2): 2750, (2, 1): 170}[(ota, ph)]
         rb[ph] = 1e9 * ci / crest
-    L.append(control(ota, operating_table("xota2"), rb))
+    L.append(control(ota, operating_table("xota2", ota), rb))
     L.append(".end")
     open(path, 'w').write("\n".join(L) + "\n")
 

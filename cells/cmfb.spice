@@ -5,7 +5,7 @@
 .subckt cmfb outp outn cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss
 
 * sense capacitors
-xcsp outp cmfb cap_cmim w=5.72u l=5.72u   $ 50 fF against about 70 fF of controlled-sink gate load
+xcsp outp cmfb cap_cmim w=5.72u l=5.72u   $ 50 fF; the controlled-sink gates add 70 fF (OTA2) or 560 fF (OTA1), which divides the loop gain but not the settled common mode
 xcsn outn cmfb cap_cmim w=5.72u l=5.72u   $ 50 fF, matched to xcsp
 
 * refresh capacitors

@@ -10,10 +10,10 @@ xm1 foldn inp tail tail sg13_lv_pmos w=70u l=0.5u ng=14 ad=13.3p as=14.8p pd=75.
 xm2 foldp inn tail tail sg13_lv_pmos w=70u l=0.5u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u   $ matches xm1
 
 * folding-node sinks
-xm3 foldn vbn vss vss sg13_lv_nmos w=50u l=2u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u   $ ten fingers of xmn carry 75 uA, long channel at 7.5 uA per finger keeps gm below the pair's
-xm4 foldp vbn vss vss sg13_lv_nmos w=50u l=2u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u   $ matches xm3
-xm3c foldn cmfb vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ controlled share of 10 uA, long channel for low gm and flicker
-xm4c foldp cmfb vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ matches xm3c
+xm3 foldn vbn vss vss sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   $ eight fingers of xmn carry 60 uA, long channel at 7.5 uA per finger keeps gm below the pair's
+xm4 foldp vbn vss vss sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   $ matches xm3
+xm3c foldn cmfb vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   $ controlled share of 25 uA in xm3's finger, so a current error moves cmfb a third as far as with 10 uA while the sinks' total gm and noise stay
+xm4c foldp cmfb vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   $ matches xm3c
 
 * regulated NMOS cascodes
 * The cascode gates are driven by one-transistor boosters that sense the folding
@@ -38,9 +38,20 @@ xm10 loadp ib vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ad=11.4p as=12.9p pd=64.56u 
 xmnf vbn ib vdd vdd sg13_lv_pmos w=30u l=1u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u   $ six reference fingers, 7.5 uA
 xmn vbn vbn vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ one finger of xm3
 
-* replica of the controlled sink
-xmrf vbcm ib vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   $ four reference fingers, 5 uA
-xmr vbcm vbcm vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ one finger of xm3c at its current density, so cmfb settles near vbcm
+* replica of one folding node at a quarter of its currents
+* vbcm is the gate voltage at which one finger of xm3c carries what a quarter
+* of the tail half and of a load leave over a quarter of xm3, with each copy
+* at its device's Vds, so the cmfb node settles at vbcm and the output common
+* mode at vcm over the corners. A single sink finger tied as a diode would
+* miss the loads' and the tail's loss of current at low headroom (27 mV of
+* common mode at 1.08 V and -40 C).
+xrt rtail ib vdd vdd sg13_lv_pmos w=70u l=1u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u   $ 14 of the tail's 112 fingers, a quarter of one side's current
+xrip vbcm inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ pair copy on the real inputs, so rtail sits at the tail's voltage; two fingers, 14 % more gate on each input
+xrin vbcm inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ other half, so the pair copy's current does not move with the differential input
+xrl rload ib vdd vdd sg13_lv_pmos w=15u l=1u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u   $ three of a load's twelve fingers
+xrc vbcm vbcp rload vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u   $ cascode copy at a quarter of xm7, so rload sits at the load's Vds
+xrs vbcm vbn vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ two of xm3's eight fingers; vbcm near the folding node's voltage
+xrcd vbcm vbcm vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ one of xm3c's four fingers, diode, takes the remainder
 
 * PMOS cascode bias
 xmpf vbcp vbn vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ copy of xmn, 7.5 uA

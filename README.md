@@ -132,7 +132,7 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 
 | Block | File | Contents | MOSFETs |
 |---|---|---|---|
-| ota1 | `cells/ota1.spice` | OTA1: folded cascode with a PMOS input pair, long NMOS sinks with less gm than the pair, long CMFB control devices carrying about 10 uA, regulated NMOS cascodes, 15 uA PMOS cascode loads, internal biases mirrored from `ib` | 24 |
+| ota1 | `cells/ota1.spice` | OTA1: folded cascode with a PMOS input pair, long NMOS sinks with less gm than the pair, of which 25 uA is the CMFB's share, regulated NMOS cascodes, 15 uA PMOS cascode loads, a quarter-scale replica of a folding node that sets the CMFB reference vbcm, internal biases mirrored from `ib` | 29 |
 | chopper | `cells/chopper.spice` | OTA1's input quad (NMOS) and output quad (transmission gates), their break-before-make enables, and the master and slave latches that take chop in the gap after phase 2 | 65 |
 | ota | `cells/ota.spice` | OTA2: folded cascode with a PMOS input pair, regulated NMOS cascodes, PMOS cascode loads, split NMOS sinks of which one part takes the CMFB control | 24 |
 | cmfb | `cells/cmfb.spice` | switched-capacitor CMFB, two 50 fF sense and two 50 fF refresh capacitors, eight switches | 12 |
