@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,17 +36,21 @@ def transistor_run(folder):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    values, codes = transistor_run(folder / "transistors")
+    # The agreement row is judged at the corners, so a mismatch sample runs the
+    # transistors alone. At a corner the model's block runs need nothing of the
+    # whole-circuit run, so they go beside it, each ngspice run in its own folder.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    with ThreadPoolExecutor(1) as pool:
+        block_runs = None if sample else pool.submit(corner.parameters, folder / "blocks")
+        values, codes = transistor_run(folder / "transistors")
+        parameters = None if sample else block_runs.result()
     for name in FIGURES:
         print(f"{name} = {values[name]}", flush=True)
-
-    # The agreement row is judged at the corners, so a mismatch sample runs the transistors alone
-    if os.environ.get("SIGNOFF_SEED"):
+    if sample:
         print("mismatch sample: the model is run at the corners only")
         return
 
     # model from the transistor run's own states at clock 24, silent as the transistors are
-    parameters = corner.parameters(Path(environment("SIGNOFF_DIR")) / "blocks")
     start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
     model = simulate(parameters, np.full(CLOCKS - SETTLE_CLOCKS, INPUT_V), noise=False,
                      start=start, first_clock=SETTLE_CLOCKS)

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,15 @@ def sampled_inputs(stimulus, first_clock, count):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    _, values, transistors = corner.transistor_run(DECK, folder / "transistors", NEEDED)
+    # The model's block runs need nothing of the whole-circuit run, so they go
+    # beside it, each ngspice run in its own folder.
+    with ThreadPoolExecutor(1) as pool:
+        block_runs = pool.submit(corner.parameters, folder / "blocks")
+        # With a 1 ns first step the sine run stopped on a time step at 12.9 us
+        # (clean-clone run of 1a89611), 21 CPU minutes in, and its second run with
+        # the 0.1 ns first step reached its last clock, so the sine starts there.
+        _, values, transistors = corner.transistor_run(DECK, folder / "transistors", NEEDED, short_start=True)
+        parameters = block_runs.result()
 
     # track the transistor record
     tracking = sine_tracking.analyse(str(transistors))
@@ -41,7 +50,6 @@ def main():
     stimulus = sine_tracking.read_stimulus(str(transistors / "stimulus.txt"))
     settle = int(stimulus["settle_clocks"])
     count = int(stimulus["record_clocks"])
-    parameters = corner.parameters(folder / "blocks")
     start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
     model = simulate(parameters, sampled_inputs(stimulus, settle, count), noise=False,
                      start=start, first_clock=settle)

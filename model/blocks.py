@@ -4,6 +4,9 @@ import math
 import os
 import re
 import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +49,16 @@ class BlockError(Exception):
     pass
 
 
+_SAY = threading.Lock()
+
+
+def say(line):
+    """Print one whole line, also when block runs go side by side in threads."""
+    with _SAY:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
+
 def run_text(name, title, body, folder, header, netlist, files=None):
     """Run a deck body after the corner's header and netlist in its own folder. Returns the log text."""
     folder = Path(folder)
@@ -53,7 +66,7 @@ def run_text(name, title, body, folder, header, netlist, files=None):
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    print(f"{name} run in {folder}", flush=True)
+    say(f"{name} run in {folder}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
@@ -100,8 +113,8 @@ def run_tries(tries, title, header, netlist, files=None):
             if Path(tries[number + 1][2]) == Path(folder):
                 log = log.replace(Path(folder) / f"stopped{number + 1}.log")
             # Name the stop without ngspice's own words, which would void the bench's output
-            print(f"{name} run ended before its last clock (see {log}); "
-                  f"running it again as the {tries[number + 1][0]} run", flush=True)
+            say(f"{name} run ended before its last clock (see {log}); "
+                f"running it again as the {tries[number + 1][0]} run")
 
 
 def read_columns(path, columns):
@@ -459,9 +472,8 @@ def trip_search(folder, header, netlist, loop):
         transfer["offset2_v"] += step_error
         landing = reached - levels - step_error * np.arange(len(levels))
         aim = float(np.mean(landing[TRIP_WARM_UP:]))
-        print(f"flash trip round {round_number}: {len(targets)} levels for comparators {sorted(targets)}, "
-              f"I2 steps off by {step_error * 1e3:+.2f} mV, levels by {np.mean(landing[TRIP_WARM_UP:]) * 1e3:+.2f} mV",
-              flush=True)
+        say(f"flash trip round {round_number}: {len(targets)} levels for comparators {sorted(targets)}, "
+            f"I2 steps off by {step_error * 1e3:+.2f} mV, levels by {np.mean(landing[TRIP_WARM_UP:]) * 1e3:+.2f} mV")
 
 
 # Noise estimate
@@ -485,22 +497,27 @@ def noise_estimate(folder):
 def measure(header, netlist, folder):
     """Run every block deck and return the model's parameters at this corner."""
     folder = Path(folder)
-    log = run_deck(DECKS / "dac1_elements.sp", folder / "dac1_elements", header, netlist)
-    capacitances = element_capacitances(log)
-
     schedule = loop_schedule()
-    run_deck(DECKS / "loop_filter.sp", folder / "loop_filter", header, netlist, {"codes.spice": loop_sources(schedule)})
+    noise_folder = folder / "int1_noise"
+    # The four runs that need no other run's figures go side by side, each its
+    # own ngspice in its own folder; the flash trip search needs the loop fit.
+    with ThreadPoolExecutor(4) as pool:
+        runs = [pool.submit(run_deck, DECKS / "dac1_elements.sp", folder / "dac1_elements", header, netlist),
+                pool.submit(run_deck, DECKS / "loop_filter.sp", folder / "loop_filter", header, netlist,
+                            {"codes.spice": loop_sources(schedule)}),
+                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist),
+                pool.submit(run_deck, ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist)]
+        elements_log, _, transfer_log, _ = [run.result() for run in runs]
+    capacitances = element_capacitances(elements_log)
+
     table = read_columns(folder / "loop_filter" / "integrators.txt", 4)
     loop = loop_parameters(table, schedule, capacitances)
 
-    log = run_deck(DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist)
-    ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) | ota1_input(log)
+    ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) | ota1_input(transfer_log)
     ota2 = ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
     trips = trip_search(folder / "flash_trip", header, netlist, loop)
 
-    noise_folder = folder / "int1_noise"
-    run_deck(ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist)
     noise = noise_estimate(noise_folder)
 
     return {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips, "noise": noise}

@@ -53,14 +53,15 @@ def inline(path, depth=0):
     return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
 
 
-def transistor_run(deck, folder, needed):
+def transistor_run(deck, folder, needed, short_start=False):
     """Run a whole-circuit deck after this corner's header and netlist in folder.
 
     Returns the log, its printed figures, each needed one a number, and the folder
     of the run. A run at xtrtol 7 that stops on a time step is run again at
     xtrtol 7 with a first step of 0.1 ns in folder/short_start, and if that stops
-    too, at ngspice's trtol of 1 in folder/trtol1. The record of the run that
-    reaches its last clock stands.
+    too, at ngspice's trtol of 1 in folder/trtol1. With short_start the first run
+    is the one in folder/short_start. The record of the run that reaches its last
+    clock stands.
     """
     title, _, body = inline(Path(deck)).partition("\n")
     if LOOSE_STEP not in body:
@@ -71,6 +72,8 @@ def transistor_run(deck, folder, needed):
              ("transistor with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP),
               Path(folder) / "short_start"),
              ("transistor at trtol 1", body.replace(LOOSE_STEP, ""), Path(folder) / "trtol1")]
+    if short_start:
+        tries = tries[1:]
     log, folder = blocks.run_tries(tries, title, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     values = dict(VALUE.findall(log))
     if missing := [name for name in needed if name not in values]:
@@ -85,7 +88,7 @@ def transistor_run(deck, folder, needed):
     for line in log.splitlines():
         line = line.strip().strip('"')
         if line.startswith(SHOWN):
-            print(line)
+            blocks.say(line)
         elif line.startswith(CPU_LINES):
-            print("transistor run: " + line.replace(" = ", ": "))
+            blocks.say("transistor run: " + line.replace(" = ", ": "))
     return log, values, Path(folder)

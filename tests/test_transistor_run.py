@@ -56,6 +56,16 @@ def test_a_time_step_stop_runs_again_with_a_short_first_step(deck, tmp_path, mon
     assert values["dc_error_mv"] == "1.04"
 
 
+def test_a_short_start_runs_first_with_the_short_step_and_falls_back_to_trtol_1(deck, tmp_path, monkeypatch):
+    stop = blocks.BlockError("transistor run failed: doAnalyses: TRAN:  Timestep too small; time = 1.29e-05")
+    calls = fake_runs(monkeypatch, [stop, LOG])
+    _, values, folder = corner.transistor_run(deck, tmp_path / "transistors", ["dc_error_mv"], short_start=True)
+    assert [path for _, path in calls] == [tmp_path / "transistors" / "short_start", tmp_path / "transistors" / "trtol1"]
+    assert "tran 0.1n 1u" in calls[0][0] and "set xtrtol=7" in calls[0][0]
+    assert "set xtrtol=7" not in calls[1][0]
+    assert folder == tmp_path / "transistors" / "trtol1"
+
+
 def test_a_second_stop_runs_again_at_trtol_1(deck, tmp_path, monkeypatch):
     stop = blocks.BlockError("transistor run failed: doAnalyses: TRAN:  Timestep too small; time = 2.4e-08")
     calls = fake_runs(monkeypatch, [stop, stop, LOG])

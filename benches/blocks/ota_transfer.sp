@@ -1,7 +1,11 @@
 OTA open-loop transfer
 * Each OTA runs open loop from its bias branch, inputs at vcmi, with its
 * switched-capacitor CMFB frozen in phase 1 and the control held through
-* 1 GOhm at the level that centres the output common mode. The driver takes
+* 1 MOhm at the level that centres the output common mode. Through 1 GOhm
+* the 1 pA current tolerance let the control sit 0.9 mV off in the DC sweep
+* at ss_hot, which took the open-loop output common mode to 0.86 V, so the
+* sweep read a gain of 189 at zero output where the operating point's AC gain
+* was 3914. The driver takes
 * the gain at each output level and the clipping range from the DC sweep.
 * OTA1 sits between its choppers held straight, so that its offset is read
 * through the switches of the integrator.
@@ -22,7 +26,7 @@ xchop1 inn1 inp1 a1p a1n ao1p ao1n o1p o1n 0 0 0 vdd vdd 0 chopper
 xota1 a1p a1n ao1p ao1n cmfb1 vbcm1 ib1 vdd 0 ota1
 xcmfb1 o1p o1n cmfb1 vcm vbcm1 vdd 0 0 vdd vdd 0 cmfb
 vcf1 hold1 0 dc 0.4
-rcf1 hold1 cmfb1 1g
+rcf1 hold1 cmfb1 1meg
 
 * OTA2
 vin2 d2 0 0
@@ -32,7 +36,7 @@ vcmi2 vcmi2 0 0.3
 xota2 inp2 inn2 o2p o2n cmfb2 vbcm2 ib2 vdd 0 ota
 xcmfb2 o2p o2n cmfb2 vcm vbcm2 vdd 0 0 vdd vdd 0 cmfb
 vcf2 hold2 0 dc 0.4
-rcf2 hold2 cmfb2 1g
+rcf2 hold2 cmfb2 1meg
 
 .control
 set noaskquit

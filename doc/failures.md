@@ -208,3 +208,11 @@ With the chopper's logic nodes set by `.nodeset`, the open-loop OTA1 of the ota_
 ## Flash trip round stopped mid-run at a mismatch sample
 
 In the clean-clone run of 28adc73 the second flash trip round of the third tt sample stopped on "timestep too small" at 1.5 us, after the supply ramp, and the shorter first step did not help, so that sample's model bench gave no figures. The same round deck with gear integration reached its end (scratch run), and a block run that stops on a time step twice is now run a third time with `.option method=gear`. `signoff sim signoff/modulator.toml model --corner tt --samples 3` on 0b7dccb then passed every round of that sample and gave 73.2 dB and 0.0066 %.
+
+## OTA transfer gain read low at ss_hot
+
+With the CMFB share raised to 25 uA, the model's worst SNDR at ss_hot fell from 71.6 to 70.3 dB (clean-clone run of 1a89611), and the ota_transfer block run gave OTA1 a gain of 189 at zero output against 3914 from an AC run at the same operating point. OTA2, which did not change, read 181 there too. The CMFB control was held through 1 GOhm, where ngspice's 1 pA current tolerance allows 1 mV, and in the DC sweep the control settled 0.9 mV below the level that the bisection had found. The open-loop output common mode then rose to 0.86 V and pushed the PMOS cascodes out of saturation around zero output. The hold is now 1 MOhm. A scratch run of the same deck at ss_hot then gives 3913 for OTA1 and 2067 for OTA2 at zero output, with the bell shape of the other corners.
+
+## Sine run stopped on a time step
+
+In the clean-clone run of 1a89611 the sine run stopped on "timestep too small" at 12.9 us of 15 us, 21 CPU minutes in. Its second run, with the 0.1 ns first step, reached its last clock after 24.7 CPU minutes, and the bench ran on its block runs after it, so the sine bench alone took 58 minutes of the run's wall time. The sine run now starts with the 0.1 ns first step and falls back to trtol 1. The block runs of the DC and sine benches run beside their whole-circuit runs, and the model's four independent block runs run side by side.
