@@ -220,8 +220,8 @@ With every part of the specification built, the circuit, its benches, the model,
    * - R21
      - OTA1 noise is three times its budget and mostly flicker.
      - serious
-     - OTA1 is chopped at 4 MHz (``cells/chopper.spice``), and the model multiplies its offset and 1/f noise by the chopper state. OTA1 is its own cell (``cells/ota1.spice``) with long sinks that carry less gm than the input pair, long CMFB control devices at about 10 uA, 15 uA loads and a 1.25 pF load, which takes its white part from 38.8 to 27.2 uV at tt before the chopper's own 16 uV.
-     - ``int1_noise`` and ``model`` at every corner in the clean-clone run of 28adc73, where calibration is met at every corner with the chopper on and missed with it off (both printed), and ``tests/test_model.py`` (the chopped offset leaves the mean, chopped 1/f noise leaves the band).
+     - OTA1 is chopped at 4 MHz (``cells/chopper.spice``), and the model multiplies its offset and 1/f noise by the chopper state. OTA1 is its own cell (``cells/ota1.spice``) with long sinks that carry less gm than the input pair, 15 uA loads and a 1.25 pF load, which took its white part from 38.8 to 27.2 uV at tt before the chopper's own 16 uV. The CMFB's share of the sinks is 25 uA in the sinks' own finger, so the sinks' total gm and noise stay, and a quarter-scale replica of a folding node sets the CMFB reference, which puts the static output common-mode error at 2.2 to 7.5 mV over the corners, against 3.5 to 27.1 mV before (scratch operating-point runs of OTA1 alone; the start-up row covers it in the loop).
+     - ``int1_noise`` and ``model`` at every corner in the clean-clone run of cf68e88, where calibration is met at every corner with the chopper on and missed with it off (both printed), and ``tests/test_model.py`` (the chopped offset leaves the mean, chopped 1/f noise leaves the band).
    * - R22
      - The element test took its records at +0.15 V, the code 9 level, where the loop's limit cycles set the conditioning, and the three injected sets shared one noise draw per position.
      - serious
@@ -231,7 +231,7 @@ With every part of the specification built, the circuit, its benches, the model,
      - OTA1's PMOS cascode leaves saturation at the -3 dBFS swing end at ss_hot.
      - serious
      - The OTA1 redesign mirrors its loads from a reference at 1.25 uA a finger and runs 15 uA in the cascodes, which leaves the PMOS cascode 27 mV in saturation at the 0.725 V swing end at ss_hot. The ota1_swing_gain row of the project's own configuration binds the worse swing-end gain of ota1_loop to 55 dB at every corner.
-     - ``ota1_loop`` at every corner in the clean-clone run of 28adc73 (ota1_swing_gain), with the chopper held straight in its networks.
+     - ``ota1_loop`` at every corner in the clean-clone run of cf68e88 (ota1_swing_gain), with the chopper held straight in its networks.
    * - R24
      - The loop-filter block run never bounded its fit residuals and loaded I2 with 75 fF instead of the flash.
      - moderate

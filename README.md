@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 28adc73, which runs `signoff run` on both configurations. The dac1 configuration ended SIGNOFF PASS. The modulator's run ended with its spec check in error, because the model bench stopped at the third tt sample (a flash trip round stopped on a time step at 1.5 us, see below), and with startup at ss_cold on the pending list. Every other spec item passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit cf68e88, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -29,72 +29,72 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1_settle (ns to 0.1 %, extracted, chopper driven as the logic drives it) | at most 50 | 25.6 | 30.9 | 31.3 | 21.0 |
+| int1_settle (ns to 0.1 %, extracted, chopper driven as the logic drives it) | at most 50 | 26.2 | 30.8 | 25.5 | 21.5 |
 | dac1_area (um2, drawn) | reported | 7445 (99.35 x 74.94 um) | | | |
 
 ### Whole circuit (transistors with the extracted DAC1, chop_en high)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 1.04 | 0 | 1.04 |
-| dc_error_mismatch (mV, four samples at tt) | at most 10 | 0, 0, 0, 1.04 | | | |
-| power (mW, every bench source) | at most 2.0 | 0.733 | 0.622 | 0.636 | 0.867 |
-| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 59.3 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 52.9 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 0 | 2.08 |
+| dc_error (mV, +0.25 V DC, mean of clocks 24 to 119) | at most 10 | 0 | 0 | 1.04 | 0 |
+| dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
+| power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
+| sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 0 | 0 | 0 |
 | pointer_dc, code_dc, elements_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine | 0 | 0 |  |  |  |
 
-The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit transients ran at xtrtol 7 with 170.2 to 196.3 time points a clock. The DC runs of the third and fourth tt samples stopped on "timestep too small" 22 ns into the supply ramp and were run again at xtrtol 7 with a first step of 0.1 ns, which reached their last clock (178.4 and 191.2 points a clock).
+The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" 18 ns into the supply ramp and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock.
 
 ### Blocks (schematic)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | ota1_gain (dB, chopper held straight) | at least 55 | 77.1 | 72.2 | 76.2 | 80.1 |
-| ota1_pm (deg) | at least 60 | 82.2 | 82.2 | 68.2 | 81.6 |
-| ota1_cm_pm (deg) | at least 60 | 94.4 | 94.8 | 93.4 | 94.5 |
+| ota1_pm (deg) | at least 60 | 82.1 | 82.1 | 68.7 | 81.6 |
+| ota1_cm_pm (deg) | at least 60 | 97.0 | 97.1 | 93.8 | 97.3 |
 | ota1_swing_gain (dB, worse -3 dBFS swing end) | at least 55 | 76.8 | 70.5 | 75.4 | 80.0 |
 | ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 |
 | ota2_pm (deg) | at least 60 | 76.9 | 75.4 | 76.3 | 77.4 |
 | ota2_cm_pm (deg) | at least 60 | 91.2 | 90.7 | 91.1 | 90.0 |
-| startup (mV, worst common-mode error in clock 40, chopper toggling; pending at ss_cold) | at most 25 | 13.3 | 13.7 | 32.7 | 18.2 |
-| ota1_offset (mV, sigma of 20 samples at tt, chopper held straight) | at most 1.5 | 0.56 |  |  |  |
+| startup (mV, worst common-mode error in clock 40, chopper toggling) | at most 25 | 15.3 | 15.4 | 15.2 | 20.2 |
+| ota1_offset (mV, sigma of 20 samples at tt, chopper held straight) | at most 1.5 | 0.59 |  |  |  |
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
 | dac2_weights (%, worst bit against its binary weight) | at most 0.2 | 0.0009 | 0.0008 | 0.0007 | 0.0004 |
-| int1_noise (uV in band, estimate from .noise) | reported | 66.5 | 66.8 | 52.5 | 85.2 |
-| ota_white_uv (uV in band, OTA1 and its straight switches, white part) | reported | 32.8 | 34.4 | 24.7 | 32.5 |
-| chopper_noise_uv (uV in band, the chopper's switches alone) | reported | 16.9 | 19.0 | 15.4 | 16.0 |
-| ota_flicker_k (1e-10 V^2, OTA1's K/f density, chopped to 4 MHz in the model) | reported | 1.21 | 1.58 | 0.92 | 0.97 |
-| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz, without chopping) | reported | 37.7 | 43.1 | 32.9 | 33.8 |
+| int1_noise (uV in band, estimate from .noise) | reported | 68.8 | 68.4 | 53.7 | 88.6 |
+| ota_white_uv (uV in band, OTA1 and its straight switches, white part) | reported | 33.8 | 35.4 | 25.7 | 33.5 |
+| chopper_noise_uv (uV in band, the chopper's switches alone) | reported | 17.5 | 19.6 | 16.0 | 16.6 |
+| ota_flicker_k (1e-10 V^2, OTA1's K/f density, chopped to 4 MHz in the model) | reported | 1.32 | 1.71 | 1.00 | 1.07 |
+| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz, without chopping) | reported | 39.3 | 44.8 | 34.2 | 35.4 |
 
-The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest.
+The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest. The CMFB's larger share and the replica that sets its reference took the start-up error at ss_cold from 32.7 mV (clean-clone run of 28adc73) to the figure above.
 
 ### Model (the model bench's own block runs of each corner's netlist)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.4 | 71.6 | 75.8 | 74.0 |
-| model_sndr_76 (dB, stretch) | at least 76 | 73.4 | 71.6 | 75.8 | 74.0 |
-| SNDR with the chopper off (dB, reported) | | 72.8 | 71.2 | 75.2 | 73.6 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.0 | 73.1 | 76.4 | 76.2 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.6 | 16.8 | 15.7 | 16.6 |
-| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0048 | 0.0051 | 0.0044 | 0.0049 |
-| element recovery with the chopper off (%, reported) | | 0.0420 | 0.0478 | 0.0370 | 0.0360 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -9.5 | -2.8 | -40.2 | -10.8 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 76.5 | 74.3 | 77.6 | 77.7 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.3 | 72.5 | 76.3 | 74.0 |
+| model_sndr_76 (dB, stretch) | at least 76 | 73.3 | 72.5 | 76.3 | 74.0 |
+| SNDR with the chopper off (dB, reported) | | 73.0 | 72.1 | 75.4 | 73.6 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.7 | 74.3 | 76.8 | 75.6 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.4 | 16.7 | 16.4 | 16.4 |
+| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0049 | 0.0052 | 0.0040 | 0.0050 |
+| element recovery with the chopper off (%, reported) | | 0.0439 | 0.0496 | 0.0361 | 0.0377 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -10.2 | -3.8 | -37.6 | -10.7 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.3 | 75.8 | 78.1 | 77.1 |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 40 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 74.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add.
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 38 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 75.8 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add. The model figures are the first with the OTA transfer run's CMFB control held through 1 MOhm; through 1 GOhm that run had read both OTAs' gain at zero output as about 190 at ss_hot, and the worst SNDR there as 70.3 dB (clean-clone run of 1a89611, see the failure notes).
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At the third sample the second flash trip round stopped on "timestep too small" at 1.5 us, also with a first step of 0.01 ns, so that sample has no model figures in that run. With the third try at gear integration added after it, `signoff sim signoff/modulator.toml model --corner tt --samples 3` on 0b7dccb (a scratch copy, not a clean-clone CI run) gave the third sample's figures in the column below. At sample 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At sample 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.4 | 75.9 | 73.2 (signoff sim on 0b7dccb) | 73.3 |
-| SNDR with the chopper off (dB, reported) | | 74.8 | 75.1 | 72.7 | 72.7 |
-| mismatch suppression (dB, reported) | | 25.6 | 13.3 | 16.8 | 16.2 |
-| element recovery (%, reported) | | 0.0051 | 0.0044 | 0.0066 | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.8 | 75.8 | 73.9 | 73.4 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.1 | 76.0 | 74.5 | 76.7 |
+| SNDR with the chopper off (dB, reported) | | 74.3 | 75.1 | 73.6 | 75.6 |
+| mismatch suppression (dB, reported) | | 25.3 | 13.1 | 16.8 | 16.2 |
+| element recovery (%, reported) | | 0.0060 | 0.0045 | 0.0064 | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.4 | 76.0 | 74.8 | 76.5 |
 
 ### Allocation logic
 
@@ -198,8 +198,8 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, then at each corner its own block runs and the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
-| modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks), then its own block runs and the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
+| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at each corner, then the model from the transistor run's states at clock 24 | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, agreement_mv |
+| modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks, started with a 0.1 ns first step) with its own block runs beside it, then the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
 | ota1_offset | OTA1 between its choppers held straight, CMFB frozen, unity differential feedback through controlled sources, 20 mismatch samples at tt | offset_mv |
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 % |
@@ -219,7 +219,7 @@ The whole-circuit benches share their transient and record in `benches/modulator
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
-The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -41 to +9 % (ota_split_pct, clean-clone run of 28adc73), and the model no longer uses ota_noise_uv.
+The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -42 to +9 % (ota_split_pct, clean-clone run of cf68e88), and the model no longer uses ota_noise_uv.
 
 ## Behavioural model
 
@@ -232,13 +232,13 @@ The chopper is held straight in both networks, so its switches are in series wit
 
 Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks` with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. No bench reads another bench's block runs.
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run. No bench reads another bench's block runs.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, the chopper held straight, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
-| ota_transfer | each OTA open loop with its CMFB frozen, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
+| ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
 | flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
 | int1_noise | the int1_noise deck and its script | ota_white_uv, ota_flicker_k |
 
@@ -303,20 +303,20 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 339 CPU minutes and 53.4 minutes of wall time (3205 s for the whole `.ci/run`) in the clean-clone run of 28adc73 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The model bench of the third tt sample stopped after 7.6 CPU minutes of block runs in that run, and a complete one takes about 10, so a run in which it completes comes to about 345. The goal is not met and stays on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight runs share the machine, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds.
+The sign-off run of both configurations took 414 CPU minutes and about 62 minutes of wall time (3831 s for the whole `.ci/run`) in the clean-clone run of cf68e88 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The CPU cap is missed by 14 minutes, and the cap and the goal stay on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds. The same decks of OTA2 and of the extracted DAC1 took 1.08 and 1.22 times their CPU of the clean-clone run of 28adc73 (339 minutes in all), and 1.22 and 1.30 times in the run of 1a89611 (484 minutes with a second sine run), so the machine's speed moves the total by tens of minutes from run to run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 16.1 | 14.9 | 17.5 | 17.7 | 17.4, 16.0, 16.5, 27.3 (a second run with a short first step) | 143.4 |
-| modulator_dc, its block runs | 7.5 | 8.7 | 9.3 | 9.3 | | 34.8 |
-| modulator_sine, transistors and its block runs | 19.3 + 6.6 | | | | | 25.9 |
-| model, block runs | 7.2 | 8.8 | 8.7 | 8.5 | 8.6, 10.0, 7.6 (stopped), 8.8 | 68.2 |
-| startup | 4.9 | 4.7 | 4.9 | 5.4 | | 19.9 |
-| int1_settle (dac1 configuration) | 2.9 | 2.7 | 3.0 | 3.0 | | 11.6 |
-| ota2_loop | 1.9 | 1.3 | 2.7 | 2.8 | | 8.8 |
-| ota1_loop | 1.4 | 1.3 | 1.5 | 2.1 | | 6.3 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults) | | | | | | 5.5 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 5.4 |
-| flow, logic, model Python, pytest, layout, DRC, LVS, signoff and the rest | | | | | | 9.3 |
+| modulator_dc, transistors | 20.0 | 17.9 (a second run with a short first step) | 20.8 | 22.4 | 22.8, 21.6, 22.0, 21.5 | 168.9 |
+| modulator_dc, its block runs | 8.9 | 11.4 | 11.2 | 11.2 | | 42.7 |
+| modulator_sine, transistors and its block runs | 21.8 + 9.2 | | | | | 31.0 |
+| model, block runs | 8.9 | 11.3 | 10.8 | 10.1 | 11.9, 11.2, 11.7, 10.1 | 85.9 |
+| startup | 5.6 | 5.0 | 5.4 | 5.6 | | 21.6 |
+| int1_settle (dac1 configuration) | 3.5 | 3.3 | 3.7 | 3.8 | | 14.2 |
+| ota1_loop | 2.9 | 2.8 | 4.2 | 3.5 | | 13.5 |
+| ota2_loop | 2.3 | 1.4 | 2.9 | 2.9 | | 9.5 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults) | | | | | | 10.8 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 6.7 |
+| flow, logic, model Python, layout, DRC, LVS, signoff and the rest | | | | | | 9.6 |
 
-The whole-circuit transients take 163 of the 339 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 170.2 to 196.3 time points a clock. A run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC runs of the third and fourth tt samples stopped 22 ns into the supply ramp and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.
+The whole-circuit transients take 191 of the 414 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which took the wall time from 97 minutes (1a89611, with the second sine run) to 64; they do not lower the CPU time. The OTA1 with its CMFB replica doubled ota1_loop's CPU time against the run of 28adc73 (6.3 to 13.5 minutes) and with it the planted cascode fault's. The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.

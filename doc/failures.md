@@ -199,7 +199,7 @@ With the redesigned OTA1, startup gave 32.7 mV at ss_cold against 25 mV (clean-c
 
 Cause: a static error of the CMFB's reference, not its dynamics. With the outputs held at 0.6 V and the cmfb node swept (scratch operating-point runs of OTA1 alone), the gate voltage that balances a folding node lay 9.3, 3.5, 27.1 and 11.7 mV below vbcm at tt, ss_hot, ss_cold and ff_cold. The switched-capacitor CMFB settles cmfb at vbcm, so the output common mode sits off by the same amount. At 1.08 V and -40 C the tail has 0.24 V and the loads 0.13 V across them, against 0.66 V on the mirrors that set vbn and vbcm, so the sources give 7 uA less than the sinks' copies assume. The controlled sinks carried 10 of about 100 uA, and had to drop from 12.8 to 7.8 uA, 27 mV of gate. The same runs at 20 tt mismatch samples gave a sigma of 13.6 mV, because a current error of either side lands on that small share.
 
-Fix: vbcm now comes from a replica of one folding node at a quarter of its currents: a tail copy feeding a pair copy on the OTA's own inputs, a load copy through a cascode copy, two sink fingers at vbn and one controlled finger as the diode. A quarter-scale controlled copy with narrower fingers (1.25 um) was not used, because a 1.25 um finger needs 17 to 22 mV more gate than a 5 um one at the same current density, nor a longer one (5/8 um needs 28 to 36 mV less). The controlled share is 25 uA (4 fingers of xm3c against 8 of xm3), which leaves the sinks' total gm, and so their noise, as it was. The same scratch runs give 4.7, 7.5, 2.2 and 3.4 mV at the four corners, and a sigma of 3.6 mV over 20 samples. `signoff sim signoff/modulator.toml startup --corner ss_cold` gives 15.2 mV, with the first integrator at 7.3 mV and the second at 15.2 mV (schematic). ota1_loop at ss_hot is unchanged (gain 72.2 dB, swing-end gain 70.5 dB, pm 82.1 deg, cm_pm 97.1 deg). ota1_offset gives a sigma of 0.59 mV (was 0.56), int1_noise at ff_cold 88.6 uV (was 85.2 uV, white part 33.5 uV), and int1_settle at ss_cold 25.5 ns on the extracted DAC1.
+Fix: vbcm now comes from a replica of one folding node at a quarter of its currents: a tail copy feeding a pair copy on the OTA's own inputs, a load copy through a cascode copy, two sink fingers at vbn and one controlled finger as the diode. A quarter-scale controlled copy with narrower fingers (1.25 um) was not used, because a 1.25 um finger needs 17 to 22 mV more gate than a 5 um one at the same current density, nor a longer one (5/8 um needs 28 to 36 mV less). The controlled share is 25 uA (4 fingers of xm3c against 8 of xm3), which leaves the sinks' total gm, and so their noise, as it was. The same scratch runs give 4.7, 7.5, 2.2 and 3.4 mV at the four corners, and a sigma of 3.6 mV over 20 samples. The clean-clone run of 1a89611 gives startup 15.3, 15.4, 15.2 and 20.2 mV at tt, ss_hot, ss_cold and ff_cold (schematic), with the first integrator at 7.3 mV at ss_cold and the second integrator setting the ff_cold figure. In the same run ota1_loop at ss_hot is unchanged (gain 72.2 dB, swing-end gain 70.5 dB, pm 82.1 deg, cm_pm 97.1 deg), ota1_offset gives a sigma of 0.59 mV (was 0.56), int1_noise at ff_cold 88.6 uV (was 85.2 uV, white part 33.5 uV), and int1_settle 21.5 to 30.8 ns on the extracted DAC1.
 
 ## Operating points of the OTA transfer run failed at ss_cold
 
@@ -216,3 +216,7 @@ With the CMFB share raised to 25 uA, the model's worst SNDR at ss_hot fell from 
 ## Sine run stopped on a time step
 
 In the clean-clone run of 1a89611 the sine run stopped on "timestep too small" at 12.9 us of 15 us, 21 CPU minutes in. Its second run, with the 0.1 ns first step, reached its last clock after 24.7 CPU minutes, and the bench ran on its block runs after it, so the sine bench alone took 58 minutes of the run's wall time. The sine run now starts with the 0.1 ns first step and falls back to trtol 1. The block runs of the DC and sine benches run beside their whole-circuit runs, and the model's four independent block runs run side by side.
+
+## Sign-off run over its CPU cap
+
+The clean-clone run of cf68e88 took 414 CPU minutes against the 400-minute cap, where the run of 28adc73 took 339. The OTA1 with its CMFB replica doubled ota1_loop (6.3 to 13.5 minutes, and the planted cascode fault's runs with it), and the same unchanged OTA2 and extracted-DAC1 decks took 1.08 and 1.22 times their earlier CPU, so the machine was slower in that run too. Running block runs side by side cut the wall time but not the CPU time. The cap stays on the pending list; the saving has to come from fewer devices in the whole-circuit transient.
