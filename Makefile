@@ -8,7 +8,7 @@ LOGIC_SOURCES   = rtl/allocation_cosim.sv rtl/allocation.sv
 LOGIC_COSIM     = $(LOGIC_DIR)/allocation_cosim.vvp
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: logic benches run test clean
+.PHONY: logic benches run test clean speed-reference
 
 # Compile allocation logic for d_cosim
 logic: $(LOGIC_COSIM)
@@ -37,8 +37,13 @@ benches:
 run: logic layout
 	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0
 
-# Unit tests, then every sign-off configuration whole on the drawn DAC1
+# Time the machine on the fixed ring-oscillator deck
+speed-reference:
+	python3 benches/speed_reference.py
+
+# Machine speed, unit tests, then every sign-off configuration whole on the drawn DAC1
 test: logic layout
+	python3 benches/speed_reference.py
 	python3 -m pytest -q tests
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 

@@ -8,6 +8,10 @@ first integrator noise estimate
 .include cells/chopper.spice
 .include cells/cmfb.spice
 
+* Newton from zero failed on every operating point of this run at every corner
+* and fell back to gmin stepping, so each one starts there.
+.option noopiter
+
 .param iib=30u
 .param unit_ratio=0.125
 .param half_ratio=0.0625

@@ -198,26 +198,33 @@ def inject(kind, phase_n):
 
 def search(tag, narrow=False):
     if narrow:
-        start = """let lo1 = $hi1 - 0.05
-let hi1 = $hi1 + 0.05
-let lo2 = $hi2 - 0.05
-let hi2 = $hi2 + 0.05
+        start = """let lo1 = $mid1 - 0.05
+let hi1 = $mid1 + 0.05
+let lo2 = $mid2 - 0.05
+let hi2 = $mid2 + 0.05
 set lo1 = "$&lo1"
 set hi1 = "$&hi1"
 set lo2 = "$&lo2"
 set hi2 = "$&hi2"
 """
-        count = 16
+        count = 12
     else:
         start = """set lo1 = 0.05
 set hi1 = 0.95
 set lo2 = 0.05
 set hi2 = 0.95
 """
-        count = 22
+        count = 16
     return f"""
 * centre both output common modes by bisection on the held control voltage ({tag})
-{start}repeat {count}
+* The bisection keeps the common mode at both ends of its bracket, and the last
+* operating point sits where the line through them crosses 0.6 V. An end that
+* was never evaluated keeps its flag value, and the bracket's middle is taken.
+{start}set cmlo1 = 9
+set cmhi1 = -9
+set cmlo2 = 9
+set cmhi2 = -9
+repeat {count}
   let mid1 = ($lo1 + $hi1)/2
   let mid2 = ($lo2 + $hi2)/2
   set mid1 = "$&mid1"
@@ -225,17 +232,35 @@ set hi2 = 0.95
   alter vcf1 dc = $mid1
   alter vcf2 dc = $mid2
   op
-  if (v(outp1) + v(outn1))/2 > 0.6
+  let cm1 = (v(outp1) + v(outn1))/2
+  let cm2 = (v(outp2) + v(outn2))/2
+  if cm1 > 0.6
     set lo1 = $mid1
+    set cmlo1 = "$&cm1"
   else
     set hi1 = $mid1
+    set cmhi1 = "$&cm1"
   end
-  if (v(outp2) + v(outn2))/2 > 0.6
+  if cm2 > 0.6
     set lo2 = $mid2
+    set cmlo2 = "$&cm2"
   else
     set hi2 = $mid2
+    set cmhi2 = "$&cm2"
   end
 end
+let mid1 = ($lo1 + $hi1)/2
+let mid2 = ($lo2 + $hi2)/2
+if ($cmlo1 < 5) & ($cmhi1 > -5)
+  let mid1 = $lo1 + ($cmlo1 - 0.6)*($hi1 - $lo1)/($cmlo1 - $cmhi1)
+end
+if ($cmlo2 < 5) & ($cmhi2 > -5)
+  let mid2 = $lo2 + ($cmlo2 - 0.6)*($hi2 - $lo2)/($cmlo2 - $cmhi2)
+end
+set mid1 = "$&mid1"
+set mid2 = "$&mid2"
+alter vcf1 dc = $mid1
+alter vcf2 dc = $mid2
 op
 """
 
@@ -341,6 +366,11 @@ def deck(ota, path):
     if ota == 2:
         L.append(".include cells/comparator.spice")
     L.append(f".param iib={30 if ota == 1 else 20}u")
+    if ota == 1:
+        L.append("")
+        L.append("* Newton from zero failed on every operating point of this run at tt and fell")
+        L.append("* back to gmin stepping, so each one starts there.")
+        L.append(".option noopiter")
     if ota == 2:
         L.append("")
         L.append("* Newton from zero wanders among the latch solutions of the 30 comparators and")

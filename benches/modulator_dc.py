@@ -39,9 +39,10 @@ def main():
     # The agreement row is judged at the corners, so a mismatch sample runs the
     # transistors alone. At a corner the model's block runs need nothing of the
     # whole-circuit run, so they go beside it, each ngspice run in its own folder.
+    # The model runs silent, as the transistors do, so the noise estimate is left out.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(1) as pool:
-        block_runs = None if sample else pool.submit(corner.parameters, folder / "blocks")
+        block_runs = None if sample else pool.submit(corner.parameters, folder / "blocks", noise=False)
         values, codes = transistor_run(folder / "transistors")
         parameters = None if sample else block_runs.result()
     for name in FIGURES:

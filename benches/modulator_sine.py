@@ -29,9 +29,10 @@ def sampled_inputs(stimulus, first_clock, count):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     # The model's block runs need nothing of the whole-circuit run, so they go
-    # beside it, each ngspice run in its own folder.
+    # beside it, each ngspice run in its own folder. The model runs silent, so the
+    # noise estimate is left out.
     with ThreadPoolExecutor(1) as pool:
-        block_runs = pool.submit(corner.parameters, folder / "blocks")
+        block_runs = pool.submit(corner.parameters, folder / "blocks", noise=False)
         # With a 1 ns first step the sine run stopped on a time step at 12.9 us
         # (clean-clone run of 1a89611), 21 CPU minutes in, and its second run with
         # the 0.1 ns first step reached its last clock, so the sine starts there.

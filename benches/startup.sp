@@ -64,12 +64,14 @@ cflash_p i2p 0 460f
 cflash_n i2n 0 460f
 
 * gear at reltol 1e-3 read the ff_cold figure 0.7 mV above reltol 1e-4 in
-* 57 % of its time, so the figure errs on the safe side
+* 57 % of its time, so the figure errs on the safe side. A largest step of
+* 5 ns, as in the other transients, read every corner within 0.01 mV of 1 ns
+* in less time, because the glitches set the step near the edges.
 .option method=gear reltol=1e-3
 
 .control
 save v(i1p) v(i1n) v(i2p) v(i2n)
-tran 1n 5.13u 0 1n uic
+tran 1n 5.13u 0 5n uic
 let cm1 = abs((v(i1p) + v(i1n))/2 - 0.6)
 let cm2 = abs((v(i2p) + v(i2n))/2 - 0.6)
 

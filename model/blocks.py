@@ -494,20 +494,24 @@ def noise_estimate(folder):
 
 # All blocks at one corner
 
-def measure(header, netlist, folder):
-    """Run every block deck and return the model's parameters at this corner."""
+def measure(header, netlist, folder, noise=True):
+    """Run every block deck and return the model's parameters at this corner.
+
+    With noise False the noise estimate is not run, and the record serves a silent model.
+    """
     folder = Path(folder)
     schedule = loop_schedule()
     noise_folder = folder / "int1_noise"
-    # The four runs that need no other run's figures go side by side, each its
+    # The runs that need no other run's figures go side by side, each its
     # own ngspice in its own folder; the flash trip search needs the loop fit.
     with ThreadPoolExecutor(4) as pool:
         runs = [pool.submit(run_deck, DECKS / "dac1_elements.sp", folder / "dac1_elements", header, netlist),
                 pool.submit(run_deck, DECKS / "loop_filter.sp", folder / "loop_filter", header, netlist,
                             {"codes.spice": loop_sources(schedule)}),
-                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist),
-                pool.submit(run_deck, ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist)]
-        elements_log, _, transfer_log, _ = [run.result() for run in runs]
+                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist)]
+        if noise:
+            runs.append(pool.submit(run_deck, ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist))
+        elements_log, _, transfer_log = [run.result() for run in runs][:3]
     capacitances = element_capacitances(elements_log)
 
     table = read_columns(folder / "loop_filter" / "integrators.txt", 4)
@@ -518,7 +522,7 @@ def measure(header, netlist, folder):
 
     trips = trip_search(folder / "flash_trip", header, netlist, loop)
 
-    noise = noise_estimate(noise_folder)
-
-    return {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips, "noise": noise}
-
+    record = {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}
+    if noise:
+        record["noise"] = noise_estimate(noise_folder)
+    return record

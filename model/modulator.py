@@ -80,8 +80,8 @@ class Parameters:
     first: Integrator
     second: Integrator
     ktc_noise_v: float
-    ota_white_v: float
-    ota_flicker_k: float
+    ota_white_v: float | None
+    ota_flicker_k: float | None
     ota_offset_v: float
     chop_step_gain: float
     chop: bool = True
@@ -89,9 +89,14 @@ class Parameters:
     notes: list = field(default_factory=list)
 
     @classmethod
-    def from_blocks(cls, blocks, temperature_c, label=""):
-        """Parameters from a block-run record. Every figure must be there: none falls back to an ideal value."""
-        missing = [f"{group}.{name}" for group, names in REQUIRED.items() for name in names
+    def from_blocks(cls, blocks, temperature_c, label="", noise=True):
+        """Parameters from a block-run record. Every figure must be there: none falls back to an ideal value.
+
+        With noise False the record holds no OTA noise figures, and the parameters serve
+        only a silent model.
+        """
+        required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
+        missing = [f"{group}.{name}" for group, names in required.items() for name in names
                    if name not in blocks.get(group, {})]
         if "trips_v" not in blocks or len(blocks["trips_v"]) != 15:
             missing.append("trips_v")
@@ -111,10 +116,12 @@ class Parameters:
         ktc_variance = 4 * BOLTZMANN * kelvin * sampling_f / input_f ** 2
 
         # OTA white part folded into the band, spread over every clock; its flicker part as K/f
-        ota_white_variance = (blocks["noise"]["ota_white_uv"] * 1e-6) ** 2 * OVERSAMPLING
-        flicker_k = float(blocks["noise"]["ota_flicker_k"])
-        if not math.isfinite(flicker_k) or flicker_k < 0:
-            raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
+        ota_white_v = flicker_k = None
+        if noise:
+            ota_white_v = math.sqrt((blocks["noise"]["ota_white_uv"] * 1e-6) ** 2 * OVERSAMPLING)
+            flicker_k = float(blocks["noise"]["ota_flicker_k"])
+            if not math.isfinite(flicker_k) or flicker_k < 0:
+                raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
         dac2_ratio = sum(loop["dac2_weights_v"]) / 0.8
 
         # I1 steps by (1 + Cp/CI1) times a change of the OTA's offset while CI1 keeps its charge,
@@ -137,13 +144,16 @@ class Parameters:
             dac2_weights_v=list(loop["dac2_weights_v"]), trips_v=list(blocks["trips_v"]),
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
-            ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=math.sqrt(ota_white_variance),
+            ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["offset_v"]),
             chop_step_gain=1 + parasitic_f / integrating_f, label=label)
 
     @property
     def white_noise_v(self):
         """Input-referred white noise a clock: kT/C and the OTA's white part."""
+        if self.ota_white_v is None or self.ota_flicker_k is None:
+            raise ModelError(f"the {self.label or 'model'} parameters hold no OTA noise figures, "
+                             f"so they serve a silent model only")
         return math.hypot(self.ktc_noise_v, self.ota_white_v)
 
     def input_noise(self, clocks, seed):

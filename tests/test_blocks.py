@@ -304,3 +304,27 @@ def test_a_second_stop_runs_again_with_gear_and_a_third_fails(tmp_path, monkeypa
     stopping_runs(monkeypatch, 3)
     with pytest.raises(blocks.BlockError, match="Timestep too small"):
         blocks.run_deck(deck, tmp_path / "run", "h", "n")
+
+
+@pytest.mark.parametrize("noise", [True, False])
+def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
+    print(f"measuring with the noise estimate {'on' if noise else 'off'}")
+    decks = []
+
+    def deck_run(deck, folder, header, netlist, files=None):
+        decks.append(deck.stem)
+        return f"{deck.stem} log"
+
+    monkeypatch.setattr(blocks, "run_deck", deck_run)
+    monkeypatch.setattr(blocks, "element_capacitances", lambda log: {"p_f": [1.0] * 8, "n_f": [1.0] * 8})
+    monkeypatch.setattr(blocks, "read_columns", lambda path, columns: path.name)
+    monkeypatch.setattr(blocks, "loop_parameters", lambda table, schedule, capacitances: {"fit": table})
+    monkeypatch.setattr(blocks, "ota_transfer", lambda table: {"table": table})
+    monkeypatch.setattr(blocks, "ota1_input", lambda log: {"log": log})
+    monkeypatch.setattr(blocks, "trip_search", lambda folder, header, netlist, loop: [0.0] * 15)
+    monkeypatch.setattr(blocks, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
+    record = blocks.measure("header", "netlist", tmp_path, noise)
+    assert sorted(decks) == sorted(["dac1_elements", "loop_filter", "ota_transfer"] + ["int1_noise"] * noise)
+    assert record["ota1"]["log"] == "ota_transfer log"
+    assert record["loop"] == {"fit": "integrators.txt"}
+    assert ("noise" in record) == noise

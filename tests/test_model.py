@@ -109,6 +109,25 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
         Parameters.from_blocks(record, 27.0)
 
 
+def test_record_without_noise_serves_a_silent_model_only():
+    record = block_record()
+    del record["noise"]
+    with pytest.raises(ModelError, match="noise.ota_white_uv"):
+        Parameters.from_blocks(record, 27.0)
+    silent = Parameters.from_blocks(record, 27.0, "tt", noise=False)
+    full = Parameters.from_blocks(block_record(), 27.0, "tt")
+    inputs = np.full(256, 0.25)
+    # the silent model converts exactly as the full one does without noise
+    assert np.array_equal(simulate(silent, inputs, noise=False).codes, simulate(full, inputs, noise=False).codes)
+    with pytest.raises(ModelError, match="silent model only"):
+        simulate(silent, inputs)
+    # a record that holds noise figures still needs them to be valid
+    record = block_record()
+    record["noise"]["ota_flicker_k"] = -1.0
+    with pytest.raises(ModelError, match="not a noise density"):
+        Parameters.from_blocks(record, 27.0)
+
+
 def test_bench_without_its_corner_exits_non_zero(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     for bench in ("model.py", "modulator_dc.py"):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model as bench  # noqa: E402
 from model import noise  # noqa: E402
 from model.modulator import CLOCK_HZ  # noqa: E402
+import test_model  # noqa: E402
 from test_model import ideal_parameters  # noqa: E402
 
 
@@ -82,3 +83,36 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct"):
         assert name in figures, name
         float(figures[name])
+
+
+def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monkeypatch, capsys):
+    from benches import modulator_dc
+    from model.modulator import simulate
+
+    # a transistor record stood in by the full model, with its own states before clock 24
+    full = test_model.Parameters.from_blocks(test_model.block_record(), 27.0, "tt")
+    run = simulate(full, np.full(modulator_dc.CLOCKS, modulator_dc.INPUT_V), noise=False)
+    codes = [0.0] + [float(code) for code in run.codes[:modulator_dc.CLOCKS - 1]]
+    start = modulator_dc.SETTLE_CLOCKS - 2
+    values = {name: "0" for name in modulator_dc.FIGURES}
+    values |= {"start_i1_v": str(run.first[start]), "start_i2_v": str(run.second[start]), "mean_code": "10"}
+
+    # the bench asks for block runs without the noise estimate and runs the model silent
+    record = test_model.block_record()
+    del record["noise"]
+    asked = {}
+
+    def block_runs(folder, noise=True):
+        asked["noise"] = noise
+        return test_model.Parameters.from_blocks(record, 27.0, "tt", noise)
+
+    monkeypatch.setattr(modulator_dc.corner, "parameters", block_runs)
+    monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: (values, codes))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    modulator_dc.main()
+    out = capsys.readouterr().out
+    agreement = [line for line in out.splitlines() if line.startswith("agreement_mv = ")]
+    print(agreement)
+    assert asked == {"noise": False}
+    assert len(agreement) == 1 and float(agreement[0].split(" = ")[1]) == 0.0
