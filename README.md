@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cf68e88, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit cca374d, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -74,15 +74,15 @@ The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.3 | 72.5 | 76.3 | 74.0 |
-| model_sndr_76 (dB, stretch) | at least 76 | 73.3 | 72.5 | 76.3 | 74.0 |
-| SNDR with the chopper off (dB, reported) | | 73.0 | 72.1 | 75.4 | 73.6 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.7 | 74.3 | 76.8 | 75.6 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.4 | 16.7 | 16.4 | 16.4 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.5 | 72.4 | 76.1 | 74.1 |
+| model_sndr_76 (dB, stretch) | at least 76 | 73.5 | 72.4 | 76.1 | 74.1 |
+| SNDR with the chopper off (dB, reported) | | 72.9 | 71.9 | 75.6 | 73.7 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.8 | 74.0 | 76.9 | 75.6 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.9 | 16.9 | 16.2 | 16.8 |
 | calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0049 | 0.0052 | 0.0040 | 0.0050 |
-| element recovery with the chopper off (%, reported) | | 0.0439 | 0.0496 | 0.0361 | 0.0377 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -10.2 | -3.8 | -37.6 | -10.7 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.3 | 75.8 | 78.1 | 77.1 |
+| element recovery with the chopper off (%, reported) | | 0.0440 | 0.0495 | 0.0360 | 0.0378 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -10.4 | -4.1 | -37.2 | -11.2 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.5 | 75.8 | 78.1 | 77.1 |
 
 With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 38 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 75.8 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add. The model figures are the first with the OTA transfer run's CMFB control held through 1 MOhm; through 1 GOhm that run had read both OTAs' gain at zero output as about 190 at ss_hot, and the worst SNDR there as 70.3 dB (clean-clone run of 1a89611, see the failure notes).
 
@@ -90,11 +90,11 @@ At the four mismatch samples at tt the model bench's block runs measure each sam
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 75.1 | 76.0 | 74.5 | 76.7 |
-| SNDR with the chopper off (dB, reported) | | 74.3 | 75.1 | 73.6 | 75.6 |
-| mismatch suppression (dB, reported) | | 25.3 | 13.1 | 16.8 | 16.2 |
-| element recovery (%, reported) | | 0.0060 | 0.0045 | 0.0064 | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.4 | 76.0 | 74.8 | 76.5 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.9 | 75.9 | 74.3 | 76.7 |
+| SNDR with the chopper off (dB, reported) | | 74.5 | 75.1 | 73.6 | 75.7 |
+| mismatch suppression (dB, reported) | | 25.5 | 13.2 | 17.0 | 15.9 |
+| element recovery (%, reported) | | 0.00605 | 0.00452 | 0.00633 | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.6 | 76.2 | 74.8 | 76.7 |
 
 ### Allocation logic
 
@@ -120,7 +120,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 |---|---|
 | `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
 | `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks, printing every clock's code and pointer, the mean code of clocks 24 to 119, its input-referred error, the power and the model's agreement. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator_dc --corner tt` to add them |
-| `make test` | builds the logic and the layout, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
+| `make test` | builds the logic and the layout, times the machine on the speed reference deck, runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
+| `make speed-reference` | runs the fixed ring-oscillator deck `benches/speed_reference.sp` (31 kit inverters at tt, 30 ns at a 2 ps largest step) and prints its CPU time, which sets a run's bench costs against another machine's |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
 | `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run |
 
@@ -219,7 +220,7 @@ The whole-circuit benches share their transient and record in `benches/modulator
 
 ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
-The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -42 to +9 % (ota_split_pct, clean-clone run of cf68e88), and the model no longer uses ota_noise_uv.
+The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -42 to +9 % (ota_split_pct, clean-clone run of cca374d), and the model no longer uses ota_noise_uv.
 
 ## Behavioural model
 
@@ -232,7 +233,7 @@ The chopper is held straight in both networks, so its switches are in series wit
 
 Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run. No bench reads another bench's block runs.
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
@@ -240,7 +241,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, the chopper held straight, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
 | flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
-| int1_noise | the int1_noise deck and its script | ota_white_uv, ota_flicker_k |
+| int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
 The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search starts each comparator at its nominal threshold and then aims it from its bracket and from a gain-and-offset line through every bracket found so far, until every trip point is bracketed within 5 mV (at most ten rounds; the tt samples took up to seven). It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. At tt the fifteen trip points of two rounds agree with those of the former 5 mV sweep within 3.7 mV.
 
@@ -303,20 +304,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 414 CPU minutes and about 62 minutes of wall time (3831 s for the whole `.ci/run`) in the clean-clone run of cf68e88 on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The CPU cap is missed by 14 minutes, and the cap and the goal stay on the pending list. The table gives the CPU minutes of each bench, sampled every 5 s from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds. The same decks of OTA2 and of the extracted DAC1 took 1.08 and 1.22 times their CPU of the clean-clone run of 28adc73 (339 minutes in all), and 1.22 and 1.30 times in the run of 1a89611 (484 minutes with a second sine run), so the machine's speed moves the total by tens of minutes from run to run.
+The sign-off run of both configurations took 436 CPU minutes and about 65 minutes of wall time (3948 s for the whole `.ci/run`) in the clean-clone run of cca374d on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The CPU cap is missed by 36 minutes, and the cap and the goal stay on the pending list. In the same run the speed reference deck (`make speed-reference`) took 22.3 s of CPU on the idle machine before the tests. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 440 minutes for the whole `.ci/run`.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors | 20.0 | 17.9 (a second run with a short first step) | 20.8 | 22.4 | 22.8, 21.6, 22.0, 21.5 | 168.9 |
-| modulator_dc, its block runs | 8.9 | 11.4 | 11.2 | 11.2 | | 42.7 |
-| modulator_sine, transistors and its block runs | 21.8 + 9.2 | | | | | 31.0 |
-| model, block runs | 8.9 | 11.3 | 10.8 | 10.1 | 11.9, 11.2, 11.7, 10.1 | 85.9 |
-| startup | 5.6 | 5.0 | 5.4 | 5.6 | | 21.6 |
-| int1_settle (dac1 configuration) | 3.5 | 3.3 | 3.7 | 3.8 | | 14.2 |
-| ota1_loop | 2.9 | 2.8 | 4.2 | 3.5 | | 13.5 |
-| ota2_loop | 2.3 | 1.4 | 2.9 | 2.9 | | 9.5 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults) | | | | | | 10.8 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 6.7 |
-| flow, logic, model Python, layout, DRC, LVS, signoff and the rest | | | | | | 9.6 |
+| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 29.8 | 30.2 (a second run with a short first step) | 33.1 | 33.8 | 23.7, 22.1, 22.6, 22.7 | 217.9 |
+| modulator_sine, transistors and its block runs | 32.3 | | | | | 32.3 |
+| model, block runs and model | 11.1 | 14.3 | 13.8 | 13.7 | 13.9, 13.8, 14.9, 13.0 | 108.4 |
+| startup | 4.7 | 4.3 | 4.6 | 5.4 | | 19.0 |
+| int1_settle (dac1 configuration) | 4.1 | 3.7 | 4.2 | 4.2 | | 16.3 |
+| ota1_loop | 1.9 | 1.9 | 3.2 | 2.5 | | 9.5 |
+| ota2_loop | 2.6 | 1.4 | 2.3 | 2.7 | | 9.0 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 8.2 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 9.1 |
+| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.1 |
 
-The whole-circuit transients take 191 of the 414 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which took the wall time from 97 minutes (1a89611, with the second sine run) to 64; they do not lower the CPU time. The OTA1 with its CMFB replica doubled ota1_loop's CPU time against the run of 28adc73 (6.3 to 13.5 minutes) and with it the planted cascode fault's. The next saving has to come from the circuit: fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic) or a quantizer whose decisions take fewer time points.
+Against the run of cf68e88 (414 minutes, no speed reference), the unchanged int1_settle deck took 1.15 times its CPU and the four mismatch samples' DC transients 1.03 times, so this run's machine was slower. The operating-point changes took ota1_loop from 13.5 to 9.5 minutes and the planted cascode fault's runs with it, startup from 21.6 to 19.0, and the DC and sine benches no longer run int1_noise. The model bench's sets took 11 to 15 minutes against 9 to 12 in the run of cf68e88.
+
+Two block decks alone took 162 of the 436 minutes (ngspice's analysis times of the run). The flash trip search ran 53 rounds, one of them twice after a time-step stop, for 95 minutes, because at every corner and sample but tt it takes four to six rounds, the last ones for one to four comparators, and each round spends eight warm-up clocks from power-up (424 of its 979 clocks). The loop-filter run took 67 minutes in 13 runs. The whole-circuit transients take about 195 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time near an hour. The next savings are a trip search that leaves fewer rounds to the outer comparators or one warm-up for all its rounds, and fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic).

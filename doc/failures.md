@@ -219,4 +219,11 @@ In the clean-clone run of 1a89611 the sine run stopped on "timestep too small" a
 
 ## Sign-off run over its CPU cap
 
-The clean-clone run of cf68e88 took 414 CPU minutes against the 400-minute cap, where the run of 28adc73 took 339. The OTA1 with its CMFB replica doubled ota1_loop (6.3 to 13.5 minutes, and the planted cascode fault's runs with it), and the same unchanged OTA2 and extracted-DAC1 decks took 1.08 and 1.22 times their earlier CPU, so the machine was slower in that run too. Running block runs side by side cut the wall time but not the CPU time. The cap stays on the pending list; the saving has to come from fewer devices in the whole-circuit transient.
+The clean-clone run of cf68e88 took 414 CPU minutes against the 400-minute cap, where the run of 28adc73 took 339. The OTA1 with its CMFB replica doubled ota1_loop (6.3 to 13.5 minutes, and the planted cascode fault's runs with it), and the same unchanged OTA2 and extracted-DAC1 decks took 1.08 and 1.22 times their earlier CPU, so the machine was slower in that run too. Running block runs side by side cut the wall time but not the CPU time.
+
+The static benches spent most of their time finding operating points. Every operating point of the common-mode and offset bisections failed its first Newton pass of up to 100 iterations and then converged by stepping: 63 of 63 in ota1_loop at tt, and every one of ota_transfer's 57 and int1_noise's 33 at every corner, all by gmin stepping but two of ota_transfer's at ss_hot by source stepping (scratch runs of the decks). Those decks now set `.option noopiter`, which starts each operating point at gmin stepping, and the bisections of ota1_loop, ota2_loop and ota_transfer stop after 16 steps (12 at the swing ends) instead of 22 to 30 and end where the line through the two ends of the bracket crosses the target. ota1_loop at tt then gave 77.1112 dB, 82.118 deg and 96.954 deg as before, and the other corners of both loop benches the clean-clone figures of cf68e88 to their printed 0.1 dB and 0.1 deg (`signoff sim` at every corner). ota_transfer's gains across the swing moved by at most 1.1 % at any corner, and int1_noise's figures did not change in their printed digits. The DC and sine benches no longer run int1_noise, whose figures their silent model never used, and startup runs at the 5 ns largest step of the other transients, which read every corner within 0.01 mV of the 1 ns step (scratch runs).
+
+The clean-clone run of cca374d with these changes took 436 CPU minutes on a slower machine, where the unchanged int1_settle deck took 1.15 times its CPU of the run of cf68e88. ota1_loop fell from 13.5 to 9.5 minutes and startup from 21.6 to 19.0, and the speed reference deck, which later runs can be set against, took 22.3 s. The cap stays on the pending list. In that run the flash trip rounds took 95 minutes, 424 of their 979 clocks spent warming up from power-up, because at every corner and sample but tt the search takes four to six rounds and the last ones serve one to four comparators, and the loop-filter runs took 67.
+
+KLU in place of the default sparse solver took a 12-clock whole-circuit run at tt from 153 to 137 CPU seconds, because it factors the matrix in about half the time. In 120-clock DC runs it stopped on "timestep too small" 10 ps into the run on all three tries at ss_hot and ss_cold and on the first two at ff_cold, and the loop-filter block run at tt stopped on its first two tries (`signoff sim` of modulator_dc at the four corners, ended before the remaining tries finished), so it was not kept.
+
