@@ -235,8 +235,8 @@ With every part of the specification built, the circuit, its benches, the model,
    * - R24
      - The loop-filter block run never bounded its fit residuals and loaded I2 with 75 fF instead of the flash.
      - moderate
-     - The block run fails when a fit residual exceeds its stated bound, and I2 is loaded by the flash as in the loop.
-     - The loop_filter block run of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner, and ``tests/test_blocks.py`` (known-answer fits, a disturbed clock that fails the bound, a garbled table).
+     - The block run fails when a fit residual exceeds its stated bound. The second integrator's time constant and slew rate are taken where I2 drives the flash as in the loop: in the flash trip run, from a 275 mV step of I2 in its warm-up, the largest step that the loop-filter run settled. The loop-filter run itself leaves the flash out, which moved its interstage gain, offset of I2 and DAC2 weights by at most 20 uV of I2 at tt (scratch runs on the netlist of the clean-clone run of cca374d).
+     - The loop_filter and flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner, and ``tests/test_blocks.py`` (known-answer fits, a disturbed clock that fails the bound, a garbled table, and a synthetic flash trip record whose I2 settles at a known time constant).
    * - R25
      - The model's SNDR and suppression saw only the extracted element errors, never the kit's random capacitor, comparator and OTA mismatch.
      - moderate

@@ -26,16 +26,42 @@ FIT2_BOUND_V = 1e-3
 TRIP_SPACING_V = 0.025
 TRIP_STEP_V = 5e-3
 TRIP_PROBE_V = 4e-3
+# The first two levels of a comparator lie this far below and above the line, just under
+# half a step, so that a trip point on the line is bracketed to one step by two levels.
+# A level this near a bracket's side adds nothing to it.
+TRIP_AIM_V = 2.4e-3
+TRIP_CLEAR_V = 0.5e-3
 TRIP_REACH_V = 0.045
 TRIP_OVERLAP_V = 1e-3
 # The CMFB of the second integrator halves its error each clock from start-up, and the
-# trip points follow the common mode of I2, so every round waits eight clocks. With I2
-# jumping from zero to the first level of a round, that trip point came out 3.6 mV high
-# at tt, so the warm-up ramps there.
+# trip points follow the common mode of I2, so the search waits eight clocks, with I2 held
+# at zero, before its first test. It starts at the middle comparator, whose threshold is
+# zero, so I2 does not jump from zero to a far level (which moved that trip point 3.6 mV
+# at tt while the common mode settled).
 TRIP_WARM_UP = 8
+# In the warm-up, phase 2 of clock TRIP_SETTLE_CLOCK steps I2 from zero by the largest
+# step that the loop filter run settled before it left the flash out (DAC2 to code 2,
+# 275 mV at tt), and the next clock steps it back. The time constant and slew rate of
+# the second integrator, settling into the flash, come from that step.
+TRIP_SETTLE_CLOCK = 5
+TRIP_SETTLE_STEP_V = 0.275
 TRIP_SETTLED_V = 2e-3
-# The tt mismatch samples took up to seven rounds
-TRIP_ROUNDS = 10
+# The search pauses 115 ns after each phase 1 rise, late in phase 2 with the sampling
+# switches of I1 open, and sets the I1 source there. At 90 ns a 250 mV step of I2 was
+# still 2.8 mV short of its end, so levels aimed from there missed by that much. I2 1 ns
+# before the rise is read at the pause from the last time point before then, where phase
+# 2 has ended 2.5 ns earlier and I2 holds; the record's reading of it must agree.
+TRIP_PAUSE_S = 115e-9
+# The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
+# rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
+# point again with a short first step, since the levels were the same. A run that stops is
+# therefore run again with every level this much higher, besides the short first step
+# that a stop in the supply ramp needs.
+TRIP_SHIFT_V = 0.3e-3
+TRIP_READ_V = 0.2e-3
+# Bound on the clocks that one search tests levels in, eight levels a comparator. A
+# search on trip points 6 mV off a line tests about 50 (tests/test_blocks.py).
+TRIP_TESTS = 120
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)
 
@@ -97,15 +123,17 @@ def run_deck(deck, folder, header, netlist, files=None):
     return log
 
 
-def run_tries(tries, title, header, netlist, files=None):
+def run_tries(tries, title, header, netlist, files=None, run=None):
     """Run (name, body, folder) tries in turn, each next one only after a time-step stop.
 
-    Returns the log of the first run that reaches its end and its folder. A stopped
-    run's log is kept as stoppedN.log where the next try reuses its folder.
+    Each try is run_text(name, title, body, folder, header, netlist, files), or run
+    with the same arguments where it is given. Returns what the first try that
+    reaches its end returns, and its folder. A stopped run's log is kept as
+    stoppedN.log where the next try reuses its folder.
     """
     for number, (name, body, folder) in enumerate(tries):
         try:
-            return run_text(name, title, body, folder, header, netlist, files), Path(folder)
+            return (run or run_text)(name, title, body, folder, header, netlist, files), Path(folder)
         except BlockError as error:
             if "Timestep too small" not in str(error) or number == len(tries) - 1:
                 raise
@@ -273,18 +301,15 @@ def loop_parameters(table, schedule, capacitances):
             raise BlockError(f"loop filter {name} leaves a residual of {spread * 1e6:.1f} uV, "
                              f"above its bound of {bound * 1e6:.0f} uV")
 
-    # settle the full-scale DAC1 step and the largest DAC2 step
+    # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
     full = len(schedule) - 4
     start = FIRST_RISE_S + full * CLOCK_S + 62.5e-9
     tau1, slope1 = settling(time, table[:, 1], start, start + 59.5e-9)
-    largest = next(clock for clock, (_, _, dac2) in enumerate(schedule) if dac2 == 2)
-    start = FIRST_RISE_S + largest * CLOCK_S + 62.5e-9
-    tau2, slope2 = settling(time, table[:, 3], start, start + 59.5e-9)
     return {
         "input_gain": fit1[0], "offset1_v": fit1[1], "element_plus_v": fit1[2], "element_minus_v": fit1[3],
         "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
         "dac2_weights_v": list(fit2[2:]), "fit2_residual_v": spread2,
-        "tau1_s": tau1, "slew1_v_per_s": slope1, "tau2_s": tau2, "slew2_v_per_s": slope2,
+        "tau1_s": tau1, "slew1_v_per_s": slope1,
     }
 
 
@@ -318,26 +343,6 @@ def ota1_input(log):
 
 
 # Flash trip points
-
-def trip_schedule(targets):
-    """I2 levels of one trip round: a ramp from zero to the lowest target while the bench starts, then
-    every target once, lowest first."""
-    targets = sorted(targets)
-    return [targets[0] * clock / (TRIP_WARM_UP - 1) for clock in range(TRIP_WARM_UP)] + targets
-
-
-def trip_sources(levels, loop):
-    """I1 source levels that step I2 through the levels, one step in each phase 2, DAC2 at code 8."""
-    edge = 2e-9
-    steps_v = [(levels[clock + 1] if clock + 1 < len(levels) else levels[clock]) - levels[clock]
-               for clock in range(len(levels))]
-    first = [(step - loop["offset2_v"] + loop["dac2_weights_v"][3]) / loop["interstage_gain"] for step in steps_v]
-    lines = ["* generated by model/blocks.py for one flash trip run"]
-    lines += differential(("vi1p i1p_s 0", "vi1n i1n_s 0"), steps(first, FIRST_RISE_S + 90e-9, edge), 6)
-    stop = FIRST_RISE_S + len(levels) * CLOCK_S
-    lines.append(f".csparam stop_time={stop:.4e}")
-    return "\n".join(lines) + "\n"
-
 
 def trip_decisions(table, count):
     """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
@@ -386,43 +391,71 @@ def trip_centres(brackets):
     """Expected trip point of every comparator on a line through the brackets found so far.
 
     The trip points of one corner share a gain and an offset (at ss_cold they sat up to 25 mV
-    inside their thresholds), so every bracket helps to aim the others. Of the lines that
-    pass through the most brackets, the one nearest the thresholds is taken."""
+    inside their thresholds), so every narrow bracket helps to aim the others. The line is
+    fitted in least squares to the middles of the brackets no wider than two search steps,
+    with a gain away from 1 counted as the miss of one more middle at a threshold spacing,
+    so that two neighbouring brackets do not tilt it far. A middle that misses the line by
+    more than two steps, as a comparator's own offset can, is left out and the line fitted
+    again. With no narrow bracket the line is the thresholds. A wider or open bracket says
+    little of the line: one found by the search beside its comparator's neighbour is 25 mV
+    wide."""
     thresholds = (np.arange(15) - 7) * TRIP_SPACING_V
-    lows = np.array([-np.inf if low is None else low for low, _ in brackets])
-    highs = np.array([np.inf if high is None else high for _, high in brackets])
-    slopes, offsets = np.meshgrid(np.linspace(0.7, 1.3, 121), np.linspace(-0.03, 0.03, 121), indexing="ij")
-    lines = slopes[..., None] * thresholds + offsets[..., None]
-    inside = ((lines > lows) & (lines < highs)).sum(axis=-1)
-    distance = np.hypot((slopes - 1) * thresholds[-1], offsets)
-    best = np.argmin(np.where(inside == inside.max(), distance, np.inf))
-    return list(slopes.flat[best] * thresholds + offsets.flat[best])
+    used = np.array([low is not None and high is not None and high - low <= 2 * TRIP_STEP_V
+                     for low, high in brackets])
+    if not used.any():
+        return list(thresholds)
+    middles = np.array([(low + high) / 2 if near else 0.0 for (low, high), near in zip(brackets, used)])
+    for _ in range(2):
+        rows = np.vstack([np.column_stack([thresholds[used], np.ones(used.sum())]), [TRIP_SPACING_V, 0.0]])
+        values = np.append(middles[used], TRIP_SPACING_V)
+        (gain, offset), *_ = np.linalg.lstsq(rows, values, rcond=None)
+        line = gain * thresholds + offset
+        kept = used & (np.abs(middles - line) <= 2 * TRIP_STEP_V)
+        if kept.sum() == used.sum() or not kept.any():
+            break
+        used = kept
+    return list(line)
 
 
-def trip_targets(brackets):
-    """Next I2 level to try for every comparator whose bracket is still wider than TRIP_STEP_V."""
+def trip_targets(brackets, origins=None):
+    """Next I2 level to test for every comparator whose bracket is still wider than TRIP_STEP_V.
+
+    Each comparator is tested first just below the line through the other brackets and then
+    just above it, TRIP_AIM_V from it, which brackets a trip point within TRIP_AIM_V of the
+    line to one step. Once the bracket holds neither level, the search steps out from the
+    side nearer the line by a probe step and then by the distance from that side to the
+    comparator's first two levels (origins holds the lower one, the line less TRIP_AIM_V
+    where not given), so twice as far each time, but never past the middle of the bracket,
+    and a bracket up to two steps wide is halved."""
+    origins = origins or {}
     targets = {}
     for comparator, ((low, high), line) in enumerate(zip(brackets, trip_centres(brackets))):
         threshold = (comparator - 7) * TRIP_SPACING_V
-        centre = min(max(line, -np.inf if low is None else low), np.inf if high is None else high)
-        if low is None and high is None:
-            targets[comparator] = threshold
-        elif low is not None and high is not None and high - low <= TRIP_STEP_V:
+        bottom = -np.inf if low is None else low
+        top = np.inf if high is None else high
+        middle = (bottom + top) / 2
+        origin = origins.get(comparator, line - TRIP_AIM_V)
+        aims = [aim for aim in (line - TRIP_AIM_V, line + TRIP_AIM_V)
+                if bottom + TRIP_CLEAR_V < aim < top - TRIP_CLEAR_V]
+        if top - bottom <= TRIP_STEP_V:
             continue
-        elif low is not None and high is not None and high - low <= 2 * TRIP_STEP_V:
-            targets[comparator] = (low + high) / 2
-        elif low is not None and low >= centre - TRIP_PROBE_V / 2:
-            # step out from a side at the centre, further each round, but never past the middle
-            target = low + max(TRIP_PROBE_V, low - line)
-            targets[comparator] = target if high is None else min(target, (low + high) / 2)
-        elif high is not None and high <= centre + TRIP_PROBE_V / 2:
-            target = high - max(TRIP_PROBE_V, line - high)
-            targets[comparator] = target if low is None else max(target, (low + high) / 2)
+        if top - bottom <= 2 * TRIP_STEP_V:
+            target = middle
+        elif aims:
+            target = aims[0]
+        elif line - bottom <= top - line:
+            target = min(bottom + max(TRIP_PROBE_V, bottom - origin - 2 * TRIP_AIM_V), middle)
         else:
-            targets[comparator] = centre
-        if comparator in targets and abs(targets[comparator] - threshold) > TRIP_REACH_V:
+            target = max(top - max(TRIP_PROBE_V, origin - top), middle)
+        # Levels stay two clearances inside the reach, so that one that lands a clearance off
+        # still counts, and a side within three clearances of the edge leaves the trip point
+        # out of reach.
+        edge = TRIP_REACH_V - 3 * TRIP_CLEAR_V
+        if bottom >= threshold + edge or top <= threshold - edge:
             raise BlockError(f"comparator {comparator} did not trip within {TRIP_REACH_V * 1e3:.0f} mV of its "
                              f"threshold ({brackets[comparator]})")
+        inner = TRIP_REACH_V - 2 * TRIP_CLEAR_V
+        targets[comparator] = min(max(target, threshold - inner), threshold + inner)
     return targets
 
 
@@ -439,41 +472,208 @@ def trip_points(brackets):
     return trips
 
 
-def trip_search(folder, header, netlist, loop):
-    """Bracket every trip point in rounds of flash trip runs, each round aimed by the ones before."""
-    tests = []
-    transfer = dict(loop)
-    aim = 0.0
-    for round_number in range(TRIP_ROUNDS + 1):
-        brackets = trip_brackets(tests)
-        targets = trip_targets(brackets)
+class TripPlan:
+    """Levels of a trip search that runs in one transient, chosen a clock at a time.
+
+    At the pause in phase 2 of clock c the plan is given I2 1 ns before rise c, I2 at
+    the pause, and the decisions of rise c, and returns the I1 source level of clock
+    c + 1, whose phase 2 moves I2 to the level that rise c + 2 tests. So a decision is
+    known one clock before the level it aims, and the next level goes to the innermost
+    comparator whose bracket is still too wide, other than the one in flight, so that
+    two comparators take turns until each is bracketed, and the inner trip points set
+    the line that aims the outer ones. The warm-up holds I2 at zero for TRIP_WARM_UP
+    clocks, but for one clock at TRIP_SETTLE_STEP_V. Every tested level lies shift_v above
+    its aim. Each step is aimed from I2 at the pause, where phase 2 has run 47.5 ns,
+    and corrected by the mean landing error of the clocks after the first two."""
+
+    def __init__(self, loop, shift_v=0.0):
+        self.loop = loop
+        self.shift_v = shift_v
+        self.reached = []
+        self.planned = [0.0]
+        self.used = []
+        self.aimed = [None]
+        self.tests = []
+        self.origins = {}
+        self.correction = 0.0
+
+    def source(self, level, base):
+        """I1 source level that steps I2 from base to level in one phase 2, DAC2 at code 8."""
+        self.planned.append(level)
+        self.used.append(self.correction)
+        return (level - base - self.correction - self.loop["offset2_v"] + self.loop["dac2_weights_v"][3]) \
+            / self.loop["interstage_gain"]
+
+    def start(self):
+        """I1 source level of clock 0."""
+        self.aimed.append(None)
+        return self.source(0.0, 0.0)
+
+    def next(self, before, now, decided):
+        """I1 source level of the next clock, or None once every bracket is narrow enough."""
+        clock = len(self.reached)
+        self.reached.append(float(before))
+        if clock >= TRIP_WARM_UP:
+            self.tests.append((self.reached[clock], np.array(decided, dtype=bool)))
+        landings = [self.reached[k] - self.planned[k] + self.used[k - 1] for k in range(3, clock + 1)]
+        if landings:
+            self.correction = float(np.mean(landings))
+        if clock + 2 < TRIP_WARM_UP:
+            self.aimed.append(None)
+            return self.source(TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0, now)
+        if clock + 2 - TRIP_WARM_UP >= TRIP_TESTS:
+            raise BlockError(f"the trip points were not bracketed to {TRIP_STEP_V * 1e3:.0f} mV "
+                             f"in {TRIP_TESTS} test clocks")
+        targets = trip_targets(trip_brackets(self.tests), self.origins)
         if not targets:
-            return trip_points(brackets)
-        if round_number == TRIP_ROUNDS:
-            raise BlockError(f"comparators {sorted(targets)} were not bracketed to {TRIP_STEP_V * 1e3:.0f} mV "
-                             f"in {TRIP_ROUNDS} rounds")
+            return None
+        targets.pop(self.aimed[-1], None)
+        if not targets:
+            # only the comparator in flight is left: hold I2 until its decision is in
+            self.aimed.append(None)
+            return self.source(self.planned[-1], now)
+        # inner comparators first, which set the line that aims the outer ones, and of two
+        # alike the nearer, so that I2 does not swing from one end to the other each clock
+        comparator = min(targets, key=lambda comparator: abs(comparator - 7)
+                         + abs(targets[comparator] - self.planned[-1]) / (2 * TRIP_SPACING_V))
+        self.aimed.append(comparator)
+        self.origins.setdefault(comparator, targets[comparator])
+        return self.source(targets[comparator] + self.shift_v, now)
 
-        # run one round with every target once
-        levels = trip_schedule([target - aim for target in targets.values()])
-        round_folder = Path(folder) / f"round{round_number}"
-        run_deck(DECKS / "flash_trip.sp", round_folder, header, netlist,
-                 {"staircase.spice": trip_sources(levels, transfer)})
-        table = read_columns(round_folder / "flash_trip.txt", 36)
-        before, decided = trip_decisions(table, len(levels))
-        tests += list(zip(before, decided))
 
-        # The bench's own step offset differed from the loop filter's fit by 0.7 to 1.5 mV a
-        # clock at ss_cold, which adds up over a round, so later rounds aim with the mean
-        # step error of this one, leaving out its first two clocks of start-up. What the
-        # start-up leaves (2.1 mV at ss_cold) moves every later target.
-        reached = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in range(len(levels))],
-                            table[:, 0], table[:, 1])
-        step_error = float(np.mean(np.diff(reached)[2:] - np.diff(levels)[2:]))
-        transfer["offset2_v"] += step_error
-        landing = reached - levels - step_error * np.arange(len(levels))
-        aim = float(np.mean(landing[TRIP_WARM_UP:]))
-        say(f"flash trip round {round_number}: {len(targets)} levels for comparators {sorted(targets)}, "
-            f"I2 steps off by {step_error * 1e3:+.2f} mV, levels by {np.mean(landing[TRIP_WARM_UP:]) * 1e3:+.2f} mV")
+class Session:
+    """One ngspice in pipe mode on one deck in its own folder, given a command at a time.
+
+    Every command and its output go to the folder's run.log. An output line that
+    names an error, or an ngspice that ends, stops the session with a BlockError."""
+
+    MARK = "@@ready"
+
+    def __init__(self, name, title, body, folder, header, netlist):
+        self.name, self.folder = name, Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+        say(f"{name} run in {self.folder}")
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def command(self, text):
+        """Give the commands of text and return what ngspice printed."""
+        lines = []
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == self.MARK:
+                    break
+                lines.append(line)
+            else:
+                raise BlockError(f"{self.name} run: ngspice ended during '{text.splitlines()[0]}'")
+        except BrokenPipeError:
+            raise BlockError(f"{self.name} run: ngspice ended before '{text.splitlines()[0]}'") from None
+        finally:
+            self.log.write("".join(lines))
+            self.log.flush()
+        output = "".join(lines)
+        errors = [line for line in lines if ERROR_LINE.search(line)]
+        if errors:
+            raise BlockError(f"{self.name} run failed: {'; '.join(errors[:3]).strip()} "
+                             f"(see {self.folder / 'run.log'})")
+        return output
+
+    def values(self, expressions):
+        """Values of scalar expressions, in their order; 'last' in them is the index of the last time point."""
+        names = [f"probe{number}" for number in range(len(expressions))]
+        lets = "let last = length(time) - 1\n" + "\n".join(
+            f"let {name} = {expression}" for name, expression in zip(names, expressions))
+        output = self.command(f"{lets}\nprint {' '.join(names)}")
+        found = dict(re.findall(r"(?m)^(probe\d+) = (\S+)$", output))
+        if missing := [name for name in names if name not in found]:
+            raise BlockError(f"{self.name} run printed no value of {missing[0]}: {output[-300:]}")
+        return [float(found[name]) for name in names]
+
+    def close(self):
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+TRIP_COLUMNS = ["i2"] + [f"v(therm{comparator})" for comparator in range(15)] + ["i2_common", "v(vdd)"]
+
+
+def trip_run(name, title, body, folder, header, netlist, files, loop):
+    """One flash trip search in one transient, paused in every phase 2.
+
+    Returns the trip points, and the time constant and slew rate of the second integrator."""
+    text, first_step, shift = body
+    plan = TripPlan(loop, shift)
+    session = Session(name, title, text, folder, header, netlist)
+    try:
+        session.command("set numdgt=10\nsave v(i2p) v(i2n) v(vdd) "
+                        + " ".join(f"v(therm{comparator})" for comparator in range(15)))
+        level = plan.start()
+        stop = FIRST_RISE_S + (TRIP_WARM_UP + TRIP_TESTS + 2) * CLOCK_S
+        command = f"{first_step}{stop:.4e} 0 5n uic"
+        for clock in range(TRIP_WARM_UP + TRIP_TESTS + 1):
+            rise = FIRST_RISE_S + clock * CLOCK_S
+            pause = rise + TRIP_PAUSE_S
+            output = session.command(f"alter vi1p dc = {0.6 + level / 2:.9f}\nalter vi1n dc = {0.6 - level / 2:.9f}\n"
+                                     f"delete all\nstop when time > {pause:.6e}\n{command}")
+            if "simulation interrupted" not in output:
+                raise BlockError(f"{name} run did not pause in phase 2 of clock {clock}")
+            # I2 1 ns before the rise is the last time point before then, where I2 holds
+            session.command(f"let before = floor(mean(time le {rise - 1e-9:.6e}) * length(time) + 0.5) - 1")
+            now, before, second, *decided = session.values(
+                ["time[last]", "v(i2p)[before] - v(i2n)[before]", "v(i2p)[last] - v(i2n)[last]"]
+                + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)])
+            if not pause < now <= pause + 5e-9:
+                raise BlockError(f"{name} run paused at {now * 1e9:.3f} ns, not in the 5 ns after "
+                                 f"{pause * 1e9:.1f} ns")
+            level = plan.next(before, second, [value > 0 for value in decided])
+            if level is None:
+                break
+            command = "resume"
+        session.command("let i2 = v(i2p) - v(i2n)\nlet i2_common = (v(i2p) + v(i2n)) / 2\n"
+                        f"wrdata flash_trip.txt {' '.join(TRIP_COLUMNS)}")
+    finally:
+        session.close()
+
+    # the record, read 1 ns before and 40 ns after each rise, must hold what steered the search
+    table = read_columns(Path(folder) / "flash_trip.txt", 2 * len(TRIP_COLUMNS))
+    before, decided = trip_decisions(table, len(plan.reached))
+    live = plan.tests
+    if len(live) != len(before) or any((row != high).any() for row, (_, high) in zip(decided, live)):
+        raise BlockError(f"{name} run: the record's decisions differ from those read while it ran")
+    if len(live) and np.max(np.abs(before - [level for level, _ in live])) > TRIP_READ_V:
+        raise BlockError(f"{name} run: the record's I2 levels differ by more than {TRIP_READ_V * 1e3:.1f} mV "
+                         f"from those read while it ran")
+    start = FIRST_RISE_S + TRIP_SETTLE_CLOCK * CLOCK_S + 62.5e-9
+    tau, slope = settling(table[:, 0], table[:, 1], start, start + 59.5e-9)
+    say(f"flash trip search: {len(live)} levels tested after {TRIP_WARM_UP} warm-up clocks, "
+        f"I2 steps corrected by {plan.correction * 1e3:+.2f} mV")
+    return trip_points(trip_brackets(list(zip(before, decided)))), {"tau2_s": tau, "slew2_v_per_s": slope}
+
+
+def trip_search(folder, header, netlist, loop):
+    """Bracket every trip point in one flash trip run, each level aimed by the decisions before it.
+
+    Returns the trip points, and the time constant and slew rate of the second
+    integrator as the loop filter fit names them.
+
+    A run that stops on a time step is run again with its first step a tenth as long
+    and every level TRIP_SHIFT_V higher, and if that stops too, with gear integration."""
+    title, _, body = (DECKS / "flash_trip.sp").read_text().partition("\n")
+    name = "block flash_trip"
+    tries = [(name, (body, FIRST_STEP, 0.0), folder),
+             (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V), folder),
+             (f"{name} with gear integration", (body + GEAR, FIRST_STEP, 0.0), folder)]
+    found, _ = run_tries(tries, title, header, netlist,
+                         run=lambda *arguments: trip_run(*arguments, loop=loop))
+    return found
 
 
 # Noise estimate
@@ -520,7 +720,8 @@ def measure(header, netlist, folder, noise=True):
     ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) | ota1_input(transfer_log)
     ota2 = ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
-    trips = trip_search(folder / "flash_trip", header, netlist, loop)
+    trips, settling2 = trip_search(folder / "flash_trip", header, netlist, loop)
+    loop |= settling2
 
     record = {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}
     if noise:

@@ -58,7 +58,8 @@ def test_fit_recovers_known_integrators():
         assert np.allclose(loop[name], value, rtol=1e-6, atol=1e-9), name
     assert loop["fit1_residual_v"] < 1e-9 and loop["fit2_residual_v"] < 1e-9
     assert loop["tau1_s"] == pytest.approx(TAU_S[0], rel=0.02)
-    assert loop["tau2_s"] == pytest.approx(TAU_S[1], rel=0.02)
+    # the second integrator settles into the flash in the flash trip run
+    assert "tau2_s" not in loop and "slew2_v_per_s" not in loop
 
 
 @pytest.mark.parametrize("fit, error", [("fit1", {"first_step_error": (9, 10 * blocks.FIT1_BOUND_V)}),
@@ -98,17 +99,27 @@ def flash_decisions(trips, levels):
     return [(level, np.array([level > trip for trip in trips])) for level in levels]
 
 
-def run_search(trips):
-    """Trip search on ideal comparators at the given trip points. Returns the result and the levels tried."""
-    tests, tried = [], 0
-    for _ in range(blocks.TRIP_ROUNDS):
-        targets = blocks.trip_targets(blocks.trip_brackets(tests))
-        if not targets:
+LOOP = {"offset2_v": 0.37, "interstage_gain": 1.25, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4]}
+
+
+def run_plan(trips, step_error_v=0.0, startup_v=0.0):
+    """Trip plan on ideal comparators at the given trip points. Returns the result and the levels tested.
+
+    Every step lands step_error_v above the one asked for, and the start-up leaves
+    startup_v from clock 2 on, as a bench that misses the loop fit would."""
+    plan = blocks.TripPlan(LOOP)
+    source = plan.start()
+    second = 0.0
+    for clock in range(blocks.TRIP_WARM_UP + blocks.TRIP_TESTS + 1):
+        # the comparators decide on this rise, and phase 2 integrates the I1 source level before the pause
+        decided = np.array([second > trip for trip in trips])
+        step = source * LOOP["interstage_gain"] + LOOP["offset2_v"] - LOOP["dac2_weights_v"][3] + step_error_v
+        following = second + step + (startup_v if clock == 1 else 0.0)
+        source = plan.next(second, following, decided)
+        second = following
+        if source is None:
             break
-        tried += len(targets)
-        # land 0.3 mV beside every target, as a loop parameter error would
-        tests += flash_decisions(trips, [level + 3e-4 for level in targets.values()])
-    return blocks.trip_points(blocks.trip_brackets(tests)), tried
+    return blocks.trip_points(blocks.trip_brackets(plan.tests)), len(plan.tests)
 
 
 def test_search_finds_known_trip_points():
@@ -116,24 +127,68 @@ def test_search_finds_known_trip_points():
     offsets = np.random.default_rng(3).normal(0.0, 6e-3, 15)
     offsets[[2, 11]] = [20e-3, -19e-3]
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + offsets
-    found, tried = run_search(trips)
+    found, tested = run_plan(trips)
     assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
-    assert tried < 70
-    print(f"{tried} levels tried")
+    assert tested < 60
+    print(f"{tested} levels tested")
 
 
-def test_search_on_small_offsets_takes_two_rounds():
+def test_search_on_small_offsets_takes_two_levels_a_comparator():
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
-    found, tried = run_search(trips)
-    assert tried == 30
+    found, tested = run_plan(trips)
+    # two levels a comparator, and one clock that holds the last comparator's level
+    assert tested <= 31
     assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
+
+
+def test_search_aims_past_the_bench_errors():
+    print("searching on trip points at 0.87 of their thresholds, steps 0.8 mV long and 2 mV left by the start-up")
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    trips = 0.87 * thresholds + np.random.default_rng(5).normal(0.0, 3e-3, 15)
+    found, tested = run_plan(trips, step_error_v=0.8e-3, startup_v=2e-3)
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
+    assert tested <= 48
+    print(f"{tested} levels tested")
 
 
 def test_search_fails_beyond_its_reach():
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
     trips[4] += 0.06
     with pytest.raises(blocks.BlockError, match="comparator 4 did not trip within"):
-        run_search(trips)
+        run_plan(trips)
+
+
+def test_search_that_never_narrows_fails_after_its_test_clocks(monkeypatch):
+    monkeypatch.setattr(blocks, "TRIP_TESTS", 12)
+    trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
+    with pytest.raises(blocks.BlockError, match="not bracketed to 5 mV in 12 test clocks"):
+        run_plan(trips)
+
+
+def test_shifted_plan_tests_every_level_above_its_aim():
+    plan = blocks.TripPlan(LOOP, shift_v=0.3e-3)
+    plan.start()
+    for _ in range(blocks.TRIP_WARM_UP - 1):
+        plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
+    # the first tested level is comparator 7's, TRIP_AIM_V below the line through the thresholds
+    assert len(plan.planned) == blocks.TRIP_WARM_UP + 1 and plan.aimed[-1] == 7
+    assert plan.planned[-1] == pytest.approx(-blocks.TRIP_AIM_V + 0.3e-3)
+
+
+def test_the_next_level_is_not_for_the_comparator_in_flight():
+    print("planning with every comparator but 7 bracketed and 7's level in flight")
+    trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
+    plan = blocks.TripPlan(LOOP)
+    plan.start()
+    for _ in range(blocks.TRIP_WARM_UP - 1):
+        plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
+    plan.tests = [(level, high) for level, high in flash_decisions(trips, [trip + offset for trip in trips
+                                                                       for offset in (-2e-3, 2e-3)])
+                  if abs(level - trips[7]) > 3e-3]
+    plan.aimed[-1] = 7
+    plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
+    # I2 holds the level in flight until comparator 7's decision is in
+    assert plan.aimed[-1] is None and plan.planned[-1] == plan.planned[-2]
 
 
 def test_coarse_or_open_bracket_fails():
@@ -161,7 +216,7 @@ def test_small_overlap_brackets_the_trip_point():
 
 def test_decisions_read_from_a_trip_table():
     print("reading decisions from a synthetic flash trip table")
-    levels = blocks.trip_schedule([0.01, -0.02, 0.03])
+    levels = [0.0] * blocks.TRIP_WARM_UP + [-0.02, 0.01, 0.03]
     time = np.arange(0.0, blocks.FIRST_RISE_S + len(levels) * blocks.CLOCK_S, 0.5e-9)
     clock = np.clip(np.floor((time - blocks.FIRST_RISE_S + 2e-9) / blocks.CLOCK_S).astype(int), 0, len(levels) - 1)
     second = np.array(levels)[clock]
@@ -180,7 +235,7 @@ def test_decisions_read_from_a_trip_table():
 
 def test_unsettled_common_mode_fails():
     print("reading a flash trip table whose common mode still moves")
-    levels = blocks.trip_schedule([0.01])
+    levels = [0.0] * blocks.TRIP_WARM_UP + [0.01]
     time = np.arange(0.0, blocks.FIRST_RISE_S + len(levels) * blocks.CLOCK_S, 0.5e-9)
     columns = [time, np.zeros_like(time)]
     for _ in range(15):
@@ -191,11 +246,51 @@ def test_unsettled_common_mode_fails():
 
 
 def test_target_stays_inside_a_wide_bracket():
-    print("aiming at a comparator bracketed between 23 and 33 mV above its threshold")
+    print("aiming at a comparator bracketed between 23 and 33 mV above its threshold, off the line")
     thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
     brackets = [(threshold - 1e-3, threshold + 1e-3) for threshold in thresholds]
     brackets[0] = (thresholds[0] + 0.0228, thresholds[0] + 0.0332)
+    # a step out from the side nearer the line would pass the middle, which it may not
     assert blocks.trip_targets(brackets) == {0: pytest.approx(thresholds[0] + 0.028)}
+
+
+def test_levels_aim_below_then_above_the_line_then_step_out():
+    print("aiming comparator 7 with the others on the line 1 mV above their thresholds")
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    brackets = [(threshold - 1e-3, threshold + 3e-3) for threshold in thresholds]
+    line = 1e-3
+    brackets[7] = (None, None)
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(line - blocks.TRIP_AIM_V)
+    brackets[7] = (line - blocks.TRIP_AIM_V, None)
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(line + blocks.TRIP_AIM_V)
+    origins = {7: line - blocks.TRIP_AIM_V}
+    # above both: a probe step, then twice as far each time
+    for low, step in ((line + blocks.TRIP_AIM_V, blocks.TRIP_PROBE_V),
+                      (line + blocks.TRIP_AIM_V + 0.004, 0.004), (line + blocks.TRIP_AIM_V + 0.008, 0.008)):
+        brackets[7] = (low, None)
+        assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(low + step)
+    # below both, the same downwards
+    for high, step in ((line - blocks.TRIP_AIM_V, blocks.TRIP_PROBE_V),
+                       (line - blocks.TRIP_AIM_V - 0.004, 0.004), (line - blocks.TRIP_AIM_V - 0.008, 0.008)):
+        brackets[7] = (None, high)
+        assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(high - step)
+    # a bracket of up to two steps is halved, and one of a step is done
+    brackets[7] = (0.002, 0.0095)
+    assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(0.00575)
+    brackets[7] = (0.002, 0.0069)
+    assert 7 not in blocks.trip_targets(brackets, origins)
+
+
+def test_line_follows_the_brackets_and_leaves_out_an_outlier():
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    trips = 0.87 * thresholds - 2e-3
+    trips[3] += 0.02
+    brackets = [(trip - 1e-3, trip + 1e-3) for trip in trips]
+    brackets[12] = (None, None)
+    line = blocks.trip_centres(brackets)
+    print(f"line at comparator 12: {line[12] * 1e3:.2f} mV against {trips[12] * 1e3:.2f} mV")
+    assert line[12] == pytest.approx(trips[12], abs=0.3e-3)
+    assert blocks.trip_centres([(None, None)] * 15) == pytest.approx(list(thresholds))
 
 
 def test_settling_on_coarse_time_points():
@@ -207,37 +302,150 @@ def test_settling_on_coarse_time_points():
     assert slope == pytest.approx(0.1 / 1e-9, rel=0.06)
 
 
-def test_search_rounds_aim_past_the_bench_errors(tmp_path, monkeypatch):
-    print("searching on a synthetic bench whose steps and start-up miss the plan")
-    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
-    trips = 0.87 * thresholds + np.random.default_rng(5).normal(0.0, 3e-3, 15)
-    planned = {}
+class TripBench:
+    """A flash trip transient in place of ngspice: ideal comparators at TRIPS, I2 stepped by the I1
+    source level of each clock through LOOP's gain and offset plus STEP_ERROR_V, and the record
+    written by wrdata with I2 settling at TAU_S in each phase 2, the decisions of clock FLIP flipped
+    there and I2 SHIFT_V off, where set."""
 
-    def sources(levels, transfer):
-        planned["levels"], planned["offset"] = np.array(levels), transfer["offset2_v"]
-        return ""
+    TRIPS = 0.87 * (np.arange(15) - 7) * blocks.TRIP_SPACING_V + np.random.default_rng(5).normal(0.0, 3e-3, 15)
+    STEP_ERROR_V = 0.8e-3
+    TAU_S = 3e-9
+    FLIP = None
+    SHIFT_V = 0.0
 
-    def bench(deck, folder, header, netlist, files=None):
-        # steps 0.8 mV a clock above the plan, and 2 mV left by the start-up from clock 2 on
-        levels = planned["levels"]
-        clocks = np.arange(len(levels))
-        reached = levels - levels[0] + (0.3708 - planned["offset"]) * clocks + 2e-3 * (clocks >= 2)
-        time = np.arange(0.0, blocks.FIRST_RISE_S + len(levels) * blocks.CLOCK_S, 1e-9)
-        clock = np.clip(np.floor((time - blocks.FIRST_RISE_S + 60e-9) / blocks.CLOCK_S).astype(int), 0, len(levels) - 1)
-        columns = [time, reached[clock]]
-        for trip in trips:
-            columns += [time, np.where(reached[clock] > trip, 1.2, 0.0)]
+    def __init__(self, name, title, body, folder, header, netlist):
+        self.folder = folder
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.log").write_text(body)
+        self.source = {"vi1p": 0.6, "vi1n": 0.6}
+        self.reached = [0.0]
+        self.stop = self.now = 0.0
+
+    def command(self, text):
+        output = ""
+        for line in text.splitlines():
+            words = line.split()
+            if words[0] == "alter":
+                self.source[words[1]] = float(words[-1])
+            elif words[:3] == ["stop", "when", "time"]:
+                self.stop = float(words[-1])
+            elif words[0] in ("tran", "resume"):
+                # phase 2 of each clock up to the pause integrates the I1 source level
+                while (blocks.FIRST_RISE_S + (len(self.reached) - 1) * blocks.CLOCK_S + blocks.TRIP_PAUSE_S
+                       < self.stop + 0.5e-9):
+                    level = self.source["vi1p"] - self.source["vi1n"]
+                    self.reached.append(self.reached[-1] + level * LOOP["interstage_gain"] + LOOP["offset2_v"]
+                                        - LOOP["dac2_weights_v"][3] + self.STEP_ERROR_V)
+                self.now = self.stop + 0.5e-9
+                output += "simulation interrupted\n"
+            elif words[0] == "wrdata":
+                self.write(self.folder / words[1])
+        return output
+
+    def decided(self, time, record=False):
+        """Decisions of the last rise before time, on I2 just before that rise."""
+        clock = int(np.floor((time - blocks.FIRST_RISE_S - 2e-9) / blocks.CLOCK_S))
+        high = self.reached[max(clock, 0)] > self.TRIPS
+        if record and clock == self.FLIP:
+            high = ~high
+        return high
+
+    def values(self, expressions):
+        clock = len(self.reached) - 2
+        return ([self.now, self.reached[clock], self.reached[clock + 1]]
+                + [0.6 if high else -0.6 for high in self.decided(self.now)])
+
+    def write(self, path):
+        """The record, with I2 settling in each phase 2 at TAU_S from its level to the next."""
+        time = np.arange(0.0, self.now, 0.25e-9)
+        clock = np.clip(np.floor((time - blocks.FIRST_RISE_S) / blocks.CLOCK_S).astype(int), 0, None)
+        reached = np.array(self.reached)
+        since = time - (blocks.FIRST_RISE_S + clock * blocks.CLOCK_S + 62.5e-9)
+        settled = np.where(since > 0, 1 - np.exp(-np.clip(since, 0, None) / self.TAU_S), 0.0)
+        second = reached[clock] + (reached[np.minimum(clock + 1, len(reached) - 1)] - reached[clock]) * settled
+        second = second + self.SHIFT_V
+        decided = np.array([self.decided(point, record=True) for point in time]).T
+        columns = [time, second] + [column for high in decided for column in (time, np.where(high, 1.2, 0.0))]
         columns += [time, np.full_like(time, 0.6), time, np.full_like(time, 1.2)]
-        folder.mkdir(parents=True)
-        np.savetxt(folder / "flash_trip.txt", np.column_stack(columns))
-        planned["rounds"] = planned.get("rounds", 0) + 1
+        np.savetxt(path, np.column_stack(columns))
 
-    monkeypatch.setattr(blocks, "trip_sources", sources)
-    monkeypatch.setattr(blocks, "run_deck", bench)
-    found = blocks.trip_search(tmp_path, "header", "netlist", {"offset2_v": 0.37})
-    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
-    assert planned["rounds"] <= 4
-    print(f"{planned['rounds']} rounds")
+    def close(self):
+        pass
+
+
+def test_search_runs_one_transient_and_reads_its_record(tmp_path, monkeypatch):
+    print("searching on a synthetic flash trip transient whose steps miss the plan by 0.8 mV")
+    monkeypatch.setattr(blocks, "Session", TripBench)
+    found, settling = blocks.trip_search(tmp_path, "header", "netlist", LOOP)
+    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_STEP_V / 2
+    # the warm-up step of 275 mV (and the bench's 0.8 mV) settles at 3 ns, steepest at its start
+    print(f"second integrator: {settling['tau2_s'] * 1e9:.3f} ns, {settling['slew2_v_per_s']:.4g} V/s")
+    assert settling["tau2_s"] == pytest.approx(TripBench.TAU_S, rel=0.02)
+    assert settling["slew2_v_per_s"] == pytest.approx(0.2758 / TripBench.TAU_S, rel=0.05)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"FLIP": blocks.TRIP_WARM_UP + 3}, "decisions differ"),
+    ({"SHIFT_V": 0.5e-3}, "I2 levels differ by more than 0.2 mV"),
+])
+def test_a_record_that_differs_from_the_run_fails(tmp_path, monkeypatch, change, message):
+    print(f"searching on a synthetic transient whose record differs from what it showed while it ran: {change}")
+    monkeypatch.setattr(blocks, "Session", type("ChangedBench", (TripBench,), change))
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.trip_search(tmp_path, "header", "netlist", LOOP)
+
+
+def test_a_search_that_stops_on_a_time_step_runs_again(tmp_path, monkeypatch):
+    print("searching on a synthetic transient that stops on a time step on its first two tries")
+    starts = []
+
+    shifts = []
+
+    class StoppingBench(TripBench):
+        def command(self, text):
+            if " uic" in text:
+                starts.append(next(line for line in text.splitlines() if line.startswith("tran")))
+                if len(starts) < 3:
+                    raise blocks.BlockError("block flash_trip run failed: doAnalyses: TRAN: Timestep too small")
+            return super().command(text)
+
+    class Plan(blocks.TripPlan):
+        def __init__(self, loop, shift_v=0.0):
+            super().__init__(loop, shift_v)
+            shifts.append(shift_v)
+
+    monkeypatch.setattr(blocks, "TripPlan", Plan)
+
+    monkeypatch.setattr(blocks, "Session", StoppingBench)
+    found, _ = blocks.trip_search(tmp_path, "header", "netlist", LOOP)
+    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_STEP_V / 2
+    # the second try also moves every level, since a stop after the warm-up repeats on the same levels
+    assert [start.split()[1] for start in starts] == ["0.1n", "0.01n", "0.1n"]
+    assert shifts == [0.0, blocks.TRIP_SHIFT_V, 0.0]
+    assert (tmp_path / "stopped1.log").is_file() and (tmp_path / "stopped2.log").is_file()
+    assert blocks.GEAR.strip() in (tmp_path / "run.log").read_text()
+
+
+def test_session_reads_values_at_a_pause_and_fails_on_an_error(tmp_path):
+    print("running an RC deck in ngspice's pipe mode, paused at 10 ns and at 20 ns")
+    session = blocks.Session("rc", "rc", "v1 a 0 dc 0\nr1 a b 1k\nc1 b 0 1p\n", tmp_path, "/dev/null", "/dev/null")
+    try:
+        output = session.command("stop when time > 10n\ntran 0.1n 40n 0 1n")
+        assert "simulation interrupted" in output
+        now, charged = session.values(["time[last]", "v(b)[last]"])
+        assert 10e-9 < now < 11e-9 and charged == 0.0
+        session.command("alter v1 dc = 1\ndelete all\nstop when time > 20n\nresume")
+        session.command("let before = floor(mean(time le 15n) * length(time) + 0.5) - 1")
+        now, charged, earlier = session.values(["time[last]", "v(b)[last] - 0.5", "time[before]"])
+        # ten time constants of the RC after the step
+        assert 20e-9 < now < 21e-9 and charged == pytest.approx(0.5, abs=1e-3)
+        assert 14e-9 < earlier <= 15e-9
+        with pytest.raises(blocks.BlockError, match="invalid"):
+            session.values(["v(nowhere)[last]"])
+    finally:
+        session.close()
+    assert "alter v1 dc = 1" in (tmp_path / "run.log").read_text()
 
 
 def test_ota1_input_read_from_the_transfer_log():
@@ -321,10 +529,11 @@ def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
     monkeypatch.setattr(blocks, "loop_parameters", lambda table, schedule, capacitances: {"fit": table})
     monkeypatch.setattr(blocks, "ota_transfer", lambda table: {"table": table})
     monkeypatch.setattr(blocks, "ota1_input", lambda log: {"log": log})
-    monkeypatch.setattr(blocks, "trip_search", lambda folder, header, netlist, loop: [0.0] * 15)
+    monkeypatch.setattr(blocks, "trip_search",
+                        lambda folder, header, netlist, loop: ([0.0] * 15, {"tau2_s": 5e-9, "slew2_v_per_s": 3e8}))
     monkeypatch.setattr(blocks, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
     record = blocks.measure("header", "netlist", tmp_path, noise)
     assert sorted(decks) == sorted(["dac1_elements", "loop_filter", "ota_transfer"] + ["int1_noise"] * noise)
     assert record["ota1"]["log"] == "ota_transfer log"
-    assert record["loop"] == {"fit": "integrators.txt"}
+    assert record["loop"] == {"fit": "integrators.txt", "tau2_s": 5e-9, "slew2_v_per_s": 3e8}
     assert ("noise" in record) == noise

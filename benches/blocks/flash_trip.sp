@@ -1,11 +1,14 @@
 flash trip points on the second integrator
 * The second integrator and the flash run as in the loop, from their own
-* clock buffers, with DAC2 held at code 8. The driver writes staircase.spice:
-* an I1 source level for every clock, so that each phase 2 moves I2 to the
-* next level of the round. The comparators decide on every phase 1 rise and
-* kick I2 and the ladder taps as in the loop. The driver reads I2 1 ns before
-* the rise and aims the levels of the next round between the nearest levels
-* decided low and high of every comparator.
+* clock buffers, with DAC2 held at code 8. One transient runs the whole
+* search: the driver (model/blocks.py) pauses it 115 ns after every phase 1
+* rise, reads I2 before the rise and the decisions of the rise, and sets
+* the I1 source for the next clock, whose phase 2 moves I2 to the next
+* level it tests. The comparators decide on every phase 1 rise and kick I2 and the
+* ladder taps as in the loop. The driver then writes the whole record and
+* takes the trip brackets from it: I2 1 ns before each rise and the
+* decisions 40 ns after it. This deck has no control section, since the
+* driver gives every command.
 
 .include levels/integrator2.spice
 .include levels/flash.spice
@@ -34,8 +37,14 @@ vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
 rphi2d phi2d_s phi2d_in 50
 xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
-* I1 levels from the driver and DAC2 at code 8
-.include staircase.spice
+* I1 levels set by the driver in phase 2, each change through a 2 ns RC, as the
+* 2 ns edges of the staircase that the rounds ran; DAC2 at code 8
+vi1p i1p_src 0 dc 0.6
+rei1p i1p_src i1p_s 1k
+cei1p i1p_s 0 2p
+vi1n i1n_src 0 dc 0.6
+rei1n i1n_src i1n_s 1k
+cei1n i1n_s 0 2p
 ri1p i1p_s i1p 100
 ri1n i1n_s i1n 100
 vlow low_s 0 0
@@ -57,13 +66,3 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 * them all, with the same decisions and I2 levels within 0.03 mV of trtol 1.
 .option reltol=1e-3 trtol=7 abstol=1e-10 vntol=1e-5
 
-.control
-save v(i2p) v(i2n) v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
-+ v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
-tran 0.1n $&stop_time 0 5n uic
-let i2 = v(i2p) - v(i2n)
-let i2_common = (v(i2p) + v(i2n)) / 2
-wrdata flash_trip.txt i2 v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
-+ v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) i2_common v(vdd)
-rusage time
-.endc

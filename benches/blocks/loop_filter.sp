@@ -3,14 +3,16 @@ loop filter block run
 * sampler2 convert a code sequence that the driver writes into codes.spice:
 * one PWL source a DAC control and one for the input. The driver reads I1 and
 * I2 at the end of every phase 2 and solves the element charges, the DAC2
-* weights, the input and interstage gains, the settling time constant and
-* the slew rate of each integrator. I2 drives the flash on its ladder taps,
-* clocked by phi1 as in the loop, so OTA2 settles into the gates and kickback
-* dummies of the loop.
+* weights, the input and interstage gains, and the settling time constant and
+* slew rate of the first integrator. The flash is left out: it only loads
+* OTA2, whose settling into the flash the flash trip run measures. In scratch
+* runs at tt on the netlist of the clean-clone sign-off run of cca374d, this
+* run took 120 s of CPU without the flash against 167 s with it, and the
+* interstage gain, the offset of I2 and the DAC2 weights moved by at most
+* 20 uV of I2.
 
 .include levels/integrator1.spice
 .include levels/integrator2.spice
-.include levels/flash.spice
 
 * supply, references and bias
 vsup vdd_src 0 pwl(0 0 50n {vdd})
@@ -47,14 +49,12 @@ rinn inn_s inn 100
 vchop chop_s 0 0
 rchop chop_s chop 2k
 
-* both integrators and the flash
+* both integrators
 xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 z0 z1 z2 z3 z4 z5 z6 z7
 + chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n bin0 bin1 bin2 bin3
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint1.vgp)=0.3 v(xint1.vgn)=0.3 v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
 .option reltol=1e-3

@@ -238,12 +238,12 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | Block run | What it runs | Parameters |
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2, sampler2 and the flash on I2, the chopper held straight, 22 clocks of chosen codes and inputs | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of each integrator |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 clocks of chosen codes and inputs; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of the first integrator |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
-| flash_trip | the second integrator and the flash from their own clock buffers, in rounds of one transient each: eight clocks that ramp I2 to the round's lowest level, then one clock at each level | the fifteen trip points in I2 volts, kickback included |
+| flash_trip | the second integrator and the flash from their own clock buffers in one transient, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search starts each comparator at its nominal threshold and then aims it from its bracket and from a gain-and-offset line through every bracket found so far, until every trip point is bracketed within 5 mV (at most ten rounds; the tt samples took up to seven). It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. At tt the fifteen trip points of two rounds agree with those of the former 5 mV sweep within 3.7 mV.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2.
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
