@@ -207,14 +207,14 @@ set hi1 = "$&hi1"
 set lo2 = "$&lo2"
 set hi2 = "$&hi2"
 """
-        count = 12
+        count = 9
     else:
         start = """set lo1 = 0.05
 set hi1 = 0.95
 set lo2 = 0.05
 set hi2 = 0.95
 """
-        count = 16
+        count = 12
     return f"""
 * centre both output common modes by bisection on the held control voltage ({tag})
 * The bisection keeps the common mode at both ends of its bracket, and the last

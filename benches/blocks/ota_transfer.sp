@@ -150,15 +150,19 @@ let ota1_input_f = abs(imag(i(ein1p)))/(2*pi*1e6*0.5)
 print ota1_input_f
 alter vin1 ac = 0
 
-* sweep each input 2 mV either side of its offset
+* sweep each input 2 mV either side of its offset, in 4 uV steps: against 2 uV
+* steps, scratch runs at tt and ss_hot on the netlists of the clean-clone
+* sign-off run of cca374d gave the gains at the 19 output levels within 1.8 %
+* (0.2 % at ss_hot) and the clipping range within 1 uV, at 28 s of CPU
+* against 42 s at tt
 let start = $amid1 - 2e-3
 let stop = $amid1 + 2e-3
-dc vin1 $&start $&stop 2e-6
+dc vin1 $&start $&stop 4e-6
 let out1 = v(o1p) - v(o1n)
 wrdata ota1_transfer.txt out1
 let start = $amid2 - 2e-3
 let stop = $amid2 + 2e-3
-dc vin2 $&start $&stop 2e-6
+dc vin2 $&start $&stop 4e-6
 let out2 = v(o2p) - v(o2n)
 wrdata ota2_transfer.txt out2
 .endc

@@ -239,3 +239,5 @@ The rounds of the flash trip search each started their own transient from power-
 ## Loop-filter run without the flash
 
 The flash in the loop-filter run only loaded OTA2, but its 334 MOSFETs made up about half of the run's devices. Without it a scratch run at tt on the netlist of the clean-clone run of cca374d took 120 s of CPU instead of 167 s, and the interstage gain, the offset of I2 and the DAC2 weights moved by at most 20 uV of I2, while the second integrator's time constant fell from 5.27 to 4.09 ns and its slew rate rose from 260 to 566 V/us. Those two are therefore taken in the flash trip run, where OTA2 settles into the flash: one warm-up clock steps I2 by 275 mV, the largest step that the loop-filter run settled (DAC2 to code 2 at tt), and the next clock steps it back.
+
+The common-mode bisections of ota1_loop and ota2_loop now stop after 12 steps (9 at the swing ends) instead of 16 (12), still ending on the line through the bracket. Both benches at tt then gave the figures of the clean-clone run of cca374d to their printed digits but the fourth of a phase margin (82.11818 against 82.11823 deg for OTA1, `signoff sim signoff/modulator.toml ota1_loop ota2_loop --corner tt`). ota_transfer sweeps each OTA in 4 uV steps instead of 2 uV, which in scratch runs at tt and ss_hot moved the gains at the 19 output levels by at most 1.8 % (at tt, 0.2 % at ss_hot) and the clipping range by less than 1 uV, and took the deck at tt from 42 s to 28 s of CPU.
