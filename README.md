@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cca374d, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 37a38e0, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -40,8 +40,8 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 0 | 0 | 0 |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 52.1 |  |  |  |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 0 | 1.04 | 0 |
 | pointer_dc, code_dc, elements_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine | 0 | 0 |  |  |  |
 
@@ -74,27 +74,27 @@ The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.5 | 72.4 | 76.1 | 74.1 |
-| model_sndr_76 (dB, stretch) | at least 76 | 73.5 | 72.4 | 76.1 | 74.1 |
-| SNDR with the chopper off (dB, reported) | | 72.9 | 71.9 | 75.6 | 73.7 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 75.8 | 74.0 | 76.9 | 75.6 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.9 | 16.9 | 16.2 | 16.8 |
-| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0049 | 0.0052 | 0.0040 | 0.0050 |
-| element recovery with the chopper off (%, reported) | | 0.0440 | 0.0495 | 0.0360 | 0.0378 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -10.4 | -4.1 | -37.2 | -11.2 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.5 | 75.8 | 78.1 | 77.1 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.9 | 72.2 | 76.4 | 73.9 |
+| model_sndr_76 (dB, stretch) | at least 76 | 73.9 | 72.2 | 76.4 | 73.9 |
+| SNDR with the chopper off (dB, reported) | | 73.3 | 71.6 | 75.4 | 73.6 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 76.0 | 74.6 | 76.8 | 75.6 |
+| mismatch_suppression (dB, stretch) | at least 20 | 16.4 | 16.8 | 15.3 | 17.0 |
+| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0050 | 0.0049 | 0.0050 | 0.0055 |
+| element recovery with the chopper off (%, reported) | | 0.0437 | 0.0442 | 0.0404 | 0.0452 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -8.4 | -4.0 | -36.4 | -13.4 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.5 | 76.4 | 78.1 | 76.7 |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 38 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 75.8 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add. The model figures are the first with the OTA transfer run's CMFB control held through 1 MOhm; through 1 GOhm that run had read both OTAs' gain at zero output as about 190 at ss_hot, and the worst SNDR there as 70.3 dB (clean-clone run of 1a89611, see the failure notes).
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 37 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 76.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add. The model figures are the first with the OTA transfer run's CMFB control held through 1 MOhm; through 1 GOhm that run had read both OTAs' gain at zero output as about 190 at ss_hot, and the worst SNDR there as 70.3 dB (clean-clone run of 1a89611, see the failure notes).
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At sample 4 the test procedure refuses the injected sets, because the sample's trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V.
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At samples 3 and 4 the test procedure refuses the injected sets, because the samples' trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V (0.29 and 0.19). In the run of cca374d sample 3 was recovered with 0.33; its trip points now lie up to 3.5 mV from those of the rounds, inside the 5 mV brackets of both searches, so the refusal turns on where in its bracket a trip point falls.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.9 | 75.9 | 74.3 | 76.7 |
-| SNDR with the chopper off (dB, reported) | | 74.5 | 75.1 | 73.6 | 75.7 |
-| mismatch suppression (dB, reported) | | 25.5 | 13.2 | 17.0 | 15.9 |
-| element recovery (%, reported) | | 0.00605 | 0.00452 | 0.00633 | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.6 | 76.2 | 74.8 | 76.7 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.8 | 76.1 | 73.8 | 76.5 |
+| SNDR with the chopper off (dB, reported) | | 74.1 | 74.9 | 73.3 | 75.4 |
+| mismatch suppression (dB, reported) | | 25.8 | 14.0 | 16.9 | 16.3 |
+| element recovery (%, reported) | | 0.00537 | 0.00486 | refused | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.1 | 75.9 | 74.2 | 76.3 |
 
 ### Allocation logic
 
@@ -243,7 +243,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone run of 37a38e0), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -304,21 +304,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 436 CPU minutes and about 65 minutes of wall time (3948 s for the whole `.ci/run`) in the clean-clone run of cca374d on 8 cores, against a cap of 400 CPU minutes and 80 minutes and a goal of 180 CPU minutes. The CPU cap is missed by 36 minutes, and the cap and the goal stay on the pending list. In the same run the speed reference deck (`make speed-reference`) took 22.3 s of CPU on the idle machine before the tests. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 440 minutes for the whole `.ci/run`.
+The sign-off run of both configurations took 363 CPU minutes and about 57 minutes of wall time (3438 s for the whole `.ci/run`) in the clean-clone run of 37a38e0 on 8 cores, within the cap of 400 CPU minutes and 80 minutes. The goal of 180 CPU minutes is not met and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 23.3 s of CPU on the idle machine before the tests, against 22.3 s in the run of cca374d, so this machine was about 4 % slower. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 366 minutes for the whole `.ci/run`.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 29.8 | 30.2 (a second run with a short first step) | 33.1 | 33.8 | 23.7, 22.1, 22.6, 22.7 | 217.9 |
-| modulator_sine, transistors and its block runs | 32.3 | | | | | 32.3 |
-| model, block runs and model | 11.1 | 14.3 | 13.8 | 13.7 | 13.9, 13.8, 14.9, 13.0 | 108.4 |
-| startup | 4.7 | 4.3 | 4.6 | 5.4 | | 19.0 |
-| int1_settle (dac1 configuration) | 4.1 | 3.7 | 4.2 | 4.2 | | 16.3 |
-| ota1_loop | 1.9 | 1.9 | 3.2 | 2.5 | | 9.5 |
-| ota2_loop | 2.6 | 1.4 | 2.3 | 2.7 | | 9.0 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 8.2 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 9.1 |
-| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.1 |
+| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 26.8 | 25.5 (a second run with a short first step) | 28.5 | 29.8 | 23.6, 22.3, 22.5, 22.1 | 201.1 |
+| modulator_sine, transistors and its block runs | 28.7 | | | | | 28.7 |
+| model, block runs and model | 8.1 | 8.1 | 8.7 | 7.9 | 7.6, 7.9, 7.2, 6.7 | 62.3 |
+| startup | 4.8 | 4.4 | 4.6 | 5.1 | | 18.9 |
+| int1_settle (dac1 configuration) | 4.1 | 3.7 | 4.1 | 4.4 | | 16.3 |
+| ota1_loop | 1.4 | 1.4 | 2.5 | 1.9 | | 7.2 |
+| ota2_loop | 2.2 | 1.2 | 2.1 | 2.3 | | 7.9 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 6.3 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 7.9 |
+| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.5 |
 
-Against the run of cf68e88 (414 minutes, no speed reference), the unchanged int1_settle deck took 1.15 times its CPU and the four mismatch samples' DC transients 1.03 times, so this run's machine was slower. The operating-point changes took ota1_loop from 13.5 to 9.5 minutes and the planted cascode fault's runs with it, startup from 21.6 to 19.0, and the DC and sine benches no longer run int1_noise. The model bench's sets took 11 to 15 minutes against 9 to 12 in the run of cf68e88.
+Of the block runs, the flash trip search took 46.6 minutes in its 13 runs (29.0 in the model bench, 14.2 in the DC bench, 3.4 in the sine bench), the loop-filter runs 27.3, the OTA transfer runs 9.0 and int1_noise's eight runs 4.2. The trip search now runs once a corner or sample in one transient of 41 to 56 clocks, eight of which warm up, 613 clocks in all against 979 in the 53 rounds of the run of cca374d, and none of its runs stopped on a time step in this run. The loop-filter run leaves the flash out, which took about a quarter of its CPU in a scratch run, the common-mode bisections of the loop benches stop after 12 steps (9 at the swing ends), and the OTA transfer run sweeps in 4 uV steps. Against the run of cca374d (436 minutes, on a machine about 4 % faster by the speed reference) the model bench fell from 108.4 to 62.3 minutes, the DC bench from 217.9 to 201.1 and the sine bench from 32.3 to 28.7, while the unchanged startup and int1_settle decks took 18.9 and 16.3 minutes against 19.0 and 16.3.
 
-Two block decks alone took 162 of the 436 minutes (ngspice's analysis times of the run). The flash trip search ran 53 rounds, one of them twice after a time-step stop, for 95 minutes, because at every corner and sample but tt it takes four to six rounds, the last ones for one to four comparators, and each round spends eight warm-up clocks from power-up (424 of its 979 clocks). The loop-filter run took 67 minutes in 13 runs. The whole-circuit transients take about 195 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time near an hour. The next savings are a trip search that leaves fewer rounds to the outer comparators or one warm-up for all its rounds, and fewer devices in the transient (dac1_drive's 144 gates into the synthesised logic).
+The whole-circuit transients take about 195 of the 363 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.3 mV. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time under an hour. The next savings toward the goal are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer levels a comparator in the trip search.

@@ -241,3 +241,9 @@ The rounds of the flash trip search each started their own transient from power-
 The flash in the loop-filter run only loaded OTA2, but its 334 MOSFETs made up about half of the run's devices. Without it a scratch run at tt on the netlist of the clean-clone run of cca374d took 120 s of CPU instead of 167 s, and the interstage gain, the offset of I2 and the DAC2 weights moved by at most 20 uV of I2, while the second integrator's time constant fell from 5.27 to 4.09 ns and its slew rate rose from 260 to 566 V/us. Those two are therefore taken in the flash trip run, where OTA2 settles into the flash: one warm-up clock steps I2 by 275 mV, the largest step that the loop-filter run settled (DAC2 to code 2 at tt), and the next clock steps it back.
 
 The common-mode bisections of ota1_loop and ota2_loop now stop after 12 steps (9 at the swing ends) instead of 16 (12), still ending on the line through the bracket. Both benches at tt then gave the figures of the clean-clone run of cca374d to their printed digits but the fourth of a phase margin (82.11818 against 82.11823 deg for OTA1, `signoff sim signoff/modulator.toml ota1_loop ota2_loop --corner tt`). ota_transfer sweeps each OTA in 4 uV steps instead of 2 uV, which in scratch runs at tt and ss_hot moved the gains at the 19 output levels by at most 1.8 % (at tt, 0.2 % at ss_hot) and the clipping range by less than 1 uV, and took the deck at tt from 42 s to 28 s of CPU.
+
+The clean-clone run of 37a38e0 with these changes took 363 CPU minutes (the machine's counters 366) and 3438 s for the whole `.ci/run`, within the 400-minute cap, on a machine whose speed reference deck took 23.3 s against 22.3 s in the run of cca374d. Its 13 flash trip runs took 613 clocks and 46.6 CPU minutes, and its loop-filter runs 27.3. The goal of 180 minutes stays on the pending list.
+
+## Second integrator's settling read short at ss_cold
+
+In the clean-clone run of 37a38e0 the flash trip run at ss_cold gave the second integrator a time constant of 2.68 ns and a slew rate of 113 V/us, against 4.7 to 5.9 ns elsewhere. Its record shows why: after the 275 mV warm-up step, I2 still rose 3.1 mV (1.1 % of the step) in the last 9.5 ns of the phase 2 window, on a tail of about 12 ns, and a 22 mV step of the search rose its last 0.4 % on the same tail. The settling fit takes the value at the end of the phase 2 window as the final one, so on a tail that has not ended it places the 1 % and 0.1 % crossings too close together. The former loop-filter run with the flash showed a similar tail at ss_cold (its 271 mV DAC2 step still rose 1.0 mV in its last 9.5 ns in the run of cca374d) and read 4.42 ns. The fitted interstage gain carries the mean unsettled part, since it is fitted to the values at the end of phase 2, so the model's figures do not rest on the time constant; with 2.68 ns the model leaves no settling error of its own at ss_cold. A fit that does not take the last point as settled, or the measured residual at the end of phase 2 in place of a time constant, is still to be built.
