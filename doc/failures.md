@@ -232,7 +232,7 @@ KLU in place of the default sparse solver took a 12-clock whole-circuit run at t
 
 The rounds of the flash trip search each started their own transient from power-up, so every round spent eight of its clocks warming up, and the last rounds served one to four outer comparators. The search now runs in one transient that the driver pauses once a clock through ngspice's pipe mode, so the warm-up is spent once. Three faults of the first cuts, each in scratch runs of the search on the block records of the clean-clone run of cca374d:
 
-- The first cut paused 1 ns before each phase 1 rise and stepped the I1 source there. At ss_cold the run stopped on "timestep too small" (node vdd) 4.4 ns after a rise on the first try and on the second, because the source step fell on the rise, where the sampling switches close and the comparators kick I2. The source now changes in phase 2, with the sampling switches open, through a 2 ns RC, as the staircase of the rounds did, and I2 before the rise is read at the pause from the record so far.
+- The first cut paused 1 ns before each phase 1 rise and stepped the I1 source there. At ss_cold the run stopped on "timestep too small" (node vdd) 4.4 ns after a rise on the first try and on the second. The source step fell just before the rise, where the sampling switches close and the comparators kick I2, and the source now changes in phase 2, with the sampling switches open, through a 2 ns RC, as the staircase of the rounds did; I2 before the rise is read at the pause from the record so far. With that change the search at ss_cold ran to its end in both scratch runs and in the sign-off run.
 - Paused 90 ns after the rise, a step of I2 of 250 mV between comparators 2 and 12 was still 2.8 mV short of its end at the pause. Each level was aimed from there, so comparator 12 landed at the same level clock after clock, its bracket never narrowed, and the run at tt reached 71 clocks before it was ended. The pause is now at 115 ns, where such a step has settled to about 0.03 mV, and of two comparators alike the search takes the one nearer the level in flight, so I2 no longer swings from end to end each clock.
 - The line that aims the outer comparators was first the one through the most brackets nearest the thresholds, as in the rounds. With only the inner comparators bracketed that line kept the gain near 1, and at a gain of 0.87 it aimed comparator 11 15 mV high, which then stepped down a probe step at a time. It is now a least-squares line through the narrow brackets with a weak pull of the gain to 1, and a comparator steps out twice as far each time. In a scratch study of the plan alone on synthetic trip points at gains of 0.87, 1.0 and 1.06 with 2 mV and 6 mV of scatter (24 fixed-seed draws each, a script not kept in the project), the search tested 35 to 37 levels on average at 2 mV and 48 to 50 at 6 mV.
 
