@@ -52,13 +52,13 @@ TRIP_SETTLED_V = 2e-3
 # before the rise is read at the pause from the last time point before then, where phase
 # 2 has ended 2.5 ns earlier and I2 holds; the record's reading of it must agree.
 TRIP_PAUSE_S = 115e-9
+TRIP_READ_V = 0.2e-3
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
 # therefore run again with every level this much higher, besides the short first step
 # that a stop in the supply ramp needs.
 TRIP_SHIFT_V = 0.3e-3
-TRIP_READ_V = 0.2e-3
 # Bound on the clocks that one search tests levels in, eight levels a comparator. A
 # search on trip points 6 mV off a line tests about 50 (tests/test_blocks.py).
 TRIP_TESTS = 120
@@ -85,21 +85,33 @@ def say(line):
         sys.stdout.flush()
 
 
-def run_text(name, title, body, folder, header, netlist, files=None):
-    """Run a deck body after the corner's header and netlist in its own folder. Returns the log text."""
+def write_run(name, title, body, folder, header, netlist, files=None):
+    """Write run.sp, a deck body after the corner's header and netlist, and the files beside it, in its own
+    folder. Returns the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     say(f"{name} run in {folder}")
+    return folder
+
+
+def stop_on_errors(name, lines, folder, returncode=0):
+    """BlockError naming the first error lines of a run's output, or its exit code, where there is one."""
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit code {returncode}"
+        raise BlockError(f"{name} run failed: {shown} (see {Path(folder) / 'run.log'})")
+
+
+def run_text(name, title, body, folder, header, netlist, files=None):
+    """Run a deck body after the corner's header and netlist in its own folder. Returns the log text."""
+    folder = write_run(name, title, body, folder, header, netlist, files)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit code {done.returncode}"
-        raise BlockError(f"{name} run failed: {shown} (see {folder / 'run.log'})")
+    stop_on_errors(name, log.splitlines(), folder, done.returncode)
     return log
 
 
@@ -245,6 +257,12 @@ def phase2_ends(count):
     return [FIRST_RISE_S + clock * CLOCK_S + 62.5e-9 + 59.5e-9 for clock in range(count)]
 
 
+def phase2_settling(time, values, clock):
+    """Time constant and peak slope of the step in phase 2 of a clock."""
+    start = FIRST_RISE_S + clock * CLOCK_S + 62.5e-9
+    return settling(time, values, start, start + 59.5e-9)
+
+
 def settling(time, values, start, stop):
     """Time constant and peak slope of one phase 2 step between start and stop."""
     window = (time >= start) & (time <= stop)
@@ -302,9 +320,7 @@ def loop_parameters(table, schedule, capacitances):
                              f"above its bound of {bound * 1e6:.0f} uV")
 
     # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
-    full = len(schedule) - 4
-    start = FIRST_RISE_S + full * CLOCK_S + 62.5e-9
-    tau1, slope1 = settling(time, table[:, 1], start, start + 59.5e-9)
+    tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
     return {
         "input_gain": fit1[0], "offset1_v": fit1[1], "element_plus_v": fit1[2], "element_minus_v": fit1[3],
         "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
@@ -550,10 +566,8 @@ class Session:
     MARK = "@@ready"
 
     def __init__(self, name, title, body, folder, header, netlist):
-        self.name, self.folder = name, Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-        say(f"{name} run in {self.folder}")
+        self.name = name
+        self.folder = write_run(name, title, body, folder, header, netlist)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -575,12 +589,8 @@ class Session:
         finally:
             self.log.write("".join(lines))
             self.log.flush()
-        output = "".join(lines)
-        errors = [line for line in lines if ERROR_LINE.search(line)]
-        if errors:
-            raise BlockError(f"{self.name} run failed: {'; '.join(errors[:3]).strip()} "
-                             f"(see {self.folder / 'run.log'})")
-        return output
+        stop_on_errors(self.name, lines, self.folder)
+        return "".join(lines)
 
     def values(self, expressions):
         """Values of scalar expressions, in their order; 'last' in them is the index of the last time point."""
@@ -651,8 +661,7 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
     if len(live) and np.max(np.abs(before - [level for level, _ in live])) > TRIP_READ_V:
         raise BlockError(f"{name} run: the record's I2 levels differ by more than {TRIP_READ_V * 1e3:.1f} mV "
                          f"from those read while it ran")
-    start = FIRST_RISE_S + TRIP_SETTLE_CLOCK * CLOCK_S + 62.5e-9
-    tau, slope = settling(table[:, 0], table[:, 1], start, start + 59.5e-9)
+    tau, slope = phase2_settling(table[:, 0], table[:, 1], TRIP_SETTLE_CLOCK)
     say(f"flash trip search: {len(live)} levels tested after {TRIP_WARM_UP} warm-up clocks, "
         f"I2 steps corrected by {plan.correction * 1e3:+.2f} mV")
     return trip_points(trip_brackets(list(zip(before, decided)))), {"tau2_s": tau, "slew2_v_per_s": slope}
