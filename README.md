@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 37a38e0, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 9995a48 (the run of 37a38e0, before a refactor of the block-run helpers, gave every figure the same), which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -243,7 +243,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone run of 37a38e0), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -304,21 +304,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 363 CPU minutes and about 57 minutes of wall time (3438 s for the whole `.ci/run`) in the clean-clone run of 37a38e0 on 8 cores, within the cap of 400 CPU minutes and 80 minutes. The goal of 180 CPU minutes is not met and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 23.3 s of CPU on the idle machine before the tests, against 22.3 s in the run of cca374d, so this machine was about 4 % slower. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 366 minutes for the whole `.ci/run`.
+The sign-off run of both configurations took 349 CPU minutes and about 55 minutes of wall time (3325 s for the whole `.ci/run`) in the clean-clone run of 9995a48 on 8 cores, within the cap of 400 CPU minutes and 80 minutes. The goal of 180 CPU minutes is not met and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 28.6 s of CPU before the tests, against 23.3 s in the run of 37a38e0 (363 minutes) and 22.3 s in the run of cca374d (436 minutes), while every bench but the faults (7.4 against 6.3 minutes) took the same or less CPU than in the run of 37a38e0, so in this run the deck did not follow the rest of the machine; it took 22.7 s in a scratch run on the idle machine earlier the same day. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 352 minutes for the whole `.ci/run`.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 26.8 | 25.5 (a second run with a short first step) | 28.5 | 29.8 | 23.6, 22.3, 22.5, 22.1 | 201.1 |
-| modulator_sine, transistors and its block runs | 28.7 | | | | | 28.7 |
-| model, block runs and model | 8.1 | 8.1 | 8.7 | 7.9 | 7.6, 7.9, 7.2, 6.7 | 62.3 |
-| startup | 4.8 | 4.4 | 4.6 | 5.1 | | 18.9 |
-| int1_settle (dac1 configuration) | 4.1 | 3.7 | 4.1 | 4.4 | | 16.3 |
+| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 26.8 | 24.7 (a second run with a short first step) | 28.1 | 29.7 | 22.6, 21.2, 21.7, 21.0 | 195.6 |
+| modulator_sine, transistors and its block runs | 27.4 | | | | | 27.4 |
+| model, block runs and model | 6.7 | 6.9 | 7.5 | 7.6 | 7.8, 7.6, 8.4, 7.3 | 59.9 |
+| startup | 3.8 | 3.7 | 4.0 | 4.3 | | 15.8 |
+| int1_settle (dac1 configuration) | 3.5 | 3.3 | 3.6 | 3.6 | | 14.0 |
 | ota1_loop | 1.4 | 1.4 | 2.5 | 1.9 | | 7.2 |
-| ota2_loop | 2.2 | 1.2 | 2.1 | 2.3 | | 7.9 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 6.3 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 7.9 |
-| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.5 |
+| ota2_loop | 2.1 | 1.2 | 1.9 | 2.2 | | 7.5 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 7.4 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 7.7 |
+| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.4 |
 
-Of the block runs, the flash trip search took 46.6 minutes in its 13 runs (29.0 in the model bench, 14.2 in the DC bench, 3.4 in the sine bench), the loop-filter runs 27.3, the OTA transfer runs 9.0 and int1_noise's eight runs 4.2. The trip search now runs once a corner or sample in one transient of 41 to 56 clocks, eight of which warm up, 613 clocks in all against 979 in the 53 rounds of the run of cca374d, and none of its runs stopped on a time step in this run. The loop-filter run leaves the flash out, which took about a quarter of its CPU in a scratch run, the common-mode bisections of the loop benches stop after 12 steps (9 at the swing ends), and the OTA transfer run sweeps in 4 uV steps. Against the run of cca374d (436 minutes, on a machine about 4 % faster by the speed reference) the model bench fell from 108.4 to 62.3 minutes, the DC bench from 217.9 to 201.1 and the sine bench from 32.3 to 28.7, while the unchanged startup and int1_settle decks took 18.9 and 16.3 minutes against 19.0 and 16.3.
+Of the block runs, the flash trip search took 46.9 minutes in its 13 runs (29.6 in the model bench, 14.0 in the DC bench, 3.3 in the sine bench), the loop-filter runs 24.9, the OTA transfer runs 8.0 and int1_noise's eight runs 3.5. The trip search now runs once a corner or sample in one transient of 41 to 56 clocks, eight of which warm up, 613 clocks in all against 979 in the 53 rounds of the run of cca374d, and none of its runs stopped on a time step in this run. The loop-filter run leaves the flash out, which took about a quarter of its CPU in a scratch run, the common-mode bisections of the loop benches stop after 12 steps (9 at the swing ends), and the OTA transfer run sweeps in 4 uV steps. Against the run of cca374d the model bench fell from 108.4 to 59.9 minutes, the DC bench from 217.9 to 195.6 and the sine bench from 32.3 to 27.4, while the unchanged startup and int1_settle decks took 15.8 and 14.0 minutes against 19.0 and 16.3, so part of the fall from 436 to 349 minutes is the machine. The run of 37a38e0, the same benches before a refactor of the block-run helpers, took 363 minutes, with startup and int1_settle at 18.9 and 16.3.
 
-The whole-circuit transients take about 195 of the 363 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.3 mV. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time under an hour. The next savings toward the goal are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer levels a comparator in the trip search.
+The whole-circuit transients take about 190 of the 349 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.3 mV. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time under an hour. The next savings toward the goal are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer levels a comparator in the trip search.

@@ -73,7 +73,7 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit 37a38e0 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit 9995a48 (`signoff run` on both configurations; the run of 37a38e0 gave every figure the same). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of 37a38e0). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of 9995a48). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

@@ -242,7 +242,7 @@ The flash in the loop-filter run only loaded OTA2, but its 334 MOSFETs made up a
 
 The common-mode bisections of ota1_loop and ota2_loop now stop after 12 steps (9 at the swing ends) instead of 16 (12), still ending on the line through the bracket. Both benches at tt then gave the figures of the clean-clone run of cca374d to their printed digits but the fourth of a phase margin (82.11818 against 82.11823 deg for OTA1, `signoff sim signoff/modulator.toml ota1_loop ota2_loop --corner tt`). ota_transfer sweeps each OTA in 4 uV steps instead of 2 uV, which in scratch runs at tt and ss_hot moved the gains at the 19 output levels by at most 1.8 % (at tt, 0.2 % at ss_hot) and the clipping range by less than 1 uV, and took the deck at tt from 42 s to 28 s of CPU.
 
-The clean-clone run of 37a38e0 with these changes took 363 CPU minutes (the machine's counters 366) and 3438 s for the whole `.ci/run`, within the 400-minute cap, on a machine whose speed reference deck took 23.3 s against 22.3 s in the run of cca374d. Its 13 flash trip runs took 613 clocks and 46.6 CPU minutes, and its loop-filter runs 27.3. The goal of 180 minutes stays on the pending list.
+The clean-clone run of 37a38e0 with these changes took 363 CPU minutes (the machine's counters 366) and 3438 s for the whole `.ci/run`, within the 400-minute cap, on a machine whose speed reference deck took 23.3 s against 22.3 s in the run of cca374d. Its 13 flash trip runs took 613 clocks and 46.6 CPU minutes, and its loop-filter runs 27.3. The clean-clone run of 9995a48, after a refactor of the block-run helpers, gave every figure the same and took 349 CPU minutes. The goal of 180 minutes stays on the pending list.
 
 ## Second integrator's settling read short at ss_cold
 
