@@ -14,6 +14,18 @@ SAMPLING_CAP_F = 0.5e-12
 RPPD_CHECK_CAP_F = 1e-12
 RPPD_TOLERANCE = 0.1
 
+# referral check
+# A source of 4kTR in series with one OTA input must reach the sensor as
+# (C + Ctw)/Cs of its root density, missed only by the OTA's finite loop gain.
+# The charge on CI1 would add the OTA input and the chopper quad to C.
+CHECK_SOURCE = "rcheck"
+CHECK_HZ = 1e4
+CHECK_TOLERANCE = 0.01
+REFERRAL_NAMES = ("sampling_p_f", "sampling_n_f", "top1_p_f", "top1_n_f", "units_p_f", "units_n_f",
+                  "wiring_p_f", "wiring_n_f", "phase1_gain_p", "phase1_gain_n", "phase2_gain_p", "phase2_gain_n",
+                  "check_resistance")
+GAIN_TOLERANCE = 1e-6
+
 # OTA white and flicker split
 # The flicker part is counted from 1 Hz to the band edge, the same span as the
 # band run, so that it lines up with the direct part of ota_noise_uv.
@@ -74,7 +86,7 @@ def read_totals(path):
 
 
 def device_parts(entries, prefix="onoise_total_"):
-    """Output noise parts of each device, without the device totals."""
+    """Output noise parts of each device, without the device totals and the check source, which must be silent."""
     parts = []
     for name, value in entries:
         if not name.startswith(prefix) or name == "onoise_spectrum":
@@ -84,6 +96,11 @@ def device_parts(entries, prefix="onoise_total_"):
             continue
         if not math.isfinite(value) or value < 0:
             raise NoiseError(f"noise part {name} is {value}")
+        if part == CHECK_SOURCE or part.startswith(CHECK_SOURCE + "_"):
+            if value != 0:
+                raise NoiseError(f"noise part {name} is {value:.4g}, but the referral check source must be "
+                                 "silent outside the check run")
+            continue
         parts.append((part, value))
     if not parts:
         raise NoiseError("no device noise parts found")
@@ -110,6 +127,65 @@ def ota_density(path, frequency):
     if not any(AMPLIFIER in name for name, _ in parts):
         raise NoiseError(f"{path} has no OTA noise parts")
     return root_sum_square(parts, OTA_PARTS) ** 2
+
+
+def read_referral(path):
+    """(C + Ctw)/Cs of each side and the check resistance from the deck's print of its capacitances.
+
+    The sensor gains that the deck read back must add up to the capacitances they stand for.
+    """
+    entries = read_totals(path)
+    values = {}
+    for name in REFERRAL_NAMES:
+        found = [value for entry, value in entries if entry == name]
+        if len(found) != 1:
+            raise NoiseError(f"{path} holds {len(found)} values of {name}, not one")
+        if not math.isfinite(found[0]) or found[0] <= 0:
+            raise NoiseError(f"{path} gives {name} = {found[0]}")
+        values[name] = found[0]
+    sides = []
+    for side in "pn":
+        sampling = values[f"sampling_{side}_f"]
+        referrals = {1: values[f"top1_{side}_f"] / sampling,
+                     2: (values[f"units_{side}_f"] + values[f"wiring_{side}_f"]) / sampling}
+        for phase, referral in referrals.items():
+            gain = values[f"phase{phase}_gain_{side}"]
+            if abs(gain / referral - 1) > GAIN_TOLERANCE:
+                raise NoiseError(f"the phase {phase} sensor gains of side {side} add up to {gain:.6g}, "
+                                 f"not to the {referral:.6g} of its capacitances")
+        sides.append(referrals[2])
+    return sides, values["check_resistance"]
+
+
+def referral_check(folder, temperature_c):
+    """Referral of the units' charge and the check source's own referral through the sensor."""
+    folder = Path(folder)
+    sides, resistance = read_referral(folder / "referral.txt")
+    referral = sum(sides) / 2
+
+    # read the check source's part at its one frequency
+    path = folder / "noise_check.txt"
+    entries = read_totals(path)
+    labels = [value for name, value in entries if name == "frequency"]
+    if len(labels) != 1:
+        raise NoiseError(f"{path} holds {len(labels)} frequency lines, not one")
+    if abs(labels[0] / CHECK_HZ - 1) > FREQUENCY_TOLERANCE:
+        raise NoiseError(f"{path} is at {labels[0]:.6g} Hz, not at {CHECK_HZ:.6g} Hz")
+    found = [value for name, value in entries if name == f"onoise_{CHECK_SOURCE}"]
+    if len(found) != 1:
+        raise NoiseError(f"{path} holds {len(found)} values of onoise_{CHECK_SOURCE}, not one")
+    if not math.isfinite(found[0]) or found[0] < 0:
+        raise NoiseError(f"{path} gives onoise_{CHECK_SOURCE} = {found[0]}")
+
+    # compare with (C + Ctw)/Cs of the source's root density
+    source = math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance)
+    measured = found[0] / source
+    miss = measured / referral - 1
+    if abs(miss) > CHECK_TOLERANCE:
+        raise NoiseError(f"the referral check source reaches the sensor at {measured:.4f} of its root density, "
+                         f"{miss * 100:+.2f} % from (C + Ctw)/Cs = {referral:.4f}, more than "
+                         f"{CHECK_TOLERANCE * 100:.0f} %")
+    return referral, measured, miss
 
 
 def fit_flicker(points):
@@ -164,6 +240,8 @@ def estimate(folder, temperature_c):
     if abs(ratio - 1) > RPPD_TOLERANCE:
         raise NoiseError(f"rppd gives {ratio:.3f} of kT/C, so its thermal noise is not modelled")
 
+    referral, check_referral, check_miss = referral_check(folder, temperature_c)
+
     # fold the sampled totals into the band, add the direct low-frequency part
     phase1 = root_sum_square(sampling)
     phase2 = root_sum_square(integrating)
@@ -208,7 +286,8 @@ def estimate(folder, temperature_c):
             "ota_white_density": white_density, "ota_band_fit_pct": band_miss * 100,
             "ota_split_pct": split * 100, "chopper_noise_uv": chopper * 1e6,
             "ktc_noise_uv": switches * 1e6, "leakage_noise_uv": leakage_noise * 1e6,
-            "rppd_ktc_ratio": ratio}
+            "rppd_ktc_ratio": ratio, "referral": referral, "check_referral": check_referral,
+            "check_miss_pct": check_miss * 100}
 
 
 def main():
@@ -224,6 +303,8 @@ def main():
         return 1
     print("Estimates from .noise, folded into 125 kHz at OSR 32, input-referred, differential.")
     print("Gate and junction current parts are left out of the sums and estimated per clock from the leakage.")
+    print("The phase 2 sensor takes the charge that the units and the wiring take away, (C + Ctw)/Cs of the "
+          "top-plate voltage, checked with a source of 4kTR in series with one OTA input.")
     print("The OTA share is split by a W + K/f fit of its phase 2 density from 1 kHz to 2 MHz, "
           "flicker counted from 1 Hz to 125 kHz.")
     for name, value in figures.items():

@@ -13,9 +13,6 @@ first integrator noise estimate
 .option noopiter
 
 .param iib=30u
-.param unit_ratio=0.125
-.param half_ratio=0.0625
-.param transfer=5
 
 * bench supplies and references, noiseless
 vdd vdd 0 {vdd}
@@ -75,24 +72,28 @@ ctw1p t1p 0 30f
 ctw1n t1n 0 30f
 
 * phase 1 sensor: top-plate charge over Cs, frozen when phase 1 opens
-e1p0 q1p0 0 t1p b0p {unit_ratio}
-e1p1 q1p1 q1p0 t1p b1p {unit_ratio}
-e1p2 q1p2 q1p1 t1p b2p {unit_ratio}
-e1p3 q1p3 q1p2 t1p b3p {unit_ratio}
-e1p4 q1p4 q1p3 t1p b4p {unit_ratio}
-e1p5 q1p5 q1p4 t1p b5p {unit_ratio}
-e1p6 q1p6 q1p5 t1p b6p {unit_ratio}
-e1p7 q1p7 q1p6 t1p b7p {unit_ratio}
-e1ph q1p q1p7 t1p bh1p {half_ratio}
-e1n0 q1n0 0 t1n b0n {unit_ratio}
-e1n1 q1n1 q1n0 t1n b1n {unit_ratio}
-e1n2 q1n2 q1n1 t1n b2n {unit_ratio}
-e1n3 q1n3 q1n2 t1n b3n {unit_ratio}
-e1n4 q1n4 q1n3 t1n b4n {unit_ratio}
-e1n5 q1n5 q1n4 t1n b5n {unit_ratio}
-e1n6 q1n6 q1n5 t1n b6n {unit_ratio}
-e1n7 q1n7 q1n6 t1n b7n {unit_ratio}
-e1nh q1n q1n7 t1n bh1n {half_ratio}
+* The wiring carries its share of the charge too. The gains are set in the
+* control section from the deck's own capacitances.
+e1p0 q1p0 0 t1p b0p 0
+e1p1 q1p1 q1p0 t1p b1p 0
+e1p2 q1p2 q1p1 t1p b2p 0
+e1p3 q1p3 q1p2 t1p b3p 0
+e1p4 q1p4 q1p3 t1p b4p 0
+e1p5 q1p5 q1p4 t1p b5p 0
+e1p6 q1p6 q1p5 t1p b6p 0
+e1p7 q1p7 q1p6 t1p b7p 0
+e1ph q1ph q1p7 t1p bh1p 0
+e1pw q1p q1ph t1p 0 0
+e1n0 q1n0 0 t1n b0n 0
+e1n1 q1n1 q1n0 t1n b1n 0
+e1n2 q1n2 q1n1 t1n b2n 0
+e1n3 q1n3 q1n2 t1n b3n 0
+e1n4 q1n4 q1n3 t1n b4n 0
+e1n5 q1n5 q1n4 t1n b5n 0
+e1n6 q1n6 q1n5 t1n b6n 0
+e1n7 q1n7 q1n6 t1n b7n 0
+e1nh q1nh q1n7 t1n bh1n 0
+e1nw q1n q1nh t1n 0 0
 
 * phase 2: units on vcm, half units on the references
 xz0p vcm t2p z0p vdd zero_unit
@@ -133,7 +134,7 @@ xchop vgp vgn ainp ainn aoutp aoutn i1p i1n 0 0 0 vdd vdd 0 chopper
 .nodeset v(xchop.stateb)={vdd} v(xchop.statef)=0 v(xchop.ss)={vdd} v(xchop.csb)=0 v(xchop.cs)={vdd}
 .nodeset v(xchop.sx)=0 v(xchop.cxb)={vdd} v(xchop.cx)=0 v(xchop.opens)={vdd} v(xchop.opensb)=0
 .nodeset v(xchop.takes)=0 v(xchop.takesb)={vdd} v(xchop.phi2b_local)={vdd} v(xchop.phi2db_local)=0
-xota ainp ainn aoutp aoutn cmfb vbcm ib vdd 0 ota1
+xota otainp ainn aoutp aoutn cmfb vbcm ib vdd 0 ota1
 xcop i1p 0 cap_cmim w=28.81u l=28.81u
 xcon i1n 0 cap_cmim w=28.81u l=28.81u
 xcmfb i1p i1n cmfb vcm vbcm 0 vdd vdd 0 vdd 0 cmfb
@@ -148,6 +149,17 @@ cainn ainn 0 5f
 caoutp aoutp 0 5f
 caoutn aoutn 0 5f
 
+* referral check source in series with the OTA's positive input
+* Its gain is 0, a plain wire, in every run but the referral check, which
+* sets it to 1 and so puts the thermal noise of rcheck (4kTR, the resistor
+* open at its node) at the negative virtual ground of the straight chopper.
+* It sits in this network and not in a copy beside it, since a copy's devices
+* take part in every operating point and noise run. On the schematic netlists
+* of commit 221109d at tt, a scratch run with a copy took 78 s of CPU, and one
+* without any check 26 s.
+echeck otainp ainp check 0 0
+rcheck check 0 10k
+
 * phase 2 DC paths
 * The 1 GOhm paths hold the virtual grounds 0.3 V under the outputs and the
 * CMFB node at a searched level. They are noiseless so that only the IP counts.
@@ -158,9 +170,32 @@ rfn fbn vgn 1g noisy=0
 vcf cmhold 0 dc 0.4
 rcf cmhold cmfb 1g noisy=0
 
-* phase 2 sensor: charge on CI over Cs, frozen when phase 2 opens
-e2p q2p 0 vgp i1p {transfer}
-e2n q2n 0 vgn i1n {transfer}
+* phase 2 sensor: charge that the units and the wiring take away over Cs,
+* frozen when phase 2 opens
+* The rest of the charge on CI, that of the OTA input and the chopper quad,
+* follows the virtual ground and is not integrated. Each unit is sensed across
+* its plates, as in phase 1, so that the bottom-plate gates count too; for the
+* OTA's noise this is (C + Ctw) times the top-plate voltage.
+e2p0 q2p0 0 t2p z0p 0
+e2p1 q2p1 q2p0 t2p z1p 0
+e2p2 q2p2 q2p1 t2p z2p 0
+e2p3 q2p3 q2p2 t2p z3p 0
+e2p4 q2p4 q2p3 t2p z4p 0
+e2p5 q2p5 q2p4 t2p z5p 0
+e2p6 q2p6 q2p5 t2p z6p 0
+e2p7 q2p7 q2p6 t2p z7p 0
+e2ph q2ph q2p7 t2p bh2p 0
+e2pw q2p q2ph t2p 0 0
+e2n0 q2n0 0 t2n z0n 0
+e2n1 q2n1 q2n0 t2n z1n 0
+e2n2 q2n2 q2n1 t2n z2n 0
+e2n3 q2n3 q2n2 t2n z3n 0
+e2n4 q2n4 q2n3 t2n z4n 0
+e2n5 q2n5 q2n4 t2n z5n 0
+e2n6 q2n6 q2n5 t2n z6n 0
+e2n7 q2n7 q2n6 t2n z7n 0
+e2nh q2nh q2n7 t2n bh2n 0
+e2nw q2n q2nh t2n 0 0
 
 * rppd thermal noise check against kT/C
 vrc rc_s 0 dc 0.6 ac 1
@@ -192,6 +227,49 @@ echo "operating point: output common mode $&output_cm V, differential $&output_d
 * leakage into the virtual ground, through the noiseless DC path
 let leakage_current = (v(fbp) - v(vgp))/1e9
 print leakage_current > leakage_current.txt
+
+* set the sensor gains from the deck's own capacitances
+* Each side is referred to the units that sample its input in phase 1. The
+* gains are read back and summed, so that the post script sees an alter that
+* did not take.
+foreach side p n
+  let sampling = 0
+  foreach unit 0 1 2 3 4 5 6 7
+    let sampling = sampling + @c.xs{$unit}{$side}.xc.c1[capacitance]
+  end
+  let top = @c.xch{$side}1.c1[capacitance] + @ctw1{$side}[capacitance]
+  alter @e1{$side}h[gain] = @c.xch{$side}1.c1[capacitance]/sampling
+  alter @e1{$side}w[gain] = @ctw1{$side}[capacitance]/sampling
+  let phase1 = @e1{$side}h[gain] + @e1{$side}w[gain]
+  foreach unit 0 1 2 3 4 5 6 7
+    let capacitance = @c.xs{$unit}{$side}.xc.c1[capacitance]
+    let top = top + capacitance
+    alter @e1{$side}{$unit}[gain] = capacitance/sampling
+    let phase1 = phase1 + @e1{$side}{$unit}[gain]
+  end
+
+  let units = @c.xch{$side}2.c1[capacitance]
+  let wiring = @ctw2{$side}[capacitance]
+  alter @e2{$side}h[gain] = units/sampling
+  alter @e2{$side}w[gain] = wiring/sampling
+  let phase2 = @e2{$side}h[gain] + @e2{$side}w[gain]
+  foreach unit 0 1 2 3 4 5 6 7
+    let capacitance = @c.xz{$unit}{$side}.xc.c1[capacitance]
+    let units = units + capacitance
+    alter @e2{$side}{$unit}[gain] = capacitance/sampling
+    let phase2 = phase2 + @e2{$side}{$unit}[gain]
+  end
+
+  let sampling_{$side}_f = sampling
+  let top1_{$side}_f = top
+  let units_{$side}_f = units
+  let wiring_{$side}_f = wiring
+  let phase1_gain_{$side} = phase1
+  let phase2_gain_{$side} = phase2
+end
+let check_resistance = @rcheck[resistance]
+print sampling_p_f sampling_n_f top1_p_f top1_n_f units_p_f units_n_f wiring_p_f wiring_n_f > referral.txt
+print phase1_gain_p phase1_gain_n phase2_gain_p phase2_gain_n check_resistance >> referral.txt
 
 * sampled totals of both phases and the in-band part of phase 2
 * Each noise run leaves its integrated plot current, which print writes out.
@@ -230,6 +308,13 @@ print all > noise_density_1meg.txt
 destroy all
 noise v(q2p,q2n) vinp lin 1 2meg 2meg 1
 print all > noise_density_2meg.txt
+
+* referral check at 10 kHz, the check source on
+destroy all
+alter @echeck[gain] = 1
+noise v(q2p,q2n) vinp lin 1 10k 10k 1
+print all > noise_check.txt
+alter @echeck[gain] = 0
 
 * rppd check
 destroy all

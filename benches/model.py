@@ -1,16 +1,18 @@
 """Model figures at one corner or sample from its own block runs."""
 
 import copy
+import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import blocks, corner, procedure, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ModelError, simulate  # noqa: E402
+from model import blocks, corner, ideal, procedure, spectrum  # noqa: E402
+from model.modulator import CLOCK_HZ, ELEMENTS, ModelError, simulate  # noqa: E402
 from model.noise import flicker, records, white  # noqa: E402
 
 # SNDR records
@@ -37,6 +39,10 @@ RECORD_GAP_CLOCKS = 8000
 LARGEST_PCT = 0.5
 RANDOM_SEEDS = tuple(range(11, 18))
 
+# Error table
+TABLE_PHASES = 4
+TABLE_SEED = 101
+
 
 def tone_sndr(parameters, bin_number, trip_errors, frozen=None, seed=None, chop=True):
     inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH)])
@@ -58,6 +64,7 @@ def trip_draws(sigma_v=TRIP_SIGMA_V):
 
 
 def worst_sndr(parameters, sigma_v=TRIP_SIGMA_V, chop=True):
+    """Least SNDR over the trip-point draws and tones, with the draw's name, its errors and the tone's bin."""
     worst = None
     for name, errors in trip_draws(sigma_v).items():
         for frequency in TONES_HZ:
@@ -65,7 +72,8 @@ def worst_sndr(parameters, sigma_v=TRIP_SIGMA_V, chop=True):
             sndr, _ = tone_sndr(parameters, bin_number, errors, chop=chop)
             print(f"chopper {'on' if chop else 'off'}, {name}, tone {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz: "
                   f"SNDR {sndr:.2f} dB", flush=True)
-            worst = sndr if worst is None else min(worst, sndr)
+            if worst is None or sndr < worst[0]:
+                worst = (sndr, name, errors, bin_number)
     return worst
 
 
@@ -95,16 +103,159 @@ def overload_margin(parameters):
 
 
 def mismatch_suppression(parameters):
-    """In-band element error with the pointer frozen at 0 against rotation, in dB."""
+    """In-band element error with the pointer frozen at each position against rotation, the signal bins left out.
+
+    A frozen pointer turns much of the element error into a gain error, which
+    lands in the tone's own bins and costs no SNDR, so those bins are left out
+    of both records. Returns the suppression of the power mean over the frozen
+    positions in dB, that of each position, and the rotating record's rms.
+    """
     bin_number = spectrum.coherent_bin(TONES_HZ[0], LENGTH)
     _, rotating = tone_sndr(parameters, bin_number, None)
-    _, frozen = tone_sndr(parameters, bin_number, None, frozen=0)
-    rotating_rms = spectrum.in_band_rms(rotating.element_error_v[WARM_UP:])
-    frozen_rms = spectrum.in_band_rms(frozen.element_error_v[WARM_UP:])
-    if rotating_rms <= 0 or frozen_rms <= 0:
-        raise ModelError("the element errors give no in-band power")
-    print(f"element error in band: {rotating_rms * 1e6:.3f} uV rotating, {frozen_rms * 1e6:.3f} uV frozen")
-    return 20 * np.log10(frozen_rms / rotating_rms)
+    rotating_rms = spectrum.in_band_rms(rotating.element_error_v[WARM_UP:], bin_number)
+    if not rotating_rms > 0:
+        raise ModelError("the rotating record's element error gives no in-band power")
+    print(f"element error in band, signal bins left out: {rotating_rms * 1e6:.3f} uV rotating", flush=True)
+
+    # one record at each frozen position
+    frozen_rms = []
+    for position in range(ELEMENTS):
+        _, frozen = tone_sndr(parameters, bin_number, None, frozen=position)
+        frozen_rms.append(spectrum.in_band_rms(frozen.element_error_v[WARM_UP:], bin_number))
+        if not frozen_rms[-1] > 0:
+            raise ModelError(f"the element error frozen at {position} gives no in-band power")
+        print(f"  frozen at {position}: {frozen_rms[-1] * 1e6:.3f} uV, "
+              f"{20 * np.log10(frozen_rms[-1] / rotating_rms):.2f} dB above rotation", flush=True)
+    positions_db = 20 * np.log10(np.array(frozen_rms) / rotating_rms)
+    mean_db = 10 * np.log10(np.mean(np.square(frozen_rms)) / rotating_rms ** 2)
+    return float(mean_db), positions_db, rotating_rms
+
+
+def error_parts(parameters):
+    """Each part of the error alone on the ideal loop, with the run that its power is taken against.
+
+    The quantization run takes the row's trip points through error_table, and the
+    element mismatch is its own run's element error, so neither has a reference.
+    """
+    floor = ideal.ideal(parameters)
+
+    def alone(**changes):
+        model = copy.deepcopy(floor)
+        for name, value in changes.items():
+            setattr(model, name, value)
+        return model
+
+    # mismatch within each sign around the common level, and the two levels' difference alone
+    plus_v, minus_v = np.asarray(parameters.element_plus_v), np.asarray(parameters.element_minus_v)
+    level_v = floor.element_plus_v[0]
+    chopped = dict(ota_offset_v=parameters.ota_offset_v, ota_flicker_k=parameters.ota_flicker_k)
+    return {
+        "ktc": ("kT/C", alone(ktc_noise_v=parameters.ktc_noise_v), "floor"),
+        "ota_white": ("OTA white", alone(ota_white_v=parameters.ota_white_v), "floor"),
+        "ota_offset_flicker": ("chopped OTA offset and flicker", alone(**chopped), "floor"),
+        "quantization": ("quantization with the row's trip points", alone(trips_v=list(parameters.trips_v)), None),
+        "element_mismatch": ("element mismatch with rotation",
+                             alone(element_plus_v=list(plus_v - plus_v.mean() + level_v),
+                                   element_minus_v=list(minus_v - minus_v.mean() + level_v)), None),
+        "level_difference": ("difference of the +1 and -1 levels",
+                             alone(element_plus_v=[float(plus_v.mean())] * len(plus_v),
+                                   element_minus_v=[float(minus_v.mean())] * len(minus_v)), "floor"),
+        "ota_gain_settling": ("OTA gain across the swing and settling",
+                              alone(first=parameters.first, second=parameters.second), "floor"),
+        "chop_step": ("I1 step at the chopper toggles", alone(chop_step_gain=parameters.chop_step_gain, **chopped),
+                      "ota_offset_flicker"),
+        "dac2": ("DAC2 weights", alone(dac2_weights_v=list(parameters.dac2_weights_v)), "floor"),
+    }
+
+
+def signed_root(power):
+    return math.copysign(math.sqrt(abs(power)), power)
+
+
+def error_table(parameters, bin_number, trip_errors):
+    """In-band power of each part of the error and of the full model, signal bins left out, in V^2.
+
+    Every run takes the same TABLE_PHASES tone phases and noise seeds. The
+    quantization run's power is all quantization, and the element mismatch is
+    its run's element error. Every other part is its run's power less that of
+    its reference run at the same phase and seed, both taken less the power of
+    the ideal loop driven by the run's own quantization error. That takes out
+    the quantization pattern of each run, which would hide a part of a few uV:
+    over 16 tone phases of the ideal loop of the tt block runs of a clean-clone
+    sign-off run of 9995a48 it moved by 26 uV^2 rms of 475 uV^2. Returns each
+    part's mean and standard error, the ideal loop's power and what it keeps
+    after its own quantization error is taken out, and the full model's total.
+    """
+    floor = ideal.ideal(parameters)
+    phases = 2 * np.pi * np.arange(TABLE_PHASES) / TABLE_PHASES
+    seeds = TABLE_SEED + 2 * np.arange(TABLE_PHASES)
+
+    def powers(model, errors=None, taken=None):
+        values = []
+        for phase, seed in zip(phases, seeds):
+            inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)])
+            record = simulate(model, inputs, errors, seed=int(seed))
+            if taken == "element error":
+                values.append(spectrum.in_band_rms(record.element_error_v[WARM_UP:], bin_number) ** 2)
+                continue
+            power = spectrum.in_band_rms(record.levels_v[WARM_UP:], bin_number) ** 2
+            if taken == "quantization":
+                shaped = ideal.quantization_levels(floor, record)
+                power -= spectrum.in_band_rms(shaped[WARM_UP:], bin_number) ** 2
+            values.append(power)
+        return np.array(values)
+
+    # check that the ideal loop gives its own quantization pattern back
+    # What it keeps is the tone's leakage past the signal bins, since np.hanning is
+    # symmetric and so not exactly periodic in the record; every run holds it alike.
+    floor_power = powers(floor).mean()
+    runs = {"floor": powers(floor, taken="quantization")}
+    if abs(runs["floor"].mean()) > 0.1 * floor_power:
+        raise ModelError(f"the ideal loop keeps {runs['floor'].mean() * 1e12:.2f} of its {floor_power * 1e12:.2f} uV^2 "
+                         f"after its own quantization error is taken out")
+
+    # run each part alone
+    table = {}
+    for name, (_, model, reference) in error_parts(parameters).items():
+        if name == "quantization":
+            part = runs[name] = powers(model, trip_errors)
+        elif name == "element_mismatch":
+            part = runs[name] = powers(model, taken="element error")
+        else:
+            runs[name] = powers(model, taken="quantization")
+            part = runs[name] - runs[reference]
+        table[name] = (float(part.mean()), float(part.std(ddof=1) / np.sqrt(len(part))))
+    total = float(powers(parameters, trip_errors).mean())
+    return table, float(floor_power), float(runs["floor"].mean()), total
+
+
+def print_error_table(parameters, case):
+    """Print the error table from the model at the row's tone and trip points, and return its figure lines."""
+    _, draw, trip_errors, bin_number = case
+    started = time.process_time()
+    table, floor, kept, total = error_table(parameters, bin_number, trip_errors)
+    print(f"error table from the model at -3 dBFS, tone {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz, {draw}: "
+          f"in-band power with the signal bins left out, mean of {TABLE_PHASES} tone phases and noise seeds")
+    print("  each part runs alone on the ideal loop of this corner's coefficients (no noise, no OTA offset, OTAs of "
+          "unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points)")
+    print(f"  the ideal loop: {floor * 1e12:.1f} uV^2, of which {kept * 1e12:.2f} uV^2 is left after its own "
+          f"quantization error is taken out")
+    how = {"floor": "its run less the ideal loop", None: "its run's whole power",
+           "ota_offset_flicker": "its run less the chopped offset and flicker run"}
+    for name, (title, _, reference) in error_parts(parameters).items():
+        power, error = table[name]
+        taken = "its run's element error" if name == "element_mismatch" else how[reference]
+        print(f"  {title}, taken as {taken}: {power * 1e12:.1f} uV^2, standard error {error * 1e12:.1f} uV^2, "
+              f"{signed_root(power) * 1e6:.2f} uV", flush=True)
+    print("  a run and its reference are each taken less the ideal loop's response to the run's own quantization "
+          "error; a part below its reference prints as a negative root")
+    root_sum = signed_root(sum(power for power, _ in table.values()))
+    print(f"  root sum {root_sum * 1e6:.2f} uV, full model {math.sqrt(total) * 1e6:.2f} uV at the same phases and "
+          f"seeds, table {time.process_time() - started:.1f} s CPU", flush=True)
+    lines = [f"error_{name}_uv = {signed_root(power) * 1e6:.3f}" for name, (power, _) in table.items()]
+    lines += [f"error_root_sum_uv = {root_sum * 1e6:.3f}", f"error_total_uv = {math.sqrt(total) * 1e6:.3f}",
+              f"ideal_floor_uv = {math.sqrt(floor) * 1e6:.3f}"]
+    return lines
 
 
 def injected_sets():
@@ -191,10 +342,12 @@ def main():
     print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV, I1 step {parameters.chop_step_gain:.3f} times "
           f"each change of it at a chopper toggle", flush=True)
 
-    sndr = worst_sndr(parameters)
-    sndr_unchopped = worst_sndr(parameters, chop=False)
-    sndr_next = None if at_sample() else worst_sndr(parameters, TRIP_SIGMA_NEXT_V)
-    suppression = mismatch_suppression(parameters)
+    worst = worst_sndr(parameters)
+    sndr = worst[0]
+    sndr_unchopped = worst_sndr(parameters, chop=False)[0]
+    sndr_next = None if at_sample() else worst_sndr(parameters, TRIP_SIGMA_NEXT_V)[0]
+    suppression, positions_db, _ = mismatch_suppression(parameters)
+    table = print_error_table(parameters, worst)
     margin, offset_sndr = overload_margin(parameters)
     error = element_recovery(parameters, folder / "records")
     error_unchopped = None if at_sample() else element_recovery(parameters, folder / "records_unchopped", chop=False)
@@ -204,8 +357,9 @@ def main():
     print(f"mismatch_suppression_db = {suppression:.3f}")
     if error is not None:
         print(f"error_pct = {error:.5f}")
-    print("reported: the chopper off, the trip points drawn at the comparator's next bound, and I2's margin and the "
-          "SNDR with the OTA offset at 3 sigma")
+    print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
+          "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
+          "error table from the model in uV rms in band at -3 dBFS")
     print(f"sndr_unchopped_db = {sndr_unchopped:.3f}")
     if sndr_next is not None:
         print(f"sndr_3mv_db = {sndr_next:.3f}")
@@ -213,6 +367,10 @@ def main():
     print(f"offset_sndr_db = {offset_sndr:.3f}")
     if error_unchopped is not None:
         print(f"error_unchopped_pct = {error_unchopped:.5f}")
+    print(f"mismatch_suppression_lowest_db = {positions_db.min():.3f}")
+    print(f"mismatch_suppression_highest_db = {positions_db.max():.3f}")
+    for line in table:
+        print(line)
 
 
 if __name__ == "__main__":

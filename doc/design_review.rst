@@ -277,3 +277,88 @@ With every part of the specification built, the circuit, its benches, the model,
      - moderate
      - chop leaves the logic with the pointer and the flow bounds its output delay to 15 ns. The chopper takes it through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so the quads change state before the next phase 1, when the virtual grounds are settled, and I1 settles in phase 1 before Ca2 samples it. A toggle 10 ns after the phase 1 rise had left 1.9 to 6.0 mV of offset, as the failure notes record.
      - ``flow`` (chop's arrival), ``logic`` (chop in every vector and after reset), the whole-circuit benches with chop_en high, and a scratch transient of both integrators with one mismatch sample (-0.002 mV at tt, -0.009 mV at ss_hot).
+
+Review of the chopped first integrator
+--------------------------------------
+
+With the chopper and the redesigned OTA1 built, the first integrator and the model were read again, once as an analog designer with probed runs of int1_settle, ota1_loop and startup at the corners, and once on how each model figure is obtained, with the model bench's own functions run on the block runs of a clean-clone sign-off run. R34, R35, R38 to R46 and R49 belong to the element test, the chopper's comparison with the transistors and the data-weighted mode, which are the next steps of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The mismatch suppression counted the tone's gain error as mismatch noise: with the extracted tt elements, 22.8 of the frozen record's 24.4 uV in band sat in the tone's bins, and no test pinned the figure.
+     - serious
+     - The measure leaves the signal bins out of both records and takes the power mean over the eight frozen positions, with their range printed.
+     - ``model`` at every corner and sample (mismatch_suppression_db with its lowest and highest position), ``tests/test_model_bench.py`` (one element 0.2 % high against an ideal loop written in the test, the signal bins left in, and the frozen runs swapped for rotating ones). The stretch row stays unmet under barrel shifting by one position and is on the pending list.
+   * - R34
+     - The chopper's step of I1 was compared with the transistors nowhere, since every corner has zero offset.
+     - serious
+     - The model is compared with the transistors at the mismatch samples, clock by clock.
+     - ``tests/test_model.py`` pins the step's size and sign in an ideal loop with a 1 mV offset. The comparison at the samples is not built yet.
+   * - R35
+     - The element test refuses dies whose comparators meet their row.
+     - serious
+     - The recovery runs with the trip draws and at the samples, and the level is chosen from a short record of the device.
+     - Not built yet.
+   * - R36
+     - The OTA's noise share was referred through the charge on CI1, which also holds the OTA's input and quad capacitance, so ota_white_uv read 33.8 uV at tt where the units' charge gives about 18 uV.
+     - serious
+     - int1_noise senses the charge that the units and the top-plate wiring carry away when phase 2 opens, each unit across its plates, with the gains set from the deck's own capacitances. A check source in series with one OTA input, a plain wire in every other run, must come out at (C + Ctw)/Cs of its density within 1 %.
+     - ``int1_noise`` at every corner (the check and the gains read back from the deck), ``tests/test_int1_noise.py`` (the check on a known case, the old referral and a doubled reading refused, a missing or garbled check file).
+   * - R37
+     - The I1 step counted the OTA's gates inside the input quad, which keep their charge across a toggle, so k was 1.153 at tt.
+     - minor
+     - Cp is the capacitance outside the input quad, an AC run of ``ota_transfer`` with every chopper switch off, with the 20 fF route.
+     - ``ota_transfer`` in every model, DC and sine bench (ota1_outside_f), ``tests/test_blocks.py`` and ``tests/test_model.py`` (an ideal loop with a 1 mV offset steps I1 by 2k times 1 mV at each toggle, with the sign of the straight state).
+   * - R38
+     - No sign-off bench shows that the chopper toggles in the whole circuit.
+     - moderate
+     - The whole-circuit runs count the clocks in which the chopper state did not follow chop.
+     - Not built yet.
+   * - R39 to R43
+     - int1_settle steps while OTA1's common mode still starts up, the CMFB comment claims a faster convergence than the circuit has, ota1_loop leaves out the quad-side wire loads, sampler2's gate comment takes its best point, and two cell comments quote figures that the benches no longer print.
+     - minor
+     - Each as stated in the review.
+     - Not built yet.
+   * - R44
+     - The transistors leave the level far more often than the model when the chopper runs.
+     - moderate
+     - The disturbance is found and drawn in the model, or shown to leave the in-band figures unchanged.
+     - Not built yet.
+   * - R45, R46
+     - Two levels keep the dependence on one bin, and a level chosen from a short record needs a rule that the row can see.
+     - serious
+     - One level, chosen by a check mode on a short record, over at least 200 trip-point draws.
+     - Not built yet.
+   * - R47
+     - The 76 dB budget does not close at ss_hot with a 3 mV comparator, and the built model held more beyond kT/C and the OTA than the budget books.
+     - serious
+     - The model bench prints each part's in-band power from runs with one part at a time.
+     - ``model`` at every corner and sample (the error table, error_*_uv), ``tests/test_model_bench.py`` (a part of known size recovered, doubled and removed). Removing the excess and the comparator's redesign are the next step.
+   * - R48
+     - The decimator's rates did not add up.
+     - serious
+     - A third-order CIC by 4 and two half-bands to 500 kS/s.
+     - The decimator is not built yet.
+   * - R49
+     - The data-weighted mode did not say what ptr shows or how the record checks apply.
+     - minor
+     - ptr shows the plus pointer, and the record checks rebuild both pointers.
+     - Not built yet.
+   * - R50
+     - The difference between an element's +1 and -1 charge came from a fit that does not resolve it.
+     - serious
+     - The loop-filter run ends with level clocks: a group of all eight elements and one of every other element at +1 and then at -1, each with the input that the group gives back, so that I1 hardly moves, each compared with a zero clock of the same input edge. The difference is the part of the two groups' steps that grows with the elements, with the numerical uncertainty of the run (the change between reltol 1e-3 and 1e-4), and the model takes it only beyond three uncertainties. The part that does not grow with the elements is reported apart.
+     - The loop_filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (the difference, its uncertainty and whether the model takes it, in each log), ``tests/test_element_levels.py`` (a known difference recovered, doubled, removed and reversed, a step that does not grow with the elements kept apart, a difference under three uncertainties left out, a short, garbled or non-cancelling table refused).
+   * - R51
+     - The flash trip search resolved each trip point only to a 5 mV bracket.
+     - serious
+     - The search brackets every trip point to 0.5 mV. Each level is the median of where the trip point is expected, about the line through the others with their scatter, and each clock's landing is corrected by a fit on its step, the step's sign, the step before and its level.
+     - The flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_blocks.py`` (known trip points recovered within 0.25 mV, a bracket wider than 0.5 mV refused, the landing fit, the shifted retry). The trip points of the outer comparators move with the transient's step control by more than the resolution, as the failure notes record.

@@ -119,9 +119,9 @@ def mismatch_plot(corner, parameters, path):
         error = record.element_error_v[model_bench.WARM_UP:]
         power = np.abs(np.fft.rfft(error * np.hanning(len(error)))) ** 2
         frequency = np.arange(len(power)) * spectrum.CLOCK_HZ / len(error)
-        rms = spectrum.in_band_rms(error)
+        rms = spectrum.in_band_rms(error, bin_number)
         axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-40), linewidth=0.6,
-                      label=f"{label}, {rms * 1e6:.2f} uV in band")
+                      label=f"{label}, {rms * 1e6:.2f} uV in band without the signal bins")
     axes.axvline(spectrum.BAND_HZ, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlim(1e3, 4e6)
     axes.set_xlabel("frequency (Hz)")

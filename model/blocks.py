@@ -23,14 +23,51 @@ ELEMENTS = 8
 # of 50 mV.
 FIT1_BOUND_V = 100e-6
 FIT2_BOUND_V = 1e-3
+# After the fitted clocks the loop filter run sets a group of elements to +1 and then to -1,
+# each time with the input that the group gives back (0.05 V above the DAC1 level, which
+# the half element adds), so that I1 steps by 200 uV at most. Less the zero clocks, the
+# two steps of all eight elements differed by -0.46 uV an element, of two and four by -2.1
+# and -0.9 uV an element (scratch runs at tt on the netlist of commit 221109d, extracted
+# DAC1), so the summed difference of about 4 uV did not scale with the elements. A group of
+# eight and a group of four (every other element) therefore run, and the difference of an
+# element is the part that grows with the elements in the group; the rest, a step of the
+# level clocks that does not come from the elements, is reported beside it.
+LEVEL_BASE_V = 0.05
+LEVEL_STEP_V_PER_ELEMENT = 0.1
+LEVEL_GROUPS = ([1] * ELEMENTS, [1, 0] * (ELEMENTS // 2))
+# The run repeats itself exactly, so two groups alike gave the same steps within 0.04 uV,
+# and the uncertainty is numerical instead: with the input ramped, the element difference
+# of the group of eight moved by 0.09 uV an element at tt and 0.014 uV at ss_cold between
+# reltol 1e-3 and 1e-4 (scratch runs on the netlist of commit 221109d), so the sum of a
+# group's four steps is taken as uncertain by 0.75 uV.
+LEVEL_NUMERICAL_V = 0.75e-6
+# Every level clock must step I1 within LEVEL_STEP_V of the zero clock it is compared with,
+# and I1 must stay within LEVEL_HOLD_V of zero, a fifth of its -3 dBFS swing. A clock that
+# lacks one element steps it by 20 mV more. The OTA offset is not cancelled, and in the
+# sign-off run of commit cca374d it stepped I1 by 0.35 mV a clock in the zero clocks of tt
+# mismatch sample 1, whose fitted clocks left I1 at 8.4 mV (loop filter block run,
+# extracted DAC1).
+LEVEL_STEP_V = 1e-3
+LEVEL_HOLD_V = 50e-3
 TRIP_SPACING_V = 0.025
+# A trip point is the middle of a bracket no wider than TRIP_RESOLUTION_V. A 5 mV bracket
+# left up to 2.5 mV of search error in every trip point, which the model drew as a real
+# trip error.
+TRIP_RESOLUTION_V = 0.5e-3
+# Brackets up to two of these wide set the line through the trip points, and a middle
+# that misses it by more than two is an outlier.
 TRIP_STEP_V = 5e-3
-TRIP_PROBE_V = 4e-3
-# The first two levels of a comparator lie this far below and above the line, just under
-# half a step, so that a trip point on the line is bracketed to one step by two levels.
-# A level this near a bracket's side adds nothing to it.
-TRIP_AIM_V = 2.4e-3
-TRIP_CLEAR_V = 0.5e-3
+# A comparator's trip point is expected about the line through the others, with their
+# scatter (TRIP_FIRST_SCATTER_V until TRIP_SCATTER_COUNT are resolved), or with odds
+# TRIP_OUTLIER anywhere in its reach. On synthetic trip points these settings took about
+# 51 levels with 0.5 mV of scatter and 105 with 4.5 mV. The other values tried (a first
+# scatter of 1 to 3 mV, odds of 0.05 to 0.25, 3 to 6 resolved, TRIP_SNAP 0.7) changed
+# those counts by 10 % or less.
+TRIP_FIRST_SCATTER_V = 2e-3
+TRIP_SCATTER_COUNT = 4
+TRIP_OUTLIER = 0.1
+TRIP_SNAP = 0.9
+TRIP_CLEAR_V = 0.1e-3
 TRIP_REACH_V = 0.045
 TRIP_OVERLAP_V = 1e-3
 # The CMFB of the second integrator halves its error each clock from start-up, and the
@@ -56,12 +93,14 @@ TRIP_READ_V = 0.2e-3
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
-# therefore run again with every level this much higher, besides the short first step
-# that a stop in the supply ramp needs.
-TRIP_SHIFT_V = 0.3e-3
-# Bound on the clocks that one search tests levels in, eight levels a comparator. A
-# search on trip points 6 mV off a line tests about 50 (tests/test_blocks.py).
-TRIP_TESTS = 120
+# therefore run again with every level this much higher, but inside its bracket, besides
+# the short first step that a stop in the supply ramp needs. With levels 0.3 mV higher and
+# not held inside, a scratch search at tt tested above the bracket of comparators 6 to 8
+# clock after clock and was not resolved in TRIP_TESTS clocks.
+TRIP_SHIFT_V = 0.1e-3
+# Bound on the clocks that one search tests levels in, ten levels a comparator. A search
+# on trip points 6 mV off a line tests about 80 (tests/test_blocks.py).
+TRIP_TESTS = 150
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)
 
@@ -195,7 +234,7 @@ def element_capacitances(log):
 # Loop filter
 
 def loop_schedule():
-    """Input, element codes and DAC2 code of every clock of the loop filter run."""
+    """Input, element codes and DAC2 code of every fitted clock of the loop filter run."""
     zero = [0] * ELEMENTS
     clocks = [(0.05, zero, 8), (0.05, zero, 7)] * 2
     for element in (0, 5):
@@ -209,6 +248,26 @@ def loop_schedule():
         clocks += [(0.05, zero, bits), (0.05, zero, 15 - bits)]
     clocks += [(0.05, [1] * ELEMENTS, 8), (0.05, [-1] * ELEMENTS, 4), (0.05, zero, 8), (0.05, zero, 7)]
     return clocks
+
+
+def level_schedule():
+    """Clocks of the element level measure that follow the fitted ones: each group gives its elements +1 and
+    then -1, each with the input that they give back, between zero clocks.
+
+    In a group the +1 clock and the zero clock two after it both end on a falling input edge, and the
+    -1 clock and the zero clock that opens the group on a rising one, and each of the two zero clocks
+    follows a zero clock, so each pair of compared clocks holds the same edge and the same clock
+    before it whatever the group's size. The last fitted clock, a zero clock after a zero clock at
+    the same input, opens the first group, and the last group ends on its -1 clock, since nothing
+    is compared with a zero clock after it."""
+    zero = [0] * ELEMENTS
+    clocks = []
+    for group in LEVEL_GROUPS:
+        given = LEVEL_STEP_V_PER_ELEMENT * sum(group)
+        clocks += [(LEVEL_BASE_V, zero, 7), (LEVEL_BASE_V + given, list(group), 8), (LEVEL_BASE_V, zero, 7),
+                   (LEVEL_BASE_V, zero, 8), (LEVEL_BASE_V - given, [-code for code in group], 7),
+                   (LEVEL_BASE_V, zero, 8)]
+    return clocks[1:-1]
 
 
 def steps(levels, first_edge_s, edge_s):
@@ -230,11 +289,13 @@ def differential(names, points, digits):
 
 
 def loop_sources(schedule):
-    """PWL sources of the loop filter run: controls change 20 ns after each phase 1 rise."""
+    """PWL sources of the loop filter run, the clocks of schedule and then the element level clocks: controls
+    change 20 ns after each phase 1 rise, and the input from 85 to 95 ns after it for the next clock."""
     edge = 0.1e-9
+    clocks = schedule + level_schedule()
     names = [f"{kind}{element}" for kind in "pnz" for element in range(ELEMENTS)] + [f"bin{bit}" for bit in range(4)]
     levels = {name: [] for name in names}
-    for inputs, codes, dac2 in schedule:
+    for inputs, codes, dac2 in clocks:
         for element, code in enumerate(codes):
             levels[f"p{element}"].append(code == 1)
             levels[f"n{element}"].append(code == -1)
@@ -246,9 +307,17 @@ def loop_sources(schedule):
         points = steps(levels[name], FIRST_RISE_S + CLOCK_S + 20e-9, edge)
         text = " ".join(f"{time:.4e} {{{'vdd' if level else 0}}}" for time, level in points)
         lines += [f"v{name} {name}_s 0 pwl({text})", f"r{name} {name}_s {name} 2k"]
-    points = steps([inputs for inputs, _, _ in schedule], FIRST_RISE_S + 90e-9, edge)
+
+    # ramp the input over 10 ns in phase 2, and in the last one as if the level clocks went on
+    # With 0.1 ns edges the I1 step of a phase 2 that held an edge was 10 to 20 uV off the
+    # others at reltol 1e-3 and off the other way at reltol 1e-4 (runs at tt and ss_cold on
+    # the netlist of commit 221109d), so the error was numerical. The 10 ns ramp took it
+    # under 3 uV and the fit1 residual at tt from 12.3 to 8.4 uV. The switches that sample
+    # the input are open in phase 2, so the ramp changes no charge.
+    following = LEVEL_BASE_V
+    points = steps([inputs for inputs, _, _ in clocks] + [following], FIRST_RISE_S + 85e-9, 10e-9)
     lines += differential(("vinp_src inp_s 0", "vinn_src inn_s 0"), points, 5)
-    stop = FIRST_RISE_S + len(schedule) * CLOCK_S
+    stop = FIRST_RISE_S + len(clocks) * CLOCK_S
     lines.append(f".csparam stop_time={stop:.4e}")
     return "\n".join(lines) + "\n"
 
@@ -291,13 +360,18 @@ def settling(time, values, start, stop):
 
 
 def loop_parameters(table, schedule, capacitances):
-    """Least-squares fit of both integrators to the end-of-phase-2 values of every clock."""
+    """Least-squares fit of both integrators to the end-of-phase-2 values of every fitted clock, and the
+    element levels from the level clocks after them."""
+    if schedule[-2:] != [(LEVEL_BASE_V, [0] * ELEMENTS, 8), (LEVEL_BASE_V, [0] * ELEMENTS, 7)]:
+        raise BlockError("the loop filter schedule does not end on the two zero clocks that the element level "
+                         "clocks follow")
     time = table[:, 0]
-    if not np.isfinite(table).all() or time[-1] < phase2_ends(len(schedule))[-1]:
+    count = len(schedule) + len(level_schedule())
+    if not np.isfinite(table).all() or time[-1] < phase2_ends(count)[-1]:
         raise BlockError(f"the loop filter table is not finite or ends at {time[-1] * 1e9:.1f} ns, "
-                         f"before the last phase 2 of {len(schedule)} clocks")
-    first = np.interp(phase2_ends(len(schedule)), time, table[:, 1])
-    second = np.interp(phase2_ends(len(schedule)), time, table[:, 3])
+                         f"before the last phase 2 of {count} clocks")
+    first = np.interp(phase2_ends(count), time, table[:, 1])
+    second = np.interp(phase2_ends(count), time, table[:, 3])
     weights = np.add(capacitances["p_f"], capacitances["n_f"])
     weights = weights / weights.mean()
     rows1, rows2, steps1, steps2 = [], [], [], []
@@ -318,15 +392,59 @@ def loop_parameters(table, schedule, capacitances):
         if not spread <= bound:
             raise BlockError(f"loop filter {name} leaves a residual of {spread * 1e6:.1f} uV, "
                              f"above its bound of {bound * 1e6:.0f} uV")
+    levels = level_measure(first[len(schedule) - 2:], weights)
+    say(f"loop filter fit: +1 less -1 element level {(fit1[2] - fit1[3]) * 1e6:+.2f} uV, fit1 residual "
+        f"{spread1 * 1e6:.1f} uV; element level clocks: {levels['element_difference_v'] * 1e6:+.3f} uV an element, "
+        f"uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV, and "
+        f"{levels['level_clock_rest_v'] * 1e6:+.3f} uV a pair of level clocks that the elements do not give")
 
     # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
     tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
     return {
-        "input_gain": fit1[0], "offset1_v": fit1[1], "element_plus_v": fit1[2], "element_minus_v": fit1[3],
+        "input_gain": fit1[0], "offset1_v": fit1[1], "fit1_plus_v": fit1[2], "fit1_minus_v": fit1[3],
+        "element_level_v": (fit1[2] + fit1[3]) / 2, **levels,
         "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
         "dac2_weights_v": list(fit2[2:]), "fit2_residual_v": spread2,
         "tau1_s": tau1, "slew1_v_per_s": slope1,
     }
+
+
+def level_measure(first, weights):
+    """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight), its uncertainty,
+    and the part of the level clocks' steps that does not come from the elements.
+
+    first holds I1 at the end of phase 2 of the last two fitted clocks and of every level clock. For each
+    group, the sum of the steps at +1 and at -1, less those of two zero clocks, is the difference
+    times the group's summed weights plus a part that the group's size does not change, free of the
+    input gain because the two inputs lie symmetric about the zero clocks' input. The two groups
+    give both.
+    """
+    clocks = level_schedule()
+    first = np.asarray(first, dtype=float)
+    if first.shape != (len(clocks) + 2,) or not np.isfinite(first).all():
+        raise BlockError(f"the element level measure needs I1 at {len(clocks) + 2} phase 2 ends, "
+                         f"got {first.shape[0] if first.ndim == 1 else first.shape} values")
+
+    # compare each level clock with the zero clock of the same input edge
+    # In a scratch run at tt a zero clock right after a +1 clock stepped I1 4.2 uV above one
+    # after a zero clock, and one after a -1 clock 1.4 uV below it, and the input ramp moved
+    # the zero clock that held it by up to 2.8 uV.
+    steps = np.append(np.diff(first), np.nan).reshape(len(LEVEL_GROUPS), (len(clocks) + 2) // len(LEVEL_GROUPS))
+    rising, plus, falling, minus = steps[:, 0], steps[:, 1], steps[:, 3], steps[:, 4]
+    cancelled = max(np.max(np.abs(plus - falling)), np.max(np.abs(minus - rising)))
+    if not cancelled <= LEVEL_STEP_V or not np.max(np.abs(first)) <= LEVEL_HOLD_V:
+        raise BlockError(f"an element level clock stepped I1 {cancelled * 1e3:.2f} mV off its zero clock and I1 "
+                         f"reached {np.max(np.abs(first)) * 1e3:.2f} mV, beyond {LEVEL_STEP_V * 1e3:.0f} and "
+                         f"{LEVEL_HOLD_V * 1e3:.0f} mV, so the input and the elements did not cancel")
+
+    # solve each group's sum for the elements' part and the rest
+    sums = -(plus + minus - falling - rising)
+    summed = np.array([np.dot(weights, group) for group in LEVEL_GROUPS])
+    rows = np.column_stack([summed, np.ones(len(LEVEL_GROUPS))])
+    (difference, rest), *_ = np.linalg.lstsq(rows, sums, rcond=None)
+    spread = LEVEL_NUMERICAL_V * np.sqrt(np.linalg.inv(rows.T @ rows)[0, 0])
+    return {"element_difference_v": float(difference), "element_difference_uncertainty_v": float(spread),
+            "level_clock_rest_v": float(rest)}
 
 
 # OTA transfer
@@ -345,17 +463,22 @@ def ota_transfer(table):
 
 
 def ota1_input(log):
-    """OTA1's input offset at its zero crossing and the capacitance of one input, chopper included."""
+    """OTA1's input offset at its zero crossing and the capacitance outside its input quad on one virtual ground.
+
+    The OTA's gates inside the quad keep their charge across a toggle and must not be in the figure, so one
+    above 100 fF is refused.
+    """
     values = {}
-    for name in ("offset1_v", "ota1_input_f"):
+    for name in ("offset1_v", "ota1_outside_f"):
         found = re.findall(rf"(?m)^{name} = (\S+)", log)
         if len(found) != 1:
             raise BlockError(f"ota_transfer printed {len(found)} values of {name}, expected one")
         values[name] = float(found[0])
-    if not 0 < values["ota1_input_f"] < 10e-12 or not abs(values["offset1_v"]) < 9.9e-3:
-        raise BlockError(f"ota_transfer gave an input capacitance of {values['ota1_input_f']:.3g} F and an "
-                         f"offset of {values['offset1_v']:.3g} V, outside the bisection and a gate's range")
-    return {"offset_v": values["offset1_v"], "input_f": values["ota1_input_f"]}
+    if not 0 < values["ota1_outside_f"] < 100e-15 or not abs(values["offset1_v"]) < 9.9e-3:
+        raise BlockError(f"ota_transfer gave a capacitance outside the input quad of {values['ota1_outside_f']:.3g} F "
+                         f"and an offset of {values['offset1_v']:.3g} V, outside the bisection and a switch "
+                         f"junction's range")
+    return {"offset_v": values["offset1_v"], "outside_f": values["ota1_outside_f"]}
 
 
 # Flash trip points
@@ -433,36 +556,34 @@ def trip_centres(brackets):
     return list(line)
 
 
-def trip_targets(brackets, origins=None):
-    """Next I2 level to test for every comparator whose bracket is still wider than TRIP_STEP_V.
+def trip_scatter(brackets):
+    """Scatter of the resolved trip points about the line through the brackets, TRIP_FIRST_SCATTER_V
+    until TRIP_SCATTER_COUNT are resolved, and no less than TRIP_RESOLUTION_V."""
+    line = trip_centres(brackets)
+    misses = [(low + high) / 2 - centre for (low, high), centre in zip(brackets, line)
+              if low is not None and high is not None and resolved(low, high)]
+    if len(misses) < TRIP_SCATTER_COUNT:
+        return TRIP_FIRST_SCATTER_V
+    return max(float(np.sqrt(np.mean(np.square(misses)))), TRIP_RESOLUTION_V)
 
-    Each comparator is tested first just below the line through the other brackets and then
-    just above it, TRIP_AIM_V from it, which brackets a trip point within TRIP_AIM_V of the
-    line to one step. Once the bracket holds neither level, the search steps out from the
-    side nearer the line by a probe step and then by the distance from that side to the
-    comparator's first two levels (origins holds the lower one, the line less TRIP_AIM_V
-    where not given), so twice as far each time, but never past the middle of the bracket,
-    and a bracket up to two steps wide is halved."""
-    origins = origins or {}
+
+def trip_targets(brackets, scatter=None):
+    """Next I2 level to test for every comparator whose bracket is still wider than TRIP_RESOLUTION_V.
+
+    Each level is the median of where the trip point is expected within its bracket: about
+    the line through the other brackets, with their scatter, and with a part TRIP_OUTLIER
+    spread evenly over the reach, as a comparator with its own large offset lies. A test
+    there halves what is left, so a trip point near the line takes few tests and one far
+    off it is still reached in steps that grow."""
+    scatter = trip_scatter(brackets) if scatter is None else scatter
     targets = {}
     for comparator, ((low, high), line) in enumerate(zip(brackets, trip_centres(brackets))):
+        if low is not None and high is not None and resolved(low, high):
+            continue
         threshold = (comparator - 7) * TRIP_SPACING_V
         bottom = -np.inf if low is None else low
         top = np.inf if high is None else high
-        middle = (bottom + top) / 2
-        origin = origins.get(comparator, line - TRIP_AIM_V)
-        aims = [aim for aim in (line - TRIP_AIM_V, line + TRIP_AIM_V)
-                if bottom + TRIP_CLEAR_V < aim < top - TRIP_CLEAR_V]
-        if top - bottom <= TRIP_STEP_V:
-            continue
-        if top - bottom <= 2 * TRIP_STEP_V:
-            target = middle
-        elif aims:
-            target = aims[0]
-        elif line - bottom <= top - line:
-            target = min(bottom + max(TRIP_PROBE_V, bottom - origin - 2 * TRIP_AIM_V), middle)
-        else:
-            target = max(top - max(TRIP_PROBE_V, origin - top), middle)
+
         # Levels stay two clearances inside the reach, so that one that lands a clearance off
         # still counts, and a side within three clearances of the edge leaves the trip point
         # out of reach.
@@ -471,8 +592,37 @@ def trip_targets(brackets, origins=None):
             raise BlockError(f"comparator {comparator} did not trip within {TRIP_REACH_V * 1e3:.0f} mV of its "
                              f"threshold ({brackets[comparator]})")
         inner = TRIP_REACH_V - 2 * TRIP_CLEAR_V
-        targets[comparator] = min(max(target, threshold - inner), threshold + inner)
+        lowest, highest = max(bottom, threshold - inner), min(top, threshold + inner)
+
+        def expected(level):
+            """Odds that the trip point lies below level."""
+            near = 0.5 * (1 + math.erf((level - line) / (scatter * math.sqrt(2))))
+            anywhere = (level - threshold + TRIP_REACH_V) / (2 * TRIP_REACH_V)
+            return (1 - TRIP_OUTLIER) * near + TRIP_OUTLIER * anywhere
+
+        # halve the odds left in the bracket
+        half = (expected(lowest) + expected(highest)) / 2
+        below, above = lowest, highest
+        for _ in range(60):
+            middle = (below + above) / 2
+            below, above = (middle, above) if expected(middle) < half else (below, middle)
+        target = (below + above) / 2
+
+        # A level nearer a side than the resolution is moved out to just inside it, since a
+        # trip point between the two is then found, and a bracket within twice the resolution
+        # is halved, which ends it
+        if top - bottom > 2 * TRIP_RESOLUTION_V:
+            target = min(max(target, bottom + TRIP_SNAP * TRIP_RESOLUTION_V), top - TRIP_SNAP * TRIP_RESOLUTION_V)
+        else:
+            target = (bottom + top) / 2
+        targets[comparator] = min(max(target, bottom + TRIP_CLEAR_V, threshold - inner),
+                                  top - TRIP_CLEAR_V, threshold + inner)
     return targets
+
+
+def resolved(low, high):
+    """Whether a bracket is as narrow as the search's resolution, to the last digit of a float."""
+    return high - low <= TRIP_RESOLUTION_V * (1 + 1e-9)
 
 
 def trip_points(brackets):
@@ -481,9 +631,9 @@ def trip_points(brackets):
     for comparator, (low, high) in enumerate(brackets):
         if low is None or high is None:
             raise BlockError(f"comparator {comparator} was not bracketed ({low}, {high})")
-        if high - low > TRIP_STEP_V:
-            raise BlockError(f"comparator {comparator} is bracketed only to {(high - low) * 1e3:.1f} mV, "
-                             f"coarser than {TRIP_STEP_V * 1e3:.0f} mV")
+        if not resolved(low, high):
+            raise BlockError(f"comparator {comparator} is bracketed only to {(high - low) * 1e3:.2f} mV, "
+                             f"coarser than {TRIP_RESOLUTION_V * 1e3:.1f} mV")
         trips.append((low + high) / 2)
     return trips
 
@@ -495,12 +645,12 @@ class TripPlan:
     the pause, and the decisions of rise c, and returns the I1 source level of clock
     c + 1, whose phase 2 moves I2 to the level that rise c + 2 tests. So a decision is
     known one clock before the level it aims, and the next level goes to the innermost
-    comparator whose bracket is still too wide, other than the one in flight, so that
-    two comparators take turns until each is bracketed, and the inner trip points set
-    the line that aims the outer ones. The warm-up holds I2 at zero for TRIP_WARM_UP
-    clocks, but for one clock at TRIP_SETTLE_STEP_V. Every tested level lies shift_v above
-    its aim. Each step is aimed from I2 at the pause, where phase 2 has run 47.5 ns,
-    and corrected by the mean landing error of the clocks after the first two."""
+    comparator whose bracket is still wider than TRIP_RESOLUTION_V, other than the one
+    in flight, so that two comparators take turns until each is resolved, and the inner
+    trip points set the line that aims the outer ones. The warm-up holds I2 at zero for
+    TRIP_WARM_UP clocks, but for one clock at TRIP_SETTLE_STEP_V. Every tested level lies
+    shift_v above its aim. Each step is aimed from I2 at the pause, where phase 2 has run
+    47.5 ns, and corrected by the landing error that the clocks from the fourth on fit."""
 
     def __init__(self, loop, shift_v=0.0):
         self.loop = loop
@@ -510,15 +660,51 @@ class TripPlan:
         self.used = []
         self.aimed = [None]
         self.tests = []
-        self.origins = {}
-        self.correction = 0.0
+        self.landing = np.zeros(6)
+
+    def terms(self, clock, level=None):
+        """Landing terms of a clock: a constant, its planned step, its sign and the step before, and its
+        level and the level's square. The level of the clock is given where it is new."""
+        planned = self.planned + ([] if level is None else [level])
+        step = planned[clock] - planned[clock - 1]
+        return np.array([1.0, step, np.sign(step), planned[clock - 1] - planned[clock - 2],
+                         planned[clock], planned[clock] ** 2])
+
+    def fit_landing(self, clock):
+        """Landing error of the clocks from 4 to clock, fitted on the terms of each.
+
+        At the pause I2 is still about 1 % of its step short of its end at ss_cold, and
+        OTA2's gain changes across the swing, so a clock lands off its aim by a part of its
+        own step, of the step before and of its level. Replayed on the records of the
+        clean-clone run of 9995a48, the fit leaves 0.02 mV rms at tt, ss_hot and tt
+        sample 2 against 0.1 to 0.6 mV with the mean alone, and 0.4 mV at ss_cold against
+        0.9 mV. At ss_cold a step up also lands about 0.35 mV higher than a step down (a
+        scratch search on the same netlist, refitted clock by clock), and with the sign of
+        the step the fit leaves 0.2 mV there. Until the steps and levels have varied
+        enough, the mean alone is taken."""
+        clocks = range(4, clock + 1)
+        if not clocks:
+            return
+        errors = np.array([self.reached[k] - self.planned[k] + self.used[k - 1] for k in clocks])
+        rows = np.array([self.terms(k) for k in clocks])
+        self.landing = np.zeros(6)
+        self.landing[0] = errors.mean()
+        if len(errors) >= 12 and np.min(np.std(rows[:, [1, 3, 4]], axis=0)) > 5e-3:
+            self.landing, *_ = np.linalg.lstsq(rows, errors, rcond=None)
 
     def source(self, level, base):
         """I1 source level that steps I2 from base to level in one phase 2, DAC2 at code 8."""
+        correction = float(self.terms(len(self.planned), level) @ self.landing) if len(self.planned) >= 2 \
+            else float(self.landing[0])
         self.planned.append(level)
-        self.used.append(self.correction)
-        return (level - base - self.correction - self.loop["offset2_v"] + self.loop["dac2_weights_v"][3]) \
+        self.used.append(correction)
+        return (level - base - correction - self.loop["offset2_v"] + self.loop["dac2_weights_v"][3]) \
             / self.loop["interstage_gain"]
+
+    @property
+    def correction(self):
+        """Mean landing correction of the clocks after the first two."""
+        return float(np.mean(self.used[3:])) if len(self.used) > 3 else 0.0
 
     def start(self):
         """I1 source level of clock 0."""
@@ -531,16 +717,14 @@ class TripPlan:
         self.reached.append(float(before))
         if clock >= TRIP_WARM_UP:
             self.tests.append((self.reached[clock], np.array(decided, dtype=bool)))
-        landings = [self.reached[k] - self.planned[k] + self.used[k - 1] for k in range(3, clock + 1)]
-        if landings:
-            self.correction = float(np.mean(landings))
+        self.fit_landing(clock)
         if clock + 2 < TRIP_WARM_UP:
             self.aimed.append(None)
             return self.source(TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0, now)
         if clock + 2 - TRIP_WARM_UP >= TRIP_TESTS:
-            raise BlockError(f"the trip points were not bracketed to {TRIP_STEP_V * 1e3:.0f} mV "
+            raise BlockError(f"the trip points were not bracketed to {TRIP_RESOLUTION_V * 1e3:.1f} mV "
                              f"in {TRIP_TESTS} test clocks")
-        targets = trip_targets(trip_brackets(self.tests), self.origins)
+        targets = trip_targets(trip_brackets(self.tests))
         if not targets:
             return None
         targets.pop(self.aimed[-1], None)
@@ -553,8 +737,11 @@ class TripPlan:
         comparator = min(targets, key=lambda comparator: abs(comparator - 7)
                          + abs(targets[comparator] - self.planned[-1]) / (2 * TRIP_SPACING_V))
         self.aimed.append(comparator)
-        self.origins.setdefault(comparator, targets[comparator])
-        return self.source(targets[comparator] + self.shift_v, now)
+        low, high = trip_brackets(self.tests)[comparator]
+        level = targets[comparator] + self.shift_v
+        if high is not None:
+            level = min(level, high - TRIP_CLEAR_V)
+        return self.source(level, now)
 
 
 class Session:
@@ -648,7 +835,7 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
                 break
             command = "resume"
         session.command("let i2 = v(i2p) - v(i2n)\nlet i2_common = (v(i2p) + v(i2n)) / 2\n"
-                        f"wrdata flash_trip.txt {' '.join(TRIP_COLUMNS)}")
+                        f"wrdata flash_trip.txt {' '.join(TRIP_COLUMNS)}\nrusage time")
     finally:
         session.close()
 

@@ -1,11 +1,13 @@
 """Behavioural model of the modulator."""
 
 import bisect
+import functools
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.blocks import say
 from model.noise import flicker, white
 from model.allocation import element_levels, release_sequence
 
@@ -18,12 +20,16 @@ LEVEL_STEP_V = 0.1
 VIRTUAL_GROUND_WIRING_F = 20e-15
 REQUIRED = {
     "elements": ["p_f", "n_f", "baseline_p_f", "baseline_n_f"],
-    "loop": ["input_gain", "offset1_v", "element_plus_v", "element_minus_v", "interstage_gain", "offset2_v",
-             "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
-    "ota1": ["levels_v", "gains", "clip_v", "offset_v", "input_f"],
+    "loop": ["input_gain", "offset1_v", "element_level_v", "element_difference_v", "element_difference_uncertainty_v",
+             "interstage_gain", "offset2_v", "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
+    "ota1": ["levels_v", "gains", "clip_v", "offset_v", "outside_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k"],
 }
+# The model gives the +1 and -1 element levels their measured difference only where it
+# exceeds three times its uncertainty, the numerical one of the loop filter run's level
+# clocks. A difference left out is below three uncertainties.
+DIFFERENCE_SIGMAS = 3
 
 
 class ModelError(Exception):
@@ -40,6 +46,11 @@ class Integrator:
     tau_s: float
     slew_v_per_s: float
 
+    def __post_init__(self):
+        # the linear range and the linear settling of a phase 2, used by every clock
+        self.linear_v = self.slew_v_per_s * self.tau_s
+        self.decay = math.exp(-PHASE2_S / self.tau_s) if self.tau_s > 0 else 0.0
+
     def gain(self, output):
         """Gain at an output level, linear between the measured levels and held beyond them."""
         levels, gains = self.levels_v, self.gains
@@ -54,9 +65,9 @@ class Integrator:
     def settle(self, start, target):
         """Output at the end of phase 2 for a step from start towards target."""
         step = target - start
-        linear = self.slew_v_per_s * self.tau_s
+        linear = self.linear_v
         if abs(step) <= linear:
-            residual = step * math.exp(-PHASE2_S / self.tau_s)
+            residual = step * self.decay
         else:
             slewing = abs(step) / self.slew_v_per_s - self.tau_s
             remaining = max(PHASE2_S - slewing, 0.0)
@@ -125,21 +136,37 @@ class Parameters:
         dac2_ratio = sum(loop["dac2_weights_v"]) / 0.8
 
         # I1 steps by (1 + Cp/CI1) times a change of the OTA's offset while CI1 keeps its charge,
-        # Cp being the OTA input with its chopper and the route, and CI1 the input capacitance
-        # over the fitted input gain
+        # Cp being what stays on a virtual ground outside the input quad (the quad's outer junctions
+        # and the route), and CI1 the input capacitance over the fitted input gain. The OTA's gates
+        # inside the quad keep their charge across a toggle.
         integrating_f = input_f / loop["input_gain"]
-        parasitic_f = blocks["ota1"]["input_f"] + VIRTUAL_GROUND_WIRING_F
+        parasitic_f = blocks["ota1"]["outside_f"] + VIRTUAL_GROUND_WIRING_F
         if not integrating_f > 0 or not parasitic_f > 0:
             raise ModelError(f"no integrating capacitance ({integrating_f:.3g} F) or virtual-ground "
                              f"parasitic ({parasitic_f:.3g} F) to scale the chopper step")
+
+        # element levels, their difference only where it stands out of its uncertainty
+        level, difference = loop["element_level_v"], loop["element_difference_v"]
+        uncertainty = loop["element_difference_uncertainty_v"]
+        if not all(math.isfinite(value) for value in (level, difference, uncertainty)) or level <= 0 \
+                or uncertainty < 0:
+            raise ModelError(f"no element level ({level:.4g} V), difference ({difference:.3g} V) or "
+                             f"uncertainty ({uncertainty:.3g} V) to take")
+        taken = abs(difference) > DIFFERENCE_SIGMAS * uncertainty
+        say(f"element levels{' at ' + label if label else ''}: +1 less -1 {difference * 1e6:+.3f} uV "
+            f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, "
+            + ("taken by the model" if taken else
+               f"within {DIFFERENCE_SIGMAS} uncertainties, so the model takes both at their mean"))
+        if not taken:
+            difference = 0.0
 
         def integrator(ota, ratio, tau, slew):
             return Integrator(ratio, ota["levels_v"], ota["gains"], tuple(ota["clip_v"]), tau, slew)
 
         return cls(
             input_gain=loop["input_gain"], offset1_v=loop["offset1_v"],
-            element_plus_v=list(loop["element_plus_v"] * weights),
-            element_minus_v=list(loop["element_minus_v"] * weights),
+            element_plus_v=list((level + difference / 2) * weights),
+            element_minus_v=list((level - difference / 2) * weights),
             interstage_gain=loop["interstage_gain"], offset2_v=loop["offset2_v"],
             dac2_weights_v=list(loop["dac2_weights_v"]), trips_v=list(blocks["trips_v"]),
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
@@ -172,6 +199,12 @@ class Record:
     @property
     def levels_v(self):
         return LEVEL_STEP_V * (self.codes - 7.5)
+
+
+@functools.lru_cache(maxsize=16)
+def pointer_sequence(clocks, freeze, ptr_set):
+    """Pointer of clocks 1 to clocks after a release, kept for the next record of the same length."""
+    return tuple(release_sequence(clocks, freeze, ptr_set))
 
 
 def chop_states(first_clock, clocks, enabled=True):
@@ -207,7 +240,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     clocks = len(inputs_v)
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
-    pointers = release_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
+    pointers = pointer_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
     given = [values is not None for values in (noise_v, ota_v)]
     if any(given) and not all(given):
         raise ModelError("noise_v and ota_v must be given together")
@@ -252,14 +285,15 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     first_states = [0.0] * clocks
     second_states = [0.0] * clocks
     element_error = [0.0] * clocks
+    settle1, settle2, find = parameters.first.settle, parameters.second.settle, bisect.bisect_left
     for clock in range(clocks):
-        code = bisect.bisect_left(trips, second)
+        code = find(trips, second)
         pointer = pointers[clock]
         first += toggles[clock]
         target1 = first + gain1 * inputs[clock] + offset1 - dac1[code][pointer]
         target2 = second + gain2 * first + offset2 - dac2[code]
-        first = parameters.first.settle(first, target1)
-        second = parameters.second.settle(second, target2)
+        first = settle1(first, target1)
+        second = settle2(second, target2)
         codes[clock] = code
         first_states[clock] = first
         second_states[clock] = second

@@ -5,20 +5,23 @@ import pytest
 
 from model import blocks
 
-GAINS = {"input_gain": 0.2, "offset1_v": -0.01, "element_plus_v": 0.02, "element_minus_v": 0.021,
+GAINS = {"input_gain": 0.2, "offset1_v": -0.01, "fit1_plus_v": 0.02, "fit1_minus_v": 0.02005,
          "interstage_gain": 1.25, "offset2_v": 0.37, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4]}
 TAU_S = (1.5e-9, 3e-9)
 
 
 def clock_levels(schedule, first_step_error=None, second_step_error=None):
-    """I1 and I2 at the end of every phase 2 from the difference equations, one step disturbed if asked."""
+    """I1 and I2 at the end of every phase 2 from the difference equations, one step disturbed if asked.
+
+    The element level clocks of the run follow the fitted clocks of schedule."""
+    clocks = schedule + blocks.level_schedule()
     first, second = [0.0], [0.0]
-    for clock in range(1, len(schedule)):
-        inputs, codes, dac2 = schedule[clock]
+    for clock in range(1, len(clocks)):
+        inputs, codes, dac2 = clocks[clock]
         plus = sum(1 for code in codes if code == 1)
         minus = sum(1 for code in codes if code == -1)
-        step1 = (GAINS["input_gain"] * inputs + GAINS["offset1_v"] - GAINS["element_plus_v"] * plus
-                 + GAINS["element_minus_v"] * minus)
+        step1 = (GAINS["input_gain"] * inputs + GAINS["offset1_v"] - GAINS["fit1_plus_v"] * plus
+                 + GAINS["fit1_minus_v"] * minus)
         bits = [dac2 >> bit & 1 for bit in range(4)]
         step2 = (GAINS["interstage_gain"] * first[-1] + GAINS["offset2_v"]
                  - sum(weight * bit for weight, bit in zip(GAINS["dac2_weights_v"], bits)))
@@ -34,11 +37,12 @@ def clock_levels(schedule, first_step_error=None, second_step_error=None):
 def integrator_table(schedule, **errors):
     """Table as wrdata writes it: each level settles exponentially from the start of its phase 2."""
     levels = clock_levels(schedule, **errors)
-    time = np.arange(0.0, blocks.FIRST_RISE_S + len(schedule) * blocks.CLOCK_S, 0.1e-9)
+    count = len(levels[0])
+    time = np.arange(0.0, blocks.FIRST_RISE_S + count * blocks.CLOCK_S, 0.1e-9)
     columns = []
     for values, tau in zip(levels, TAU_S):
         trace = np.full_like(time, values[0])
-        for clock in range(1, len(schedule)):
+        for clock in range(1, count):
             start = blocks.FIRST_RISE_S + clock * blocks.CLOCK_S + 62.5e-9
             later = time >= start
             trace[later] = values[clock] + (values[clock - 1] - values[clock]) * np.exp(-(time[later] - start) / tau)
@@ -57,6 +61,8 @@ def test_fit_recovers_known_integrators():
     for name, value in GAINS.items():
         assert np.allclose(loop[name], value, rtol=1e-6, atol=1e-9), name
     assert loop["fit1_residual_v"] < 1e-9 and loop["fit2_residual_v"] < 1e-9
+    assert loop["element_level_v"] == pytest.approx(0.020025, rel=1e-6)
+    assert loop["element_difference_v"] == pytest.approx(-50e-6, rel=1e-4)
     assert loop["tau1_s"] == pytest.approx(TAU_S[0], rel=0.02)
     # the second integrator settles into the flash in the flash trip run
     assert "tau2_s" not in loop and "slew2_v_per_s" not in loop
@@ -102,24 +108,27 @@ def flash_decisions(trips, levels):
 LOOP = {"offset2_v": 0.37, "interstage_gain": 1.25, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4]}
 
 
-def run_plan(trips, step_error_v=0.0, startup_v=0.0):
+def run_plan(trips, step_error_v=0.0, startup_v=0.0, landing=None, shift_v=0.0):
     """Trip plan on ideal comparators at the given trip points. Returns the result and the levels tested.
 
-    Every step lands step_error_v above the one asked for, and the start-up leaves
-    startup_v from clock 2 on, as a bench that misses the loop fit would."""
-    plan = blocks.TripPlan(LOOP)
+    Every step lands step_error_v above the one asked for, and landing(step, level) more where
+    given, and the start-up leaves startup_v from clock 2 on, as a bench that misses the loop
+    fit would."""
+    plan = blocks.TripPlan(LOOP, shift_v)
     source = plan.start()
     second = 0.0
     for clock in range(blocks.TRIP_WARM_UP + blocks.TRIP_TESTS + 1):
         # the comparators decide on this rise, and phase 2 integrates the I1 source level before the pause
         decided = np.array([second > trip for trip in trips])
         step = source * LOOP["interstage_gain"] + LOOP["offset2_v"] - LOOP["dac2_weights_v"][3] + step_error_v
+        if landing is not None:
+            step += landing(step, second + step)
         following = second + step + (startup_v if clock == 1 else 0.0)
         source = plan.next(second, following, decided)
         second = following
         if source is None:
             break
-    return blocks.trip_points(blocks.trip_brackets(plan.tests)), len(plan.tests)
+    return blocks.trip_points(blocks.trip_brackets(plan.tests)), len(plan.tests), plan
 
 
 def test_search_finds_known_trip_points():
@@ -127,28 +136,45 @@ def test_search_finds_known_trip_points():
     offsets = np.random.default_rng(3).normal(0.0, 6e-3, 15)
     offsets[[2, 11]] = [20e-3, -19e-3]
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + offsets
-    found, tested = run_plan(trips)
-    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
-    assert tested < 60
-    print(f"{tested} levels tested")
+    found, tested, _ = run_plan(trips)
+    print(f"{tested} levels tested, worst miss {np.max(np.abs(np.subtract(found, trips))) * 1e3:.3f} mV")
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_RESOLUTION_V / 2
+    assert tested < 125
 
 
-def test_search_on_small_offsets_takes_two_levels_a_comparator():
+def test_search_on_small_offsets_takes_few_levels_a_comparator():
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
-    found, tested = run_plan(trips)
-    # two levels a comparator, and one clock that holds the last comparator's level
-    assert tested <= 31
-    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
+    found, tested, _ = run_plan(trips)
+    print(f"{tested} levels tested")
+    assert tested <= 45
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_RESOLUTION_V / 2
 
 
 def test_search_aims_past_the_bench_errors():
     print("searching on trip points at 0.87 of their thresholds, steps 0.8 mV long and 2 mV left by the start-up")
     thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
     trips = 0.87 * thresholds + np.random.default_rng(5).normal(0.0, 3e-3, 15)
-    found, tested = run_plan(trips, step_error_v=0.8e-3, startup_v=2e-3)
-    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_STEP_V / 2
-    assert tested <= 48
+    found, tested, _ = run_plan(trips, step_error_v=0.8e-3, startup_v=2e-3)
     print(f"{tested} levels tested")
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_RESOLUTION_V / 2
+    assert tested <= 100
+
+
+def test_landing_fit_takes_the_step_and_level_parts():
+    print("searching with every step landing 1 % of itself short and 20 mV/V^2 off with the level squared")
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    trips = thresholds + np.random.default_rng(7).normal(0.0, 1e-3, 15)
+
+    def landing(step, level):
+        return -0.01 * step + 0.02 * level ** 2
+
+    found, tested, plan = run_plan(trips, landing=landing)
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_RESOLUTION_V / 2
+    # the late clocks land within a fifth of the resolution of their aims (with the mean
+    # landing error alone, a scratch run of this case was not bracketed in TRIP_TESTS clocks)
+    late = [abs(plan.reached[clock] - plan.planned[clock]) for clock in range(30, len(plan.reached))]
+    print(f"{tested} levels tested, late landings within {max(late) * 1e3:.4f} mV")
+    assert max(late) < 0.1e-3
 
 
 def test_search_fails_beyond_its_reach():
@@ -161,7 +187,7 @@ def test_search_fails_beyond_its_reach():
 def test_search_that_never_narrows_fails_after_its_test_clocks(monkeypatch):
     monkeypatch.setattr(blocks, "TRIP_TESTS", 12)
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
-    with pytest.raises(blocks.BlockError, match="not bracketed to 5 mV in 12 test clocks"):
+    with pytest.raises(blocks.BlockError, match="not bracketed to 0.5 mV in 12 test clocks"):
         run_plan(trips)
 
 
@@ -170,9 +196,19 @@ def test_shifted_plan_tests_every_level_above_its_aim():
     plan.start()
     for _ in range(blocks.TRIP_WARM_UP - 1):
         plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
-    # the first tested level is comparator 7's, TRIP_AIM_V below the line through the thresholds
+    # the first tested level is comparator 7's, on the line through the thresholds
     assert len(plan.planned) == blocks.TRIP_WARM_UP + 1 and plan.aimed[-1] == 7
-    assert plan.planned[-1] == pytest.approx(-blocks.TRIP_AIM_V + 0.3e-3)
+    assert plan.planned[-1] == pytest.approx(0.3e-3)
+
+
+def test_shifted_search_resolves_every_trip_point():
+    print("searching with every level shifted up by the retry's shift, as a run again after a stop does")
+    trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + np.random.default_rng(9).normal(0.0, 1e-3, 15)
+    found, tested, _ = run_plan(trips, shift_v=blocks.TRIP_SHIFT_V)
+    found_unshifted, tested_unshifted, _ = run_plan(trips)
+    print(f"{tested} levels tested, {tested_unshifted} unshifted")
+    assert np.max(np.abs(np.subtract(found, trips))) <= blocks.TRIP_RESOLUTION_V / 2
+    assert tested <= 1.3 * tested_unshifted
 
 
 def test_the_next_level_is_not_for_the_comparator_in_flight():
@@ -183,7 +219,7 @@ def test_the_next_level_is_not_for_the_comparator_in_flight():
     for _ in range(blocks.TRIP_WARM_UP - 1):
         plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
     plan.tests = [(level, high) for level, high in flash_decisions(trips, [trip + offset for trip in trips
-                                                                       for offset in (-2e-3, 2e-3)])
+                                                                       for offset in (-0.2e-3, 0.2e-3)])
                   if abs(level - trips[7]) > 3e-3]
     plan.aimed[-1] = 7
     plan.next(0.0, 0.0, np.zeros(15, dtype=bool))
@@ -192,10 +228,11 @@ def test_the_next_level_is_not_for_the_comparator_in_flight():
 
 
 def test_coarse_or_open_bracket_fails():
-    with pytest.raises(blocks.BlockError, match="coarser than"):
-        blocks.trip_points([(0.0, 0.004)] * 14 + [(0.170, 0.1761)])
+    with pytest.raises(blocks.BlockError, match="coarser than 0.5 mV"):
+        blocks.trip_points([(0.0, 0.0004)] * 14 + [(0.170, 0.1706)])
     with pytest.raises(blocks.BlockError, match="not bracketed"):
-        blocks.trip_points([(0.0, 0.004)] * 14 + [(0.170, None)])
+        blocks.trip_points([(0.0, 0.0004)] * 14 + [(0.170, None)])
+    assert blocks.trip_points([(0.0, 0.0004)] * 14 + [(0.170, 0.1705)])[-1] == pytest.approx(0.17025)
 
 
 def test_inconsistent_decisions_fail():
@@ -245,40 +282,52 @@ def test_unsettled_common_mode_fails():
         blocks.trip_decisions(np.column_stack(columns), len(levels))
 
 
-def test_target_stays_inside_a_wide_bracket():
-    print("aiming at a comparator bracketed between 23 and 33 mV above its threshold, off the line")
+def test_levels_start_on_the_line_and_halve_what_is_left():
+    print("aiming comparator 7 with the others resolved 1 mV above their thresholds")
     thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
-    brackets = [(threshold - 1e-3, threshold + 1e-3) for threshold in thresholds]
-    brackets[0] = (thresholds[0] + 0.0228, thresholds[0] + 0.0332)
-    # a step out from the side nearer the line would pass the middle, which it may not
-    assert blocks.trip_targets(brackets) == {0: pytest.approx(thresholds[0] + 0.028)}
-
-
-def test_levels_aim_below_then_above_the_line_then_step_out():
-    print("aiming comparator 7 with the others on the line 1 mV above their thresholds")
-    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
-    brackets = [(threshold - 1e-3, threshold + 3e-3) for threshold in thresholds]
+    brackets = [(threshold + 0.8e-3, threshold + 1.2e-3) for threshold in thresholds]
     line = 1e-3
     brackets[7] = (None, None)
-    assert blocks.trip_targets(brackets)[7] == pytest.approx(line - blocks.TRIP_AIM_V)
-    brackets[7] = (line - blocks.TRIP_AIM_V, None)
-    assert blocks.trip_targets(brackets)[7] == pytest.approx(line + blocks.TRIP_AIM_V)
-    origins = {7: line - blocks.TRIP_AIM_V}
-    # above both: a probe step, then twice as far each time
-    for low, step in ((line + blocks.TRIP_AIM_V, blocks.TRIP_PROBE_V),
-                      (line + blocks.TRIP_AIM_V + 0.004, 0.004), (line + blocks.TRIP_AIM_V + 0.008, 0.008)):
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(line, abs=5e-6)
+    # the others lie on the line, so the scatter is the resolution: the next level is just
+    # inside the resolution above the line, where a trip point between the two is found
+    brackets[7] = (line, None)
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(line + blocks.TRIP_SNAP * blocks.TRIP_RESOLUTION_V)
+    brackets[7] = (None, line)
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(line - blocks.TRIP_SNAP * blocks.TRIP_RESOLUTION_V)
+    # a trip point far off the line is reached in steps that grow once past the scatter
+    steps = []
+    low = line
+    for _ in range(4):
         brackets[7] = (low, None)
-        assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(low + step)
-    # below both, the same downwards
-    for high, step in ((line - blocks.TRIP_AIM_V, blocks.TRIP_PROBE_V),
-                       (line - blocks.TRIP_AIM_V - 0.004, 0.004), (line - blocks.TRIP_AIM_V - 0.008, 0.008)):
-        brackets[7] = (None, high)
-        assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(high - step)
-    # a bracket of up to two steps is halved, and one of a step is done
-    brackets[7] = (0.002, 0.0095)
-    assert blocks.trip_targets(brackets, origins)[7] == pytest.approx(0.00575)
-    brackets[7] = (0.002, 0.0069)
-    assert 7 not in blocks.trip_targets(brackets, origins)
+        target = blocks.trip_targets(brackets)[7]
+        steps.append(target - low)
+        low = target
+    print(f"steps out {np.round(np.array(steps) * 1e3, 2).tolist()} mV")
+    assert all(later >= earlier for earlier, later in zip(steps, steps[1:])) and steps[-1] > 20 * steps[0]
+    # a narrow bracket is halved, and one within the resolution is done
+    brackets[7] = (0.0020, 0.0029)
+    assert blocks.trip_targets(brackets)[7] == pytest.approx(0.00245)
+    brackets[7] = (0.0020, 0.0025)
+    assert 7 not in blocks.trip_targets(brackets)
+
+
+def test_target_stays_inside_its_bracket():
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    brackets = [(threshold - 0.2e-3, threshold + 0.2e-3) for threshold in thresholds]
+    brackets[0] = (thresholds[0] + 0.0228, thresholds[0] + 0.0332)
+    target = blocks.trip_targets(brackets)[0]
+    print(f"comparator 0 bracketed 22.8 to 33.2 mV above its threshold: next level at "
+          f"{(target - thresholds[0]) * 1e3:.2f} mV")
+    assert thresholds[0] + 0.0228 + blocks.TRIP_SNAP * blocks.TRIP_RESOLUTION_V <= target < thresholds[0] + 0.0332
+
+
+def test_scatter_follows_the_resolved_trip_points():
+    thresholds = (np.arange(15) - 7) * blocks.TRIP_SPACING_V
+    offsets = np.array([3e-3, -3e-3] * 7 + [0.0])
+    brackets = [(trip - 0.2e-3, trip + 0.2e-3) for trip in thresholds + offsets]
+    assert blocks.trip_scatter(brackets) == pytest.approx(3e-3, rel=0.1)
+    assert blocks.trip_scatter(brackets[:3] + [(None, None)] * 12) == blocks.TRIP_FIRST_SCATTER_V
 
 
 def test_line_follows_the_brackets_and_leaves_out_an_outlier():
@@ -378,7 +427,7 @@ def test_search_runs_one_transient_and_reads_its_record(tmp_path, monkeypatch):
     print("searching on a synthetic flash trip transient whose steps miss the plan by 0.8 mV")
     monkeypatch.setattr(blocks, "Session", TripBench)
     found, settling = blocks.trip_search(tmp_path, "header", "netlist", LOOP)
-    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_STEP_V / 2
+    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_RESOLUTION_V / 2
     # the warm-up step of 275 mV (and the bench's 0.8 mV) settles at 3 ns, steepest at its start
     print(f"second integrator: {settling['tau2_s'] * 1e9:.3f} ns, {settling['slew2_v_per_s']:.4g} V/s")
     assert settling["tau2_s"] == pytest.approx(TripBench.TAU_S, rel=0.02)
@@ -419,7 +468,7 @@ def test_a_search_that_stops_on_a_time_step_runs_again(tmp_path, monkeypatch):
 
     monkeypatch.setattr(blocks, "Session", StoppingBench)
     found, _ = blocks.trip_search(tmp_path, "header", "netlist", LOOP)
-    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_STEP_V / 2
+    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= blocks.TRIP_RESOLUTION_V / 2
     # the second try also moves every level, since a stop after the warm-up repeats on the same levels
     assert [start.split()[1] for start in starts] == ["0.1n", "0.01n", "0.1n"]
     assert shifts == [0.0, blocks.TRIP_SHIFT_V, 0.0]
@@ -449,20 +498,26 @@ def test_session_reads_values_at_a_pause_and_fails_on_an_error(tmp_path):
 
 
 def test_ota1_input_read_from_the_transfer_log():
-    log = "offset1_v = -1.25e-03\noffset2_v = 4.0e-04\nota1_input_f = 2.94e-13\n"
+    log = "offset1_v = -1.25e-03\noffset2_v = 4.0e-04\nota1_outside_f = 7.54e-15\n"
     found = blocks.ota1_input(log)
-    print(f"OTA1 offset {found['offset_v']} V, input {found['input_f']} F")
-    assert found == {"offset_v": -1.25e-3, "input_f": 2.94e-13}
+    print(f"OTA1 offset {found['offset_v']} V, {found['outside_f']} F outside the input quad")
+    assert found == {"offset_v": -1.25e-3, "outside_f": 7.54e-15}
 
 
 @pytest.mark.parametrize("log", [
     "offset1_v = 1e-3\n",
-    "offset1_v = 1e-3\nota1_input_f = 3e-13\nota1_input_f = 3e-13\n",
-    "offset1_v = 1e-3\nota1_input_f = nan\n",
-    "offset1_v = 0.00999\nota1_input_f = 3e-13\n",
-    "offset1_v = garbled\nota1_input_f = 3e-13\n",
+    "offset1_v = 1e-3\nota1_outside_f = 7.5e-15\nota1_outside_f = 7.5e-15\n",
+    "offset1_v = 1e-3\nota1_outside_f = nan\n",
+    "offset1_v = 1e-3\nota1_outside_f = 0\n",
+    "offset1_v = 1e-3\nota1_outside_f = -7.5e-15\n",
+    "offset1_v = 1e-3\nota1_outside_f = 3.6e-13\n",
+    "offset1_v = 1e-3\nota1_input_f = 3.6e-13\n",
+    "offset1_v = 0.00999\nota1_outside_f = 7.5e-15\n",
+    "offset1_v = garbled\nota1_outside_f = 7.5e-15\n",
+    "offset1_v = 1e-3\nota1_outside_f = 7.5e-\n",
 ])
 def test_missing_or_garbled_ota1_input_fails(log):
+    print(f"refusing {log!r}")
     with pytest.raises((blocks.BlockError, ValueError)):
         blocks.ota1_input(log)
 

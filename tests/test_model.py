@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, spectrum  # noqa: E402
+from model.allocation import element_levels  # noqa: E402
 from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate  # noqa: E402
 
 LENGTH = 65536
@@ -30,11 +31,12 @@ def ideal_parameters(element_errors=None, offset_v=0.0, step_gain=1.0, flicker_k
 def block_record():
     return {
         "elements": {"p_f": [62.5e-15] * 8, "n_f": [62.5e-15] * 8, "baseline_p_f": 31.25e-15, "baseline_n_f": 31.25e-15},
-        "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_plus_v": 0.02, "element_minus_v": 0.02,
+        "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_level_v": 0.02, "element_difference_v": 0.0,
+                 "element_difference_uncertainty_v": 0.0,
                  "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
                  "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},
         "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7],
-                 "offset_v": 1e-3, "input_f": 280e-15},
+                 "offset_v": 1e-3, "outside_f": 7.5e-15},
         "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
         "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0},
@@ -94,11 +96,11 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
     assert parameters.ota_white_v == pytest.approx(30e-6 * np.sqrt(32), rel=1e-6)
     assert parameters.white_noise_v == pytest.approx(np.hypot(ktc, 30e-6 * np.sqrt(32)), rel=1e-6)
     assert parameters.ota_flicker_k == 1.6e-10
-    # CI1 = 0.5 pF / 0.2 and Cp = 280 fF of OTA input and 20 fF of route
-    assert parameters.chop_step_gain == pytest.approx(1 + 0.3e-12 / 2.5e-12, rel=1e-9)
+    # CI1 = 0.5 pF / 0.2 and Cp = 7.5 fF outside the input quad and 20 fF of route
+    assert parameters.chop_step_gain == pytest.approx(1 + 27.5e-15 / 2.5e-12, rel=1e-9)
     assert parameters.ota_offset_v == 1e-3
     for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f"),
-                        ("ota1", "offset_v"), ("ota1", "input_f")):
+                        ("ota1", "offset_v"), ("ota1", "outside_f")):
         record = block_record()
         del record[group][name]
         with pytest.raises(ModelError, match=name):
@@ -242,6 +244,29 @@ def test_chopping_removes_the_ota_offset_from_the_mean():
         shift = means[offset, True] - means[offset, False]
         print(f"offset {offset * 1e3:+.1f} mV: mean moves by {shift * 1e3:+.3f} mV with the chopper on")
         assert shift == pytest.approx(offset, rel=0.1)
+
+
+def test_chopper_toggle_steps_i1_by_twice_the_offset():
+    # In an ideal loop I1 moves by the integrated input, the chopped offset that
+    # enters as an input, and DAC1, and at a toggle also by k (s_before - s_after) Vos,
+    # s being +1 straight: +2 k Vos into the crossed state, -2 k Vos back.
+    offset, gain, level = 1e-3, 1.25, 0.175
+    record = simulate(ideal_parameters(offset_v=offset, step_gain=gain), np.full(64, level), noise=False)
+    # chopper state of clocks 0 to 64, straight to clock 3, then crossed in even clocks
+    numbers = np.arange(0, 65)
+    signs = np.where((numbers <= 3) | (numbers % 2 == 1), 1.0, -1.0)
+    before, after = signs[:-1], signs[1:]
+    dac1 = np.array([0.02 * sum(element_levels(int(code), int(pointer)))
+                     for code, pointer in zip(record.codes, record.pointers)])
+    integrated = 0.2 * (level + (1 - after) * offset) - 0.01 - dac1
+    steps = np.diff(np.concatenate([[0.0], record.first])) - integrated
+    crossing, returning = after < before, after > before
+    print(f"{crossing.sum()} toggles into the crossed state, {returning.sum()} back, steps of "
+          f"{steps[crossing].mean() * 1e3:+.4f} and {steps[returning].mean() * 1e3:+.4f} mV")
+    assert crossing.sum() == 31 and returning.sum() == 30
+    assert steps[crossing] == pytest.approx(np.full(31, 2 * gain * offset), abs=1e-9)
+    assert steps[returning] == pytest.approx(np.full(30, -2 * gain * offset), abs=1e-9)
+    assert steps[before == after] == pytest.approx(np.zeros(3), abs=1e-9)
 
 
 def test_chopping_moves_ota_flicker_out_of_band():

@@ -8,9 +8,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import pytest  # noqa: E402
+
 from benches import model as bench  # noqa: E402
-from model import noise  # noqa: E402
-from model.modulator import CLOCK_HZ  # noqa: E402
+from model import ideal, noise, spectrum  # noqa: E402
+from model.modulator import CLOCK_HZ, ModelError, simulate  # noqa: E402
 import test_model  # noqa: E402
 from test_model import ideal_parameters  # noqa: E402
 
@@ -73,14 +75,16 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
-                        ("TRIP_DRAWS", 1)):
+                        ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2)):
         monkeypatch.setattr(bench, name, value)
     bench.main()
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
     print(f"figures: {figures}")
     for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "sndr_unchopped_db", "sndr_3mv_db",
-                 "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct"):
+                 "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
+                 "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
+                 *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
         assert name in figures, name
         float(figures[name])
 
@@ -116,3 +120,196 @@ def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monk
     print(agreement)
     assert asked == {"noise": False}
     assert len(agreement) == 1 and float(agreement[0].split(" = ")[1]) == 0.0
+
+
+# Independent ideal loop
+# The plan's loop written out again: clock n decides its code on I2 of clock n - 1,
+# DAC1 takes the code's elements from the pointer of clock n upwards, I2 integrates
+# I1 of clock n - 1, and the pointer is 0 in clocks 1 and 2.
+def plan_loop(inputs_v, plus_v, minus_v, frozen=None):
+    """Codes and the input-referred element error against each sign's mean, one a clock."""
+    trips = [(number - 7) * 0.025 for number in range(15)]
+    plus_v, minus_v = np.asarray(plus_v), np.asarray(minus_v)
+    first = second = 0.0
+    codes, errors = [], []
+    for clock, value in enumerate(inputs_v, start=1):
+        code = sum(trip < second for trip in trips)
+        count = code - 8
+        pointer = 0 if clock <= 2 else frozen if frozen is not None else (clock - 2) % 8
+        used = [(index - pointer) % 8 for index in range(abs(count))]
+        if count > 0:
+            dac1 = plus_v[used].sum()
+            error = (plus_v[used] - plus_v.mean()).sum()
+        else:
+            dac1 = -minus_v[used].sum()
+            error = -(minus_v[used] - minus_v.mean()).sum()
+        first, second = first + 0.2 * value - 0.01 - dac1, second + 1.25 * first + 0.375 - 0.05 * code
+        codes.append(code)
+        errors.append(error / 0.2)
+    return np.array(codes), np.array(errors)
+
+
+def plan_in_band_power(values, bin_number):
+    """Hann-windowed power of bins 3 to the band edge without the tone's seven bins, in units squared."""
+    window = np.hanning(len(values))
+    power = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
+    bins = np.arange(len(power))
+    kept = (bins >= 3) & (bins <= int(125e3 * len(values) / CLOCK_HZ)) & (np.abs(bins - bin_number) > 3)
+    return 2 * power[kept].sum() / np.sum(window ** 2) / len(values)
+
+
+def perfect_parameters(element_errors=None):
+    parameters = ideal_parameters(element_errors)
+    parameters.first, parameters.second = ideal.perfect(parameters.first), ideal.perfect(parameters.second)
+    return parameters
+
+
+def test_mismatch_suppression_of_one_element_error(monkeypatch):
+    # one element 0.2 % high; the expected figures come from plan_loop
+    monkeypatch.setattr(bench, "LENGTH", 16384)
+    errors = np.zeros(8)
+    errors[3] = 0.002
+    elements = 0.02 * (1 + errors)
+    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    inputs = np.concatenate([np.zeros(bench.WARM_UP), spectrum.tone(bench.AMPLITUDE_V, bin_number, bench.LENGTH)])
+    _, rotating = plan_loop(inputs, elements, elements)
+    rotating_power = plan_in_band_power(rotating[bench.WARM_UP:], bin_number)
+    frozen_powers = np.array([plan_in_band_power(plan_loop(inputs, elements, elements, position)[1][bench.WARM_UP:],
+                                                 bin_number) for position in range(8)])
+    expected_db = 10 * np.log10(frozen_powers / rotating_power)
+    expected_mean_db = 10 * np.log10(frozen_powers.mean() / rotating_power)
+
+    # the signal bins carry the frozen pointer's gain error, so leaving them in reads higher
+    _, frozen = plan_loop(inputs, elements, elements, 0)
+    with_signal = 10 * np.log10(spectrum.in_band_rms(frozen[bench.WARM_UP:]) ** 2 / rotating_power)
+    print(f"plan loop: {expected_mean_db:.2f} dB power mean, {np.round(expected_db, 2).tolist()} dB by position, "
+          f"{with_signal:.2f} dB at position 0 with the signal bins")
+    assert with_signal > expected_db[0] + 1
+
+    mean_db, positions_db, rotating_rms = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"bench: {mean_db:.2f} dB, {np.round(positions_db, 2).tolist()} dB, {rotating_rms * 1e6:.3f} uV rotating")
+    assert mean_db == pytest.approx(expected_mean_db, abs=0.3)
+    assert np.allclose(positions_db, expected_db, atol=0.3)
+    assert rotating_rms == pytest.approx(np.sqrt(rotating_power), rel=0.03)
+
+
+def test_mismatch_suppression_runs_every_frozen_position(monkeypatch):
+    monkeypatch.setattr(bench, "LENGTH", 4096)
+    asked = []
+
+    def recording(*arguments, **keywords):
+        asked.append(keywords.get("frozen"))
+        return simulate(*arguments, **keywords)
+
+    monkeypatch.setattr(bench, "simulate", recording)
+    errors = np.zeros(8)
+    errors[5] = -0.003
+    mean_db, positions_db, _ = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"runs at {asked}: {mean_db:.2f} dB")
+    assert sorted(asked, key=lambda position: -1 if position is None else position) == [None, *range(8)]
+
+    # with every frozen run made a rotating one the figure falls to 0 dB
+    monkeypatch.setattr(bench, "simulate", lambda *arguments, frozen=None, **keywords: simulate(*arguments, **keywords))
+    swapped_db, _, _ = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"frozen runs swapped for rotating ones: {swapped_db:.2f} dB")
+    assert abs(swapped_db) < 1e-9 and mean_db > 3
+
+
+def test_quantization_levels_give_the_ideal_loop_back():
+    floor = ideal.ideal(ideal_parameters())
+    bin_number = spectrum.coherent_bin(20e3, 16384)
+    inputs = spectrum.tone(bench.AMPLITUDE_V, bin_number, 16384, 1.0)
+    record = simulate(floor, inputs, noise=False)
+
+    # the plan's loop passes its input two clocks late, so nothing else is left
+    kept = record.levels_v - ideal.quantization_levels(floor, record)
+    difference = np.abs(kept[8:] - inputs[6:-2]).max()
+    print(f"ideal loop less its own quantization response: {difference:.2e} V from the input two clocks before")
+    assert difference < 1e-12
+    uneven = ideal.ideal(ideal_parameters())
+    uneven.trips_v[4] += 1e-3
+    with pytest.raises(ModelError, match="equally spaced"):
+        ideal.quantization_levels(uneven, record)
+    uneven = ideal.ideal(ideal_parameters())
+    uneven.dac2_weights_v[3] *= 1.001
+    with pytest.raises(ModelError, match="binary"):
+        ideal.quantization_levels(uneven, record)
+
+
+def test_ideal_parameters_keep_the_coefficients_and_drop_every_error():
+    corner = test_model.Parameters.from_blocks(test_model.block_record(), 27.0, "tt")
+    corner.trips_v[3] += 4e-3
+    corner.element_plus_v[2] *= 1.003
+    floor = ideal.ideal(corner)
+    level = (np.mean(corner.element_plus_v) + np.mean(corner.element_minus_v)) / 2
+    print(f"ideal element level {level * 1e3:.4f} mV, trip spacing {np.diff(floor.trips_v).mean() * 1e3:.3f} mV")
+    assert (floor.input_gain, floor.interstage_gain, floor.offset1_v, floor.offset2_v) == \
+        (corner.input_gain, corner.interstage_gain, corner.offset1_v, corner.offset2_v)
+    assert floor.element_plus_v == floor.element_minus_v == [pytest.approx(level)] * 8
+    assert np.allclose(np.diff(floor.trips_v), np.diff(floor.trips_v)[0])
+    assert np.mean(floor.trips_v) == pytest.approx(np.mean(corner.trips_v))
+    assert floor.dac2_weights_v == pytest.approx([0.05, 0.1, 0.2, 0.4])
+    assert (floor.ktc_noise_v, floor.ota_white_v, floor.ota_flicker_k, floor.ota_offset_v, floor.chop_step_gain) == \
+        (0.0, 0.0, 0.0, 0.0, 1.0)
+    assert floor.first.settle(0.3, 0.9) == 0.9 and floor.second.settle(-0.2, -5.0) == -5.0
+    assert corner.element_plus_v[2] != floor.element_plus_v[2] and corner.first.gain(0.0) < 1e4
+
+
+def table_figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_error_table_recovers_parts_of_known_size(monkeypatch):
+    # kT/C of 200 uV a clock puts 200 / sqrt(32) uV in band; the +1 and -1 levels
+    # 0.01 % apart add |count| times 10 uV input-referred, whose in-band power
+    # plan_loop gives at the table's phases
+    monkeypatch.setattr(bench, "LENGTH", 16384)
+    monkeypatch.setattr(bench, "TABLE_PHASES", 4)
+    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    for scale in (1, 2):
+        parameters = perfect_parameters()
+        parameters.ktc_noise_v = scale * 200e-6
+        difference = scale * 1e-4
+        parameters.element_plus_v = [0.02 * (1 + difference)] * 8
+        parameters.element_minus_v = [0.02 * (1 - difference)] * 8
+        powers = []
+        for phase in 2 * np.pi * np.arange(4) / 4:
+            inputs = np.concatenate([np.zeros(bench.WARM_UP),
+                                     spectrum.tone(bench.AMPLITUDE_V, bin_number, bench.LENGTH, phase)])
+            codes, _ = plan_loop(inputs, parameters.element_plus_v, parameters.element_minus_v)
+            level_error = np.abs(codes - 8) * 0.02 * difference / 0.2
+            powers.append(plan_in_band_power(level_error[bench.WARM_UP:], bin_number))
+        expected_level = np.sqrt(np.mean(powers))
+
+        figures = table_figures(bench.print_error_table(parameters, (None, "ideal trip points", None, bin_number)))
+        print(f"kT/C {scale * 200} uV a clock, levels {difference * 100:.2f} % apart: {figures}")
+        print(f"  expected {scale * 200 / np.sqrt(32):.2f} uV of kT/C, "
+              f"{expected_level * 1e6:.2f} uV of level difference")
+        assert figures["error_ktc_uv"] == pytest.approx(scale * 200 / np.sqrt(32), rel=0.08)
+        assert figures["error_level_difference_uv"] == pytest.approx(expected_level * 1e6, rel=0.15)
+
+        # every other part is absent or the ideal loop's own quantization
+        for name in ("ota_white", "ota_offset_flicker", "element_mismatch", "ota_gain_settling", "chop_step", "dac2"):
+            assert abs(figures[f"error_{name}_uv"]) < 1.0, name
+        assert figures["error_quantization_uv"] == pytest.approx(figures["ideal_floor_uv"], rel=1e-6)
+
+        # the root sum adds the parts in power, and the full model holds about as much
+        parts = [value for name, value in figures.items()
+                 if name not in ("error_root_sum_uv", "error_total_uv", "ideal_floor_uv")]
+        assert figures["error_root_sum_uv"] == pytest.approx(np.sqrt(sum(np.sign(v) * v ** 2 for v in parts)), abs=2e-3)
+        assert figures["error_total_uv"] == pytest.approx(figures["error_root_sum_uv"], rel=0.05)
+
+
+def test_error_table_takes_each_part_from_its_own_figure(monkeypatch):
+    # the same size in every noise figure in turn lands in that part only
+    monkeypatch.setattr(bench, "LENGTH", 8192)
+    monkeypatch.setattr(bench, "TABLE_PHASES", 2)
+    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    for name, part in (("ktc_noise_v", "ktc"), ("ota_white_v", "ota_white")):
+        parameters = perfect_parameters()
+        setattr(parameters, name, 300e-6)
+        figures = table_figures(bench.print_error_table(parameters, (None, "ideal trip points", None, bin_number)))
+        others = {key: value for key, value in figures.items() if key in ("error_ktc_uv", "error_ota_white_uv")}
+        print(f"{name} at 300 uV: {others}")
+        assert figures[f"error_{part}_uv"] > 40
+        assert all(abs(value) < 2 for key, value in others.items() if key != f"error_{part}_uv")

@@ -26,7 +26,8 @@ vin1 d1 0 0
 ein1p inp1 vcmi1 d1 0 0.5
 ein1n inn1 vcmi1 d1 0 -0.5
 vcmi1 vcmi1 0 0.3
-xchop1 inn1 inp1 a1p a1n ao1p ao1n o1p o1n 0 0 0 vdd vdd 0 chopper
+vchop1 vchop1 0 {vdd}
+xchop1 inn1 inp1 a1p a1n ao1p ao1n o1p o1n 0 0 0 vdd vchop1 0 chopper
 xota1 a1p a1n ao1p ao1n cmfb1 vbcm1 ib1 vdd 0 ota1
 xcmfb1 o1p o1n cmfb1 vcm vbcm1 vdd 0 0 vdd vdd 0 cmfb
 vcf1 hold1 0 dc 0.4
@@ -143,13 +144,6 @@ alter vin1 dc = $amid1
 alter vin2 dc = $amid2
 echo "offset1_v = $amid1"
 echo "offset2_v = $amid2"
-* take the capacitance of one OTA1 input at 1 MHz, differential drive at the offset
-alter vin1 ac = 1
-ac lin 1 1e6 1e6
-let ota1_input_f = abs(imag(i(ein1p)))/(2*pi*1e6*0.5)
-print ota1_input_f
-alter vin1 ac = 0
-
 * sweep each input 2 mV either side of its offset, in 4 uV steps: against 2 uV
 * steps, scratch runs at tt and ss_hot on the netlists of the clean-clone
 * sign-off run of cca374d gave the gains at the 19 output levels within 1.8 %
@@ -165,4 +159,15 @@ let stop = $amid2 + 2e-3
 dc vin2 $&start $&stop 4e-6
 let out2 = v(o2p) - v(o2n)
 wrdata ota2_transfer.txt out2
+
+* take the capacitance outside OTA1's input quad at 1 MHz, differential drive
+* With the chopper's supply at 0 every enable is low, so all four input
+* switches are off at their own junction bias and the drive sees only what
+* stays on a virtual ground across a toggle. The output quad's PMOS wells are
+* then forward biased from the OTA outputs, which this run does not read.
+alter vchop1 dc = 0
+alter vin1 ac = 1
+ac lin 1 1e6 1e6
+let ota1_outside_f = abs(imag(i(ein1p)))/(2*pi*1e6*0.5)
+print ota1_outside_f
 .endc

@@ -218,7 +218,7 @@ The whole-circuit benches share their transient and record in `benches/modulator
 
 ### Noise estimate
 
-ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge on CI1, both input-referred by noiseless controlled sources. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
+ngspice has no periodic noise analysis, so int1_noise is an estimate from .noise. The phase 1 network (units, input gates, top-plate gates) gives the sampled noise of the top-plate charge, and the phase 2 network (units on their zero gates, top-plate gates, OTA1, CI1, CMFB) the noise of the charge that the units and the top-plate wiring carry away when phase 2 opens, both input-referred over Cs by noiseless controlled sources, each unit sensed across its plates. The charge on CI1 is not the measure, because it also holds the OTA's input and the chopper quad's capacitance (about 340 fF), whose charge follows the virtual ground and is not integrated; for the OTA's noise the units' charge is (C + Ctw) times the top-plate voltage over Cs. The sensor gains are set in the deck from its own capacitances and read back. A check source in series with one OTA input, the thermal noise of a 10 kOhm resistor through a controlled source whose gain is 0 in every other run, must reach the sensor at (C + Ctw)/Cs of its density within 1 %, or the bench fails; the charge on CI1 would read about 1.6 times that. The script folds both totals into the band (divided by OSR 32) and adds the phase 2 noise from 1 Hz to 125 kHz, which carries the OTA's flicker noise. The PSP gate and junction current parts are left out, because the static network integrates them on a virtual ground with no DC path. Their shot noise per clock, from the measured leakage, is below 1 uV. A check in the same deck confirms that rppd makes thermal noise (kT/C within 0.1 %).
 
 The chopper is held straight in both networks, so its switches are in series with OTA1, and their noise counts in the OTA's share (chopper_noise_uv gives it alone). The OTA's share is split into a white and a flicker part for the model. Single-frequency .noise runs of the phase 2 network give the OTA's input-referred density at 1 kHz, 10 kHz, 100 kHz, 1 MHz and 2 MHz, and these points are fitted with S(f) = W + K/f in relative error. The white part, ota_white_uv, is the sampled OTA total without its flicker parts, folded by OSR 32, plus W over the band. The flicker part, ota_flicker_uv, is K ln(125 kHz / 1 Hz), and the model draws it as 1/f noise with the coefficient ota_flicker_k. The fit must meet every point within 3 %, give W and K that are not negative, and match the OTA power of a band run from 1 kHz to 125 kHz within 3 %. The fit starts at 1 kHz because below about 500 Hz the static network's 1 GOhm DC path across CI1 changes the density, by a factor of 0.7 to 3 depending on the corner, and the clocked loop has no such path. ota_noise_uv integrates that region from 1 Hz, so the sum of the two parts differs from it by -42 to +9 % (ota_split_pct, clean-clone run of cca374d), and the model no longer uses ota_noise_uv.
 
@@ -239,15 +239,15 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 clocks of chosen codes and inputs; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean +1 and -1 element steps, a2, the four DAC2 weights, the time constant and slew rate of the first integrator |
-| ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance of one OTA1 input with its quad, which with the 20 fF virtual-ground route gives Cp |
+| ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each comparator is tested 2.4 mV below and above a least-squares line through the narrow brackets found so far, then stepped out from the side nearer the line, twice as far each time, and halved once its bracket is at most 10 mV wide. The search ends when every trip point is bracketed within 5 mV, after at most 120 test clocks. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.3 mV higher, since a stop after the warm-up recurs on the same levels, and then with gear integration. On the netlists and loop fits of the model bench in the clean-clone run of cca374d (`signoff sim signoff/modulator.toml model --corner tt --samples 0` and scratch runs of the search at ss_cold, ss_hot, ff_cold and tt sample 4, schematic but the extracted DAC1), the search took 41, 55, 47, 42 and 45 clocks, eight of them warm-up, where the rounds had taken 46, 74, 92, 69 and 85, and every trip point agrees with the one the rounds found within 4.3 mV, less than the width of one bracket. The run at ss_hot stopped on a time step after 44 clocks and finished on its shifted second try. The second integrator's time constant and slew rate came out at 4.97 ns and 238 V/us at tt and 5.13 ns and 130 V/us at ss_hot, against 5.27 ns and 260 V/us and 4.22 ns and 176 V/us from the DAC2 step of the loop-filter run with the flash; with either, less than 1e-4 of a step is left at the end of a phase 2. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV, after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.1 mV higher inside its bracket, since a stop after the warm-up recurs on the same levels, and then with gear integration. TRIP_FIGURES The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean steps of the loop_filter run shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
-The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the sample's own element capacitances, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with rotation and with the pointer frozen at 0. For the element recovery the bench writes model records of 16384 clocks at +0.175 V with the pointer frozen at each position, for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one), with the chopper on. At a corner the bench repeats the recovery with the chopper off (error_unchopped_pct, reported).
+The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the sample's own element capacitances, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element recovery the bench writes model records of 16384 clocks at +0.175 V with the pointer frozen at each position, for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one), with the chopper on. At a corner the bench repeats the recovery with the chopper off (error_unchopped_pct, reported).
 
 `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at clock 24, and prints agreement_mv, the difference of the two means over clocks 24 to 119, input-referred. `modulator_sine` does the same on the sine, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 

@@ -247,3 +247,25 @@ The clean-clone run of 37a38e0 with these changes took 363 CPU minutes (the mach
 ## Second integrator's settling read short at ss_cold
 
 In the clean-clone run of 37a38e0 the flash trip run at ss_cold gave the second integrator a time constant of 2.68 ns and a slew rate of 113 V/us, against 4.7 to 5.9 ns elsewhere. Its record shows why: after the 275 mV warm-up step, I2 still rose 3.1 mV (1.1 % of the step) in the last 9.5 ns of the phase 2 window, on a tail of about 12 ns, and a 22 mV step of the search rose its last 0.4 % on the same tail. The settling fit takes the value at the end of the phase 2 window as the final one, so on a tail that has not ended it places the 1 % and 0.1 % crossings too close together. The former loop-filter run with the flash showed a similar tail at ss_cold (its 271 mV DAC2 step still rose 1.0 mV in its last 9.5 ns in the run of cca374d) and read 4.42 ns. The fitted interstage gain carries the mean unsettled part, since it is fitted to the values at the end of phase 2, so the model's figures do not rest on the time constant; with 2.68 ns the model leaves no settling error of its own at ss_cold. A fit that does not take the last point as settled, or the measured residual at the end of phase 2 in place of a time constant, is still to be built.
+
+## Flash trip points to 0.5 mV
+
+The search now brackets every trip point to 0.5 mV instead of 5 mV. Its scratch runs on the block records and netlists of the clean-clone run of 9995a48 (the search alone, driven by `model/blocks.py` as the model bench drives it) met three faults:
+
+- Each level was first aimed with the mean landing error of the clocks before it. At ss_cold the clocks of the 5 mV search had landed 0.9 mV rms off their aims, mostly because I2 at the pause is still about 1 % of its step short of its end and OTA2's gain changes across the swing, and the first 0.5 mV search there took 125 test clocks. The landing is now fitted on each clock's step, the step's sign, the step before and the level with its square. Replayed on the old records this leaves 0.02 mV rms at tt, ss_hot and tt sample 2 and about 0.2 mV at ss_cold, where a step up lands about 0.35 mV higher than a step down, and the search at ss_cold took 83 test clocks.
+- The retry after a time-step stop moved every level 0.3 mV up. Near the end of a search that put the level above the bracket of a comparator clock after clock, and a scratch search at tt with the shift was not resolved in 150 test clocks. The retry now moves each level 0.1 mV up and keeps it inside its bracket.
+- A comparator far off the line was reached in steps of 0.5 to 1.5 mV while the line and the scatter still pointed near it (comparator 11 of tt sample 2, 4.7 mV off the line, took 13 tests). Each level is the median of a Gaussian about the line with a tenth of the odds spread evenly over the reach, which keeps the steps growing once past the scatter, but a comparator off the line still costs twice the tests of one near it.
+
+The trip points that the deck gives are not reproducible to the new resolution at its step control. Two searches of the same tt netlist and loop fit at trtol 7 with different level sequences gave trip points up to 1.6 mV apart, each inside its 0.5 mV bracket, and two at trtol 1 agreed within 0.33 mV. At trtol 1 the trip points moved by up to 2.0 mV against those of the search at trtol 7 (comparators 0 and 13), and the three inner ones by less than 0.4 mV, mostly outwards, so trtol 7 reads the flash's span slightly narrow. Forced time points every 20 ps from 0.1 ns before to 1 ns after each rise, at trtol 7, still left the outer trip points up to 1.2 mV from those at trtol 1, so the error is not only in the decision itself. trtol 1 took 1.7 times the CPU a clock (512 s for 62 clocks against 315 s for 64, scratch runs on a shared machine), and over the 13 trip searches of a sign-off run that would add about 60 CPU minutes, which the 400-minute cap cannot take. The block run therefore stays at trtol 7: its brackets are 0.5 mV wide, and its trip points carry 0.3 to 0.5 mV rms of run-to-run step-control error (from the pairs of searches at tt, ss_cold and tt sample 2) and up to 2 mV of bias against trtol 1 at the outer comparators beside them, where 5 mV brackets left up to 2.5 mV (1.4 mV rms) of search error on top of both.
+
+The finer search took 64 clocks at tt, 91 at ss_cold and 113 at tt sample 2 (eight of them warm-up), against 41, 51 and 54 with 5 mV brackets, and 315 s, 431 s and 534 s of CPU against 178 s, 223 s and about 245 s in the clean-clone run.
+
+## Element level difference taken from a fit that did not resolve it
+
+The loop-filter fit gave the difference between an element's +1 and -1 charge from the six clocks that carry elements, with residuals of 11 to 44 uV against about 6 uV a unit, and the model turned it into distortion. The loop-filter run now ends with level clocks: a group of all eight elements at +1 and then at -1, each with the input that the elements give back, so that I1 hardly moves, and the same with every other element, each compared with a zero clock that ends on the same input edge and follows a zero clock. The faults of the first cuts, all in scratch runs on the netlist of commit 221109d:
+
+- With 0.1 ns input edges the I1 step of a phase 2 that held an edge was 10 to 20 uV off the others, one way at reltol 1e-3 and the other way at reltol 1e-4, so the error was numerical. The input now ramps over 10 ns in phase 2, with the input switches open, which took that under 3 uV and the first fit's residual at tt from 12.3 to 8.4 uV.
+- A zero clock right after a level clock stepped I1 4.2 uV more at tt after a +1 clock and 1.4 uV less after a -1 clock. Each level clock is therefore compared with a zero clock that follows a zero clock.
+- With all eight elements alone the difference came out -0.46 uV an element at tt, with two and four elements -2.1 and -0.9 uV an element, so a step of about 4 uV a pair of level clocks did not scale with the elements. Two groups of eight and four now give the part that grows with the elements, the difference, and the rest apart.
+- Two groups alike gave the same steps within 0.04 uV, since the run repeats itself exactly, so their spread is no uncertainty. The uncertainty is the numerical one instead, from the change of the result between reltol 1e-3 and 1e-4.
+- Removing the four single-element clocks from the fitted schedule, to pay for the level clocks, raised the second fit's residual at ss_cold from 274 to 700 uV and moved the DAC2 weights by up to 0.7 mV, which the model's error table then showed as 48 uV of DAC2 error. The single-element clocks stay.
