@@ -96,7 +96,10 @@ TRIP_READ_V = 0.2e-3
 # therefore run again with every level this much higher, but inside its bracket, besides
 # the short first step that a stop in the supply ramp needs. With levels 0.3 mV higher and
 # not held inside, a scratch search at tt tested above the bracket of comparators 6 to 8
-# clock after clock and was not resolved in TRIP_TESTS clocks.
+# clock after clock and was not resolved in TRIP_TESTS clocks. In the clean-clone run of
+# 7af6513 the search at tt sample 2 stopped 1.5 ns after the rise of warm-up clock 6 on
+# its first two tries at the same time point, since the shift left the warm-up alone, so
+# the warm-up's levels move too.
 TRIP_SHIFT_V = 0.1e-3
 # Bound on the clocks that one search tests levels in, ten levels a comparator. A search
 # on trip points 6 mV off a line tests about 80 (tests/test_blocks.py).
@@ -648,8 +651,8 @@ class TripPlan:
     comparator whose bracket is still wider than TRIP_RESOLUTION_V, other than the one
     in flight, so that two comparators take turns until each is resolved, and the inner
     trip points set the line that aims the outer ones. The warm-up holds I2 at zero for
-    TRIP_WARM_UP clocks, but for one clock at TRIP_SETTLE_STEP_V. Every tested level lies
-    shift_v above its aim. Each step is aimed from I2 at the pause, where phase 2 has run
+    TRIP_WARM_UP clocks, but for one clock at TRIP_SETTLE_STEP_V. Every level, the
+    warm-up's too, lies shift_v above its aim. Each step is aimed from I2 at the pause, where phase 2 has run
     47.5 ns, and corrected by the landing error that the clocks from the fourth on fit."""
 
     def __init__(self, loop, shift_v=0.0):
@@ -709,7 +712,7 @@ class TripPlan:
     def start(self):
         """I1 source level of clock 0."""
         self.aimed.append(None)
-        return self.source(0.0, 0.0)
+        return self.source(self.shift_v, 0.0)
 
     def next(self, before, now, decided):
         """I1 source level of the next clock, or None once every bracket is narrow enough."""
@@ -720,7 +723,7 @@ class TripPlan:
         self.fit_landing(clock)
         if clock + 2 < TRIP_WARM_UP:
             self.aimed.append(None)
-            return self.source(TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0, now)
+            return self.source((TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0) + self.shift_v, now)
         if clock + 2 - TRIP_WARM_UP >= TRIP_TESTS:
             raise BlockError(f"the trip points were not bracketed to {TRIP_RESOLUTION_V * 1e3:.1f} mV "
                              f"in {TRIP_TESTS} test clocks")

@@ -16,6 +16,12 @@ flash trip points on the second integrator
 * supply, references and bias
 vsup vdd_src 0 pwl(0 0 50n {vdd})
 rsup vdd_src vdd 0.5
+* Supply capacitance of the blocks that this run leaves out (the first integrator,
+* DAC1, the logic), assumed at 20 pF, not extracted. With only the flash's own wells
+* on vdd, the search at tt sample 1 on the netlist of the clean-clone run of 7af6513
+* stopped on "timestep too small" at node vdd 1.4 ns after rise 100 on its first try,
+* and on each retry; with 20 pF it ran to its end.
+cdec vdd 0 20p
 vrefp_src vrefp_s 0 pwl(0 0 50n 1.0)
 rrefp vrefp_s vrefp 10
 vrefn_src vrefn_s 0 pwl(0 0 50n 0.2)
