@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9995a48 (the run of 37a38e0, before a refactor of the block-run helpers, gave every figure the same), which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit b52595a, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -40,7 +40,7 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 52.1 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.3 |  |  |  |
 | model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 0 | 1.04 | 0 |
 | pointer_dc, code_dc, elements_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine | 0 | 0 |  |  |  |
@@ -62,39 +62,62 @@ The DC error includes the chopper's residual offset, and its resolution is 1.04 
 | ota1_offset (mV, sigma of 20 samples at tt, chopper held straight) | at most 1.5 | 0.59 |  |  |  |
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
 | dac2_weights (%, worst bit against its binary weight) | at most 0.2 | 0.0009 | 0.0008 | 0.0007 | 0.0004 |
-| int1_noise (uV in band, estimate from .noise) | reported | 68.8 | 68.4 | 53.7 | 88.6 |
-| ota_white_uv (uV in band, OTA1 and its straight switches, white part) | reported | 33.8 | 35.4 | 25.7 | 33.5 |
-| chopper_noise_uv (uV in band, the chopper's switches alone) | reported | 17.5 | 19.6 | 16.0 | 16.6 |
-| ota_flicker_k (1e-10 V^2, OTA1's K/f density, chopped to 4 MHz in the model) | reported | 1.32 | 1.71 | 1.00 | 1.07 |
-| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz, without chopping) | reported | 39.3 | 44.8 | 34.2 | 35.4 |
+| int1_noise (uV in band, estimate from .noise) | reported | 44.2 | 53.2 | 43.1 | 38.5 |
+| ota_white_uv (uV in band, OTA1 and its straight switches, white part) | reported | 17.1 | 18.7 | 12.1 | 16.1 |
+| chopper_noise_uv (uV in band, the chopper's switches alone) | reported | 6.9 | 8.4 | 6.3 | 6.5 |
+| ota_flicker_k (1e-10 V^2, OTA1's K/f density, chopped to 4 MHz in the model) | reported | 0.485 | 0.703 | 0.394 | 0.343 |
+| ota_flicker_uv (uV, K/f from 1 Hz to 125 kHz, without chopping) | reported | 23.9 | 28.7 | 21.5 | 20.1 |
+| referral check (%, the check source's reading against (C + Ctw)/Cs of its density) | within 1 | -0.017 | -0.030 | -0.019 | -0.012 |
 
-The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest. The CMFB's larger share and the replica that sets its reference took the start-up error at ss_cold from 32.7 mV (clean-clone run of 28adc73) to the figure above.
+These noise figures sense the charge that the units carry away, where the earlier ones sensed the charge on CI1 and so also counted the OTA's own input and quad capacitance: in the clean-clone run of 9995a48 the same networks read 68.8, 68.4, 53.7 and 88.6 uV in all and 33.8, 35.4, 25.7 and 33.5 uV of OTA white noise, about 1.6 to 2 times the figures above in amplitude. The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners on the old referral (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest. The CMFB's larger share and the replica that sets its reference took the start-up error at ss_cold from 32.7 mV (clean-clone run of 28adc73) to the figure above.
 
 ### Model (the model bench's own block runs of each corner's netlist)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 73.9 | 72.2 | 76.4 | 73.9 |
-| model_sndr_76 (dB, stretch) | at least 76 | 73.9 | 72.2 | 76.4 | 73.9 |
-| SNDR with the chopper off (dB, reported) | | 73.3 | 71.6 | 75.4 | 73.6 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) | | 76.0 | 74.6 | 76.8 | 75.6 |
-| mismatch_suppression (dB, stretch) | at least 20 | 16.4 | 16.8 | 15.3 | 17.0 |
-| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0050 | 0.0049 | 0.0050 | 0.0055 |
-| element recovery with the chopper off (%, reported) | | 0.0437 | 0.0442 | 0.0404 | 0.0452 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) | | -8.4 | -4.0 | -36.4 | -13.4 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) | | 77.5 | 76.4 | 78.1 | 76.7 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.5 | 73.5 | 77.1 | 75.3 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.5 | 73.5 | 77.1 | 75.3 |
+| SNDR with the chopper off (dB, reported) |  | 74.5 | 73.0 | 76.7 | 75.1 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.8 | 75.9 | 78.3 | 77.2 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.7 | 12.0 | 10.5 | 11.3 |
+| lowest frozen position (dB, reported) |  | 6.7 | 7.1 | 5.2 | 6.3 |
+| highest frozen position (dB, reported) |  | 14.4 | 14.7 | 13.4 | 14.1 |
+| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0039 | 0.0040 | 0.0036 | 0.0039 |
+| element recovery with the chopper off (%, reported) |  | 0.0270 | 0.0294 | 0.0250 | 0.0238 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -0.8 | 1.2 | -32.4 | -11.5 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.2 | 78.3 | 80.6 | 79.8 |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 37 mV at the -3 dBFS peaks, and the SNDR of the same tone stays at 76.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound, and the gap between it and the row measures what the comparator's redesign can add. The model figures are the first with the OTA transfer run's CMFB control held through 1 MOhm; through 1 GOhm that run had read both OTAs' gain at zero output as about 190 at ss_hot, and the worst SNDR there as 70.3 dB (clean-clone run of 1a89611, see the failure notes).
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.011 at tt), the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the four corners and four samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %), sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 32 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At samples 3 and 4 the test procedure refuses the injected sets, because the samples' trip points leave the usage matrix with a smallest singular value below 0.3 at +0.175 V (0.29 and 0.19). In the run of cca374d sample 3 was recovered with 0.33; its trip points now lie up to 3.5 mV from those of the rounds, inside the 5 mV brackets of both searches, so the refusal turns on where in its bracket a trip point falls.
+The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner), element mismatch is its run's own element error, and every other part is its run less the ideal loop, each first taken less the ideal loop's response to the run's own quantisation error; a part below its reference prints as a negative root. ss_hot is the worst corner.
+
+| Part (uV rms in band, model) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| kT/C | 32.4 | 36.3 | 27.4 | 30.8 |
+| OTA1 white, with its chopper switches | 17.1 | 18.2 | 12.1 | 15.8 |
+| OTA1 offset and flicker, chopped | 1.7 | 1.2 | 1.4 | 0.6 |
+| quantisation with the row's trip points | 64.3 | 70.4 | 44.3 | 57.7 |
+| element mismatch with rotation | 3.7 | 3.3 | 3.2 | 4.0 |
+| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 5.4 |
+| OTA gain across the swing and settling | 0.5 | 1.9 | 1.1 | 0.4 |
+| I1 step at the chopper toggles | -0.4 | 1.3 | 0.7 | 0.4 |
+| DAC2 weights | 0.5 | 8.9 | 6.8 | -0.2 |
+| root sum of the parts | 74.1 | 81.8 | 54.1 | 67.6 |
+| full model | 74.4 | 83.5 | 54.7 | 66.6 |
+| ideal loop alone | 21.3 | 23.8 | 18.9 | 21.3 |
+
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next; the OTA's white part is about half of kT/C on the corrected referral. DAC2's part (8.9 uV at ss_hot) is the largest of the small ones there.
+
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At sample 4 the test procedure refuses the injected sets at +0.175 V, since the sample's trip points leave the usage matrix with a smallest singular value below 0.3; the element test that chooses its level on each die is the next step.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.8 | 76.1 | 73.8 | 76.5 |
-| SNDR with the chopper off (dB, reported) | | 74.1 | 74.9 | 73.3 | 75.4 |
-| mismatch suppression (dB, reported) | | 25.8 | 14.0 | 16.9 | 16.3 |
-| element recovery (%, reported) | | 0.00537 | 0.00486 | refused | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) | | 75.1 | 75.9 | 74.2 | 76.3 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 76.7 | 77.4 | 75.0 | 77.7 |
+| SNDR with the chopper off (dB, reported) |  | 76.5 | 76.8 | 74.6 | 77.3 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 | 12.1 | 15.2 | 15.2 |
+| element recovery (%, reported) |  | 0.00424 | 0.00375 | 0.00481 | refused |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.1 | 77.5 | 75.3 | 77.8 |
+| error table: quantisation, OTA gain and settling, element mismatch (uV, model) | | 29.9, 20.6, 7.9 | 30.1, 24.6, 10.4 | 59.5, 0.7, 7.6 | 34.2, 24.2, 6.6 |
 
 ### Allocation logic
 
@@ -240,10 +263,10 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then 10 level clocks in which a group of eight elements and one of four go to +1 and then to -1 with the input that they give back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the four DAC2 weights, the time constant and slew rate of the first integrator; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, and the part of the level clocks' steps that does not grow with the elements |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's offset (the zero crossing) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
-| flash_trip | the second integrator and the flash from their own clock buffers in one transient, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
+| flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV, after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level 0.1 mV higher inside its bracket, since a stop after the warm-up recurs on the same levels, and then with gear integration. TRIP_FIGURES The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV, after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of b52595a the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights plus a part that does not grow with the elements, and the two groups give both. Its uncertainty is numerical (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs), and the model takes the difference only where it exceeds three uncertainties, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -304,21 +327,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 349 CPU minutes and about 55 minutes of wall time (3325 s for the whole `.ci/run`) in the clean-clone run of 9995a48 on 8 cores, within the cap of 400 CPU minutes and 80 minutes. The goal of 180 CPU minutes is not met and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 28.6 s of CPU before the tests, against 23.3 s in the run of 37a38e0 (363 minutes) and 22.3 s in the run of cca374d (436 minutes), while every bench but the faults (7.4 against 6.3 minutes) took the same or less CPU than in the run of 37a38e0, so in this run the deck did not follow the rest of the machine; it took 22.7 s in a scratch run on the idle machine earlier the same day. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them, so each run is slower than alone. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 352 minutes for the whole `.ci/run`.
+The sign-off run of both configurations took 440 CPU minutes and about 68 minutes of wall time (4072 s for the whole `.ci/run`) in the clean-clone run of b52595a on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 23.8 s of CPU before the tests, against 28.6 s in the run of 9995a48 (349 minutes), while the unchanged startup and int1_settle decks took 19.3 and 15.0 minutes against 15.8 and 14.0, so the machine was slower than the deck shows. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 443 minutes for the whole `.ci/run`.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 26.8 | 24.7 (a second run with a short first step) | 28.1 | 29.7 | 22.6, 21.2, 21.7, 21.0 | 195.6 |
-| modulator_sine, transistors and its block runs | 27.4 | | | | | 27.4 |
-| model, block runs and model | 6.7 | 6.9 | 7.5 | 7.6 | 7.8, 7.6, 8.4, 7.3 | 59.9 |
-| startup | 3.8 | 3.7 | 4.0 | 4.3 | | 15.8 |
-| int1_settle (dac1 configuration) | 3.5 | 3.3 | 3.6 | 3.6 | | 14.0 |
-| ota1_loop | 1.4 | 1.4 | 2.5 | 1.9 | | 7.2 |
-| ota2_loop | 2.1 | 1.2 | 1.9 | 2.2 | | 7.5 |
+| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 29.5 | 29.2 (a second run with a short first step) | 33.1 | 31.9 | 23.3, 22.4, 22.5, 22.2 | 214.3 |
+| modulator_sine, transistors and its block runs | 34.2 | | | | | 34.2 |
+| model, block runs and model | 11.8 | 13.3 | 15.3 | 12.1 | 16.3, 16.0, 16.1, 14.6 | 115.5 |
+| startup | 4.9 | 4.6 | 4.6 | 5.3 | | 19.3 |
+| int1_settle (dac1 configuration) | | | | | | 15.0 |
+| ota1_loop | 1.5 | 1.4 | 2.7 | 2.1 | | 7.7 |
+| ota2_loop | 2.4 | 1.3 | 2.3 | 2.4 | | 8.4 |
 | faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 7.4 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 7.7 |
-| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 6.4 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 9.5 |
+| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 8.8 |
 
-Of the block runs, the flash trip search took 46.9 minutes in its 13 runs (29.6 in the model bench, 14.0 in the DC bench, 3.3 in the sine bench), the loop-filter runs 24.9, the OTA transfer runs 8.0 and int1_noise's eight runs 3.5. The trip search now runs once a corner or sample in one transient of 41 to 56 clocks, eight of which warm up, 613 clocks in all against 979 in the 53 rounds of the run of cca374d, and none of its runs stopped on a time step in this run. The loop-filter run leaves the flash out, which took about a quarter of its CPU in a scratch run, the common-mode bisections of the loop benches stop after 12 steps (9 at the swing ends), and the OTA transfer run sweeps in 4 uV steps. Against the run of cca374d the model bench fell from 108.4 to 59.9 minutes, the DC bench from 217.9 to 195.6 and the sine bench from 32.3 to 27.4, while the unchanged startup and int1_settle decks took 15.8 and 14.0 minutes against 19.0 and 16.3, so part of the fall from 436 to 349 minutes is the machine. The run of 37a38e0, the same benches before a refactor of the block-run helpers, took 363 minutes, with startup and int1_settle at 18.9 and 16.3.
+Of the block runs, the flash trip search took 97.1 minutes in its 13 runs (67.0 in the model bench, 24.8 in the DC bench, 5.3 in the sine bench), against 46.9 in the run of 9995a48, because a bracket of 0.5 mV takes 61 to 98 clocks at a corner and 99 to 115 at a sample, eight of them warm-up, against 41 to 56. The loop-filter runs took 40.0 minutes against 24.9, with their ten level clocks, the OTA transfer runs 9.1 and int1_noise's eight runs 4.9. The model bench's error table and its eight frozen suppression runs add about half a minute of Python a corner, while keeping each integrator's linear settling and the pointer sequence of a record length roughly halved the time of each model record. The block runs of one corner come to about 11 to 15 CPU minutes with the finer search, against the 5 minutes that they are to take.
 
-The whole-circuit transients take about 190 of the 349 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165.5 to 196.9 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped 18 ns into the supply ramp and finished on the second try. The sine run starts with the 0.1 ns first step, since with the 1 ns one it stopped at 12.9 us after 21 CPU minutes in the run of 1a89611. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.3 mV. The model's four independent block runs go side by side and the DC and sine benches' block runs beside their transistor runs, which keeps the wall time under an hour. The next savings toward the goal are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer levels a comparator in the trip search.
+The whole-circuit transients take about 200 of the 440 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped in the supply ramp and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no trip run stopped in this run. The next savings are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer clocks in the trip search, whose trip points carry about 0.5 mV rms of step-control error beside their 0.5 mV brackets.

@@ -269,3 +269,11 @@ The loop-filter fit gave the difference between an element's +1 and -1 charge fr
 - With all eight elements alone the difference came out -0.46 uV an element at tt, with two and four elements -2.1 and -0.9 uV an element, so a step of about 4 uV a pair of level clocks did not scale with the elements. Two groups of eight and four now give the part that grows with the elements, the difference, and the rest apart.
 - Two groups alike gave the same steps within 0.04 uV, since the run repeats itself exactly, so their spread is no uncertainty. The uncertainty is the numerical one instead, from the change of the result between reltol 1e-3 and 1e-4.
 - Removing the four single-element clocks from the fitted schedule, to pay for the level clocks, raised the second fit's residual at ss_cold from 274 to 700 uV and moved the DAC2 weights by up to 0.7 mV, which the model's error table then showed as 48 uV of DAC2 error. The single-element clocks stay.
+
+## Flash trip run stopped at node vdd
+
+In the clean-clone run of 7af6513 the trip search stopped on "timestep too small" at node vdd, 1.4 to 2.4 ns after a phase 1 rise, three times at tt sample 1 (at rise 100, then at rise 13 with the short first step and shifted levels, then at rise 42 with gear integration), so the model bench gave no figures there, and twice at tt sample 2, in warm-up clock 6 at the same time point, before its gear try ran to its end. The shift of the second try left the warm-up's levels alone, so a stop in the warm-up recurred exactly. The deck's supply reached the flash through 0.5 Ohm with only the flash's and OTA2's own capacitance on it, where the whole circuit hangs the first integrator, DAC1 and the logic on the same node. With 20 pF on vdd the same search at tt sample 1 ran to its end (107 levels, 528 s of CPU) and moved every bracket by at most 0.03 mV against the plain deck's up to its stop, which stopped again at rise 100. The warm-up's levels now move with the shift as well.
+
+## Sign-off run over its CPU cap again
+
+The clean-clone run of b52595a took 440 CPU minutes against the 400-minute cap, where the run of 9995a48 took 349. The flash trip search at 0.5 mV took 97 minutes against 47, and the loop-filter runs with their level clocks 40 against 25. The unchanged startup and int1_settle decks took 19.3 and 15.0 minutes against 15.8 and 14.0, so part of the rise is the machine, though its speed reference deck read 23.8 s against 28.6 s. The cap stays on the pending list, with fewer devices in the whole-circuit transient and fewer clocks in the trip search as the next savings.
