@@ -87,7 +87,7 @@ These noise figures sense the charge that the units carry away, where the earlie
 | I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -0.8 | 1.2 | -32.4 | -11.5 |
 | SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.2 | 78.3 | 80.6 | 79.8 |
 
-The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.011 at tt), the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the four corners and four samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %), sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 32 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.011 at tt), the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the eight corners and samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %), sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 32 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner), element mismatch is its run's own element error, and every other part is its run less the ideal loop, each first taken less the ideal loop's response to the run's own quantisation error; a part below its reference prints as a negative root. ss_hot is the worst corner.
 
