@@ -115,14 +115,20 @@ def root_sum_square(parts, within=None, white_only=False):
                          and not (white_only and name.endswith("_flicker"))))
 
 
-def ota_density(path, frequency):
-    """OTA density in V^2/Hz of one single-frequency print file."""
+def read_single_frequency(path, frequency):
+    """Entries of a print file of one noise run at one frequency, which must be the one given."""
     entries = read_totals(path)
     labels = [value for name, value in entries if name == "frequency"]
     if len(labels) != 1:
         raise NoiseError(f"{path} holds {len(labels)} frequency lines, not one")
     if abs(labels[0] / frequency - 1) > FREQUENCY_TOLERANCE:
         raise NoiseError(f"{path} is at {labels[0]:.6g} Hz, not at {frequency:.6g} Hz")
+    return entries
+
+
+def ota_density(path, frequency):
+    """OTA density in V^2/Hz of one single-frequency print file."""
+    entries = read_single_frequency(path, frequency)
     parts = device_parts(entries, prefix="onoise_")
     if not any(AMPLIFIER in name for name, _ in parts):
         raise NoiseError(f"{path} has no OTA noise parts")
@@ -165,12 +171,7 @@ def referral_check(folder, temperature_c):
 
     # read the check source's part at its one frequency
     path = folder / "noise_check.txt"
-    entries = read_totals(path)
-    labels = [value for name, value in entries if name == "frequency"]
-    if len(labels) != 1:
-        raise NoiseError(f"{path} holds {len(labels)} frequency lines, not one")
-    if abs(labels[0] / CHECK_HZ - 1) > FREQUENCY_TOLERANCE:
-        raise NoiseError(f"{path} is at {labels[0]:.6g} Hz, not at {CHECK_HZ:.6g} Hz")
+    entries = read_single_frequency(path, CHECK_HZ)
     found = [value for name, value in entries if name == f"onoise_{CHECK_SOURCE}"]
     if len(found) != 1:
         raise NoiseError(f"{path} holds {len(found)} values of onoise_{CHECK_SOURCE}, not one")

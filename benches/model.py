@@ -190,11 +190,14 @@ def error_table(parameters, bin_number, trip_errors):
     phases = 2 * np.pi * np.arange(TABLE_PHASES) / TABLE_PHASES
     seeds = TABLE_SEED + 2 * np.arange(TABLE_PHASES)
 
-    def powers(model, errors=None, taken=None):
+    def runs_of(model, errors=None):
+        """One record of model at each tone phase and noise seed."""
+        return [simulate(model, np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)]),
+                         errors, seed=int(seed)) for phase, seed in zip(phases, seeds)]
+
+    def powers(records, taken=None):
         values = []
-        for phase, seed in zip(phases, seeds):
-            inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)])
-            record = simulate(model, inputs, errors, seed=int(seed))
+        for record in records:
             if taken == "element error":
                 values.append(spectrum.in_band_rms(record.element_error_v[WARM_UP:], bin_number) ** 2)
                 continue
@@ -208,8 +211,9 @@ def error_table(parameters, bin_number, trip_errors):
     # check that the ideal loop gives its own quantization pattern back
     # What it keeps is the tone's leakage past the signal bins, since np.hanning is
     # symmetric and so not exactly periodic in the record; every run holds it alike.
-    floor_power = powers(floor).mean()
-    runs = {"floor": powers(floor, taken="quantization")}
+    floor_records = runs_of(floor)
+    floor_power = powers(floor_records).mean()
+    runs = {"floor": powers(floor_records, taken="quantization")}
     if abs(runs["floor"].mean()) > 0.1 * floor_power:
         raise ModelError(f"the ideal loop keeps {runs['floor'].mean() * 1e12:.2f} of its {floor_power * 1e12:.2f} uV^2 "
                          f"after its own quantization error is taken out")
@@ -218,14 +222,14 @@ def error_table(parameters, bin_number, trip_errors):
     table = {}
     for name, (_, model, reference) in error_parts(parameters).items():
         if name == "quantization":
-            part = runs[name] = powers(model, trip_errors)
+            part = runs[name] = powers(runs_of(model, trip_errors))
         elif name == "element_mismatch":
-            part = runs[name] = powers(model, taken="element error")
+            part = runs[name] = powers(runs_of(model), taken="element error")
         else:
-            runs[name] = powers(model, taken="quantization")
+            runs[name] = powers(runs_of(model), taken="quantization")
             part = runs[name] - runs[reference]
         table[name] = (float(part.mean()), float(part.std(ddof=1) / np.sqrt(len(part))))
-    total = float(powers(parameters, trip_errors).mean())
+    total = float(powers(runs_of(parameters, trip_errors)).mean())
     return table, float(floor_power), float(runs["floor"].mean()), total
 
 

@@ -559,10 +559,10 @@ def trip_centres(brackets):
     return list(line)
 
 
-def trip_scatter(brackets):
+def trip_scatter(brackets, line=None):
     """Scatter of the resolved trip points about the line through the brackets, TRIP_FIRST_SCATTER_V
     until TRIP_SCATTER_COUNT are resolved, and no less than TRIP_RESOLUTION_V."""
-    line = trip_centres(brackets)
+    line = trip_centres(brackets) if line is None else line
     misses = [(low + high) / 2 - centre for (low, high), centre in zip(brackets, line)
               if low is not None and high is not None and resolved(low, high)]
     if len(misses) < TRIP_SCATTER_COUNT:
@@ -578,9 +578,10 @@ def trip_targets(brackets, scatter=None):
     spread evenly over the reach, as a comparator with its own large offset lies. A test
     there halves what is left, so a trip point near the line takes few tests and one far
     off it is still reached in steps that grow."""
-    scatter = trip_scatter(brackets) if scatter is None else scatter
+    centres = trip_centres(brackets)
+    scatter = trip_scatter(brackets, centres) if scatter is None else scatter
     targets = {}
-    for comparator, ((low, high), line) in enumerate(zip(brackets, trip_centres(brackets))):
+    for comparator, ((low, high), line) in enumerate(zip(brackets, centres)):
         if low is not None and high is not None and resolved(low, high):
             continue
         threshold = (comparator - 7) * TRIP_SPACING_V
