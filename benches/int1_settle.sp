@@ -1,10 +1,12 @@
 first integrator settling testbench
-* Every element is held at zero. The input steps from 0 to +0.8 V differential
-* ahead of the phase 1 of clock 8, and the phase 2 of clock 8 integrates it.
-* That phase 2 is held four times as long as a normal one and the run ends
-* with it, so its first 60 ns are exactly a normal phase 2. The settling time
-* runs from the phase 2 rise to the last time the output leaves a band of
-* 0.1 % of the step around its value at the end of the long phase.
+* Both integrators take codes 8, 7, 7 and 8 in turn, which keeps I1 within
+* 15 mV of zero while OTA1's common mode settles. The input steps from 0 to
+* +0.8 V differential ahead of the phase 1 of clock 32, and the phase 2 of
+* clock 32 integrates it with code 8 (every element at zero). That phase 2 is
+* held four times as long as a normal one and the run ends with it, so its
+* first 60 ns are exactly a normal phase 2. The settling time runs from the
+* phase 2 rise to the last time the output leaves a band of 0.1 % of the step
+* around its value at the end of the long phase.
 
 * blocks other than the drawn DAC
 .include cells/dac1_drive.spice
@@ -33,26 +35,33 @@ rbias vbias_s ibias 10Meg
 xbias ibias ib1 ib2 vdd 0 bias
 xladder vrefp vrefn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi 0 ladder
 
-* phases of clocks 0 to 8, the phase 2 of clock 8 held from 1067.5 ns to the end
-vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n 125n 9)
+* phases of clocks 0 to 32, the phase 2 of clock 32 held from 4067.5 ns to the end
+vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n 125n 33)
 rphi1 phi1_s phi1_in 50
-vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n 125n 9)
+vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n 125n 33)
 rphi1d phi1d_s phi1d_in 50
-vphi2 phi2_s phi2_long pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n 8)
-vphi2_long phi2_long 0 pwl(0 0 1067.5n 0 1067.7n {vdd})
+vphi2 phi2_s phi2_long pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n 32)
+vphi2_long phi2_long 0 pwl(0 0 4067.5n 0 4067.7n {vdd})
 rphi2 phi2_s phi2_in 50
-vphi2d phi2d_s phi2d_long pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n 8)
-vphi2d_long phi2d_long 0 pwl(0 0 1067.5n 0 1067.7n {vdd})
+vphi2d phi2d_s phi2d_long pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n 32)
+vphi2d_long phi2d_long 0 pwl(0 0 4067.5n 0 4067.7n {vdd})
 rphi2d phi2d_s phi2d_in 50
 xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
-* input step 20 ns before the phase 1 rise of clock 8
-vinp_src inp_s 0 pwl(0 0.6 985n 0.6 985.2n 1.0)
+* input step 20 ns before the phase 1 rise of clock 32
+vinp_src inp_s 0 pwl(0 0.6 3985n 0.6 3985.2n 1.0)
 rinp inp_s inp 100
-vinn_src inn_s 0 pwl(0 0.6 985n 0.6 985.2n 0.2)
+vinn_src inn_s 0 pwl(0 0.6 3985n 0.6 3985.2n 0.2)
 rinn inn_s inn 100
 
-* element codes from the logic, every element at zero
+* codes 8, 7, 7 and 8 in turn, changed 20 ns after each phase 1 rise
+* Code 8 (every element at zero) steps I1 by -10 mV and code 7 by +10 mV.
+* Clocks 31 and 32 take code 8. I2 is open and drifts by a few mV a clock,
+* which does not change its load on I1, since Ca2 samples I1 against vcmi.
+vcode7 code7_s 0 pulse(0 {vdd} 150n 0.2n 0.2n 249.8n 500n 8)
+rcode7 code7_s code7 2k
+vcode8 code8_s 0 pulse({vdd} 0 150n 0.2n 0.2n 249.8n 500n 8)
+rcode8 code8_s code8 2k
 vlow low_s 0 0
 rlow low_s low 2k
 vhigh high_s 0 {vdd}
@@ -60,17 +69,17 @@ rhigh high_s high 2k
 
 * chopper state toggling 10 ns after each phase 1 rise
 * chop toggles as the logic drives it, so that the step of I1 at the toggle
-* of clock 8 must settle within its phase 1 and the phase 2 step starts from
+* of clock 32 must settle within its phase 1 and the phase 2 step starts from
 * where it left I1. The long phase 2 has no phase 1 rise, so chop stays put.
-vchop chop_s chop_last pulse(0 {vdd} 15n 0.1n 0.1n 124.9n 250n 4)
-vchop_last chop_last 0 pwl(0 0 1015n 0 1015.1n {vdd})
+vchop chop_s chop_last pulse(0 {vdd} 15n 0.1n 0.1n 124.9n 250n 16)
+vchop_last chop_last 0 pwl(0 0 4015n 0 4015.1n {vdd})
 rchop chop_s chop 2k
 
 * first integrator, loaded by the second
 xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
-+ low low low low low low low low low low low low low low low low high high high high high high high high
++ low low low low low low low low code7 low low low low low low low code8 high high high high high high high
 + chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
-xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n high low low low
+xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n code7 code7 code7 code8
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
 * flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)
 cflash_p i2p 0 460f
@@ -81,23 +90,42 @@ cflash_n i2n 0 460f
 
 .control
 save v(i1p) v(i1n)
-tran 0.1n 1.3075u 0 0.2n uic
-let d = v(i1p) - v(i1n)
 
-* phase 2 of clock 8 rises at 5 + 8 x 125 + 62.5 ns and is held for 240 ns
-let t_rise = 5e-9 + 8*125e-9 + 62.5e-9
+* run clocks 0 to 31 at a 7.4 ns largest step, then the step clock at 0.2 ns
+* With nostepsizelimit set, the largest step is the stored span over 50, and
+* the span starts 5 ns ahead of the phase 2 rise of clock 31. Clearing it
+* before resume makes tran take its 0.2 ns tstep as the largest step from
+* 3975 ns on, ahead of the input step and the phase 1 rise of clock 32.
+set nostepsizelimit
+stop when time > 3975n
+tran 0.2n 4.3075u 3.9375u uic
+unset nostepsizelimit
+delete all
+resume
+let d = v(i1p) - v(i1n)
+let cm = (v(i1p) + v(i1n))/2
+
+* phase 2 of clock 32 rises at 5 + 32 x 125 + 62.5 ns and is held for 240 ns
+let t_rise = 5e-9 + 32*125e-9 + 62.5e-9
 let t_ref = t_rise + 239.5e-9
 meas tran d_start find d at=$&t_rise
 meas tran d_ref find d at=$&t_ref
+meas tran cm_start find cm at=$&t_rise
+let t_before = t_rise - 125e-9
+meas tran cm_before find cm at=$&t_before
 let step = d_ref - d_start
 let band = abs(step)*1e-3
 let error = abs(d - d_ref)
 meas tran t_out when error=$&band cross=last from=$&t_rise to=$&t_ref
 let settle_ns = (t_out - t_rise)*1e9
+let cm_mv = cm_start*1e3
+let cm_drift_mv = (cm_start - cm_before)*1e3
 echo "step_v = $&step"
 echo "settle_ns = $&settle_ns"
+echo "cm_mv = $&cm_mv"
+echo "cm_drift_mv = $&cm_drift_mv"
 
 * simulator cost
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

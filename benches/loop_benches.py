@@ -10,6 +10,9 @@ import sys
 # first integrator output load per side, equal to the integrator's xcop and xcon
 OUTPUT_LOAD_FF = 1250
 
+# wire load on each OTA1 pin between the quads and the OTA, as in the integrator
+QUAD_WIRE_FF = 5
+
 # chopper logic nodes and their levels with chop and both phases low, phase 2d high
 CHOPPER_HELD = [("chopb", 1), ("held", 0), ("heldb", 1), ("heldf", 0), ("state", 0), ("stateb", 1), ("statef", 0),
                 ("ss", 1), ("csb", 0), ("cs", 1), ("sx", 0), ("cxb", 1), ("cx", 0), ("opens", 1), ("opensb", 0),
@@ -79,6 +82,10 @@ def network(ota, ph):
         L.append("* operating point the source stepping that its latches otherwise cost")
         values = [f"v(xchop{k}.{name})={'{vdd}' if high else 0}" for name, high in CHOPPER_HELD]
         L += [".nodeset " + " ".join(values[i:i + 5]) for i in range(0, len(values), 5)]
+        L.append("")
+        L.append("* wiring between the quads and the OTA")
+        for pin in ("ainp", "ainn", "aoutp", "aoutn"):
+            L.append(f"cw_{pin}{k} {pin}{k} 0 {QUAD_WIRE_FF}f")
     else:
         L.append(f"xota{k} inp{k} inn{k} oap{k} oan{k} cmfb{k} vbcm{k} ib{k} vdd{k} 0 ota")
     L.append("")
@@ -317,18 +324,22 @@ let dc_gain_ph{k}_db = gain[0]
 let dc_loop_gain_ph{k}_db = loop_db{k}[0]
 let pm_ph{k}_deg = 180 + loop_phase_ph{k}_deg
 let cm_pm_ph{k}_deg = 180 + cm_loop_phase_ph{k}_deg
+let cm_crossover_ph{k}_mhz = cm_ugf_ph{k}_hz/1e6
 print dc_gain_ph{k}_db
 print dc_loop_gain_ph{k}_db
 print pm_ph{k}_deg
-print cm_pm_ph{k}_deg""")
+print cm_pm_ph{k}_deg
+print cm_crossover_ph{k}_mhz""")
     c.append(f"""
 * worse of the two networks
 let dc_gain_db = {vmin('dc_gain_ph1_db', 'dc_gain_ph2_db')}
 let pm_deg = {vmin('pm_ph1_deg', 'pm_ph2_deg')}
 let cm_pm_deg = {vmin('cm_pm_ph1_deg', 'cm_pm_ph2_deg')}
+let cm_crossover_mhz = {vmin('cm_crossover_ph1_mhz', 'cm_crossover_ph2_mhz')}
 print dc_gain_db
 print pm_deg
-print cm_pm_deg""")
+print cm_pm_deg
+print cm_crossover_mhz""")
     for end, tgt in (('lo', lo), ('hi', hi)):
         c.append(f"\n* hold outp at {tgt} V and outn at {round(1.2 - tgt, 3)} V through the DC paths")
         for k in (1, 2):

@@ -100,7 +100,10 @@ xix2 vgn cx ainn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.6
 * 1.08 V and -40 C both devices are close to cut-off near 0.55 V. The OTA
 * drives a current, so the series resistance only adds a pole with the OTA's
 * own output capacitance. Charge these switches inject is taken up by the loop.
-xosn1 aoutp cs i1p vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ pair 1.1 kOhm at tt, 8.3 kOhm at 0.6 V and 19 kOhm at 0.55 V at ss_cold, int1_settle 26.9 ns there against 23.4 ns unchopped
+* The int1_settle step takes one output from 0.605 through that point to
+* 0.53 V and settles in 31.0 ns at ss_cold (extracted DAC1, signoff sim
+* signoff/dac1.toml int1_settle --corner ss_cold).
+xosn1 aoutp cs i1p vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ pair 1.1 kOhm at tt, 8.3 kOhm at 0.6 V and 19.4 kOhm at 0.55 V at ss_cold
 xosp1 aoutp csb i1p vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ twice the NMOS width for equal conductance at mid swing
 xosn2 aoutn cs i1n vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xosp2 aoutn csb i1n vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u

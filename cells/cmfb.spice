@@ -9,7 +9,12 @@ xcsp outp cmfb cap_cmim w=5.72u l=5.72u   $ 50 fF; the controlled-sink gates add
 xcsn outn cmfb cap_cmim w=5.72u l=5.72u   $ 50 fF, matched to xcsp
 
 * refresh capacitors
-xcrp rp_top rp_bot cap_cmim w=5.72u l=5.72u   $ 50 fF, equal to the sense cap for half-step convergence
+* A refresh capacitor equal to its sense capacitor would halve the common-mode
+* error each clock by charge sharing alone. The integrators converge more
+* slowly. In the int1_settle deck at ss_cold (extracted DAC1), run from time
+* zero, the error of I1 fell to 0.68 to 0.70 of itself a clock over clocks 8
+* to 16, and that of I2 to about 0.7.
+xcrp rp_top rp_bot cap_cmim w=5.72u l=5.72u   $ 50 fF, equal to the sense cap
 xcrn rn_top rn_bot cap_cmim w=5.72u l=5.72u   $ 50 fF, matched to xcrp
 
 * phase 1: refresh caps to vcm and vbcm

@@ -27,7 +27,7 @@ xm13 gcn ib vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53
 xm14 gcp ib vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   $ matches xm13
 
 * PMOS cascode loads
-* The output chopper quad's on resistance (about 8 kOhm at ss_cold) makes a pole
+* The output chopper quad's on resistance (19.4 kOhm at 0.55 V, ss_cold) makes a pole
 * with the output node, so both cascodes are kept narrow to hold the phase margin.
 xm7 outn vbcp loadn vdd sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u   $ 0.5 uA/um for the 0.725 V swing end, narrow for a small output node
 xm8 outp vbcp loadp vdd sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u   $ matches xm7
@@ -55,5 +55,5 @@ xrcd vbcm vbcm vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=
 
 * PMOS cascode bias
 xmpf vbcp vbn vss vss sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ copy of xmn, 7.5 uA
-xmp vbcp vbcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ about 4 uA/um, puts the loads about 20 mV above saturation at ss_hot
+xmp vbcp vbcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ about 4 uA/um, puts the loads 5 mV above saturation at ss_hot and 20 mV at tt
 .ends ota1

@@ -10,14 +10,20 @@ xcan topn botn cap_cmim w=28.81u l=28.81u   $ matched to xcap
 
 * bottom plate to I1 on phase 1 delayed
 * The gates' channel and overlap charge reaches the OTA1 outputs through Ca2
-* at the phase 1d rise, so they are no wider than settling needs.
-xnip botp phi1d i1p vss sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u      $ 7.6 kOhm worst at 0.6 V and ss_cold, 6.3 time constants in 60 ns
+* at the phase 1d rise, so they are no wider than settling needs. At ss_cold a
+* gate peaks at 10.5 kOhm near 0.57 V, which gives Ca2 4.6 time constants in
+* 60 ns and leaves about 1 % of a step that ends there unsettled (0.32 mV at
+* most, at 0.565 V, since the step from vcm is small there). This is accepted
+* because the loop filter block run contains this sampler, so the fitted
+* interstage gain takes up the unsettled part, and what stays level-dependent
+* enters at the second integrator's input, where the loop shapes it.
+xnip botp phi1d i1p vss sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u      $ 10.5 kOhm at 0.57 V and 7.65 kOhm at 0.6 V at ss_cold
 xpip botp phi1db i1p vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u     $ PMOS half of the gate
 xnin botn phi1d i1n vss sg13_lv_nmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u      $ second side
 xpin botn phi1db i1n vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
 * bottom plate to vcm on phase 2 delayed
-xnrp botp phi2d vcm vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u     $ sits in the charge-transfer path, sized as the input gate
+xnrp botp phi2d vcm vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u     $ wider than the input gate because it sits in the charge-transfer path, 4.8 kOhm at 0.6 V and ss_cold
 xprp botp phi2db vcm vdd sg13_lv_pmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xnrn botn phi2d vcm vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xprn botn phi2db vcm vdd sg13_lv_pmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u

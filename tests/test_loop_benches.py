@@ -43,13 +43,13 @@ def test_ota1_sits_between_held_choppers(tmp_path):
         ota = instance(first, f"xota{k}")
         assert ota[1:5] == [f"ainp{k}", f"ainn{k}", f"aoutp{k}", f"aoutn{k}"] and ota[-1] == "ota1"
 
-        # the probe joins the quad's outputs to the network, nothing else touches the OTA pins
+        # the probe joins the quad's outputs to the network; only the pin's wire load touches the OTA pins
         assert instance(first, f"vinjp{k}")[1:3] == [f"oap{k}", f"outp{k}"]
         assert instance(first, f"vinjn{k}")[1:3] == [f"oan{k}", f"outn{k}"]
-        for pin in (f"ainp{k}", f"ainn{k}", f"aoutp{k}", f"aoutn{k}"):
+        for pin in ("ainp", "ainn", "aoutp", "aoutn"):
             users = [line.split()[0] for line in first.splitlines()
-                     if not line.startswith(("*", "let", "echo", "print", "meas")) and pin in line.split()[1:]]
-            assert sorted(users) == sorted([f"xchop{k}", f"xota{k}"]), f"{pin} is used by {users}"
+                     if not line.startswith(("*", "let", "echo", "print", "meas")) and f"{pin}{k}" in line.split()[1:]]
+            assert sorted(users) == sorted([f"cw_{pin}{k}", f"xchop{k}", f"xota{k}"]), f"{pin}{k} is used by {users}"
 
 
 def test_ota2_has_no_chopper(tmp_path):
@@ -71,6 +71,44 @@ def test_output_load_matches_integrator(tmp_path):
         assert abs(float(fields[4].removeprefix("w=").removesuffix("u")) - side) < 0.01
         assert instance(first, name + "1")[4] == instance(first, name + "2")[4] == f"w={side:.3f}u"
     assert abs(loop_benches.side(loop_benches.OUTPUT_LOAD_FF) - side) < 1e-3
+
+
+def farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]]
+
+
+def test_quad_wiring_matches_integrator(tmp_path):
+    print("comparing the wire loads between the quads and OTA1 with the first integrator")
+    first, second = generated(tmp_path)
+    level = (ROOT / "levels" / "integrator1.spice").read_text()
+    for pin in ("ainp", "ainn", "aoutp", "aoutn"):
+        wire = instance(level, f"cw_{pin}")
+        assert wire[1:3] == [pin, "vss"]
+        for k in (1, 2):
+            load = instance(first, f"cw_{pin}{k}")
+            assert load[1:3] == [f"{pin}{k}", "0"]
+            assert abs(farads(load[3]) - farads(wire[3])) < 1e-18, f"cw_{pin}{k} is {load[3]}, the integrator has {wire[3]}"
+    assert "cw_a" not in second
+
+
+def test_cm_crossover_printed_beside_margin(tmp_path):
+    print("checking the common-mode crossover prints of both benches")
+    for deck in generated(tmp_path):
+        for k in (1, 2):
+            assert re.search(rf"^meas ac cm_ugf_ph{k}_hz when cmloop_db{k}=0 fall=last$", deck, re.M)
+            assert re.search(rf"^let cm_crossover_ph{k}_mhz = cm_ugf_ph{k}_hz/1e6$", deck, re.M)
+            assert deck.index(f"print cm_pm_ph{k}_deg") < deck.index(f"print cm_crossover_ph{k}_mhz")
+        worse = re.search(r"^let cm_crossover_mhz = (.*)$", deck, re.M).group(1)
+        assert worse == loop_benches.vmin("cm_crossover_ph1_mhz", "cm_crossover_ph2_mhz")
+        assert deck.count("print cm_crossover_mhz") == 1
+
+
+def test_worse_network_is_the_lower():
+    print("evaluating the worse-of-two expression in both orders")
+    expression = loop_benches.vmin("first", "second")
+    for first, second in ((3.0, 7.0), (7.0, 3.0), (-2.5, 4.0)):
+        assert eval(expression, {"abs": abs, "first": first, "second": second}) == min(first, second)
 
 
 def test_swing_gain_is_the_worse_end(tmp_path):
