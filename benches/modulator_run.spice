@@ -19,6 +19,7 @@ save v(xcore.therm0) v(xcore.therm1) v(xcore.therm2) v(xcore.therm3) v(xcore.the
 save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 + v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(xcore.n5) v(xcore.n6) v(xcore.n7)
 + v(xcore.z0) v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7)
+save v(xcore.chop) v(xcore.xint1.xchop.cs) v(xcore.xint1.xchop.cx)
 let stop = first_rise + clock_count*tclk + 115e-9
 set xtrtol=7
 tran 1n $&stop 0 5n uic
@@ -42,12 +43,19 @@ let nwordv = (v(xcore.n0) gt vth) + 2*(v(xcore.n1) gt vth) + 4*(v(xcore.n2) gt v
 let zwordv = (v(xcore.z0) gt vth) + 2*(v(xcore.z1) gt vth) + 4*(v(xcore.z2) gt vth)
 + + 8*(v(xcore.z3) gt vth) + 16*(v(xcore.z4) gt vth) + 32*(v(xcore.z5) gt vth)
 + + 64*(v(xcore.z6) gt vth) + 128*(v(xcore.z7) gt vth)
+* chopper state 0 straight (cs high, cx low), 1 crossed (cx high, cs low),
+* 2 or 3 with both enables at one level
+let chopv = v(xcore.chop) gt vth
+let statev = (v(xcore.xint1.xchop.cx) gt vth)
++ + 2*((v(xcore.xint1.xchop.cs) gt vth) eq (v(xcore.xint1.xchop.cx) gt vth))
 let codes = 0*vector(clock_count)
 let pointers = 0*vector(clock_count)
 let counts = 0*vector(clock_count)
 let pwords = 0*vector(clock_count)
 let nwords = 0*vector(clock_count)
 let zwords = 0*vector(clock_count)
+let chops = 0*vector(clock_count)
+let states = 0*vector(clock_count)
 let n = 1
 while n < clock_count
   let t = first_rise + n*tclk + 100e-9
@@ -63,6 +71,12 @@ while n < clock_count
   let nwords[n] = sample
   meas tran sample find zwordv at=$&t
   let zwords[n] = sample
+  let sample = -1
+  meas tran sample find chopv at=$&t
+  let chops[n] = sample
+  let sample = -1
+  meas tran sample find statev at=$&t
+  let states[n] = sample
   let n = n + 1
 end
 echo "clock codes: $&codes"
@@ -139,6 +153,24 @@ while n < clock_count
   let n = n + 1
 end
 echo "element_errors = $&element_errors"
+
+* count clocks whose chopper state is not chop of the clock before
+* The state changes about 1 ns after phase 2 falls, so the sample 100 ns after
+* the phase 1 rise of clock n reads the state that clock n runs in, which the
+* slave took from chop of clock n - 1. Clock 1 runs in the state of chop of
+* clock 0, which the record does not sample. A measure that fails leaves -1,
+* so a chop sample off 0 and 1 is an error too.
+let chopper_errors = 0
+let n = 2
+while n < clock_count
+  let wrong = (abs(states[n] - chops[n - 1]) gt 0.5) + (abs(chops[n - 1] - 0.5) gt 0.6)
+  if wrong gt 0
+    let chopper_errors = chopper_errors + 1
+  end
+  let n = n + 1
+end
+echo "clock chopper states: $&states"
+echo "chopper_errors = $&chopper_errors"
 
 * report simulator cost
 let points_per_clock = length(time)/(clock_count + 1)

@@ -16,7 +16,8 @@ from model.corner import environment  # noqa: E402
 from model.modulator import ModelError, simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_sine.sp"
-NEEDED = ["code_errors", "pointer_errors", "element_errors", "start_i1_v", "start_i2_v", "points_per_clock"]
+NEEDED = ["code_errors", "pointer_errors", "element_errors", "chopper_errors", "start_i1_v", "start_i2_v",
+          "points_per_clock"]
 
 
 def sampled_inputs(stimulus, first_clock, count):
@@ -44,7 +45,7 @@ def main():
     for name in ("gain_error_db", "phase_error_deg", "fitted_amplitude_v"):
         print(f"{name} = {tracking[name]:.6g}")
     print(f"tracking_db = {tracking['tracking_db']:.4f}")
-    for name in ("code_errors", "pointer_errors", "element_errors"):
+    for name in ("code_errors", "pointer_errors", "element_errors", "chopper_errors"):
         print(f"{name} = {values[name]}", flush=True)
 
     # model from the transistor run's own states at clock 24, silent as the transistors are

@@ -1,9 +1,10 @@
 """Checks of the whole-circuit record on logic levels with known answers.
 
-benches/modulator_run.spice counts the clocks whose code, pointer or DAC1
-element controls break the rules. Here it runs in ngspice on a deck of
-voltage sources alone, which drive the nets that the record reads with chosen
-codes, pointers and element controls, so each count has a known answer.
+benches/modulator_run.spice counts the clocks whose code, pointer, DAC1
+element controls or chopper state break the rules. Here it runs in ngspice on
+a deck of voltage sources alone, which drive the nets that the record reads
+with chosen codes, pointers, element controls, chop and chopper enables, so
+each count has a known answer.
 """
 
 import re
@@ -26,9 +27,15 @@ CLOCKS = 20
 SETTLE = 3e-9
 VALUE = re.compile(r"^(\w+_errors) = (\S+)\s*$", re.M)
 
-# Codes of clocks 0 to 19, each code at least once, and the release sequence
+# The chopper's enables change in the gap before the phase 1 rise
+ENABLE_EDGE = -1.5e-9
+
+# Codes of clocks 0 to 19, each code at least once, and the release sequences
 CODES = [8, 0, 15, 9, 7, 12, 3, 14, 1, 10, 5, 11, 6, 13, 2, 4, 9, 7, 8, 10]
 POINTERS = [0, 0, 0] + [(clock - 2) % 8 for clock in range(3, CLOCKS)]
+CHOPS = [0, 0, 0] + [(clock - 2) % 2 for clock in range(3, CLOCKS)]
+STRAIGHT = (1, 0)
+CROSSED = (0, 1)
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -39,12 +46,12 @@ def controls(code, pointer):
     return {group: allocation.pack(getattr(lines, group)) for group in "pnz"}
 
 
-def staircase(values):
-    """PWL of one logic net that holds values[n] from 3 ns after rise n."""
+def staircase(values, shift=SETTLE):
+    """PWL of one logic net that holds values[n] from shift after rise n."""
     points = [f"0 {VDD * values[0]}"]
     for clock in range(1, len(values)):
         if values[clock] != values[clock - 1]:
-            edge = FIRST_RISE + clock * PERIOD + SETTLE
+            edge = FIRST_RISE + clock * PERIOD + shift
             points.append(f"{edge:.4e} {VDD * values[clock - 1]} {edge + 0.2e-9:.4e} {VDD * values[clock]}")
     return "pwl(" + " ".join(points) + ")"
 
@@ -53,12 +60,25 @@ def bit(word, index):
     return (word >> index) & 1
 
 
-def deck(codes, pointers, words, leave_out=(), therm=None):
+def following(chops):
+    """Enables (cs, cx) of a chopper whose clock n runs in the state of chop of clock n - 1."""
+    return [STRAIGHT] + [CROSSED if chop else STRAIGHT for chop in chops[:-1]]
+
+
+def deck(codes, pointers, words, leave_out=(), therm=None, chops=CHOPS, enables=None):
     """Deck with the nets of the record driven by sources; leave_out lists nets not driven.
 
-    The comparators give therm, the codes unless told otherwise.
+    The comparators give therm, the codes unless told otherwise, and the
+    chopper's enables follow chop unless told otherwise.
     """
-    lines = ["record checks on known logic levels", f"vsupply vdd_src 0 {VDD}", ".subckt core"]
+    enables = enables or following(chops)
+    lines = ["record checks on known logic levels", f"vsupply vdd_src 0 {VDD}", ".subckt chopper"]
+    for index, net in enumerate(("cs", "cx")):
+        if net not in leave_out:
+            lines.append(f"v{net} {net} 0 {staircase([pair[index] for pair in enables], ENABLE_EDGE)}")
+    lines += [".ends", ".subckt integrator1", "xchop chopper", ".ends", ".subckt core", "xint1 integrator1"]
+    if "chop" not in leave_out:
+        lines.append(f"vchop chop 0 {staircase(chops)}")
     for index in range(15):
         lines.append(f"vtherm{index} therm{index} 0 {staircase([int(code > index) for code in therm or codes])}")
     for group in "pnz":
@@ -85,9 +105,9 @@ def deck(codes, pointers, words, leave_out=(), therm=None):
     return "\n".join(lines) + "\n"
 
 
-def counts(tmp_path, codes=CODES, pointers=POINTERS, words=None, leave_out=()):
+def counts(tmp_path, codes=CODES, pointers=POINTERS, words=None, leave_out=(), enables=None):
     words = words or [controls(code, pointer) for code, pointer in zip(codes, pointers)]
-    (tmp_path / "record.sp").write_text(deck(codes, pointers, words, leave_out))
+    (tmp_path / "record.sp").write_text(deck(codes, pointers, words, leave_out, enables=enables))
     return run(tmp_path)
 
 
@@ -108,14 +128,14 @@ def changed(clock, group, element):
 
 def test_known_record_has_no_errors(tmp_path):
     result, log = counts(tmp_path)
-    assert result == {"code_errors": 0, "pointer_errors": 0, "element_errors": 0}, log
+    assert result == {"code_errors": 0, "pointer_errors": 0, "element_errors": 0, "chopper_errors": 0}, log
 
 
 @pytest.mark.parametrize("clock, group, element", [(2, "p", 0), (4, "n", 7), (11, "z", 3), (19, "p", 5)])
 def test_one_wrong_control_is_one_error(tmp_path, clock, group, element):
     result, log = counts(tmp_path, words=changed(clock, group, element))
     assert result["element_errors"] == 1, log
-    assert result["code_errors"] == 0 and result["pointer_errors"] == 0, log
+    assert result["code_errors"] == 0 and result["pointer_errors"] == 0 and result["chopper_errors"] == 0, log
 
 
 def test_controls_of_plus_and_minus_swapped(tmp_path):
@@ -162,7 +182,7 @@ def test_code_that_its_comparators_did_not_give(tmp_path):
     words = [controls(code, pointer) for code, pointer in zip(CODES, POINTERS)]
     (tmp_path / "record.sp").write_text(deck(wrong, POINTERS, words, therm=therm))
     result, log = run(tmp_path)
-    assert result == {"code_errors": 1, "pointer_errors": 0, "element_errors": 1}, log
+    assert result == {"code_errors": 1, "pointer_errors": 0, "element_errors": 1, "chopper_errors": 0}, log
 
 
 @pytest.mark.parametrize("clock, pointer, errors", [(1, 3, 1), (2, 7, 2), (9, 0, 2), (19, 0, 1)])
@@ -171,4 +191,49 @@ def test_pointer_off_the_release_sequence(tmp_path, clock, pointer, errors):
     pointers[clock] = pointer
     words = [controls(code, position) for code, position in zip(CODES, pointers)]
     result, log = counts(tmp_path, pointers=pointers, words=words)
-    assert result == {"code_errors": 0, "pointer_errors": errors, "element_errors": 0}, log
+    assert result == {"code_errors": 0, "pointer_errors": errors, "element_errors": 0, "chopper_errors": 0}, log
+
+
+def chopper_slips(enables):
+    """Clocks 2 to 19 whose enables are not the state of chop of the clock before."""
+    return sum(1 for clock in range(2, CLOCKS) if enables[clock] != following(CHOPS)[clock])
+
+
+def test_chopper_held_straight(tmp_path):
+    enables = [STRAIGHT] * CLOCKS
+    expected = sum(CHOPS[1:CLOCKS - 1])
+    assert expected == 8 == chopper_slips(enables)
+    result, log = counts(tmp_path, enables=enables)
+    assert result["chopper_errors"] == expected, log
+    assert result["element_errors"] == 0, log
+
+
+def test_chopper_one_clock_late(tmp_path):
+    """State of chop of clock n - 2: wrong in every clock from 4 on, where chop toggles."""
+    enables = [STRAIGHT] + following(CHOPS)[:-1]
+    expected = chopper_slips(enables)
+    assert expected == 16
+    result, log = counts(tmp_path, enables=enables)
+    assert result["chopper_errors"] == expected, log
+
+
+def test_chopper_inverted(tmp_path):
+    enables = [CROSSED if pair == STRAIGHT else STRAIGHT for pair in following(CHOPS)]
+    result, log = counts(tmp_path, enables=enables)
+    assert result["chopper_errors"] == CLOCKS - 2, log
+
+
+@pytest.mark.parametrize("clock, pair", [(4, (1, 1)), (7, (1, 1)), (5, (0, 0)), (19, (1, 1))])
+def test_chopper_enables_at_one_level(tmp_path, clock, pair):
+    """Both enables high, or both low, in one clock of a state that otherwise follows chop."""
+    enables = following(CHOPS)
+    enables[clock] = pair
+    result, log = counts(tmp_path, enables=enables)
+    assert result["chopper_errors"] == 1, log
+    assert result["code_errors"] == 0 and result["element_errors"] == 0, log
+
+
+@pytest.mark.parametrize("net", ["cs", "cx", "chop"])
+def test_undriven_chopper_net_is_not_a_pass(tmp_path, net):
+    result, log = counts(tmp_path, leave_out=(net,))
+    assert result.get("chopper_errors", 1) > 0, log
