@@ -30,14 +30,21 @@ TRIP_DRAWS = 4
 OFFSET_SIGMA_V = 1.5e-3
 
 # Element test
-# +0.175 V lies between the code 9 and code 10 levels (0.15 V and 0.25 V), so the
-# input sets the mix of the two codes. On a level the loop's limit cycles, which
-# move with the device's offset and noise, would set it.
+# Every level of procedure.LEVELS_V lies halfway between two quantizer levels, so
+# the input sets the mix of the two codes. On a level the loop's limit cycles,
+# which move with the device's offset and noise, would set it. The search draws
+# include the SNDR row's four (seeds 1 to 4) and seed 11, whose comparators 8
+# and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V.
 RECORD_CLOCKS = 16384
-RECORD_INPUT_V = 0.175
 RECORD_GAP_CLOCKS = 8000
 LARGEST_PCT = 0.5
 RANDOM_SEEDS = tuple(range(11, 18))
+SEARCH_DRAWS = 200
+SHORT_CLOCKS = procedure.SETTLING_CLOCKS + procedure.MINIMUM_WINDOW_CLOCKS
+SHORT_POSITION = 0
+SHORT_SEED = 5000
+# A refused device has no recovered errors, so it prints this, which fails the 0.02 % row.
+REFUSED_PCT = 100.0
 
 # Error table
 TABLE_PHASES = 4
@@ -293,8 +300,8 @@ def test_noise(parameters, seed):
             for position, drift in enumerate(records(slow, RECORD_CLOCKS, RECORD_GAP_CLOCKS))]
 
 
-def element_recovery(parameters, folder, chop=True):
-    """Worst recovered element error over every injected set, each with its own noise seeds.
+def element_recovery(parameters, folder, level_v, trip_errors=None, chop=True, seed=0):
+    """Worst recovered element error over every injected set at one level, each set with its own noise seeds.
 
     Returns None when the procedure refuses any set, since the device then has no recovery at this level.
     """
@@ -305,17 +312,17 @@ def element_recovery(parameters, folder, chop=True):
         model = with_errors(parameters, errors)
         elements = np.asarray(model.element_plus_v)
         expected = 100 * (elements / elements.mean() - 1)
-        noises = test_noise(model, 1000 * (number + 1))
+        noises = test_noise(model, seed + 1000 * (number + 1))
 
         # one record at each frozen position, freeze held through reset
         paths = []
         for position in range(8):
             white_v, ota_v = noises[position]
-            run = simulate(model, np.full(RECORD_CLOCKS, RECORD_INPUT_V), frozen=position, noise_v=white_v,
+            run = simulate(model, np.full(RECORD_CLOCKS, level_v), trip_errors, frozen=position, noise_v=white_v,
                            ota_v=ota_v, chop=chop)
             path = folder / name.replace(" ", "_") / f"position{position}.txt"
             path.parent.mkdir(parents=True, exist_ok=True)
-            paths.append(procedure.write_record(path, RECORD_INPUT_V, run.codes, run.pointers,
+            paths.append(procedure.write_record(path, level_v, run.codes, run.pointers,
                                                 comment=f"model record at {parameters.label}, ptr_set {position}"))
         print(f"chopper {'on' if chop else 'off'}, {name}: injected {np.round(errors, 4).tolist()} %")
         print(f"  model elements against their mean {np.round(expected, 4).tolist()} %")
@@ -336,6 +343,101 @@ def element_recovery(parameters, folder, chop=True):
     return worst
 
 
+def draw_errors(draw, sigma_v=None):
+    """Fifteen trip-point errors of one fixed-seed draw, as trip_draws gives them, at the row's bound unless given."""
+    return np.random.default_rng(draw).normal(0.0, TRIP_SIGMA_V if sigma_v is None else sigma_v, 15)
+
+
+def short_record(parameters, trip_errors, level_v, seed):
+    """One short model record at a level with the pointer frozen, as a tester takes it for the check."""
+    run = simulate(parameters, np.full(SHORT_CLOCKS, level_v), trip_errors, frozen=SHORT_POSITION, seed=seed)
+    return procedure.Record(Path(f"short record at {level_v:+.3f} V"), level_v, run.codes, run.pointers)
+
+
+def level_search(parameters, trip_errors, seed):
+    """The tester's level search on one device: the chosen level, or None, and each level tried."""
+    def taken(level_v):
+        return short_record(parameters, trip_errors, level_v, seed + procedure.LEVELS_V.index(level_v))
+    return procedure.choose_level(taken)
+
+
+def search_draws(parameters):
+    """Level search over SEARCH_DRAWS fixed-seed trip-point draws at the row's bound.
+
+    Prints the count refused at every level and the levels chosen. Returns the
+    chosen level and its smallest singular value for each draw, None where no
+    level passes.
+    """
+    chosen = {}
+    refused_at = dict.fromkeys(procedure.LEVELS_V, 0)
+    started = time.process_time()
+    for draw in range(1, SEARCH_DRAWS + 1):
+        level, tried = level_search(parameters, draw_errors(draw), SHORT_SEED + 10 * draw)
+        for tried_level, _ in tried[:-1] if level is not None else tried:
+            refused_at[tried_level] += 1
+        chosen[draw] = (level, tried[-1][1]) if level is not None else None
+        if draw in (1, 2, 3, 4, 11):
+            print(f"  draw {draw}: " + ", ".join(f"{value:+.3f} V {smallest:.3f}" for value, smallest in tried)
+                  + (f", chose {level:+.3f} V" if level is not None else ", refused at every level"))
+    print(f"level search over {SEARCH_DRAWS} trip-point draws at {TRIP_SIGMA_V * 1e3:.0f} mV, short records of "
+          f"{SHORT_CLOCKS} clocks at position {SHORT_POSITION}, check bound {procedure.CHECK_SINGULAR_VALUE}, "
+          f"{time.process_time() - started:.1f} s CPU")
+    for level in procedure.LEVELS_V:
+        count = sum(1 for result in chosen.values() if result and result[0] == level)
+        print(f"  {level:+.3f} V: refused {refused_at[level]}, chosen for {count}")
+    return chosen
+
+
+def device_cases(parameters):
+    """The devices whose recovery error_pct takes: name, trip errors and the search's level (None if refused).
+
+    At a corner these are the SNDR row's draws and the worst-conditioned accepted
+    draw of the search; at a sample, the sample itself with its own trip points.
+    Also returns the count of devices that no level accepts.
+    """
+    if at_sample():
+        level, tried = level_search(parameters, None, SHORT_SEED)
+        print("level search on the sample's own trip points: "
+              + ", ".join(f"{value:+.3f} V {smallest:.3f}" for value, smallest in tried))
+        return [("the sample's own trip points", None, level)], int(level is None)
+    chosen = search_draws(parameters)
+    refused = [draw for draw, result in chosen.items() if result is None]
+    accepted = {draw: result for draw, result in chosen.items() if result is not None}
+    cases = [(f"draw {draw} at {TRIP_SIGMA_V * 1e3:.0f} mV", draw_errors(draw), chosen[draw] and chosen[draw][0])
+             for draw in range(1, TRIP_DRAWS + 1)]
+    if accepted:
+        worst = min(accepted, key=lambda draw: accepted[draw][1])
+        print(f"worst-conditioned accepted draw: {worst}, {accepted[worst][0]:+.3f} V, smallest singular value "
+              f"{accepted[worst][1]:.3f}")
+        if worst > TRIP_DRAWS:
+            cases.append((f"draw {worst} at {TRIP_SIGMA_V * 1e3:.0f} mV", draw_errors(worst), accepted[worst][0]))
+    if refused:
+        print(f"draws that every level refuses: {', '.join(str(draw) for draw in refused)}")
+    return cases, len(refused)
+
+
+def element_test(parameters, folder, chop=True, cases=None):
+    """Worst recovered error over the devices of device_cases, each at the level its search chose.
+
+    Returns the worst error in %, or REFUSED_PCT when the search or the recovery refuses any device.
+    """
+    worst = 0.0
+    for number, (name, trip_errors, level) in enumerate(cases):
+        if level is None:
+            print(f"chopper {'on' if chop else 'off'}, {name}: every level refused, error_pct taken as {REFUSED_PCT} %")
+            worst = REFUSED_PCT
+            continue
+        print(f"chopper {'on' if chop else 'off'}, {name}: records at {level:+.3f} V", flush=True)
+        miss = element_recovery(parameters, folder / f"device{number}", level, trip_errors, chop, 100000 * number)
+        if miss is None:
+            print(f"  {name}: a set was refused at {level:+.3f} V, error_pct taken as {REFUSED_PCT} %")
+            miss = REFUSED_PCT
+        else:
+            print(f"  {name}: worst miss {miss:.5f} % at {level:+.3f} V", flush=True)
+        worst = max(worst, miss)
+    return worst
+
+
 def main():
     folder = Path(corner.environment("SIGNOFF_DIR"))
     parameters = corner.parameters(folder / "blocks")
@@ -343,8 +445,8 @@ def main():
           f"(kT/C {parameters.ktc_noise_v * 1e6:.1f} uV, OTA {parameters.ota_white_v * 1e6:.1f} uV), "
           f"OTA flicker {parameters.ota_flicker_k:.3g} V^2 / f", flush=True)
 
-    print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV, I1 step {parameters.chop_step_gain:.3f} times "
-          f"each change of it at a chopper toggle", flush=True)
+    print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV as the loop filter run holds it, I1 step "
+          f"{parameters.chop_step_gain:.3f} times each change of it at a chopper toggle", flush=True)
 
     worst = worst_sndr(parameters)
     sndr = worst[0]
@@ -353,14 +455,16 @@ def main():
     suppression, positions_db, _ = mismatch_suppression(parameters)
     table = print_error_table(parameters, worst)
     margin, offset_sndr = overload_margin(parameters)
-    error = element_recovery(parameters, folder / "records")
-    error_unchopped = None if at_sample() else element_recovery(parameters, folder / "records_unchopped", chop=False)
+    cases, refused = device_cases(parameters)
+    error = element_test(parameters, folder / "records", cases=cases)
+    error_unchopped = None if at_sample() else element_test(parameters, folder / "records_unchopped", chop=False,
+                                                             cases=cases[:1])
 
     print("SNDR and element recovery are estimates: their noise includes the OTA noise estimate from .noise")
     print(f"sndr_db = {sndr:.3f}")
     print(f"mismatch_suppression_db = {suppression:.3f}")
-    if error is not None:
-        print(f"error_pct = {error:.5f}")
+    print(f"element_test_refused = {refused}")
+    print(f"error_pct = {error:.5f}")
     print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
           "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
           "error table from the model in uV rms in band at -3 dBFS")
@@ -370,6 +474,7 @@ def main():
     print(f"overload_margin_mv = {margin * 1e3:.2f}")
     print(f"offset_sndr_db = {offset_sndr:.3f}")
     if error_unchopped is not None:
+        print("the recovery with the chopper off runs on the first draw alone")
         print(f"error_unchopped_pct = {error_unchopped:.5f}")
     print(f"mismatch_suppression_lowest_db = {positions_db.min():.3f}")
     print(f"mismatch_suppression_highest_db = {positions_db.max():.3f}")

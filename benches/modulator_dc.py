@@ -13,54 +13,134 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner  # noqa: E402
 from model.corner import environment  # noqa: E402
-from model.modulator import ModelError, simulate  # noqa: E402
+from model.modulator import ModelError, chop_states, simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_dc.sp"
 SETTLE_CLOCKS = 24
 CLOCKS = 120
 INPUT_V = 0.25
-FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors"]
+FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors", "chopper_errors"]
+
+
+NUMBERS = r'"?([-+\deE. ]+)"?'
+LEVEL_CODE = 10
+EXCURSION_CODES = 2
+
+
+def printed_vector(log, name, count):
+    """A vector that the deck echoed as 'name: v0 v1 ...', one value a clock."""
+    found = re.search(name + ": " + NUMBERS, log)
+    if not found:
+        raise ModelError(f"the transistor run printed no {name}")
+    values = [float(word) for word in found[1].split()]
+    if len(values) != count:
+        raise ModelError(f"the transistor run printed {len(values)} values of {name}, not {count}")
+    return np.array(values)
 
 
 def transistor_run(folder):
-    """Run the DC deck after this corner's header and netlist. Returns its printed figures and codes."""
+    """Run the DC deck after this corner's header and netlist.
+
+    Returns its printed figures, and its codes and I1 at the end of phase 1 and
+    of phase 2, each indexed by clock number.
+    """
     log, values, _ = corner.transistor_run(DECK, folder, FIGURES + ["start_i1_v", "start_i2_v", "mean_code"])
-    codes = re.search(r'clock codes: "?([-\d. ]+)"?', log)
-    if not codes:
-        raise ModelError("the transistor run printed no clock codes")
-    codes = [float(word) for word in codes[1].split()]
-    if len(codes) != CLOCKS:
-        raise ModelError(f"the transistor run printed {len(codes)} codes, not {CLOCKS}")
-    return values, codes
+    codes = printed_vector(log, "clock codes", CLOCKS)
+    sampled = printed_vector(log, "clock i1 sampled", CLOCKS)
+    integrated = printed_vector(log, "clock i1 integrated", CLOCKS)
+    return values, codes, sampled, integrated
+
+
+def toggle_steps(sampled, integrated, start_v):
+    """I1 step across each gap before phase 1: I1 at the end of phase 1 less I1 at the end of the phase 2 before it.
+
+    In phase 1 only the chopper toggle moves I1, since CI1 keeps its charge, so
+    the step isolates the toggle from the loop's own integration. sampled and
+    integrated hold one value a clock from the first clock on, and start_v is I1
+    at the end of the phase 2 before the first clock.
+    """
+    before = np.concatenate([[start_v], integrated[:-1]])
+    return np.asarray(sampled) - before
+
+
+def step_amplitude(steps, directions):
+    """Mean step per toggle, signed by the toggle's direction (+1 straight to crossed, -1 back, 0 none)."""
+    directions = np.asarray(directions, dtype=float)
+    toggles = np.abs(directions).sum()
+    if len(steps) != len(directions) or toggles == 0:
+        raise ModelError(f"{len(steps)} steps against {len(directions)} toggle directions, {toggles:.0f} toggles")
+    return float(np.dot(steps, directions) / toggles)
+
+
+def toggle_directions(first_clock, clocks):
+    """Direction of the chopper toggle in the gap before each clock: +1 straight to crossed, -1 back, 0 none."""
+    signs = chop_states(first_clock - 1, clocks + 1)
+    return (signs[:-1] - signs[1:]) / 2
+
+
+def excursions(codes):
+    """Clocks whose code lies two or more codes from the +0.25 V level, code 10."""
+    return int(np.sum(np.abs(np.asarray(codes) - LEVEL_CODE) >= EXCURSION_CODES))
+
+
+def compare(parameters, values, codes, sampled, integrated):
+    """The model from the transistor run's states at clock 24, clock by clock on the codes and on I1."""
+    start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
+    clocks = CLOCKS - SETTLE_CLOCKS
+    model = simulate(parameters, np.full(clocks, INPUT_V), noise=False, start=start, first_clock=SETTLE_CLOCKS)
+    window = slice(SETTLE_CLOCKS, CLOCKS)
+    transistor_codes = codes[window]
+    print(f"model codes: {' '.join(str(code) for code in model.codes)}")
+    print("clock, code and I1 at the end of phase 1 (mV), transistors and model:")
+    for clock in range(clocks):
+        print(f"  {SETTLE_CLOCKS + clock:3d}  {transistor_codes[clock]:4.0f} {model.codes[clock]:3d}  "
+              f"{sampled[window][clock] * 1e3:9.3f} {model.sampled[clock] * 1e3:9.3f}")
+    equal = int(np.sum(transistor_codes == model.codes))
+    difference = sampled[window] - model.sampled
+    print(f"codes equal in {equal} of {clocks} clocks; I1 at the end of phase 1 differs by "
+          f"{np.sqrt(np.mean(difference ** 2)) * 1e3:.3f} mV rms, {np.abs(difference).max() * 1e3:.3f} mV at most")
+
+    # chopper step of I1 at each toggle
+    directions = toggle_directions(SETTLE_CLOCKS, clocks)
+    transistor_step = step_amplitude(toggle_steps(sampled[window], integrated[window], start[0]), directions)
+    model_step = step_amplitude(toggle_steps(model.sampled, model.first, start[0]), directions)
+    print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV, "
+          f"model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in the loop "
+          f"filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
+
+    # clocks away from the level
+    print(f"clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
+          f"transistors {excursions(transistor_codes)}, model {excursions(model.codes)}")
+
+    transistor_mean = float(np.mean(transistor_codes))
+    model_mean = float(np.mean(model.codes))
+    print(f"mean code over clocks {SETTLE_CLOCKS} to {CLOCKS - 1}: transistors {transistor_mean:.4f}, "
+          f"model {model_mean:.4f}")
+    return abs(model_mean - transistor_mean) * 100, transistor_step, model_step
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    # The agreement row is judged at the corners, so a mismatch sample runs the
-    # transistors alone. At a corner the model's block runs need nothing of the
-    # whole-circuit run, so they go beside it, each ngspice run in its own folder.
-    # The model runs silent, as the transistors do, so the noise estimate is left out.
+    # The model's block runs need nothing of the whole-circuit run, so they go
+    # beside it, each ngspice run in its own folder. The model runs silent, as
+    # the transistors do, so the noise estimate is left out.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(1) as pool:
-        block_runs = None if sample else pool.submit(corner.parameters, folder / "blocks", noise=False)
-        values, codes = transistor_run(folder / "transistors")
-        parameters = None if sample else block_runs.result()
+        block_runs = pool.submit(corner.parameters, folder / "blocks", noise=False)
+        values, codes, sampled, integrated = transistor_run(folder / "transistors")
+        parameters = block_runs.result()
     for name in FIGURES:
         print(f"{name} = {values[name]}", flush=True)
-    if sample:
-        print("mismatch sample: the model is run at the corners only")
-        return
 
-    # model from the transistor run's own states at clock 24, silent as the transistors are
-    start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
-    model = simulate(parameters, np.full(CLOCKS - SETTLE_CLOCKS, INPUT_V), noise=False,
-                     start=start, first_clock=SETTLE_CLOCKS)
-    transistor_mean = float(np.mean(codes[SETTLE_CLOCKS:]))
-    model_mean = float(np.mean(model.codes))
-    print(f"model codes: {' '.join(str(code) for code in model.codes)}")
-    print(f"mean code over clocks {SETTLE_CLOCKS} to {CLOCKS - 1}: transistors {transistor_mean:.4f}, "
-          f"model {model_mean:.4f}")
-    print(f"agreement_mv = {abs(model_mean - transistor_mean) * 100:.4f}")
+    agreement_mv, transistor_step, model_step = compare(parameters, values, codes, sampled, integrated)
+    if sample:
+        # The agreement row is judged at the corners; at a sample the step is.
+        print(f"mean code agreement at this sample (reported): {agreement_mv:.4f} mV")
+        print(f"step_error_uv = {abs(model_step - transistor_step) * 1e6:.3f}")
+        print(f"step_ratio = {model_step / transistor_step:.5f}" if transistor_step else
+              "the transistors' I1 step is zero, so the model's step has no ratio to it")
+    else:
+        print(f"agreement_mv = {agreement_mv:.4f}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,9 @@ save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
 .include benches/modulator_run.spice
 
 * integrator states that clock 24 starts from, for the model
-let t_start = first_rise + settle_clocks*tclk - 1e-9
+* Taken 0.5 ns before phase 2 of clock 23 falls, ahead of the chopper toggle
+* in the gap, which the model applies itself at the start of clock 24.
+let t_start = first_rise + (settle_clocks - 1)*tclk + 122e-9
 meas tran start_i1p find v(xcore.i1p) at=$&t_start
 meas tran start_i1n find v(xcore.i1n) at=$&t_start
 meas tran start_i2p find v(xcore.i2p) at=$&t_start
@@ -33,6 +35,23 @@ let start_i1_v = start_i1p - start_i1n
 let start_i2_v = start_i2p - start_i2n
 echo "start_i1_v = $&start_i1_v"
 echo "start_i2_v = $&start_i2_v"
+
+* I1 of every clock at the end of phase 1, as Ca2 takes it, and at the end of phase 2
+let i1v = v(xcore.i1p) - v(xcore.i1n)
+let i1_sampled = 0*vector(clock_count)
+let i1_integrated = 0*vector(clock_count)
+let n = 1
+while n < clock_count
+  let t = first_rise + n*tclk + 59.5e-9
+  meas tran sample find i1v at=$&t
+  let i1_sampled[n] = sample
+  let t = first_rise + n*tclk + 122e-9
+  meas tran sample find i1v at=$&t
+  let i1_integrated[n] = sample
+  let n = n + 1
+end
+echo "clock i1 sampled: $&i1_sampled"
+echo "clock i1 integrated: $&i1_integrated"
 
 * mean of clocks 24 to 119 and its input-referred error
 let total = 0

@@ -281,7 +281,7 @@ With every part of the specification built, the circuit, its benches, the model,
 Review of the chopped first integrator
 --------------------------------------
 
-With the chopper and the redesigned OTA1 built, the first integrator and the model were read again, once as an analog designer with probed runs of int1_settle, ota1_loop and startup at the corners, and once on how each model figure is obtained, with the model bench's own functions run on the block runs of a clean-clone sign-off run. R34, R35, R38 to R46 and R49 belong to the element test, the chopper's comparison with the transistors and the data-weighted mode, which are the next steps of the design.
+With the chopper and the redesigned OTA1 built, the first integrator and the model were read again, once as an analog designer with probed runs of int1_settle, ota1_loop and startup at the corners, and once on how each model figure is obtained, with the model bench's own functions run on the block runs of a clean-clone sign-off run. R49 belongs to the data-weighted mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -301,12 +301,12 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The chopper's step of I1 was compared with the transistors nowhere, since every corner has zero offset.
      - serious
      - The model is compared with the transistors at the mismatch samples, clock by clock.
-     - ``tests/test_model.py`` pins the step's size and sign in an ideal loop with a 1 mV offset. The comparison at the samples is not built yet.
+     - ``modulator_dc`` at every mismatch sample (its own block runs and the model from the transistor run's states, codes and I1 at the end of phase 1 clock by clock, and the I1 step across the toggles, held to 0.8 to 1.25 times the transistors' by the chop_step row), ``tests/test_model_bench.py`` (the step row fails a step doubled, removed or reversed, a known step read with both directions), ``tests/test_model.py`` (the step's size and sign in an ideal loop with a 1 mV offset). The comparison found the model's step wrong in sign and size, because OTA1's offset came from the OTA transfer run, whose OTA1 is another draw of the kit's mismatch than the circuit's; the offset now comes from the loop filter run (failure notes).
    * - R35
      - The element test refuses dies whose comparators meet their row.
      - serious
      - The recovery runs with the trip draws and at the samples, and the level is chosen from a short record of the device.
-     - Not built yet.
+     - ``model`` at every corner (the level search over 200 draws with the R35 draw among them, error_pct over the SNDR row's four draws and the worst-conditioned accepted draw) and sample (calibration_mismatch on the sample's own level search). The element_test_refused row is unmet at 6 mV and on the pending list.
    * - R36
      - The OTA's noise share was referred through the charge on CI1, which also holds the OTA's input and quad capacitance, so ota_white_uv read 33.8 uV at tt where the units' charge gives about 18 uV.
      - serious
@@ -321,22 +321,22 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - No sign-off bench shows that the chopper toggles in the whole circuit.
      - moderate
      - The whole-circuit runs count the clocks in which the chopper state did not follow chop.
-     - Not built yet.
+     - ``modulator_dc`` at every corner and sample and ``modulator_sine`` (chopper_errors, rows chopper_dc and chopper_sine), ``chopper_toggle`` at every corner (the quads read through a DC offset), the planted fault ``tests/faults/chopper_crossed_enable_input.patch`` caught by chopper_toggle, ``tests/test_record_checks.py`` and ``tests/test_chopper_toggle.py`` (states held, late, inverted or doubled).
    * - R39 to R43
      - int1_settle steps while OTA1's common mode still starts up, the CMFB comment claims a faster convergence than the circuit has, ota1_loop leaves out the quad-side wire loads, sampler2's gate comment takes its best point, and two cell comments quote figures that the benches no longer print.
      - minor
      - Each as stated in the review.
-     - Not built yet.
+     - ``int1_settle`` (the step after the common mode has settled, I1's common mode at the step printed), ``ota1_loop`` (the common-mode crossover beside its margin, the four quad-side wire loads), the comments of ``cells/cmfb.spice``, ``cells/sampler2.spice``, ``cells/ota1.spice`` and ``cells/chopper.spice`` with the figures of named runs.
    * - R44
      - The transistors leave the level far more often than the model when the chopper runs.
      - moderate
      - The disturbance is found and drawn in the model, or shown to leave the in-band figures unchanged.
-     - Not built yet.
+     - ``modulator_dc`` prints both counts at every corner and sample. With the loop's own offset the model's step matches the transistors', and the excursions at sample 1 remain (22 against 2). The cause found: the flash trip run's comparators are other draws of the kit's mismatch than the circuit's, so the model at a sample has another flash. Giving the block runs the circuit's own draws is on the pending list.
    * - R45, R46
      - Two levels keep the dependence on one bin, and a level chosen from a short record needs a rule that the row can see.
      - serious
      - One level, chosen by a check mode on a short record, over at least 200 trip-point draws.
-     - Not built yet.
+     - ``model`` at every corner and sample (the count refused at every level and the levels chosen), ``tests/test_procedure.py`` (the check on code mixes of known DFT, a refused level followed by a passing one, a device refused at every level, a garbled, truncated or moving record refused), ``tests/test_model_bench.py`` (a refused device fails its row with a figure).
    * - R47
      - The 76 dB budget does not close at ss_hot with a 3 mV comparator, and the built model held more beyond kT/C and the OTA than the budget books.
      - serious

@@ -1,5 +1,6 @@
 """Block runs for the behavioural model."""
 
+import contextlib
 import math
 import os
 import re
@@ -49,11 +50,23 @@ LEVEL_NUMERICAL_V = 0.75e-6
 # extracted DAC1).
 LEVEL_STEP_V = 1e-3
 LEVEL_HOLD_V = 50e-3
+# OTA1's offset in the loop is read in clocks whose I1 is this near zero, and its spread
+# over them must stay under the bound. Up to clock 8 of the loop filter run at tt sample 2
+# the reading still moved by 40 uV as the common mode settled from start-up (scratch run
+# on the netlist of the sign-off configuration at commit 8ecc9a6), so it starts at clock 10.
+LOOP_OFFSET_FIRST_CLOCK = 10
+LOOP_OFFSET_I1_V = 20e-3
+LOOP_OFFSET_CLOCKS = 4
+LOOP_OFFSET_SPREAD_V = 0.2e-3
 TRIP_SPACING_V = 0.025
 # A trip point is the middle of a bracket no wider than TRIP_RESOLUTION_V. A 5 mV bracket
 # left up to 2.5 mV of search error in every trip point, which the model drew as a real
 # trip error.
 TRIP_RESOLUTION_V = 0.5e-3
+# The silent model of the DC and sine benches compares mean codes and a decimated sine with
+# the transistors, which trip errors of 1 mV move by less than their rows resolve, so their
+# searches end at 2 mV brackets, in about 35 fewer clocks at a mismatch sample.
+SILENT_TRIP_RESOLUTION_V = 2e-3
 # Brackets up to two of these wide set the line through the trip points, and a middle
 # that misses it by more than two is an outlier.
 TRIP_STEP_V = 5e-3
@@ -70,8 +83,8 @@ TRIP_SNAP = 0.9
 TRIP_CLEAR_V = 0.1e-3
 TRIP_REACH_V = 0.045
 TRIP_OVERLAP_V = 1e-3
-# The CMFB of the second integrator halves its error each clock from start-up, and the
-# trip points follow the common mode of I2, so the search waits eight clocks, with I2 held
+# The CMFB of the second integrator leaves about 0.7 of its error each clock from start-up
+# (a scratch integrator run at ss_cold), and the trip points follow the common mode of I2, so the search waits eight clocks, with I2 held
 # at zero, before its first test. It starts at the middle comparator, whose threshold is
 # zero, so I2 does not jump from zero to a far level (which moved that trip point 3.6 mV
 # at tt while the common mode settled).
@@ -484,6 +497,38 @@ def ota1_input(log):
     return {"offset_v": values["offset1_v"], "outside_f": values["ota1_outside_f"]}
 
 
+def loop_offset(inputs, table, count):
+    """OTA1's input offset as the switched loop holds it: its input between the choppers at the end of phase 1.
+
+    In phase 1 the OTA holds I1 through CI1 alone, so once settled its input is its
+    offset plus I1 over its gain. Clocks with I1 within LOOP_OFFSET_I1_V of zero are
+    taken from clock LOOP_OFFSET_FIRST_CLOCK on, which leaves the gain's part under a
+    few uV. inputs is
+    the run's table of that input and table its integrator table. At the first
+    mismatch samples this offset stood 1.3 to 2.1 mV from the static one of the OTA
+    transfer run, while the chopper's step of I1 in the whole circuit followed it
+    within 0.1 %, so the model takes this one.
+    """
+    ends = [FIRST_RISE_S + clock * CLOCK_S + 59.5e-9 for clock in range(LOOP_OFFSET_FIRST_CLOCK, count)]
+    if inputs[-1, 0] < ends[-1] or table[-1, 0] < ends[-1]:
+        raise BlockError("the loop filter run ends before the last phase 1 that its OTA1 input is read at")
+    held = np.interp(ends, inputs[:, 0], inputs[:, 1])
+    first = np.interp(ends, table[:, 0], table[:, 1])
+    quiet = np.abs(first) < LOOP_OFFSET_I1_V
+    if quiet.sum() < LOOP_OFFSET_CLOCKS or not np.isfinite(held[quiet]).all():
+        raise BlockError(f"the loop filter run has {int(quiet.sum())} clocks with I1 within "
+                         f"{LOOP_OFFSET_I1_V * 1e3:.0f} mV of zero to read OTA1's offset in, "
+                         f"at least {LOOP_OFFSET_CLOCKS} are needed")
+    spread = float(np.std(held[quiet]))
+    if spread > LOOP_OFFSET_SPREAD_V:
+        raise BlockError(f"OTA1's input at the end of phase 1 spreads by {spread * 1e6:.1f} uV over the quiet clocks, "
+                         f"above {LOOP_OFFSET_SPREAD_V * 1e6:.0f} uV, so it is not one offset")
+    offset = float(np.mean(held[quiet]))
+    say(f"OTA1 offset in the loop filter run: {offset * 1e3:+.4f} mV over {int(quiet.sum())} clocks, "
+        f"spread {spread * 1e6:.1f} uV")
+    return {"loop_offset_v": offset, "loop_offset_spread_v": spread}
+
+
 # Flash trip points
 
 def trip_decisions(table, count):
@@ -858,8 +903,19 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
     return trip_points(trip_brackets(list(zip(before, decided)))), {"tau2_s": tau, "slew2_v_per_s": slope}
 
 
-def trip_search(folder, header, netlist, loop):
-    """Bracket every trip point in one flash trip run, each level aimed by the decisions before it.
+@contextlib.contextmanager
+def trip_resolution(resolution_v):
+    """Hold TRIP_RESOLUTION_V, which the search's functions read, at resolution_v for one search."""
+    global TRIP_RESOLUTION_V
+    kept, TRIP_RESOLUTION_V = TRIP_RESOLUTION_V, resolution_v
+    try:
+        yield
+    finally:
+        TRIP_RESOLUTION_V = kept
+
+
+def trip_search(folder, header, netlist, loop, resolution_v=TRIP_RESOLUTION_V):
+    """Bracket every trip point to resolution_v in one flash trip run, each level aimed by the decisions before it.
 
     Returns the trip points, and the time constant and slew rate of the second
     integrator as the loop filter fit names them.
@@ -871,8 +927,9 @@ def trip_search(folder, header, netlist, loop):
     tries = [(name, (body, FIRST_STEP, 0.0), folder),
              (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V), folder),
              (f"{name} with gear integration", (body + GEAR, FIRST_STEP, 0.0), folder)]
-    found, _ = run_tries(tries, title, header, netlist,
-                         run=lambda *arguments: trip_run(*arguments, loop=loop))
+    with trip_resolution(resolution_v):
+        found, _ = run_tries(tries, title, header, netlist,
+                             run=lambda *arguments: trip_run(*arguments, loop=loop))
     return found
 
 
@@ -897,7 +954,8 @@ def noise_estimate(folder):
 def measure(header, netlist, folder, noise=True):
     """Run every block deck and return the model's parameters at this corner.
 
-    With noise False the noise estimate is not run, and the record serves a silent model.
+    With noise False the noise estimate is not run, the trip points are bracketed to
+    SILENT_TRIP_RESOLUTION_V, and the record serves a silent model.
     """
     folder = Path(folder)
     schedule = loop_schedule()
@@ -918,9 +976,12 @@ def measure(header, netlist, folder, noise=True):
     loop = loop_parameters(table, schedule, capacitances)
 
     ota1 = ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) | ota1_input(transfer_log)
+    ota1 |= loop_offset(read_columns(folder / "loop_filter" / "ota1_input.txt", 2), table,
+                        len(schedule) + len(level_schedule()))
     ota2 = ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
-    trips, settling2 = trip_search(folder / "flash_trip", header, netlist, loop)
+    trips, settling2 = trip_search(folder / "flash_trip", header, netlist, loop,
+                                   TRIP_RESOLUTION_V if noise else SILENT_TRIP_RESOLUTION_V)
     loop |= settling2
 
     record = {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}

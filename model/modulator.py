@@ -22,7 +22,7 @@ REQUIRED = {
     "elements": ["p_f", "n_f", "baseline_p_f", "baseline_n_f"],
     "loop": ["input_gain", "offset1_v", "element_level_v", "element_difference_v", "element_difference_uncertainty_v",
              "interstage_gain", "offset2_v", "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
-    "ota1": ["levels_v", "gains", "clip_v", "offset_v", "outside_f"],
+    "ota1": ["levels_v", "gains", "clip_v", "offset_v", "loop_offset_v", "outside_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k"],
 }
@@ -172,7 +172,7 @@ class Parameters:
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
             ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=ota_white_v,
-            ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["offset_v"]),
+            ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
             chop_step_gain=1 + parasitic_f / integrating_f, label=label)
 
     @property
@@ -195,6 +195,7 @@ class Record:
     first: np.ndarray
     second: np.ndarray
     element_error_v: np.ndarray
+    sampled: np.ndarray
 
     @property
     def levels_v(self):
@@ -226,7 +227,9 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
 
     Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
     through the pointer of clock n and to DAC2, and integrates the input that
-    DAC1 sampled in its phase 1. The white input noise and the OTA's 1/f noise
+    DAC1 sampled in its phase 1. The record holds I1 at the end of each
+    phase 2 (first) and at the end of the phase 1 before it (sampled, as Ca2
+    takes it, after the chopper toggle). The white input noise and the OTA's 1/f noise
     are drawn from seed, or taken from noise_v and ota_v (one value a clock)
     where the caller draws them over a longer span.
 
@@ -282,6 +285,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     offset1, offset2 = parameters.offset1_v, parameters.offset2_v
     first, second = start
     codes = [0] * clocks
+    sampled_states = [0.0] * clocks
     first_states = [0.0] * clocks
     second_states = [0.0] * clocks
     element_error = [0.0] * clocks
@@ -290,6 +294,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         code = find(trips, second)
         pointer = pointers[clock]
         first += toggles[clock]
+        sampled_states[clock] = first
         target1 = first + gain1 * inputs[clock] + offset1 - dac1[code][pointer]
         target2 = second + gain2 * first + offset2 - dac2[code]
         first = settle1(first, target1)
@@ -299,4 +304,4 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         second_states[clock] = second
         element_error[clock] = error[code][pointer] / gain1
     return Record(np.array(codes), np.array(pointers), np.array(first_states), np.array(second_states),
-                  np.array(element_error))
+                  np.array(element_error), np.array(sampled_states))

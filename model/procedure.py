@@ -4,6 +4,22 @@ Run it from the project root on the eight records of one device, in any order:
 
     python3 -m model.procedure RECORD ... [--output FILE]
 
+Choose the level of the eight records first with the check mode, on one short
+record at a frozen position:
+
+    python3 -m model.procedure --check RECORD
+
+Level
+
+At one DC level every frozen position sees the same code mix, rotated, so the
+usage matrix is circulant and its singular values are the magnitudes of the
+DFT of one record's element usage. The check prints the smallest of them. Take
+a short record (at least 1088 clocks) at +0.175 V; if its check is below 0.4,
+take one at -0.175 V, then +0.275, -0.275, +0.375 and -0.375 V, and record the
+eight positions at the first level that passes. The check exits 0 when the
+level passes, 3 when it does not, and 1 on a bad record. A device that no level
+passes is refused.
+
 Record format
 
 A record holds one DC conversion with the pointer frozen at one position. It is
@@ -70,6 +86,9 @@ HALF_ELEMENT_VOLTS = 0.05
 SETTLING_CLOCKS = 64
 MINIMUM_WINDOW_CLOCKS = 1024
 MINIMUM_SINGULAR_VALUE = 0.3
+CHECK_SINGULAR_VALUE = 0.4
+LEVELS_V = (0.175, -0.175, 0.275, -0.275, 0.375, -0.375)
+LEVEL_FAILED = 3
 RAMP_FRACTION = 1 / 8
 COLUMN_LINE = ["clock", "code", "ptr"]
 HEADER_KEYS = ("input_v", "clocks")
@@ -249,6 +268,33 @@ def element_usage(record):
     return record_window(codes.size) @ levels
 
 
+def check(record):
+    """Smallest singular value of the circulant usage matrix that one frozen-pointer record gives.
+
+    Position p gives element e the usage w[(e + p) mod 8] of the same code mix,
+    so the eight records' matrix is a row permutation of a circulant, whose
+    singular values are the DFT magnitudes of w.
+    """
+    record.position = frozen_position(record)
+    return float(np.abs(np.fft.fft(element_usage(record))).min())
+
+
+def choose_level(short_record, levels=LEVELS_V):
+    """First level whose short record passes the check, or None when none does.
+
+    short_record(level) returns one frozen-pointer record taken at that level.
+    Returns the chosen level and the (level, smallest singular value) of each
+    level tried, in order.
+    """
+    tried = []
+    for level in levels:
+        smallest = check(short_record(level))
+        tried.append((level, smallest))
+        if smallest >= CHECK_SINGULAR_VALUE:
+            return level, tried
+    return None, tried
+
+
 def order_by_position(records):
     by_position = {}
     for record in records:
@@ -274,7 +320,7 @@ def recover(records):
     if singular_values.min() < MINIMUM_SINGULAR_VALUE:
         raise RecordError(
             f"usage matrix is ill-conditioned, smallest singular value {singular_values.min():.3g} "
-            f"is below {MINIMUM_SINGULAR_VALUE} (use records between the code 9 and code 10 levels, such as +0.175 V)"
+            f"is below {MINIMUM_SINGULAR_VALUE} (choose the level with --check)"
         )
 
     # Solve errors and constant
@@ -324,7 +370,23 @@ def run(arguments):
     )
     parser.add_argument("records", nargs="+", metavar="RECORD", help="record of one frozen position")
     parser.add_argument("--output", metavar="FILE", help="also write the results to FILE")
+    parser.add_argument("--check", action="store_true",
+                        help=f"check the level of one short record against {CHECK_SINGULAR_VALUE}")
     options = parser.parse_args(arguments)
+
+    # Check one record's level
+    if options.check:
+        if len(options.records) != 1 or options.output:
+            raise RecordError("--check takes one record and writes no output")
+        record = read_record(options.records[0])
+        smallest = check(record)
+        passed = smallest >= CHECK_SINGULAR_VALUE
+        print(f"{options.records[0]}: {record.codes.size} clocks at {record.input_v:+.4f} V, position "
+              f"{record.position}, smallest singular value {smallest:.4f}, "
+              + ("passes" if passed else "fails") + f" at {CHECK_SINGULAR_VALUE}", flush=True)
+        if not passed:
+            print("take the next level of " + ", ".join(f"{level:+.3f}" for level in LEVELS_V) + " V")
+        return smallest if passed else None
 
     # Refuse an output that is a record
     if options.output:
@@ -354,12 +416,13 @@ def run(arguments):
 
 
 def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
     try:
-        run(sys.argv[1:] if arguments is None else arguments)
+        result = run(arguments)
     except RecordError as error:
         print(f"procedure: refused: {error}", file=sys.stderr)
         return 1
-    return 0
+    return LEVEL_FAILED if result is None else 0
 
 
 if __name__ == "__main__":

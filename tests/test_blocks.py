@@ -142,6 +142,19 @@ def test_search_finds_known_trip_points():
     assert tested < 125
 
 
+def test_search_to_a_coarser_resolution_ends_sooner():
+    trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + np.random.default_rng(4).normal(0.0, 4.5e-3, 15)
+    fine, fine_tested, _ = run_plan(trips)
+    with blocks.trip_resolution(blocks.SILENT_TRIP_RESOLUTION_V):
+        coarse, coarse_tested, _ = run_plan(trips)
+    print(f"{fine_tested} levels to {blocks.TRIP_RESOLUTION_V * 1e3} mV, {coarse_tested} to "
+          f"{blocks.SILENT_TRIP_RESOLUTION_V * 1e3} mV")
+    assert blocks.TRIP_RESOLUTION_V == 0.5e-3
+    assert np.max(np.abs(np.subtract(coarse, trips))) <= blocks.SILENT_TRIP_RESOLUTION_V / 2
+    assert np.max(np.abs(np.subtract(fine, trips))) <= blocks.TRIP_RESOLUTION_V / 2
+    assert coarse_tested < fine_tested - 20
+
+
 def test_search_on_small_offsets_takes_few_levels_a_comparator():
     trips = (np.arange(15) - 7) * blocks.TRIP_SPACING_V + 1.5e-3
     found, tested, _ = run_plan(trips)
@@ -584,11 +597,51 @@ def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
     monkeypatch.setattr(blocks, "loop_parameters", lambda table, schedule, capacitances: {"fit": table})
     monkeypatch.setattr(blocks, "ota_transfer", lambda table: {"table": table})
     monkeypatch.setattr(blocks, "ota1_input", lambda log: {"log": log})
-    monkeypatch.setattr(blocks, "trip_search",
-                        lambda folder, header, netlist, loop: ([0.0] * 15, {"tau2_s": 5e-9, "slew2_v_per_s": 3e8}))
+    monkeypatch.setattr(blocks, "loop_offset", lambda inputs, table, count: {"loop_offset_v": inputs})
+    resolutions = []
+
+    def search(folder, header, netlist, loop, resolution_v):
+        resolutions.append(resolution_v)
+        return [0.0] * 15, {"tau2_s": 5e-9, "slew2_v_per_s": 3e8}
+
+    monkeypatch.setattr(blocks, "trip_search", search)
     monkeypatch.setattr(blocks, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
     record = blocks.measure("header", "netlist", tmp_path, noise)
     assert sorted(decks) == sorted(["dac1_elements", "loop_filter", "ota_transfer"] + ["int1_noise"] * noise)
     assert record["ota1"]["log"] == "ota_transfer log"
+    assert record["ota1"]["loop_offset_v"] == "ota1_input.txt"
     assert record["loop"] == {"fit": "integrators.txt", "tau2_s": 5e-9, "slew2_v_per_s": 3e8}
     assert ("noise" in record) == noise
+    assert resolutions == [blocks.TRIP_RESOLUTION_V if noise else blocks.SILENT_TRIP_RESOLUTION_V]
+
+
+# OTA1 offset in the loop
+
+def loop_offset_tables(offset_v=1.2e-3, gain=2000.0, spread_v=0.0, count=36, swing_v=0.1):
+    """OTA1 input and integrator tables of a loop filter run: I1 swings, the input holds offset plus I1 over gain."""
+    time = np.linspace(0.0, blocks.FIRST_RISE_S + count * blocks.CLOCK_S, 40 * count)
+    first = swing_v * np.sin(2 * np.pi * time / (7 * blocks.CLOCK_S))
+    wobble = spread_v * np.sign(np.sin(2 * np.pi * time / (2 * blocks.CLOCK_S)))
+    inputs = np.column_stack([time, offset_v + first / gain + wobble])
+    table = np.column_stack([time, first, time, first])
+    return inputs, table
+
+
+def test_loop_offset_reads_the_held_input_where_i1_is_near_zero():
+    for offset in (1.2e-3, -0.35e-3):
+        found = blocks.loop_offset(*loop_offset_tables(offset), 36)
+        print(f"offset {offset * 1e3:+.3f} mV read as {found['loop_offset_v'] * 1e3:+.4f} mV, "
+              f"spread {found['loop_offset_spread_v'] * 1e6:.2f} uV")
+        # I1 within 20 mV over a gain of 2000 leaves at most 10 uV
+        assert found["loop_offset_v"] == pytest.approx(offset, abs=10e-6)
+    doubled = blocks.loop_offset(*loop_offset_tables(2.4e-3), 36)
+    assert doubled["loop_offset_v"] == pytest.approx(2.4e-3, abs=10e-6)
+
+
+def test_loop_offset_fails_on_a_spread_few_clocks_or_a_short_run():
+    with pytest.raises(blocks.BlockError, match="spreads"):
+        blocks.loop_offset(*loop_offset_tables(spread_v=0.5e-3), 36)
+    with pytest.raises(blocks.BlockError, match="within 20 mV"):
+        blocks.loop_offset(*loop_offset_tables(swing_v=2.0), 36)
+    with pytest.raises(blocks.BlockError, match="ends before"):
+        blocks.loop_offset(*loop_offset_tables(count=20), 36)

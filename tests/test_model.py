@@ -36,7 +36,7 @@ def block_record():
                  "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
                  "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},
         "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7],
-                 "offset_v": 1e-3, "outside_f": 7.5e-15},
+                 "offset_v": 0.4e-3, "loop_offset_v": 1e-3, "outside_f": 7.5e-15},
         "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
         "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0},
@@ -100,7 +100,7 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
     assert parameters.chop_step_gain == pytest.approx(1 + 27.5e-15 / 2.5e-12, rel=1e-9)
     assert parameters.ota_offset_v == 1e-3
     for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f"),
-                        ("ota1", "offset_v"), ("ota1", "outside_f")):
+                        ("ota1", "offset_v"), ("ota1", "loop_offset_v"), ("ota1", "outside_f")):
         record = block_record()
         del record[group][name]
         with pytest.raises(ModelError, match=name):

@@ -27,12 +27,14 @@ def test_injected_sets_are_eight_draws_summing_to_zero():
     assert len({tuple(np.round(errors, 9)) for errors in sets.values()}) == len(sets)
 
 
-def test_record_level_lies_between_two_quantizer_levels():
-    levels = [0.1 * (code - 7.5) for code in range(16)]
-    below = max(level for level in levels if level < bench.RECORD_INPUT_V)
-    above = min(level for level in levels if level > bench.RECORD_INPUT_V)
-    print(f"record level {bench.RECORD_INPUT_V} V between {below:.2f} and {above:.2f} V")
-    assert min(bench.RECORD_INPUT_V - below, above - bench.RECORD_INPUT_V) >= 0.02
+def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw():
+    draws = bench.trip_draws()
+    for number, (name, errors) in enumerate(draws.items(), 1):
+        assert np.array_equal(bench.draw_errors(number), errors), name
+    narrow = bench.draw_errors(11) * 1e3
+    print(f"draw 11: comparator 8 at {narrow[8]:+.2f} mV, comparator 9 at {narrow[9]:+.2f} mV")
+    assert bench.SEARCH_DRAWS >= 200
+    assert narrow[8] == pytest.approx(4.48, abs=0.01) and narrow[9] == pytest.approx(-11.08, abs=0.01)
 
 
 def test_flicker_runs_on_across_the_records_and_their_gaps():
@@ -60,12 +62,50 @@ def test_a_refused_set_leaves_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "RANDOM_SEEDS", (11,))
 
     # +0.175 V recovers both sets of a silent ideal loop, +0.05 V leaves every element at zero
-    worst = bench.element_recovery(parameters, tmp_path / "between")
+    worst = bench.element_recovery(parameters, tmp_path / "between", 0.175)
     print(f"+0.175 V: worst miss {worst:.2e} %")
     assert worst is not None and worst < 0.005
-    monkeypatch.setattr(bench, "RECORD_INPUT_V", 0.05)
-    assert bench.element_recovery(parameters, tmp_path / "zero") is None
+    assert bench.element_recovery(parameters, tmp_path / "zero", 0.05) is None
     assert "refused for 2 of 2 sets" in capsys.readouterr().out
+
+
+def test_a_refused_device_fails_the_row_with_a_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "RECORD_CLOCKS", 2048)
+    monkeypatch.setattr(bench, "RECORD_GAP_CLOCKS", 100)
+    monkeypatch.setattr(bench, "RANDOM_SEEDS", (11,))
+    parameters = ideal_parameters(np.linspace(-0.002, 0.002, 8))
+
+    # a device that the search refused, one that the recovery refuses, and one recovered, in both orders
+    good = ("recovered", None, 0.175)
+    for cases in ([("searched", None, None), good], [good, ("refused", None, 0.05)]):
+        worst = bench.element_test(parameters, tmp_path / "devices", cases=cases)
+        print(f"{[case[0] for case in cases]}: error_pct {worst}")
+        assert worst == bench.REFUSED_PCT > 0.02
+    assert bench.element_test(parameters, tmp_path / "one", cases=[good]) < 0.005
+
+
+def test_level_search_counts_what_each_level_refuses(monkeypatch, capsys):
+    # draws whose +0.175 V check fails go on to -0.175 V, and a device that every level refuses is counted
+    parameters = ideal_parameters()
+    monkeypatch.setattr(bench, "SEARCH_DRAWS", 12)
+    chosen = bench.search_draws(parameters)
+    out = capsys.readouterr().out
+    print(out)
+    refused_first = int(out.split("+0.175 V: refused ")[1].split(",")[0])
+    later = sum(1 for result in chosen.values() if result is None or result[0] != 0.175)
+    assert refused_first == later
+    assert all(result is None or result[1] >= 0.4 for result in chosen.values())
+    assert chosen[11] is None or chosen[11][0] != 0.175
+
+
+def test_a_sample_searches_its_own_trip_points(monkeypatch):
+    parameters = ideal_parameters()
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    cases, refused = bench.device_cases(parameters)
+    print(cases, refused)
+    assert refused == 0 and len(cases) == 1
+    name, errors, level = cases[0]
+    assert errors is None and level == 0.175
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -75,13 +115,14 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
-                        ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2)):
+                        ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2), ("SEARCH_DRAWS", 6)):
         monkeypatch.setattr(bench, name, value)
     bench.main()
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
     print(f"figures: {figures}")
-    for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "sndr_unchopped_db", "sndr_3mv_db",
+    for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "element_test_refused", "sndr_unchopped_db",
+                 "sndr_3mv_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
                  *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
@@ -89,21 +130,30 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
         float(figures[name])
 
 
-def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monkeypatch, capsys):
-    from benches import modulator_dc
-    from model.modulator import simulate
-
-    # a transistor record stood in by the full model, with its own states before clock 24
-    full = test_model.Parameters.from_blocks(test_model.block_record(), 27.0, "tt")
+def stand_in_run(modulator_dc, step_gain=None, offset_v=1e-3):
+    """A transistor DC record stood in by the full model, each vector indexed by clock number."""
+    record = test_model.block_record()
+    record["ota1"]["loop_offset_v"] = offset_v
+    full = test_model.Parameters.from_blocks(record, 27.0, "tt")
+    if step_gain is not None:
+        full.chop_step_gain = step_gain
     run = simulate(full, np.full(modulator_dc.CLOCKS, modulator_dc.INPUT_V), noise=False)
-    codes = [0.0] + [float(code) for code in run.codes[:modulator_dc.CLOCKS - 1]]
+
+    def by_clock(values):
+        return np.concatenate([[0.0], np.asarray(values, dtype=float)[:modulator_dc.CLOCKS - 1]])
+
+    # states 0.5 ns before phase 2 of clock 23 falls, ahead of the toggle before clock 24
     start = modulator_dc.SETTLE_CLOCKS - 2
     values = {name: "0" for name in modulator_dc.FIGURES}
     values |= {"start_i1_v": str(run.first[start]), "start_i2_v": str(run.second[start]), "mean_code": "10"}
+    return values, by_clock(run.codes), by_clock(run.sampled), by_clock(run.first)
 
-    # the bench asks for block runs without the noise estimate and runs the model silent
+
+def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offset_v=1e-3):
+    """Run the DC bench on a stand-in record and the block record's parameters. Returns its figures."""
     record = test_model.block_record()
     del record["noise"]
+    record["ota1"]["loop_offset_v"] = offset_v
     asked = {}
 
     def block_runs(folder, noise=True):
@@ -111,15 +161,89 @@ def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monk
         return test_model.Parameters.from_blocks(record, 27.0, "tt", noise)
 
     monkeypatch.setattr(modulator_dc.corner, "parameters", block_runs)
-    monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: (values, codes))
+    monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if sample:
+        monkeypatch.setenv("SIGNOFF_SEED", str(sample))
+    else:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     modulator_dc.main()
     out = capsys.readouterr().out
-    agreement = [line for line in out.splitlines() if line.startswith("agreement_mv = ")]
-    print(agreement)
     assert asked == {"noise": False}
-    assert len(agreement) == 1 and float(agreement[0].split(" = ")[1]) == 0.0
+    return out, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
+                 if " = " in line and line.split(" = ")[0].isidentifier()}
+
+
+def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monkeypatch, capsys):
+    from benches import modulator_dc
+
+    # the same loop from the same states agrees exactly, codes and I1 alike
+    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, stand_in_run(modulator_dc))
+    print(out.splitlines()[-3:])
+    assert figures["agreement_mv"] == 0.0
+    assert "step_error_uv" not in figures
+    assert "codes equal in 96 of 96 clocks" in out
+    assert "I1 at the end of phase 1 differs by 0.000 mV rms" in out
+
+
+def test_toggle_step_of_a_known_record():
+    from benches import modulator_dc
+
+    # I1 holds 10 mV through each phase 2 and steps by +-2 mV at each toggle
+    directions = modulator_dc.toggle_directions(24, 6)
+    integrated = np.full(6, 0.010)
+    sampled = integrated + 0.002 * directions
+    steps = modulator_dc.toggle_steps(sampled, integrated, 0.010)
+    print(f"directions {directions}, steps {steps}")
+    assert np.allclose(steps, 0.002 * directions)
+    assert modulator_dc.step_amplitude(steps, directions) == pytest.approx(0.002)
+    assert modulator_dc.step_amplitude(-steps, directions) == pytest.approx(-0.002)
+    assert modulator_dc.step_amplitude(2 * steps, directions) == pytest.approx(0.004)
+    assert list(directions) == [1, -1, 1, -1, 1, -1]
+
+    # clocks 1 to 3 run straight, so the first toggle comes before clock 4
+    assert list(modulator_dc.toggle_directions(1, 6)) == [0, 0, 0, 1, -1, 1]
+    with pytest.raises(ModelError):
+        modulator_dc.step_amplitude(steps[:3], directions)
+    with pytest.raises(ModelError):
+        modulator_dc.step_amplitude(steps[:4], np.zeros(4))
+
+
+def test_excursions_count_codes_two_or_more_from_the_level():
+    from benches import modulator_dc
+    assert modulator_dc.excursions([10, 11, 9, 12, 8, 13, 7, 10]) == 4
+    assert modulator_dc.excursions([10] * 8) == 0
+
+
+def step_bounds():
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "chop_step")
+    assert row["figure"] == "modulator_dc.step_ratio"
+    return row["min"], row["max"]
+
+
+@pytest.mark.parametrize("change, step_gain, offset_v", [
+    ("doubled", 2 * 1.0113, 1e-3), ("removed", 0.0, 1e-3), ("reversed", -1.0113, 1e-3),
+    ("doubled, offset reversed", 2 * 1.0113, -1e-3),
+])
+def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys, change, step_gain, offset_v):
+    from benches import modulator_dc
+
+    # a 1 mV offset, as at the first mismatch samples, with the stand-in's step changed
+    _, honest = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "honest",
+                         stand_in_run(modulator_dc, offset_v=offset_v), sample=1, offset_v=offset_v)
+    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "changed",
+                            stand_in_run(modulator_dc, step_gain, offset_v), sample=1, offset_v=offset_v)
+    low, high = step_bounds()
+    ratio = figures.get("step_ratio")
+    print(f"{change}: step_ratio {ratio} against {low} to {high}, honest {honest['step_ratio']:.6f}")
+    assert honest["step_ratio"] == pytest.approx(1.0, abs=1e-6)
+    if ratio is None:
+        # a transistor run without a step leaves the row with no figure, which fails it
+        assert change == "removed" and "has no ratio" in out
+    else:
+        assert not low <= ratio <= high
 
 
 # Independent ideal loop
@@ -313,3 +437,16 @@ def test_error_table_takes_each_part_from_its_own_figure(monkeypatch):
         print(f"{name} at 300 uV: {others}")
         assert figures[f"error_{part}_uv"] > 40
         assert all(abs(value) < 2 for key, value in others.items() if key != f"error_{part}_uv")
+
+
+def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
+    from benches import modulator_dc
+
+    # the model's offset removed and reversed against a stand-in with 1 mV
+    low, high = step_bounds()
+    for model_offset_v, expected in ((0.0, 0.0), (-1e-3, -1.0)):
+        _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / str(model_offset_v),
+                              stand_in_run(modulator_dc, offset_v=1e-3), sample=2, offset_v=model_offset_v)
+        print(f"model offset {model_offset_v * 1e3:+.1f} mV: step_ratio {figures['step_ratio']:.4f}")
+        assert figures["step_ratio"] == pytest.approx(expected, abs=1e-3)
+        assert not low <= figures["step_ratio"] <= high

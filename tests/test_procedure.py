@@ -337,3 +337,110 @@ def test_command_line(sets, tmp_path):
     assert result.returncode != 0
     assert "no record at position" in result.stderr
     assert not (tmp_path / "refused.txt").exists()
+
+
+# Level check on one short record
+
+SHORT_CLOCKS = procedure.SETTLING_CLOCKS + procedure.MINIMUM_WINDOW_CLOCKS
+
+
+def mixed_record(path, pattern, position=0, input_v=0.175):
+    """A short frozen-pointer record whose codes repeat pattern from the first clock on."""
+    codes = np.resize(np.array(pattern), SHORT_CLOCKS)
+    pointers = [0, 0] + [position] * (SHORT_CLOCKS - 2)
+    return procedure.write_record(path, input_v, codes, pointers, comment=f"codes {pattern} repeated")
+
+
+@pytest.mark.parametrize("pattern, position, expected", [
+    # usage w = (1, 1/2): the DFT magnitudes are |1 + e^(-j pi k/4)/2|, the least 1/2 at k = 4
+    ([9, 10], 0, 0.5),
+    ([10, 9], 5, 0.5),
+    # usage w = (-1, -1/2) on the negative side: the same magnitudes
+    ([6, 7], 2, 0.5),
+    # usage w = (1, 3/4): the least is 1/4
+    ([10, 10, 10, 9], 0, 0.25),
+    # usage w = (1, 1/4): the least is 3/4
+    ([9, 9, 9, 10], 3, 0.75),
+])
+def test_check_of_a_known_code_mix(tmp_path, pattern, position, expected):
+    record = procedure.read_record(mixed_record(tmp_path / "short.txt", pattern, position))
+    smallest = procedure.check(record)
+    print(f"codes {pattern} at position {position}: smallest singular value {smallest:.4f}, expected {expected}")
+    assert record.position == position
+    assert smallest == pytest.approx(expected, abs=2e-3)
+
+
+def test_check_gives_the_full_matrix_of_an_ideal_loop(sets, tmp_path):
+    # The eight 16384-clock records of a device against one short record at one position
+    full = recover(sets("random", RANDOM))
+    pointers = writer.pointer_sequence(SHORT_CLOCKS, 0)
+    codes = writer.simulate(0.175, RANDOM, pointers, OFFSET_V, seed=300)
+    short = procedure.read_record(writer.write_record(tmp_path / "short.txt", 0.175, codes, pointers))
+    smallest = procedure.check(short)
+    print(f"short record {smallest:.4f}, eight full records {full.singular_values.min():.4f}")
+    assert abs(smallest - full.singular_values.min()) < 0.06
+
+
+def test_search_takes_the_first_level_that_passes(tmp_path):
+    # +0.175 V gives the 1/4 mix and fails, -0.175 V the 1/2 mix and passes
+    patterns = {0.175: [10, 10, 10, 9], -0.175: [6, 7], 0.275: [9, 10]}
+    asked = []
+
+    def short_record(level):
+        asked.append(level)
+        return procedure.read_record(mixed_record(tmp_path / f"at{len(asked)}.txt", patterns[level], input_v=level))
+
+    level, tried = procedure.choose_level(short_record)
+    print(f"chose {level}, tried {tried}")
+    assert level == -0.175
+    assert asked == [0.175, -0.175]
+    assert [round(smallest, 3) for _, smallest in tried] == [0.25, 0.5]
+
+
+def test_search_refuses_a_device_that_no_level_passes(tmp_path):
+    def short_record(level):
+        return procedure.read_record(mixed_record(tmp_path / "always.txt", [10], input_v=level))
+
+    level, tried = procedure.choose_level(short_record)
+    print(f"every level tried: {tried}")
+    assert level is None
+    assert [value for value, _ in tried] == list(procedure.LEVELS_V)
+
+
+def test_levels_lie_between_quantizer_levels():
+    quantizer = [0.1 * (code - 7.5) for code in range(16)]
+    for level in procedure.LEVELS_V:
+        below = max(value for value in quantizer if value < level)
+        above = min(value for value in quantizer if value > level)
+        print(f"level {level:+.3f} V between {below:+.2f} and {above:+.2f} V")
+        assert min(level - below, above - level) == pytest.approx(0.025)
+
+
+def test_check_command_passes_and_fails_a_level(tmp_path, capsys):
+    passing = mixed_record(tmp_path / "passing.txt", [9, 10])
+    failing = mixed_record(tmp_path / "failing.txt", [10, 10, 10, 9])
+    assert procedure.main(["--check", str(passing)]) == 0
+    assert "passes at 0.4" in capsys.readouterr().out
+    assert procedure.main(["--check", str(failing)]) == procedure.LEVEL_FAILED
+    out = capsys.readouterr().out
+    print(out)
+    assert "fails at 0.4" in out and "next level" in out
+
+
+@pytest.mark.parametrize("damage", ["garbled", "truncated", "moving ptr", "two records"])
+def test_check_command_refuses_a_bad_record(tmp_path, capsys, damage):
+    path = mixed_record(tmp_path / "short.txt", [9, 10])
+    lines = path.read_text().splitlines()
+    arguments = ["--check", str(path)]
+    if damage == "garbled":
+        lines[500] = "437 9 x"
+    elif damage == "truncated":
+        lines = lines[:-10]
+    elif damage == "moving ptr":
+        lines[800] = lines[800].rsplit(" ", 1)[0] + " 1"
+    else:
+        arguments.append(str(mixed_record(tmp_path / "other.txt", [9, 10])))
+    path.write_text("\n".join(lines) + "\n")
+    status, message = refusal(arguments, capsys)
+    assert status == 1
+    assert message.startswith("procedure: refused:")

@@ -63,10 +63,14 @@ xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n bin0 bin1 bin2 bin3
 .option reltol=1e-3
 
 .control
-save v(i1p) v(i1n) v(i2p) v(i2n)
+save v(i1p) v(i1n) v(i2p) v(i2n) v(xint1.ainp) v(xint1.ainn)
 tran 0.1n $&stop_time 0 5n uic
 let i1 = v(i1p) - v(i1n)
 let i2 = v(i2p) - v(i2n)
 wrdata integrators.txt i1 i2
+
+* OTA1's input between its choppers, for the offset that the switched loop holds
+let ain = v(xint1.ainp) - v(xint1.ainn)
+wrdata ota1_input.txt ain
 rusage time
 .endc

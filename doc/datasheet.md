@@ -115,13 +115,17 @@ Sources: *schematic* is a transistor-level simulation of the schematic netlists,
 
 ## Measuring the elements
 
-A tester measures the eight DAC1 elements at +0.175 V DC with chop_en high and the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset.
+A tester measures the eight DAC1 elements at one DC level with chop_en high and the pointer frozen at each position in turn, and `model/procedure.py` recovers each element's error relative to their mean together with the modulator offset. The level is chosen on each device first, because the comparators' own trip-point errors set the code mix of a record, and a device whose comparators meet their row can leave one code bin so narrow that the eight records at +0.175 V do not determine the elements.
 
-1. Apply +0.175 V differential DC around 0.6 V. It lies between the code 9 and code 10 levels, so the input sets the mix of the two codes. On a quantizer level (+0.15 V) the loop's limit cycles set it instead, and the recovery depends on the device's offset and noise.
-2. Hold freeze high and ptr_set at the first position, then release rst_n (or change ptr_set while frozen and wait two clocks).
-3. Record code[3:0] and ptr[2:0] of 16384 clocks after the release, clock 1 first, in the record format below.
-4. Repeat for the other seven positions.
-5. Run `python3 -m model.procedure RECORD ... --output results.md` on the eight records, in any order.
+At one level every frozen position sees the same code mix, rotated, so the usage matrix of the eight records is circulant and its singular values are the magnitudes of the DFT of one record's element usage. One short record therefore tells whether a level will serve.
+
+1. Hold freeze high with ptr_set at 0 and release rst_n. Apply +0.175 V differential DC around 0.6 V and record code[3:0] and ptr[2:0] of 1088 clocks after the release.
+2. Run `python3 -m model.procedure --check RECORD`. It prints the smallest singular value and exits 0 when it is at least 0.4, and 3 when it is not. A bad record exits 1.
+3. If the check fails, take the next level of the sequence +0.175, -0.175, +0.275, -0.275, +0.375 and -0.375 V and repeat from step 1. Every level lies halfway between two quantizer levels, so the input sets the mix of the two codes. On a quantizer level the loop's limit cycles set it instead, and the recovery depends on the device's offset and noise. A device that no level passes is refused.
+4. At the chosen level, hold freeze high and ptr_set at the first position, then release rst_n (or change ptr_set while frozen and wait two clocks).
+5. Record code[3:0] and ptr[2:0] of 16384 clocks after the release, clock 1 first, in the record format below.
+6. Repeat steps 4 and 5 for the other seven positions.
+7. Run `python3 -m model.procedure RECORD ... --output results.md` on the eight records, in any order.
 
 ### Record format
 
@@ -150,7 +154,7 @@ The line `clock code ptr` ends the header. Every line after it holds three integ
 
 Clocks 1 to 64 are settling clocks. They cover the release sequence and the start of the loop. If you hold freeze through reset, the pointer settles at clock 3, and a freeze or ptr_set change that clock 63 or an earlier clock samples still leaves every clock from 65 on at one position. The ptr output must be the same from clock 65 to the end of the record, and that value is the record's position. A record needs at least 1088 clocks.
 
-The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
+The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The check mode reads the same format and refuses a bad record in the same way. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
 The procedure weights each record's settled clocks evenly, with raised-cosine ends of one eighth of the record each, so that the ends of the loop's shaped quantization error cancel and the white noise averages almost as in a plain mean. On records of an ideal loop (`tests/record_writer.py`: ideal integrators and trip points, 0.215 mV of white input noise a clock), the procedure recovers every injected set within 0.0054 % of a unit element, and within 2.3e-6 % with the noise off, and the smallest singular value at +0.175 V is 0.49 to 0.50 (about 0.003 at +0.05 V), from `python3 -m pytest -s tests/test_procedure.py` on a025cbb. These are ideal-loop figures of the procedure's arithmetic. The recovery that you can expect of the circuit is the element recovery row above, whose model records carry the measured white and 1/f noise of the first integrator.
 

@@ -127,7 +127,7 @@ With the OTA's flicker noise drawn as 1/f noise, continuous over the eight recor
 
 ## Flash trip sweep over its CPU budget
 
-The flash trip block run swept I2 across every threshold in 5 mV steps, one step a clock, 109 clocks at trtol 1, and took 12 to 16 CPU minutes a corner. It now brackets each trip point in rounds of short transients, each aimed by the rounds before. Two warm-up clocks a round were too few, because the CMFB of the second integrator halves its error each clock from start-up (0.50 V at clock 2, 0.597 V by clock 9), which moved the first decisions by more than 25 mV, so every round waits eight clocks and checks that the common mode has settled. Setting I2 and the CMFB nodes by `.ic` to shorten the warm-up discharged the sense capacitors and left the common mode at 0.29 V, and was not kept. A jump of I2 from zero to a round's first level moved that trip point 3.6 mV, so the warm-up ramps I2. At ss_cold the first search did not converge in six rounds, because the bench's own step offset differs from the loop fit by 0.6 to 1.5 mV a clock, and the trip points sit up to 25 mV inside their thresholds. Later rounds now correct the step and level errors of the one before and aim along a gain-and-offset line through every bracket. At tt the new search takes two rounds and about 3.5 CPU minutes, and its fifteen trip points agree with the old sweep within 3.7 mV. With the flash on I2 in the loop-filter run the block runs of one corner still come to about 6.5 CPU minutes at tt and about 9 at ss_cold, against 5 planned.
+The flash trip block run swept I2 across every threshold in 5 mV steps, one step a clock, 109 clocks at trtol 1, and took 12 to 16 CPU minutes a corner. It now brackets each trip point in rounds of short transients, each aimed by the rounds before. Two warm-up clocks a round were too few, because the CMFB of the second integrator takes its error down slowly from start-up (0.50 V at clock 2, 0.597 V by clock 9, about 0.7 of the error a clock), which moved the first decisions by more than 25 mV, so every round waits eight clocks and checks that the common mode has settled. Setting I2 and the CMFB nodes by `.ic` to shorten the warm-up discharged the sense capacitors and left the common mode at 0.29 V, and was not kept. A jump of I2 from zero to a round's first level moved that trip point 3.6 mV, so the warm-up ramps I2. At ss_cold the first search did not converge in six rounds, because the bench's own step offset differs from the loop fit by 0.6 to 1.5 mV a clock, and the trip points sit up to 25 mV inside their thresholds. Later rounds now correct the step and level errors of the one before and aim along a gain-and-offset line through every bracket. At tt the new search takes two rounds and about 3.5 CPU minutes, and its fifteen trip points agree with the old sweep within 3.7 mV. With the flash on I2 in the loop-filter run the block runs of one corner still come to about 6.5 CPU minutes at tt and about 9 at ss_cold, against 5 planned.
 
 ## Flash trip rounds stopped on a time step
 
@@ -277,3 +277,23 @@ In the clean-clone run of 7af6513 the trip search stopped on "timestep too small
 ## Sign-off run over its CPU cap again
 
 The clean-clone run of b52595a took 440 CPU minutes against the 400-minute cap, where the run of 9995a48 took 349. The flash trip search at 0.5 mV took 97 minutes against 47, and the loop-filter runs with their level clocks 40 against 25. The unchanged startup and int1_settle decks took 19.3 and 15.0 minutes against 15.8 and 14.0, so part of the rise is the machine, though its speed reference deck read 23.8 s against 28.6 s. The cap stays on the pending list, with fewer devices in the whole-circuit transient and fewer clocks in the trip search as the next savings.
+
+## Element test refused at every level
+
+The element test now chooses its level on each device from one short record at a frozen position (the check mode of the procedure), stepping through +0.175, -0.175, +0.275, -0.275, +0.375 and -0.375 V until the smallest singular value of the circulant usage matrix reaches 0.4. Over 200 fixed-seed trip-point draws at the comparator row's 6 mV bound on the tt block record of a model bench run (`signoff sim signoff/modulator.toml model --corner tt --samples 0` on the working tree of 8ecc9a6), the search accepted 197 draws and refused 3 (draws 70, 158 and 188) at every level, against the none of 200 that the element_test_refused row allows. Three attempts, all on that block record:
+
+- Short records of 1088 clocks: 56 draws refused at +0.175 V, 3 at every level.
+- Short records of 4160 clocks, to see whether the check's own noise refuses them: the same 3 at every level, so the refused draws are ill-conditioned at every level and not misread.
+- The same search with the draws at 3 mV and at 4.5 mV, the comparator's next bound and a step towards it: 1 draw (158) and 2 draws (158, 188) refused at every level.
+
+The refusals come from the comparators' trip-point errors, which leave one code bin narrow at every level of the sequence, and the model's loop refuses more dies at +0.175 V (56 of 200 at 6 mV, 41 at 3 mV) than the ideal-loop studies of the plan (20 % and 3.9 %). The row stays on the pending list until the comparator's redesign. The recovery of every accepted die that error_pct takes (the SNDR row's four draws and the worst-conditioned accepted draw, 90 at +0.175 V with 0.401) stayed within 0.0074 % in the same run.
+
+## OTA1's offset in the loop differs from its static offset
+
+The DC bench now compares the model with the transistors clock by clock at the mismatch samples, and the I1 step across each chopper toggle came out -2622 uV at tt sample 1 and -694 uV at sample 2 in the transistors (straight to crossed), where the model gave +1610 and +1906 uV from OTA1's offset of the OTA transfer block run (+0.796 and +0.942 mV). The step alternated cleanly (65 uV rms scatter a toggle), so the model's step was wrong in sign and size. A scratch integrator at sample 1 with codes 7 and 8 alternating showed OTA1's input between the choppers at -1.303 mV at the end of every phase, straight and crossed alike, and the virtual grounds flipping between +1.30 and -1.31 mV, so the step follows an offset of -1.30 mV. Held in phase 1 with the clocks stopped, the input stayed at -1.303 mV for 6 us, so the offset is static and not a product of the switching.
+
+The cause is in the kit's mismatch sections, which draw each device's parameters from one seeded stream in the order in which the netlist instantiates devices. A deck with one more transistor or resistor before two matched transistors gave them other draws (the second one's draw moved to the first). The OTA transfer deck instantiates OTA1 after the bias cell and its chopper only, where the whole circuit and the loop filter run instantiate it after the clocks, the bias cell, the ladder, dac1_drive and DAC1, so at a mismatch sample the transfer run measures another OTA1 than the circuit's. The loop filter run holds the same devices before both integrators as the whole circuit, and OTA1's input at the end of phase 1 in its quiet clocks read -1.301 and -0.351 mV at samples 1 and 2, which give the whole circuit's steps within 9 and 16 uV. The model now takes OTA1's offset from there, and the DC bench's step comparison at every sample holds the model's step to 0.8 to 1.25 times the transistors' (chop_step). The flash trip run, the DAC1 element run and the OTA transfer run keep their own draws, so at a sample the model's trip points, element capacitances and OTA gain table belong to other draws of the kit's mismatch than the whole circuit's. Each is still a fair draw for the model's own figures, but the DC bench's code-by-code comparison at a sample compares two different flashes.
+
+## Transistors leave the level more often than the model at a sample
+
+At tt sample 1 the DC record spent 22 of 96 clocks two or more codes from code 10, in pairs of code 8 and code 12, where the model from the same states spent 1 with OTA1's transfer offset and 2 with the loop's own offset, whose I1 step then matched the transistors' within 0.03 %. The chopper's step is therefore not the cause. The model's trip points at a sample come from the flash trip run, whose comparators are other draws of the kit's mismatch than the whole circuit's (see above). A scratch copy of the sample 1 DC deck that also read I2 1 ns before every rise bracketed the circuit's own comparators 8 and 9 from its decisions at +37.4 to +37.6 mV and +42.6 to +43.6 mV, where the trip search of the same sample measured +29.8 and +53.0 mV, so the circuit's code 9 bin is about 5.6 mV wide against 23.2 mV in the model, and 36 of the 96 codes differ from what the trip search's flash gives on the circuit's own I2. A code 9 bin that narrow gives the pairs of code 8 and code 12. The DC bench prints both counts at every corner and sample. Until the block runs draw the whole circuit's own devices, the comparison at a sample says nothing about the model's in-band figures, which rest on the model's own trip points and are fair for a die with those trip points.
