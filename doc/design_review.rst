@@ -331,7 +331,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The transistors leave the level far more often than the model when the chopper runs.
      - moderate
      - The disturbance is found and drawn in the model, or shown to leave the in-band figures unchanged.
-     - ``modulator_dc`` prints both counts at every corner and sample. With the loop's own offset the model's step matches the transistors', and the excursions at sample 1 remain (22 against 2). The cause found: the flash trip run's comparators are other draws of the kit's mismatch than the circuit's, so the model at a sample has another flash. Giving the block runs the circuit's own draws is on the pending list.
+     - ``modulator_dc`` prints both counts at every corner and sample. With the loop's own offset the model's step matches the transistors', and the excursions at sample 1 remain (22 against 2). The cause found at the samples: the flash trip run's comparators are other draws of the kit's mismatch than the circuit's, so the model at a sample has another flash (at sample 1 the circuit's code 9 bin is about 5.6 mV wide against 23.2 mV in the trip search). Giving the block runs the circuit's own draws, and the excursions at ss_cold and ff_cold (6 and 10 against 4 and 0), are on the pending list.
    * - R45, R46
      - Two levels keep the dependence on one bin, and a level chosen from a short record needs a rule that the row can see.
      - serious

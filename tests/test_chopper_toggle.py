@@ -6,7 +6,6 @@ known.
 """
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,9 +25,6 @@ PLANNED = [0, 0, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0]
 STRAIGHT = 0
 CROSSED = 1
 NEITHER = 2
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def staircase(values, shift):
     """PWL that holds values[n] from shift after rise n, for clocks 0 to 12."""

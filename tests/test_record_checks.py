@@ -8,7 +8,6 @@ each count has a known answer.
 """
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -36,9 +35,6 @@ POINTERS = [0, 0, 0] + [(clock - 2) % 8 for clock in range(3, CLOCKS)]
 CHOPS = [0, 0, 0] + [(clock - 2) % 2 for clock in range(3, CLOCKS)]
 STRAIGHT = (1, 0)
 CROSSED = (0, 1)
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def controls(code, pointer):
     """Element control words p, n and z, element e in bit e."""

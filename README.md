@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit b52595a, which runs `signoff run` on both configurations. Both configurations ended SIGNOFF PASS: every spec item of the modulator passed, and its faults group caught all four planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 92233d3, which runs `signoff run` on both configurations. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 35 of its 36 spec items passed, the element_test_refused row (3 to 6 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -29,7 +29,8 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1_settle (ns to 0.1 %, extracted, chopper driven as the logic drives it) | at most 50 | 26.2 | 30.8 | 25.5 | 21.5 |
+| int1_settle (ns to 0.1 %, extracted, chopper driven as the logic drives it, step at clock 32) | at most 50 | 25.8 | 30.1 | 31.0 | 21.3 |
+| I1 common mode at the step (mV, reported) | | 610.2 | 609.9 | 605.5 | 613.8 |
 | dac1_area (um2, drawn) | reported | 7445 (99.35 x 74.94 um) | | | |
 
 ### Whole circuit (transistors with the extracted DAC1, chop_en high)
@@ -40,25 +41,41 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.3 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 0 | 1.04 | 0 |
-| pointer_dc, code_dc, elements_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
-| pointer_sine, elements_sine | 0 | 0 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
+| pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
+| pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
+| clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 4 | 10, 0 |
 
-The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" 18 ns into the supply ramp and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock.
+At the four mismatch samples at tt the DC bench runs its own block runs and the model as well, from the transistor run's states at the end of phase 2 of clock 23, and compares the chopper's I1 step across each toggle.
+
+| Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|
+| OTA1's offset in the loop filter block run (mV) | | -1.301 | -0.351 | -0.649 | +1.138 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622, -2631 | -694, -710 | -1281, -1311 | +2320, +2301 |
+| chop_step (model step over the transistors') | 0.8 to 1.25 | 1.003 | 1.022 | 1.024 | 0.992 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 22, 1 | 0, 0 | 24, 0 | 0, 4 |
+| mean code agreement (mV, reported) | | 1.04 | 0 | 0 | 0 |
+
+The step follows OTA1's offset as the loop filter run holds it within 2.4 %. The static offset of the OTA transfer run (+0.80 and +0.94 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so the code comparison at a sample compares two different flashes: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. The excursions at ss_cold and ff_cold, where there is no mismatch, are not explained yet. The pending list keeps both.
+
+The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
 ### Blocks (schematic)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | ota1_gain (dB, chopper held straight) | at least 55 | 77.1 | 72.2 | 76.2 | 80.1 |
-| ota1_pm (deg) | at least 60 | 82.1 | 82.1 | 68.7 | 81.6 |
-| ota1_cm_pm (deg) | at least 60 | 97.0 | 97.1 | 93.8 | 97.3 |
+| ota1_pm (deg, with the integrator's quad-side wire loads) | at least 60 | 82.0 | 82.0 | 68.0 | 81.6 |
+| ota1_cm_pm (deg) | at least 60 | 96.9 | 97.0 | 93.6 | 97.3 |
+| ota1 common-mode crossover (MHz, the lower network, reported) | | 3.30 | 2.56 | 4.25 | 3.95 |
 | ota1_swing_gain (dB, worse -3 dBFS swing end) | at least 55 | 76.8 | 70.5 | 75.4 | 80.0 |
 | ota2_gain (dB) | at least 55 | 71.7 | 66.6 | 71.6 | 74.9 |
 | ota2_pm (deg) | at least 60 | 76.9 | 75.4 | 76.3 | 77.4 |
 | ota2_cm_pm (deg) | at least 60 | 91.2 | 90.7 | 91.1 | 90.0 |
+| ota2 common-mode crossover (MHz, the lower network, reported) | | 27.3 | 22.2 | 39.6 | 32.0 |
 | startup (mV, worst common-mode error in clock 40, chopper toggling) | at most 25 | 15.3 | 15.4 | 15.2 | 20.2 |
+| chopper_toggle (clocks whose quads do not pass in the state of chop of the clock before) | 0 | 0 | 0 | 0 | 0 |
 | ota1_offset (mV, sigma of 20 samples at tt, chopper held straight) | at most 1.5 | 0.59 |  |  |  |
 | comparator_offset (mV, trip-point sigma of 20 samples at tt) | at most 6 | 4.82 |  |  |  |
 | dac2_weights (%, worst bit against its binary weight) | at most 0.2 | 0.0009 | 0.0008 | 0.0007 | 0.0004 |
@@ -75,19 +92,22 @@ These noise figures sense the charge that the units carry away, where the earlie
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.5 | 73.5 | 77.1 | 75.3 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.5 | 73.5 | 77.1 | 75.3 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.4 | 73.4 | 76.9 | 75.3 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.4 | 76.9 | 75.3 |
 | SNDR with the chopper off (dB, reported) |  | 74.5 | 73.0 | 76.7 | 75.1 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.8 | 75.9 | 78.3 | 77.2 |
-| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.7 | 12.0 | 10.5 | 11.3 |
-| lowest frozen position (dB, reported) |  | 6.7 | 7.1 | 5.2 | 6.3 |
-| highest frozen position (dB, reported) |  | 14.4 | 14.7 | 13.4 | 14.1 |
-| calibration (%, worst recovered element error of eight sets at +0.175 V, chopper on) | at most 0.02 | 0.0039 | 0.0040 | 0.0036 | 0.0039 |
-| element recovery with the chopper off (%, reported) |  | 0.0270 | 0.0294 | 0.0250 | 0.0238 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -0.8 | 1.2 | -32.4 | -11.5 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.2 | 78.3 | 80.6 | 79.8 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.9 | 75.8 | 78.4 | 77.3 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.5 | 11.8 | 10.5 | 11.6 |
+| lowest frozen position (dB, reported) |  | 6.6 | 6.9 | 5.2 | 6.8 |
+| highest frozen position (dB, reported) |  | 14.3 | 14.6 | 13.4 | 14.5 |
+| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 3 | 3 | 6 | 5 |
+| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0069 | 0.0100 | 0.0054 | 0.0071 |
+| element recovery with the chopper off (%, the first draw, reported) |  | 0.0269 | 0.0299 | 0.0253 | 0.0234 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -1.4 | 0.8 | -32.6 | -11.6 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.1 | 78.2 | 80.4 | 79.6 |
 
-The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.011 at tt), the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the eight corners and samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %), sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 32 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.3 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the eight corners and samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %) and sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 33 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.2 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+
+The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 57 draws (96 at ss_cold), and the draws that every level refused were 70, 158 and 188 (also at ss_hot), at ss_cold 70, 89, 121, 140, 158 and 172, and at ff_cold 70, 89, 121, 158 and 188. The worst-conditioned accepted draws had a smallest singular value of 0.402 to 0.404 at their chosen levels and recovered within 0.010 %.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner), element mismatch is its run's own element error, and every other part is its run less the ideal loop, each first taken less the ideal loop's response to the run's own quantisation error; a part below its reference prints as a negative root. ss_hot is the worst corner.
 
@@ -95,29 +115,30 @@ The error table gives the in-band power of each part of the error at -3 dBFS (th
 |---|---|---|---|---|
 | kT/C | 32.4 | 36.3 | 27.4 | 30.8 |
 | OTA1 white, with its chopper switches | 17.1 | 18.2 | 12.1 | 15.8 |
-| OTA1 offset and flicker, chopped | 1.7 | 1.2 | 1.4 | 0.6 |
-| quantisation with the row's trip points | 64.3 | 70.4 | 44.3 | 57.7 |
+| OTA1 offset and flicker, chopped | 1.6 | 1.6 | 0.3 | 0.8 |
+| quantisation with the row's trip points | 64.3 | 70.4 | 44.3 | 58.2 |
 | element mismatch with rotation | 3.7 | 3.3 | 3.2 | 4.0 |
 | difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 5.4 |
 | OTA gain across the swing and settling | 0.5 | 1.9 | 1.1 | 0.4 |
-| I1 step at the chopper toggles | -0.4 | 1.3 | 0.7 | 0.4 |
+| I1 step at the chopper toggles | -0.4 | -1.6 | 0.7 | 0.2 |
 | DAC2 weights | 0.5 | 8.9 | 6.8 | -0.2 |
-| root sum of the parts | 74.1 | 81.8 | 54.1 | 67.6 |
-| full model | 74.4 | 83.5 | 54.7 | 66.6 |
+| root sum of the parts | 74.1 | 81.8 | 54.1 | 68.1 |
+| full model | 75.2 | 82.4 | 54.9 | 68.2 |
 | ideal loop alone | 21.3 | 23.8 | 18.9 | 21.3 |
 
 Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next; the OTA's white part is about half of kT/C on the corrected referral. DAC2's part (8.9 uV at ss_hot) is the largest of the small ones there.
 
-At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. At sample 4 the test procedure refuses the injected sets at +0.175 V, since the sample's trip points leave the usage matrix with a smallest singular value below 0.3; the element test that chooses its level on each die is the next step.
+At the four mismatch samples at tt the model bench's block runs measure each sample's own element capacitances, trip points and offsets, and no trip-point draws are added. These are draws of the kit's mismatch of each block run's own (see the failure notes), and OTA1's offset is that of the loop filter run, which is the whole circuit's own. The element test's level search accepted +0.175 V at samples 1 and 2 and -0.275 V at samples 3 and 4 (smallest singular values 0.517 and 0.434 there), where sample 4 had been refused at +0.175 V alone.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 76.7 | 77.4 | 75.0 | 77.7 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 76.9 | 77.2 | 74.9 | 78.1 |
 | SNDR with the chopper off (dB, reported) |  | 76.5 | 76.8 | 74.6 | 77.3 |
-| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 | 12.1 | 15.2 | 15.2 |
-| element recovery (%, reported) |  | 0.00424 | 0.00375 | 0.00481 | refused |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.1 | 77.5 | 75.3 | 77.8 |
-| error table: quantisation, OTA gain and settling, element mismatch (uV, model) | | 29.9, 20.6, 7.9 | 30.1, 24.6, 10.4 | 59.5, 0.7, 7.6 | 34.2, 24.2, 6.6 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.9 (2.8 to 20.0) | 12.2 (4.9 to 17.6) | 15.2 (11.6 to 18.9) | 14.9 (8.6 to 19.2) |
+| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0043 | 0.0038 | 0.0045 | 0.0053 |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.0 | 77.1 | 75.2 | 77.8 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -27.4 | -11.9 | -15.0 | 0.4 |
+| error table: quantisation, OTA gain and settling, element mismatch (uV, model) | | 29.9, 20.7, 7.9 | 30.1, 24.6, 10.4 | 59.5, 0.7, 7.6 | 34.2, 24.2, 6.6 |
 
 ### Allocation logic
 
@@ -267,7 +288,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of b52595a the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of b52595a and 92233d3 the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights plus a part that does not grow with the elements, and the two groups give both. Its uncertainty is numerical (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs), and the model takes the difference only where it exceeds three uncertainties, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -330,21 +351,22 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 440 CPU minutes and about 68 minutes of wall time (4072 s for the whole `.ci/run`) in the clean-clone run of b52595a on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 23.8 s of CPU before the tests, against 28.6 s in the run of 9995a48 (349 minutes), while the unchanged startup and int1_settle decks took 19.3 and 15.0 minutes against 15.8 and 14.0, so the machine was slower than the deck shows. The table gives the CPU minutes of each bench, sampled every second from the processes of that run, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 443 minutes for the whole `.ci/run`.
+The sign-off run of both configurations took 475 CPU minutes (471 user and 4 system minutes of the whole `.ci/run`) and 78.4 minutes of wall time in the clean-clone run of 92233d3 on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 23.5 s of CPU before the tests, against 23.8 s in the run of b52595a (440 minutes). The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 477 minutes over the sampled span.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with its block runs at a corner, transistors alone at a sample | 29.5 | 29.2 (a second run with a short first step) | 33.1 | 31.9 | 23.3, 22.4, 22.5, 22.2 | 214.3 |
-| modulator_sine, transistors and its block runs | 34.2 | | | | | 34.2 |
-| model, block runs and model | 11.8 | 13.3 | 15.3 | 12.1 | 16.3, 16.0, 16.1, 14.6 | 115.5 |
-| startup | 4.9 | 4.6 | 4.6 | 5.3 | | 19.3 |
-| int1_settle (dac1 configuration) | | | | | | 15.0 |
-| ota1_loop | 1.5 | 1.4 | 2.7 | 2.1 | | 7.7 |
-| ota2_loop | 2.4 | 1.3 | 2.3 | 2.4 | | 8.4 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, two logic faults, DAC1 half unit) | | | | | | 7.4 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise | | | | | | 9.5 |
-| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 8.8 |
+| modulator_dc, transistors with their block runs | 27.7 | 25.5 (a second run with a short first step) | 29.6 | 30.1 | 33.0, 30.8, 31.9, 30.5 | 239.2 |
+| modulator_sine, transistors and its block runs | 31.2 | | | | | 31.2 |
+| model, block runs and model | 12.7 | 14.1 | 15.5 | 12.4 | 14.6, 14.3, 14.7, 13.3 | 111.7 |
+| startup | 5.0 | 4.6 | 4.7 | 5.4 | | 19.7 |
+| int1_settle (dac1 configuration, step at clock 32) | 7.7 | 7.0 | 7.9 | 8.4 | | 31.0 |
+| ota1_loop | 1.4 | 1.4 | 2.5 | 2.1 | | 7.4 |
+| ota2_loop | 2.3 | 1.3 | 2.2 | 2.5 | | 8.3 |
+| chopper_toggle | 0.2 | 0.2 | 0.2 | 0.2 | | 0.8 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 8.8 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference | | | | | | 8.4 |
+| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 8.3 |
 
-Of the block runs, the flash trip search took 97.1 minutes in its 13 runs (67.0 in the model bench, 24.8 in the DC bench, 5.3 in the sine bench), against 46.9 in the run of 9995a48, because a bracket of 0.5 mV takes 61 to 98 clocks at a corner and 99 to 115 at a sample, eight of them warm-up, against 41 to 56. The loop-filter runs took 40.0 minutes against 24.9, with their ten level clocks, the OTA transfer runs 9.1 and int1_noise's eight runs 4.9. The model bench's error table and its eight frozen suppression runs add about half a minute of Python a corner, while keeping each integrator's linear settling and the pointer sequence of a record length roughly halved the time of each model record. The block runs of one corner come to about 11 to 15 CPU minutes with the finer search, against the 5 minutes that they are to take.
+Against the run of b52595a the DC bench took 24.9 minutes more, since it now runs its block runs and the model at the four samples as well, and int1_settle 16.0 more, since it steps at clock 32 after OTA1's common mode has settled, where it stepped at clock 8. The DC and sine benches bracket the trip points to 2 mV, which took their searches to 32 to 45 test clocks at the corners and 54 to 71 at the samples, against 54 at tt and 107 at samples 1 and 2 with 0.5 mV brackets in a `signoff sim` of the DC bench on the working tree of 8ecc9a6, and the model bench's searches at 0.5 mV took 53 to 90 clocks at the corners and 91 to 107 at the samples. The model bench's level search over 200 draws adds about 6 s of Python a corner, and its recovery on five devices about a minute.
 
-The whole-circuit transients take about 200 of the 440 minutes. They run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped in the supply ramp and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no trip run stopped in this run. The next savings are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic) and fewer clocks in the trip search, whose trip points carry about 0.5 mV rms of step-control error beside their 0.5 mV brackets.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no block run stopped in this run. The next savings are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic), and block runs that share the whole circuit's instance order, so that the DC bench's block runs at a sample measure the circuit's own devices.

@@ -73,7 +73,7 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit b52595a (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit 92233d3 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -81,35 +81,38 @@ The figures come from the clean-clone `.ci/run` of commit b52595a (`signoff run`
 | DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
 | Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
 | Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 73.5 | 74.5 | 77.1 | at least 70 | model with the noise estimate |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 73.4 | 74.4 | 76.9 | at least 70 | model with the noise estimate |
 | SNDR, chopper off (dB) | the same with chop_en low | 73.0 | 74.5 | 76.7 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.9 | 76.8 | 78.3 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points | 75.0 |  | 77.7 | model with the noise estimate |
-| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
-| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.5 | 11.7 | 12.0 | at least 20 (stretch) | model, extracted elements |
+| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.8 | 76.9 | 78.4 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points | 74.9 |  | 78.1 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.4 dB, 0.642 mW) | | 156.3 | | reported | model and extracted |
+| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.5 | 11.5 | 11.8 | at least 20 (stretch) | model, extracted elements |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
-| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.3 | 51.3 | 51.3 | at least 34 | model and extracted |
+| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.024 | 0.8 to 1.25 | model and extracted |
+| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
 | Chopper switch noise (uV) | in band, input-referred, part of the white noise above | 6.3 | 6.9 | 8.4 | reported | estimate from .noise |
 | OTA1 flicker noise (uV) | K/f from 1 Hz to 125 kHz, input-referred, without chopping; chopping moves it to 4 MHz | 20.1 | 23.9 | 28.7 | reported | estimate from .noise |
 | OTA1 offset sigma (mV) | 20 mismatch samples at tt, chopper held straight | | 0.59 | | at most 1.5 | schematic |
-| First integrator settling (ns) | full-scale step to 0.1 %, chopper toggling | 21.5 | 26.2 | 30.8 | at most 50 | extracted |
+| First integrator settling (ns) | full-scale step to 0.1 % at clock 32, chopper toggling | 21.3 | 25.8 | 31.0 | at most 50 | extracted |
 | OTA1 DC gain (dB) | in its integrator network, chopper held straight | 72.2 | 77.1 | 80.1 | at least 55 | schematic |
 | OTA1 gain at the -3 dBFS swing ends (dB) | outputs held at 0.475 and 0.725 V | 70.5 | 76.8 | 80.0 | at least 55 | schematic |
-| OTA1 phase margin (deg) | worse of the two phase networks | 68.7 | 82.1 | 82.1 | at least 60 | schematic |
+| OTA1 phase margin (deg) | worse of the two phase networks, quad-side wire loads | 68.0 | 82.0 | 82.0 | at least 60 | schematic |
 | OTA2 DC gain (dB) | in its integrator network | 66.6 | 71.7 | 74.9 | at least 55 | schematic |
 | OTA2 phase margin (deg) | worse of the two phase networks | 75.4 | 76.9 | 77.4 | at least 60 | schematic |
 | Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| Element recovery (%) | 16384-clock records at +0.175 V, worst of eight injected sets, 1/f noise | 0.0036 | 0.0039 | 0.0040 | at most 0.02 | model |
-| Element recovery, chopper off (%) | the same with chop_en low | 0.0238 | 0.0270 | 0.0294 | reported | model |
+| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0054 | 0.0069 | 0.0100 | at most 0.02 | model |
+| Element recovery with mismatch (%) | the same on the four mismatch samples at tt | 0.0038 | | 0.0053 | at most 0.02 | model |
+| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 3 | 6 | none | model |
+| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0234 | 0.0269 | 0.0299 | reported | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the OTA transfer run. The chopper takes the element recovery from 0.024 to 0.029 % down to 0.0036 to 0.0040 %, since OTA1's 1/f noise no longer moves the record means, and it adds up to 0.5 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows. At sample 4 the procedure refuses the element records. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows. The element test refuses 3 to 6 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -168,7 +171,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of b52595a). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of 92233d3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

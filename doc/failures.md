@@ -297,3 +297,15 @@ The cause is in the kit's mismatch sections, which draw each device's parameters
 ## Transistors leave the level more often than the model at a sample
 
 At tt sample 1 the DC record spent 22 of 96 clocks two or more codes from code 10, in pairs of code 8 and code 12, where the model from the same states spent 1 with OTA1's transfer offset and 2 with the loop's own offset, whose I1 step then matched the transistors' within 0.03 %. The chopper's step is therefore not the cause. The model's trip points at a sample come from the flash trip run, whose comparators are other draws of the kit's mismatch than the whole circuit's (see above). A scratch copy of the sample 1 DC deck that also read I2 1 ns before every rise bracketed the circuit's own comparators 8 and 9 from its decisions at +37.4 to +37.6 mV and +42.6 to +43.6 mV, where the trip search of the same sample measured +29.8 and +53.0 mV, so the circuit's code 9 bin is about 5.6 mV wide against 23.2 mV in the model, and 36 of the 96 codes differ from what the trip search's flash gives on the circuit's own I2. A code 9 bin that narrow gives the pairs of code 8 and code 12. The DC bench prints both counts at every corner and sample. Until the block runs draw the whole circuit's own devices, the comparison at a sample says nothing about the model's in-band figures, which rest on the model's own trip points and are fair for a die with those trip points.
+
+## int1_settle ran I1 off its swing before the step
+
+The settling bench held every element at zero (code 8) until its step, so the half element ramped I1 by -10 mV a clock. Moved to clock 32, as the bench must step after OTA1's common mode has settled, I1 would have started the step at -0.317 V, outside the -3 dBFS swing. Both integrators now take codes 8, 7, 7 and 8 in turn before the step, so I1 stays within about 15 mV of zero and the step starts within 4 mV of it, and the bench prints I1's common mode at the step (605 to 614 mV over the corners, moving by less than 0.05 mV over the clock before, `signoff sim signoff/dac1.toml int1_settle` at the four corners on the working tree of 8ecc9a6). The step now passes the output quad's worst point, and the settling time at ss_cold rose from 25.5 to 31.0 ns. The bench takes about 600 time points a clock at reltol 1e-4, set by the clock edges, so the 24 added clocks cost 1.6 to 1.8 times its former CPU time; a longer largest step before the step clock saved almost nothing.
+
+## Model started the DC comparison one chopper toggle late
+
+The DC bench started the model from I1 1 ns before the rise of clock 24, after the chopper toggle in the gap, and the model then applied the same toggle again at the start of its first clock, so its I1 started 2k times OTA1's offset off (about 2.6 mV at tt sample 1). The state is now taken 0.5 ns before phase 2 of clock 23 falls, ahead of the toggle. At the corners, where the offset is near zero, the agreement did not change.
+
+## Sign-off run over its CPU cap a third time
+
+The clean-clone run of 92233d3 took 475 CPU minutes and 78.4 minutes of wall time against the 400-minute cap, with the speed reference deck at 23.5 s against 23.8 s in the run of b52595a (440 minutes). The DC bench's block runs and model at the four mismatch samples, which the chopper comparison needs, added about 30 minutes, and int1_settle's step at clock 32, after OTA1's common mode has settled, 16. The DC and sine benches now bracket the trip points to 2 mV, since their silent model compares mean codes and a decimated sine, which took their searches from 54 to 33 test clocks at tt and from 107 to 55 to 71 at the samples and saved about 15 minutes, and the agreement rows stayed met (1.04 mV at most, 51.4 dB). In the int1_settle deck a longer largest step before the step clock saved almost nothing, because the clock edges at reltol 1e-4 set about 600 time points a clock. The cap stays on the pending list, with dac1_drive's gates in the synthesised logic as the next saving.
