@@ -66,8 +66,7 @@ def trip_draws(sigma_v=TRIP_SIGMA_V):
     """Trip-point errors added at a corner, which has no mismatch of its own; none at a sample."""
     if at_sample():
         return {"the sample's own trip points": None}
-    return {f"draw {draw} at {sigma_v * 1e3:.0f} mV": np.random.default_rng(draw).normal(0.0, sigma_v, 15)
-            for draw in range(1, TRIP_DRAWS + 1)}
+    return {f"draw {draw} at {sigma_v * 1e3:.0f} mV": draw_errors(draw, sigma_v) for draw in range(1, TRIP_DRAWS + 1)}
 
 
 def worst_sndr(parameters, sigma_v=TRIP_SIGMA_V, chop=True):
@@ -416,7 +415,7 @@ def device_cases(parameters):
     return cases, len(refused)
 
 
-def element_test(parameters, folder, chop=True, cases=None):
+def element_test(parameters, folder, cases, chop=True):
     """Worst recovered error over the devices of device_cases, each at the level its search chose.
 
     Returns the worst error in %, or REFUSED_PCT when the search or the recovery refuses any device.

@@ -89,20 +89,20 @@ def compare(parameters, values, codes, sampled, integrated):
     clocks = CLOCKS - SETTLE_CLOCKS
     model = simulate(parameters, np.full(clocks, INPUT_V), noise=False, start=start, first_clock=SETTLE_CLOCKS)
     window = slice(SETTLE_CLOCKS, CLOCKS)
-    transistor_codes = codes[window]
+    transistor_codes, transistor_sampled = codes[window], sampled[window]
     print(f"model codes: {' '.join(str(code) for code in model.codes)}")
     print("clock, code and I1 at the end of phase 1 (mV), transistors and model:")
     for clock in range(clocks):
         print(f"  {SETTLE_CLOCKS + clock:3d}  {transistor_codes[clock]:4.0f} {model.codes[clock]:3d}  "
-              f"{sampled[window][clock] * 1e3:9.3f} {model.sampled[clock] * 1e3:9.3f}")
+              f"{transistor_sampled[clock] * 1e3:9.3f} {model.sampled[clock] * 1e3:9.3f}")
     equal = int(np.sum(transistor_codes == model.codes))
-    difference = sampled[window] - model.sampled
+    difference = transistor_sampled - model.sampled
     print(f"codes equal in {equal} of {clocks} clocks; I1 at the end of phase 1 differs by "
           f"{np.sqrt(np.mean(difference ** 2)) * 1e3:.3f} mV rms, {np.abs(difference).max() * 1e3:.3f} mV at most")
 
     # chopper step of I1 at each toggle
     directions = toggle_directions(SETTLE_CLOCKS, clocks)
-    transistor_step = step_amplitude(toggle_steps(sampled[window], integrated[window], start[0]), directions)
+    transistor_step = step_amplitude(toggle_steps(transistor_sampled, integrated[window], start[0]), directions)
     model_step = step_amplitude(toggle_steps(model.sampled, model.first, start[0]), directions)
     print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV, "
           f"model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in the loop "

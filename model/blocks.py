@@ -84,10 +84,10 @@ TRIP_CLEAR_V = 0.1e-3
 TRIP_REACH_V = 0.045
 TRIP_OVERLAP_V = 1e-3
 # The CMFB of the second integrator leaves about 0.7 of its error each clock from start-up
-# (a scratch integrator run at ss_cold), and the trip points follow the common mode of I2, so the search waits eight clocks, with I2 held
-# at zero, before its first test. It starts at the middle comparator, whose threshold is
-# zero, so I2 does not jump from zero to a far level (which moved that trip point 3.6 mV
-# at tt while the common mode settled).
+# (a scratch integrator run at ss_cold), and the trip points follow the common mode of I2,
+# so the search waits eight clocks, with I2 held at zero, before its first test. It starts
+# at the middle comparator, whose threshold is zero, so I2 does not jump from zero to a far
+# level (which moved that trip point 3.6 mV at tt while the common mode settled).
 TRIP_WARM_UP = 8
 # In the warm-up, phase 2 of clock TRIP_SETTLE_CLOCK steps I2 from zero by the largest
 # step that the loop filter run settled before it left the flash out (DAC2 to code 2,
@@ -503,8 +503,8 @@ def loop_offset(inputs, table, count):
     In phase 1 the OTA holds I1 through CI1 alone, so once settled its input is its
     offset plus I1 over its gain. Clocks with I1 within LOOP_OFFSET_I1_V of zero are
     taken from clock LOOP_OFFSET_FIRST_CLOCK on, which leaves the gain's part under a
-    few uV. inputs is
-    the run's table of that input and table its integrator table. At the first
+    few uV. inputs is the run's table of that input and table its integrator table.
+    At the first
     mismatch samples this offset stood 1.3 to 2.1 mV from the static one of the OTA
     transfer run, while the chopper's step of I1 in the whole circuit followed it
     within 0.1 %, so the model takes this one.
