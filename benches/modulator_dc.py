@@ -54,8 +54,9 @@ def transistor_run(folder):
 def toggle_steps(sampled, integrated, start_v):
     """I1 step across each gap before phase 1: I1 at the end of phase 1 less I1 at the end of the phase 2 before it.
 
-    In phase 1 only the chopper toggle moves I1, since CI1 keeps its charge, so
-    the step isolates the toggle from the loop's own integration. sampled and
+    CI1 keeps its charge in phase 1, so the step leaves out the loop's own
+    integration and holds the toggle and what else the gap and phase 1 move the
+    same way at every clock, which step_amplitude cancels. sampled and
     integrated hold one value a clock from the first clock on, and start_v is I1
     at the end of the phase 2 before the first clock.
     """
@@ -76,6 +77,38 @@ def toggle_directions(first_clock, clocks):
     """Direction of the chopper toggle in the gap before each clock: +1 straight to crossed, -1 back, 0 none."""
     signs = chop_states(first_clock - 1, clocks + 1)
     return (signs[:-1] - signs[1:]) / 2
+
+
+def gap_kick(steps, directions):
+    """Mean I1 step across the gap and phase 1 that does not follow the toggle's direction.
+
+    steps are the steps of toggle_steps. The mean over each toggle direction is taken
+    first, so OTA1's offset, whose step changes sign with the direction, cancels, and
+    what is left moves I1 the same way at every toggle.
+    """
+    steps, directions = np.asarray(steps, dtype=float), np.asarray(directions, dtype=float)
+    if len(steps) != len(directions):
+        raise ModelError(f"{len(steps)} steps against {len(directions)} toggle directions")
+    if not ((directions > 0).any() and (directions < 0).any()):
+        raise ModelError("the record holds toggles of one direction only, so the offset's step cannot cancel")
+    return float((steps[directions > 0].mean() + steps[directions < 0].mean()) / 2)
+
+
+def level_step(codes, sampled, integrated):
+    """Mean I1 step of phase 2 over the clocks whose code is the level code, code 10.
+
+    I1 at the end of phase 2 less I1 at the end of phase 1 of the same clock, so the
+    gap and phase 1 are left out. With the input exactly on the code's level, this
+    step less the one across the gap sets how fast I1 and I2 creep, and so how soon
+    the loop leaves the level.
+    """
+    codes, sampled, integrated = (np.asarray(values, dtype=float) for values in (codes, sampled, integrated))
+    if not len(codes) == len(sampled) == len(integrated):
+        raise ModelError(f"{len(codes)} codes against {len(sampled)} and {len(integrated)} I1 values")
+    level = codes == LEVEL_CODE
+    if not level.any():
+        raise ModelError(f"no clock at code {LEVEL_CODE}, so there is no level step")
+    return float(np.mean((integrated - sampled)[level]))
 
 
 def excursions(codes):
@@ -108,9 +141,16 @@ def compare(parameters, values, codes, sampled, integrated):
           f"model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in the loop "
           f"filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
 
-    # clocks away from the level
+    # clocks away from the level, and the creep at the level that leads there
     print(f"clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
           f"transistors {excursions(transistor_codes)}, model {excursions(model.codes)}")
+    transistor_kick = gap_kick(toggle_steps(transistor_sampled, integrated[window], start[0]), directions)
+    model_kick = gap_kick(toggle_steps(model.sampled, model.first, start[0]), directions)
+    transistor_creep = level_step(transistor_codes, transistor_sampled, integrated[window])
+    model_creep = level_step(model.codes, model.sampled, model.first)
+    print(f"I1 across the gap and phase 1, mean of both toggle directions: transistors {transistor_kick * 1e6:+.1f} uV, "
+          f"model {model_kick * 1e6:+.1f} uV; I1 in phase 2 of the clocks at code {LEVEL_CODE}: "
+          f"transistors {transistor_creep * 1e6:+.1f} uV, model {model_creep * 1e6:+.1f} uV")
 
     transistor_mean = float(np.mean(transistor_codes))
     model_mean = float(np.mean(model.codes))

@@ -215,6 +215,45 @@ def test_excursions_count_codes_two_or_more_from_the_level():
     assert modulator_dc.excursions([10] * 8) == 0
 
 
+def test_gap_kick_keeps_what_every_toggle_shares():
+    from benches import modulator_dc
+
+    # each toggle steps I1 by +-2 mV from the offset and by -90 uV from a kick
+    directions = modulator_dc.toggle_directions(24, 8)
+    integrated = np.full(8, 0.100)
+    sampled = integrated + 0.002 * directions - 90e-6
+    steps = modulator_dc.toggle_steps(sampled, integrated, 0.100)
+    print(f"steps {steps * 1e6} uV")
+    assert modulator_dc.gap_kick(steps, directions) == pytest.approx(-90e-6)
+    assert modulator_dc.gap_kick(2 * steps, directions) == pytest.approx(-180e-6)
+    assert modulator_dc.gap_kick(-steps, directions) == pytest.approx(90e-6)
+
+    # the offset's step alone leaves no kick, in either order of the directions
+    assert modulator_dc.gap_kick(0.002 * directions, directions) == pytest.approx(0.0, abs=1e-12)
+    assert modulator_dc.gap_kick(-0.002 * directions, -directions) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ModelError, match="one direction"):
+        modulator_dc.gap_kick(steps[::2], directions[::2])
+    with pytest.raises(ModelError):
+        modulator_dc.gap_kick(steps[:3], directions)
+
+
+def test_level_step_takes_phase_2_of_the_level_clocks_alone():
+    from benches import modulator_dc
+
+    # phase 2 moves I1 by +60 uV at code 10 and by -20 mV at code 11
+    codes = np.array([10, 10, 11, 9, 10, 10])
+    sampled = np.array([0.100, 0.1001, 0.1002, 0.0802, 0.1203, 0.1004])
+    phase2 = np.where(codes == 10, 60e-6, np.where(codes == 11, -0.020, 0.020))
+    integrated = sampled + phase2
+    assert modulator_dc.level_step(codes, sampled, integrated) == pytest.approx(60e-6)
+    assert modulator_dc.level_step(codes, sampled, sampled + 2 * phase2) == pytest.approx(120e-6)
+    assert modulator_dc.level_step(codes, integrated, sampled) == pytest.approx(-60e-6)
+    with pytest.raises(ModelError, match="no clock at code 10"):
+        modulator_dc.level_step(codes + 3, sampled, integrated)
+    with pytest.raises(ModelError):
+        modulator_dc.level_step(codes[:4], sampled, integrated)
+
+
 def step_bounds():
     import tomllib
     rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]

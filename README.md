@@ -57,7 +57,7 @@ At the four mismatch samples at tt the DC bench runs its own block runs and the 
 | clocks two or more codes from code 10, transistors and model (reported) | | 22, 1 | 0, 0 | 24, 0 | 0, 4 |
 | mean code agreement (mV, reported) | | 1.04 | 0 | 0 | 0 |
 
-The step follows OTA1's offset as the loop filter run holds it within 2.4 %. The static offset of the OTA transfer run (+0.80 and +0.94 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so the code comparison at a sample compares two different flashes: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. The excursions at ss_cold and ff_cold, where there is no mismatch, are not explained yet. The pending list keeps both.
+The step follows OTA1's offset as the loop filter run holds it within 2.4 %. The static offset of the OTA transfer run (+0.80 and +0.94 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so the code comparison at a sample compares two different flashes: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model. The pending list keeps the block runs' own draws at the samples.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -294,7 +294,7 @@ The element steps are the mean step of the loop_filter fit, plus and minus half 
 
 The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure random element capacitances, trip points and offsets of the kit's mismatch, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
-`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred. At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, and the clocks two or more codes from code 10 in each. At a sample, where OTA1's offset is real, it prints step_ratio, the model's I1 step across the chopper toggles over the transistors', and step_error_uv, their difference: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, which only the toggle moves, signed by the toggle's direction and averaged over the record. The block runs at a sample draw the kit's mismatch in their own instance order (see the failure notes), so only the loop filter run's integrators are the whole circuit's own devices. OTA1's offset therefore comes from that run, and the flash trip points and DAC1 element capacitances of the model at a sample are other draws than the circuit's. `modulator_sine` does the same on the sine, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
+`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred. At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample, where OTA1's offset is real, it prints step_ratio, the model's I1 step across the chopper toggles over the transistors', and step_error_uv, their difference: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The block runs at a sample draw the kit's mismatch in their own instance order (see the failure notes), so only the loop filter run's integrators are the whole circuit's own devices. OTA1's offset therefore comes from that run, and the flash trip points and DAC1 element capacitances of the model at a sample are other draws than the circuit's. `modulator_sine` does the same on the sine, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 
 ## Element test procedure
 
@@ -369,4 +369,4 @@ The sign-off run of both configurations took 475 CPU minutes (471 user and 4 sys
 
 Against the run of b52595a the DC bench took 24.9 minutes more, since it now runs its block runs and the model at the four samples as well, and int1_settle 16.0 more, since it steps at clock 32 after OTA1's common mode has settled, where it stepped at clock 8. The DC and sine benches bracket the trip points to 2 mV, which took their searches to 32 to 45 test clocks at the corners and 54 to 71 at the samples, against 54 at tt and 107 at samples 1 and 2 with 0.5 mV brackets in a `signoff sim` of the DC bench on the working tree of 8ecc9a6, and the model bench's searches at 0.5 mV took 53 to 90 clocks at the corners and 91 to 107 at the samples. The model bench's level search over 200 draws adds about 6 s of Python a corner, and its recovery on five devices about a minute.
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no block run stopped in this run. The next savings are fewer devices in the whole-circuit transient (dac1_drive's 144 gates into the synthesised logic), and block runs that share the whole circuit's instance order, so that the DC bench's block runs at a sample measure the circuit's own devices.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no block run stopped in this run. Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

@@ -309,3 +309,19 @@ The DC bench started the model from I1 1 ns before the rise of clock 24, after t
 ## Sign-off run over its CPU cap a third time
 
 The clean-clone run of 92233d3 took 475 CPU minutes and 78.4 minutes of wall time against the 400-minute cap, with the speed reference deck at 23.5 s against 23.8 s in the run of b52595a (440 minutes). The DC bench's block runs and model at the four mismatch samples, which the chopper comparison needs, added about 30 minutes, and int1_settle's step at clock 32, after OTA1's common mode has settled, 16. The DC and sine benches now bracket the trip points to 2 mV, since their silent model compares mean codes and a decimated sine, which took their searches from 54 to 33 test clocks at tt and from 107 to 55 to 71 at the samples and saved about 15 minutes, and the agreement rows stayed met (1.04 mV at most, 51.4 dB). In the int1_settle deck a longer largest step before the step clock saved almost nothing, because the clock edges at reltol 1e-4 set about 600 time points a clock. The cap stays on the pending list, with dac1_drive's gates in the synthesised logic as the next saving.
+
+## Transistors leave the level more often than the model at the cold corners
+
+At ss_cold and ff_cold, where there is no mismatch, the DC record spent 6 and 10 of 96 clocks two or more codes from code 10 against the model's 4 and 0 from the same states (clean-clone run of 92233d3). Scratch copies of the two DC decks on that run's netlists, which also wrote I1, I2 and the comparator outputs, show the cause. The +0.25 V input lies exactly on code 10's level, so the loop holds code 10 while I1 and I2 creep, until I2 passes comparator 10's trip point. The one clock at code 11 then drops I2 by about 48 mV, to within 1 to 2 mV of comparator 8's trip point, and the side on which it lands decides between the codes 11, 9 and the codes 11, 8, 12, 9, whose 8 and 12 are the excursions. Where I2 lands follows the creep. At code 10 the transistors' I1 moved by +60 uV a clock at ss_cold and by about -3 uV at ff_cold, where the model's moved by +125 and +67 uV.
+
+About 30 uV a clock of that difference comes from the chopper's toggles. With the chopper running, I1 fell by 87 uV across the gap and phase 1 at ss_cold (the mean of both toggle directions, so OTA1's offset cancels), and by 58 uV in the same deck with chop_en low, which is how the loop filter run holds it. The rest, about 40 uV a clock at ss_cold (0.2 mV input-referred), is a difference between the code 10 level at I1 near 100 mV and the loop filter fit, whose clocks run near I1 = 0. One DC level does not separate the input gain, the offset and the element level in it.
+
+A creep difference of 70 uV a clock shifts the code 10 level by about 0.35 mV at the input. It changes the counts only because the input sits on a level. The model with offset1 moved by -70 uV gives 12 clocks at ss_cold instead of 4, and with comparator 8 at the circuit's own trip point (24.6 mV, bracketed from its decisions, against 23.3 mV in the 2 mV trip search) it gives 2 at ff_cold instead of 0. On the model bench's block records of the same run, moving offset1 or the input gain by the same 70 uV a clock changed the worst SNDR by at most 0.15 dB at ss_cold and ff_cold (scratch scripts on the model bench's own functions). Over five noise seeds the I2 margin to the overload edges spanned -33.4 to -32.0 mV at ss_cold and -11.6 to -9.3 mV at ff_cold as fitted, and -34.1 to -31.9 and -9.8 to -8.4 mV with the shift (-33.3 to -32.0 and -10.8 to -9.6 mV with +70 uV). The margin is the extreme of I2 over the record and moves by about as much between seeds. The in-band figures and the overload margin are therefore unchanged, and the toggle kick is not drawn in the model. The DC bench now prints, for the transistors and the model, I1's step across the gap and phase 1 (the mean of both toggle directions) and its step in phase 2 of the clocks at code 10.
+
+## Where the sign-off run's CPU time goes
+
+Scratch runs on the netlist of 9e5a41b, one bench at a time on an idle machine whose speed reference deck read 25.7 s (23.5 s in the clean-clone run of 92233d3), with a per-process CPU sampler that is not kept in the project, give the split. `signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0` took 1158 s in its transistor run and 392 s in its block runs (flash trip search at 2 mV 196 s, loop filter 158 s, OTA transfer 36 s). `signoff sim signoff/modulator.toml model --corner tt --samples 0` took 460 s in its block runs (flash trip search at 0.5 mV 271 s) and 169 s in the model itself, 120 s of it in the element test's 384 records. At that speed the runs that the rows need come to about 420 CPU minutes before the load of a whole sign-off run is added: nine 120-clock whole-circuit records (about 175 minutes), the start-up and int1_settle decks (about 45), seventeen sets of block runs for the model in the model, DC and sine benches at their corners and samples (about 145), the model's own time (about 15) and the AC, offset and flow benches (about 35).
+
+A 12-clock copy of the DC deck at tt (131 s) spent 111 s loading the device matrix, at 4.1 Newton iterations a time point with 15 % of the time points rejected. 165 of its 176 time points a clock lay within 5 ns of the phase edges, where the steps fall to 10 to 60 ps, so the cost follows the devices and the edges. On that copy, KLU in place of the sparse solver stopped on a singular matrix at a ladder resistor node in the first step, bench phase edges of 1 ns in place of 0.2 ns took 11 % fewer time points but saved 2 % of the CPU, and abstol at 10 pA saved 10 % of the Newton iterations. None was kept, since each changes the benches' stimulus or accuracy for at most a tenth of the time. In int1_settle, an `option reltol=1e-4` given at the pause before the step clock was not taken up by resume (its record matched a run at 1e-3 throughout to the last digit), so the deck cannot run its early clocks at a looser tolerance. dac1_drive cannot go into the synthesised logic: its gates open DAC1's reference and zero switches on phase 2 delayed, and the logic reaches the transient through d_cosim 10 ns after its inputs change.
+
+The largest savings left are the DC bench's trip search at the samples, which measures another flash than the circuit's (about 25 minutes), and 1 mV brackets in the model bench's search (about 9). Neither brings the run under 400 minutes, so the cap stays on the pending list with this split.
