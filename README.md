@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 92233d3, which runs `signoff run` on both configurations. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 35 of its 36 spec items passed, the element_test_refused row (3 to 6 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 8bd0ac1, which runs `signoff run` on both configurations, and every figure that the run of 92233d3 also printed is the same there. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 35 of its 36 spec items passed, the element_test_refused row (3 to 6 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -46,6 +46,8 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
 | clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 4 | 10, 0 |
+| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +76.3 | +144.4, +126.7 | +110.2, +65.4 |
 
 At the four mismatch samples at tt the DC bench runs its own block runs and the model as well, from the transistor run's states at the end of phase 2 of clock 23, and compares the chopper's I1 step across each toggle.
 
@@ -55,6 +57,8 @@ At the four mismatch samples at tt the DC bench runs its own block runs and the 
 | I1 step straight to crossed, transistors and model (uV) | | -2622, -2631 | -694, -710 | -1281, -1311 | +2320, +2301 |
 | chop_step (model step over the transistors') | 0.8 to 1.25 | 1.003 | 1.022 | 1.024 | 0.992 |
 | clocks two or more codes from code 10, transistors and model (reported) | | 22, 1 | 0, 0 | 24, 0 | 0, 4 |
+| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +112.1 | +10.8, +103.4 | +26.6, +93.9 | +15.9, +44.6 |
 | mean code agreement (mV, reported) | | 1.04 | 0 | 0 | 0 |
 
 The step follows OTA1's offset as the loop filter run holds it within 2.4 %. The static offset of the OTA transfer run (+0.80 and +0.94 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so the code comparison at a sample compares two different flashes: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model. The pending list keeps the block runs' own draws at the samples.
@@ -351,22 +355,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 475 CPU minutes (471 user and 4 system minutes of the whole `.ci/run`) and 78.4 minutes of wall time in the clean-clone run of 92233d3 on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 23.5 s of CPU before the tests, against 23.8 s in the run of b52595a (440 minutes). The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 477 minutes over the sampled span.
+The sign-off run of both configurations took 427 CPU minutes (424 user and 4 system minutes of the whole `.ci/run`) and 68.6 minutes of wall time in the clean-clone run of 8bd0ac1 on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 30.8 s of CPU before the tests, against 23.5 s in the run of 92233d3 (475 minutes), while the same benches took less CPU than there, so the machine's speed moved during the run and one reading of the reference deck before it does not follow that. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 429 minutes over the sampled span.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs | 27.7 | 25.5 (a second run with a short first step) | 29.6 | 30.1 | 33.0, 30.8, 31.9, 30.5 | 239.2 |
-| modulator_sine, transistors and its block runs | 31.2 | | | | | 31.2 |
-| model, block runs and model | 12.7 | 14.1 | 15.5 | 12.4 | 14.6, 14.3, 14.7, 13.3 | 111.7 |
-| startup | 5.0 | 4.6 | 4.7 | 5.4 | | 19.7 |
-| int1_settle (dac1 configuration, step at clock 32) | 7.7 | 7.0 | 7.9 | 8.4 | | 31.0 |
-| ota1_loop | 1.4 | 1.4 | 2.5 | 2.1 | | 7.4 |
-| ota2_loop | 2.3 | 1.3 | 2.2 | 2.5 | | 8.3 |
+| modulator_dc, transistors with their block runs | 25.0 | 23.6 (a second run with a short first step) | 26.4 | 27.0 | 29.7, 27.7, 29.3, 27.6 | 216.2 |
+| modulator_sine, transistors and its block runs | 26.6 | | | | | 26.6 |
+| model, block runs and model | 11.2 | 12.8 | 14.5 | 11.7 | 13.3, 13.1, 13.2, 12.1 | 101.8 |
+| startup | 4.1 | 3.7 | 3.8 | 4.3 | | 16.0 |
+| int1_settle (dac1 configuration, step at clock 32) | 7.9 | 7.6 | 8.0 | 8.5 | | 31.9 |
+| ota1_loop | 1.1 | 1.0 | 1.9 | 1.5 | | 5.5 |
+| ota2_loop | 1.9 | 0.9 | 1.7 | 1.9 | | 6.5 |
 | chopper_toggle | 0.2 | 0.2 | 0.2 | 0.2 | | 0.8 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 8.8 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference | | | | | | 8.4 |
-| flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 8.3 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 8.1 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference, flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 16.7 |
 
-Against the run of b52595a the DC bench took 24.9 minutes more, since it now runs its block runs and the model at the four samples as well, and int1_settle 16.0 more, since it steps at clock 32 after OTA1's common mode has settled, where it stepped at clock 8. The DC and sine benches bracket the trip points to 2 mV, which took their searches to 32 to 45 test clocks at the corners and 54 to 71 at the samples, against 54 at tt and 107 at samples 1 and 2 with 0.5 mV brackets in a `signoff sim` of the DC bench on the working tree of 8ecc9a6, and the model bench's searches at 0.5 mV took 53 to 90 clocks at the corners and 91 to 107 at the samples. The model bench's level search over 200 draws adds about 6 s of Python a corner, and its recovery on five devices about a minute.
+No bench changed against the run of 92233d3 but for the two I1 steps that the DC bench now prints, and its figures are the same. The benches took from 3 % more (int1_settle) to 26 % less (ota1_loop) CPU than there, so the difference is the machine's. The DC and sine benches bracket the trip points to 2 mV, which took their searches to 32 to 45 test clocks at the corners and 54 to 71 at the samples, against 54 at tt and 107 at samples 1 and 2 with 0.5 mV brackets in a `signoff sim` of the DC bench on the working tree of 8ecc9a6, and the model bench's searches at 0.5 mV took 53 to 90 clocks at the corners and 91 to 107 at the samples. The model bench's level search over 200 draws adds about 6 s of Python a corner, and its recovery on five devices about a minute.
 
 The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no block run stopped in this run. Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

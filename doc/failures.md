@@ -324,4 +324,4 @@ Scratch runs on the netlist of 9e5a41b, one bench at a time on an idle machine w
 
 A 12-clock copy of the DC deck at tt (131 s) spent 111 s loading the device matrix, at 4.1 Newton iterations a time point with 15 % of the time points rejected. 165 of its 176 time points a clock lay within 5 ns of the phase edges, where the steps fall to 10 to 60 ps, so the cost follows the devices and the edges. On that copy, KLU in place of the sparse solver stopped on a singular matrix at a ladder resistor node in the first step, bench phase edges of 1 ns in place of 0.2 ns took 11 % fewer time points but saved 2 % of the CPU, and abstol at 10 pA saved 10 % of the Newton iterations. None was kept, since each changes the benches' stimulus or accuracy for at most a tenth of the time. In int1_settle, an `option reltol=1e-4` given at the pause before the step clock was not taken up by resume (its record matched a run at 1e-3 throughout to the last digit), so the deck cannot run its early clocks at a looser tolerance. dac1_drive cannot go into the synthesised logic: its gates open DAC1's reference and zero switches on phase 2 delayed, and the logic reaches the transient through d_cosim 10 ns after its inputs change.
 
-The largest savings left are the DC bench's trip search at the samples, which measures another flash than the circuit's (about 25 minutes), and 1 mV brackets in the model bench's search (about 9). Neither brings the run under 400 minutes, so the cap stays on the pending list with this split.
+The largest savings left are the DC bench's trip search at the samples, which measures another flash than the circuit's (about 25 minutes), and 1 mV brackets in the model bench's search (about 9). Neither brings the run under 400 minutes, so the cap stays on the pending list with this split. The clean-clone run of 8bd0ac1, whose benches are those of 92233d3 with two more printed figures, took 427 CPU minutes and 68.6 minutes of wall time, though its speed reference deck read 30.8 s before the tests, so the machine's speed moved during the run.
