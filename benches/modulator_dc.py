@@ -135,8 +135,10 @@ def compare(parameters, values, codes, sampled, integrated):
 
     # chopper step of I1 at each toggle
     directions = toggle_directions(SETTLE_CLOCKS, clocks)
-    transistor_step = step_amplitude(toggle_steps(transistor_sampled, integrated[window], start[0]), directions)
-    model_step = step_amplitude(toggle_steps(model.sampled, model.first, start[0]), directions)
+    transistor_steps = toggle_steps(transistor_sampled, integrated[window], start[0])
+    model_steps = toggle_steps(model.sampled, model.first, start[0])
+    transistor_step = step_amplitude(transistor_steps, directions)
+    model_step = step_amplitude(model_steps, directions)
     print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV, "
           f"model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in the loop "
           f"filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
@@ -144,8 +146,8 @@ def compare(parameters, values, codes, sampled, integrated):
     # clocks away from the level, and the creep at the level that leads there
     print(f"clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
           f"transistors {excursions(transistor_codes)}, model {excursions(model.codes)}")
-    transistor_kick = gap_kick(toggle_steps(transistor_sampled, integrated[window], start[0]), directions)
-    model_kick = gap_kick(toggle_steps(model.sampled, model.first, start[0]), directions)
+    transistor_kick = gap_kick(transistor_steps, directions)
+    model_kick = gap_kick(model_steps, directions)
     transistor_creep = level_step(transistor_codes, transistor_sampled, integrated[window])
     model_creep = level_step(model.codes, model.sampled, model.first)
     print(f"I1 across the gap and phase 1, mean of both toggle directions: transistors {transistor_kick * 1e6:+.1f} uV, "
