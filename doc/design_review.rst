@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by three independent read
      - With a1 = 0.25, I1 peaks at 0.754 V at ss_hot and the gain there falls to 40 dB, an unshaped error that the gain row at 0.6 V never sees.
      - serious
      - a1 = 0.2 (CI1 = 2.5 pF, Ca2 = 1.25 pF, a2 = 1.25), peak 0.725 V.
-     - ``ota1_loop`` and ``ota2_loop`` print the gain at both ends of the -3 dBFS swing. The model takes each OTA's gain at 19 output levels from the ``ota_transfer`` block run (``model/blocks.py``) and applies it at every clock.
+     - ``ota1_loop`` and ``ota2_loop`` print the gain at both ends of the -3 dBFS swing. The model takes each OTA's gain at 19 output levels from the ``ota_transfer`` block run (``model/blocks/ota_transfer.py``) and applies it at every clock.
    * - R6
      - Calibration records at +0.05 V give a usage matrix with a smallest singular value of 0.0034 and element errors 1 to 2 % wrong.
      - serious
@@ -211,7 +211,7 @@ With every part of the specification built, the circuit, its benches, the model,
      - The block runs were shared between modulator_dc, model_sndr and calibration through a cache under build/blocks/, keyed without the kit's model files, ngspice or the OSDI build, and two of the three benches held no decks or logs for the parameters that they used.
      - serious
      - The cache is removed. Every bench that needs block runs runs them in its own folder (``SIGNOFF_DIR/blocks``) and writes its record there for its own use. The model's figures come from one command bench, ``model``, and the block runs of one corner are made short instead of shared.
-     - ``model`` at the four corners and four samples, ``modulator_dc`` and ``modulator_sine`` on their own block runs; ``model/blocks.py`` and ``model/corner.py`` hold no cache and read no other bench's folder.
+     - ``model`` at the four corners and four samples, ``modulator_dc`` and ``modulator_sine`` on their own block runs; ``model/blocks/`` and ``model/corner.py`` hold no cache and read no other bench's folder.
    * - R20
      - The model drew the OTA's in-band noise, mostly flicker, as white noise spread over every clock, so a 16384-clock record mean carried about 4 uV of it and the element recovery looked several times better than a tester would see.
      - serious
@@ -236,7 +236,7 @@ With every part of the specification built, the circuit, its benches, the model,
      - The loop-filter block run never bounded its fit residuals and loaded I2 with 75 fF instead of the flash.
      - moderate
      - The block run fails when a fit residual exceeds its stated bound. The second integrator's time constant and slew rate are taken where I2 drives the flash as in the loop: in the flash trip run, from a 275 mV step of I2 in its warm-up, the largest step that the loop-filter run settled. The loop-filter run itself leaves the flash out, which moved its interstage gain, offset of I2 and DAC2 weights by at most 20 uV of I2 at tt (scratch runs on the netlist of the clean-clone run of cca374d).
-     - The loop_filter and flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner, and ``tests/test_blocks.py`` (known-answer fits, a disturbed clock that fails the bound, a garbled table, and a synthetic flash trip record whose I2 settles at a known time constant).
+     - The loop_filter and flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner, and ``tests/test_loop_filter.py`` and ``tests/test_flash_trip.py`` (known-answer fits, a disturbed clock that fails the bound, a garbled table, and a synthetic flash trip record whose I2 settles at a known time constant).
    * - R25
      - The model's SNDR and suppression saw only the extracted element errors, never the kit's random capacitor, comparator and OTA mismatch.
      - moderate
@@ -271,7 +271,7 @@ With every part of the specification built, the circuit, its benches, the model,
      - The chopped offset reaches I1 directly, as a step of 2 (1 + Cp/CI1) Vos at each toggle.
      - serious
      - The model applies OTA1's offset and 1/f noise with the chopper's sign at the input of the integration and as the I1 step at each toggle, scaled by 1 + Cp/CI1 with Cp the OTA input with its chopper (an AC run of ``ota_transfer``) and the route. The offset comes from ota_transfer's zero crossing, and loop_filter holds the chopper straight. The model bench checks I2 and the SNDR at -3 dBFS with the offset at three times the ota1_offset bound (4.5 mV).
-     - ``model`` at every corner (overload_margin_mv and offset_sndr_db, reported), the ota1_offset row (sigma of 20 samples at tt), ``tests/test_model.py`` and ``tests/test_blocks.py`` (the OTA1 input record).
+     - ``model`` at every corner (overload_margin_mv and offset_sndr_db, reported), the ota1_offset row (sigma of 20 samples at tt), ``tests/test_model.py`` and ``tests/test_ota_transfer.py`` (the OTA1 input record).
    * - R32
      - The toggle instant did not match its source.
      - moderate
@@ -316,7 +316,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The I1 step counted the OTA's gates inside the input quad, which keep their charge across a toggle, so k was 1.153 at tt.
      - minor
      - Cp is the capacitance outside the input quad, an AC run of ``ota_transfer`` with every chopper switch off, with the 20 fF route.
-     - ``ota_transfer`` in every model, DC and sine bench (ota1_outside_f), ``tests/test_blocks.py`` and ``tests/test_model.py`` (an ideal loop with a 1 mV offset steps I1 by 2k times 1 mV at each toggle, with the sign of the straight state).
+     - ``ota_transfer`` in every model, DC and sine bench (ota1_outside_f), ``tests/test_ota_transfer.py`` and ``tests/test_model.py`` (an ideal loop with a 1 mV offset steps I1 by 2k times 1 mV at each toggle, with the sign of the straight state).
    * - R38
      - No sign-off bench shows that the chopper toggles in the whole circuit.
      - moderate
@@ -361,4 +361,4 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The flash trip search resolved each trip point only to a 5 mV bracket.
      - serious
      - The search brackets every trip point to 0.5 mV. Each level is the median of where the trip point is expected, about the line through the others with their scatter, and each clock's landing is corrected by a fit on its step, the step's sign, the step before and its level.
-     - The flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_blocks.py`` (known trip points recovered within 0.25 mV, a bracket wider than 0.5 mV refused, the landing fit, the shifted retry). The trip points of the outer comparators move with the transient's step control by more than the resolution, as the failure notes record.
+     - The flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_flash_trip.py`` (known trip points recovered within 0.25 mV, a bracket wider than 0.5 mV refused, the landing fit, the shifted retry). The trip points of the outer comparators move with the transient's step control by more than the resolution, as the failure notes record.

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
 from model import blocks, spectrum  # noqa: E402
+from model.blocks import loop_filter  # noqa: E402
 from model.modulator import Parameters, simulate  # noqa: E402
 
 TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ss_cold": -40.0, "ff_cold": -40.0}
@@ -136,7 +137,7 @@ def mismatch_plot(corner, parameters, path):
 
 def settling_plot(folders, path):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    schedule = blocks.loop_schedule()
+    schedule = loop_filter.loop_schedule()
     full = len(schedule) - 4
     start = blocks.FIRST_RISE_S + full * blocks.CLOCK_S + 62.5e-9
     for corner, folder in folders.items():

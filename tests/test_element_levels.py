@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import blocks
+from model.blocks import loop_filter, ngspice
 from model.modulator import ModelError, Parameters
 import test_model
 
@@ -30,9 +31,9 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
     input that steps in its phase 2, what the clock before left when it was a level clock, and noise.
     A pair of level clocks also steps I1 by -rest_v, whatever the number of its elements. The
     element missing, where given, gives nothing at +1 and -1 in the level clocks."""
-    schedule = blocks.loop_schedule()
-    clocks = schedule + blocks.level_schedule()
-    inputs = [clock[0] for clock in clocks] + [blocks.LEVEL_BASE_V]
+    schedule = loop_filter.loop_schedule()
+    clocks = schedule + loop_filter.level_schedule()
+    inputs = [clock[0] for clock in clocks] + [loop_filter.LEVEL_BASE_V]
     plus, minus = LEVEL_V + difference_v / 2, LEVEL_V - difference_v / 2
     rng = np.random.default_rng(seed)
     first, second = [0.0], [0.0]
@@ -65,7 +66,7 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
 
 
 def measured(table, schedule):
-    loop = blocks.loop_parameters(table, schedule, equal_elements())
+    loop = loop_filter.loop_parameters(table, schedule, equal_elements())
     return loop["element_difference_v"], loop["element_difference_uncertainty_v"], loop
 
 
@@ -74,7 +75,7 @@ def test_known_difference_recovered():
     difference, uncertainty, loop = measured(*loop_table())
     print(f"  measured {difference * 1e6:+.3f} uV, uncertainty {uncertainty * 1e6:.3f} uV")
     # two groups of 8 and 4 elements, each sum uncertain by LEVEL_NUMERICAL_V: sqrt(2) / 4 of it
-    assert uncertainty == pytest.approx(np.sqrt(2) * blocks.LEVEL_NUMERICAL_V / 4, rel=1e-9)
+    assert uncertainty == pytest.approx(np.sqrt(2) * loop_filter.LEVEL_NUMERICAL_V / 4, rel=1e-9)
     # the noise of four steps in each of two groups, over the four elements between them
     assert abs(difference - DIFFERENCE_V) < 3 * np.sqrt(2) * 2 * NOISE_V / 4
     assert loop["element_level_v"] == pytest.approx(LEVEL_V, rel=1e-3)
@@ -157,26 +158,26 @@ def test_missing_or_unusable_figures_stop_the_model(change):
 def test_short_or_garbled_table_fails():
     print("measuring a short, a garbled and a non-cancelling loop filter table")
     table, schedule = loop_table()
-    last = blocks.phase2_ends(len(schedule) + len(blocks.level_schedule()))[-1]
+    last = ngspice.phase2_ends(len(schedule) + len(loop_filter.level_schedule()))[-1]
     with pytest.raises(blocks.BlockError, match="ends at"):
-        blocks.loop_parameters(table[table[:, 0] < last - 5e-9], schedule, equal_elements())
+        loop_filter.loop_parameters(table[table[:, 0] < last - 5e-9], schedule, equal_elements())
     garbled = table.copy()
     garbled[-3, 1] = np.nan
     with pytest.raises(blocks.BlockError, match="not finite"):
-        blocks.loop_parameters(garbled, schedule, equal_elements())
+        loop_filter.loop_parameters(garbled, schedule, equal_elements())
     with pytest.raises(blocks.BlockError, match="did not cancel"):
-        blocks.loop_parameters(*loop_table(missing=3), equal_elements())
+        loop_filter.loop_parameters(*loop_table(missing=3), equal_elements())
     with pytest.raises(blocks.BlockError, match="did not cancel"):
-        blocks.loop_parameters(*loop_table(offset_v=OFFSET_V + 2e-3), equal_elements())
+        loop_filter.loop_parameters(*loop_table(offset_v=OFFSET_V + 2e-3), equal_elements())
     with pytest.raises(blocks.BlockError, match="needs I1 at"):
-        blocks.level_measure(np.zeros(len(blocks.level_schedule())), np.ones(blocks.ELEMENTS))
+        loop_filter.level_measure(np.zeros(len(loop_filter.level_schedule())), np.ones(blocks.ELEMENTS))
 
 
 def test_level_clocks_follow_the_fitted_ones_in_the_sources():
     print("reading the input and element sources of the loop filter run")
-    schedule = blocks.loop_schedule()
-    sources = blocks.loop_sources(schedule)
-    clocks = len(schedule) + len(blocks.level_schedule())
+    schedule = loop_filter.loop_schedule()
+    sources = loop_filter.loop_sources(schedule)
+    clocks = len(schedule) + len(loop_filter.level_schedule())
     stop = float(sources.split("stop_time=")[1])
     assert stop == pytest.approx(blocks.FIRST_RISE_S + clocks * blocks.CLOCK_S, rel=1e-4)
     line = next(line for line in sources.splitlines() if line.startswith("vinp_src"))
@@ -184,9 +185,9 @@ def test_level_clocks_follow_the_fitted_ones_in_the_sources():
     times, levels = values[0::2], values[1::2]
     # the last edge, in the last phase 2, goes back to the zero clocks' input
     assert times[-1] == pytest.approx(blocks.FIRST_RISE_S + (clocks - 1) * blocks.CLOCK_S + 95e-9, rel=1e-4)
-    assert levels[-1] == pytest.approx(0.6 + blocks.LEVEL_BASE_V / 2, abs=1e-5)
+    assert levels[-1] == pytest.approx(0.6 + loop_filter.LEVEL_BASE_V / 2, abs=1e-5)
     for given in (0.8, -0.8, 0.4, -0.4):
-        assert min(abs(level - 0.6 - (blocks.LEVEL_BASE_V + given) / 2) for level in levels) < 1e-5
+        assert min(abs(level - 0.6 - (loop_filter.LEVEL_BASE_V + given) / 2) for level in levels) < 1e-5
     line = next(line for line in sources.splitlines() if line.startswith("vp0 "))
     values = line.split("pwl(")[1].rstrip(")").split()[1::2]
     element = [values[0]] + values[2::2]
@@ -203,6 +204,6 @@ def test_level_clocks_follow_the_fitted_ones_in_the_sources():
 def test_schedule_must_end_on_the_zero_clocks_that_open_the_level_clocks():
     print("fitting a loop filter table whose schedule does not end on two zero clocks")
     table, schedule = loop_table()
-    changed = schedule[:-1] + [(blocks.LEVEL_BASE_V, [0] * blocks.ELEMENTS, 8)]
+    changed = schedule[:-1] + [(loop_filter.LEVEL_BASE_V, [0] * blocks.ELEMENTS, 8)]
     with pytest.raises(blocks.BlockError, match="does not end on the two zero clocks"):
-        blocks.loop_parameters(table, changed, equal_elements())
+        loop_filter.loop_parameters(table, changed, equal_elements())

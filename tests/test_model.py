@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, spectrum  # noqa: E402
+from model.blocks import dac1_elements, ngspice, ota_transfer  # noqa: E402
 from model.allocation import element_levels  # noqa: E402
 from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate  # noqa: E402
 
@@ -170,41 +171,41 @@ def test_element_capacitances_parse_and_refuse():
     lines = ["baseline cp_f = 3.0E-14", "baseline cn_f = 3.1E-14"]
     for element in range(8):
         lines += [f"element {element} cp_f = {9.3e-14 + element * 1e-17:.6E}", f"element {element} cn_f = 9.4E-14"]
-    found = blocks.element_capacitances("\n".join(lines))
+    found = dac1_elements.element_capacitances("\n".join(lines))
     print(found)
     assert found["p_f"][7] == pytest.approx(6.3e-14 + 7e-17)
     assert found["n_f"][0] == pytest.approx(6.3e-14)
     with pytest.raises(blocks.BlockError, match=r"\[5\]"):
-        blocks.element_capacitances("\n".join(line for line in lines if not line.startswith("element 5 cn")))
+        dac1_elements.element_capacitances("\n".join(line for line in lines if not line.startswith("element 5 cn")))
     with pytest.raises(blocks.BlockError, match="no capacitance"):
-        blocks.element_capacitances("\n".join(lines).replace("element 2 cp_f = 9.302", "element 2 cp_f = 2.902"))
+        dac1_elements.element_capacitances("\n".join(lines).replace("element 2 cp_f = 9.302", "element 2 cp_f = 2.902"))
 
 
 def test_settling_time_constant_and_slope():
     time = np.linspace(0, 60e-9, 6001)
     for tau in (3e-9, 6e-9):
         values = 0.1 * (1 - np.exp(-time / tau))
-        found, slope = blocks.settling(time, values, 0.0, 60e-9)
+        found, slope = ngspice.settling(time, values, 0.0, 60e-9)
         print(f"tau {tau * 1e9:.1f} ns found {found * 1e9:.3f} ns, slope {slope:.3g} V/s")
         assert found == pytest.approx(tau, rel=0.02)
         assert slope == pytest.approx(0.1 / tau, rel=0.02)
     falling = -0.1 * (1 - np.exp(-time / 3e-9))
-    assert blocks.settling(time, falling, 0.0, 60e-9)[0] == pytest.approx(3e-9, rel=0.02)
+    assert ngspice.settling(time, falling, 0.0, 60e-9)[0] == pytest.approx(3e-9, rel=0.02)
     with pytest.raises(blocks.BlockError):
-        blocks.settling(time, np.zeros_like(time), 0.0, 60e-9)
+        ngspice.settling(time, np.zeros_like(time), 0.0, 60e-9)
 
 
 def test_ota_transfer_gain_and_clipping():
     inputs = np.linspace(-2e-3, 2e-3, 2001)
     outputs = 0.7 * np.tanh(inputs * 3000 / 0.7)
-    found = blocks.ota_transfer(np.column_stack([inputs, outputs]))
+    found = ota_transfer.ota_transfer(np.column_stack([inputs, outputs]))
     middle = found["gains"][len(found["gains"]) // 2]
     print(f"gain at the centre {middle:.1f}, clip {found['clip_v']}")
     assert middle == pytest.approx(3000, rel=0.01)
     assert found["clip_v"][1] == pytest.approx(0.7, rel=0.01)
     assert found["gains"][0] < 0.5 * middle
     with pytest.raises(blocks.BlockError):
-        blocks.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1)]))
+        ota_transfer.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1)]))
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

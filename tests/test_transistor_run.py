@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner  # noqa: E402
+from model.blocks import ngspice  # noqa: E402
 from model.modulator import ModelError  # noqa: E402
 
 LOG = "points_per_clock = 180\ndc_error_mv = 1.04\n"
@@ -33,7 +34,7 @@ def fake_runs(monkeypatch, outcomes):
             raise outcome
         return outcome
 
-    monkeypatch.setattr(blocks, "run_text", run_text)
+    monkeypatch.setattr(ngspice, "run_text", run_text)
     return calls
 
 

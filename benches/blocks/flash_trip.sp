@@ -1,7 +1,7 @@
 flash trip points on the second integrator
 * The second integrator and the flash run as in the loop, from their own
 * clock buffers, with DAC2 held at code 8. One transient runs the whole
-* search: the driver (model/blocks.py) pauses it 115 ns after every phase 1
+* search: the driver (model/blocks/flash_trip.py) pauses it 115 ns after every phase 1
 * rise, reads I2 before the rise and the decisions of the rise, and sets
 * the I1 source for the next clock, whose phase 2 moves I2 to the next
 * level it tests. The comparators decide on every phase 1 rise and kick I2 and the

@@ -1,0 +1,222 @@
+"""ngspice runs that the block runs share: deck runs and their retries, a paused session, tables and the
+settling of a phase 2 step."""
+
+import math
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "blocks"
+CLOCK_S = 125e-9
+FIRST_RISE_S = 5e-9
+PHASE2_S = 60e-9
+ELEMENTS = 8
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                        r"interrupted due to error|Timestep too small|no such vector|Unable to open", re.M)
+
+
+FIRST_STEP = "tran 0.1n "
+SHORT_FIRST_STEP = "tran 0.01n "
+GEAR = ".option method=gear\n"
+
+
+class BlockError(Exception):
+    pass
+
+
+_SAY = threading.Lock()
+
+
+def say(line):
+    """Print one whole line, also when block runs go side by side in threads."""
+    with _SAY:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
+
+def write_run(name, title, body, folder, header, netlist, files=None):
+    """Write run.sp, a deck body after the corner's header and netlist, and the files beside it, in its own
+    folder. Returns the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    (folder / "run.sp").write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    say(f"{name} run in {folder}")
+    return folder
+
+
+def stop_on_errors(name, lines, folder, returncode=0):
+    """BlockError naming the first error lines of a run's output, or its exit code, where there is one."""
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit code {returncode}"
+        raise BlockError(f"{name} run failed: {shown} (see {Path(folder) / 'run.log'})")
+
+
+def run_text(name, title, body, folder, header, netlist, files=None):
+    """Run a deck body after the corner's header and netlist in its own folder. Returns the log text."""
+    folder = write_run(name, title, body, folder, header, netlist, files)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    stop_on_errors(name, log.splitlines(), folder, done.returncode)
+    return log
+
+
+def run_deck(deck, folder, header, netlist, files=None):
+    """Run one deck file after the corner's header and netlist. Returns the log text.
+
+    A transient that stops on a time step is run again in the same folder with its
+    first step a tenth as long, and if that stops too, with gear integration. The
+    log of each stopped run is kept as stopped1.log, stopped2.log.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BlockError(f"deck {deck} is missing")
+    title, _, body = deck.read_text().partition("\n")
+    name = f"block {deck.stem}"
+    tries = [(name, body, folder)]
+    if body.count(FIRST_STEP) == 1 and body.count(".control") == 1:
+        tries += [(f"{name} with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP), folder),
+                  (f"{name} with gear integration", body.replace(".control", GEAR + ".control"), folder)]
+    log, _ = run_tries(tries, title, header, netlist, files)
+    return log
+
+
+def run_tries(tries, title, header, netlist, files=None, run=None):
+    """Run (name, body, folder) tries in turn, each next one only after a time-step stop.
+
+    Each try is run_text(name, title, body, folder, header, netlist, files), or run
+    with the same arguments where it is given. Returns what the first try that
+    reaches its end returns, and its folder. A stopped run's log is kept as
+    stoppedN.log where the next try reuses its folder.
+    """
+    for number, (name, body, folder) in enumerate(tries):
+        try:
+            return (run or run_text)(name, title, body, folder, header, netlist, files), Path(folder)
+        except BlockError as error:
+            if "Timestep too small" not in str(error) or number == len(tries) - 1:
+                raise
+            log = Path(folder) / "run.log"
+            if Path(tries[number + 1][2]) == Path(folder):
+                log = log.replace(Path(folder) / f"stopped{number + 1}.log")
+            # Name the stop without ngspice's own words, which would void the bench's output
+            say(f"{name} run ended before its last clock (see {log}); "
+                f"running it again as the {tries[number + 1][0]} run")
+
+
+def read_columns(path, columns):
+    """Numeric table written by wrdata, with at least the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BlockError(f"{path} is not a numeric table: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] < columns:
+        raise BlockError(f"{path} holds {table.shape} values, expected at least {columns} columns")
+    return table
+
+
+# Settling of a phase 2 step
+
+def phase2_ends(count):
+    return [FIRST_RISE_S + clock * CLOCK_S + 62.5e-9 + 59.5e-9 for clock in range(count)]
+
+
+def phase2_settling(time, values, clock):
+    """Time constant and peak slope of the step in phase 2 of a clock."""
+    start = FIRST_RISE_S + clock * CLOCK_S + 62.5e-9
+    return settling(time, values, start, start + 59.5e-9)
+
+
+def settling(time, values, start, stop):
+    """Time constant and peak slope of one phase 2 step between start and stop."""
+    window = (time >= start) & (time <= stop)
+    t, v = time[window], values[window]
+    final = v[-1]
+    error = np.abs(v - final)
+    step = abs(final - v[0])
+    if step <= 0:
+        raise BlockError("a settling step of zero size")
+    slope = np.max(np.abs(np.diff(v) / np.diff(t)))
+
+    # fit the linear tail between 1 % and 0.1 % of the step
+    # A ringing step can fall through both levels in one time step, so each crossing is
+    # placed on the logarithm of the error between the two points around it.
+    crossings = []
+    for level in (step * 1e-2, step * 1e-3):
+        above = np.nonzero(error > level)[0]
+        if len(above) == 0 or above[-1] == len(t) - 1:
+            raise BlockError("the settling step never fell through 1 % and 0.1 %")
+        point = above[-1]
+        share = math.log(error[point] / level) / math.log(error[point] / max(error[point + 1], level * 1e-6))
+        crossings.append(t[point] + share * (t[point + 1] - t[point]))
+    if crossings[1] <= crossings[0]:
+        raise BlockError("the settling tail is not monotonic")
+    return (crossings[1] - crossings[0]) / math.log(10), slope
+
+
+
+class Session:
+    """One ngspice in pipe mode on one deck in its own folder, given a command at a time.
+
+    Every command and its output go to the folder's run.log. An output line that
+    names an error, or an ngspice that ends, stops the session with a BlockError."""
+
+    MARK = "@@ready"
+
+    def __init__(self, name, title, body, folder, header, netlist):
+        self.name = name
+        self.folder = write_run(name, title, body, folder, header, netlist)
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def command(self, text):
+        """Give the commands of text and return what ngspice printed."""
+        lines = []
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == self.MARK:
+                    break
+                lines.append(line)
+            else:
+                raise BlockError(f"{self.name} run: ngspice ended during '{text.splitlines()[0]}'")
+        except BrokenPipeError:
+            raise BlockError(f"{self.name} run: ngspice ended before '{text.splitlines()[0]}'") from None
+        finally:
+            self.log.write("".join(lines))
+            self.log.flush()
+        stop_on_errors(self.name, lines, self.folder)
+        return "".join(lines)
+
+    def values(self, expressions):
+        """Values of scalar expressions, in their order; 'last' in them is the index of the last time point."""
+        names = [f"probe{number}" for number in range(len(expressions))]
+        lets = "let last = length(time) - 1\n" + "\n".join(
+            f"let {name} = {expression}" for name, expression in zip(names, expressions))
+        output = self.command(f"{lets}\nprint {' '.join(names)}")
+        found = dict(re.findall(r"(?m)^(probe\d+) = (\S+)$", output))
+        if missing := [name for name in names if name not in found]:
+            raise BlockError(f"{self.name} run printed no value of {missing[0]}: {output[-300:]}")
+        return [float(found[name]) for name in names]
+
+    def close(self):
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
