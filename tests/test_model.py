@@ -198,14 +198,15 @@ def test_settling_time_constant_and_slope():
 def test_ota_transfer_gain_and_clipping():
     inputs = np.linspace(-2e-3, 2e-3, 2001)
     outputs = 0.7 * np.tanh(inputs * 3000 / 0.7)
-    found = ota_transfer.ota_transfer(np.column_stack([inputs, outputs]))
+    found = ota_transfer.ota_transfer(np.column_stack([inputs, outputs, inputs, np.full_like(inputs, 0.6)]))
     middle = found["gains"][len(found["gains"]) // 2]
     print(f"gain at the centre {middle:.1f}, clip {found['clip_v']}")
     assert middle == pytest.approx(3000, rel=0.01)
     assert found["clip_v"][1] == pytest.approx(0.7, rel=0.01)
     assert found["gains"][0] < 0.5 * middle
     with pytest.raises(blocks.BlockError):
-        ota_transfer.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1)]))
+        ota_transfer.ota_transfer(np.column_stack([inputs, np.full_like(inputs, 0.1), inputs,
+                                                   np.full_like(inputs, 0.6)]))
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

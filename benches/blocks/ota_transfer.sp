@@ -46,102 +46,109 @@ rcf2 hold2 cmfb2 1meg
 .control
 set noaskquit
 
-* centre both output common modes by bisection on the held controls
-* The bisection keeps the common mode at both ends of its bracket and ends
-* where the line through them crosses 0.6 V, or in the bracket's middle where
-* an end was never evaluated.
-set lo1 = 0.05
-set hi1 = 1.0
-set lo2 = 0.05
-set hi2 = 1.0
-set cmlo1 = 9
-set cmhi1 = -9
-set cmlo2 = 9
-set cmhi2 = -9
-repeat 16
+* centre the output common modes, then find the input offsets, twice
+* The common mode is centred at the input of the pass before, so the second
+* pass centres it at the offset. Centred at zero input alone, where an offset
+* of 0.8 mV clips the outputs, the sweep of tt sample 1 in the clean-clone run
+* of 8bd0ac1 ran off the common mode and read a gain of 47 at zero output
+* against 6600 at tt.
+alter vin1 dc = 0
+alter vin2 dc = 0
+repeat 2
+  * The bisection keeps the common mode at both ends of its bracket and ends
+  * where the line through them crosses 0.6 V, or in the bracket's middle where
+  * an end was never evaluated.
+  set lo1 = 0.05
+  set hi1 = 1.0
+  set lo2 = 0.05
+  set hi2 = 1.0
+  set cmlo1 = 9
+  set cmhi1 = -9
+  set cmlo2 = 9
+  set cmhi2 = -9
+  repeat 16
+    let mid = ($lo1 + $hi1)/2
+    set mid1 = "$&mid"
+    let mid = ($lo2 + $hi2)/2
+    set mid2 = "$&mid"
+    alter vcf1 dc = $mid1
+    alter vcf2 dc = $mid2
+    op
+    let cm1 = (v(o1p) + v(o1n))/2
+    let cm2 = (v(o2p) + v(o2n))/2
+    if cm1 > 0.6
+      set lo1 = $mid1
+      set cmlo1 = "$&cm1"
+    else
+      set hi1 = $mid1
+      set cmhi1 = "$&cm1"
+    end
+    if cm2 > 0.6
+      set lo2 = $mid2
+      set cmlo2 = "$&cm2"
+    else
+      set hi2 = $mid2
+      set cmhi2 = "$&cm2"
+    end
+  end
   let mid = ($lo1 + $hi1)/2
+  if ($cmlo1 < 5) & ($cmhi1 > -5)
+    let mid = $lo1 + ($cmlo1 - 0.6)*($hi1 - $lo1)/($cmlo1 - $cmhi1)
+  end
   set mid1 = "$&mid"
   let mid = ($lo2 + $hi2)/2
+  if ($cmlo2 < 5) & ($cmhi2 > -5)
+    let mid = $lo2 + ($cmlo2 - 0.6)*($hi2 - $lo2)/($cmlo2 - $cmhi2)
+  end
   set mid2 = "$&mid"
   alter vcf1 dc = $mid1
   alter vcf2 dc = $mid2
-  op
-  let cm1 = (v(o1p) + v(o1n))/2
-  let cm2 = (v(o2p) + v(o2n))/2
-  if cm1 > 0.6
-    set lo1 = $mid1
-    set cmlo1 = "$&cm1"
-  else
-    set hi1 = $mid1
-    set cmhi1 = "$&cm1"
+  set alo1 = -0.01
+  set ahi1 = 0.01
+  set alo2 = -0.01
+  set ahi2 = 0.01
+  set dlo1 = -9
+  set dhi1 = 9
+  set dlo2 = -9
+  set dhi2 = 9
+  repeat 16
+    let mid = ($alo1 + $ahi1)/2
+    set amid1 = "$&mid"
+    let mid = ($alo2 + $ahi2)/2
+    set amid2 = "$&mid"
+    alter vin1 dc = $amid1
+    alter vin2 dc = $amid2
+    op
+    let d1 = v(o1p) - v(o1n)
+    let d2 = v(o2p) - v(o2n)
+    if d1 > 0
+      set ahi1 = $amid1
+      set dhi1 = "$&d1"
+    else
+      set alo1 = $amid1
+      set dlo1 = "$&d1"
+    end
+    if d2 > 0
+      set ahi2 = $amid2
+      set dhi2 = "$&d2"
+    else
+      set alo2 = $amid2
+      set dlo2 = "$&d2"
+    end
   end
-  if cm2 > 0.6
-    set lo2 = $mid2
-    set cmlo2 = "$&cm2"
-  else
-    set hi2 = $mid2
-    set cmhi2 = "$&cm2"
-  end
-end
-let mid = ($lo1 + $hi1)/2
-if ($cmlo1 < 5) & ($cmhi1 > -5)
-  let mid = $lo1 + ($cmlo1 - 0.6)*($hi1 - $lo1)/($cmlo1 - $cmhi1)
-end
-set mid1 = "$&mid"
-let mid = ($lo2 + $hi2)/2
-if ($cmlo2 < 5) & ($cmhi2 > -5)
-  let mid = $lo2 + ($cmlo2 - 0.6)*($hi2 - $lo2)/($cmlo2 - $cmhi2)
-end
-set mid2 = "$&mid"
-alter vcf1 dc = $mid1
-alter vcf2 dc = $mid2
-* find the input offsets by bisection on the output difference, ended on the
-* line through the bracket's ends as above
-set alo1 = -0.01
-set ahi1 = 0.01
-set alo2 = -0.01
-set ahi2 = 0.01
-set dlo1 = -9
-set dhi1 = 9
-set dlo2 = -9
-set dhi2 = 9
-repeat 16
   let mid = ($alo1 + $ahi1)/2
+  if ($dlo1 > -5) & ($dhi1 < 5)
+    let mid = $alo1 - $dlo1*($ahi1 - $alo1)/($dhi1 - $dlo1)
+  end
   set amid1 = "$&mid"
   let mid = ($alo2 + $ahi2)/2
+  if ($dlo2 > -5) & ($dhi2 < 5)
+    let mid = $alo2 - $dlo2*($ahi2 - $alo2)/($dhi2 - $dlo2)
+  end
   set amid2 = "$&mid"
   alter vin1 dc = $amid1
   alter vin2 dc = $amid2
-  op
-  let d1 = v(o1p) - v(o1n)
-  let d2 = v(o2p) - v(o2n)
-  if d1 > 0
-    set ahi1 = $amid1
-    set dhi1 = "$&d1"
-  else
-    set alo1 = $amid1
-    set dlo1 = "$&d1"
-  end
-  if d2 > 0
-    set ahi2 = $amid2
-    set dhi2 = "$&d2"
-  else
-    set alo2 = $amid2
-    set dlo2 = "$&d2"
-  end
 end
-let mid = ($alo1 + $ahi1)/2
-if ($dlo1 > -5) & ($dhi1 < 5)
-  let mid = $alo1 - $dlo1*($ahi1 - $alo1)/($dhi1 - $dlo1)
-end
-set amid1 = "$&mid"
-let mid = ($alo2 + $ahi2)/2
-if ($dlo2 > -5) & ($dhi2 < 5)
-  let mid = $alo2 - $dlo2*($ahi2 - $alo2)/($dhi2 - $dlo2)
-end
-set amid2 = "$&mid"
-alter vin1 dc = $amid1
-alter vin2 dc = $amid2
 echo "offset1_v = $amid1"
 echo "offset2_v = $amid2"
 * sweep each input 2 mV either side of its offset, in 4 uV steps: against 2 uV
@@ -153,12 +160,14 @@ let start = $amid1 - 2e-3
 let stop = $amid1 + 2e-3
 dc vin1 $&start $&stop 4e-6
 let out1 = v(o1p) - v(o1n)
-wrdata ota1_transfer.txt out1
+let common1 = (v(o1p) + v(o1n))/2
+wrdata ota1_transfer.txt out1 common1
 let start = $amid2 - 2e-3
 let stop = $amid2 + 2e-3
 dc vin2 $&start $&stop 4e-6
 let out2 = v(o2p) - v(o2n)
-wrdata ota2_transfer.txt out2
+let common2 = (v(o2p) + v(o2n))/2
+wrdata ota2_transfer.txt out2 common2
 
 * take the capacitance outside OTA1's input quad at 1 MHz, differential drive
 * With the chopper's supply at 0 every enable is low, so all four input

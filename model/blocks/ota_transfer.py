@@ -7,9 +7,24 @@ import numpy as np
 from model.blocks.ngspice import BlockError
 
 
+# The output common mode must sit at vcm where the differential output crosses zero. Centred
+# at zero input alone, tt sample 1 of the clean-clone run of 8bd0ac1, whose OTA1 offset is
+# 0.8 mV, read a gain of 47 at zero output against 6500 once centred at the offset.
+COMMON_V = 0.6
+COMMON_TOLERANCE_V = 20e-3
+
+
 def ota_transfer(table):
-    """Gain at output levels across the swing, and the clipping range."""
-    inputs, outputs = table[:, 0], table[:, 1]
+    """Gain at output levels across the swing, and the clipping range, from a sweep of (input, output, input,
+    output common mode) rows."""
+    if table.ndim != 2 or table.shape[1] < 4:
+        raise BlockError(f"the OTA transfer table holds {table.shape} values, without the output common mode")
+    inputs, outputs, common = table[:, 0], table[:, 1], table[:, 3]
+    crossing = int(np.argmin(np.abs(outputs)))
+    if not abs(common[crossing] - COMMON_V) <= COMMON_TOLERANCE_V:
+        raise BlockError(f"the OTA output common mode is {common[crossing]:.4f} V where the output crosses zero, "
+                         f"more than {COMMON_TOLERANCE_V * 1e3:.0f} mV from {COMMON_V} V, so the sweep ran off "
+                         f"its operating point")
     gain = np.gradient(outputs, inputs)
     low, high = float(outputs.min()), float(outputs.max())
     levels = np.linspace(0.9 * low, 0.9 * high, 19)
