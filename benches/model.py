@@ -138,7 +138,7 @@ def mismatch_suppression(parameters):
 
 
 def error_parts(parameters):
-    """Each part of the error alone on the ideal loop, with the run that its power is taken against.
+    """Each part of the error alone on the ideal loop, with the run whose remainder is taken from its own.
 
     The quantization run takes the row's trip points through error_table, and the
     element mismatch is its own run's element error, so neither has a reference.
@@ -174,23 +174,28 @@ def error_parts(parameters):
     }
 
 
-def signed_root(power):
-    return math.copysign(math.sqrt(abs(power)), power)
-
-
 def error_table(parameters, bin_number, trip_errors):
     """In-band power of each part of the error and of the full model, signal bins left out, in V^2.
 
-    Every run takes the same TABLE_PHASES tone phases and noise seeds. The
-    quantization run's power is all quantization, and the element mismatch is
-    its run's element error. Every other part is its run's power less that of
-    its reference run at the same phase and seed, both taken less the power of
-    the ideal loop driven by the run's own quantization error. That takes out
-    the quantization pattern of each run, which would hide a part of a few uV:
-    over 16 tone phases of the ideal loop of the tt block runs of a clean-clone
-    sign-off run of 9995a48 it moved by 26 uV^2 rms of 475 uV^2. Returns each
-    part's mean and standard error, the ideal loop's power and what it keeps
-    after its own quantization error is taken out, and the full model's total.
+    Every run takes the same TABLE_PHASES tone phases and noise seeds, and its
+    remainder is its levels less the ideal loop's response to the run's own
+    quantization error, clock by clock. That takes out the quantization pattern
+    of each run, which would hide a part of a few uV: over 16 tone phases of the
+    ideal loop of the tt block runs of a clean-clone sign-off run of 9995a48 it
+    moved by 26 uV^2 rms of 475 uV^2. A part with a reference is the in-band
+    power of its run's remainder less the reference's at the same phase and
+    seed. Subtract the signals, not their powers, because a difference of powers
+    keeps twice the part's correlation with the shaped quantization error. In
+    the model of the clean-clone run of 8bd0ac1 that term put the I1 step at tt
+    at -0.41 uV and DAC2 at ff_cold at -0.21 uV.
+
+    The quantization part and the element mismatch are each one sequence's whole
+    power, with no difference of powers to correct. The quantization run's levels
+    hold all its quantization and the tone's leakage, which the ideal loop's check
+    below bounds, and the element mismatch is its run's input-referred element
+    error, which the loop passes flat in band. Returns each part's mean and
+    standard error, the ideal loop's power and what its remainder keeps, and the
+    full model's total.
     """
     floor = ideal.ideal(parameters)
     phases = 2 * np.pi * np.arange(TABLE_PHASES) / TABLE_PHASES
@@ -201,42 +206,37 @@ def error_table(parameters, bin_number, trip_errors):
         return [simulate(model, np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)]),
                          errors, seed=int(seed)) for phase, seed in zip(phases, seeds)]
 
-    def powers(records, taken=None):
-        values = []
-        for record in records:
-            if taken == "element error":
-                values.append(spectrum.in_band_rms(record.element_error_v[WARM_UP:], bin_number) ** 2)
-                continue
-            power = spectrum.in_band_rms(record.levels_v[WARM_UP:], bin_number) ** 2
-            if taken == "quantization":
-                shaped = ideal.quantization_levels(floor, record)
-                power -= spectrum.in_band_rms(shaped[WARM_UP:], bin_number) ** 2
-            values.append(power)
-        return np.array(values)
+    def remainders(records):
+        return [(record.levels_v - ideal.quantization_levels(floor, record))[WARM_UP:] for record in records]
+
+    def powers(sequences):
+        return np.array([spectrum.in_band_rms(values, bin_number) ** 2 for values in sequences])
 
     # check that the ideal loop gives its own quantization pattern back
     # What it keeps is the tone's leakage past the signal bins, since np.hanning is
-    # symmetric and so not exactly periodic in the record; every run holds it alike.
+    # symmetric and so not exactly periodic in the record. Every run holds it alike,
+    # so a part's difference of remainders takes it out.
     floor_records = runs_of(floor)
-    floor_power = powers(floor_records).mean()
-    runs = {"floor": powers(floor_records, taken="quantization")}
-    if abs(runs["floor"].mean()) > 0.1 * floor_power:
-        raise ModelError(f"the ideal loop keeps {runs['floor'].mean() * 1e12:.2f} of its {floor_power * 1e12:.2f} uV^2 "
+    floor_power = powers(record.levels_v[WARM_UP:] for record in floor_records).mean()
+    kept = {"floor": remainders(floor_records)}
+    kept_power = powers(kept["floor"]).mean()
+    if kept_power > 0.1 * floor_power:
+        raise ModelError(f"the ideal loop keeps {kept_power * 1e12:.2f} of its {floor_power * 1e12:.2f} uV^2 "
                          f"after its own quantization error is taken out")
 
     # run each part alone
     table = {}
     for name, (_, model, reference) in error_parts(parameters).items():
         if name == "quantization":
-            part = runs[name] = powers(runs_of(model, trip_errors))
+            part = powers(record.levels_v[WARM_UP:] for record in runs_of(model, trip_errors))
         elif name == "element_mismatch":
-            part = runs[name] = powers(runs_of(model), taken="element error")
+            part = powers(record.element_error_v[WARM_UP:] for record in runs_of(model))
         else:
-            runs[name] = powers(runs_of(model), taken="quantization")
-            part = runs[name] - runs[reference]
+            kept[name] = remainders(runs_of(model))
+            part = powers(run - base for run, base in zip(kept[name], kept[reference]))
         table[name] = (float(part.mean()), float(part.std(ddof=1) / np.sqrt(len(part))))
-    total = float(powers(runs_of(parameters, trip_errors)).mean())
-    return table, float(floor_power), float(runs["floor"].mean()), total
+    total = float(powers(record.levels_v[WARM_UP:] for record in runs_of(parameters, trip_errors)).mean())
+    return table, float(floor_power), float(kept_power), total
 
 
 def print_error_table(parameters, case):
@@ -249,20 +249,21 @@ def print_error_table(parameters, case):
     print("  each part runs alone on the ideal loop of this corner's coefficients (no noise, no OTA offset, OTAs of "
           "unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points)")
     print(f"  the ideal loop: {floor * 1e12:.1f} uV^2, of which {kept * 1e12:.2f} uV^2 is left after its own "
-          f"quantization error is taken out")
-    how = {"floor": "its run less the ideal loop", None: "its run's whole power",
-           "ota_offset_flicker": "its run less the chopped offset and flicker run"}
+          f"quantization error's response is taken out clock by clock")
+    how = {"floor": "its run's remainder less the ideal loop's", None: "its run's whole power",
+           "ota_offset_flicker": "its run's remainder less the chopped offset and flicker run's"}
     for name, (title, _, reference) in error_parts(parameters).items():
         power, error = table[name]
         taken = "its run's element error" if name == "element_mismatch" else how[reference]
         print(f"  {title}, taken as {taken}: {power * 1e12:.1f} uV^2, standard error {error * 1e12:.1f} uV^2, "
-              f"{signed_root(power) * 1e6:.2f} uV", flush=True)
-    print("  a run and its reference are each taken less the ideal loop's response to the run's own quantization "
-          "error; a part below its reference prints as a negative root")
-    root_sum = signed_root(sum(power for power, _ in table.values()))
+              f"{math.sqrt(power) * 1e6:.2f} uV", flush=True)
+    print("  a run's remainder is its levels less the ideal loop's response to the run's own quantization error, "
+          "and a part with a reference is the in-band power of its remainder less the reference's, so no part is "
+          "negative")
+    root_sum = math.sqrt(sum(power for power, _ in table.values()))
     print(f"  root sum {root_sum * 1e6:.2f} uV, full model {math.sqrt(total) * 1e6:.2f} uV at the same phases and "
           f"seeds, table {time.process_time() - started:.1f} s CPU", flush=True)
-    lines = [f"error_{name}_uv = {signed_root(power) * 1e6:.3f}" for name, (power, _) in table.items()]
+    lines = [f"error_{name}_uv = {math.sqrt(power) * 1e6:.3f}" for name, (power, _) in table.items()]
     lines += [f"error_root_sum_uv = {root_sum * 1e6:.3f}", f"error_total_uv = {math.sqrt(total) * 1e6:.3f}",
               f"ideal_floor_uv = {math.sqrt(floor) * 1e6:.3f}"]
     return lines

@@ -478,6 +478,56 @@ def test_error_table_takes_each_part_from_its_own_figure(monkeypatch):
         assert all(abs(value) < 2 for key, value in others.items() if key != f"error_{part}_uv")
 
 
+def white_part_table(monkeypatch, in_band_v):
+    """Table of the plan's ideal loop with an OTA white part alone, and that part's due in-band share, in V.
+
+    The ideal loop passes its input to the levels two clocks late, so the share is
+    the in-band power of each run's drawn white sequence two clocks late after the
+    warm-up, as plan_in_band_power takes it, over the table's phases and seeds.
+    """
+    parameters = perfect_parameters()
+    parameters.ota_white_v = in_band_v * np.sqrt(32)
+    drawn = []
+
+    def recording(model, inputs_v, *arguments, seed=1, **keywords):
+        if model.ota_white_v and model is not parameters:
+            drawn.append(model.input_noise(len(inputs_v), seed)[0])
+        return simulate(model, inputs_v, *arguments, seed=seed, **keywords)
+
+    monkeypatch.setattr(bench, "simulate", recording)
+    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    table, _, _, _ = bench.error_table(parameters, bin_number, None)
+    assert len(drawn) == bench.TABLE_PHASES
+    due = np.sqrt(np.mean([plan_in_band_power(values[bench.WARM_UP - 2:-2], bin_number) for values in drawn]))
+    print(f"OTA white part of {in_band_v * 1e6:.2f} uV nominal: due {due * 1e6:.4f} uV, "
+          f"table {np.sqrt(table['ota_white'][0]) * 1e6:.4f} uV")
+    return table, due
+
+
+def test_error_table_reads_a_white_part_at_its_in_band_share(monkeypatch):
+    monkeypatch.setattr(bench, "LENGTH", 16384)
+    monkeypatch.setattr(bench, "TABLE_PHASES", 4)
+    table, due = white_part_table(monkeypatch, 18.7e-6)
+
+    # the nominal share is the whole band's, and the drawn one leaves ten of 257 bins out
+    assert due == pytest.approx(18.7e-6, rel=0.05)
+    assert np.sqrt(table["ota_white"][0]) == pytest.approx(due, rel=0.01)
+
+    # no other part moves
+    for name in ("ktc", "ota_offset_flicker", "element_mismatch", "level_difference", "ota_gain_settling",
+                 "chop_step", "dac2"):
+        assert table[name][0] == 0.0, name
+
+
+@pytest.mark.parametrize("in_band_v", [3e-6, 0.05e-6])
+def test_error_table_reads_a_small_white_part_at_its_in_band_share(monkeypatch, in_band_v):
+    # a part far below the shaped quantization error, where a difference of powers misreads it most
+    monkeypatch.setattr(bench, "LENGTH", 8192)
+    monkeypatch.setattr(bench, "TABLE_PHASES", 2)
+    table, due = white_part_table(monkeypatch, in_band_v)
+    assert np.sqrt(table["ota_white"][0]) == pytest.approx(due, rel=0.01)
+
+
 def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
     from benches import modulator_dc
 
