@@ -21,14 +21,16 @@ VIRTUAL_GROUND_WIRING_F = 20e-15
 REQUIRED = {
     "elements": ["p_f", "n_f", "baseline_p_f", "baseline_n_f"],
     "loop": ["input_gain", "offset1_v", "element_level_v", "element_difference_v", "element_difference_uncertainty_v",
-             "interstage_gain", "offset2_v", "dac2_weights_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
+             "interstage_gain", "offset2_v", "dac2_scale_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
+    "dac2": ["p_f", "n_f"],
     "ota1": ["levels_v", "gains", "clip_v", "offset_v", "loop_offset_v", "outside_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
-    "noise": ["ota_white_uv", "ota_flicker_k"],
+    "noise": ["ota_white_uv", "ota_flicker_k", "top_wiring_f"],
 }
 # The model gives the +1 and -1 element levels their measured difference only where it
 # exceeds three times its uncertainty, the numerical one of the loop filter run's level
-# clocks. A difference left out is below three uncertainties.
+# clocks and the spread between the two orders of its groups. A difference left out is
+# below three uncertainties.
 DIFFERENCE_SIGMAS = 3
 
 
@@ -90,7 +92,7 @@ class Parameters:
     trips_v: list
     first: Integrator
     second: Integrator
-    ktc_noise_v: float
+    ktc_noise_v: float | None
     ota_white_v: float | None
     ota_flicker_k: float | None
     ota_offset_v: float
@@ -103,7 +105,7 @@ class Parameters:
     def from_blocks(cls, blocks, temperature_c, label="", noise=True):
         """Parameters from a block-run record. Every figure must be there: none falls back to an ideal value.
 
-        With noise False the record holds no OTA noise figures, and the parameters serve
+        With noise False the record holds no int1_noise figures, and the parameters serve
         only a silent model.
         """
         required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
@@ -119,21 +121,37 @@ class Parameters:
         weights = np.add(elements["p_f"], elements["n_f"])
         weights = weights / weights.mean()
 
-        # kT/C of both phases and both sides, input-referred: 4kT C/Cs^2 a clock, with C the
-        # sampling capacitance with the half element and Cs the part that samples the input
         input_f = (sum(elements["p_f"]) + sum(elements["n_f"])) / 2
         sampling_f = input_f + (elements["baseline_p_f"] + elements["baseline_n_f"]) / 2
-        kelvin = temperature_c + 273.15
-        ktc_variance = 4 * BOLTZMANN * kelvin * sampling_f / input_f ** 2
 
-        # OTA white part folded into the band, spread over every clock; its flicker part as K/f
-        ota_white_v = flicker_k = None
+        # kT/C of both phases and both sides, input-referred: 4kT (C + Ctw)/Cs^2 a clock
+        # C is the DAC1 units with the half element and Cs the part that samples the input, both
+        # from the dac1_elements run, which holds the top plates on sources and so does not see
+        # their wiring. Ctw is the top-plate wiring that the int1_noise run refers its noise
+        # through (30 fF a side in its deck, against about 23.5 fF in the extracted DAC1).
+        ktc_noise_v = ota_white_v = flicker_k = None
         if noise:
+            wiring_f = blocks["noise"]["top_wiring_f"]
+            if not 0 <= wiring_f < sampling_f:
+                raise ModelError(f"the int1_noise run gives a top-plate wiring of {wiring_f:.4g} F, "
+                                 f"not a capacitance beside the {sampling_f:.4g} F of DAC1")
+            kelvin = temperature_c + 273.15
+            ktc_noise_v = math.sqrt(4 * BOLTZMANN * kelvin * (sampling_f + wiring_f) / input_f ** 2)
+
+            # OTA white part folded into the band, spread over every clock; its flicker part as K/f
             ota_white_v = math.sqrt((blocks["noise"]["ota_white_uv"] * 1e-6) ** 2 * OVERSAMPLING)
             flicker_k = float(blocks["noise"]["ota_flicker_k"])
             if not math.isfinite(flicker_k) or flicker_k < 0:
                 raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
-        dac2_ratio = sum(loop["dac2_weights_v"]) / 0.8
+
+        # scale DAC2's measured bit proportions by the loop filter fit
+        sides = [blocks["dac2"]["p_f"], blocks["dac2"]["n_f"]]
+        scale = loop["dac2_scale_v"]
+        if [len(side) for side in sides] != [4, 4] or not (np.array(sides) > 0).all() or not scale > 0:
+            raise ModelError(f"no DAC2 bit capacitances ({sides}) or scale ({scale}) to take")
+        bits = np.add(*sides)
+        dac2_weights_v = [float(weight) for weight in scale * bits / bits.sum()]
+        dac2_ratio = scale / 0.8
 
         # I1 steps by (1 + Cp/CI1) times a change of the OTA's offset while CI1 keeps its charge,
         # Cp being what stays on a virtual ground outside the input quad (the quad's outer junctions
@@ -168,10 +186,10 @@ class Parameters:
             element_plus_v=list((level + difference / 2) * weights),
             element_minus_v=list((level - difference / 2) * weights),
             interstage_gain=loop["interstage_gain"], offset2_v=loop["offset2_v"],
-            dac2_weights_v=list(loop["dac2_weights_v"]), trips_v=list(blocks["trips_v"]),
+            dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]),
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
-            ktc_noise_v=math.sqrt(ktc_variance), ota_white_v=ota_white_v,
+            ktc_noise_v=ktc_noise_v, ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
             chop_step_gain=1 + parasitic_f / integrating_f, label=label)
 

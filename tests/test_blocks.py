@@ -3,7 +3,7 @@
 import pytest
 
 from model import blocks
-from model.blocks import dac1_elements, flash_trip, int1_noise, loop_filter, ota_transfer
+from model.blocks import dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
 
 
 @pytest.mark.parametrize("noise", [True, False])
@@ -17,8 +17,10 @@ def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
 
     monkeypatch.setattr(blocks, "run_deck", deck_run)
     monkeypatch.setattr(dac1_elements, "element_capacitances", lambda log: {"p_f": [1.0] * 8, "n_f": [1.0] * 8})
+    monkeypatch.setattr(dac2_weights, "bit_capacitances", lambda log: {"log": log})
     monkeypatch.setattr(blocks, "read_columns", lambda path, columns: path.name)
-    monkeypatch.setattr(loop_filter, "loop_parameters", lambda table, schedule, capacitances: {"fit": table})
+    monkeypatch.setattr(loop_filter, "loop_parameters",
+                        lambda table, schedule, capacitances, dac2: {"fit": table, "dac2": dac2["log"]})
     monkeypatch.setattr(ota_transfer, "ota_transfer", lambda table: {"table": table})
     monkeypatch.setattr(ota_transfer, "ota1_input", lambda log: {"log": log})
     monkeypatch.setattr(loop_filter, "loop_offset", lambda inputs, table, count: {"loop_offset_v": inputs})
@@ -31,10 +33,13 @@ def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
     monkeypatch.setattr(flash_trip, "trip_search", search)
     monkeypatch.setattr(int1_noise, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
     record = blocks.measure("header", "netlist", tmp_path, noise)
-    assert sorted(decks) == sorted(["dac1_elements", "loop_filter", "ota_transfer"] + ["int1_noise"] * noise)
+    assert sorted(decks) == sorted(["dac1_elements", "dac2_weights", "loop_filter", "ota_transfer"]
+                                   + ["int1_noise"] * noise)
+    assert record["dac2"] == {"log": "dac2_weights log"}
     assert record["ota1"]["log"] == "ota_transfer log"
     assert record["ota1"]["loop_offset_v"] == "ota1_input.txt"
-    assert record["loop"] == {"fit": "integrators.txt", "tau2_s": 5e-9, "slew2_v_per_s": 3e8}
+    assert record["loop"] == {"fit": "integrators.txt", "dac2": "dac2_weights log", "tau2_s": 5e-9,
+                              "slew2_v_per_s": 3e8}
     assert ("noise" in record) == noise
     assert resolutions == [flash_trip.TRIP_RESOLUTION_V if noise else flash_trip.SILENT_TRIP_RESOLUTION_V]
 

@@ -17,22 +17,30 @@ DIFFERENCE_V = 2e-6
 EDGE_V_PER_V = (-13.1e-6, -17.1e-6)
 AFTER_V = {1: -6.5e-6, -1: -1.8e-6}
 NOISE_V = 0.2e-6
+# a share of the I1 step of the clock two before that each step carries
+MEMORY = 1e-4
 
 
 def equal_elements():
     return {"p_f": [62.5e-15] * blocks.ELEMENTS, "n_f": [62.5e-15] * blocks.ELEMENTS}
 
 
+def binary_dac2():
+    return {"p_f": [2 ** bit * 15.5e-15 for bit in range(4)], "n_f": [2 ** bit * 15.5e-15 for bit in range(4)]}
+
+
 def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, missing=None, offset_v=OFFSET_V,
-               rest_v=0.0):
+               rest_v=0.0, memory=0.0, levels=None, kick=None):
     """I1 and I2 at the end of every phase 2 of a loop filter run, written as wrdata writes them.
 
     Each I1 step is the input less the elements at LEVEL_V +- difference_v / 2, plus the edge of the
-    input that steps in its phase 2, what the clock before left when it was a level clock, and noise.
-    A pair of level clocks also steps I1 by -rest_v, whatever the number of its elements. The
-    element missing, where given, gives nothing at +1 and -1 in the level clocks."""
+    input that steps in its phase 2, what the clock before left when it was a level clock, memory
+    times the I1 step of the clock two before, and noise. A pair of level clocks also steps I1 by
+    -rest_v, whatever the number of its elements. The element missing, where given, gives nothing
+    at +1 and -1 in the level clocks. levels replaces the level clocks of the run, and kick, a
+    (clock, volts) pair, adds a step to one clock."""
     schedule = loop_filter.loop_schedule()
-    clocks = schedule + loop_filter.level_schedule()
+    clocks = schedule + (loop_filter.level_schedule() if levels is None else levels)
     inputs = [clock[0] for clock in clocks] + [loop_filter.LEVEL_BASE_V]
     plus, minus = LEVEL_V + difference_v / 2, LEVEL_V - difference_v / 2
     rng = np.random.default_rng(seed)
@@ -48,6 +56,10 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
         before = set(clocks[clock - 1][1])
         if len(before) == 1 and before != {0}:
             step += AFTER_V[before.pop()]
+        if clock >= 3:
+            step += memory * (first[clock - 2] - first[clock - 3])
+        if kick and clock == kick[0]:
+            step += kick[1]
         bits = [dac2 >> bit & 1 for bit in range(4)]
         second.append(second[-1] + 1.25 * first[-1] + 0.375 - sum(0.05 * 2 ** bit * b for bit, b in enumerate(bits)))
         first.append(first[-1] + step)
@@ -66,18 +78,28 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
 
 
 def measured(table, schedule):
-    loop = loop_filter.loop_parameters(table, schedule, equal_elements())
+    loop = loop_filter.loop_parameters(table, schedule, equal_elements(), binary_dac2())
     return loop["element_difference_v"], loop["element_difference_uncertainty_v"], loop
+
+
+def numerical():
+    """Numerical uncertainty of one order's difference: two groups of 8 and 4 elements, each sum
+    uncertain by LEVEL_NUMERICAL_V, give sqrt(2) / 4 of it."""
+    return np.sqrt(2) * loop_filter.LEVEL_NUMERICAL_V / 4
 
 
 def test_known_difference_recovered():
     print(f"measuring a synthetic run with a +1 less -1 level of {DIFFERENCE_V * 1e6:+.1f} uV")
     difference, uncertainty, loop = measured(*loop_table())
-    print(f"  measured {difference * 1e6:+.3f} uV, uncertainty {uncertainty * 1e6:.3f} uV")
-    # two groups of 8 and 4 elements, each sum uncertain by LEVEL_NUMERICAL_V: sqrt(2) / 4 of it
-    assert uncertainty == pytest.approx(np.sqrt(2) * loop_filter.LEVEL_NUMERICAL_V / 4, rel=1e-9)
-    # the noise of four steps in each of two groups, over the four elements between them
-    assert abs(difference - DIFFERENCE_V) < 3 * np.sqrt(2) * 2 * NOISE_V / 4
+    orders = loop["element_difference_orders_v"]
+    print(f"  measured {difference * 1e6:+.3f} uV ({orders[0] * 1e6:+.3f} and {orders[1] * 1e6:+.3f} uV in the "
+          f"two orders), uncertainty {uncertainty * 1e6:.3f} uV")
+    assert difference == pytest.approx(np.mean(orders), rel=1e-12)
+    assert loop["element_difference_spread_v"] == pytest.approx(abs(orders[0] - orders[1]) / 2, rel=1e-9)
+    assert uncertainty == pytest.approx(np.hypot(numerical(), loop["element_difference_spread_v"]), rel=1e-9)
+    # the noise of four steps in each of two groups, over the four elements between them, in each order
+    for value in orders:
+        assert abs(value - DIFFERENCE_V) < 3 * np.sqrt(2) * 2 * NOISE_V / 4
     assert loop["element_level_v"] == pytest.approx(LEVEL_V, rel=1e-3)
 
 
@@ -87,6 +109,7 @@ def test_exact_run_recovers_the_difference_exactly():
         difference, uncertainty, _ = measured(*loop_table(gain=gain, noise_v=0.0))
         print(f"  input gain {gain:.3f}: {difference * 1e6:+.5f} uV, uncertainty {uncertainty * 1e6:.5f} uV")
         assert difference == pytest.approx(DIFFERENCE_V, abs=1e-12)
+        assert uncertainty == pytest.approx(numerical(), rel=1e-6)
 
 
 def test_uncancelled_offset_leaves_the_difference():
@@ -116,6 +139,37 @@ def test_step_that_does_not_scale_with_the_elements_is_not_a_difference():
     difference, _, loop = measured(*loop_table(noise_v=0.0, rest_v=-4e-6))
     assert difference == pytest.approx(DIFFERENCE_V, abs=1e-12)
     assert loop["level_clock_rest_v"] == pytest.approx(-4e-6, rel=1e-9)
+
+
+def test_memory_of_two_clocks_gives_the_same_difference_in_both_orders():
+    print(f"measuring a synthetic run whose steps carry {MEMORY:.0e} of the step two clocks before")
+    difference, uncertainty, loop = measured(*loop_table(noise_v=0.0, memory=MEMORY))
+    orders = loop["element_difference_orders_v"]
+    print(f"  measured {difference * 1e6:+.4f} uV ({orders[0] * 1e6:+.4f} and {orders[1] * 1e6:+.4f} uV in the "
+          f"two orders), uncertainty {uncertainty * 1e6:.4f} uV")
+    # the fitted clocks' 160 mV steps would leave 16 uV in a group's sum, 4 uV an element
+    assert orders[0] == pytest.approx(orders[1], abs=0.01e-6)
+    assert difference == pytest.approx(DIFFERENCE_V, abs=0.01e-6)
+    assert uncertainty == pytest.approx(numerical(), abs=0.01e-6)
+
+
+def test_disturbance_of_one_order_is_held_in_the_uncertainty():
+    print("measuring synthetic runs whose reference clock of one group steps 8 uV more")
+    schedule = loop_filter.loop_schedule()
+    first_group = len(schedule) + loop_filter.LEVEL_SEPARATION
+    group_length = 6
+    for group, sign in ((0, 1), (3, -1)):
+        kick = (first_group + group * group_length, sign * 8e-6)
+        difference, uncertainty, loop = measured(*loop_table(noise_v=0.0, kick=kick))
+        orders = loop["element_difference_orders_v"]
+        print(f"  group {group}: {difference * 1e6:+.4f} uV ({orders[0] * 1e6:+.4f} and {orders[1] * 1e6:+.4f} uV), "
+              f"uncertainty {uncertainty * 1e6:.4f} uV")
+        # 8 uV in the sum of a group of eight moves its order by 2 uV an element and the mean by 1 uV
+        moved = orders[group // 2] - DIFFERENCE_V
+        assert moved == pytest.approx(sign * 2e-6, rel=1e-6)
+        assert orders[1 - group // 2] == pytest.approx(DIFFERENCE_V, abs=1e-12)
+        assert difference == pytest.approx(DIFFERENCE_V + moved / 2, rel=1e-6)
+        assert uncertainty == pytest.approx(np.hypot(numerical(), 1e-6), rel=1e-6)
 
 
 def block_record(difference_v, uncertainty_v):
@@ -160,15 +214,15 @@ def test_short_or_garbled_table_fails():
     table, schedule = loop_table()
     last = ngspice.phase2_ends(len(schedule) + len(loop_filter.level_schedule()))[-1]
     with pytest.raises(blocks.BlockError, match="ends at"):
-        loop_filter.loop_parameters(table[table[:, 0] < last - 5e-9], schedule, equal_elements())
+        loop_filter.loop_parameters(table[table[:, 0] < last - 5e-9], schedule, equal_elements(), binary_dac2())
     garbled = table.copy()
     garbled[-3, 1] = np.nan
     with pytest.raises(blocks.BlockError, match="not finite"):
-        loop_filter.loop_parameters(garbled, schedule, equal_elements())
+        loop_filter.loop_parameters(garbled, schedule, equal_elements(), binary_dac2())
     with pytest.raises(blocks.BlockError, match="did not cancel"):
-        loop_filter.loop_parameters(*loop_table(missing=3), equal_elements())
+        loop_filter.loop_parameters(*loop_table(missing=3), equal_elements(), binary_dac2())
     with pytest.raises(blocks.BlockError, match="did not cancel"):
-        loop_filter.loop_parameters(*loop_table(offset_v=OFFSET_V + 2e-3), equal_elements())
+        loop_filter.loop_parameters(*loop_table(offset_v=OFFSET_V + 2e-3), equal_elements(), binary_dac2())
     with pytest.raises(blocks.BlockError, match="needs I1 at"):
         loop_filter.level_measure(np.zeros(len(loop_filter.level_schedule())), np.ones(blocks.ELEMENTS))
 
@@ -192,13 +246,15 @@ def test_level_clocks_follow_the_fitted_ones_in_the_sources():
     values = line.split("pwl(")[1].rstrip(")").split()[1::2]
     element = [values[0]] + values[2::2]
     assert len(element) == clocks
-    # the last fitted clock opens the first group, and the last group ends on its -1 clock
-    assert element[len(schedule):] == ["{vdd}", "{0}", "{0}", "{0}", "{0}", "{0}", "{vdd}", "{0}", "{0}", "{0}"]
-    # element 1 is in the group of eight only
+    # four zero clocks, the groups of eight, four, four and eight, and the last group ends on its -1 clock
+    group = ["{0}", "{vdd}", "{0}", "{0}", "{0}", "{0}"]
+    assert element[len(schedule):] == ["{0}"] * 4 + group * 3 + group[:-1]
+    # element 1 is in the groups of eight only
     line = next(line for line in sources.splitlines() if line.startswith("vn1 "))
     values = line.split("pwl(")[1].rstrip(")").split()[1::2]
     element = [values[0]] + values[2::2]
-    assert element[len(schedule):] == ["{0}", "{0}", "{0}", "{vdd}", "{0}"] + ["{0}"] * 5
+    group = ["{0}", "{0}", "{0}", "{0}", "{vdd}", "{0}"]
+    assert element[len(schedule):] == ["{0}"] * 4 + group + ["{0}"] * 12 + group[:-1]
 
 
 def test_schedule_must_end_on_the_zero_clocks_that_open_the_level_clocks():
@@ -206,4 +262,4 @@ def test_schedule_must_end_on_the_zero_clocks_that_open_the_level_clocks():
     table, schedule = loop_table()
     changed = schedule[:-1] + [(loop_filter.LEVEL_BASE_V, [0] * blocks.ELEMENTS, 8)]
     with pytest.raises(blocks.BlockError, match="does not end on the two zero clocks"):
-        loop_filter.loop_parameters(table, changed, equal_elements())
+        loop_filter.loop_parameters(table, changed, equal_elements(), binary_dac2())

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, spectrum  # noqa: E402
-from model.blocks import dac1_elements, ngspice, ota_transfer  # noqa: E402
+from model.blocks import dac1_elements, int1_noise, ngspice, ota_transfer  # noqa: E402
 from model.allocation import element_levels  # noqa: E402
 from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate  # noqa: E402
 
@@ -32,15 +32,18 @@ def ideal_parameters(element_errors=None, offset_v=0.0, step_gain=1.0, flicker_k
 def block_record():
     return {
         "elements": {"p_f": [62.5e-15] * 8, "n_f": [62.5e-15] * 8, "baseline_p_f": 31.25e-15, "baseline_n_f": 31.25e-15},
+        "dac2": {"p_f": [2 ** bit * 15.5e-15 for bit in range(4)], "n_f": [2 ** bit * 15.5e-15 for bit in range(4)]},
         "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_level_v": 0.02, "element_difference_v": 0.0,
                  "element_difference_uncertainty_v": 0.0,
-                 "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
+                 "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_scale_v": 0.75,
+                 "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
                  "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},
         "ota1": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7],
                  "offset_v": 0.4e-3, "loop_offset_v": 1e-3, "outside_f": 7.5e-15},
         "ota2": {"levels_v": [-0.5, 0.0, 0.5], "gains": [1000.0, 3000.0, 1000.0], "clip_v": [-0.7, 0.7]},
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
-        "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0},
+        "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0,
+                  "top_wiring_f": 30e-15},
     }
 
 
@@ -91,8 +94,9 @@ def test_rotation_moves_element_error_out_of_band():
 def test_block_record_gives_parameters_and_a_missing_figure_fails():
     parameters = Parameters.from_blocks(block_record(), 27.0)
     print(f"white input noise {parameters.white_noise_v * 1e6:.1f} uV a clock")
-    # kT/C as 4kT C/Cs^2 with C = 0.53125 pF and Cs = 0.5 pF at 300 K, and 30 uV of white OTA noise in band
-    ktc = np.sqrt(4 * 1.380649e-23 * 300.15 * 0.53125e-12 / 0.5e-12 ** 2)
+    # kT/C as 4kT (C + Ctw)/Cs^2 with C = 0.53125 pF, Ctw = 30 fF and Cs = 0.5 pF at 300 K, and 30 uV of
+    # white OTA noise in band
+    ktc = np.sqrt(4 * 1.380649e-23 * 300.15 * 0.56125e-12 / 0.5e-12 ** 2)
     assert parameters.ktc_noise_v == pytest.approx(ktc, rel=1e-6)
     assert parameters.ota_white_v == pytest.approx(30e-6 * np.sqrt(32), rel=1e-6)
     assert parameters.white_noise_v == pytest.approx(np.hypot(ktc, 30e-6 * np.sqrt(32)), rel=1e-6)
@@ -100,8 +104,9 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
     # CI1 = 0.5 pF / 0.2 and Cp = 7.5 fF outside the input quad and 20 fF of route
     assert parameters.chop_step_gain == pytest.approx(1 + 27.5e-15 / 2.5e-12, rel=1e-9)
     assert parameters.ota_offset_v == 1e-3
-    for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("loop", "tau1_s"), ("elements", "p_f"),
-                        ("ota1", "offset_v"), ("ota1", "loop_offset_v"), ("ota1", "outside_f")):
+    for group, name in (("noise", "ota_white_uv"), ("noise", "ota_flicker_k"), ("noise", "top_wiring_f"),
+                        ("loop", "tau1_s"), ("loop", "dac2_scale_v"), ("elements", "p_f"), ("dac2", "p_f"),
+                        ("dac2", "n_f"), ("ota1", "offset_v"), ("ota1", "loop_offset_v"), ("ota1", "outside_f")):
         record = block_record()
         del record[group][name]
         with pytest.raises(ModelError, match=name):
@@ -110,6 +115,68 @@ def test_block_record_gives_parameters_and_a_missing_figure_fails():
     record["trips_v"] = record["trips_v"][:14]
     with pytest.raises(ModelError, match="trips_v"):
         Parameters.from_blocks(record, 27.0)
+
+
+@pytest.mark.parametrize("wiring_f", [0.0, 30e-15, 60e-15])
+def test_ktc_follows_the_top_plate_wiring_of_the_noise_referral(wiring_f):
+    record = block_record()
+    record["noise"]["top_wiring_f"] = wiring_f
+    parameters = Parameters.from_blocks(record, 27.0)
+    print(f"kT/C {parameters.ktc_noise_v * 1e6:.2f} uV a clock with {wiring_f * 1e15:.0f} fF of top-plate wiring")
+    assert parameters.ktc_noise_v ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * (0.53125e-12 + wiring_f)
+                                                        / 0.5e-12 ** 2, rel=1e-9)
+
+
+def test_silent_parameters_need_no_top_plate_wiring():
+    record = block_record()
+    del record["noise"]
+    silent = Parameters.from_blocks(record, 27.0, "tt", noise=False)
+    print(f"silent parameters: kT/C {silent.ktc_noise_v}")
+    assert silent.ktc_noise_v is None
+    with pytest.raises(ModelError, match="silent model only"):
+        silent.white_noise_v
+
+
+@pytest.mark.parametrize("wiring_f", [-1e-15, float("nan"), 1e-9])
+def test_unusable_top_plate_wiring_stops_the_model(wiring_f):
+    record = block_record()
+    record["noise"]["top_wiring_f"] = wiring_f
+    with pytest.raises(ModelError, match="top-plate wiring"):
+        Parameters.from_blocks(record, 27.0)
+
+
+def test_top_plate_wiring_read_from_the_noise_referral(tmp_path):
+    lines = ["sampling_p_f = 4.9971200000e-13", "units_p_f = 5.3094375000e-13", "wiring_p_f = 3.0000000000e-14",
+             "wiring_n_f = 3.2000000000e-14", "check_resistance = 1.0000000000e+04"]
+    (tmp_path / "referral.txt").write_text("\n".join(lines) + "\n")
+    wiring = int1_noise.top_wiring(tmp_path)
+    print(f"top-plate wiring {wiring * 1e15:.2f} fF")
+    assert wiring == pytest.approx(31e-15, rel=1e-9)
+    for broken in (lines[:3], lines + ["wiring_n_f = 3e-14"], lines[:3] + ["wiring_n_f = garbled"],
+                   lines[:3] + ["wiring_n_f = -3e-14"]):
+        (tmp_path / "referral.txt").write_text("\n".join(broken) + "\n")
+        with pytest.raises(blocks.BlockError, match="wiring_n_f"):
+            int1_noise.top_wiring(tmp_path)
+    (tmp_path / "referral.txt").unlink()
+    with pytest.raises(blocks.BlockError, match="missing"):
+        int1_noise.top_wiring(tmp_path)
+
+
+def test_model_dac2_follows_the_measured_bits():
+    record = block_record()
+    record["dac2"]["p_f"][0] *= 1.006
+    record["loop"]["dac2_weights_v"] = [0.06, 0.1, 0.2, 0.4]
+    parameters = Parameters.from_blocks(record, 27.0)
+    weights = np.array(parameters.dac2_weights_v)
+    print(f"DAC2 weights {np.round(weights * 1e3, 4)} mV from an LSB 0.6 % high on its p side")
+    assert weights.sum() == pytest.approx(0.75, rel=1e-12)
+    assert weights[0] / weights[1] == pytest.approx(2.006 / 4, rel=1e-12)
+    assert weights[2] / weights[1] == pytest.approx(2.0, rel=1e-12)
+    for change in ({"p_f": [15.5e-15, 31e-15, 62e-15]}, {"n_f": [0.0, 31e-15, 62e-15, 124e-15]}):
+        record = block_record()
+        record["dac2"] |= change
+        with pytest.raises(ModelError, match="DAC2 bit capacitances"):
+            Parameters.from_blocks(record, 27.0)
 
 
 def test_record_without_noise_serves_a_silent_model_only():

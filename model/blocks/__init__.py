@@ -5,7 +5,7 @@ from pathlib import Path
 
 from model.blocks.ngspice import (CLOCK_S, DECKS, ELEMENTS, FIRST_RISE_S, ROOT, BlockError, read_columns, run_deck,  # noqa: F401
                                   run_tries, say)
-from model.blocks import dac1_elements, flash_trip, int1_noise, loop_filter, ota_transfer
+from model.blocks import dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
 
 
 # All blocks at one corner
@@ -25,14 +25,16 @@ def measure(header, netlist, folder, noise=True):
         runs = [pool.submit(run_deck, DECKS / "dac1_elements.sp", folder / "dac1_elements", header, netlist),
                 pool.submit(run_deck, DECKS / "loop_filter.sp", folder / "loop_filter", header, netlist,
                             {"codes.spice": loop_filter.loop_sources(schedule)}),
-                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist)]
+                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist),
+                pool.submit(run_deck, DECKS / "dac2_weights.sp", folder / "dac2_weights", header, netlist)]
         if noise:
             runs.append(pool.submit(run_deck, ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist))
-        elements_log, _, transfer_log = [run.result() for run in runs][:3]
+        elements_log, _, transfer_log, dac2_log = [run.result() for run in runs][:4]
     capacitances = dac1_elements.element_capacitances(elements_log)
+    dac2 = dac2_weights.bit_capacitances(dac2_log)
 
     table = read_columns(folder / "loop_filter" / "integrators.txt", 4)
-    loop = loop_filter.loop_parameters(table, schedule, capacitances)
+    loop = loop_filter.loop_parameters(table, schedule, capacitances, dac2)
 
     ota1 = ota_transfer.ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) \
         | ota_transfer.ota1_input(transfer_log)
@@ -45,7 +47,7 @@ def measure(header, netlist, folder, noise=True):
                                               else flash_trip.SILENT_TRIP_RESOLUTION_V)
     loop |= settling2
 
-    record = {"elements": capacitances, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}
+    record = {"elements": capacitances, "dac2": dac2, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}
     if noise:
         record["noise"] = int1_noise.noise_estimate(noise_folder)
     return record

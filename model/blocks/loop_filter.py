@@ -21,12 +21,26 @@ FIT2_BOUND_V = 1e-3
 # level clocks that does not come from the elements, is reported beside it.
 LEVEL_BASE_V = 0.05
 LEVEL_STEP_V_PER_ELEMENT = 0.1
-LEVEL_GROUPS = ([1] * ELEMENTS, [1, 0] * (ELEMENTS // 2))
-# The run repeats itself exactly, so two groups alike gave the same steps within 0.04 uV,
-# and the uncertainty is numerical instead: with the input ramped, the element difference
-# of the group of eight moved by 0.09 uV an element at tt and 0.014 uV at ss_cold between
-# reltol 1e-3 and 1e-4 (scratch runs on the netlist of commit 221109d), so the sum of a
-# group's four steps is taken as uncertain by 0.75 uV.
+# The groups run in both orders, eight then four and four then eight, and each order gives
+# its own difference. With one group of eight right after the fitted clocks, whose
+# full-scale clocks move I1 by about 170 mV, its reference clock followed them two clocks
+# later while the group of four's followed level clocks, so any memory longer than a clock
+# reached the difference. The zero clocks ahead of the first group keep the fitted clocks
+# out of its reference clock, and what still differs between the orders shows up as their
+# spread. The two orders read -0.53 and +0.54 uV an element at tt, -0.02 and -0.07 uV at
+# ss_cold and -1.25 and -1.22 uV at ff_cold (scratch loop filter block runs on the headers
+# and netlists of the clean-clone run of 8bd0ac1, extracted DAC1).
+LEVEL_SEPARATION = 4
+EIGHT = [1] * ELEMENTS
+FOUR = [1, 0] * (ELEMENTS // 2)
+LEVEL_GROUPS = (EIGHT, FOUR, FOUR, EIGHT)
+LEVEL_ORDERS = ((0, 1), (2, 3))
+# The numerical part of one order's uncertainty comes from a reltol change: with the input
+# ramped, the element difference of the group of eight moved by 0.09 uV an element at tt
+# and 0.014 uV at ss_cold between reltol 1e-3 and 1e-4 (scratch runs on the netlist of
+# commit 221109d), so the sum of a group's four steps is taken as uncertain by 0.75 uV. In
+# the scratch runs above the same group run twice gave sums 2.1 uV apart at tt and 0.02
+# to 0.5 uV apart at ss_cold and ff_cold, which the spread of the two orders carries.
 LEVEL_NUMERICAL_V = 0.75e-6
 # Every level clock must step I1 within LEVEL_STEP_V of the zero clock it is compared with,
 # and I1 must stay within LEVEL_HOLD_V of zero, a fifth of its -3 dBFS swing. A clock that
@@ -64,23 +78,23 @@ def loop_schedule():
 
 
 def level_schedule():
-    """Clocks of the element level measure that follow the fitted ones: each group gives its elements +1 and
-    then -1, each with the input that they give back, between zero clocks.
+    """Clocks of the element level measure that follow the fitted ones: LEVEL_SEPARATION zero clocks, then
+    each group of LEVEL_GROUPS gives its elements +1 and then -1, each with the input that they give back,
+    between zero clocks.
 
     In a group the +1 clock and the zero clock two after it both end on a falling input edge, and the
     -1 clock and the zero clock that opens the group on a rising one, and each of the two zero clocks
     follows a zero clock, so each pair of compared clocks holds the same edge and the same clock
-    before it whatever the group's size. The last fitted clock, a zero clock after a zero clock at
-    the same input, opens the first group, and the last group ends on its -1 clock, since nothing
-    is compared with a zero clock after it."""
+    before it whatever the group's size. The last group ends on its -1 clock, since nothing is
+    compared with a zero clock after it."""
     zero = [0] * ELEMENTS
-    clocks = []
+    clocks = [(LEVEL_BASE_V, zero, 8), (LEVEL_BASE_V, zero, 7)] * (LEVEL_SEPARATION // 2)
     for group in LEVEL_GROUPS:
         given = LEVEL_STEP_V_PER_ELEMENT * sum(group)
         clocks += [(LEVEL_BASE_V, zero, 7), (LEVEL_BASE_V + given, list(group), 8), (LEVEL_BASE_V, zero, 7),
                    (LEVEL_BASE_V, zero, 8), (LEVEL_BASE_V - given, [-code for code in group], 7),
                    (LEVEL_BASE_V, zero, 8)]
-    return clocks[1:-1]
+    return clocks[:-1]
 
 
 def steps(levels, first_edge_s, edge_s):
@@ -136,9 +150,15 @@ def loop_sources(schedule):
 
 
 
-def loop_parameters(table, schedule, capacitances):
+def loop_parameters(table, schedule, capacitances, dac2):
     """Least-squares fit of both integrators to the end-of-phase-2 values of every fitted clock, and the
-    element levels from the level clocks after them."""
+    element levels from the level clocks after them.
+
+    DAC2's bits take the proportions of their measured capacitances in dac2 (each bit's p and n units
+    together), and the fit finds only their common scale in volts of I2, since the factor from DAC2's
+    capacitance to I2 is not measured. Fitted one by one, the bits took up I2's unsettled tail: at
+    ss_cold, against binary weights of their own total, the LSB and the second bit stood +0.27 % and
+    -0.27 % off in the clean-clone run of 8bd0ac1, whose dac2_weights bench measured 0.0008 % at most."""
     if schedule[-2:] != [(LEVEL_BASE_V, [0] * ELEMENTS, 8), (LEVEL_BASE_V, [0] * ELEMENTS, 7)]:
         raise BlockError("the loop filter schedule does not end on the two zero clocks that the element level "
                          "clocks follow")
@@ -151,15 +171,20 @@ def loop_parameters(table, schedule, capacitances):
     second = np.interp(phase2_ends(count), time, table[:, 3])
     weights = np.add(capacitances["p_f"], capacitances["n_f"])
     weights = weights / weights.mean()
+    sides = np.array([dac2["p_f"], dac2["n_f"]], dtype=float)
+    if sides.shape != (2, 4) or not (sides > 0).all():
+        raise BlockError(f"the loop filter fit needs the p and n capacitance of each of DAC2's four bits, got "
+                         f"{dac2['p_f']} and {dac2['n_f']}")
+    proportions = sides.sum(axis=0) / sides.sum()
     rows1, rows2, steps1, steps2 = [], [], [], []
     for clock in range(2, len(schedule)):
-        inputs, codes, dac2 = schedule[clock]
+        inputs, codes, level = schedule[clock]
         plus = sum(weights[e] for e, code in enumerate(codes) if code == 1)
         minus = sum(weights[e] for e, code in enumerate(codes) if code == -1)
         rows1.append([inputs, 1.0, -plus, minus])
         steps1.append(first[clock] - first[clock - 1])
-        bits = [float(dac2 >> bit & 1) for bit in range(4)]
-        rows2.append([first[clock - 1], 1.0, *[-bit for bit in bits]])
+        bits = [float(level >> bit & 1) for bit in range(4)]
+        rows2.append([first[clock - 1], 1.0, -np.dot(bits, proportions)])
         steps2.append(second[clock] - second[clock - 1])
     fit1, residual1, _, _ = np.linalg.lstsq(np.array(rows1), np.array(steps1), rcond=None)
     fit2, residual2, _, _ = np.linalg.lstsq(np.array(rows2), np.array(steps2), rcond=None)
@@ -169,10 +194,11 @@ def loop_parameters(table, schedule, capacitances):
         if not spread <= bound:
             raise BlockError(f"loop filter {name} leaves a residual of {spread * 1e6:.1f} uV, "
                              f"above its bound of {bound * 1e6:.0f} uV")
-    levels = level_measure(first[len(schedule) - 2:], weights)
+    levels = level_measure(first[len(schedule) - 1:], weights)
     say(f"loop filter fit: +1 less -1 element level {(fit1[2] - fit1[3]) * 1e6:+.2f} uV, fit1 residual "
-        f"{spread1 * 1e6:.1f} uV; element level clocks: {levels['element_difference_v'] * 1e6:+.3f} uV an element, "
-        f"uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV, and "
+        f"{spread1 * 1e6:.1f} uV; element level clocks: {levels['element_difference_v'] * 1e6:+.3f} uV an element "
+        f"({', '.join(f'{value * 1e6:+.3f}' for value in levels['element_difference_orders_v'])} uV in the two "
+        f"orders), uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV, and "
         f"{levels['level_clock_rest_v'] * 1e6:+.3f} uV a pair of level clocks that the elements do not give")
 
     # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
@@ -181,7 +207,8 @@ def loop_parameters(table, schedule, capacitances):
         "input_gain": fit1[0], "offset1_v": fit1[1], "fit1_plus_v": fit1[2], "fit1_minus_v": fit1[3],
         "element_level_v": (fit1[2] + fit1[3]) / 2, **levels,
         "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
-        "dac2_weights_v": list(fit2[2:]), "fit2_residual_v": spread2,
+        "dac2_scale_v": float(fit2[2]), "dac2_weights_v": [float(weight) for weight in fit2[2] * proportions],
+        "fit2_residual_v": spread2,
         "tau1_s": tau1, "slew1_v_per_s": slope1,
     }
 
@@ -190,23 +217,23 @@ def level_measure(first, weights):
     """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight), its uncertainty,
     and the part of the level clocks' steps that does not come from the elements.
 
-    first holds I1 at the end of phase 2 of the last two fitted clocks and of every level clock. For each
+    first holds I1 at the end of phase 2 of the last fitted clock and of every level clock. For each
     group, the sum of the steps at +1 and at -1, less those of two zero clocks, is the difference
     times the group's summed weights plus a part that the group's size does not change, free of the
-    input gain because the two inputs lie symmetric about the zero clocks' input. The two groups
-    give both.
+    input gain because the two inputs lie symmetric about the zero clocks' input. Each order of
+    LEVEL_ORDERS gives both from its two groups.
     """
     clocks = level_schedule()
     first = np.asarray(first, dtype=float)
-    if first.shape != (len(clocks) + 2,) or not np.isfinite(first).all():
-        raise BlockError(f"the element level measure needs I1 at {len(clocks) + 2} phase 2 ends, "
+    if first.shape != (len(clocks) + 1,) or not np.isfinite(first).all():
+        raise BlockError(f"the element level measure needs I1 at {len(clocks) + 1} phase 2 ends, "
                          f"got {first.shape[0] if first.ndim == 1 else first.shape} values")
 
     # compare each level clock with the zero clock of the same input edge
     # In a scratch run at tt a zero clock right after a +1 clock stepped I1 4.2 uV above one
     # after a zero clock, and one after a -1 clock 1.4 uV below it, and the input ramp moved
     # the zero clock that held it by up to 2.8 uV.
-    steps = np.append(np.diff(first), np.nan).reshape(len(LEVEL_GROUPS), (len(clocks) + 2) // len(LEVEL_GROUPS))
+    steps = np.append(np.diff(first)[LEVEL_SEPARATION:], np.nan).reshape(len(LEVEL_GROUPS), -1)
     rising, plus, falling, minus = steps[:, 0], steps[:, 1], steps[:, 3], steps[:, 4]
     cancelled = max(np.max(np.abs(plus - falling)), np.max(np.abs(minus - rising)))
     if not cancelled <= LEVEL_STEP_V or not np.max(np.abs(first)) <= LEVEL_HOLD_V:
@@ -214,15 +241,26 @@ def level_measure(first, weights):
                          f"reached {np.max(np.abs(first)) * 1e3:.2f} mV, beyond {LEVEL_STEP_V * 1e3:.0f} and "
                          f"{LEVEL_HOLD_V * 1e3:.0f} mV, so the input and the elements did not cancel")
 
-    # solve each group's sum for the elements' part and the rest
+    # solve each order's two sums for the elements' part and the rest
     sums = -(plus + minus - falling - rising)
     summed = np.array([np.dot(weights, group) for group in LEVEL_GROUPS])
-    rows = np.column_stack([summed, np.ones(len(LEVEL_GROUPS))])
-    (difference, rest), *_ = np.linalg.lstsq(rows, sums, rcond=None)
-    spread = LEVEL_NUMERICAL_V * np.sqrt(np.linalg.inv(rows.T @ rows)[0, 0])
-    return {"element_difference_v": float(difference), "element_difference_uncertainty_v": float(spread),
-            "level_clock_rest_v": float(rest)}
+    differences, rests, numerical = [], [], []
+    for order in LEVEL_ORDERS:
+        rows = np.column_stack([summed[list(order)], np.ones(len(order))])
+        (difference, rest), *_ = np.linalg.lstsq(rows, sums[list(order)], rcond=None)
+        differences.append(float(difference))
+        rests.append(float(rest))
+        numerical.append(LEVEL_NUMERICAL_V * float(np.sqrt(np.linalg.inv(rows.T @ rows)[0, 0])))
 
+    # combine the orders' spread with the numerical part
+    # The two orders repeat the same clocks, so their numerical errors agree and the mean keeps
+    # the numerical part of one order. Their spread, half their difference, comes from what the
+    # clocks before each group leave, a separate cause, so the two add in root sum square.
+    spread = float(np.std(differences))
+    uncertainty = float(np.hypot(max(numerical), spread))
+    return {"element_difference_v": float(np.mean(differences)), "element_difference_uncertainty_v": uncertainty,
+            "element_difference_orders_v": differences, "element_difference_spread_v": spread,
+            "level_clock_rest_v": float(np.mean(rests))}
 
 
 def loop_offset(inputs, table, count):

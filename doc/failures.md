@@ -325,3 +325,13 @@ Scratch runs on the netlist of 9e5a41b, one bench at a time on an idle machine w
 A 12-clock copy of the DC deck at tt (131 s) spent 111 s loading the device matrix, at 4.1 Newton iterations a time point with 15 % of the time points rejected. 165 of its 176 time points a clock lay within 5 ns of the phase edges, where the steps fall to 10 to 60 ps, so the cost follows the devices and the edges. On that copy, KLU in place of the sparse solver stopped on a singular matrix at a ladder resistor node in the first step, bench phase edges of 1 ns in place of 0.2 ns took 11 % fewer time points but saved 2 % of the CPU, and abstol at 10 pA saved 10 % of the Newton iterations. None was kept, since each changes the benches' stimulus or accuracy for at most a tenth of the time. In int1_settle, an `option reltol=1e-4` given at the pause before the step clock was not taken up by resume (its record matched a run at 1e-3 throughout to the last digit), so the deck cannot run its early clocks at a looser tolerance. dac1_drive cannot go into the synthesised logic: its gates open DAC1's reference and zero switches on phase 2 delayed, and the logic reaches the transient through d_cosim 10 ns after its inputs change.
 
 The largest savings left are the DC bench's trip search at the samples, which measures another flash than the circuit's (about 25 minutes), and 1 mV brackets in the model bench's search (about 9). Neither brings the run under 400 minutes, so the cap stays on the pending list with this split. The clean-clone run of 8bd0ac1, whose benches are those of 92233d3 with two more printed figures, took 427 CPU minutes and 68.6 minutes of wall time, though its speed reference deck read 30.8 s before the tests, so the machine's speed moved during the run.
+
+## OTA gain across the swing read off its common mode at the mismatch samples
+
+The model's error table gave OTA gain across the swing and settling 20.6, 24.6, 0.7 and 24.2 uV at tt samples 1 to 4, against 0.5 uV at tt (clean-clone run of 92233d3, and 21.1 uV at sample 1 in the run of 8bd0ac1). The part was large exactly at the samples whose OTAs have an offset: OTA1 at 0.80, 0.94, 0.004 and -0.74 mV, and OTA2 at sample 4. In the ota_transfer block run of those samples OTA1's gain table fell to 47 at zero output (37 at sample 2, 56 at sample 4) with peaks of about 2200 on either side, against a bell of 6600 at tt and at sample 3. The run centred the open-loop output common mode with the input at zero, where an offset of 0.8 mV clips the outputs, and then swept the input about the offset with the common-mode control left where the clipped outputs had put it. The sweep therefore ran off its operating point around zero output. The model took that table as the OTA's gain and drew the dip as distortion, while in the loop the CMFB holds the common mode at every output level.
+
+The run now centres the common mode, finds the offset, and does both again with the input at the offset, and the reader refuses a sweep whose common mode lies more than 20 mV from 0.6 V where the output crosses zero. On the netlists of the run of 8bd0ac1 (scratch runs of the block deck), OTA1's gain at zero output reads 6505 at sample 1 and 6554 at sample 4, with 118 at the swing ends as at tt, OTA2's 3655 and 3629, and the common mode 0.602 and 0.607 V there. With the new tables in sample 1's block record, the error table's part falls from 21.05 to 0.27 uV and the SNDR of the sample's own record at its first noise seed rises from 76.9 to 78.3 dB (model, scratch script on the model bench's functions). The run takes 41 s at a sample, about 12 s more.
+
+## Trip search with every comparator on its own offset
+
+To bring the flash trip search down from 53 to 115 clocks, each comparator took I2 through a controlled source of its own in series, so that every rise could test every comparator near its own trip point while all of them stayed on the shared I2 node, its kickback dummies and the ladder taps. A scratch search at tt on the netlist of the clean-clone run of 8bd0ac1 ended in 17 test clocks after the 8 warm-up clocks and took 97 s of CPU, against 271 s for the search in the flash on an idle machine. Its trip points, however, lay at 0.85 of those of the search in the flash: -148.9 against -175.8 mV for comparator 0 and 148.7 against 176.9 mV for comparator 14, with the middle comparator unchanged (-0.23 against -0.17 mV), so the difference grew with the threshold. In the loop, and in the search in the flash, every comparator's input pair sees the same I2, so near comparator k's trip point all fifteen pairs are unbalanced alike and their channel charge at the clock edge kicks I2 together. With every comparator at its own level the pairs above and below the middle are unbalanced the other way and their kicks cancel on the shared node, which fits a difference that grows with the threshold. This was not traced further. The search in the flash is the one that reproduces the loop, so the offsets were not kept.
