@@ -362,3 +362,48 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - serious
      - The search brackets every trip point to 0.5 mV. Each level is the median of where the trip point is expected, about the line through the others with their scatter, and each clock's landing is corrected by a fit on its step, the step's sign, the step before and its level.
      - The flash_trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_flash_trip.py`` (known trip points recovered within 0.25 mV, a bracket wider than 0.5 mV refused, the landing fit, the shifted retry). The trip points of the outer comparators move with the transient's step control by more than the resolution, as the failure notes record.
+
+Review of the corrected model measurements
+------------------------------------------
+
+The corrected measures of the last step were then read again as at a design review, once on the changed plan for a wider flash step and once on how each figure of the error table is obtained, with the model bench's own functions run on the block records of a clean-clone sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R52
+     - A 50 mV flash step needs twice the I2 swing, which OTA2 cannot give at 1.08 V, and buys no more than a comparator of half the offset.
+     - serious
+     - The step stays at 25 mV, and the comparator gets a gain stage ahead of its latch.
+     - The flash keeps its 25 mV step (``levels/flash.spice``). The comparator's gain stage is not built yet.
+   * - R53
+     - Every part of the error table kept a cross term with its run's quantisation error, since it was a difference of two powers.
+     - moderate
+     - Each run's levels less the ideal loop's response to the run's own quantisation error are taken clock by clock, and a part is the in-band power of its remainder less its reference's.
+     - ``model`` at every corner and sample (error_*_uv, no part below zero), ``tests/test_model_bench.py`` (white parts of 18.7, 3 and 0.05 uV read within 1 % of their in-band share, which a subtraction in power fails by +3 %, -24 % and 17 times).
+   * - R54
+     - The element-level uncertainty that decides whether the model takes the +1/-1 difference was about four times too small, because the level clocks remembered the fitted clocks.
+     - serious
+     - Four zero clocks follow the fitted clocks, the groups run in both orders (8, 4, 4, 8), and the uncertainty is the spread of the two solutions with the numerical part.
+     - The loop_filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (the difference in both orders, its spread and whether the model takes it, in each log), ``tests/test_element_levels.py`` (a run with two clocks of memory gives +2.000 uV in both orders where the old schedule read +6.0 uV, and a disturbance of one order moves only that order and widens the uncertainty).
+   * - R55
+     - The model's kT/C left out the top-plate wiring that the noise referral counts.
+     - minor
+     - kT/C is 4kT (C + Ctw)/Cs^2 a clock with Ctw from the int1_noise run's referral.
+     - ``model`` at every corner and sample (kT/C in the table), ``tests/test_model.py`` (kT/C at 0, 30 and 60 fF of wiring, a missing or unusable wiring figure refused, silent parameters without it). The referral's wiring is the noise deck's 30 fF a side, not the extracted 23.5 fF.
+   * - R56
+     - The DAC2 part of the error table did not follow from DAC2's weights, which the loop-filter fit of I2 set.
+     - moderate
+     - DAC2's bits are measured in the model's own block run by the method of the dac2_weights bench, and the loop-filter fit takes their proportions and finds only their scale.
+     - The dac2_weights block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_dac2_weights.py`` (known capacitances, a bit off binary and a garbled line refused), ``tests/test_loop_filter.py`` (the fit keeps the given proportions and recovers a known scale, offset and interstage gain), ``tests/test_model.py`` (the model's DAC2 follows the measured bits).
+   * - R57
+     - At the mismatch samples the gain-and-settling part was 40 to 50 times its corner value.
+     - moderate
+     - The ota_transfer run centred the OTAs' output common mode with the input at zero, where a sample's offset clips the outputs, and swept about the offset off its operating point. It now centres the common mode at the offset, and the reader refuses a sweep whose common mode is off where the output crosses zero.
+     - The ota_transfer block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_ota_transfer.py`` (a sweep about a 0.8 mV offset read at its gain, and common modes 25 mV and more off refused). The failure notes give the tables before and after.
