@@ -33,9 +33,29 @@ $(BUILD_DIR)/layout/dac1.gds: layout/dac1.py
 benches:
 	python3 benches/loop_benches.py
 
-# Convert +0.25 V at tt and print the codes and their mean
+# Convert +0.25 V at tt, show the bench's log as it grows, then print its codes and figures
+# The log is followed until signoff ends, and the recipe exits with signoff's own code.
+RUN_DIR     = $(BUILD_DIR)/signoff/modulator.sim.modulator_dc
+RUN_LOG     = $(RUN_DIR)/spec/modulator_dc/tt/command.log
+RUN_FIGURES = 'clock codes: ' 'clock pointers: ' 'mean code over clocks ' 'dc_error_mv = ' \
+              'supply power ' 'power_mw = ' 'agreement_mv = '
+
 run: logic layout
-	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0
+	@rm -f $(RUN_LOG); \
+	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0 --out $(RUN_DIR) & signoff=$$!; \
+	while kill -0 $$signoff 2>/dev/null && [ ! -f $(RUN_LOG) ]; do sleep 1; done; \
+	if [ -f $(RUN_LOG) ]; then tail -n +1 -F --pid=$$signoff $(RUN_LOG); fi; \
+	wait $$signoff; status=$$?; \
+	if [ ! -s $(RUN_LOG) ]; then \
+	  echo "make run: signoff sim left no bench log at $(RUN_LOG)" >&2; \
+	  [ $$status -ne 0 ] || status=1; exit $$status; \
+	fi; \
+	echo; echo "DC bench at tt ($(RUN_LOG)):"; \
+	for figure in $(RUN_FIGURES); do \
+	  grep -m 1 -e "^$$figure" $(RUN_LOG) || { \
+	    echo "make run: $(RUN_LOG) holds no line '$$figure'" >&2; [ $$status -ne 0 ] || status=1; }; \
+	done; \
+	exit $$status
 
 # Time the machine on the fixed ring-oscillator deck
 speed-reference:

@@ -16,6 +16,8 @@ LOOSE_STEP = "set xtrtol=7\n"
 FIRST_STEP = "tran 1n "
 SHORT_FIRST_STEP = "tran 0.1n "
 CPU_LINES = ("Total analysis time", "Total elapsed time", "Total CPU time")
+CONTROL = ".control\n"
+TRACE = "trace time\n"
 
 
 def environment(name):
@@ -69,6 +71,12 @@ def transistor_run(deck, folder, needed, short_start=False):
         raise ModelError(f"{deck} does not set its step control by '{LOOSE_STEP.strip()}'")
     if body.count(FIRST_STEP) != 1:
         raise ModelError(f"{deck} does not start its transient with one '{FIRST_STEP.strip()}'")
+    if CONTROL not in body:
+        raise ModelError(f"{deck} has no {CONTROL.strip()} block")
+
+    # trace time to show the clocks as they pass
+    # A trace prints each accepted time point and takes no part in the step control.
+    body = body.replace(CONTROL, CONTROL + TRACE, 1)
     tries = [("transistor", body, Path(folder)),
              ("transistor with a short first step", body.replace(FIRST_STEP, SHORT_FIRST_STEP),
               Path(folder) / "short_start"),

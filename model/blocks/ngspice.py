@@ -1,11 +1,14 @@
 """ngspice runs that the block runs share: deck runs and their retries, a paused session, tables and the
 settling of a phase 2 step."""
 
+import locale
 import math
+import os
 import re
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +27,11 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulat
 FIRST_STEP = "tran 0.1n "
 SHORT_FIRST_STEP = "tran 0.01n "
 GEAR = ".option method=gear\n"
+
+TRACE_LINE = re.compile(r'^(\x1b\[H)?(\x1b\[2J)?\tExecution trace \(remove with the "delete" command\)(\x1b\[K)?$|'
+                        r"^\s+time:\s+(\S+?)(\x1b\[K)?$")
+CLOCK_COUNT = re.compile(r"^\.param\s+clock_count\s*=\s*(\d+)\s*$", re.M)
+PROGRESS_CLOCKS = 10
 
 
 class BlockError(Exception):
@@ -61,13 +69,73 @@ def stop_on_errors(name, lines, folder, returncode=0):
 
 
 def run_text(name, title, body, folder, header, netlist, files=None):
-    """Run a deck body after the corner's header and netlist in its own folder. Returns the log text."""
+    """Run a deck body after the corner's header and netlist in its own folder. Returns the log text.
+
+    A deck that traces time ('trace time' in its .control block) is shown every
+    PROGRESS_CLOCKS clocks as it runs; the trace lines are left out of the log.
+    """
     folder = write_run(name, title, body, folder, header, netlist, files)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    found = CLOCK_COUNT.search(body)
+    progress = Progress(name, int(found[1]) if found else None)
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE)
+
+    # read stderr beside stdout, so that neither pipe fills
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+    reader.start()
+    output = []
+    for line in process.stdout:
+        output.append(line)
+        for piece in line.split(b"\r"):
+            progress.see(piece)
+    reader.join()
+
+    # take the exit code and the child's own CPU time in one wait
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    process.stdout.close()
+    process.stderr.close()
+    say(f"{name} run ended after {progress.elapsed():.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of CPU time"
+        + (f", exit code {process.returncode}" if process.returncode else ""))
+
+    kept = [line for line in output_text(b"".join(output)).split("\n") if not TRACE_LINE.match(line)]
+    log = "\n".join(kept) + output_text(errors[0] if errors else b"")
     (folder / "run.log").write_text(log)
-    stop_on_errors(name, log.splitlines(), folder, done.returncode)
+    stop_on_errors(name, log.splitlines(), folder, process.returncode)
     return log
+
+
+def output_text(data):
+    """Text of ngspice's output with the newlines that subprocess's text mode gives."""
+    return data.decode(locale.getpreferredencoding(False)).replace("\r\n", "\n").replace("\r", "\n")
+
+
+class Progress:
+    """Clocks of a run that traces time, said every PROGRESS_CLOCKS clocks of its trace lines."""
+
+    def __init__(self, name, clocks):
+        self.name = name
+        self.clocks = clocks
+        self.start = time.monotonic()
+        self.next_clock = PROGRESS_CLOCKS
+
+    def elapsed(self):
+        return time.monotonic() - self.start
+
+    def see(self, line):
+        """Say the clock of a trace line once it passes the next clock to be shown."""
+        found = TRACE_LINE.match(line.decode(errors="replace").rstrip("\n"))
+        if not found or found[4] is None:
+            return
+        try:
+            clock = int((float(found[4]) - FIRST_RISE_S) // CLOCK_S)
+        except ValueError:
+            return
+        if clock >= self.next_clock:
+            total = f" of {self.clocks}" if self.clocks else ""
+            say(f"{self.name} run at clock {clock}{total} after {self.elapsed():.0f} s")
+            self.next_clock = (clock // PROGRESS_CLOCKS + 1) * PROGRESS_CLOCKS
 
 
 def run_deck(deck, folder, header, netlist, files=None):
