@@ -335,3 +335,22 @@ The run now centres the common mode, finds the offset, and does both again with 
 ## Trip search with every comparator on its own offset
 
 To bring the flash trip search down from 53 to 115 clocks, each comparator took I2 through a controlled source of its own in series, so that every rise could test every comparator near its own trip point while all of them stayed on the shared I2 node, its kickback dummies and the ladder taps. A scratch search at tt on the netlist of the clean-clone run of 8bd0ac1 ended in 17 test clocks after the 8 warm-up clocks and took 97 s of CPU, against 271 s for the search in the flash on an idle machine. Its trip points, however, lay at 0.85 of those of the search in the flash: -148.9 against -175.8 mV for comparator 0 and 148.7 against 176.9 mV for comparator 14, with the middle comparator unchanged (-0.23 against -0.17 mV), so the difference grew with the threshold. In the loop, and in the search in the flash, every comparator's input pair sees the same I2, so near comparator k's trip point all fifteen pairs are unbalanced alike and their channel charge at the clock edge kicks I2 together. With every comparator at its own level the pairs above and below the middle are unbalanced the other way and their kicks cancel on the shared node, which fits a difference that grows with the threshold. This was not traced further. The search in the flash is the one that reproduces the loop, so the offsets were not kept.
+
+## DAC2 weights taken from the loop filter fit
+
+The model took DAC2's four bit weights from the loop filter fit of I2, whose residual reached 411 uV at ss_cold and which carries I2's unsettled tail at the end of phase 2. Against binary weights of their own total, the fitted LSB and second bit stood +0.168 % and +0.017 % off at ss_hot and +0.272 % and -0.275 % off at ss_cold, and the error table booked 8.9 uV for DAC2 at ss_hot and 6.8 uV at ss_cold, while the dac2_weights bench measures DAC2 within 0.0008 % of binary at every corner. The figures of the clean-clone run of 8bd0ac1 below are those quoted for 8ecc9a6 to two digits; that run's records are not kept on this machine.
+
+DAC2's bits are now measured in the model's own block run by the method of the dac2_weights bench (AC through each bit in phase 2), and the loop filter fit takes their proportions and fits only their scale in volts of I2. With the proportions fixed, the second fit's residual is 43.7, 126.4, 307.0 and 29.6 uV at tt, ss_hot, ss_cold and ff_cold, against 43.6, 116.6, 272.5 and 29.3 uV with free weights. The table gives the weights in mV of I2 (scratch block runs on the netlists of the run of 8bd0ac1, the measured proportions times the fitted scale, schematic DAC2), with each bit's distance from binary of the same total.
+
+| Corner | Fitted in the run of 8bd0ac1 (mV) | Off binary (%) | Measured (mV) | Off binary (%) |
+|---|---|---|---|---|
+| tt | 49.8805, 99.7532, 199.4954, 398.9956 | +0.011, +0.003, -0.002, -0.001 | 49.8743, 99.7490, 199.4982, 398.9956 | 0.0003 at most |
+| ss_hot | 49.8002, 99.4506, 198.7715, 397.7303 | +0.168, +0.017, -0.048, -0.001 | 49.7155, 99.4310, 198.8618, 397.7207 | 0.0005 at most |
+| ss_cold | 49.8938, 99.2429, 199.0645, 398.1735 | +0.272, -0.275, +0.016, +0.027 | 49.7717, 99.5436, 199.0871, 398.1728 | 0.0003 at most |
+| ff_cold | 49.9748, 99.9679, 199.9328, 399.8665 | -0.016, +0.002, +0.001, +0.001 | 49.9834, 99.9667, 199.9338, 399.8658 | 0.0003 at most |
+
+At the mismatch samples the measured bits stand up to 0.53 % off binary on one side and up to 0.30 % for a bit's two sides together (the LSB of sample 3), which the model now draws.
+
+## Element level clocks that remembered the fitted clocks
+
+The group of eight's reference clock followed the fitted clocks, which move I1 by about +-170 mV two clocks earlier, while the group of four's followed level clocks that move it by 200 uV, so any memory of the run longer than one clock reached the +1 less -1 difference. At ss_cold the difference read -1.11 uV an element with twelve level clocks and -0.15 uV with ten, against an uncertainty of 0.265 uV. On a synthetic run whose every step carries 1e-4 of the step two clocks before, the old schedule read +6.0 uV where +2.0 uV was due. Four zero clocks now follow the fitted clocks, and the groups run in the order 8, 4, 4, 8, so that each order gives a solution whose reference clocks follow the same kind of clock. The difference is their mean, and its uncertainty is the spread of the two with the numerical part. The synthetic run now reads +2.0007 and +2.0002 uV in the two orders. In scratch loop filter runs on the netlists of the clean-clone run of 8bd0ac1, the two orders read -0.525 and +0.543 uV at tt (uncertainty 0.596 uV), -0.015 and -0.074 uV at ss_cold, -1.250 and -1.220 uV at ff_cold, which the model still takes, and -0.439 and -0.649 uV at sample 3, which it no longer takes (-1.022 uV before). At tt the same group gave sums 2.1 uV apart at its two places in the run; the mean cancels such an alternation, and the spread carries it into the uncertainty. The 17 added clocks cost 68 s of CPU a loop filter run at tt, about 19 minutes over the seventeen sets of block runs of a sign-off run.
