@@ -96,7 +96,13 @@ print points
 .endc"""
 
 
-def test_a_traced_rc_deck_gives_the_untraced_figures(tmp_path, capsys):
+@pytest.mark.parametrize("terminal", ["xterm", None, "dumb"])
+def test_a_traced_rc_deck_gives_the_untraced_figures(tmp_path, capsys, monkeypatch, terminal):
+    print(f"running the RC deck with TERM {terminal}")
+    if terminal is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", terminal)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     logs = {}

@@ -31,6 +31,11 @@ GEAR = ".option method=gear\n"
 TRACE_LINE = re.compile(r'^(\x1b\[H)?(\x1b\[2J)?\tExecution trace \(remove with the "delete" command\)(\x1b\[K)?$|'
                         r"^\s+time:\s+(\S+?)(\x1b\[K)?$")
 CLOCK_COUNT = re.compile(r"^\.param\s+clock_count\s*=\s*(\d+)\s*$", re.M)
+TRACED = re.compile(r"^trace\s", re.M)
+# ngspice's trace clears the screen through the terminal database, and without a terminal
+# type (as under CI) ngspice 45 stopped on a segmentation fault at the first time point, so
+# a traced run is given one.
+TRACE_TERMINAL = "xterm"
 PROGRESS_CLOCKS = 10
 
 
@@ -77,8 +82,9 @@ def run_text(name, title, body, folder, header, netlist, files=None):
     folder = write_run(name, title, body, folder, header, netlist, files)
     found = CLOCK_COUNT.search(body)
     progress = Progress(name, int(found[1]) if found else None)
+    environment = os.environ | {"TERM": TRACE_TERMINAL} if TRACED.search(body) else None
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE)
+                               stderr=subprocess.PIPE, env=environment)
 
     # read stderr beside stdout, so that neither pipe fills
     errors = []

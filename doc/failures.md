@@ -354,3 +354,7 @@ At the mismatch samples the measured bits stand up to 0.53 % off binary on one s
 ## Element level clocks that remembered the fitted clocks
 
 The group of eight's reference clock followed the fitted clocks, which move I1 by about +-170 mV two clocks earlier, while the group of four's followed level clocks that move it by 200 uV, so any memory of the run longer than one clock reached the +1 less -1 difference. At ss_cold the difference read -1.11 uV an element with twelve level clocks and -0.15 uV with ten, against an uncertainty of 0.265 uV. On a synthetic run whose every step carries 1e-4 of the step two clocks before, the old schedule read +6.0 uV where +2.0 uV was due. Four zero clocks now follow the fitted clocks, and the groups run in the order 8, 4, 4, 8, so that each order gives a solution whose reference clocks follow the same kind of clock. The difference is their mean, and its uncertainty is the spread of the two with the numerical part. The synthetic run now reads +2.0007 and +2.0002 uV in the two orders. In scratch loop filter runs on the netlists of the clean-clone run of 8bd0ac1, the two orders read -0.525 and +0.543 uV at tt (uncertainty 0.596 uV), -0.015 and -0.074 uV at ss_cold, -1.250 and -1.220 uV at ff_cold, which the model still takes, and -0.439 and -0.649 uV at sample 3, which it no longer takes (-1.022 uV before). At tt the same group gave sums 2.1 uV apart at its two places in the run; the mean cancels such an alternation, and the spread carries it into the uncertainty. The 17 added clocks cost 68 s of CPU a loop filter run at tt, about 19 minutes over the seventeen sets of block runs of a sign-off run.
+
+## Traced transistor run stopped without a terminal type
+
+`make run` shows the transistor run's clocks from ngspice's `trace time`, which every transistor run now carries. In a clean-clone `.ci/run` of 5f7a442, whose environment has no TERM, the pytest case of a traced RC deck stopped with ngspice ending on a segmentation fault (exit code -11) at its first time point, and the same deck stopped under `env -i` and with TERM=dumb, while it ran with TERM=xterm. The trace clears the screen through the terminal database. A traced run is now given TERM=xterm, and the RC case runs with TERM set to xterm, unset and dumb.
