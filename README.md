@@ -113,7 +113,7 @@ The model's figures rest on the corrected measures: the OTA's noise referred thr
 
 The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 57 draws (96 at ss_cold), and the draws that every level refused were 70, 158 and 188 (also at ss_hot), at ss_cold 70, 89, 121, 140, 158 and 172, and at ff_cold 70, 89, 121, 158 and 188. The worst-conditioned accepted draws had a smallest singular value of 0.402 to 0.404 at their chosen levels and recovered within 0.010 %.
 
-The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner), element mismatch is its run's own element error, and every other part is its run less the ideal loop, each first taken less the ideal loop's response to the run's own quantisation error; a part below its reference prints as a negative root. ss_hot is the worst corner.
+The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
 | Part (uV rms in band, model) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -282,19 +282,20 @@ The chopper is held straight in both networks, so its switches are in series wit
 
 Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset as the loop filter run holds it. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then 10 level clocks in which a group of eight elements and one of four go to +1 and then to -1 with the input that they give back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the four DAC2 weights, the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks from the tenth on whose I1 is within 20 mV of zero; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, and the part of the level clocks' steps that does not grow with the elements |
-| ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm, OTA1 between its choppers held straight, DC sweep, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
+| dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates, as the dac2_weights bench runs it | the bottom-to-top capacitance of every bit's p and n units, whose proportions set the four DAC2 weights |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 23 level clocks in which groups of eight, four, four and eight elements go to +1 and then to -1 with the input that they give back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks from the tenth on whose I1 is within 20 mV of zero; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, and the part of the level clocks' steps that does not grow with the elements |
+| ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm at the level that centres the output common mode with the input at the OTA's offset (found twice, since an offset clips the outputs at zero input), OTA1 between its choppers held straight, DC sweep about the offset, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
-| int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k |
+| int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of b52595a and 92233d3 the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of b52595a and 92233d3 the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
-The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights plus a part that does not grow with the elements, and the two groups give both. Its uncertainty is numerical (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs), and the model takes the difference only where it exceeds three uncertainties, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT C/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
+The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights plus a part that does not grow with the elements. The groups of eight and four give one solution, and the groups of four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. The difference is their mean. Its uncertainty is the spread of the two together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs), and the model takes the difference only where it exceeds three uncertainties, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
 The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws of fifteen trip-point errors at the comparator row's 6 mV bound and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure random element capacitances, trip points and offsets of the kit's mismatch, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
