@@ -33,17 +33,18 @@ def label():
     return environment("SIGNOFF_CORNER") + (f"-sample{seed}" if seed else "")
 
 
-def parameters(folder, noise=True):
+def parameters(folder, noise=True, trips=True):
     """Model parameters from block runs of this bench's corner and netlist, run in folder.
 
     The block figures are written to folder/blocks.json as this bench's record; no
     bench reads another bench's record. With noise False the noise estimate is left
-    out, and the parameters serve a silent model only.
+    out, and the parameters serve a silent model only. With trips False the flash
+    trip search is left out too, and they serve the chopper's I1 steps only.
     """
     folder = Path(folder)
-    record = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, noise)
+    record = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, noise, trips)
     (folder / "blocks.json").write_text(json.dumps(record, indent=1))
-    return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label(), noise)
+    return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label(), noise, trips)
 
 
 def inline(path, depth=0):

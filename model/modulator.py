@@ -32,6 +32,8 @@ REQUIRED = {
 # clocks and the spread between the two orders of its groups. A difference left out is
 # below three uncertainties.
 DIFFERENCE_SIGMAS = 3
+# The second integrator's settling comes from the flash trip run
+TRIP_RUN_FIGURES = ("tau2_s", "slew2_v_per_s")
 
 
 class ModelError(Exception):
@@ -102,16 +104,19 @@ class Parameters:
     notes: list = field(default_factory=list)
 
     @classmethod
-    def from_blocks(cls, blocks, temperature_c, label="", noise=True):
+    def from_blocks(cls, blocks, temperature_c, label="", noise=True, trips=True):
         """Parameters from a block-run record. Every figure must be there: none falls back to an ideal value.
 
         With noise False the record holds no int1_noise figures, and the parameters serve
-        only a silent model.
+        only a silent model. With trips False it holds no flash trip search, and the
+        parameters serve only the I1 steps at the chopper toggles (toggle_steps).
         """
         required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
+        if not trips:
+            required["loop"] = [name for name in required["loop"] if name not in TRIP_RUN_FIGURES]
         missing = [f"{group}.{name}" for group, names in required.items() for name in names
                    if name not in blocks.get(group, {})]
-        if "trips_v" not in blocks or len(blocks["trips_v"]) != 15:
+        if trips and ("trips_v" not in blocks or len(blocks["trips_v"]) != 15):
             missing.append("trips_v")
         if missing:
             raise ModelError(f"block figures missing: {', '.join(missing)}")
@@ -186,9 +191,10 @@ class Parameters:
             element_plus_v=list((level + difference / 2) * weights),
             element_minus_v=list((level - difference / 2) * weights),
             interstage_gain=loop["interstage_gain"], offset2_v=loop["offset2_v"],
-            dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]),
+            dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]) if trips else None,
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
-            second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
+            second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"])
+            if trips else None,
             ktc_noise_v=ktc_noise_v, ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
             chop_step_gain=1 + parasitic_f / integrating_f, label=label)
@@ -239,6 +245,18 @@ def chop_states(first_clock, clocks, enabled=True):
     return np.where((numbers <= 3) | (numbers % 2 == 1), 1.0, -1.0)
 
 
+def virtual_ground(parameters, first_clock, ota_v, chop=None):
+    """Differential virtual-ground offset of every clock and of the clock before the first, and the I1 step
+    at the toggle before each clock, chop_step_gain times the offset's change there.
+
+    ota_v holds the OTA's 1/f noise of every clock, zero for a silent run.
+    """
+    signs = chop_states(first_clock - 1, len(ota_v) + 1, parameters.chop if chop is None else chop)
+    ota = parameters.ota_offset_v + np.asarray(ota_v, dtype=float)
+    ground = -signs * np.concatenate([ota[:1], ota])
+    return ground, parameters.chop_step_gain * np.diff(ground)
+
+
 def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
              start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None):
     """Run the difference equations for one input sample a clock.
@@ -259,6 +277,9 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     straight state.
     """
     clocks = len(inputs_v)
+    if parameters.trips_v is None or parameters.second is None:
+        raise ModelError(f"the {parameters.label or 'model'} parameters hold no flash trip search, so they serve "
+                         f"the chopper's I1 steps only")
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
     pointers = pointer_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
@@ -274,9 +295,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         noise_v, ota_v = np.zeros(clocks), np.zeros(clocks)
 
     # differential virtual-ground offset of every clock and of the clock before the first
-    signs = chop_states(first_clock - 1, clocks + 1, parameters.chop if chop is None else chop)
-    ota = parameters.ota_offset_v + np.asarray(ota_v, dtype=float)
-    ground = -signs * np.concatenate([ota[:1], ota])
+    ground, toggles = virtual_ground(parameters, first_clock, ota_v, chop)
     straight = -parameters.ota_offset_v
 
     # DAC1 level and element error of every code at every pointer, DAC2 level of every code
@@ -298,7 +317,7 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
 
     # clock by clock
     inputs = (np.asarray(inputs_v, dtype=float) + noise_v + ground[1:] - straight).tolist()
-    toggles = (parameters.chop_step_gain * np.diff(ground)).tolist()
+    toggles = toggles.tolist()
     gain1, gain2 = parameters.input_gain, parameters.interstage_gain
     offset1, offset2 = parameters.offset1_v, parameters.offset2_v
     first, second = start

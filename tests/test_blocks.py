@@ -6,9 +6,9 @@ from model import blocks
 from model.blocks import dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
 
 
-@pytest.mark.parametrize("noise", [True, False])
-def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
-    print(f"measuring with the noise estimate {'on' if noise else 'off'}")
+@pytest.mark.parametrize("noise, trips", [(True, True), (False, True), (False, False)])
+def test_noise_estimate_and_trip_search_run_only_when_asked(tmp_path, monkeypatch, noise, trips):
+    print(f"measuring with the noise estimate {'on' if noise else 'off'} and the trip search {'on' if trips else 'off'}")
     decks = []
 
     def deck_run(deck, folder, header, netlist, files=None):
@@ -32,16 +32,18 @@ def test_noise_estimate_runs_only_when_asked(tmp_path, monkeypatch, noise):
 
     monkeypatch.setattr(flash_trip, "trip_search", search)
     monkeypatch.setattr(int1_noise, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
-    record = blocks.measure("header", "netlist", tmp_path, noise)
+    record = blocks.measure("header", "netlist", tmp_path, noise, trips)
     assert sorted(decks) == sorted(["dac1_elements", "dac2_weights", "loop_filter", "ota_transfer"]
                                    + ["int1_noise"] * noise)
     assert record["dac2"] == {"log": "dac2_weights log"}
     assert record["ota1"]["log"] == "ota_transfer log"
     assert record["ota1"]["loop_offset_v"] == "ota1_input.txt"
-    assert record["loop"] == {"fit": "integrators.txt", "dac2": "dac2_weights log", "tau2_s": 5e-9,
-                              "slew2_v_per_s": 3e8}
+    assert record["loop"] == {"fit": "integrators.txt", "dac2": "dac2_weights log"} \
+        | ({"tau2_s": 5e-9, "slew2_v_per_s": 3e8} if trips else {})
     assert ("noise" in record) == noise
-    assert resolutions == [flash_trip.TRIP_RESOLUTION_V if noise else flash_trip.SILENT_TRIP_RESOLUTION_V]
+    assert ("trips_v" in record) == trips
+    assert resolutions == ([flash_trip.TRIP_RESOLUTION_V if noise else flash_trip.SILENT_TRIP_RESOLUTION_V] if trips
+                           else [])
 
 
 # OTA1 offset in the loop

@@ -12,7 +12,7 @@ import pytest  # noqa: E402
 
 from benches import model as bench  # noqa: E402
 from model import ideal, noise, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ModelError, simulate  # noqa: E402
+from model.modulator import CLOCK_HZ, ModelError, simulate, virtual_ground  # noqa: E402
 import test_model  # noqa: E402
 from test_model import ideal_parameters  # noqa: E402
 
@@ -156,9 +156,11 @@ def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offs
     record["ota1"]["loop_offset_v"] = offset_v
     asked = {}
 
-    def block_runs(folder, noise=True):
-        asked["noise"] = noise
-        return test_model.Parameters.from_blocks(record, 27.0, "tt", noise)
+    def block_runs(folder, noise=True, trips=True):
+        asked.update(noise=noise, trips=trips)
+        if not trips:
+            del record["trips_v"], record["loop"]["tau2_s"], record["loop"]["slew2_v_per_s"]
+        return test_model.Parameters.from_blocks(record, 27.0, "tt", noise, trips)
 
     monkeypatch.setattr(modulator_dc.corner, "parameters", block_runs)
     monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: run)
@@ -169,7 +171,7 @@ def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offs
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     modulator_dc.main()
     out = capsys.readouterr().out
-    assert asked == {"noise": False}
+    assert asked == {"noise": False, "trips": not sample}
     return out, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
                  if " = " in line and line.split(" = ")[0].isidentifier()}
 
@@ -278,6 +280,7 @@ def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch
     ratio = figures.get("step_ratio")
     print(f"{change}: step_ratio {ratio} against {low} to {high}, honest {honest['step_ratio']:.6f}")
     assert honest["step_ratio"] == pytest.approx(1.0, abs=1e-6)
+    assert "codes equal" not in out and "transistors: clocks of 24 to 119" in out
     if ratio is None:
         # a transistor run without a step leaves the row with no figure, which fails it
         assert change == "removed" and "has no ratio" in out
@@ -539,3 +542,16 @@ def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
         print(f"model offset {model_offset_v * 1e3:+.1f} mV: step_ratio {figures['step_ratio']:.4f}")
         assert figures["step_ratio"] == pytest.approx(expected, abs=1e-3)
         assert not low <= figures["step_ratio"] <= high
+
+
+def test_parameters_without_trip_points_serve_the_toggle_steps_only():
+    record = test_model.block_record()
+    del record["noise"], record["trips_v"], record["loop"]["tau2_s"], record["loop"]["slew2_v_per_s"]
+    parameters = test_model.Parameters.from_blocks(record, 27.0, "tt", noise=False, trips=False)
+    ground, toggles = virtual_ground(parameters, 24, np.zeros(6), chop=True)
+    print(f"toggle steps {toggles * 1e6} uV")
+    assert np.allclose(np.abs(toggles), 2 * parameters.chop_step_gain * abs(parameters.ota_offset_v))
+    with pytest.raises(ModelError, match="no flash trip search"):
+        simulate(parameters, np.zeros(8), noise=False)
+    with pytest.raises(ModelError, match="trips_v"):
+        test_model.Parameters.from_blocks(record, 27.0, "tt", noise=False)

@@ -10,11 +10,13 @@ from model.blocks import dac1_elements, dac2_weights, flash_trip, int1_noise, lo
 
 # All blocks at one corner
 
-def measure(header, netlist, folder, noise=True):
+def measure(header, netlist, folder, noise=True, trips=True):
     """Run every block deck and return the model's parameters at this corner.
 
     With noise False the noise estimate is not run, the trip points are bracketed to
-    flash_trip.SILENT_TRIP_RESOLUTION_V, and the record serves a silent model.
+    flash_trip.SILENT_TRIP_RESOLUTION_V, and the record serves a silent model. With
+    trips False the flash trip search is not run either, and the record serves the
+    chopper's I1 steps only.
     """
     folder = Path(folder)
     schedule = loop_filter.loop_schedule()
@@ -42,12 +44,12 @@ def measure(header, netlist, folder, noise=True):
                                     len(schedule) + len(loop_filter.level_schedule()))
     ota2 = ota_transfer.ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
-    trips, settling2 = flash_trip.trip_search(folder / "flash_trip", header, netlist, loop,
-                                              flash_trip.TRIP_RESOLUTION_V if noise
-                                              else flash_trip.SILENT_TRIP_RESOLUTION_V)
-    loop |= settling2
-
-    record = {"elements": capacitances, "dac2": dac2, "loop": loop, "ota1": ota1, "ota2": ota2, "trips_v": trips}
+    record = {"elements": capacitances, "dac2": dac2, "loop": loop, "ota1": ota1, "ota2": ota2}
+    if trips:
+        record["trips_v"], settling2 = flash_trip.trip_search(folder / "flash_trip", header, netlist, loop,
+                                                              flash_trip.TRIP_RESOLUTION_V if noise
+                                                              else flash_trip.SILENT_TRIP_RESOLUTION_V)
+        loop |= settling2
     if noise:
         record["noise"] = int1_noise.noise_estimate(noise_folder)
     return record
