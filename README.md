@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 8bd0ac1, which runs `signoff run` on both configurations, and every figure that the run of 92233d3 also printed is the same there. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 35 of its 36 spec items passed, the element_test_refused row (3 to 6 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit cdbe9ac, which runs `signoff run` on both configurations. Its transistor figures are those of the runs of 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 34 of its 36 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed, and tt sample 4's own trip points) and the calibration_mismatch row (sample 4 refused, so it prints 100 %) stand on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -45,23 +45,22 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
-| clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 4 | 10, 0 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 6 | 10, 0 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +76.3 | +144.4, +126.7 | +110.2, +65.4 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.3 | +139.9, +77.1 | +144.4, +128.7 | +110.2, +65.5 |
 
-At the four mismatch samples at tt the DC bench runs its own block runs and the model as well, from the transistor run's states at the end of phase 2 of clock 23, and compares the chopper's I1 step across each toggle.
+At the four mismatch samples at tt the DC bench runs its own block runs without the flash trip search and compares the chopper's I1 step across each toggle from clock 24 on with the model's, which is 1 + Cp/CI1 times the change of OTA1's offset and needs no code. It compares no codes there, because the trip search's comparators would be other draws than the circuit's.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| OTA1's offset in the loop filter block run (mV) | | -1.301 | -0.351 | -0.649 | +1.138 |
-| I1 step straight to crossed, transistors and model (uV) | | -2622, -2631 | -694, -710 | -1281, -1311 | +2320, +2301 |
-| chop_step (model step over the transistors') | 0.8 to 1.25 | 1.003 | 1.022 | 1.024 | 0.992 |
-| clocks two or more codes from code 10, transistors and model (reported) | | 22, 1 | 0, 0 | 24, 0 | 0, 4 |
-| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +112.1 | +10.8, +103.4 | +26.6, +93.9 | +15.9, +44.6 |
-| mean code agreement (mV, reported) | | 1.04 | 0 | 0 | 0 |
+| OTA1's offset in the loop filter block run (mV) | | -1.300 | -0.350 | -0.648 | +1.138 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622, -2629 | -694, -707 | -1281, -1310 | +2320, +2300 |
+| chop_step (model step over the transistors') | 0.8 to 1.25 | 1.002 | 1.019 | 1.023 | 0.992 |
+| clocks two or more codes from code 10, transistors (reported) | | 22 | 0 | 24 | 0 |
+| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported) | | -78.6 | -38.4 | -66.8 | -75.2 |
+| I1 in phase 2 of the code 10 clocks, transistors (uV, reported) | | +46.7 | +10.8 | +26.6 | +15.9 |
 
-The step follows OTA1's offset as the loop filter run holds it within 2.4 %. The static offset of the OTA transfer run (+0.80 and +0.94 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so the code comparison at a sample compares two different flashes: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model. The pending list keeps the block runs' own draws at the samples.
+The step follows OTA1's offset as the loop filter run holds it within 2.3 %. The static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so a code comparison at a sample compares two different flashes, and the DC bench leaves it out there: in the run of 8bd0ac1 at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model. The pending list keeps the block runs' own draws at the samples.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -96,53 +95,62 @@ These noise figures sense the charge that the units carry away, where the earlie
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.4 | 73.4 | 76.9 | 75.3 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.4 | 76.9 | 75.3 |
-| SNDR with the chopper off (dB, reported) |  | 74.5 | 73.0 | 76.7 | 75.1 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.9 | 75.8 | 78.4 | 77.3 |
-| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.5 | 11.8 | 10.5 | 11.6 |
-| lowest frozen position (dB, reported) |  | 6.6 | 6.9 | 5.2 | 6.8 |
-| highest frozen position (dB, reported) |  | 14.3 | 14.6 | 13.4 | 14.5 |
-| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 3 | 3 | 6 | 5 |
-| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0069 | 0.0100 | 0.0054 | 0.0071 |
-| element recovery with the chopper off (%, the first draw, reported) |  | 0.0269 | 0.0299 | 0.0253 | 0.0234 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -1.4 | 0.8 | -32.6 | -11.6 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.1 | 78.2 | 80.4 | 79.6 |
+| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.4 | 73.5 | 77.2 | 75.1 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.5 | 77.2 | 75.1 |
+| SNDR with the chopper off (dB, reported) |  | 74.4 | 73.4 | 76.8 | 74.8 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.7 | 76.1 | 78.6 | 77.2 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.8 | 12.2 | 10.7 | 11.6 |
+| lowest frozen position (dB, reported) |  | 6.8 | 7.4 | 5.6 | 6.6 |
+| highest frozen position (dB, reported) |  | 14.6 | 15.0 | 13.8 | 14.4 |
+| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 4 | 3 | 4 | 5 |
+| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0077 | 0.0080 | 0.0061 | 0.0077 |
+| element recovery with the chopper off (%, the first draw, reported) |  | 0.0273 | 0.0298 | 0.0248 | 0.0237 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -1.3 | 1.5 | -31.2 | -11.2 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.4 | 80.6 | 79.4 |
 
-The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The +1 and -1 difference stayed within three uncertainties at 6 of the eight corners and samples, and the model took it at ff_cold (-1.315 uV, -0.0065 %) and sample 3 (-1.022 uV, -0.0051 %). With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 33 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.2 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. The +1 and -1 difference, from the level groups in both orders, stayed within three uncertainties at 7 of the eight corners and samples, and the model took it at ff_cold alone.
 
-The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 57 draws (96 at ss_cold), and the draws that every level refused were 70, 158 and 188 (also at ss_hot), at ss_cold 70, 89, 121, 140, 158 and 172, and at ff_cold 70, 89, 121, 158 and 188. The worst-conditioned accepted draws had a smallest singular value of 0.402 to 0.404 at their chosen levels and recovered within 0.010 %.
+| +1 less -1 element level (uV an element, model's block runs) | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|---|---|---|
+| groups 8 then 4, and 4 then 8 | -0.525, +0.543 | -0.026, -0.017 | -0.015, -0.074 | -1.250, -1.220 | -0.040, -0.381 | -0.192, -0.113 | -0.439, -0.649 | -0.068, -0.242 |
+| difference and its uncertainty | +0.009, 0.596 | -0.022, 0.265 | -0.044, 0.267 | -1.235, 0.266 | -0.210, 0.315 | -0.152, 0.268 | -0.544, 0.285 | -0.155, 0.279 |
+| taken by the model | no | no | no | yes | no | no | no | no |
+
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 31 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+
+The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 59 draws (100 at ss_cold), and the draws that every level refused were 70, 89, 158 and 188 at tt, 70, 158 and 188 at ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.400 to 0.402 at their chosen levels and recovered within 0.008 %.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
 | Part (uV rms in band, model) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| kT/C | 32.4 | 36.3 | 27.4 | 30.8 |
-| OTA1 white, with its chopper switches | 17.1 | 18.2 | 12.1 | 15.8 |
-| OTA1 offset and flicker, chopped | 1.6 | 1.6 | 0.3 | 0.8 |
-| quantisation with the row's trip points | 64.3 | 70.4 | 44.3 | 58.2 |
-| element mismatch with rotation | 3.7 | 3.3 | 3.2 | 4.0 |
-| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 5.4 |
-| OTA gain across the swing and settling | 0.5 | 1.9 | 1.1 | 0.4 |
-| I1 step at the chopper toggles | -0.4 | -1.6 | 0.7 | 0.2 |
-| DAC2 weights | 0.5 | 8.9 | 6.8 | -0.2 |
-| root sum of the parts | 74.1 | 81.8 | 54.1 | 68.1 |
-| full model | 75.2 | 82.4 | 54.9 | 68.2 |
-| ideal loop alone | 21.3 | 23.8 | 18.9 | 21.3 |
+| kT/C, with the top-plate wiring | 33.8 | 37.1 | 28.4 | 31.4 |
+| OTA1 white, with its chopper switches | 17.0 | 18.7 | 12.1 | 16.1 |
+| OTA1 offset and flicker, chopped | 1.3 | 1.5 | 1.2 | 1.1 |
+| quantisation with the row's trip points | 64.5 | 71.3 | 45.1 | 59.0 |
+| element mismatch with rotation | 3.7 | 3.3 | 3.3 | 4.0 |
+| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 5.1 |
+| OTA gain across the swing and settling | 0.3 | 1.6 | 0.9 | 0.1 |
+| I1 step at the chopper toggles | 0.0 | 0.0 | 0.0 | 0.0 |
+| DAC2 weights, from their own block run | 0.0 | 0.1 | 0.1 | 0.1 |
+| root sum of the parts | 74.8 | 82.6 | 54.8 | 69.1 |
+| full model | 74.2 | 81.5 | 55.3 | 68.4 |
+| ideal loop alone | 21.6 | 23.5 | 19.6 | 21.4 |
 
-Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next; the OTA's white part is about half of kT/C on the corrected referral. DAC2's part (8.9 uV at ss_hot) is the largest of the small ones there.
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next; the OTA's white part is about half of kT/C on the corrected referral. With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner, where the difference of powers had read -1.6 to +0.7 uV, and with DAC2's measured weights its part fell from 8.9 to 0.1 uV at ss_hot and from 6.8 to 0.1 uV at ss_cold. The root sum differs from the full model by up to 1.0 uV, since the parts do not add exactly in a nonlinear loop.
 
-At the four mismatch samples at tt the model bench's block runs measure random element capacitances, trip points and offsets of the kit's mismatch, and no trip-point draws are added. Each block run draws its own devices in its own instance order (see the failure notes), so only OTA1's offset, from the loop filter run, is the whole circuit's own. The element test's level search accepted +0.175 V at samples 1 and 2 and -0.275 V at samples 3 and 4 (smallest singular values 0.517 and 0.434 there), where sample 4 had been refused at +0.175 V alone.
+At the four mismatch samples at tt the model bench's block runs measure random element capacitances, DAC2 bits, trip points and offsets of the kit's mismatch, and no trip-point draws are added. Each block run draws its own devices in its own instance order (see the failure notes), so only OTA1's offset, from the loop filter run, is the whole circuit's own. The element test's level search accepted +0.175 V at samples 1 and 2 and -0.175 V at sample 3 (smallest singular values 0.477, 0.502 and 0.418), and refused every level at sample 4, whose best, -0.275 V, checked at 0.384 against the 0.4 bound (0.434 in the run of 8bd0ac1, on OTA tables read off their common mode), so calibration_mismatch prints 100 % there and stands on the pending list. The OTA gain part fell from 21 to 24 uV at samples 1, 2 and 4 to 0.3 uV once the OTA transfer run centred its common mode at the offset (see the failure notes). DAC2's part is now that of the sample's own DAC2 draw, whose bits stand up to 0.53 % off binary on one side.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 76.9 | 77.2 | 74.9 | 78.1 |
-| SNDR with the chopper off (dB, reported) |  | 76.5 | 76.8 | 74.6 | 77.3 |
-| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.9 (2.8 to 20.0) | 12.2 (4.9 to 17.6) | 15.2 (11.6 to 18.9) | 14.9 (8.6 to 19.2) |
-| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0043 | 0.0038 | 0.0045 | 0.0053 |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.0 | 77.1 | 75.2 | 77.8 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -27.4 | -11.9 | -15.0 | 0.4 |
-| error table: quantisation, OTA gain and settling, element mismatch (uV, model) | | 29.9, 20.7, 7.9 | 30.1, 24.6, 10.4 | 59.5, 0.7, 7.6 | 34.2, 24.2, 6.6 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 77.6 | 78.3 | 74.7 | 77.5 |
+| SNDR with the chopper off (dB, reported) |  | 77.1 | 77.5 | 74.6 | 76.8 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 (2.2 to 19.7) | 12.1 (4.5 to 17.5) | 15.3 (11.6 to 18.9) | 14.7 (8.5 to 19.0) |
+| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0045 | 0.0039 | 0.0043 | 100 (refused) |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.6 | 78.0 | 75.0 | 77.5 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -28.0 | -12.7 | -16.2 | -0.8 |
+| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 31.7, 7.9, 17.3, 0.3 | 28.8, 10.1, 3.4, 0.3 | 61.6, 7.5, 9.2, 0.3 | 34.1, 6.7, 18.6, 0.3 |
+| root sum of the parts, full model (uV) | | 52.9, 52.7 | 48.8, 49.0 | 73.3, 72.6 | 54.6, 54.0 |
 
 ### Allocation logic
 
@@ -293,7 +301,7 @@ Every parameter comes from block runs of the corner's or sample's own netlist (`
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of b52595a and 92233d3 the model bench's searches took 62, 88, 98, 61, 115, 115, 115, 99 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of b75fabc the model bench's searches took 64, 91, 96, 61, 112, 113, 114 and 98 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights plus a part that does not grow with the elements. The groups of eight and four give one solution, and the groups of four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. The difference is their mean. Its uncertainty is the spread of the two together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs), and the model takes the difference only where it exceeds three uncertainties, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 

@@ -73,7 +73,7 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit 92233d3 (`signoff run` on both configurations). Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit cdbe9ac (`signoff run` on both configurations), whose transistor figures are those of the run of 92233d3. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,14 @@ The figures come from the clean-clone `.ci/run` of commit 92233d3 (`signoff run`
 | DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
 | Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
 | Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 73.4 | 74.4 | 76.9 | at least 70 | model with the noise estimate |
-| SNDR, chopper off (dB) | the same with chop_en low | 73.0 | 74.5 | 76.7 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.8 | 76.9 | 78.4 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points | 74.9 |  | 78.1 | at least 70 | model with the noise estimate |
-| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.4 dB, 0.642 mW) | | 156.3 | | reported | model and extracted |
-| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.5 | 11.5 | 11.8 | at least 20 (stretch) | model, extracted elements |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 73.5 | 74.4 | 77.2 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same with chop_en low | 73.4 | 74.4 | 76.8 | reported | model with the noise estimate |
+| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 76.1 | 76.7 | 78.6 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points | 74.7 |  | 78.3 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
+| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.7 | 11.8 | 12.2 | at least 20 (stretch) | model, extracted elements |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
-| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.024 | 0.8 to 1.25 | model and extracted |
+| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.023 | 0.8 to 1.25 | model and extracted |
 | Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
@@ -104,10 +104,10 @@ The figures come from the clean-clone `.ci/run` of commit 92233d3 (`signoff run`
 | Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0054 | 0.0069 | 0.0100 | at most 0.02 | model |
-| Element recovery with mismatch (%) | the same on the four mismatch samples at tt | 0.0038 | | 0.0053 | at most 0.02 | model |
-| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 3 | 6 | none | model |
-| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0234 | 0.0269 | 0.0299 | reported | model |
+| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0061 | 0.0077 | 0.0080 | at most 0.02 | model |
+| Element recovery with mismatch (%) | the same on the four mismatch samples at tt; sample 4 is refused at every level and prints 100 | 0.0039 | | 0.0045 | at most 0.02 | model |
+| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 4 | 5 | none | model |
+| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0237 | 0.0273 | 0.0298 | reported | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
