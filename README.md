@@ -364,21 +364,21 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 427 CPU minutes (424 user and 4 system minutes of the whole `.ci/run`) and 68.6 minutes of wall time in the clean-clone run of 8bd0ac1 on 8 cores, against the cap of 400 CPU minutes and 80 minutes, so the CPU cap is not met and stays on the pending list with the goal of 180. In the same run the speed reference deck (`make speed-reference`) took 30.8 s of CPU before the tests, against 23.5 s in the run of 92233d3 (475 minutes), while the same benches took less CPU than there, so the machine's speed moved during the run and one reading of the reference deck before it does not follow that. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 429 minutes over the sampled span.
+The sign-off run of both configurations took 393 CPU minutes (390 user and 3 system minutes of the whole `.ci/run`) and 63.0 minutes of wall time in the clean-clone run of cdbe9ac on 8 cores, against the cap of 400 CPU minutes and 80 minutes and the goal of 180. The cap is met by 7 minutes, which leaves no room for a slower machine, so it stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 18.3 s of CPU before the tests, against 29.3 s in the run of b75fabc, whose benches took 412 minutes and differ only in the DC bench's trip search at the samples, so one reading of the reference deck before a run does not follow the machine's speed through it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 394 minutes over the sampled span.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs | 25.0 | 23.6 (a second run with a short first step) | 26.4 | 27.0 | 29.7, 27.7, 29.3, 27.6 | 216.2 |
-| modulator_sine, transistors and its block runs | 26.6 | | | | | 26.6 |
-| model, block runs and model | 11.2 | 12.8 | 14.5 | 11.7 | 13.3, 13.1, 13.2, 12.1 | 101.8 |
-| startup | 4.1 | 3.7 | 3.8 | 4.3 | | 16.0 |
-| int1_settle (dac1 configuration, step at clock 32) | 7.9 | 7.6 | 8.0 | 8.5 | | 31.9 |
-| ota1_loop | 1.1 | 1.0 | 1.9 | 1.5 | | 5.5 |
-| ota2_loop | 1.9 | 0.9 | 1.7 | 1.9 | | 6.5 |
-| chopper_toggle | 0.2 | 0.2 | 0.2 | 0.2 | | 0.8 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 8.1 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference, flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 16.7 |
+| modulator_dc, transistors with their block runs (no trip search at the samples) | 24.0 | 22.5 (a second run with a short first step) | 25.4 | 26.0 | 23.7, 22.5, 22.9, 22.2 | 189.4 |
+| modulator_sine, transistors (started with a 0.1 ns first step) and its block runs | 26.2 | | | | | 26.2 |
+| model, block runs and model | 11.5 | 12.2 | 17.7 | 11.4 | 12.8, 15.5, 13.0, 11.1 | 105.2 |
+| startup | 3.8 | 3.3 | 3.5 | 3.9 | | 14.5 |
+| int1_settle (dac1 configuration, step at clock 32) | 6.2 | 5.7 | 6.4 | 6.9 | | 25.2 |
+| ota1_loop | 1.0 | 1.1 | 2.0 | 1.7 | | 5.9 |
+| ota2_loop | 1.9 | 1.1 | 1.7 | 1.9 | | 6.5 |
+| chopper_toggle | 0.2 | 0.2 | 0.2 | 0.2 | | 0.6 |
+| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 6.4 |
+| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference, flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 18.2 |
 
-No bench changed against the run of 92233d3 but for the two I1 steps that the DC bench now prints, and its figures are the same. The benches took from 3 % more (int1_settle) to 26 % less (ota1_loop) CPU than there, so the difference is the machine's. The DC and sine benches bracket the trip points to 2 mV, which took their searches to 32 to 45 test clocks at the corners and 54 to 71 at the samples, against 54 at tt and 107 at samples 1 and 2 with 0.5 mV brackets in a `signoff sim` of the DC bench on the working tree of 8ecc9a6, and the model bench's searches at 0.5 mV took 53 to 90 clocks at the corners and 91 to 107 at the samples. The model bench's level search over 200 draws adds about 6 s of Python a corner, and its recovery on five devices about a minute.
+Over all benches the DC transistor runs took 141 minutes, the flash trip searches 69 (55 of them in the model bench at 0.5 mV), the loop filter runs 59, int1_settle 25, the sine transistor run 19 and start-up 15. Against the run of 8bd0ac1 (427 minutes), the level clocks in both orders added about 19 minutes to the loop filter runs and the OTA transfer's second centring about 4, and the DC bench at the samples no longer runs its trip search, which took about 20 minutes in the run of b75fabc. The model bench's block runs took 8.7 to 15.0 minutes at the corners and 10.5 to 14.8 at the samples, against the 5 minutes of the pending list, most of it in the trip search, whose 0.5 mV brackets took 53 to 88 test clocks at the corners and 90 to 106 at the samples. The DC and sine benches bracket the trip points to 2 mV, which took their searches 32 to 46 test clocks.
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV; no block run stopped in this run. Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In the run of cdbe9ac the model bench's flash trip search stopped on "timestep too small" at node vdd at ss_cold 7.76 us into the run and at samples 1 and 2 in the supply ramp (20 to 25 ns), ran to its end on its second try at ss_cold and sample 1, and on its third, with gear integration, at sample 2; the lost first try cost about 5 CPU minutes at ss_cold. Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

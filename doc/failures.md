@@ -359,7 +359,7 @@ The group of eight's reference clock followed the fitted clocks, which move I1 b
 
 `make run` shows the transistor run's clocks from ngspice's `trace time`, which every transistor run now carries. In a clean-clone `.ci/run` of 5f7a442, whose environment has no TERM, the pytest case of a traced RC deck stopped with ngspice ending on a segmentation fault (exit code -11) at its first time point, and the same deck stopped under `env -i` and with TERM=dumb, while it ran with TERM=xterm. The trace clears the screen through the terminal database. A traced run is now given TERM=xterm, and the RC case runs with TERM set to xterm, unset and dumb.
 
-## Sign-off run over its CPU cap a fourth time
+## Sign-off run over its CPU cap a fourth time, and the DC trip search at the samples left out
 
 The clean-clone run of b75fabc took 412 CPU minutes (409 user and 3 system) and 64.8 minutes of wall time, with the speed reference deck at 29.3 s before the tests. A per-process sampler, not kept in the project, split it: the DC benches' transistor runs 145 minutes, the flash trip searches 87 (51 of them in the model bench at 0.5 mV), the loop filter runs 60, int1_settle 25, the sine bench's transistor run 18 and start-up 15. The level clocks in both orders added about 19 minutes to the loop filter runs, and the OTA transfer run's second centring about 4. Two savings were tried and not kept:
 
@@ -367,3 +367,9 @@ The clean-clone run of b75fabc took 412 CPU minutes (409 user and 3 system) and 
 - int1_settle with its step at clock 16 took 197 and 199 s of CPU at tt and ss_cold against 472 and 478 s at clock 32 in the run of 8bd0ac1 (scratch copies of that run's decks), but OTA1's common mode still moved by 0.29 and 0.86 mV over the clock before the step, against 0.035 and 0.019 mV at clock 32, and the settling time read 25.905 and 30.662 ns against 25.817 and 31.035 ns, more than the 0.1 ns to which the README gives it.
 
 The DC bench at the four mismatch samples now leaves out its flash trip search, which took about 20 minutes in the run of b75fabc. There the model gives only the chopper's I1 step, which is 1 + Cp/CI1 times the change of OTA1's offset and needs no code, so chop_step reads the same (1.00247 at sample 1 in a scratch run of the bench on that run's transistor record, as in the run itself). The code comparison that it drops compared the circuit with another flash, since the trip search's comparators are other draws than the circuit's.
+
+The clean-clone run of cdbe9ac, with that change, took 393 CPU minutes (390 user and 3 system) and 63.0 minutes of wall time, and every figure of its rows was that of the run of b75fabc. Its speed reference deck read 18.3 s before the tests, against 29.3 s there, while the benches that both ran took about the same CPU, so the reference deck before a run does not follow the machine's speed through it. The cap is met by 7 minutes, with no room for a slower machine, so it stays on the pending list.
+
+## Flash trip search stopped at node vdd again
+
+In the clean-clone runs of b75fabc and cdbe9ac the model bench's flash trip search stopped on "timestep too small" at node vdd at ss_cold, 7.76 us into the run (clock 62 of the search), and at samples 1 and 2 in the supply ramp at 20 to 25 ns, where none had stopped in the run of 8bd0ac1. The deck did not change, but the levels did, since the search aims each step through the loop filter fit's DAC2 MSB and interstage gain, which now take DAC2's measured proportions. The retries carried every search to its end (ss_cold and sample 1 on the second try with a short first step and shifted levels, sample 2 on the third with gear integration), and the stop at ss_cold cost about 5 CPU minutes. The cause at node vdd was not traced further.
