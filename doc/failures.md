@@ -373,3 +373,7 @@ The clean-clone run of cdbe9ac, with that change, took 393 CPU minutes (390 user
 ## Flash trip search stopped at node vdd again
 
 In the clean-clone runs of b75fabc and cdbe9ac the model bench's flash trip search stopped on "timestep too small" at node vdd at ss_cold, 7.76 us into the run (clock 62 of the search), and at samples 1 and 2 in the supply ramp at 20 to 25 ns, where none had stopped in the run of 8bd0ac1. The deck did not change, but the levels did, since the search aims each step through the loop filter fit's DAC2 MSB and interstage gain, which now take DAC2's measured proportions. The retries carried every search to its end (ss_cold and sample 1 on the second try with a short first step and shifted levels, sample 2 on the third with gear integration), and the stop at ss_cold cost about 5 CPU minutes. The cause at node vdd was not traced further.
+
+## Element test refused tt sample 4 on the repaired measures
+
+In the clean-clone runs of b75fabc and cdbe9ac the level search on tt sample 4's own trip points refused every level, so calibration_mismatch printed 100 % there, where the run of 8bd0ac1 had accepted -0.275 V with a smallest singular value of 0.434. The best level now checks at 0.384 against the 0.4 bound. On that sample's new block record (scratch runs of the model bench's level search), the check at -0.275 V read 0.373 with the old OTA tables put back, 0.373 with the old trip points, and 0.401 with kT/C 2.7 % lower, as before the top-plate wiring was counted. The check of this sample therefore lies within the spread that small changes of the model give its short records about the bound, because the sample's comparators leave its code bins narrow at every level. This is the refusal that element_test_refused counts over 200 draws at the corners, and the three attempts recorded for it (longer check records, draws at 3 and 4.5 mV) stand for this row too. Both rows stay on the pending list, and the comparator at 3 mV is the next step.
