@@ -364,7 +364,7 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 393 CPU minutes (390 user and 3 system minutes of the whole `.ci/run`) and 63.0 minutes of wall time in the clean-clone run of cdbe9ac on 8 cores, against the cap of 400 CPU minutes and 80 minutes and the goal of 180. The cap is met by 7 minutes, which leaves no room for a slower machine, so it stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 18.3 s of CPU before the tests, against 29.3 s in the run of b75fabc, whose benches took 412 minutes and differ only in the DC bench's trip search at the samples, so one reading of the reference deck before a run does not follow the machine's speed through it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 394 minutes over the sampled span.
+The sign-off run of both configurations took 393 CPU minutes (390 user and 3 system minutes of the whole `.ci/run`) and 63.0 minutes of wall time in the clean-clone run of cdbe9ac on 8 cores, against the cap of 400 CPU minutes and 80 minutes and the goal of 180. The cap is met by 7 minutes there, but the next clean-clone run, of 2406d71, which changed only documents and gave every figure the same, took 420 CPU minutes (416 user and 3 system) and 68.5 minutes of wall time with the speed reference deck at 20.1 s, so the cap is not held and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 18.3 s of CPU before the tests, against 29.3 s in the run of b75fabc, whose benches took 412 minutes and differ only in the DC bench's trip search at the samples, so one reading of the reference deck before a run does not follow the machine's speed through it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 394 minutes over the sampled span.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|

@@ -368,7 +368,7 @@ The clean-clone run of b75fabc took 412 CPU minutes (409 user and 3 system) and 
 
 The DC bench at the four mismatch samples now leaves out its flash trip search, which took about 20 minutes in the run of b75fabc. There the model gives only the chopper's I1 step, which is 1 + Cp/CI1 times the change of OTA1's offset and needs no code, so chop_step reads the same (1.00247 at sample 1 in a scratch run of the bench on that run's transistor record, as in the run itself). The code comparison that it drops compared the circuit with another flash, since the trip search's comparators are other draws than the circuit's.
 
-The clean-clone run of cdbe9ac, with that change, took 393 CPU minutes (390 user and 3 system) and 63.0 minutes of wall time, and every figure of its rows was that of the run of b75fabc. Its speed reference deck read 18.3 s before the tests, against 29.3 s there, while the benches that both ran took about the same CPU, so the reference deck before a run does not follow the machine's speed through it. The cap is met by 7 minutes, with no room for a slower machine, so it stays on the pending list.
+The clean-clone run of cdbe9ac, with that change, took 393 CPU minutes (390 user and 3 system) and 63.0 minutes of wall time, and every figure of its rows was that of the run of b75fabc. Its speed reference deck read 18.3 s before the tests, against 29.3 s there, while the benches that both ran took about the same CPU, so the reference deck before a run does not follow the machine's speed through it. The cap is met by 7 minutes there, but the clean-clone run of 2406d71, which changed only documents and gave every figure the same, took 420 CPU minutes (416 user and 3 system) and 68.5 minutes of wall time with the speed reference deck at 20.1 s, so the cap is not held and stays on the pending list.
 
 ## Flash trip search stopped at node vdd again
 
