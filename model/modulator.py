@@ -109,7 +109,7 @@ class Parameters:
 
         With noise False the record holds no int1_noise figures, and the parameters serve
         only a silent model. With trips False it holds no flash trip search, and the
-        parameters serve only the I1 steps at the chopper toggles (toggle_steps).
+        parameters serve only the I1 steps at the chopper toggles (virtual_ground).
         """
         required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
         if not trips:
