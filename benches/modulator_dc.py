@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner  # noqa: E402
 from model.corner import environment  # noqa: E402
-from model.modulator import ModelError, chop_states, simulate, virtual_ground  # noqa: E402
+from model.modulator import ModelError, chop_states, simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator_dc.sp"
 SETTLE_CLOCKS = 24
@@ -167,50 +167,29 @@ def compare(parameters, values, codes, sampled, integrated):
     return abs(model_mean - transistor_mean) * 100, transistor_step, model_step
 
 
-def compare_steps(parameters, values, codes, sampled, integrated):
-    """The model's I1 step at each chopper toggle against the transistors' from clock 24, with no trip points.
-
-    The model's step across the gap and phase 1 is chop_step_gain times the
-    change of the virtual-ground offset alone, so it needs no code. The
-    transistors' clocks away from the level, their step across the gap and their
-    step in phase 2 at code 10 are printed beside it.
-    """
-    start = float(values["start_i1_v"])
-    clocks = CLOCKS - SETTLE_CLOCKS
-    window = slice(SETTLE_CLOCKS, CLOCKS)
-    directions = toggle_directions(SETTLE_CLOCKS, clocks)
-    transistor_steps = toggle_steps(sampled[window], integrated[window], start)
-    _, model_steps = virtual_ground(parameters, SETTLE_CLOCKS, np.zeros(clocks), chop=True)
-    transistor_step, model_step = chopper_step(parameters, transistor_steps, model_steps, directions)
-    print(f"transistors: clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
-          f"{excursions(codes[window])}; I1 across the gap and phase 1, mean of both toggle directions: "
-          f"{gap_kick(transistor_steps, directions) * 1e6:+.1f} uV; I1 in phase 2 of the clocks at code {LEVEL_CODE}: "
-          f"{level_step(codes[window], sampled[window], integrated[window]) * 1e6:+.1f} uV")
-    return transistor_step, model_step
-
-
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     # The model's block runs need nothing of the whole-circuit run, so they go
     # beside it, each ngspice run in its own folder. The model runs silent, as
-    # the transistors do, so the noise estimate is left out.
-    # At a sample the flash trip run's comparators are other draws than the circuit's, so the
-    # model's codes would follow another flash; there it gives only the chopper's step.
+    # the transistors do, so the noise estimate is left out. At a sample every
+    # block deck draws the whole circuit's own devices, so the model's flash is
+    # the circuit's there too.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(1) as pool:
-        block_runs = pool.submit(corner.parameters, folder / "blocks", noise=False, trips=not sample)
+        block_runs = pool.submit(corner.parameters, folder / "blocks", noise=False)
         values, codes, sampled, integrated = transistor_run(folder / "transistors")
         parameters = block_runs.result()
     for name in FIGURES:
         print(f"{name} = {values[name]}", flush=True)
 
+    agreement_mv, transistor_step, model_step = compare(parameters, values, codes, sampled, integrated)
     if sample:
-        transistor_step, model_step = compare_steps(parameters, values, codes, sampled, integrated)
+        # The agreement row is judged at the corners; at a sample the step is.
+        print(f"mean code agreement at this sample (reported): {agreement_mv:.4f} mV")
         print(f"step_error_uv = {abs(model_step - transistor_step) * 1e6:.3f}")
         print(f"step_ratio = {model_step / transistor_step:.5f}" if transistor_step else
               "the transistors' I1 step is zero, so the model's step has no ratio to it")
     else:
-        agreement_mv, _, _ = compare(parameters, values, codes, sampled, integrated)
         print(f"agreement_mv = {agreement_mv:.4f}")
 
 

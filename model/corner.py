@@ -6,10 +6,9 @@ import re
 from pathlib import Path
 
 from model import blocks
+from model.blocks.ngspice import inline
 from model.modulator import ModelError, Parameters
 
-ROOT = Path(__file__).resolve().parents[1]
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SHOWN = ("clock codes", "clock pointers", "supply power", "points_per_clock")
 LOOSE_STEP = "set xtrtol=7\n"
@@ -33,28 +32,17 @@ def label():
     return environment("SIGNOFF_CORNER") + (f"-sample{seed}" if seed else "")
 
 
-def parameters(folder, noise=True, trips=True):
+def parameters(folder, noise=True):
     """Model parameters from block runs of this bench's corner and netlist, run in folder.
 
     The block figures are written to folder/blocks.json as this bench's record; no
     bench reads another bench's record. With noise False the noise estimate is left
-    out, and the parameters serve a silent model only. With trips False the flash
-    trip search is left out too, and they serve the chopper's I1 steps only.
+    out, and the parameters serve a silent model only.
     """
     folder = Path(folder)
-    record = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, noise, trips)
+    record = blocks.measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder, noise)
     (folder / "blocks.json").write_text(json.dumps(record, indent=1))
-    return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label(), noise, trips)
-
-
-def inline(path, depth=0):
-    """Deck text with the project's include files written out and $ROOT replaced."""
-    if depth > 8:
-        raise ModelError(f"includes nest too deep at {path}")
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    text = path.read_text().replace("$ROOT", str(ROOT))
-    return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
+    return Parameters.from_blocks(record, float(environment("SIGNOFF_TEMP")), label(), noise)
 
 
 def transistor_run(deck, folder, needed, short_start=False):

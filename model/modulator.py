@@ -21,7 +21,8 @@ VIRTUAL_GROUND_WIRING_F = 20e-15
 REQUIRED = {
     "elements": ["p_f", "n_f", "baseline_p_f", "baseline_n_f"],
     "loop": ["input_gain", "offset1_v", "element_level_v", "element_difference_v", "element_difference_uncertainty_v",
-             "interstage_gain", "offset2_v", "dac2_scale_v", "tau1_s", "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
+             "level_square_v", "level_square_uncertainty_v", "interstage_gain", "offset2_v", "dac2_scale_v", "tau1_s",
+             "slew1_v_per_s", "tau2_s", "slew2_v_per_s"],
     "dac2": ["p_f", "n_f"],
     "ota1": ["levels_v", "gains", "clip_v", "offset_v", "loop_offset_v", "outside_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
@@ -29,11 +30,9 @@ REQUIRED = {
 }
 # The model gives the +1 and -1 element levels their measured difference only where it
 # exceeds three times its uncertainty, the numerical one of the loop filter run's level
-# clocks and the spread between the two orders of its groups. A difference left out is
-# below three uncertainties.
+# clocks and the spread between the two orders of its groups, and where the level clocks'
+# square part stays within three of its own uncertainties.
 DIFFERENCE_SIGMAS = 3
-# The second integrator's settling comes from the flash trip run
-TRIP_RUN_FIGURES = ("tau2_s", "slew2_v_per_s")
 
 
 class ModelError(Exception):
@@ -104,19 +103,16 @@ class Parameters:
     notes: list = field(default_factory=list)
 
     @classmethod
-    def from_blocks(cls, blocks, temperature_c, label="", noise=True, trips=True):
+    def from_blocks(cls, blocks, temperature_c, label="", noise=True):
         """Parameters from a block-run record. Every figure must be there: none falls back to an ideal value.
 
         With noise False the record holds no int1_noise figures, and the parameters serve
-        only a silent model. With trips False it holds no flash trip search, and the
-        parameters serve only the I1 steps at the chopper toggles (virtual_ground).
+        only a silent model.
         """
         required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
-        if not trips:
-            required["loop"] = [name for name in required["loop"] if name not in TRIP_RUN_FIGURES]
         missing = [f"{group}.{name}" for group, names in required.items() for name in names
                    if name not in blocks.get(group, {})]
-        if trips and ("trips_v" not in blocks or len(blocks["trips_v"]) != 15):
+        if "trips_v" not in blocks or len(blocks["trips_v"]) != 15:
             missing.append("trips_v")
         if missing:
             raise ModelError(f"block figures missing: {', '.join(missing)}")
@@ -168,19 +164,30 @@ class Parameters:
             raise ModelError(f"no integrating capacitance ({integrating_f:.3g} F) or virtual-ground "
                              f"parasitic ({parasitic_f:.3g} F) to scale the chopper step")
 
-        # element levels, their difference only where it stands out of its uncertainty
+        # element levels, their difference only where it stands out and the square part does not
+        # A square part beyond its uncertainties is a static input nonlinearity that the model
+        # does not draw, and the three-part solve holds it only as a pure cubic; a higher term
+        # would leave parts growing faster than the square in the difference, so it is left out.
         level, difference = loop["element_level_v"], loop["element_difference_v"]
         uncertainty = loop["element_difference_uncertainty_v"]
-        if not all(math.isfinite(value) for value in (level, difference, uncertainty)) or level <= 0 \
-                or uncertainty < 0:
-            raise ModelError(f"no element level ({level:.4g} V), difference ({difference:.3g} V) or "
-                             f"uncertainty ({uncertainty:.3g} V) to take")
-        taken = abs(difference) > DIFFERENCE_SIGMAS * uncertainty
+        square, square_uncertainty = loop["level_square_v"], loop["level_square_uncertainty_v"]
+        if not all(math.isfinite(value) for value in (level, difference, uncertainty, square, square_uncertainty)) \
+                or level <= 0 or uncertainty < 0 or square_uncertainty < 0:
+            raise ModelError(f"no element level ({level:.4g} V), difference ({difference:.3g} V), "
+                             f"uncertainty ({uncertainty:.3g} V) or square part ({square:.3g} V, uncertainty "
+                             f"{square_uncertainty:.3g} V) to take")
+        reasons = []
+        if not abs(difference) > DIFFERENCE_SIGMAS * uncertainty:
+            reasons.append(f"the difference is within {DIFFERENCE_SIGMAS} uncertainties")
+        if not abs(square) <= DIFFERENCE_SIGMAS * square_uncertainty:
+            reasons.append(f"the square part, a static input nonlinearity, stands beyond {DIFFERENCE_SIGMAS} of "
+                           f"its uncertainties")
         say(f"element levels{' at ' + label if label else ''}: +1 less -1 {difference * 1e6:+.3f} uV "
-            f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, "
-            + ("taken by the model" if taken else
-               f"within {DIFFERENCE_SIGMAS} uncertainties, so the model takes both at their mean"))
-        if not taken:
+            f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, square part "
+            f"{square * 1e6:+.4f} uV, uncertainty {square_uncertainty * 1e6:.4f} uV, "
+            + (f"{' and '.join(reasons)}, so the model takes both at their mean" if reasons else
+               "taken by the model"))
+        if reasons:
             difference = 0.0
 
         def integrator(ota, ratio, tau, slew):
@@ -191,10 +198,9 @@ class Parameters:
             element_plus_v=list((level + difference / 2) * weights),
             element_minus_v=list((level - difference / 2) * weights),
             interstage_gain=loop["interstage_gain"], offset2_v=loop["offset2_v"],
-            dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]) if trips else None,
+            dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]),
             first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
-            second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"])
-            if trips else None,
+            second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
             ktc_noise_v=ktc_noise_v, ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
             chop_step_gain=1 + parasitic_f / integrating_f, label=label)
@@ -277,9 +283,6 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     straight state.
     """
     clocks = len(inputs_v)
-    if parameters.trips_v is None or parameters.second is None:
-        raise ModelError(f"the {parameters.label or 'model'} parameters hold no flash trip search, so they serve "
-                         f"the chopper's I1 steps only")
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
     pointers = pointer_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]

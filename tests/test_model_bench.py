@@ -1,5 +1,6 @@
 """Injected sets and test-record noise of the model bench."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -11,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 import pytest  # noqa: E402
 
 from benches import model as bench  # noqa: E402
-from model import ideal, noise, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ModelError, simulate, virtual_ground  # noqa: E402
+from model import dac2, ideal, noise, spectrum  # noqa: E402
+from model.modulator import CLOCK_HZ, ModelError, simulate  # noqa: E402
 import test_model  # noqa: E402
 from test_model import ideal_parameters  # noqa: E402
 
@@ -27,10 +28,16 @@ def test_injected_sets_are_eight_draws_summing_to_zero():
     assert len({tuple(np.round(errors, 9)) for errors in sets.values()}) == len(sets)
 
 
-def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw():
-    draws = bench.trip_draws()
-    for number, (name, errors) in enumerate(draws.items(), 1):
+def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "dac2.spice"))
+    parameters, record = ideal_parameters(), test_model.block_record()
+    draws = bench.trip_draws(parameters, record)
+    assert len(draws) == bench.TRIP_DRAWS
+    for number, (name, (errors, model)) in enumerate(draws.items(), 1):
         assert np.array_equal(bench.draw_errors(number), errors), name
+        drawn, _ = bench.dac2_draw(parameters, record, dac2.unit_areas(ROOT / "cells" / "dac2.spice"), number)
+        assert model.dac2_weights_v == drawn.dac2_weights_v != parameters.dac2_weights_v, name
     narrow = bench.draw_errors(11) * 1e3
     print(f"draw 11: comparator 8 at {narrow[8]:+.2f} mV, comparator 9 at {narrow[9]:+.2f} mV")
     assert bench.SEARCH_DRAWS >= 200
@@ -110,9 +117,27 @@ def test_a_sample_searches_its_own_trip_points(monkeypatch):
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     # a short run of the whole bench on an ideal loop with a chopped OTA offset
+    # the block record that corner.parameters writes beside the parameters, with the MSB's p side 0.1 % high
     parameters = ideal_parameters(np.linspace(-0.002, 0.002, 8), offset_v=1e-3, step_gain=1.12)
-    monkeypatch.setattr(bench.corner, "parameters", lambda folder: parameters)
+    record = test_model.block_record()
+    record["dac2"]["p_f"][3] *= 1.001
+
+    def block_runs(folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "blocks.json").write_text(json.dumps(record))
+        return parameters
+
+    tables = []
+
+    def error_table(model, case):
+        tables.append(model)
+        return print_error_table(model, case)
+
+    print_error_table = bench.print_error_table
+    monkeypatch.setattr(bench.corner, "parameters", block_runs)
+    monkeypatch.setattr(bench, "print_error_table", error_table)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "dac2.spice"))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
                         ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2), ("SEARCH_DRAWS", 6)):
@@ -125,9 +150,17 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
                  "sndr_3mv_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
-                 *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
+                 "dac2_mismatch_pct", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
         assert name in figures, name
         float(figures[name])
+
+    # the error table takes the worst draw's DAC2, and the figure the record's own
+    (draw, (_, model)), = bench.trip_draws(parameters, record).items()
+    assert len(tables) == 1 and tables[0].dac2_weights_v == model.dac2_weights_v != parameters.dac2_weights_v
+    assert f"{draw}: in-band power" in out and "DAC2 weights with the draw's units" in out
+    assert float(figures["error_dac2_uv"]) > 0
+    assert float(figures["dac2_mismatch_pct"]) == pytest.approx(dac2.mismatch_pct(record["dac2"]), abs=1e-5)
+    assert dac2.mismatch_pct(record["dac2"]) == pytest.approx((16.008 / 30.008 - 8 / 15) * 100, rel=1e-6)
 
 
 def stand_in_run(modulator_dc, step_gain=None, offset_v=1e-3):
@@ -156,11 +189,9 @@ def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offs
     record["ota1"]["loop_offset_v"] = offset_v
     asked = {}
 
-    def block_runs(folder, noise=True, trips=True):
-        asked.update(noise=noise, trips=trips)
-        if not trips:
-            del record["trips_v"], record["loop"]["tau2_s"], record["loop"]["slew2_v_per_s"]
-        return test_model.Parameters.from_blocks(record, 27.0, "tt", noise, trips)
+    def block_runs(folder, noise=True):
+        asked.update(noise=noise)
+        return test_model.Parameters.from_blocks(record, 27.0, "tt", noise)
 
     monkeypatch.setattr(modulator_dc.corner, "parameters", block_runs)
     monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: run)
@@ -171,7 +202,7 @@ def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offs
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     modulator_dc.main()
     out = capsys.readouterr().out
-    assert asked == {"noise": False, "trips": not sample}
+    assert asked == {"noise": False}
     return out, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
                  if " = " in line and line.split(" = ")[0].isidentifier()}
 
@@ -280,7 +311,9 @@ def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch
     ratio = figures.get("step_ratio")
     print(f"{change}: step_ratio {ratio} against {low} to {high}, honest {honest['step_ratio']:.6f}")
     assert honest["step_ratio"] == pytest.approx(1.0, abs=1e-6)
-    assert "codes equal" not in out and "transistors: clocks of 24 to 119" in out
+    # at a sample the codes are compared too, and the agreement is reported, not a figure
+    assert "codes equal in" in out and "mean code agreement at this sample (reported)" in out
+    assert "agreement_mv" not in figures
     if ratio is None:
         # a transistor run without a step leaves the row with no figure, which fails it
         assert change == "removed" and "has no ratio" in out
@@ -542,16 +575,3 @@ def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
         print(f"model offset {model_offset_v * 1e3:+.1f} mV: step_ratio {figures['step_ratio']:.4f}")
         assert figures["step_ratio"] == pytest.approx(expected, abs=1e-3)
         assert not low <= figures["step_ratio"] <= high
-
-
-def test_parameters_without_trip_points_serve_the_toggle_steps_only():
-    record = test_model.block_record()
-    del record["noise"], record["trips_v"], record["loop"]["tau2_s"], record["loop"]["slew2_v_per_s"]
-    parameters = test_model.Parameters.from_blocks(record, 27.0, "tt", noise=False, trips=False)
-    ground, toggles = virtual_ground(parameters, 24, np.zeros(6), chop=True)
-    print(f"toggle steps {toggles * 1e6} uV")
-    assert np.allclose(np.abs(toggles), 2 * parameters.chop_step_gain * abs(parameters.ota_offset_v))
-    with pytest.raises(ModelError, match="no flash trip search"):
-        simulate(parameters, np.zeros(8), noise=False)
-    with pytest.raises(ModelError, match="trips_v"):
-        test_model.Parameters.from_blocks(record, 27.0, "tt", noise=False)

@@ -1,36 +1,45 @@
 """Block runs for the behavioural model, one file a run, and every run of one corner together."""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model.blocks.ngspice import (CLOCK_S, DECKS, ELEMENTS, FIRST_RISE_S, ROOT, BlockError, read_columns, run_deck,  # noqa: F401
                                   run_tries, say)
-from model.blocks import dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
+from model.blocks import aligned, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
+
+MISMATCH_SEED = re.compile(r"^\.option\s+seed\s*=", re.I | re.M)
 
 
 # All blocks at one corner
 
-def measure(header, netlist, folder, noise=True, trips=True):
+def measure(header, netlist, folder, noise=True):
     """Run every block deck and return the model's parameters at this corner.
 
     With noise False the noise estimate is not run, the trip points are bracketed to
-    flash_trip.SILENT_TRIP_RESOLUTION_V, and the record serves a silent model. With
-    trips False the flash trip search is not run either, and the record serves the
-    chopper's I1 steps only.
+    flash_trip.SILENT_TRIP_RESOLUTION_V, and the record serves a silent model. Every
+    deck places its instances in the whole circuit's order, and at a mismatch sample
+    the drawn parameters of each deck are first compared with the whole circuit's.
     """
     folder = Path(folder)
     schedule = loop_filter.loop_schedule()
     noise_folder = folder / "int1_noise"
+    decks = [("dac1_elements", DECKS / "dac1_elements.sp", None),
+             ("loop_filter", DECKS / "loop_filter.sp", {"codes.spice": loop_filter.loop_sources(schedule)}),
+             ("ota_transfer", DECKS / "ota_transfer.sp", None),
+             ("dac2_weights", DECKS / "dac2_weights.sp", None)]
+    if noise:
+        decks.append(("int1_noise", ROOT / "benches" / "int1_noise.sp", None))
+    if MISMATCH_SEED.search(Path(header).read_text()):
+        checked = decks + [("flash_trip", DECKS / "flash_trip.sp", None)]
+        aligned.check([(name, aligned.deck(deck, netlist, aligned.PLACES[name])[1], aligned.PLACES[name], files)
+                       for name, deck, files in checked], folder / "read_back", header, netlist)
+
     # The runs that need no other run's figures go side by side, each its
     # own ngspice in its own folder; the flash trip search needs the loop fit.
     with ThreadPoolExecutor(4) as pool:
-        runs = [pool.submit(run_deck, DECKS / "dac1_elements.sp", folder / "dac1_elements", header, netlist),
-                pool.submit(run_deck, DECKS / "loop_filter.sp", folder / "loop_filter", header, netlist,
-                            {"codes.spice": loop_filter.loop_sources(schedule)}),
-                pool.submit(run_deck, DECKS / "ota_transfer.sp", folder / "ota_transfer", header, netlist),
-                pool.submit(run_deck, DECKS / "dac2_weights.sp", folder / "dac2_weights", header, netlist)]
-        if noise:
-            runs.append(pool.submit(run_deck, ROOT / "benches" / "int1_noise.sp", noise_folder, header, netlist))
+        runs = [pool.submit(run_deck, deck, noise_folder if name == "int1_noise" else folder / name, header, netlist,
+                            files, aligned.PLACES[name]) for name, deck, files in decks]
         elements_log, _, transfer_log, dac2_log = [run.result() for run in runs][:4]
     capacitances = dac1_elements.element_capacitances(elements_log)
     dac2 = dac2_weights.bit_capacitances(dac2_log)
@@ -45,11 +54,11 @@ def measure(header, netlist, folder, noise=True, trips=True):
     ota2 = ota_transfer.ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
     record = {"elements": capacitances, "dac2": dac2, "loop": loop, "ota1": ota1, "ota2": ota2}
-    if trips:
-        record["trips_v"], settling2 = flash_trip.trip_search(folder / "flash_trip", header, netlist, loop,
-                                                              flash_trip.TRIP_RESOLUTION_V if noise
-                                                              else flash_trip.SILENT_TRIP_RESOLUTION_V)
-        loop |= settling2
+    record["trips_v"], settling2 = flash_trip.trip_search(folder / "flash_trip", header, netlist, loop,
+                                                          flash_trip.TRIP_RESOLUTION_V if noise
+                                                          else flash_trip.SILENT_TRIP_RESOLUTION_V,
+                                                          aligned.PLACES["flash_trip"])
+    loop |= settling2
     if noise:
         record["noise"] = int1_noise.noise_estimate(noise_folder)
     return record

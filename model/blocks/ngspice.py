@@ -28,6 +28,8 @@ FIRST_STEP = "tran 0.1n "
 SHORT_FIRST_STEP = "tran 0.01n "
 GEAR = ".option method=gear\n"
 
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+
 TRACE_LINE = re.compile(r'^(\x1b\[H)?(\x1b\[2J)?\tExecution trace \(remove with the "delete" command\)(\x1b\[K)?$|'
                         r"^\s+time:\s+(\S+?)(\x1b\[K)?$")
 CLOCK_COUNT = re.compile(r"^\.param\s+clock_count\s*=\s*(\d+)\s*$", re.M)
@@ -51,6 +53,16 @@ def say(line):
     with _SAY:
         sys.stdout.write(line + "\n")
         sys.stdout.flush()
+
+
+def inline(path, depth=0):
+    """Deck text with the project's include files written out and $ROOT replaced."""
+    if depth > 8:
+        raise BlockError(f"includes nest too deep at {path}")
+    if not Path(path).is_file():
+        raise BlockError(f"{path} is missing")
+    text = Path(path).read_text().replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(lambda match: inline(ROOT / match[1].strip("\"'"), depth + 1), text)
 
 
 def write_run(name, title, body, folder, header, netlist, files=None):
@@ -144,9 +156,10 @@ class Progress:
             self.next_clock = (clock // PROGRESS_CLOCKS + 1) * PROGRESS_CLOCKS
 
 
-def run_deck(deck, folder, header, netlist, files=None):
+def run_deck(deck, folder, header, netlist, files=None, places=None):
     """Run one deck file after the corner's header and netlist. Returns the log text.
 
+    With places, the deck's instances come in the whole circuit's order (aligned.deck).
     A transient that stops on a time step is run again in the same folder with its
     first step a tenth as long, and if that stops too, with gear integration. The
     log of each stopped run is kept as stopped1.log, stopped2.log.
@@ -154,7 +167,11 @@ def run_deck(deck, folder, header, netlist, files=None):
     deck = Path(deck)
     if not deck.is_file():
         raise BlockError(f"deck {deck} is missing")
-    title, _, body = deck.read_text().partition("\n")
+    if places is None:
+        title, _, body = deck.read_text().partition("\n")
+    else:
+        from model.blocks import aligned
+        title, body = aligned.deck(deck, netlist, places)
     name = f"block {deck.stem}"
     tries = [(name, body, folder)]
     if body.count(FIRST_STEP) == 1 and body.count(".control") == 1:
