@@ -34,7 +34,7 @@ def block_record():
         "elements": {"p_f": [62.5e-15] * 8, "n_f": [62.5e-15] * 8, "baseline_p_f": 31.25e-15, "baseline_n_f": 31.25e-15},
         "dac2": {"p_f": [2 ** bit * 15.5e-15 for bit in range(4)], "n_f": [2 ** bit * 15.5e-15 for bit in range(4)]},
         "loop": {"input_gain": 0.2, "offset1_v": -0.01, "element_level_v": 0.02, "element_difference_v": 0.0,
-                 "element_difference_uncertainty_v": 0.0,
+                 "element_difference_uncertainty_v": 0.0, "level_square_v": 0.0, "level_square_uncertainty_v": 0.0,
                  "interstage_gain": 1.25, "offset2_v": 0.375, "dac2_scale_v": 0.75,
                  "dac2_weights_v": [0.05, 0.1, 0.2, 0.4],
                  "tau1_s": 2e-9, "slew1_v_per_s": 1e9, "tau2_s": 2e-9, "slew2_v_per_s": 1e9},

@@ -5,11 +5,12 @@ loop filter block run
 * I2 at the end of every phase 2 and solves the element charges, the input and
 * interstage gains, the scale of DAC2 (whose bit proportions its own block run
 * measures), and the settling time constant and slew rate of the first
-* integrator. After four zero clocks, the clocks after the fitted ones give a
-* group of eight elements and one of four, then one of four and one of eight,
-* each +1 and then -1 with the input that it gives back, so that I1 hardly
-* moves, and the difference of the +1 and -1 charges comes from those in both
-* orders. The flash is left out: it only loads
+* integrator. After four zero clocks, the clocks after the fitted ones give
+* groups of eight, four and two elements, then of two, four and eight, each +1
+* and then -1 with the input that it gives back, so that I1 hardly moves, and
+* the difference of the +1 and -1 charges comes from those in both orders,
+* apart from what a static input nonlinearity leaves in them. The flash is
+* left out: it only loads
 * OTA2, whose settling into the flash the flash trip run measures. In scratch
 * runs at tt on the netlist of the clean-clone sign-off run of cca374d, this
 * run took 120 s of CPU without the flash against 167 s with it, and the

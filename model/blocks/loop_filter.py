@@ -15,26 +15,43 @@ FIT2_BOUND_V = 1e-3
 # the half element adds), so that I1 steps by 200 uV at most. Less the zero clocks, the
 # two steps of all eight elements differed by -0.46 uV an element, of two and four by -2.1
 # and -0.9 uV an element (scratch runs at tt on the netlist of commit 221109d, extracted
-# DAC1), so the summed difference of about 4 uV did not scale with the elements. A group of
-# eight and a group of four (every other element) therefore run, and the difference of an
-# element is the part that grows with the elements in the group; the rest, a step of the
-# level clocks that does not come from the elements, is reported beside it.
+# DAC1), so the summed difference of about 4 uV did not scale with the elements. The
+# difference of an element is therefore the part that grows with the elements in a group,
+# and the rest, a step of the level clocks that does not come from the elements, is
+# reported beside it.
 LEVEL_BASE_V = 0.05
 LEVEL_STEP_V_PER_ELEMENT = 0.1
-# The groups run in both orders, eight then four and four then eight, and each order gives
-# its own difference. With one group of eight right after the fitted clocks, whose
+# A group's two inputs lie symmetric about LEVEL_BASE_V, not about zero, so a cubic input
+# term adds 6 LEVEL_BASE_V (0.1 V n)^2 times its coefficient and the input gain to the sum
+# of a group of n, a part that grows with the square of the group. With groups of eight and
+# four alone, a cubic term of HD3 -100 dBc at -3 dBFS read -0.90 uV an element in a synthetic
+# run (tests/test_element_levels.py). Groups of eight, four and two therefore run, and the
+# solve separates the difference, the rest and this square part. At ss_cold every group of
+# two (elements 0 and 4, 2 and 6, 1 and 5, 3 and 7) summed to 25.6 to 25.7 uV against 19.9
+# to 20.6 uV for the groups of four and eight, so the square part there follows the size of
+# a group and not its elements (scratch loop filter runs at tt and ss_cold on the tt netlist
+# of `signoff sim` of modulator_dc at commit aa1d42a, extracted DAC1).
+#
+# The groups run in both orders, eight, four, two and then two, four, eight, and each order
+# gives its own parts. With one group of eight right after the fitted clocks, whose
 # full-scale clocks move I1 by about 170 mV, its reference clock followed them two clocks
-# later while the group of four's followed level clocks, so any memory longer than a clock
+# later while the other groups' followed level clocks, so any memory longer than a clock
 # reached the difference. The zero clocks ahead of the first group keep the fitted clocks
 # out of its reference clock, and what still differs between the orders shows up as their
-# spread. The two orders read -0.53 and +0.54 uV an element at tt, -0.02 and -0.07 uV at
-# ss_cold and -1.25 and -1.22 uV at ff_cold (scratch loop filter block runs on the headers
-# and netlists of the clean-clone run of 8bd0ac1, extracted DAC1).
+# spread. In scratch runs on the same netlist the two orders read +2.57 and +3.30 uV an element with
+# square parts of -0.258 and -0.323 uV at tt, and -5.02 and -5.23 uV with +0.418 and
+# +0.429 uV at ss_cold, where the square part stands out and the model leaves the
+# difference out.
 LEVEL_SEPARATION = 4
 EIGHT = [1] * ELEMENTS
 FOUR = [1, 0] * (ELEMENTS // 2)
-LEVEL_GROUPS = (EIGHT, FOUR, FOUR, EIGHT)
-LEVEL_ORDERS = ((0, 1), (2, 3))
+# Elements 0 and 4 form the group of two, every fourth element as the group of four holds
+# every other one. Of all pairs they alone sit along DAC1's row of switch tiles so that a
+# difference drifting linearly along the row leaves no square part, which would otherwise
+# keep the difference out of the model.
+TWO = [1, 0, 0, 0] * (ELEMENTS // 4)
+LEVEL_GROUPS = (EIGHT, FOUR, TWO, TWO, FOUR, EIGHT)
+LEVEL_ORDERS = ((0, 1, 2), (3, 4, 5))
 # The numerical part of one order's uncertainty comes from a reltol change: with the input
 # ramped, the element difference of the group of eight moved by 0.09 uV an element at tt
 # and 0.014 uV at ss_cold between reltol 1e-3 and 1e-4 (scratch runs on the netlist of
@@ -198,8 +215,11 @@ def loop_parameters(table, schedule, capacitances, dac2):
     say(f"loop filter fit: +1 less -1 element level {(fit1[2] - fit1[3]) * 1e6:+.2f} uV, fit1 residual "
         f"{spread1 * 1e6:.1f} uV; element level clocks: {levels['element_difference_v'] * 1e6:+.3f} uV an element "
         f"({', '.join(f'{value * 1e6:+.3f}' for value in levels['element_difference_orders_v'])} uV in the two "
-        f"orders), uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV, and "
-        f"{levels['level_clock_rest_v'] * 1e6:+.3f} uV a pair of level clocks that the elements do not give")
+        f"orders), uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV; square part "
+        f"{levels['level_square_v'] * 1e6:+.4f} uV a pair of level clocks times the group's elements squared "
+        f"({', '.join(f'{value * 1e6:+.4f}' for value in levels['level_square_orders_v'])} uV), uncertainty "
+        f"{levels['level_square_uncertainty_v'] * 1e6:.4f} uV; and {levels['level_clock_rest_v'] * 1e6:+.3f} uV "
+        f"a pair of level clocks that the elements do not give")
 
     # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
     tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
@@ -214,14 +234,16 @@ def loop_parameters(table, schedule, capacitances, dac2):
 
 
 def level_measure(first, weights):
-    """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight), its uncertainty,
-    and the part of the level clocks' steps that does not come from the elements.
+    """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight) and the part of the
+    level clocks' steps that grows with the square of a group's elements, each with its uncertainty, and the
+    part that does not come from the elements.
 
     first holds I1 at the end of phase 2 of the last fitted clock and of every level clock. For each
     group, the sum of the steps at +1 and at -1, less those of two zero clocks, is the difference
-    times the group's summed weights plus a part that the group's size does not change, free of the
-    input gain because the two inputs lie symmetric about the zero clocks' input. Each order of
-    LEVEL_ORDERS gives both from its two groups.
+    times the group's summed weights, plus what a static input nonlinearity leaves (a part that grows
+    with the square of the group's elements, since its two inputs lie symmetric about the zero clocks'
+    input and not about zero), plus a part that the group's size does not change. The linear input
+    gain cancels in it. Each order of LEVEL_ORDERS gives all three parts from its three groups.
     """
     clocks = level_schedule()
     first = np.asarray(first, dtype=float)
@@ -241,26 +263,36 @@ def level_measure(first, weights):
                          f"reached {np.max(np.abs(first)) * 1e3:.2f} mV, beyond {LEVEL_STEP_V * 1e3:.0f} and "
                          f"{LEVEL_HOLD_V * 1e3:.0f} mV, so the input and the elements did not cancel")
 
-    # solve each order's two sums for the elements' part and the rest
+    # solve each order's three sums for the elements' part, the rest and the square part
     sums = -(plus + minus - falling - rising)
     summed = np.array([np.dot(weights, group) for group in LEVEL_GROUPS])
-    differences, rests, numerical = [], [], []
+    squares = np.array([sum(group) ** 2 for group in LEVEL_GROUPS], dtype=float)
+    parts, numerical = [], []
     for order in LEVEL_ORDERS:
-        rows = np.column_stack([summed[list(order)], np.ones(len(order))])
-        (difference, rest), *_ = np.linalg.lstsq(rows, sums[list(order)], rcond=None)
-        differences.append(float(difference))
-        rests.append(float(rest))
-        numerical.append(LEVEL_NUMERICAL_V * float(np.sqrt(np.linalg.inv(rows.T @ rows)[0, 0])))
+        order = list(order)
+        rows = np.column_stack([summed[order], np.ones(len(order)), squares[order]])
+        if not np.isfinite(rows).all() or np.linalg.matrix_rank(rows) < 3:
+            raise BlockError(f"the element level groups of summed weights {summed[order]} do not separate the "
+                             f"difference, the rest and the square part")
+        solved, *_ = np.linalg.lstsq(rows, sums[order], rcond=None)
+        parts.append(solved)
+        numerical.append(LEVEL_NUMERICAL_V * np.sqrt(np.diag(np.linalg.inv(rows.T @ rows))))
+    parts, numerical = np.array(parts), np.array(numerical)
 
     # combine the orders' spread with the numerical part
     # The two orders repeat the same clocks, so their numerical errors agree and the mean keeps
     # the numerical part of one order. Their spread, half their difference, comes from what the
     # clocks before each group leave, a separate cause, so the two add in root sum square.
-    spread = float(np.std(differences))
-    uncertainty = float(np.hypot(max(numerical), spread))
-    return {"element_difference_v": float(np.mean(differences)), "element_difference_uncertainty_v": uncertainty,
-            "element_difference_orders_v": differences, "element_difference_spread_v": spread,
-            "level_clock_rest_v": float(np.mean(rests))}
+    spreads = np.std(parts, axis=0)
+    uncertainties = np.hypot(numerical.max(axis=0), spreads)
+    means = parts.mean(axis=0)
+    return {"element_difference_v": float(means[0]), "element_difference_uncertainty_v": float(uncertainties[0]),
+            "element_difference_orders_v": [float(value) for value in parts[:, 0]],
+            "element_difference_spread_v": float(spreads[0]),
+            "level_clock_rest_v": float(means[1]),
+            "level_square_v": float(means[2]), "level_square_uncertainty_v": float(uncertainties[2]),
+            "level_square_orders_v": [float(value) for value in parts[:, 2]],
+            "level_square_spread_v": float(spreads[2])}
 
 
 def loop_offset(inputs, table, count):
