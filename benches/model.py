@@ -1,6 +1,8 @@
 """Model figures at one corner or sample from its own block runs."""
 
 import copy
+import dataclasses
+import json
 import math
 import os
 import sys
@@ -11,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import blocks, corner, ideal, procedure, spectrum  # noqa: E402
+from model import blocks, corner, dac2, ideal, procedure, spectrum  # noqa: E402
 from model.modulator import CLOCK_HZ, ELEMENTS, ModelError, simulate  # noqa: E402
 from model.noise import flicker, records, white  # noqa: E402
 
@@ -23,6 +25,8 @@ TONES_HZ = (20e3, 120e3)
 TRIP_SIGMA_V = 6e-3
 TRIP_SIGMA_NEXT_V = 3e-3
 TRIP_DRAWS = 4
+# Each trip-point draw at a corner draws DAC2's units from seed DAC2_SEED + draw
+DAC2_SEED = 9000
 
 # Overload check
 # The chopped offset steps I1 at every toggle and reaches I2 and the flash at
@@ -62,24 +66,57 @@ def at_sample():
     return bool(os.environ.get("SIGNOFF_SEED"))
 
 
-def trip_draws(sigma_v=TRIP_SIGMA_V):
-    """Trip-point errors added at a corner, which has no mismatch of its own; none at a sample."""
+def block_record(folder):
+    """The block figures that corner.parameters wrote for this bench in folder."""
+    path = Path(folder) / "blocks.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"no block record to read at {path}: {error}") from None
+
+
+def dac2_draw(parameters, record, areas, draw):
+    """The parameters with DAC2's units drawn from the draw's seed, and the drawn bit capacitances."""
+    drawn = dac2.drawn(record.get("dac2"), areas, DAC2_SEED + draw)
+    weights = dac2.weights(drawn, record.get("loop", {}).get("dac2_scale_v"))
+    return dataclasses.replace(parameters, dac2_weights_v=weights), drawn
+
+
+def trip_draws(parameters, record, sigma_v=TRIP_SIGMA_V):
+    """Trip-point errors and DAC2 units drawn at a corner, which has no mismatch of its own; none at a sample.
+
+    Each draw gives its trip-point errors and the parameters with its drawn DAC2.
+    The units and their areas are those of .subckt dac2 in the bench's netlist.
+    """
     if at_sample():
-        return {"the sample's own trip points": None}
-    return {f"draw {draw} at {sigma_v * 1e3:.0f} mV": draw_errors(draw, sigma_v) for draw in range(1, TRIP_DRAWS + 1)}
+        return {"the sample's own trip points and DAC2": (None, parameters)}
+    areas = dac2.unit_areas(corner.environment("SIGNOFF_NETLIST"))
+    sigmas = sorted({round(dac2.unit_sigma(area) * 100, 3) for side in areas.values() for bit in side for area in bit})
+    units = f"{sigmas[0]:.3f}" if len(sigmas) == 1 else f"{sigmas[0]:.3f} to {sigmas[-1]:.3f}"
+    draws = {}
+    for draw in range(1, TRIP_DRAWS + 1):
+        model, drawn = dac2_draw(parameters, record, areas, draw)
+        name = f"draw {draw} (trip points at {sigma_v * 1e3:.0f} mV, DAC2 units at {units} %)"
+        print(f"{name}: DAC2 from seed {DAC2_SEED + draw}, worst bit {dac2.mismatch_pct(drawn):.4f} % of the total "
+              f"off its binary share")
+        draws[name] = (draw_errors(draw, sigma_v), model)
+    return draws
 
 
-def worst_sndr(parameters, sigma_v=TRIP_SIGMA_V, chop=True):
-    """Least SNDR over the trip-point draws and tones, with the draw's name, its errors and the tone's bin."""
+def worst_sndr(parameters, record, sigma_v=TRIP_SIGMA_V, chop=True):
+    """Least SNDR over the draws and tones.
+
+    Returns the SNDR, the draw's name, its trip errors, the tone's bin and the draw's parameters.
+    """
     worst = None
-    for name, errors in trip_draws(sigma_v).items():
+    for name, (errors, model) in trip_draws(parameters, record, sigma_v).items():
         for frequency in TONES_HZ:
             bin_number = spectrum.coherent_bin(frequency, LENGTH)
-            sndr, _ = tone_sndr(parameters, bin_number, errors, chop=chop)
+            sndr, _ = tone_sndr(model, bin_number, errors, chop=chop)
             print(f"chopper {'on' if chop else 'off'}, {name}, tone {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz: "
                   f"SNDR {sndr:.2f} dB", flush=True)
             if worst is None or sndr < worst[0]:
-                worst = (sndr, name, errors, bin_number)
+                worst = (sndr, name, errors, bin_number, model)
     return worst
 
 
@@ -170,8 +207,26 @@ def error_parts(parameters):
                               alone(first=parameters.first, second=parameters.second), "floor"),
         "chop_step": ("I1 step at the chopper toggles", alone(chop_step_gain=parameters.chop_step_gain, **chopped),
                       "ota_offset_flicker"),
-        "dac2": ("DAC2 weights", alone(dac2_weights_v=list(parameters.dac2_weights_v)), "floor"),
+        "dac2": ("DAC2 weights of the sample" if at_sample() else "DAC2 weights with the draw's units",
+                 alone(dac2_weights_v=list(parameters.dac2_weights_v)), "floor"),
     }
+
+
+def table_runs(model, bin_number, errors=None):
+    """One record of model at each of the error table's tone phases and noise seeds."""
+    phases = 2 * np.pi * np.arange(TABLE_PHASES) / TABLE_PHASES
+    seeds = TABLE_SEED + 2 * np.arange(TABLE_PHASES)
+    return [simulate(model, np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)]),
+                     errors, seed=int(seed)) for phase, seed in zip(phases, seeds)]
+
+
+def remainders(floor, records):
+    """Each record's levels less the ideal loop's response to its own quantization error, after the warm-up."""
+    return [(record.levels_v - ideal.quantization_levels(floor, record))[WARM_UP:] for record in records]
+
+
+def in_band_powers(sequences, bin_number):
+    return np.array([spectrum.in_band_rms(values, bin_number) ** 2 for values in sequences])
 
 
 def error_table(parameters, bin_number, trip_errors):
@@ -198,19 +253,12 @@ def error_table(parameters, bin_number, trip_errors):
     full model's total.
     """
     floor = ideal.ideal(parameters)
-    phases = 2 * np.pi * np.arange(TABLE_PHASES) / TABLE_PHASES
-    seeds = TABLE_SEED + 2 * np.arange(TABLE_PHASES)
 
     def runs_of(model, errors=None):
-        """One record of model at each tone phase and noise seed."""
-        return [simulate(model, np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH, phase)]),
-                         errors, seed=int(seed)) for phase, seed in zip(phases, seeds)]
-
-    def remainders(records):
-        return [(record.levels_v - ideal.quantization_levels(floor, record))[WARM_UP:] for record in records]
+        return table_runs(model, bin_number, errors)
 
     def powers(sequences):
-        return np.array([spectrum.in_band_rms(values, bin_number) ** 2 for values in sequences])
+        return in_band_powers(sequences, bin_number)
 
     # check that the ideal loop gives its own quantization pattern back
     # What it keeps is the tone's leakage past the signal bins, since np.hanning is
@@ -218,7 +266,7 @@ def error_table(parameters, bin_number, trip_errors):
     # so a part's difference of remainders takes it out.
     floor_records = runs_of(floor)
     floor_power = powers(record.levels_v[WARM_UP:] for record in floor_records).mean()
-    kept = {"floor": remainders(floor_records)}
+    kept = {"floor": remainders(floor, floor_records)}
     kept_power = powers(kept["floor"]).mean()
     if kept_power > 0.1 * floor_power:
         raise ModelError(f"the ideal loop keeps {kept_power * 1e12:.2f} of its {floor_power * 1e12:.2f} uV^2 "
@@ -232,7 +280,7 @@ def error_table(parameters, bin_number, trip_errors):
         elif name == "element_mismatch":
             part = powers(record.element_error_v[WARM_UP:] for record in runs_of(model))
         else:
-            kept[name] = remainders(runs_of(model))
+            kept[name] = remainders(floor, runs_of(model))
             part = powers(run - base for run, base in zip(kept[name], kept[reference]))
         table[name] = (float(part.mean()), float(part.std(ddof=1) / np.sqrt(len(part))))
     total = float(powers(record.levels_v[WARM_UP:] for record in runs_of(parameters, trip_errors)).mean())
@@ -441,6 +489,7 @@ def element_test(parameters, folder, cases, chop=True):
 def main():
     folder = Path(corner.environment("SIGNOFF_DIR"))
     parameters = corner.parameters(folder / "blocks")
+    record = block_record(folder / "blocks")
     print(f"model at {parameters.label}: white input noise {parameters.white_noise_v * 1e6:.1f} uV rms a clock "
           f"(kT/C {parameters.ktc_noise_v * 1e6:.1f} uV, OTA {parameters.ota_white_v * 1e6:.1f} uV), "
           f"OTA flicker {parameters.ota_flicker_k:.3g} V^2 / f", flush=True)
@@ -448,12 +497,12 @@ def main():
     print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV as the loop filter run holds it, I1 step "
           f"{parameters.chop_step_gain:.3f} times each change of it at a chopper toggle", flush=True)
 
-    worst = worst_sndr(parameters)
-    sndr = worst[0]
-    sndr_unchopped = worst_sndr(parameters, chop=False)[0]
-    sndr_next = None if at_sample() else worst_sndr(parameters, TRIP_SIGMA_NEXT_V)[0]
+    sndr, draw, trip_errors, bin_number, drawn = worst_sndr(parameters, record)
+    sndr_unchopped = worst_sndr(parameters, record, chop=False)[0]
+    sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V)[0]
     suppression, positions_db, _ = mismatch_suppression(parameters)
-    table = print_error_table(parameters, worst)
+    table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
+    mismatch_dac2 = dac2.mismatch_pct(record.get("dac2"))
     margin, offset_sndr = overload_margin(parameters)
     cases, refused = device_cases(parameters)
     error = element_test(parameters, folder / "records", cases=cases)
@@ -465,6 +514,10 @@ def main():
     print(f"mismatch_suppression_db = {suppression:.3f}")
     print(f"element_test_refused = {refused}")
     print(f"error_pct = {error:.5f}")
+    print("DAC2 as its block run measured it, " + ("the sample's own units" if at_sample() else
+          "the schematic's units with none drawn") + ": worst bit's p-plus-n capacitance off its binary share "
+          "of the total")
+    print(f"dac2_mismatch_pct = {mismatch_dac2:.5f}")
     print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
           "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
           "error table from the model in uV rms in band at -3 dBFS")
