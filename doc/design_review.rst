@@ -301,7 +301,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The chopper's step of I1 was compared with the transistors nowhere, since every corner has zero offset.
      - serious
      - The model is compared with the transistors at the mismatch samples, clock by clock.
-     - ``modulator_dc`` at every mismatch sample (its own block runs and the model from the transistor run's states, codes and I1 at the end of phase 1 clock by clock, and the I1 step across the toggles, held to 0.8 to 1.25 times the transistors' by the chop_step row), ``tests/test_model_bench.py`` (the step row fails a step doubled, removed or reversed, a known step read with both directions), ``tests/test_model.py`` (the step's size and sign in an ideal loop with a 1 mV offset). The comparison found the model's step wrong in sign and size, because OTA1's offset came from the OTA transfer run, whose OTA1 is another draw of the kit's mismatch than the circuit's; the offset now comes from the loop filter run (failure notes).
+     - ``modulator_dc`` at every mismatch sample (its own block runs, which draw the circuit's own devices there, and the model from the transistor run's states, compared with the transistors on the codes and on I1 at the end of phase 1 clock by clock, as at the corners, and on the I1 step across the toggles, held to 0.95 to 1.05 times the transistors' by the chop_step row), ``tests/test_model_bench.py`` (the step row fails a step doubled, removed or reversed, a known step read with both directions), ``tests/test_model.py`` (the step's size and sign in an ideal loop with a 1 mV offset). The comparison found the model's step wrong in sign and size, because OTA1's offset came from the OTA transfer run, whose OTA1 is another draw of the kit's mismatch than the circuit's; the offset now comes from the loop filter run (failure notes).
    * - R35
      - The element test refuses dies whose comparators meet their row.
      - serious
@@ -407,3 +407,33 @@ The corrected measures of the last step were then read again as at a design revi
      - moderate
      - The ota_transfer run centred the OTAs' output common mode with the input at zero, where a sample's offset clips the outputs, and swept about the offset off its operating point. It now centres the common mode at the offset, and the reader refuses a sweep whose common mode is off where the output crosses zero.
      - The ota_transfer block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample, ``tests/test_ota_transfer.py`` (a sweep about a 0.8 mV offset read at its gain, and common modes 25 mV and more off refused). The failure notes give the tables before and after.
+   * - R58
+     - DAC2's random mismatch was counted nowhere at the corners, and the one row on DAC2 never ran where it has mismatch.
+     - serious
+     - At a corner the model draws every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for its area (0.222 % for 20.3 um2) with fixed seeds beside each trip-point draw, and the error table takes the worst draw's DAC2. A row of the project's own, dac2_mismatch, holds each bit's p-plus-n share of the full-scale total within 0.023 % of binary at the four mismatch samples, the share at which one bit's error gives DAC2's part its 20 uV budget line in the ideal loop. dac2_weights and its planted fault stay at the corners.
+     - ``model`` at every corner (DAC2 draws beside the trip-point draws, the error table's DAC2 part) and sample (dac2_mismatch_pct on the sample's own DAC2), ``python3 -m model.dac2_sizing`` (the bound), ``tests/test_dac2_mismatch.py`` (a planted MSB error's part against an independent loop's, doubled, removed and reversed, the drawn sigma against the kit's formula, the figure of known records in both orders, missing or garbled records refused).
+   * - R59
+     - At a mismatch sample only OTA1's offset was the whole circuit's draw, because each block deck placed its kit devices at another place in the kit's mismatch stream.
+     - serious
+     - Every block deck is generated at run time from the circuit's netlist (``model/blocks/aligned.py``): its instances come in the whole circuit's order, and each circuit device that it does not simulate is replaced in place by a grounded pad whose value takes as many agauss calls as the device's share of the stream. At a sample the drawn parameters of every device of every deck are read back by name and compared exactly with a parse of the whole circuit before any block runs, and the DC bench runs its trip search and compares codes there as at a corner.
+     - The read-back check of ``model`` and ``modulator_dc`` at every sample, ``tests/test_aligned.py`` (each kind's share of the stream probed on the installed kit, a short circuit's aligned deck passing and its unaligned or shifted deck failing the check, every modulator block deck against the schematic circuit at seed 1).
+   * - R60
+     - The +1/-1 element level measure read a static input nonlinearity as an element difference, since the level clocks' inputs are symmetric about 0.05 V and not about zero.
+     - moderate
+     - A group of two elements (0 and 4) joins each order of the level clocks, the solve separates the parts that grow with the group's weight, stay constant and grow with its square, and the model takes the difference only where it exceeds three uncertainties and the square part lies within three of its own.
+     - The loop filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine``, ``tests/test_element_levels.py`` (a cubic input term of HD3 -100 dBc at -3 dBFS reads no difference and its known square part, where the two-size solve reads -0.90 uV, and the model leaves the difference out where the square part stands out).
+   * - R61
+     - The chop_step bounds of 0.8 to 1.25 passed a model that took the input quad's gate capacitance as Cp (a ratio of 1.140).
+     - minor
+     - The bounds are 0.95 to 1.05. A model without Cp (0.989) stays inside them, because Cp is about 2 % of the step, within the measure's own 1.4 %.
+     - ``modulator_dc`` at every mismatch sample (chop_step), ``tests/test_model_bench.py`` (the row fails a step doubled, removed or reversed).
+   * - R64
+     - dac2_weights at the samples would fail a met row and disarm its planted fault, and a 10 uV DAC2 line needs a second integrator four to six times larger.
+     - serious
+     - dac2_weights and its fault stay at the corners, the new dac2_mismatch row at the samples may stand pending with its figure, and the budget books DAC2 at 20 uV for the present units.
+     - ``dac2_weights`` at every corner with its planted MSB fault, ``model`` at every sample (dac2_mismatch_pct, on the pending list where it misses its bound).
+   * - R66
+     - The sample-draw alignment had been checked with measures that cannot see it, and parts of the plan re-deal the draws.
+     - serious
+     - Each kind's share of the stream was probed again by the drawn delvto of a MOSFET after it, the decks are generated from the netlist with pads, and the check compares every drawn parameter exactly rather than a figure that a trip search repeats only to about 1.6 mV.
+     - ``tests/test_aligned.py`` (the probe of the shares on the installed kit) and the read-back check at every sample of ``model`` and ``modulator_dc``.
