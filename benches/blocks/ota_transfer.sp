@@ -46,15 +46,17 @@ rcf2 hold2 cmfb2 1meg
 .control
 set noaskquit
 
-* centre the output common modes, then find the input offsets, twice
-* The common mode is centred at the input of the pass before, so the second
-* pass centres it at the offset. Centred at zero input alone, where an offset
+* centre the output common modes, then find the input offsets, three times
+* The common mode is centred at the input of the pass before, so a later pass
+* centres it at the offset. Centred at zero input alone, where an offset
 * of 0.8 mV clips the outputs, the sweep of tt sample 1 in the clean-clone run
 * of 8bd0ac1 ran off the common mode and read a gain of 47 at zero output
-* against 6600 at tt.
-alter vin1 dc = 0
-alter vin2 dc = 0
-repeat 2
+* against 6600 at tt. With the circuit's own OTA1 at tt sample 4 (offset
+* +1.14 mV), the first pass's offset search dropped the common mode to 0.29 V
+* as the output left its clip, so it read the offset at 1.02 mV, and after two
+* passes the sweep crossed zero at a common mode of 0.545 V; the third pass
+* centres it at 0.601 V (scratch run on that sample's aligned deck at c2e28e4).
+repeat 3
   * The bisection keeps the common mode at both ends of its bracket and ends
   * where the line through them crosses 0.6 V, or in the bracket's middle where
   * an end was never evaluated.
