@@ -55,7 +55,7 @@ set noaskquit
 * +1.14 mV), the first pass's offset search dropped the common mode to 0.29 V
 * as the output left its clip, so it read the offset at 1.02 mV, and after two
 * passes the sweep crossed zero at a common mode of 0.545 V; the third pass
-* centres it at 0.601 V (scratch run on that sample's aligned deck at c2e28e4).
+* centres it at 0.601 V (scratch run on that sample's aligned deck at 33d99cc).
 repeat 3
   * The bisection keeps the common mode at both ends of its bracket and ends
   * where the line through them crosses 0.6 V, or in the bracket's middle where

@@ -179,30 +179,21 @@ def aligned(body, netlist, places):
                 continue
             path = prefix + named[0]
             if path in placed:
-                sequence.append(("deck", placed[path].source))
+                sequence.append(placed[path].source)
             elif any(place.startswith(path + ".") for place in placed):
                 walk(subckts[named[1]], path + ".")
             else:
-                for device in devices([line], subckts, prefix):
-                    sequence.append(("pad", device))
+                sequence.extend(pads(devices([line], subckts, prefix)))
 
     walk(whole.top, "")
     # pads after the last placed instance are needed only ahead of the deck's own devices
     if not own:
-        while sequence and sequence[-1][0] == "pad":
+        while sequence and sequence[-1].startswith("xpad_"):
             sequence.pop()
-
     lines = ["* instances in the whole circuit's order, each circuit device the deck leaves out padded"]
-    lines += pad_cells()
-    pending = []
-    for kind, item in sequence:
-        if kind == "pad":
-            pending.append(item)
-            continue
-        lines += pads(pending) + [item]
-        pending = []
-    lines += pads(pending)
-    lines += ["* the deck's own devices, after the circuit's"] + [line.source for line in own] if own else []
+    lines += pad_cells() + sequence
+    if own:
+        lines += ["* the deck's own devices, after the circuit's"] + [line.source for line in own]
 
     # put the sequence where the deck's first instance stood
     moved = {id(line) for line in list(placed.values()) + own}

@@ -377,3 +377,23 @@ In the clean-clone runs of b75fabc and cdbe9ac the model bench's flash trip sear
 ## Element test refused tt sample 4 on the repaired measures
 
 In the clean-clone runs of b75fabc and cdbe9ac the level search on tt sample 4's own trip points refused every level, so calibration_mismatch printed 100 % there, where the run of 8bd0ac1 had accepted -0.275 V with a smallest singular value of 0.434. The best level now checks at 0.384 against the 0.4 bound. On that sample's new block record (scratch runs of the model bench's level search), the check at -0.275 V read 0.373 with the old OTA tables put back, 0.373 with the old trip points, and 0.401 with kT/C 2.7 % lower, as before the top-plate wiring was counted. The check of this sample therefore lies within the spread that small changes of the model give its short records about the bound, because the sample's comparators leave its code bins narrow at every level. This is the refusal that element_test_refused counts over 200 draws at the corners, and the three attempts recorded for it (longer check records, draws at 3 and 4.5 mV) stand for this row too. Both rows stay on the pending list, and the comparator at 3 mV is the next step.
+
+## Block runs at a sample drew other devices than the whole circuit
+
+The kit draws each device's mismatch at parse time from one seeded stream, in the order in which ngspice expands the subcircuits, and each kit device takes a fixed share of it whatever its size: a MOSFET as much as 24 agauss calls of a deck, a cap_cmim 2 and an rppd 3 (probed by the drawn delvto of a MOSFET placed after each kind, `tests/test_aligned.py`). The whole circuit places the clocks, the bias, the ladder, both integrators, the flash and the logic's output resistors in that order. The loop filter run placed the bias and the ladder ahead of the clocks, and the flash trip, DAC1 element, DAC2 and OTA transfer runs placed their blocks at other places in the stream, so at a sample only the loop filter run's first integrator was the circuit's own draw. Reading the drawn parameters back by name showed it at once: the unaligned flash trip deck at tt sample 1 drew 2234 parameters unlike the whole circuit, the first its clock buffer's delvto (+25.0 mV against +8.6 mV).
+
+Every block deck is now generated at run time from the circuit's netlist (`model/blocks/aligned.py`). Its instances come in the whole circuit's order, and each circuit device that it leaves out is replaced in place by a grounded resistor whose value takes as many agauss calls as the device's share, so it draws as the device does and simulates as nothing. At a sample the drawn parameters of every device of every deck (delvto, factuo, w and l of a MOSFET, the scale of a cap_cmim, the three draws of an rppd) are compared exactly with a parse of the whole circuit before any block runs. In a scratch run of the model's block runs on the tt sample 1 netlist of `signoff sim` at aa1d42a, the aligned flash trip search put comparators 8 and 9 at +37.08 and +42.86 mV, a code 9 bin of 5.8 mV, where the circuit's own decisions had bracketed them at +37.4 to +37.6 and +42.6 to +43.6 mV and the unaligned search had measured +29.8 and +53.0 mV. In `signoff sim` of modulator_dc at 33d99cc the DC bench compared codes at the samples again: the clocks two or more codes from code 10 read 22 and 15 at sample 1 and 24 and 12 at sample 3 for the transistors and the model, against 22 and 1 and 24 and 0 before.
+
+The model bench's figures at the samples changed with the devices. In `signoff sim` of model at tt on the tree of 33d99cc with the OTA transfer run's three passes, the level search on the samples' own trip points accepted +0.175 V at samples 3 and 4 (smallest singular values 0.579 and 0.665), -0.175 V at sample 2 (0.417) and +0.275 V at sample 1 (0.409), and calibration_mismatch read 0.0036 to 0.0048 %, so the refusal of sample 4 (see below) was a refusal of a flash that the die does not have.
+
+## OTA transfer run off its common mode with the circuit's own OTA1
+
+With the OTA transfer deck aligned, its OTA1 at tt sample 4 is the circuit's own, whose offset is +1.14 mV, and the DC bench stopped there: the sweep crossed zero at a common mode of 0.545 V, beyond the reader's 20 mV. The deck centres the output common mode at the input of the pass before and then searches the offset, twice. At this sample the first pass centred the common mode with the outputs clipped at zero input, and its offset search then dropped the common mode to 0.29 V as the output left its clip, so it read the offset as 1.02 mV. The second pass centred the common mode at that input, where the outputs still clip, and so left it 55 mV low at the true offset. A third pass centres it at the offset found by the second and gives 0.601 V at the crossing (scratch run of that sample's aligned deck), so the deck now runs three passes, about 10 s of CPU more a run.
+
+## Loop filter run stopped at node vdd after its instances were reordered
+
+The aligned loop filter deck places the clock buffers ahead of the bias and the ladder, as the whole circuit does. At tt sample 1 its first try stopped on "timestep too small" at node vdd 28 ns into the supply ramp, and its second try, with a 0.01 ns first step, ran to its end (`signoff sim` of modulator_dc at 33d99cc, and a scratch run of the model's block runs on the same netlist). The unaligned deck had run at every sample on its first try. Only the order of the instances changed, so the stop comes from the matrix order. The retry costs the 4 s of the first try.
+
+## Element level measure read a static input nonlinearity as a difference
+
+The level clocks' inputs lie symmetric about 0.05 V, not about zero, so a cubic input term adds to a group's sum a part that grows with the square of the group's size, which the solve from groups of eight and four took as an element difference. A synthetic loop filter run with a cubic term of HD3 -100 dBc at -3 dBFS and no element difference read -0.90 uV an element in both orders with no spread, 3.4 uncertainties, so the model took it (`tests/test_element_levels.py`). A group of two elements (0 and 4) now joins each order, and the solve separates the difference, the constant rest and the square part. The numerical part of the difference's uncertainty rises from 0.27 to 1.22 uV, since three groups share the same steps. In scratch loop filter runs on the tt netlist of `signoff sim` at aa1d42a the difference read +2.94 uV with an uncertainty of 1.27 uV at tt, and -5.13 uV with 1.22 uV at ss_cold, where the square part read +0.42 uV against an uncertainty of 0.12 uV. At ss_cold every pair of elements as the group of two summed to 25.6 to 25.7 uV against 19.9 to 20.6 uV for the groups of four and eight, so the part follows the size of a group and not its elements. The model draws no input nonlinearity, so where the square part stands out it takes both levels at their mean.
