@@ -1,6 +1,7 @@
 """Datasheet plots from the model bench's block runs of a sign-off run."""
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -48,24 +49,24 @@ def sample_elements(run):
     return name, found[name][1]
 
 
-def worst_tone(parameters):
-    """Tone and draw with the lowest SNDR, as the model bench reports it at a corner."""
+def worst_tone(parameters, record):
+    """Tone and draw with the lowest SNDR, as the model bench reports it at a corner, with the draw's DAC2."""
     worst = None
-    for draw in range(1, model_bench.TRIP_DRAWS + 1):
-        errors = np.random.default_rng(draw).normal(0.0, model_bench.TRIP_SIGMA_V, 15)
+    for errors, model in model_bench.trip_draws(parameters, record).values():
         for frequency in model_bench.TONES_HZ:
             bin_number = spectrum.coherent_bin(frequency, model_bench.LENGTH)
-            sndr, record = model_bench.tone_sndr(parameters, bin_number, errors)
+            sndr, run = model_bench.tone_sndr(model, bin_number, errors)
             if worst is None or sndr < worst[0]:
-                worst = (sndr, bin_number, record, errors)
+                worst = (sndr, bin_number, run, errors, model.dac2_weights_v)
     return worst
 
 
-def amplitude_plot(corner, record, errors, sample, path):
+def amplitude_plot(corner, record, errors, dac2_weights_v, sample, path):
     """Model SNDR against input amplitude, rotation on and frozen, on a mismatch sample's elements."""
     name, elements = sample
     record = dict(record, elements=elements)
     parameters = Parameters.from_blocks(record, TEMPERATURES[corner], corner)
+    parameters.dac2_weights_v = list(dac2_weights_v)
     bin_number = spectrum.coherent_bin(model_bench.TONES_HZ[0], model_bench.LENGTH)
     amplitudes = np.arange(-60, 0, 3.0).tolist() + [-1.0]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -165,16 +166,20 @@ def main():
     worst = None
     for corner, folder in folders.items():
         parameters = load(corner, folder)
-        sndr, bin_number, record, errors = worst_tone(parameters)
+        # the corner's draws take DAC2's unit areas from the netlist that its model bench simulated
+        os.environ["SIGNOFF_NETLIST"] = str(folder.parent / "cells.spice")
+        os.environ.pop("SIGNOFF_SEED", None)
+        sndr, bin_number, record, errors, dac2_weights_v = worst_tone(parameters,
+                                                                   json.loads((folder / "blocks.json").read_text()))
         print(f"{corner}: worst SNDR {sndr:.2f} dB at bin {bin_number}", flush=True)
         if worst is None or sndr < worst[0]:
-            worst = (sndr, corner, parameters, bin_number, record, errors)
-    sndr, corner, parameters, bin_number, record, errors = worst
+            worst = (sndr, corner, parameters, bin_number, record, errors, dac2_weights_v)
+    sndr, corner, parameters, bin_number, record, errors, dac2_weights_v = worst
     spectrum_plot(corner, sndr, bin_number, record, ROOT / "doc" / "spectrum.png")
     mismatch_plot(corner, parameters, ROOT / "doc" / "mismatch.png")
     settling_plot(folders, ROOT / "doc" / "settling.png")
     block_record = json.loads((folders[corner] / "blocks.json").read_text())
-    amplitude_plot(corner, block_record, errors, sample, ROOT / "doc" / "amplitude.png")
+    amplitude_plot(corner, block_record, errors, dac2_weights_v, sample, ROOT / "doc" / "amplitude.png")
     print("wrote doc/spectrum.png, doc/mismatch.png, doc/settling.png and doc/amplitude.png")
 
 

@@ -223,11 +223,18 @@ def test_levels_start_on_the_line_and_halve_what_is_left():
         low = target
     print(f"steps out {np.round(np.array(steps) * 1e3, 2).tolist()} mV")
     assert all(later >= earlier for earlier, later in zip(steps, steps[1:])) and steps[-1] > 20 * steps[0]
-    # a narrow bracket is halved, and one within the resolution is done
+    # a narrow bracket is halved, one of the resolution itself too, so that the record's own
+    # reading of its ends stays within the resolution, and one the record margin inside it is done
     brackets[7] = (0.0020, 0.0029)
     assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00245)
     brackets[7] = (0.0020, 0.0025)
+    assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00225)
+    brackets[7] = (0.0020, 0.0025 - flash_trip.TRIP_RECORD_MARGIN_V)
     assert 7 not in flash_trip.trip_targets(brackets)
+    # the record's own bracket is held to the resolution alone
+    assert flash_trip.trip_points([(0.0020, 0.0025)] * 15)[7] == pytest.approx(0.00225)
+    with pytest.raises(flash_trip.BlockError, match="coarser than"):
+        flash_trip.trip_points([(0.0020, 0.0025 + 0.07e-6)] * 15)
 
 
 def test_target_stays_inside_its_bracket():

@@ -55,6 +55,11 @@ TRIP_SETTLED_V = 2e-3
 # 2 has ended 2.5 ns earlier and I2 holds; the record's reading of it must agree.
 TRIP_PAUSE_S = 115e-9
 TRIP_READ_V = 0.2e-3
+# The search closes a bracket this far inside the resolution, because the record reads I2
+# by interpolation 1 ns before the rise where the search read the last time point before
+# then. At ss_cold in the clean-clone run of ea7160e the record gave comparator 0 a bracket
+# of 0.50007 mV that the search had closed at 0.5 mV, and the model bench stopped there.
+TRIP_RECORD_MARGIN_V = 1e-6
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
@@ -167,7 +172,7 @@ def trip_targets(brackets, scatter=None):
     scatter = trip_scatter(brackets, centres) if scatter is None else scatter
     targets = {}
     for comparator, ((low, high), line) in enumerate(zip(brackets, centres)):
-        if low is not None and high is not None and resolved(low, high):
+        if low is not None and high is not None and resolved(low, high, TRIP_RECORD_MARGIN_V):
             continue
         threshold = (comparator - 7) * TRIP_SPACING_V
         bottom = -np.inf if low is None else low
@@ -209,9 +214,9 @@ def trip_targets(brackets, scatter=None):
     return targets
 
 
-def resolved(low, high):
-    """Whether a bracket is as narrow as the search's resolution, to the last digit of a float."""
-    return high - low <= TRIP_RESOLUTION_V * (1 + 1e-9)
+def resolved(low, high, margin_v=0.0):
+    """Whether a bracket is margin_v or more inside the search's resolution, to the last digit of a float."""
+    return high - low <= (TRIP_RESOLUTION_V - margin_v) * (1 + 1e-9)
 
 
 def trip_points(brackets):
