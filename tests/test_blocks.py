@@ -11,7 +11,9 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
                                                                                  sample):
     print(f"measuring with the noise estimate {'on' if noise else 'off'} at a {'sample' if sample else 'corner'}")
     header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n" + (".option seed=3 \n" if sample else ""))
+    # a corner's header sets a seed too, but takes no mismatch section
+    section = "mos_tt_mismatch" if sample else "mos_tt"
+    header.write_text(f".lib /kit/cornerMOSlv.lib {section}\n.option seed=3 \n.temp 27\n")
     decks, checked = [], []
 
     def deck_run(deck, folder, header, netlist, files=None, places=None):

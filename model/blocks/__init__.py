@@ -8,7 +8,8 @@ from model.blocks.ngspice import (CLOCK_S, DECKS, ELEMENTS, FIRST_RISE_S, ROOT, 
                                   run_tries, say)
 from model.blocks import aligned, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
 
-MISMATCH_SEED = re.compile(r"^\.option\s+seed\s*=", re.I | re.M)
+# A mismatch sample's header takes the kit's mismatch sections; a corner's header sets a seed too.
+MISMATCH_SECTION = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.I | re.M)
 
 
 # All blocks at one corner
@@ -30,7 +31,7 @@ def measure(header, netlist, folder, noise=True):
              ("dac2_weights", DECKS / "dac2_weights.sp", None)]
     if noise:
         decks.append(("int1_noise", ROOT / "benches" / "int1_noise.sp", None))
-    if MISMATCH_SEED.search(Path(header).read_text()):
+    if MISMATCH_SECTION.search(Path(header).read_text()):
         checked = decks + [("flash_trip", DECKS / "flash_trip.sp", None)]
         aligned.check([(name, aligned.deck(deck, netlist, aligned.PLACES[name])[1], aligned.PLACES[name], files)
                        for name, deck, files in checked], folder / "read_back", header, netlist)
