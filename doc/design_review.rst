@@ -331,7 +331,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The transistors leave the level far more often than the model when the chopper runs.
      - moderate
      - The disturbance is found and drawn in the model, or shown to leave the in-band figures unchanged.
-     - ``modulator_dc`` prints both counts at every corner, and the transistors' at every sample. With the loop's own offset the model's step matches the transistors', and the excursions at sample 1 remained (22 against 2 in the run of 92233d3). The cause found at the samples: the flash trip run's comparators are other draws of the kit's mismatch than the circuit's, so the model at a sample has another flash (at sample 1 the circuit's code 9 bin is about 5.6 mV wide against 23.2 mV in the trip search). Giving the block runs the circuit's own draws is on the pending list, and until then the DC bench compares no codes at a sample. At ss_cold and ff_cold (6 and 10 against 4 and 0) the input sits exactly on code 10's level, and the count follows how fast I1 creeps there and on which side of comparator 8's trip point the clock after code 11 lands I2. The model's creep is about 70 uV a clock faster, of which about 30 uV is a kick of the chopper's toggles that the loop filter run, holding the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and the overload margin by about its own spread over noise seeds (scratch runs, failure notes), so the kick is not drawn. ``modulator_dc`` prints I1's step across the gap and phase 1 and in phase 2 of the code 10 clocks for both, and ``tests/test_model_bench.py`` tests both measures.
+     - ``modulator_dc`` prints both counts at every corner and sample. With the loop's own offset the model's step matches the transistors', and the excursions at sample 1 remained (22 against 2 in the run of 92233d3). The cause found at the samples: the flash trip run's comparators were other draws of the kit's mismatch than the circuit's, so the model at a sample had another flash (at sample 1 the circuit's code 9 bin is about 5.6 mV wide against 23.2 mV in the unaligned trip search). With the block runs drawing the circuit's own devices (R59) the model left code 10 in 15 and 12 clocks at samples 1 and 3, against the transistors' 22 and 24 (clean-clone run of f2e3811). At ss_cold and ff_cold (6 and 10 against 4 and 0) the input sits exactly on code 10's level, and the count follows how fast I1 creeps there and on which side of comparator 8's trip point the clock after code 11 lands I2. The model's creep is about 70 uV a clock faster, of which about 30 uV is a kick of the chopper's toggles that the loop filter run, holding the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and the overload margin by about its own spread over noise seeds (scratch runs, failure notes), so the kick is not drawn. ``modulator_dc`` prints I1's step across the gap and phase 1 and in phase 2 of the code 10 clocks for both, and ``tests/test_model_bench.py`` tests both measures.
    * - R45, R46
      - Two levels keep the dependence on one bin, and a level chosen from a short record needs a rule that the row can see.
      - serious

@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cdbe9ac, which runs `signoff run` on both configurations. Its transistor figures are those of the runs of 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 34 of its 36 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed, and tt sample 4's own trip points) and the calibration_mismatch row (sample 4 refused, so it prints 100 %) stand on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 36 of its 37 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -42,25 +42,27 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
 | sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 0 |
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
 | clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 6 | 10, 0 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.3 | +139.9, +77.1 | +144.4, +128.7 | +110.2, +65.5 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +128.7 | +110.2, +72.2 |
 
-At the four mismatch samples at tt the DC bench runs its own block runs without the flash trip search and compares the chopper's I1 step across each toggle from clock 24 on with the model's, which is 1 + Cp/CI1 times the change of OTA1's offset and needs no code. It compares no codes there, because the trip search's comparators would be other draws than the circuit's.
+At the four mismatch samples at tt the DC bench runs its own block runs, which draw the circuit's own devices there (see Behavioural model), and compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| OTA1's offset in the loop filter block run (mV) | | -1.300 | -0.350 | -0.648 | +1.138 |
-| I1 step straight to crossed, transistors and model (uV) | | -2622, -2629 | -694, -707 | -1281, -1310 | +2320, +2300 |
-| chop_step (model step over the transistors') | 0.8 to 1.25 | 1.002 | 1.019 | 1.023 | 0.992 |
-| clocks two or more codes from code 10, transistors (reported) | | 22 | 0 | 24 | 0 |
-| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported) | | -78.6 | -38.4 | -66.8 | -75.2 |
-| I1 in phase 2 of the code 10 clocks, transistors (uV, reported) | | +46.7 | +10.8 | +26.6 | +15.9 |
+| OTA1's offset in the loop filter block run (mV) | | -1.296 | -0.348 | -0.650 | +1.138 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622, -2620 | -694, -704 | -1281, -1315 | +2320, +2300 |
+| chop_step (model step over the transistors') | 0.95 to 1.05 | 0.999 | 1.014 | 1.027 | 0.992 |
+| mean code agreement (mV, reported) | | 2.08 | 1.04 | 0 | 0 |
+| codes equal in clocks 24 to 119 (reported) | | 38 | 40 | 29 | 51 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 12 | 0, 4 |
+| I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.6 | +10.8, +98.1 | +26.6, +95.6 | +15.9, +42.2 |
 
-The step follows OTA1's offset as the loop filter run holds it within 2.3 %. The static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, because the kit draws each device's mismatch in instance order and that run's OTA1 is another draw than the circuit's. The flash trip run's comparators are other draws too, so a code comparison at a sample compares two different flashes, and the DC bench leaves it out there: in the run of 8bd0ac1 at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run), where the trip search measured +29.8 and +53.0 mV, which gives the circuit's pairs of code 8 and code 12. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model. The pending list keeps the block runs' own draws at the samples.
+The step follows OTA1's offset as the loop filter run holds it within 2.7 %. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 12 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -95,30 +97,32 @@ These noise figures sense the charge that the units carry away, where the earlie
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four trip-point draws at 6 mV, includes the noise estimate) | at least 70 | 74.4 | 73.5 | 77.2 | 75.1 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.5 | 77.2 | 75.1 |
-| SNDR with the chopper off (dB, reported) |  | 74.4 | 73.4 | 76.8 | 74.8 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.7 | 76.1 | 78.6 | 77.2 |
-| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.8 | 12.2 | 10.7 | 11.6 |
-| lowest frozen position (dB, reported) |  | 6.8 | 7.4 | 5.6 | 6.6 |
-| highest frozen position (dB, reported) |  | 14.6 | 15.0 | 13.8 | 14.4 |
+| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.6 | 73.5 | 75.9 | 74.7 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.6 | 73.5 | 75.9 | 74.7 |
+| SNDR with the chopper off (dB, reported) |  | 74.2 | 73.3 | 75.8 | 74.6 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 75.9 | 75.6 | 77.2 | 75.8 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.6 | 11.7 | 10.4 | 11.7 |
+| lowest frozen position (dB, reported) |  | 6.6 | 6.8 | 5.2 | 6.7 |
+| highest frozen position (dB, reported) |  | 14.4 | 14.5 | 13.3 | 14.5 |
 | element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 4 | 3 | 4 | 5 |
-| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0077 | 0.0080 | 0.0061 | 0.0077 |
-| element recovery with the chopper off (%, the first draw, reported) |  | 0.0273 | 0.0298 | 0.0248 | 0.0237 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -1.3 | 1.5 | -31.2 | -11.2 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.4 | 80.6 | 79.4 |
+| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0072 | 0.0080 | 0.0069 | 0.0061 |
+| element recovery with the chopper off (%, the first draw, reported) |  | 0.0272 | 0.0300 | 0.0250 | 0.0235 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -2.7 | 1.4 | -33.8 | -11.9 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.4 | 80.4 | 78.6 |
 
-The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. The +1 and -1 difference, from the level groups in both orders, stayed within three uncertainties at 7 of the eight corners and samples, and the model took it at ff_cold alone.
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. At a corner each of the four draws also draws every DAC2 unit at the kit's sigma, so DAC2's random mismatch reaches the SNDR and the error table there. The level groups of eight, four and two in both orders give the +1 and -1 difference, a constant rest and a square part, and the model took the difference at ff_cold alone. At ss_cold the difference stood at 4.2 uncertainties, but the square part at 3.6 of its own, so the model left it out there.
 
-| +1 less -1 element level (uV an element, model's block runs) | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+| Element level clocks (uV, model's block runs) | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|---|---|---|
-| groups 8 then 4, and 4 then 8 | -0.525, +0.543 | -0.026, -0.017 | -0.015, -0.074 | -1.250, -1.220 | -0.040, -0.381 | -0.192, -0.113 | -0.439, -0.649 | -0.068, -0.242 |
-| difference and its uncertainty | +0.009, 0.596 | -0.022, 0.265 | -0.044, 0.267 | -1.235, 0.266 | -0.210, 0.315 | -0.152, 0.268 | -0.544, 0.285 | -0.155, 0.279 |
-| taken by the model | no | no | no | yes | no | no | no | no |
+| +1 less -1 an element, the two orders | +2.573, +3.300 | +1.367, +1.248 | -5.024, -5.228 | -4.885, -4.678 | +1.911, -4.390 | -1.594, -1.292 | +0.160, -2.548 | -0.081, +1.606 |
+| difference and its uncertainty | +2.936, 1.268 | +1.308, 1.216 | -5.126, 1.219 | -4.782, 1.219 | -1.239, 3.377 | -1.443, 1.223 | -1.194, 1.818 | +0.762, 1.480 |
+| square part a pair of level clocks per element squared, and its uncertainty | -0.291, 0.121 | -0.112, 0.117 | +0.423, 0.117 | +0.297, 0.117 | +0.038, 0.294 | +0.116, 0.125 | +0.089, 0.187 | -0.088, 0.127 |
+| rest a pair of level clocks | -9.19 | -0.32 | +34.18 | +6.07 | +0.66 | +0.60 | -3.46 | -3.86 |
+| taken by the model | no | no | no (square part) | yes | no | no | no | no |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 31 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 34 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
 
-The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 59 draws (100 at ss_cold), and the draws that every level refused were 70, 89, 158 and 188 at tt, 70, 158 and 188 at ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.400 to 0.402 at their chosen levels and recovered within 0.008 %.
+The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 57 draws (100 at ss_cold), and the draws that every level refused were 70, 89, 158 and 188 at tt, 70, 158 and 188 at ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.400 to 0.402 at their chosen levels and recovered within 0.008 %.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
@@ -127,30 +131,31 @@ The error table gives the in-band power of each part of the error at -3 dBFS (th
 | kT/C, with the top-plate wiring | 33.8 | 37.1 | 28.4 | 31.4 |
 | OTA1 white, with its chopper switches | 17.0 | 18.7 | 12.1 | 16.1 |
 | OTA1 offset and flicker, chopped | 1.3 | 1.5 | 1.2 | 1.1 |
-| quantisation with the row's trip points | 64.5 | 71.3 | 45.1 | 59.0 |
-| element mismatch with rotation | 3.7 | 3.3 | 3.3 | 4.0 |
-| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 5.1 |
+| quantisation with the row's trip points | 61.4 | 71.5 | 45.1 | 58.6 |
+| element mismatch with rotation | 3.6 | 3.4 | 3.2 | 4.0 |
+| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 19.9 |
 | OTA gain across the swing and settling | 0.3 | 1.6 | 0.9 | 0.1 |
 | I1 step at the chopper toggles | 0.0 | 0.0 | 0.0 | 0.0 |
-| DAC2 weights, from their own block run | 0.0 | 0.1 | 0.1 | 0.1 |
-| root sum of the parts | 74.8 | 82.6 | 54.8 | 69.1 |
-| full model | 74.2 | 81.5 | 55.3 | 68.4 |
-| ideal loop alone | 21.6 | 23.5 | 19.6 | 21.4 |
+| DAC2 weights with the worst draw's units | 2.5 | 13.2 | 33.7 | 12.9 |
+| root sum of the parts | 72.3 | 83.8 | 64.3 | 72.5 |
+| full model | 73.2 | 83.6 | 63.0 | 71.0 |
+| ideal loop alone | 22.0 | 23.2 | 19.3 | 21.0 |
 
-Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next; the OTA's white part is about half of kT/C on the corrected referral. With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner, where the difference of powers had read -1.6 to +0.7 uV, and with DAC2's measured weights its part fell from 8.9 to 0.1 uV at ss_hot and from 6.8 to 0.1 uV at ss_cold. The root sum differs from the full model by up to 1.0 uV, since the parts do not add exactly in a nonlinear loop.
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot; at ss_cold DAC2's drawn units come second. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at tt and 33.7 uV at ss_cold, where the ideal loop with every unit drawn at 0.22 % gave 10.2 uV median and 20.1 uV at the 90th percentile over 60 other seeds (scratch runs of `model/dac2.py` on the ideal loop). At ff_cold the model takes the +1 and -1 difference of -4.78 uV an element, whose part is 19.9 uV. With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner. The root sum differs from the full model by up to 1.5 uV, since the parts do not add exactly in a nonlinear loop.
 
-At the four mismatch samples at tt the model bench's block runs measure random element capacitances, DAC2 bits, trip points and offsets of the kit's mismatch, and no trip-point draws are added. Each block run draws its own devices in its own instance order (see the failure notes), so only OTA1's offset, from the loop filter run, is the whole circuit's own. The element test's level search accepted +0.175 V at samples 1 and 2 and -0.175 V at sample 3 (smallest singular values 0.477, 0.502 and 0.418), and refused every level at sample 4, whose best, -0.275 V, checked at 0.384 against the 0.4 bound (0.434 in the run of 8bd0ac1, on OTA tables read off their common mode), so calibration_mismatch prints 100 % there and stands on the pending list. The OTA gain part fell from 21 to 24 uV at samples 1, 2 and 4 to 0.3 uV once the OTA transfer run centred its common mode at the offset (see the failure notes). DAC2's part is now that of the sample's own DAC2 draw, whose bits stand up to 0.53 % off binary on one side.
+At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted +0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.409, 0.417, 0.579 and 0.665). Before the block runs were aligned, sample 4 had been refused at every level and sample 1 had taken +0.175 V, where its own flash leaves the code 9 bin 5.8 mV wide and the check now reads 0.183. DAC2's bits of the samples stand 0.012 to 0.019 % of the full-scale total off their binary shares, within the 0.023 % of the dac2_mismatch row.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 77.6 | 78.3 | 74.7 | 77.5 |
-| SNDR with the chopper off (dB, reported) |  | 77.1 | 77.5 | 74.6 | 76.8 |
-| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 (2.2 to 19.7) | 12.1 (4.5 to 17.5) | 15.3 (11.6 to 18.9) | 14.7 (8.5 to 19.0) |
-| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0045 | 0.0039 | 0.0043 | 100 (refused) |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 77.6 | 78.0 | 75.0 | 77.5 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -28.0 | -12.7 | -16.2 | -0.8 |
-| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 31.7, 7.9, 17.3, 0.3 | 28.8, 10.1, 3.4, 0.3 | 61.6, 7.5, 9.2, 0.3 | 34.1, 6.7, 18.6, 0.3 |
-| root sum of the parts, full model (uV) | | 52.9, 52.7 | 48.8, 49.0 | 73.3, 72.6 | 54.6, 54.0 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.4 | 76.8 | 78.1 | 78.0 |
+| SNDR with the chopper off (dB, reported) |  | 74.2 | 76.3 | 77.7 | 77.5 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.7 (3.0 to 18.0) | 11.1 (8.4 to 13.6) | 16.8 (10.0 to 20.2) | 9.7 (0.3 to 13.5) |
+| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0045 | 0.0041 | 0.0048 | 0.0036 |
+| dac2_mismatch (%, worst bit's p-plus-n share of the total off binary) | at most 0.023 | 0.0180 | 0.0118 | 0.0194 | 0.0177 |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.8 | 77.0 | 78.3 | 78.2 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -16.4 | -10.3 | -0.8 | -27.7 |
+| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 66.4, 6.3, 6.5, 0.3 | 42.9, 7.6, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.1, 9.5, 2.6, 0.3 |
+| root sum of the parts, full model (uV) | | 77.0, 77.2 | 58.4, 58.0 | 48.2, 48.6 | 48.8, 49.6 |
 
 ### Allocation logic
 
@@ -303,7 +308,7 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of b75fabc the model bench's searches took 64, 91, 96, 61, 112, 113, 114 and 98 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), each bracket closed 1 uV inside it because the record reads I2 by interpolation where the search read the last time point, after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of f2e3811 the model bench's searches took 64, 91, 98, 61, 131, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. The groups of eight, four and two (elements 0 and 4) give one solution of the three parts, and the groups of two, four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two, and its uncertainty is their spread together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs). The model takes the difference only where it exceeds three uncertainties and the square part lies within three of its own, since the model draws no input nonlinearity, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -366,21 +371,26 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 393 CPU minutes (390 user and 3 system minutes of the whole `.ci/run`) and 63.0 minutes of wall time in the clean-clone run of cdbe9ac on 8 cores, against the cap of 400 CPU minutes and 80 minutes and the goal of 180. The cap is met by 7 minutes there, but the next clean-clone run, of 2406d71, which changed only documents and gave every figure the same, took 420 CPU minutes (416 user and 3 system) and 68.5 minutes of wall time with the speed reference deck at 20.1 s, so the cap is not held and stays on the pending list. In the same run the speed reference deck (`make speed-reference`) took 18.3 s of CPU before the tests, against 29.3 s in the run of b75fabc, whose benches took 412 minutes and differ only in the DC bench's trip search at the samples, so one reading of the reference deck before a run does not follow the machine's speed through it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. Runs shorter than the sampling step are missed, so the small rows are lower bounds, and the machine's own counters read 394 minutes over the sampled span.
+The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs (no trip search at the samples) | 24.0 | 22.5 (a second run with a short first step) | 25.4 | 26.0 | 23.7, 22.5, 22.9, 22.2 | 189.4 |
-| modulator_sine, transistors (started with a 0.1 ns first step) and its block runs | 26.2 | | | | | 26.2 |
-| model, block runs and model | 11.5 | 12.2 | 17.7 | 11.4 | 12.8, 15.5, 13.0, 11.1 | 105.2 |
-| startup | 3.8 | 3.3 | 3.5 | 3.9 | | 14.5 |
-| int1_settle (dac1 configuration, step at clock 32) | 6.2 | 5.7 | 6.4 | 6.9 | | 25.2 |
-| ota1_loop | 1.0 | 1.1 | 2.0 | 1.7 | | 5.9 |
-| ota2_loop | 1.9 | 1.1 | 1.7 | 1.9 | | 6.5 |
-| chopper_toggle | 0.2 | 0.2 | 0.2 | 0.2 | | 0.6 |
-| ota1_offset (20 samples), comparator_trip (20 samples), int1_noise, dac2_weights | | | | | | 6.4 |
-| faults (OTA1 cascode at four corners, DAC2 MSB, chopper enable, two logic faults, DAC1 half unit), speed reference, flow, logic, layout, DRC, LVS, pytest, signoff and the rest | | | | | | 18.2 |
+| modulator_dc, transistors with their block runs | 13.8 | 13.0 (a second run with a short first step) | 14.6 | 14.7 | 16.5, 15.5, 15.1, 15.7 | 118.9 |
+| modulator_sine, transistors (started with a 0.1 ns first step) and its block runs | 11.5 | | | | | 11.5 |
+| model, block runs and model | 5.5 | 5.8 | 8.0 | 5.4 | 6.3, 5.5, 5.3, 6.1 | 47.9 |
+| flow | | | | | | 0.9 |
+| deck benches (startup, int1_settle, the OTA loops, chopper_toggle, ota1_offset and comparator_trip with 20 samples each, int1_noise, dac2_weights), faults, speed reference, layout, DRC, LVS, pytest and signoff | | | | | | 30.7 |
 
-Over all benches the DC transistor runs took 141 minutes, the flash trip searches 69 (55 of them in the model bench at 0.5 mV), the loop filter runs 59, int1_settle 25, the sine transistor run 19 and start-up 15. Against the run of 8bd0ac1 (427 minutes), the level clocks in both orders added about 19 minutes to the loop filter runs and the OTA transfer's second centring about 4, and the DC bench at the samples no longer runs its trip search, which took about 20 minutes in the run of b75fabc. The model bench's block runs took 8.7 to 15.0 minutes at the corners and 10.5 to 14.8 at the samples, against the 5 minutes of the pending list, most of it in the trip search, whose 0.5 mV brackets took 53 to 88 test clocks at the corners and 90 to 106 at the samples. The DC and sine benches bracket the trip points to 2 mV, which took their searches 32 to 46 test clocks.
+This change added, counted in its own runs of f2e3811:
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In the run of cdbe9ac the model bench's flash trip search stopped on "timestep too small" at node vdd at ss_cold 7.76 us into the run and at samples 1 and 2 in the supply ramp (20 to 25 ns), ran to its end on its second try at ss_cold and sample 1, and on its third, with gear integration, at sample 2; the lost first try cost about 5 CPU minutes at ss_cold. Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+| Added | Count | CPU minutes |
+|---|---|---|
+| flash trip search of the DC bench at the four samples, to 2 mV | 83, 70, 55 and 65 test clocks after 8 warm-up clocks, 231 to 291 s each beside the transistor run | 17.5 |
+| group of two in each order of the level clocks | 12 clocks more in each of 17 loop filter runs, 1.8 s a clock in the model bench and 2.4 s beside a transistor run | 7 |
+| third centring pass of the OTA transfer run | 8.8 s a run (22.6 against 31.4 s at tt, scratch runs of the model bench's deck of that run), 17 runs | 2.5 |
+| read-back of the draws at the samples | 4 s at each of the eight sample benches (also at the nine corner benches in this run; f2e3811 is followed by ae81619, which runs it at the samples alone) | 1.1 |
+| trip brackets closed 1 uV inside the resolution | 3 test clocks more at tt sample 1 against the run of ea7160e | under 0.2 |
+
+The pads of the aligned decks are resistors with both ends on ground, so they add no node to the circuit's matrix; their parse is part of the read-back's time, and they were not timed apart in a transient. The added work comes to about 28 CPU minutes at this machine's speed. The model bench's block runs took 4.3 to 6.0 CPU minutes of ngspice at the corners and samples (the ngspice logs, without the first tries that stopped at ss_cold and tt sample 4), most of it in the loop filter run and the trip search at 0.5 mV, whose brackets took 53 to 90 test clocks at the corners and 90 to 123 at the samples, against the 5 minutes of the pending list. The DC and sine benches bracket the trip points to 2 mV, which took their searches 32 to 46 test clocks at the corners and 55 to 83 at the samples.
+
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in the run of f2e3811. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In the run of f2e3811 the flash trip search stopped on "timestep too small" at node vdd at ss_cold 7.76 us into the run in the model bench and at tt sample 4 in the supply ramp (20.5 ns) in the model and DC benches, and ran to its end on its second try each time; the aligned loop filter run at tt sample 1 stopped at node vdd in its supply ramp in both benches and ran on its second try (failure notes). Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

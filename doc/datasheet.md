@@ -73,7 +73,7 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit cdbe9ac (`signoff run` on both configurations), whose transistor figures are those of the run of 92233d3. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run` on both configurations), whose transistor figures are those of the runs of cdbe9ac and 92233d3. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,14 @@ The figures come from the clean-clone `.ci/run` of commit cdbe9ac (`signoff run`
 | DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
 | Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
 | Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four trip-point draws at 6 mV | 73.5 | 74.4 | 77.2 | at least 70 | model with the noise estimate |
-| SNDR, chopper off (dB) | the same with chop_en low | 73.4 | 74.4 | 76.8 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 76.1 | 76.7 | 78.6 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own trip points | 74.7 |  | 78.3 | at least 70 | model with the noise estimate |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 73.5 | 74.6 | 75.9 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same with chop_en low | 73.3 | 74.2 | 75.8 | reported | model with the noise estimate |
+| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.6 | 75.9 | 77.2 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices | 74.4 |  | 78.1 | at least 70 | model with the noise estimate |
 | Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
-| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.7 | 11.8 | 12.2 | at least 20 (stretch) | model, extracted elements |
+| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.4 | 11.6 | 11.7 | at least 20 (stretch) | model, extracted elements |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
-| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.023 | 0.8 to 1.25 | model and extracted |
+| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.027 | 0.95 to 1.05 | model and extracted |
 | Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
@@ -104,15 +104,16 @@ The figures come from the clean-clone `.ci/run` of commit cdbe9ac (`signoff run`
 | Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0061 | 0.0077 | 0.0080 | at most 0.02 | model |
-| Element recovery with mismatch (%) | the same on the four mismatch samples at tt; sample 4 is refused at every level and prints 100 | 0.0039 | | 0.0045 | at most 0.02 | model |
+| DAC2 bit share error with mismatch (%) | worst bit's p-plus-n capacitance off its binary share of the total, four mismatch samples at tt | 0.0118 | | 0.0194 | at most 0.023 | schematic, the model bench's block run |
+| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0061 | 0.0072 | 0.0080 | at most 0.02 | model |
+| Element recovery with mismatch (%) | the same on the four mismatch samples at tt, each at the level that its own search chose | 0.0036 | | 0.0048 | at most 0.02 | model |
 | Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 4 | 5 | none | model |
-| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0237 | 0.0273 | 0.0298 | reported | model |
+| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0235 | 0.0272 | 0.0300 | reported | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row (worst of four draws) at a corner, or the sample's own trip points at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows. The element test refuses 3 to 6 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows, and DAC2's drawn units add 2.5 to 33.7 uV at the corners. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -171,7 +172,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of cdbe9ac). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of f2e3811). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

@@ -397,3 +397,11 @@ The aligned loop filter deck places the clock buffers ahead of the bias and the 
 ## Element level measure read a static input nonlinearity as a difference
 
 The level clocks' inputs lie symmetric about 0.05 V, not about zero, so a cubic input term adds to a group's sum a part that grows with the square of the group's size, which the solve from groups of eight and four took as an element difference. A synthetic loop filter run with a cubic term of HD3 -100 dBc at -3 dBFS and no element difference read -0.90 uV an element in both orders with no spread, 3.4 uncertainties, so the model took it (`tests/test_element_levels.py`). A group of two elements (0 and 4) now joins each order, and the solve separates the difference, the constant rest and the square part. The numerical part of the difference's uncertainty rises from 0.27 to 1.22 uV, since three groups share the same steps. In scratch loop filter runs on the tt netlist of `signoff sim` at aa1d42a the difference read +2.94 uV with an uncertainty of 1.27 uV at tt, and -5.13 uV with 1.22 uV at ss_cold, where the square part read +0.42 uV against an uncertainty of 0.12 uV. At ss_cold every pair of elements as the group of two summed to 25.6 to 25.7 uV against 19.9 to 20.6 uV for the groups of four and eight, so the part follows the size of a group and not its elements. The model draws no input nonlinearity, so where the square part stands out it takes both levels at their mean.
+
+## Flash trip bracket widened by the record's reading
+
+In the clean-clone run of ea7160e the model bench stopped at ss_cold: comparator 0's bracket came out 0.50007 mV wide in the written record, where the search had closed it at 0.5 mV. The search reads I2 at each pause from the last time point before 1 ns ahead of the rise, and the record reads it by interpolation at exactly that instant, so the two differ by tens of nV while I2 holds. A bracket that the search closed exactly at the resolution could therefore fail the record's check. The search now closes a bracket 1 uV inside the resolution, and the record is still held to the resolution itself. In the clean-clone run of f2e3811 this cost 3 test clocks at tt sample 1 of the model bench and none elsewhere.
+
+## DAC2's random mismatch missing from the model at the corners
+
+DAC2 was perfect in the model at every corner, because the schematic has no mismatch there, while a real die draws each unit at the kit's capacitor sigma (0.222 % for a 20.3 um2 unit). The model now draws every unit of each bit, p and n sides on their own, with fixed seeds beside each of the four trip-point draws, and the error table takes the worst draw's DAC2. In the clean-clone run of f2e3811 DAC2's part read 2.5, 13.2, 33.7 and 12.9 uV at tt, ss_hot, ss_cold and ff_cold, against 0.0 to 0.1 uV before, and the worst SNDR read 75.9 dB at ss_cold and 74.7 dB at ff_cold, against 77.2 and 75.1 dB in the run of cdbe9ac, whose +1 and -1 levels also came from the two-size solve, with ss_hot, the worst corner, at 73.5 dB in both. Over 60 other seeds the ideal loop gave a DAC2 part of 10.2 uV median and 20.1 uV at the 90th percentile, so two of the four fixed draws lie in the upper tail. The sizing run (`python3 -m model.dac2_sizing`) puts one bit's share error that gives DAC2's part its 20 uV budget line at 0.0239 %, and the samples' own DAC2 read 0.0118 to 0.0194 % against the dac2_mismatch row's 0.023 %.
