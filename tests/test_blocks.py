@@ -16,13 +16,14 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
     header.write_text(f".lib /kit/cornerMOSlv.lib {section}\n.option seed=3 \n.temp 27\n")
     decks, checked = [], []
 
-    def deck_run(deck, folder, header, netlist, files=None, places=None):
-        assert places == aligned.PLACES[deck.stem]
+    def deck_run(deck, folder, header, netlist, files=None, text=None):
+        assert text == ("title", f"aligned {deck.stem}")
         decks.append(deck.stem)
         return f"{deck.stem} log"
 
     monkeypatch.setattr(blocks, "run_deck", deck_run)
-    monkeypatch.setattr(aligned, "deck", lambda path, netlist, places: ("title", f"aligned {path.stem}"))
+    monkeypatch.setattr(aligned, "deck", lambda path, netlist, places: (places == aligned.PLACES[path.stem]) and
+                        ("title", f"aligned {path.stem}"))
     monkeypatch.setattr(aligned, "check", lambda runs, folder, header, netlist: checked.extend(
         (name, body) for name, body, places, files in runs) or assert_no_runs_yet(decks))
     monkeypatch.setattr(dac1_elements, "element_capacitances", lambda log: {"p_f": [1.0] * 8, "n_f": [1.0] * 8})
@@ -35,8 +36,8 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
     monkeypatch.setattr(loop_filter, "loop_offset", lambda inputs, table, count: {"loop_offset_v": inputs})
     resolutions = []
 
-    def search(folder, header, netlist, loop, resolution_v, places):
-        assert places == aligned.PLACES["flash_trip"]
+    def search(folder, header, netlist, loop, resolution_v, text):
+        assert text == ("title", "aligned flash_trip")
         resolutions.append(resolution_v)
         return [0.0] * 15, {"tau2_s": 5e-9, "slew2_v_per_s": 3e8}
 

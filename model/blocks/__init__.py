@@ -31,16 +31,17 @@ def measure(header, netlist, folder, noise=True):
              ("dac2_weights", DECKS / "dac2_weights.sp", None)]
     if noise:
         decks.append(("int1_noise", ROOT / "benches" / "int1_noise.sp", None))
+    searched = ("flash_trip", DECKS / "flash_trip.sp", None)
+    texts = {name: aligned.deck(deck, netlist, aligned.PLACES[name]) for name, deck, _ in decks + [searched]}
     if MISMATCH_SECTION.search(Path(header).read_text()):
-        checked = decks + [("flash_trip", DECKS / "flash_trip.sp", None)]
-        aligned.check([(name, aligned.deck(deck, netlist, aligned.PLACES[name])[1], aligned.PLACES[name], files)
-                       for name, deck, files in checked], folder / "read_back", header, netlist)
+        aligned.check([(name, texts[name][1], aligned.PLACES[name], files) for name, _, files in decks + [searched]],
+                      folder / "read_back", header, netlist)
 
     # The runs that need no other run's figures go side by side, each its
     # own ngspice in its own folder; the flash trip search needs the loop fit.
     with ThreadPoolExecutor(4) as pool:
         runs = [pool.submit(run_deck, deck, noise_folder if name == "int1_noise" else folder / name, header, netlist,
-                            files, aligned.PLACES[name]) for name, deck, files in decks]
+                            files, texts[name]) for name, deck, files in decks]
         elements_log, _, transfer_log, dac2_log = [run.result() for run in runs][:4]
     capacitances = dac1_elements.element_capacitances(elements_log)
     dac2 = dac2_weights.bit_capacitances(dac2_log)
@@ -58,7 +59,7 @@ def measure(header, netlist, folder, noise=True):
     record["trips_v"], settling2 = flash_trip.trip_search(folder / "flash_trip", header, netlist, loop,
                                                           flash_trip.TRIP_RESOLUTION_V if noise
                                                           else flash_trip.SILENT_TRIP_RESOLUTION_V,
-                                                          aligned.PLACES["flash_trip"])
+                                                          texts["flash_trip"])
     loop |= settling2
     if noise:
         record["noise"] = int1_noise.noise_estimate(noise_folder)

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from model.blocks import aligned
 from model.blocks.ngspice import (CLOCK_S, DECKS, FIRST_RISE_S, FIRST_STEP, GEAR, SHORT_FIRST_STEP, BlockError, Session, phase2_settling,
                                    read_columns, run_tries, say)
 
@@ -405,19 +404,16 @@ def trip_resolution(resolution_v):
         TRIP_RESOLUTION_V = kept
 
 
-def trip_search(folder, header, netlist, loop, resolution_v=TRIP_RESOLUTION_V, places=None):
+def trip_search(folder, header, netlist, loop, resolution_v=TRIP_RESOLUTION_V, text=None):
     """Bracket every trip point to resolution_v in one flash trip run, each level aimed by the decisions before it.
 
     Returns the trip points, and the time constant and slew rate of the second
-    integrator as the loop filter fit names them. With places, the deck's instances
-    come in the whole circuit's order (aligned.deck).
+    integrator as the loop filter fit names them. text, where given, is the (title, body)
+    that the run takes in place of the deck file's own.
 
     A run that stops on a time step is run again with its first step a tenth as long
     and every level TRIP_SHIFT_V higher, and if that stops too, with gear integration."""
-    if places is None:
-        title, _, body = (DECKS / "flash_trip.sp").read_text().partition("\n")
-    else:
-        title, body = aligned.deck(DECKS / "flash_trip.sp", netlist, places)
+    title, body = text if text is not None else (DECKS / "flash_trip.sp").read_text().partition("\n")[::2]
     name = "block flash_trip"
     tries = [(name, (body, FIRST_STEP, 0.0), folder),
              (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V), folder),

@@ -156,22 +156,21 @@ class Progress:
             self.next_clock = (clock // PROGRESS_CLOCKS + 1) * PROGRESS_CLOCKS
 
 
-def run_deck(deck, folder, header, netlist, files=None, places=None):
+def run_deck(deck, folder, header, netlist, files=None, text=None):
     """Run one deck file after the corner's header and netlist. Returns the log text.
 
-    With places, the deck's instances come in the whole circuit's order (aligned.deck).
+    text, where given, is the (title, body) that the run takes in place of the file's own.
     A transient that stops on a time step is run again in the same folder with its
     first step a tenth as long, and if that stops too, with gear integration. The
     log of each stopped run is kept as stopped1.log, stopped2.log.
     """
     deck = Path(deck)
-    if not deck.is_file():
+    if text is not None:
+        title, body = text
+    elif not deck.is_file():
         raise BlockError(f"deck {deck} is missing")
-    if places is None:
-        title, _, body = deck.read_text().partition("\n")
     else:
-        from model.blocks import aligned
-        title, body = aligned.deck(deck, netlist, places)
+        title, _, body = deck.read_text().partition("\n")
     name = f"block {deck.stem}"
     tries = [(name, body, folder)]
     if body.count(FIRST_STEP) == 1 and body.count(".control") == 1:
