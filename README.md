@@ -297,7 +297,7 @@ Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f
 
 Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
-The kit draws each device's mismatch at parse time from one seeded stream, in the order in which ngspice expands the subcircuits, and a kit device takes a fixed share of it whatever its size: a MOSFET as much as 24 agauss calls written in a deck, a cap_cmim 2 and an rppd 3 (`tests/test_aligned.py` probes these shares on the installed kit). A block deck that placed its devices in another order than the whole circuit would measure another die at the same seed. Every block deck is therefore generated at run time from the circuit's netlist (`model/blocks/aligned.py`): its instances come in the order of the whole circuit of `benches/modulator_dc.sp` (clocks, bias, ladder, both integrators, flash, logic), and each circuit device that it leaves out is replaced in place by a grounded resistor whose value takes that device's share of agauss calls, so it draws as the device does and simulates as nothing. A deck's own devices, such as the noise deck's sampling units, come after all of the circuit's. At a mismatch sample the bench first parses the whole circuit and every aligned deck and compares the drawn parameters of every device that a deck simulates (delvto, factuo, w and l of a MOSFET, the scale of a cap_cmim, the three draws of an rppd), read back by name, exactly with the circuit's; a deck that draws one parameter otherwise stops the bench. The check takes about 6 s of CPU at a sample.
+The kit draws each device's mismatch at parse time from one seeded stream, in the order in which ngspice expands the subcircuits, and a kit device takes a fixed share of it whatever its size: a MOSFET as much as 24 agauss calls written in a deck, a cap_cmim 2 and an rppd 3 (`tests/test_aligned.py` probes these shares on the installed kit). A block deck that placed its devices in another order than the whole circuit would measure another die at the same seed. Every block deck is therefore generated at run time from the circuit's netlist (`model/blocks/aligned.py`): its instances come in the order of the whole circuit of `benches/modulator_dc.sp` (clocks, bias, ladder, both integrators, flash, logic), and each circuit device that it leaves out is replaced in place by a grounded resistor whose value takes that device's share of agauss calls, so it draws as the device does and simulates as nothing. A deck's own devices, such as the noise deck's sampling units, come after all of the circuit's. At a mismatch sample the bench first parses the whole circuit and every aligned deck and compares the drawn parameters of every device that a deck simulates (delvto, factuo, w and l of a MOSFET, the scale of a cap_cmim, the three draws of an rppd), read back by name, exactly with the circuit's; a deck that draws one parameter otherwise stops the bench. The check took about 4 s of CPU at each sample in the clean-clone run of f2e3811.
 
 | Block run | What it runs | Parameters |
 |---|---|---|
@@ -371,7 +371,7 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
+The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. A clean-clone run of de26ab3, which changes only where the read-back runs and how each aligned text reaches its run, gave every figure the same in 228 CPU minutes and 37.2 minutes, with the reference deck at 11.2 s. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
