@@ -255,11 +255,10 @@ def without_control(body):
 
 def drawn(name, title, body, names, folder, header, netlist, files=None):
     """Drawn parameters of names in a parse of body, by the printed vector name."""
-    text = without_control(body) + "\n" + "\n".join(read_back_lines(names))
-    log = run_text(name, title, text, folder, header, netlist, files)
+    control = read_back_lines(names)
+    log = run_text(name, title, without_control(body) + "\n" + "\n".join(control), folder, header, netlist, files)
     values = dict(re.findall(r"(?m)^(@\S+) = (\S+)$", log))
-    expected = [vector for line in read_back_lines(names) if line.startswith("print ")
-                for vector in line.split()[1:]]
+    expected = [vector for line in control if line.startswith("print ") for vector in line.split()[1:]]
     if missing := [vector for vector in expected if vector not in values]:
         raise BlockError(f"{name} run printed no {missing[0]} ({len(missing)} of {len(expected)} missing)")
     return values
