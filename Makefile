@@ -64,6 +64,8 @@ speed-reference:
 # Machine speed, unit tests, then every sign-off configuration whole on the drawn DAC1
 test: logic layout
 	python3 benches/speed_reference.py
+	@echo "pending list (signoff/pending), every figure not yet met and every item not yet built:"
+	@cat signoff/pending
 	python3 -m pytest -q tests
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 

@@ -406,12 +406,14 @@ In the clean-clone run of ea7160e the model bench stopped at ss_cold: comparator
 
 DAC2 was perfect in the model at every corner, because the schematic has no mismatch there, while a real die draws each unit at the kit's capacitor sigma (0.222 % for a 20.3 um2 unit). The model now draws every unit of each bit, p and n sides on their own, with fixed seeds beside each of the four trip-point draws, and the error table takes the worst draw's DAC2. In the clean-clone run of f2e3811 DAC2's part read 2.5, 13.2, 33.7 and 12.9 uV at tt, ss_hot, ss_cold and ff_cold, against 0.0 to 0.1 uV before, and the worst SNDR read 75.9 dB at ss_cold and 74.7 dB at ff_cold, against 77.2 and 75.1 dB in the run of cdbe9ac, whose +1 and -1 levels also came from the two-size solve, with ss_hot, the worst corner, at 73.5 dB in both. Over 60 other seeds the ideal loop gave a DAC2 part of 10.2 uV median and 20.1 uV at the 90th percentile, so two of the four fixed draws lie in the upper tail. The sizing run (`python3 -m model.dac2_sizing`) puts one bit's share error that gives DAC2's part its 20 uV budget line at 0.0239 %, and the samples' own DAC2 read 0.0118 to 0.0194 % against the dac2_mismatch row's 0.023 %.
 
-## Comparator at 3 mV: three cells tried, none kept
+## Comparator at 3 mV: four designs tried, none kept
 
-The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fixed-seed samples. The present PMOS-input StrongARM (inputs 8 um by 0.4 um) reads 4.82 mV on those seeds. Its parts were split by running the row's 20 seeds with the mismatch of one group of devices alone (mm_ok = 0 on the rest, the bench's clock drivers' draws off): the signal pair 1.83 mV, the reference pair 1.82 mV, the latch PMOS 1.91 mV, the latch NMOS 0.82 mV, the NOR latch 1.00 mV and the resets 0.36 mV (population sigma). All of them together read 3.49 mV there against 4.70 mV with the drivers' draws on, which moves every device's draw: 20 samples spread that much. The figures below come from scratch runs on working trees after 782c276 (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, `comparator_check`, `flash_kickback --corner C`, `ota2_loop`, `model --corner ss_hot`, `modulator_dc --corner tt`, and the same decks with other cells and seeds); none of the three cells was committed.
+The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fixed-seed samples. The present PMOS-input StrongARM (inputs 8 um by 0.4 um) reads 4.82 mV on those seeds. Its parts were split by running the row's 20 seeds with the mismatch of one group of devices alone (mm_ok = 0 on the rest, the bench's clock drivers' draws off): the signal pair 1.83 mV, the reference pair 1.82 mV, the latch PMOS 1.91 mV, the latch NMOS 0.82 mV, the NOR latch 1.00 mV and the resets 0.36 mV (population sigma). All of them together read 3.49 mV there against 4.70 mV with the drivers' draws on, which moves every device's draw: 20 samples spread that much. The figures below come from scratch runs on working trees after 782c276 (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, `comparator_check`, `flash_kickback --corner C`, `ota2_loop`, `model --corner ss_hot`, `modulator_dc --corner tt`, and the same decks with other cells and seeds); none of the four designs was committed.
 
 1. Double-tail. A first stage of the four PMOS inputs integrating on two nodes that reset low, and a second stage whose latch pulls its outputs down against two PMOS devices that those nodes turn off, with a NAND latch and a second clock inverter in the flash: 22 devices a comparator and two more in the flash. With the present inputs and a tail switch it read 12.3 mV, 6.9 mV of it the latch NMOS, because the nodes rose to the supply in 0.4 ns and the latch decided while their difference was still under 7 mV at 2 mV of input. The gain before the latch decides is (gm/Id) times the nodes' rise over 2, since each node takes a signal and a reference device, about 3 in moderate inversion. With the tail as a current limit (2 um by 0.5 um), inputs of 16 um by 0.5 um and the hold devices at 8 um by 0.25 um it read 2.33 mV over 60 seeds at tt (with inputs of 16 um by 0.4 um 2.50 mV at tt and 2.57 mV at ff_cold), deciding in 3.4, 5.7, 5.5 and 2.1 ns. In the flash the three kickback trip points of flash_kickback at tt fell together near 21 mV: the slow tail moved the pairs' kickback 1 to 3 ns behind the dummies', I2's common mode fell by about 180 mV against the taps' 45 mV, and in weak inversion a common-mode difference of 10 mV between I2 and the taps moves the pairs' currents by about 30 % (exp(10 mV / 35 mV)), which the threshold gain follows. With a switch tail and the same inputs it read 4.2 mV. Not kept.
 2. StrongARM grown, 21 devices: inputs 16 um by 0.5 um, latch PMOS 8 um by 0.35 um, latch NMOS 4 um by 0.7 um, tail 16 um. 2.56 mV over 60 seeds of a bench with one more inverter, which deals other draws, but 3.49 mV on the row's own seeds (the inputs alone 2.13 mV, latch PMOS 1.23, latch NMOS 1.05, NOR latch 0.67), deciding in 2.0, 3.7, 4.9 and 1.2 ns. Not kept.
 3. StrongARM with inputs of 22 um by 0.55 um (12.1 um2), latch PMOS 8 um by 0.25 um, latch NMOS 4 um by 0.5 um, tail 24 um, the NOR latch's set devices at 2 um and 3 um, and the flash's clock inverter at 20 um and 40 um for about 3.9 pF on clkb. It read 2.58 mV on the row's seeds with 0.9 to 1.1 mV of hysteresis and decided in 1.64, 3.25, 5.32 and 0.94 ns; ota2_loop kept its rows (66.6 dB, 84.0 and 90.0 deg) and the DC bench read 0.796 mW at tt. Inputs of 24 um by 0.5 um read 2.52 mV but took 8.7 ns at ss_cold, where decisions came out wrong; the same inputs drawn in two or four fingers decided in 4.0 ns but read 3.5 mV, since the smaller drain capacitance lets the latch pair conduct sooner and divides its offset less. The kickback dummies of a fixed width could not hold the flash's trip points at both ends of the corners: with the present clock inverter, 0.48 of an input's width (10.6 um) put codes 9 to 11 5.0 to 9.2 mV low at tt; with the larger inverter, 0.41 (9 um) put them 2.9 to 4.7 mV high at tt and 7.1 to 15.3 mV low at ss_cold, 0.36 (8 um) 1.1 to 5.3 mV low at ss_cold, and 0.43 (9.5 um) within 1.8 mV at tt and 1.4 mV at ss_hot but 3.0 to 7.3 mV low at ff_cold, while the flash trip run at ss_cold read a threshold gain of 0.75 (0.87 with the present cell) with comparator 0 41.7 mV from its threshold, 3.3 mV inside the search's reach. The flash trip run at ss_cold stopped on "timestep too small" twice before its gear try; at ss_hot sample 3 the written record gave comparators 3 and 10 brackets of 0.50059 and 0.50941 mV, which the search's 1 uV margin does not cover; and the DC bench at tt sample 3 counted one clock whose logic code was not the comparators' count (clock 13, a start-up clock, where the logic held code 0 while eight comparators were set), so code_dc and elements_dc failed there. The model at ss_hot with its trip-point draws at 3 mV gave 75.78 dB: the error table's quantisation fell from 71.5 uV (6 mV draws, clean-clone run of f2e3811) to 32.5 uV, and the worst draw became draw 4, whose DAC2 bit stands 0.0515 % off, with a DAC2 part of 37.6 uV beside kT/C 37.1 uV and the OTA's white share 18.7 uV (total 65.0 uV against 83.6 uV). Not kept, because the met rows code_dc and elements_dc failed at a sample and the flash's threshold gain at ss_cold moved from 0.87 to 0.75.
 
-The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner. The next cell keeps I2 away from the latch's kickback (a preamplifier or an input sampled onto capacitors, where the reference is also taken off before the pair), and the trip search's record margin moves with it. With the draws at 3 mV, DAC2's drawn units then set the worst draw at ss_hot, so model_sndr_76 also needs DAC2's part brought to its 20 uV line.
+4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. Not kept in this form, since that run must pass at every corner first and every figure of the documents follows the cell.
+
+The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner. The next step is the fourth cell with a flash trip deck that runs at ss_cold, or a cell that keeps I2 away from the latch's kickback (a preamplifier or an input sampled onto capacitors), and the trip search's record margin moves with it. With the draws at 3 mV, DAC2's drawn units then set the worst draw at ss_hot, so model_sndr_76 also needs DAC2's part brought to its 20 uV line.
