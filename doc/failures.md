@@ -414,6 +414,6 @@ The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fi
 2. StrongARM grown, 21 devices: inputs 16 um by 0.5 um, latch PMOS 8 um by 0.35 um, latch NMOS 4 um by 0.7 um, tail 16 um. 2.56 mV over 60 seeds of a bench with one more inverter, which deals other draws, but 3.49 mV on the row's own seeds (the inputs alone 2.13 mV, latch PMOS 1.23, latch NMOS 1.05, NOR latch 0.67), deciding in 2.0, 3.7, 4.9 and 1.2 ns. Not kept.
 3. StrongARM with inputs of 22 um by 0.55 um (12.1 um2), latch PMOS 8 um by 0.25 um, latch NMOS 4 um by 0.5 um, tail 24 um, the NOR latch's set devices at 2 um and 3 um, and the flash's clock inverter at 20 um and 40 um for about 3.9 pF on clkb. It read 2.58 mV on the row's seeds with 0.9 to 1.1 mV of hysteresis and decided in 1.64, 3.25, 5.32 and 0.94 ns; ota2_loop kept its rows (66.6 dB, 84.0 and 90.0 deg) and the DC bench read 0.796 mW at tt. Inputs of 24 um by 0.5 um read 2.52 mV but took 8.7 ns at ss_cold, where decisions came out wrong; the same inputs drawn in two or four fingers decided in 4.0 ns but read 3.5 mV, since the smaller drain capacitance lets the latch pair conduct sooner and divides its offset less. The kickback dummies of a fixed width could not hold the flash's trip points at both ends of the corners: with the present clock inverter, 0.48 of an input's width (10.6 um) put codes 9 to 11 5.0 to 9.2 mV low at tt; with the larger inverter, 0.41 (9 um) put them 2.9 to 4.7 mV high at tt and 7.1 to 15.3 mV low at ss_cold, 0.36 (8 um) 1.1 to 5.3 mV low at ss_cold, and 0.43 (9.5 um) within 1.8 mV at tt and 1.4 mV at ss_hot but 3.0 to 7.3 mV low at ff_cold, while the flash trip run at ss_cold read a threshold gain of 0.75 (0.87 with the present cell) with comparator 0 41.7 mV from its threshold, 3.3 mV inside the search's reach. The flash trip run at ss_cold stopped on "timestep too small" twice before its gear try; at ss_hot sample 3 the written record gave comparators 3 and 10 brackets of 0.50059 and 0.50941 mV, which the search's 1 uV margin does not cover; and the DC bench at tt sample 3 counted one clock whose logic code was not the comparators' count (clock 13, a start-up clock, where the logic held code 0 while eight comparators were set), so code_dc and elements_dc failed there. The model at ss_hot with its trip-point draws at 3 mV gave 75.78 dB: the error table's quantisation fell from 71.5 uV (6 mV draws, clean-clone run of f2e3811) to 32.5 uV, and the worst draw became draw 4, whose DAC2 bit stands 0.0515 % off, with a DAC2 part of 37.6 uV beside kT/C 37.1 uV and the OTA's white share 18.7 uV (total 65.0 uV against 83.6 uV). Not kept, because the met rows code_dc and elements_dc failed at a sample and the flash's threshold gain at ss_cold moved from 0.87 to 0.75.
 
-4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. Not kept in this form, since that run must pass at every corner first and every figure of the documents follows the cell.
+4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. In two more scratch runs of the model bench at ss_cold, 5 Ohm in place of the 0.5 Ohm stopped on all three tries again, and 100 pF in place of the 20 pF stopped on the first two and ran to its end with gear integration, after which the model gave 77.24 dB (draws at 3 mV), element_test_refused 1, a recovered element error of 0.0062 % and a DAC2 part of 36.6 uV in its worst draw. Not kept in this form, since that run must pass at every corner first and every figure of the documents follows the cell.
 
 The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner. The next step is the fourth cell with a flash trip deck that runs at ss_cold, or a cell that keeps I2 away from the latch's kickback (a preamplifier or an input sampled onto capacitors), and the trip search's record margin moves with it. With the draws at 3 mV, DAC2's drawn units then set the worst draw at ss_hot, so model_sndr_76 also needs DAC2's part brought to its 20 uV line.
