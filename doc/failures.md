@@ -417,3 +417,9 @@ The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fi
 4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. In two more scratch runs of the model bench at ss_cold, 5 Ohm in place of the 0.5 Ohm stopped on all three tries again, and 100 pF in place of the 20 pF stopped on the first two and ran to its end with gear integration, after which the model gave 77.24 dB (draws at 3 mV), element_test_refused 1, a recovered element error of 0.0062 % and a DAC2 part of 36.6 uV in its worst draw. Not kept in this form, since that run must pass at every corner first and every figure of the documents follows the cell.
 
 The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner. The next step is the fourth cell with a flash trip deck that runs at ss_cold, or a cell that keeps I2 away from the latch's kickback (a preamplifier or an input sampled onto capacitors), and the trip search's record margin moves with it. With the draws at 3 mV, DAC2's drawn units then set the worst draw at ss_hot, so model_sndr_76 also needs DAC2's part brought to its 20 uV line.
+
+## Start-up error of I2 with the second integrator doubled
+
+The second integrator now has CI2 = 2 pF, Ca2 = 2.5 pF and DAC2 units of 62.5 fF (6.40 um, 0.156 % sigma), so that each unit's random mismatch falls by the square root of two. With every switch of sampler2 doubled along with its capacitor, the start-up bench read 27.7 mV in clock 40 at ff_cold against the 25 mV bound, on I2, where the same bench on the previous cells read 19.8 mV (I1 at 17.4 mV). Scratch runs of that deck with the phase 2 top-plate gates at 3 um and 2 um gave 25.1 and 22.1 mV. The top-plate gates stay at 2 um (1.4 kOhm worst, 4.8 ns with 3.4 pF), because their turn-on charge kicks OTA2's input common mode, and 4.8 ns is still short against the 60 ns phase. The input gates at 16 um keep Ca2's time constant and take I1's figure at ff_cold from 17.4 to 20.0 mV.
+
+At ss_hot the model's DAC2 part in the worst draw fell from 13.2 to 9.3 uV, and draws 1 and 4 gained 1.2 and 1.0 dB, but the worst draw stays draw 3 at 75.45 dB (75.51 dB on the previous cells), because its quantization part of 49.1 uV sets it (51.8 uV before, with the flash trip search on the other second integrator). With kT/C at 37.1 uV and OTA1's white noise at 18.7 uV, model_sndr_76 needs that quantization part under about 46 uV even with DAC2's part at zero, and the comparator's trip points set it.
