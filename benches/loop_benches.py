@@ -13,18 +13,6 @@ OUTPUT_LOAD_FF = 1250
 # wire load on each OTA1 pin between the quads and the OTA, as in the integrator
 QUAD_WIRE_FF = 5
 
-# second integrator: Ca2, DAC2 unit and CI2, and the switch width that scales with them
-CA2_FF = 2500
-DAC2_UNIT_FF = 62.5
-CI2_FF = 2000
-SCALE2 = 2
-
-# virtual-ground wiring of each integrator
-VIRTUAL_WIRE_FF = {1: 30, 2: 40}
-
-# rest of the virtual-ground capacitance that sets each DC path's divider
-REST_FF = {(1, 2): 680, (1, 1): 170, (2, 2): 5500, (2, 1): 230}
-
 # chopper logic nodes and their levels with chop and both phases low, phase 2d high
 CHOPPER_HELD = [("chopb", 1), ("held", 0), ("heldb", 1), ("heldf", 0), ("state", 0), ("stateb", 1), ("statef", 0),
                 ("ss", 1), ("csb", 0), ("cs", 1), ("sx", 0), ("cxb", 1), ("cx", 0), ("opens", 1), ("opensb", 0),
@@ -78,7 +66,7 @@ def network(ota, ph):
     k = f"{ph}"
     L = []
     ib = 30 if ota == 1 else 20
-    ci = 2500 if ota == 1 else CI2_FF
+    ci = 2500 if ota == 1 else 1000
     L.append(f"* phase {ph} network")
     L.append(f"iib{k} ib{k} 0 {{iib}}")
     L.append(f"rib{k} ib{k} 0 20meg")
@@ -116,7 +104,8 @@ def network(ota, ph):
     L.append(cap(f"xci{k}n", f"outn{k}", f"inp{k}", ci))
     L.append("")
     # the DC paths scale as 1/C so that the feedback factor is flat down to DC
-    rb = 1e9 * ci / REST_FF[(ota, ph)]
+    crest = {(1, 2): 680, (1, 1): 170, (2, 2): 2750, (2, 1): 170}[(ota, ph)]
+    rb = 1e9 * ci / crest
     L.append("* DC paths")
     L.append("* The resistors scale as 1/C, so the feedback factor stays flat down to DC and")
     L.append("* the DC sources can hold the outputs at the swing ends.")
@@ -130,7 +119,7 @@ def network(ota, ph):
     L.append("")
     L.append("* virtual ground wiring")
     for s in 'pn':
-        L.append(cap(f"xcwi{s}{k}", f"in{s}{k}", "0", VIRTUAL_WIRE_FF[ota]))
+        L.append(cap(f"xcwi{s}{k}", f"in{s}{k}", "0", 30))
     L.append("")
     for s, o in (('p', 'n'), ('n', 'p')):
         vg = f"in{s}{k}"; tp = f"tp{s}{k}"
@@ -158,18 +147,18 @@ def network(ota, ph):
             L.append(f"* Ca2 and DAC2 top plates, {vg} side")
             L.append(mos(f"xst{s}{k}", tp, 'vdd' if ph == 2 else '0', vg, '0', 'n', 2))
             if ph == 1:
-                L.append(mos(f"xsc{s}{k}", tp, 'vdd', 'vcmi', '0', 'n', 4 * SCALE2))
+                L.append(mos(f"xsc{s}{k}", tp, 'vdd', 'vcmi', '0', 'n', 4))
             else:
-                L.append(cap(f"xca{s}{k}", tp, f"ca{s}{k}", CA2_FF))
-                L += tg(f"xsa{s}{k}", f"ca{s}{k}", 'vcm', True, 4 * SCALE2, 4 * SCALE2)
+                L.append(cap(f"xca{s}{k}", tp, f"ca{s}{k}", 1250))
+                L += tg(f"xsa{s}{k}", f"ca{s}{k}", 'vcm', True)
                 unit = 0
                 for bit in range(4):
                     bn = f"d{s}{bit}{k}"
                     for u in range(2 ** bit):
                         unit += 1
-                        L.append(cap(f"xcd{s}{unit}{k}", tp, bn, DAC2_UNIT_FF))
+                        L.append(cap(f"xcd{s}{unit}{k}", tp, bn, 31.25))
                     ref = hi if bit in (1, 3) else lo
-                    L.append(mos(f"xsd{s}{bit}{k}", bn, '0' if ref == 'vrefp' else 'vdd', ref, 'vdd' if ref == 'vrefp' else '0', 'p' if ref == 'vrefp' else 'n', (4 if ref == 'vrefp' else 2) * SCALE2))
+                    L.append(mos(f"xsd{s}{bit}{k}", bn, '0' if ref == 'vrefp' else 'vdd', ref, 'vdd' if ref == 'vrefp' else '0', 'p' if ref == 'vrefp' else 'n', 4 if ref == 'vrefp' else 2))
         L.append("")
     L.append("* output loads")
     for s in 'pn':
@@ -180,11 +169,11 @@ def network(ota, ph):
         L.append(f"xcmfb{k} outp{k} outn{k} cmfb{k} vcm vbcm{k} vdd 0 0 vdd vdd 0 cmfb")
     if ota == 1:
         for s in 'pn':
-            L += tg(f"xsb{s}{k}", f"out{s}{k}", f"cb{s}{k}", ph == 1, 8 * SCALE2, 8 * SCALE2)
-            L.append(cap(f"xca{s}{k}", f"cb{s}{k}", f"ct{s}{k}", CA2_FF))
-            L.append(mos(f"xsct{s}{k}", f"ct{s}{k}", 'vdd', 'vcmi', '0', 'n', 4 * SCALE2))
+            L += tg(f"xsb{s}{k}", f"out{s}{k}", f"cb{s}{k}", ph == 1, 8, 8)
+            L.append(cap(f"xca{s}{k}", f"cb{s}{k}", f"ct{s}{k}", 1250))
+            L.append(mos(f"xsct{s}{k}", f"ct{s}{k}", 'vdd', 'vcmi', '0', 'n', 4))
             if ph == 2:
-                L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True, 4 * SCALE2, 4 * SCALE2)
+                L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
         clock = '0' if ph == 1 else 'vdd'
         state = 'evaluating' if ph == 1 else 'in reset'
@@ -417,8 +406,9 @@ def deck(ota, path):
         L.append(f"vcf{ph} cmhold{ph} 0 dc 0.4")
         L.append("")
         L += network(ota, ph)
-        ci = 2500 if ota == 1 else CI2_FF
-        rb[ph] = 1e9 * ci / REST_FF[(ota, ph)]
+        ci = 2500 if ota == 1 else 1000
+        crest = {(1, 2): 680, (1, 1): 170, (2, 2): 2750, (2, 1): 170}[(ota, ph)]
+        rb[ph] = 1e9 * ci / crest
     L.append(control(ota, operating_table("xota2", ota), rb))
     L.append(".end")
     open(path, 'w').write("\n".join(L) + "\n")

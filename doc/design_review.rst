@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was designed, by three independent read
    * - R5
      - With a1 = 0.25, I1 peaks at 0.754 V at ss_hot and the gain there falls to 40 dB, an unshaped error that the gain row at 0.6 V never sees.
      - serious
-     - a1 = 0.2 (CI1 = 2.5 pF, Ca2 = 2.5 pF, CI2 = 2 pF, a2 = 1.25), peak 0.725 V.
+     - a1 = 0.2 (CI1 = 2.5 pF, Ca2 = 1.25 pF, a2 = 1.25), peak 0.725 V.
      - ``ota1_loop`` and ``ota2_loop`` print the gain at both ends of the -3 dBFS swing. The model takes each OTA's gain at 19 output levels from the ``ota_transfer`` block run (``model/blocks/ota_transfer.py``) and applies it at every clock.
    * - R6
      - Calibration records at +0.05 V give a usage matrix with a smallest singular value of 0.0034 and element errors 1 to 2 % wrong.

@@ -13,12 +13,12 @@ xota vgn vgp i2p i2n cmfb vbcm ib vdd vss ota
 xcmfb i2p i2n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * integrating capacitors
-xcip vgp i2p cap_cmim w=36.46u l=36.46u   $ CI2 = 2 pF, scaled with the doubled DAC2 units
-xcin vgn i2n cap_cmim w=36.46u l=36.46u
+xcip vgp i2p cap_cmim w=25.77u l=25.77u   $ CI2 = 1 pF
+xcin vgn i2n cap_cmim w=25.77u l=25.77u
 
 * wiring
-cw_vgp vgp vss 28f    $ estimated virtual-ground route, along the larger CI2
-cw_vgn vgn vss 28f
+cw_vgp vgp vss 20f    $ estimated virtual-ground route
+cw_vgn vgn vss 20f
 cw_i2p i2p vss 50f    $ estimated route along the flash
 cw_i2n i2n vss 50f
 .ends integrator2

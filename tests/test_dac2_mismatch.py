@@ -104,8 +104,8 @@ def test_unit_areas_come_from_the_netlist_subcircuit(tmp_path):
     counts = {side: [len(units) for units in areas[side]] for side in dac2.SIDES}
     print(f"cells/dac2.spice: {counts} units, {areas['p'][0][0]:.4f} um2 a unit")
     assert counts == {"p": [1, 2, 4, 8], "n": [1, 2, 4, 8]}
-    assert all(area == pytest.approx(6.40 ** 2) for side in areas.values() for bit in side for area in bit)
-    assert dac2.unit_sigma(6.40 ** 2) == pytest.approx(0.01 / 6.40)
+    assert all(area == pytest.approx(4.51 ** 2) for side in areas.values() for bit in side for area in bit)
+    assert dac2.unit_sigma(4.51 ** 2) == pytest.approx(0.01 / 4.51)
 
     # a continued line and another cell's cap_cmim of the same name
     lines = unit_lines()
@@ -193,7 +193,7 @@ def test_a_corner_draws_dac2_beside_every_trip_draw(monkeypatch):
     for number, (name, (errors, model)) in enumerate(draws.items(), 1):
         expected = dac2.weights(dac2.drawn(test_model.block_record()["dac2"], areas, bench.DAC2_SEED + number), 0.75)
         print(f"{name}: DAC2 {np.round(model.dac2_weights_v, 6).tolist()} V")
-        assert "trip points at 3 mV" in name and "DAC2 units at 0.156 %" in name
+        assert "trip points at 3 mV" in name and "DAC2 units at 0.222 %" in name
         assert np.array_equal(errors, bench.draw_errors(number))
         assert model.dac2_weights_v == expected != parameters.dac2_weights_v
         assert sum(model.dac2_weights_v) == pytest.approx(0.75, rel=1e-12)

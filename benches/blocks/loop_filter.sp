@@ -9,15 +9,18 @@ loop filter block run
 * groups of eight, four and two elements, then of two, four and eight, each +1
 * and then -1 with the input that it gives back, so that I1 hardly moves, and
 * the difference of the +1 and -1 charges comes from those in both orders,
-* apart from what a static input nonlinearity leaves in them. The flash
-* loads OTA2 and kicks I2 and the taps at every phase 1 rise as in the loop,
-* though the codes come from the driver. Left out, the flash of 3.2 um2 input
-* gates had moved the fitted gains and the offset of I2 by at most 20 uV of I2,
-* and its gates are now nearly four times as large.
+* apart from what a static input nonlinearity leaves in them. The flash is
+* left out: it only loads
+* OTA2, whose settling into the flash the flash trip run measures. In scratch
+* runs at tt on the netlist of the clean-clone sign-off run of cca374d, this
+* run took 120 s of CPU without the flash against 167 s with it, and the
+* interstage gain, the offset of I2 and the DAC2 weights moved by at most
+* 20 uV of I2. With the 12.1 um2 comparators in it, in the clean-clone run of
+* 64ea42c, the run took 261 to 323 s of CPU and stopped on "timestep too small"
+* at ss_cold on all three tries.
 
 .include levels/integrator1.spice
 .include levels/integrator2.spice
-.include levels/flash.spice
 
 * supply, references and bias
 vsup vdd_src 0 pwl(0 0 50n {vdd})
@@ -60,10 +63,6 @@ xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n bin0 bin1 bin2 bin3
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-
-* flash as the load of OTA2
-xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint1.vgp)=0.3 v(xint1.vgn)=0.3 v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
 .option reltol=1e-3

@@ -27,7 +27,7 @@ PRINTS_A_LINE = 16
 PLACES = {
     "dac1_elements": {"xdac1": "xcore.xint1.xdac1"},
     "loop_filter": {"xclocks": "xcore.xclocks", "xbias": "xcore.xbias", "xladder": "xcore.xladder",
-                    "xint1": "xcore.xint1", "xint2": "xcore.xint2", "xflash": "xcore.xflash"},
+                    "xint1": "xcore.xint1", "xint2": "xcore.xint2"},
     "ota_transfer": {"xbias": "xcore.xbias", "xchop1": "xcore.xint1.xchop", "xota1": "xcore.xint1.xota",
                      "xcmfb1": "xcore.xint1.xcmfb", "xota2": "xcore.xint2.xota", "xcmfb2": "xcore.xint2.xcmfb"},
     "dac2_weights": {"xdac2": "xcore.xint2.xdac2"},

@@ -7,8 +7,8 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
 ## Block diagram
 
 ```
- inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 2.5 pF]--+-[OTA2 + SC CMFB]- I2 -+
-          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 2 pF         |
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
@@ -201,7 +201,7 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | bias | `cells/bias.spice` | mirrors of the 10 uA bench current to 30 uA (OTA1) and 20 uA (OTA2) | 3 |
 | dac1 | `cells/dac1.spice`, drawn by `layout/dac1.py` | 16 unit and 2 half-unit capacitors with their input, reference, zero and top-plate switches | 106 |
 | dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
-| dac2 | `cells/dac2.spice` | four binary bits of 62.5 fF units per side, reset and reference switches and their gating | 88 |
+| dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
 | comparator | `cells/comparator.spice` | four-input StrongARM latch with 8 um by 0.4 um PMOS input pairs and a NOR SR latch | 21 |
 | flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
@@ -312,7 +312,7 @@ The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measure
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. The groups of eight, four and two (elements 0 and 4) give one solution of the three parts, and the groups of two, four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two, and its uncertainty is their spread together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs). The model takes the difference only where it exceeds three uncertainties and the square part lies within three of its own, since the model draws no input nonlinearity, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
-The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 3 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.156 % for the 41 um2 units, seeds 9001 to 9004), and reports the worst. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +2.24 and -5.54 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
+The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 3 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +2.24 and -5.54 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
 `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also prints, where OTA1's offset is real, step_ratio, the model's I1 step across the chopper toggles over the transistors', and step_error_uv, their difference: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 

@@ -7,8 +7,8 @@ You integrate the IP as `levels/modulator_core.spice` with the leaf cells under 
 ## Block diagram
 
 ```
- inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 2.5 pF]--+-[OTA2 + SC CMFB]- I2 -+
-          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 2 pF         |
+ inp/inn -+-[DAC1: 8 x 62.5 fF, three-level, rotated, drawn]-+-[chop OTA1+CMFB]- I1 -[Ca2 1.25 pF]-+-[OTA2 + SC CMFB]- I2 -+
+          |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
