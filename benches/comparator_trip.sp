@@ -8,9 +8,9 @@ vclk clk_src 0 pulse(0 {vdd} 25n 0.2n 0.2n 59.8n 125n)
 rclk clk_src clk 200
 
 * flash clock driver
-xdrvn clkb clk 0 0 sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xdrvp clkb clk vdd vdd sg13_lv_pmos w=40u l=0.13u ad=13.6p as=13.6p pd=80.68u ps=80.68u
-cw_clkb clkb 0 3.6p   $ the other 14 comparators, the dummies and the route
+xdrvn clkb clk 0 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdrvp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+cw_clkb clkb 0 1.3p   $ the other 14 comparators and the route
 
 * second integrator outputs
 * The dc sources carry the trial level. The pulses in series add the preset

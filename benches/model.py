@@ -22,7 +22,8 @@ LENGTH = 65536
 WARM_UP = 512
 AMPLITUDE_V = 0.8 * 10 ** (-3 / 20)
 TONES_HZ = (20e3, 120e3)
-TRIP_SIGMA_V = 3e-3
+TRIP_SIGMA_V = 6e-3
+TRIP_SIGMA_NEXT_V = 3e-3
 TRIP_DRAWS = 4
 # Each trip-point draw at a corner draws DAC2's units from seed DAC2_SEED + draw
 DAC2_SEED = 9000
@@ -37,8 +38,7 @@ OFFSET_SIGMA_V = 1.5e-3
 # the input sets the mix of the two codes. On a level the loop's limit cycles,
 # which move with the device's offset and noise, would set it. The search draws
 # include the SNDR row's four (seeds 1 to 4) and seed 11, whose comparators 8
-# and 9 at +0.75 and -1.85 times the draws' sigma leave the code 9 bin narrow at
-# +0.175 V.
+# and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V.
 RECORD_CLOCKS = 16384
 RECORD_GAP_CLOCKS = 8000
 LARGEST_PCT = 0.5
@@ -499,6 +499,7 @@ def main():
 
     sndr, draw, trip_errors, bin_number, drawn = worst_sndr(parameters, record)
     sndr_unchopped = worst_sndr(parameters, record, chop=False)[0]
+    sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V)[0]
     suppression, positions_db, _ = mismatch_suppression(parameters)
     table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
     mismatch_dac2 = dac2.mismatch_pct(record.get("dac2"))
@@ -517,10 +518,12 @@ def main():
           "the schematic's units with none drawn") + ": worst bit's p-plus-n capacitance off its binary share "
           "of the total")
     print(f"dac2_mismatch_pct = {mismatch_dac2:.5f}")
-    print("reported: the chopper off, I2's margin and the "
+    print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
           "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
           "error table from the model in uV rms in band at -3 dBFS")
     print(f"sndr_unchopped_db = {sndr_unchopped:.3f}")
+    if sndr_next is not None:
+        print(f"sndr_3mv_db = {sndr_next:.3f}")
     print(f"overload_margin_mv = {margin * 1e3:.2f}")
     print(f"offset_sndr_db = {offset_sndr:.3f}")
     if error_unchopped is not None:

@@ -71,20 +71,20 @@ xr63 s63 s62 vss rppd w=2u l=2.15u
 xr64 vrefp s63 vss rppd w=2u l=2.15u
 
 * tap decoupling
-xcp1 tp1 vss cap_cmim w=8.9u l=8.9u   $ 0.12 pF per tap, so a tap moves with the kickback as I2 does; 0.5 pF took the threshold gain at ss_cold to 0.75
-xcn1 tn1 vss cap_cmim w=8.9u l=8.9u
-xcp2 tp2 vss cap_cmim w=8.9u l=8.9u
-xcn2 tn2 vss cap_cmim w=8.9u l=8.9u
-xcp3 tp3 vss cap_cmim w=8.9u l=8.9u
-xcn3 tn3 vss cap_cmim w=8.9u l=8.9u
-xcp4 tp4 vss cap_cmim w=8.9u l=8.9u
-xcn4 tn4 vss cap_cmim w=8.9u l=8.9u
-xcp5 tp5 vss cap_cmim w=8.9u l=8.9u
-xcn5 tn5 vss cap_cmim w=8.9u l=8.9u
-xcp6 tp6 vss cap_cmim w=8.9u l=8.9u
-xcn6 tn6 vss cap_cmim w=8.9u l=8.9u
-xcp7 tp7 vss cap_cmim w=8.9u l=8.9u
-xcn7 tn7 vss cap_cmim w=8.9u l=8.9u
+xcp1 tp1 vss cap_cmim w=18.2u l=18.2u   $ 0.5 pF per tap absorbs the comparator kickback
+xcn1 tn1 vss cap_cmim w=18.2u l=18.2u
+xcp2 tp2 vss cap_cmim w=18.2u l=18.2u
+xcn2 tn2 vss cap_cmim w=18.2u l=18.2u
+xcp3 tp3 vss cap_cmim w=18.2u l=18.2u
+xcn3 tn3 vss cap_cmim w=18.2u l=18.2u
+xcp4 tp4 vss cap_cmim w=18.2u l=18.2u
+xcn4 tn4 vss cap_cmim w=18.2u l=18.2u
+xcp5 tp5 vss cap_cmim w=18.2u l=18.2u
+xcn5 tn5 vss cap_cmim w=18.2u l=18.2u
+xcp6 tp6 vss cap_cmim w=18.2u l=18.2u
+xcn6 tn6 vss cap_cmim w=18.2u l=18.2u
+xcp7 tp7 vss cap_cmim w=18.2u l=18.2u
+xcn7 tn7 vss cap_cmim w=18.2u l=18.2u
 xcvcm vcm vss cap_cmim w=36.46u l=36.46u    $ 2 pF, vcm feeds every reset and zero switch
 xcvcmi vcmi vss cap_cmim w=36.46u l=36.46u  $ 2 pF, vcmi takes the top-plate charge each phase 1
 

@@ -6,33 +6,33 @@
 
 * clock driver
 * The comparators evaluate on a low clkb, so one shared inverter serves all 15.
-xclkn clkb clk vss vss sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 15 tails, resets and the dummies, about 3.9 pF with the route, with the edges that 8 um gave 1.4 pF
-xclkp clkb clk vdd vdd sg13_lv_pmos w=40u l=0.13u ad=13.6p as=13.6p pd=80.68u ps=80.68u   $ twice the NMOS for balanced edges
+xclkn clkb clk vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 15 tails, resets and the dummies, about 1.4 pF with the route
+xclkp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ twice the NMOS for balanced edges
 cw_clkb clkb vss 20f   $ estimated route along the flash
 
 * kickback dummies
 * The input pairs draw their channel charge from their gates as clkb falls. A
-* dummy with source and drain on clkb gives that charge back, at 0.34 of an input
-* device's width for every input gate on its node (m = 15 on I2, m = 2 on each tap). One
+* dummy with source and drain on clkb gives that charge back, at 0.48 of an input
+* device for every input gate on its node (m = 15 on I2, m = 2 on each tap). One
 * dummy a node rather than one a gate keeps each comparator at 21 devices and the
 * flash at 334.
-xkb_i2p clkb i2p clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=15   $ 0.34 of xm1's width; with the taps' 0.12 pF it holds codes 9 to 11 within 4.6 mV of their thresholds at every corner
-xkb_i2n clkb i2n clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=15   $ matches xkb_i2p
-xkb_tp1 clkb tp1 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2   $ two comparator gates on every tap
-xkb_tp2 clkb tp2 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tp3 clkb tp3 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tp4 clkb tp4 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tp5 clkb tp5 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tp6 clkb tp6 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tp7 clkb tp7 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn1 clkb tn1 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn2 clkb tn2 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn3 clkb tn3 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn4 clkb tn4 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn5 clkb tn5 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn6 clkb tn6 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_tn7 clkb tn7 clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2
-xkb_vcm clkb vcm clkb vdd sg13_lv_pmos w=7.5u l=0.55u ad=2.55p as=2.55p pd=15.68u ps=15.68u m=2   $ both tap inputs of comparator 7
+xkb_i2p clkb i2p clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15   $ 0.48 of xm1, left the in-circuit trip points within 3 mV
+xkb_i2n clkb i2n clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15   $ matches xkb_i2p
+xkb_tp1 clkb tp1 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2   $ two comparator gates on every tap
+xkb_tp2 clkb tp2 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tp3 clkb tp3 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tp4 clkb tp4 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tp5 clkb tp5 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tp6 clkb tp6 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tp7 clkb tp7 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn1 clkb tn1 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn2 clkb tn2 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn3 clkb tn3 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn4 clkb tn4 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn5 clkb tn5 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn6 clkb tn6 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_tn7 clkb tn7 clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2
+xkb_vcm clkb vcm clkb vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=2   $ both tap inputs of comparator 7
 
 * comparators
 xc0 i2p i2n tn7 tp7 clkb therm0 thermb0 vdd vss comparator

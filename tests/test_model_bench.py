@@ -41,7 +41,7 @@ def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw(monkeypatch):
     narrow = bench.draw_errors(11) * 1e3
     print(f"draw 11: comparator 8 at {narrow[8]:+.2f} mV, comparator 9 at {narrow[9]:+.2f} mV")
     assert bench.SEARCH_DRAWS >= 200
-    assert narrow[8] == pytest.approx(2.24, abs=0.01) and narrow[9] == pytest.approx(-5.54, abs=0.01)
+    assert narrow[8] == pytest.approx(4.48, abs=0.01) and narrow[9] == pytest.approx(-11.08, abs=0.01)
 
 
 def test_flicker_runs_on_across_the_records_and_their_gaps():
@@ -147,6 +147,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
     print(f"figures: {figures}")
     for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "element_test_refused", "sndr_unchopped_db",
+                 "sndr_3mv_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
                  "dac2_mismatch_pct", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):

@@ -14,11 +14,14 @@ flash trip points on the second integrator
 .include levels/flash.spice
 
 * supply, references and bias
-* The supply is the ideal ramp, as in flash_kickback. Through 0.5 Ohm onto 20 pF
-* (a 10 ps pole at vdd) the search with 12.1 um2 comparator inputs stopped on
-* "timestep too small" at node vdd at ss_cold on all three tries, and with 100 pF
-* it got through on the gear try alone.
-vsup vdd 0 pwl(0 0 50n {vdd})
+vsup vdd_src 0 pwl(0 0 50n {vdd})
+rsup vdd_src vdd 0.5
+* Supply capacitance of the blocks that this run leaves out (the first integrator,
+* DAC1, the logic), assumed at 20 pF, not extracted. With only the flash's own wells
+* on vdd, the search at tt sample 1 on the netlist of the clean-clone run of 7af6513
+* stopped on "timestep too small" at node vdd 1.4 ns after rise 100 on its first try,
+* and on each retry; with 20 pF it ran to its end.
+cdec vdd 0 20p
 vrefp_src vrefp_s 0 pwl(0 0 50n 1.0)
 rrefp vrefp_s vrefp 10
 vrefn_src vrefn_s 0 pwl(0 0 50n 0.2)
@@ -67,10 +70,5 @@ xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 * default abstol and vntol, trtol 7 stopped on "timestep too small" during the
 * supply ramp at ss_hot and in two tt samples. abstol 1e-10 and vntol 1e-5 ran
 * them all, with the same decisions and I2 levels within 0.03 mV of trtol 1.
-* With the 12.1 um2 comparator inputs the search at ss_cold stopped on "timestep too
-* small" at node vrefp about 10 us in on its first two tries and 36 ns in, in the supply
-* ramp, on its gear try; itl4 100 and gmin 1e-11 stopped at the same time point, and
-* rshunt 1e12 (1 pA a volt from every node to ground, 0.06 uV in a clock on CI2) ran
-* the gear try through the ramp.
-.option reltol=1e-3 trtol=7 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.option reltol=1e-3 trtol=7 abstol=1e-10 vntol=1e-5
 

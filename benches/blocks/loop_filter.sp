@@ -15,9 +15,7 @@ loop filter block run
 * runs at tt on the netlist of the clean-clone sign-off run of cca374d, this
 * run took 120 s of CPU without the flash against 167 s with it, and the
 * interstage gain, the offset of I2 and the DAC2 weights moved by at most
-* 20 uV of I2. With the 12.1 um2 comparators in it, in the clean-clone run of
-* 64ea42c, the run took 261 to 323 s of CPU and stopped on "timestep too small"
-* at ss_cold on all three tries.
+* 20 uV of I2.
 
 .include levels/integrator1.spice
 .include levels/integrator2.spice

@@ -58,10 +58,7 @@ TRIP_READ_V = 0.2e-3
 # by interpolation 1 ns before the rise where the search read the last time point before
 # then. At ss_cold in the clean-clone run of ea7160e the record gave comparator 0 a bracket
 # of 0.50007 mV that the search had closed at 0.5 mV, and the model bench stopped there.
-# With the 12.1 um2 input devices a scratch model run at ss_hot sample 3 gave comparators
-# 3 and 10 brackets of 0.50059 and 0.50941 mV that the search had closed 1 uV inside, so
-# the margin is twice the 9.4 uV by which the record's reading moved there.
-TRIP_RECORD_MARGIN_V = 20e-6
+TRIP_RECORD_MARGIN_V = 1e-6
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is

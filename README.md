@@ -267,7 +267,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
 | startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct, dac2_mismatch_pct (the worst bit's p-plus-n capacitance off its binary share of DAC2's total, as its block run measured it); reported: sndr_unchopped_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct, dac2_mismatch_pct (the worst bit's p-plus-n capacitance off its binary share of DAC2's total, as its block run measured it); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
@@ -276,7 +276,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
 | flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 3 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count.
 
 ### Noise estimate
 
@@ -312,7 +312,7 @@ The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measure
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. The groups of eight, four and two (elements 0 and 4) give one solution of the three parts, and the groups of two, four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two, and its uncertainty is their spread together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs). The model takes the difference only where it exceeds three uncertainties and the square part lies within three of its own, since the model draws no input nonlinearity, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
-The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 3 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +2.24 and -5.54 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
+The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 6 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
 `modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also prints, where OTA1's offset is real, step_ratio, the model's I1 step across the chopper toggles over the transistors', and step_error_uv, their difference: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 

@@ -408,18 +408,26 @@ DAC2 was perfect in the model at every corner, because the schematic has no mism
 
 ## Comparator at 3 mV: four designs tried, none kept
 
-The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fixed-seed samples. The present PMOS-input StrongARM (inputs 8 um by 0.4 um) reads 4.82 mV on those seeds. Its parts were split by running the row's 20 seeds with the mismatch of one group of devices alone (mm_ok = 0 on the rest, the bench's clock drivers' draws off): the signal pair 1.83 mV, the reference pair 1.82 mV, the latch PMOS 1.91 mV, the latch NMOS 0.82 mV, the NOR latch 1.00 mV and the resets 0.36 mV (population sigma). All of them together read 3.49 mV there against 4.70 mV with the drivers' draws on, which moves every device's draw: 20 samples spread that much. The figures below come from scratch runs on working trees after 782c276 (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, `comparator_check`, `flash_kickback --corner C`, `ota2_loop`, `model --corner ss_hot`, `modulator_dc --corner tt`, and the same decks with other cells and seeds); none of the four designs was committed.
+The comparator row's next bound is 3 mV of trip-point sigma at tt over its 20 fixed-seed samples. The present PMOS-input StrongARM (inputs 8 um by 0.4 um) reads 4.82 mV on those seeds. Its parts were split by running the row's 20 seeds with the mismatch of one group of devices alone (mm_ok = 0 on the rest, the bench's clock drivers' draws off): the signal pair 1.83 mV, the reference pair 1.82 mV, the latch PMOS 1.91 mV, the latch NMOS 0.82 mV, the NOR latch 1.00 mV and the resets 0.36 mV (population sigma). All of them together read 3.49 mV there against 4.70 mV with the drivers' draws on, which moves every device's draw: 20 samples spread that much. The figures below come from scratch runs on working trees after 782c276 (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, `comparator_check`, `flash_kickback --corner C`, `ota2_loop`, `model --corner ss_hot`, `modulator_dc --corner tt`, and the same decks with other cells and seeds), and from the clean-clone runs of 64ea42c and 1316a16, which committed the fourth design; it was taken out again in the commit after them.
 
 1. Double-tail. A first stage of the four PMOS inputs integrating on two nodes that reset low, and a second stage whose latch pulls its outputs down against two PMOS devices that those nodes turn off, with a NAND latch and a second clock inverter in the flash: 22 devices a comparator and two more in the flash. With the present inputs and a tail switch it read 12.3 mV, 6.9 mV of it the latch NMOS, because the nodes rose to the supply in 0.4 ns and the latch decided while their difference was still under 7 mV at 2 mV of input. The gain before the latch decides is (gm/Id) times the nodes' rise over 2, since each node takes a signal and a reference device, about 3 in moderate inversion. With the tail as a current limit (2 um by 0.5 um), inputs of 16 um by 0.5 um and the hold devices at 8 um by 0.25 um it read 2.33 mV over 60 seeds at tt (with inputs of 16 um by 0.4 um 2.50 mV at tt and 2.57 mV at ff_cold), deciding in 3.4, 5.7, 5.5 and 2.1 ns. In the flash the three kickback trip points of flash_kickback at tt fell together near 21 mV: the slow tail moved the pairs' kickback 1 to 3 ns behind the dummies', I2's common mode fell by about 180 mV against the taps' 45 mV, and in weak inversion a common-mode difference of 10 mV between I2 and the taps moves the pairs' currents by about 30 % (exp(10 mV / 35 mV)), which the threshold gain follows. With a switch tail and the same inputs it read 4.2 mV. Not kept.
 2. StrongARM grown, 21 devices: inputs 16 um by 0.5 um, latch PMOS 8 um by 0.35 um, latch NMOS 4 um by 0.7 um, tail 16 um. 2.56 mV over 60 seeds of a bench with one more inverter, which deals other draws, but 3.49 mV on the row's own seeds (the inputs alone 2.13 mV, latch PMOS 1.23, latch NMOS 1.05, NOR latch 0.67), deciding in 2.0, 3.7, 4.9 and 1.2 ns. Not kept.
 3. StrongARM with inputs of 22 um by 0.55 um (12.1 um2), latch PMOS 8 um by 0.25 um, latch NMOS 4 um by 0.5 um, tail 24 um, the NOR latch's set devices at 2 um and 3 um, and the flash's clock inverter at 20 um and 40 um for about 3.9 pF on clkb. It read 2.58 mV on the row's seeds with 0.9 to 1.1 mV of hysteresis and decided in 1.64, 3.25, 5.32 and 0.94 ns; ota2_loop kept its rows (66.6 dB, 84.0 and 90.0 deg) and the DC bench read 0.796 mW at tt. Inputs of 24 um by 0.5 um read 2.52 mV but took 8.7 ns at ss_cold, where decisions came out wrong; the same inputs drawn in two or four fingers decided in 4.0 ns but read 3.5 mV, since the smaller drain capacitance lets the latch pair conduct sooner and divides its offset less. The kickback dummies of a fixed width could not hold the flash's trip points at both ends of the corners: with the present clock inverter, 0.48 of an input's width (10.6 um) put codes 9 to 11 5.0 to 9.2 mV low at tt; with the larger inverter, 0.41 (9 um) put them 2.9 to 4.7 mV high at tt and 7.1 to 15.3 mV low at ss_cold, 0.36 (8 um) 1.1 to 5.3 mV low at ss_cold, and 0.43 (9.5 um) within 1.8 mV at tt and 1.4 mV at ss_hot but 3.0 to 7.3 mV low at ff_cold, while the flash trip run at ss_cold read a threshold gain of 0.75 (0.87 with the present cell) with comparator 0 41.7 mV from its threshold, 3.3 mV inside the search's reach. The flash trip run at ss_cold stopped on "timestep too small" twice before its gear try; at ss_hot sample 3 the written record gave comparators 3 and 10 brackets of 0.50059 and 0.50941 mV, which the search's 1 uV margin does not cover; and the DC bench at tt sample 3 counted one clock whose logic code was not the comparators' count (clock 13, a start-up clock, where the logic held code 0 while eight comparators were set), so code_dc and elements_dc failed there. The model at ss_hot with its trip-point draws at 3 mV gave 75.78 dB: the error table's quantisation fell from 71.5 uV (6 mV draws, clean-clone run of f2e3811) to 32.5 uV, and the worst draw became draw 4, whose DAC2 bit stands 0.0515 % off, with a DAC2 part of 37.6 uV beside kT/C 37.1 uV and the OTA's white share 18.7 uV (total 65.0 uV against 83.6 uV). Not kept, because the met rows code_dc and elements_dc failed at a sample and the flash's threshold gain at ss_cold moved from 0.87 to 0.75.
 
-4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. In two more scratch runs of the model bench at ss_cold, 5 Ohm in place of the 0.5 Ohm stopped on all three tries again, and 100 pF in place of the 20 pF stopped on the first two and ran to its end with gear integration, after which the model gave 77.24 dB (draws at 3 mV), element_test_refused 1, a recovered element error of 0.0062 % and a DAC2 part of 36.6 uV in its worst draw. Not kept in this form, since that run must pass at every corner first and every figure of the documents follows the cell.
+4. The third cell with the kickback split differently: the ladder's tap decoupling cut from 0.5 pF to 0.12 pF (cap_cmim of 8.9 um square) and the dummies at 7.5 um (0.34 of an input's width). A tap carries two comparator gates and I2 fifteen, and the double-tail's kick (I2's common mode down 184 mV, the taps' 43 mV) puts I2's effective capacitance near 0.9 pF, so a tap of about 2/15 of that takes the same kick per gate as I2, and the common-mode difference that weak inversion turns into threshold gain stays small whatever the dummies leave. flash_kickback then put codes 9 to 11 +0.95, +1.83 and +0.68 mV off at tt, +2.90, +3.77 and +4.59 mV at ss_hot, +0.92, -0.20 and -1.34 mV at ss_cold and -1.01, -2.17 and -3.40 mV at ff_cold. The DC bench at tt and its four samples counted no code or element errors, with dc_error 0 to 1.04 mV, 0.784 to 0.806 mW and step_ratio 0.987 to 1.021. The model bench could not run at ss_cold: its flash trip run stopped on "timestep too small" at node vdd on all three tries (at 2.13 us, at 4.38 us, and with gear integration at 37.8 ns in the supply ramp), where the deck's supply is a 50 ns ramp through 0.5 Ohm onto 20 pF, against the clock inverter of 20 um and 40 um switching 3.9 pF. In two more scratch runs of the model bench at ss_cold, 5 Ohm in place of the 0.5 Ohm stopped on all three tries again, and 100 pF in place of the 20 pF stopped on the first two and ran to its end with gear integration, after which the model gave 77.24 dB (draws at 3 mV), element_test_refused 1, a recovered element error of 0.0062 % and a DAC2 part of 36.6 uV in its worst draw. Committed in 64ea42c with the flash trip deck changed as below, and taken out again (see the last paragraph).
 
-The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner. The next step is the fourth cell with a flash trip deck that runs at ss_cold, or a cell that keeps I2 away from the latch's kickback (a preamplifier or an input sampled onto capacitors), and the trip search's record margin moves with it. With the draws at 3 mV, DAC2's drawn units then set the worst draw at ss_hot, so model_sndr_76 also needs DAC2's part brought to its 20 uV line.
+The inputs must grow to about 12 um2 for the row's seeds, since they alone read 2.13 mV at 8 um2 there, and at that size their kickback onto I2 and the taps sets the flash's threshold gain by corner.
 
-## Start-up error of I2 with the second integrator doubled
+The flash trip deck's stops at ss_cold did not come from its supply network. With the supply as an ideal 50 ns ramp on vdd (as in flash_kickback), the first two tries stopped about 10 us in and the gear try in the supply ramp again, now at node vrefp. A copy of the gear try's deck, run alone to the same stop, stopped at the same time point with itl4 100 and with gmin 1e-11, and ran through with rshunt 1e12 (1 pA a volt from every node to ground). With both in the deck, the model bench at ss_cold ran its trip search on the first try and gave 77.33 dB with the draws at 3 mV. The trip search's record margin went to 20 uV, twice the 9.4 uV by which the record moved a bracket at ss_hot sample 3.
 
-The second integrator now has CI2 = 2 pF, Ca2 = 2.5 pF and DAC2 units of 62.5 fF (6.40 um, 0.156 % sigma), so that each unit's random mismatch falls by the square root of two. With every switch of sampler2 doubled along with its capacitor, the start-up bench read 27.7 mV in clock 40 at ff_cold against the 25 mV bound, on I2, where the same bench on the previous cells read 19.8 mV (I1 at 17.4 mV). Scratch runs of that deck with the phase 2 top-plate gates at 3 um and 2 um gave 25.1 and 22.1 mV. The top-plate gates stay at 2 um (1.4 kOhm worst, 4.8 ns with 3.4 pF), because their turn-on charge kicks OTA2's input common mode, and 4.8 ns is still short against the 60 ns phase. The input gates at 16 um keep Ca2's time constant and take I1's figure at ff_cold from 17.4 to 20.0 mV.
+The loop filter block run leaves the flash out, because the 3.2 um2 inputs had moved its fitted gains and I2's offset by at most 20 uV of I2. With the 12.1 um2 inputs it was run with the flash in the clean-clone run of 64ea42c. The run then took 261 to 323 s of CPU against 125 s (clean-clone run of f2e3811), about 42 CPU minutes over the seventeen runs of a sign-off run, and it stopped on "timestep too small" in the supply ramp at ss_cold on all three tries, in the model and the DC bench, and on its first try at tt sample 3. A copy of the deck at ss_cold with the supply ramped over 4 ns in place of 50 ns ran through the ramp but stopped 2.8 ns after the phase 1 rise at 2.005 us, while the latches regenerated. There itl4 50 and a largest step of 1 ns stopped as well, and trtol 1 and reltol 1e-4 ran through at twice the CPU. The run was put back without the flash in 1316a16, whose load the trip run's settling fit still measures. At tt, a scratch model run with the flash in the loop filter run gave 76.05 dB with the draws at 3 mV, with its worst draw's DAC2 part at 39.4 uV beside 31.5 uV of quantisation.
 
-At ss_hot the model's DAC2 part in the worst draw fell from 13.2 to 9.3 uV, and draws 1 and 4 gained 1.2 and 1.0 dB, but the worst draw stays draw 3 at 75.45 dB (75.51 dB on the previous cells), because its quantization part of 49.1 uV sets it (51.8 uV before, with the flash trip search on the other second integrator). With kT/C at 37.1 uV and OTA1's white noise at 18.7 uV, model_sndr_76 needs that quantization part under about 46 uV even with DAC2's part at zero, and the comparator's trip points set it.
+The clean-clone run of 1316a16 (the fourth design, the 1 pF second integrator, the loop filter run without the flash) read a trip-point sigma of 2.58 mV over the comparator row's 20 samples, against the row's new bound of 3 mV, and the faults group of the run of 64ea42c, on the same cell, caught the planted comparator fault (the four input devices at the minimum length of 0.13 um, 5.82 mV in a scratch run). The DC bench at tt, ss_hot, ff_cold and the four samples counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, 0.792 mW at tt and 179 to 192 time points a clock. The model gave 75.86, 75.51, 77.33 and 74.89 dB at tt, ss_hot, ss_cold and ff_cold with the draws at 3 mV (quantisation 32.7, 51.8, 25.4 and 60.4 uV, DAC2 39.3, 13.2, 36.5 and 2.6 uV), 75.9 to 78.7 dB at the samples, and element_test_refused 1 at ss_cold and ff_cold. The DC bench at ss_cold, though, stopped on "timestep too small" on all three tries: 24.9 ns in, in the supply ramp, with the first step at 1 ns, 7.51 us in (6.8 ns after a phase 1 rise) with it at 0.1 ns, and 5.01 us in (10 ns after a rise) at trtol 1, each with "cause unrecorded". dc_error, the agreement and every record check had no figure at ss_cold, so the sign-off failed. The sine run at tt stopped 1.2 ns after the rise at 14.13 us on its first try, which starts with the short step, and was on its trtol 1 try when that sign-off run, which had already failed, was stopped. The same cell's flash in the loop filter run had stopped there 2.8 ns after a rise, while the latches regenerated, and in copies of those decks a small change (a few fF on one node, a shunt to ground, the supply's network or ramp) moved the stop or removed it, while the 4 ns ramp that removed the ramp's stop left one 2.8 ns after a later rise, so no one device was found to cause it. The cell, the flash and their bench changes were taken out again, so the circuits are those of 782c276. A copy of the DC deck at ss_cold on the netlist of 64ea42c ran 20 clocks with gear integration at 9.5 s a clock, against 7.5 s with trapezoidal integration. The next step is a comparator whose decisions the transient follows at ss_cold at the whole circuit's settings, checked there before the flash's trip points are tuned, and a gear try in the whole-circuit transient's retries.
+
+## Second integrator doubled for DAC2's mismatch, not kept
+
+To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was doubled in 64ea42c: CI2 = 2 pF, Ca2 = 2.5 pF and DAC2 units of 62.5 fF (6.40 um, 0.156 % sigma), every switch of sampler2 and DAC2 doubled, and OTA2's mirrored branches at 1.5 times their fingers (259 uA against 190 uA at tt). With the phase 2 top-plate gates doubled as well, the start-up bench read 27.7 mV in clock 40 at ff_cold against the 25 mV bound (19.8 mV before), and 25.1 and 22.1 mV with those gates at 3 um and 2 um, so they stayed at 2 um. ota2_loop kept its rows (66.6 dB and 79.2 degrees at worst), and the DC bench at tt read 0.892 mW. At ss_hot the model's DAC2 part in the worst draw fell from 13.2 to 9.3 uV, but the worst draw stayed at 75.45 dB (75.51 dB before), because its quantisation part of 49.1 uV sets it. In the clean-clone run of 64ea42c it gave 76.19, 75.83 and 74.90 dB at tt, ss_hot and ff_cold. At ss_cold, though, the loop filter fit of the second integrator left a residual of 2.7 mV against its 1 mV bound in a scratch model run without the flash in the loop filter run (2.9 mV with it), where the 1 pF integrator leaves 0.31 mV (scratch model run at ss_cold on the cells of 1316a16). Not kept, since model_sndr then had no figure at ss_cold and the worst corner did not move.
+
+## Threshold gain of the 12.1 um2 flash in the trip search
+
+A line fitted to the fifteen trip points of the flash trip run has a slope, the flash's threshold gain, of 1.126 at tt (a scratch model run on a working tree with the comparator and flash of 64ea42c and the earlier second integrator) and 1.132 and 1.138 at ss_hot (scratch runs with the earlier and the doubled second integrator), against 1.013 and 1.066 with the 3.2 um2 cell in the clean-clone run of f2e3811; at ss_cold it reads 0.944 against 0.871. flash_kickback at tt put codes 9 to 11 within 1.9 mV of their thresholds on the same flash, where the trip run's comparators 9 to 11 sit 6.5 to 11.3 mV out, so the two benches do not agree on the flash's gain, and the cause has not been found. At ss_hot the model on the doubled second integrator's block record, run once with the trip run's points and once with their slope divided out about the fitted offset (draw 3 at 20.1 kHz, a scratch script), gave 75.45 and 76.00 dB, so the gain costs about 0.55 dB there. In a copy of the trip deck at ss_cold, I2's common mode stood 2 mV below the taps' before a rise and 15 mV above it 5 ns after (I2 up 32 mV, the taps up 15 mV), so the kickback is not split between I2 and the taps as the dummies were sized for.
