@@ -420,7 +420,7 @@ The inputs must grow to about 12 um2 for the row's seeds, since they alone read 
 
 The flash trip deck's stops at ss_cold did not come from its supply network. With the supply as an ideal 50 ns ramp on vdd (as in flash_kickback), the first two tries stopped about 10 us in and the gear try in the supply ramp again, now at node vrefp. A copy of the gear try's deck, run alone to the same stop, stopped at the same time point with itl4 100 and with gmin 1e-11, and ran through with rshunt 1e12 (1 pA a volt from every node to ground). With both in the deck, the model bench at ss_cold ran its trip search on the first try and gave 77.33 dB with the draws at 3 mV. The trip search's record margin went to 20 uV, twice the 9.4 uV by which the record moved a bracket at ss_hot sample 3.
 
-The loop filter block run leaves the flash out, because the 3.2 um2 inputs had moved its fitted gains and I2's offset by at most 20 uV of I2. With the 12.1 um2 inputs it was run with the flash in the clean-clone run of 64ea42c. The run then took 261 to 323 s of CPU against 125 s (clean-clone run of f2e3811), about 42 CPU minutes over the seventeen runs of a sign-off run, and it stopped on "timestep too small" in the supply ramp at ss_cold on all three tries, in the model and the DC bench, and on its first try at tt sample 3. A copy of the deck at ss_cold with the supply ramped over 4 ns in place of 50 ns ran through the ramp but stopped 2.8 ns after the phase 1 rise at 2.005 us, while the latches regenerated. There itl4 50 and a largest step of 1 ns stopped as well, and trtol 1 and reltol 1e-4 ran through at twice the CPU. The run was put back without the flash in 1316a16, whose load the trip run's settling fit still measures. At tt, a scratch model run with the flash in the loop filter run gave 76.05 dB with the draws at 3 mV, with its worst draw's DAC2 part at 39.4 uV beside 31.5 uV of quantisation.
+The loop filter block run leaves the flash out, because the 3.2 um2 inputs had moved its fitted gains and I2's offset by at most 20 uV of I2. With the 12.1 um2 inputs it was run with the flash in the clean-clone run of 64ea42c. The run then took 261 to 323 s of CPU against 125 s (clean-clone run of f2e3811), about 42 CPU minutes over the seventeen runs of a sign-off run (that whole run took 304 CPU minutes and 53.0 minutes, with scratch runs sharing the machine), and it stopped on "timestep too small" in the supply ramp at ss_cold on all three tries, in the model and the DC bench, and on its first try at tt sample 3. A copy of the deck at ss_cold with the supply ramped over 4 ns in place of 50 ns ran through the ramp but stopped 2.8 ns after the phase 1 rise at 2.005 us, while the latches regenerated. There itl4 50 and a largest step of 1 ns stopped as well, and trtol 1 and reltol 1e-4 ran through at twice the CPU. The run was put back without the flash in 1316a16, whose load the trip run's settling fit still measures. At tt, a scratch model run with the flash in the loop filter run gave 76.05 dB with the draws at 3 mV, with its worst draw's DAC2 part at 39.4 uV beside 31.5 uV of quantisation.
 
 The clean-clone run of 1316a16 (the fourth design, the 1 pF second integrator, the loop filter run without the flash) read a trip-point sigma of 2.58 mV over the comparator row's 20 samples, against the row's new bound of 3 mV, and the faults group of the run of 64ea42c, on the same cell, caught the planted comparator fault (the four input devices at the minimum length of 0.13 um, 5.82 mV in a scratch run). The DC bench at tt, ss_hot, ff_cold and the four samples counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, 0.792 mW at tt and 179 to 192 time points a clock. The model gave 75.86, 75.51, 77.33 and 74.89 dB at tt, ss_hot, ss_cold and ff_cold with the draws at 3 mV (quantisation 32.7, 51.8, 25.4 and 60.4 uV, DAC2 39.3, 13.2, 36.5 and 2.6 uV), 75.9 to 78.7 dB at the samples, and element_test_refused 1 at ss_cold and ff_cold. The DC bench at ss_cold, though, stopped on "timestep too small" on all three tries: 24.9 ns in, in the supply ramp, with the first step at 1 ns, 7.51 us in (6.8 ns after a phase 1 rise) with it at 0.1 ns, and 5.01 us in (10 ns after a rise) at trtol 1, each with "cause unrecorded". dc_error, the agreement and every record check had no figure at ss_cold, so the sign-off failed. The sine run at tt stopped 1.2 ns after the rise at 14.13 us on its first try, which starts with the short step, and was on its trtol 1 try when that sign-off run, which had already failed, was stopped. The same cell's flash in the loop filter run had stopped there 2.8 ns after a rise, while the latches regenerated, and in copies of those decks a small change (a few fF on one node, a shunt to ground, the supply's network or ramp) moved the stop or removed it, while the 4 ns ramp that removed the ramp's stop left one 2.8 ns after a later rise, so no one device was found to cause it. The cell, the flash and their bench changes were taken out again, so the circuits are those of 782c276. A copy of the DC deck at ss_cold on the netlist of 64ea42c ran 20 clocks with gear integration at 9.5 s a clock, against 7.5 s with trapezoidal integration. The next step is a comparator whose decisions the transient follows at ss_cold at the whole circuit's settings, checked there before the flash's trip points are tuned, and a gear try in the whole-circuit transient's retries.
 
