@@ -422,11 +422,11 @@ The flash trip deck's stops at ss_cold did not come from its supply network. Wit
 
 The loop filter block run leaves the flash out, because the 3.2 um2 inputs had moved its fitted gains and I2's offset by at most 20 uV of I2. With the 12.1 um2 inputs it was run with the flash in the clean-clone run of 64ea42c. The run then took 261 to 323 s of CPU against 125 s (clean-clone run of f2e3811), about 42 CPU minutes over the seventeen runs of a sign-off run (that whole run took 304 CPU minutes and 53.0 minutes, with scratch runs sharing the machine), and it stopped on "timestep too small" in the supply ramp at ss_cold on all three tries, in the model and the DC bench, and on its first try at tt sample 3. A copy of the deck at ss_cold with the supply ramped over 4 ns in place of 50 ns ran through the ramp but stopped 2.8 ns after the phase 1 rise at 2.005 us, while the latches regenerated. There itl4 50 and a largest step of 1 ns stopped as well, and trtol 1 and reltol 1e-4 ran through at twice the CPU. The run was put back without the flash in 1316a16, whose load the trip run's settling fit still measures. At tt, a scratch model run with the flash in the loop filter run gave 76.05 dB with the draws at 3 mV, with its worst draw's DAC2 part at 39.4 uV beside 31.5 uV of quantisation.
 
-The clean-clone run of 1316a16 (the fourth design, the 1 pF second integrator, the loop filter run without the flash) read a trip-point sigma of 2.58 mV over the comparator row's 20 samples, against the row's new bound of 3 mV, and the faults group of the run of 64ea42c, on the same cell, caught the planted comparator fault (the four input devices at the minimum length of 0.13 um, 5.82 mV in a scratch run). The DC bench at tt, ss_hot, ff_cold and the four samples counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, 0.792 mW at tt and 179 to 192 time points a clock. The model gave 75.86, 75.51, 77.33 and 74.89 dB at tt, ss_hot, ss_cold and ff_cold with the draws at 3 mV (quantisation 32.7, 51.8, 25.4 and 60.4 uV, DAC2 39.3, 13.2, 36.5 and 2.6 uV), 75.9 to 78.7 dB at the samples, and element_test_refused 1 at ss_cold and ff_cold. The DC bench at ss_cold, though, stopped on "timestep too small" on all three tries: 24.9 ns in, in the supply ramp, with the first step at 1 ns, 7.51 us in (6.8 ns after a phase 1 rise) with it at 0.1 ns, and 5.01 us in (10 ns after a rise) at trtol 1, each with "cause unrecorded". dc_error, the agreement and every record check had no figure at ss_cold, so the sign-off failed. The sine run at tt stopped 1.2 ns after the rise at 14.13 us on its first try, which starts with the short step, and was on its trtol 1 try when that sign-off run, which had already failed, was stopped. The same cell's flash in the loop filter run had stopped there 2.8 ns after a rise, while the latches regenerated, and in copies of those decks a small change (a few fF on one node, a shunt to ground, the supply's network or ramp) moved the stop or removed it, while the 4 ns ramp that removed the ramp's stop left one 2.8 ns after a later rise, so no one device was found to cause it. The cell, the flash and their bench changes were taken out again, so the circuits are those of 782c276. A copy of the DC deck at ss_cold on the netlist of 64ea42c ran 20 clocks with gear integration at 9.5 s a clock, against 7.5 s with trapezoidal integration. The next step is a comparator whose decisions the transient follows at ss_cold at the whole circuit's settings, checked there before the flash's trip points are tuned, and a gear try in the whole-circuit transient's retries.
+The clean-clone run of 1316a16 (the fourth design, the 1 pF second integrator, the loop filter run without the flash) read a trip-point sigma of 2.58 mV over the comparator row's 20 samples, against the row's new bound of 3 mV, and the faults group of the run of 64ea42c, on the same cell, caught the planted comparator fault (the four input devices at the minimum length of 0.13 um, 5.82 mV in a scratch run). The DC bench at tt, ss_hot, ff_cold and the four samples counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, 0.792 mW at tt and 179 to 192 time points a clock. The model gave 75.86, 75.51, 77.33 and 74.89 dB at tt, ss_hot, ss_cold and ff_cold with the draws at 3 mV (quantisation 32.7, 51.8, 25.4 and 60.4 uV, DAC2 39.3, 13.2, 36.5 and 2.6 uV), 75.9 to 78.7 dB at the samples, and element_test_refused 1 at ss_cold and ff_cold. The DC bench at ss_cold, though, stopped on "timestep too small" on all three tries: 24.9 ns in, in the supply ramp, with the first step at 1 ns, 7.51 us in (6.8 ns after a phase 1 rise) with it at 0.1 ns, and 5.01 us in (10 ns after a rise) at trtol 1, each with "cause unrecorded". dc_error, the agreement and every record check had no figure at ss_cold, so the sign-off failed. The sine run at tt stopped 1.2 ns after the rise at 14.13 us on its first try, which starts with the short step, and was on its trtol 1 try when that sign-off run, which had already failed, was stopped. The same cell's flash in the loop filter run had stopped at ss_cold in the supply ramp, and with a 4 ns ramp 2.8 ns after a rise while the latches regenerated, and in copies of those decks a small change (a few fF on one node, a shunt to ground, the supply's network or ramp) moved the stop or removed it, while the 4 ns ramp that removed the ramp's stop left one 2.8 ns after a later rise, so no one device was found to cause it. The cell, the flash and their bench changes were taken out again, so the circuits are those of 782c276. A copy of the DC deck at ss_cold on the netlist of 64ea42c ran 20 clocks with gear integration at 9.5 s a clock, against 7.5 s with trapezoidal integration. The next step is a comparator whose decisions the transient follows at ss_cold at the whole circuit's settings, checked there before the flash's trip points are tuned, and a gear try in the whole-circuit transient's retries.
 
 ## Second integrator doubled for DAC2's mismatch, not kept
 
-To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was doubled in 64ea42c: CI2 = 2 pF, Ca2 = 2.5 pF and DAC2 units of 62.5 fF (6.40 um, 0.156 % sigma), every switch of sampler2 and DAC2 doubled, and OTA2's mirrored branches at 1.5 times their fingers (259 uA against 190 uA at tt). With the phase 2 top-plate gates doubled as well, the start-up bench read 27.7 mV in clock 40 at ff_cold against the 25 mV bound (19.8 mV before), and 25.1 and 22.1 mV with those gates at 3 um and 2 um, so they stayed at 2 um. ota2_loop kept its rows (66.6 dB and 79.2 degrees at worst), and the DC bench at tt read 0.892 mW. At ss_hot the model's DAC2 part in the worst draw fell from 13.2 to 9.3 uV, but the worst draw stayed at 75.45 dB (75.51 dB before), because its quantisation part of 49.1 uV sets it. In the clean-clone run of 64ea42c it gave 76.19, 75.83 and 74.90 dB at tt, ss_hot and ff_cold. At ss_cold, though, the loop filter fit of the second integrator left a residual of 2.7 mV against its 1 mV bound in a scratch model run without the flash in the loop filter run (2.9 mV with it), where the 1 pF integrator leaves 0.31 mV (scratch model run at ss_cold on the cells of 1316a16). Not kept, since model_sndr then had no figure at ss_cold and the worst corner did not move.
+To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was doubled in 64ea42c: CI2 = 2 pF, Ca2 = 2.5 pF and DAC2 units of 62.5 fF (6.40 um, 0.156 % sigma), every switch of sampler2 and DAC2 doubled, and OTA2's mirrored branches at 1.5 times their fingers (259 uA against 190 uA at tt). With the phase 2 top-plate gates doubled as well, the start-up bench read 27.7 mV in clock 40 at ff_cold against the 25 mV bound (19.8 mV before), and 25.1 and 22.1 mV with those gates at 3 um and 2 um, so they stayed at 2 um. ota2_loop kept its rows (66.6 dB and 79.2 degrees at worst), and the DC bench at tt read 0.892 mW. At ss_hot the model's DAC2 part in the worst draw fell from 13.2 to 9.3 uV, but the worst draw stayed at 75.45 dB (75.51 dB before), because its quantisation part of 49.1 uV sets it. In the clean-clone run of 64ea42c, with the flash also in the loop filter run, it gave 76.19, 75.83 and 74.90 dB at tt, ss_hot and ff_cold. At ss_cold, though, the loop filter fit of the second integrator left a residual of 2.7 mV against its 1 mV bound in a scratch model run without the flash in the loop filter run (2.9 mV with it), where the 1 pF integrator leaves 0.31 mV (scratch model run at ss_cold on the cells of 1316a16). Not kept, since model_sndr then had no figure at ss_cold and the worst corner did not move.
 
 ## Threshold gain of the 12.1 um2 flash in the trip search
 
