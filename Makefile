@@ -57,13 +57,6 @@ run: logic layout
 	done; \
 	exit $$status
 
-# Split the comparator's trip-point sigma by stage, switches and latch, with its gain at the strobe
-# Not part of the sign-off: 60 seeds at three conditions take about 4 CPU hours.
-.PHONY: comparator-design
-
-comparator-design:
-	python3 benches/comparator_design.py --seeds 60 -j $(or $(JOBS),8)
-
 # Time the machine on the fixed ring-oscillator deck
 speed-reference:
 	python3 benches/speed_reference.py

@@ -1,83 +1,53 @@
 comparator decisions at the outer thresholds
 
-.include cells/clocks.spice
-.include cells/bias.spice
-.include levels/flash.spice
-
 .param cm=0.6 thr=0.175 od=2m
 
-* supply ramped over 50 ns
-* The source drives vdd directly, because with the harness's 0.5 Ohm and no
-* decoupling one mismatch sample stopped on 'timestep too small' at node vdd.
-vsup vdd 0 pwl(0 0 50n {vdd})
+* supply and clock
+vsup vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 25n 0.2n 0.2n 59.8n 125n)
+rclk clk_src clk 200
 
-* bias current with a 10 MOhm source resistance
-vbias_sup vbias_s 0 pwl(0 0 50n {vdd})
-ibias_src vbias_s ibias 10u
-rbias vbias_s ibias 10Meg
-xbias ibias ib1 ib2 vdd 0 bias
-cw_ibias ibias 0 20f
-rib1 vdd ib1 10k
-rib2 vdd ib2 10k
-
-* phases as in the harness, phase 1 first rise at 5 ns
-vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n 125n)
-rphi1 phi1_s phi1_in 50
-vphi1d phi1d_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.8n 125n)
-rphi1d phi1d_s phi1d_in 50
-vphi2 phi2_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n)
-rphi2 phi2_s phi2_in 50
-vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
-rphi2d phi2d_s phi2d_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
-
-* flash bias and strobe
-xdrive ibias phi1 vbp vbl strobeb vdd 0 flash_drive
-cstrobe strobeb 0 0.25p   $ tails and resets of the other 14 comparators
-
-* ladder taps and vcmi
-* The taps swap from +175 mV to -175 mV in the phase 2 before the fourth checked decision.
-vrp rp_src 0 pwl(0 {cm+thr/2} 575n {cm+thr/2} 576n {cm-thr/2})
-vrn rn_src 0 pwl(0 {cm-thr/2} 575n {cm-thr/2} 576n {cm+thr/2})
-rrp rp_src rp 2.5k
-rrn rn_src rn 2.5k
-xcrp rp 0 cap_cmim w=18.2u l=18.2u
-xcrn rn 0 cap_cmim w=18.2u l=18.2u
-vcmi_src vcmi_s 0 dc 0.3
-rcmi vcmi_s vcmi 2.2k
-xccmi vcmi 0 cap_cmim w=36.46u l=36.46u
+* flash clock driver
+xdrvn clkb clk 0 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdrvp clkb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+cw_clkb clkb 0 1.3p   $ the other 14 comparators and the route
 
 * second integrator outputs
-* Each level steps in the phase 2 before the decision that takes it.
-vip ip_src 0 pwl(0 {cm+(thr-0.1)/2} 200n {cm+(thr-0.1)/2} 201n {cm+(thr+od)/2}
-+ 325n {cm+(thr+od)/2} 326n {cm+(thr-od)/2} 575n {cm+(thr-od)/2} 576n {cm+(-thr+od)/2}
-+ 825n {cm+(-thr+od)/2} 826n {cm+(-thr-od)/2})
-vin in_src 0 pwl(0 {cm-(thr-0.1)/2} 200n {cm-(thr-0.1)/2} 201n {cm-(thr+od)/2}
-+ 325n {cm-(thr+od)/2} 326n {cm-(thr-od)/2} 575n {cm-(thr-od)/2} 576n {cm-(-thr+od)/2}
-+ 825n {cm-(-thr+od)/2} 826n {cm-(-thr-od)/2})
-rip ip_src ip 1k
-rin in_src in 1k
-xcip ip 0 cap_cmim w=18.2u l=18.2u
-xcin in 0 cap_cmim w=18.2u l=18.2u
+vip ip_src 0 pwl(0 {cm+(thr-0.1)/2} 90n {cm+(thr-0.1)/2} 91n {cm+(thr+od)/2}
++ 215n {cm+(thr+od)/2} 216n {cm+(thr-od)/2} 465n {cm+(thr-od)/2} 466n {cm+(-thr+od)/2}
++ 715n {cm+(-thr+od)/2} 716n {cm+(-thr-od)/2})
+vin in_src 0 pwl(0 {cm-(thr-0.1)/2} 90n {cm-(thr-0.1)/2} 91n {cm-(thr+od)/2}
++ 215n {cm-(thr+od)/2} 216n {cm-(thr-od)/2} 465n {cm-(thr-od)/2} 466n {cm-(-thr+od)/2}
++ 715n {cm-(-thr+od)/2} 716n {cm-(-thr-od)/2})
+rip ip_src ip 3k
+rin in_src in 3k
+xcip ip 0 cap_cmim w=25.8u l=25.8u
+xcin in 0 cap_cmim w=25.8u l=25.8u
 
-* comparator with its logic loads
-xdut ip in rp rn phi2 phi2b phi2d phi2db strobeb vcmi vbp vbl q qb vdd 0 comparator
+* ladder taps, swapped from +175 mV to -175 mV during the reset before the fourth decision
+vrp rp_src 0 pwl(0 {cm+thr/2} 465n {cm+thr/2} 466n {cm-thr/2})
+vrn rn_src 0 pwl(0 {cm-thr/2} 465n {cm-thr/2} 466n {cm+thr/2})
+rrp rp_src rp 2.5k
+rrn rn_src rn 2.5k
+xcrp rp 0 cap_cmim w=25.8u l=25.8u
+xcrn rn 0 cap_cmim w=25.8u l=25.8u
+
+* comparator with its wire and logic loads
+xdut ip in rp rn clkb q qb vdd 0 comparator
 cq q 0 12f
 cqb qb 0 12f
 
-.save v(q) v(qb) v(vdd) v(phi1)
 .option method=gear reltol=1e-4
-.tran 0.05n 1006n 0 0.2n uic
+.tran 0.02n 900n 0 0.05n
 
 .control
-set noaskquit
 set num_threads=1
 run
 
-* The decision at 130 ns only sets q low. The rest toggle or repeat around +175 mV, then -175 mV.
-compose rise values 255e-9 380e-9 505e-9 630e-9 755e-9 880e-9
+* Decision 0 only sets q low. The rest toggle or repeat around +175 mV, then -175 mV.
+compose rise values 150e-9 275e-9 400e-9 525e-9 650e-9 775e-9
 compose want values 1 0 0 1 1 0
-meas tran supply find v(vdd) at=100e-9
+meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let high = 0.9 * supply
 let low = 0.1 * supply
@@ -89,7 +59,7 @@ let k = 0
 repeat 6
   let start = rise[k] - 1e-9
   let stop = rise[k] + 59e-9
-  meas tran tclk when v(phi1)=$&half rise=1 from=$&start to=$&stop
+  meas tran tclk when v(clk)=$&half rise=1 from=$&start to=$&stop
   let at8 = tclk + 8e-9
   let athold = rise[k] + 124e-9
   meas tran q8 find v(q) at=$&at8
@@ -105,7 +75,7 @@ repeat 6
     let wrong = wrong + 1
   end
 
-  * time a toggle from the phase 1 rise to the later output crossing
+  * time a toggle from the clock edge to the later output crossing
   if want[k] <> previous
     let tq = stop
     let tqb = stop

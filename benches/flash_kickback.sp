@@ -1,7 +1,7 @@
 flash trip points on the second integrator output
 
 .include levels/flash.spice
-.param tclk=125n
+.param tclk=125n iib=20u
 
 * supplies, references and ladder
 vsup vdd 0 {vdd}
@@ -10,12 +10,6 @@ rrefp vrefp_s vrefp 10
 vrefn_src vrefn_s 0 0.2
 rrefn vrefn_s vrefn 10
 xladder vrefp vrefn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi 0 ladder
-
-* bias cell, for OTA2 and the flash
-vbias_sup vbias_s 0 {vdd}
-ibias_src vbias_s ibias 10u
-rbias vbias_s ibias 10Meg
-xbias ibias ib1 ib vdd 0 bias
 
 * bench phases and their buffers
 vphi1 phi1_s 0 pulse(0 {vdd} 5n 0.2n 0.2n 59.8n {tclk})
@@ -29,6 +23,8 @@ rphi2d phi2d_s phi2d_in 50
 xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * OTA2 in its phase 1 network, holding I2 on CI2
+iib ib 0 {iib}
+rib ib 0 20meg
 xota inp inn i2p i2n cmfb vbcm ib vdd 0 ota
 xcmfb i2p i2n cmfb vcm vbcm vdd 0 0 vdd vdd 0 cmfb
 vcf cmhold 0 dc 0.4
@@ -43,8 +39,6 @@ xcwip inp 0 cap_cmim w=4.419u l=4.419u
 xcwin inn 0 cap_cmim w=4.419u l=4.419u
 xcwop i2p 0 cap_cmim w=5.720u l=5.720u
 xcwon i2n 0 cap_cmim w=5.720u l=5.720u
-xcop i2p 0 cap_cmim w=19.15u l=19.15u   $ the second integrator's output capacitors
-xcon i2n 0 cap_cmim w=19.15u l=19.15u
 
 * DC paths, as in the loop bench, slow against the 9 us record
 vshp i2p fbp dc 0.3
@@ -67,8 +61,7 @@ xcjp injp inp cap_cmim w=8.112u l=8.112u   $ 100 fF
 xcjn injn inn cap_cmim w=8.112u l=8.112u
 
 * flash on the ladder taps
-xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi2 phi2b phi2d phi2db
+xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .option noopiter gminsteps=0
@@ -105,7 +98,7 @@ let t11 = vector(71)
 let k = 0
 repeat 71
   let rise = 5e-9 + k*125e-9
-  let before = rise - 1.8e-9
+  let before = rise - 1e-9
   let after = rise + 40e-9
   meas tran ip find v(i2p) at=$&before
   meas tran in find v(i2n) at=$&before

@@ -10,12 +10,6 @@ import sys
 # first integrator output load per side, equal to the integrator's xcop and xcon
 OUTPUT_LOAD_FF = 1250
 
-# second integrator output capacitor side, equal to the integrator's xcop and xcon
-OTA2_OUTPUT_SIDE_UM = 19.15
-
-# flash bias diode current, the bias cell's reference
-FLASH_BIAS_UA = 10
-
 # wire load on each OTA1 pin between the quads and the OTA, as in the integrator
 QUAD_WIRE_FF = 5
 
@@ -181,36 +175,18 @@ def network(ota, ph):
             if ph == 2:
                 L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
-        L.append("")
-        L.append("* output capacitors of the second integrator")
+        clock = '0' if ph == 1 else 'vdd'
+        state = 'evaluating' if ph == 1 else 'in reset'
+        L.append(f"* flash, clocks {state}")
+        if ph == 1:
+            L.append("* An evaluating latch held at DC settles at its balance point, with the input")
+            L.append("* pairs conducting as they do while the flash decides.")
+        for j in range(15):
+            L.append(f"xcmp{k}_{j+1} outp{k} outn{k} rp{j+1} rn{j+1} {clock} q{k}_{j+1} qb{k}_{j+1} vdd 0 comparator")
+        L.append("* kickback dummies of the flash on the OTA2 outputs")
         for s in 'pn':
-            L.append(f"xco{s}{k} out{s}{k} 0 cap_cmim w={OTA2_OUTPUT_SIDE_UM:g}u l={OTA2_OUTPUT_SIDE_UM:g}u")
-        L.append("")
-        L += flash(k, ph)
+            L.append(f"xkb{s}{k} {clock} out{s}{k} {clock} vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15")
     L.append("")
-    return L
-
-def flash(k, ph):
-    """the 15 comparators and their drive in one phase network's state"""
-    L = []
-    if ph == 1:
-        L.append("* flash in phase 1: input switches on I2, taps open, latches evaluating")
-        L.append("* The clamps are held closed, because with them open at DC the stored plates")
-        L.append("* sit where gate and junction leakage put them (0.59 V for 0.3 V at ss_cold)")
-        L.append("* and starve the gain stages. Each input capacitor then loads I2 with its full")
-        L.append("* 40 fF instead of its series value with the gain stage's input.")
-        strobe, phases = "vdd", ["vdd", "0", "0", "vdd"]
-    else:
-        L.append("* flash in phase 2: input switches open, taps on the input capacitors, clamps closed")
-        strobe, phases = "0", ["vdd", "0", "vdd", "0"]
-    L.append("")
-    L.append("* flash bias diode, strobe and comparators")
-    L.append(f"iibf{k} vdd ibf{k} {FLASH_BIAS_UA}u")
-    L.append(f"xbf{k} ibf{k} ibf{k} 0 0 sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u")
-    L.append(f"xdrive{k} ibf{k} {strobe} vbp{k} vbl{k} strobeb{k} vdd 0 flash_drive")
-    for j in range(15):
-        L.append(f"xcmp{k}_{j+1} outp{k} outn{k} rp{j+1} rn{j+1} " + " ".join(phases)
-                 + f" strobeb{k} vcmi vbp{k} vbl{k} q{k}_{j+1} qb{k}_{j+1} vdd 0 comparator")
     return L
 
 INJECTIONS = [("differential voltage", "vinj", "180"), ("differential current", "iinj", "180"),
@@ -399,7 +375,7 @@ def deck(ota, path):
     else:
         L += [".include cells/ota.spice", ".include cells/cmfb.spice"]
     if ota == 2:
-        L += [".include cells/comparator.spice", ".include levels/flash.spice"]
+        L.append(".include cells/comparator.spice")
     L.append(f".param iib={30 if ota == 1 else 20}u")
     if ota == 1:
         L.append("")
@@ -408,12 +384,11 @@ def deck(ota, path):
         L.append(".option noopiter")
     if ota == 2:
         L.append("")
-        L.append("* Source stepping fails at ss_cold with the phase 2 flash in place and falls")
-        L.append("* back to a transient that leaves the 1 GOhm DC paths unsettled, so the")
-        L.append("* operating points keep the default order, in which gmin stepping converges.")
-        L.append("* The 10 TOhm shunts give the floating latch and tail nodes a DC path. They")
-        L.append("* load the 1 to 6 GOhm DC paths of the bench by under 0.1 %.")
-        L.append(".option rshunt=1e13")
+        L.append("* Newton from zero wanders among the latch solutions of the 30 comparators and")
+        L.append("* falls back to a transient, so every operating point is found by source stepping.")
+        L.append("* The 10 TOhm shunts give the floating latch and tail nodes a DC path. They load")
+        L.append("* the 1 to 6 GOhm DC paths of the bench by under 0.1 %.")
+        L.append(".option noopiter gminsteps=0 rshunt=1e13")
     L += ["", "* supplies and references", "vdd vdd 0 {vdd}", "vrefp vrefp 0 1.0", "vrefn vrefn 0 0.2", "vcm vcm 0 0.6", "vcmi vcmi 0 0.3"]
     if ota == 2:
         L.append("")

@@ -22,8 +22,8 @@ LENGTH = 65536
 WARM_UP = 512
 AMPLITUDE_V = 0.8 * 10 ** (-3 / 20)
 TONES_HZ = (20e3, 120e3)
-TRIP_SIGMA_V = 3e-3
-TRIP_SIGMA_NEXT_V = 2e-3
+TRIP_SIGMA_V = 6e-3
+TRIP_SIGMA_NEXT_V = 3e-3
 TRIP_DRAWS = 4
 # Each trip-point draw at a corner draws DAC2's units from seed DAC2_SEED + draw
 DAC2_SEED = 9000

@@ -15,10 +15,7 @@
 
 * supply and references through their source impedance, ramped over 50 ns
 * because a step from zero stopped trapezoidal integration at ss_hot
-* The supply ramp has a corner every 5 ns, because with the offset-storage
-* flash a step of 5 ns across the ramp stopped the run at ss_cold at 24.9 ns.
-vsup vdd_src 0 pwl(0 0 5n {0.1*vdd} 10n {0.2*vdd} 15n {0.3*vdd} 20n {0.4*vdd} 25n {0.5*vdd}
-+ 30n {0.6*vdd} 35n {0.7*vdd} 40n {0.8*vdd} 45n {0.9*vdd} 50n {vdd})
+vsup vdd_src 0 pwl(0 0 50n {vdd})
 rsup vdd_src vdd 0.5
 vrefp_src vrefp_s 0 pwl(0 0 50n 1.0)
 rrefp vrefp_s vrefp 10
@@ -29,17 +26,6 @@ rrefn vrefn_s vrefn 10
 vbias_sup vbias_s 0 pwl(0 0 50n {vdd})
 ibias_src vbias_s ibias 10u
 rbias vbias_s ibias 10Meg
-
-* time-step marks
-* The flash strobes 1.5 to 3.0 ns after each phase 1 rise on an edge that no
-* source marks, and at xtrtol 7 a step of 0.5 ns took the whole strobe edge, after
-* which the run stopped on its time step (tt, ss_cold and ss_hot). This source
-* drives only its own resistor and puts a breakpoint every 0.5 ns from 1.0 to
-* 4.0 ns after each rise, so the steps there stay short.
-vmark mark 0 pwl(0 0 {first_rise} 0 {first_rise + 1n} 0 {first_rise + 1.5n} 1 {first_rise + 2n} 0
-+ {first_rise + 2.5n} 1 {first_rise + 3n} 0 {first_rise + 3.5n} 1 {first_rise + 4n} 0 {first_rise + tclk} 0
-+ r={first_rise})
-rmark mark 0 1k
 
 * four non-overlapping phases, 0.2 ns edges, 50 Ohm drivers
 vphi1 phi1_s 0 pulse(0 {vdd} {first_rise} 0.2n 0.2n 59.8n {tclk})

@@ -437,28 +437,3 @@ The corrected measures of the last step were then read again as at a design revi
      - serious
      - Each kind's share of the stream was probed again by the drawn delvto of a MOSFET after it, the decks are generated from the netlist with pads, and the check compares every drawn parameter exactly rather than a figure that a trip search repeats only to about 1.6 mV.
      - ``tests/test_aligned.py`` (the probe of the shares on the installed kit) and the read-back check at every sample of ``model`` and ``modulator_dc``.
-   * - R72
-     - flash_kickback, on which the StrongARM flash's kickback dummies were sized, holds OTA2 in a frozen phase 1 network, so it measured another kickback than the loop's.
-     - moderate
-     - The comparators no longer present their input gates to I2: each takes I2 on a 40 fF input capacitor behind a gain stage, and the kickback dummies are gone. flash_kickback runs on the new flash and stays a designer's bench without rows; the model takes all fifteen trip points from the flash trip block run in the second integrator's own network.
-     - The flash trip block run of ``model`` and ``modulator_dc`` at every corner and sample, ``flash_kickback`` by ``signoff sim`` while designing.
-   * - R73
-     - Without the comparators' input gates OTA2 loses the load that held its phase 1 margin.
-     - serious
-     - integrator2 has a 0.55 pF output capacitor on each side, and ota2_loop, startup and int1_settle load I2 with it and with the fifteen real comparators in each phase's state.
-     - ``ota2_loop`` at every corner (the phase 1 network sets the margin), ``startup``, ``int1_settle``, ``tests/test_loop_benches.py`` (the output capacitors match integrator2's, the comparators' phase pins follow the network).
-   * - R74
-     - Offset storage around one stage of gain 5 reaches a gain of about 2.7 at the strobe and leaves about 2.1 mV of trip-point sigma.
-     - serious
-     - Two resistor-loaded PMOS stages behind the input capacitors, with the stages' offset stored on 30 fF coupling capacitors to the latch (output offset storage), for a settled gain from I2 to the latch input of 9 to 14 over the corners. The first cut with one stage measured 2.2 to 2.5, as the finding said.
-     - ``comparator_trip`` with 20 samples at tt (the comparator_offset row at 3 mV), ``make comparator-design`` (sigma split by stage, switches and latch and the gain at the strobe, 60 seeds at three conditions, not part of sign-off and not yet run in full), the planted fault ``tests/faults/comparator_first_stage_load.patch``.
-   * - R75
-     - The flash's own connection pulls I2 at the trip search's reading instant and at a strobe 1 ns after it.
-     - serious
-     - I2 joins the input capacitors as phase 2d falls, so that the outer plates never float, and the latches strobe 1.5 to 3.0 ns after the phase 1 rise, 2.7 to 4.2 ns after the connection. The trip search and its record read I2 once, 1.8 ns before the rise, between the phase 2 fall and the phase 2d fall.
-     - The flash trip block run (one reading for the search and the record), ``tests/test_flash_trip.py`` (a record whose interpolated I2 differs from the last time point by 10 uV still brackets to 0.5 mV), ``comparator_check`` at every corner.
-   * - R77
-     - A gain stage of about 5 at 1.08 V has no tail headroom with diode loads, and with resistor loads its gain falls with temperature.
-     - moderate
-     - Resistor loads, with the first stage's pair at vcmi (0.3 V) behind the input capacitors and its outputs at 0.24 to 0.26 V biasing the second pair. At 1.08 V the tails keep 0.23 V at ss_cold and 0.30 V at ss_hot across them (operating points of one comparator on the bench phases), and the lowest settled gain, 9.0 at ss_hot, divides the latch's offset.
-     - ``comparator_check`` and the flash trip block run at ss_hot and ss_cold; ``make comparator-design`` adds 1.08 V at 125 C and at -40 C with mismatch.

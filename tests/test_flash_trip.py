@@ -223,17 +223,16 @@ def test_levels_start_on_the_line_and_halve_what_is_left():
         low = target
     print(f"steps out {np.round(np.array(steps) * 1e3, 2).tolist()} mV")
     assert all(later >= earlier for earlier, later in zip(steps, steps[1:])) and steps[-1] > 20 * steps[0]
-    # a narrow bracket is halved, and one of the resolution itself is done, since the
-    # record reads I2 as the search did
+    # a narrow bracket is halved, one of the resolution itself too, so that the record's own
+    # reading of its ends stays within the resolution, and one the record margin inside it is done
     brackets[7] = (0.0020, 0.0029)
     assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00245)
-    brackets[7] = (0.0020, 0.00251)
-    assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.002255)
     brackets[7] = (0.0020, 0.0025)
+    assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00225)
+    brackets[7] = (0.0020, 0.0025 - flash_trip.TRIP_RECORD_MARGIN_V)
     assert 7 not in flash_trip.trip_targets(brackets)
+    # the record's own bracket is held to the resolution alone
     assert flash_trip.trip_points([(0.0020, 0.0025)] * 15)[7] == pytest.approx(0.00225)
-    # ngspice's printed digits, but no more, may widen the record's bracket past the resolution
-    assert flash_trip.trip_points([(0.0020, 0.0025 + 0.5e-9)] * 15)[7] == pytest.approx(0.00225)
     with pytest.raises(flash_trip.BlockError, match="coarser than"):
         flash_trip.trip_points([(0.0020, 0.0025 + 0.07e-6)] * 15)
 
@@ -281,17 +280,13 @@ class TripBench:
     """A flash trip transient in place of ngspice: ideal comparators at TRIPS, I2 stepped by the I1
     source level of each clock through LOOP's gain and offset plus STEP_ERROR_V, and the record
     written by wrdata with I2 settling at TAU_S in each phase 2, the decisions of clock FLIP flipped
-    there and I2 SHIFT_V off, where set. From the phase 2 fall to the rise I2 drifts at
-    DRIFT_V_PER_S through its level at the read instant, up in even clocks and down in odd
-    ones. Time points lie every STEP_S."""
+    there and I2 SHIFT_V off, where set."""
 
     TRIPS = 0.87 * (np.arange(15) - 7) * flash_trip.TRIP_SPACING_V + np.random.default_rng(5).normal(0.0, 3e-3, 15)
     STEP_ERROR_V = 0.8e-3
     TAU_S = 3e-9
     FLIP = None
     SHIFT_V = 0.0
-    DRIFT_V_PER_S = 0.0
-    STEP_S = 0.25e-9
 
     def __init__(self, name, title, body, folder, header, netlist):
         self.folder = folder
@@ -331,34 +326,19 @@ class TripBench:
         return high
 
     def values(self, expressions):
-        """The pause, the two time points around the read instant and I2 there, I2 now, and the decisions."""
         clock = len(self.reached) - 2
-        instant = ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S - flash_trip.TRIP_READ_S
-        around = np.array([np.floor(instant / self.STEP_S), np.floor(instant / self.STEP_S) + 1]) * self.STEP_S
-        live = self.second(around, record=False)
-        return ([self.now, *around, *live, self.reached[clock + 1]]
+        return ([self.now, self.reached[clock], self.reached[clock + 1]]
                 + [0.6 if high else -0.6 for high in self.decided(self.now)])
 
-    def second(self, time, record=True):
-        """I2 at the given time points, settling at TAU_S in each phase 2 from its level to the next."""
+    def write(self, path):
+        """The record, with I2 settling in each phase 2 at TAU_S from its level to the next."""
+        time = np.arange(0.0, self.now, 0.25e-9)
         clock = np.clip(np.floor((time - ngspice.FIRST_RISE_S) / ngspice.CLOCK_S).astype(int), 0, None)
         reached = np.array(self.reached)
         since = time - (ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S + 62.5e-9)
         settled = np.where(since > 0, 1 - np.exp(-np.clip(since, 0, None) / self.TAU_S), 0.0)
-        following = reached[np.minimum(clock + 1, len(reached) - 1)]
-        second = reached[clock] + (following - reached[clock]) * settled
-
-        # drift after the phase 2 fall, through the level at the read instant
-        until = ngspice.FIRST_RISE_S + (clock + 1) * ngspice.CLOCK_S - time
-        drifting = (until > 0) & (until < 2.3e-9)
-        sign = np.where(clock % 2 == 0, 1.0, -1.0)
-        second = second + np.where(drifting, sign * self.DRIFT_V_PER_S * (flash_trip.TRIP_READ_S - until), 0.0)
-        return second + (self.SHIFT_V if record else 0.0)
-
-    def write(self, path):
-        """The record at every time point up to the pause."""
-        time = np.arange(0.0, self.now, self.STEP_S)
-        second = self.second(time)
+        second = reached[clock] + (reached[np.minimum(clock + 1, len(reached) - 1)] - reached[clock]) * settled
+        second = second + self.SHIFT_V
         decided = np.array([self.decided(point, record=True) for point in time]).T
         columns = [time, second] + [column for high in decided for column in (time, np.where(high, 1.2, 0.0))]
         columns += [time, np.full_like(time, 0.6), time, np.full_like(time, 1.2)]
@@ -377,32 +357,6 @@ def test_search_runs_one_transient_and_reads_its_record(tmp_path, monkeypatch):
     print(f"second integrator: {settling['tau2_s'] * 1e9:.3f} ns, {settling['slew2_v_per_s']:.4g} V/s")
     assert settling["tau2_s"] == pytest.approx(TripBench.TAU_S, rel=0.02)
     assert settling["slew2_v_per_s"] == pytest.approx(0.2758 / TripBench.TAU_S, rel=0.05)
-
-
-def test_search_and_record_read_i2_at_one_instant(tmp_path, monkeypatch):
-    print("searching on a synthetic transient whose I2 drifts 10 uV between the last time point and the read")
-    bench = type("DriftingBench", (TripBench,), {"DRIFT_V_PER_S": 5e4})
-    # the time points around the read instant of rise 1, and one before the phase 2 fall
-    drift = bench("drift", "", "", tmp_path / "probe", "", "")
-    early, last, after = drift.second(np.array([127.5e-9, 128.0e-9, 128.25e-9])) - drift.second(np.array([128.2e-9]))
-    assert (early, last, after) == pytest.approx((0.0, -10e-6, 2.5e-6), abs=1e-9)
-    plans = []
-
-    class Plan(flash_trip.TripPlan):
-        def __init__(self, loop, shift_v=0.0):
-            super().__init__(loop, shift_v)
-            plans.append(self)
-
-    monkeypatch.setattr(flash_trip, "TripPlan", Plan)
-    monkeypatch.setattr(flash_trip, "Session", bench)
-    found, _ = flash_trip.trip_search(tmp_path / "search", "header", "netlist", LOOP)
-    print(f"worst miss {np.max(np.abs(np.subtract(found, TripBench.TRIPS))) * 1e3:.3f} mV")
-    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= flash_trip.TRIP_RESOLUTION_V / 2
-
-    # the levels that steered the search are the record's own, not 10 uV off them
-    table = ngspice.read_columns(tmp_path / "search" / "flash_trip.txt", 2 * len(flash_trip.TRIP_COLUMNS))
-    recorded, _ = flash_trip.trip_decisions(table, len(plans[0].reached))
-    assert np.max(np.abs(recorded - [level for level, _ in plans[0].tests])) < 1e-9
 
 
 @pytest.mark.parametrize("change, message", [

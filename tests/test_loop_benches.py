@@ -73,48 +73,6 @@ def test_output_load_matches_integrator(tmp_path):
     assert abs(loop_benches.side(loop_benches.OUTPUT_LOAD_FF) - side) < 1e-3
 
 
-def test_ota2_output_load_matches_integrator(tmp_path):
-    print("comparing the OTA2 output capacitors with the second integrator")
-    _, second = generated(tmp_path)
-    level = (ROOT / "levels" / "integrator2.spice").read_text()
-    for name, pin in (("xcop", "i2p"), ("xcon", "i2n")):
-        fields = instance(level, name)
-        assert fields[1:3] == [pin, "vss"]
-        for k in (1, 2):
-            load = instance(second, f"{name}{k}")
-            assert load[1:4] == [f"out{pin[-1]}{k}", "0", "cap_cmim"]
-            assert load[4:6] == fields[4:6], f"{name}{k} is {load[4:6]}, the integrator has {fields[4:6]}"
-
-
-def ports(text, name):
-    header = re.search(rf"^\.subckt {name} ((?:.*\n\+.*)*.*)$", text, re.M).group(1)
-    return header.replace("\n+", " ").split()
-
-
-def test_ota2_flash_follows_phase(tmp_path):
-    print("checking the flash's switch states in both OTA2 networks")
-    _, second = generated(tmp_path)
-    cell = ports((ROOT / "cells" / "comparator.spice").read_text(), "comparator")
-    drive = ports((ROOT / "levels" / "flash.spice").read_text(), "flash_drive")
-    assert "xkb" not in second
-    strobes = {1: "vdd", 2: "0"}
-    states = {1: {"phi2": "vdd", "phi2b": "0", "phi2d": "0", "phi2db": "vdd"},
-              2: {"phi2": "vdd", "phi2b": "0", "phi2d": "vdd", "phi2db": "0"}}
-    for k, state in states.items():
-        fields = instance(second, f"xdrive{k}")
-        assert len(fields) == len(drive) + 2 and fields[-1] == "flash_drive"
-        assert dict(zip(drive, fields[1:]))["phi1"] == strobes[k]
-        comparators = [line.split() for line in second.splitlines() if line.startswith(f"xcmp{k}_")]
-        assert len(comparators) == 15
-        for fields in comparators:
-            assert len(fields) == len(cell) + 2 and fields[-1] == "comparator"
-            pins = dict(zip(cell, fields[1:]))
-            assert (pins["ip"], pins["in"]) == (f"outp{k}", f"outn{k}")
-            assert (pins["strobeb"], pins["vbp"], pins["vbl"]) == (f"strobeb{k}", f"vbp{k}", f"vbl{k}")
-            for phase, level in state.items():
-                assert pins[phase] == level, f"{fields[0]} has {phase} at {pins[phase]}"
-
-
 def farads(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     return float(text[:-1]) * scale[text[-1]]

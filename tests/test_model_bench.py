@@ -41,9 +41,7 @@ def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw(monkeypatch):
     narrow = bench.draw_errors(11) * 1e3
     print(f"draw 11: comparator 8 at {narrow[8]:+.2f} mV, comparator 9 at {narrow[9]:+.2f} mV")
     assert bench.SEARCH_DRAWS >= 200
-    # draw 11 narrowed the code 9 bin at 6 mV (+4.48 and -11.08 mV), and scales with the bound
-    scale = bench.TRIP_SIGMA_V / 6e-3
-    assert narrow[8] == pytest.approx(4.48 * scale, abs=0.01) and narrow[9] == pytest.approx(-11.08 * scale, abs=0.01)
+    assert narrow[8] == pytest.approx(4.48, abs=0.01) and narrow[9] == pytest.approx(-11.08, abs=0.01)
 
 
 def test_flicker_runs_on_across_the_records_and_their_gaps():

@@ -2,26 +2,19 @@ flash trip points on the second integrator
 * The second integrator and the flash run as in the loop, from their own
 * clock buffers, with DAC2 held at code 8. One transient runs the whole
 * search: the driver (model/blocks/flash_trip.py) pauses it 115 ns after every phase 1
-* rise, reads I2 and the decisions of the rise, and sets the I1 source for the
-* next clock, whose phase 2 moves I2 to the next level it tests. I2 is read
-* 1.8 ns before each rise, after the phase 2 fall and before the input
-* capacitors leave the taps for I2, and each decision from the comparator's SR
-* latch (therm_k) after the strobe. The comparators sample the taps and I2 as in the loop. The
-* driver then writes the whole record and takes the trip brackets from it, at
-* the same instants. This deck has no control section, since the driver gives
-* every command.
+* rise, reads I2 before the rise and the decisions of the rise, and sets
+* the I1 source for the next clock, whose phase 2 moves I2 to the next
+* level it tests. The comparators decide on every phase 1 rise and kick I2 and the
+* ladder taps as in the loop. The driver then writes the whole record and
+* takes the trip brackets from it: I2 1 ns before each rise and the
+* decisions 40 ns after it. This deck has no control section, since the
+* driver gives every command.
 
 .include levels/integrator2.spice
 .include levels/flash.spice
 
 * supply, references and bias
-* The ramp has a corner every 5 ns and the marks below put a breakpoint every
-* 0.5 ns from 1.0 to 4.0 ns after each phase 1 rise, as in the whole-circuit
-* harness, so that no step takes the flash's strobe edge whole.
-vsup vdd_src 0 pwl(0 0 5n {0.1*vdd} 10n {0.2*vdd} 15n {0.3*vdd} 20n {0.4*vdd} 25n {0.5*vdd}
-+ 30n {0.6*vdd} 35n {0.7*vdd} 40n {0.8*vdd} 45n {0.9*vdd} 50n {vdd})
-vmark mark 0 pwl(0 0 5n 0 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 130n 0 r=5n)
-rmark mark 0 1k
+vsup vdd_src 0 pwl(0 0 50n {vdd})
 rsup vdd_src vdd 0.5
 * Supply capacitance of the blocks that this run leaves out (the first integrator,
 * DAC1, the logic), assumed at 20 pF, not extracted. With only the flash's own wells
@@ -68,8 +61,7 @@ rhigh high_s high 2k
 * second integrator and flash
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n low low low high
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi2 phi2b phi2d phi2db
+xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm phi1
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint2.vgp)=0.3 v(xint2.vgn)=0.3

@@ -49,23 +49,16 @@ TRIP_SETTLE_STEP_V = 0.275
 TRIP_SETTLED_V = 2e-3
 # The search pauses 115 ns after each phase 1 rise, late in phase 2 with the sampling
 # switches of I1 open, and sets the I1 source there. At 90 ns a 250 mV step of I2 was
-# still 2.8 mV short of its end, so levels aimed from there missed by that much.
+# still 2.8 mV short of its end, so levels aimed from there missed by that much. I2 1 ns
+# before the rise is read at the pause from the last time point before then, where phase
+# 2 has ended 2.5 ns earlier and I2 holds; the record's reading of it must agree.
 TRIP_PAUSE_S = 115e-9
-# I2 is final once phase 2 falls, 2.3 ns before the rise, and the flash's input
-# capacitors pull it as phase 2d falls, 1.3 ns before the rise, until OTA2 restores
-# it, so it is read between the two falls. The search and the record interpolate it at
-# the same instant between the same two time points, so their brackets agree and
-# the search can close them at the resolution itself.
-TRIP_READ_S = 1.8e-9
 TRIP_READ_V = 0.2e-3
-# ngspice prints I2 to ten digits, so the search's and the record's reading of one level
-# differ by up to about 0.04 nV (at tt), and a bracket counts as resolved this far past
-# the resolution.
-TRIP_DIGITS_V = 1e-9
-# Each comparator's SR latch (therm_k) holds its decision from the strobe, 2.0 ns after
-# the rise at tt and 3.0 ns at ss_cold, to the next strobe, so the record reads it
-# 40 ns after the rise and the search at the pause.
-TRIP_DECIDED_S = 40e-9
+# The search closes a bracket this far inside the resolution, because the record reads I2
+# by interpolation 1 ns before the rise where the search read the last time point before
+# then. At ss_cold in the clean-clone run of ea7160e the record gave comparator 0 a bracket
+# of 0.50007 mV that the search had closed at 0.5 mV, and the model bench stopped there.
+TRIP_RECORD_MARGIN_V = 1e-6
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
@@ -83,19 +76,19 @@ TRIP_TESTS = 150
 
 
 def trip_decisions(table, count):
-    """I2 read TRIP_READ_S before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
+    """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
     time, second = table[:, 0], table[:, 1]
-    if time[-1] < FIRST_RISE_S + (count - 1) * CLOCK_S + TRIP_DECIDED_S:
+    if time[-1] < FIRST_RISE_S + (count - 1) * CLOCK_S + 40e-9:
         raise BlockError(f"the flash trip table ends at {time[-1] * 1e9:.1f} ns, before its last decision")
     supply = table[-1, -1]
-    common = np.interp([FIRST_RISE_S + clock * CLOCK_S - TRIP_READ_S for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
+    common = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
                        time, table[:, 2 + 2 * 15 + 1])
     if abs(common[1] - common[0]) > TRIP_SETTLED_V:
         raise BlockError(f"the common mode of I2 still moved {abs(common[1] - common[0]) * 1e3:.1f} mV in the "
                          f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
     rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(TRIP_WARM_UP, count)]
-    before = np.interp([rise - TRIP_READ_S for rise in rises], time, second)
-    decided = np.array([np.interp([rise + TRIP_DECIDED_S for rise in rises], time, table[:, 2 + 2 * comparator + 1])
+    before = np.interp([rise - 1e-9 for rise in rises], time, second)
+    decided = np.array([np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1])
                         for comparator in range(15)]).T > supply / 2
     return before, decided
 
@@ -178,7 +171,7 @@ def trip_targets(brackets, scatter=None):
     scatter = trip_scatter(brackets, centres) if scatter is None else scatter
     targets = {}
     for comparator, ((low, high), line) in enumerate(zip(brackets, centres)):
-        if low is not None and high is not None and resolved(low, high):
+        if low is not None and high is not None and resolved(low, high, TRIP_RECORD_MARGIN_V):
             continue
         threshold = (comparator - 7) * TRIP_SPACING_V
         bottom = -np.inf if low is None else low
@@ -220,9 +213,9 @@ def trip_targets(brackets, scatter=None):
     return targets
 
 
-def resolved(low, high):
-    """Whether a bracket is within the search's resolution, to the digits that ngspice prints."""
-    return high - low <= TRIP_RESOLUTION_V + TRIP_DIGITS_V
+def resolved(low, high, margin_v=0.0):
+    """Whether a bracket is margin_v or more inside the search's resolution, to the last digit of a float."""
+    return high - low <= (TRIP_RESOLUTION_V - margin_v) * (1 + 1e-9)
 
 
 def trip_points(brackets):
@@ -241,7 +234,7 @@ def trip_points(brackets):
 class TripPlan:
     """Levels of a trip search that runs in one transient, chosen a clock at a time.
 
-    At the pause in phase 2 of clock c the plan is given I2 read before rise c, I2 at
+    At the pause in phase 2 of clock c the plan is given I2 1 ns before rise c, I2 at
     the pause, and the decisions of rise c, and returns the I1 source level of clock
     c + 1, whose phase 2 moves I2 to the level that rise c + 2 tests. So a decision is
     known one clock before the level it aims, and the next level goes to the innermost
@@ -368,22 +361,14 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
                                      f"delete all\nstop when time > {pause:.6e}\n{command}")
             if "simulation interrupted" not in output:
                 raise BlockError(f"{name} run did not pause in phase 2 of clock {clock}")
-            # interpolate I2 between the time points around the read, as the record does
-            instant = rise - TRIP_READ_S
-            session.command(f"let before = floor(mean(time le {instant:.9e}) * length(time) + 0.5) - 1\n"
-                            "let after = before + 1")
-            values = session.values(
-                ["time[last]", "time[before]", "time[after]", "v(i2p)[before] - v(i2n)[before]",
-                 "v(i2p)[after] - v(i2n)[after]", "v(i2p)[last] - v(i2n)[last]"]
+            # I2 1 ns before the rise is the last time point before then, where I2 holds
+            session.command(f"let before = floor(mean(time le {rise - 1e-9:.6e}) * length(time) + 0.5) - 1")
+            now, before, second, *decided = session.values(
+                ["time[last]", "v(i2p)[before] - v(i2n)[before]", "v(i2p)[last] - v(i2n)[last]"]
                 + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)])
-            now, around, second, decided = values[0], values[1:5], values[5], values[6:]
             if not pause < now <= pause + 5e-9:
                 raise BlockError(f"{name} run paused at {now * 1e9:.3f} ns, not in the 5 ns after "
                                  f"{pause * 1e9:.1f} ns")
-            if not around[0] <= instant < around[1]:
-                raise BlockError(f"{name} run has no time points around {instant * 1e9:.3f} ns "
-                                 f"({around[0] * 1e9:.3f} and {around[1] * 1e9:.3f} ns)")
-            before = float(np.interp(instant, around[:2], around[2:]))
             level = plan.next(before, second, [value > 0 for value in decided])
             if level is None:
                 break
@@ -393,7 +378,7 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
     finally:
         session.close()
 
-    # the record, read at the search's instants, must hold what steered the search
+    # the record, read 1 ns before and 40 ns after each rise, must hold what steered the search
     table = read_columns(Path(folder) / "flash_trip.txt", 2 * len(TRIP_COLUMNS))
     before, decided = trip_decisions(table, len(plan.reached))
     live = plan.tests

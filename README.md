@@ -11,7 +11,7 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
-          |        ^                                                      bin[3:0] (plain)      15 offset-storage comparators
+          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
           |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
@@ -169,7 +169,7 @@ At the four mismatch samples at tt the model bench's block runs draw the circuit
 
 chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), and chop held instead of cleared when chop_en falls (caught by logic_failures). The modulator's faults check passed with all four of its faults caught, and the dac1 configuration's with its one.
 
-The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 5.47, 6.28, 6.77 and 5.34 ns from the phase 1 rise at tt, ss_hot, ss_cold and ff_cold, strobe included, with no wrong decision at 8 ns or at the end of a clock (`signoff sim signoff/modulator.toml comparator_check`, schematic, on the circuit of COMMIT_CIRCUIT). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
+The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
 ## Using the IP
 
@@ -203,13 +203,13 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
-| comparator | `cells/comparator.spice` | 40 fF input capacitors that hold the tap pair in phase 2 and take I2 from the phase 2d fall, input clamps to vcmi, two resistor-loaded PMOS gain stages, 30 fF coupling capacitors with clamps to vbl (output offset storage), a PMOS StrongARM latch and a NOR SR latch | 39 |
-| flash | `levels/flash.spice` | fifteen comparators on the ladder taps and `flash_drive`: the gain stages' bias vbp and the latch-input bias vbl, each from an NMOS copy of the bias cell's diode, and the strobe (an RC on phase 1 and three inverters) | 595 |
+| comparator | `cells/comparator.spice` | four-input StrongARM latch with 8 um by 0.4 um PMOS input pairs and a NOR SR latch | 21 |
+| flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
 | allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze, chop_en and ptr_set through two-flop synchronisers, chop | logic |
 
-OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2's (0.55 pF per output) at the second's, since the flash shows I2 only its switched input capacitors. The whole circuit (`levels/modulator_core.spice`) holds 1109 MOSFETs, 595 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 848 MOSFETs, 334 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
@@ -228,7 +228,7 @@ OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are se
 
 ### Timing
 
-The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. In phase 2 each comparator holds its tap pair on its input capacitors while its gain stages' inputs and outputs are clamped. The clamps open as phase 2 falls, which stores the stages' offset, and as phase 2d falls the capacitors leave the taps and take I2, which is then final. The latches strobe 1.5 ns (ff_cold) to 3.0 ns (ss_cold) after the phase 1 rise, the SR latches hold the decision until the next strobe, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
+The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
 
 rst_n clears the pointer at once, and its release reaches the pointer through a two-flop synchroniser on phase 1. The pointer therefore leaves reset at the second phase 1 rise after rst_n rises and first advances at the third. The freeze and ptr_set synchronisers are not reset, so a freeze held through reset loads ptr_set at clock 3, and a change of freeze or ptr_set that clock k samples acts at clock k + 2. If rst_n rises exactly on a phase 1 rise, that rise may or may not count as clock 1.
 
@@ -262,7 +262,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 |---|---|---|
 | modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at every corner and sample, then the model from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_ratio and step_error_uv at a sample |
 | modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks, started with a 0.1 ns first step) with its own block runs beside it, then the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
-| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight with the integrator's 5 fF wire loads on the quad-side nodes, OTA2 loaded by its 0.55 pF output capacitors and the 15 comparators in each phase's state (in phase 1 on I2 with the clamps closed, in phase 2 on the taps), with their bias and strobe from `flash_drive` | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), cm_crossover_mhz (the common-mode loop's lower crossover, reported), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
+| ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight with the integrator's 5 fF wire loads on the quad-side nodes, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), cm_crossover_mhz (the common-mode loop's lower crossover, reported), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
 | ota1_offset | OTA1 between its choppers held straight, CMFB frozen, unity differential feedback through controlled sources, 20 mismatch samples at tt | offset_mv |
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
@@ -272,9 +272,9 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | chopper_toggle | the chopper cell from the clock buffers, chop from a 2 kOhm logic output toggling 10 ns after each phase 1 rise and held low for two clocks, a 20 mV offset on each side of both quads read at the end of every phase 1, 12 clocks | toggle_errors |
-| comparator_trip | one comparator at the +175 mV threshold through its source impedance, on the bench phases through the clock buffers and on the flash's own bias and strobe (`flash_drive`), trip point found by a count-bounded search from both stored states | trip_mv, hysteresis_mv |
-| comparator_check | the same comparator at +-2 mV around +-175 mV thresholds, the taps and I2 swapped between the third and fourth decision, each decision checked 8 ns after the phase 1 rise and at the end of its clock, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
-| flash_kickback | the flash on OTA2 in a frozen phase 1 network, trip points of codes 9 to 11, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs in the second integrator's own network) | trip9_mv, trip10_mv, trip11_mv |
+| comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
+| comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
+| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
 The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count.
 

@@ -11,7 +11,7 @@ You integrate the IP as `levels/modulator_core.spice` with the leaf cells under 
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
-          |        ^                                                      bin[3:0] (plain)      15 offset-storage comparators
+          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog) <---------------------------------- rppd ladder: therm[14:0]
           |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
@@ -48,15 +48,11 @@ The phases come from the host with 0.2 ns edges. Phase 1 and phase 1d rise toget
 
 | Event (ns from the phase 1 rise) | Action |
 |---|---|
-| -2.5 | phase 2 falls: I2 is final, the comparators' clamps open and store their gain stages' offset |
-| -1.5 | phase 2d falls: the comparators' input capacitors leave the taps and take I2 |
-| 0 | the pointer register advances and chop toggles |
-| 1.5 to 3.0 | the comparators' latches strobe (ff_cold to ss_cold) |
-| 1.5 to 8 | the latches decide, the SR latches update therm[14:0] |
+| 0 | the comparators decide on I2, the pointer register advances and chop toggles |
+| 0 to 8 | the StrongARM latches decide, the SR latches update therm[14:0] |
 | 8 to 30 | the logic settles the DAC controls and code[3:0] |
 | 0 to 60 | DAC1 and Ca2 sample, the half element and DAC2 reset |
 | 62.5 to 122.5 | both integrators integrate, the chopper's master latch takes chop |
-| 62.5 to 122.5 | the comparators hold their tap pairs on their input capacitors, with their gain stages clamped |
 | 122.5 to 123.5 | the chopper's quads change state (phase 2 low, phase 2d high), before the next phase 1 |
 
 Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.

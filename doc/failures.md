@@ -431,13 +431,3 @@ To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was
 ## Threshold gain of the 12.1 um2 flash in the trip search
 
 A line fitted to the fifteen trip points of the flash trip run has a slope, the flash's threshold gain, of 1.126 at tt (a scratch model run on a working tree with the comparator and flash of 64ea42c and the earlier second integrator) and 1.132 and 1.138 at ss_hot (scratch runs with the earlier and the doubled second integrator), against 1.013 and 1.066 with the 3.2 um2 cell in the clean-clone run of f2e3811; at ss_cold it reads 0.944 against 0.871. flash_kickback at tt put codes 9 to 11 within 1.9 mV of their thresholds on the same flash, where the trip run's comparators 9 to 11 sit 6.5 to 11.3 mV out, so the two benches do not agree on the flash's gain, and the cause has not been found. At ss_hot the model on the doubled second integrator's block record, run once with the trip run's points and once with their slope divided out about the fitted offset (draw 3 at 20.1 kHz, a scratch script), gave 75.45 and 76.00 dB, so the gain costs about 0.55 dB there. In a copy of the trip deck at ss_cold, I2's common mode stood 2 mV below the taps' before a rise and 15 mV above it 5 ns after (I2 up 32 mV, the taps up 15 mV), so the kickback is not split between I2 and the taps as the dummies were sized for.
-
-## Offset-storage comparator: the first cuts
-
-The StrongARM flash was replaced by comparators with input capacitors that hold the taps in phase 2, a resistor-loaded gain stage and a StrongARM latch behind coupling capacitors (output offset storage), with a strobe about 2.5 ns after the phase 1 rise from an RC and three inverters in the flash. The figures below come from scratch runs of one comparator on the bench phases and the flash's bias and strobe (tt with the kit's mismatch sections, 20 fixed seeds, one bisection to 0.125 mV from each stored state), of `signoff sim signoff/modulator.toml comparator_trip` and `comparator_check`, and of copies of the whole-circuit DC deck of `signoff sim ... modulator_dc`, on working trees after 77e0605. None of these cells was committed.
-
-1. One gain stage of a PMOS pair (4 um by 0.25 um) on 78 kOhm rppd loads, 20 fF input capacitors and the latch inputs clamped to vcmi. It read 1.62 mV, 1.26 mV of it the latch. At 0.3 V the latch pair ran at a large overdrive, so the latch's own devices were referred to its input at a high gain. With the latch inputs on a PMOS diode 0.48 V below vdd (vbl) it read 0.91 to 0.95 mV, but decided 14 to 18 ns after the rise, since the latch pair then hardly conducted. The gain from I2 to the latch input measured only 2.2 to 2.5 at the strobe: 0.52 of the input reached the stage over its gate and Miller capacitance, and the stage gave 5.5, because gm/Id times the 0.38 V load drop, less the short devices' output resistance, cannot give much more. The fix was a second stage behind the first, both at 10 uA, 40 fF input capacitors and the latch-input diode at 2 um, for a settled gain of 9 to 14 over the corners and 0.38 to 0.40 mV over the 20 seeds.
-2. Latch-side clamps of PMOS devices alone on vbl. At ss_cold vbl is 0.43 V and the PMOS clamps barely conducted, so a comparator that had decided low for about 28 clocks then tripped about 20 mV early in the flash trip search. Transmission gates fixed it, and the latch inputs then sat within 10 uV of each other at the end of every phase 2 after 30 clocks of one decision.
-3. The whole-circuit DC run at xtrtol 7. The first cut ran all 120 clocks at tt, ss_hot, ss_cold and ff_cold with every record check at 0. With the two-stage cell it stopped on "timestep too small" at tt (1.38 and 5.63 us, 2.8 ns after a rise) and at ss_cold (24.9 ns, in the supply ramp), and with the latch's devices shortened for speed (PMOS 0.25 um, NMOS 0.5 um) it stopped in more copies. A dump of every node at the stop showed the cause: the strobe is an edge that no source marks, and while the RC node rose the step grew to 0.53 ns and took the whole strobe edge, 1.2 V to 0.09 V, after which all fifteen latches regenerated from a state the next step could not reach. In the ramp at ss_cold a 5 ns step took the logic's wake-up. The fix was two marks in the harness and the flash trip deck: a source driving only its own resistor with a breakpoint every 0.5 ns from 1.5 to 4.5 ns after each rise, and the supply ramp with a corner every 5 ns. With them the copies at tt and ss_cold ran all 120 clocks with every record check at 0 (214 and 226 time points a clock against 190 without them at tt), and the DC bench at ss_hot ran on its first try. Without the marks the same cell stopped at ss_hot 2.9 ns after rise 47. The latch was kept at its longer devices, which took 0.5 ns more to decide.
-4. Systematic trip-point offsets. With I2 connected on phase 1, the outer plates floated from the phase 2d fall to the phase 1 rise, and each took the tap switch's injection, which differs between a tap above and below 0.6 V. The gain stages amplified it, and its decaying transient at the strobe put the +175 mV trip point 0.4 to 3.3 mV below its threshold at the corners, 6.3 mV at ss_cold with smaller tap switches and 6.8 mV at ff_cold with larger ones. It was also why comparator_check counted two wrong decisions at ff_cold at 2 mV of overdrive. Connecting I2 as phase 2d falls, so that the plates never float, took the offset to 0.12 to 0.31 mV at every corner. The two switches now overlap at the phase 2d edges for the delay of the clock buffers' complement inverter, which joins I2 to a tap for that time while OTA2 holds I2 on CI2 and no comparator samples the tap.
-5. Tap switches of 0.5 um. After the taps and I2 moved by 175 mV in one phase 2, the next decision at ss_cold was wrong at 2 mV of overdrive, because the plates had not settled through the gates at mid-rail. At 1 um they settle.
