@@ -169,7 +169,7 @@ At the four mismatch samples at tt the model bench's block runs draw the circuit
 
 chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), and chop held instead of cleared when chop_en falls (caught by logic_failures). The modulator's faults check passed with all four of its faults caught, and the dac1 configuration's with its one.
 
-The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
+The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept. A fifth, with input offset storage, two resistor-loaded gain stages and output offset storage on a strobed latch (committed in 63ac570 and taken out in the commit after it), read 0.41 mV on the row's seeds, but its input capacitors' pull on I2 stopped the model's flash trip search at tt and took the start-up row to 48.3 mV (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
 ## Using the IP
 

@@ -431,3 +431,29 @@ To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was
 ## Threshold gain of the 12.1 um2 flash in the trip search
 
 A line fitted to the fifteen trip points of the flash trip run has a slope, the flash's threshold gain, of 1.126 at tt (a scratch model run on a working tree with the comparator and flash of 64ea42c and the earlier second integrator) and 1.132 and 1.138 at ss_hot (scratch runs with the earlier and the doubled second integrator), against 1.013 and 1.066 with the 3.2 um2 cell in the clean-clone run of f2e3811; at ss_cold it reads 0.944 against 0.871. flash_kickback at tt put codes 9 to 11 within 1.9 mV of their thresholds on the same flash, where the trip run's comparators 9 to 11 sit 6.5 to 11.3 mV out, so the two benches do not agree on the flash's gain, and the cause has not been found. At ss_hot the model on the doubled second integrator's block record, run once with the trip run's points and once with their slope divided out about the fitted offset (draw 3 at 20.1 kHz, a scratch script), gave 75.45 and 76.00 dB, so the gain costs about 0.55 dB there. In a copy of the trip deck at ss_cold, I2's common mode stood 2 mV below the taps' before a rise and 15 mV above it 5 ns after (I2 up 32 mV, the taps up 15 mV), so the kickback is not split between I2 and the taps as the dummies were sized for.
+
+## Offset-storage comparator: the first cuts
+
+The StrongARM flash was replaced by comparators with input capacitors that hold the taps in phase 2, a resistor-loaded gain stage and a StrongARM latch behind coupling capacitors (output offset storage), with a strobe about 2.5 ns after the phase 1 rise from an RC and three inverters in the flash. The figures below come from scratch runs of one comparator on the bench phases and the flash's bias and strobe (tt with the kit's mismatch sections, 20 fixed seeds, one bisection to 0.125 mV from each stored state), of `signoff sim signoff/modulator.toml comparator_trip` and `comparator_check`, and of copies of the whole-circuit DC deck of `signoff sim ... modulator_dc`, on working trees after 77e0605. The fifth cut below was committed in 63ac570 and taken out again in the commit after it.
+
+1. One gain stage of a PMOS pair (4 um by 0.25 um) on 78 kOhm rppd loads, 20 fF input capacitors and the latch inputs clamped to vcmi. It read 1.62 mV, 1.26 mV of it the latch. At 0.3 V the latch pair ran at a large overdrive, so the latch's own devices were referred to its input at a high gain. With the latch inputs on a PMOS diode 0.48 V below vdd (vbl) it read 0.91 to 0.95 mV, but decided 14 to 18 ns after the rise, since the latch pair then hardly conducted. The gain from I2 to the latch input measured only 2.2 to 2.5 at the strobe: 0.52 of the input reached the stage over its gate and Miller capacitance, and the stage gave 5.5, because gm/Id times the 0.38 V load drop, less the short devices' output resistance, cannot give much more. The fix was a second stage behind the first, both at 10 uA, 40 fF input capacitors and the latch-input diode at 2 um, for a settled gain of 9 to 14 over the corners and 0.38 to 0.40 mV over the 20 seeds.
+2. Latch-side clamps of PMOS devices alone on vbl. At ss_cold vbl is 0.43 V and the PMOS clamps barely conducted, so a comparator that had decided low for about 28 clocks then tripped about 20 mV early in the flash trip search. Transmission gates fixed it, and the latch inputs then sat within 10 uV of each other at the end of every phase 2 after 30 clocks of one decision.
+3. The whole-circuit DC run at xtrtol 7. The first cut ran all 120 clocks at tt, ss_hot, ss_cold and ff_cold with every record check at 0. With the two-stage cell it stopped on "timestep too small" at tt (1.38 and 5.63 us, 2.8 ns after a rise) and at ss_cold (24.9 ns, in the supply ramp), and with the latch's devices shortened for speed (PMOS 0.25 um, NMOS 0.5 um) it stopped in more copies. A dump of every node at the stop showed the cause: the strobe is an edge that no source marks, and while the RC node rose the step grew to 0.53 ns and took the whole strobe edge, 1.2 V to 0.09 V, after which all fifteen latches regenerated from a state the next step could not reach. In the ramp at ss_cold a 5 ns step took the logic's wake-up. The fix was two marks in the harness and the flash trip deck: a source driving only its own resistor with a breakpoint every 0.5 ns from 1.5 to 4.5 ns after each rise, and the supply ramp with a corner every 5 ns. With them the copies at tt and ss_cold ran all 120 clocks with every record check at 0 (214 and 226 time points a clock against 190 without them at tt), and the DC bench at ss_hot ran on its first try. Without the marks the same cell stopped at ss_hot 2.9 ns after rise 47. The latch was kept at its longer devices, which took 0.5 ns more to decide.
+4. Systematic trip-point offsets. With I2 connected on phase 1, the outer plates floated from the phase 2d fall to the phase 1 rise, and each took the tap switch's injection, which differs between a tap above and below 0.6 V. The gain stages amplified it, and its decaying transient at the strobe put the +175 mV trip point 0.4 to 3.3 mV below its threshold at the corners, 6.3 mV at ss_cold with smaller tap switches and 6.8 mV at ff_cold with larger ones. It was also why comparator_check counted two wrong decisions at ff_cold at 2 mV of overdrive. Connecting I2 as phase 2d falls, so that the plates never float, took the offset to 0.12 to 0.31 mV at every corner. The two switches now overlap at the phase 2d edges for the delay of the clock buffers' complement inverter, which joins I2 to a tap for that time while OTA2 holds I2 on CI2 and no comparator samples the tap.
+5. Tap switches of 0.5 um. After the taps and I2 moved by 175 mV in one phase 2, the next decision at ss_cold was wrong at 2 mV of overdrive, because the plates had not settled through the gates at mid-rail. At 1 um they settle.
+
+The cell as committed in 63ac570 had I2 switches of 2 um on the complements of phase 2d, 1 um tap switches, 40 fF input capacitors, a first stage of 4 um by 0.25 um PMOS on 52 kOhm, a second of 2 um by 0.13 um on 78 kOhm, 30 fF coupling capacitors with transmission-gate clamps to vbl, the latch at 0.5 um PMOS and 1 um NMOS, and the strobe RC at 9 kOhm and 0.18 pF (1.5 ns after the rise at ff_cold, 2.0 ns at tt, 3.0 ns at ss_cold): 39 MOSFETs a comparator and 595 in the flash, 1109 in the whole circuit against 848. The second integrator got 0.55 pF output capacitors, and OTA2's loop, start-up and settling benches took the real flash. What it reached, in `signoff sim` runs of the committed cell and in its clean-clone `.ci/run`, which was stopped after 54 minutes once it had failed:
+
+- comparator_offset read 0.41 mV over the row's 20 samples at tt in the clean-clone run (mean -0.53 mV), against 4.82 mV for the StrongARM, and a planted fault (the first stage's loads drawn at 10 um) read 4.19 mV against the 3 mV bound in a `signoff sim` run with a 12 kOhm strobe RC. In scratch runs with that RC the trip point at the +175 mV threshold sat 0.19 to 0.31 mV below it at the corners, and comparator_check decided at 2 mV in 5.47, 6.28, 6.77 and 5.34 ns at tt, ss_hot, ss_cold and ff_cold with no wrong decision.
+- ota2_loop read 71.7, 66.6 and 71.6 dB with phase margins of 84.8, 87.2 and 95.5 degrees at tt, ss_hot and ss_cold. int1_settle read 31.0 ns at worst (dac1 SIGNOFF PASS).
+- The DC bench at every corner and sample counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, model_agreement 0 to 1.04 mV, chop_step 0.987 to 1.034 and 1.128 mW at tt, at 214.5 to 230.9 time points a clock. The run at tt stopped on "timestep too small" 5.0 ns after rise 53, after the last step mark and while the latches regenerated, and finished on its second try. The sine bench read 60.5 dB of tracking and 54.8 dB of agreement.
+- The model at ss_hot, with the trip-point draws at 3 mV, gave 75.81 dB (a scratch `signoff sim` run; 73.5 dB at 6 mV before): its worst draw's error table held 30.4 uV of quantisation, 38.8 uV of DAC2 with the draw's units, 37.1 uV of kT/C and 18.7 uV of OTA1 white noise, so DAC2's drawn units now set the worst corner. element_test_refused read 1 there.
+
+It was taken out for two failures in that run:
+
+- The model bench's flash trip search at tt stopped on its record check: at clock 41, with I2 at -160.26 mV, comparator 1 (threshold -150 mV) kept its SR latch high through the strobe and its decision window and fell low 61 ns after the rise, just after the phase 1d fall, so the decision read 40 ns after the rise differed from the one read at the pause. The record shows why the comparators work near their trip points in that deck: when the input capacitors join I2 at the phase 2d fall they pull it about 29 mV toward zero (about 18 % of its value at 40 fF), and OTA2 restores it with a time constant of about 1.5 ns, so 6 mV of the pull remains at the strobe 3.2 ns later. The trip points therefore spread with a threshold gain of about 1.07 (comparator 1 near -160 mV, comparator 2 near -133.7 mV, comparator 5 near -53.3 mV), and the gain stages, driven toward the wrong side by the pull, were still recovering at the strobe. Why the latch then held its old state for 58 ns was not found.
+- startup read 36.4, 25.7, 24.9 and 48.3 mV at tt, ss_hot, ss_cold and ff_cold against its 25 mV bound, all of it the second integrator's common mode (the first's read 7.0 to 16.8 mV), where an earlier cut with I2 switched on phase 1 had read 12.1 to 16.8 mV. The committed cell keeps its input capacitors on I2 through the gap after phase 1 and joins them to the taps at the phase 2 rise, with twice the capacitance; which of the two moved the start-up was not run.
+
+Cost: the 54 minutes sampled 355.6 CPU minutes by bench folder before the model bench's samples and the faults had run: 21.3 to 30.1 CPU minutes for each DC bench (about 14.4 with the StrongARM flash), 20.8 for the sine bench, 8.7 to 11.8 for each start-up run (gear at reltol 1e-4 with the real flash, since reltol 1e-3 stopped at ss_cold) and 8.5 to 11.2 for each int1_settle run. What had not run when it was stopped, the rest of the model bench at the four samples (about 16 CPU minutes at the StrongARM flash's figures of f2e3811) and the faults with the new comparator fault's 20 samples (about 20), would have taken the run to an estimated 390 to 400 CPU minutes, far over the cap of 330 in the signoff-cost row of the pending list.
+
+The next step is the same cell with the pull on I2 taken care of before the strobe: smaller input capacitors or a larger I2 capacitance, the connection earlier or the strobe later, checked first by the trip deck at tt near a trip point and by the start-up bench at ff_cold, and the start-up and settling benches loaded by an equivalent of the flash's switched capacitance rather than the 595 MOSFETs, so that their cost does not triple.
