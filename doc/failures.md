@@ -438,13 +438,13 @@ The StrongARM flash was replaced by comparators with input capacitors that hold 
 
 1. One gain stage of a PMOS pair (4 um by 0.25 um) on 78 kOhm rppd loads, 20 fF input capacitors and the latch inputs clamped to vcmi. It read 1.62 mV, 1.26 mV of it the latch. At 0.3 V the latch pair ran at a large overdrive, so the latch's own devices were referred to its input at a high gain. With the latch inputs on a PMOS diode 0.48 V below vdd (vbl) it read 0.91 to 0.95 mV, but decided 14 to 18 ns after the rise, since the latch pair then hardly conducted. The gain from I2 to the latch input measured only 2.2 to 2.5 at the strobe: 0.52 of the input reached the stage over its gate and Miller capacitance, and the stage gave 5.5, because gm/Id times the 0.38 V load drop, less the short devices' output resistance, cannot give much more. The fix was a second stage behind the first, both at 10 uA, 40 fF input capacitors and the latch-input diode at 2 um, for a settled gain of 9 to 14 over the corners and 0.38 to 0.40 mV over the 20 seeds.
 2. Latch-side clamps of PMOS devices alone on vbl. At ss_cold vbl is 0.43 V and the PMOS clamps barely conducted, so a comparator that had decided low for about 28 clocks then tripped about 20 mV early in the flash trip search. Transmission gates fixed it, and the latch inputs then sat within 10 uV of each other at the end of every phase 2 after 30 clocks of one decision.
-3. The whole-circuit DC run at xtrtol 7. The first cut ran all 120 clocks at tt, ss_hot, ss_cold and ff_cold with every record check at 0. With the two-stage cell it stopped on "timestep too small" at tt (1.38 and 5.63 us, 2.8 ns after a rise) and at ss_cold (24.9 ns, in the supply ramp), and with the latch's devices shortened for speed (PMOS 0.25 um, NMOS 0.5 um) it stopped in more copies. A dump of every node at the stop showed the cause: the strobe is an edge that no source marks, and while the RC node rose the step grew to 0.53 ns and took the whole strobe edge, 1.2 V to 0.09 V, after which all fifteen latches regenerated from a state the next step could not reach. In the ramp at ss_cold a 5 ns step took the logic's wake-up. The fix was two marks in the harness and the flash trip deck: a source driving only its own resistor with a breakpoint every 0.5 ns from 1.5 to 4.5 ns after each rise, and the supply ramp with a corner every 5 ns. With them the copies at tt and ss_cold ran all 120 clocks with every record check at 0 (214 and 226 time points a clock against 190 without them at tt), and the DC bench at ss_hot ran on its first try. Without the marks the same cell stopped at ss_hot 2.9 ns after rise 47. The latch was kept at its longer devices, which took 0.5 ns more to decide.
+3. The whole-circuit DC run at xtrtol 7. The first cut ran all 120 clocks at tt (on its second try), ss_hot, ss_cold and ff_cold with every record check at 0. With the two-stage cell it stopped on "timestep too small" at tt (1.38 and 5.63 us, 2.8 ns after a rise) and at ss_cold (24.9 ns, in the supply ramp), and with the latch's devices shortened for speed (PMOS 0.25 um, NMOS 0.5 um) it stopped in more copies. A dump of every node at the stop showed the cause: the strobe is an edge that no source marks, and while the RC node rose the step grew to 0.53 ns and took the whole strobe edge, 1.2 V to 0.09 V, after which all fifteen latches regenerated from a state the next step could not reach. In the ramp at ss_cold a 5 ns step took the logic's wake-up. The fix was two marks in the harness and the flash trip deck: a source driving only its own resistor with a breakpoint every 0.5 ns from 1.5 to 4.5 ns after each rise (1.0 to 4.0 ns once the strobe moved earlier), and the supply ramp with a corner every 5 ns. With them the copies at tt and ss_cold ran all 120 clocks with every record check at 0 (214 and 226 time points a clock against 190 without them at tt), and the DC bench at ss_hot ran on its first try. Without the marks the same cell stopped at ss_hot 2.9 ns after rise 47. The latch was kept at its longer devices, which took 0.5 ns more to decide.
 4. Systematic trip-point offsets. With I2 connected on phase 1, the outer plates floated from the phase 2d fall to the phase 1 rise, and each took the tap switch's injection, which differs between a tap above and below 0.6 V. The gain stages amplified it, and its decaying transient at the strobe put the +175 mV trip point 0.4 to 3.3 mV below its threshold at the corners, 6.3 mV at ss_cold with smaller tap switches and 6.8 mV at ff_cold with larger ones. It was also why comparator_check counted two wrong decisions at ff_cold at 2 mV of overdrive. Connecting I2 as phase 2d falls, so that the plates never float, took the offset to 0.12 to 0.31 mV at every corner. The two switches now overlap at the phase 2d edges for the delay of the clock buffers' complement inverter, which joins I2 to a tap for that time while OTA2 holds I2 on CI2 and no comparator samples the tap.
 5. Tap switches of 0.5 um. After the taps and I2 moved by 175 mV in one phase 2, the next decision at ss_cold was wrong at 2 mV of overdrive, because the plates had not settled through the gates at mid-rail. At 1 um they settle.
 
 The cell as committed in 63ac570 had I2 switches of 2 um on the complements of phase 2d, 1 um tap switches, 40 fF input capacitors, a first stage of 4 um by 0.25 um PMOS on 52 kOhm, a second of 2 um by 0.13 um on 78 kOhm, 30 fF coupling capacitors with transmission-gate clamps to vbl, the latch at 0.5 um PMOS and 1 um NMOS, and the strobe RC at 9 kOhm and 0.18 pF (1.5 ns after the rise at ff_cold, 2.0 ns at tt, 3.0 ns at ss_cold): 39 MOSFETs a comparator and 595 in the flash, 1109 in the whole circuit against 848. The second integrator got 0.55 pF output capacitors, and OTA2's loop, start-up and settling benches took the real flash. What it reached, in `signoff sim` runs of the committed cell and in its clean-clone `.ci/run`, which was stopped after 54 minutes once it had failed:
 
-- comparator_offset read 0.41 mV over the row's 20 samples at tt in the clean-clone run (mean -0.53 mV), against 4.82 mV for the StrongARM, and a planted fault (the first stage's loads drawn at 10 um) read 4.19 mV against the 3 mV bound in a `signoff sim` run with a 12 kOhm strobe RC. In scratch runs with that RC the trip point at the +175 mV threshold sat 0.19 to 0.31 mV below it at the corners, and comparator_check decided at 2 mV in 5.47, 6.28, 6.77 and 5.34 ns at tt, ss_hot, ss_cold and ff_cold with no wrong decision.
+- comparator_offset read 0.41 mV over the row's 20 samples at tt in the clean-clone run (mean -0.53 mV), against 4.82 mV for the StrongARM, and a planted fault (the first stage's loads drawn at 10 um) read 4.19 mV against the 3 mV bound in a `signoff sim` run of the committed cell. comparator_check decided at 2 mV in 5.47, 6.28, 6.77 and 5.34 ns at tt, ss_hot, ss_cold and ff_cold with no wrong decision. In scratch runs with a 12 kOhm strobe RC the trip point at the +175 mV threshold sat 0.19 to 0.31 mV below it at the corners.
 - ota2_loop read 71.7, 66.6 and 71.6 dB with phase margins of 84.8, 87.2 and 95.5 degrees at tt, ss_hot and ss_cold. int1_settle read 31.0 ns at worst (dac1 SIGNOFF PASS).
 - The DC bench at every corner and sample counted no code, pointer, element or chopper errors, with dc_error 0 to 1.04 mV, model_agreement 0 to 1.04 mV, chop_step 0.987 to 1.034 and 1.128 mW at tt, at 214.5 to 230.9 time points a clock. The run at tt stopped on "timestep too small" 5.0 ns after rise 53, after the last step mark and while the latches regenerated, and finished on its second try. The sine bench read 60.5 dB of tracking and 54.8 dB of agreement.
 - The model at ss_hot, with the trip-point draws at 3 mV, gave 75.81 dB (a scratch `signoff sim` run; 73.5 dB at 6 mV before): its worst draw's error table held 30.4 uV of quantisation, 38.8 uV of DAC2 with the draw's units, 37.1 uV of kT/C and 18.7 uV of OTA1 white noise, so DAC2's drawn units now set the worst corner. element_test_refused read 1 there.
