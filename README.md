@@ -371,7 +371,7 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. A clean-clone run of de26ab3, which changes only where the read-back runs and how each aligned text reaches its run, gave every figure the same in 228 CPU minutes and 37.2 minutes, with the reference deck at 11.2 s. The clean-clone run of 2b1515e, whose circuits and decks are those of 782c276, gave the same 523 printed figures as that of f2e3811 in 220 CPU minutes (218 user and 2 system minutes) and 36.0 minutes, with the reference deck at 13.8 s; that run was not sampled by bench, so the table below is the run of f2e3811's. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
+The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. A clean-clone run of de26ab3, which changes only where the read-back runs and how each aligned text reaches its run, gave every figure the same in 228 CPU minutes and 37.2 minutes, with the reference deck at 11.2 s. The clean-clone run of 2b1515e, whose circuits and decks are those of 782c276, gave the same 523 printed figures as that of f2e3811 in 220 CPU minutes (218 user and 2 system minutes) and 36.0 minutes, with the reference deck at 13.8 s. The clean-clone run of 4982442, with the same circuits and decks, took 214.8 CPU minutes (212.6 user and 2.2 system minutes) and 35.0 minutes, with the reference deck at 11.5 s, and ended as that of f2e3811 (dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with element_test_refused open, faults 5 of 5). Neither run was sampled by bench, so the table below is the run of f2e3811's; the change of 4982442 adds no run, since its circuits are those of 77e0605. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
