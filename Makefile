@@ -62,12 +62,26 @@ speed-reference:
 	python3 benches/speed_reference.py
 
 # Machine speed, unit tests, then every sign-off configuration whole on the drawn DAC1
+# The configurations run side by side, each signoff run in its own build/signoff/NAME
+# with its output in build/signoff-NAME.log, which is printed once all have ended.
+# The recipe fails when any of them fails.
 test: logic layout
 	python3 benches/speed_reference.py
 	@echo "pending list (signoff/pending), every figure not yet met and every item not yet built:"
 	@cat signoff/pending
 	python3 -m pytest -q tests
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  log=$(BUILD_DIR)/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config > $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=$(BUILD_DIR)/signoff-$$(basename $$config .toml).log; \
+	  echo; echo "== signoff run $$config ($$log)"; cat $$log; \
+	done; \
+	[ $$status -eq 0 ] || echo "make test: a signoff run failed" >&2; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD_DIR)

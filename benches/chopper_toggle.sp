@@ -146,7 +146,6 @@ else
 end
 
 * simulator cost
-rusage time
-rusage tranpoints
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -96,6 +96,9 @@ end
 let decision_ns = worst * 1e9
 echo "decisions_wrong = $&wrong"
 echo "decision_ns = $&decision_ns"
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 
 .end

@@ -103,6 +103,9 @@ if failed = 0
   echo "trip_mv = $&trip_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
 end
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 
 .end

@@ -99,5 +99,8 @@ let errors[7] = abs($cn3/(8*unit_f) - 1)
 let weight_error_pct = 100*vecmax(errors)
 echo "unit_f = $&unit_f"
 echo "weight_error_pct = $&weight_error_pct"
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 .end

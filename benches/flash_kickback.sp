@@ -153,6 +153,9 @@ end
 let i2_first_mv = i2[0]*1e3
 let i2_last_mv = i2[70]*1e3
 print i2_first_mv i2_last_mv
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 
 .end

@@ -320,5 +320,8 @@ alter @echeck[gain] = 0
 destroy all
 noise v(rc) vrc dec 20 1 100g 1
 print onoise_total > noise_rppd.txt
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 .end

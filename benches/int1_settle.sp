@@ -126,6 +126,6 @@ echo "cm_mv = $&cm_mv"
 echo "cm_drift_mv = $&cm_drift_mv"
 
 * simulator cost
-rusage time traniter tranpoints
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -364,6 +364,9 @@ print dc_gain_{end}_db""")
 * worse of the two swing ends
 let swing_gain_db = {vmin('{$swing_lo}.dc_gain_lo_db', '{$swing_hi}.dc_gain_hi_db')}
 print swing_gain_db""")
+    c.append("""
+* simulator cost
+rusage time totiter traniter tranpoints""")
     c.append(".endc")
     return "\n".join(c)
 

@@ -2,6 +2,7 @@
 
 import copy
 import dataclasses
+import functools
 import json
 import math
 import os
@@ -14,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks, corner, dac2, ideal, procedure, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ELEMENTS, ModelError, simulate  # noqa: E402
+from model.modulator import CLOCK_HZ, ELEMENTS, ModelError, simulate, simulate_many  # noqa: E402
 from model.noise import flicker, records, white  # noqa: E402
 
 # SNDR records
@@ -342,32 +343,60 @@ def test_noise(parameters, seed):
     start the next capture, and the OTA's 1/f noise runs on through the gap. The flicker part
     holds K/f down to 1 Hz, the lower edge of the band that int1_noise integrates.
     """
-    span = 8 * RECORD_CLOCKS + 7 * RECORD_GAP_CLOCKS
-    slow = flicker(parameters.ota_flicker_k, span, seed + 1, CLOCK_HZ, lowest_hz=1.0)
-    return [(white(parameters.white_noise_v, RECORD_CLOCKS, seed + 10 + position), drift)
-            for position, drift in enumerate(records(slow, RECORD_CLOCKS, RECORD_GAP_CLOCKS))]
+    return [(np.array(white_v), np.array(drift_v))
+            for white_v, drift_v in noise_of_records(parameters.white_noise_v, parameters.ota_flicker_k, seed,
+                                                     RECORD_CLOCKS, RECORD_GAP_CLOCKS)]
 
 
-def element_recovery(parameters, folder, level_v, trip_errors=None, chop=True, seed=0):
+@functools.lru_cache(maxsize=64)
+def noise_of_records(white_noise_v, flicker_k, seed, record_clocks, gap_clocks):
+    """test_noise's sequences, kept for the next device with the same noise and seeds (the element test with the
+    chopper off takes the first device's), each record its own copy, so that the long period each flicker
+    sequence was cut from is not kept."""
+    span = 8 * record_clocks + 7 * gap_clocks
+    slow = flicker(flicker_k, span, seed + 1, CLOCK_HZ, lowest_hz=1.0)
+    noises = [(white(white_noise_v, record_clocks, seed + 10 + position), drift.copy())
+              for position, drift in enumerate(records(slow, record_clocks, gap_clocks))]
+    for white_v, drift_v in noises:
+        white_v.flags.writeable = drift_v.flags.writeable = False
+    return tuple(noises)
+
+
+def recovery_runs(parameters, level_v, trip_errors=None, seed=0):
+    """Records of one device at one level: for every injected set, one at each frozen position, with the set's
+    own noise seeds. Returns the sets' parameters and noises and, in set and position order, the arguments that
+    simulate_many takes for the records."""
+    sets = injected_sets()
+    models = {name: with_errors(parameters, errors) for name, errors in sets.items()}
+    noises = {name: test_noise(models[name], seed + 1000 * (number + 1)) for number, name in enumerate(sets)}
+    order = [(name, position) for name in sets for position in range(8)]
+    return {"models": [models[name] for name, _ in order], "trip_errors_v": [trip_errors] * len(order),
+            "frozen": [position for _, position in order],
+            "noise_v": [noises[name][position][0] for name, position in order],
+            "ota_v": [noises[name][position][1] for name, position in order]}
+
+
+def element_recovery(parameters, folder, level_v, trip_errors=None, chop=True, seed=0, runs=None):
     """Worst recovered element error over every injected set at one level, each set with its own noise seeds.
 
+    runs, where given, holds the records that recovery_runs lists for the same device, run
+    in its order; otherwise they are run here.
     Returns None when the procedure refuses any set, since the device then has no recovery at this level.
     """
+    if runs is None:
+        wanted = recovery_runs(parameters, level_v, trip_errors, seed)
+        runs = simulate_many(wanted.pop("models"), np.full(RECORD_CLOCKS, level_v), chop=chop, **wanted)
     worst = 0.0
     refused = []
     sets = injected_sets()
     for number, (name, errors) in enumerate(sets.items()):
-        model = with_errors(parameters, errors)
-        elements = np.asarray(model.element_plus_v)
+        elements = np.asarray(with_errors(parameters, errors).element_plus_v)
         expected = 100 * (elements / elements.mean() - 1)
-        noises = test_noise(model, seed + 1000 * (number + 1))
 
         # one record at each frozen position, freeze held through reset
         paths = []
         for position in range(8):
-            white_v, ota_v = noises[position]
-            run = simulate(model, np.full(RECORD_CLOCKS, level_v), trip_errors, frozen=position, noise_v=white_v,
-                           ota_v=ota_v, chop=chop)
+            run = runs[8 * number + position]
             path = folder / name.replace(" ", "_") / f"position{position}.txt"
             path.parent.mkdir(parents=True, exist_ok=True)
             paths.append(procedure.write_record(path, level_v, run.codes, run.pointers,
@@ -470,13 +499,29 @@ def element_test(parameters, folder, cases, chop=True):
     Returns the worst error in %, or REFUSED_PCT when the search or the recovery refuses any device.
     """
     worst = 0.0
+
+    # every device's records at its level, run together where the devices share a level
+    wanted = {number: recovery_runs(parameters, level, trip_errors, 100000 * number)
+              for number, (_, trip_errors, level) in enumerate(cases) if level is not None}
+    runs = {}
+    for level in {level for _, _, level in cases if level is not None}:
+        numbers = [number for number in wanted if cases[number][2] == level]
+        together = simulate_many(sum((wanted[number]["models"] for number in numbers), []),
+                                 np.full(RECORD_CLOCKS, level), chop=chop,
+                                 **{key: sum((wanted[number][key] for number in numbers), [])
+                                    for key in ("trip_errors_v", "frozen", "noise_v", "ota_v")})
+        for number in numbers:
+            count = len(wanted[number]["models"])
+            runs[number], together = together[:count], together[count:]
+
     for number, (name, trip_errors, level) in enumerate(cases):
         if level is None:
             print(f"chopper {'on' if chop else 'off'}, {name}: every level refused, error_pct taken as {REFUSED_PCT} %")
             worst = REFUSED_PCT
             continue
         print(f"chopper {'on' if chop else 'off'}, {name}: records at {level:+.3f} V", flush=True)
-        miss = element_recovery(parameters, folder / f"device{number}", level, trip_errors, chop, 100000 * number)
+        miss = element_recovery(parameters, folder / f"device{number}", level, trip_errors, chop, 100000 * number,
+                                runs[number])
         if miss is None:
             print(f"  {name}: a set was refused at {level:+.3f} V, error_pct taken as {REFUSED_PCT} %")
             miss = REFUSED_PCT

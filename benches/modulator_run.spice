@@ -175,8 +175,7 @@ echo "chopper_errors = $&chopper_errors"
 * report simulator cost
 let points_per_clock = length(time)/(clock_count + 1)
 echo "points_per_clock = $&points_per_clock"
-rusage time
-rusage tranpoints
+rusage time totiter traniter tranpoints
 
 * write code record, one clock and code a line
 setplot new

@@ -56,4 +56,7 @@ end
 op
 let offset_mv = (v(inp) - v(inn)) * 1000
 print offset_mv
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc

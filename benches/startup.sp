@@ -95,5 +95,8 @@ meas tran s21 find cm2 at=$&t_end1
 meas tran s22 find cm2 at=$&t_end2
 let cm_settled_mv = 1000*max(max(s11, s12), max(s21, s22))
 echo "cm_settled_mv = $&cm_settled_mv"
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -432,6 +432,11 @@ The corrected measures of the last step were then read again as at a design revi
      - serious
      - dac2_weights and its fault stay at the corners, the new dac2_mismatch row at the samples may stand pending with its figure, and the budget books DAC2 at 20 uV for the present units.
      - ``dac2_weights`` at every corner with its planted MSB fault, ``model`` at every sample (dac2_mismatch_pct, on the pending list where it misses its bound).
+   * - R65
+     - The cost caps sat below what the plan's own schedule gives: a silent set of 2.5 CPU minutes cannot hold the 2 mV trip search alone (32 to 46 test clocks and its warm-up) before the loop filter run, and the second channel adds two-channel transients of about 38 CPU minutes each.
+     - serious
+     - Every block run is counted from its clocks times its CPU a clock, a full set is held at 6 and a silent set at 4 CPU minutes, the sign-off run at 330 CPU minutes and 50 minutes of CI on 8 cores, and a later two-channel transient runs at tt only and is counted.
+     - The README's cost section (each bench's CPU minutes and Newton iterations and each block run's counted schedule, from the last clean-clone run) and the pending rows signoff-cost and block-run-cost, which hold what is not met.
    * - R66
      - The sample-draw alignment had been checked with measures that cannot see it, and parts of the plan re-deal the draws.
      - serious

@@ -263,25 +263,10 @@ def virtual_ground(parameters, first_clock, ota_v, chop=None):
     return ground, parameters.chop_step_gain * np.diff(ground)
 
 
-def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
-             start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None):
-    """Run the difference equations for one input sample a clock.
-
-    Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
-    through the pointer of clock n and to DAC2, and integrates the input that
-    DAC1 sampled in its phase 1. The record holds I1 at the end of each
-    phase 2 (first) and at the end of the phase 1 before it (sampled, as Ca2
-    takes it, after the chopper toggle). The white input noise and the OTA's 1/f noise
-    are drawn from seed, or taken from noise_v and ota_v (one value a clock)
-    where the caller draws them over a longer span.
-
-    The OTA's offset and 1/f noise reach the differential virtual ground with
-    the chopper's sign. They enter the integration as an input would, and
-    every change of them steps I1 by chop_step_gain times the change at the
-    toggle, in the gap before phase 1, so before Ca2 samples I1. The block runs
-    hold the chopper straight, so their fitted offsets already hold the
-    straight state.
-    """
+def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clock, noise_v, ota_v, chop):
+    """What the clock loop of one record takes: its sorted trip points, its pointers, its input with the noise and
+    the virtual-ground offset of every clock, the I1 step at each toggle, the DAC1 level and element error of
+    every code at every pointer, and the DAC2 level of every code."""
     clocks = len(inputs_v)
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
@@ -318,9 +303,35 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     dac2 = [sum(weight for bit, weight in enumerate(parameters.dac2_weights_v) if code >> bit & 1)
             for code in range(16)]
 
+    inputs = np.asarray(inputs_v, dtype=float) + noise_v + ground[1:] - straight
+    return trips, pointers, inputs, toggles, dac1, error, dac2
+
+
+def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
+             start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None):
+    """Run the difference equations for one input sample a clock.
+
+    Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
+    through the pointer of clock n and to DAC2, and integrates the input that
+    DAC1 sampled in its phase 1. The record holds I1 at the end of each
+    phase 2 (first) and at the end of the phase 1 before it (sampled, as Ca2
+    takes it, after the chopper toggle). The white input noise and the OTA's 1/f noise
+    are drawn from seed, or taken from noise_v and ota_v (one value a clock)
+    where the caller draws them over a longer span.
+
+    The OTA's offset and 1/f noise reach the differential virtual ground with
+    the chopper's sign. They enter the integration as an input would, and
+    every change of them steps I1 by chop_step_gain times the change at the
+    toggle, in the gap before phase 1, so before Ca2 samples I1. The block runs
+    hold the chopper straight, so their fitted offsets already hold the
+    straight state.
+    """
+    clocks = len(inputs_v)
+    trips, pointers, inputs, toggles, dac1, error, dac2 = prepared(parameters, inputs_v, trip_errors_v, frozen, noise,
+                                                                   seed, first_clock, noise_v, ota_v, chop)
+
     # clock by clock
-    inputs = (np.asarray(inputs_v, dtype=float) + noise_v + ground[1:] - straight).tolist()
-    toggles = toggles.tolist()
+    inputs, toggles = inputs.tolist(), toggles.tolist()
     gain1, gain2 = parameters.input_gain, parameters.interstage_gain
     offset1, offset2 = parameters.offset1_v, parameters.offset2_v
     first, second = start
@@ -345,3 +356,115 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         element_error[clock] = error[code][pointer] / gain1
     return Record(np.array(codes), np.array(pointers), np.array(first_states), np.array(second_states),
                   np.array(element_error), np.array(sampled_states))
+
+
+class ArraySettling:
+    """Integrator.settle and Integrator.gain over an array of records: the same operations in the same order, with
+    numpy's exp in place of math.exp."""
+
+    def __init__(self, integrator):
+        self.linear, self.decay = integrator.linear_v, integrator.decay
+        self.slew, self.tau, self.ratio = integrator.slew_v_per_s, integrator.tau_s, integrator.feedback_ratio
+        self.levels = np.asarray(integrator.levels_v, dtype=float)
+        self.gains = np.asarray(integrator.gains, dtype=float)
+        self.widths = np.diff(self.levels)
+        self.rises = np.diff(self.gains)
+        self.low, self.high = integrator.clip_v
+
+    def __call__(self, starts, targets):
+        steps = targets - starts
+        sizes = np.abs(steps)
+        slewed = np.copysign(self.linear, steps) * np.exp(-np.maximum(PHASE2_S - (sizes / self.slew - self.tau), 0.0)
+                                                          / self.tau)
+        outputs = targets - np.where(sizes <= self.linear, steps * self.decay, slewed)
+
+        # gain at each output, linear between the measured levels and held beyond them
+        index = np.searchsorted(self.levels, outputs, side="right")
+        inner = np.clip(index, 1, len(self.levels) - 1) - 1
+        gains = self.gains[inner] + (outputs - self.levels[inner]) / self.widths[inner] * self.rises[inner]
+        gains = np.where(index == 0, self.gains[0], np.where(index == len(self.levels), self.gains[-1], gains))
+        outputs -= self.ratio / gains * outputs
+        return np.minimum(np.maximum(outputs, self.low), self.high)
+
+
+def same(one, other):
+    """Whether two parameter values are equal, field by field for an integrator and value by value for a list."""
+    if isinstance(one, Integrator) and isinstance(other, Integrator):
+        return type(one) is type(other) and all(same(getattr(one, name), getattr(other, name))
+                                                for name in ("feedback_ratio", "levels_v", "gains", "clip_v",
+                                                             "tau_s", "slew_v_per_s"))
+    if isinstance(one, (list, tuple, np.ndarray)) or isinstance(other, (list, tuple, np.ndarray)):
+        return np.array_equal(np.asarray(one, dtype=float), np.asarray(other, dtype=float))
+    return one == other
+
+
+SHARED = ("input_gain", "offset1_v", "interstage_gain", "offset2_v", "dac2_weights_v", "trips_v", "first", "second",
+          "ota_offset_v", "chop_step_gain", "chop")
+
+
+def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=None, ota_v=None, chop=None):
+    """simulate for several records of one length at once, the clock loop running over all of them together.
+
+    models holds each record's parameters, and trip_errors_v, frozen, noise_v and ota_v
+    each record's trip-point errors, frozen pointer and noise (lists of one entry a
+    record); inputs_v is shared. The records may differ only in their element levels and
+    trip errors. Any other difference, or integrators of their own kind, runs simulate
+    on each record. Returns the records in their order.
+    """
+    count = len(models)
+    if not count:
+        return []
+    trip_errors_v = [None] * count if trip_errors_v is None else list(trip_errors_v)
+    frozen = [None] * count if frozen is None else list(frozen)
+    noise_v = [None] * count if noise_v is None else list(noise_v)
+    ota_v = [None] * count if ota_v is None else list(ota_v)
+    if not len(trip_errors_v) == len(frozen) == len(noise_v) == len(ota_v) == count:
+        raise ModelError(f"{count} records with {len(trip_errors_v)} trip errors, {len(frozen)} pointers and "
+                         f"{len(noise_v)} and {len(ota_v)} noises")
+    first_model = models[0]
+    alike = all(type(model.first).settle is Integrator.settle and type(model.second).settle is Integrator.settle
+                and model.first.tau_s > 0 and model.second.tau_s > 0 for model in models) and all(
+        same(getattr(model, name), getattr(first_model, name)) for model in models[1:] for name in SHARED)
+    if not alike:
+        return [simulate(model, inputs_v, errors, frozen=held, noise_v=white_v, ota_v=drift, chop=chop)
+                for model, errors, held, white_v, drift in zip(models, trip_errors_v, frozen, noise_v, ota_v)]
+
+    clocks = len(inputs_v)
+    runs = [prepared(model, inputs_v, errors, held, True, 1, 1, white_v, drift, chop)
+            for model, errors, held, white_v, drift in zip(models, trip_errors_v, frozen, noise_v, ota_v)]
+    trips = np.array([run[0] for run in runs])
+    pointers = np.array([run[1] for run in runs])
+    inputs = np.array([run[2] for run in runs])
+    toggles = np.array([run[3] for run in runs])
+    dac1 = np.array([run[4] for run in runs])
+    error = np.array([run[5] for run in runs])
+    dac2 = np.array(runs[0][6])
+    gain1, gain2 = first_model.input_gain, first_model.interstage_gain
+    offset1, offset2 = first_model.offset1_v, first_model.offset2_v
+    one, two = first_model.first, first_model.second
+    settle1, settle2 = ArraySettling(one), ArraySettling(two)
+
+    # clock by clock, every record at once
+    each = np.arange(count)
+    first, second = np.zeros(count), np.zeros(count)
+    codes = np.zeros((count, clocks), dtype=int)
+    sampled_states = np.zeros((count, clocks))
+    first_states = np.zeros((count, clocks))
+    second_states = np.zeros((count, clocks))
+    element_error = np.zeros((count, clocks))
+    for clock in range(clocks):
+        # the count of a record's sorted trip points below I2, as bisect_left gives it
+        code = np.count_nonzero(trips < second[:, None], axis=1)
+        pointer = pointers[:, clock]
+        first = first + toggles[:, clock]
+        sampled_states[:, clock] = first
+        target1 = first + gain1 * inputs[:, clock] + offset1 - dac1[each, code, pointer]
+        target2 = second + gain2 * first + offset2 - dac2[code]
+        first = settle1(first, target1)
+        second = settle2(second, target2)
+        codes[:, clock] = code
+        first_states[:, clock] = first
+        second_states[:, clock] = second
+        element_error[:, clock] = error[each, code, pointer] / gain1
+    return [Record(codes[record], pointers[record], first_states[record], second_states[record],
+                   element_error[record], sampled_states[record]) for record in range(count)]

@@ -42,10 +42,22 @@ def flicker(k_v2, clocks, seed, clock_hz=CLOCK_HZ, lowest_hz=None):
     # shape white Gaussian bins to K/f
     # A bin of the one-sided density S carries a mean |X|^2 of S fs N / 2 with
     # numpy's unscaled transform, and the Nyquist bin, which is real, S fs N.
+    # Each bin is scale (a + jb) / sqrt(2) of two standard normals a and b, here formed
+    # part by part in place: numpy divides a complex array by a real number as a product
+    # with its reciprocal, so the bins are the same to the last bit
+    # (tests/test_noise.py), and a period of 2^23 clocks takes a third less time.
     frequencies = np.arange(1, length // 2 + 1) * clock_hz / length
     scale = np.sqrt(k_v2 / frequencies * clock_hz * length / 2)
+    root = 1.0 / np.sqrt(2)
     bins = np.zeros(length // 2 + 1, dtype=complex)
-    bins[1:] = scale * (rng.standard_normal(length // 2) + 1j * rng.standard_normal(length // 2)) / np.sqrt(2)
+    real = rng.standard_normal(length // 2)
+    real *= scale
+    real *= root
+    imag = rng.standard_normal(length // 2)
+    imag *= scale
+    imag *= root
+    bins.real[1:] = real
+    bins.imag[1:] = imag
     bins[-1] = 2 * bins[-1].real
 
     # return the start of the period

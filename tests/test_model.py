@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, spectrum  # noqa: E402
 from model.blocks import dac1_elements, int1_noise, ngspice, ota_transfer  # noqa: E402
 from model.allocation import element_levels  # noqa: E402
-from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate  # noqa: E402
+from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate, simulate_many  # noqa: E402
 
 LENGTH = 65536
 
@@ -54,6 +54,51 @@ def test_dc_mean_follows_the_input():
         mean = float(np.mean(record.levels_v[24:]))
         print(f"  input {level:+.3f} V, mean level {mean:+.5f} V")
         assert abs(mean - level) < 1e-3
+
+
+def test_records_run_together_equal_each_run_alone():
+    """simulate_many runs its records' clocks together; each record must equal simulate's on its own, in the
+    slewing, interpolated and clipped cases, with the records' element levels, trip errors, pointers and
+    noises their own."""
+    one = Integrator(0.8, [-0.4, -0.1, 0.2, 0.45], [300.0, 2000.0, 1500.0, 200.0], (-0.5, 0.55), 3e-9, 4e7)
+    two = Integrator(0.9, [-0.3, 0.0, 0.3], [400.0, 2500.0, 600.0], (-0.42, 0.38), 5e-9, 2e7)
+    models, errors, frozen, white_v, ota_v = [], [], [], [], []
+    inputs = 0.9 * np.sin(np.arange(3000) * 0.013) + 0.3 * np.sin(np.arange(3000) * 1.7)
+    rng = np.random.default_rng(4)
+    for record in range(6):
+        elements = list(0.02 * (1 + 0.01 * np.sin(np.arange(8) + record)))
+        models.append(Parameters(0.2, -0.01, elements, elements[::-1], 1.25, 0.375,
+                                 [0.05 * 2 ** bit for bit in range(4)], [(k - 7) * 0.025 for k in range(15)],
+                                 one, two, 0.0, 0.0, 0.0, 0.0, 1.0))
+        errors.append(None if record == 0 else rng.normal(0.0, 6e-3, 15))
+        frozen.append(None if record == 1 else record % 8)
+        white_v.append(rng.normal(0.0, 1e-3, len(inputs)))
+        ota_v.append(rng.normal(0.0, 1e-4, len(inputs)))
+    together = simulate_many(models, inputs, errors, frozen, white_v, ota_v)
+    cases = {"slewed": 0, "interpolated": 0, "clipped": 0}
+    for number, run in enumerate(together):
+        alone = simulate(models[number], inputs, errors[number], frozen=frozen[number], noise_v=white_v[number],
+                         ota_v=ota_v[number])
+        assert np.array_equal(run.codes, alone.codes) and np.array_equal(run.pointers, alone.pointers)
+        for name in ("first", "second", "element_error_v", "sampled"):
+            assert np.allclose(getattr(run, name), getattr(alone, name), rtol=1e-12, atol=1e-15), name
+        for integrator, states in ((one, run.first), (two, run.second)):
+            cases["interpolated"] += int(np.sum((states > integrator.levels_v[0]) & (states < integrator.levels_v[-1])))
+            cases["clipped"] += int(np.sum(np.isin(states, integrator.clip_v)))
+        cases["slewed"] += int(np.sum(np.abs(np.diff(run.second)) > two.linear_v))
+    print(f"record clocks of both integrators: {cases}")
+    assert min(cases.values()) > 50
+
+
+def test_records_unlike_in_more_than_elements_run_alone():
+    """Records whose integrators differ are run by simulate one by one, with the same result."""
+    first = ideal_parameters()
+    second = ideal_parameters()
+    second.second = Integrator(0.9, [-0.3, 0.3], [400.0, 600.0], (-0.4, 0.4), 5e-9, 2e7)
+    together = simulate_many([first, second], np.full(500, 0.1), noise_v=[np.zeros(500)] * 2,
+                             ota_v=[np.zeros(500)] * 2)
+    for model, run in zip((first, second), together):
+        assert np.array_equal(run.second, simulate(model, np.full(500, 0.1), noise=False).second)
 
 
 def test_ideal_sqnr_against_the_difference_equations():

@@ -111,3 +111,18 @@ def test_records_share_one_sequence():
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+@pytest.mark.parametrize("k_v2, clocks, seed, lowest_hz", [(1.6e-10, 4096, 5, None), (4.85e-11, 187000, 1001, 1.0),
+                                                           (3e-11, 1088, 7, None)])
+def test_bins_formed_in_place_equal_the_complex_formula(k_v2, clocks, seed, lowest_hz):
+    """flicker forms each bin part by part; the plain complex formula must give the same sequence to the last bit."""
+    length = noise.flicker_length(clocks, noise.CLOCK_HZ, lowest_hz)
+    rng = np.random.default_rng(seed)
+    frequencies = np.arange(1, length // 2 + 1) * noise.CLOCK_HZ / length
+    scale = np.sqrt(k_v2 / frequencies * noise.CLOCK_HZ * length / 2)
+    bins = np.zeros(length // 2 + 1, dtype=complex)
+    bins[1:] = scale * (rng.standard_normal(length // 2) + 1j * rng.standard_normal(length // 2)) / np.sqrt(2)
+    bins[-1] = 2 * bins[-1].real
+    expected = np.fft.irfft(bins, n=length)[:clocks]
+    assert np.array_equal(noise.flicker(k_v2, clocks, seed, noise.CLOCK_HZ, lowest_hz), expected)

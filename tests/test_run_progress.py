@@ -200,3 +200,11 @@ def test_every_transistor_try_traces_time_inside_its_control_block(tmp_path, mon
     deck.write_text("test deck\nset xtrtol=7\ntran 1n 1u\n")
     with pytest.raises(ModelError, match="no .control block"):
         corner.transistor_run(deck, tmp_path / "again", ["dc_error_mv"])
+
+
+def test_newton_iterations_read_from_the_last_rusage_line():
+    """The iterations that a run's log gives are the last 'Total iterations' line's; a log without one gives none."""
+    log = "Total iterations = 12\nTransient iterations = 10\nTotal iterations = 3456\nTransient timepoints = 99\n"
+    assert ngspice.newton_iterations(log) == ", 3456 Newton iterations"
+    assert ngspice.newton_iterations("Transient iterations = 10\n") == ""
+    assert ngspice.newton_iterations("Total iterations = many\n") == ""

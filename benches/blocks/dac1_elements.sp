@@ -256,4 +256,7 @@ alter vzb7 dc = 0
 alter vph7 dc = 0
 alter vzh7 dc = $&vsupply
 
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc

@@ -77,4 +77,7 @@ let cn = $base_n - abs(imag(i(vtopn)))/$omega_value
 echo "bit 3 cp_f = $&cp"
 echo "bit 3 cn_f = $&cn"
 alter vbin3 dc = 0
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc

@@ -75,5 +75,5 @@ wrdata integrators.txt i1 i2
 * OTA1's input between its choppers, for the offset that the switched loop holds
 let ain = v(xint1.ainp) - v(xint1.ainn)
 wrdata ota1_input.txt ain
-rusage time
+rusage time totiter traniter tranpoints
 .endc

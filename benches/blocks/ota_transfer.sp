@@ -181,4 +181,7 @@ alter vin1 ac = 1
 ac lin 1 1e6 1e6
 let ota1_outside_f = abs(imag(i(ein1p)))/(2*pi*1e6*0.5)
 print ota1_outside_f
+
+* simulator cost
+rusage time totiter traniter tranpoints
 .endc

@@ -374,7 +374,8 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
                 break
             command = "resume"
         session.command("let i2 = v(i2p) - v(i2n)\nlet i2_common = (v(i2p) + v(i2n)) / 2\n"
-                        f"wrdata flash_trip.txt {' '.join(TRIP_COLUMNS)}\nrusage time")
+                        f"wrdata flash_trip.txt {' '.join(TRIP_COLUMNS)}\n"
+                        "rusage time totiter traniter tranpoints")
     finally:
         session.close()
 

@@ -39,6 +39,8 @@ TRACED = re.compile(r"^trace\s", re.M)
 # a traced run is given one.
 TRACE_TERMINAL = "xterm"
 PROGRESS_CLOCKS = 10
+# what 'rusage totiter' prints: the Newton iterations of every analysis of the run's circuit
+TOTAL_ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 
 
 class BlockError(Exception):
@@ -114,14 +116,19 @@ def run_text(name, title, body, folder, header, netlist, files=None):
     process.returncode = os.waitstatus_to_exitcode(status)
     process.stdout.close()
     process.stderr.close()
-    say(f"{name} run ended after {progress.elapsed():.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of CPU time"
-        + (f", exit code {process.returncode}" if process.returncode else ""))
-
     kept = [line for line in output_text(b"".join(output)).split("\n") if not TRACE_LINE.match(line)]
     log = "\n".join(kept) + output_text(errors[0] if errors else b"")
     (folder / "run.log").write_text(log)
+    say(f"{name} run ended after {progress.elapsed():.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of CPU time"
+        + newton_iterations(log) + (f", exit code {process.returncode}" if process.returncode else ""))
     stop_on_errors(name, log.splitlines(), folder, process.returncode)
     return log
+
+
+def newton_iterations(log):
+    """', N Newton iterations' from the last 'Total iterations' line that the run's rusage printed, else ''."""
+    found = TOTAL_ITERATIONS.findall(log)
+    return f", {int(found[-1])} Newton iterations" if found else ""
 
 
 def output_text(data):
@@ -268,6 +275,8 @@ class Session:
         self.name = name
         self.folder = write_run(name, title, body, folder, header, netlist)
         self.log = open(self.folder / "run.log", "w")
+        self.start = time.monotonic()
+        self.iterations = ""
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
@@ -288,6 +297,7 @@ class Session:
         finally:
             self.log.write("".join(lines))
             self.log.flush()
+        self.iterations = newton_iterations("".join(lines)) or self.iterations
         stop_on_errors(self.name, lines, self.folder)
         return "".join(lines)
 
@@ -303,10 +313,17 @@ class Session:
         return [float(found[name]) for name in names]
 
     def close(self):
+        """End ngspice and say its time, its own CPU time and the Newton iterations that its rusage printed."""
         try:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
-        self.process.wait()
+        for line in self.process.stdout:
+            self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.process.stdout.close()
         self.log.close()
+        say(f"{self.name} run ended after {time.monotonic() - self.start:.0f} s, "
+            f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU time{self.iterations}")
 

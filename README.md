@@ -181,7 +181,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 |---|---|
 | `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
 | `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks. While it runs, it shows the DC bench's log as it grows, with each block run as it starts and as it ends (wall and CPU time) and the transistor run every 10 clocks. It then prints every clock's code and pointer, the mean code of clocks 24 to 119 on transistors and in the model, its input-referred error, the power and the model's agreement, and it fails as `signoff sim` does. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator_dc --corner tt` to add them |
-| `make test` | builds the logic and the layout, times the machine on the speed reference deck, prints the pending list (`signoff/pending`), runs the pytest suite and then `signoff run` on each configuration in `signoff/` |
+| `make test` | builds the logic and the layout, times the machine on the speed reference deck, prints the pending list (`signoff/pending`), runs the pytest suite and then `signoff run` on each configuration in `signoff/`, side by side, each in its own `build/signoff/NAME` with its output in `build/signoff-NAME.log`; it prints each log once all have ended and fails when any of them fails, so each configuration's verdict is the last line of its log |
+| `python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1` | reads a sign-off run's build folders and prints the counted schedule of every set of block runs (each run's clocks and CPU a clock) and the Newton iterations of each bench, from the lines that its ngspice runs printed; a missing or unreadable figure stops it |
 | `make speed-reference` | runs the fixed ring-oscillator deck `benches/speed_reference.sp` (31 kit inverters at tt, 30 ns at a 2 ps largest step) and prints its CPU time, which sets a run's bench costs against another machine's |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
 | `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run |

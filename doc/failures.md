@@ -457,3 +457,21 @@ It was taken out for two failures in that run:
 Cost: the 54 minutes sampled 355.6 CPU minutes by bench folder before the model bench's samples and the faults had run: 21.3 to 30.1 CPU minutes for each DC bench (about 14.4 with the StrongARM flash), 20.8 for the sine bench, 8.7 to 11.8 for each start-up run (gear at reltol 1e-4 with the real flash, since reltol 1e-3 stopped at ss_cold) and 8.5 to 11.2 for each int1_settle run. What had not run when it was stopped, the rest of the model bench at the four samples (about 16 CPU minutes at the StrongARM flash's figures of f2e3811) and the faults with the new comparator fault's 20 samples (about 20), would have taken the run to an estimated 390 to 400 CPU minutes, far over the cap of 330 in the signoff-cost row of the pending list.
 
 The next step is the same cell with the pull on I2 taken care of before the strobe: smaller input capacitors or a larger I2 capacitance, the connection earlier or the strobe later, checked first by the trip deck at tt near a trip point and by the start-up bench at ff_cold, and the start-up and settling benches loaded by an equivalent of the flash's switched capacitance rather than the 595 MOSFETs, so that their cost does not triple.
+
+## int1_settle from a snapshot of its settled state
+
+int1_settle runs 32 clocks at gear and reltol 1e-4 before its step, because OTA1's common mode settles through the switched-capacitor CMFB over about 30 clocks; at tt it took 182 s of CPU (68314 Newton iterations, 20865 time points, a copy of the deck of the clean-clone run of 4982442 run alone on one thread). ngspice 45 can store a paused transient in a snapshot (`snsave`) and resume it in another process (`snload`), also with the kit's OSDI devices. A first run of clocks 0 to 29 at reltol 1e-3, stopped at 3730 ns, took 76 s, and the resumed run of clocks 30 to 32 and the held phase 2 took 24 s more. The resumed run read settle_ns 25.818 against 25.817 and cm_drift_mv -0.0206 against -0.0347, but a circuit file at reltol 1e-4 and an `option reltol=1e-4` after snload both gave the same 38063 iterations and 11790 time points as a circuit file at 1e-3: the snapshot brings the first run's tolerance with it, so the step clock ran at reltol 1e-3 and not at the deck's 1e-4. The deck was not changed. A start from every node's voltage needs the node list in a second deck, which a plain deck bench cannot write out, so int1_settle still waits 32 clocks; with both configurations side by side it no longer adds to the wall time.
+
+## Flash trip search on the latch's analog lead
+
+A trip point placed from two tests, each read as the latch's differential a fixed time after the phase 1 rise as well as its sign, would end each bracket about two halvings earlier. A copy of the model bench's trip search at tt (the block record of a `signoff sim` run of the model bench at tt on the working tree of 031ecad, 56 tests, 116 s of CPU) wrote la and lb of every comparator. The lead does not follow the overdrive. 0.3 ns after the rise neither node has moved. At 0.6 ns la less lb reads -0.3 to -1.0 mV, the cell's own imbalance, of the same sign on both sides of the trip point. At 1.8 ns comparator 14 read -47.4, -11.6, -94.9 and -149.9 mV at +0.22, +0.64, +1.09 and +1.53 mV of overdrive, and comparator 0 read +11.5 and +69.7 mV at -1.55 and -1.13 mV, so the lead over the overdrive spread by more than ten times between tests of one comparator. The kick of the comparators that decide beside it and what the previous decision left in the latch both differ from test to test; which of them spreads the lead was not separated. Two tests therefore do not place a trip point, and the search still brackets every trip point by its decisions.
+
+## The model's own time a corner
+
+The model bench's Python took 73.2 s of CPU at tt on the block record of a `signoff sim` run of the model bench at tt (working tree of 031ecad, the block runs read from that record, one process on an idle machine), against the 1 CPU minute a corner of the cost plan; a profile put about 60 % of it in the element test's 384 records of 16384 clocks and about a third of that in their 1/f noise, 48 sequences of 2^23 clocks. Three changes, each checked on that record by the bench's whole output, line for line, against the output before it:
+
+- Integrator.settle and Integrator.gain written out in the clock loop: 72.7 s. The calls were not what took the time, so it was not kept.
+- The records of the element test run together, every device at one level in one clock loop over arrays (simulate_many, 320 records at a corner and 64 with the chopper off), and the chopper-off test taking the noise sequences of the first device, whose seeds it shares, from the first: 57.1 s, the same output.
+- The 1/f bins formed part by part in place, the same to the last bit (tests/test_noise.py): 51.7 s, the same output.
+
+A loop over arrays costs about 100 us a clock whatever the count of records, against 3.5 us a clock for one record alone, so the SNDR records (eight a call) and the error table's stay one at a time.
