@@ -8,8 +8,11 @@ bench's command.log ("... run ended after W s, C s of CPU time, N Newton iterati
 every deck that signoff runs prints its iterations with 'rusage totiter' in its run.log. A set
 of block runs is one corner's or sample's: its clocks (the loop filter run's fitted and level
 clocks, the flash trip search's warm-up and test clocks) and the CPU a clock that they took.
-A run that stopped and was run again counts with every try. A log that lacks a figure, or a
-line that names a run's end but cannot be read, stops the script.
+At a mismatch sample the read-back of the drawn parameters (parse and print, no analysis)
+counts beside the block runs. A run that stopped and was run again counts with every try. The flash trip search's paused
+session prints its iterations only when it reaches its end, so a try of it that stopped gives
+its CPU time alone, and its set's iterations are then marked as a least count. A log that lacks
+a figure, or a line that names a run's end but cannot be read, stops the script.
 """
 
 import re
@@ -41,10 +44,17 @@ def ended_runs(log_text, where):
         found = ENDED.match(line.strip())
         if not found:
             raise CostError(f"{where}: unread run line '{line.strip()}'")
-        if found["iterations"] is None:
+        # a read-back run parses its deck and prints the drawn parameters, with no analysis
+        if found["iterations"] is None and not found["name"].startswith(("block flash_trip", "read-back ")):
             raise CostError(f"{where}: '{found['name']}' gives no Newton iterations")
-        runs.append((found["name"], int(found["cpu"]), int(found["iterations"])))
+        runs.append((found["name"], int(found["cpu"]),
+                     None if found["iterations"] is None else int(found["iterations"])))
     return runs
+
+
+def least(counts):
+    """Sum of iteration counts, and whether a try that printed none leaves it a least count."""
+    return sum(count for count in counts if count is not None), any(count is None for count in counts)
 
 
 def block_set(log_text, where, full):
@@ -56,9 +66,9 @@ def block_set(log_text, where, full):
         block = name.split()[1]
         if block not in BLOCKS:
             raise CostError(f"{where}: unknown block run '{name}'")
-        spent = blocks.setdefault(block, {"cpu_s": 0, "iterations": 0, "tries": 0})
+        spent = blocks.setdefault(block, {"cpu_s": 0, "iterations": [], "tries": 0})
         spent["cpu_s"] += cpu
-        spent["iterations"] += iterations
+        spent["iterations"].append(iterations)
         spent["tries"] += 1
     wanted = [block for block in BLOCKS if full or block != "int1_noise"]
     if missing := [block for block in wanted if block not in blocks]:
@@ -77,6 +87,12 @@ def transistor_runs(log_text, where):
     runs = [(cpu, iterations) for name, cpu, iterations in ended_runs(log_text, where)
             if name.startswith("transistor")]
     return sum(cpu for cpu, _ in runs), sum(iterations for _, iterations in runs), len(runs)
+
+
+def shown(counts):
+    """An iteration count as the report prints it, 'at least' where a try printed none."""
+    total, short = least(counts)
+    return f"at least {total}" if short else str(total)
 
 
 def deck_iterations(folder):
@@ -107,24 +123,27 @@ def report(build):
                 raise CostError(f"{log} is missing")
             text = log.read_text(errors="replace")
             where = f"{bench} {folder.name}"
+            runs = ended_runs(text, where)
             sets.append((where, bench == "model", block_set(text, where, bench == "model"),
-                         transistor_runs(text, where), sum(runs[2] for runs in ended_runs(text, where))))
+                         transistor_runs(text, where), [iterations for name, _, iterations in runs
+                                                        if not name.startswith("read-back ")],
+                         sum(cpu for name, cpu, _ in runs if name.startswith("read-back "))))
     if sets:
         lines.append("| set | kind | loop filter clocks x s a clock | flash trip clocks (tests) x s a clock | "
-                     "OTA transfer s | other blocks s | block runs CPU min | transistor CPU min | "
+                     "OTA transfer s | other blocks s | read-back s | block runs CPU min | transistor CPU min | "
                      "Newton iterations |")
-        lines.append("|---|---|---|---|---|---|---|---|---|")
-    for where, full, blocks, (transistor_s, _, tries), iterations in sets:
+        lines.append("|---|---|---|---|---|---|---|---|---|---|")
+    for where, full, blocks, (transistor_s, _, tries), iterations, read_back_s in sets:
         loop, trip = blocks["loop_filter"], blocks["flash_trip"]
         other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", "int1_noise")
                     if name in blocks)
-        total = sum(block["cpu_s"] for block in blocks.values())
+        total = sum(block["cpu_s"] for block in blocks.values()) + read_back_s
         tried = "" if loop["tries"] == trip["tries"] == 1 else " (a run tried again)"
         lines.append(f"| {where}{tried} | {'full' if full else 'silent'} | "
                      f"{loop['clocks']} x {loop['cpu_s'] / loop['clocks']:.2f} | "
                      f"{trip['clocks']} ({trip['tests']}) x {trip['cpu_s'] / trip['clocks']:.2f} | "
-                     f"{blocks['ota_transfer']['cpu_s']} | {other} | {total / 60:.2f} | "
-                     f"{transistor_s / 60:.2f}" + (f" ({tries} tries)" if tries > 1 else "") + f" | {iterations} |")
+                     f"{blocks['ota_transfer']['cpu_s']} | {other} | {read_back_s} | {total / 60:.2f} | "
+                     f"{transistor_s / 60:.2f}" + (f" ({tries} tries)" if tries > 1 else "") + f" | {shown(iterations)} |")
     for folder in sorted(path for path in spec.iterdir() if path.is_dir() and path.name not in COMMAND_BENCHES):
         if not any(folder.glob("*/run.log")):
             continue

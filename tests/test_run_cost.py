@@ -21,11 +21,14 @@ block flash_trip run ended after 105 s, 96 s of CPU time, 45829 Newton iteration
 flash trip search: 56 levels tested after 8 warm-up clocks, I2 steps corrected by +0.03 mV
 sndr_db = 74.631
 """
-DC_LOG = """block dac1_elements run ended after 3 s, 1 s of CPU time, 190 Newton iterations
+DC_LOG = """read-back whole circuit run ended after 2 s, 2 s of CPU time
+read-back loop_filter run ended after 1 s, 1 s of CPU time
+block dac1_elements run ended after 3 s, 1 s of CPU time, 190 Newton iterations
 block dac2_weights run ended after 2 s, 1 s of CPU time, 654 Newton iterations
 block ota_transfer run ended after 115 s, 39 s of CPU time, 53000 Newton iterations
 block loop_filter run ended after 305 s, 130 s of CPU time, 42000 Newton iterations
-block flash_trip run ended after 200 s, 82 s of CPU time, 30000 Newton iterations
+block flash_trip run ended after 200 s, 82 s of CPU time
+block flash_trip run ended before its last clock (see stopped1.log); running it again as the block flash_trip with a short first step and shifted levels run
 block flash_trip with a short first step and shifted levels run ended after 90 s, 40 s of CPU time, 9000 Newton iterations
 flash trip search: 33 levels tested after 8 warm-up clocks, I2 steps corrected by +0.04 mV
 transistor run ended after 820 s, 518 s of CPU time, 2000000 Newton iterations
@@ -53,17 +56,20 @@ def test_counted_schedule_of_a_full_and_a_silent_set(tmp_path):
     # the loop filter run at 2 s a clock, the trip search's 64 clocks at 1.5 s
     assert f"| {LOOP_CLOCKS} x 2.00 |" in model and "| 64 (56) x 1.50 |" in model
     cpu = (1 + 2 + 13 + 37 + 2 * LOOP_CLOCKS + 96) / 60
-    assert f"| {cpu:.2f} |" in model and "| full |" in model
+    assert f"| 37 | 16 | 0 | {cpu:.2f} |" in model and "| full |" in model
     # both tries of the trip search count, 122 s over 41 clocks, and the transistor run stands apart
     assert "| 41 (33) x 2.98 |" in dc and "| silent |" in dc and "(a run tried again)" in dc
-    assert f"| {(1 + 1 + 39 + 130 + 122) / 60:.2f} | 8.63 |" in dc
-    assert dc.endswith("| 2134844 |")
+    assert f"| 39 | 2 | 3 | {(1 + 1 + 39 + 130 + 122 + 3) / 60:.2f} | 8.63 |" in dc
+    # the stopped try printed no iterations, so the set's count is a least one
+    assert dc.endswith("| at least 2104844 |") and model.endswith("| 154404 |")
     # each deck run's last rusage line
     assert "deck bench startup: 12 Newton iterations over 2 runs" in lines
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda logs: (logs[0].replace(", 42386 Newton iterations", ""), logs[1]), "no Newton iterations"),
+    (lambda logs: (logs[0], logs[1].replace("518 s of CPU time, 2000000 Newton iterations", "518 s of CPU time")),
+     "no Newton iterations"),
     (lambda logs: (logs[0].replace("115 s, ", "115s, "), logs[1]), "unread run line"),
     (lambda logs: (logs[0].replace("block int1_noise", "block int2_noise"), logs[1]), "unknown block run"),
     (lambda logs: (logs[0], logs[1].replace("block ota_transfer run ended", "block ota_transfer run stopped")),

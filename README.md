@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 36 of its 37 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, gave every row figure of these tables the same to the digits shown. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 36 of its 37 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -372,26 +372,51 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The sign-off run of both configurations took 212 CPU minutes (210 user and 2 system minutes of the whole `.ci/run`) and 34.6 minutes of wall time in the clean-clone run of f2e3811 on 8 cores, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests. The last clean clone before this change, of aa1d42a, took 442 CPU minutes and 69.0 minutes with the reference deck at 17.6 s, on another machine of the same kind. A clean-clone run of de26ab3, which changes only where the read-back runs and how each aligned text reaches its run, gave every figure the same in 228 CPU minutes and 37.2 minutes, with the reference deck at 11.2 s. The clean-clone run of 2b1515e, whose circuits and decks are those of 782c276, gave the same 523 printed figures as that of f2e3811 in 220 CPU minutes (218 user and 2 system minutes) and 36.0 minutes, with the reference deck at 13.8 s. The clean-clone run of 4982442, with the same circuits and decks, took 214.8 CPU minutes (212.6 user and 2.2 system minutes) and 35.0 minutes, with the reference deck at 11.5 s, and ended as that of f2e3811 (dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with element_test_refused open, faults 5 of 5). Neither run was sampled by bench, so the table below is the run of f2e3811's; the change of 4982442 adds no run, since its circuits are those of 77e0605. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and the goal 240 and 30. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the cap is held on this machine but not shown to hold on a slower one, and the pending list keeps it. The table gives the CPU minutes of each bench, sampled every second from the processes of that run by the SIGNOFF_DIR of each process, where up to eight benches share the machine and the block runs add their own processes beside them. The deck benches run without a SIGNOFF_DIR, so they stand in one row with the faults, the build and the tests. Runs shorter than the sampling step are missed, and the sampled total reads 210 minutes.
+The clean-clone `.ci/run` of 1edacfc (8 cores, an empty HOME, the shared folder beside the clone) took 247.9 CPU minutes (245.6 user and 2.2 system minutes of the whole `.ci/run`) and 39.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 13.9 s of CPU before the tests. It ended as the runs before it: dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 36 of 37 spec items passed and element_test_refused open on the pending list, faults 5 of 5, and 506 tests passed. The row figures that the tables above give read the same in its values.csv. The last clean clone before this change, of 4982442, whose circuits and decks are those of this run, took 214.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s. This run's machine was 1.21 times slower by the reference deck, and per second of the reference deck the run took 17.8 CPU minutes against 18.7. The change adds no simulation: every ngspice run now prints its Newton iterations, the two configurations run side by side, and the model's own Python takes less (51.7 against 73.2 s of CPU at tt on one block record, failure notes; less is saved at a sample, whose element test runs one device). Side by side, dac1's int1_settle runs (16.0 CPU minutes) share the cores with the eight DC benches for their first 11.6 minutes instead of running for about 3 minutes ahead of them; what that saves in wall time is not separated from the machine's speed in one run. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and this run held it. The goal, 240 CPU minutes and 30 minutes, it did not hold: 247.9 minutes and 39.9 minutes. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the pending list keeps the goal and the cap on a slower machine.
+
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (17.1 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 26.3 to 34.9 minutes) and the OTA cascode fault (3.4 minutes) ran last on one to five cores.
+
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 245.2 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs | 13.8 | 13.0 (a second run with a short first step) | 14.6 | 14.7 | 16.5, 15.5, 15.1, 15.7 | 118.9 |
-| modulator_sine, transistors (started with a 0.1 ns first step) and its block runs | 11.5 | | | | | 11.5 |
-| model, block runs and model | 5.5 | 5.8 | 8.0 | 5.4 | 6.3, 5.5, 5.3, 6.1 | 47.9 |
-| flow | | | | | | 0.9 |
-| deck benches (startup, int1_settle, the OTA loops, chopper_toggle, ota1_offset and comparator_trip with 20 samples each, int1_noise, dac2_weights), faults, speed reference, layout, DRC, LVS, pytest and signoff | | | | | | 30.7 |
+| modulator_dc, transistors with their block runs, CPU minutes | 14.5 | 13.9 (a second transistor run with a short first step) | 15.7 | 16.4 | 18.1, 16.8, 16.6, 17.4 | 129.4 |
+| modulator_dc, Newton iterations (thousands) | 227 | 208 | 241 | 254 | 277, 260, 244, at least 273 | at least 1985 |
+| modulator_sine, transistors and its block runs, CPU minutes | 15.1 | | | | | 15.1 |
+| modulator_sine, Newton iterations (thousands) | 237 | | | | | 237 |
+| model, block runs and model, CPU minutes | 5.8 | 6.0 | 9.5 (the trip search a second time) | 5.6 | 8.3, 6.7, 7.1, 9.3 | 58.3 |
+| model, Newton iterations (thousands) | 154 | 158 | at least 183 | 166 | 208, 188, 177, at least 214 | at least 1448 |
+| int1_settle (dac1), CPU minutes | 3.9 | 3.5 | 4.1 | 4.5 | | 16.0 |
+| startup, CPU minutes | 2.1 | 1.9 | 2.1 | 2.2 | | 8.3 |
+| ota1_loop and ota2_loop, CPU minutes | 1.8 | 1.3 | 2.4 | 2.2 | | 7.6 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, flow, CPU minutes | | | | | | 4.7 |
+| faults (the OTA cascode fault 3.4), CPU minutes | | | | | | 4.0 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 1.8 |
 
-This change added, counted in its own runs of f2e3811:
+The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
-| Added | Count | CPU minutes |
-|---|---|---|
-| flash trip search of the DC bench at the four samples, to 2 mV | 83, 70, 55 and 65 test clocks after 8 warm-up clocks, 231 to 291 s each beside the transistor run | 17.5 |
-| group of two in each order of the level clocks | 12 clocks more in each of 17 loop filter runs, 1.8 s a clock in the model bench and 2.4 s beside a transistor run | 7 |
-| third centring pass of the OTA transfer run | 8.8 s a run (22.6 against 31.4 s at tt, scratch runs of the model bench's deck of that run), 17 runs | 2.5 |
-| read-back of the draws at the samples | 4 s at each of the eight sample benches (also at the nine corner benches in this run; f2e3811 is followed by ae81619, which runs it at the samples alone) | 1.1 |
-| trip brackets closed 1 uV inside the resolution | 3 test clocks more at tt sample 1 against the run of ea7160e | under 0.2 |
+Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 61 clocks (22 fitted and 39 level clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
 
-The pads of the aligned decks are resistors with both ends on ground, so they add no node to the circuit's matrix; their parse is part of the read-back's time, and they were not timed apart in a transient. The added work comes to about 28 CPU minutes at this machine's speed. The model bench's block runs took 4.3 to 6.0 CPU minutes of ngspice at the corners and samples (the ngspice logs, without the first tries that stopped at ss_cold and tt sample 4), most of it in the loop filter run and the trip search at 0.5 mV, whose brackets took 53 to 90 test clocks at the corners and 90 to 123 at the samples, against the 5 minutes of the pending list. The DC and sine benches bracket the trip points to 2 mV, which took their searches 32 to 46 test clocks at the corners and 55 to 83 at the samples.
+| Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
+|---|---|---|---|---|---|---|---|---|
+| model tt | full | 61 x 2.00 | 64 (56) x 1.84 | 41 | 15 | 0 | 4.93 | |
+| model ss_hot | full | 61 x 1.92 | 91 (83) x 1.57 | 35 | 17 | 0 | 5.20 | |
+| model ss_cold | full | 61 x 2.10 | 98 (90) x 3.13, two tries | 40 | 19 | 0 | 8.23 | |
+| model ff_cold | full | 61 x 1.87 | 61 (53) x 1.92 | 41 | 11 | 0 | 4.72 | |
+| model tt sample 1 | full | 61 x 2.00, two tries | 131 (123) x 2.29 | 33 | 16 | 4 | 7.92 | |
+| model tt sample 2 | full | 61 x 1.93 | 104 (96) x 1.97 | 34 | 16 | 5 | 6.30 | |
+| model tt sample 3 | full | 61 x 1.95 | 98 (90) x 2.31 | 33 | 17 | 4 | 6.65 | |
+| model tt sample 4 | full | 61 x 2.39 | 117 (109) x 2.77, two tries | 45 | 17 | 5 | 8.95 | |
+| modulator_dc tt | silent | 61 x 2.41 | 41 (33) x 2.24 | 38 | 2 | 0 | 4.65 | 9.88 |
+| modulator_dc ss_hot | silent | 61 x 2.38 | 46 (38) x 2.00 | 32 | 2 | 0 | 4.52 | 9.40, two tries |
+| modulator_dc ss_cold | silent | 61 x 2.61 | 54 (46) x 2.33 | 40 | 2 | 0 | 5.45 | 10.23 |
+| modulator_dc ff_cold | silent | 61 x 2.51 | 40 (32) x 2.48 | 51 | 2 | 0 | 5.08 | 11.37 |
+| modulator_dc tt sample 1 | silent | 61 x 2.59, two tries | 91 (83) x 2.24 | 40 | 2 | 4 | 6.80 | 11.32 |
+| modulator_dc tt sample 2 | silent | 61 x 2.46 | 78 (70) x 2.27 | 41 | 2 | 4 | 6.23 | 10.62 |
+| modulator_dc tt sample 3 | silent | 61 x 2.61 | 63 (55) x 2.38 | 35 | 2 | 4 | 5.83 | 10.80 |
+| modulator_dc tt sample 4 | silent | 61 x 2.52 | 73 (65) x 2.37, two tries | 51 | 2 | 4 | 6.40 | 11.03 |
+| modulator_sine tt | silent | 61 x 2.51 | 41 (33) x 2.39 | 37 | 2 | 0 | 4.83 | 10.27 |
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in the run of f2e3811. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In the run of f2e3811 the flash trip search stopped on "timestep too small" at node vdd at ss_cold 7.76 us into the run in the model bench and at tt sample 4 in the supply ramp (20.5 ns) in the model and DC benches, and ran to its end on its second try each time; the aligned loop filter run at tt sample 1 stopped at node vdd in its supply ramp in both benches and ran on its second try (failure notes). Scratch runs one bench at a time on an idle machine, whose speed reference deck read 25.7 s, put the runs that the rows need at about 420 CPU minutes before the load of a whole sign-off run: the nine 120-clock whole-circuit records at about 175, the seventeen sets of block runs of the model, DC and sine benches at about 145, start-up and int1_settle at about 45. The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 4.72 to 8.95 minutes and the silent sets 4.52 to 6.80, over at five of the eight full sets and at all nine silent sets, so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 178 to 197 time points a clock in this run. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in that of f2e3811, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
