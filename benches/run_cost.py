@@ -21,7 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.blocks import flash_trip, loop_filter  # noqa: E402
+from model.blocks import loop_filter  # noqa: E402
 
 ENDED = re.compile(r"^(?P<name>.+?) run ended after (?P<wall>\d+) s, (?P<cpu>\d+) s of CPU time"
                    r"(?:, (?P<iterations>\d+) Newton iterations)?(?:, exit code -?\d+)?$")
@@ -57,10 +57,11 @@ def least(counts):
     return sum(count for count in counts if count is not None), any(count is None for count in counts)
 
 
-def block_set(log_text, where, full):
-    """CPU seconds, iterations and clocks of each block run of one set, every try of a run summed."""
+def block_set(log_text, runs, where, full):
+    """CPU seconds, iterations and clocks of each block run of one set, from its log and its ended runs, every
+    try of a run summed."""
     blocks = {}
-    for name, cpu, iterations in ended_runs(log_text, where):
+    for name, cpu, iterations in runs:
         if not name.startswith("block "):
             continue
         block = name.split()[1]
@@ -82,11 +83,10 @@ def block_set(log_text, where, full):
     return blocks
 
 
-def transistor_runs(log_text, where):
-    """CPU seconds and iterations of the whole-circuit runs of a command log, every try summed."""
-    runs = [(cpu, iterations) for name, cpu, iterations in ended_runs(log_text, where)
-            if name.startswith("transistor")]
-    return sum(cpu for cpu, _ in runs), sum(iterations for _, iterations in runs), len(runs)
+def transistor_runs(runs):
+    """CPU seconds of the whole-circuit runs among a command log's ended runs, every try summed, and the tries."""
+    spent = [cpu for name, cpu, _ in runs if name.startswith("transistor")]
+    return sum(spent), len(spent)
 
 
 def shown(counts):
@@ -124,8 +124,8 @@ def report(build):
             text = log.read_text(errors="replace")
             where = f"{bench} {folder.name}"
             runs = ended_runs(text, where)
-            sets.append((where, bench == "model", block_set(text, where, bench == "model"),
-                         transistor_runs(text, where), [iterations for name, _, iterations in runs
+            sets.append((where, bench == "model", block_set(text, runs, where, bench == "model"),
+                         transistor_runs(runs), [iterations for name, _, iterations in runs
                                                         if not name.startswith("read-back ")],
                          sum(cpu for name, cpu, _ in runs if name.startswith("read-back "))))
     if sets:
@@ -133,7 +133,7 @@ def report(build):
                      "OTA transfer s | other blocks s | read-back s | block runs CPU min | transistor CPU min | "
                      "Newton iterations |")
         lines.append("|---|---|---|---|---|---|---|---|---|---|")
-    for where, full, blocks, (transistor_s, _, tries), iterations, read_back_s in sets:
+    for where, full, blocks, (transistor_s, tries), iterations, read_back_s in sets:
         loop, trip = blocks["loop_filter"], blocks["flash_trip"]
         other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", "int1_noise")
                     if name in blocks)

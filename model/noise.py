@@ -45,7 +45,7 @@ def flicker(k_v2, clocks, seed, clock_hz=CLOCK_HZ, lowest_hz=None):
     # Each bin is scale (a + jb) / sqrt(2) of two standard normals a and b, here formed
     # part by part in place: numpy divides a complex array by a real number as a product
     # with its reciprocal, so the bins are the same to the last bit
-    # (tests/test_noise.py), and a period of 2^23 clocks takes a third less time.
+    # (tests/test_noise.py), and a period of 2^23 clocks takes about a tenth less time.
     frequencies = np.arange(1, length // 2 + 1) * clock_hz / length
     scale = np.sqrt(k_v2 / frequencies * clock_hz * length / 2)
     root = 1.0 / np.sqrt(2)
