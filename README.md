@@ -372,7 +372,7 @@ The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) tur
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 1edacfc (8 cores, an empty HOME, the shared folder beside the clone) took 247.9 CPU minutes (245.6 user and 2.2 system minutes of the whole `.ci/run`) and 39.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 13.9 s of CPU before the tests. It ended as the runs before it: dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 36 of 37 spec items passed and element_test_refused open on the pending list, faults 5 of 5, and 506 tests passed. The row figures that the tables above give read the same in its values.csv. The last clean clone before this change, of 4982442, whose circuits and decks are those of this run, took 214.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s. This run's machine was 1.21 times slower by the reference deck, and per second of the reference deck the run took 17.8 CPU minutes against 18.7. The change adds no simulation: every ngspice run now prints its Newton iterations, the two configurations run side by side, and the model's own Python takes less (51.7 against 73.2 s of CPU at tt on one block record, failure notes; less is saved at a sample, whose element test runs one device). Side by side, dac1's int1_settle runs (16.0 CPU minutes) share the cores with the eight DC benches for their first 11.6 minutes instead of running for about 3 minutes ahead of them; what that saves in wall time is not separated from the machine's speed in one run. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and this run held it. The goal, 240 CPU minutes and 30 minutes, it did not hold: 247.9 minutes and 39.9 minutes. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the pending list keeps the goal and the cap on a slower machine.
+The clean-clone `.ci/run` of 1edacfc (8 cores, an empty HOME, the shared folder beside the clone) took 247.9 CPU minutes (245.6 user and 2.2 system minutes of the whole `.ci/run`) and 39.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 13.9 s of CPU before the tests. It ended as the runs before it: dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 36 of 37 spec items passed and element_test_refused open on the pending list, faults 5 of 5, and 506 tests passed. The row figures that the tables above give read the same in its values.csv. The last clean clone before this change, of 4982442, whose circuits and decks are those of this run, took 214.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s. This run's machine was 1.21 times slower by the reference deck, and per second of the reference deck the run took 17.8 CPU minutes against 18.7. The change adds no simulation: every ngspice run now prints its Newton iterations, the two configurations run side by side, and the model's own Python takes less (51.7 against 73.2 s of CPU at tt on one block record, failure notes; less is saved at a sample, whose element test runs one device). Side by side, dac1's int1_settle runs (16.0 CPU minutes) share the cores with the eight DC benches for their first 11.6 minutes instead of running for about 3 minutes ahead of them; what that saves in wall time is not separated from the machine's speed in one run. The clean-clone run of 128e6be, which changes only benches/run_cost.py and a comment after it, gave the same values.csv figures and verdicts in 291.8 CPU minutes (289.2 user and 2.6 system) and 44.1 minutes of wall time, on a machine whose reference deck read 18.4 s (15.9 CPU minutes per second of the reference deck); the tables below are the run of 1edacfc's. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and both runs held it. The goal, 240 CPU minutes and 30 minutes, neither held: 247.9 and 39.9 minutes, and 291.8 and 44.1. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the pending list keeps the goal and the cap on a slower machine.
 
 signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (17.1 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 26.3 to 34.9 minutes) and the OTA cascode fault (3.4 minutes) ran last on one to five cores.
 
