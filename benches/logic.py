@@ -2,6 +2,7 @@
 """Allocation logic bench"""
 
 import argparse
+import copy
 import os
 import random
 import re
@@ -21,12 +22,13 @@ RESET_BENCH = ROOT / "tests" / "cases" / "allocation_reset_tb.sv"
 MAX_ROWS = 8192
 SEED = 1
 RESET_LOW, RESET_HIGH, RESET_PULSE = 0, 1, 2
-VECTOR_LINE = re.compile(r"^([0-2]) ([01]) ([01]) ([0-7]) ([0-7][0-9a-f]{3}) "
+VECTOR_LINE = re.compile(r"^([0-2]) ([01]) ([01]) ([01]) ([0-7]) ([0-7][0-9a-f]{3}) "
                          r"([0-9a-f]{2}) ([0-9a-f]{2}) ([0-9a-f]{2}) ([0-9a-f]) ([0-9a-f]) ([0-7]) ([01])$")
 BENCH_SUMMARY = re.compile(r"^logic bench: rows (\d+), checks (\d+), failures (\d+), unknowns (\d+)$",
                            re.MULTILINE)
 RESET_SUMMARY = re.compile(r"^reset test: (\d+) checks, (\d+) unknown, (\d+) mismatched$", re.MULTILINE)
 OUTPUTS = 7
+COVER_CLOCKS = 2000
 
 
 class BenchError(Exception):
@@ -40,6 +42,25 @@ def therm_word(code, rng):
     return sum(1 << bit for bit in rng.sample(range(allocation.COMPARATORS), code))
 
 
+def advance(pointer, previous, reset):
+    """Clock the model with the row before and apply the reset level of the next row.
+
+    The rise takes the code of the row before, which its therm word holds up to
+    the rise.
+    """
+    if previous is not None:
+        _, freeze, chop_en, dwa_en, ptr_set, therm = previous
+        pointer.rise(freeze=freeze, ptr_set=ptr_set, chop_en=chop_en, dwa_en=dwa_en,
+                     code=allocation.thermometer_count(therm))
+    if reset == RESET_LOW:
+        pointer.assert_reset()
+    elif reset == RESET_PULSE:
+        pointer.assert_reset()
+        pointer.release_reset()
+    else:
+        pointer.release_reset()
+
+
 class Stimulus:
     """Rows of tester and comparator inputs, one a clock."""
 
@@ -49,56 +70,142 @@ class Stimulus:
         self.reset = RESET_LOW
         self.freeze = 0
         self.chop_en = 0
+        self.dwa_en = 0
         self.ptr_set = 0
+        self.model = allocation.Pointer()
 
-    def add(self, code, reset=None, freeze=None, chop_en=None, ptr_set=None, therm=None):
+    def add(self, code, reset=None, freeze=None, chop_en=None, dwa_en=None, ptr_set=None, therm=None):
         if reset is not None:
             self.reset = reset
         if freeze is not None:
             self.freeze = freeze
         if chop_en is not None:
             self.chop_en = chop_en
+        if dwa_en is not None:
+            self.dwa_en = dwa_en
         if ptr_set is not None:
             self.ptr_set = ptr_set
         word = therm_word(code, self.rng) if therm is None else therm
-        self.rows.append((self.reset, self.freeze, self.chop_en, self.ptr_set, word))
+        advance(self.model, self.rows[-1] if self.rows else None, self.reset)
+        self.rows.append((self.reset, self.freeze, self.chop_en, self.dwa_en, self.ptr_set, word))
         if self.reset == RESET_PULSE:
             self.reset = RESET_HIGH
+
+    def upcoming(self):
+        """Return the model registers as the next row will meet them with rst_n unchanged."""
+        model = copy.deepcopy(self.model)
+        advance(model, self.rows[-1] if self.rows else None, self.reset)
+        return model
 
     def random_code(self):
         return self.rng.randrange(allocation.CODES)
 
 
-def expected_rows(stimulus_rows):
-    """Return each row with the outputs that the model gives at its check."""
+def model_clocks(stimulus_rows):
+    """Yield each row with the model registers as they are at its check.
+
+    The registers are one model clocked on from row to row, so they must be read
+    before the next row is taken.
+    """
     pointer = allocation.Pointer()
     previous = None
-    rows = []
-    for index, (reset, freeze, chop_en, ptr_set, therm) in enumerate(stimulus_rows):
-        if index == 0 and reset != RESET_LOW:
+    for index, row in enumerate(stimulus_rows):
+        if index == 0 and row[0] != RESET_LOW:
             raise BenchError("the first row must hold rst_n low")
-        if previous is not None:
-            pointer.rise(freeze=previous[1], ptr_set=previous[3], chop_en=previous[2])
-        if reset == RESET_LOW:
-            pointer.assert_reset()
-        elif reset == RESET_PULSE:
-            pointer.assert_reset()
-            pointer.release_reset()
-        else:
-            pointer.release_reset()
-        if pointer.value is None or pointer.chop is None:
-            raise BenchError(f"row {index}: the model pointer or chop is unknown")
+        advance(pointer, previous, row[0])
+        if pointer.value is None or pointer.minus is None or pointer.chop is None:
+            raise BenchError(f"row {index}: the model pointers or chop are unknown")
+        yield index, row, pointer
+        previous = row
+
+
+def expected_lines(index, pointer, code):
+    """Return the p, n and z lines that the model gives for a code in the present clock.
+
+    Before the synchronisers have filled after power-up the mode is unknown.
+    Both modes then map alike when both pointers are 0, as they are in reset,
+    and the row is refused otherwise.
+    """
+    if pointer.weighted is not None:
+        return pointer.allocate(code)
+    levels = allocation.element_levels(code, pointer.value)
+    if levels != allocation.weighted_levels(code, pointer.value, pointer.minus):
+        raise BenchError(f"row {index}: the model allocation mode is unknown")
+    return allocation.lines_of(levels)
+
+
+def expected_rows(stimulus_rows):
+    """Return each row with the outputs that the model gives at its check."""
+    rows = []
+    for index, (reset, freeze, chop_en, dwa_en, ptr_set, therm), pointer in model_clocks(stimulus_rows):
         code = allocation.thermometer_count(therm)
-        lines = allocation.allocate(code, pointer.value)
-        rows.append((reset, freeze, chop_en, ptr_set, therm, allocation.pack(lines.p),
+        lines = expected_lines(index, pointer, code)
+        rows.append((reset, freeze, chop_en, dwa_en, ptr_set, therm, allocation.pack(lines.p),
                      allocation.pack(lines.n), allocation.pack(lines.z), code, code, pointer.value,
                      pointer.chop))
-        previous = (reset, freeze, chop_en, ptr_set)
     return rows
 
 
+def covered_pairs(stimulus_rows):
+    """Return the (code, pointer) pairs met out of reset in each mode.
+
+    The sets are barrel shifting with its pointer, and data-weighted rotation
+    with the plus and with the minus pointer.
+    """
+    barrel, plus, minus = set(), set(), set()
+    for _, row, pointer in model_clocks(stimulus_rows):
+        if row[0] != RESET_HIGH or pointer.weighted is None:
+            continue
+        code = allocation.thermometer_count(row[5])
+        if pointer.weighted:
+            plus.add((code, pointer.value))
+            minus.add((code, pointer.minus))
+        elif pointer.freeze_sync[1] == 0:
+            barrel.add((code, pointer.value))
+    return barrel, plus, minus
+
+
+def weighted_entries(stimulus_rows):
+    """Return the pointer values at which data-weighted rotation starts out of reset and out of freeze."""
+    entries = set()
+    was_weighted = True
+    for _, row, pointer in model_clocks(stimulus_rows):
+        if pointer.weighted and not was_weighted and row[0] == RESET_HIGH:
+            entries.add(pointer.value)
+        was_weighted = pointer.weighted
+    return entries
+
+
+def cover_weighted(stimulus):
+    """Give every code at every plus pointer and at every minus pointer in data-weighted rotation.
+
+    Each clock takes a code that meets a new pair at both pointers where it can,
+    else at one of them, else any code that moves a pointer on.
+    """
+    plus_left = {(code, position) for code in range(allocation.CODES)
+                 for position in range(allocation.POSITIONS)}
+    minus_left = set(plus_left)
+    for _ in range(COVER_CLOCKS):
+        if not plus_left and not minus_left:
+            return
+        model = stimulus.upcoming()
+        if not model.weighted:
+            raise BenchError("the stimulus covers data-weighted rotation out of that mode")
+        both = [code for code in range(allocation.CODES)
+                if (code, model.value) in plus_left and (code, model.minus) in minus_left]
+        either = [code for code in range(allocation.CODES)
+                  if (code, model.value) in plus_left or (code, model.minus) in minus_left]
+        moving = [code for code in range(allocation.CODES) if code != allocation.ZERO_CODE]
+        code = stimulus.rng.choice(both or either or moving)
+        plus_left.discard((code, model.value))
+        minus_left.discard((code, model.minus))
+        stimulus.add(code)
+    raise BenchError(f"data-weighted cover left {len(plus_left) + len(minus_left)} pairs "
+                     f"after {COVER_CLOCKS} clocks")
+
+
 def build_stimulus():
-    """Return the rows of the bench and the (code, pointer) pairs met in normal mode."""
+    """Return the rows of the bench."""
     stimulus = Stimulus()
 
     # Hold reset over three rises with the chopper on, then release
@@ -154,6 +261,68 @@ def build_stimulus():
     for _ in range(3):
         stimulus.add(stimulus.random_code(), chop_en=0)
 
+    # Pulse dwa_en for one clock in barrel shifting
+    stimulus.add(stimulus.random_code(), dwa_en=1)
+    for _ in range(4):
+        stimulus.add(stimulus.random_code(), dwa_en=0)
+
+    # Enter data-weighted rotation and give every code at both pointers
+    for _ in range(2):
+        stimulus.add(stimulus.random_code(), dwa_en=1)
+    cover_weighted(stimulus)
+
+    # Drop dwa_en for one clock, then for three
+    for low in (1, 3):
+        for _ in range(low):
+            stimulus.add(stimulus.random_code(), dwa_en=0)
+        for _ in range(5):
+            stimulus.add(stimulus.random_code(), dwa_en=1)
+
+    # Enter data-weighted rotation at every pointer
+    # dwa_en is sampled at the rise after its row and maps from the rise after
+    # that, so once both synchronisers hold barrel shifting the pointer has moved
+    # on by two when the new mode starts.
+    for position in (5, 2, 7, 0, 3, 6, 1, 4):
+        stimulus.add(stimulus.random_code(), dwa_en=0)
+        for _ in range(2 * allocation.POSITIONS):
+            model = stimulus.upcoming()
+            if (model.dwa_en_sync == [0, 0] and model.freeze_sync == [0, 0]
+                    and (model.value + 2) % allocation.POSITIONS == position):
+                break
+            stimulus.add(stimulus.random_code())
+        stimulus.add(stimulus.random_code(), dwa_en=1)
+        for _ in range(3):
+            stimulus.add(stimulus.random_code())
+
+    # Change dwa_en while frozen, leave freeze in each mode
+    stimulus.add(stimulus.random_code(), freeze=1, ptr_set=3)
+    for level in (0, 1, 0, 0, 1, 1):
+        stimulus.add(stimulus.random_code(), dwa_en=level)
+    for _ in range(6):
+        stimulus.add(stimulus.random_code(), freeze=0)
+    stimulus.add(stimulus.random_code(), freeze=1, ptr_set=6)
+    for level in (1, 0, 0):
+        stimulus.add(stimulus.random_code(), dwa_en=level)
+    for _ in range(4):
+        stimulus.add(stimulus.random_code(), freeze=0)
+
+    # Hold dwa_en through reset and release
+    stimulus.add(stimulus.random_code(), dwa_en=1)
+    for _ in range(3):
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+    for _ in range(10):
+        stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
+
+    # Drop dwa_en in reset, raise it in the next reset, then pulse reset
+    for level in (0, 1):
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW)
+        stimulus.add(stimulus.random_code(), reset=RESET_LOW, dwa_en=level)
+        for _ in range(6):
+            stimulus.add(stimulus.random_code(), reset=RESET_HIGH)
+    stimulus.add(stimulus.random_code(), reset=RESET_PULSE)
+    for _ in range(5):
+        stimulus.add(stimulus.random_code())
+
     # Change tester inputs at random
     for _ in range(400):
         draw = stimulus.rng.random()
@@ -169,6 +338,8 @@ def build_stimulus():
             stimulus.add(stimulus.random_code(), ptr_set=stimulus.rng.randrange(allocation.POSITIONS))
         elif draw < 0.28:
             stimulus.add(stimulus.random_code(), chop_en=1 - stimulus.chop_en)
+        elif draw < 0.38:
+            stimulus.add(stimulus.random_code(), dwa_en=1 - stimulus.dwa_en)
         else:
             stimulus.add(stimulus.random_code())
 
@@ -178,30 +349,35 @@ def build_stimulus():
     return stimulus.rows
 
 
-def normal_pairs(rows):
-    """Return the (code, pointer) pairs of rows that rotate out of reset."""
-    pairs = set()
-    for row in rows:
-        if row[0] == RESET_HIGH and row[1] == 0:
-            pairs.add((row[9], row[10]))
-    return pairs
+def check_coverage(stimulus_rows):
+    """Refuse a stimulus that leaves a code and pointer pair of either mode out."""
+    every = {(code, position) for code in range(allocation.CODES)
+             for position in range(allocation.POSITIONS)}
+    barrel, plus, minus = covered_pairs(stimulus_rows)
+    for pairs, what in ((barrel, "barrel-shifting"), (plus, "plus pointer"), (minus, "minus pointer")):
+        if every - pairs:
+            raise BenchError(f"the stimulus leaves {len(every - pairs)} {what} code and pointer "
+                             f"pairs out")
+    entries = weighted_entries(stimulus_rows)
+    if len(entries) != allocation.POSITIONS:
+        raise BenchError(f"the stimulus enters data-weighted rotation at only {len(entries)} "
+                         f"pointer values")
 
 
 def format_row(row):
-    reset, freeze, chop_en, ptr_set, therm, p, n, z, bin_code, code, pointer, chop = row
-    return (f"{reset:x} {freeze:x} {chop_en:x} {ptr_set:x} {therm:04x} {p:02x} {n:02x} {z:02x} "
-            f"{bin_code:x} {code:x} {pointer:x} {chop:x}")
+    reset, freeze, chop_en, dwa_en, ptr_set, therm, p, n, z, bin_code, code, pointer, chop = row
+    return (f"{reset:x} {freeze:x} {chop_en:x} {dwa_en:x} {ptr_set:x} {therm:04x} {p:02x} {n:02x} "
+            f"{z:02x} {bin_code:x} {code:x} {pointer:x} {chop:x}")
 
 
 def write_vectors(path):
-    rows = expected_rows(build_stimulus())
-    missing = {(code, pointer) for code in range(16) for pointer in range(8)} - normal_pairs(rows)
-    if missing:
-        raise BenchError(f"the stimulus leaves {len(missing)} code and pointer pairs out")
+    stimulus_rows = build_stimulus()
+    check_coverage(stimulus_rows)
+    rows = expected_rows(stimulus_rows)
     with open(path, "w") as vectors:
         vectors.write("# Written by benches/logic.py from model/allocation.py\n")
-        vectors.write("# rst freeze chop_en ptr_set therm | p n z bin code ptr chop, hexadecimal, "
-                      "one row a clock\n")
+        vectors.write("# rst freeze chop_en dwa_en ptr_set therm | p n z bin code ptr chop, "
+                      "hexadecimal, one row a clock\n")
         for row in rows:
             vectors.write(format_row(row) + "\n")
     return len(rows)

@@ -55,11 +55,25 @@ REFUSED_PCT = 100.0
 TABLE_PHASES = 4
 TABLE_SEED = 101
 
+# DC sweep in both allocation modes
+# Each level's record holds 16384 clocks after the warm-up, so the band is 256 bins of
+# 488 Hz. The DC bin and its two leakage neighbours then take the lowest 1.5 kHz, where
+# an idle tone of the first-order shaped element error has about a hundredth of the
+# amplitude that it has at the band edge, and a level's figure is the power of the 254
+# bins above them.
+SWEEP_STEP_V = 0.0125
+SWEEP_LEVELS_V = tuple(round(step * SWEEP_STEP_V, 4) for step in range(-32, 33))
+SWEEP_CLOCKS = 16384
+# The sweep's seeds stay clear of those of the other records, each of which lies less
+# than 9100 above a multiple of 100000.
+SWEEP_SEED = 30000
+SWEEP_FILE = "dc_sweep.txt"
 
-def tone_sndr(parameters, bin_number, trip_errors, frozen=None, seed=None, chop=True):
+
+def tone_sndr(parameters, bin_number, trip_errors, frozen=None, seed=None, chop=True, weighted=False):
     inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH)])
     record = simulate(parameters, inputs, trip_errors, frozen=frozen, seed=bin_number if seed is None else seed,
-                      chop=chop)
+                      chop=chop, weighted=weighted)
     return spectrum.sndr_db(record.levels_v[WARM_UP:], bin_number), record
 
 
@@ -146,16 +160,31 @@ def overload_margin(parameters):
     return min(margins), min(sndrs)
 
 
+@dataclasses.dataclass
+class Suppression:
+    """Mismatch suppression of both allocation modes against the frozen positions, in dB, with each rotating
+    record's in-band element error and SNDR."""
+    barrel_db: float
+    weighted_db: float
+    positions_db: np.ndarray
+    barrel_rms: float
+    weighted_rms: float
+    barrel_sndr: float
+    weighted_sndr: float
+
+
 def mismatch_suppression(parameters):
     """In-band element error with the pointer frozen at each position against rotation, the signal bins left out.
 
     A frozen pointer turns much of the element error into a gain error, which
     lands in the tone's own bins and costs no SNDR, so those bins are left out
-    of both records. Returns the suppression of the power mean over the frozen
-    positions in dB, that of each position, and the rotating record's rms.
+    of every record. Both modes share the frozen records, because freeze
+    overrides the mode. Returns a Suppression: the power mean over the frozen
+    positions against barrel shifting and against data-weighted rotation, and
+    the barrel figure of each position.
     """
     bin_number = spectrum.coherent_bin(TONES_HZ[0], LENGTH)
-    _, rotating = tone_sndr(parameters, bin_number, None)
+    barrel_sndr, rotating = tone_sndr(parameters, bin_number, None)
     rotating_rms = spectrum.in_band_rms(rotating.element_error_v[WARM_UP:], bin_number)
     if not rotating_rms > 0:
         raise ModelError("the rotating record's element error gives no in-band power")
@@ -171,8 +200,92 @@ def mismatch_suppression(parameters):
         print(f"  frozen at {position}: {frozen_rms[-1] * 1e6:.3f} uV, "
               f"{20 * np.log10(frozen_rms[-1] / rotating_rms):.2f} dB above rotation", flush=True)
     positions_db = 20 * np.log10(np.array(frozen_rms) / rotating_rms)
-    mean_db = 10 * np.log10(np.mean(np.square(frozen_rms)) / rotating_rms ** 2)
-    return float(mean_db), positions_db, rotating_rms
+    frozen_power = np.mean(np.square(frozen_rms))
+    mean_db = 10 * np.log10(frozen_power / rotating_rms ** 2)
+
+    # one record in data-weighted rotation
+    weighted_sndr, weighted = tone_sndr(parameters, bin_number, None, weighted=True)
+    weighted_rms = spectrum.in_band_rms(weighted.element_error_v[WARM_UP:], bin_number)
+    if not weighted_rms > 0:
+        raise ModelError("the data-weighted record's element error gives no in-band power")
+    weighted_db = 10 * np.log10(frozen_power / weighted_rms ** 2)
+    print(f"element error in band, signal bins left out, data-weighted rotation: {weighted_rms * 1e6:.3f} uV, "
+          f"{weighted_db:.2f} dB below the frozen positions' power mean and "
+          f"{20 * np.log10(rotating_rms / weighted_rms):.2f} dB below barrel shifting", flush=True)
+    return Suppression(float(mean_db), float(weighted_db), positions_db, rotating_rms, weighted_rms,
+                       float(barrel_sndr), float(weighted_sndr))
+
+
+def sweep_rms(element_error_v):
+    """In-band rms of an element error sequence with the DC bin and its leakage neighbours left out."""
+    try:
+        values = np.asarray(element_error_v, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"the element error is not a sequence of numbers: {element_error_v!r:.60}") from None
+    if values.ndim != 1 or int(spectrum.BAND_HZ * len(values) / CLOCK_HZ) <= spectrum.DC_BINS:
+        raise ModelError(f"the element error of shape {values.shape} leaves no in-band bin beside DC")
+    if not np.isfinite(values).all():
+        raise ModelError(f"the element error holds {np.count_nonzero(~np.isfinite(values))} values that are "
+                         f"not finite")
+    return spectrum.in_band_rms(values)
+
+
+def dc_sweep(parameters):
+    """In-band element error at every level of SWEEP_LEVELS_V in both modes, the model's noise drawn from fixed
+    seeds that both modes share at a level.
+
+    Returns the levels and the rms of each mode at each level, in V.
+    """
+    clocks = WARM_UP + SWEEP_CLOCKS
+    inputs, white_v, ota_v, modes = [], [], [], []
+    for number, level in enumerate(SWEEP_LEVELS_V):
+        white, drift = parameters.input_noise(clocks, SWEEP_SEED + 2 * number)
+        for weighted in (False, True):
+            inputs.append(np.full(clocks, level))
+            white_v.append(white)
+            ota_v.append(drift)
+            modes.append(weighted)
+    runs = simulate_many([parameters] * len(modes), inputs, noise_v=white_v, ota_v=ota_v, weighted=modes)
+    rms = np.array([sweep_rms(run.element_error_v[WARM_UP:]) for run in runs]).reshape(-1, 2)
+    return np.array(SWEEP_LEVELS_V), rms[:, 0], rms[:, 1]
+
+
+def worst_level(levels_v, rms_v):
+    """The level of the largest rms and that rms, the first of several levels that share it."""
+    rms_v = np.asarray(rms_v, dtype=float)
+    if len(rms_v) == 0 or len(rms_v) != len(levels_v) or not np.isfinite(rms_v).all():
+        raise ModelError(f"{len(rms_v)} sweep figures for {len(levels_v)} levels, or a figure that is not finite")
+    index = int(np.argmax(rms_v))
+    return float(levels_v[index]), float(rms_v[index])
+
+
+def write_sweep(path, label, levels_v, barrel_v, weighted_v):
+    """Write the sweep as three columns under one header line that names the bench, the corner and the columns."""
+    lines = [f"# benches/model.py at {label}, DC sweep of {SWEEP_CLOCKS} clocks a level: level_v, then the "
+             f"in-band element error in uV rms with barrel shifting (barrel_uv) and with data-weighted rotation "
+             f"(dwa_uv)"]
+    lines += [f"{level:+.4f} {barrel * 1e6:.4f} {weighted * 1e6:.4f}"
+              for level, barrel, weighted in zip(levels_v, barrel_v, weighted_v)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def print_sweep(parameters, folder):
+    """Run the DC sweep, print its table and write its file. Returns the worst level and rms of each mode."""
+    started = time.process_time()
+    levels, barrel, weighted = dc_sweep(parameters)
+    print(f"DC sweep from {levels[0]:+.3f} to {levels[-1]:+.3f} V in {SWEEP_STEP_V * 1e3:.1f} mV steps, "
+          f"{SWEEP_CLOCKS} clocks a level after {WARM_UP} of warm-up, noise seeds from {SWEEP_SEED}: in-band "
+          f"element error with the DC bins left out, in uV rms")
+    print("  level V   barrel  data-weighted")
+    for level, one, other in zip(levels, barrel, weighted):
+        print(f"  {level:+.4f}  {one * 1e6:7.3f}  {other * 1e6:7.3f}")
+    worst = worst_level(levels, barrel), worst_level(levels, weighted)
+    path = write_sweep(Path(folder) / SWEEP_FILE, parameters.label, levels, barrel, weighted)
+    print(f"  worst level: barrel shifting {worst[0][1] * 1e6:.3f} uV at {worst[0][0]:+.4f} V, data-weighted "
+          f"rotation {worst[1][1] * 1e6:.3f} uV at {worst[1][0]:+.4f} V, written to {path}, "
+          f"sweep {time.process_time() - started:.1f} s CPU", flush=True)
+    return worst
 
 
 def error_parts(parameters):
@@ -545,7 +658,8 @@ def main():
     sndr, draw, trip_errors, bin_number, drawn = worst_sndr(parameters, record)
     sndr_unchopped = worst_sndr(parameters, record, chop=False)[0]
     sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V)[0]
-    suppression, positions_db, _ = mismatch_suppression(parameters)
+    suppression = mismatch_suppression(parameters)
+    worst_barrel, worst_weighted = print_sweep(parameters, folder)
     table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
     mismatch_dac2 = dac2.mismatch_pct(record.get("dac2"))
     margin, offset_sndr = overload_margin(parameters)
@@ -556,7 +670,8 @@ def main():
 
     print("SNDR and element recovery are estimates: their noise includes the OTA noise estimate from .noise")
     print(f"sndr_db = {sndr:.3f}")
-    print(f"mismatch_suppression_db = {suppression:.3f}")
+    print(f"mismatch_suppression_db = {suppression.barrel_db:.3f}")
+    print(f"mismatch_suppression_dwa_db = {suppression.weighted_db:.3f}")
     print(f"element_test_refused = {refused}")
     print(f"error_pct = {error:.5f}")
     print("DAC2 as its block run measured it, " + ("the sample's own units" if at_sample() else
@@ -574,10 +689,16 @@ def main():
     if error_unchopped is not None:
         print("the recovery with the chopper off runs on the first draw alone")
         print(f"error_unchopped_pct = {error_unchopped:.5f}")
-    print(f"mismatch_suppression_lowest_db = {positions_db.min():.3f}")
-    print(f"mismatch_suppression_highest_db = {positions_db.max():.3f}")
+    print(f"mismatch_suppression_lowest_db = {suppression.positions_db.min():.3f}")
+    print(f"mismatch_suppression_highest_db = {suppression.positions_db.max():.3f}")
     for line in table:
         print(line)
+    print("both allocation modes at -3 dBFS on the 20 kHz tone with the block runs' own trip points, elements and "
+          "DAC2 (no draws), and the worst level of each mode in the DC sweep in uV rms in band")
+    print(f"sndr_barrel_db = {suppression.barrel_sndr:.3f}")
+    print(f"sndr_dwa_db = {suppression.weighted_sndr:.3f}")
+    print(f"dc_sweep_barrel_worst_uv = {worst_barrel[1] * 1e6:.3f}")
+    print(f"dc_sweep_dwa_worst_uv = {worst_weighted[1] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

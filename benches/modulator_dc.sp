@@ -4,6 +4,8 @@ modulator DC testbench
 
 .include benches/modulator_harness.spice
 
+.param dwa_mode=0
+.csparam dwa_mode={dwa_mode}
 .param vin_diff=0.25
 .csparam vin_diff={vin_diff}
 .param settle_clocks=24

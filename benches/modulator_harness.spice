@@ -38,6 +38,7 @@ vphi2d phi2d_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 60.8n {tclk})
 rphi2d phi2d_s phi2d_in 50
 
 * reset released at 60 ns, chopper enabled with the supply, test pins low
+* The deck sets dwa_mode to 1 for data-weighted rotation, held through reset.
 vrst rst_s 0 pwl(0 0 60n 0 60.2n {vdd})
 rrst rst_s rst_n 1k
 vchop_en chop_en_s 0 pwl(0 0 50n {vdd})
@@ -47,10 +48,12 @@ rfreeze test_s freeze 1k
 rps2 test_s ptr_set2 1k
 rps1 test_s ptr_set1 1k
 rps0 test_s ptr_set0 1k
+vdwa_en dwa_en_s 0 pwl(0 0 50n {vdd*dwa_mode})
+rdwa_en dwa_en_s dwa_en 1k
 
 * device under test
 xcore inp inn vrefp vrefn ibias phi1_in phi1d_in phi2_in phi2d_in
-+ rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 code3 code2 code1 code0 ptr2 ptr1 ptr0 vdd 0 modulator_core
++ rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 code3 code2 code1 code0 ptr2 ptr1 ptr0 vdd 0 modulator_core
 
 * output loads
 ccode3 code3 0 10f

@@ -1,6 +1,7 @@
 * Transient and code record of the whole-circuit benches
 * Control lines only. A deck includes this file inside its .control block
-* after its save line, with clock_count, tclk and first_rise passed by .csparam.
+* after its save line, with clock_count, tclk, first_rise and dwa_mode passed
+* by .csparam.
 
 * run the transient
 * XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol is set.
@@ -81,6 +82,9 @@ while n < clock_count
 end
 echo "clock codes: $&codes"
 echo "clock pointers: $&pointers"
+echo "clock p words: $&pwords"
+echo "clock n words: $&nwords"
+echo "clock z words: $&zwords"
 
 * count clocks whose code is not the number of comparators set
 * d_cosim cannot take back a time step that ngspice abandons. In a short run
@@ -98,61 +102,69 @@ while n < clock_count
 end
 echo "code_errors = $&code_errors"
 
-* count clocks off the release sequence
-* The pointer leaves reset at the second rise after rst_n rises, so it reads
-* 0 in clocks 1 and 2 and must then advance by exactly one every clock.
-let pointer_errors = 0
-if abs(pointers[1]) gt 0.5
-  let pointer_errors = pointer_errors + 1
-end
-if abs(pointers[2]) gt 0.5
-  let pointer_errors = pointer_errors + 1
-end
-let n = 3
-while n < clock_count
-  let step = pointers[n] - pointers[n - 1]
-  let off = (abs(step - 1) gt 0.5) * (abs(step + 7) gt 0.5)
-  if off gt 0
+* check pointers and element controls of barrel shifting
+* In data-weighted rotation (dwa_mode 1) both pointers follow the code
+* history, so the bench command rebuilds them from the codes and checks the
+* pointer and the p, n and z words that this record prints.
+if dwa_mode eq 0
+  * count clocks off the release sequence
+  * The pointer leaves reset at the second rise after rst_n rises, so it reads
+  * 0 in clocks 1 and 2 and must then advance by exactly one every clock.
+  let pointer_errors = 0
+  if abs(pointers[1]) gt 0.5
     let pointer_errors = pointer_errors + 1
   end
-  let n = n + 1
-end
-echo "pointer_errors = $&pointer_errors"
+  if abs(pointers[2]) gt 0.5
+    let pointer_errors = pointer_errors + 1
+  end
+  let n = 3
+  while n < clock_count
+    let step = pointers[n] - pointers[n - 1]
+    let off = (abs(step - 1) gt 0.5) * (abs(step + 7) gt 0.5)
+    if off gt 0
+      let pointer_errors = pointer_errors + 1
+    end
+    let n = n + 1
+  end
+  echo "pointer_errors = $&pointer_errors"
 
-* count clocks whose element controls are not those of their code and pointer
-* Element e takes three-level code m = (e + ptr) mod 8, counted from 0: +1
-* when m < code - 8, -1 when m + code < 8, and 0 otherwise, so each clock's
-* p, n and z words follow from its sampled code and pointer alone. A logic
-* output event that d_cosim loses on an element control shows here, though
-* code and ptr are right.
-let element_errors = 0
-let n = 1
-while n < clock_count
-  let pword = 0
-  let nword = 0
-  let zword = 0
-  let element = 0
-  let weight = 1
-  while element < 8
-    let place = element + pointers[n]
-    let place = place - 8*(place gt 7)
-    let plus = (codes[n] gt 8) * ((place + 8) lt codes[n])
-    let minus = (codes[n] lt 8) * ((place + codes[n]) lt 8)
-    let pword = pword + weight*plus
-    let nword = nword + weight*minus
-    let zword = zword + weight*(1 - plus - minus)
-    let weight = 2*weight
-    let element = element + 1
+  * count clocks whose element controls are not those of their code and pointer
+  * Element e takes three-level code m = (e + ptr) mod 8, counted from 0: +1
+  * when m < code - 8, -1 when m + code < 8, and 0 otherwise, so each clock's
+  * p, n and z words follow from its sampled code and pointer alone. A logic
+  * output event that d_cosim loses on an element control shows here, though
+  * code and ptr are right.
+  let element_errors = 0
+  let n = 1
+  while n < clock_count
+    let pword = 0
+    let nword = 0
+    let zword = 0
+    let element = 0
+    let weight = 1
+    while element < 8
+      let place = element + pointers[n]
+      let place = place - 8*(place gt 7)
+      let plus = (codes[n] gt 8) * ((place + 8) lt codes[n])
+      let minus = (codes[n] lt 8) * ((place + codes[n]) lt 8)
+      let pword = pword + weight*plus
+      let nword = nword + weight*minus
+      let zword = zword + weight*(1 - plus - minus)
+      let weight = 2*weight
+      let element = element + 1
+    end
+    * any wrong control moves a word by at least 1
+    let wrong = (abs(pwords[n] - pword) gt 0.5) + (abs(nwords[n] - nword) gt 0.5)
+    + + (abs(zwords[n] - zword) gt 0.5)
+    if wrong gt 0
+      let element_errors = element_errors + 1
+    end
+    let n = n + 1
   end
-  * any wrong control moves a word by at least 1
-  let wrong = (abs(pwords[n] - pword) gt 0.5) + (abs(nwords[n] - nword) gt 0.5)
-  + + (abs(zwords[n] - zword) gt 0.5)
-  if wrong gt 0
-    let element_errors = element_errors + 1
-  end
-  let n = n + 1
+  echo "element_errors = $&element_errors"
+else
+  echo "data-weighted rotation: pointer and element checks are left to the bench command"
 end
-echo "element_errors = $&element_errors"
 
 * count clocks whose chopper state is not chop of the clock before
 * The state changes about 1 ns after phase 2 falls, so the sample 100 ns after

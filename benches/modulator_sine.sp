@@ -5,6 +5,8 @@ modulator sine testbench
 
 .include benches/modulator_harness.spice
 
+.param dwa_mode=0
+.csparam dwa_mode={dwa_mode}
 .param amplitude=0.5664
 .param frequency=125k
 .param settle_clocks=24

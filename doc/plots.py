@@ -136,6 +136,51 @@ def mismatch_plot(corner, parameters, path):
     plt.close(figure)
 
 
+def read_sweep(path):
+    """Levels and the barrel and data-weighted in-band element error (uV) of one model bench's DC sweep file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"plots: no DC sweep file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# benches/model.py at "):
+        raise SystemExit(f"plots: {path} does not begin with the model bench's header line")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != 3 or not np.isfinite(values).all():
+            raise SystemExit(f"plots: {path} line {number} is not three numbers: {line!r}")
+        rows.append(values)
+    if len(rows) != len(model_bench.SWEEP_LEVELS_V):
+        raise SystemExit(f"plots: {path} holds {len(rows)} levels, not {len(model_bench.SWEEP_LEVELS_V)}")
+    table = np.array(rows)
+    if not np.allclose(table[:, 0], model_bench.SWEEP_LEVELS_V, atol=1e-6):
+        raise SystemExit(f"plots: the levels of {path} are not those of the model bench's sweep")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def sweep_plot(run, cases, path):
+    """In-band element error of the DC sweep in both modes, one panel a corner or sample."""
+    figure, panels = plt.subplots(1, len(cases), figsize=(6, 3.2), dpi=100, sharey=True)
+    for axes, case in zip(np.atleast_1d(panels), cases):
+        levels, barrel, weighted = read_sweep(Path(run) / "spec" / "model" / case / model_bench.SWEEP_FILE)
+        axes.semilogy(levels, barrel, marker=".", linewidth=0.8, label="barrel shifting")
+        axes.semilogy(levels, weighted, marker=".", linewidth=0.8, label="data-weighted")
+        axes.set_title(case.replace("_", " "), fontsize=9)
+        axes.set_xlabel("DC input (V)")
+        axes.grid(True, which="both", linewidth=0.3)
+        print(f"{case}: DC sweep worst {barrel.max():.2f} uV barrel, {weighted.max():.2f} uV data-weighted",
+              flush=True)
+    np.atleast_1d(panels)[0].set_ylabel("element error in band (uV rms)")
+    np.atleast_1d(panels)[0].legend(fontsize=8)
+    figure.suptitle("DAC1 element error against DC input, DC bins left out (model bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def settling_plot(folders, path):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     schedule = loop_filter.loop_schedule()
@@ -180,7 +225,8 @@ def main():
     settling_plot(folders, ROOT / "doc" / "settling.png")
     block_record = json.loads((folders[corner] / "blocks.json").read_text())
     amplitude_plot(corner, block_record, errors, dac2_weights_v, sample, ROOT / "doc" / "amplitude.png")
-    print("wrote doc/spectrum.png, doc/mismatch.png, doc/settling.png and doc/amplitude.png")
+    sweep_plot(sys.argv[1], [corner, sample[0]], ROOT / "doc" / "dc_sweep.png")
+    print("wrote doc/spectrum.png, doc/mismatch.png, doc/settling.png, doc/amplitude.png and doc/dc_sweep.png")
 
 
 if __name__ == "__main__":

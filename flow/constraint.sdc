@@ -39,12 +39,12 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_output_delay -clock clk -max [expr {$clk_period - 15.0}] [get_ports chop]
 
 # Asynchronous tester pins
-# freeze, chop_en, ptr_set and rst_n are not related to the phase 1 clock. Each
-# is given a zero input delay only so that its path to the first synchroniser
-# stage is timed, and the 5 ns bound below takes the place of the period. The
-# bound keeps the skew between the ptr_set bits small against the period, and
-# the paths have no hold or removal check.
-set tester_ports [get_ports {freeze chop_en ptr_set[*] rst_n}]
+# freeze, chop_en, dwa_en, ptr_set and rst_n are not related to the phase 1
+# clock. Each is given a zero input delay only so that its path to the first
+# synchroniser stage is timed, and the 5 ns bound below takes the place of the
+# period. The bound keeps the skew between the ptr_set bits small against the
+# period, and the paths have no hold or removal check.
+set tester_ports [get_ports {freeze chop_en dwa_en ptr_set[*] rst_n}]
 set_input_delay -clock clk 0.0 $tester_ports
 set_max_delay 5.0 -ignore_clock_latency -from $tester_ports
 set_false_path -hold -from $tester_ports

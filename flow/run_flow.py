@@ -20,6 +20,7 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 FLOW_MINUTES = 60
+ADDER_REGISTERS = ("ptr", "ptr_minus")
 
 
 class FlowError(Exception):
@@ -49,6 +50,64 @@ def parse_arrival(text, marker):
     if not found:
         raise FlowError(f"the '{marker}' section holds no data arrival time")
     return float(found.group(1))
+
+
+def parse_adder_paths(text):
+    """Return the slack of the worst therm path to each pointer register, max and min.
+
+    The figures come from the one 'pointer adders' section, which must hold
+    exactly one max and one min path to each register, keyed as
+    (register, "max") and (register, "min").
+    """
+    starts = re.findall(r"^pointer adders\s*$", text, re.MULTILINE)
+    ends = re.findall(r"^pointer adders end\s*$", text, re.MULTILINE)
+    if len(starts) != 1 or len(ends) != 1:
+        raise FlowError(f"expected one 'pointer adders' section, found {len(starts)} starts "
+                        f"and {len(ends)} ends")
+    section = re.split(r"^pointer adders\s*$", text, flags=re.MULTILINE)[1]
+    if not re.search(r"^pointer adders end\s*$", section, re.MULTILINE):
+        raise FlowError("the 'pointer adders' section ends before it starts")
+    section = re.split(r"^pointer adders end\s*$", section, flags=re.MULTILINE)[0]
+    if "No paths found" in section:
+        raise FlowError("the 'pointer adders' section found no path")
+
+    # Read each path report
+    slacks = {}
+    for report in re.split(r"^Startpoint:", section, flags=re.MULTILINE)[1:]:
+        start = report.split(None, 1)[0] if report.strip() else ""
+        endpoints = re.findall(r"^Endpoint:\s*(\S+)", report, re.MULTILINE)
+        kinds = re.findall(r"^Path Type:\s*(\S+)\s*$", report, re.MULTILINE)
+        found = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", report, re.MULTILINE)
+        if len(endpoints) != 1 or len(kinds) != 1 or len(found) != 1:
+            raise FlowError(f"a 'pointer adders' path from {start or '?'} lacks one endpoint, "
+                            f"path type or slack")
+        if not start.startswith("therm["):
+            raise FlowError(f"a 'pointer adders' path starts at {start}, not at a therm input")
+        register = endpoints[0].split("[", 1)[0]
+        if register not in ADDER_REGISTERS or "[" not in endpoints[0]:
+            raise FlowError(f"a 'pointer adders' path ends at {endpoints[0]}, not at a pointer register")
+        if kinds[0] not in ("max", "min"):
+            raise FlowError(f"a 'pointer adders' path has path type {kinds[0]}")
+        value, state = float(found[0][0]), found[0][1]
+        if (value > 0 and state == "VIOLATED") or (value < 0 and state == "MET"):
+            raise FlowError(f"a 'pointer adders' slack of {value} is marked {state}")
+        key = (register, kinds[0])
+        if key in slacks:
+            raise FlowError(f"the 'pointer adders' section holds two {kinds[0]} paths to {register}")
+        slacks[key] = value
+
+    missing = [f"{kind} to {register}" for register in ADDER_REGISTERS for kind in ("max", "min")
+               if (register, kind) not in slacks]
+    if missing:
+        raise FlowError(f"the 'pointer adders' section lacks the paths {', '.join(missing)}")
+    return slacks
+
+
+def worst_adder(adders, kind):
+    """Return the register and slack of the worst pointer adder path of one kind (max or min)."""
+    slacks = {register: adders[register, kind] for register in ADDER_REGISTERS}
+    register = min(slacks, key=slacks.get)
+    return register, slacks[register]
 
 
 def parse_route_violations(log_text, report_text):
@@ -132,7 +191,8 @@ def time_corner(flow_home, env, corner):
     run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "timing.tcl")],
                log_path, corner_env, 10)
     text = log_path.read_text(errors="replace")
-    return parse_worst_slack(text, "max"), parse_worst_slack(text, "min"), parse_arrival(text, "chop output")
+    return (parse_worst_slack(text, "max"), parse_worst_slack(text, "min"),
+            parse_arrival(text, "chop output"), parse_adder_paths(text))
 
 
 def route_violations():
@@ -159,10 +219,14 @@ def main():
         # Time the routed design at each corner
         setup, hold, chop = {}, {}, {}
         for corner in CORNERS:
-            setup[corner], hold[corner], chop[corner] = time_corner(flow_home, env, corner)
+            setup[corner], hold[corner], chop[corner], adders = time_corner(flow_home, env, corner)
             print(f"{corner} corner: setup slack {setup[corner]:.3f} ns, "
                   f"hold slack {hold[corner]:.3f} ns, chop arrives {chop[corner]:.3f} ns "
                   f"after the phase 1 rise", flush=True)
+            setup_register, adder_setup = worst_adder(adders, "max")
+            hold_register, adder_hold = worst_adder(adders, "min")
+            print(f"{corner} corner: pointer adders setup slack {adder_setup:.3f} ns ({setup_register}), "
+                  f"hold slack {adder_hold:.3f} ns ({hold_register})", flush=True)
 
         # Count detailed-route violations
         violations = route_violations()

@@ -11,7 +11,20 @@ check_setup -verbose
 
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
-report_checks -path_delay max -from [get_ports {freeze chop_en ptr_set[*] rst_n}] -digits 3
+report_checks -path_delay max -from [get_ports {freeze chop_en dwa_en ptr_set[*] rst_n}] -digits 3
+
+# Pointer adders
+# In data-weighted rotation both pointers add the element counts of the
+# thermometer code, so the paths from therm to each pointer register are
+# reported on their own, max and min.
+set therm_ports [get_ports {therm[*]}]
+puts "pointer adders"
+foreach register {ptr ptr_minus} {
+    foreach delay {max min} {
+        report_checks -path_delay $delay -from $therm_ports -to [get_cells "${register}\[*\]*"] -digits 3
+    }
+}
+puts "pointer adders end"
 
 puts "chop output"
 report_checks -path_delay max -to [get_ports chop] -digits 3

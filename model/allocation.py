@@ -72,7 +72,42 @@ def element_levels(code, pointer):
 
 def allocate(code, pointer):
     """Return the p, n and z lines of elements 0 to 7 for a code and a pointer."""
-    levels = element_levels(code, pointer)
+    return lines_of(element_levels(code, pointer))
+
+
+def element_counts(code):
+    """Return how many elements a code sets to +1 and to -1."""
+    _check_code(code)
+    return max(code - ZERO_CODE, 0), max(ZERO_CODE - code, 0)
+
+
+def weighted_levels(code, plus, minus):
+    """Return the level of elements 0 to 7 in data-weighted rotation.
+
+    The +1 elements of a code are plus, plus + 1, ... and the -1 elements
+    minus, minus + 1, ..., both modulo 8.
+    """
+    _check_position(plus)
+    _check_position(minus)
+    ups, downs = element_counts(code)
+    levels = [0] * ELEMENTS
+    for step in range(ups):
+        levels[(plus + step) % ELEMENTS] = +1
+    for step in range(downs):
+        levels[(minus + step) % ELEMENTS] = -1
+    return levels
+
+
+def weighted_advance(code, plus, minus):
+    """Return both pointers after a clock of data-weighted rotation, each moved by the elements it gave out."""
+    _check_position(plus)
+    _check_position(minus)
+    ups, downs = element_counts(code)
+    return (plus + ups) % POSITIONS, (minus + downs) % POSITIONS
+
+
+def lines_of(levels):
+    """Return the p, n and z lines of element levels."""
     return Allocation(
         p=tuple(int(level > 0) for level in levels),
         n=tuple(int(level < 0) for level in levels),
@@ -88,8 +123,8 @@ def pack(bits):
 class Pointer:
     """Pointer and chop registers of the allocation logic, clocked on phase 1.
 
-    rst_n clears the pointer and chop at once and is released to them through
-    a two-flop synchroniser. freeze, ptr_set and chop_en pass two-flop
+    rst_n clears both pointers and chop at once and is released to them through
+    a two-flop synchroniser. freeze, ptr_set, chop_en and dwa_en pass two-flop
     synchronisers that are never reset and keep sampling through reset. An
     unknown state is None.
 
@@ -102,12 +137,18 @@ class Pointer:
         pointer.rise(freeze=0, ptr_set=0)   # clock 2, returns 0
         pointer.rise(freeze=0, ptr_set=0)   # clock 3, returns 1
 
-    rise() takes the levels of freeze, ptr_set and chop_en at the phase 1 rise
-    and returns the pointer after it, and the chop attribute then holds chop.
+    rise() takes the levels of freeze, ptr_set, chop_en and dwa_en at the phase 1
+    rise, and the code of the clock that the rise ends, and returns the pointer
+    (the plus pointer, as ptr shows it) after it. The minus attribute then holds
+    the minus pointer, chop holds chop, and weighted tells whether the clock
+    maps its code by data-weighted rotation.
+
     With the inputs settled, clock n after a release reads 0 in clocks 1 and 2
     and then (n - 2) mod 8, or ptr_set from clock 3 on when freeze was held
-    through reset. With chop_en held high through reset, chop reads 0 in clocks
-    1 and 2 and then (n - 2) mod 2.
+    through reset. With dwa_en held through reset both pointers read 0 in
+    clocks 1 and 2, and each then moves by the elements of its sign that the
+    clock before gave out. With chop_en held high through reset, chop reads 0
+    in clocks 1 and 2 and then (n - 2) mod 2.
     """
 
     def __init__(self):
@@ -117,39 +158,80 @@ class Pointer:
         self.ptr_set_meta = None
         self.ptr_set_sync = None
         self.chop_en_sync = [None, None]
+        self.dwa_en_sync = [None, None]
         self.value = None
+        self.minus = None
         self.chop = None
 
+    @property
+    def weighted(self):
+        """Whether the present clock maps its code by data-weighted rotation, None when unknown.
+
+        Freeze overrides the mode, so a frozen clock maps as barrel shifting does.
+        """
+        if self.freeze_sync[1] == 1 or self.dwa_en_sync[1] == 0:
+            return False
+        if self.freeze_sync[1] is None or self.dwa_en_sync[1] is None:
+            return None
+        return True
+
+    def levels(self, code):
+        """Return the level of elements 0 to 7 for a code in the present clock."""
+        weighted = self.weighted
+        if weighted is None or self.value is None or (weighted and self.minus is None):
+            raise ValueError("the pointer or the allocation mode is unknown")
+        if weighted:
+            return weighted_levels(code, self.value, self.minus)
+        return element_levels(code, self.value)
+
+    def allocate(self, code):
+        """Return the p, n and z lines of elements 0 to 7 for a code in the present clock."""
+        return lines_of(self.levels(code))
+
     def assert_reset(self):
-        """Pull rst_n low, which clears the pointer, chop and their release flops at once."""
+        """Pull rst_n low, which clears both pointers, chop and their release flops at once."""
         self.rst_n = 0
         self.reset_sync = [0, 0]
         self.value = 0
+        self.minus = 0
         self.chop = 0
 
     def release_reset(self):
         """Let rst_n rise between two phase 1 rises."""
         self.rst_n = 1
 
-    def rise(self, freeze, ptr_set, chop_en=0):
-        """Clock every register once and return the pointer."""
-        if freeze not in (0, 1):
-            raise ValueError(f"freeze must be 0 or 1, not {freeze!r}")
-        if chop_en not in (0, 1):
-            raise ValueError(f"chop_en must be 0 or 1, not {chop_en!r}")
-        _check_position(ptr_set)
+    def rise(self, freeze, ptr_set, chop_en=0, dwa_en=0, code=None):
+        """Clock every register once and return the plus pointer.
 
-        # Update the pointer from the flops as they were before the edge
+        code is the code of the clock that this rise ends. A clock in
+        data-weighted rotation needs it, and it is checked whenever it is given.
+        """
+        for name, level in (("freeze", freeze), ("chop_en", chop_en), ("dwa_en", dwa_en)):
+            if level not in (0, 1):
+                raise ValueError(f"{name} must be 0 or 1, not {level!r}")
+        _check_position(ptr_set)
+        if code is not None:
+            _check_code(code)
+
+        # Update both pointers from the flops as they were before the edge
         if self.reset_sync[1] == 0:
-            value = 0
-        elif self.reset_sync[1] is None or self.value is None:
-            value = None
-        elif self.freeze_sync[1] is None:
-            value = None
+            value, minus = 0, 0
+        elif self.reset_sync[1] is None or self.value is None or self.freeze_sync[1] is None:
+            value, minus = None, None
         elif self.freeze_sync[1]:
-            value = self.ptr_set_sync
+            value, minus = self.ptr_set_sync, self.ptr_set_sync
+        elif self.dwa_en_sync[1] is None:
+            value, minus = None, None
+        elif self.dwa_en_sync[1]:
+            if code is None:
+                raise ValueError("a clock in data-weighted rotation needs its code to move the pointers")
+            if self.minus is None:
+                value, minus = None, None
+            else:
+                value, minus = weighted_advance(code, self.value, self.minus)
         else:
             value = (self.value + 1) % POSITIONS
+            minus = value
 
         # Toggle or clear chop from the same flops
         if self.reset_sync[1] == 0:
@@ -175,7 +257,9 @@ class Pointer:
         self.ptr_set_sync = self.ptr_set_meta
         self.ptr_set_meta = ptr_set
         self.chop_en_sync = [chop_en, self.chop_en_sync[0]]
+        self.dwa_en_sync = [dwa_en, self.dwa_en_sync[0]]
         self.value = value
+        self.minus = minus
         self.chop = chop
         return value
 
@@ -202,3 +286,23 @@ def chop_sequence(clocks, chop_en=1):
         pointer.rise(0, 0, chop_en)
         sequence.append(pointer.chop)
     return sequence
+
+
+def weighted_release(codes, freeze=0, ptr_set=0):
+    """Return the plus and minus pointers of clocks 1 to len(codes) after a release with dwa_en held high.
+
+    codes holds the code of clock 1 on, and each clock's pointers follow the
+    codes of the clocks before it.
+    """
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(freeze, ptr_set, dwa_en=1, code=ZERO_CODE)
+    pointer.release_reset()
+    plus, minus = [], []
+    previous = ZERO_CODE
+    for code in codes:
+        plus.append(pointer.rise(freeze, ptr_set, dwa_en=1, code=previous))
+        minus.append(pointer.minus)
+        previous = code
+    return plus, minus

@@ -9,7 +9,7 @@ import numpy as np
 
 from model.blocks import say
 from model.noise import flicker, white
-from model.allocation import element_levels, release_sequence
+from model.allocation import ZERO_CODE, element_counts, element_levels, release_sequence, weighted_levels
 
 BOLTZMANN = 1.380649e-23
 OVERSAMPLING = 32
@@ -220,12 +220,15 @@ class Parameters:
 
 @dataclass
 class Record:
+    """One record, clock by clock. pointers holds the pointer as ptr shows it, the plus pointer in data-weighted
+    rotation, and minus the minus pointer, which equals it in barrel shifting."""
     codes: np.ndarray
     pointers: np.ndarray
     first: np.ndarray
     second: np.ndarray
     element_error_v: np.ndarray
     sampled: np.ndarray
+    minus: np.ndarray
 
     @property
     def levels_v(self):
@@ -263,14 +266,53 @@ def virtual_ground(parameters, first_clock, ota_v, chop=None):
     return ground, parameters.chop_step_gain * np.diff(ground)
 
 
-def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clock, noise_v, ota_v, chop):
-    """What the clock loop of one record takes: its sorted trip points, its pointers, its input with the noise and
-    the virtual-ground offset of every clock, the I1 step at each toggle, the DAC1 level and element error of
-    every code at every pointer, and the DAC2 level of every code."""
+def weighted_mode(weighted, frozen):
+    """Whether a record maps its codes by data-weighted rotation: freeze overrides the mode, as in the logic."""
+    if weighted not in (False, True):
+        raise ModelError(f"weighted must be True or False, not {weighted!r}")
+    return bool(weighted) and frozen is None
+
+
+def starting_pointers(weighted, first_clock, start_pointers):
+    """The plus and minus pointers of a record's first clock in data-weighted rotation.
+
+    The release clears both pointers, so a record from clock 1 starts at 0. A later
+    record needs the pointers of its first clock, which follow from every code before it.
+    """
+    if not weighted:
+        if start_pointers is not None:
+            raise ModelError("start_pointers belong to a record in data-weighted rotation")
+        return None
+    if first_clock == 1:
+        if start_pointers is not None:
+            raise ModelError("a record from clock 1 starts with both pointers cleared by the release")
+        return 0, 0
+    if start_pointers is None:
+        raise ModelError(f"a record from clock {first_clock} in data-weighted rotation needs the plus and minus "
+                         f"pointers of that clock (start_pointers)")
+    pointers = tuple(start_pointers)
+    if len(pointers) != 2 or not all(isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+                                     and 0 <= value < ELEMENTS for value in pointers):
+        raise ModelError(f"start_pointers must be two pointers from 0 to {ELEMENTS - 1}, not {start_pointers!r}")
+    return int(pointers[0]), int(pointers[1])
+
+
+def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clock, noise_v, ota_v, chop,
+             weighted=False):
+    """What the clock loop of one record takes: its sorted trip points, its pointers (None in data-weighted
+    rotation, where the codes move them), its input with the noise and the virtual-ground offset of every clock,
+    the I1 step at each toggle, the DAC1 level and element error of every code at every pointer, and the DAC2
+    level of every code.
+
+    In data-weighted rotation the pointer of a code is that of its sign, the plus
+    pointer for codes above 8 and the minus pointer below."""
     clocks = len(inputs_v)
     trips = sorted(np.add(parameters.trips_v, trip_errors_v if trip_errors_v is not None else 0.0))
     held = frozen is not None
-    pointers = pointer_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
+    if weighted:
+        pointers = None
+    else:
+        pointers = pointer_sequence(first_clock + clocks - 1, int(held), frozen if held else 0)[first_clock - 1:]
     given = [values is not None for values in (noise_v, ota_v)]
     if any(given) and not all(given):
         raise ModelError("noise_v and ota_v must be given together")
@@ -293,7 +335,8 @@ def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clo
     error = [[0.0] * ELEMENTS for _ in range(16)]
     for code in range(16):
         for pointer in range(ELEMENTS):
-            for element, level in enumerate(element_levels(code, pointer)):
+            levels = weighted_levels(code, pointer, pointer) if weighted else element_levels(code, pointer)
+            for element, level in enumerate(levels):
                 if level == 1:
                     dac1[code][pointer] += plus[element]
                     error[code][pointer] += plus[element] - mean_plus
@@ -308,12 +351,18 @@ def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clo
 
 
 def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, seed=1,
-             start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None):
+             start=(0.0, 0.0), first_clock=1, noise_v=None, ota_v=None, chop=None, weighted=False,
+             start_pointers=None):
     """Run the difference equations for one input sample a clock.
 
     Clock n decides its code on I2 of the end of clock n - 1, applies it to DAC1
     through the pointer of clock n and to DAC2, and integrates the input that
-    DAC1 sampled in its phase 1. The record holds I1 at the end of each
+    DAC1 sampled in its phase 1. With weighted the allocation runs in
+    data-weighted rotation, dwa_en held high through reset: both pointers read 0
+    in clocks 1 and 2, and from clock 2 on the code of clock n moves each pointer
+    of clock n + 1 by the elements of its sign. A record from a later clock takes
+    the pointers of its first clock as start_pointers (plus, minus). A frozen
+    record maps as barrel shifting in either mode. The record holds I1 at the end of each
     phase 2 (first) and at the end of the phase 1 before it (sampled, as Ca2
     takes it, after the chopper toggle). The white input noise and the OTA's 1/f noise
     are drawn from seed, or taken from noise_v and ota_v (one value a clock)
@@ -327,8 +376,10 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     straight state.
     """
     clocks = len(inputs_v)
+    weighted = weighted_mode(weighted, frozen)
+    plus, minus = starting_pointers(weighted, first_clock, start_pointers) or (0, 0)
     trips, pointers, inputs, toggles, dac1, error, dac2 = prepared(parameters, inputs_v, trip_errors_v, frozen, noise,
-                                                                   seed, first_clock, noise_v, ota_v, chop)
+                                                                   seed, first_clock, noise_v, ota_v, chop, weighted)
 
     # clock by clock
     inputs, toggles = inputs.tolist(), toggles.tolist()
@@ -341,9 +392,21 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     second_states = [0.0] * clocks
     element_error = [0.0] * clocks
     settle1, settle2, find = parameters.first.settle, parameters.second.settle, bisect.bisect_left
+
+    # each code's elements of either sign, and the first clock whose code moves the pointers
+    if weighted:
+        ups, downs = zip(*(element_counts(code) for code in range(16)))
+        pluses, minuses = [0] * clocks, [0] * clocks
+        moving = 1 if first_clock == 1 else 0
     for clock in range(clocks):
         code = find(trips, second)
-        pointer = pointers[clock]
+        if weighted:
+            pointer = plus if code >= ZERO_CODE else minus
+            pluses[clock], minuses[clock] = plus, minus
+            if clock >= moving:
+                plus, minus = (plus + ups[code]) % ELEMENTS, (minus + downs[code]) % ELEMENTS
+        else:
+            pointer = pointers[clock]
         first += toggles[clock]
         sampled_states[clock] = first
         target1 = first + gain1 * inputs[clock] + offset1 - dac1[code][pointer]
@@ -354,8 +417,12 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         first_states[clock] = first
         second_states[clock] = second
         element_error[clock] = error[code][pointer] / gain1
+    if weighted:
+        pointers = pluses
+    else:
+        minuses = pointers
     return Record(np.array(codes), np.array(pointers), np.array(first_states), np.array(second_states),
-                  np.array(element_error), np.array(sampled_states))
+                  np.array(element_error), np.array(sampled_states), np.array(minuses))
 
 
 class ArraySettling:
@@ -402,14 +469,17 @@ SHARED = ("input_gain", "offset1_v", "interstage_gain", "offset2_v", "dac2_weigh
           "ota_offset_v", "chop_step_gain", "chop")
 
 
-def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=None, ota_v=None, chop=None):
+def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=None, ota_v=None, chop=None,
+                  weighted=False):
     """simulate for several records of one length at once, the clock loop running over all of them together.
 
     models holds each record's parameters, and trip_errors_v, frozen, noise_v and ota_v
     each record's trip-point errors, frozen pointer and noise (lists of one entry a
-    record); inputs_v is shared. The records may differ only in their element levels and
-    trip errors. Any other difference, or integrators of their own kind, runs simulate
-    on each record. Returns the records in their order.
+    record). inputs_v is one input that every record takes, or a list of one input a
+    record, and weighted one mode for every record or a list of one a record. The
+    records may differ only in their element levels, trip errors, inputs and modes. Any
+    other difference, or integrators of their own kind, runs simulate on each record.
+    Returns the records in their order.
     """
     count = len(models)
     if not count:
@@ -418,22 +488,33 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
     frozen = [None] * count if frozen is None else list(frozen)
     noise_v = [None] * count if noise_v is None else list(noise_v)
     ota_v = [None] * count if ota_v is None else list(ota_v)
-    if not len(trip_errors_v) == len(frozen) == len(noise_v) == len(ota_v) == count:
-        raise ModelError(f"{count} records with {len(trip_errors_v)} trip errors, {len(frozen)} pointers and "
-                         f"{len(noise_v)} and {len(ota_v)} noises")
+    modes = list(weighted) if np.ndim(weighted) == 1 else [weighted] * count
+    if len(inputs_v) and np.ndim(inputs_v[0]) == 1:
+        inputs_v = [np.asarray(values, dtype=float) for values in inputs_v]
+        if len({len(values) for values in inputs_v}) != 1:
+            raise ModelError(f"the records' inputs are of {sorted({len(values) for values in inputs_v})} clocks, "
+                             f"not of one length")
+    else:
+        inputs_v = [inputs_v] * count
+    if not len(trip_errors_v) == len(frozen) == len(noise_v) == len(ota_v) == len(inputs_v) == len(modes) == count:
+        raise ModelError(f"{count} records with {len(trip_errors_v)} trip errors, {len(frozen)} pointers, "
+                         f"{len(noise_v)} and {len(ota_v)} noises, {len(inputs_v)} inputs and {len(modes)} modes")
+    modes = [weighted_mode(mode, held) for mode, held in zip(modes, frozen)]
     first_model = models[0]
     alike = all(type(model.first).settle is Integrator.settle and type(model.second).settle is Integrator.settle
                 and model.first.tau_s > 0 and model.second.tau_s > 0 for model in models) and all(
         same(getattr(model, name), getattr(first_model, name)) for model in models[1:] for name in SHARED)
     if not alike:
-        return [simulate(model, inputs_v, errors, frozen=held, noise_v=white_v, ota_v=drift, chop=chop)
-                for model, errors, held, white_v, drift in zip(models, trip_errors_v, frozen, noise_v, ota_v)]
+        return [simulate(model, values, errors, frozen=held, noise_v=white_v, ota_v=drift, chop=chop, weighted=mode)
+                for model, values, errors, held, white_v, drift, mode
+                in zip(models, inputs_v, trip_errors_v, frozen, noise_v, ota_v, modes)]
 
-    clocks = len(inputs_v)
-    runs = [prepared(model, inputs_v, errors, held, True, 1, 1, white_v, drift, chop)
-            for model, errors, held, white_v, drift in zip(models, trip_errors_v, frozen, noise_v, ota_v)]
+    clocks = len(inputs_v[0])
+    runs = [prepared(model, values, errors, held, True, 1, 1, white_v, drift, chop, mode)
+            for model, values, errors, held, white_v, drift, mode
+            in zip(models, inputs_v, trip_errors_v, frozen, noise_v, ota_v, modes)]
     trips = np.array([run[0] for run in runs])
-    pointers = np.array([run[1] for run in runs])
+    pointers = np.array([run[1] if run[1] is not None else (0,) * clocks for run in runs])
     inputs = np.array([run[2] for run in runs])
     toggles = np.array([run[3] for run in runs])
     dac1 = np.array([run[4] for run in runs])
@@ -443,6 +524,14 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
     offset1, offset2 = first_model.offset1_v, first_model.offset2_v
     one, two = first_model.first, first_model.second
     settle1, settle2 = ArraySettling(one), ArraySettling(two)
+
+    # each code's elements of either sign, for the records in data-weighted rotation
+    rotating = np.array(modes)
+    counts = np.array([element_counts(code) for code in range(16)])
+    ups, downs = counts[:, 0], counts[:, 1]
+    plus, minus = np.zeros(count, dtype=int), np.zeros(count, dtype=int)
+    pluses = np.zeros((count, clocks), dtype=int)
+    minuses = np.zeros((count, clocks), dtype=int)
 
     # clock by clock, every record at once
     each = np.arange(count)
@@ -455,7 +544,12 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
     for clock in range(clocks):
         # the count of a record's sorted trip points below I2, as bisect_left gives it
         code = np.count_nonzero(trips < second[:, None], axis=1)
-        pointer = pointers[:, clock]
+        pointer = np.where(rotating, np.where(code >= ZERO_CODE, plus, minus), pointers[:, clock])
+        pluses[:, clock], minuses[:, clock] = plus, minus
+
+        # The release holds both pointers at 0 into clock 2, so the code of clock 1 moves neither.
+        if clock:
+            plus, minus = (plus + ups[code]) % ELEMENTS, (minus + downs[code]) % ELEMENTS
         first = first + toggles[:, clock]
         sampled_states[:, clock] = first
         target1 = first + gain1 * inputs[:, clock] + offset1 - dac1[each, code, pointer]
@@ -466,5 +560,7 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
         first_states[:, clock] = first
         second_states[:, clock] = second
         element_error[:, clock] = error[each, code, pointer] / gain1
+    pointers = np.where(rotating[:, None], pluses, pointers)
+    minuses = np.where(rotating[:, None], minuses, pointers)
     return [Record(codes[record], pointers[record], first_states[record], second_states[record],
-                   element_error[record], sampled_states[record]) for record in range(count)]
+                   element_error[record], sampled_states[record], minuses[record]) for record in range(count)]

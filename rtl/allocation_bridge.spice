@@ -1,7 +1,7 @@
 * Allocation logic bridge
 
 .subckt allocation_bridge
-+ clk rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ clk rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + p7 p6 p5 p4 p3 p2 p1 p0
@@ -38,18 +38,18 @@
 * Sense inputs
 aclock [ clk ] [ d_clk ] allocation_clock
 ainputs [
-+ rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + ] [
-+ d_rst_n d_freeze d_chop_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
++ d_rst_n d_freeze d_chop_en d_dwa_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
 + d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + ] allocation_in
 
 * Run allocation logic
 alogic [
-+ d_clk d_rst_n d_freeze d_chop_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
++ d_clk d_rst_n d_freeze d_chop_en d_dwa_en d_ptr_set2 d_ptr_set1 d_ptr_set0 d_therm14 d_therm13
 + d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + ] [

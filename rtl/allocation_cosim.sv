@@ -5,7 +5,7 @@
 // The shim of ngspice 45 carries at most 32 bits per port, so the outputs
 // are split into two vectors that d_cosim lists one after the other.
 module allocation_cosim (
-    input  logic [21:0] din,
+    input  logic [22:0] din,
     output logic [23:0] dout_switch,
     output logic [11:0] dout_code
 );
@@ -19,10 +19,11 @@ module allocation_cosim (
     logic       chop;
 
     allocation logic_core (
-        .clk     (din[21]),
-        .rst_n   (din[20]),
-        .freeze  (din[19]),
-        .chop_en (din[18]),
+        .clk     (din[22]),
+        .rst_n   (din[21]),
+        .freeze  (din[20]),
+        .chop_en (din[19]),
+        .dwa_en  (din[18]),
         .ptr_set (din[17:15]),
         .therm   (din[14:0]),
         .p       (p),

@@ -3,11 +3,16 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import allocation  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "allocation_cosim.sp"
 COSIM = ROOT / "build" / "logic" / "allocation_cosim.vvp"
 OUTPUT = "allocation_cosim.txt"
@@ -16,15 +21,16 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 VDD = 1.2
 PERIOD = 125e-9
 FIRST_RISE = 20e-9
-CLOCKS = 16
+CLOCKS = 24
 
 # Stimuli of the deck, clock by clock
-CODES = [8, 0, 15, 9, 7, 12, 3, 14, 1, 10, 5, 11, 6, 13, 2, 4]
-BUBBLES = {6: 0b000000000010101, 10: 0b000000001011011}
+CODES = [8, 0, 15, 9, 7, 12, 3, 14, 1, 10, 5, 11, 6, 13, 2, 4, 9, 11, 3, 0, 14, 6, 13, 5]
+BUBBLES = {6: 0b000000000010101, 10: 0b000000001011011, 18: 0b100000010000001}
 RESET_LOW = [(0.0, 82.5e-9), (FIRST_RISE + 9 * PERIOD + 40e-9, FIRST_RISE + 10 * PERIOD + 5e-9)]
 FREEZE_HIGH = [(FIRST_RISE + 3 * PERIOD + 40e-9, FIRST_RISE + 12 * PERIOD + 40e-9)]
 CHOP_EN_HIGH = [(0.0, FIRST_RISE + 6 * PERIOD + 40e-9), (FIRST_RISE + 9 * PERIOD + 70e-9, 1.0)]
 PTR_SET = [(0.0, 0), (FIRST_RISE + 3 * PERIOD + 40e-9, 3), (FIRST_RISE + 5 * PERIOD + 40e-9, 2)]
+DWA_EN_HIGH = [(FIRST_RISE + 15 * PERIOD + 40e-9, FIRST_RISE + 20 * PERIOD + 40e-9)]
 THERM_DELAY = 3e-9
 
 # Sample early and late in each clock
@@ -34,7 +40,7 @@ SAMPLE_OFFSETS = [65e-9, 100e-9]
 # of the whole-circuit transient at tt (0.29 ns) and a slower edge
 CLOCK_EDGES = {"phase1": ("110f", 0.2e-9, 0.4e-9), "slow": ("1.4p", 2.5e-9, 4e-9)}
 
-INPUTS = (["clk", "rst_n", "freeze", "chop_en"] + [f"ptr_set{i}" for i in (2, 1, 0)]
+INPUTS = (["clk", "rst_n", "freeze", "chop_en", "dwa_en"] + [f"ptr_set{i}" for i in (2, 1, 0)]
           + [f"therm{i}" for i in range(14, -1, -1)])
 OUTPUTS = ([f"{group}{i}" for group in "pnz" for i in range(7, -1, -1)]
            + [f"bin{i}" for i in range(3, -1, -1)] + [f"code{i}" for i in range(3, -1, -1)]
@@ -84,43 +90,63 @@ def allocate(code, pointer):
     return levels
 
 
+def weighted_allocate(code, plus, minus):
+    """+1 elements from plus upwards and -1 elements from minus upwards, modulo 8."""
+    levels = [0] * 8
+    for step in range(max(code - 8, 0)):
+        levels[(plus + step) % 8] = 1
+    for step in range(max(8 - code, 0)):
+        levels[(minus + step) % 8] = -1
+    return levels
+
+
 def registers_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET,
-                 chop_en_high=CHOP_EN_HIGH, clocks=CLOCKS):
-    """Pointer and chop, their reset synchroniser and the tester synchronisers, edge by edge.
+                 chop_en_high=CHOP_EN_HIGH, dwa_en_high=DWA_EN_HIGH, clocks=CLOCKS):
+    """Return the model registers of the allocation logic at a time, clocked edge by edge.
 
-    rst_n clears the pointer, chop and the reset synchroniser at once. Both
-    leave reset at the second rise after rst_n rises. The freeze, ptr_set and
-    chop_en synchronisers have no reset and sample at every rise.
+    rst_n is applied between the edges as the deck drives it, and each rise
+    takes the tester inputs at the edge and the code that therm holds just
+    before it.
     """
-    state = {"sync1": 0, "sync2": 0, "freeze1": 0, "freeze2": 0, "set1": 0, "set2": 0, "ptr": 0,
-             "chop_en1": 0, "chop_en2": 0, "chop": 0}
-
+    pointer = allocation.Pointer()
     previous = -1.0
     for edge in [rise(n) for n in range(clocks) if rise(n) <= time]:
         if any(previous < start <= edge for start, _ in reset_low):
-            state.update(sync1=0, sync2=0, ptr=0, chop=0)
-        if state["sync2"]:
-            state["ptr"] = state["set2"] if state["freeze2"] else (state["ptr"] + 1) % 8
-            state["chop"] = 1 - state["chop"] if state["chop_en2"] else 0
-        if in_intervals(edge, reset_low):
-            state.update(sync1=0, sync2=0)
-        else:
-            state.update(sync2=state["sync1"], sync1=1)
-        state.update(freeze2=state["freeze1"], set2=state["set1"], chop_en2=state["chop_en1"])
-        state.update(freeze1=int(in_intervals(edge, freeze_high)), set1=ptr_set_at(edge, ptr_set),
-                     chop_en1=int(in_intervals(edge, chop_en_high)))
+            pointer.assert_reset()
+        if not in_intervals(edge, reset_low):
+            pointer.release_reset()
+        code = bin(therm_at(edge - 1e-12)).count("1")
+        pointer.rise(freeze=int(in_intervals(edge, freeze_high)), ptr_set=ptr_set_at(edge, ptr_set),
+                     chop_en=int(in_intervals(edge, chop_en_high)),
+                     dwa_en=int(in_intervals(edge, dwa_en_high)), code=code)
         previous = edge
     if any(previous < start <= time for start, _ in reset_low):
-        state.update(ptr=0, chop=0)
-    return state["ptr"], state["chop"]
+        pointer.assert_reset()
+    return pointer
 
 
 def pointer_at(time, reset_low=RESET_LOW, freeze_high=FREEZE_HIGH, ptr_set=PTR_SET, clocks=CLOCKS):
-    return registers_at(time, reset_low, freeze_high, ptr_set, clocks=clocks)[0]
+    return registers_at(time, reset_low, freeze_high, ptr_set, clocks=clocks).value
 
 
 def chop_at(time):
-    return registers_at(time)[1]
+    return registers_at(time).chop
+
+
+def levels_at(time):
+    """Return the level of each element at a time and whether the clock maps by data-weighted rotation.
+
+    Before the synchronisers have filled the mode is unknown, which is taken
+    only with both pointers at 0, where both modes map alike.
+    """
+    pointer = registers_at(time)
+    code = bin(therm_at(time)).count("1")
+    if pointer.weighted is None:
+        assert pointer.value == pointer.minus == 0, f"unknown mode at {time * 1e9:.0f} ns"
+        return allocate(code, 0), None
+    if pointer.weighted:
+        return weighted_allocate(code, pointer.value, pointer.minus), True
+    return allocate(code, pointer.value), False
 
 
 def release_sequence(offset, frozen, position=5, clocks=12):
@@ -138,7 +164,8 @@ def expected_inputs(time):
     clk_high = ((time - FIRST_RISE) % PERIOD) < 60e-9 and time >= FIRST_RISE
     values = {"clk": int(clk_high), "rst_n": int(not in_intervals(time, RESET_LOW)),
               "freeze": int(in_intervals(time, FREEZE_HIGH)),
-              "chop_en": int(in_intervals(time, CHOP_EN_HIGH))}
+              "chop_en": int(in_intervals(time, CHOP_EN_HIGH)),
+              "dwa_en": int(in_intervals(time, DWA_EN_HIGH))}
     for bit in (2, 1, 0):
         values[f"ptr_set{bit}"] = (ptr_set_at(time) >> bit) & 1
     word = therm_at(time)
@@ -151,7 +178,7 @@ def expected_outputs(time):
     word = therm_at(time)
     code = bin(word).count("1")
     pointer = pointer_at(time)
-    levels = allocate(code, pointer)
+    levels, _ = levels_at(time)
     values = {}
     for e in range(8):
         values[f"p{e}"] = int(levels[e] == 1)
@@ -178,6 +205,12 @@ def test_reference_tables():
     assert allocate(9, 0) == [1, 0, 0, 0, 0, 0, 0, 0]
     assert allocate(9, 1) == [0, 0, 0, 0, 0, 0, 0, 1]
     assert allocate(10, 7) == [0, 1, 1, 0, 0, 0, 0, 0]
+    # Design review R49: from reset in data-weighted rotation a code 6 takes
+    # elements 0 and 1 at -1 and a code 9 element 0 at +1
+    assert weighted_allocate(6, 0, 0) == [-1, -1, 0, 0, 0, 0, 0, 0]
+    assert weighted_allocate(9, 0, 0) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert weighted_allocate(11, 5, 2) == [0, 0, 0, 0, 0, 1, 1, 1]
+    assert weighted_allocate(3, 5, 2) == [0, 0, -1, -1, -1, -1, -1, 0]
 
 
 def test_reference_release():
@@ -195,9 +228,26 @@ def test_reference_release():
 def test_reference_freeze_through_reset():
     # A freeze held through the second reset of the deck loads ptr_set = 2 at
     # the third rise after release and holds it until two clocks after freeze falls
-    sequence = [pointer_at(rise(n) + 30e-9) for n in range(CLOCKS)]
+    sequence = [pointer_at(rise(n) + 30e-9) for n in range(16)]
     print(f"deck pointer by clock: {sequence}")
     assert sequence == [0, 0, 0, 1, 2, 3, 3, 3, 2, 2, 0, 0, 0, 2, 2, 3]
+
+
+def test_reference_weighted():
+    # dwa_en rises in clock 15 and falls in clock 20, so clocks 17 to 21 map by
+    # data-weighted rotation, from both pointers at 5 in clock 17. The pointers
+    # move by the counts of codes 11, 3, 0, 14 and 6 of clocks 17 to 21, and
+    # barrel shifting moves both on from 6 at rise 23.
+    registers = [registers_at(rise(n) + 30e-9) for n in range(16, CLOCKS)]
+    plus = [pointer.value for pointer in registers]
+    minus = [pointer.minus for pointer in registers]
+    weighted = [pointer.weighted for pointer in registers]
+    print(f"clocks 16 to 23: plus {plus}, minus {minus}, data-weighted {weighted}")
+    assert plus == [4, 5, 0, 0, 0, 6, 6, 7]
+    assert minus == [4, 5, 5, 2, 2, 2, 4, 7]
+    assert weighted == [False] + [True] * 5 + [False] * 2
+    assert levels_at(rise(18) + 30e-9) == ([-1, -1, 0, 0, 0, -1, -1, -1], True)
+    assert levels_at(rise(22) + 30e-9) == (allocate(13, 6), False)
 
 
 def test_reference_chop():
@@ -206,7 +256,7 @@ def test_reference_chop():
     # and toggles again from the third rise after the second release
     sequence = [chop_at(rise(n) + 30e-9) for n in range(CLOCKS)]
     print(f"deck chop by clock: {sequence}")
-    assert sequence == [0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 1, 0, 1]
+    assert sequence == [0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
     # Before freeze acts at clock 6, chop is the pointer's low bit
     pointers = [pointer_at(rise(n) + 30e-9) for n in range(6)]
     assert all(chop == pointer % 2 for chop, pointer in zip(sequence, pointers))
@@ -307,8 +357,11 @@ def test_allocation_cosim(tmp_path, edge):
                     failures.append(f"{time * 1e9:.0f} ns {name} = {volts:.3f} V, "
                                     f"expected {level}")
             code = bin(therm_at(time)).count("1")
-            print(f"clock {clock:2d} at {time * 1e9:6.1f} ns: code {code:2d}, "
-                  f"ptr {pointer_at(time)}, chop {chop_at(time)}, checked {len(expected)} outputs")
+            registers = registers_at(time)
+            mode = "data-weighted" if levels_at(time)[1] else "barrel"
+            print(f"clock {clock:2d} at {time * 1e9:6.1f} ns: code {code:2d}, {mode}, "
+                  f"ptr {registers.value}, minus {registers.minus}, chop {registers.chop}, "
+                  f"checked {len(expected)} outputs")
 
     for failure in failures:
         print("FAIL", failure)

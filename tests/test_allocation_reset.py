@@ -31,10 +31,19 @@ def test_allocation_reset(tmp_path):
     mismatched = [line for line in run.stdout.splitlines() if line.startswith("MISMATCH")]
     assert not mismatched, f"{len(mismatched)} checks saw a wrong pointer"
     releases = [line for line in run.stdout.splitlines() if line.startswith("release at")]
-    assert len(releases) == 18, f"expected 18 reset releases, saw {len(releases)}"
+    assert len(releases) == 27, f"expected 27 reset releases, saw {len(releases)}"
     chopping = [line for line in releases if "chopping" in line]
-    assert len(chopping) == 9, f"expected 9 releases with chop_en held, saw {len(chopping)}"
+    assert len(chopping) == 18, f"expected 18 releases with chop_en held, saw {len(chopping)}"
     assert all(", chop " in line for line in releases), "a release line lacks chop"
+
+    # Check the data-weighted releases against the sequence worked by hand from the
+    # testbench's codes 8, 5, 13, 2, 10, 0, 15, 6, 9, 1, 12, 3 of clocks 0 to 11
+    weighted = [line for line in releases if "data-weighted" in line]
+    assert len(weighted) == 9, f"expected 9 releases with dwa_en held, saw {len(weighted)}"
+    sequence = "ptr 0 0 5 5 7 7 6 6 7 7 3 3, minus 0 0 0 6 6 6 6 0 0 7 7 4"
+    off_rise = [line for line in weighted if not line.startswith("release at 0.000 ns")]
+    assert len(off_rise) == 8
+    assert all(sequence in line for line in off_rise), f"a release off the rise lacks '{sequence}'"
     assert "RESET TEST PASSED" in run.stdout, "testbench did not report a pass"
 
 

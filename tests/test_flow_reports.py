@@ -59,6 +59,44 @@ Total wire length = 6420 um.
 [INFO DRT-0180] Post processing.
 """
 
+ADDER_PATH = """Startpoint: {start} (input port clocked by clk)
+Endpoint: {end}
+          (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: {kind}
+
+   Delay     Time   Description
+-----------------------------------------------------------
+   0.000    0.000   clock clk (rise edge)
+   8.000    8.000 ^ input external delay
+   0.012    8.012 ^ {start} (in)
+   0.119   11.311 ^ _577_/Y (sg13g2_o21ai_1)
+   0.000   11.311 ^ {end}/D (sg13g2_dfrbpq_1)
+           11.311   data arrival time
+-----------------------------------------------------------
+          {slack:8.3f}   slack ({state})
+
+"""
+
+
+def adder_path(end, kind, slack, start="therm[9]", state=None):
+    if state is None:
+        state = "VIOLATED" if slack < 0 else "MET"
+    return ADDER_PATH.format(start=start, end=end, kind=kind, slack=slack, state=state)
+
+
+ADDER_PATHS = [
+    adder_path("ptr[1]$_DFF_PN0_", "max", 113.266),
+    adder_path("ptr[0]$_DFF_PN0_", "min", 0.819, start="therm[4]"),
+    adder_path("ptr_minus[2]$_DFF_PN0_", "max", 113.243),
+    adder_path("ptr_minus[0]$_DFF_PN0_", "min", 0.905, start="therm[4]"),
+]
+
+
+def adder_report(paths=ADDER_PATHS, start="pointer adders\n", end="pointer adders end\n"):
+    return TIMING_REPORT + start + "".join(paths) + end + "chop output\n"
+
+
 DRC_ENTRY = """violation type: Short
 \tsrcs: net12 net40
 \tbbox = ( 20.1, 30.2 ) - ( 20.4, 30.5 ) on Layer Metal2
@@ -102,6 +140,59 @@ def test_chop_arrival():
 def test_garbled_chop_arrival(text):
     with pytest.raises(run_flow.FlowError):
         run_flow.parse_arrival(text, "chop output")
+
+
+def test_adder_paths():
+    slacks = run_flow.parse_adder_paths(adder_report())
+    print(f"pointer adder slacks: {slacks}")
+    assert slacks == {("ptr", "max"): pytest.approx(113.266), ("ptr", "min"): pytest.approx(0.819),
+                      ("ptr_minus", "max"): pytest.approx(113.243),
+                      ("ptr_minus", "min"): pytest.approx(0.905)}
+    assert run_flow.parse_adder_paths(adder_report(ADDER_PATHS[::-1])) == slacks
+
+
+def test_adder_paths_violated():
+    paths = ADDER_PATHS[:1] + [adder_path("ptr[0]$_DFF_PN0_", "min", -0.042)] + ADDER_PATHS[2:]
+    slacks = run_flow.parse_adder_paths(adder_report(paths))
+    assert slacks["ptr", "min"] == pytest.approx(-0.042)
+    assert run_flow.worst_adder(slacks, "min") == ("ptr", pytest.approx(-0.042))
+
+
+@pytest.mark.parametrize("plus, minus, register, value", [
+    (113.266, 113.243, "ptr_minus", 113.243),
+    (113.243, 113.266, "ptr", 113.243),
+    (0.819, 0.905, "ptr", 0.819),
+    (0.905, 0.819, "ptr_minus", 0.819),
+])
+def test_worst_adder(plus, minus, register, value):
+    for kind in ("max", "min"):
+        adders = {("ptr", kind): plus, ("ptr_minus", kind): minus,
+                  ("ptr", "max" if kind == "min" else "min"): -9.0,
+                  ("ptr_minus", "max" if kind == "min" else "min"): -9.0}
+        assert run_flow.worst_adder(adders, kind) == (register, value)
+
+
+@pytest.mark.parametrize("text", [
+    TIMING_REPORT,
+    adder_report(start=""),
+    adder_report(end=""),
+    adder_report() + "pointer adders\n" + "".join(ADDER_PATHS) + "pointer adders end\n",
+    TIMING_REPORT + "pointer adders end\npointer adders\n" + "".join(ADDER_PATHS),
+    adder_report(ADDER_PATHS[:3]),
+    adder_report(ADDER_PATHS + ADDER_PATHS[:1]),
+    adder_report(ADDER_PATHS[:3] + ["No paths found.\n"]),
+    adder_report(ADDER_PATHS[:3] + [adder_path("z[7]", "min", 0.905)]),
+    adder_report(ADDER_PATHS[:3] + [adder_path("ptr_set_sync[0]$_DFF_P_", "min", 0.905)]),
+    adder_report(ADDER_PATHS[:3] + [adder_path("ptr_minus[0]$_DFF_PN0_", "min", 0.905, start="freeze")]),
+    adder_report(ADDER_PATHS[:3] + [adder_path("ptr_minus[0]$_DFF_PN0_", "min", 0.905, state="VIOLATED")]),
+    adder_report(ADDER_PATHS[:3] + [ADDER_PATHS[3].replace("0.905   slack", "0.9x5   slack")]),
+    adder_report(ADDER_PATHS[:3] + [ADDER_PATHS[3].replace("Path Type: min\n", "")]),
+], ids=["missing", "no start", "no end", "two sections", "end before start", "path left out",
+        "path twice", "no paths", "output endpoint", "other register", "tester start",
+        "slack marked violated", "garbled slack", "no path type"])
+def test_garbled_adder_paths(text):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.parse_adder_paths(text)
 
 
 @pytest.mark.parametrize("slacks, corner, value", [

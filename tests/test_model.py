@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks, spectrum  # noqa: E402
 from model.blocks import dac1_elements, int1_noise, ngspice, ota_transfer  # noqa: E402
-from model.allocation import element_levels  # noqa: E402
+from model.allocation import element_levels, weighted_levels  # noqa: E402
 from model.modulator import Integrator, ModelError, Parameters, chop_states, simulate, simulate_many  # noqa: E402
 
 LENGTH = 65536
@@ -407,3 +407,241 @@ def test_chop_states_match_the_logic_model():
     logic = np.array([0] + chop_sequence(40)[:-1])
     print(f"chopper state of clocks 1 to 8: {logic[:8].tolist()}")
     assert chop_states(1, 40).tolist() == np.where(logic == 0, 1.0, -1.0).tolist()
+
+
+# Records of the default mode as simulate gave them before the data-weighted mode:
+# a digest of the codes and pointers and the sum of each state's magnitude
+DEFAULT_RECORDS = {
+    "rotating": ("3eb25f5ff8ea1e45", [420.1439799033254, 264.0873253445559, 1.161807930718069, 420.1296717047245]),
+    "frozen": ("0b5ac2ba1bad943e", [420.7380120603732, 266.36117941428796, 1.210267037254323, 420.64930618706467]),
+    "later": ("bfab9bc35294636d", [35.19275009420369, 22.10088527139284, 0.13084860743188223, 35.138694040647366]),
+    "unchopped": ("6ee5f8d0246ea5f0", [420.04752534341566, 263.60668621000207, 1.1638807569469163,
+                                       420.0446602467509]),
+}
+
+
+def test_default_mode_gives_the_records_it_gave_before():
+    import hashlib
+    model = Parameters.from_blocks(block_record(), 27.0, "tt")
+    model.element_plus_v = list(np.multiply(model.element_plus_v, 1 + 0.004 * np.sin(np.arange(8))))
+    model.element_minus_v = list(np.multiply(model.element_minus_v, 1 + 0.003 * np.cos(np.arange(8))))
+    inputs = 0.55 * np.sin(2 * np.pi * np.arange(3000) * 7 / 1024)
+    trips = np.random.default_rng(2).normal(0.0, 6e-3, 15)
+    records = {
+        "rotating": simulate(model, inputs, seed=3),
+        "frozen": simulate(model, inputs, trips, frozen=5, seed=4, weighted=False),
+        "later": simulate(model, np.full(500, 0.175), noise=False, start=(0.01, -0.02), first_clock=24),
+        "unchopped": simulate(model, inputs, seed=5, chop=False),
+    }
+    for name, record in records.items():
+        digest = hashlib.sha256()
+        for values in (record.codes, record.pointers):
+            digest.update(np.asarray(values, dtype=np.int64).tobytes())
+        sums = [float(np.sum(np.abs(getattr(record, state)))) for state in ("first", "second", "element_error_v",
+                                                                             "sampled")]
+        print(f"{name}: codes and pointers {digest.hexdigest()[:16]}, state sums {sums}")
+        assert digest.hexdigest()[:16] == DEFAULT_RECORDS[name][0], name
+        assert sums == pytest.approx(DEFAULT_RECORDS[name][1], rel=1e-12), name
+        assert np.array_equal(record.minus, record.pointers), name
+
+
+def perfect_parameters(plus_errors, minus_errors):
+    """The plan's loop with integrators that settle at once and elements of their own errors on either side."""
+    from model import ideal
+    parameters = ideal_parameters(plus_errors)
+    parameters.element_minus_v = list(0.02 * (1 + np.asarray(minus_errors)))
+    parameters.first, parameters.second = ideal.perfect(parameters.first), ideal.perfect(parameters.second)
+    return parameters
+
+
+PLUS_ERRORS = np.array([0.3, -0.2, 0.1, -0.4, 0.25, 0.05, -0.15, 0.05]) / 100
+MINUS_ERRORS = np.array([-0.1, 0.35, -0.25, 0.0, 0.15, -0.3, 0.2, 0.1]) / 100
+
+
+def pointer_loop(parameters, inputs_v):
+    """Codes, plus and minus pointers and input-referred element error of the loop, clock by clock, with the
+    allocation of each clock taken from model.allocation.Pointer released with dwa_en held high."""
+    from model.allocation import Pointer
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(0, 0, dwa_en=1, code=8)
+    pointer.release_reset()
+    plus_v, minus_v = parameters.element_plus_v, parameters.element_minus_v
+    mean_plus, mean_minus = float(np.mean(plus_v)), float(np.mean(minus_v))
+    trips = sorted(parameters.trips_v)
+    first = second = 0.0
+    previous = 8
+    codes, pluses, minuses, errors = [], [], [], []
+    for value in inputs_v:
+        code = int(sum(trip < second for trip in trips))
+        pluses.append(pointer.rise(0, 0, dwa_en=1, code=previous))
+        minuses.append(pointer.minus)
+        assert pointer.weighted
+        dac1 = error = 0.0
+        for element, level in enumerate(pointer.levels(code)):
+            if level == 1:
+                dac1 += plus_v[element]
+                error += plus_v[element] - mean_plus
+            elif level == -1:
+                dac1 -= minus_v[element]
+                error -= minus_v[element] - mean_minus
+        dac2 = sum(weight for bit, weight in enumerate(parameters.dac2_weights_v) if code >> bit & 1)
+        first, second = (first + parameters.input_gain * value + parameters.offset1_v - dac1,
+                         second + parameters.interstage_gain * first + parameters.offset2_v - dac2)
+        codes.append(code)
+        errors.append(error / parameters.input_gain)
+        previous = code
+    return np.array(codes), np.array(pluses), np.array(minuses), np.array(errors)
+
+
+def test_weighted_records_follow_the_allocation_model_clock_by_clock():
+    parameters = perfect_parameters(PLUS_ERRORS, MINUS_ERRORS)
+    inputs = 0.72 * np.sin(2 * np.pi * np.arange(3000) * 5 / 1024) + 0.02 * np.sin(np.arange(3000) * 0.9)
+    record = simulate(parameters, inputs, noise=False, weighted=True)
+    codes, pluses, minuses, errors = pointer_loop(parameters, inputs)
+    print(f"codes {sorted(set(codes.tolist()))}, plus pointer at {len(set(pluses.tolist()))} and minus pointer at "
+          f"{len(set(minuses.tolist()))} positions, first pointers {pluses[:6].tolist()} and {minuses[:6].tolist()}")
+    assert len(set(codes.tolist())) == 16 and len(set(pluses.tolist())) == len(set(minuses.tolist())) == 8
+    assert np.array_equal(record.codes, codes)
+    assert np.array_equal(record.pointers, pluses) and np.array_equal(record.minus, minuses)
+    assert np.allclose(record.element_error_v, errors, rtol=1e-12, atol=1e-18)
+    assert not np.array_equal(pluses, minuses)
+
+    # the DAC1 level of each clock is I1's step less the integrated input, as the model's perfect loop has it
+    dac1 = [sum(parameters.element_plus_v[element] if level > 0 else -parameters.element_minus_v[element]
+                for element, level in enumerate(weighted_levels(int(code), int(up), int(down))) if level)
+            for code, up, down in zip(codes, pluses, minuses)]
+    steps = np.diff(np.concatenate([[0.0], record.first]))
+    assert np.allclose(parameters.input_gain * inputs + parameters.offset1_v - steps, dac1, rtol=0, atol=1e-12)
+
+    # barrel shifting gives another element error
+    barrel = simulate(parameters, inputs, noise=False)
+    assert not np.allclose(barrel.element_error_v, errors)
+
+    # a record of the full model with noise and the chopper takes the allocation that Pointer gives its codes
+    from model.allocation import Pointer
+    full = Parameters.from_blocks(block_record(), 27.0, "tt")
+    full.element_plus_v = list(np.multiply(full.element_plus_v, 1 + PLUS_ERRORS))
+    full.element_minus_v = list(np.multiply(full.element_minus_v, 1 + MINUS_ERRORS))
+    record = simulate(full, inputs, seed=6, weighted=True)
+    pointer = Pointer()
+    pointer.assert_reset()
+    for _ in range(3):
+        pointer.rise(0, 0, chop_en=1, dwa_en=1, code=8)
+    pointer.release_reset()
+    previous = 8
+    plus_v, minus_v = np.array(full.element_plus_v), np.array(full.element_minus_v)
+    for clock, code in enumerate(record.codes.tolist()):
+        assert pointer.rise(0, 0, chop_en=1, dwa_en=1, code=previous) == record.pointers[clock]
+        assert pointer.minus == record.minus[clock]
+        levels = np.array(pointer.levels(code))
+        error = (np.sum((plus_v - plus_v.mean())[levels > 0]) - np.sum((minus_v - minus_v.mean())[levels < 0]))
+        assert record.element_error_v[clock] == pytest.approx(error / full.input_gain, rel=1e-9, abs=1e-18)
+        previous = code
+    print(f"full model: codes {sorted(set(record.codes.tolist()))} over {len(record.codes)} clocks")
+
+
+def test_weighted_running_sum_follows_both_pointers():
+    # From clock 2 on every pointer runs once around the elements of its sign, so the running sum of the element
+    # error is each sign's partial sum of element deviations from 0 up to the next clock's pointer. The element
+    # error is then the first difference of a sequence that takes one of 64 values, which is first-order shaping.
+    parameters = perfect_parameters(PLUS_ERRORS, MINUS_ERRORS)
+    inputs = 0.6 * np.sin(2 * np.pi * np.arange(4000) * 3 / 1024)
+    record = simulate(parameters, inputs, noise=False, weighted=True)
+    plus_v, minus_v = np.array(parameters.element_plus_v), np.array(parameters.element_minus_v)
+    plus_sums = np.concatenate([[0.0], np.cumsum(plus_v - plus_v.mean())])
+    minus_sums = np.concatenate([[0.0], np.cumsum(minus_v - minus_v.mean())])
+    expected = (plus_sums[record.pointers[2:]] - minus_sums[record.minus[2:]]) / parameters.input_gain
+    running = np.cumsum(record.element_error_v[1:-1])
+    print(f"running sum within {np.abs(running).max() * 1e6:.2f} uV, largest miss "
+          f"{np.abs(running - expected).max():.2e} V")
+    assert np.allclose(running, expected, rtol=0, atol=1e-12)
+
+
+def test_weighted_rotation_shapes_the_element_error():
+    # data-weighted rotation shapes the element error to first order, and barrel shifting does not
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    inputs = spectrum.tone(0.8 * 10 ** (-3 / 20), bin_number, LENGTH)
+    parameters = perfect_parameters(PLUS_ERRORS, MINUS_ERRORS)
+    rms = {}
+    for name, keywords in (("frozen", dict(frozen=0)), ("barrel", {}), ("weighted", dict(weighted=True))):
+        record = simulate(parameters, inputs, noise=False, **keywords)
+        rms[name] = spectrum.in_band_rms(record.element_error_v, bin_number)
+    below_barrel = 20 * np.log10(rms["barrel"] / rms["weighted"])
+    below_frozen = 20 * np.log10(rms["frozen"] / rms["weighted"])
+    print(f"in-band element error {', '.join(f'{name} {value * 1e6:.3f} uV' for name, value in rms.items())}: "
+          f"data-weighted {below_barrel:.1f} dB below barrel shifting and {below_frozen:.1f} dB below frozen")
+    assert below_barrel > 12 and below_frozen > 25
+
+
+def test_freeze_overrides_the_weighted_mode():
+    parameters = perfect_parameters(PLUS_ERRORS, MINUS_ERRORS)
+    inputs = 0.5 * np.sin(np.arange(2000) * 0.01)
+    for position in (0, 5):
+        barrel = simulate(parameters, inputs, noise=False, frozen=position)
+        weighted = simulate(parameters, inputs, noise=False, frozen=position, weighted=True)
+        for name in ("codes", "pointers", "minus", "first", "second", "element_error_v", "sampled"):
+            assert np.array_equal(getattr(barrel, name), getattr(weighted, name)), name
+    with pytest.raises(ModelError, match="weighted"):
+        simulate(parameters, inputs, noise=False, weighted="yes")
+
+
+def test_weighted_record_from_a_later_clock_takes_its_pointers():
+    parameters = perfect_parameters(PLUS_ERRORS, MINUS_ERRORS)
+    parameters.ota_offset_v = 1e-3
+    inputs = 0.6 * np.sin(np.arange(1500) * 0.013)
+    whole = simulate(parameters, inputs, noise=False, weighted=True)
+    with pytest.raises(ModelError, match="start_pointers"):
+        simulate(parameters, inputs[99:], noise=False, weighted=True, first_clock=100)
+    for wrong in ((3,), (8, 0), (1.0, 2), (-1, 3)):
+        with pytest.raises(ModelError, match="start_pointers"):
+            simulate(parameters, inputs[99:], noise=False, weighted=True, first_clock=100, start_pointers=wrong)
+    with pytest.raises(ModelError, match="cleared"):
+        simulate(parameters, inputs, noise=False, weighted=True, start_pointers=(0, 0))
+    with pytest.raises(ModelError, match="start_pointers"):
+        simulate(parameters, inputs, noise=False, start_pointers=(0, 0), first_clock=100)
+
+    # clock 100 on, from the states and pointers of the whole record, gives its tail
+    for first_clock in (2, 3, 100):
+        index = first_clock - 1
+        start = (0.0, 0.0) if index == 0 else (whole.first[index - 1], whole.second[index - 1])
+        tail = simulate(parameters, inputs[index:], noise=False, weighted=True, first_clock=first_clock, start=start,
+                        start_pointers=(int(whole.pointers[index]), int(whole.minus[index])))
+        for name in ("codes", "pointers", "minus"):
+            assert np.array_equal(getattr(tail, name), getattr(whole, name)[index:]), (first_clock, name)
+        assert np.allclose(tail.element_error_v, whole.element_error_v[index:], rtol=0, atol=1e-15)
+
+
+def test_weighted_records_run_together_equal_each_run_alone():
+    """simulate_many with an input and a mode of each record equals simulate record by record."""
+    one = Integrator(0.8, [-0.4, -0.1, 0.2, 0.45], [300.0, 2000.0, 1500.0, 200.0], (-0.5, 0.55), 3e-9, 4e7)
+    two = Integrator(0.9, [-0.3, 0.0, 0.3], [400.0, 2500.0, 600.0], (-0.42, 0.38), 5e-9, 2e7)
+    rng = np.random.default_rng(8)
+    models, inputs, frozen, modes, white_v, ota_v = [], [], [], [], [], []
+    for record in range(6):
+        elements = 0.02 * (1 + 0.01 * np.sin(np.arange(8) * (record + 1)))
+        models.append(Parameters(0.2, -0.01, list(elements), list(elements[::-1] * 1.001), 1.25, 0.375,
+                                 [0.05 * 2 ** bit for bit in range(4)], [(k - 7) * 0.025 for k in range(15)],
+                                 one, two, 0.0, 0.0, 0.0, 1e-3, 1.02))
+        inputs.append((0.1 * record - 0.3) + 0.4 * np.sin(np.arange(2500) * 0.011 * (record + 1)))
+        frozen.append(3 if record == 4 else None)
+        modes.append(record % 2 == 0 or record == 4)
+        white_v.append(rng.normal(0.0, 1e-3, 2500))
+        ota_v.append(rng.normal(0.0, 1e-4, 2500))
+    together = simulate_many(models, inputs, frozen=frozen, noise_v=white_v, ota_v=ota_v, weighted=modes)
+    for number, run in enumerate(together):
+        alone = simulate(models[number], inputs[number], frozen=frozen[number], noise_v=white_v[number],
+                         ota_v=ota_v[number], weighted=modes[number])
+        for name in ("codes", "pointers", "minus"):
+            assert np.array_equal(getattr(run, name), getattr(alone, name)), (number, name)
+        for name in ("first", "second", "element_error_v", "sampled"):
+            assert np.allclose(getattr(run, name), getattr(alone, name), rtol=1e-12, atol=1e-15), (number, name)
+        print(f"record {number}, {'data-weighted' if modes[number] else 'barrel'}"
+              f"{', frozen at 3' if frozen[number] is not None else ''}: codes {sorted(set(run.codes.tolist()))}")
+    assert not np.array_equal(together[0].pointers, together[0].minus)
+    assert np.array_equal(together[1].pointers, together[1].minus)
+    with pytest.raises(ModelError, match="inputs"):
+        simulate_many(models, inputs[:5], noise_v=white_v, ota_v=ota_v)
+    with pytest.raises(ModelError, match="modes"):
+        simulate_many(models, inputs, noise_v=white_v, ota_v=ota_v, weighted=modes[:5])

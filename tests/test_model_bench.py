@@ -140,14 +140,16 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "dac2.spice"))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
-                        ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2), ("SEARCH_DRAWS", 6)):
+                        ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2), ("SEARCH_DRAWS", 6), ("SWEEP_CLOCKS", 2048),
+                        ("SWEEP_LEVELS_V", (-0.1, 0.0125, 0.2))):
         monkeypatch.setattr(bench, name, value)
     bench.main()
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
     print(f"figures: {figures}")
-    for name in ("sndr_db", "mismatch_suppression_db", "error_pct", "element_test_refused", "sndr_unchopped_db",
-                 "sndr_3mv_db",
+    for name in ("sndr_db", "mismatch_suppression_db", "mismatch_suppression_dwa_db", "sndr_barrel_db",
+                 "sndr_dwa_db", "dc_sweep_barrel_worst_uv", "dc_sweep_dwa_worst_uv", "error_pct",
+                 "element_test_refused", "sndr_unchopped_db", "sndr_3mv_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
                  "dac2_mismatch_pct", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
@@ -160,6 +162,23 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert f"{draw}: in-band power" in out and "DAC2 weights with the draw's units" in out
     assert float(figures["error_dac2_uv"]) > 0
     assert float(figures["dac2_mismatch_pct"]) == pytest.approx(dac2.mismatch_pct(record["dac2"]), abs=1e-5)
+
+    # the sweep's file holds a header line and the three columns of every level, whose worst the figures take
+    lines = (tmp_path / bench.SWEEP_FILE).read_text().splitlines()
+    sweep = np.loadtxt(tmp_path / bench.SWEEP_FILE)
+    print(lines[0])
+    assert lines[0].startswith("# benches/model.py at ") and len(lines) == 4 and sweep.shape == (3, 3)
+    assert sweep[:, 0].tolist() == [-0.1, 0.0125, 0.2]
+    assert float(figures["dc_sweep_barrel_worst_uv"]) == pytest.approx(sweep[:, 1].max(), abs=1e-3)
+    assert float(figures["dc_sweep_dwa_worst_uv"]) == pytest.approx(sweep[:, 2].max(), abs=1e-3)
+    assert float(figures["mismatch_suppression_dwa_db"]) > float(figures["mismatch_suppression_db"])
+
+    # the new figures print under the reported line, all but the data-weighted suppression
+    order = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    reported = order.index("sndr_unchopped_db")
+    assert order.index("mismatch_suppression_dwa_db") < reported
+    assert min(order.index(name) for name in ("sndr_barrel_db", "sndr_dwa_db", "dc_sweep_barrel_worst_uv",
+                                              "dc_sweep_dwa_worst_uv")) > reported
     assert dac2.mismatch_pct(record["dac2"]) == pytest.approx((16.008 / 30.008 - 8 / 15) * 100, rel=1e-6)
 
 
@@ -324,18 +343,28 @@ def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch
 # Independent ideal loop
 # The plan's loop written out again: clock n decides its code on I2 of clock n - 1,
 # DAC1 takes the code's elements from the pointer of clock n upwards, I2 integrates
-# I1 of clock n - 1, and the pointer is 0 in clocks 1 and 2.
-def plan_loop(inputs_v, plus_v, minus_v, frozen=None):
+# I1 of clock n - 1, and the pointer is 0 in clocks 1 and 2. In data-weighted
+# rotation a plus and a minus pointer are 0 in clocks 1 and 2, a code takes its
+# elements from the pointer of its sign upwards, and from clock 2 on each pointer
+# moves on by the elements of its sign that the clock took.
+def plan_loop(inputs_v, plus_v, minus_v, frozen=None, weighted=False):
     """Codes and the input-referred element error against each sign's mean, one a clock."""
     trips = [(number - 7) * 0.025 for number in range(15)]
     plus_v, minus_v = np.asarray(plus_v), np.asarray(minus_v)
     first = second = 0.0
+    plus = minus = 0
     codes, errors = [], []
     for clock, value in enumerate(inputs_v, start=1):
         code = sum(trip < second for trip in trips)
         count = code - 8
-        pointer = 0 if clock <= 2 else frozen if frozen is not None else (clock - 2) % 8
-        used = [(index - pointer) % 8 for index in range(abs(count))]
+        if weighted:
+            start = plus if count > 0 else minus
+            used = [(start + index) % 8 for index in range(abs(count))]
+            if clock >= 2:
+                plus, minus = (plus + max(count, 0)) % 8, (minus + max(-count, 0)) % 8
+        else:
+            pointer = 0 if clock <= 2 else frozen if frozen is not None else (clock - 2) % 8
+            used = [(index - pointer) % 8 for index in range(abs(count))]
         if count > 0:
             dac1 = plus_v[used].sum()
             error = (plus_v[used] - plus_v.mean()).sum()
@@ -371,8 +400,10 @@ def test_mismatch_suppression_of_one_element_error(monkeypatch):
     elements = 0.02 * (1 + errors)
     bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
     inputs = np.concatenate([np.zeros(bench.WARM_UP), spectrum.tone(bench.AMPLITUDE_V, bin_number, bench.LENGTH)])
-    _, rotating = plan_loop(inputs, elements, elements)
+    barrel_codes, rotating = plan_loop(inputs, elements, elements)
+    weighted_codes, weighted = plan_loop(inputs, elements, elements, weighted=True)
     rotating_power = plan_in_band_power(rotating[bench.WARM_UP:], bin_number)
+    weighted_power = plan_in_band_power(weighted[bench.WARM_UP:], bin_number)
     frozen_powers = np.array([plan_in_band_power(plan_loop(inputs, elements, elements, position)[1][bench.WARM_UP:],
                                                  bin_number) for position in range(8)])
     expected_db = 10 * np.log10(frozen_powers / rotating_power)
@@ -385,11 +416,34 @@ def test_mismatch_suppression_of_one_element_error(monkeypatch):
           f"{with_signal:.2f} dB at position 0 with the signal bins")
     assert with_signal > expected_db[0] + 1
 
-    mean_db, positions_db, rotating_rms = bench.mismatch_suppression(perfect_parameters(errors))
-    print(f"bench: {mean_db:.2f} dB, {np.round(positions_db, 2).tolist()} dB, {rotating_rms * 1e6:.3f} uV rotating")
-    assert mean_db == pytest.approx(expected_mean_db, abs=0.3)
-    assert np.allclose(positions_db, expected_db, atol=0.3)
-    assert rotating_rms == pytest.approx(np.sqrt(rotating_power), rel=0.03)
+    expected_weighted_db = 10 * np.log10(frozen_powers.mean() / weighted_power)
+    sndrs = [spectrum.sndr_db(0.1 * (codes[bench.WARM_UP:] - 7.5), bin_number)
+             for codes in (barrel_codes, weighted_codes)]
+    print(f"plan loop in data-weighted rotation: {expected_weighted_db:.2f} dB, SNDR {sndrs[0]:.2f} dB in barrel "
+          f"shifting and {sndrs[1]:.2f} dB in data-weighted rotation")
+
+    found = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"bench: {found.barrel_db:.2f} dB, {np.round(found.positions_db, 2).tolist()} dB, "
+          f"{found.barrel_rms * 1e6:.3f} uV rotating, {found.weighted_db:.2f} dB and "
+          f"{found.weighted_rms * 1e6:.3f} uV in data-weighted rotation, SNDR {found.barrel_sndr:.2f} and "
+          f"{found.weighted_sndr:.2f} dB")
+    assert found.barrel_db == pytest.approx(expected_mean_db, abs=0.3)
+    assert np.allclose(found.positions_db, expected_db, atol=0.3)
+    assert found.barrel_rms == pytest.approx(np.sqrt(rotating_power), rel=0.03)
+    assert found.weighted_db == pytest.approx(expected_weighted_db, abs=0.3)
+    assert found.weighted_rms == pytest.approx(np.sqrt(weighted_power), rel=0.03)
+    assert [found.barrel_sndr, found.weighted_sndr] == pytest.approx(sndrs, abs=0.05)
+    assert found.weighted_db > found.barrel_db + 10
+
+    # Bound: in data-weighted rotation the element error is the first difference of each sign's partial sum of
+    # element deviations up to its pointer, which here spans 7/8 of the element's 40 uV error on either sign.
+    # Its in-band rms is then at most 2 sin(pi 125 kHz / 8 MHz) times half that span input-referred, with a
+    # tenth added for the window's ends.
+    span_v = 2 * 7 / 8 * 0.02 * errors[3] / 0.2
+    bound = 1.1 * 2 * np.sin(np.pi * 125e3 / CLOCK_HZ) * span_v / 2
+    least_db = 10 * np.log10(frozen_powers.mean() / bound ** 2)
+    print(f"bound on the data-weighted in-band element error {bound * 1e6:.2f} uV, so at least {least_db:.2f} dB")
+    assert found.weighted_rms < bound and found.weighted_db > least_db > 5
 
 
 def test_mismatch_suppression_runs_every_frozen_position(monkeypatch):
@@ -397,21 +451,31 @@ def test_mismatch_suppression_runs_every_frozen_position(monkeypatch):
     asked = []
 
     def recording(*arguments, **keywords):
-        asked.append(keywords.get("frozen"))
+        asked.append((keywords.get("frozen"), keywords.get("weighted")))
         return simulate(*arguments, **keywords)
 
     monkeypatch.setattr(bench, "simulate", recording)
     errors = np.zeros(8)
     errors[5] = -0.003
-    mean_db, positions_db, _ = bench.mismatch_suppression(perfect_parameters(errors))
-    print(f"runs at {asked}: {mean_db:.2f} dB")
-    assert sorted(asked, key=lambda position: -1 if position is None else position) == [None, *range(8)]
+    found = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"runs at {asked}: {found.barrel_db:.2f} dB, {found.weighted_db:.2f} dB in data-weighted rotation")
+    assert sorted(asked, key=lambda run: (-1 if run[0] is None else run[0], run[1])) == \
+        [(None, False), (None, True), *((position, False) for position in range(8))]
 
-    # with every frozen run made a rotating one the figure falls to 0 dB
+    # with every frozen run made a rotating one the barrel figure falls to 0 dB, and the data-weighted one to the
+    # gain of data-weighted rotation over barrel shifting
     monkeypatch.setattr(bench, "simulate", lambda *arguments, frozen=None, **keywords: simulate(*arguments, **keywords))
-    swapped_db, _, _ = bench.mismatch_suppression(perfect_parameters(errors))
-    print(f"frozen runs swapped for rotating ones: {swapped_db:.2f} dB")
-    assert abs(swapped_db) < 1e-9 and mean_db > 3
+    swapped = bench.mismatch_suppression(perfect_parameters(errors))
+    print(f"frozen runs swapped for rotating ones: {swapped.barrel_db:.2f} and {swapped.weighted_db:.2f} dB")
+    assert abs(swapped.barrel_db) < 1e-9 and found.barrel_db > 3
+    assert swapped.weighted_db == pytest.approx(20 * np.log10(found.barrel_rms / found.weighted_rms), abs=1e-9)
+    assert swapped.weighted_db > 5
+
+    # with the data-weighted run made a barrel one both figures agree
+    monkeypatch.setattr(bench, "simulate", lambda *arguments, weighted=False, **keywords: simulate(*arguments,
+                                                                                                 **keywords))
+    unweighted = bench.mismatch_suppression(perfect_parameters(errors))
+    assert unweighted.weighted_db == pytest.approx(found.barrel_db, abs=1e-9)
 
 
 def test_quantization_levels_give_the_ideal_loop_back():
@@ -575,3 +639,59 @@ def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
         print(f"model offset {model_offset_v * 1e3:+.1f} mV: step_ratio {figures['step_ratio']:.4f}")
         assert figures["step_ratio"] == pytest.approx(expected, abs=1e-3)
         assert not low <= figures["step_ratio"] <= high
+
+
+def test_sweep_measure_reads_a_known_tone_with_the_dc_left_out():
+    clocks = bench.SWEEP_CLOCKS
+    tone_bin = 100
+    tone = spectrum.tone(10e-6, tone_bin, clocks, 0.4)
+    rms = bench.sweep_rms(tone)
+    doubled = bench.sweep_rms(2 * tone)
+    print(f"tone of 10 uV at {tone_bin * CLOCK_HZ / clocks / 1e3:.2f} kHz: {rms * 1e6:.4f} uV rms, doubled "
+          f"{20 * np.log10(doubled / rms):+.3f} dB")
+    assert rms == pytest.approx(10e-6 / np.sqrt(2), rel=1e-3)
+    assert 20 * np.log10(doubled / rms) == pytest.approx(6.021, abs=0.01)
+
+    # DC and its leakage bins, and a tone beyond the band, are left out
+    assert bench.sweep_rms(tone + 1e-3) == pytest.approx(rms, rel=1e-4)
+    assert bench.sweep_rms(tone + spectrum.tone(1e-3, 1, clocks)) == pytest.approx(rms, rel=1e-3)
+    assert bench.sweep_rms(tone + spectrum.tone(1e-3, clocks // 8, clocks)) == pytest.approx(rms, rel=1e-3)
+    assert bench.sweep_rms(np.full(clocks, 2e-3)) < 1e-12
+
+    # a missing or garbled sequence stops the measure
+    for broken in (None, [], "1e-6 2e-6", np.zeros(100), np.zeros((2, clocks)),
+                   np.concatenate([tone[:-1], [np.nan]]), np.concatenate([[np.inf], tone[1:]])):
+        with pytest.raises(ModelError):
+            bench.sweep_rms(broken)
+
+
+def test_worst_level_takes_the_largest_in_either_order():
+    levels = np.array([-0.1, 0.0, 0.1, 0.2])
+    rms = np.array([1e-6, 4e-6, 2e-6, 3e-6])
+    assert bench.worst_level(levels, rms) == (0.0, 4e-6)
+    assert bench.worst_level(levels[::-1], rms[::-1]) == (0.0, 4e-6)
+    assert bench.worst_level(levels, [5e-6, 1e-6, 2e-6, 3e-6]) == (-0.1, 5e-6)
+    assert bench.worst_level(levels, [1e-6, 2e-6, 3e-6, 5e-6]) == (0.2, 5e-6)
+    for broken in ([], rms[:3], [1e-6, np.nan, 2e-6, 3e-6]):
+        with pytest.raises(ModelError):
+            bench.worst_level(levels, broken)
+
+
+def test_dc_sweep_runs_both_modes_at_every_level(monkeypatch):
+    # each figure is that of its own record run alone, the noise shared by both modes at a level
+    monkeypatch.setattr(bench, "SWEEP_CLOCKS", 4096)
+    monkeypatch.setattr(bench, "SWEEP_LEVELS_V", (-0.2375, 0.0125, 0.3))
+    parameters = perfect_parameters(np.array([0.3, -0.2, 0.1, -0.4, 0.25, 0.05, -0.15, 0.05]) / 100)
+    parameters.ktc_noise_v = 200e-6
+    levels, barrel, weighted = bench.dc_sweep(parameters)
+    print(f"levels {levels.tolist()}: barrel {np.round(barrel * 1e6, 3).tolist()} uV, data-weighted "
+          f"{np.round(weighted * 1e6, 3).tolist()} uV")
+    assert levels.tolist() == [-0.2375, 0.0125, 0.3]
+    clocks = bench.WARM_UP + bench.SWEEP_CLOCKS
+    for number, level in enumerate(levels):
+        white_v, ota_v = parameters.input_noise(clocks, bench.SWEEP_SEED + 2 * number)
+        assert white_v.std() > 100e-6
+        for mode, figure in ((False, barrel[number]), (True, weighted[number])):
+            alone = simulate(parameters, np.full(clocks, level), noise_v=white_v, ota_v=ota_v, weighted=mode)
+            assert figure == pytest.approx(bench.sweep_rms(alone.element_error_v[bench.WARM_UP:]), rel=1e-9)
+    assert (weighted < barrel / 2).all()

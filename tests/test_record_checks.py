@@ -61,7 +61,7 @@ def following(chops):
     return [STRAIGHT] + [CROSSED if chop else STRAIGHT for chop in chops[:-1]]
 
 
-def deck(codes, pointers, words, leave_out=(), therm=None, chops=CHOPS, enables=None):
+def deck(codes, pointers, words, leave_out=(), therm=None, chops=CHOPS, enables=None, dwa_mode=0):
     """Deck with the nets of the record driven by sources; leave_out lists nets not driven.
 
     The comparators give therm, the codes unless told otherwise, and the
@@ -91,6 +91,7 @@ def deck(codes, pointers, words, leave_out=(), therm=None, chops=CHOPS, enables=
         f".csparam clock_count={len(codes)}",
         f".csparam tclk={PERIOD}",
         f".csparam first_rise={FIRST_RISE}",
+        f".csparam dwa_mode={dwa_mode}",
         ".control",
         "save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0) v(vdd_src)",
         f".include {ROOT / 'benches' / 'modulator_run.spice'}",

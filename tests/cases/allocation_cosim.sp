@@ -40,6 +40,13 @@ vchop_en chop_en_source 0 pwl(
 + )
 rchop_en chop_en_source chop_en 1k
 
+* Data-weighted rotation, dwa_en from clock 15 to clock 20
+vdwa_en dwa_en_source 0 pwl(
++ 0n 0  1935n 0  1935.2n {vdd}  2560n {vdd}
++ 2560.2n 0
++ )
+rdwa_en dwa_en_source dwa_en 1k
+
 * Pointer position, 3 then 2 while frozen
 vptr_set2 ptr_set2_source 0 pwl(
 + 0n 0
@@ -58,20 +65,24 @@ rptr_set0 ptr_set0_source ptr_set0 1k
 * Comparator outputs, 3 ns after each rise
 vtherm14 therm14_source 0 pwl(
 + 0n 0  273n 0  273.2n {vdd}  398n {vdd}
-+ 398.2n 0
++ 398.2n 0  2273n 0  2273.2n {vdd}  2398n {vdd}
++ 2398.2n 0
 + )
 rtherm14 therm14_source therm14 1k
 vtherm13 therm13_source 0 pwl(
 + 0n 0  273n 0  273.2n {vdd}  398n {vdd}
 + 398.2n 0  898n 0  898.2n {vdd}  1023n {vdd}
-+ 1023.2n 0
++ 1023.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0
 + )
 rtherm13 therm13_source therm13 1k
 vtherm12 therm12_source 0 pwl(
 + 0n 0  273n 0  273.2n {vdd}  398n {vdd}
 + 398.2n 0  898n 0  898.2n {vdd}  1023n {vdd}
 + 1023.2n 0  1648n 0  1648.2n {vdd}  1773n {vdd}
-+ 1773.2n 0
++ 1773.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0  2773n 0  2773.2n {vdd}  2898n {vdd}
++ 2898.2n 0
 + )
 rtherm12 therm12_source therm12 1k
 vtherm11 therm11_source 0 pwl(
@@ -79,7 +90,9 @@ vtherm11 therm11_source 0 pwl(
 + 398.2n 0  648n 0  648.2n {vdd}  773n {vdd}
 + 773.2n 0  898n 0  898.2n {vdd}  1023n {vdd}
 + 1023.2n 0  1648n 0  1648.2n {vdd}  1773n {vdd}
-+ 1773.2n 0
++ 1773.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0  2773n 0  2773.2n {vdd}  2898n {vdd}
++ 2898.2n 0
 + )
 rtherm11 therm11_source therm11 1k
 vtherm10 therm10_source 0 pwl(
@@ -88,7 +101,10 @@ vtherm10 therm10_source 0 pwl(
 + 773.2n 0  898n 0  898.2n {vdd}  1023n {vdd}
 + 1023.2n 0  1398n 0  1398.2n {vdd}  1523n {vdd}
 + 1523.2n 0  1648n 0  1648.2n {vdd}  1773n {vdd}
-+ 1773.2n 0
++ 1773.2n 0  2148n 0  2148.2n {vdd}  2273n {vdd}
++ 2273.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0  2773n 0  2773.2n {vdd}  2898n {vdd}
++ 2898.2n 0
 + )
 rtherm10 therm10_source therm10 1k
 vtherm9 therm9_source 0 pwl(
@@ -98,7 +114,10 @@ vtherm9 therm9_source 0 pwl(
 + 1023.2n 0  1148n 0  1148.2n {vdd}  1273n {vdd}
 + 1273.2n 0  1398n 0  1398.2n {vdd}  1523n {vdd}
 + 1523.2n 0  1648n 0  1648.2n {vdd}  1773n {vdd}
-+ 1773.2n 0
++ 1773.2n 0  2148n 0  2148.2n {vdd}  2273n {vdd}
++ 2273.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0  2773n 0  2773.2n {vdd}  2898n {vdd}
++ 2898.2n 0
 + )
 rtherm9 therm9_source therm9 1k
 vtherm8 therm8_source 0 pwl(
@@ -108,7 +127,10 @@ vtherm8 therm8_source 0 pwl(
 + 1023.2n 0  1148n 0  1148.2n {vdd}  1273n {vdd}
 + 1273.2n 0  1398n 0  1398.2n {vdd}  1523n {vdd}
 + 1523.2n 0  1648n 0  1648.2n {vdd}  1773n {vdd}
-+ 1773.2n 0
++ 1773.2n 0  2023n 0  2023.2n {vdd}  2273n {vdd}
++ 2273.2n 0  2523n 0  2523.2n {vdd}  2648n {vdd}
++ 2648.2n 0  2773n 0  2773.2n {vdd}  2898n {vdd}
++ 2898.2n 0
 + )
 rtherm8 therm8_source therm8 1k
 vtherm7 therm7_source 0 pwl(
@@ -118,7 +140,10 @@ vtherm7 therm7_source 0 pwl(
 + 898.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
 + 1148.2n {vdd}  1273n {vdd}  1273.2n 0  1398n 0
 + 1398.2n {vdd}  1523n {vdd}  1523.2n 0  1648n 0
-+ 1648.2n {vdd}  1773n {vdd}  1773.2n 0
++ 1648.2n {vdd}  1773n {vdd}  1773.2n 0  2023n 0
++ 2023.2n {vdd}  2398n {vdd}  2398.2n 0  2523n 0
++ 2523.2n {vdd}  2648n {vdd}  2648.2n 0  2773n 0
++ 2773.2n {vdd}  2898n {vdd}  2898.2n 0
 + )
 rtherm7 therm7_source therm7 1k
 vtherm6 therm6_source 0 pwl(
@@ -126,7 +151,10 @@ vtherm6 therm6_source 0 pwl(
 + 273.2n {vdd}  773n {vdd}  773.2n 0  898n 0
 + 898.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
 + 1148.2n {vdd}  1523n {vdd}  1523.2n 0  1648n 0
-+ 1648.2n {vdd}  1773n {vdd}  1773.2n 0
++ 1648.2n {vdd}  1773n {vdd}  1773.2n 0  2023n 0
++ 2023.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}  2648n {vdd}  2648.2n 0  2773n 0
++ 2773.2n {vdd}  2898n {vdd}  2898.2n 0
 + )
 rtherm6 therm6_source therm6 1k
 vtherm5 therm5_source 0 pwl(
@@ -134,13 +162,17 @@ vtherm5 therm5_source 0 pwl(
 + 273.2n {vdd}  773n {vdd}  773.2n 0  898n 0
 + 898.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
 + 1148.2n {vdd}  1273n {vdd}  1273.2n 0  1398n 0
-+ 1398.2n {vdd}  1773n {vdd}  1773.2n 0
++ 1398.2n {vdd}  1773n {vdd}  1773.2n 0  2023n 0
++ 2023.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}  2898n {vdd}  2898.2n 0
 + )
 rtherm5 therm5_source therm5 1k
 vtherm4 therm4_source 0 pwl(
 + 0n {vdd}  148n {vdd}  148.2n 0  273n 0
 + 273.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
-+ 1148.2n {vdd}  1773n {vdd}  1773.2n 0
++ 1148.2n {vdd}  1773n {vdd}  1773.2n 0  2023n 0
++ 2023.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}
 + )
 rtherm4 therm4_source therm4 1k
 vtherm3 therm3_source 0 pwl(
@@ -148,7 +180,8 @@ vtherm3 therm3_source 0 pwl(
 + 273.2n {vdd}  773n {vdd}  773.2n 0  898n 0
 + 898.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
 + 1148.2n {vdd}  1773n {vdd}  1773.2n 0  1898n 0
-+ 1898.2n {vdd}
++ 1898.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}
 + )
 rtherm3 therm3_source therm3 1k
 vtherm2 therm2_source 0 pwl(
@@ -156,25 +189,28 @@ vtherm2 therm2_source 0 pwl(
 + 273.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
 + 1148.2n {vdd}  1273n {vdd}  1273.2n 0  1398n 0
 + 1398.2n {vdd}  1773n {vdd}  1773.2n 0  1898n 0
-+ 1898.2n {vdd}
++ 1898.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}
 + )
 rtherm2 therm2_source therm2 1k
 vtherm1 therm1_source 0 pwl(
 + 0n {vdd}  148n {vdd}  148.2n 0  273n 0
 + 273.2n {vdd}  773n {vdd}  773.2n 0  898n 0
 + 898.2n {vdd}  1023n {vdd}  1023.2n 0  1148n 0
-+ 1148.2n {vdd}
++ 1148.2n {vdd}  2273n {vdd}  2273.2n 0  2523n 0
++ 2523.2n {vdd}
 + )
 rtherm1 therm1_source therm1 1k
 vtherm0 therm0_source 0 pwl(
 + 0n {vdd}  148n {vdd}  148.2n 0  273n 0
-+ 273.2n {vdd}
++ 273.2n {vdd}  2398n {vdd}  2398.2n 0  2523n 0
++ 2523.2n {vdd}
 + )
 rtherm0 therm0_source therm0 1k
 
 * Logic under test
 xlogic
-+ clk rst_n freeze chop_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
++ clk rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0
 + p7 p6 p5 p4 p3 p2 p1 p0
@@ -225,11 +261,12 @@ cload_chop chop vss 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 2005n
+tran 5n 3005n
 meas tran clock_rise trig v(clk) val=0.12 rise=2 targ v(clk) val=1.08 rise=2
 linearize
 wrdata allocation_cosim.txt
-+ v(clk) v(rst_n) v(freeze) v(chop_en) v(ptr_set2) v(ptr_set1) v(ptr_set0) v(therm14) v(therm13)
++ v(clk) v(rst_n) v(freeze) v(chop_en) v(dwa_en) v(ptr_set2) v(ptr_set1) v(ptr_set0) v(therm14)
++ v(therm13)
 + v(therm12) v(therm11) v(therm10) v(therm9) v(therm8) v(therm7) v(therm6) v(therm5)
 + v(therm4) v(therm3) v(therm2) v(therm1) v(therm0) v(p7) v(p6) v(p5)
 + v(p4) v(p3) v(p2) v(p1) v(p0) v(n7) v(n6) v(n5)

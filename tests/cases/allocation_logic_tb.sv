@@ -15,6 +15,7 @@ module allocation_logic_tb;
     logic        rst_n;
     logic        freeze;
     logic        chop_en;
+    logic        dwa_en;
     logic [2:0]  ptr_set;
     logic [14:0] therm;
     logic [7:0]  p;
@@ -28,6 +29,7 @@ module allocation_logic_tb;
     logic [1:0]  row_reset   [MAX_ROWS];
     logic        row_freeze  [MAX_ROWS];
     logic        row_chop_en [MAX_ROWS];
+    logic        row_dwa_en  [MAX_ROWS];
     logic [2:0]  row_ptr_set [MAX_ROWS];
     logic [14:0] row_therm   [MAX_ROWS];
     logic [7:0]  row_p       [MAX_ROWS];
@@ -52,13 +54,13 @@ module allocation_logic_tb;
         forever #(PERIOD / 2) clk = ~clk;
     end
 
-    // Read the vector file, refusing any line that is not twelve fields
+    // Read the vector file, refusing any line that is not thirteen fields
     task automatic read_vectors(input string path);
         int    file;
         int    line_number = 0;
         int    fields;
         string line;
-        int    reset_value, freeze_value, chop_en_value, ptr_set_value, therm_value;
+        int    reset_value, freeze_value, chop_en_value, dwa_en_value, ptr_set_value, therm_value;
         int    p_value, n_value, z_value, bin_value, code_value, ptr_value, chop_value;
         string rest;
 
@@ -70,20 +72,21 @@ module allocation_logic_tb;
             if (line.len() == 0 || line[0] == "#" || line == "\n")
                 continue;
             rest = "";
-            fields = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %h %h %s",
-                             reset_value, freeze_value, chop_en_value, ptr_set_value, therm_value,
-                             p_value, n_value, z_value, bin_value, code_value, ptr_value, chop_value,
-                             rest);
-            if (fields != 12 || reset_value > 2 || freeze_value > 1 || chop_en_value > 1
-                || ptr_set_value > 7 || therm_value > 16'h7fff || p_value > 8'hff || n_value > 8'hff
-                || z_value > 8'hff || bin_value > 15 || code_value > 15 || ptr_value > 7
-                || chop_value > 1)
+            fields = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %h %h %h %s",
+                             reset_value, freeze_value, chop_en_value, dwa_en_value, ptr_set_value,
+                             therm_value, p_value, n_value, z_value, bin_value, code_value, ptr_value,
+                             chop_value, rest);
+            if (fields != 13 || reset_value > 2 || freeze_value > 1 || chop_en_value > 1
+                || dwa_en_value > 1 || ptr_set_value > 7 || therm_value > 16'h7fff
+                || p_value > 8'hff || n_value > 8'hff || z_value > 8'hff || bin_value > 15
+                || code_value > 15 || ptr_value > 7 || chop_value > 1)
                 $fatal(1, "VECTOR ERROR line %0d: %s", line_number, line);
             if (rows == MAX_ROWS)
                 $fatal(1, "VECTOR ERROR more than %0d rows", MAX_ROWS);
             row_reset[rows]   = 2'(reset_value);
             row_freeze[rows]  = 1'(freeze_value);
             row_chop_en[rows] = 1'(chop_en_value);
+            row_dwa_en[rows]  = 1'(dwa_en_value);
             row_ptr_set[rows] = 3'(ptr_set_value);
             row_therm[rows]   = 15'(therm_value);
             row_p[rows]       = 8'(p_value);
@@ -132,6 +135,7 @@ module allocation_logic_tb;
             therm   = row_therm[row];
             freeze  = row_freeze[row];
             chop_en = row_chop_en[row];
+            dwa_en  = row_dwa_en[row];
             ptr_set = row_ptr_set[row];
             rst_n   = (row_reset[row] == 2'd1);
             if (row_reset[row] == 2'd2) begin

@@ -183,6 +183,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 | `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks. While it runs, it shows the DC bench's log as it grows, with each block run as it starts and as it ends (wall and CPU time) and the transistor run every 10 clocks. It then prints every clock's code and pointer, the mean code of clocks 24 to 119 on transistors and in the model, its input-referred error, the power and the model's agreement, and it fails as `signoff sim` does. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator_dc --corner tt` to add them |
 | `make test` | builds the logic and the layout, times the machine on the speed reference deck, prints the pending list (`signoff/pending`), runs the pytest suite and then `signoff run` on each configuration in `signoff/`, side by side, each in its own `build/signoff/NAME` with its output in `build/signoff-NAME.log`; it prints each log once all have ended and fails when any of them fails, so each configuration's verdict is the last line of its log |
 | `python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1` | reads a sign-off run's build folders and prints the counted schedule of every set of block runs (each run's clocks and CPU a clock) and the Newton iterations of each bench, from the lines that its ngspice runs printed; a missing or unreadable figure stops it |
+| `signoff sim signoff/modulator.toml modulator_dwa --corner tt` | converts +0.03 V differential for 80 clocks at tt with dwa_en high and checks both pointers and every element control against the allocation model rebuilt from the record's codes (about 7 CPU minutes) |
 | `make speed-reference` | runs the fixed ring-oscillator deck `benches/speed_reference.sp` (31 kit inverters at tt, 30 ns at a 2 ps largest step) and prints its CPU time, which sets a run's bench costs against another machine's |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
 | `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run |
@@ -208,7 +209,7 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
 | clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
-| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, rotation, pointer with a reset synchroniser, freeze, chop_en and ptr_set through two-flop synchronisers, chop | logic |
+| allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, barrel shifting or data-weighted rotation, plus and minus pointers with a reset synchroniser, freeze, chop_en, dwa_en and ptr_set through two-flop synchronisers, chop | logic |
 
 OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 848 MOSFETs, 334 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
@@ -223,8 +224,9 @@ OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are se
 | rst_n | in | active-low reset of the pointer, asserted at once and released through a synchroniser |
 | freeze, ptr_set2..0 | in | test mode: freeze high loads ptr_set into the pointer and holds it, two clocks after the change |
 | chop_en | in | high: OTA1 is chopped, the chopper changes state in every clock; low: the chopper stays straight. Passes a two-flop synchroniser |
+| dwa_en | in | low: dynamic barrel shifting (the default); high: data-weighted rotation. Passes a two-flop synchroniser |
 | code3..0 | out | output code |
-| ptr2..0 | out | element pointer |
+| ptr2..0 | out | element pointer, the plus pointer in data-weighted rotation |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ### Timing
@@ -239,6 +241,15 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 | pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
 | chop, chop_en held high through reset | 0 | 0 | 1 | 0 | (n - 2) mod 2 |
 | chopper state (1 crossed), chop_en held high through reset | 0 | 0 | 0 | 1 | (n - 3) mod 2 for n >= 4 |
+
+In data-weighted rotation the logic keeps a plus pointer P, which ptr shows, and a minus pointer M. Both are cleared by rst_n and leave reset with the pointer above. Clock n gives its code - 8 elements at +1 from P(n) upwards and its 8 - code elements at -1 from M(n) upwards (modulo 8), and each pointer then moves by the elements of its sign that the clock gave out, so code 8 moves neither and code 0 moves M by 8, that is not at all. The rise that starts clock n + 1 takes the code of clock n, which the SR latches still hold.
+
+| Clock n, dwa_en held high through reset | 1 | 2 | 3 | n >= 3 |
+|---|---|---|---|---|
+| plus pointer P (ptr) | 0 | 0 | max(c(2) - 8, 0) | (P(n - 1) + max(c(n - 1) - 8, 0)) mod 8 |
+| minus pointer M | 0 | 0 | max(8 - c(2), 0) mod 8 | (M(n - 1) + max(8 - c(n - 1), 0)) mod 8 |
+
+Here c(n) is the code of clock n, and the code of clock 1 moves no pointer, since the pointers are still in reset at the rise that ends it. A change of dwa_en that clock k samples changes the mapping from clock k + 1 on, with the pointers that the old mode gave at that rise, and the pointers move by the new mode's rule from clock k + 2 on. Barrel shifting sets M equal to P at every clock, so data-weighted rotation starts with both at the barrel pointer and barrel shifting resumes from P. Every pointer value gives a code its own element count, so a change of mode never gives a wrong level. freeze overrides both modes: a clock with the synchronised freeze high maps as barrel shifting, and both pointers load ptr_set, so the element test is the same in either mode.
 
 chop leaves the logic with the pointer, at most 15 ns after the phase 1 rise (the flow's bound on its output delay). The chopper takes it through a master latch open in phase 2 and a slave latch open from the phase 2 fall to the phase 2d fall, so its quads change state in the gap before the next phase 1, about 1 ns after phase 2 falls, and clock n runs in the state of chop of clock n - 1. At that instant the virtual grounds are settled from the integration. I1 then steps by about 2 (1 + Cp/CI1) times OTA1's offset and settles again in phase 1 before Ca2 samples it. The quads' enables break before they make. chop_en low holds chop, and so the chopper, in the straight state.
 
@@ -263,21 +274,22 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 |---|---|---|
 | modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at every corner and sample, then the model from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_ratio and step_error_uv at a sample |
 | modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks, started with a 0.1 ns first step) with its own block runs beside it, then the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
+| modulator_dwa | command `benches/modulator_dwa.py`: the deck `benches/modulator_dwa.sp` (the same circuit with dwa_en held high through reset, +0.03 V differential DC, which gives codes 6 to 9 so that both pointers move, 80 clocks) at tt, no block runs. The command rebuilds both pointers from the record's codes with `model/allocation.py` and checks each clock's ptr and its p, n and z words against them | pointer_errors, element_errors, code_errors, chopper_errors, dc_error_mv (reported) |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight with the integrator's 5 fF wire loads on the quad-side nodes, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), cm_crossover_mhz (the common-mode loop's lower crossover, reported), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
 | ota1_offset | OTA1 between its choppers held straight, CMFB frozen, unity differential feedback through controlled sources, 20 mismatch samples at tt | offset_mv |
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
 | startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, error_pct, dac2_mismatch_pct (the worst bit's p-plus-n capacitance off its binary share of DAC2's total, as its block run measured it); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_mismatch_pct (the worst bit's p-plus-n capacitance off its binary share of DAC2's total, as its block run measured it); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv, and the sweep in `dc_sweep.txt` beside the log |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
-| logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py`, and the reset test | failures, reset_unknowns |
-| flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
+| logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py` in both allocation modes, and the reset test | failures, reset_unknowns |
+| flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate, with the pointer adders' paths from therm reported on their own | setup_slack_ns, hold_slack_ns, route_violations; each corner's pointer adder setup and hold slack (reported) |
 | chopper_toggle | the chopper cell from the clock buffers, chop from a 2 kOhm logic output toggling 10 ns after each phase 1 rise and held low for two clocks, a 20 mV offset on each side of both quads read at the end of every phase 1, 12 clocks | toggle_errors |
 | comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
 | flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count.
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the data-weighted record's pointer_errors, element_errors, code_errors and chopper_errors to zero at tt (pointer_dwa, elements_dwa, code_dwa and chopper_dwa), the model's mismatch suppression with data-weighted rotation to 20 dB at every corner and every mismatch sample (mismatch_suppression_dwa and mismatch_suppression_dwa_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count. With dwa_mode 1 the record leaves the pointer and element counts out and prints every clock's p, n and z words, and `benches/modulator_dwa.py` counts pointer_errors as clocks whose ptr is not the plus pointer that the allocation model rebuilds from the record's codes, and element_errors as clocks whose words are not those of the clock's code at both rebuilt pointers (`tests/test_dwa_record.py`, on written records and on the record run on sources).
 
 ### Noise estimate
 
@@ -356,7 +368,15 @@ The procedure's own tests run on records of an ideal loop (`tests/record_writer.
 
 ## Allocation logic bench and flow
 
-`benches/logic.py` writes expected vectors for the allocation logic from `model/allocation.py`, 614 clocks in all: every code at every pointer position while rotating, freeze at each position, ptr_set changes while frozen, resets in the run with and without a freeze held through them, a reset pulse between two rises, and 400 clocks of random tester inputs with thermometer bubbles. An Icarus testbench around `rtl/allocation.sv` (`tests/cases/allocation_logic_tb.sv`) checks all six outputs 60 ns after every phase 1 rise, and the reset test then checks that no output is unknown after reset. The bench prints failures and reset_unknowns.
+`benches/logic.py` writes expected vectors for the allocation logic from `model/allocation.py`, 945 clocks in all. They cover:
+
+- every code at every pointer position in barrel shifting, and every code at every plus and every minus pointer in data-weighted rotation, with the mode entered at each of the eight pointer values,
+- freeze at each position and ptr_set changes while frozen,
+- dwa_en pulsed for one clock either way, changed while frozen, and held, raised and dropped through reset,
+- resets in the run with and without a freeze held through them, and a reset pulse between two rises,
+- 400 clocks of random tester inputs with thermometer bubbles.
+
+An Icarus testbench around `rtl/allocation.sv` (`tests/cases/allocation_logic_tb.sv`) checks all seven outputs (p, n, z, bin, code, ptr and chop) 60 ns after every phase 1 rise, so the minus pointer shows in the n word. The reset test then checks that no output is unknown after reset, and the release sequence of both modes at nine offsets of rst_n to the rise, with the minus pointer read through the n word of a code 7. The bench prints failures and reset_unknowns.
 
 `flow/run_flow.py` runs the stock OpenROAD flow scripts for ihp-sg13g2 on the logic into `build/flow/` and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The platform has one set of extraction rules, so both corners use the same parasitics. The flow prints the worse setup and hold slack of the two corners and the detailed-route violations. The ports are constrained as follows.
 
@@ -365,10 +385,10 @@ The procedure's own tests run on records of an ideal loop (`tests/record_writer.
 | clk (phase 1) | 125 ns, uncertainty 0.2 ns setup and 0.05 ns hold, 5 % derate on cells and nets | 8 MHz |
 | therm[14:0] | input delay 8 ns max, 0 ns min | the comparators decide 0 to 8 ns after the rise, and the SR latches hold the old value until it |
 | every output | output delay 65 ns max (settled by 60 ns after the rise), 0 ns min, 25 fF load | settled at the phase 1 fall, which leaves the 2.5 ns before phase 2d for dac1_drive |
-| freeze, ptr_set, rst_n | zero input delay, 5 ns maximum delay, no hold check | asynchronous tester pins, the bound keeps the ptr_set bits together |
+| freeze, ptr_set, chop_en, dwa_en, rst_n | zero input delay, 5 ns maximum delay, no hold check | asynchronous tester pins, the bound keeps the ptr_set bits together |
 | every input | driven by sg13g2_buf_1 | a minimum cell stands for the SR latch and the tester buffers |
 
-The planted logic fault (`tests/faults/allocation_rotation_direction.patch`) turns the rotation the wrong way and is caught by logic_failures.
+The timing script also reports the pointer adders, the paths from therm to the plus and minus pointer registers, at both corners. The planted logic faults turn the rotation the wrong way (`tests/faults/allocation_rotation_direction.patch`), hold chop when chop_en falls (`tests/faults/chop_held_when_disabled.patch`) and place the -1 elements of data-weighted rotation from the plus pointer (`tests/faults/allocation_shared_minus_pointer.patch`), and logic_failures catches each.
 
 ## Cost of the sign-off run
 

@@ -31,8 +31,9 @@ DAC1's elements are the input sampling capacitors, so at every phase 1 rise the 
 | phi1_in, phi1d_in, phi2_in, phi2d_in | clock in | four non-overlapping phases at 8 MHz (see Timing) |
 | rst_n | digital in | active-low reset of the element pointer and of chop |
 | chop_en | digital in | high for normal operation: OTA1 is chopped. Low holds the chopper straight, for characterisation. Passes a two-flop synchroniser |
+| dwa_en | digital in | low for dynamic barrel shifting (the default), high for data-weighted rotation (see Data-weighted rotation). Passes a two-flop synchroniser |
 | code3..code0 | digital out | output code, valid from 30 ns after each phase 1 rise to the next rise |
-| ptr2..ptr0 | digital out | element pointer of the current clock |
+| ptr2..ptr0 | digital out | element pointer of the current clock, the plus pointer in data-weighted rotation |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ### Test-mode pins
@@ -64,6 +65,15 @@ rst_n clears the pointer at once, and its release reaches the pointer through a 
 | pointer, normal mode | 0 | 0 | 1 | 2 | (n - 2) mod 8 |
 | pointer, freeze held through reset | 0 | 0 | ptr_set | ptr_set | ptr_set |
 | chopper state (1 crossed), chop_en held high | 0 | 0 | 0 | 1 | (n - 3) mod 2 for n >= 4 |
+
+With dwa_en held high through reset, both pointers of data-weighted rotation leave reset in the same way, and each then moves by the elements of its sign that the clock before gave out. c(n) is the code of clock n.
+
+| Clock n, dwa_en held high through reset | 1 | 2 | 3 | n >= 3 |
+|---|---|---|---|---|
+| plus pointer P (ptr) | 0 | 0 | max(c(2) - 8, 0) | (P(n - 1) + max(c(n - 1) - 8, 0)) mod 8 |
+| minus pointer M | 0 | 0 | max(8 - c(2), 0) mod 8 | (M(n - 1) + max(8 - c(n - 1), 0)) mod 8 |
+
+A change of dwa_en that clock k samples changes the mapping from clock k + 1 on, with the pointers that the old mode gave, and the pointers move by the new mode's rule from clock k + 2 on. Barrel shifting keeps M equal to P, so data-weighted rotation starts from the barrel pointer and barrel shifting resumes from P. Every pointer value gives a code its own element count, so a change of mode at any clock never gives a wrong level. freeze overrides both modes, so the element test is the same in either.
 
 ### Chopper
 

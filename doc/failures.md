@@ -475,3 +475,7 @@ The model bench's Python took 73.2 s of CPU at tt on the block record of a `sign
 - The 1/f bins formed part by part in place, the same to the last bit (tests/test_noise.py): 51.7 s, the same output.
 
 A loop over arrays costs about 100 us a clock whatever the count of records, against 3.5 us a clock for one record alone, so the SNDR records (eight a call) and the error table's stay one at a time.
+
+## Data-weighted record read as no record
+
+The first run of `benches/modulator_dwa.py` at tt (`signoff sim signoff/modulator.toml modulator_dwa --corner tt` on the working tree before its first commit) reached its last clock but stopped with "the transistor run printed 0 lines of clock codes". ngspice echoes each vector line inside quotes, so the line begins with a quote, and the reader anchored the vector's name at the start of the line. The reader now allows the quote, and `tests/test_dwa_record.py` reads the record of `benches/modulator_run.spice` run on sources in data-weighted mode, as well as written records. The same log, read again, gave no pointer, element, code or chopper error.
