@@ -3,6 +3,9 @@ Newton iterations of each bench.
 
     python3 benches/run_cost.py build/signoff/modulator [build/signoff/dac1 ...]
 
+A whole-circuit command bench with no block runs (modulator_dwa) gives its transistor runs'
+CPU and iterations, and a deck bench the iterations of its runs.
+
 Every ngspice run of a bench command says its CPU time and its Newton iterations in the
 bench's command.log ("... run ended after W s, C s of CPU time, N Newton iterations"), and
 every deck that signoff runs prints its iterations with 'rusage totiter' in its run.log. A set
@@ -29,6 +32,8 @@ SEARCHED = re.compile(r"^flash trip search: (?P<tests>\d+) levels tested after (
 DECK_ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 BLOCKS = ("dac1_elements", "dac2_weights", "int1_noise", "ota_transfer", "loop_filter", "flash_trip")
 COMMAND_BENCHES = ("model", "modulator_dc", "modulator_sine")
+# whole-circuit command benches with no block runs of their own
+TRANSISTOR_BENCHES = ("modulator_dwa",)
 
 
 class CostError(Exception):
@@ -144,7 +149,21 @@ def report(build):
                      f"{trip['clocks']} ({trip['tests']}) x {trip['cpu_s'] / trip['clocks']:.2f} | "
                      f"{blocks['ota_transfer']['cpu_s']} | {other} | {read_back_s} | {total / 60:.2f} | "
                      f"{transistor_s / 60:.2f}" + (f" ({tries} tries)" if tries > 1 else "") + f" | {shown(iterations)} |")
-    for folder in sorted(path for path in spec.iterdir() if path.is_dir() and path.name not in COMMAND_BENCHES):
+    for bench in TRANSISTOR_BENCHES:
+        for folder in sorted(spec.glob(f"{bench}/*")):
+            log = folder / "command.log"
+            if not log.is_file():
+                raise CostError(f"{log} is missing")
+            where = f"{bench} {folder.name}"
+            runs = ended_runs(log.read_text(errors="replace"), where)
+            transistor_s, tries = transistor_runs(runs)
+            if not tries or len(runs) != tries:
+                raise CostError(f"{where}: {tries} transistor runs of {len(runs)} ended runs, where only "
+                                f"transistor runs belong")
+            lines.append(f"transistor bench {where}: {transistor_s / 60:.2f} CPU minutes, "
+                         f"{shown([iterations for _, _, iterations in runs])} Newton iterations over {tries} runs")
+    ngspice_benches = COMMAND_BENCHES + TRANSISTOR_BENCHES
+    for folder in sorted(path for path in spec.iterdir() if path.is_dir() and path.name not in ngspice_benches):
         if not any(folder.glob("*/run.log")):
             continue
         total, runs = deck_iterations(folder)

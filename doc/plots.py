@@ -2,6 +2,7 @@
 
 import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -161,6 +162,15 @@ def read_sweep(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
+def run_name(run):
+    """The commit of the checkout that holds a sign-off run folder, or the folder itself outside a checkout."""
+    found = subprocess.run(["git", "-C", str(Path(run).resolve()), "rev-parse", "--short=7", "HEAD"],
+                           capture_output=True, text=True)
+    if found.returncode == 0 and found.stdout.strip():
+        return f"sign-off run of {found.stdout.strip()}"
+    return f"sign-off run in {run}"
+
+
 def sweep_plot(run, cases, path):
     """In-band element error of the DC sweep in both modes, one panel a corner or sample."""
     figure, panels = plt.subplots(1, len(cases), figsize=(6, 3.2), dpi=100, sharey=True)
@@ -175,7 +185,8 @@ def sweep_plot(run, cases, path):
               flush=True)
     np.atleast_1d(panels)[0].set_ylabel("element error in band (uV rms)")
     np.atleast_1d(panels)[0].legend(fontsize=8)
-    figure.suptitle("DAC1 element error against DC input, DC bins left out (model bench)", fontsize=9)
+    figure.suptitle(f"DAC1 element error against DC input, DC bins left out (model bench, {run_name(run)})",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -35,6 +35,12 @@ transistor run ended after 820 s, 518 s of CPU time, 2000000 Newton iterations
 """
 
 
+DWA_LOG = """transistor run in transistors
+transistor run ended after 505 s, 461 s of CPU time, 74146 Newton iterations
+pointer_errors = 0
+"""
+
+
 def build(tmp_path, model_log=MODEL_LOG.format(loop_cpu=LOOP_CLOCKS * 2), dc_log=DC_LOG, deck="Total iterations = 77\n"):
     spec = tmp_path / "modulator" / "spec"
     for bench, corner, text in (("model", "tt", model_log), ("modulator_dc", "ss_hot", dc_log)):
@@ -45,6 +51,9 @@ def build(tmp_path, model_log=MODEL_LOG.format(loop_cpu=LOOP_CLOCKS * 2), dc_log
         (spec / "startup" / corner / "run.log").write_text(deck + f"Total iterations = {iterations}\n")
     (spec / "logic" / "tt").mkdir(parents=True)
     (spec / "logic" / "tt" / "command.log").write_text("logic_failures = 0\n")
+    (spec / "modulator_dwa" / "tt" / "transistors").mkdir(parents=True)
+    (spec / "modulator_dwa" / "tt" / "command.log").write_text(DWA_LOG)
+    (spec / "modulator_dwa" / "tt" / "transistors" / "run.log").write_text("Total iterations = 74146\n")
     return tmp_path / "modulator"
 
 
@@ -64,6 +73,21 @@ def test_counted_schedule_of_a_full_and_a_silent_set(tmp_path):
     assert dc.endswith("| at least 2104844 |") and model.endswith("| 154404 |")
     # each deck run's last rusage line
     assert "deck bench startup: 12 Newton iterations over 2 runs" in lines
+    # the whole-circuit bench without block runs, counted once
+    assert "transistor bench modulator_dwa tt: 7.68 CPU minutes, 74146 Newton iterations over 1 runs" in lines
+    assert not any(line.startswith("deck bench modulator_dwa") for line in lines)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pointer_errors = 0\n", "0 transistor runs"),
+    (DWA_LOG.replace(", 74146 Newton iterations", ""), "no Newton iterations"),
+    (DWA_LOG + "block loop_filter run ended after 5 s, 5 s of CPU time, 10 Newton iterations\n", "only transistor"),
+])
+def test_transistor_bench_without_its_run_stops_the_report(tmp_path, text, message):
+    folder = build(tmp_path)
+    (folder / "spec" / "modulator_dwa" / "tt" / "command.log").write_text(text)
+    with pytest.raises(run_cost.CostError, match=message):
+        run_cost.report(folder)
 
 
 @pytest.mark.parametrize("change, message", [

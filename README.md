@@ -2,7 +2,7 @@
 
 This IP is the readout converter of a sensor chip. It is a fully differential, second-order, switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built on the IHP SG13G2 kit with sg13_lv transistors, cap_cmim capacitors and rppd resistors. It is specified for 70 dB SNDR in a 125 kHz band at an 8 MHz clock (OSR 32), from 1.08 to 1.32 V and from -40 to 125 C. Full scale is +-0.8 V differential around 0.6 V.
 
-The first integrator's sampling capacitor is also its feedback DAC, split into eight 62.5 fF three-level elements per side. The allocation logic rotates the elements by one position every clock (dynamic barrel shifting), which moves the element mismatch error out of the signal band. A test mode freezes the rotation at a chosen position so that a tester can measure the elements. The DAC array with its switches is drawn, and the whole circuit runs on its extracted netlist.
+The first integrator's sampling capacitor is also its feedback DAC, split into eight 62.5 fF three-level elements per side. The allocation logic rotates the elements by one position every clock (dynamic barrel shifting), which moves the element mismatch error out of the signal band. A second mode, data-weighted rotation (dwa_en high), moves a plus and a minus pointer by the elements that each sign gave out, which shapes the element error to first order. A test mode freezes the rotation at a chosen position so that a tester can measure the elements. The DAC array with its switches is drawn, and the whole circuit runs on its extracted netlist.
 
 ## Block diagram
 
@@ -14,14 +14,14 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
-          |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
+          |                     plus and minus pointers with reset synchroniser, freeze, ptr_set, chop_en, dwa_en, code[3:0], ptr[2:0], chop to OTA1
 ```
 
 Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2, a2 = 1.25, b2 = 0.5 and a quantizer gain of 4, the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, gave every row figure of these tables the same to the digits shown. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. The dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 36 of its 37 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all five planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, and that of b6d7faf, whose whole-circuit decks differ only by the dwa_en pin held low, gave every row figure of these tables the same to the digits shown. The figures of data-weighted rotation, of the pointer adders and of the cost come from the run of b6d7faf. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. In the run of b6d7faf the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -157,6 +157,34 @@ At the four mismatch samples at tt the model bench's block runs draw the circuit
 | error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 66.4, 6.3, 6.5, 0.3 | 42.9, 7.6, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.1, 9.5, 2.6, 0.3 |
 | root sum of the parts, full model (uV) | | 77.0, 77.2 | 58.4, 58.0 | 48.2, 48.6 | 48.8, 49.6 |
 
+### Data-weighted rotation (dwa_en high)
+
+The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes from -0.4 to +0.4 V in 12.5 mV steps (16384 clocks a level after 512 of warm-up, the model's noise from fixed seeds that both modes share at a level, the in-band element error with the DC bin and its two neighbours left out), which it writes to `dc_sweep.txt` beside its log.
+
+| Figure (model, the model bench's own block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 27.7 | 29.0 | 26.5 | 28.2 |
+| mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.6 | 11.7 | 10.4 | 11.7 |
+| SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 79.3, 79.2 | 78.6, 78.3 | 80.6, 80.7 | 78.6, 78.7 |
+| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 5.9, 1.1 | 5.7, 1.0 | 4.9, 1.0 | 6.2, 1.3 |
+
+| Figure (model, each sample's own block runs) | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|
+| mismatch_suppression_dwa_mismatch (dB) | at least 20 | 30.1 | 27.7 | 30.8 | 27.6 |
+| mismatch suppression, barrel shifting (dB, reported) | | 14.7 | 11.1 | 16.8 | 9.7 |
+| SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.4, 74.5 | 76.8, 76.7 | 78.1, 78.5 | 78.0, 78.4 |
+| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 13.8, 2.9 | 16.7, 2.6 | 19.2, 4.9 | 20.1, 2.6 |
+
+Data-weighted rotation removes 26.5 to 30.8 dB of in-band element error at the corners and samples, against 9.7 to 16.8 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.4 dB with the mode, because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones near mid-scale, where the codes give out few elements a clock: the worst level of each corner and sample lies between -0.025 and +0.163 V, at up to 4.9 uV in band (sample 3), still 7.0 dB or more below barrel shifting at every level of the sweep (doc/dc_sweep.png, drawn by `python3 doc/plots.py` from the sweep files of the run named above). The worst levels move by up to about 15 % with the noise seeds.
+
+| Row (transistors with the extracted DAC1, dwa_en high through reset, +0.03 V, 80 clocks) | Bound | tt |
+|---|---|---|
+| pointer_dwa (clocks whose ptr is not the plus pointer rebuilt from the record's codes) | 0 | 0 |
+| elements_dwa (clocks whose p, n and z are not those of the code at both rebuilt pointers) | 0 | 0 |
+| code_dwa, chopper_dwa | 0 | 0, 0 |
+
+The record's codes ran from 6 to 9 after the first clocks, so both pointers moved: in clocks 2 to 78, 13 clocks moved the plus pointer by 17 elements and 28 clocks the minus pointer by 37, and each pointer took all eight positions. The transient took 190 time points a clock and 461 s of CPU.
+
 ### Allocation logic
 
 | Row | Bound | Figure |
@@ -166,8 +194,9 @@ At the four mismatch samples at tt the model bench's block runs draw the circuit
 | flow_setup (ns, worse of slow and fast corners) | at least 0 | 4.62 |
 | flow_hold (ns, worse of slow and fast corners) | at least 0 | 0.103 |
 | flow_route (detailed-route violations) | 0 | 0 |
+| pointer adders, therm to the plus and minus pointer registers, worst setup and hold slack (ns, slow corner; fast corner, reported) | | 112.420 (ptr_minus) and 0.490 (ptr); 114.986 (ptr_minus) and 0.172 (ptr) |
 
-chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), and chop held instead of cleared when chop_en falls (caught by logic_failures). The modulator's faults check passed with all four of its faults caught, and the dac1 configuration's with its one.
+chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), chop held instead of cleared when chop_en falls (caught by logic_failures), the -1 elements of data-weighted rotation placed from the plus pointer (caught by logic_failures, 238 failed checks), and the chopper's enable inputs crossed (caught by chopper_toggle). The modulator's faults check passed with all six of its faults caught, and the dac1 configuration's with its one.
 
 The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept. A fifth, with input offset storage, two resistor-loaded gain stages and output offset storage on a strobed latch (committed in 63ac570 and taken out in the commit after it), read 0.41 mV on the row's seeds, but its input capacitors' pull on I2 stopped the model's flash trip search at tt and took the start-up row to 48.3 mV (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
@@ -186,7 +215,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 | `signoff sim signoff/modulator.toml modulator_dwa --corner tt` | converts +0.03 V differential for 80 clocks at tt with dwa_en high and checks both pointers and every element control against the allocation model rebuilt from the record's codes (about 7 CPU minutes) |
 | `make speed-reference` | runs the fixed ring-oscillator deck `benches/speed_reference.sp` (31 kit inverters at tt, 30 ns at a 2 ps largest step) and prints its CPU time, which sets a run's bench costs against another machine's |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
-| `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run |
+| `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run, and the DC sweep of both allocation modes from the model bench's `dc_sweep.txt` at the worst corner and at the mismatch sample whose elements spread the most |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -392,26 +421,28 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 1edacfc (8 cores, an empty HOME, the shared folder beside the clone) took 247.9 CPU minutes (245.6 user and 2.2 system minutes of the whole `.ci/run`) and 39.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 13.9 s of CPU before the tests. It ended as the runs before it: dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 36 of 37 spec items passed and element_test_refused open on the pending list, faults 5 of 5, and 506 tests passed. The row figures that the tables above give read the same in its values.csv. The last clean clone before this change, of 4982442, whose circuits and decks are those of this run, took 214.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s. This run's machine was 1.21 times slower by the reference deck, and per second of the reference deck the run took 17.8 CPU minutes against 18.7. The change adds no simulation: every ngspice run now prints its Newton iterations, the two configurations run side by side, and the model's own Python takes less (51.7 against 73.2 s of CPU at tt on one block record, failure notes; less is saved at a sample, whose element test runs one device). Side by side, dac1's int1_settle runs (16.0 CPU minutes) share the cores with the eight DC benches for their first 11.6 minutes instead of running for about 3 minutes ahead of them; what that saves in wall time is not separated from the machine's speed in one run. The clean-clone run of 128e6be, which changes only benches/run_cost.py and a comment after it, gave the same values.csv figures and verdicts in 291.8 CPU minutes (289.2 user and 2.6 system) and 44.1 minutes of wall time, on a machine whose reference deck read 18.4 s (15.9 CPU minutes per second of the reference deck); the tables below are the run of 1edacfc's. The cap is 330 CPU minutes and 50 minutes of CI on 8 cores, and both runs held it. The goal, 240 CPU minutes and 30 minutes, neither held: 247.9 and 39.9 minutes, and 291.8 and 44.1. Machines of the same kind differ by up to two times, and one reading of the reference deck does not follow a machine's speed through a run (the failure notes give earlier runs), so the pending list keeps the goal and the cap on a slower machine.
+The clean-clone `.ci/run` of b6d7faf (8 cores, an empty HOME, the shared folder beside the clone) took 280.6 CPU minutes (278.3 user and 2.3 system minutes of the whole `.ci/run`) and 42.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 12.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 627 tests passed. Against the last clean clone, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (7.7 CPU minutes, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work nonetheless took about 10 % more CPU (the eight DC benches 142.7 against 129.4 minutes), so this machine was slower through the run than its reference deck, read once before the tests, shows; per second of the reference deck the run took 22.3 CPU minutes against 17.8. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; the run held both. The goal, 240 CPU minutes and 30 minutes, it did not, and machines of the same kind differ by up to two times, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of this run.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (17.1 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 26.3 to 34.9 minutes) and the OTA cascode fault (3.4 minutes) ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (19.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (25.6 to 34.0 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 30.1 to 37.6 minutes) and the OTA cascode fault (2.9 minutes) ran last on one to five cores.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 245.2 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 277.8 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 14.5 | 13.9 (a second transistor run with a short first step) | 15.7 | 16.4 | 18.1, 16.8, 16.6, 17.4 | 129.4 |
+| modulator_dc, transistors with their block runs, CPU minutes | 16.7 | 15.5 (a second transistor run with a short first step) | 17.6 | 18.1 | 19.6, 18.6, 17.7, 18.9 | 142.7 |
 | modulator_dc, Newton iterations (thousands) | 227 | 208 | 241 | 254 | 277, 260, 244, at least 273 | at least 1985 |
-| modulator_sine, transistors and its block runs, CPU minutes | 15.1 | | | | | 15.1 |
+| modulator_sine, transistors and its block runs, CPU minutes | 16.4 | | | | | 16.4 |
 | modulator_sine, Newton iterations (thousands) | 237 | | | | | 237 |
-| model, block runs and model, CPU minutes | 5.8 | 6.0 | 9.5 (the trip search a second time) | 5.6 | 8.3, 6.7, 7.1, 9.3 | 58.3 |
+| modulator_dwa, transistors, CPU minutes | 7.7 | | | | | 7.7 |
+| modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
+| model, block runs and model, CPU minutes | 7.1 | 7.4 | 10.9 (the trip search a second time) | 7.2 | 8.8, 7.8, 7.7, 8.5 | 65.3 |
 | model, Newton iterations (thousands) | 154 | 158 | at least 183 | 166 | 208, 188, 177, at least 214 | at least 1448 |
-| int1_settle (dac1), CPU minutes | 3.9 | 3.5 | 4.1 | 4.5 | | 16.0 |
-| startup, CPU minutes | 2.1 | 1.9 | 2.1 | 2.2 | | 8.3 |
-| ota1_loop and ota2_loop, CPU minutes | 1.8 | 1.3 | 2.4 | 2.2 | | 7.6 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, flow, CPU minutes | | | | | | 4.7 |
-| faults (the OTA cascode fault 3.4), CPU minutes | | | | | | 4.0 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 1.8 |
+| int1_settle (dac1), CPU minutes | 4.7 | 4.3 | 4.8 | 5.1 | | 18.9 |
+| startup, CPU minutes | 2.3 | 2.1 | 2.3 | 2.4 | | 9.1 |
+| ota1_loop and ota2_loop, CPU minutes | 1.6 | 1.1 | 2.0 | 1.9 | | 6.7 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.8 |
+| faults (the OTA cascode fault 2.8), CPU minutes | | | | | | 3.3 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.0 |
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
@@ -419,24 +450,24 @@ Each model, DC and sine bench runs its own set of block runs. A full set is the 
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model tt | full | 61 x 2.00 | 64 (56) x 1.84 | 41 | 15 | 0 | 4.93 | |
-| model ss_hot | full | 61 x 1.92 | 91 (83) x 1.57 | 35 | 17 | 0 | 5.20 | |
-| model ss_cold | full | 61 x 2.10 | 98 (90) x 3.13, two tries | 40 | 19 | 0 | 8.23 | |
-| model ff_cold | full | 61 x 1.87 | 61 (53) x 1.92 | 41 | 11 | 0 | 4.72 | |
-| model tt sample 1 | full | 61 x 2.00, two tries | 131 (123) x 2.29 | 33 | 16 | 4 | 7.92 | |
-| model tt sample 2 | full | 61 x 1.93 | 104 (96) x 1.97 | 34 | 16 | 5 | 6.30 | |
-| model tt sample 3 | full | 61 x 1.95 | 98 (90) x 2.31 | 33 | 17 | 4 | 6.65 | |
-| model tt sample 4 | full | 61 x 2.39 | 117 (109) x 2.77, two tries | 45 | 17 | 5 | 8.95 | |
-| modulator_dc tt | silent | 61 x 2.41 | 41 (33) x 2.24 | 38 | 2 | 0 | 4.65 | 9.88 |
-| modulator_dc ss_hot | silent | 61 x 2.38 | 46 (38) x 2.00 | 32 | 2 | 0 | 4.52 | 9.40, two tries |
-| modulator_dc ss_cold | silent | 61 x 2.61 | 54 (46) x 2.33 | 40 | 2 | 0 | 5.45 | 10.23 |
-| modulator_dc ff_cold | silent | 61 x 2.51 | 40 (32) x 2.48 | 51 | 2 | 0 | 5.08 | 11.37 |
-| modulator_dc tt sample 1 | silent | 61 x 2.59, two tries | 91 (83) x 2.24 | 40 | 2 | 4 | 6.80 | 11.32 |
-| modulator_dc tt sample 2 | silent | 61 x 2.46 | 78 (70) x 2.27 | 41 | 2 | 4 | 6.23 | 10.62 |
-| modulator_dc tt sample 3 | silent | 61 x 2.61 | 63 (55) x 2.38 | 35 | 2 | 4 | 5.83 | 10.80 |
-| modulator_dc tt sample 4 | silent | 61 x 2.52 | 73 (65) x 2.37, two tries | 51 | 2 | 4 | 6.40 | 11.03 |
-| modulator_sine tt | silent | 61 x 2.51 | 41 (33) x 2.39 | 37 | 2 | 0 | 4.83 | 10.27 |
+| model ff_cold | full | 61 x 2.48 | 61 (53) x 2.28 | 55 | 14 | 0 | 5.98 |  |
+| model ss_cold | full | 61 x 2.64 | 98 (90) x 3.71, two tries | 46 | 20 | 0 | 9.85 |  |
+| model ss_hot | full | 61 x 2.38 | 91 (83) x 2.00 | 38 | 16 | 0 | 6.35 |  |
+| model tt | full | 61 x 2.54 | 64 (56) x 2.27 | 46 | 13 | 0 | 5.98 |  |
+| model tt sample 1 | full | 61 x 2.46, two tries | 131 (123) x 2.27 | 41 | 19 | 7 | 8.57 |  |
+| model tt sample 2 | full | 61 x 2.34 | 104 (96) x 2.28 | 40 | 20 | 5 | 7.42 |  |
+| model tt sample 3 | full | 61 x 2.61 | 98 (90) x 2.26 | 36 | 20 | 5 | 7.35 |  |
+| model tt sample 4 | full | 61 x 2.51 | 117 (109) x 2.15, two tries | 58 | 20 | 6 | 8.15 |  |
+| modulator_dc ff_cold | silent | 61 x 2.90 | 40 (32) x 2.70 | 58 | 2 | 0 | 5.75 | 12.33 |
+| modulator_dc ss_cold | silent | 61 x 2.97 | 54 (46) x 2.57 | 49 | 2 | 0 | 6.18 | 11.45 |
+| modulator_dc ss_hot | silent | 61 x 2.74 | 46 (38) x 2.37 | 37 | 2 | 0 | 5.25 | 10.27, two tries |
+| modulator_dc tt | silent | 61 x 2.92 | 41 (33) x 2.71 | 46 | 2 | 0 | 5.62 | 11.07 |
+| modulator_dc tt sample 1 | silent | 61 x 2.95, two tries | 91 (83) x 2.41 | 49 | 2 | 4 | 7.57 | 12.07 |
+| modulator_dc tt sample 2 | silent | 61 x 2.85 | 78 (70) x 2.47 | 51 | 2 | 8 | 7.13 | 11.48 |
+| modulator_dc tt sample 3 | silent | 61 x 2.89 | 63 (55) x 2.41 | 45 | 2 | 6 | 6.35 | 11.42 |
+| modulator_dc tt sample 4 | silent | 61 x 2.77 | 73 (65) x 2.68, two tries | 64 | 2 | 6 | 7.28 | 11.68 |
+| modulator_sine tt | silent | 61 x 2.34 | 41 (33) x 2.37 | 38 | 2 | 0 | 4.67 | 11.75 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 4.72 to 8.95 minutes and the silent sets 4.52 to 6.80, over at five of the eight full sets and at all nine silent sets, so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.98 to 9.85 minutes and the silent sets 4.67 to 7.57, over at six of the eight full sets and at all nine silent sets, so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 178 to 197 time points a clock in this run. A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in that of f2e3811, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811 and 1edacfc, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

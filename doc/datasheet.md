@@ -1,6 +1,6 @@
 # 4-bit second-order delta-sigma modulator, IHP SG13G2
 
-The modulator converts a differential input of +-0.8 V around 0.6 V into a 4-bit code at 8 MHz for a 125 kHz signal band (OSR 32). It is a fully differential, second-order switched-capacitor loop with a 15-comparator flash quantizer. The first integrator's sampling capacitor is its feedback DAC, eight three-level elements of 62.5 fF per side whose assignment rotates by one position every clock (dynamic barrel shifting), so the element mismatch error is moved out of the band. The first integrator's OTA is chopped at half the clock rate, which moves its offset and 1/f noise to 4 MHz. A test mode freezes the rotation so that a tester can measure the eight elements. The IP runs from 1.08 to 1.32 V between -40 and 125 C.
+The modulator converts a differential input of +-0.8 V around 0.6 V into a 4-bit code at 8 MHz for a 125 kHz signal band (OSR 32). It is a fully differential, second-order switched-capacitor loop with a 15-comparator flash quantizer. The first integrator's sampling capacitor is its feedback DAC, eight three-level elements of 62.5 fF per side whose assignment rotates by one position every clock (dynamic barrel shifting), so the element mismatch error is moved out of the band. The first integrator's OTA is chopped at half the clock rate, which moves its offset and 1/f noise to 4 MHz. A second mode, data-weighted rotation (dwa_en high), shapes the element error to first order for a user who needs more mismatch suppression. A test mode freezes the rotation so that a tester can measure the eight elements. The IP runs from 1.08 to 1.32 V between -40 and 125 C.
 
 You integrate the IP as `levels/modulator_core.spice` with the leaf cells under `cells/`, the allocation logic `rtl/allocation.sv`, and the drawn DAC1 (`layout/dac1.py`). The code stream is decimated outside the IP.
 
@@ -14,7 +14,7 @@ You integrate the IP as `levels/modulator_core.spice` with the leaf cells under 
           |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog) <---------------------------------- rppd ladder: therm[14:0]
-          |                     pointer with reset synchroniser, freeze, ptr_set, chop_en, code[3:0], ptr[2:0], chop to OTA1
+          |                     plus and minus pointers with reset synchroniser, freeze, ptr_set, chop_en, dwa_en, code[3:0], ptr[2:0], chop to OTA1
 ```
 
 The output code n (0 to 15) is the number of comparators above their threshold and stands for the input-referred level (n - 7.5) x 0.1 V. The signal transfer function is z^-2 and the noise transfer function (1 - z^-1)^2.
@@ -81,9 +81,26 @@ OTA1 sits between two switch quads, one between the virtual grounds and its inpu
 
 You hold chop_en high in normal operation and during the element test. With chop_en low the chopper stays straight, and the modulator then carries OTA1's offset and 1/f noise in band, which the figures with the chopper off below show.
 
+### Data-weighted rotation
+
+Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 9.7 to 16.8 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
+
+| Figure (model, the model bench's own block runs, clean-clone run of b6d7faf) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
+|---|---|---|---|---|---|---|
+| Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.6 | 11.7 | 10.4 | 11.7 | 14.7, 11.1, 16.8, 9.7 |
+| | data-weighted | 27.7 | 29.0 | 26.5 | 28.2 | 30.1, 27.7, 30.8, 27.6 |
+| SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 79.3 | 78.6 | 80.6 | 78.6 | 74.4, 76.8, 78.1, 78.0 |
+| | data-weighted | 79.2 | 78.3 | 80.7 | 78.7 | 74.5, 76.7, 78.5, 78.4 |
+| Worst in-band element error of the DC sweep (uV rms) | barrel shifting | 5.9 | 5.7 | 4.9 | 6.2 | 13.8, 16.7, 19.2, 20.1 |
+| | data-weighted | 1.1 | 1.0 | 1.0 | 1.3 | 2.9, 2.6, 4.9, 2.6 |
+
+At the kit's mismatch the mode moves the SNDR by at most 0.4 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (from -0.4 to +0.4 V in 12.5 mV steps, 16384 clocks a level with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock. The worst level of each corner and sample lies between -0.025 and +0.163 V, at most 4.9 uV, and data-weighted rotation stays 7.0 dB or more below barrel shifting at every level. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
+
+![DAC1 element error against DC input in both modes](dc_sweep.png)
+
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run` on both configurations), whose transistor figures are those of the runs of cdbe9ac and 92233d3. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run` on both configurations), whose transistor figures are those of the runs of cdbe9ac and 92233d3. The rows of data-weighted rotation come from the clean-clone run of b6d7faf, which gave every other figure of the table the same. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -97,6 +114,9 @@ The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run`
 | SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices | 74.4 |  | 78.1 | at least 70 | model with the noise estimate |
 | Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
 | Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.4 | 11.6 | 11.7 | at least 20 (stretch) | model, extracted elements |
+| Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 26.5 | 27.7 | 29.0 | at least 20 | model, extracted elements |
+| Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 27.6 | | 30.8 | at least 20 | model |
+| Pointer and element errors, data-weighted rotation | +0.03 V, 80 clocks at tt, dwa_en high, against the model rebuilt from the record's codes | | 0 | | 0 | extracted |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
 | Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.027 | 0.95 to 1.05 | model and extracted |
 | Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
@@ -182,7 +202,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the sign-off run named above (the clean-clone run of f2e3811). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of b6d7faf, which drew the four plots below the same as that of f2e3811 did. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 
