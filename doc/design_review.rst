@@ -351,7 +351,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The data-weighted mode did not say what ptr shows or how the record checks apply.
      - minor
      - ptr shows the plus pointer, and the record checks rebuild both pointers.
-     - Not built yet.
+     - ``modulator_dwa`` at tt (pointer_dwa and elements_dwa: ptr against the plus pointer, and the p, n and z words against the code at both pointers, each rebuilt from the record's codes with ``model/allocation.py``), ``tests/test_dwa_record.py`` (a wrong pointer, a flipped control, pointers moved by the code, one pointer for both signs, barrel shifting and swapped signs each counted, a garbled record refused), and ``logic`` in both modes with the planted shared-pointer fault.
    * - R50
      - The difference between an element's +1 and -1 charge came from a fit that does not resolve it.
      - serious

@@ -421,7 +421,7 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of b6d7faf (8 cores, an empty HOME, the shared folder beside the clone) took 280.6 CPU minutes (278.3 user and 2.3 system minutes of the whole `.ci/run`) and 42.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 12.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 627 tests passed. Against the last clean clone, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (7.7 CPU minutes, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work nonetheless took about 10 % more CPU (the eight DC benches 142.7 against 129.4 minutes), so this machine was slower through the run than its reference deck, read once before the tests, shows; per second of the reference deck the run took 22.3 CPU minutes against 17.8. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; the run held both. The goal, 240 CPU minutes and 30 minutes, it did not, and machines of the same kind differ by up to two times, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of this run.
+The clean-clone `.ci/run` of b6d7faf (8 cores, an empty HOME, the shared folder beside the clone) took 280.6 CPU minutes (278.3 user and 2.3 system minutes of the whole `.ci/run`) and 42.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 12.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 627 tests passed. Against the last clean clone, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (7.7 CPU minutes, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work nonetheless took about 10 % more CPU (the eight DC benches 142.7 against 129.4 minutes), so this machine was slower through the run than its reference deck, read once before the tests, shows; per second of the reference deck the run took 22.3 CPU minutes against 17.8. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; the run held both. The goal, 240 CPU minutes and 30 minutes, it did not. The clean-clone run of e85db8d, which adds only documents, the DC sweep plot and the count of the data-weighted record in `benches/run_cost.py` (6.02 CPU minutes there, the same 74146 Newton iterations), gave the same values.csv figures, verdicts and faults in 247.0 CPU minutes (244.9 user and 2.0 system) and 37.2 minutes of wall time, with the reference deck at 11.9 s (20.8 CPU minutes per second of the reference deck), and 630 tests passed. Machines of the same kind differ by up to two times, and the same work took 247.0 and 280.6 CPU minutes on two runs of one afternoon, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of the run of b6d7faf.
 
 signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (19.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (25.6 to 34.0 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 30.1 to 37.6 minutes) and the OTA cascode fault (2.9 minutes) ran last on one to five cores.
 
