@@ -527,6 +527,7 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
 
     # each code's elements of either sign, for the records in data-weighted rotation
     rotating = np.array(modes)
+    any_rotating = bool(rotating.any())
     counts = np.array([element_counts(code) for code in range(16)])
     ups, downs = counts[:, 0], counts[:, 1]
     plus, minus = np.zeros(count, dtype=int), np.zeros(count, dtype=int)
@@ -544,12 +545,15 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
     for clock in range(clocks):
         # the count of a record's sorted trip points below I2, as bisect_left gives it
         code = np.count_nonzero(trips < second[:, None], axis=1)
-        pointer = np.where(rotating, np.where(code >= ZERO_CODE, plus, minus), pointers[:, clock])
-        pluses[:, clock], minuses[:, clock] = plus, minus
+        if any_rotating:
+            pointer = np.where(rotating, np.where(code >= ZERO_CODE, plus, minus), pointers[:, clock])
+            pluses[:, clock], minuses[:, clock] = plus, minus
 
-        # The release holds both pointers at 0 into clock 2, so the code of clock 1 moves neither.
-        if clock:
-            plus, minus = (plus + ups[code]) % ELEMENTS, (minus + downs[code]) % ELEMENTS
+            # The release holds both pointers at 0 into clock 2, so the code of clock 1 moves neither.
+            if clock:
+                plus, minus = (plus + ups[code]) % ELEMENTS, (minus + downs[code]) % ELEMENTS
+        else:
+            pointer = pointers[:, clock]
         first = first + toggles[:, clock]
         sampled_states[:, clock] = first
         target1 = first + gain1 * inputs[:, clock] + offset1 - dac1[each, code, pointer]
