@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, and that of b6d7faf, whose whole-circuit decks differ only by the dwa_en pin held low, gave every row figure of these tables the same to the digits shown. The figures of data-weighted rotation, of the pointer adders and of the cost come from the run of b6d7faf. Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. In the run of b6d7faf the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, and that of b6d7faf, whose whole-circuit decks differ only by the dwa_en pin held low, gave every row figure of these tables the same to the digits shown. The figures of data-weighted rotation and of the pointer adders come from the run of b6d7faf, and those of the cost from the run of fb4a360 (Cost of the sign-off run). Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. In the run of b6d7faf the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -421,28 +421,28 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of b6d7faf (8 cores, an empty HOME, the shared folder beside the clone) took 280.6 CPU minutes (278.3 user and 2.3 system minutes of the whole `.ci/run`) and 42.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 12.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 627 tests passed. Against the last clean clone, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (7.7 CPU minutes, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work nonetheless took about 10 % more CPU (the eight DC benches 142.7 against 129.4 minutes), so this machine was slower through the run than its reference deck, read once before the tests, shows; per second of the reference deck the run took 22.3 CPU minutes against 17.8. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; the run held both. The goal, 240 CPU minutes and 30 minutes, it did not. The clean-clone run of e85db8d, which adds only documents, the DC sweep plot and the count of the data-weighted record in `benches/run_cost.py` (6.02 CPU minutes there, the same 74146 Newton iterations), gave the same values.csv figures, verdicts and faults in 247.0 CPU minutes (244.9 user and 2.0 system) and 37.2 minutes of wall time, with the reference deck at 11.9 s (20.8 CPU minutes per second of the reference deck), and 630 tests passed. Machines of the same kind differ by up to two times, and the same work took 247.0 and 280.6 CPU minutes on two runs of one afternoon, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of the run of b6d7faf.
+The clean-clone `.ci/run` of fb4a360 (8 cores, an empty HOME, the shared folder beside the clone) took 214.0 CPU minutes (212.2 user and 1.8 system minutes of the whole `.ci/run`) and 32.5 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 630 tests passed, and every values.csv figure of both configurations read the same as in the runs of b6d7faf and e85db8d. Against the last clean clone before data-weighted rotation, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (5.8 CPU minutes here, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work took 280.6 CPU minutes and 42.3 minutes in the run of b6d7faf (reference deck 12.6 s) and 247.0 and 37.2 in that of e85db8d (11.9 s), so this machine's speed through a run moved by about 1.3 times over one day, more than its reference deck, read once before the tests, shows; per second of the reference deck the three runs took 22.3, 20.8 and 18.4 CPU minutes. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; all three runs held both. This run also came under the goal's 240 CPU minutes, but not under its 30 minutes of CI, and machines of the same kind differ by up to two times, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of this run.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (19.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (25.6 to 34.0 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 30.1 to 37.6 minutes) and the OTA cascode fault (2.9 minutes) ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (14.6 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (19.5 to 25.9 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 23.2 to 28.8 minutes) and the OTA cascode fault (2.2 minutes) ran last on one to five cores.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 277.8 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 211.5 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 16.7 | 15.5 (a second transistor run with a short first step) | 17.6 | 18.1 | 19.6, 18.6, 17.7, 18.9 | 142.7 |
+| modulator_dc, transistors with their block runs, CPU minutes | 12.5 | 11.9 (a second transistor run with a short first step) | 13.3 | 13.6 | 15.2, 14.4, 14.0, 14.4 | 109.3 |
 | modulator_dc, Newton iterations (thousands) | 227 | 208 | 241 | 254 | 277, 260, 244, at least 273 | at least 1985 |
-| modulator_sine, transistors and its block runs, CPU minutes | 16.4 | | | | | 16.4 |
+| modulator_sine, transistors and its block runs, CPU minutes | 12.2 | | | | | 12.2 |
 | modulator_sine, Newton iterations (thousands) | 237 | | | | | 237 |
-| modulator_dwa, transistors, CPU minutes | 7.7 | | | | | 7.7 |
+| modulator_dwa, transistors, CPU minutes | 5.8 | | | | | 5.8 |
 | modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 7.1 | 7.4 | 10.9 (the trip search a second time) | 7.2 | 8.8, 7.8, 7.7, 8.5 | 65.3 |
+| model, block runs and model, CPU minutes | 5.2 | 5.6 | 8.1 (the trip search a second time) | 5.4 | 6.7, 6.0, 5.8, 6.4 | 49.3 |
 | model, Newton iterations (thousands) | 154 | 158 | at least 183 | 166 | 208, 188, 177, at least 214 | at least 1448 |
-| int1_settle (dac1), CPU minutes | 4.7 | 4.3 | 4.8 | 5.1 | | 18.9 |
-| startup, CPU minutes | 2.3 | 2.1 | 2.3 | 2.4 | | 9.1 |
-| ota1_loop and ota2_loop, CPU minutes | 1.6 | 1.1 | 2.0 | 1.9 | | 6.7 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.8 |
-| faults (the OTA cascode fault 2.8), CPU minutes | | | | | | 3.3 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.0 |
+| int1_settle (dac1), CPU minutes | 3.7 | 3.4 | 3.8 | 4.0 | | 14.9 |
+| startup, CPU minutes | 1.6 | 1.5 | 1.5 | 1.7 | | 6.3 |
+| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.6 | 1.5 | | 5.2 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.4 |
+| faults (the OTA cascode fault 2.1), CPU minutes | | | | | | 2.5 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 1.6 |
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
@@ -450,24 +450,24 @@ Each model, DC and sine bench runs its own set of block runs. A full set is the 
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 61 x 2.48 | 61 (53) x 2.28 | 55 | 14 | 0 | 5.98 |  |
-| model ss_cold | full | 61 x 2.64 | 98 (90) x 3.71, two tries | 46 | 20 | 0 | 9.85 |  |
-| model ss_hot | full | 61 x 2.38 | 91 (83) x 2.00 | 38 | 16 | 0 | 6.35 |  |
-| model tt | full | 61 x 2.54 | 64 (56) x 2.27 | 46 | 13 | 0 | 5.98 |  |
-| model tt sample 1 | full | 61 x 2.46, two tries | 131 (123) x 2.27 | 41 | 19 | 7 | 8.57 |  |
-| model tt sample 2 | full | 61 x 2.34 | 104 (96) x 2.28 | 40 | 20 | 5 | 7.42 |  |
-| model tt sample 3 | full | 61 x 2.61 | 98 (90) x 2.26 | 36 | 20 | 5 | 7.35 |  |
-| model tt sample 4 | full | 61 x 2.51 | 117 (109) x 2.15, two tries | 58 | 20 | 6 | 8.15 |  |
-| modulator_dc ff_cold | silent | 61 x 2.90 | 40 (32) x 2.70 | 58 | 2 | 0 | 5.75 | 12.33 |
-| modulator_dc ss_cold | silent | 61 x 2.97 | 54 (46) x 2.57 | 49 | 2 | 0 | 6.18 | 11.45 |
-| modulator_dc ss_hot | silent | 61 x 2.74 | 46 (38) x 2.37 | 37 | 2 | 0 | 5.25 | 10.27, two tries |
-| modulator_dc tt | silent | 61 x 2.92 | 41 (33) x 2.71 | 46 | 2 | 0 | 5.62 | 11.07 |
-| modulator_dc tt sample 1 | silent | 61 x 2.95, two tries | 91 (83) x 2.41 | 49 | 2 | 4 | 7.57 | 12.07 |
-| modulator_dc tt sample 2 | silent | 61 x 2.85 | 78 (70) x 2.47 | 51 | 2 | 8 | 7.13 | 11.48 |
-| modulator_dc tt sample 3 | silent | 61 x 2.89 | 63 (55) x 2.41 | 45 | 2 | 6 | 6.35 | 11.42 |
-| modulator_dc tt sample 4 | silent | 61 x 2.77 | 73 (65) x 2.68, two tries | 64 | 2 | 6 | 7.28 | 11.68 |
-| modulator_sine tt | silent | 61 x 2.34 | 41 (33) x 2.37 | 38 | 2 | 0 | 4.67 | 11.75 |
+| model ff_cold | full | 61 x 1.80 | 61 (53) x 1.69 | 41 | 10 | 0 | 4.40 |  |
+| model ss_cold | full | 61 x 1.84 | 98 (90) x 2.82, two tries | 32 | 15 | 0 | 7.25 |  |
+| model ss_hot | full | 61 x 1.67 | 91 (83) x 1.49 | 27 | 14 | 0 | 4.65 |  |
+| model tt | full | 61 x 1.72 | 64 (56) x 1.75 | 32 | 12 | 0 | 4.35 |  |
+| model tt sample 1 | full | 61 x 1.80, two tries | 131 (123) x 1.70 | 35 | 17 | 4 | 6.48 |  |
+| model tt sample 2 | full | 61 x 1.74 | 104 (96) x 1.73 | 33 | 17 | 4 | 5.67 |  |
+| model tt sample 3 | full | 61 x 1.92 | 98 (90) x 1.62 | 35 | 19 | 6 | 5.60 |  |
+| model tt sample 4 | full | 61 x 1.84 | 117 (109) x 1.62, two tries | 45 | 18 | 5 | 6.15 |  |
+| modulator_dc ff_cold | silent | 61 x 2.23 | 40 (32) x 2.15 | 44 | 2 | 0 | 4.47 | 9.15 |
+| modulator_dc ss_cold | silent | 61 x 2.30 | 54 (46) x 1.98 | 34 | 2 | 0 | 4.72 | 8.55 |
+| modulator_dc ss_hot | silent | 61 x 2.10 | 46 (38) x 1.93 | 29 | 2 | 0 | 4.13 | 7.78, two tries |
+| modulator_dc tt | silent | 61 x 2.20 | 41 (33) x 2.17 | 33 | 2 | 0 | 4.30 | 8.27 |
+| modulator_dc tt sample 1 | silent | 61 x 2.31, two tries | 91 (83) x 1.90 | 36 | 2 | 4 | 5.93 | 9.28 |
+| modulator_dc tt sample 2 | silent | 61 x 2.21 | 78 (70) x 1.94 | 36 | 2 | 4 | 5.47 | 8.97 |
+| modulator_dc tt sample 3 | silent | 61 x 2.31 | 63 (55) x 1.97 | 32 | 2 | 4 | 5.05 | 9.02 |
+| modulator_dc tt sample 4 | silent | 61 x 2.25 | 73 (65) x 2.01, two tries | 47 | 2 | 4 | 5.62 | 8.82 |
+| modulator_sine tt | silent | 61 x 1.75 | 41 (33) x 1.76 | 31 | 2 | 0 | 3.53 | 8.70 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.98 to 9.85 minutes and the silent sets 4.67 to 7.57, over at six of the eight full sets and at all nine silent sets, so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 4.35 to 7.25 minutes and the silent sets 3.53 to 5.93, over at three of the eight full sets (ss_cold and samples 1 and 4) and at eight of the nine silent sets (all but the sine bench's), so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811 and 1edacfc, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc and b6d7faf, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
