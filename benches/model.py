@@ -317,8 +317,13 @@ def error_parts(parameters):
         "level_difference": ("difference of the +1 and -1 levels",
                              alone(element_plus_v=[float(plus_v.mean())] * len(plus_v),
                                    element_minus_v=[float(minus_v.mean())] * len(minus_v)), "floor"),
+        "input_cubic": ("cubic input term of the level clocks' square part",
+                        alone(first=dataclasses.replace(floor.first,
+                                                        input_cubic_per_v2=parameters.first.input_cubic_per_v2)),
+                        "floor"),
         "ota_gain_settling": ("OTA gain across the swing and settling",
-                              alone(first=parameters.first, second=parameters.second), "floor"),
+                              alone(first=dataclasses.replace(parameters.first, input_cubic_per_v2=0.0),
+                                    second=parameters.second), "floor"),
         "chop_step": ("I1 step at the chopper toggles", alone(chop_step_gain=parameters.chop_step_gain, **chopped),
                       "ota_offset_flicker"),
         "dac2": ("DAC2 weights of the sample" if at_sample() else "DAC2 weights with the draw's units",
@@ -429,6 +434,41 @@ def print_error_table(parameters, case):
     lines += [f"error_root_sum_uv = {root_sum * 1e6:.3f}", f"error_total_uv = {math.sqrt(total) * 1e6:.3f}",
               f"ideal_floor_uv = {math.sqrt(floor) * 1e6:.3f}"]
     return lines
+
+
+def dac2_bases(parameters):
+    """The ideal loop's remainders at each tone, which every DAC2 part of the same coefficients is taken against."""
+    floor = ideal.ideal(parameters)
+    return {bin_number: remainders(floor, table_runs(floor, bin_number))
+            for bin_number in (spectrum.coherent_bin(frequency, LENGTH) for frequency in TONES_HZ)}
+
+
+def dac2_parts(parameters, bases=None):
+    """DAC2's in-band part at -3 dBFS in V rms at each tone, taken as the error table takes it.
+
+    The parameters' DAC2 weights run alone on the ideal loop of their own
+    coefficients, and the part is the in-band power of that run's remainder less
+    the ideal loop's at the same tone phases and noise seeds, signal bins left out.
+    At a sample the weights are the sample's measured p-plus-n bits. bases, where
+    given, are dac2_bases of the same coefficients.
+    """
+    try:
+        weights = np.asarray(parameters.dac2_weights_v, dtype=float)
+    except (TypeError, ValueError):
+        weights = None
+    if weights is None or weights.shape != (dac2.BITS,) or not np.isfinite(weights).all() or not (weights > 0).all():
+        raise ModelError(f"no DAC2 weights of {dac2.BITS} bits ({parameters.dac2_weights_v}) to take DAC2's part of")
+    floor = ideal.ideal(parameters)
+    _, model, reference = error_parts(parameters)["dac2"]
+    if reference != "floor":
+        raise ModelError(f"the error table takes DAC2 against {reference}, not the ideal loop")
+    bases = dac2_bases(parameters) if bases is None else bases
+    parts = {}
+    for bin_number, base in bases.items():
+        runs = remainders(floor, table_runs(model, bin_number))
+        power = in_band_powers((run - kept for run, kept in zip(runs, base)), bin_number).mean()
+        parts[bin_number] = math.sqrt(power)
+    return parts
 
 
 def injected_sets():
@@ -661,7 +701,7 @@ def main():
     suppression = mismatch_suppression(parameters)
     worst_barrel, worst_weighted = print_sweep(parameters, folder)
     table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
-    mismatch_dac2 = dac2.mismatch_pct(record.get("dac2"))
+    dac2_part = dac2_parts(parameters)
     margin, offset_sndr = overload_margin(parameters)
     cases, refused = device_cases(parameters)
     error = element_test(parameters, folder / "records", cases=cases)
@@ -674,10 +714,11 @@ def main():
     print(f"mismatch_suppression_dwa_db = {suppression.weighted_db:.3f}")
     print(f"element_test_refused = {refused}")
     print(f"error_pct = {error:.5f}")
-    print("DAC2 as its block run measured it, " + ("the sample's own units" if at_sample() else
-          "the schematic's units with none drawn") + ": worst bit's p-plus-n capacitance off its binary share "
-          "of the total")
-    print(f"dac2_mismatch_pct = {mismatch_dac2:.5f}")
+    print("DAC2's part at -3 dBFS as its block run measured it, " + ("the sample's own units" if at_sample() else
+          "the schematic's units with none drawn") + ", on the ideal loop of this run's coefficients: "
+          + ", ".join(f"{part * 1e6:.3f} uV at {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz"
+                      for bin_number, part in dac2_part.items()) + ", the worse taken")
+    print(f"dac2_part_uv = {max(dac2_part.values()) * 1e6:.3f}")
     print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
           "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
           "error table from the model in uV rms in band at -3 dBFS")

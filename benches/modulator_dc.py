@@ -25,6 +25,8 @@ FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_
 NUMBERS = r'"?([-+\deE. ]+)"?'
 LEVEL_CODE = 10
 EXCURSION_CODES = 2
+STEP_SHARE = 0.05
+STEP_UNCERTAINTIES = 2
 
 
 def printed_vector(log, name, count):
@@ -73,6 +75,53 @@ def step_amplitude(steps, directions):
     return float(np.dot(steps, directions) / toggles)
 
 
+def step_uncertainty(steps, directions):
+    """Standard error of step_amplitude, from the scatter of the steps about the mean of their own direction.
+
+    The scatter is taken about each direction's own mean because what moves I1 the
+    same way at every toggle (the gap kick) cancels in step_amplitude over equal
+    counts of both directions, and would otherwise count as scatter. The steps are
+    taken as independent from toggle to toggle, though they follow the code of
+    their clock. In a scratch run of this bench at tt samples 1 and 2 on the working
+    tree of 0adb2b6 (transistors, extracted DAC1) the steps scattered by 51 to 70 uV,
+    which gave 6.95 and 5.91 uV, and batch means of one to eight toggle pairs gave
+    3.1 to 6.6 and 3.9 to 6.9 uV.
+    """
+    steps, directions = np.asarray(steps, dtype=float), np.asarray(directions, dtype=float)
+    if steps.shape != directions.shape or steps.ndim != 1:
+        raise ModelError(f"{steps.shape} steps against {directions.shape} toggle directions")
+    if not np.isfinite(steps).all():
+        raise ModelError("a toggle step is not a number")
+    toggles = np.abs(directions).sum()
+    variance = 0.0
+    for direction in (1, -1):
+        own = steps[directions == direction]
+        if len(own) < 2:
+            raise ModelError(f"{len(own)} toggles of direction {direction:+d}, so their scatter cannot be formed")
+        variance += len(own) * own.var(ddof=1)
+    return float(np.sqrt(variance) / toggles)
+
+
+def step_deviation(model_step, transistor_step, uncertainty):
+    """The model's step less the transistors' over the larger of 5 % of the transistors' step and two of its
+    uncertainties.
+
+    The scale takes the sign of the transistors' step, so a model step too large in size reads
+    positive at either sign of OTA1's offset.
+    """
+    if uncertainty is None:
+        raise ModelError("the transistors' I1 step has no uncertainty")
+    if not all(np.isfinite(value) for value in (model_step, transistor_step, uncertainty)):
+        raise ModelError(f"no model step ({model_step}), transistor step ({transistor_step}) or its uncertainty "
+                         f"({uncertainty}) to compare")
+    if uncertainty < 0:
+        raise ModelError(f"the transistors' step uncertainty is negative ({uncertainty:.3g} V)")
+    if transistor_step == 0:
+        raise ModelError("the transistors' I1 step is zero, so the model's step has no scale to be judged on")
+    scale = max(STEP_SHARE * abs(transistor_step), STEP_UNCERTAINTIES * uncertainty)
+    return float((model_step - transistor_step) / (np.sign(transistor_step) * scale))
+
+
 def toggle_directions(first_clock, clocks):
     """Direction of the chopper toggle in the gap before each clock: +1 straight to crossed, -1 back, 0 none."""
     signs = chop_states(first_clock - 1, clocks + 1)
@@ -117,13 +166,20 @@ def excursions(codes):
 
 
 def chopper_step(parameters, transistor_steps, model_steps, directions):
-    """Mean step per toggle of the transistors and of the model, printed beside OTA1's offset."""
+    """Mean step per toggle of the transistors and of the model, and the transistors' uncertainty, printed
+    beside OTA1's offset. The uncertainty is None where it cannot be formed.
+    """
     transistor_step = step_amplitude(transistor_steps, directions)
     model_step = step_amplitude(model_steps, directions)
-    print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV, "
-          f"model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in the loop "
-          f"filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
-    return transistor_step, model_step
+    try:
+        uncertainty = step_uncertainty(transistor_steps, directions)
+        known = f"uncertainty {uncertainty * 1e6:.2f} uV"
+    except ModelError as error:
+        uncertainty, known = None, f"no uncertainty, {error}"
+    print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV "
+          f"({known}), model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in "
+          f"the loop filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
+    return transistor_step, model_step, uncertainty
 
 
 def compare(parameters, values, codes, sampled, integrated):
@@ -147,7 +203,7 @@ def compare(parameters, values, codes, sampled, integrated):
     directions = toggle_directions(SETTLE_CLOCKS, clocks)
     transistor_steps = toggle_steps(transistor_sampled, integrated[window], start[0])
     model_steps = toggle_steps(model.sampled, model.first, start[0])
-    transistor_step, model_step = chopper_step(parameters, transistor_steps, model_steps, directions)
+    step = chopper_step(parameters, transistor_steps, model_steps, directions)
 
     # clocks away from the level, and the creep at the level that leads there
     print(f"clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
@@ -164,7 +220,7 @@ def compare(parameters, values, codes, sampled, integrated):
     model_mean = float(np.mean(model.codes))
     print(f"mean code over clocks {SETTLE_CLOCKS} to {CLOCKS - 1}: transistors {transistor_mean:.4f}, "
           f"model {model_mean:.4f}")
-    return abs(model_mean - transistor_mean) * 100, transistor_step, model_step
+    return abs(model_mean - transistor_mean) * 100, step
 
 
 def main():
@@ -182,13 +238,19 @@ def main():
     for name in FIGURES:
         print(f"{name} = {values[name]}", flush=True)
 
-    agreement_mv, transistor_step, model_step = compare(parameters, values, codes, sampled, integrated)
+    agreement_mv, (transistor_step, model_step, uncertainty) = compare(parameters, values, codes, sampled, integrated)
     if sample:
         # The agreement row is judged at the corners; at a sample the step is.
         print(f"mean code agreement at this sample (reported): {agreement_mv:.4f} mV")
         print(f"step_error_uv = {abs(model_step - transistor_step) * 1e6:.3f}")
-        print(f"step_ratio = {model_step / transistor_step:.5f}" if transistor_step else
-              "the transistors' I1 step is zero, so the model's step has no ratio to it")
+        if transistor_step:
+            print(f"step_ratio = {model_step / transistor_step:.5f}")
+        try:
+            deviation = step_deviation(model_step, transistor_step, uncertainty)
+        except ModelError as error:
+            print(f"no step_deviation: {error}")
+        else:
+            print(f"step_deviation = {deviation:.4f}")
     else:
         print(f"agreement_mv = {agreement_mv:.4f}")
 

@@ -136,7 +136,7 @@ The first circuit was read as at a design review (netlists, benches, the sign-of
      - The comparator trip point had a sigma of 15.9 mV at tt, 0.64 of the flash step, which leaves the 70 dB row no margin.
      - serious
      - PMOS input pairs of 8 um by 0.4 um (4.82 mV), one shared clock inverter, and one kickback dummy on each of the flash's input nodes. The earlier whole-circuit failures of a PMOS flash came from logic outputs that the cosimulation lost at xtrtol 2 with one threshold on every logic input, not from the comparator.
-     - The comparator_offset row on ``comparator_trip`` (20 samples at tt), ``flash_kickback`` (trip points of codes 9 to 11 within 2.7 mV of their thresholds at tt), and the whole-circuit DC runs at every corner and sample.
+     - The comparator_offset row on ``comparator_trip`` (20 samples at tt), the flash trip block runs of ``model`` (the trip points with the kickback in the loop's network), and the whole-circuit DC runs at every corner and sample. ``flash_kickback`` first covered the kickback and is retired (R72).
    * - C2
      - rst_n reached the pointer asynchronously, so a release near the phase 1 rise could leave the pointer one step off.
      - serious
@@ -442,3 +442,58 @@ The corrected measures of the last step were then read again as at a design revi
      - serious
      - Each kind's share of the stream was probed again by the drawn delvto of a MOSFET after it, the decks are generated from the netlist with pads, and the check compares every drawn parameter exactly rather than a figure that a trip search repeats only to about 1.6 mV.
      - ``tests/test_aligned.py`` (the probe of the shares on the installed kit) and the read-back check at every sample of ``model`` and ``modulator_dc``.
+   * - R67
+     - The dac2_mismatch row's figure was the worst of four bits, while its 0.023 % bound was the error on one bit alone that gives DAC2's part its 20 uV line. Errors of -0.0229, +0.0229, -0.0229 and +0.0229 % passed the row with a DAC2 part of 24.0 uV, and bit 0 alone at 0.030 % failed it with 4.85 uV.
+     - serious
+     - The row, now dac2_part, bounds DAC2's in-band part itself at -3 dBFS: the sample's measured p-plus-n bits on the ideal loop of the sample's own coefficients, taken as the error table takes it, the worse of the two tones, at most 20 uV. ``python3 -m model.dac2_sizing`` no longer sets a bound and prints the part over 150 fixed-seed dies drawn at the kit's unit sigma instead.
+     - ``model`` at every sample (dac2_part_uv), ``tests/test_dac2_mismatch.py`` (the alternating pattern at 0.0229 % reads 24.0 uV and fails, bit 0 alone at 0.030 % reads 4.85 uV and passes, a planted MSB error's part doubles, vanishes and keeps its size when the error is doubled, removed and reversed, missing or garbled weights refused), ``tests/test_model_bench.py`` (the printed figure is the worse tone's in both tone orders).
+   * - R68
+     - The three-size level solve gave elements 0 and 4 no weight: its difference was d2 + d6 - (d1 + d3 + d5 + d7)/4, and both orders used the same sets, so their spread was zero in every case.
+     - moderate
+     - Each order runs every group size over a partition of all eight elements (the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile), the solve takes the partition sums, so the difference is the elements' mean, and the scatter of the groups joins the uncertainty and is bounded as a residual.
+     - The loop filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (difference, square part, rest and group residual in each log), ``tests/test_element_levels.py`` (elements 2 and 6 alone, 0 and 4 alone, even against odd and a linear drift read their mean, the cubic case reads its square part and no difference, a difference doubled, removed and reversed, a disturbed group widening the uncertainty, the residual bound).
+   * - R69
+     - Where the square part stood out, the model dropped a measured difference and drew neither part, so ss_cold was optimistic.
+     - moderate
+     - Where the square part stands out, the model draws it as a cubic term of the first integrator's sampled input of the size that the solve gives, and takes the difference at the larger of its cubic and fifth-order readings that stands out, since a fifth-order input term alone leaves -5.12 times its square part in the difference.
+     - ``model`` at every corner and sample (the error table's input_cubic and level_difference parts), ``tests/test_element_levels.py`` (the cubic's sign and size through the parameters, the fifth-order leak, the take rule's cases), ``tests/test_model.py`` (a bent input equals a pre-bent one, its HD3 against the known value, ``simulate_many`` equal to ``simulate`` with different cubics).
+   * - R70
+     - The trip search read I2 at the last time point before its reading instant while its record interpolated at that instant, with 1 uV of margin between them.
+     - moderate
+     - The search interpolates I2 at its reading instant in the paused session, between the time points on either side of it, its own readings give the trip points, and the margin goes. The written record, read the same way, must hold the same decisions and the same levels within 0.1 uV.
+     - The flash trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (the record's distance from the readings in each log), ``tests/test_flash_trip.py`` (a record whose interpolated I2 lies 10 uV from its last time point before every instant brackets every trip point to 0.5 mV, and a record with one decision flipped or I2 1 uV off fails).
+   * - R71
+     - chop_step's 5 % bound could not judge a die whose OTA1 offset is below about 0.17 mV, so a correct model could fail after a re-deal of the samples.
+     - minor
+     - The row holds step_deviation, the model's step less the transistors' over the larger of 5 % of the transistors' step and two of its uncertainties (the standard error of the toggle steps about each direction's mean), to -1 to +1.
+     - ``modulator_dc`` at every mismatch sample (chop_step), ``tests/test_model_bench.py`` (a correct model at a 0.1 mV offset passes where its ratio fails the old bounds, a step doubled, removed or reversed fails in both offset signs, a model that took the input quad's gate capacitance as Cp fails at the four samples' typed-in steps, the uncertainty of known scatters, a garbled step refused).
+   * - R72
+     - flash_kickback, on which the kickback dummies were sized, held OTA2 in its phase 1 network with its CMFB frozen and I2 creeping 2 mV a clock, while the loop decides 2.5 ns after phase 2 opens with the CMFB released and the top plates switching.
+     - moderate
+     - A staircase of 2 mV steps on the trip run's own network (``python3 -m model.blocks.flash_staircase``) read the search's threshold gain at ss_cold and ss_hot, so the flash makes it, through the common mode of I2 against the taps', and the model keeps the trip run's points. flash_kickback is retired, since the trip run holds the kickback in the loop's network.
+     - Scratch runs of the staircase at ss_cold and ss_hot on the working tree of 0adb2b6 (failure notes), ``tests/test_flash_staircase.py`` (known staircase records read their trip points and gains, truncated or short records, a staircase that never reaches a trip point and a missing record refused).
+   * - R73
+     - The offset-storage flash leaves OTA2 without the flash's gates that hold its phase 1 margin.
+     - serious
+     - integrator2 gets an output capacitor a side (about 0.55 pF at the present OTA2, 1.3 pF with its current doubled), and ota2_loop and the start-up bench take the new flash's switched capacitors and the output capacitor at every corner.
+     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+   * - R74
+     - Input offset storage around one stage of gain 5 leaves the stage's own offset and overstates the gain that divides the latch's offset, about 2.1 mV in all against 0.6 to 0.8 mV.
+     - serious
+     - Two stages or output offset storage, a gain at the strobe of at least about 8 at the weakest corner, and a design run over at least 60 fixed-seed samples that prints the gain at the strobe and the sigma split by stage, switches and latch at tt, ss_hot and ss_cold.
+     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+   * - R75
+     - The flash's own connection to I2 pulls I2 at the trip search's reading instant and at the strobe.
+     - serious
+     - The latch strobes where under 0.5 % of the pull remains, the search and its record read I2 where it is final, and a trip run prints I2 before the connection and at the strobe at every corner.
+     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+   * - R76
+     - The budget booked DAC2 at 20 uV while the plan's own fixed draw at ss_hot is 27 uV, so the total was 76.2 dB and not 76.0 dB.
+     - moderate
+     - The budget books 27 uV and 76.2 dB with 0.2 dB of margin, and OTA2's current doubles only if the doubled integrator's residual at ss_cold is OTA2's speed.
+     - Not run yet. The runs come with the offset-storage flash and DAC2 doubled, neither of which is in the circuit.
+   * - R77
+     - A gain stage of about 5 at 1.08 V has no tail headroom with diode loads, and with resistor loads its gain falls as 1/T.
+     - moderate
+     - The design shows the stage's gain and its tail's headroom at 1.08 V at -40 C and 125 C, and budgets the latch's division at the lowest gain.
+     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.blocks import say
+from model.blocks import loop_filter, say
 from model.noise import flicker, white
 from model.allocation import ZERO_CODE, element_counts, element_levels, release_sequence, weighted_levels
 
@@ -28,10 +28,10 @@ REQUIRED = {
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k", "top_wiring_f"],
 }
-# The model gives the +1 and -1 element levels their measured difference only where it
-# exceeds three times its uncertainty, the numerical one of the loop filter run's level
-# clocks and the spread between the two orders of its groups, and where the level clocks'
-# square part stays within three of its own uncertainties.
+# The model takes the +1 and -1 element levels' measured difference and the level clocks'
+# square part each only where it exceeds three times its uncertainty, which holds the
+# numerical part of the loop filter run's level clocks, the scatter of its groups and the
+# spread between its two orders.
 DIFFERENCE_SIGMAS = 3
 
 
@@ -41,13 +41,15 @@ class ModelError(Exception):
 
 @dataclass
 class Integrator:
-    """One switched-capacitor integrator: finite gain across the swing, slewing, settling and clipping."""
+    """One switched-capacitor integrator: finite gain across the swing, slewing, settling and clipping, and a
+    cubic term of the input that it samples (u + c3 u^3)."""
     feedback_ratio: float
     levels_v: list
     gains: list
     clip_v: tuple
     tau_s: float
     slew_v_per_s: float
+    input_cubic_per_v2: float = 0.0
 
     def __post_init__(self):
         # the linear range and the linear settling of a phase 2, used by every clock
@@ -164,10 +166,13 @@ class Parameters:
             raise ModelError(f"no integrating capacitance ({integrating_f:.3g} F) or virtual-ground "
                              f"parasitic ({parasitic_f:.3g} F) to scale the chopper step")
 
-        # element levels, their difference only where it stands out and the square part does not
-        # A square part beyond its uncertainties is a static input nonlinearity that the model
-        # does not draw, and the three-part solve holds it only as a pure cubic; a higher term
-        # would leave parts growing faster than the square in the difference, so it is left out.
+        # element levels, their difference and the square part as a cubic input term, each where it stands out
+        # The solve reads a square part as a pure cubic. A fifth-order input term alone leaves
+        # fifth_order_leak() times its square part in the difference, -5.12 for the level groups
+        # (tests/test_element_levels.py), so where the square part stands out the difference lies
+        # between its cubic reading and that fifth-order one. The model takes the larger of the
+        # readings that stand out, so that neither an unknown fifth-order share nor the cubic drawn
+        # beside it makes the model optimistic.
         level, difference = loop["element_level_v"], loop["element_difference_v"]
         uncertainty = loop["element_difference_uncertainty_v"]
         square, square_uncertainty = loop["level_square_v"], loop["level_square_uncertainty_v"]
@@ -176,22 +181,27 @@ class Parameters:
             raise ModelError(f"no element level ({level:.4g} V), difference ({difference:.3g} V), "
                              f"uncertainty ({uncertainty:.3g} V) or square part ({square:.3g} V, uncertainty "
                              f"{square_uncertainty:.3g} V) to take")
-        reasons = []
-        if not abs(difference) > DIFFERENCE_SIGMAS * uncertainty:
-            reasons.append(f"the difference is within {DIFFERENCE_SIGMAS} uncertainties")
-        if not abs(square) <= DIFFERENCE_SIGMAS * square_uncertainty:
-            reasons.append(f"the square part, a static input nonlinearity, stands beyond {DIFFERENCE_SIGMAS} of "
-                           f"its uncertainties")
+        cubic = 0.0
+        readings = [("cubic", difference, uncertainty)]
+        if abs(square) > DIFFERENCE_SIGMAS * square_uncertainty:
+            cubic = loop_filter.input_cubic(square, loop["input_gain"])
+            leak = loop_filter.fifth_order_leak()
+            readings.append(("fifth-order", difference - leak * square,
+                             math.hypot(uncertainty, leak * square_uncertainty)))
+        standing = [item for item in readings if abs(item[1]) > DIFFERENCE_SIGMAS * item[2]]
+        reading, taken, _ = max(standing, key=lambda item: abs(item[1])) if standing else (None, 0.0, None)
         say(f"element levels{' at ' + label if label else ''}: +1 less -1 {difference * 1e6:+.3f} uV "
             f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, square part "
-            f"{square * 1e6:+.4f} uV, uncertainty {square_uncertainty * 1e6:.4f} uV, "
-            + (f"{' and '.join(reasons)}, so the model takes both at their mean" if reasons else
-               "taken by the model"))
-        if reasons:
-            difference = 0.0
+            f"{square * 1e6:+.4f} uV, uncertainty {square_uncertainty * 1e6:.4f} uV; "
+            + (f"the square part taken as a cubic input term of {cubic:+.4g} / V^2, the difference's fifth-order "
+               f"reading {readings[1][1] * 1e6:+.3f} uV (uncertainty {readings[1][2] * 1e6:.3f} uV); " if cubic else
+               f"the square part is within {DIFFERENCE_SIGMAS} uncertainties and left out; ")
+            + (f"the difference taken at its {reading} reading, {taken * 1e6:+.3f} uV" if standing else
+               f"the difference is within {DIFFERENCE_SIGMAS} uncertainties and left out"))
+        difference = taken
 
-        def integrator(ota, ratio, tau, slew):
-            return Integrator(ratio, ota["levels_v"], ota["gains"], tuple(ota["clip_v"]), tau, slew)
+        def integrator(ota, ratio, tau, slew, cubic=0.0):
+            return Integrator(ratio, ota["levels_v"], ota["gains"], tuple(ota["clip_v"]), tau, slew, cubic)
 
         return cls(
             input_gain=loop["input_gain"], offset1_v=loop["offset1_v"],
@@ -199,7 +209,7 @@ class Parameters:
             element_minus_v=list((level - difference / 2) * weights),
             interstage_gain=loop["interstage_gain"], offset2_v=loop["offset2_v"],
             dac2_weights_v=dac2_weights_v, trips_v=list(blocks["trips_v"]),
-            first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"]),
+            first=integrator(blocks["ota1"], loop["input_gain"], loop["tau1_s"], loop["slew1_v_per_s"], cubic),
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
             ktc_noise_v=ktc_noise_v, ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
@@ -346,7 +356,11 @@ def prepared(parameters, inputs_v, trip_errors_v, frozen, noise, seed, first_clo
     dac2 = [sum(weight for bit, weight in enumerate(parameters.dac2_weights_v) if code >> bit & 1)
             for code in range(16)]
 
-    inputs = np.asarray(inputs_v, dtype=float) + noise_v + ground[1:] - straight
+    # bend the input as the first integrator samples it, ahead of the noise and the virtual ground
+    inputs = np.asarray(inputs_v, dtype=float)
+    if parameters.first.input_cubic_per_v2:
+        inputs = inputs + parameters.first.input_cubic_per_v2 * inputs ** 3
+    inputs = inputs + noise_v + ground[1:] - straight
     return trips, pointers, inputs, toggles, dac1, error, dac2
 
 
@@ -364,7 +378,8 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     the pointers of its first clock as start_pointers (plus, minus). A frozen
     record maps as barrel shifting in either mode. The record holds I1 at the end of each
     phase 2 (first) and at the end of the phase 1 before it (sampled, as Ca2
-    takes it, after the chopper toggle). The white input noise and the OTA's 1/f noise
+    takes it, after the chopper toggle). The first integrator's cubic input term bends
+    the input as DAC1 samples it, ahead of the noise. The white input noise and the OTA's 1/f noise
     are drawn from seed, or taken from noise_v and ota_v (one value a clock)
     where the caller draws them over a longer span.
 

@@ -89,13 +89,73 @@ def test_dac2_part_of_a_planted_msb_error_matches_the_referred_error(monkeypatch
     assert parts["removed"] == 0.0
 
 
-def test_sizing_plants_a_share_that_reads_as_the_figure():
+def test_planted_shares_keep_the_total_and_read_as_the_bit_figure():
     # the other bits take the planted share up in proportion, so the planted bit is the worst
     for bit in range(4):
         for share in (2.3e-4, -2.3e-4):
             shares = dac2.planted_shares(bit, share)
             assert shares.sum() == pytest.approx(1.0, abs=1e-15)
             assert dac2.mismatch_pct(binary_record(shares)) == pytest.approx(abs(share) * 100, rel=1e-9)
+
+
+# DAC2 part figure
+def part_bound_v():
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "dac2_part")
+    assert row["figure"] == "model.dac2_part_uv" and row["unit"] == "uV" and "min" not in row
+    return row["max"] * 1e-6
+
+
+def figure_v(shares, bases=None):
+    parameters = ideal_parameters()
+    parameters.dac2_weights_v = [float(weight) for weight in 0.75 * np.asarray(shares)]
+    parts = bench.dac2_parts(parameters, bases)
+    assert sorted(parts) == sorted(spectrum.coherent_bin(tone, bench.LENGTH) for tone in bench.TONES_HZ)
+    return parts
+
+
+def test_dac2_part_passes_one_small_bit_error_and_fails_the_alternating_pattern():
+    # each bit at 0.0229 % of the total, alternating in sign, passes the old bit share
+    # bound and puts DAC2's part above its line; bit 0 alone at 0.030 % fails the old bound
+    # and leaves the part far under it
+    binary = 2.0 ** np.arange(4) / 15
+    bound = part_bound_v()
+    bases = bench.dac2_bases(ideal_parameters())
+    alternating = figure_v(binary + np.array([-0.0229, 0.0229, -0.0229, 0.0229]) / 100, bases)
+    lowest = figure_v(dac2.planted_shares(0, 0.030 / 100), bases)
+    for name, parts in (("alternating 0.0229 %", alternating), ("bit 0 alone 0.030 %", lowest)):
+        print(f"{name}: " + ", ".join(f"{part * 1e6:.3f} uV" for part in parts.values())
+              + f", bound {bound * 1e6:.0f} uV")
+    assert max(alternating.values()) == pytest.approx(24.0e-6, rel=0.02)
+    assert max(alternating.values()) > bound
+    assert max(lowest.values()) == pytest.approx(4.85e-6, rel=0.02)
+    assert max(lowest.values()) < bound
+    assert dac2.mismatch_pct(binary_record(binary + np.array([-0.0229, 0.0229, -0.0229, 0.0229]) / 100)) < 0.023
+    assert dac2.mismatch_pct(binary_record(dac2.planted_shares(0, 0.030 / 100))) > 0.023
+
+
+def test_dac2_part_of_a_planted_msb_error_doubles_vanishes_and_keeps_its_size():
+    bases = bench.dac2_bases(ideal_parameters())
+    share = 0.05 / 100
+    parts = {name: figure_v(dac2.planted_shares(3, planted), bases) for name, planted in
+             (("planted", share), ("doubled", 2 * share), ("reversed", -share), ("removed", 0.0))}
+    for name, values in parts.items():
+        print(f"MSB share {name}: " + ", ".join(f"{value * 1e6:.3f} uV" for value in values.values()))
+    for number in parts["planted"]:
+        assert parts["planted"][number] > 2e-6
+        assert parts["doubled"][number] == pytest.approx(2 * parts["planted"][number], rel=0.05)
+        assert parts["reversed"][number] == pytest.approx(parts["planted"][number], rel=0.05)
+        assert parts["removed"][number] == 0.0
+
+
+@pytest.mark.parametrize("weights", [None, [0.05, 0.1, 0.2], [0.05, float("nan"), 0.2, 0.4], [0.05, -0.1, 0.2, 0.4],
+                                     ["x", 0.1, 0.2, 0.4]])
+def test_dac2_part_of_missing_or_garbled_weights_fails(weights):
+    parameters = ideal_parameters()
+    parameters.dac2_weights_v = weights
+    with pytest.raises(ModelError, match="DAC2 weights"):
+        bench.dac2_parts(parameters)
 
 
 # Unit draws

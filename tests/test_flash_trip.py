@@ -223,15 +223,13 @@ def test_levels_start_on_the_line_and_halve_what_is_left():
         low = target
     print(f"steps out {np.round(np.array(steps) * 1e3, 2).tolist()} mV")
     assert all(later >= earlier for earlier, later in zip(steps, steps[1:])) and steps[-1] > 20 * steps[0]
-    # a narrow bracket is halved, one of the resolution itself too, so that the record's own
-    # reading of its ends stays within the resolution, and one the record margin inside it is done
+    # a narrow bracket is halved, and one of the resolution itself is done
     brackets[7] = (0.0020, 0.0029)
     assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00245)
     brackets[7] = (0.0020, 0.0025)
-    assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00225)
-    brackets[7] = (0.0020, 0.0025 - flash_trip.TRIP_RECORD_MARGIN_V)
     assert 7 not in flash_trip.trip_targets(brackets)
-    # the record's own bracket is held to the resolution alone
+    brackets[7] = (0.0020, 0.0025 + 0.07e-6)
+    assert flash_trip.trip_targets(brackets)[7] == pytest.approx(0.00225 + 0.035e-6, abs=1e-12)
     assert flash_trip.trip_points([(0.0020, 0.0025)] * 15)[7] == pytest.approx(0.00225)
     with pytest.raises(flash_trip.BlockError, match="coarser than"):
         flash_trip.trip_points([(0.0020, 0.0025 + 0.07e-6)] * 15)
@@ -280,13 +278,21 @@ class TripBench:
     """A flash trip transient in place of ngspice: ideal comparators at TRIPS, I2 stepped by the I1
     source level of each clock through LOOP's gain and offset plus STEP_ERROR_V, and the record
     written by wrdata with I2 settling at TAU_S in each phase 2, the decisions of clock FLIP flipped
-    there and I2 SHIFT_V off, where set."""
+    there and I2 SHIFT_V off, where set.
+
+    After phase 2 I2 drifts at DRIFT_V_PER_S, up in even clocks and down in odd ones, and the
+    comparators decide on I2 1 ns before the rise. The time points lie TIME_STEP_S apart from
+    TIME_OFFSET_S, so with an offset of 0.1 ns the last one before that instant reads I2 0.15 ns
+    of drift away."""
 
     TRIPS = 0.87 * (np.arange(15) - 7) * flash_trip.TRIP_SPACING_V + np.random.default_rng(5).normal(0.0, 3e-3, 15)
     STEP_ERROR_V = 0.8e-3
     TAU_S = 3e-9
     FLIP = None
     SHIFT_V = 0.0
+    DRIFT_V_PER_S = 0.0
+    TIME_STEP_S = 0.25e-9
+    TIME_OFFSET_S = 0.0
 
     def __init__(self, name, title, body, folder, header, netlist):
         self.folder = folder
@@ -317,28 +323,44 @@ class TripBench:
                 self.write(self.folder / words[1])
         return output
 
+    def times(self):
+        return np.arange(self.TIME_OFFSET_S, self.now, self.TIME_STEP_S)
+
+    def second(self, time):
+        """I2 at the given times: each clock's level settling at TAU_S in its phase 2, then drifting."""
+        time = np.asarray(time, dtype=float)
+        clock = np.clip(np.floor((time - ngspice.FIRST_RISE_S) / ngspice.CLOCK_S).astype(int), 0, None)
+        reached = np.array(self.reached)
+        since = time - (ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S + 62.5e-9)
+        settled = np.where(since > 0, 1 - np.exp(-np.clip(since, 0, None) / self.TAU_S), 0.0)
+        drift = self.DRIFT_V_PER_S * np.where(clock % 2 == 0, 1.0, -1.0) * np.clip(since - 59.5e-9, 0, None)
+        return reached[clock] + (reached[np.minimum(clock + 1, len(reached) - 1)] - reached[clock]) * settled + drift
+
     def decided(self, time, record=False):
-        """Decisions of the last rise before time, on I2 just before that rise."""
+        """Decisions of the last rise before time, on I2 1 ns before that rise."""
         clock = int(np.floor((time - ngspice.FIRST_RISE_S - 2e-9) / ngspice.CLOCK_S))
-        high = self.reached[max(clock, 0)] > self.TRIPS
+        high = self.second(ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S - 1e-9) > self.TRIPS
         if record and clock == self.FLIP:
             high = ~high
         return high
 
     def values(self, expressions):
+        """The pause's readings: I2 before the rise interpolated where the expression takes the time point
+        after the instant too, else that of the last time point before it."""
         clock = len(self.reached) - 2
-        return ([self.now, self.reached[clock], self.reached[clock + 1]]
+        instant = ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S - 1e-9
+        times = self.times()
+        if "[after]" in expressions[1]:
+            before = float(np.interp(instant, times, self.second(times)))
+        else:
+            before = float(self.second(times[times <= instant][-1]))
+        return ([self.now, before, float(self.second(self.now))]
                 + [0.6 if high else -0.6 for high in self.decided(self.now)])
 
     def write(self, path):
-        """The record, with I2 settling in each phase 2 at TAU_S from its level to the next."""
-        time = np.arange(0.0, self.now, 0.25e-9)
-        clock = np.clip(np.floor((time - ngspice.FIRST_RISE_S) / ngspice.CLOCK_S).astype(int), 0, None)
-        reached = np.array(self.reached)
-        since = time - (ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S + 62.5e-9)
-        settled = np.where(since > 0, 1 - np.exp(-np.clip(since, 0, None) / self.TAU_S), 0.0)
-        second = reached[clock] + (reached[np.minimum(clock + 1, len(reached) - 1)] - reached[clock]) * settled
-        second = second + self.SHIFT_V
+        """The record, I2 SHIFT_V off and the decisions of clock FLIP flipped, where set."""
+        time = self.times()
+        second = self.second(time) + self.SHIFT_V
         decided = np.array([self.decided(point, record=True) for point in time]).T
         columns = [time, second] + [column for high in decided for column in (time, np.where(high, 1.2, 0.0))]
         columns += [time, np.full_like(time, 0.6), time, np.full_like(time, 1.2)]
@@ -359,9 +381,40 @@ def test_search_runs_one_transient_and_reads_its_record(tmp_path, monkeypatch):
     assert settling["slew2_v_per_s"] == pytest.approx(0.2758 / TripBench.TAU_S, rel=0.05)
 
 
+def test_search_reads_i2_as_its_record_does(tmp_path, monkeypatch):
+    print("searching on a synthetic transient whose last time point before each reading instant is 10 uV off")
+    drifting = type("DriftingBench", (TripBench,), {"DRIFT_V_PER_S": 10e-6 / 0.15e-9, "TIME_OFFSET_S": 0.1e-9})
+    monkeypatch.setattr(flash_trip, "Session", drifting)
+    plans = []
+
+    class Plan(flash_trip.TripPlan):
+        def __init__(self, loop, shift_v=0.0):
+            super().__init__(loop, shift_v)
+            plans.append(self)
+
+    monkeypatch.setattr(flash_trip, "TripPlan", Plan)
+    found, _ = flash_trip.trip_search(tmp_path, "header", "netlist", LOOP)
+
+    # the record's interpolated I2 stands 10 uV from its last time point before each instant,
+    # and the search tested the interpolated levels
+    table = np.loadtxt(tmp_path / "flash_trip.txt")
+    instants = ngspice.FIRST_RISE_S + np.arange(flash_trip.TRIP_WARM_UP, len(plans[0].reached)) * ngspice.CLOCK_S - 1e-9
+    interpolated = np.interp(instants, table[:, 0], table[:, 1])
+    last = [table[table[:, 0] <= instant][-1, 1] for instant in instants]
+    apart = np.abs(interpolated - last)
+    tested = np.array([level for level, _ in plans[0].tests])
+    print(f"interpolated against last time point: {apart.min() * 1e6:.2f} to {apart.max() * 1e6:.2f} uV; "
+          f"tested levels within {np.max(np.abs(tested - interpolated)) * 1e9:.3f} nV of the record's; "
+          f"worst miss {np.max(np.abs(np.subtract(found, TripBench.TRIPS))) * 1e3:.3f} mV")
+    assert apart == pytest.approx(10e-6, rel=0.01)
+    assert np.max(np.abs(tested - interpolated)) < 1e-9
+    assert np.max(np.abs(np.subtract(found, TripBench.TRIPS))) <= flash_trip.TRIP_RESOLUTION_V / 2
+
+
 @pytest.mark.parametrize("change, message", [
     ({"FLIP": flash_trip.TRIP_WARM_UP + 3}, "decisions differ"),
-    ({"SHIFT_V": 0.5e-3}, "I2 levels differ by more than 0.2 mV"),
+    ({"SHIFT_V": 1e-6}, "I2 levels differ by more than 0.1 uV"),
+    ({"SHIFT_V": 1e-6, "DRIFT_V_PER_S": 10e-6 / 0.15e-9, "TIME_OFFSET_S": 0.1e-9}, "I2 levels differ by more"),
 ])
 def test_a_record_that_differs_from_the_run_fails(tmp_path, monkeypatch, change, message):
     print(f"searching on a synthetic transient whose record differs from what it showed while it ran: {change}")

@@ -1,5 +1,6 @@
 """Behavioural model, its spectrum figures and its block-run parsers."""
 
+import dataclasses
 import json
 import os
 import subprocess
@@ -99,6 +100,39 @@ def test_records_unlike_in_more_than_elements_run_alone():
                              ota_v=[np.zeros(500)] * 2)
     for model, run in zip((first, second), together):
         assert np.array_equal(run.second, simulate(model, np.full(500, 0.1), noise=False).second)
+
+
+def test_cubic_input_term_bends_the_sampled_input():
+    cubic = 4e-3
+    amplitude = 0.8 * 10 ** (-3 / 20)
+    print(f"ideal loop with a cubic input term of {cubic:g} / V^2 at -3 dBFS")
+    bin_number = spectrum.coherent_bin(20e3, LENGTH)
+    inputs = spectrum.tone(amplitude, bin_number, LENGTH)
+    bent = ideal_parameters()
+    bent.first = dataclasses.replace(bent.first, input_cubic_per_v2=cubic)
+    record = simulate(bent, inputs, noise=False)
+
+    # the same record as the straight model on the input bent beforehand
+    straight = simulate(ideal_parameters(), inputs + cubic * inputs ** 3, noise=False)
+    assert np.array_equal(record.codes, straight.codes) and np.array_equal(record.first, straight.first)
+    assert not np.array_equal(record.codes, simulate(ideal_parameters(), inputs, noise=False).codes)
+
+    # x + c3 x^3 gives a third harmonic of c3 A^2 / 4 of the fundamental
+    power = np.abs(np.fft.rfft(record.levels_v * np.hanning(LENGTH))) ** 2
+    third = np.sqrt(power[3 * bin_number - 1:3 * bin_number + 2].sum() / power[bin_number - 1:bin_number + 2].sum())
+    print(f"  HD3 {20 * np.log10(third):.2f} dBc against {20 * np.log10(cubic * amplitude ** 2 / 4):.2f} dBc")
+    assert third == pytest.approx(cubic * amplitude ** 2 / 4, rel=0.02)
+
+    # records of their own cubic terms run together as each runs alone
+    models = [ideal_parameters() for _ in range(3)]
+    for model, value in zip(models, (0.0, cubic, -2 * cubic)):
+        model.first = dataclasses.replace(model.first, input_cubic_per_v2=value)
+    noises = [np.random.default_rng(seed).normal(0.0, 1e-4, 4096) for seed in range(3)]
+    together = simulate_many(models, inputs[:4096], noise_v=noises, ota_v=[np.zeros(4096)] * 3)
+    for model, run, noise in zip(models, together, noises):
+        alone = simulate(model, inputs[:4096], noise_v=noise, ota_v=np.zeros(4096))
+        assert np.array_equal(run.codes, alone.codes)
+        assert np.allclose(run.first, alone.first, rtol=1e-12, atol=1e-15)
 
 
 def test_ideal_sqnr_against_the_difference_equations():

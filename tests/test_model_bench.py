@@ -115,10 +115,13 @@ def test_a_sample_searches_its_own_trip_points(monkeypatch):
     assert errors is None and level == 0.175
 
 
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("tones_hz", [(20e3, 120e3), (120e3, 20e3)])
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     # a short run of the whole bench on an ideal loop with a chopped OTA offset
     # the block record that corner.parameters writes beside the parameters, with the MSB's p side 0.1 % high
+    # and the parameters' DAC2 with its MSB's share 0.1 % of the total high, which the DAC2 part reads
     parameters = ideal_parameters(np.linspace(-0.002, 0.002, 8), offset_v=1e-3, step_gain=1.12)
+    parameters.dac2_weights_v = [float(weight) for weight in 0.75 * dac2.planted_shares(3, 1e-3)]
     record = test_model.block_record()
     record["dac2"]["p_f"][3] *= 1.001
 
@@ -136,6 +139,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     print_error_table = bench.print_error_table
     monkeypatch.setattr(bench.corner, "parameters", block_runs)
     monkeypatch.setattr(bench, "print_error_table", error_table)
+    monkeypatch.setattr(bench, "TONES_HZ", tones_hz)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "dac2.spice"))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
@@ -152,7 +156,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
                  "element_test_refused", "sndr_unchopped_db", "sndr_3mv_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
-                 "dac2_mismatch_pct", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
+                 "dac2_part_uv", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
         assert name in figures, name
         float(figures[name])
 
@@ -161,7 +165,10 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert len(tables) == 1 and tables[0].dac2_weights_v == model.dac2_weights_v != parameters.dac2_weights_v
     assert f"{draw}: in-band power" in out and "DAC2 weights with the draw's units" in out
     assert float(figures["error_dac2_uv"]) > 0
-    assert float(figures["dac2_mismatch_pct"]) == pytest.approx(dac2.mismatch_pct(record["dac2"]), abs=1e-5)
+    parts = bench.dac2_parts(parameters)
+    print(f"DAC2 part of the parameters: {[round(part * 1e6, 3) for part in parts.values()]} uV")
+    assert float(figures["dac2_part_uv"]) == pytest.approx(max(parts.values()) * 1e6, abs=1e-3)
+    assert max(parts.values()) > 2 * min(parts.values()) > 0
 
     # the sweep's file holds a header line and the three columns of every level, whose worst the figures take
     lines = (tmp_path / bench.SWEEP_FILE).read_text().splitlines()
@@ -310,34 +317,195 @@ def step_bounds():
     import tomllib
     rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "chop_step")
-    assert row["figure"] == "modulator_dc.step_ratio"
+    assert row["figure"] == "modulator_dc.step_deviation" and row["samples"] == 4
     return row["min"], row["max"]
 
 
-@pytest.mark.parametrize("change, step_gain, offset_v", [
-    ("doubled", 2 * 1.0113, 1e-3), ("removed", 0.0, 1e-3), ("reversed", -1.0113, 1e-3),
-    ("doubled, offset reversed", 2 * 1.0113, -1e-3),
-])
-def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys, change, step_gain, offset_v):
+# scatter of the toggle steps about each direction's mean, as in the records of tt samples 1 and 2 (51 to 70 uV)
+TOGGLE_SCATTER_V = 65e-6
+
+
+def scattered(modulator_dc, run, scatter_v, shift_v=0.0, seed=5):
+    """A stand-in record whose toggle steps scatter by exactly scatter_v about the mean of their own direction,
+    with the mean step moved by shift_v in the direction of the toggles."""
+    values, codes, sampled, integrated = run
+    directions = modulator_dc.toggle_directions(modulator_dc.SETTLE_CLOCKS,
+                                                modulator_dc.CLOCKS - modulator_dc.SETTLE_CLOCKS)
+    draws = np.random.default_rng(seed).standard_normal(len(directions))
+    for direction in (1, -1):
+        own = directions == direction
+        draws[own] = (draws[own] - draws[own].mean()) / draws[own].std(ddof=1)
+    sampled = np.array(sampled, dtype=float)
+    sampled[modulator_dc.SETTLE_CLOCKS:] += scatter_v * draws + shift_v * directions
+    return values, codes, sampled, integrated
+
+
+def printed_uncertainty(out):
+    return float(out.split("I1 step at the chopper toggles")[1].split("(uncertainty ")[1].split(" uV")[0]) * 1e-6
+
+
+def test_step_uncertainty_of_a_known_record():
+    from benches import modulator_dc
+
+    # steps of +-2 mV, a -90 uV kick at every toggle, and a scatter of +-a and +-b in the two directions
+    directions = modulator_dc.toggle_directions(24, 8)
+    pattern = np.array([1, 1, -1, -1, 1, 1, -1, -1])
+    for plus_v, minus_v in ((30e-6, 10e-6), (10e-6, 30e-6)):
+        scatter = np.where(directions > 0, plus_v, minus_v) * pattern
+        steps = 0.002 * directions - 90e-6 + scatter
+        due = np.sqrt((plus_v ** 2 + minus_v ** 2) / 3) / 2
+        found = modulator_dc.step_uncertainty(steps, directions)
+        print(f"scatter {plus_v * 1e6:.0f} and {minus_v * 1e6:.0f} uV: uncertainty {found * 1e6:.3f} uV, "
+              f"due {due * 1e6:.3f} uV")
+        assert found == pytest.approx(due, rel=1e-9)
+        assert modulator_dc.step_uncertainty(0.002 * directions + 2 * scatter, directions) == \
+            pytest.approx(2 * due, rel=1e-9)
+        assert modulator_dc.step_uncertainty(scatter, directions) == pytest.approx(due, rel=1e-9)
+        assert modulator_dc.step_uncertainty(-steps, directions) == pytest.approx(due, rel=1e-9)
+        assert modulator_dc.step_uncertainty(0.002 * directions - 90e-6, directions) == pytest.approx(0, abs=1e-12)
+
+    # one toggle of a direction, a garbled step or a mismatched record leaves no uncertainty
+    steps = 0.002 * directions + 30e-6 * pattern
+    with pytest.raises(ModelError, match="cannot be formed"):
+        modulator_dc.step_uncertainty(steps[:3], directions[:3])
+    with pytest.raises(ModelError, match="cannot be formed"):
+        modulator_dc.step_uncertainty(steps[::2], directions[::2])
+    for broken in (np.concatenate([steps[:-1], [np.nan]]), np.concatenate([[np.inf], steps[1:]]), steps[:7],
+                   np.stack([steps, steps])):
+        with pytest.raises(ModelError):
+            modulator_dc.step_uncertainty(broken, directions)
+
+
+def test_step_deviation_takes_the_larger_of_its_two_scales():
+    from benches import modulator_dc
+    deviation = modulator_dc.step_deviation
+
+    # 5 % of a 2 mV step is 100 uV, against two uncertainties of 20 uV and of 160 uV
+    assert deviation(2.10e-3, 2.00e-3, 10e-6) == pytest.approx(1.0)
+    assert deviation(2.10e-3, 2.00e-3, 80e-6) == pytest.approx(0.625)
+    assert deviation(1.90e-3, 2.00e-3, 10e-6) == pytest.approx(-1.0)
+    assert deviation(1.90e-3, 2.00e-3, 80e-6) == pytest.approx(-0.625)
+
+    # the sign follows the transistors' step, so a step too large reads positive at either sign
+    assert deviation(-2.10e-3, -2.00e-3, 10e-6) == pytest.approx(1.0)
+    assert deviation(-1.90e-3, -2.00e-3, 80e-6) == pytest.approx(-0.625)
+
+    # a 0.2 mV step is judged on its uncertainty, and a step doubled, removed or reversed on its 5 %
+    assert deviation(0.213e-3, 0.200e-3, 10e-6) == pytest.approx(0.65)
+    assert deviation(0.187e-3, 0.200e-3, 2e-6) == pytest.approx(-1.3)
+    assert deviation(4e-3, 2e-3, 10e-6) == pytest.approx(20.0)
+    assert deviation(0.0, 2e-3, 10e-6) == pytest.approx(-20.0)
+    assert deviation(-2e-3, 2e-3, 10e-6) == pytest.approx(-40.0)
+
+    # a zero transistor step, or a figure that is missing or not a number, has no deviation
+    for broken in ((2e-3, 0.0, 10e-6), (2e-3, 2e-3, None), (np.nan, 2e-3, 10e-6), (2e-3, np.nan, 10e-6),
+                   (2e-3, 2e-3, np.nan), (2e-3, np.inf, 10e-6), (2e-3, 2e-3, -1e-6)):
+        with pytest.raises(ModelError):
+            deviation(*broken)
+
+
+@pytest.mark.parametrize("scatter_v", [0.0, TOGGLE_SCATTER_V])
+@pytest.mark.parametrize("offset_v", [1e-3, -1e-3])
+@pytest.mark.parametrize("change, step_gain", [("doubled", 2 * 1.0113), ("removed", 0.0), ("reversed", -1.0113)])
+def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys, change, step_gain, offset_v,
+                                                           scatter_v):
     from benches import modulator_dc
 
     # a 1 mV offset, as at the first mismatch samples, with the stand-in's step changed
-    _, honest = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "honest",
-                         stand_in_run(modulator_dc, offset_v=offset_v), sample=1, offset_v=offset_v)
-    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "changed",
-                            stand_in_run(modulator_dc, step_gain, offset_v), sample=1, offset_v=offset_v)
+    honest_run = scattered(modulator_dc, stand_in_run(modulator_dc, offset_v=offset_v), scatter_v)
+    changed_run = scattered(modulator_dc, stand_in_run(modulator_dc, step_gain, offset_v), scatter_v)
+    honest_out, honest = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "honest", honest_run, sample=1,
+                                  offset_v=offset_v)
+    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "changed", changed_run, sample=1,
+                            offset_v=offset_v)
     low, high = step_bounds()
-    ratio = figures.get("step_ratio")
-    print(f"{change}: step_ratio {ratio} against {low} to {high}, honest {honest['step_ratio']:.6f}")
+    deviation = figures.get("step_deviation")
+    print(f"{change}, offset {offset_v * 1e3:+.0f} mV, scatter {scatter_v * 1e6:.0f} uV: step_deviation {deviation} "
+          f"against {low} to {high}, honest {honest['step_deviation']:.6f}")
     assert honest["step_ratio"] == pytest.approx(1.0, abs=1e-6)
+    assert honest["step_deviation"] == pytest.approx(0.0, abs=1e-6)
+    assert printed_uncertainty(honest_out) == pytest.approx(scatter_v / np.sqrt(96), abs=0.006e-6)
+
     # at a sample the codes are compared too, and the agreement is reported, not a figure
     assert "codes equal in" in out and "mean code agreement at this sample (reported)" in out
     assert "agreement_mv" not in figures
-    if ratio is None:
+    if deviation is None:
         # a transistor run without a step leaves the row with no figure, which fails it
-        assert change == "removed" and "has no ratio" in out
+        assert change == "removed" and "step_ratio" not in figures
+        assert "no step_deviation: the transistors' I1 step is zero" in out
     else:
-        assert not low <= ratio <= high
+        assert not low <= deviation <= high
+
+
+def test_step_row_has_no_figure_without_an_uncertainty(tmp_path, monkeypatch, capsys):
+    from benches import modulator_dc
+
+    # a step that is not a number leaves the transistors' step with no uncertainty, and the row with no figure
+    values, codes, sampled, integrated = stand_in_run(modulator_dc)
+    sampled = np.array(sampled, dtype=float)
+    sampled[modulator_dc.SETTLE_CLOCKS + 5] = np.nan
+    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, (values, codes, sampled, integrated), sample=1)
+    print([line for line in out.splitlines() if "step" in line])
+    assert "(no uncertainty, a toggle step is not a number)" in out
+    assert "no step_deviation:" in out and "step_deviation" not in figures
+
+
+@pytest.mark.parametrize("shift_sign", [1, -1])
+@pytest.mark.parametrize("offset_v", [0.1e-3, -0.1e-3])
+def test_step_row_passes_a_correct_model_at_a_small_offset(tmp_path, monkeypatch, capsys, offset_v, shift_sign):
+    from benches import modulator_dc
+
+    # a 0.1 mV offset, and steps scattering by 65 uV a toggle whose mean lies 1.8 uncertainties off the model's
+    uncertainty = TOGGLE_SCATTER_V / np.sqrt(96)
+    run = scattered(modulator_dc, stand_in_run(modulator_dc, offset_v=offset_v), TOGGLE_SCATTER_V,
+                    shift_sign * 1.8 * uncertainty)
+    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "correct", run, sample=3, offset_v=offset_v)
+    low, high = step_bounds()
+    with capsys.disabled():
+        print(f"offset {offset_v * 1e3:+.1f} mV, mean moved {shift_sign * 1.8:+.1f} uncertainties: step_ratio "
+              f"{figures['step_ratio']:.4f}, step_deviation {figures['step_deviation']:+.4f}")
+    assert printed_uncertainty(out) == pytest.approx(uncertainty, abs=0.006e-6)
+
+    # the former bounds of 0.95 to 1.05 on the ratio fail this die, and the deviation passes it
+    assert abs(figures["step_ratio"] - 1) > 0.05
+    assert low <= figures["step_deviation"] <= high
+    assert figures["step_deviation"] == pytest.approx(-shift_sign * np.sign(offset_v) * 0.9, abs=1e-3)
+
+    # a model whose step is doubled, removed or reversed still fails there
+    for scale in (2, 0, -1):
+        _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / f"model_{scale}", run, sample=3,
+                              offset_v=scale * offset_v)
+        with capsys.disabled():
+            print(f"model offset {scale * offset_v * 1e3:+.1f} mV: step_deviation {figures['step_deviation']:+.3f}")
+        assert not low <= figures["step_deviation"] <= high
+
+
+# Steps of the four mismatch samples at tt, straight to crossed, on transistors with the extracted DAC1: the
+# transistors' step, the model's ratio to it and the transistors' uncertainty, in volts. Samples 1 and 2 come
+# from a scratch run of modulator_dc on the working tree of 0adb2b6 (`signoff sim signoff/modulator.toml
+# modulator_dc --corner tt --samples 2`), samples 3 and 4 from the clean-clone run of f2e3811, which printed
+# no uncertainty, so they take 20 uV, about three times the larger of samples 1 and 2.
+SAMPLE_STEPS = {
+    1: (-2622.34e-6, 0.99900, 6.95e-6),
+    2: (-694.11e-6, 1.01056, 5.91e-6),
+    3: (-1281e-6, 1.027, 20e-6),
+    4: (+2320e-6, 0.992, 20e-6),
+}
+
+
+def test_step_row_fails_a_model_with_the_quad_gates_as_cp_at_every_sample():
+    from benches import modulator_dc
+
+    # The model that took the input quad's gate capacitance as Cp read a ratio of 1.140 at a sample whose
+    # correct ratio is at most 1.027, so its step is at least 1.140 / 1.027 times the correct model's.
+    low, high = step_bounds()
+    for sample, (transistor_step, ratio, uncertainty) in SAMPLE_STEPS.items():
+        correct = modulator_dc.step_deviation(ratio * transistor_step, transistor_step, uncertainty)
+        gates = modulator_dc.step_deviation(ratio * 1.140 / 1.027 * transistor_step, transistor_step, uncertainty)
+        print(f"sample {sample}: step {transistor_step * 1e6:+.0f} uV, uncertainty {uncertainty * 1e6:.1f} uV, "
+              f"step_deviation {correct:+.3f}, with the quad's gates as Cp {gates:+.3f}")
+        assert low <= correct <= high
+        assert not low <= gates <= high
 
 
 # Independent ideal loop
@@ -628,17 +796,21 @@ def test_error_table_reads_a_small_white_part_at_its_in_band_share(monkeypatch, 
     assert np.sqrt(table["ota_white"][0]) == pytest.approx(due, rel=0.01)
 
 
-def test_step_row_fails_a_model_without_the_step(tmp_path, monkeypatch, capsys):
+def test_step_row_fails_a_model_with_its_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys):
     from benches import modulator_dc
 
-    # the model's offset removed and reversed against a stand-in with 1 mV
+    # the model's offset doubled, removed and reversed against a stand-in with 1 mV, in both signs
     low, high = step_bounds()
-    for model_offset_v, expected in ((0.0, 0.0), (-1e-3, -1.0)):
-        _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / str(model_offset_v),
-                              stand_in_run(modulator_dc, offset_v=1e-3), sample=2, offset_v=model_offset_v)
-        print(f"model offset {model_offset_v * 1e3:+.1f} mV: step_ratio {figures['step_ratio']:.4f}")
-        assert figures["step_ratio"] == pytest.approx(expected, abs=1e-3)
-        assert not low <= figures["step_ratio"] <= high
+    for offset_v in (1e-3, -1e-3):
+        for scale, expected in ((2, 20.0), (0, -20.0), (-1, -40.0)):
+            _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / f"{offset_v}_{scale}",
+                                  stand_in_run(modulator_dc, offset_v=offset_v), sample=2, offset_v=scale * offset_v)
+            with capsys.disabled():
+                print(f"model offset {scale * offset_v * 1e3:+.1f} mV against {offset_v * 1e3:+.1f} mV: step_ratio "
+                      f"{figures['step_ratio']:.4f}, step_deviation {figures['step_deviation']:+.3f}")
+            assert figures["step_ratio"] == pytest.approx(scale, abs=1e-3)
+            assert figures["step_deviation"] == pytest.approx(expected, abs=0.02)
+            assert not low <= figures["step_deviation"] <= high
 
 
 def test_sweep_measure_reads_a_known_tone_with_the_dc_left_out():

@@ -6,7 +6,7 @@ flash trip points on the second integrator
 * the I1 source for the next clock, whose phase 2 moves I2 to the next
 * level it tests. The comparators decide on every phase 1 rise and kick I2 and the
 * ladder taps as in the loop. The driver then writes the whole record and
-* takes the trip brackets from it: I2 1 ns before each rise and the
+* checks its own readings against it: I2 1 ns before each rise and the
 * decisions 40 ns after it. This deck has no control section, since the
 * driver gives every command.
 

@@ -50,15 +50,16 @@ TRIP_SETTLED_V = 2e-3
 # The search pauses 115 ns after each phase 1 rise, late in phase 2 with the sampling
 # switches of I1 open, and sets the I1 source there. At 90 ns a 250 mV step of I2 was
 # still 2.8 mV short of its end, so levels aimed from there missed by that much. I2 1 ns
-# before the rise is read at the pause from the last time point before then, where phase
-# 2 has ended 2.5 ns earlier and I2 holds; the record's reading of it must agree.
+# before the rise is read at the pause, interpolated between the time points on either
+# side of that instant as the record is read afterwards, and the trip points come from
+# these readings alone. I2 still moves up to 0.85 mV/ns there at ss_cold, where the last
+# time point before the instant read up to 68 uV off. The record holds the same time
+# points written to ten digits, so its reading differs only by that rounding: 0.26 nV at
+# most at ss_hot (scratch model run on the working tree of 0adb2b6, schematic), against
+# the TRIP_READ_V that the record check allows.
 TRIP_PAUSE_S = 115e-9
-TRIP_READ_V = 0.2e-3
-# The search closes a bracket this far inside the resolution, because the record reads I2
-# by interpolation 1 ns before the rise where the search read the last time point before
-# then. At ss_cold in the clean-clone run of ea7160e the record gave comparator 0 a bracket
-# of 0.50007 mV that the search had closed at 0.5 mV, and the model bench stopped there.
-TRIP_RECORD_MARGIN_V = 1e-6
+TRIP_READ_S = 1e-9
+TRIP_READ_V = 0.1e-6
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
@@ -87,7 +88,7 @@ def trip_decisions(table, count):
         raise BlockError(f"the common mode of I2 still moved {abs(common[1] - common[0]) * 1e3:.1f} mV in the "
                          f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
     rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(TRIP_WARM_UP, count)]
-    before = np.interp([rise - 1e-9 for rise in rises], time, second)
+    before = np.interp([rise - TRIP_READ_S for rise in rises], time, second)
     decided = np.array([np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1])
                         for comparator in range(15)]).T > supply / 2
     return before, decided
@@ -171,7 +172,7 @@ def trip_targets(brackets, scatter=None):
     scatter = trip_scatter(brackets, centres) if scatter is None else scatter
     targets = {}
     for comparator, ((low, high), line) in enumerate(zip(brackets, centres)):
-        if low is not None and high is not None and resolved(low, high, TRIP_RECORD_MARGIN_V):
+        if low is not None and high is not None and resolved(low, high):
             continue
         threshold = (comparator - 7) * TRIP_SPACING_V
         bottom = -np.inf if low is None else low
@@ -213,9 +214,9 @@ def trip_targets(brackets, scatter=None):
     return targets
 
 
-def resolved(low, high, margin_v=0.0):
-    """Whether a bracket is margin_v or more inside the search's resolution, to the last digit of a float."""
-    return high - low <= (TRIP_RESOLUTION_V - margin_v) * (1 + 1e-9)
+def resolved(low, high):
+    """Whether a bracket is no wider than the search's resolution, to the last digit of a float."""
+    return high - low <= TRIP_RESOLUTION_V * (1 + 1e-9)
 
 
 def trip_points(brackets):
@@ -304,16 +305,27 @@ class TripPlan:
         self.aimed.append(None)
         return self.source(self.shift_v, 0.0)
 
-    def next(self, before, now, decided):
-        """I1 source level of the next clock, or None once every bracket is narrow enough."""
+    def take(self, before, decided):
+        """Record a clock's I2 before its rise and its decisions, refit the landing, and return the clock."""
         clock = len(self.reached)
         self.reached.append(float(before))
         if clock >= TRIP_WARM_UP:
             self.tests.append((self.reached[clock], np.array(decided, dtype=bool)))
         self.fit_landing(clock)
+        return clock
+
+    def warm_up(self, clock, now):
+        """I1 source level of a warm-up clock after clock, or None once the tests begin."""
+        if clock + 2 >= TRIP_WARM_UP:
+            return None
+        return self.source((TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0) + self.shift_v, now)
+
+    def next(self, before, now, decided):
+        """I1 source level of the next clock, or None once every bracket is narrow enough."""
+        clock = self.take(before, decided)
         if clock + 2 < TRIP_WARM_UP:
             self.aimed.append(None)
-            return self.source((TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0) + self.shift_v, now)
+            return self.warm_up(clock, now)
         if clock + 2 - TRIP_WARM_UP >= TRIP_TESTS:
             raise BlockError(f"the trip points were not bracketed to {TRIP_RESOLUTION_V * 1e3:.1f} mV "
                              f"in {TRIP_TESTS} test clocks")
@@ -341,6 +353,35 @@ class TripPlan:
 TRIP_COLUMNS = ["i2"] + [f"v(therm{comparator})" for comparator in range(15)] + ["i2_common", "v(vdd)"]
 
 
+def pause_readings(session, rise):
+    """Time of the pause, I2 TRIP_READ_S before the rise interpolated between the time points on either
+    side of that instant, I2 at the pause, and each comparator's decision at the pause."""
+    instant = rise - TRIP_READ_S
+    session.command(f"let before = floor(mean(time le {instant:.9e}) * length(time) + 0.5) - 1\n"
+                    f"let after = before + 1\n"
+                    f"let weight = ({instant:.9e} - time[before]) / (time[after] - time[before])")
+    now, before, second, *decided = session.values(
+        ["time[last]", "v(i2p)[before] - v(i2n)[before] + (v(i2p)[after] - v(i2n)[after] "
+         "- v(i2p)[before] + v(i2n)[before]) * weight", "v(i2p)[last] - v(i2n)[last]"]
+        + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)])
+    return now, before, second, [value > 0 for value in decided]
+
+
+def paused_clock(session, name, clock, level, command):
+    """Set the I1 source to level, run or resume to the pause in phase 2 of clock, and return the readings
+    of pause_readings there but the pause's time."""
+    rise = FIRST_RISE_S + clock * CLOCK_S
+    pause = rise + TRIP_PAUSE_S
+    output = session.command(f"alter vi1p dc = {0.6 + level / 2:.9f}\nalter vi1n dc = {0.6 - level / 2:.9f}\n"
+                             f"delete all\nstop when time > {pause:.6e}\n{command}")
+    if "simulation interrupted" not in output:
+        raise BlockError(f"{name} run did not pause in phase 2 of clock {clock}")
+    now, before, second, decided = pause_readings(session, rise)
+    if not pause < now <= pause + 5e-9:
+        raise BlockError(f"{name} run paused at {now * 1e9:.3f} ns, not in the 5 ns after {pause * 1e9:.1f} ns")
+    return before, second, decided
+
+
 def trip_run(name, title, body, folder, header, netlist, files, loop):
     """One flash trip search in one transient, paused in every phase 2.
 
@@ -355,21 +396,8 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
         stop = FIRST_RISE_S + (TRIP_WARM_UP + TRIP_TESTS + 2) * CLOCK_S
         command = f"{first_step}{stop:.4e} 0 5n uic"
         for clock in range(TRIP_WARM_UP + TRIP_TESTS + 1):
-            rise = FIRST_RISE_S + clock * CLOCK_S
-            pause = rise + TRIP_PAUSE_S
-            output = session.command(f"alter vi1p dc = {0.6 + level / 2:.9f}\nalter vi1n dc = {0.6 - level / 2:.9f}\n"
-                                     f"delete all\nstop when time > {pause:.6e}\n{command}")
-            if "simulation interrupted" not in output:
-                raise BlockError(f"{name} run did not pause in phase 2 of clock {clock}")
-            # I2 1 ns before the rise is the last time point before then, where I2 holds
-            session.command(f"let before = floor(mean(time le {rise - 1e-9:.6e}) * length(time) + 0.5) - 1")
-            now, before, second, *decided = session.values(
-                ["time[last]", "v(i2p)[before] - v(i2n)[before]", "v(i2p)[last] - v(i2n)[last]"]
-                + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)])
-            if not pause < now <= pause + 5e-9:
-                raise BlockError(f"{name} run paused at {now * 1e9:.3f} ns, not in the 5 ns after "
-                                 f"{pause * 1e9:.1f} ns")
-            level = plan.next(before, second, [value > 0 for value in decided])
+            before, second, decided = paused_clock(session, name, clock, level, command)
+            level = plan.next(before, second, decided)
             if level is None:
                 break
             command = "resume"
@@ -379,19 +407,20 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
     finally:
         session.close()
 
-    # the record, read 1 ns before and 40 ns after each rise, must hold what steered the search
+    # check the record, read 1 ns before and 40 ns after each rise, against the readings of the run
     table = read_columns(Path(folder) / "flash_trip.txt", 2 * len(TRIP_COLUMNS))
     before, decided = trip_decisions(table, len(plan.reached))
     live = plan.tests
     if len(live) != len(before) or any((row != high).any() for row, (_, high) in zip(decided, live)):
         raise BlockError(f"{name} run: the record's decisions differ from those read while it ran")
     if len(live) and np.max(np.abs(before - [level for level, _ in live])) > TRIP_READ_V:
-        raise BlockError(f"{name} run: the record's I2 levels differ by more than {TRIP_READ_V * 1e3:.1f} mV "
+        raise BlockError(f"{name} run: the record's I2 levels differ by more than {TRIP_READ_V * 1e6:.1f} uV "
                          f"from those read while it ran")
     tau, slope = phase2_settling(table[:, 0], table[:, 1], TRIP_SETTLE_CLOCK)
     say(f"flash trip search: {len(live)} levels tested after {TRIP_WARM_UP} warm-up clocks, "
-        f"I2 steps corrected by {plan.correction * 1e3:+.2f} mV")
-    return trip_points(trip_brackets(list(zip(before, decided)))), {"tau2_s": tau, "slew2_v_per_s": slope}
+        f"I2 steps corrected by {plan.correction * 1e3:+.2f} mV, record within "
+        f"{np.max(np.abs(before - [level for level, _ in live]), initial=0.0) * 1e9:.2f} nV of the readings")
+    return trip_points(trip_brackets(live)), {"tau2_s": tau, "slew2_v_per_s": slope}
 
 
 @contextlib.contextmanager

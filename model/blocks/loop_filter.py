@@ -22,43 +22,42 @@ FIT2_BOUND_V = 1e-3
 LEVEL_BASE_V = 0.05
 LEVEL_STEP_V_PER_ELEMENT = 0.1
 # A group's two inputs lie symmetric about LEVEL_BASE_V, not about zero, so a cubic input
-# term adds 6 LEVEL_BASE_V (0.1 V n)^2 times its coefficient and the input gain to the sum
-# of a group of n, a part that grows with the square of the group. With groups of eight and
-# four alone, a cubic term of HD3 -100 dBc at -3 dBFS read -0.90 uV an element in a synthetic
-# run (tests/test_element_levels.py). Groups of eight, four and two therefore run, and the
-# solve separates the difference, the rest and this square part. At ss_cold every group of
-# two (elements 0 and 4, 2 and 6, 1 and 5, 3 and 7) summed to 25.6 to 25.7 uV against 19.9
-# to 20.6 uV for the groups of four and eight, so the square part there follows the size of
-# a group and not its elements (scratch loop filter runs at tt and ss_cold on the tt netlist
-# of `signoff sim` of modulator_dc at commit aa1d42a, extracted DAC1).
+# term c3 adds -6 LEVEL_BASE_V (0.1 V n)^2 c3 times the input gain to the sum of a group of
+# n, a part that grows with the square of the group. Each order therefore runs the group of
+# eight, both groups of four and four pairs, each size a partition of the elements, and
+# solves the three partition sums (the sums over a size's groups) for the difference, the
+# rest and this square part. Every element is in exactly one group of each size, so the
+# difference is the elements' mean whatever their spread, and the groups of one size, which
+# take the same inputs, scatter only with their elements and the run's own errors.
 #
-# The groups run in both orders, eight, four, two and then two, four, eight, and each order
-# gives its own parts. With one group of eight right after the fitted clocks, whose
-# full-scale clocks move I1 by about 170 mV, its reference clock followed them two clocks
-# later while the other groups' followed level clocks, so any memory longer than a clock
-# reached the difference. The zero clocks ahead of the first group keep the fitted clocks
-# out of its reference clock, and what still differs between the orders shows up as their
-# spread. In scratch runs on the same netlist the two orders read +2.57 and +3.30 uV an element with
-# square parts of -0.258 and -0.323 uV at tt, and -5.02 and -5.23 uV with +0.418 and
-# +0.429 uV at ss_cold, where the square part stands out and the model leaves the
-# difference out.
+# The pairs are the elements mirrored about the middle of DAC1's row of switch tiles (0 to 3,
+# the half tile, 4 to 7), and each group of four holds two of them, so every group of a
+# size has its mean at the row's middle and holds as many even elements as odd ones. A
+# difference drifting linearly along the row, or one that alternates from element to
+# element, then gives every group of a size the same sum and leaves no scatter. The second
+# order runs the groups of the first backwards, pairs, fours and then eight, so that a drift
+# over the level clocks cancels in the mean of the orders, and what still differs between
+# the orders shows up as their spread. The zero clocks ahead of the first group keep the
+# fitted clocks, whose full-scale clocks move I1 by about 170 mV, out of its reference
+# clocks.
 LEVEL_SEPARATION = 4
-EIGHT = [1] * ELEMENTS
-FOUR = [1, 0] * (ELEMENTS // 2)
-# Elements 0 and 4 form the group of two, every fourth element as the group of four holds
-# every other one. Of all pairs they alone sit along DAC1's row of switch tiles so that a
-# difference drifting linearly along the row leaves no square part, which would otherwise
-# keep the difference out of the model.
-TWO = [1, 0, 0, 0] * (ELEMENTS // 4)
-LEVEL_GROUPS = (EIGHT, FOUR, TWO, TWO, FOUR, EIGHT)
-LEVEL_ORDERS = ((0, 1, 2), (3, 4, 5))
+EIGHT = (tuple(range(ELEMENTS)),)
+FOURS = ((0, 1, 6, 7), (2, 3, 4, 5))
+PAIRS = ((0, 7), (1, 6), (2, 5), (3, 4))
+LEVEL_ORDERS = ((EIGHT, FOURS, PAIRS), tuple(groups[::-1] for groups in (PAIRS, FOURS, EIGHT)))
 # The numerical part of one order's uncertainty comes from a reltol change: with the input
 # ramped, the element difference of the group of eight moved by 0.09 uV an element at tt
 # and 0.014 uV at ss_cold between reltol 1e-3 and 1e-4 (scratch runs on the netlist of
-# commit 221109d), so the sum of a group's four steps is taken as uncertain by 0.75 uV. In
-# the scratch runs above the same group run twice gave sums 2.1 uV apart at tt and 0.02
-# to 0.5 uV apart at ss_cold and ff_cold, which the spread of the two orders carries.
+# commit 221109d), so the sum of a group's four steps is taken as uncertain by 0.75 uV,
+# each step by half of it. A size's two reference clocks enter the sum of each of its groups.
 LEVEL_NUMERICAL_V = 0.75e-6
+# The groups of a size must agree within this residual, the rms of every group's sum less
+# what the solved parts give it with its own summed element weights, at about four times the
+# largest of the loop filter runs at tt and ss_cold and their four samples (1.68 uV at tt
+# sample 1, 0.94 to 1.68 uV at tt and 0.08 to 0.33 uV at ss_cold; scratch runs of `signoff
+# sim` of the model bench on the working tree of 0adb2b6, extracted DAC1). An element whose
+# difference stands 10 uV off the others leaves 5.6 uV.
+LEVEL_RESIDUAL_V = 7e-6
 # Every level clock must step I1 within LEVEL_STEP_V of the zero clock it is compared with,
 # and I1 must stay within LEVEL_HOLD_V of zero, a fifth of its -3 dBFS swing. A clock that
 # lacks one element steps it by 20 mV more. The OTA offset is not cancelled, and in the
@@ -94,24 +93,42 @@ def loop_schedule():
     return clocks
 
 
-def level_schedule():
-    """Clocks of the element level measure that follow the fitted ones: LEVEL_SEPARATION zero clocks, then
-    each group of LEVEL_GROUPS gives its elements +1 and then -1, each with the input that they give back,
-    between zero clocks.
+def level_clocks():
+    """Clocks of the element level measure that follow the fitted ones, each with its part in the measure:
+    LEVEL_SEPARATION zero clocks, then for each order of LEVEL_ORDERS and each size a rising reference clock,
+    every group's elements at +1 and then at -1, each with the input that they give back and a zero clock after
+    it, and the size's falling reference clock before the last -1 clock.
 
-    In a group the +1 clock and the zero clock two after it both end on a falling input edge, and the
-    -1 clock and the zero clock that opens the group on a rising one, and each of the two zero clocks
-    follows a zero clock, so each pair of compared clocks holds the same edge and the same clock
-    before it whatever the group's size. The last group ends on its -1 clock, since nothing is
-    compared with a zero clock after it."""
+    A +1 clock and the falling reference both end on a falling input edge of the size, and a -1 clock and the
+    rising reference on a rising one. Each of them follows a zero clock and holds the DAC2 code of the one
+    compared with it, with the same code before it, so each compared pair holds the same edge and the same
+    clock before it. A +1 clock's after clock then opens the -1 clock of its group, and a -1 clock's after
+    clock the next +1 clock, so the groups of a size share their two reference clocks. The last group ends on
+    its -1 clock, since nothing is compared with a zero clock after it. A part is None, ("rising", order,
+    size), ("falling", order, size) or ("plus" or "minus", order, size, group)."""
     zero = [0] * ELEMENTS
-    clocks = [(LEVEL_BASE_V, zero, 8), (LEVEL_BASE_V, zero, 7)] * (LEVEL_SEPARATION // 2)
-    for group in LEVEL_GROUPS:
-        given = LEVEL_STEP_V_PER_ELEMENT * sum(group)
-        clocks += [(LEVEL_BASE_V, zero, 7), (LEVEL_BASE_V + given, list(group), 8), (LEVEL_BASE_V, zero, 7),
-                   (LEVEL_BASE_V, zero, 8), (LEVEL_BASE_V - given, [-code for code in group], 7),
-                   (LEVEL_BASE_V, zero, 8)]
+
+    def idle(dac2, part=None):
+        return LEVEL_BASE_V, zero, dac2, part
+
+    clocks = [idle(7), idle(8)] * (LEVEL_SEPARATION // 2)
+    for order, sizes in enumerate(LEVEL_ORDERS):
+        for size, groups in enumerate(sizes):
+            given = LEVEL_STEP_V_PER_ELEMENT * len(groups[0])
+            clocks.append(idle(7, ("rising", order, size)))
+            for group, elements in enumerate(groups):
+                codes = [int(element in elements) for element in range(ELEMENTS)]
+                last = group == len(groups) - 1
+                clocks.append((LEVEL_BASE_V + given, codes, 8, ("plus", order, size, group)))
+                clocks += [idle(7), idle(8, ("falling", order, size))] if last else [idle(8)]
+                clocks.append((LEVEL_BASE_V - given, [-code for code in codes], 7, ("minus", order, size, group)))
+                clocks.append(idle(8 if last else 7))
     return clocks[:-1]
+
+
+def level_schedule():
+    """Input, element codes and DAC2 code of every element level clock, in the order of level_clocks."""
+    return [(inputs, codes, dac2) for inputs, codes, dac2, _ in level_clocks()]
 
 
 def steps(levels, first_edge_s, edge_s):
@@ -218,8 +235,10 @@ def loop_parameters(table, schedule, capacitances, dac2):
         f"orders), uncertainty {levels['element_difference_uncertainty_v'] * 1e6:.3f} uV; square part "
         f"{levels['level_square_v'] * 1e6:+.4f} uV a pair of level clocks times the group's elements squared "
         f"({', '.join(f'{value * 1e6:+.4f}' for value in levels['level_square_orders_v'])} uV), uncertainty "
-        f"{levels['level_square_uncertainty_v'] * 1e6:.4f} uV; and {levels['level_clock_rest_v'] * 1e6:+.3f} uV "
-        f"a pair of level clocks that the elements do not give")
+        f"{levels['level_square_uncertainty_v'] * 1e6:.4f} uV; {levels['level_clock_rest_v'] * 1e6:+.3f} uV "
+        f"a pair of level clocks that the elements do not give; group residual {levels['level_residual_v'] * 1e6:.3f} "
+        f"uV rms ({', '.join(f'{value * 1e6:+.2f}' for value in levels['level_group_residuals_v'])} uV in run order, "
+        f"eight, fours and pairs, then pairs, fours and eight)")
 
     # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
     tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
@@ -235,56 +254,91 @@ def loop_parameters(table, schedule, capacitances, dac2):
 
 def level_measure(first, weights):
     """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight) and the part of the
-    level clocks' steps that grows with the square of a group's elements, each with its uncertainty, and the
-    part that does not come from the elements.
+    level clocks' steps that grows with the square of a group's elements, each with its uncertainty, the part
+    that does not come from the elements, and the residual of the groups about them.
 
     first holds I1 at the end of phase 2 of the last fitted clock and of every level clock. For each
-    group, the sum of the steps at +1 and at -1, less those of two zero clocks, is the difference
-    times the group's summed weights, plus what a static input nonlinearity leaves (a part that grows
-    with the square of the group's elements, since its two inputs lie symmetric about the zero clocks'
-    input and not about zero), plus a part that the group's size does not change. The linear input
-    gain cancels in it. Each order of LEVEL_ORDERS gives all three parts from its three groups.
+    group, the sum of the steps at +1 and at -1, less those of its size's two reference clocks, is
+    its elements' differences times their weights, plus what a static input nonlinearity leaves (a
+    part that grows with the square of the group's elements, since its two inputs lie symmetric about
+    the zero clocks' input and not about zero), plus a part that the group's size does not change. The
+    linear input gain cancels in it. Each order of LEVEL_ORDERS gives all three parts from its three
+    partition sums.
     """
-    clocks = level_schedule()
+    clocks = level_clocks()
     first = np.asarray(first, dtype=float)
+    weights = np.asarray(weights, dtype=float)
     if first.shape != (len(clocks) + 1,) or not np.isfinite(first).all():
         raise BlockError(f"the element level measure needs I1 at {len(clocks) + 1} phase 2 ends, "
                          f"got {first.shape[0] if first.ndim == 1 else first.shape} values")
+    if weights.shape != (ELEMENTS,) or not np.isfinite(weights).all() or not (weights > 0).all():
+        raise BlockError(f"the element level measure needs a positive weight for each of the {ELEMENTS} "
+                         f"elements, got {weights}")
 
-    # compare each level clock with the zero clock of the same input edge
+    # compare each level clock with the reference clock of the same input edge
     # In a scratch run at tt a zero clock right after a +1 clock stepped I1 4.2 uV above one
     # after a zero clock, and one after a -1 clock 1.4 uV below it, and the input ramp moved
     # the zero clock that held it by up to 2.8 uV.
-    steps = np.append(np.diff(first)[LEVEL_SEPARATION:], np.nan).reshape(len(LEVEL_GROUPS), -1)
-    rising, plus, falling, minus = steps[:, 0], steps[:, 1], steps[:, 3], steps[:, 4]
-    cancelled = max(np.max(np.abs(plus - falling)), np.max(np.abs(minus - rising)))
+    steps = np.diff(first)
+    references = {part[:3]: index for index, (*_, part) in enumerate(clocks) if part and len(part) == 3}
+    levels = {part: index for index, (*_, part) in enumerate(clocks) if part and len(part) == 4}
+    compared = {"plus": "falling", "minus": "rising"}
+    offsets = [steps[index] - steps[references[(compared[part[0]],) + part[1:3]]] for part, index in levels.items()]
+    cancelled = float(np.max(np.abs(offsets)))
     if not cancelled <= LEVEL_STEP_V or not np.max(np.abs(first)) <= LEVEL_HOLD_V:
-        raise BlockError(f"an element level clock stepped I1 {cancelled * 1e3:.2f} mV off its zero clock and I1 "
-                         f"reached {np.max(np.abs(first)) * 1e3:.2f} mV, beyond {LEVEL_STEP_V * 1e3:.0f} and "
+        raise BlockError(f"an element level clock stepped I1 {cancelled * 1e3:.2f} mV off its reference clock and "
+                         f"I1 reached {np.max(np.abs(first)) * 1e3:.2f} mV, beyond {LEVEL_STEP_V * 1e3:.0f} and "
                          f"{LEVEL_HOLD_V * 1e3:.0f} mV, so the input and the elements did not cancel")
 
-    # solve each order's three sums for the elements' part, the rest and the square part
-    sums = -(plus + minus - falling - rising)
-    summed = np.array([np.dot(weights, group) for group in LEVEL_GROUPS])
-    squares = np.array([sum(group) ** 2 for group in LEVEL_GROUPS], dtype=float)
-    parts, numerical = [], []
-    for order in LEVEL_ORDERS:
-        order = list(order)
-        rows = np.column_stack([summed[order], np.ones(len(order)), squares[order]])
+    # each group's sum, as a map from the steps of its clocks
+    def sum_map(order, size, group):
+        row = np.zeros(len(steps))
+        for name in ("plus", "minus"):
+            row[levels[(name, order, size, group)]] -= 1
+        for name in ("rising", "falling"):
+            row[references[(name, order, size)]] += 1
+        return row
+
+    # solve each order's partition sums for the elements' part, the rest and the square part
+    parts, numerical, residuals, scatter_shares = [], [], [], []
+    for order, sizes in enumerate(LEVEL_ORDERS):
+        maps = [[sum_map(order, size, group) for group in range(len(groups))] for size, groups in enumerate(sizes)]
+        rows = np.array([[sum(weights[list(elements)].sum() for elements in groups), len(groups),
+                          len(groups) * len(groups[0]) ** 2] for groups in sizes], dtype=float)
         if not np.isfinite(rows).all() or np.linalg.matrix_rank(rows) < 3:
-            raise BlockError(f"the element level groups of summed weights {summed[order]} do not separate the "
+            raise BlockError(f"the element level groups of summed weights {rows[:, 0]} do not separate the "
                              f"difference, the rest and the square part")
-        solved, *_ = np.linalg.lstsq(rows, sums[order], rcond=None)
+        solve = np.linalg.inv(rows)
+        partition = np.array([np.sum(size_maps, axis=0) for size_maps in maps])
+        solved = solve @ partition @ steps
         parts.append(solved)
-        numerical.append(LEVEL_NUMERICAL_V * np.sqrt(np.diag(np.linalg.inv(rows.T @ rows))))
+
+        # the numerical part of every step through the solve, the references shared by a size's groups
+        numerical.append(LEVEL_NUMERICAL_V / 2 * np.sqrt(np.sum((solve @ partition) ** 2, axis=1)))
+
+        # each group against its own summed weights, and what a group's scatter leaves in each part
+        for groups, size_maps in zip(sizes, maps):
+            for elements, group_map in zip(groups, size_maps):
+                given = solved @ [weights[list(elements)].sum(), 1.0, len(elements) ** 2]
+                residuals.append(group_map @ steps - given)
+        scatter_shares.append(np.sqrt(solve ** 2 @ rows[:, 1]))
     parts, numerical = np.array(parts), np.array(numerical)
 
-    # combine the orders' spread with the numerical part
+    # take the groups' scatter about the solved parts as each group sum's own error
+    freedom = len(residuals) - parts.size
+    residual = float(np.sqrt(np.sum(np.square(residuals)) / freedom))
+    if not residual <= LEVEL_RESIDUAL_V:
+        raise BlockError(f"the element level groups leave a residual of {residual * 1e6:.2f} uV about their solved "
+                         f"parts, above {LEVEL_RESIDUAL_V * 1e6:.0f} uV, so they do not share one difference")
+    scatter = residual * np.max(scatter_shares, axis=0)
+
+    # combine the orders' spread with the numerical part and the scatter
     # The two orders repeat the same clocks, so their numerical errors agree and the mean keeps
     # the numerical part of one order. Their spread, half their difference, comes from what the
-    # clocks before each group leave, a separate cause, so the two add in root sum square.
+    # clocks before each group leave, and the scatter from the groups within a size, so the
+    # three add in root sum square.
     spreads = np.std(parts, axis=0)
-    uncertainties = np.hypot(numerical.max(axis=0), spreads)
+    uncertainties = np.sqrt(numerical.max(axis=0) ** 2 + scatter ** 2 + spreads ** 2)
     means = parts.mean(axis=0)
     return {"element_difference_v": float(means[0]), "element_difference_uncertainty_v": float(uncertainties[0]),
             "element_difference_orders_v": [float(value) for value in parts[:, 0]],
@@ -292,7 +346,38 @@ def level_measure(first, weights):
             "level_clock_rest_v": float(means[1]),
             "level_square_v": float(means[2]), "level_square_uncertainty_v": float(uncertainties[2]),
             "level_square_orders_v": [float(value) for value in parts[:, 2]],
-            "level_square_spread_v": float(spreads[2])}
+            "level_square_spread_v": float(spreads[2]), "level_residual_v": residual,
+            "level_group_residuals_v": [float(value) for value in residuals]}
+
+
+def input_cubic(square_v, input_gain):
+    """Coefficient c3 (per V^2) of a cubic input term u + c3 u^3 that leaves the square part square_v.
+
+    A group of n takes LEVEL_BASE_V + a and LEVEL_BASE_V - a with a = 0.1 V n, whose cubes less two
+    of LEVEL_BASE_V add 6 LEVEL_BASE_V a^2 c3 to the +1 and -1 steps through the input gain, and a
+    group's sum takes those steps with a minus sign."""
+    return -square_v / (6 * LEVEL_BASE_V * LEVEL_STEP_V_PER_ELEMENT ** 2 * input_gain)
+
+
+def input_power_parts(power):
+    """Difference, rest and square part that an input term u^power of unit size and gain leaves in the solve
+    of each order, for elements of equal weight."""
+    parts = []
+    for sizes in LEVEL_ORDERS:
+        rows, sums = [], []
+        for groups in sizes:
+            given = LEVEL_STEP_V_PER_ELEMENT * len(groups[0])
+            bent = (LEVEL_BASE_V + given) ** power + (LEVEL_BASE_V - given) ** power - 2 * LEVEL_BASE_V ** power
+            rows.append([ELEMENTS, len(groups), len(groups) * len(groups[0]) ** 2])
+            sums.append(-len(groups) * bent)
+        parts.append(np.linalg.solve(np.array(rows, dtype=float), sums))
+    return np.mean(parts, axis=0)
+
+
+def fifth_order_leak():
+    """Difference that a fifth-order input term leaves for each volt of square part it leaves."""
+    difference, _, square = input_power_parts(5)
+    return float(difference / square)
 
 
 def loop_offset(inputs, table, count):

@@ -301,7 +301,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at every corner and sample, then the model from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_ratio and step_error_uv at a sample |
+| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at every corner and sample, then the model from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_deviation at a sample, with step_ratio, step_error_uv and the transistors' step uncertainty reported |
 | modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks, started with a 0.1 ns first step) with its own block runs beside it, then the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
 | modulator_dwa | command `benches/modulator_dwa.py`: the deck `benches/modulator_dwa.sp` (the same circuit with dwa_en held high through reset, +0.03 V differential DC, which gives codes 6 to 9 so that both pointers move, 80 clocks) at tt, no block runs. The command rebuilds both pointers from the record's codes with `model/allocation.py` and checks each clock's ptr and its p, n and z words against them | pointer_errors, element_errors, code_errors, chopper_errors, dc_error_mv (reported) |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight with the integrator's 5 fF wire loads on the quad-side nodes, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), cm_crossover_mhz (the common-mode loop's lower crossover, reported), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
@@ -309,16 +309,17 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
 | startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_mismatch_pct (the worst bit's p-plus-n capacitance off its binary share of DAC2's total, as its block run measured it); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv, and the sweep in `dc_sweep.txt` beside the log |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_part_uv (DAC2's in-band part at -3 dBFS, its block run's p-plus-n bits on the ideal loop of the run's own coefficients, the worse tone); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv, and the sweep in `dc_sweep.txt` beside the log |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py` in both allocation modes, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate, with the pointer adders' paths from therm reported on their own | setup_slack_ns, hold_slack_ns, route_violations; each corner's pointer adder setup and hold slack (reported) |
 | chopper_toggle | the chopper cell from the clock buffers, chop from a 2 kOhm logic output toggling 10 ns after each phase 1 rise and held low for two clocks, a 20 mV offset on each side of both quads read at the end of every phase 1, 12 clocks | toggle_errors |
 | comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
 | comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
-| flash_kickback | the flash on OTA2 in its phase 1 network, trip points of codes 9 to 11 with kickback, run by `signoff sim` while designing (the model takes all fifteen from the flash_trip block runs) | trip9_mv, trip10_mv, trip11_mv |
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles to 0.95 to 1.05 times that of the transistors at each mismatch sample (chop_step), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, each DAC2 bit's p-plus-n share of the full-scale total to within 0.023 % of binary at each mismatch sample (dac2_mismatch), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the data-weighted record's pointer_errors, element_errors, code_errors and chopper_errors to zero at tt (pointer_dwa, elements_dwa, code_dwa and chopper_dwa), the model's mismatch suppression with data-weighted rotation to 20 dB at every corner and every mismatch sample (mismatch_suppression_dwa and mismatch_suppression_dwa_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count. With dwa_mode 1 the record leaves the pointer and element counts out and prints every clock's p, n and z words, and `benches/modulator_dwa.py` counts pointer_errors as clocks whose ptr is not the plus pointer that the allocation model rebuilds from the record's codes, and element_errors as clocks whose words are not those of the clock's code at both rebuilt pointers (`tests/test_dwa_record.py`, on written records and on the record run on sources).
+An earlier bench, flash_kickback, read codes 9 to 11 of the flash on OTA2 in its phase 1 network with the CMFB frozen and I2's common mode held at 0.6 V. It is retired, because the flash trip block run holds the kickback in the loop's own network, with the CMFB running and the top plates switching, and there I2's common mode stands 9.7 mV below the taps' 1 ns before the rise at ss_cold and 42.5 mV above them 2 ns after it at ss_hot, which flash_kickback could not see (failure notes).
+
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles less the transistors' to within the larger of 5 % of the transistors' step and two of its uncertainties at each mismatch sample (chop_step, step_deviation within -1 and +1), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, DAC2's in-band part at -3 dBFS from the sample's own bits to 20 uV at each mismatch sample (dac2_part), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the data-weighted record's pointer_errors, element_errors, code_errors and chopper_errors to zero at tt (pointer_dwa, elements_dwa, code_dwa and chopper_dwa), the model's mismatch suppression with data-weighted rotation to 20 dB at every corner and every mismatch sample (mismatch_suppression_dwa and mismatch_suppression_dwa_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count. With dwa_mode 1 the record leaves the pointer and element counts out and prints every clock's p, n and z words, and `benches/modulator_dwa.py` counts pointer_errors as clocks whose ptr is not the plus pointer that the allocation model rebuilds from the record's codes, and element_errors as clocks whose words are not those of the clock's code at both rebuilt pointers (`tests/test_dwa_record.py`, on written records and on the record run on sources).
 
 ### Noise estimate
 
@@ -332,10 +333,10 @@ The chopper is held straight in both networks, so its switches are in series wit
 
     v[n]    = -s[n] (Vos + f[n])                              (OTA1's virtual ground, chopper sign s = +-1)
     I1'[n]  = I1[n] + k (v[n] - v[n-1])                       (I1 step at the toggle, k = 1 + Cp/CI1)
-    I1[n+1] = I1'[n] + g1 (u[n] + w[n] + v[n] + Vos) + c1 - sum of the DAC1 element steps
+    I1[n+1] = I1'[n] + g1 (u[n] + c3 u[n]^3 + w[n] + v[n] + Vos) + c1 - sum of the DAC1 element steps
     I2[n+1] = I2[n] + a2 I1'[n] + c2 - sum of the DAC2 bit weights
 
-Here w is the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset as the loop filter run holds it. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
+Here c3 is the cubic input term that the level clocks' square part gives (zero where it does not stand out), w the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset as the loop filter run holds it. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
 Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
@@ -345,18 +346,18 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates, as the dac2_weights bench runs it | the bottom-to-top capacitance of every bit's p and n units, whose proportions set the four DAC2 weights |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 35 level clocks in which groups of eight, four, two, two, four and eight elements go to +1 and then to -1 with the input that they give back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks from the tenth on whose I1 is within 20 mV of zero; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, and the part of the level clocks' steps that does not grow with the elements |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 67 level clocks in which every group of two partitions of the eight elements in both orders (the eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, the pairs 0-7, 1-6, 2-5 and 3-4, then back) goes to +1 and then to -1 with the input that it gives back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks from the tenth on whose I1 is within 20 mV of zero; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, the part that grows with the square of a group (a cubic input term), the part that does not grow with the elements, and the groups' residual |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm at the level that centres the output common mode with the input at the OTA's offset (found in three passes, since an offset clips the outputs at zero input), OTA1 between its choppers held straight, DC sweep about the offset, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), each bracket closed 1 uV inside it because the record reads I2 by interpolation where the search read the last time point, after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The trip points come from the written record, read as before (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if the record's decisions differ from those read during the run, or its levels by more than 0.2 mV. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of f2e3811 the model bench's searches took 64, 91, 98, 61, 131, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of f2e3811 the model bench's searches took 64, 91, 98, 61, 131, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
-The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. The groups of eight, four and two (elements 0 and 4) give one solution of the three parts, and the groups of two, four and eight after them a second, in which each group's reference clocks follow the other kind of clock, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two, and its uncertainty is their spread together with the numerical part of one (the sum of a group moved by up to 0.75 uV between reltol 1e-3 and 1e-4 in scratch runs). The model takes the difference only where it exceeds three uncertainties and the square part lies within three of its own, since the model draws no input nonlinearity, and both levels at their mean otherwise. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
+The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
 The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 6 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
-`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also prints, where OTA1's offset is real, step_ratio, the model's I1 step across the chopper toggles over the transistors', and step_error_uv, their difference: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
+`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also compares, where OTA1's offset is real, the I1 step across the chopper toggles: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The transistors' step has an uncertainty, the standard error of the toggle steps about each direction's mean (about 6 to 7 uV). step_deviation, the row's figure, is the model's step less the transistors', taken in the direction of the transistors' step, over the larger of 5 % of the transistors' step and two of its uncertainties, so a correct model meets it on a die whose offset is too small for a 5 % ratio to judge. step_ratio and step_error_uv, the ratio and the difference of the two steps, are reported. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 
 ## Element test procedure
 

@@ -430,7 +430,7 @@ To bring DAC2's drawn-unit part toward its 20 uV line, the second integrator was
 
 ## Threshold gain of the 12.1 um2 flash in the trip search
 
-A line fitted to the fifteen trip points of the flash trip run has a slope, the flash's threshold gain, of 1.126 at tt (a scratch model run on a working tree with the comparator and flash of 64ea42c and the earlier second integrator) and 1.132 and 1.138 at ss_hot (scratch runs with the earlier and the doubled second integrator), against 1.013 and 1.066 with the 3.2 um2 cell in the clean-clone run of f2e3811; at ss_cold it reads 0.944 against 0.871. flash_kickback at tt put codes 9 to 11 within 1.9 mV of their thresholds on the same flash, where the trip run's comparators 9 to 11 sit 6.5 to 11.3 mV out, so the two benches do not agree on the flash's gain, and the cause has not been found. At ss_hot the model on the doubled second integrator's block record, run once with the trip run's points and once with their slope divided out about the fitted offset (draw 3 at 20.1 kHz, a scratch script), gave 75.45 and 76.00 dB, so the gain costs about 0.55 dB there. In a copy of the trip deck at ss_cold, I2's common mode stood 2 mV below the taps' before a rise and 15 mV above it 5 ns after (I2 up 32 mV, the taps up 15 mV), so the kickback is not split between I2 and the taps as the dummies were sized for.
+A line fitted to the fifteen trip points of the flash trip run has a slope, the flash's threshold gain, of 1.126 at tt (a scratch model run on a working tree with the comparator and flash of 64ea42c and the earlier second integrator) and 1.132 and 1.138 at ss_hot (scratch runs with the earlier and the doubled second integrator), against 1.013 and 1.066 with the 3.2 um2 cell in the clean-clone run of f2e3811; at ss_cold it reads 0.944 against 0.871. flash_kickback at tt put codes 9 to 11 within 1.9 mV of their thresholds on the same flash, where the trip run's comparators 9 to 11 sit 6.5 to 11.3 mV out, so the two benches do not agree on the flash's gain. The cause was found later with the 3.2 um2 cell, in the common mode of I2 against the taps' in the trip run's own network, which flash_kickback does not reproduce (Threshold gain read by a staircase, below). At ss_hot the model on the doubled second integrator's block record, run once with the trip run's points and once with their slope divided out about the fitted offset (draw 3 at 20.1 kHz, a scratch script), gave 75.45 and 76.00 dB, so the gain costs about 0.55 dB there. In a copy of the trip deck at ss_cold, I2's common mode stood 2 mV below the taps' before a rise and 15 mV above it 5 ns after (I2 up 32 mV, the taps up 15 mV), so the kickback is not split between I2 and the taps as the dummies were sized for.
 
 ## Offset-storage comparator: the first cuts
 
@@ -479,3 +479,39 @@ A loop over arrays costs about 100 us a clock whatever the count of records, aga
 ## Data-weighted record read as no record
 
 The first run of `benches/modulator_dwa.py` at tt (`signoff sim signoff/modulator.toml modulator_dwa --corner tt` on the working tree before its first commit) reached its last clock but stopped with "the transistor run printed 0 lines of clock codes". ngspice echoes each vector line inside quotes, so the line begins with a quote, and the reader anchored the vector's name at the start of the line. The reader now allows the quote, and `tests/test_dwa_record.py` reads the record of `benches/modulator_run.spice` run on sources in data-weighted mode, as well as written records. The same log, read again, gave no pointer, element, code or chopper error.
+
+## DAC2's bit share row judged another quantity than its bound
+
+The dac2_mismatch row held the worst of DAC2's four bits to 0.023 % of the total off its binary share at each mismatch sample. That bound was the error on one bit alone, taken up by the others, that gives DAC2's part of the error table its 20 uV line, while a die has all four bits in error at once. On the ideal loop of the block record of tests/test_model.py, bit share errors of -0.0229, +0.0229, -0.0229 and +0.0229 % passed the row with a DAC2 part of 24.04 uV at the 20 kHz tone, and bit 0 alone at 0.030 % failed it with 4.85 uV (`python3 -m model.dac2_sizing` on the working tree of 0adb2b6). The row, now dac2_part, bounds DAC2's part itself: the sample's measured p-plus-n bits on the ideal loop of the sample's own coefficients, taken as the error table takes it, the worse of the two tones, at most 20 uV. Over 150 fixed-seed dies drawn at the kit's 0.222 % a unit the same command gives a median of 9.99 uV, a 90th percentile of 24.78 uV and 26 dies above 20 uV, so about one die in six misses the line at the present units. A scratch run of the aligned DAC2 block run at the four samples, with the coefficients of the same block record, read 6.43, 8.96, 7.78 and 2.54 uV.
+
+## Element level groups that weighed their elements unequally
+
+With the groups {0..7}, {0,2,4,6} and {0,4}, each order's solve was exactly determined and read d2 + d6 - (d1 + d3 + d5 + d7)/4 as the difference, so elements 0 and 4 had no weight, and since both orders used the same sets their spread could not show it. Each order now runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, mirrored about the half tile. The solve takes the partition sums, so the difference is the elements' mean, and the scatter of the groups about the solved parts joins the uncertainty and is bounded at 7 uV rms. The groups of a size share their two reference clocks, which holds the run at 93 clocks against 61 (1.74 to 1.76 s a clock at tt and 2.03 to 2.20 s at ss_cold, about one CPU minute more a block set). In scratch runs of the model bench on the working tree of 0adb2b6 (schematic with the extracted DAC1), the difference read -0.055 +- 1.796 uV at tt and -6.471 +- 1.519 uV at ss_cold, with a square part of +0.559 +- 0.156 uV there, and group residuals of 1.18 and 0.33 uV rms; at ss_hot and ff_cold it read +1.451 +- 1.035 uV and -4.956 +- 1.072 uV, with residuals of 0.146 and 0.269 uV rms.
+
+## A square part that the model left out
+
+Where the square part stood out, the model dropped the measured difference and drew neither part, so ss_cold was optimistic. The model now draws the square part as a cubic term of the first integrator's sampled input, c3 = -s / (6 x 0.05 V x (0.1 V)^2 x g1). A fifth-order input term alone leaves -5.12 times its square part in the difference (`tests/test_element_levels.py`), so the model takes the larger of the difference's cubic and fifth-order readings that stands out. On the ss_cold block record of the scratch run above, the model's SNDR moved from 75.56 to 73.74 dB, with an error table difference part of 26.65 uV and a cubic part of 29.69 uV. At ff_cold, in a scratch run of the model bench on the same working tree, it read 74.17 dB with parts of 20.61 and 17.26 uV.
+
+## A cubic term on the model's parameters
+
+The first cut put the cubic term on Parameters. The ideal loop copies Parameters and resets a fixed list of figures, so it kept the cubic, and the error table's own check stopped with "the ideal loop keeps 16507.49 of its 17388.21 uV^2" on synthetic parameters with c3 = 4e-3 / V^2. The term is now a figure of the first integrator, which the ideal loop rebuilds without it.
+
+## Two readings of I2 in the trip search
+
+The search read I2 1 ns before each rise from the last time point before that instant, and took its trip points from the written record, which interpolates at the instant. At ss_cold I2 still moves up to 0.85 mV/ns there, so the two readings differed by up to 68 uV (40 uV rms) in a scratch model run at ss_cold on the working tree of 0adb2b6. A bracket that the search had closed at 0.5 mV could then come out wider in the record, and a margin of 1 uV inside the resolution did not cover the 9.4 uV seen at ss_hot sample 3 with the 12.1 um2 flash. The search now interpolates at the pause, and its own readings give the trip points. The record must agree within 0.1 uV, and it agreed within 0.26 nV at ss_hot.
+
+## Threshold gain read by a staircase
+
+The trip search read a threshold gain (the slope of the line through the fifteen trip points) of 0.871 at ss_cold and 1.066 at ss_hot, while flash_kickback put codes 9 to 11 near their thresholds. The flash trip deck was run once at each corner with a fixed staircase of 2 mV steps in place of the search (`python3 -m model.blocks.flash_staircase` on the header and netlist of a `signoff sim` run of the model bench, working tree of 0adb2b6, schematic with the extracted DAC1): the warm-up, then 0 to -210 mV, up to +210 mV and down to -30 mV, 443 clocks in 590 to 649 s of CPU. It read a gain of 0.8736 going up, 0.8774 going down and 0.8755 for their middles at ss_cold, and 1.0660 in every reading at ss_hot, against the search's 0.8714 and 1.0660; 2 mV steps resolve about 0.006 in gain. So the flash makes the gain and the search's level sequence does not, and the model keeps the trip run's points.
+
+The readings around the rise show why. At ss_cold I2's common mode stood at 588.9 mV 1 ns before the rise against the taps' 598.6 mV, and moved to 599.9 and 614 mV 2 and 5 ns after it (the taps 599.7 and 604.0 mV); with PMOS inputs in weak inversion the I2 pair then has more current and gain than the tap pair, and the trip points sit inside their thresholds. At ss_hot I2's common mode jumped from 598.2 to 646 mV 2 ns after the rise against the taps' 597.6 to 603.5 mV, and the trip points sit outside. The search's own record at ss_cold shows the same common mode before each rise (588.4 to 588.9 mV). The differential pull at 2 ns was 11.7 % of I2 and 3.0 % of the tap references at ss_cold, 7.7 % and 3.5 % at ss_hot.
+
+flash_kickback holds OTA2's CMFB frozen with I2's common mode at 0.600 V, and run on the same netlists it put codes 9 to 11 at -1.1, -2.2 and -3.3 mV from their thresholds at ss_cold and +2.9, +5.7 and +6.6 mV at ss_hot, where the staircase read -5.0, -8.0 and -11.0 mV and +5.0, +6.0 and +7.0 mV. It does not see the loop's common-mode difference, so it is retired.
+
+The search still moves single trip points at ss_cold by more than its 0.5 mV brackets, though not the gain: comparator 0 read +24.5 mV from its threshold in the search against +22.1 mV going up the staircase, its brackets reached by steps of about 300 mV while comparators 0 and 14 took turns, and comparator 8 sat 1.45 mV off after +20 mV steps. This is the spread that trip-point-step-control on the pending list records.
+
+The first staircase try at ss_cold stopped on "timestep too small" at node vdd 3.5 ns after rise 362 on unshifted levels, as the search's first try at ss_cold does, and ran all its clocks from the second try (0.01 ns first step, every level 0.1 mV higher). A first run without signoff's start-up file in its folder could not find levels/integrator2.spice, so the command copies the .spiceinit of the sim folder into its run folder.
+
+## chop_step held as a ratio of steps
+
+The chop_step row held the model's I1 step across the chopper toggles to 0.95 to 1.05 times the transistors' at each mismatch sample. The step is about 2.02 times OTA1's offset (-2622 uV for -1.296 mV at tt sample 1), and the transistors' mean over the 96 toggles is known only to 6 to 7 uV, the standard error of the steps about each direction's mean (6.95 and 5.91 uV at samples 1 and 2 in a scratch run of modulator_dc on the working tree of 0adb2b6). Below an offset of about 0.14 mV two of those uncertainties exceed 5 % of the step, so the ratio could fail a correct model on a die with a small offset, and with OTA1's offset sigma of 0.59 mV about one die in five has one. The row now holds step_deviation, the model's step less the transistors' over the larger of 5 % of the transistors' step and two of its uncertainties, to -1 to +1. On stand-in records a correct model at a 0.1 mV offset, with steps scattering by 65 uV a toggle and their mean 1.8 uncertainties off, reads -0.90 or +0.90 where its ratio (0.944 or 1.063) fails the old bounds, and a model that took the input quad's gate capacitance as Cp still reads +2.0 to +2.8 at the four samples.
