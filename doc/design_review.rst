@@ -301,7 +301,7 @@ With the chopper and the redesigned OTA1 built, the first integrator and the mod
      - The chopper's step of I1 was compared with the transistors nowhere, since every corner has zero offset.
      - serious
      - The model is compared with the transistors at the mismatch samples, clock by clock.
-     - ``modulator_dc`` at every mismatch sample (its own block runs, which draw the circuit's own devices there, and the model from the transistor run's states, compared with the transistors on the codes and on I1 at the end of phase 1 clock by clock, as at the corners, and on the I1 step across the toggles, held to 0.95 to 1.05 times the transistors' by the chop_step row), ``tests/test_model_bench.py`` (the step row fails a step doubled, removed or reversed, a known step read with both directions), ``tests/test_model.py`` (the step's size and sign in an ideal loop with a 1 mV offset). The comparison found the model's step wrong in sign and size, because OTA1's offset came from the OTA transfer run, whose OTA1 is another draw of the kit's mismatch than the circuit's; the offset now comes from the loop filter run (failure notes).
+     - ``modulator_dc`` at every mismatch sample (its own block runs, which draw the circuit's own devices there, and the model from the transistor run's states, compared with the transistors on the codes and on I1 at the end of phase 1 clock by clock, as at the corners, and on the I1 step across the toggles, held by the chop_step row, first to 0.95 to 1.05 times the transistors' and now by step_deviation, R71), ``tests/test_model_bench.py`` (the step row fails a step doubled, removed or reversed, a known step read with both directions), ``tests/test_model.py`` (the step's size and sign in an ideal loop with a 1 mV offset). The comparison found the model's step wrong in sign and size, because OTA1's offset came from the OTA transfer run, whose OTA1 is another draw of the kit's mismatch than the circuit's; the offset now comes from the loop filter run (failure notes).
    * - R35
      - The element test refuses dies whose comparators meet their row.
      - serious
@@ -425,7 +425,7 @@ The corrected measures of the last step were then read again as at a design revi
    * - R61
      - The chop_step bounds of 0.8 to 1.25 passed a model that took the input quad's gate capacitance as Cp (a ratio of 1.140).
      - minor
-     - The bounds are 0.95 to 1.05. A model without Cp (0.989) stays inside them, because Cp is about 2 % of the step, within the measure's own 1.4 %.
+     - The bounds are 0.95 to 1.05. A model without Cp (0.989) stays inside them, because Cp is about 2 % of the step, within the measure's own 1.4 %. The ratio was later replaced by step_deviation (R71), which a correct model meets on a die of any offset.
      - ``modulator_dc`` at every mismatch sample (chop_step), ``tests/test_model_bench.py`` (the row fails a step doubled, removed or reversed).
    * - R64
      - dac2_weights at the samples would fail a met row and disarm its planted fault, and a 10 uV DAC2 line needs a second integrator four to six times larger.
@@ -446,27 +446,27 @@ The corrected measures of the last step were then read again as at a design revi
      - The dac2_mismatch row's figure was the worst of four bits, while its 0.023 % bound was the error on one bit alone that gives DAC2's part its 20 uV line. Errors of -0.0229, +0.0229, -0.0229 and +0.0229 % passed the row with a DAC2 part of 24.0 uV, and bit 0 alone at 0.030 % failed it with 4.85 uV.
      - serious
      - The row, now dac2_part, bounds DAC2's in-band part itself at -3 dBFS: the sample's measured p-plus-n bits on the ideal loop of the sample's own coefficients, taken as the error table takes it, the worse of the two tones, at most 20 uV. ``python3 -m model.dac2_sizing`` no longer sets a bound and prints the part over 150 fixed-seed dies drawn at the kit's unit sigma instead.
-     - ``model`` at every sample (dac2_part_uv), ``tests/test_dac2_mismatch.py`` (the alternating pattern at 0.0229 % reads 24.0 uV and fails, bit 0 alone at 0.030 % reads 4.85 uV and passes, a planted MSB error's part doubles, vanishes and keeps its size when the error is doubled, removed and reversed, missing or garbled weights refused), ``tests/test_model_bench.py`` (the printed figure is the worse tone's in both tone orders).
+     - ``model`` at every sample (dac2_part_uv, 2.55 to 8.87 uV in the clean-clone run of 1efbc95), ``tests/test_dac2_mismatch.py`` (the alternating pattern at 0.0229 % reads 24.0 uV and fails, bit 0 alone at 0.030 % reads 4.85 uV and passes, a planted MSB error's part doubles, vanishes and keeps its size when the error is doubled, removed and reversed, missing or garbled weights refused), ``tests/test_model_bench.py`` (the printed figure is the worse tone's in both tone orders).
    * - R68
      - The three-size level solve gave elements 0 and 4 no weight: its difference was d2 + d6 - (d1 + d3 + d5 + d7)/4, and both orders used the same sets, so their spread was zero in every case.
      - moderate
      - Each order runs every group size over a partition of all eight elements (the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile), the solve takes the partition sums, so the difference is the elements' mean, and the scatter of the groups joins the uncertainty and is bounded as a residual.
-     - The loop filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (difference, square part, rest and group residual in each log), ``tests/test_element_levels.py`` (elements 2 and 6 alone, 0 and 4 alone, even against odd and a linear drift read their mean, the cubic case reads its square part and no difference, a difference doubled, removed and reversed, a disturbed group widening the uncertainty, the residual bound).
+     - The loop filter block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (difference, square part, rest and group residual in each log; residuals of 0.15 to 1.68 uV rms against the 7 uV bound in the clean-clone run of 1efbc95), ``tests/test_element_levels.py`` (elements 2 and 6 alone, 0 and 4 alone, even against odd and a linear drift read their mean, the cubic case reads its square part and no difference, a difference doubled, removed and reversed, a disturbed group widening the uncertainty, the residual bound).
    * - R69
      - Where the square part stood out, the model dropped a measured difference and drew neither part, so ss_cold was optimistic.
      - moderate
      - Where the square part stands out, the model draws it as a cubic term of the first integrator's sampled input of the size that the solve gives, and takes the difference at the larger of its cubic and fifth-order readings that stands out, since a fifth-order input term alone leaves -5.12 times its square part in the difference.
-     - ``model`` at every corner and sample (the error table's input_cubic and level_difference parts), ``tests/test_element_levels.py`` (the cubic's sign and size through the parameters, the fifth-order leak, the take rule's cases), ``tests/test_model.py`` (a bent input equals a pre-bent one, its HD3 against the known value, ``simulate_many`` equal to ``simulate`` with different cubics).
+     - ``model`` at every corner and sample (the error table's input_cubic and level_difference parts, 29.7 and 26.7 uV at ss_cold in the clean-clone run of 1efbc95, where model_sndr fell from 75.9 to 73.7 dB), ``tests/test_element_levels.py`` (the cubic's sign and size through the parameters, the fifth-order leak, the take rule's cases), ``tests/test_model.py`` (a bent input equals a pre-bent one, its HD3 against the known value, ``simulate_many`` equal to ``simulate`` with different cubics).
    * - R70
      - The trip search read I2 at the last time point before its reading instant while its record interpolated at that instant, with 1 uV of margin between them.
      - moderate
      - The search interpolates I2 at its reading instant in the paused session, between the time points on either side of it, its own readings give the trip points, and the margin goes. The written record, read the same way, must hold the same decisions and the same levels within 0.1 uV.
-     - The flash trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (the record's distance from the readings in each log), ``tests/test_flash_trip.py`` (a record whose interpolated I2 lies 10 uV from its last time point before every instant brackets every trip point to 0.5 mV, and a record with one decision flipped or I2 1 uV off fails).
+     - The flash trip block runs of ``model``, ``modulator_dc`` and ``modulator_sine`` at every corner and sample (the record's distance from the readings in each log, at most 0.35 nV in the clean-clone run of 1efbc95), ``tests/test_flash_trip.py`` (a record whose interpolated I2 lies 10 uV from its last time point before every instant brackets every trip point to 0.5 mV, and a record with one decision flipped or I2 1 uV off fails).
    * - R71
      - chop_step's 5 % bound could not judge a die whose OTA1 offset is below about 0.17 mV, so a correct model could fail after a re-deal of the samples.
      - minor
      - The row holds step_deviation, the model's step less the transistors' over the larger of 5 % of the transistors' step and two of its uncertainties (the standard error of the toggle steps about each direction's mean), to -1 to +1.
-     - ``modulator_dc`` at every mismatch sample (chop_step), ``tests/test_model_bench.py`` (a correct model at a 0.1 mV offset passes where its ratio fails the old bounds, a step doubled, removed or reversed fails in both offset signs, a model that took the input quad's gate capacitance as Cp fails at the four samples' typed-in steps, the uncertainty of known scatters, a garbled step refused).
+     - ``modulator_dc`` at every mismatch sample (chop_step, -0.18 to +0.51 in the clean-clone run of 1efbc95), ``tests/test_model_bench.py`` (a correct model at a 0.1 mV offset passes where its ratio fails the old bounds, a step doubled, removed or reversed fails in both offset signs, a model that took the input quad's gate capacitance as Cp fails at the four samples' typed-in steps, the uncertainty of known scatters, a garbled step refused).
    * - R72
      - flash_kickback, on which the kickback dummies were sized, held OTA2 in its phase 1 network with its CMFB frozen and I2 creeping 2 mV a clock, while the loop decides 2.5 ns after phase 2 opens with the CMFB released and the top plates switching.
      - moderate

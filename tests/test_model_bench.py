@@ -481,15 +481,13 @@ def test_step_row_passes_a_correct_model_at_a_small_offset(tmp_path, monkeypatch
 
 
 # Steps of the four mismatch samples at tt, straight to crossed, on transistors with the extracted DAC1: the
-# transistors' step, the model's ratio to it and the transistors' uncertainty, in volts. Samples 1 and 2 come
-# from a scratch run of modulator_dc on the working tree of 0adb2b6 (`signoff sim signoff/modulator.toml
-# modulator_dc --corner tt --samples 2`), samples 3 and 4 from the clean-clone run of f2e3811, which printed
-# no uncertainty, so they take 20 uV, about three times the larger of samples 1 and 2.
+# transistors' step, the model's ratio to it and the transistors' uncertainty, in volts, from the clean-clone
+# run of 1efbc95.
 SAMPLE_STEPS = {
-    1: (-2622.34e-6, 0.99900, 6.95e-6),
+    1: (-2622.34e-6, 0.99887, 6.95e-6),
     2: (-694.11e-6, 1.01056, 5.91e-6),
-    3: (-1281e-6, 1.027, 20e-6),
-    4: (+2320e-6, 0.992, 20e-6),
+    3: (-1281.02e-6, 1.02546, 4.68e-6),
+    4: (+2319.89e-6, 0.99119, 5.04e-6),
 }
 
 
@@ -497,7 +495,7 @@ def test_step_row_fails_a_model_with_the_quad_gates_as_cp_at_every_sample():
     from benches import modulator_dc
 
     # The model that took the input quad's gate capacitance as Cp read a ratio of 1.140 at a sample whose
-    # correct ratio is at most 1.027, so its step is at least 1.140 / 1.027 times the correct model's.
+    # correct ratio was at most 1.027, so its step is at least 1.140 / 1.027 times the correct model's.
     low, high = step_bounds()
     for sample, (transistor_step, ratio, uncertainty) in SAMPLE_STEPS.items():
         correct = modulator_dc.step_deviation(ratio * transistor_step, transistor_step, uncertainty)

@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f2e3811, which runs `signoff run` on both configurations; the clean-clone run of 1edacfc, with the same circuits and decks, and that of b6d7faf, whose whole-circuit decks differ only by the dwa_en pin held low, gave every row figure of these tables the same to the digits shown. The figures of data-weighted rotation and of the pointer adders come from the run of b6d7faf, and those of the cost from the run of fb4a360 (Cost of the sign-off run). Its transistor figures are those of the runs of cdbe9ac, 8bd0ac1 and 92233d3, since no circuit and no transistor deck changed; the model's figures and the DC bench's comparisons changed with the block runs, which now draw the whole circuit's own devices at the samples and DAC2's units at the corners. In the run of b6d7faf the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 1efbc95, which runs `signoff run` on both configurations, unless a table names another run. Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed, and every transistor figure of these tables reads the same. The model's figures and the DC and sine benches' comparisons moved with the block runs: the element levels now come from groups over partitions of the eight elements, with the square part drawn as a cubic input term where it stands out, and the flash trip search reads I2 by interpolation at its reading instant, which gives it other level sequences and so other trip points within its own spread (two searches of one netlist with different level sequences differ by up to 1.6 mV, trip-point-step-control on the pending list), and with them the worst trip-point draw and the code patterns at every corner. The figures of the pointer adders come from the run of b6d7faf. In the run of 1efbc95 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -41,28 +41,30 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 0 |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.6 |  |  |  |
+| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
-| clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 6 | 10, 0 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 2 | 10, 0 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +128.7 | +110.2, +72.2 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +131.2 | +110.2, +70.7 |
 
-At the four mismatch samples at tt the DC bench runs its own block runs, which draw the circuit's own devices there (see Behavioural model), and compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
+At the four mismatch samples at tt the DC bench runs its own block runs, which draw the circuit's own devices there (see Behavioural model), and compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset, against the transistors' step and its uncertainty. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| OTA1's offset in the loop filter block run (mV) | | -1.296 | -0.348 | -0.650 | +1.138 |
-| I1 step straight to crossed, transistors and model (uV) | | -2622, -2620 | -694, -704 | -1281, -1315 | +2320, +2300 |
-| chop_step (model step over the transistors') | 0.95 to 1.05 | 0.999 | 1.014 | 1.027 | 0.992 |
+| OTA1's offset in the loop filter block run (mV) | | -1.295 | -0.347 | -0.650 | +1.137 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622.3, -2619.4 | -694.1, -701.4 | -1281.0, -1313.6 | +2319.9, +2299.5 |
+| transistors' step uncertainty (uV, standard error of the toggle steps about each direction's mean) | | 6.95 | 5.91 | 4.68 | 5.04 |
+| chop_step (step_deviation: model step less the transistors', over the larger of 5 % of it and two uncertainties) | -1 to +1 | -0.023 | +0.211 | +0.509 | -0.176 |
+| step_ratio (model step over the transistors', reported) | | 0.999 | 1.011 | 1.025 | 0.991 |
 | mean code agreement (mV, reported) | | 2.08 | 1.04 | 0 | 0 |
-| codes equal in clocks 24 to 119 (reported) | | 38 | 40 | 29 | 51 |
-| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 12 | 0, 4 |
+| codes equal in clocks 24 to 119 (reported) | | 38 | 40 | 28 | 51 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 20 | 0, 4 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.6 | +10.8, +98.1 | +26.6, +95.6 | +15.9, +42.2 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.6 | +10.8, +91.5 | +26.6, +95.4 | +15.9, +42.7 |
 
-The step follows OTA1's offset as the loop filter run holds it within 2.7 %. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 12 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
+The model's step follows the transistors' within 2.6 %, and within 0.51 of the row's scale at every sample. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 20 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -97,32 +99,33 @@ These noise figures sense the charge that the units carry away, where the earlie
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.6 | 73.5 | 75.9 | 74.7 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.6 | 73.5 | 75.9 | 74.7 |
-| SNDR with the chopper off (dB, reported) |  | 74.2 | 73.3 | 75.8 | 74.6 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 75.9 | 75.6 | 77.2 | 75.8 |
-| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.6 | 11.7 | 10.4 | 11.7 |
-| lowest frozen position (dB, reported) |  | 6.6 | 6.8 | 5.2 | 6.7 |
-| highest frozen position (dB, reported) |  | 14.4 | 14.5 | 13.3 | 14.5 |
-| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 4 | 3 | 4 | 5 |
-| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0072 | 0.0080 | 0.0069 | 0.0061 |
-| element recovery with the chopper off (%, the first draw, reported) |  | 0.0272 | 0.0300 | 0.0250 | 0.0235 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -2.7 | 1.4 | -33.8 | -11.9 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.4 | 80.4 | 78.6 |
+| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.5 | 73.7 | 73.7 | 74.2 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.5 | 73.7 | 73.7 | 74.2 |
+| SNDR with the chopper off (dB, reported) |  | 74.1 | 73.1 | 73.4 | 73.8 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.1 | 75.5 | 75.1 | 75.4 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.6 | 11.6 | 10.2 | 11.7 |
+| lowest frozen position (dB, reported) |  | 6.5 | 6.8 | 4.8 | 6.8 |
+| highest frozen position (dB, reported) |  | 14.4 | 14.4 | 13.0 | 14.4 |
+| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 3 | 3 | 5 | 5 |
+| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0076 | 0.0080 | 0.0073 | 0.0077 |
+| element recovery with the chopper off (%, the first draw, reported) |  | 0.0271 | 0.0299 | 0.0252 | 0.0235 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -2.4 | 1.5 | -32.9 | -10.8 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.3 | 77.2 | 78.2 |
 
-The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. At a corner each of the four draws also draws every DAC2 unit at the kit's sigma, so DAC2's random mismatch reaches the SNDR and the error table there. The level groups of eight, four and two in both orders give the +1 and -1 difference, a constant rest and a square part, and the model took the difference at ff_cold alone. At ss_cold the difference stood at 4.2 uncertainties, but the square part at 3.6 of its own, so the model left it out there.
+The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels and the square part from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. At a corner each of the four draws also draws every DAC2 unit at the kit's sigma, so DAC2's random mismatch reaches the SNDR and the error table there. The level groups over partitions of the eight elements in both orders give the +1 and -1 difference, a constant rest and a square part. At ss_cold and ff_cold the square part stands at 3.6 and 3.1 of its uncertainties, so the model draws it as a cubic input term and takes the difference, at its cubic reading, beside it; ss_cold fell from 75.9 to 73.7 dB with both drawn, where before it had left both out. At tt, ss_hot and the four samples neither part stands out.
 
 | Element level clocks (uV, model's block runs) | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|---|---|---|
-| +1 less -1 an element, the two orders | +2.573, +3.300 | +1.367, +1.248 | -5.024, -5.228 | -4.885, -4.678 | +1.911, -4.390 | -1.594, -1.292 | +0.160, -2.548 | -0.081, +1.606 |
-| difference and its uncertainty | +2.936, 1.268 | +1.308, 1.216 | -5.126, 1.219 | -4.782, 1.219 | -1.239, 3.377 | -1.443, 1.223 | -1.194, 1.818 | +0.762, 1.480 |
-| square part a pair of level clocks per element squared, and its uncertainty | -0.291, 0.121 | -0.112, 0.117 | +0.423, 0.117 | +0.297, 0.117 | +0.038, 0.294 | +0.116, 0.125 | +0.089, 0.187 | -0.088, 0.127 |
-| rest a pair of level clocks | -9.19 | -0.32 | +34.18 | +6.07 | +0.66 | +0.60 | -3.46 | -3.86 |
-| taken by the model | no | no | no (square part) | yes | no | no | no | no |
+| +1 less -1 an element, the two orders | +0.761, -0.871 | +1.415, +1.487 | -7.541, -5.401 | -5.112, -4.801 | -0.763, +3.380 | -1.413, -2.798 | -0.687, -1.208 | -0.872, -2.785 |
+| difference and its uncertainty | -0.055, 1.796 | +1.451, 1.035 | -6.471, 1.519 | -4.956, 1.072 | +1.308, 2.901 | -2.106, 2.004 | -0.948, 1.442 | -1.828, 2.019 |
+| square part a pair of level clocks per element squared, and its uncertainty | -0.004, 0.173 | -0.124, 0.101 | +0.559, 0.156 | +0.327, 0.104 | -0.160, 0.261 | +0.201, 0.199 | +0.027, 0.143 | +0.108, 0.183 |
+| rest a pair of level clocks | -3.55 | -0.68 | +36.39 | +5.97 | -6.23 | +0.49 | -1.90 | +0.74 |
+| groups' residual (rms, bound 7) | 1.18 | 0.15 | 0.33 | 0.27 | 1.68 | 1.51 | 0.94 | 1.39 |
+| taken by the model | no | no | both (cubic -9.24e-4 / V^2) | both (cubic -5.37e-4 / V^2) | no | no | no | no |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 34 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 78.4 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 33 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 77.2 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
 
-The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 57 draws (100 at ss_cold), and the draws that every level refused were 70, 89, 158 and 188 at tt, 70, 158 and 188 at ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.400 to 0.402 at their chosen levels and recovered within 0.008 %.
+The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 58 draws (97 at ss_cold), and the draws that every level refused were 70, 158 and 188 at tt and ss_hot, 70, 89, 121, 158 and 172 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.401 to 0.403 at their chosen levels and recovered within 0.008 %.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
@@ -131,51 +134,52 @@ The error table gives the in-band power of each part of the error at -3 dBFS (th
 | kT/C, with the top-plate wiring | 33.8 | 37.1 | 28.4 | 31.4 |
 | OTA1 white, with its chopper switches | 17.0 | 18.7 | 12.1 | 16.1 |
 | OTA1 offset and flicker, chopped | 1.3 | 1.5 | 1.2 | 1.1 |
-| quantisation with the row's trip points | 61.4 | 71.5 | 45.1 | 58.6 |
-| element mismatch with rotation | 3.6 | 3.4 | 3.2 | 4.0 |
-| difference of the +1 and -1 levels | 0.0 | 0.0 | 0.0 | 19.9 |
+| quantisation with the row's trip points | 64.2 | 68.9 | 45.6 | 58.6 |
+| element mismatch with rotation | 3.6 | 3.3 | 3.2 | 4.0 |
+| difference of the +1 and -1 levels | 0.0 | 0.0 | 26.7 | 20.6 |
+| cubic input term from the level clocks' square part | 0.0 | 0.0 | 29.7 | 17.3 |
 | OTA gain across the swing and settling | 0.3 | 1.6 | 0.9 | 0.1 |
 | I1 step at the chopper toggles | 0.0 | 0.0 | 0.0 | 0.0 |
-| DAC2 weights with the worst draw's units | 2.5 | 13.2 | 33.7 | 12.9 |
-| root sum of the parts | 72.3 | 83.8 | 64.3 | 72.5 |
-| full model | 73.2 | 83.6 | 63.0 | 71.0 |
-| ideal loop alone | 22.0 | 23.2 | 19.3 | 21.0 |
+| DAC2 weights with the worst draw's units | 12.9 | 2.5 | 33.8 | 12.9 |
+| root sum of the parts | 75.7 | 80.5 | 76.0 | 74.7 |
+| full model | 75.7 | 80.8 | 81.6 | 78.6 |
+| ideal loop alone | 22.1 | 23.1 | 19.1 | 20.9 |
 
-Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot; at ss_cold DAC2's drawn units come second. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at tt and 33.7 uV at ss_cold, where the ideal loop with every unit drawn at 0.22 % gave 10.2 uV median and 20.1 uV at the 90th percentile over 60 other seeds (scratch runs of `model/dac2.py` on the ideal loop). At ff_cold the model takes the +1 and -1 difference of -4.78 uV an element, whose part is 19.9 uV. With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner. The root sum differs from the full model by up to 1.5 uV, since the parts do not add exactly in a nonlinear loop.
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot. At ss_cold DAC2's drawn units, the cubic input term and the +1 and -1 difference come next, each near 30 uV, and the full model there reads 5.6 uV above the root sum, since the difference and the cubic term both move the in-band error with the signal and do not add as independent parts. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at ss_hot and 33.8 uV at ss_cold. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, with every unit drawn at 0.222 %, DAC2's part has a median of 9.99 uV and a 90th percentile of 24.78 uV, and 26 dies lie above 20 uV (`python3 -m model.dac2_sizing` at 1efbc95). With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner.
 
-At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted +0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.409, 0.417, 0.579 and 0.665). Before the block runs were aligned, sample 4 had been refused at every level and sample 1 had taken +0.175 V, where its own flash leaves the code 9 bin 5.8 mV wide and the check now reads 0.183. DAC2's bits of the samples stand 0.012 to 0.019 % of the full-scale total off their binary shares, within the 0.023 % of the dac2_mismatch row.
+At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted +0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.409, 0.451, 0.594 and 0.645). DAC2's part from the samples' own bits reads 2.6 to 8.9 uV, within the 20 uV of the dac2_part row.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.4 | 76.8 | 78.1 | 78.0 |
-| SNDR with the chopper off (dB, reported) |  | 74.2 | 76.3 | 77.7 | 77.5 |
-| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.7 (3.0 to 18.0) | 11.1 (8.4 to 13.6) | 16.8 (10.0 to 20.2) | 9.7 (0.3 to 13.5) |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.3 | 76.4 | 78.4 | 78.4 |
+| SNDR with the chopper off (dB, reported) |  | 74.0 | 76.3 | 77.6 | 77.9 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 (3.0 to 17.9) | 11.1 (8.3 to 13.7) | 16.7 (10.0 to 20.1) | 9.9 (0.2 to 13.8) |
 | calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0045 | 0.0041 | 0.0048 | 0.0036 |
-| dac2_mismatch (%, worst bit's p-plus-n share of the total off binary) | at most 0.023 | 0.0180 | 0.0118 | 0.0194 | 0.0177 |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.8 | 77.0 | 78.3 | 78.2 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -16.4 | -10.3 | -0.8 | -27.7 |
-| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 66.4, 6.3, 6.5, 0.3 | 42.9, 7.6, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.1, 9.5, 2.6, 0.3 |
-| root sum of the parts, full model (uV) | | 77.0, 77.2 | 58.4, 58.0 | 48.2, 48.6 | 48.8, 49.6 |
+| dac2_part (uV, DAC2's in-band part at -3 dBFS from the sample's own bits on the ideal loop of its own coefficients, the worse of 20.1 and 120.0 kHz) | at most 20 | 6.47 | 8.87 | 7.68 | 2.55 |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.8 | 76.8 | 78.3 | 78.3 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -18.5 | -10.5 | -2.2 | -28.2 |
+| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 68.7, 6.5, 6.5, 0.3 | 42.9, 7.7, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.2, 9.4, 2.6, 0.3 |
+| root sum of the parts, full model (uV) | | 78.9, 78.3 | 58.4, 58.6 | 48.3, 48.1 | 48.8, 49.1 |
 
 ### Data-weighted rotation (dwa_en high)
 
-The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes from -0.4 to +0.4 V in 12.5 mV steps (16384 clocks a level after 512 of warm-up, the model's noise from fixed seeds that both modes share at a level, the in-band element error with the DC bin and its two neighbours left out), which it writes to `dc_sweep.txt` beside its log.
+The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 1efbc95, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes from -0.4 to +0.4 V in 12.5 mV steps (16384 clocks a level after 512 of warm-up, the model's noise from fixed seeds that both modes share at a level, the in-band element error with the DC bin and its two neighbours left out), which it writes to `dc_sweep.txt` beside its log.
 
 | Figure (model, the model bench's own block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 27.7 | 29.0 | 26.5 | 28.2 |
-| mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.6 | 11.7 | 10.4 | 11.7 |
-| SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 79.3, 79.2 | 78.6, 78.3 | 80.6, 80.7 | 78.6, 78.7 |
-| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 5.9, 1.1 | 5.7, 1.0 | 4.9, 1.0 | 6.2, 1.3 |
+| mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 28.5 | 28.9 | 26.6 | 28.1 |
+| mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.6 | 11.6 | 10.2 | 11.7 |
+| SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 78.9, 79.2 | 78.4, 78.4 | 77.2, 77.2 | 78.4, 78.2 |
+| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 5.7, 1.0 | 5.6, 1.0 | 4.7, 1.1 | 6.0, 1.3 |
 
 | Figure (model, each sample's own block runs) | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| mismatch_suppression_dwa_mismatch (dB) | at least 20 | 30.1 | 27.7 | 30.8 | 27.6 |
-| mismatch suppression, barrel shifting (dB, reported) | | 14.7 | 11.1 | 16.8 | 9.7 |
-| SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.4, 74.5 | 76.8, 76.7 | 78.1, 78.5 | 78.0, 78.4 |
-| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 13.8, 2.9 | 16.7, 2.6 | 19.2, 4.9 | 20.1, 2.6 |
+| mismatch_suppression_dwa_mismatch (dB) | at least 20 | 29.9 | 28.1 | 30.8 | 28.1 |
+| mismatch suppression, barrel shifting (dB, reported) | | 14.6 | 11.1 | 16.7 | 9.9 |
+| SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.3, 74.3 | 76.4, 77.1 | 78.4, 78.2 | 78.4, 78.4 |
+| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 13.6, 3.1 | 15.8, 2.6 | 19.1, 4.3 | 21.6, 2.5 |
 
-Data-weighted rotation removes 26.5 to 30.8 dB of in-band element error at the corners and samples, against 9.7 to 16.8 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.4 dB with the mode, because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones near mid-scale, where the codes give out few elements a clock: the worst level of each corner and sample lies between -0.025 and +0.163 V, at up to 4.9 uV in band (sample 3), still 7.0 dB or more below barrel shifting at every level of the sweep (doc/dc_sweep.png, drawn by `python3 doc/plots.py` from the sweep files of the run named above). The worst levels move by up to about 15 % with the noise seeds.
+Data-weighted rotation removes 26.6 to 30.8 dB of in-band element error at the corners and samples, against 9.9 to 16.7 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.7 dB with the mode (sample 2), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones near mid-scale, where the codes give out few elements a clock: the worst level of each corner and sample lies between -0.2125 and +0.1625 V, at up to 4.3 uV in band (sample 3, +0.0375 V). On the sweep's 12.5 mV grid it stays 8.2 dB or more below barrel shifting, but that grid lands on the quantizer levels, where the loop sits still, and does not sample the idle tones 1 to 2 mV beside a level (doc/dc_sweep.png, drawn by `python3 doc/plots.py` from the sweep files of the run of 1efbc95). The worst levels move by up to about 15 % with the noise seeds.
 
 | Row (transistors with the extracted DAC1, dwa_en high through reset, +0.03 V, 80 clocks) | Bound | tt |
 |---|---|---|
@@ -198,7 +202,7 @@ The record's codes ran from 6 to 9 after the first clocks, so both pointers move
 
 chop arrives 0.90 ns after the phase 1 rise at the flow's slow corner, against its 15 ns bound. The planted faults: one n unit of DAC1 drawn at half size (caught by the dac1 configuration's LVS), the PMOS cascodes of OTA1 drawn as one minimum-length finger (caught by ota1_gain), the p side of the DAC2 MSB drawn with four units instead of eight (caught by dac2_weights), the rotation turned the wrong way in `rtl/allocation.sv` (caught by logic_failures), chop held instead of cleared when chop_en falls (caught by logic_failures), the -1 elements of data-weighted rotation placed from the plus pointer (caught by logic_failures, 238 failed checks), and the chopper's enable inputs crossed (caught by chopper_toggle). The modulator's faults check passed with all six of its faults caught, and the dac1 configuration's with its one.
 
-The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic), and the trip points of codes 9 to 11 sit within 2.7 mV of their thresholds with kickback (flash_kickback at tt, d713a27). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept. A fifth, with input offset storage, two resistor-loaded gain stages and output offset storage on a strobed latch (committed in 63ac570 and taken out in the commit after it), read 0.41 mV on the row's seeds, but its input capacitors' pull on I2 stopped the model's flash trip search at tt and took the start-up row to 48.3 mV (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
+The OTA gains at the ends of the -3 dBFS swing and the operating-point tables are in the logs of ota1_loop and ota2_loop. The int1_noise figures are estimates: the white and flicker parts are what the model draws, and int1_noise and ota_noise_uv integrate the static network's density from 1 Hz, which below about 500 Hz the 1 GOhm DC path across CI1 distorts (see Noise estimate). The comparator decides at +-2 mV overdrive in 2.45, 4.22, 4.73 and 1.54 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/modulator.toml comparator_check` on d713a27, schematic). In the flash trip block runs of the run of 1efbc95, with the kickback in the loop's own network, the fifteen trip points lie on a line whose slope, the threshold gain, is 0.87 at ss_cold and 1.07 at ss_hot, which a staircase of 2 mV steps on the same deck reads too (failure notes). The comparator's next bound, 3 mV of trip-point sigma, is on the pending list (comparator-3mv): four designs tried for it in scratch runs, a double-tail, two larger StrongARMs and the larger of them with the taps' decoupling cut, either missed it on the row's own seeds or, with inputs of 12.1 um2 that read 2.58 mV, moved the flash's threshold gain at ss_cold from 0.87 to 0.75 by their kickback, or, with the taps' decoupling cut to 0.12 pF to match that kickback, left the model's flash trip run at ss_cold stopping on its time step, and none was kept. A fifth, with input offset storage, two resistor-loaded gain stages and output offset storage on a strobed latch (committed in 63ac570 and taken out in the commit after it), read 0.41 mV on the row's seeds, but its input capacitors' pull on I2 stopped the model's flash trip search at tt and took the start-up row to 48.3 mV (failure notes). The sine record of 96 clocks is short, so sine_tracking checks the main function and the model gives the SNDR.
 
 ## Using the IP
 
@@ -351,7 +355,7 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of f2e3811 the model bench's searches took 64, 91, 98, 61, 131, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of 1efbc95 the model bench's searches took 62, 92, 90, 61, 124, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up, and each record lay within 0.35 nV of the search's readings. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
 The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
@@ -422,53 +426,53 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of fb4a360 (8 cores, an empty HOME, the shared folder beside the clone) took 214.0 CPU minutes (212.2 user and 1.8 system minutes of the whole `.ci/run`) and 32.5 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.6 s of CPU before the tests. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 630 tests passed, and every values.csv figure of both configurations read the same as in the runs of b6d7faf and e85db8d. Against the last clean clone before data-weighted rotation, of 1edacfc (247.9 CPU minutes and 39.9 minutes with the reference deck at 13.9 s), the change adds one whole-circuit run, the data-weighted record at tt (5.8 CPU minutes here, 74146 Newton iterations), and in each of the eight model benches one more 66048-clock tone record and the DC sweep's 130 records of 16896 clocks, which run together in one clock loop (about 4 to 5 s of CPU at tt, scratch runs on stored block records). Every other bench ran the same Newton iterations as in that run, to the count. The same work took 280.6 CPU minutes and 42.3 minutes in the run of b6d7faf (reference deck 12.6 s) and 247.0 and 37.2 in that of e85db8d (11.9 s), so this machine's speed through a run moved by about 1.3 times over one day, more than its reference deck, read once before the tests, shows; per second of the reference deck the three runs took 22.3, 20.8 and 18.4 CPU minutes. The cap of the cost plan is 330 CPU minutes and 50 minutes of CI on 8 cores, and the bound with the data-weighted record is 400 and 80; all three runs held both. This run also came under the goal's 240 CPU minutes, but not under its 30 minutes of CI, and machines of the same kind differ by up to two times, so the pending list keeps the goal and the cap on a slower machine. The tables below are those of this run.
+The clean-clone `.ci/run` of 1efbc95 (8 cores, an empty HOME, the shared folder beside the clone) took 220.8 CPU minutes (218.8 user and 1.9 system minutes of the whole `.ci/run`) and 35.0 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.5 s of CPU before the tests, so 19.2 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 683 tests passed. Against the last clean clone before it, of fb4a360 (214.0 CPU minutes and 32.5 minutes with the reference deck at 11.6 s, 18.4 CPU minutes a second of it), the change adds 32 level clocks to each of the seventeen loop filter block runs (93 clocks against 61), about 17 CPU minutes by the counted schedule below (1.7 to 2.1 s a clock), and in each of the eight model benches the DAC2 part's 16 model records of 66048 clocks (about 2 s of CPU). The staircase of the flash trip deck is a design command run by hand and is not in the sign-off run, and the retired flash_kickback bench was not run by it either, since no row read it. No transistor deck changed, and the data-weighted record, a transistor run alone, took 74146 Newton iterations as in that run. The sampled totals moved by less than the count: the eight DC benches from 109.3 to 111.7 CPU minutes, the model benches from 49.3 to 54.1 and the sine bench from 12.2 to 13.0, while int1_settle, which did not change, moved from 14.9 to 13.4. Against the clean-clone run of 77e0605 (234.8 CPU minutes and 38.7 minutes, reference deck 11.7 s, 20.1 CPU minutes a second of it), the last before data-weighted rotation and the model's batched element test, this run took 14.0 CPU minutes and 3.7 minutes less. The run is under the cap of 330 CPU minutes and 50 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (14.6 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (19.5 to 25.9 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 23.2 to 28.8 minutes) and the OTA cascode fault (2.2 minutes) ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (14.9 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (19.8 to 25.9 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 24.1 to 30.7 minutes) and the faults (30.7 to 32.9 minutes, the OTA cascode fault 2.1 CPU minutes of them) ran last on one to five cores.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 211.5 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 218.2 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 12.5 | 11.9 (a second transistor run with a short first step) | 13.3 | 13.6 | 15.2, 14.4, 14.0, 14.4 | 109.3 |
-| modulator_dc, Newton iterations (thousands) | 227 | 208 | 241 | 254 | 277, 260, 244, at least 273 | at least 1985 |
-| modulator_sine, transistors and its block runs, CPU minutes | 12.2 | | | | | 12.2 |
-| modulator_sine, Newton iterations (thousands) | 237 | | | | | 237 |
-| modulator_dwa, transistors, CPU minutes | 5.8 | | | | | 5.8 |
+| modulator_dc, transistors with their block runs, CPU minutes | 13.0 | 12.3 (a second transistor run with a short first step) | 14.0 | 14.0 | 15.3, 14.5, 14.1, 14.6 | 111.7 |
+| modulator_dc, Newton iterations (thousands) | 249 | 230 | at least 266 | 276 | 299, 282, 266, at least 295 | at least 2163 |
+| modulator_sine, transistors and its block runs, CPU minutes | 13.0 | | | | | 13.0 |
+| modulator_sine, Newton iterations (thousands) | 259 | | | | | 259 |
+| modulator_dwa, transistors, CPU minutes | 5.6 | | | | | 5.6 |
 | modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 5.2 | 5.6 | 8.1 (the trip search a second time) | 5.4 | 6.7, 6.0, 5.8, 6.4 | 49.3 |
-| model, Newton iterations (thousands) | 154 | 158 | at least 183 | 166 | 208, 188, 177, at least 214 | at least 1448 |
-| int1_settle (dac1), CPU minutes | 3.7 | 3.4 | 3.8 | 4.0 | | 14.9 |
-| startup, CPU minutes | 1.6 | 1.5 | 1.5 | 1.7 | | 6.3 |
-| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.6 | 1.5 | | 5.2 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.4 |
-| faults (the OTA cascode fault 2.1), CPU minutes | | | | | | 2.5 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 1.6 |
+| model, block runs and model, CPU minutes | 6.0 | 6.5 | 7.3 (the trip search a second time) | 6.3 | 7.3, 6.9, 6.5, 7.3 | 54.1 |
+| model, Newton iterations (thousands) | 174 | 180 | at least 201 | 189 | 225, 210, 199, at least 236 | at least 1613 |
+| int1_settle (dac1), CPU minutes | 3.4 | 3.0 | 3.4 | 3.7 | | 13.4 |
+| startup, CPU minutes | 1.6 | 1.4 | 1.5 | 1.7 | | 6.2 |
+| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.5 | 1.4 | | 5.1 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.3 |
+| faults (the OTA cascode fault 2.1), CPU minutes | | | | | | 2.4 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.4 |
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
-Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 61 clocks (22 fitted and 39 level clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
+Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 93 clocks (22 fitted, 4 zero and 67 level clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 61 x 1.80 | 61 (53) x 1.69 | 41 | 10 | 0 | 4.40 |  |
-| model ss_cold | full | 61 x 1.84 | 98 (90) x 2.82, two tries | 32 | 15 | 0 | 7.25 |  |
-| model ss_hot | full | 61 x 1.67 | 91 (83) x 1.49 | 27 | 14 | 0 | 4.65 |  |
-| model tt | full | 61 x 1.72 | 64 (56) x 1.75 | 32 | 12 | 0 | 4.35 |  |
-| model tt sample 1 | full | 61 x 1.80, two tries | 131 (123) x 1.70 | 35 | 17 | 4 | 6.48 |  |
-| model tt sample 2 | full | 61 x 1.74 | 104 (96) x 1.73 | 33 | 17 | 4 | 5.67 |  |
-| model tt sample 3 | full | 61 x 1.92 | 98 (90) x 1.62 | 35 | 19 | 6 | 5.60 |  |
-| model tt sample 4 | full | 61 x 1.84 | 117 (109) x 1.62, two tries | 45 | 18 | 5 | 6.15 |  |
-| modulator_dc ff_cold | silent | 61 x 2.23 | 40 (32) x 2.15 | 44 | 2 | 0 | 4.47 | 9.15 |
-| modulator_dc ss_cold | silent | 61 x 2.30 | 54 (46) x 1.98 | 34 | 2 | 0 | 4.72 | 8.55 |
-| modulator_dc ss_hot | silent | 61 x 2.10 | 46 (38) x 1.93 | 29 | 2 | 0 | 4.13 | 7.78, two tries |
-| modulator_dc tt | silent | 61 x 2.20 | 41 (33) x 2.17 | 33 | 2 | 0 | 4.30 | 8.27 |
-| modulator_dc tt sample 1 | silent | 61 x 2.31, two tries | 91 (83) x 1.90 | 36 | 2 | 4 | 5.93 | 9.28 |
-| modulator_dc tt sample 2 | silent | 61 x 2.21 | 78 (70) x 1.94 | 36 | 2 | 4 | 5.47 | 8.97 |
-| modulator_dc tt sample 3 | silent | 61 x 2.31 | 63 (55) x 1.97 | 32 | 2 | 4 | 5.05 | 9.02 |
-| modulator_dc tt sample 4 | silent | 61 x 2.25 | 73 (65) x 2.01, two tries | 47 | 2 | 4 | 5.62 | 8.82 |
-| modulator_sine tt | silent | 61 x 1.75 | 41 (33) x 1.76 | 31 | 2 | 0 | 3.53 | 8.70 |
+| model ff_cold | full | 93 x 1.80 | 61 (53) x 1.77 | 41 | 10 | 0 | 5.43 |  |
+| model ss_cold | full | 93 x 1.84 | 90 (82) x 1.90, two tries | 32 | 15 | 0 | 6.48 |  |
+| model ss_hot | full | 93 x 1.67 | 92 (84) x 1.59 | 27 | 13 | 0 | 5.68 |  |
+| model tt | full | 93 x 1.72 | 62 (54) x 1.71 | 31 | 12 | 0 | 5.15 |  |
+| model tt sample 1 | full | 93 x 1.77, two tries | 124 (116) x 1.60 | 33 | 16 | 4 | 6.95 |  |
+| model tt sample 2 | full | 93 x 1.78 | 104 (96) x 1.66 | 33 | 16 | 4 | 6.53 |  |
+| model tt sample 3 | full | 93 x 1.75 | 98 (90) x 1.57 | 29 | 17 | 4 | 6.12 |  |
+| model tt sample 4 | full | 93 x 1.75 | 117 (109) x 1.66, two tries | 41 | 17 | 4 | 6.98 |  |
+| modulator_dc ff_cold | silent | 93 x 2.05 | 40 (32) x 1.82 | 43 | 2 | 0 | 5.15 | 8.83 |
+| modulator_dc ss_cold | silent | 93 x 2.13 | 55 (47) x 2.07, two tries | 33 | 2 | 0 | 5.78 | 8.25 |
+| modulator_dc ss_hot | silent | 93 x 1.94 | 46 (38) x 1.65 | 29 | 2 | 0 | 4.78 | 7.52, two tries |
+| modulator_dc tt | silent | 93 x 2.00 | 41 (33) x 1.83 | 33 | 2 | 0 | 4.93 | 8.03 |
+| modulator_dc tt sample 1 | silent | 93 x 2.08, two tries | 91 (83) x 1.70 | 35 | 2 | 4 | 6.48 | 8.87 |
+| modulator_dc tt sample 2 | silent | 93 x 2.04 | 78 (70) x 1.68 | 35 | 2 | 4 | 6.03 | 8.55 |
+| modulator_dc tt sample 3 | silent | 93 x 1.99 | 63 (55) x 1.73 | 30 | 2 | 4 | 5.50 | 8.57 |
+| modulator_dc tt sample 4 | silent | 93 x 2.03 | 73 (65) x 1.75, two tries | 43 | 2 | 4 | 6.10 | 8.53 |
+| modulator_sine tt | silent | 93 x 1.76 | 41 (33) x 1.63 | 31 | 2 | 0 | 4.40 | 8.65 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 4.35 to 7.25 minutes and the silent sets 3.53 to 5.93, over at three of the eight full sets (ss_cold and samples 1 and 4) and at eight of the nine silent sets (all but the sine bench's), so the pending list keeps block-run-cost. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 123 test clocks in the model bench and 55 to 83 in the DC bench, against 56 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.15 to 6.98 minutes and the silent sets 4.40 to 6.48, over at five of the eight full sets (ss_cold and the four samples) and at all nine silent sets, so the pending list keeps block-run-cost. The 32 level clocks that the partitions add cost 0.9 to 1.1 CPU minutes a set; in the run of fb4a360 the full sets took 4.35 to 7.25 minutes and the silent sets 3.53 to 5.93. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in the run of 1efbc95, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc and b6d7faf, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc, b6d7faf and fb4a360, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1; the DC bench's flash trip search at ss_cold stopped as well, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

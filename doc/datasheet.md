@@ -83,24 +83,24 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ### Data-weighted rotation
 
-Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 9.7 to 16.8 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
+Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 9.9 to 16.7 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
 
-| Figure (model, the model bench's own block runs, clean-clone run of b6d7faf) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
+| Figure (model, the model bench's own block runs, clean-clone run of 1efbc95) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
 |---|---|---|---|---|---|---|
-| Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.6 | 11.7 | 10.4 | 11.7 | 14.7, 11.1, 16.8, 9.7 |
-| | data-weighted | 27.7 | 29.0 | 26.5 | 28.2 | 30.1, 27.7, 30.8, 27.6 |
-| SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 79.3 | 78.6 | 80.6 | 78.6 | 74.4, 76.8, 78.1, 78.0 |
-| | data-weighted | 79.2 | 78.3 | 80.7 | 78.7 | 74.5, 76.7, 78.5, 78.4 |
-| Worst in-band element error of the DC sweep (uV rms) | barrel shifting | 5.9 | 5.7 | 4.9 | 6.2 | 13.8, 16.7, 19.2, 20.1 |
-| | data-weighted | 1.1 | 1.0 | 1.0 | 1.3 | 2.9, 2.6, 4.9, 2.6 |
+| Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.6 | 11.6 | 10.2 | 11.7 | 14.6, 11.1, 16.7, 9.9 |
+| | data-weighted | 28.5 | 28.9 | 26.6 | 28.1 | 29.9, 28.1, 30.8, 28.1 |
+| SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 78.9 | 78.4 | 77.2 | 78.4 | 74.3, 76.4, 78.4, 78.4 |
+| | data-weighted | 79.2 | 78.4 | 77.2 | 78.2 | 74.3, 77.1, 78.2, 78.4 |
+| Worst in-band element error of the DC sweep (uV rms) | barrel shifting | 5.7 | 5.6 | 4.7 | 6.0 | 13.6, 15.8, 19.1, 21.6 |
+| | data-weighted | 1.0 | 1.0 | 1.1 | 1.3 | 3.1, 2.6, 4.3, 2.5 |
 
-At the kit's mismatch the mode moves the SNDR by at most 0.4 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (from -0.4 to +0.4 V in 12.5 mV steps, 16384 clocks a level with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock. The worst level of each corner and sample lies between -0.025 and +0.163 V, at most 4.9 uV, and data-weighted rotation stays 7.0 dB or more below barrel shifting at every level. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
+At the kit's mismatch the mode moves the SNDR by at most 0.7 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (from -0.4 to +0.4 V in 12.5 mV steps, 16384 clocks a level with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock. The worst level of each corner and sample lies between -0.2125 and +0.1625 V, at most 4.3 uV, and on the sweep's grid data-weighted rotation stays 8.2 dB or more below barrel shifting. The grid lands on the quantizer levels, where the loop sits still, so it does not sample the idle tones 1 to 2 mV beside a level. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
 
 ![DAC1 element error against DC input in both modes](dc_sweep.png)
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run` on both configurations), whose transistor figures are those of the runs of cdbe9ac and 92233d3. The rows of data-weighted rotation come from the clean-clone run of b6d7faf, which gave every other figure of the table the same. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit 1efbc95 (`signoff run` on both configurations), whose transistor figures are those of the runs of f2e3811, b6d7faf and fb4a360, and the logic's from the run of b6d7faf. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -108,18 +108,18 @@ The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run`
 | DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
 | Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
 | Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 73.5 | 74.6 | 75.9 | at least 70 | model with the noise estimate |
-| SNDR, chopper off (dB) | the same with chop_en low | 73.3 | 74.2 | 75.8 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.6 | 75.9 | 77.2 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices | 74.4 |  | 78.1 | at least 70 | model with the noise estimate |
-| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
-| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.4 | 11.6 | 11.7 | at least 20 (stretch) | model, extracted elements |
-| Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 26.5 | 27.7 | 29.0 | at least 20 | model, extracted elements |
-| Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 27.6 | | 30.8 | at least 20 | model |
+| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 73.7 | 74.5 | 74.5 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same with chop_en low | 73.1 | 74.1 | 74.1 | reported | model with the noise estimate |
+| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.1 | 76.1 | 76.1 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices | 74.3 |  | 78.4 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.7 dB, 0.642 mW) | | 156.6 | | reported | model and extracted |
+| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.2 | 11.6 | 11.7 | at least 20 (stretch) | model, extracted elements |
+| Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 26.6 | 28.5 | 28.9 | at least 20 | model, extracted elements |
+| Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 28.1 | | 30.8 | at least 20 | model |
 | Pointer and element errors, data-weighted rotation | +0.03 V, 80 clocks at tt, dwa_en high, against the model rebuilt from the record's codes | | 0 | | 0 | extracted |
 | Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
-| Chopper step, model over transistors | I1 step at the toggles, +0.25 V, four mismatch samples at tt | 0.992 | | 1.027 | 0.95 to 1.05 | model and extracted |
-| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
+| Chopper step, model less transistors over the larger of 5 % of the transistors' step and two of its uncertainties | I1 step at the toggles, +0.25 V, four mismatch samples at tt | -0.18 | | +0.51 | -1 to +1 | model and extracted |
+| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.6 | 51.6 | 51.6 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
 | Chopper switch noise (uV) | in band, input-referred, part of the white noise above | 6.3 | 6.9 | 8.4 | reported | estimate from .noise |
@@ -134,16 +134,16 @@ The figures come from the clean-clone `.ci/run` of commit f2e3811 (`signoff run`
 | Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| DAC2 bit share error with mismatch (%) | worst bit's p-plus-n capacitance off its binary share of the total, four mismatch samples at tt | 0.0118 | | 0.0194 | at most 0.023 | schematic, the model bench's block run |
-| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0061 | 0.0072 | 0.0080 | at most 0.02 | model |
+| DAC2's in-band part with mismatch (uV) | -3 dBFS, each sample's own p-plus-n bits on the ideal loop of its own coefficients, worse of 20.1 and 120.0 kHz, four mismatch samples at tt | 2.55 | | 8.87 | at most 20 | model on the model bench's schematic block run |
+| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0073 | 0.0076 | 0.0080 | at most 0.02 | model |
 | Element recovery with mismatch (%) | the same on the four mismatch samples at tt, each at the level that its own search chose | 0.0036 | | 0.0048 | at most 0.02 | model |
-| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 4 | 5 | none | model |
-| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0235 | 0.0272 | 0.0300 | reported | model |
+| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 3 | 5 | none | model |
+| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0235 | 0.0271 | 0.0299 | reported | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows, and DAC2's drawn units add 2.5 to 33.7 uV at the corners. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows, and DAC2's drawn units add 2.5 to 33.8 uV at the corners. At ss_cold and ff_cold the model also draws the static input nonlinearity and the +1 and -1 level difference that the loop filter run's level clocks measure, 29.7 and 26.7 uV in band at ss_cold. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -202,7 +202,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of b6d7faf, which drew the four plots below the same as that of f2e3811 did. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of 1efbc95. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

@@ -482,7 +482,7 @@ The first run of `benches/modulator_dwa.py` at tt (`signoff sim signoff/modulato
 
 ## DAC2's bit share row judged another quantity than its bound
 
-The dac2_mismatch row held the worst of DAC2's four bits to 0.023 % of the total off its binary share at each mismatch sample. That bound was the error on one bit alone, taken up by the others, that gives DAC2's part of the error table its 20 uV line, while a die has all four bits in error at once. On the ideal loop of the block record of tests/test_model.py, bit share errors of -0.0229, +0.0229, -0.0229 and +0.0229 % passed the row with a DAC2 part of 24.04 uV at the 20 kHz tone, and bit 0 alone at 0.030 % failed it with 4.85 uV (`python3 -m model.dac2_sizing` on the working tree of 0adb2b6). The row, now dac2_part, bounds DAC2's part itself: the sample's measured p-plus-n bits on the ideal loop of the sample's own coefficients, taken as the error table takes it, the worse of the two tones, at most 20 uV. Over 150 fixed-seed dies drawn at the kit's 0.222 % a unit the same command gives a median of 9.99 uV, a 90th percentile of 24.78 uV and 26 dies above 20 uV, so about one die in six misses the line at the present units. A scratch run of the aligned DAC2 block run at the four samples, with the coefficients of the same block record, read 6.43, 8.96, 7.78 and 2.54 uV.
+The dac2_mismatch row held the worst of DAC2's four bits to 0.023 % of the total off its binary share at each mismatch sample. That bound was the error on one bit alone, taken up by the others, that gives DAC2's part of the error table its 20 uV line, while a die has all four bits in error at once. On the ideal loop of the block record of tests/test_model.py, bit share errors of -0.0229, +0.0229, -0.0229 and +0.0229 % passed the row with a DAC2 part of 24.04 uV at the 20 kHz tone, and bit 0 alone at 0.030 % failed it with 4.85 uV (`python3 -m model.dac2_sizing` at 1efbc95). The row, now dac2_part, bounds DAC2's part itself: the sample's measured p-plus-n bits on the ideal loop of the sample's own coefficients, taken as the error table takes it, the worse of the two tones, at most 20 uV. Over 150 fixed-seed dies drawn at the kit's 0.222 % a unit the same command gives a median of 9.99 uV, a 90th percentile of 24.78 uV and 26 dies above 20 uV, so about one die in six misses the line at the present units. A scratch run of the aligned DAC2 block run at the four samples, with the coefficients of the same block record, read 6.43, 8.96, 7.78 and 2.54 uV, and the model benches of the clean-clone run of 1efbc95, each on its sample's own coefficients, read 6.47, 8.87, 7.68 and 2.55 uV.
 
 ## Element level groups that weighed their elements unequally
 
