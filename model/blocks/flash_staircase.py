@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import aligned
-from model.blocks.flash_trip import (TRIP_REACH_V, TRIP_SETTLED_V,
-                                     TRIP_SHIFT_V, TRIP_SPACING_V, TRIP_WARM_UP, TripPlan, paused_clock,
-                                     trip_brackets)
-from model.blocks.ngspice import (CLOCK_S, DECKS, FIRST_RISE_S, FIRST_STEP, GEAR, SHORT_FIRST_STEP, BlockError, Session,
-                                   read_columns, run_tries, say)
+from model.blocks.flash_trip import (TRIP_REACH_V, TRIP_SPACING_V, TRIP_WARM_UP, TripPlan, check_warm_up,
+                                     paused_clock, trip_brackets, trip_tries)
+from model.blocks.ngspice import (CLOCK_S, DECKS, FIRST_RISE_S, BlockError, Session, read_columns,
+                                   run_tries, say)
 
 # The staircase runs the flash trip deck with the search's warm-up, then steps I2 by
 # STAIRCASE_STEP_V a clock through its turning levels, so every trip point is crossed
@@ -137,11 +136,7 @@ def staircase_readings(table, count):
         return table[:, 2 * STAIRCASE_COLUMNS.index(name) + 1]
 
     # the warm-up must leave the common mode settled, as in the search
-    common = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
-                       time, column("i2_common"))
-    if abs(common[1] - common[0]) > TRIP_SETTLED_V:
-        raise BlockError(f"the common mode of I2 still moved {abs(common[1] - common[0]) * 1e3:.1f} mV in the "
-                         f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
+    check_warm_up(time, column("i2_common"))
 
     rises = FIRST_RISE_S + np.arange(TRIP_WARM_UP, count) * CLOCK_S
     instants = rises[:, None] + np.array(STAIRCASE_READS_S)[None, :]
@@ -227,8 +222,8 @@ def kick_table(readings, trips):
         return
     say("comparator  trip clock  I2 mV at -1, +2, +5 ns         reference mV at -1, +2, +5 ns")
     levels = readings["i2"][:, 0]
+    steps = np.diff(levels, prepend=np.nan)
     for comparator, trip in enumerate(trips["up"]):
-        steps = np.diff(levels, prepend=np.nan)
         clocks = [clock for clock in range(len(levels)) if steps[clock] > 0 and levels[clock] > trip
                   and readings["decided"][clock, comparator]]
         if not clocks:
@@ -278,11 +273,7 @@ def main(arguments=None):
             (folder / ".spiceinit").write_text(start_up.read_text())
             title, body = aligned.deck(DECKS / "flash_trip.sp", netlist, aligned.PLACES["flash_trip"])
             # retry as the trip search does, since a stop recurs on the same levels
-            name = "block flash_staircase"
-            tries = [(name, (body, FIRST_STEP, 0.0), folder),
-                     (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V),
-                      folder),
-                     (f"{name} with gear integration", (body + GEAR, FIRST_STEP, 0.0), folder)]
+            tries = trip_tries("block flash_staircase", body, folder)
             (count, _) = run_tries(tries[options.first_try - 1:], title, header, netlist,
                                    run=lambda *run: staircase_run(*run, loop=blocks["loop"], levels=levels))
         say(f"staircase of {len(levels)} levels in steps of {STAIRCASE_STEP_V * 1e3:.0f} mV after "

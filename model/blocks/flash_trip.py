@@ -76,17 +76,23 @@ TRIP_SHIFT_V = 0.1e-3
 TRIP_TESTS = 150
 
 
+def check_warm_up(time, common):
+    """Stop where I2's common mode, 1 ns before the rises of the last warm-up clock and the first test clock,
+    moved more than TRIP_SETTLED_V."""
+    moved = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
+                      time, common)
+    if abs(moved[1] - moved[0]) > TRIP_SETTLED_V:
+        raise BlockError(f"the common mode of I2 still moved {abs(moved[1] - moved[0]) * 1e3:.1f} mV in the "
+                         f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
+
+
 def trip_decisions(table, count):
     """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
     time, second = table[:, 0], table[:, 1]
     if time[-1] < FIRST_RISE_S + (count - 1) * CLOCK_S + 40e-9:
         raise BlockError(f"the flash trip table ends at {time[-1] * 1e9:.1f} ns, before its last decision")
     supply = table[-1, -1]
-    common = np.interp([FIRST_RISE_S + clock * CLOCK_S - 1e-9 for clock in (TRIP_WARM_UP - 1, TRIP_WARM_UP)],
-                       time, table[:, 2 + 2 * 15 + 1])
-    if abs(common[1] - common[0]) > TRIP_SETTLED_V:
-        raise BlockError(f"the common mode of I2 still moved {abs(common[1] - common[0]) * 1e3:.1f} mV in the "
-                         f"last warm-up clock, more than {TRIP_SETTLED_V * 1e3:.0f} mV")
+    check_warm_up(time, table[:, 2 + 2 * 15 + 1])
     rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(TRIP_WARM_UP, count)]
     before = np.interp([rise - TRIP_READ_S for rise in rises], time, second)
     decided = np.array([np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1])
@@ -434,6 +440,14 @@ def trip_resolution(resolution_v):
         TRIP_RESOLUTION_V = kept
 
 
+def trip_tries(name, body, folder):
+    """The tries of a paused flash trip run: as it is, with its first step a tenth as long and every level
+    TRIP_SHIFT_V higher, since a stop recurs on the same levels, and with gear integration."""
+    return [(name, (body, FIRST_STEP, 0.0), folder),
+            (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V), folder),
+            (f"{name} with gear integration", (body + GEAR, FIRST_STEP, 0.0), folder)]
+
+
 def trip_search(folder, header, netlist, loop, resolution_v=TRIP_RESOLUTION_V, text=None):
     """Bracket every trip point to resolution_v in one flash trip run, each level aimed by the decisions before it.
 
@@ -444,11 +458,7 @@ def trip_search(folder, header, netlist, loop, resolution_v=TRIP_RESOLUTION_V, t
     A run that stops on a time step is run again with its first step a tenth as long
     and every level TRIP_SHIFT_V higher, and if that stops too, with gear integration."""
     title, body = text if text is not None else (DECKS / "flash_trip.sp").read_text().partition("\n")[::2]
-    name = "block flash_trip"
-    tries = [(name, (body, FIRST_STEP, 0.0), folder),
-             (f"{name} with a short first step and shifted levels", (body, SHORT_FIRST_STEP, TRIP_SHIFT_V), folder),
-             (f"{name} with gear integration", (body + GEAR, FIRST_STEP, 0.0), folder)]
     with trip_resolution(resolution_v):
-        found, _ = run_tries(tries, title, header, netlist,
+        found, _ = run_tries(trip_tries("block flash_trip", body, folder), title, header, netlist,
                              run=lambda *arguments: trip_run(*arguments, loop=loop))
     return found

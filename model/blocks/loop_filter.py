@@ -252,6 +252,13 @@ def loop_parameters(table, schedule, capacitances, dac2):
     }
 
 
+def partition_rows(sizes, weights):
+    """Rows of one order's solve, a size a row: its elements' summed weights, its count of groups (the rest's
+    share), and its groups' sizes squared and summed (the square part's share)."""
+    return np.array([[sum(weights[list(elements)].sum() for elements in groups), len(groups),
+                      len(groups) * len(groups[0]) ** 2] for groups in sizes], dtype=float)
+
+
 def level_measure(first, weights):
     """Difference of the +1 and -1 element levels (+1 less -1, per element of mean weight) and the part of the
     level clocks' steps that grows with the square of a group's elements, each with its uncertainty, the part
@@ -303,8 +310,7 @@ def level_measure(first, weights):
     parts, numerical, residuals, scatter_shares = [], [], [], []
     for order, sizes in enumerate(LEVEL_ORDERS):
         maps = [[sum_map(order, size, group) for group in range(len(groups))] for size, groups in enumerate(sizes)]
-        rows = np.array([[sum(weights[list(elements)].sum() for elements in groups), len(groups),
-                          len(groups) * len(groups[0]) ** 2] for groups in sizes], dtype=float)
+        rows = partition_rows(sizes, weights)
         if not np.isfinite(rows).all() or np.linalg.matrix_rank(rows) < 3:
             raise BlockError(f"the element level groups of summed weights {rows[:, 0]} do not separate the "
                              f"difference, the rest and the square part")
@@ -364,13 +370,12 @@ def input_power_parts(power):
     of each order, for elements of equal weight."""
     parts = []
     for sizes in LEVEL_ORDERS:
-        rows, sums = [], []
+        sums = []
         for groups in sizes:
             given = LEVEL_STEP_V_PER_ELEMENT * len(groups[0])
             bent = (LEVEL_BASE_V + given) ** power + (LEVEL_BASE_V - given) ** power - 2 * LEVEL_BASE_V ** power
-            rows.append([ELEMENTS, len(groups), len(groups) * len(groups[0]) ** 2])
             sums.append(-len(groups) * bent)
-        parts.append(np.linalg.solve(np.array(rows, dtype=float), sums))
+        parts.append(np.linalg.solve(partition_rows(sizes, np.ones(ELEMENTS)), sums))
     return np.mean(parts, axis=0)
 
 
