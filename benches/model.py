@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks, corner, dac2, ideal, procedure, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ELEMENTS, ModelError, simulate, simulate_many  # noqa: E402
+from model.modulator import CLOCK_HZ, ELEMENTS, LEVEL_STEP_V, ModelError, simulate, simulate_many  # noqa: E402
 from model.noise import flicker, records, white  # noqa: E402
 
 # SNDR records
@@ -56,18 +56,36 @@ TABLE_PHASES = 4
 TABLE_SEED = 101
 
 # DC sweep in both allocation modes
-# Each level's record holds 16384 clocks after the warm-up, so the band is 256 bins of
+# Each input's record holds 16384 clocks after the warm-up, so the band is 256 bins of
 # 488 Hz. The DC bin and its two leakage neighbours then take the lowest 1.5 kHz, where
 # an idle tone of the first-order shaped element error has about a hundredth of the
-# amplitude that it has at the band edge, and a level's figure is the power of the 254
+# amplitude that it has at the band edge, and an input's figure is the power of the 254
 # bins above them.
 SWEEP_STEP_V = 0.0125
-SWEEP_LEVELS_V = tuple(round(step * SWEEP_STEP_V, 4) for step in range(-32, 33))
+SWEEP_COARSE_V = tuple(round(step * SWEEP_STEP_V, 4) for step in range(-32, 33))
 SWEEP_CLOCKS = 16384
-# The sweep's seeds stay clear of those of the other records, each of which lies less
-# than 9100 above a multiple of 100000.
-SWEEP_SEED = 30000
 SWEEP_FILE = "dc_sweep.txt"
+
+# Fine steps beside the quantizer levels
+# The ideal loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats
+# a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid
+# (tests/test_dc_sweep.py), so the coarse grid puts every tone of the element error
+# above the band. Just beside a level the pattern drifts slowly, and data-weighted
+# rotation, which gives out few elements a clock there, leaves idle tones in band.
+SWEEP_LEVELS_V = tuple(round((code - 7.5) * LEVEL_STEP_V, 4) for code in range(16)
+                       if abs(code - 7.5) * LEVEL_STEP_V < SWEEP_COARSE_V[-1])
+SWEEP_FINE_STEP_V = 0.001
+SWEEP_WINDOW_STEPS = 4
+
+# Element sets of the sweep
+# Beside the block runs' own elements, each drawn set takes every element's p and n
+# unit at the kit's capacitor sigma for the 6.4 um square unit of DAC1 (0.156 %).
+SWEEP_UNIT_AREA_UM2 = 6.4 ** 2
+SWEEP_ELEMENT_SEEDS = (7001, 7002)
+
+# The sweep's noise seeds stay clear of those of the other records, each of which lies
+# less than 9100 above a multiple of 100000.
+SWEEP_SEED = 30000
 
 
 def tone_sndr(parameters, bin_number, trip_errors, frozen=None, seed=None, chop=True, weighted=False):
@@ -230,62 +248,210 @@ def sweep_rms(element_error_v):
     return spectrum.in_band_rms(values)
 
 
-def dc_sweep(parameters):
-    """In-band element error at every level of SWEEP_LEVELS_V in both modes, the model's noise drawn from fixed
-    seeds that both modes share at a level.
+def sweep_inputs(coarse_v, levels_v, step_v, steps):
+    """The coarse grid with steps of step_v up to steps on both sides of every level, sorted, each input once."""
+    try:
+        coarse = np.asarray(coarse_v, dtype=float)
+        levels = np.asarray(levels_v, dtype=float)
+        step_v = float(step_v)
+    except (TypeError, ValueError):
+        raise ModelError(f"no sweep grid in {coarse_v!r:.60}, levels {levels_v!r:.60} and step {step_v!r}") from None
+    if coarse.ndim != 1 or not len(coarse) or levels.ndim != 1 or not np.isfinite(coarse).all() \
+            or not np.isfinite(levels).all() or not math.isfinite(step_v) or not step_v > 0 \
+            or not isinstance(steps, int) or steps < 1:
+        raise ModelError(f"no sweep grid of {coarse.shape} inputs, {levels.shape} levels, a step of {step_v} V and "
+                         f"{steps} steps a side")
+    outside = [level for level in levels if not coarse.min() <= level <= coarse.max()]
+    if outside:
+        raise ModelError(f"the levels {outside} lie outside the sweep from {coarse.min():+.4f} to {coarse.max():+.4f} V")
+    offsets = step_v * np.arange(-steps, steps + 1)
+    values = np.concatenate([coarse, (levels[:, None] + offsets).ravel()])
+    return tuple(float(value) for value in np.unique(np.round(values, 6)))
 
-    Returns the levels and the rms of each mode at each level, in V.
+
+SWEEP_INPUTS_V = sweep_inputs(SWEEP_COARSE_V, SWEEP_LEVELS_V, SWEEP_FINE_STEP_V, SWEEP_WINDOW_STEPS)
+
+
+def drawn_elements(parameters, seed):
+    """The parameters with DAC1's elements drawn from one seed, each element's p and n unit on its own at the kit's
+    sigma, and the +1 and -1 levels' means kept."""
+    sigma = dac2.unit_sigma(SWEEP_UNIT_AREA_UM2)
+    units = 1 + sigma * np.random.default_rng(seed).standard_normal((2, ELEMENTS))
+    weights = units.sum(axis=0) / units.sum(axis=0).mean()
+    return dataclasses.replace(parameters, element_plus_v=list(np.mean(parameters.element_plus_v) * weights),
+                               element_minus_v=list(np.mean(parameters.element_minus_v) * weights))
+
+
+def element_sets(parameters):
+    """The sweep's element sets by name: the block runs' own and one drawn set a seed of SWEEP_ELEMENT_SEEDS."""
+    sets = {"the block runs' own elements": parameters}
+    for seed in SWEEP_ELEMENT_SEEDS:
+        sets[f"elements drawn from seed {seed}"] = drawn_elements(parameters, seed)
+    return sets
+
+
+def sweep_seeds(inputs_v):
+    """The noise seed of each input: SWEEP_SEED + 2 n, n counting the coarse grid's points first in its order and
+    then every other input in order, so that a coarse point keeps its noise whatever fine steps are added."""
+    coarse = [round(value, 6) for value in SWEEP_COARSE_V]
+    others = sorted({round(float(value), 6) for value in inputs_v} - set(coarse))
+    numbers = {value: number for number, value in enumerate(coarse + others)}
+    return [SWEEP_SEED + 2 * numbers[round(float(value), 6)] for value in inputs_v]
+
+
+def sweep_noise(parameters, inputs_v):
+    """The model's input noise at each sweep input from its own seed, as the white and the 1/f part."""
+    return [parameters.input_noise(WARM_UP + SWEEP_CLOCKS, seed) for seed in sweep_seeds(inputs_v)]
+
+
+def dc_sweep(parameters, inputs_v, noises=None):
+    """In-band element error at every input in both modes, the model's noise drawn from fixed seeds that both
+    modes share at an input.
+
+    noises, where given, are sweep_noise of the same noise figures and inputs. Returns the
+    rms of each mode at each input, in V.
     """
     clocks = WARM_UP + SWEEP_CLOCKS
+    noises = sweep_noise(parameters, inputs_v) if noises is None else noises
+    if len(noises) != len(inputs_v):
+        raise ModelError(f"{len(noises)} sweep noises for {len(inputs_v)} inputs")
     inputs, white_v, ota_v, modes = [], [], [], []
-    for number, level in enumerate(SWEEP_LEVELS_V):
-        white, drift = parameters.input_noise(clocks, SWEEP_SEED + 2 * number)
+    for value, (white, drift) in zip(inputs_v, noises):
         for weighted in (False, True):
-            inputs.append(np.full(clocks, level))
+            inputs.append(np.full(clocks, value))
             white_v.append(white)
             ota_v.append(drift)
             modes.append(weighted)
     runs = simulate_many([parameters] * len(modes), inputs, noise_v=white_v, ota_v=ota_v, weighted=modes)
     rms = np.array([sweep_rms(run.element_error_v[WARM_UP:]) for run in runs]).reshape(-1, 2)
-    return np.array(SWEEP_LEVELS_V), rms[:, 0], rms[:, 1]
+    return rms[:, 0], rms[:, 1]
 
 
 def worst_level(levels_v, rms_v):
-    """The level of the largest rms and that rms, the first of several levels that share it."""
+    """The input of the largest rms and that rms, the first of several inputs that share it."""
     rms_v = np.asarray(rms_v, dtype=float)
     if len(rms_v) == 0 or len(rms_v) != len(levels_v) or not np.isfinite(rms_v).all():
-        raise ModelError(f"{len(rms_v)} sweep figures for {len(levels_v)} levels, or a figure that is not finite")
+        raise ModelError(f"{len(rms_v)} sweep figures for {len(levels_v)} inputs, or a figure that is not finite")
     index = int(np.argmax(rms_v))
     return float(levels_v[index]), float(rms_v[index])
 
 
-def write_sweep(path, label, levels_v, barrel_v, weighted_v):
+def level_windows(inputs_v, rms_v, levels_v, half_width_v):
+    """The largest rms within half_width_v of each level, and its input, by level.
+
+    A level with no input in its window has no figure, so it stops the sweep.
+    """
+    inputs = np.asarray(inputs_v, dtype=float)
+    rms = np.asarray(rms_v, dtype=float)
+    if inputs.ndim != 1 or rms.shape != inputs.shape or not np.isfinite(inputs).all():
+        raise ModelError(f"{rms.shape} sweep figures for {inputs.shape} inputs, or an input that is not finite")
+    windows = {}
+    for level in levels_v:
+        inside = np.abs(inputs - level) <= half_width_v + 1e-9
+        if not inside.any():
+            raise ModelError(f"no sweep input within {half_width_v * 1e3:.1f} mV of the level {level:+.4f} V")
+        windows[float(level)] = worst_level(inputs[inside], rms[inside])
+    return windows
+
+
+def mode_margins(barrel_v, weighted_v):
+    """Barrel shifting's in-band element error less data-weighted rotation's at each input, in dB.
+
+    An input where both modes read no element error has nothing to compare and reads NaN,
+    and one where one mode alone reads none reads an infinite margin of that sign.
+    """
+    try:
+        barrel = np.asarray(barrel_v, dtype=float)
+        weighted = np.asarray(weighted_v, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"the sweep figures {barrel_v!r:.40} and {weighted_v!r:.40} are not numbers") from None
+    if barrel.ndim != 1 or barrel.shape != weighted.shape or not len(barrel) or not np.isfinite(barrel).all() \
+            or not np.isfinite(weighted).all() or (barrel < 0).any() or (weighted < 0).any():
+        raise ModelError(f"no margin between {barrel.shape} and {weighted.shape} sweep figures, or a figure that is "
+                         f"negative or not finite")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 20 * np.log10(barrel / weighted)
+
+
+def least_margin(inputs_v, barrel_v, weighted_v):
+    """The input of the least margin of data-weighted rotation below barrel shifting and that margin in dB."""
+    margins = mode_margins(barrel_v, weighted_v)
+    if len(margins) != len(inputs_v):
+        raise ModelError(f"{len(margins)} sweep margins for {len(inputs_v)} inputs")
+    compared = ~np.isnan(margins)
+    if not compared.any():
+        raise ModelError("neither mode reads an element error at any sweep input, so they have no margin")
+    index = int(np.flatnonzero(compared)[np.argmin(margins[compared])])
+    return float(inputs_v[index]), float(margins[index])
+
+
+def write_sweep(path, label, inputs_v, barrel_v, weighted_v):
     """Write the sweep as three columns under one header line that names the bench, the corner and the columns."""
-    lines = [f"# benches/model.py at {label}, DC sweep of {SWEEP_CLOCKS} clocks a level: level_v, then the "
-             f"in-band element error in uV rms with barrel shifting (barrel_uv) and with data-weighted rotation "
-             f"(dwa_uv)"]
-    lines += [f"{level:+.4f} {barrel * 1e6:.4f} {weighted * 1e6:.4f}"
-              for level, barrel, weighted in zip(levels_v, barrel_v, weighted_v)]
+    lines = [f"# benches/model.py at {label}, DC sweep of {SWEEP_CLOCKS} clocks an input after {WARM_UP} of warm-up, "
+             f"the block runs' own elements: input_v (DC input in V, the {SWEEP_STEP_V * 1e3:.1f} mV grid and "
+             f"{SWEEP_FINE_STEP_V * 1e3:.0f} mV steps within {SWEEP_WINDOW_STEPS * SWEEP_FINE_STEP_V * 1e3:.0f} mV of "
+             f"each quantizer level), barrel_uv and dwa_uv (in-band element error in uV rms with barrel shifting and "
+             f"with data-weighted rotation, the DC bin and its two neighbours left out)"]
+    lines += [f"{value:+.4f} {barrel * 1e6:.4f} {weighted * 1e6:.4f}"
+              for value, barrel, weighted in zip(inputs_v, barrel_v, weighted_v)]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 
 
+@dataclasses.dataclass
+class Sweep:
+    """The DC sweep's figures: the largest rms of each mode with the block runs' own elements and its input, and
+    the least margin and its input with those elements and over the drawn sets."""
+    barrel_worst: tuple
+    weighted_worst: tuple
+    own_margin: tuple
+    drawn_margin: tuple
+
+
 def print_sweep(parameters, folder):
-    """Run the DC sweep, print its table and write its file. Returns the worst level and rms of each mode."""
+    """Run the DC sweep for every element set, print its tables and write the own elements' file. Returns a Sweep."""
     started = time.process_time()
-    levels, barrel, weighted = dc_sweep(parameters)
-    print(f"DC sweep from {levels[0]:+.3f} to {levels[-1]:+.3f} V in {SWEEP_STEP_V * 1e3:.1f} mV steps, "
-          f"{SWEEP_CLOCKS} clocks a level after {WARM_UP} of warm-up, noise seeds from {SWEEP_SEED}: in-band "
-          f"element error with the DC bins left out, in uV rms")
-    print("  level V   barrel  data-weighted")
-    for level, one, other in zip(levels, barrel, weighted):
-        print(f"  {level:+.4f}  {one * 1e6:7.3f}  {other * 1e6:7.3f}")
-    worst = worst_level(levels, barrel), worst_level(levels, weighted)
-    path = write_sweep(Path(folder) / SWEEP_FILE, parameters.label, levels, barrel, weighted)
-    print(f"  worst level: barrel shifting {worst[0][1] * 1e6:.3f} uV at {worst[0][0]:+.4f} V, data-weighted "
-          f"rotation {worst[1][1] * 1e6:.3f} uV at {worst[1][0]:+.4f} V, written to {path}, "
-          f"sweep {time.process_time() - started:.1f} s CPU", flush=True)
-    return worst
+    inputs = SWEEP_INPUTS_V
+    half_width = SWEEP_WINDOW_STEPS * SWEEP_FINE_STEP_V
+    print(f"DC sweep from {inputs[0]:+.3f} to {inputs[-1]:+.3f} V, {len(inputs)} inputs: the {SWEEP_STEP_V * 1e3:.1f} mV "
+          f"grid and {SWEEP_FINE_STEP_V * 1e3:.0f} mV steps within {half_width * 1e3:.0f} mV of each quantizer level, "
+          f"{SWEEP_CLOCKS} clocks an input after {WARM_UP} of warm-up, noise seeds from {SWEEP_SEED} shared by both "
+          f"modes and every element set at an input: in-band element error with the DC bins left out, in uV rms")
+    print("  quantizer levels, where the ideal loop holds one code: "
+          + ", ".join(f"{level:+.2f}" for level in SWEEP_LEVELS_V) + " V")
+    margins = {}
+    noises = sweep_noise(parameters, inputs)
+    for number, (name, model) in enumerate(element_sets(parameters).items()):
+        barrel, weighted = dc_sweep(model, inputs, noises)
+        margins[name] = least_margin(inputs, barrel, weighted)
+        elements = np.asarray(model.element_plus_v)
+        print(f"{name}: {np.round((elements / elements.mean() - 1) * 100, 4).tolist()} % against their mean")
+        if not number:
+            own = barrel, weighted
+            print("  input V   barrel  data-weighted  barrel less data-weighted dB")
+            for value, one, other, margin in zip(inputs, barrel, weighted, mode_margins(barrel, weighted)):
+                print(f"  {value:+.4f}  {one * 1e6:7.3f}  {other * 1e6:7.3f}  {margin:6.2f}"
+                      + ("  level" if np.isclose(value, SWEEP_LEVELS_V, rtol=0.0, atol=1e-9).any() else ""))
+        print(f"  largest within {half_width * 1e3:.0f} mV of each level:")
+        barrel_windows = level_windows(inputs, barrel, SWEEP_LEVELS_V, half_width)
+        weighted_windows = level_windows(inputs, weighted, SWEEP_LEVELS_V, half_width)
+        for level in SWEEP_LEVELS_V:
+            (at_barrel, most_barrel), (at_weighted, most_weighted) = barrel_windows[level], weighted_windows[level]
+            print(f"  level {level:+.2f} V: barrel shifting {most_barrel * 1e6:.3f} uV at {at_barrel:+.4f} V, "
+                  f"data-weighted rotation {most_weighted * 1e6:.3f} uV at {at_weighted:+.4f} V")
+        print(f"  {worst_level(inputs, barrel)[1] * 1e6:.3f} uV at most with barrel shifting, "
+              f"{worst_level(inputs, weighted)[1] * 1e6:.3f} uV at most with data-weighted rotation", flush=True)
+
+    print(f"least margin of data-weighted rotation below barrel shifting over the {len(inputs)} inputs, by element set:")
+    for name, (value, margin) in margins.items():
+        print(f"  {name}: {margin:.2f} dB at {value:+.4f} V")
+    barrel, weighted = own
+    path = write_sweep(Path(folder) / SWEEP_FILE, parameters.label, inputs, barrel, weighted)
+    print(f"  the block runs' own elements written to {path}, sweep {time.process_time() - started:.1f} s CPU",
+          flush=True)
+    own_name, *drawn = margins
+    return Sweep(worst_level(inputs, barrel), worst_level(inputs, weighted), margins[own_name],
+                 min((margins[name] for name in drawn), key=lambda item: item[1]))
 
 
 def error_parts(parameters):
@@ -699,7 +865,7 @@ def main():
     sndr_unchopped = worst_sndr(parameters, record, chop=False)[0]
     sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V)[0]
     suppression = mismatch_suppression(parameters)
-    worst_barrel, worst_weighted = print_sweep(parameters, folder)
+    sweep = print_sweep(parameters, folder)
     table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
     dac2_part = dac2_parts(parameters)
     margin, offset_sndr = overload_margin(parameters)
@@ -735,11 +901,15 @@ def main():
     for line in table:
         print(line)
     print("both allocation modes at -3 dBFS on the 20 kHz tone with the block runs' own trip points, elements and "
-          "DAC2 (no draws), and the worst level of each mode in the DC sweep in uV rms in band")
+          "DAC2 (no draws), the largest in-band element error of each mode over the DC sweep's inputs with the block "
+          "runs' own elements in uV rms, and the least margin of data-weighted rotation below barrel shifting over "
+          "those inputs in dB, with the block runs' own elements and the lowest of the drawn element sets")
     print(f"sndr_barrel_db = {suppression.barrel_sndr:.3f}")
     print(f"sndr_dwa_db = {suppression.weighted_sndr:.3f}")
-    print(f"dc_sweep_barrel_worst_uv = {worst_barrel[1] * 1e6:.3f}")
-    print(f"dc_sweep_dwa_worst_uv = {worst_weighted[1] * 1e6:.3f}")
+    print(f"dc_sweep_barrel_worst_uv = {sweep.barrel_worst[1] * 1e6:.3f}")
+    print(f"dc_sweep_dwa_worst_uv = {sweep.weighted_worst[1] * 1e6:.3f}")
+    print(f"dc_sweep_margin_db = {sweep.own_margin[1]:.3f}")
+    print(f"dc_sweep_margin_drawn_db = {sweep.drawn_margin[1]:.3f}")
 
 
 if __name__ == "__main__":

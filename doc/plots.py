@@ -154,11 +154,11 @@ def read_sweep(path):
         if len(values) != 3 or not np.isfinite(values).all():
             raise SystemExit(f"plots: {path} line {number} is not three numbers: {line!r}")
         rows.append(values)
-    if len(rows) != len(model_bench.SWEEP_LEVELS_V):
-        raise SystemExit(f"plots: {path} holds {len(rows)} levels, not {len(model_bench.SWEEP_LEVELS_V)}")
+    if len(rows) != len(model_bench.SWEEP_INPUTS_V):
+        raise SystemExit(f"plots: {path} holds {len(rows)} inputs, not {len(model_bench.SWEEP_INPUTS_V)}")
     table = np.array(rows)
-    if not np.allclose(table[:, 0], model_bench.SWEEP_LEVELS_V, atol=1e-6):
-        raise SystemExit(f"plots: the levels of {path} are not those of the model bench's sweep")
+    if not np.allclose(table[:, 0], model_bench.SWEEP_INPUTS_V, atol=1e-6):
+        raise SystemExit(f"plots: the inputs of {path} are not those of the model bench's sweep")
     return table[:, 0], table[:, 1], table[:, 2]
 
 

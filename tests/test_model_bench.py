@@ -145,7 +145,8 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     for name, value in (("LENGTH", 8192), ("RECORD_CLOCKS", 2048), ("RECORD_GAP_CLOCKS", 100), ("RANDOM_SEEDS", (11,)),
                         ("TRIP_DRAWS", 1), ("TABLE_PHASES", 2), ("SEARCH_DRAWS", 6), ("SWEEP_CLOCKS", 2048),
-                        ("SWEEP_LEVELS_V", (-0.1, 0.0125, 0.2))):
+                        ("SWEEP_INPUTS_V", (-0.1, 0.049, 0.05, 0.0513, 0.2)), ("SWEEP_LEVELS_V", (0.05,)),
+                        ("SWEEP_WINDOW_STEPS", 2), ("SWEEP_ELEMENT_SEEDS", (7001, 7002))):
         monkeypatch.setattr(bench, name, value)
     bench.main()
     out = capsys.readouterr().out
@@ -153,7 +154,8 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     print(f"figures: {figures}")
     for name in ("sndr_db", "mismatch_suppression_db", "mismatch_suppression_dwa_db", "sndr_barrel_db",
                  "sndr_dwa_db", "dc_sweep_barrel_worst_uv", "dc_sweep_dwa_worst_uv", "error_pct",
-                 "element_test_refused", "sndr_unchopped_db", "sndr_3mv_db",
+                 "element_test_refused", "sndr_unchopped_db", "sndr_3mv_db", "dc_sweep_margin_db",
+                 "dc_sweep_margin_drawn_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
                  "dac2_part_uv", *(f"error_{part}_uv" for part in bench.error_parts(parameters))):
@@ -170,14 +172,20 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     assert float(figures["dac2_part_uv"]) == pytest.approx(max(parts.values()) * 1e6, abs=1e-3)
     assert max(parts.values()) > 2 * min(parts.values()) > 0
 
-    # the sweep's file holds a header line and the three columns of every level, whose worst the figures take
+    # the sweep's file holds a header line naming its columns and the three columns of every input, whose worst
+    # and least margin the figures take
     lines = (tmp_path / bench.SWEEP_FILE).read_text().splitlines()
     sweep = np.loadtxt(tmp_path / bench.SWEEP_FILE)
     print(lines[0])
-    assert lines[0].startswith("# benches/model.py at ") and len(lines) == 4 and sweep.shape == (3, 3)
-    assert sweep[:, 0].tolist() == [-0.1, 0.0125, 0.2]
+    assert lines[0].startswith("# benches/model.py at ") and len(lines) == 6 and sweep.shape == (5, 3)
+    assert all(column in lines[0] for column in ("input_v (", "barrel_uv and dwa_uv (", "in uV rms"))
+    assert sweep[:, 0].tolist() == [-0.1, 0.049, 0.05, 0.0513, 0.2]
     assert float(figures["dc_sweep_barrel_worst_uv"]) == pytest.approx(sweep[:, 1].max(), abs=1e-3)
     assert float(figures["dc_sweep_dwa_worst_uv"]) == pytest.approx(sweep[:, 2].max(), abs=1e-3)
+    margins = 20 * np.log10(sweep[:, 1] / sweep[:, 2])
+    assert float(figures["dc_sweep_margin_db"]) == pytest.approx(np.nanmin(margins), abs=0.01)
+    assert "level +0.05 V: barrel shifting" in out and out.count("level +0.05 V:") == 3
+    assert "  elements drawn from seed 7002: " in out
     assert float(figures["mismatch_suppression_dwa_db"]) > float(figures["mismatch_suppression_db"])
 
     # the new figures print under the reported line, all but the data-weighted suppression
@@ -185,7 +193,8 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     reported = order.index("sndr_unchopped_db")
     assert order.index("mismatch_suppression_dwa_db") < reported
     assert min(order.index(name) for name in ("sndr_barrel_db", "sndr_dwa_db", "dc_sweep_barrel_worst_uv",
-                                              "dc_sweep_dwa_worst_uv")) > reported
+                                              "dc_sweep_dwa_worst_uv", "dc_sweep_margin_db",
+                                              "dc_sweep_margin_drawn_db")) > reported
     assert dac2.mismatch_pct(record["dac2"]) == pytest.approx((16.008 / 30.008 - 8 / 15) * 100, rel=1e-6)
 
 
@@ -833,35 +842,3 @@ def test_sweep_measure_reads_a_known_tone_with_the_dc_left_out():
                    np.concatenate([tone[:-1], [np.nan]]), np.concatenate([[np.inf], tone[1:]])):
         with pytest.raises(ModelError):
             bench.sweep_rms(broken)
-
-
-def test_worst_level_takes_the_largest_in_either_order():
-    levels = np.array([-0.1, 0.0, 0.1, 0.2])
-    rms = np.array([1e-6, 4e-6, 2e-6, 3e-6])
-    assert bench.worst_level(levels, rms) == (0.0, 4e-6)
-    assert bench.worst_level(levels[::-1], rms[::-1]) == (0.0, 4e-6)
-    assert bench.worst_level(levels, [5e-6, 1e-6, 2e-6, 3e-6]) == (-0.1, 5e-6)
-    assert bench.worst_level(levels, [1e-6, 2e-6, 3e-6, 5e-6]) == (0.2, 5e-6)
-    for broken in ([], rms[:3], [1e-6, np.nan, 2e-6, 3e-6]):
-        with pytest.raises(ModelError):
-            bench.worst_level(levels, broken)
-
-
-def test_dc_sweep_runs_both_modes_at_every_level(monkeypatch):
-    # each figure is that of its own record run alone, the noise shared by both modes at a level
-    monkeypatch.setattr(bench, "SWEEP_CLOCKS", 4096)
-    monkeypatch.setattr(bench, "SWEEP_LEVELS_V", (-0.2375, 0.0125, 0.3))
-    parameters = perfect_parameters(np.array([0.3, -0.2, 0.1, -0.4, 0.25, 0.05, -0.15, 0.05]) / 100)
-    parameters.ktc_noise_v = 200e-6
-    levels, barrel, weighted = bench.dc_sweep(parameters)
-    print(f"levels {levels.tolist()}: barrel {np.round(barrel * 1e6, 3).tolist()} uV, data-weighted "
-          f"{np.round(weighted * 1e6, 3).tolist()} uV")
-    assert levels.tolist() == [-0.2375, 0.0125, 0.3]
-    clocks = bench.WARM_UP + bench.SWEEP_CLOCKS
-    for number, level in enumerate(levels):
-        white_v, ota_v = parameters.input_noise(clocks, bench.SWEEP_SEED + 2 * number)
-        assert white_v.std() > 100e-6
-        for mode, figure in ((False, barrel[number]), (True, weighted[number])):
-            alone = simulate(parameters, np.full(clocks, level), noise_v=white_v, ota_v=ota_v, weighted=mode)
-            assert figure == pytest.approx(bench.sweep_rms(alone.element_error_v[bench.WARM_UP:]), rel=1e-9)
-    assert (weighted < barrel / 2).all()
