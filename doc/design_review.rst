@@ -476,24 +476,49 @@ The corrected measures of the last step were then read again as at a design revi
      - The offset-storage flash leaves OTA2 without the flash's gates that hold its phase 1 margin.
      - serious
      - integrator2 gets an output capacitor a side (about 0.55 pF at the present OTA2, 1.3 pF with its current doubled), and ota2_loop and the start-up bench take the new flash's switched capacitors and the output capacitor at every corner.
-     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+     - Scratch runs of ``ota2_loop`` on the branch offset-storage-flash (91aea1e), not the main line, with 0.55 pF output capacitors and the whole flash held in each network's state: phase margins of 75.5, 75.8, 76.6 and 74.4 degrees at tt, ss_hot, ss_cold and ff_cold (failure notes). The start-up bench there carries the whole flash. Neither is in the circuit of the main line.
    * - R74
      - Input offset storage around one stage of gain 5 leaves the stage's own offset and overstates the gain that divides the latch's offset, about 2.1 mV in all against 0.6 to 0.8 mV.
      - serious
      - Two stages or output offset storage, a gain at the strobe of at least about 8 at the weakest corner, and a design run over at least 60 fixed-seed samples that prints the gain at the strobe and the sigma split by stage, switches and latch at tt, ss_hot and ss_cold.
-     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+     - A 20-seed design run at tt on the branch offset-storage-flash (91aea1e), not the main line (``benches/comparator_design.py`` there): two stages with output offset storage, a gain of 10.3 at the strobe and 0.39 mV (gain stages 0.16, switches 0.16, latch 0.49 mV); one stage read 1.11 mV at a gain of 3.1. The run over 60 seeds with the gain at ss_hot and ss_cold has not run.
    * - R75
      - The flash's own connection to I2 pulls I2 at the trip search's reading instant and at the strobe.
      - serious
      - The latch strobes where under 0.5 % of the pull remains, the search and its record read I2 where it is final, and a trip run prints I2 before the connection and at the strobe at every corner.
-     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line, where the capacitors follow I2 through phase 2 and the latch strobes at the phase 1 rise: the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold (failure notes). A trip run that prints I2 before the connection and at the strobe has not run.
    * - R76
      - The budget booked DAC2 at 20 uV while the plan's own fixed draw at ss_hot is 27 uV, so the total was 76.2 dB and not 76.0 dB.
      - moderate
      - The budget books 27 uV and 76.2 dB with 0.2 dB of margin, and OTA2's current doubles only if the doubled integrator's residual at ss_cold is OTA2's speed.
-     - Not run yet. The runs come with the offset-storage flash and DAC2 doubled, neither of which is in the circuit.
+     - Not run yet. DAC2 doubled comes after the offset-storage flash, which is not in the circuit of the main line.
    * - R77
      - A gain stage of about 5 at 1.08 V has no tail headroom with diode loads, and with resistor loads its gain falls as 1/T.
      - moderate
      - The design shows the stage's gain and its tail's headroom at 1.08 V at -40 C and 125 C, and budgets the latch's division at the lowest gain.
-     - Not run yet. The runs come with the offset-storage flash, which is not in the circuit.
+     - Not run yet. The stage's gain and tail headroom at 1.08 V at -40 C and 125 C are not printed; the design run on the branch offset-storage-flash (91aea1e), not the main line covers tt alone.
+   * - R78
+     - The flash's connection to I2 at the phase 2d fall left its pull at the strobe, and more of it than the restore alone explains.
+     - serious
+     - The capacitors follow I2 through all of phase 2 and the gap, leave it on a delayed phase 1 edge after the decision, and hold the taps for the auto-zero in phase 1, break before make; a row of the project's own holds the flash trip run's threshold gain within 0.98 to 1.02.
+     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line: threshold gain 0.9986 and 0.9962 at ss_hot and ss_cold. The row is on that branch only (failure notes).
+   * - R79
+     - A decision changed 61 ns after the rise.
+     - serious
+     - comparator_check gets the case, a full-scale step on the clock before and then 0.1 mV of overdrive about the comparator's own trip point, under a row of the project's own at every corner, and the trip search closes a bracket on a decision that changes after its reading instant and says so in its record.
+     - Scratch runs of ``comparator_check`` on the branch offset-storage-flash (91aea1e), not the main line: no wrong or late decision at the four corners, 0.1 mV decisions in 4.35 to 5.14 ns; ``tests/test_flash_trip.py`` there (late changes in both directions, seen at the pause and only in the record, close their brackets and are reported). Neither is on the main line.
+   * - R80
+     - The flash switches a common-mode load between I2 and the taps in any phase arrangement.
+     - serious
+     - The start-up row is met with the real flash, or with an equivalent shown to move it by less than a tenth of its margin.
+     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 13.8 and 21.7 mV at tt, ss_cold and ff_cold (ss_hot not run). A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin (failure notes).
+   * - R81
+     - The DC sweep's 12.5 mV grid lands where the loop sits still and misses the data-weighted mode's idle peaks 1 to 2 mV beside a level.
+     - minor
+     - The sweep adds 1 mV steps within 4 mV of each quantizer level ((n - 7.5) x 0.1 V, where the ideal loop holds one code; at every other point of the 12.5 mV grid it repeats a pattern of 4, 8 or 16 clocks), prints each level's largest in-band figure in both modes, and prints the least margin between the modes for the block runs' own elements and two drawn element sets.
+     - ``model`` at every corner and sample (RUN81), ``tests/test_dc_sweep.py`` (the fine grid's inputs, the pattern lengths of the ideal loop, the per-level worst in both orders, a margin of 6 dB read as +6 and -6 dB when the modes are swapped, the drawn sets, garbled grids and figures refused).
+   * - R82
+     - The signoff-cost row stated the goal in the wrong units and cited a cap without a source.
+     - minor
+     - The row gives the CPU minutes a second of the reference deck against the goal of about 11, and the cap of 330 CPU minutes and 50 minutes alone.
+     - The signoff-cost row of the pending list, from the clean-clone run of 1efbc95 on.

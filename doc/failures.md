@@ -515,3 +515,34 @@ The first staircase try at ss_cold stopped on "timestep too small" at node vdd 3
 ## chop_step held as a ratio of steps
 
 The chop_step row held the model's I1 step across the chopper toggles to 0.95 to 1.05 times the transistors' at each mismatch sample. The step is about 2.02 times OTA1's offset (-2622 uV for -1.296 mV at tt sample 1), and the transistors' mean over the 96 toggles is known only to 6 to 7 uV, the standard error of the steps about each direction's mean (6.95 and 5.91 uV at samples 1 and 2 in a scratch run of modulator_dc on the working tree of 0adb2b6). Below an offset of about 0.14 mV two of those uncertainties exceed 5 % of the step, so the ratio could fail a correct model on a die with a small offset, and with OTA1's offset sigma of 0.59 mV about one die in five has one. The row now holds step_deviation, the model's step less the transistors' over the larger of 5 % of the transistors' step and two of its uncertainties, to -1 to +1. On stand-in records a correct model at a 0.1 mV offset, with steps scattering by 65 uV a toggle and their mean 1.8 uncertainties off, reads -0.90 or +0.90 where its ratio (0.944 or 1.063) fails the old bounds, and a model that took the input quad's gate capacitance as Cp still reads +2.0 to +2.8 at the four samples.
+
+## Offset-storage comparator in the loop: the sixth cut, kept off the main line
+
+The sixth cut of the offset-storage flash follows the plan's timing: each comparator's 40 fF input capacitors follow I2 through all of phase 2 and the gap after it, the latch strobes at the phase 1 rise, and 10.0 to 16.9 ns after the rise (an RC and a chain of inverters on phase 1, 10.0 ns at ff_cold, 12.4 ns at tt, 15.5 to 16.9 ns at ss_hot and ss_cold) the latch resets, I2 leaves the capacitors, the clamps close and the taps join them. The clamps open at the phase 1 fall, the taps leave at the phase 1d fall and I2 joins again at the phase 2 rise. The cell has two resistor-loaded PMOS gain stages behind NMOS input clamps to vcmi and 30 fF coupling capacitors with NMOS clamps to vbl, 37 MOSFETs, and the flash 589; the second integrator has 0.55 pF output capacitors. It is on the branch offset-storage-flash (commit 91aea1e) and not on the main line, because its sign-off run would be over the cap of 330 CPU minutes and 50 minutes (below). The figures come from scratch runs on that tree, schematic, unless named.
+
+What it reached:
+
+- comparator_offset (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, 20 samples): 0.351 mV against the row's 1 mV, with the mean trip point within 0.07 mV of the threshold; 0.396 mV with the latch held to the phase 1 fall.
+- A design run of 20 fixed seeds at tt (`python3 benches/comparator_design.py --seeds 20 --conditions tt`, latch held to the phase 1 fall): 0.391 mV in all, 0.155 mV from the gain stages alone, 0.159 mV from the switches alone and 0.491 mV from the latch alone, with a gain of 10.3 from I2 to the latch inputs at the strobe. The run over 60 seeds with the gain at ss_hot and ss_cold was started twice and stopped both times for a change of the cell, and has not run.
+- comparator_check, with its 0.1 mV cases placed about the comparator's own trip point after a full-scale step to the far side (found by a bisection to 0.016 mV in the deck): no wrong or late decision at tt, ss_hot, ss_cold and ff_cold, decisions at 2 mV in 3.43, 3.65, 4.10 and 3.47 ns and at 0.1 mV in 4.41, 4.82, 5.14 and 4.35 ns, at 70 to 83 s of CPU a corner. The trip point after a full-scale step sits 0.008 mV (ss_cold) to 0.133 mV (ff_cold) inside its threshold.
+- The model bench (`signoff sim signoff/modulator.toml model --corner ss_hot --samples 0`, and at ss_cold): the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold, against 1.066 and 0.871 with the StrongARM flash, and its search took 37 and 57 test clocks after ten warm-up clocks in 159 and 248 s of CPU. With the trip-point draws at 1 mV and the decision noise of the comparator_noise block run (1.056 mV at ss_hot, 0.814 mV at ss_cold, 0.941 mV at tt) the model gave 76.21 dB at ss_hot and 75.53 dB at ss_cold, with element_test_refused 0 at both; at tt 76.60 dB. The decision noise is 3.3 uV of the error table at ss_hot.
+- ota2_loop with the whole flash held in each network's state and the output capacitors: phase margins of 75.5, 75.8, 76.6 and 74.4 degrees and gains of 71.7, 66.6, 71.6 and 74.9 dB at tt, ss_hot, ss_cold and ff_cold.
+- The whole-circuit DC run at ss_cold: all 120 clocks with every record check at 0 and dc_error at 0, and at tt with dc_error 1.04 mV.
+- int1_settle with a switched equivalent of the flash's input capacitors (0.342 pF a side) read 25.816 and 21.286 ns at tt and ff_cold against 25.813 and 21.29 ns with the whole flash, so the equivalent moves it by well under a tenth of its margin.
+
+What failed, in the order met:
+
+1. One gain stage with output offset storage and single NMOS clamps (34 MOSFETs). The 20-seed design run read 1.11 mV at tt with a gain of 3.10 at the strobe, so the latch's offset of about 3.4 mV reached the trip point nearly whole. The second stage was kept.
+2. The supply ramp at ss_cold. The DC run stopped on "timestep too small" 24.8 ns into the 50 ns ramp, and with the ramp given a corner every 5 ns at 48.5 ns, and on its retry at 36.9 ns. A dump at 36.9 ns showed all fifteen latches evaluating with their nodes within 16 mV of each other: until the first auto-zero a comparator's inputs are equal, and at a corner, with no mismatch and no noise, the latches woke balanced. The decks that carry the flash start each latch 20 mV off balance (.ic on la), which stands for the noise that resolves them in silicon.
+3. Edges that no source marks. Without breakpoints at the delayed edges the DC run at ss_cold stopped 14.3 ns after rise 9, the flash trip search at tt 11.0 and 11.5 ns after a rise (node vdd, all three tries), and the start-up deck 12 and 13 ns after a rise at tt and ff_cold. On a deck of the flash alone on an ideal I2 at tt the stop came back with an ideal supply, with 200 pF on vdd, with ideal resistors in place of the rppd loads, with slower drive edges, with gear integration and with itl4 at 50. It went away when either the latch's reset or the switch phases came from a source with breakpoints, and when the delayed edges came within 0.5 ns of the rise. The decks carry a source that drives only its own resistor with a breakpoint every 1 ns from 9 to 17 ns after each rise; every 0.5 ns cost 10 % more time points at tt.
+4. The latch held to the phase 1 fall. Its reset then came as the clamps opened, and the trip point followed the last decision by 117 uV at tt (lp - ln 0.43 against 0.29 mV on the threshold after a high and a low decision). The strobe now ends with the delayed edges, while the clamps are closed.
+5. ota2_loop's operating points. Source stepping failed at ss_cold with the flash in place and fell back to a transient that failed too; the default order, with gmin stepping, converges in 189 to 204 s of analysis a corner.
+6. The trip search's warm-up. With eight warm-up clocks the common mode of I2 at ss_hot still moved 2.1 mV in the last one, against the 2 mV that the search allows, since the input capacitors switch 0.34 pF a side between I2 and the taps; it moved 1.0 and 0.5 mV in the two clocks after, so the warm-up is ten clocks.
+7. The start-up row. With 2 um I2 switches the row read 19.5 and 23.6 mV at tt and ff_cold with the whole flash, and 19.8 and 25.1 mV at ss_hot and ss_cold at reltol 1e-4, since at the bench's reltol 1e-3 both stopped in the supply ramp, where the delayed edges drift out of the marked window. The excess was the second integrator's common mode, and its cause the channel charge of the thirty I2 switches at each phase 2 rise. With 0.5 um switches, which still let the plates follow I2 through phase 2, it read 16.4, 13.8 and 21.7 mV at tt, ss_cold and ff_cold at reltol 1e-3 (ss_hot not run), the first integrator's 13.8, 7.8 and 18.4 mV. A switched equivalent of the input capacitors read 14.6 and 20.5 mV at tt and ff_cold, 1.8 and 1.2 mV off, more than a tenth of the margin, so the start-up bench carries the whole flash, at about 5.6 CPU minutes a corner against 1.6.
+8. comparator_trip at reltol 1e-3 with trapezoidal integration, to halve its cost, read three of 20 samples at +2.3 to -4.4 mV and failed three searches (1.48 mV over the 17 found), against 0.351 mV at gear and reltol 1e-4, so the deck keeps its settings.
+
+Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC deck at tt, run alone side by side on one thread each, took 397.3 s of CPU, 69370 Newton iterations and 17578 time points with this cut against 207.4 s, 51166 and 12734 for the StrongARM flash of 1efbc95, 1.92 times the CPU. Over clocks 20 to 60 it took 245 time points a clock against 177: 54 more in the 9 to 20 ns after each rise, where the delayed edges and their marks lie (the marks from 13 to 17 ns serve only the slow corners, and at tt took 24.6 points a clock there against 1.9), and 13 more elsewhere. The full DC run at tt with the 1 ns marks took 35135 time points (293 a clock) and 138399 Newton iterations against 25330 (211 a clock) and 101164 in the clean-clone run of 1efbc95, and at ss_cold 32364 (270 a clock) and 132096 against 25021 and 104421. Each whole-circuit transient so costs about 1.9 times as much, about 6 to 7 CPU minutes more a DC bench. The block sets change little (the model bench's at ss_hot 375 s of CPU against 341 s), since the trip search needs fewer tests with the trip points on their line. Counted against the run of 1efbc95 (220.8 CPU minutes): about +52 for the eight DC benches, +8 for the sine and data-weighted records, +8 for the block sets, +18 for start-up with the whole flash, +9 for ota2_loop, +22 for comparator_trip with its 20 samples and the planted fault's 20, +5 for comparator_check, about 340 to 350 CPU minutes in all, and about 55 minutes of CI, since the sine bench starts when the first DC bench ends. That is over the cap of 330 and 50, so this cut stays off the main line. What has to come down is the whole-circuit transient: fewer MOSFETs a comparator (one stage did not hold the offset with this latch), delayed edges that fall within a narrow window at every corner so that fewer marks cover them, or switch phases that need no edge inside phase 1; then comparator_trip's 40 searches and the start-up bench's whole flash.
+
+## Still inputs of the DC sweep
+
+The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (`tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
