@@ -545,4 +545,4 @@ Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC
 
 ## Still inputs of the DC sweep
 
-The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (`tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
+The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (model, scratch runs of the ideal loop on the working tree of 0610033; `tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
