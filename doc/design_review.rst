@@ -516,7 +516,7 @@ The corrected measures of the last step were then read again as at a design revi
      - The DC sweep's 12.5 mV grid lands where the loop sits still and misses the data-weighted mode's idle peaks 1 to 2 mV beside a level.
      - minor
      - The sweep adds 1 mV steps within 4 mV of each quantizer level ((n - 7.5) x 0.1 V, where the ideal loop holds one code; at every other point of the 12.5 mV grid it repeats a pattern of 4, 8 or 16 clocks), prints each level's largest in-band figure in both modes, and prints the least margin between the modes for the block runs' own elements and two drawn element sets.
-     - ``model`` at every corner and sample (RUN81), ``tests/test_dc_sweep.py`` (the fine grid's inputs, the pattern lengths of the ideal loop, the per-level worst in both orders, a margin of 6 dB read as +6 and -6 dB when the modes are swapped, the drawn sets, garbled grids and figures refused).
+     - ``model`` at every corner and sample (the clean-clone run of 0ec2107: data-weighted rotation 8.2 to 9.5 dB below barrel shifting at its least with the own elements, and 2.3 to 6.0 dB with the lower of the two drawn sets, at ss_cold 2.30 dB at +0.1125 V), ``tests/test_dc_sweep.py`` (the fine grid's inputs, the pattern lengths of the ideal loop, the per-level worst in both orders, a margin of 6 dB read as +6 and -6 dB when the modes are swapped, the drawn sets, garbled grids and figures refused).
    * - R82
      - The signoff-cost row stated the goal in the wrong units and cited a cap without a source.
      - minor

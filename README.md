@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1efbc95, which runs `signoff run` on both configurations, unless a table names another run. Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed, and every transistor figure of these tables reads the same. The model's figures and the DC and sine benches' comparisons moved with the block runs: the element levels now come from groups over partitions of the eight elements, with the square part drawn as a cubic input term where it stands out, and the flash trip search reads I2 by interpolation at its reading instant, which gives it other level sequences and so other trip points within its own spread (two searches of one netlist with different level sequences differ by up to 1.6 mV, trip-point-step-control on the pending list), and with them the worst trip-point draw and the code patterns at every corner. The figures of the pointer adders come from the run of b6d7faf. In the run of 1efbc95 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 0ec2107, which runs `signoff run` on both configurations, unless a table names another run. No deck changed since the clean-clone run of 1efbc95, and every bench of the two runs printed the same figures and took the same Newton iterations, but for the model bench's DC sweep, which now takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 0ec2107 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -163,23 +163,25 @@ At the four mismatch samples at tt the model bench's block runs draw the circuit
 
 ### Data-weighted rotation (dwa_en high)
 
-The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 1efbc95, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes from -0.4 to +0.4 V in 12.5 mV steps (16384 clocks a level after 512 of warm-up, the model's noise from fixed seeds that both modes share at a level, the in-band element error with the DC bin and its two neighbours left out), which it writes to `dc_sweep.txt` beside its log.
+The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 0ec2107, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes over 129 inputs from -0.4 to +0.4 V: the 12.5 mV grid and 1 mV steps within 4 mV of each of the eight quantizer levels inside it, (n - 7.5) x 0.1 V (16384 clocks an input after 512 of warm-up, the model's noise from fixed seeds that both modes share at an input, the in-band element error with the DC bin and its two neighbours left out). On the project's ideal coefficients the loop holds one code on a quantizer level and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while just beside a level the pattern drifts and data-weighted rotation leaves idle tones in band. The sweep runs for the block runs' own elements and for two element sets drawn at the kit's unit sigma (0.156 %, seeds 7001 and 7002), and it writes the own elements' figures to `dc_sweep.txt` beside its log.
 
 | Figure (model, the model bench's own block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 28.5 | 28.9 | 26.6 | 28.1 |
 | mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.6 | 11.6 | 10.2 | 11.7 |
 | SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 78.9, 79.2 | 78.4, 78.4 | 77.2, 77.2 | 78.4, 78.2 |
-| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 5.7, 1.0 | 5.6, 1.0 | 4.7, 1.1 | 6.0, 1.3 |
+| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 5.7, 1.3 | 5.6, 1.2 | 4.7, 1.1 | 6.0, 1.4 |
+| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 8.95, 3.41 | 9.05, 3.88 | 8.74, 2.30 | 9.24, 2.70 |
 
 | Figure (model, each sample's own block runs) | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
 | mismatch_suppression_dwa_mismatch (dB) | at least 20 | 29.9 | 28.1 | 30.8 | 28.1 |
 | mismatch suppression, barrel shifting (dB, reported) | | 14.6 | 11.1 | 16.7 | 9.9 |
 | SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.3, 74.3 | 76.4, 77.1 | 78.4, 78.2 | 78.4, 78.4 |
-| worst level of the DC sweep, barrel shifting and data-weighted (uV in band, reported) | | 13.6, 3.1 | 15.8, 2.6 | 19.1, 4.3 | 21.6, 2.5 |
+| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 13.6, 3.1 | 15.8, 2.6 | 19.1, 4.5 | 21.6, 3.1 |
+| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 9.50, 4.27 | 8.46, 6.00 | 8.18, 4.10 | 8.96, 4.09 |
 
-Data-weighted rotation removes 26.6 to 30.8 dB of in-band element error at the corners and samples, against 9.9 to 16.7 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.7 dB with the mode (sample 2), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones near mid-scale, where the codes give out few elements a clock: the worst level of each corner and sample lies between -0.2125 and +0.1625 V, at up to 4.3 uV in band (sample 3, +0.0375 V). On the sweep's 12.5 mV grid it stays 8.2 dB or more below barrel shifting, but that grid lands on the quantizer levels, where the loop sits still, and does not sample the idle tones 1 to 2 mV beside a level (doc/dc_sweep.png, drawn by `python3 doc/plots.py` from the sweep files of the run of 1efbc95). The worst levels move by up to about 15 % with the noise seeds.
+Data-weighted rotation removes 26.6 to 30.8 dB of in-band element error at the corners and samples, against 9.9 to 16.7 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.7 dB with the mode (sample 2), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones, which rise near mid-scale, where the codes give out few elements a clock, and just beside a quantizer level, where the loop's pattern drifts slowly. With the block runs' own elements its largest figure over the 129 inputs is 1.1 to 1.4 uV at the corners, at -0.354 V (one of the 1 mV steps beside -0.35 V) at tt, ss_hot and ff_cold, and 2.6 to 4.5 uV at the samples, 4.5 uV at +0.051 V at sample 3, beside the +0.05 V level. Its least margin below barrel shifting over the inputs is 8.2 to 9.5 dB with the own elements at every corner and sample, and 2.3 to 6.0 dB with the lower of the two drawn element sets (2.30 dB at +0.1125 V at ss_cold, 3.41 dB at +0.048 V at tt), so the margin between the modes depends on the element set and is smallest beside a level. The model bench prints each level's largest figure in both modes for every set (doc/dc_sweep.png draws the own elements' sweep, from `python3 doc/plots.py` on the sweep files of the run of 0ec2107). The figures move by up to about 15 % with the noise seeds.
 
 | Row (transistors with the extracted DAC1, dwa_en high through reset, +0.03 V, 80 clocks) | Bound | tt |
 |---|---|---|
@@ -313,7 +315,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
 | startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_part_uv (DAC2's in-band part at -3 dBFS, its block run's p-plus-n bits on the ideal loop of the run's own coefficients, the worse tone); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv, and the sweep in `dc_sweep.txt` beside the log |
+| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_part_uv (DAC2's in-band part at -3 dBFS, its block run's p-plus-n bits on the ideal loop of the run's own coefficients, the worse tone); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv (the largest of each mode over the inputs), dc_sweep_margin_db and dc_sweep_margin_drawn_db (the least margin of data-weighted rotation below barrel shifting with the own elements and with the lower of two drawn element sets), and the sweep in `dc_sweep.txt` beside the log |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py` in both allocation modes, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate, with the pointer adders' paths from therm reported on their own | setup_slack_ns, hold_slack_ns, route_violations; each corner's pointer adder setup and hold slack (reported) |
@@ -426,28 +428,28 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 1efbc95 (8 cores, an empty HOME, the shared folder beside the clone) took 220.8 CPU minutes (218.8 user and 1.9 system minutes of the whole `.ci/run`) and 35.0 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.5 s of CPU before the tests, so 19.2 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 683 tests passed. Against the last clean clone before it, of fb4a360 (214.0 CPU minutes and 32.5 minutes with the reference deck at 11.6 s, 18.4 CPU minutes a second of it), the change adds 32 level clocks to each of the seventeen loop filter block runs (93 clocks against 61), about 17 CPU minutes by the counted schedule below (1.7 to 2.1 s a clock), and in each of the eight model benches the DAC2 part's 16 model records of 66048 clocks (about 2 s of CPU). The staircase of the flash trip deck is a design command run by hand and is not in the sign-off run, and the retired flash_kickback bench was not run by it either, since no row read it. No transistor deck changed, and the data-weighted record, a transistor run alone, took 74146 Newton iterations as in that run. The sampled totals moved by less than the count: the eight DC benches from 109.3 to 111.7 CPU minutes, the model benches from 49.3 to 54.1 and the sine bench from 12.2 to 13.0, while int1_settle, which did not change, moved from 14.9 to 13.4. Against the clean-clone run of 77e0605 (234.8 CPU minutes and 38.7 minutes, reference deck 11.7 s, 20.1 CPU minutes a second of it), the last before data-weighted rotation and the model's batched element test, this run took 14.0 CPU minutes and 3.7 minutes less. The run is under the cap of 330 CPU minutes and 50 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
+The clean-clone `.ci/run` of 0ec2107 (8 cores, an empty HOME, the shared folder beside the clone) took 228.7 CPU minutes (226.7 user and 2.0 system minutes of the whole `.ci/run`) and 36.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests, so 20.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 701 tests passed. Against the last clean clone before it, of 1efbc95 (220.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s, 19.2 CPU minutes a second of it), the change runs the model bench's DC sweep at 129 inputs for three element sets in place of 65 inputs for one, 11.3 to 12.5 s of CPU a model bench against about 3.1 s, about 1.1 CPU minutes over the eight model benches. No deck changed, and every bench took the same Newton iterations as in that run (the data-weighted record 74146, the DC bench at tt 248530), so the other 7 CPU minutes of the difference are the machine's: the eight DC benches read 115.9 CPU minutes against 111.7, the sine bench 13.4 against 13.0 and the model benches 56.4 against 54.1. The run is under the cap of 330 CPU minutes and 50 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (14.9 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches, the data-weighted record (19.8 to 25.9 minutes) and the rest. The faults run after every spec item, so the last model bench (tt sample 4, whose flash trip search stopped on its first try, 24.1 to 30.7 minutes) and the faults (30.7 to 32.9 minutes, the OTA cascode fault 2.1 CPU minutes of them) ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (15.5 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (17.8 to 26.8 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 24.5 to 31.9 minutes) and the faults ran last on one to five cores.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 218.2 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 226.1 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 13.0 | 12.3 (a second transistor run with a short first step) | 14.0 | 14.0 | 15.3, 14.5, 14.1, 14.6 | 111.7 |
+| modulator_dc, transistors with their block runs, CPU minutes | 13.5 | 12.7 (a second transistor run with a short first step) | 14.5 | 14.4 | 15.9, 15.0, 14.7, 15.3 | 115.9 |
 | modulator_dc, Newton iterations (thousands) | 249 | 230 | at least 266 | 276 | 299, 282, 266, at least 295 | at least 2163 |
-| modulator_sine, transistors and its block runs, CPU minutes | 13.0 | | | | | 13.0 |
+| modulator_sine, transistors and its block runs, CPU minutes | 13.4 | | | | | 13.4 |
 | modulator_sine, Newton iterations (thousands) | 259 | | | | | 259 |
 | modulator_dwa, transistors, CPU minutes | 5.6 | | | | | 5.6 |
 | modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 6.0 | 6.5 | 7.3 (the trip search a second time) | 6.3 | 7.3, 6.9, 6.5, 7.3 | 54.1 |
+| model, block runs and model, CPU minutes | 6.5 | 6.8 | 7.7 (the trip search a second time) | 6.4 | 7.4, 7.0, 6.9, 7.7 | 56.4 |
 | model, Newton iterations (thousands) | 174 | 180 | at least 201 | 189 | 225, 210, 199, at least 236 | at least 1613 |
-| int1_settle (dac1), CPU minutes | 3.4 | 3.0 | 3.4 | 3.7 | | 13.4 |
-| startup, CPU minutes | 1.6 | 1.4 | 1.5 | 1.7 | | 6.2 |
-| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.5 | 1.4 | | 5.1 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.3 |
-| faults (the OTA cascode fault 2.1), CPU minutes | | | | | | 2.4 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.4 |
+| int1_settle (dac1), CPU minutes | 3.3 | 3.0 | 3.4 | 3.7 | | 13.4 |
+| startup, CPU minutes | 1.7 | 1.6 | 1.6 | 2.0 | | 6.9 |
+| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.5 | 1.4 | | 5.0 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.8 |
+| faults (the OTA cascode fault among them), CPU minutes | | | | | | 2.6 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.1 |
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
@@ -455,24 +457,24 @@ Each model, DC and sine bench runs its own set of block runs. A full set is the 
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 93 x 1.80 | 61 (53) x 1.77 | 41 | 10 | 0 | 5.43 |  |
-| model ss_cold | full | 93 x 1.84 | 90 (82) x 1.90, two tries | 32 | 15 | 0 | 6.48 |  |
-| model ss_hot | full | 93 x 1.67 | 92 (84) x 1.59 | 27 | 13 | 0 | 5.68 |  |
-| model tt | full | 93 x 1.72 | 62 (54) x 1.71 | 31 | 12 | 0 | 5.15 |  |
-| model tt sample 1 | full | 93 x 1.77, two tries | 124 (116) x 1.60 | 33 | 16 | 4 | 6.95 |  |
-| model tt sample 2 | full | 93 x 1.78 | 104 (96) x 1.66 | 33 | 16 | 4 | 6.53 |  |
-| model tt sample 3 | full | 93 x 1.75 | 98 (90) x 1.57 | 29 | 17 | 4 | 6.12 |  |
-| model tt sample 4 | full | 93 x 1.75 | 117 (109) x 1.66, two tries | 41 | 17 | 4 | 6.98 |  |
-| modulator_dc ff_cold | silent | 93 x 2.05 | 40 (32) x 1.82 | 43 | 2 | 0 | 5.15 | 8.83 |
-| modulator_dc ss_cold | silent | 93 x 2.13 | 55 (47) x 2.07, two tries | 33 | 2 | 0 | 5.78 | 8.25 |
-| modulator_dc ss_hot | silent | 93 x 1.94 | 46 (38) x 1.65 | 29 | 2 | 0 | 4.78 | 7.52, two tries |
-| modulator_dc tt | silent | 93 x 2.00 | 41 (33) x 1.83 | 33 | 2 | 0 | 4.93 | 8.03 |
-| modulator_dc tt sample 1 | silent | 93 x 2.08, two tries | 91 (83) x 1.70 | 35 | 2 | 4 | 6.48 | 8.87 |
-| modulator_dc tt sample 2 | silent | 93 x 2.04 | 78 (70) x 1.68 | 35 | 2 | 4 | 6.03 | 8.55 |
-| modulator_dc tt sample 3 | silent | 93 x 1.99 | 63 (55) x 1.73 | 30 | 2 | 4 | 5.50 | 8.57 |
-| modulator_dc tt sample 4 | silent | 93 x 2.03 | 73 (65) x 1.75, two tries | 43 | 2 | 4 | 6.10 | 8.53 |
-| modulator_sine tt | silent | 93 x 1.76 | 41 (33) x 1.63 | 31 | 2 | 0 | 4.40 | 8.65 |
+| model ff_cold | full | 93 x 1.85 | 61 (53) x 1.61 | 43 | 11 | 0 | 5.40 |  |
+| model ss_cold (a run tried again) | full | 93 x 1.99 | 90 (82) x 1.83 | 34 | 16 | 0 | 6.67 |  |
+| model ss_hot | full | 93 x 1.81 | 92 (84) x 1.51 | 29 | 15 | 0 | 5.85 |  |
+| model tt | full | 93 x 1.92 | 62 (54) x 1.68 | 32 | 12 | 0 | 5.45 |  |
+| model tt sample 1 (a run tried again) | full | 93 x 1.77 | 124 (116) x 1.62 | 33 | 16 | 4 | 6.98 |  |
+| model tt sample 2 | full | 93 x 1.74 | 104 (96) x 1.70 | 33 | 17 | 4 | 6.55 |  |
+| model tt sample 3 | full | 93 x 1.87 | 98 (90) x 1.60 | 30 | 16 | 4 | 6.35 |  |
+| model tt sample 4 (a run tried again) | full | 93 x 1.83 | 117 (109) x 1.70 | 42 | 17 | 5 | 7.22 |  |
+| modulator_dc ff_cold | silent | 93 x 2.05 | 40 (32) x 1.98 | 43 | 2 | 0 | 5.25 | 9.15 |
+| modulator_dc ss_cold (a run tried again) | silent | 93 x 2.15 | 55 (47) x 2.25 | 34 | 2 | 0 | 6.00 | 8.58 |
+| modulator_dc ss_hot | silent | 93 x 1.91 | 46 (38) x 1.72 | 28 | 2 | 0 | 4.78 | 7.93, two tries |
+| modulator_dc tt | silent | 93 x 1.99 | 41 (33) x 1.95 | 33 | 2 | 0 | 5.00 | 8.50 |
+| modulator_dc tt sample 1 (a run tried again) | silent | 93 x 2.06 | 91 (83) x 1.85 | 35 | 2 | 4 | 6.68 | 9.23 |
+| modulator_dc tt sample 2 | silent | 93 x 2.03 | 78 (70) x 1.85 | 35 | 2 | 4 | 6.23 | 8.77 |
+| modulator_dc tt sample 3 | silent | 93 x 2.03 | 63 (55) x 1.89 | 31 | 2 | 4 | 5.75 | 8.98 |
+| modulator_dc tt sample 4 (a run tried again) | silent | 93 x 2.04 | 73 (65) x 1.90 | 44 | 2 | 4 | 6.32 | 8.98 |
+| modulator_sine tt | silent | 93 x 1.89 | 41 (33) x 1.83 | 32 | 2 | 0 | 4.75 | 8.65 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.15 to 6.98 minutes and the silent sets 4.40 to 6.48, over at five of the eight full sets (ss_cold and the four samples) and at all nine silent sets, so the pending list keeps block-run-cost. The 32 level clocks that the partitions add cost 0.9 to 1.1 CPU minutes a set; in the run of fb4a360 the full sets took 4.35 to 7.25 minutes and the silent sets 3.53 to 5.93. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in the run of 1efbc95, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.40 to 7.22 minutes and the silent sets 4.75 to 6.68, over at five of the eight full sets (ss_cold and the four samples) and at all nine silent sets, so the pending list keeps block-run-cost; in the run of 1efbc95, with the same clocks, the full sets took 5.15 to 6.98 minutes and the silent sets 4.40 to 6.48, and the 32 level clocks that the partitions added then cost 0.9 to 1.1 CPU minutes a set. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
 The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc, b6d7faf and fb4a360, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1; the DC bench's flash trip search at ss_cold stopped as well, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

@@ -85,16 +85,18 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 9.9 to 16.7 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
 
-| Figure (model, the model bench's own block runs, clean-clone run of 1efbc95) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
+| Figure (model, the model bench's own block runs, clean-clone run of 0ec2107) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
 |---|---|---|---|---|---|---|
 | Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.6 | 11.6 | 10.2 | 11.7 | 14.6, 11.1, 16.7, 9.9 |
 | | data-weighted | 28.5 | 28.9 | 26.6 | 28.1 | 29.9, 28.1, 30.8, 28.1 |
 | SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 78.9 | 78.4 | 77.2 | 78.4 | 74.3, 76.4, 78.4, 78.4 |
 | | data-weighted | 79.2 | 78.4 | 77.2 | 78.2 | 74.3, 77.1, 78.2, 78.4 |
-| Worst in-band element error of the DC sweep (uV rms) | barrel shifting | 5.7 | 5.6 | 4.7 | 6.0 | 13.6, 15.8, 19.1, 21.6 |
-| | data-weighted | 1.0 | 1.0 | 1.1 | 1.3 | 3.1, 2.6, 4.3, 2.5 |
+| Largest in-band element error over the DC sweep's inputs (uV rms) | barrel shifting | 5.7 | 5.6 | 4.7 | 6.0 | 13.6, 15.8, 19.1, 21.6 |
+| | data-weighted | 1.3 | 1.2 | 1.1 | 1.4 | 3.1, 2.6, 4.5, 3.1 |
+| Least margin of data-weighted rotation below barrel shifting over the sweep (dB) | own elements | 8.95 | 9.05 | 8.74 | 9.24 | 9.50, 8.46, 8.18, 8.96 |
+| | lower of two drawn element sets | 3.41 | 3.88 | 2.30 | 2.70 | 4.27, 6.00, 4.10, 4.09 |
 
-At the kit's mismatch the mode moves the SNDR by at most 0.7 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (from -0.4 to +0.4 V in 12.5 mV steps, 16384 clocks a level with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock. The worst level of each corner and sample lies between -0.2125 and +0.1625 V, at most 4.3 uV, and on the sweep's grid data-weighted rotation stays 8.2 dB or more below barrel shifting. The grid lands on the quantizer levels, where the loop sits still, so it does not sample the idle tones 1 to 2 mV beside a level. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
+At the kit's mismatch the mode moves the SNDR by at most 0.7 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (129 inputs from -0.4 to +0.4 V: a 12.5 mV grid and 1 mV steps within 4 mV of each quantizer level, 16384 clocks an input with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock, and just beside a level, where the loop's code pattern drifts slowly. The largest data-weighted figure is 1.1 to 1.4 uV at the corners and at most 4.5 uV at the samples (+0.051 V, beside the +0.05 V level). Data-weighted rotation stays 8.2 dB or more below barrel shifting at each of the 129 inputs with each corner's and sample's own elements, and 2.3 dB or more with two element sets drawn at the kit's unit sigma, so its margin over barrel shifting at a DC input depends on the die's elements. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
 
 ![DAC1 element error against DC input in both modes](dc_sweep.png)
 
@@ -202,7 +204,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of 1efbc95. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of 0ec2107. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 
