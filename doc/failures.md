@@ -541,7 +541,7 @@ What failed, in the order met:
 7. The start-up row. With 2 um I2 switches the row read 19.5 and 23.6 mV at tt and ff_cold with the whole flash, and 19.8 and 25.1 mV at ss_hot and ss_cold at reltol 1e-4, since at the bench's reltol 1e-3 both stopped in the supply ramp, where the delayed edges drift out of the marked window. The excess was the second integrator's common mode, and its cause the channel charge of the thirty I2 switches at each phase 2 rise. With 0.5 um switches, which still let the plates follow I2 through phase 2, it read 16.4, 13.8 and 21.7 mV at tt, ss_cold and ff_cold at reltol 1e-3 (ss_hot not run), the first integrator's 13.8, 7.8 and 18.4 mV. A switched equivalent of the input capacitors read 14.6 and 20.5 mV at tt and ff_cold, 1.8 and 1.2 mV off, more than a tenth of the margin, so the start-up bench carries the whole flash, at about 5.6 CPU minutes a corner against 1.6.
 8. comparator_trip at reltol 1e-3 with trapezoidal integration, to halve its cost, read three of 20 samples at +2.3 to -4.4 mV and failed three searches (1.48 mV over the 17 found), against 0.351 mV at gear and reltol 1e-4, so the deck keeps its settings.
 
-Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC deck at tt, run alone side by side on one thread each, took 397.3 s of CPU, 69370 Newton iterations and 17578 time points with this cut against 207.4 s, 51166 and 12734 for the StrongARM flash of 1efbc95, 1.92 times the CPU. Over clocks 20 to 60 it took 245 time points a clock against 177: 54 more in the 9 to 20 ns after each rise, where the delayed edges and their marks lie (the marks from 13 to 17 ns serve only the slow corners, and at tt took 24.6 points a clock there against 1.9), and 13 more elsewhere. Five marks a clock placed about each corner's own edges (9.5 to 13.5 ns after the rise at tt, 13 to 17 ns at ss_cold, 7.5 to 11.5 ns at ff_cold) ran clocks 1 to 60 at all three corners, with 16603, 16600 and 16053 time points and 68781, 68800 and 64116 iterations, against 17578 and 69370 at tt with the nine marks, so the marks cost about 5 % of the points and 1 % of the iterations; the rest of the 1.34 times the iterations comes with the switching at the delayed edges themselves. The full DC run at tt with the 1 ns marks took 35135 time points (293 a clock) and 138399 Newton iterations against 25330 (211 a clock) and 101164 in the clean-clone run of 1efbc95, and at ss_cold 32364 (270 a clock) and 132096 against 25021 and 104421. Each whole-circuit transient so costs about 1.9 times as much, about 6 to 7 CPU minutes more a DC bench. The block sets change little (the model bench's at ss_hot 375 s of CPU against 341 s), since the trip search needs fewer tests with the trip points on their line. Counted against the run of 1efbc95 (220.8 CPU minutes): about +52 for the eight DC benches, +8 for the sine and data-weighted records, +8 for the block sets, +18 for start-up with the whole flash, +9 for ota2_loop, +22 for comparator_trip with its 20 samples and the planted fault's 20, +5 for comparator_check, about 340 to 350 CPU minutes in all, and about 55 minutes of CI, since the sine bench starts when the first DC bench ends. That is over the cap of 330 and 50, so this cut stays off the main line. What has to come down is the whole-circuit transient: fewer MOSFETs a comparator (one stage did not hold the offset with this latch), delayed edges that fall within a narrow window at every corner so that fewer marks cover them, or switch phases that need no edge inside phase 1; then comparator_trip's 40 searches and the start-up bench's whole flash.
+Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC deck at tt, run alone side by side on one thread each, took 397.3 s of CPU, 69370 Newton iterations and 17578 time points with this cut against 207.4 s, 51166 and 12734 for the StrongARM flash of 1efbc95, 1.92 times the CPU. Over clocks 20 to 60 it took 245 time points a clock against 177: 54 more in the 9 to 20 ns after each rise, where the delayed edges and their marks lie (the marks from 13 to 17 ns serve only the slow corners, and at tt took 24.6 points a clock there against 1.9), and 13 more elsewhere. Five marks a clock placed about each corner's own edges (9.5 to 13.5 ns after the rise at tt, 13 to 17 ns at ss_cold, 7.5 to 11.5 ns at ff_cold) ran clocks 1 to 60 at all three corners, with 16603, 16600 and 16053 time points and 68781, 68800 and 64116 iterations, against 17578 and 69370 at tt with the nine marks, so the marks cost about 5 % of the points and 1 % of the iterations; the rest of the 1.34 times the iterations comes with the switching at the delayed edges themselves. The full DC run at tt with the 1 ns marks took 35135 time points (293 a clock) and 138399 Newton iterations against 25330 (211 a clock) and 101164 in the clean-clone run of 1efbc95, and at ss_cold 32364 (270 a clock) and 132096 against 25021 and 104421. Each whole-circuit transient so costs about 1.9 times as much, about 6 to 7 CPU minutes more a DC bench. The block sets change little (the model bench's at ss_hot 375 s of CPU against 341 s), since the trip search needs fewer tests with the trip points on their line. Counted against the run of 1efbc95 (220.8 CPU minutes): about +52 for the eight DC benches, +8 for the sine and data-weighted records, +8 for the block sets, +18 for start-up with the whole flash, +9 for ota2_loop, +22 for comparator_trip with its 20 samples and the planted fault's 20, +5 for comparator_check, about 340 to 350 CPU minutes in all, and about 55 minutes of CI, since the sine bench starts when the first DC bench ends. That is over the cap of 330 and 50, so this cut stays off the main line. What has to come down is the whole-circuit transient: fewer MOSFETs a comparator (one stage did not hold the offset with this latch), delayed edges that fall within a narrow window at every corner so that fewer marks cover them, or switch phases that need no edge inside phase 1; then comparator_trip's 40 searches and the start-up bench's whole flash. Outside the flash, the nine silent block sets of the DC and sine benches run the loop filter's 67 element-level clocks (about 2 CPU minutes a set at 1.9 to 2.2 s a clock, about 19 in all in the run of 0ec2107), whose +1 and -1 difference of a few uV the silent models draw beside comparisons that resolve millivolts; that is the largest cost that could pay for the flash without touching a transistor deck, and it has not been tried.
 
 ## Still inputs of the DC sweep
 
