@@ -481,7 +481,7 @@ The corrected measures of the last step were then read again as at a design revi
      - Input offset storage around one stage of gain 5 leaves the stage's own offset and overstates the gain that divides the latch's offset, about 2.1 mV in all against 0.6 to 0.8 mV.
      - serious
      - Two stages or output offset storage, a gain at the strobe of at least about 8 at the weakest corner, and a design run over at least 60 fixed-seed samples that prints the gain at the strobe and the sigma split by stage, switches and latch at tt, ss_hot and ss_cold.
-     - A 20-seed design run at tt on the branch offset-storage-flash (91aea1e), not the main line (``benches/comparator_design.py`` there): two stages with output offset storage, a gain of 10.3 at the strobe and 0.39 mV (gain stages 0.16, switches 0.16, latch 0.49 mV); one stage read 1.11 mV at a gain of 3.1. The run over 60 seeds with the gain at ss_hot and ss_cold has not run.
+     - A 20-seed design run at tt on the branch offset-storage-flash (91aea1e), not the main line (``benches/comparator_design.py`` there): two stages with output offset storage, a gain of 10.3 at the strobe and 0.39 mV (gain stages 0.16, switches 0.16, latch 0.49 mV); one stage read 1.11 mV at a gain of 3.1. Over 60 seeds on the cell as it stands there, 0.355 mV (gain stages 0.127, switches 0.129, latch 0.346 mV) and a gain at the strobe of 10.3, 9.1 and 14.5 at tt, ss_hot and ss_cold (failure notes).
    * - R75
      - The flash's own connection to I2 pulls I2 at the trip search's reading instant and at the strobe.
      - serious
@@ -511,7 +511,7 @@ The corrected measures of the last step were then read again as at a design revi
      - The flash switches a common-mode load between I2 and the taps in any phase arrangement.
      - serious
      - The start-up row is met with the real flash, or with an equivalent shown to move it by less than a tenth of its margin.
-     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 13.8 and 21.7 mV at tt, ss_cold and ff_cold (ss_hot not run). A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin (failure notes).
+     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 16.1, 13.8 and 21.7 mV at tt, ss_hot, ss_cold and ff_cold. A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin (failure notes).
    * - R81
      - The DC sweep's 12.5 mV grid lands where the loop sits still and misses the data-weighted mode's idle peaks 1 to 2 mV beside a level.
      - minor

@@ -523,7 +523,7 @@ The sixth cut of the offset-storage flash follows the plan's timing: each compar
 What it reached:
 
 - comparator_offset (`signoff sim signoff/modulator.toml comparator_trip --corner tt`, 20 samples): 0.351 mV against the row's 1 mV, with the mean trip point within 0.07 mV of the threshold; 0.396 mV with the latch held to the phase 1 fall.
-- A design run of 20 fixed seeds at tt (`python3 benches/comparator_design.py --seeds 20 --conditions tt`, latch held to the phase 1 fall): 0.391 mV in all, 0.155 mV from the gain stages alone, 0.159 mV from the switches alone and 0.491 mV from the latch alone, with a gain of 10.3 from I2 to the latch inputs at the strobe. The run over 60 seeds with the gain at ss_hot and ss_cold was started twice and stopped both times for a change of the cell, and has not run.
+- A design run of 20 fixed seeds at tt (`python3 benches/comparator_design.py --seeds 20 --conditions tt`, latch held to the phase 1 fall): 0.391 mV in all, 0.155 mV from the gain stages alone, 0.159 mV from the switches alone and 0.491 mV from the latch alone, with a gain of 10.3 from I2 to the latch inputs at the strobe. Over 60 fixed seeds on the cell as it stands on the branch (latch reset on the delayed edges, 0.5 um I2 switches; `python3 benches/comparator_design.py --seeds 60` there, 96.3 CPU minutes) it read 0.355 mV in all, 0.127 mV from the gain stages alone, 0.129 mV from the switches alone and 0.346 mV from the latch alone, with the mean trip point 0.10 mV inside the threshold and no failed search, and a gain from I2 to the latch inputs at the strobe of 10.3 at tt, 9.1 at ss_hot and 14.5 at ss_cold, so the latch's part is divided by at least 9 at the weakest corner.
 - comparator_check, with its 0.1 mV cases placed about the comparator's own trip point after a full-scale step to the far side (found by a bisection to 0.016 mV in the deck): no wrong or late decision at tt, ss_hot, ss_cold and ff_cold, decisions at 2 mV in 3.43, 3.65, 4.10 and 3.47 ns and at 0.1 mV in 4.41, 4.82, 5.14 and 4.35 ns, at 70 to 83 s of CPU a corner. The trip point after a full-scale step sits 0.008 mV (ss_cold) to 0.133 mV (ff_cold) inside its threshold.
 - The model bench (`signoff sim signoff/modulator.toml model --corner ss_hot --samples 0`, and at ss_cold): the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold, against 1.066 and 0.871 with the StrongARM flash, and its search took 37 and 57 test clocks after ten warm-up clocks in 159 and 248 s of CPU. With the trip-point draws at 1 mV and the decision noise of the comparator_noise block run (1.056 mV at ss_hot, 0.814 mV at ss_cold, 0.941 mV at tt) the model gave 76.21 dB at ss_hot and 75.53 dB at ss_cold, with element_test_refused 0 at both; at tt 76.60 dB. The decision noise is 3.3 uV of the error table at ss_hot.
 - ota2_loop with the whole flash held in each network's state and the output capacitors: phase margins of 75.5, 75.8, 76.6 and 74.4 degrees and gains of 71.7, 66.6, 71.6 and 74.9 dB at tt, ss_hot, ss_cold and ff_cold.
@@ -538,7 +538,7 @@ What failed, in the order met:
 4. The latch held to the phase 1 fall. Its reset then came as the clamps opened, and the trip point followed the last decision by 117 uV at tt (lp - ln 0.43 against 0.29 mV on the threshold after a high and a low decision). The strobe now ends with the delayed edges, while the clamps are closed.
 5. ota2_loop's operating points. Source stepping failed at ss_cold with the flash in place and fell back to a transient that failed too; the default order, with gmin stepping, converges in 189 to 204 s of analysis a corner.
 6. The trip search's warm-up. With eight warm-up clocks the common mode of I2 at ss_hot still moved 2.1 mV in the last one, against the 2 mV that the search allows, since the input capacitors switch 0.34 pF a side between I2 and the taps; it moved 1.0 and 0.5 mV in the two clocks after, so the warm-up is ten clocks.
-7. The start-up row. With 2 um I2 switches the row read 19.5 and 23.6 mV at tt and ff_cold with the whole flash, and 19.8 and 25.1 mV at ss_hot and ss_cold at reltol 1e-4, since at the bench's reltol 1e-3 both stopped in the supply ramp, where the delayed edges drift out of the marked window. The excess was the second integrator's common mode, and its cause the channel charge of the thirty I2 switches at each phase 2 rise. With 0.5 um switches, which still let the plates follow I2 through phase 2, it read 16.4, 13.8 and 21.7 mV at tt, ss_cold and ff_cold at reltol 1e-3 (ss_hot not run), the first integrator's 13.8, 7.8 and 18.4 mV. A switched equivalent of the input capacitors read 14.6 and 20.5 mV at tt and ff_cold, 1.8 and 1.2 mV off, more than a tenth of the margin, so the start-up bench carries the whole flash, at about 5.6 CPU minutes a corner against 1.6.
+7. The start-up row. With 2 um I2 switches the row read 19.5 and 23.6 mV at tt and ff_cold with the whole flash, and 19.8 and 25.1 mV at ss_hot and ss_cold at reltol 1e-4, since at the bench's reltol 1e-3 both stopped in the supply ramp, where the delayed edges drift out of the marked window. The excess was the second integrator's common mode, and its cause the channel charge of the thirty I2 switches at each phase 2 rise. With 0.5 um switches, which still let the plates follow I2 through phase 2, it read 16.4, 16.1, 13.8 and 21.7 mV at tt, ss_hot, ss_cold and ff_cold at reltol 1e-3, the second integrator's common mode at tt, ss_cold and ff_cold against the first's 13.8, 7.8 and 18.4 mV. A switched equivalent of the input capacitors read 14.6 and 20.5 mV at tt and ff_cold, 1.8 and 1.2 mV off, more than a tenth of the margin, so the start-up bench carries the whole flash, at about 5.6 CPU minutes a corner against 1.6.
 8. comparator_trip at reltol 1e-3 with trapezoidal integration, to halve its cost, read three of 20 samples at +2.3 to -4.4 mV and failed three searches (1.48 mV over the 17 found), against 0.351 mV at gear and reltol 1e-4, so the deck keeps its settings.
 
 Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC deck at tt, run alone side by side on one thread each, took 397.3 s of CPU, 69370 Newton iterations and 17578 time points with this cut against 207.4 s, 51166 and 12734 for the StrongARM flash of 1efbc95, 1.92 times the CPU. Over clocks 20 to 60 it took 245 time points a clock against 177: 54 more in the 9 to 20 ns after each rise, where the delayed edges and their marks lie (the marks from 13 to 17 ns serve only the slow corners, and at tt took 24.6 points a clock there against 1.9), and 13 more elsewhere. Five marks a clock placed about each corner's own edges (9.5 to 13.5 ns after the rise at tt, 13 to 17 ns at ss_cold, 7.5 to 11.5 ns at ff_cold) ran clocks 1 to 60 at all three corners, with 16603, 16600 and 16053 time points and 68781, 68800 and 64116 iterations, against 17578 and 69370 at tt with the nine marks, so the marks cost about 5 % of the points and 1 % of the iterations; the rest of the 1.34 times the iterations comes with the switching at the delayed edges themselves. The full DC run at tt with the 1 ns marks took 35135 time points (293 a clock) and 138399 Newton iterations against 25330 (211 a clock) and 101164 in the clean-clone run of 1efbc95, and at ss_cold 32364 (270 a clock) and 132096 against 25021 and 104421. Each whole-circuit transient so costs about 1.9 times as much, about 6 to 7 CPU minutes more a DC bench. The block sets change little (the model bench's at ss_hot 375 s of CPU against 341 s), since the trip search needs fewer tests with the trip points on their line. Counted against the run of 1efbc95 (220.8 CPU minutes): about +52 for the eight DC benches, +8 for the sine and data-weighted records, +8 for the block sets, +18 for start-up with the whole flash, +9 for ota2_loop, +22 for comparator_trip with its 20 samples and the planted fault's 20, +5 for comparator_check, about 340 to 350 CPU minutes in all, and about 55 minutes of CI, since the sine bench starts when the first DC bench ends. That is over the cap of 330 and 50, so this cut stays off the main line. What has to come down is the whole-circuit transient: fewer MOSFETs a comparator (one stage did not hold the offset with this latch), delayed edges that fall within a narrow window at every corner so that fewer marks cover them, or switch phases that need no edge inside phase 1; then comparator_trip's 40 searches and the start-up bench's whole flash. Outside the flash, the nine silent block sets of the DC and sine benches run the loop filter's 67 element-level clocks (about 2 CPU minutes a set at 1.9 to 2.2 s a clock, about 19 in all in the run of 0ec2107), whose +1 and -1 difference of a few uV the silent models draw beside comparisons that resolve millivolts; that is the largest cost that could pay for the flash without touching a transistor deck, and it has not been tried.
