@@ -1,5 +1,6 @@
 """DC sweep of the model bench in both allocation modes."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -136,6 +137,16 @@ def test_margin_reads_the_gap_between_the_modes_by_sign():
                       (inputs, np.zeros(5), np.zeros(5)), (inputs, "3e-6 5e-6", weighted)):
         with pytest.raises(ModelError):
             bench.least_margin(*arguments)
+
+
+def test_drawn_unit_area_is_the_dac1_cell_unit():
+    # the sweep's drawn sets take the sigma of DAC1's full unit as the cell draws it, every unit alike
+    units = re.findall(r"^xc[pn]\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", (ROOT / "cells" / "dac1.spice")
+                       .read_text(), re.M)
+    print(f"DAC1 full units: {units}")
+    assert units and len(set(units)) == 1
+    width, length = (float(value) for value in units[0])
+    assert bench.SWEEP_UNIT_AREA_UM2 == pytest.approx(width * length, rel=1e-9)
 
 
 def test_drawn_elements_take_the_kit_sigma_on_each_unit():
