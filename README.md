@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 0ec2107, which runs `signoff run` on both configurations, unless a table names another run. No deck changed since the clean-clone run of 1efbc95, and every bench of the two runs printed the same figures and took the same Newton iterations, but for the model bench's DC sweep, which now takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 0ec2107 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 0ec2107, which runs `signoff run` on both configurations, unless a table names another run; the clean-clone run of 6195e5b, which adds one test, printed the same figures in every bench and took the same Newton iterations, and the cost section gives its times. No deck changed since the clean-clone run of 1efbc95, and every bench of the two runs printed the same figures and took the same Newton iterations, but for the model bench's DC sweep, which now takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 0ec2107 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -428,28 +428,28 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 0ec2107 (8 cores, an empty HOME, the shared folder beside the clone) took 228.7 CPU minutes (226.7 user and 2.0 system minutes of the whole `.ci/run`) and 36.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.1 s of CPU before the tests, so 20.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 701 tests passed. Against the last clean clone before it, of 1efbc95 (220.8 CPU minutes and 35.0 minutes with the reference deck at 11.5 s, 19.2 CPU minutes a second of it), the change runs the model bench's DC sweep at 129 inputs for three element sets in place of 65 inputs for one, 11.3 to 12.5 s of CPU a model bench against about 3.1 s, about 1.1 CPU minutes over the eight model benches. No deck changed, and every bench took the same Newton iterations as in that run (the data-weighted record 74146, the DC bench at tt 248530), so the other 7 CPU minutes of the difference are the machine's: the eight DC benches read 115.9 CPU minutes against 111.7, the sine bench 13.4 against 13.0 and the model benches 56.4 against 54.1. The run is under the cap of 330 CPU minutes and 50 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
+The clean-clone `.ci/run` of 6195e5b (8 cores, an empty HOME, the shared folder beside the clone) took 302.6 CPU minutes (300.1 user and 2.5 system minutes of the whole `.ci/run`) and 46.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.5 s of CPU before the tests, so 26.3 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 702 tests passed. The clean-clone run of 0ec2107 an hour before, on the same machine with the same decks, took 228.7 CPU minutes (226.7 user, 2.0 system) and 36.3 minutes with the reference deck at 11.1 s (20.6 CPU minutes a second of it). Every bench of the two runs took the same Newton iterations and printed the same figures, so the 1.32 times the CPU is the machine's, which the reference deck, run alone before the tests, did not show. Against the clean-clone run of 1efbc95 (220.8 CPU minutes and 35.0 minutes, reference deck 11.5 s, 19.2 CPU minutes a second of it), the change runs the model bench's DC sweep at 129 inputs for three element sets in place of 65 inputs for one, 11.3 to 12.5 s of CPU a model bench against about 3.1 s in the run of 0ec2107, about 1.1 CPU minutes over the eight model benches by count; no deck changed, and every bench took the same Newton iterations as in that run (the data-weighted record 74146, the DC bench at tt 248530). The run is under the cap of 330 CPU minutes and 50 minutes, by 27 CPU minutes and 3 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (15.5 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (17.8 to 26.8 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 24.5 to 31.9 minutes) and the faults ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (20.0 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (24.1 to 36.1 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 33.1 to 41.8 minutes) and the faults ran last on one to five cores.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 226.1 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 299.7 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 13.5 | 12.7 (a second transistor run with a short first step) | 14.5 | 14.4 | 15.9, 15.0, 14.7, 15.3 | 115.9 |
+| modulator_dc, transistors with their block runs, CPU minutes | 17.5 | 16.4 (a second transistor run with a short first step) | 19.7 | 19.0 | 21.6, 20.2, 19.4, 20.5 | 154.4 |
 | modulator_dc, Newton iterations (thousands) | 249 | 230 | at least 266 | 276 | 299, 282, 266, at least 295 | at least 2163 |
-| modulator_sine, transistors and its block runs, CPU minutes | 13.4 | | | | | 13.4 |
+| modulator_sine, transistors and its block runs, CPU minutes | 19.2 | | | | | 19.2 |
 | modulator_sine, Newton iterations (thousands) | 259 | | | | | 259 |
-| modulator_dwa, transistors, CPU minutes | 5.6 | | | | | 5.6 |
+| modulator_dwa, transistors, CPU minutes | 8.2 | | | | | 8.2 |
 | modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 6.5 | 6.8 | 7.7 (the trip search a second time) | 6.4 | 7.4, 7.0, 6.9, 7.7 | 56.4 |
+| model, block runs and model, CPU minutes | 8.8 | 9.3 | 10.0 (the trip search a second time) | 8.7 | 9.9, 9.1, 7.9, 9.0 | 72.6 |
 | model, Newton iterations (thousands) | 174 | 180 | at least 201 | 189 | 225, 210, 199, at least 236 | at least 1613 |
-| int1_settle (dac1), CPU minutes | 3.3 | 3.0 | 3.4 | 3.7 | | 13.4 |
-| startup, CPU minutes | 1.7 | 1.6 | 1.6 | 2.0 | | 6.9 |
-| ota1_loop and ota2_loop, CPU minutes | 1.2 | 0.9 | 1.5 | 1.4 | | 5.0 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 4.8 |
-| faults (the OTA cascode fault among them), CPU minutes | | | | | | 2.6 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.1 |
+| int1_settle (dac1), CPU minutes | 4.3 | 3.8 | 4.4 | 4.7 | | 17.2 |
+| startup, CPU minutes | 2.5 | 2.2 | 2.2 | 2.5 | | 9.4 |
+| ota1_loop and ota2_loop, CPU minutes | 1.8 | 1.2 | 2.1 | 2.1 | | 7.2 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.6 |
+| faults (the OTA cascode fault among them), CPU minutes | | | | | | 3.2 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.7 |
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
@@ -457,24 +457,24 @@ Each model, DC and sine bench runs its own set of block runs. A full set is the 
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 93 x 1.85 | 61 (53) x 1.61 | 43 | 11 | 0 | 5.40 |  |
-| model ss_cold (a run tried again) | full | 93 x 1.99 | 90 (82) x 1.83 | 34 | 16 | 0 | 6.67 |  |
-| model ss_hot | full | 93 x 1.81 | 92 (84) x 1.51 | 29 | 15 | 0 | 5.85 |  |
-| model tt | full | 93 x 1.92 | 62 (54) x 1.68 | 32 | 12 | 0 | 5.45 |  |
-| model tt sample 1 (a run tried again) | full | 93 x 1.77 | 124 (116) x 1.62 | 33 | 16 | 4 | 6.98 |  |
-| model tt sample 2 | full | 93 x 1.74 | 104 (96) x 1.70 | 33 | 17 | 4 | 6.55 |  |
-| model tt sample 3 | full | 93 x 1.87 | 98 (90) x 1.60 | 30 | 16 | 4 | 6.35 |  |
-| model tt sample 4 (a run tried again) | full | 93 x 1.83 | 117 (109) x 1.70 | 42 | 17 | 5 | 7.22 |  |
-| modulator_dc ff_cold | silent | 93 x 2.05 | 40 (32) x 1.98 | 43 | 2 | 0 | 5.25 | 9.15 |
-| modulator_dc ss_cold (a run tried again) | silent | 93 x 2.15 | 55 (47) x 2.25 | 34 | 2 | 0 | 6.00 | 8.58 |
-| modulator_dc ss_hot | silent | 93 x 1.91 | 46 (38) x 1.72 | 28 | 2 | 0 | 4.78 | 7.93, two tries |
-| modulator_dc tt | silent | 93 x 1.99 | 41 (33) x 1.95 | 33 | 2 | 0 | 5.00 | 8.50 |
-| modulator_dc tt sample 1 (a run tried again) | silent | 93 x 2.06 | 91 (83) x 1.85 | 35 | 2 | 4 | 6.68 | 9.23 |
-| modulator_dc tt sample 2 | silent | 93 x 2.03 | 78 (70) x 1.85 | 35 | 2 | 4 | 6.23 | 8.77 |
-| modulator_dc tt sample 3 | silent | 93 x 2.03 | 63 (55) x 1.89 | 31 | 2 | 4 | 5.75 | 8.98 |
-| modulator_dc tt sample 4 (a run tried again) | silent | 93 x 2.04 | 73 (65) x 1.90 | 44 | 2 | 4 | 6.32 | 8.98 |
-| modulator_sine tt | silent | 93 x 1.89 | 41 (33) x 1.83 | 32 | 2 | 0 | 4.75 | 8.65 |
+| model ff_cold | full | 93 x 2.47 | 61 (53) x 2.52 | 49 | 12 | 0 | 7.42 |  |
+| model ss_cold (a run tried again) | full | 93 x 2.53 | 90 (82) x 2.63 | 39 | 17 | 0 | 8.80 |  |
+| model ss_hot | full | 93 x 2.29 | 92 (84) x 2.40 | 35 | 15 | 0 | 8.07 |  |
+| model tt | full | 93 x 2.54 | 62 (54) x 2.35 | 45 | 15 | 0 | 7.37 |  |
+| model tt sample 1 (a run tried again) | full | 93 x 2.29 | 124 (116) x 2.20 | 45 | 25 | 5 | 9.35 |  |
+| model tt sample 2 | full | 93 x 2.52 | 104 (96) x 2.01 | 43 | 22 | 4 | 8.53 |  |
+| model tt sample 3 | full | 93 x 2.16 | 98 (90) x 1.88 | 34 | 18 | 5 | 7.37 |  |
+| model tt sample 4 (a run tried again) | full | 93 x 2.27 | 117 (109) x 1.87 | 50 | 20 | 5 | 8.42 |  |
+| modulator_dc ff_cold | silent | 93 x 2.69 | 40 (32) x 2.45 | 50 | 2 | 0 | 6.67 | 12.40 |
+| modulator_dc ss_cold (a run tried again) | silent | 93 x 2.74 | 55 (47) x 3.05 | 41 | 2 | 0 | 7.77 | 11.93 |
+| modulator_dc ss_hot | silent | 93 x 2.52 | 46 (38) x 2.11 | 36 | 2 | 0 | 6.15 | 10.30, two tries |
+| modulator_dc tt | silent | 93 x 2.57 | 41 (33) x 2.32 | 40 | 2 | 0 | 6.27 | 11.22 |
+| modulator_dc tt sample 1 (a run tried again) | silent | 93 x 2.65 | 91 (83) x 2.58 | 40 | 2 | 7 | 8.83 | 12.82 |
+| modulator_dc tt sample 2 | silent | 93 x 2.58 | 78 (70) x 2.51 | 40 | 2 | 8 | 8.10 | 12.12 |
+| modulator_dc tt sample 3 | silent | 93 x 2.60 | 63 (55) x 2.49 | 37 | 2 | 6 | 7.40 | 12.07 |
+| modulator_dc tt sample 4 (a run tried again) | silent | 93 x 2.61 | 73 (65) x 2.67 | 50 | 2 | 8 | 8.30 | 12.27 |
+| modulator_sine tt | silent | 93 x 2.74 | 41 (33) x 2.27 | 43 | 2 | 0 | 6.55 | 12.68 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 5.40 to 7.22 minutes and the silent sets 4.75 to 6.68, over at five of the eight full sets (ss_cold and the four samples) and at all nine silent sets, so the pending list keeps block-run-cost; in the run of 1efbc95, with the same clocks, the full sets took 5.15 to 6.98 minutes and the silent sets 4.40 to 6.48, and the 32 level clocks that the partitions added then cost 0.9 to 1.1 CPU minutes a set. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 7.37 to 9.35 minutes and the silent sets 6.15 to 8.83, over at all seventeen, so the pending list keeps block-run-cost; in the run of 0ec2107 the same sets took 5.40 to 7.22 and 4.75 to 6.68 minutes, and in the run of 1efbc95, with the same clocks, 5.15 to 6.98 and 4.40 to 6.48, and the 32 level clocks that the partitions added then cost 0.9 to 1.1 CPU minutes a set. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
 The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc, b6d7faf and fb4a360, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1; the DC bench's flash trip search at ss_cold stopped as well, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
