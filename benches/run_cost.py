@@ -31,6 +31,8 @@ ENDED = re.compile(r"^(?P<name>.+?) run ended after (?P<wall>\d+) s, (?P<cpu>\d+
 SEARCHED = re.compile(r"^flash trip search: (?P<tests>\d+) levels tested after (?P<warm>\d+) warm-up clocks")
 DECK_ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 BLOCKS = ("dac1_elements", "dac2_weights", "int1_noise", "ota_transfer", "loop_filter", "flash_trip")
+# the noise run that only a full set makes
+NOISE_BLOCKS = ("int1_noise",)
 COMMAND_BENCHES = ("model", "modulator_dc", "modulator_sine")
 # whole-circuit command benches with no block runs of their own
 TRANSISTOR_BENCHES = ("modulator_dwa",)
@@ -76,7 +78,7 @@ def block_set(log_text, runs, where, full):
         spent["cpu_s"] += cpu
         spent["iterations"].append(iterations)
         spent["tries"] += 1
-    wanted = [block for block in BLOCKS if full or block != "int1_noise"]
+    wanted = [block for block in BLOCKS if full or block not in NOISE_BLOCKS]
     if missing := [block for block in wanted if block not in blocks]:
         raise CostError(f"{where}: no end of the {', '.join(missing)} run")
     searches = [SEARCHED.match(line) for line in log_text.splitlines() if line.startswith("flash trip search:")]
@@ -84,7 +86,7 @@ def block_set(log_text, runs, where, full):
         raise CostError(f"{where}: {len(searches)} readable flash trip search lines, not one")
     blocks["flash_trip"]["clocks"] = int(searches[0]["warm"]) + int(searches[0]["tests"])
     blocks["flash_trip"]["tests"] = int(searches[0]["tests"])
-    blocks["loop_filter"]["clocks"] = len(loop_filter.loop_schedule()) + len(loop_filter.level_schedule())
+    blocks["loop_filter"]["clocks"] = loop_filter.run_clocks(loop_filter.loop_schedule(), full)
     return blocks
 
 
@@ -140,7 +142,7 @@ def report(build):
         lines.append("|---|---|---|---|---|---|---|---|---|---|")
     for where, full, blocks, (transistor_s, tries), iterations, read_back_s in sets:
         loop, trip = blocks["loop_filter"], blocks["flash_trip"]
-        other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", "int1_noise")
+        other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", *NOISE_BLOCKS)
                     if name in blocks)
         total = sum(block["cpu_s"] for block in blocks.values()) + read_back_s
         tried = "" if loop["tries"] == trip["tries"] == 1 else " (a run tried again)"

@@ -486,7 +486,7 @@ The corrected measures of the last step were then read again as at a design revi
      - The flash's own connection to I2 pulls I2 at the trip search's reading instant and at the strobe.
      - serious
      - The latch strobes where under 0.5 % of the pull remains, the search and its record read I2 where it is final, and a trip run prints I2 before the connection and at the strobe at every corner.
-     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line, where the capacitors follow I2 through phase 2 and the latch strobes at the phase 1 rise: the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold (failure notes). A trip run that prints I2 before the connection and at the strobe has not run.
+     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line, where the capacitors follow I2 through phase 2 and the latch strobes at the phase 1 rise: the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold (failure notes). On the same branch at 04c57cb the trip run prints the pull at the strobe, I2 from the phase 1 rise to the crossing of comparator 14's output: +25.9 uV at tt in the DC bench's search and +175.6 uV at ss_hot in the model bench's (scratch runs, failure notes). I2 before the connection, at the phase 2 rise, is not printed.
    * - R76
      - The budget booked DAC2 at 20 uV while the plan's own fixed draw at ss_hot is 27 uV, so the total was 76.2 dB and not 76.0 dB.
      - moderate
@@ -511,7 +511,7 @@ The corrected measures of the last step were then read again as at a design revi
      - The flash switches a common-mode load between I2 and the taps in any phase arrangement.
      - serious
      - The start-up row is met with the real flash, or with an equivalent shown to move it by less than a tenth of its margin.
-     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 16.1, 13.8 and 21.7 mV at tt, ss_hot, ss_cold and ff_cold. A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin (failure notes).
+     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 16.1, 13.8 and 21.7 mV at tt, ss_hot, ss_cold and ff_cold. A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin; at 04c57cb a start-up equivalent with each comparator's switches, capacitors, clamps and gain stages read 0.14 and 0.01 mV off the whole flash at tt and ff_cold, under a tenth of the margin, and the start-up bench there carries it (failure notes). Neither is on the main line.
    * - R81
      - The DC sweep's 12.5 mV grid lands where the loop sits still and misses the data-weighted mode's idle peaks 1 to 2 mV beside a level.
      - minor

@@ -28,6 +28,9 @@ REQUIRED = {
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k", "top_wiring_f"],
 }
+# Only the loop filter run's element level clocks measure the square part, and a silent set's run
+# leaves them out (model/blocks/loop_filter.py), so a silent model may lack it.
+SQUARE_PART = ("level_square_v", "level_square_uncertainty_v")
 # The model takes the +1 and -1 element levels' measured difference and the level clocks'
 # square part each only where it exceeds three times its uncertainty, which holds the
 # numerical part of the loop filter run's level clocks, the scatter of its groups and the
@@ -111,7 +114,8 @@ class Parameters:
         With noise False the record holds no int1_noise figures, and the parameters serve
         only a silent model.
         """
-        required = {group: names for group, names in REQUIRED.items() if noise or group != "noise"}
+        required = {group: [name for name in names if noise or name not in SQUARE_PART]
+                    for group, names in REQUIRED.items() if noise or group != "noise"}
         missing = [f"{group}.{name}" for group, names in required.items() for name in names
                    if name not in blocks.get(group, {})]
         if "trips_v" not in blocks or len(blocks["trips_v"]) != 15:
@@ -175,15 +179,17 @@ class Parameters:
         # beside it makes the model optimistic.
         level, difference = loop["element_level_v"], loop["element_difference_v"]
         uncertainty = loop["element_difference_uncertainty_v"]
-        square, square_uncertainty = loop["level_square_v"], loop["level_square_uncertainty_v"]
-        if not all(math.isfinite(value) for value in (level, difference, uncertainty, square, square_uncertainty)) \
+        measured_square = all(name in loop for name in SQUARE_PART)
+        square, square_uncertainty = (loop[name] for name in SQUARE_PART) if measured_square else (0.0, 0.0)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                   for value in (level, difference, uncertainty, square, square_uncertainty)) \
                 or level <= 0 or uncertainty < 0 or square_uncertainty < 0:
-            raise ModelError(f"no element level ({level:.4g} V), difference ({difference:.3g} V), "
-                             f"uncertainty ({uncertainty:.3g} V) or square part ({square:.3g} V, uncertainty "
-                             f"{square_uncertainty:.3g} V) to take")
+            raise ModelError(f"no element level ({level!r} V), difference ({difference!r} V), "
+                             f"uncertainty ({uncertainty!r} V) or square part ({square!r} V, uncertainty "
+                             f"{square_uncertainty!r} V) to take")
         cubic = 0.0
         readings = [("cubic", difference, uncertainty)]
-        if abs(square) > DIFFERENCE_SIGMAS * square_uncertainty:
+        if measured_square and abs(square) > DIFFERENCE_SIGMAS * square_uncertainty:
             cubic = loop_filter.input_cubic(square, loop["input_gain"])
             leak = loop_filter.fifth_order_leak()
             readings.append(("fifth-order", difference - leak * square,
@@ -191,11 +197,14 @@ class Parameters:
         standing = [item for item in readings if abs(item[1]) > DIFFERENCE_SIGMAS * item[2]]
         reading, taken, _ = max(standing, key=lambda item: abs(item[1])) if standing else (None, 0.0, None)
         say(f"element levels{' at ' + label if label else ''}: +1 less -1 {difference * 1e6:+.3f} uV "
-            f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, square part "
-            f"{square * 1e6:+.4f} uV, uncertainty {square_uncertainty * 1e6:.4f} uV; "
+            f"({difference / level * 100:+.4f} %), uncertainty {uncertainty * 1e6:.3f} uV, "
+            + (f"square part {square * 1e6:+.4f} uV, uncertainty {square_uncertainty * 1e6:.4f} uV; "
+               if measured_square else "from the fitted clocks, since this silent set ran no level clocks, and "
+               "no square part is measured or drawn; ")
             + (f"the square part taken as a cubic input term of {cubic:+.4g} / V^2, the difference's fifth-order "
                f"reading {readings[1][1] * 1e6:+.3f} uV (uncertainty {readings[1][2] * 1e6:.3f} uV); " if cubic else
-               f"the square part is within {DIFFERENCE_SIGMAS} uncertainties and left out; ")
+               f"the square part is within {DIFFERENCE_SIGMAS} uncertainties and left out; " if measured_square else
+               "")
             + (f"the difference taken at its {reading} reading, {taken * 1e6:+.3f} uV" if standing else
                f"the difference is within {DIFFERENCE_SIGMAS} uncertainties and left out"))
         difference = taken

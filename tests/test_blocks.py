@@ -29,11 +29,15 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
     monkeypatch.setattr(dac1_elements, "element_capacitances", lambda log: {"p_f": [1.0] * 8, "n_f": [1.0] * 8})
     monkeypatch.setattr(dac2_weights, "bit_capacitances", lambda log: {"log": log})
     monkeypatch.setattr(blocks, "read_columns", lambda path, columns: path.name)
+    levels = []
     monkeypatch.setattr(loop_filter, "loop_parameters",
-                        lambda table, schedule, capacitances, dac2: {"fit": table, "dac2": dac2["log"]})
+                        lambda table, schedule, capacitances, dac2, with_levels: levels.append(with_levels) or
+                        {"fit": table, "dac2": dac2["log"]})
     monkeypatch.setattr(ota_transfer, "ota_transfer", lambda table: {"table": table})
     monkeypatch.setattr(ota_transfer, "ota1_input", lambda log: {"log": log})
-    monkeypatch.setattr(loop_filter, "loop_offset", lambda inputs, table, count: {"loop_offset_v": inputs})
+    counts = []
+    monkeypatch.setattr(loop_filter, "loop_offset", lambda inputs, table, count: counts.append(count) or
+                        {"loop_offset_v": inputs})
     resolutions = []
 
     def search(folder, header, netlist, loop, resolution_v, text):
@@ -55,6 +59,10 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
     assert ("noise" in record) == noise
     assert len(record["trips_v"]) == 15
     assert resolutions == [flash_trip.TRIP_RESOLUTION_V if noise else flash_trip.SILENT_TRIP_RESOLUTION_V]
+    # a silent set's loop filter run leaves out the element level clocks, and the fit and the offset know it
+    schedule = loop_filter.loop_schedule()
+    assert levels == [noise]
+    assert counts == [len(schedule) + (len(loop_filter.level_schedule()) if noise else loop_filter.SILENT_ZERO_CLOCKS)]
 
 
 def assert_no_runs_yet(decks):

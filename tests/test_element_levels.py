@@ -47,7 +47,7 @@ def binary_dac2():
 
 
 def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, missing=None, offset_v=OFFSET_V,
-               rest_v=0.0, memory=0.0, kick=None, cubic=0.0, fifth=0.0, weights=None):
+               rest_v=0.0, memory=0.0, kick=None, cubic=0.0, fifth=0.0, weights=None, levels=True):
     """I1 and I2 at the end of every phase 2 of a loop filter run, written as wrdata writes them.
 
     Each I1 step is the input less the elements at (LEVEL_V +- difference_v / 2) times their weights,
@@ -57,9 +57,10 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
     whatever the number of its elements. The element missing, where given, gives nothing at +1 and -1
     in the level clocks. kick, a (clock, volts) pair, adds a step to one clock, and cubic (per V^2) and
     fifth (per V^4) bend every clock's input as the first integrator samples it,
-    gain (x + cubic x^3 + fifth x^5)."""
+    gain (x + cubic x^3 + fifth x^5). With levels False the run is a silent set's, which stops after the
+    level clocks' leading zero clocks."""
     schedule = loop_filter.loop_schedule()
-    clocks = schedule + loop_filter.level_schedule()
+    clocks = schedule + loop_filter.level_schedule(levels)
     inputs = [clock[0] for clock in clocks] + [loop_filter.LEVEL_BASE_V]
     weights = np.ones(blocks.ELEMENTS) if weights is None else np.asarray(weights)
     differences = np.broadcast_to(np.asarray(difference_v, dtype=float), (blocks.ELEMENTS,))
@@ -634,3 +635,46 @@ def test_error_table_shows_the_cubic_input_term(monkeypatch):
     for name in ("ktc", "ota_white", "ota_offset_flicker", "level_difference", "ota_gain_settling", "chop_step"):
         assert np.sqrt(table[name][0]) < 0.02 * due, name
 
+
+
+def silent(difference_v, noise_v, seed=3):
+    table, schedule = loop_table(difference_v=difference_v, noise_v=noise_v, seed=seed, levels=False)
+    return loop_filter.loop_parameters(table, schedule, capacitances(), binary_dac2(), levels=False)
+
+
+def test_silent_set_takes_the_fits_difference():
+    """A silent set runs zero clocks in place of the level clocks: its difference is the fit's own, doubled, removed and reversed with
+    the planted one, and its record holds no square part."""
+    print("silent set, fitted clocks and four zero clocks")
+    for planted in (40e-6, 80e-6, 0.0, -40e-6):
+        loop = silent(planted, NOISE_V)
+        print(f"  planted {planted * 1e6:+.1f} uV an element: measured {loop['element_difference_v'] * 1e6:+.3f} uV, "
+              f"standard error {loop['element_difference_uncertainty_v'] * 1e6:.3f} uV")
+        # the fitted clocks' edges and after-steps, which the fit does not model, leave a few uV
+        assert loop["element_difference_v"] == pytest.approx(planted, abs=4e-6)
+        assert not loop["level_clocks"] and "level_square_v" not in loop
+    assert loop_filter.run_clocks(loop_filter.loop_schedule(), False) == len(loop_filter.loop_schedule()) + 24
+
+
+def test_silent_standard_error_follows_the_scatter():
+    """Over fixed seeds the fit's standard error matches the scatter of its difference, to catch a factor of 2."""
+    noise_v = 20e-6
+    readings = [silent(0.0, noise_v, seed) for seed in range(60)]
+    differences = np.array([loop["element_difference_v"] for loop in readings])
+    errors = np.array([loop["element_difference_uncertainty_v"] for loop in readings])
+    print(f"  scatter {differences.std() * 1e6:.2f} uV, mean standard error {errors.mean() * 1e6:.2f} uV")
+    assert errors.mean() == pytest.approx(differences.std(), rel=0.3)
+
+
+def test_silent_model_draws_no_square_part():
+    """Silent parameters from a record without the square part take the fit's difference and no cubic term;
+    noisy parameters refuse it."""
+    record = test_model.block_record()
+    record["loop"].pop("level_square_v")
+    record["loop"].pop("level_square_uncertainty_v")
+    record["loop"].update(element_difference_v=0.5e-3, element_difference_uncertainty_v=0.01e-3, level_clocks=False)
+    model = Parameters.from_blocks(record, 27.0, "silent", noise=False)
+    assert model.first.input_cubic_per_v2 == 0.0
+    assert np.array(model.element_plus_v) - np.array(model.element_minus_v) == pytest.approx(0.5e-3)
+    with pytest.raises(ModelError, match="level_square_v"):
+        Parameters.from_blocks(record, 27.0, "full", noise=True)

@@ -154,7 +154,7 @@ def test_short_or_garbled_table_fails(tmp_path):
         loop_filter.loop_parameters(table, schedule, equal_elements(), binary_dac2())
 
 
-def loop_offset_tables(offset_v=1.2e-3, gain=2000.0, spread_v=0.0, count=36, swing_v=0.1):
+def loop_offset_tables(offset_v=1.2e-3, gain=2000.0, spread_v=0.0, count=60, swing_v=0.1):
     """OTA1 input and integrator tables of a loop filter run: I1 swings, the input holds offset plus I1 over gain."""
     time = np.linspace(0.0, ngspice.FIRST_RISE_S + count * ngspice.CLOCK_S, 40 * count)
     first = swing_v * np.sin(2 * np.pi * time / (7 * ngspice.CLOCK_S))
@@ -166,19 +166,23 @@ def loop_offset_tables(offset_v=1.2e-3, gain=2000.0, spread_v=0.0, count=36, swi
 
 def test_loop_offset_reads_the_held_input_where_i1_is_near_zero():
     for offset in (1.2e-3, -0.35e-3):
-        found = loop_filter.loop_offset(*loop_offset_tables(offset), 36)
+        found = loop_filter.loop_offset(*loop_offset_tables(offset), 60)
         print(f"offset {offset * 1e3:+.3f} mV read as {found['loop_offset_v'] * 1e3:+.4f} mV, "
               f"spread {found['loop_offset_spread_v'] * 1e6:.2f} uV")
         # I1 within 20 mV over a gain of 2000 leaves at most 10 uV
         assert found["loop_offset_v"] == pytest.approx(offset, abs=10e-6)
-    doubled = loop_filter.loop_offset(*loop_offset_tables(2.4e-3), 36)
+    doubled = loop_filter.loop_offset(*loop_offset_tables(2.4e-3), 60)
     assert doubled["loop_offset_v"] == pytest.approx(2.4e-3, abs=10e-6)
 
 
 def test_loop_offset_fails_on_a_spread_few_clocks_or_a_short_run():
     with pytest.raises(ngspice.BlockError, match="spreads"):
-        loop_filter.loop_offset(*loop_offset_tables(spread_v=0.5e-3), 36)
+        loop_filter.loop_offset(*loop_offset_tables(spread_v=0.5e-3), 60)
     with pytest.raises(ngspice.BlockError, match="within 20 mV"):
-        loop_filter.loop_offset(*loop_offset_tables(swing_v=2.0), 36)
+        loop_filter.loop_offset(*loop_offset_tables(swing_v=2.0), 60)
     with pytest.raises(ngspice.BlockError, match="ends before"):
-        loop_filter.loop_offset(*loop_offset_tables(count=20), 36)
+        loop_filter.loop_offset(*loop_offset_tables(count=40), 60)
+
+
+def test_offset_reading_starts_after_the_fitted_clocks():
+    assert loop_filter.LOOP_OFFSET_FIRST_CLOCK == len(loop_filter.loop_schedule())

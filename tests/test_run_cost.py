@@ -12,6 +12,8 @@ from benches import run_cost  # noqa: E402
 from model.blocks import loop_filter  # noqa: E402
 
 LOOP_CLOCKS = len(loop_filter.loop_schedule()) + len(loop_filter.level_schedule())
+# a silent set's run stops after the fitted clocks and its zero clocks
+SILENT_CLOCKS = len(loop_filter.loop_schedule()) + loop_filter.SILENT_ZERO_CLOCKS
 MODEL_LOG = """block dac1_elements run ended after 1 s, 1 s of CPU time, 190 Newton iterations
 block dac2_weights run ended after 1 s, 2 s of CPU time, 654 Newton iterations
 block int1_noise run ended after 13 s, 13 s of CPU time, 11653 Newton iterations
@@ -68,6 +70,7 @@ def test_counted_schedule_of_a_full_and_a_silent_set(tmp_path):
     assert f"| 37 | 16 | 0 | {cpu:.2f} |" in model and "| full |" in model
     # both tries of the trip search count, 122 s over 41 clocks, and the transistor run stands apart
     assert "| 41 (33) x 2.98 |" in dc and "| silent |" in dc and "(a run tried again)" in dc
+    assert f"| {SILENT_CLOCKS} x {130 / SILENT_CLOCKS:.2f} |" in dc
     assert f"| 39 | 2 | 3 | {(1 + 1 + 39 + 130 + 122 + 3) / 60:.2f} | 8.63 |" in dc
     # the stopped try printed no iterations, so the set's count is a least one
     assert dc.endswith("| at least 2104844 |") and model.endswith("| 154404 |")

@@ -18,7 +18,8 @@ def measure(header, netlist, folder, noise=True):
     """Run every block deck and return the model's parameters at this corner.
 
     With noise False the noise estimate is not run, the trip points are bracketed to
-    flash_trip.SILENT_TRIP_RESOLUTION_V, and the record serves a silent model. Every
+    flash_trip.SILENT_TRIP_RESOLUTION_V, the loop filter run leaves out the element level
+    clocks (loop_filter.level_schedule), and the record serves a silent model. Every
     deck places its instances in the whole circuit's order, and at a mismatch sample
     the drawn parameters of each deck are first compared with the whole circuit's.
     """
@@ -26,7 +27,7 @@ def measure(header, netlist, folder, noise=True):
     schedule = loop_filter.loop_schedule()
     noise_folder = folder / "int1_noise"
     decks = [("dac1_elements", DECKS / "dac1_elements.sp", None),
-             ("loop_filter", DECKS / "loop_filter.sp", {"codes.spice": loop_filter.loop_sources(schedule)}),
+             ("loop_filter", DECKS / "loop_filter.sp", {"codes.spice": loop_filter.loop_sources(schedule, noise)}),
              ("ota_transfer", DECKS / "ota_transfer.sp", None),
              ("dac2_weights", DECKS / "dac2_weights.sp", None)]
     if noise:
@@ -47,12 +48,12 @@ def measure(header, netlist, folder, noise=True):
     dac2 = dac2_weights.bit_capacitances(dac2_log)
 
     table = read_columns(folder / "loop_filter" / "integrators.txt", 4)
-    loop = loop_filter.loop_parameters(table, schedule, capacitances, dac2)
+    loop = loop_filter.loop_parameters(table, schedule, capacitances, dac2, noise)
 
     ota1 = ota_transfer.ota_transfer(read_columns(folder / "ota_transfer" / "ota1_transfer.txt", 2)) \
         | ota_transfer.ota1_input(transfer_log)
     ota1 |= loop_filter.loop_offset(read_columns(folder / "loop_filter" / "ota1_input.txt", 2), table,
-                                    len(schedule) + len(loop_filter.level_schedule()))
+                                    loop_filter.run_clocks(schedule, noise))
     ota2 = ota_transfer.ota_transfer(read_columns(folder / "ota_transfer" / "ota2_transfer.txt", 2))
 
     record = {"elements": capacitances, "dac2": dac2, "loop": loop, "ota1": ota1, "ota2": ota2}

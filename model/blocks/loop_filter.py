@@ -41,6 +41,7 @@ LEVEL_STEP_V_PER_ELEMENT = 0.1
 # fitted clocks, whose full-scale clocks move I1 by about 170 mV, out of its reference
 # clocks.
 LEVEL_SEPARATION = 4
+SILENT_ZERO_CLOCKS = 24
 EIGHT = (tuple(range(ELEMENTS)),)
 FOURS = ((0, 1, 6, 7), (2, 3, 4, 5))
 PAIRS = ((0, 7), (1, 6), (2, 5), (3, 4))
@@ -66,11 +67,25 @@ LEVEL_RESIDUAL_V = 7e-6
 # extracted DAC1).
 LEVEL_STEP_V = 1e-3
 LEVEL_HOLD_V = 50e-3
+# A silent set (the block runs of a bench whose model runs without noise, to compare codes
+# with the transistors to millivolts) stops the run after the fitted clocks and the
+# SILENT_ZERO_CLOCKS zero clocks that follow them, which hold OTA1's offset reading (about
+# 0.9 uV of standard error at a spread of 4.3 uV), and takes the +1 less -1 difference from the
+# fit's own element clocks, with the fit's standard error as its uncertainty. Its model draws
+# no square part, which only the level clocks measure. At -3 dBFS the largest square part of
+# the run of 1efbc95 (ss_cold) left 29.7 uV in band, about 0.015 mV at the DC bench's 0.25 V
+# input against the 4 mV of model_agreement, and the chopper step is read across phase 1,
+# where no element integrates.
 # OTA1's offset in the loop is read in clocks whose I1 is this near zero, and its spread
 # over them must stay under the bound. Up to clock 8 of the loop filter run at tt sample 2
 # the reading still moved by 40 uV as the common mode settled from start-up (scratch run
-# on the netlist of the sign-off configuration at commit 8ecc9a6), so it starts at clock 10.
-LOOP_OFFSET_FIRST_CLOCK = 10
+# on the netlist of the sign-off configuration at commit 8ecc9a6). In the fitted clocks,
+# whose DAC2 bits and full-scale inputs step the OTA's input, the readings of clocks 10 to
+# 25 at tt sample 2 scattered by 6.6 uV about -0.3504 mV, against 4.3 uV about -0.3469 mV
+# over clocks 10 to 92 (clean-clone run of 6195e5b and a scratch run of its DC bench with
+# a silent set of 26 clocks), so the reading starts at the first clock after the fitted
+# ones, LOOP_OFFSET_FIRST_CLOCK, which a test holds to len(loop_schedule()).
+LOOP_OFFSET_FIRST_CLOCK = 22
 LOOP_OFFSET_I1_V = 20e-3
 LOOP_OFFSET_CLOCKS = 4
 LOOP_OFFSET_SPREAD_V = 0.2e-3
@@ -126,9 +141,18 @@ def level_clocks():
     return clocks[:-1]
 
 
-def level_schedule():
-    """Input, element codes and DAC2 code of every element level clock, in the order of level_clocks."""
+def level_schedule(levels=True):
+    """Input, element codes and DAC2 code of every element level clock, in the order of level_clocks, or with
+    levels False the SILENT_ZERO_CLOCKS zero clocks that a silent set runs after the fitted ones, DAC2 at codes
+    7 and 8 in turn as in the level clocks' leading zero clocks."""
+    if not levels:
+        return [(LEVEL_BASE_V, [0] * ELEMENTS, 7 if clock % 2 == 0 else 8) for clock in range(SILENT_ZERO_CLOCKS)]
     return [(inputs, codes, dac2) for inputs, codes, dac2, _ in level_clocks()]
+
+
+def run_clocks(schedule, levels=True):
+    """Number of clocks of a loop filter run of schedule, with or without the element level clocks."""
+    return len(schedule) + len(level_schedule(levels))
 
 
 def steps(levels, first_edge_s, edge_s):
@@ -149,11 +173,12 @@ def differential(names, points, digits):
     return lines
 
 
-def loop_sources(schedule):
-    """PWL sources of the loop filter run, the clocks of schedule and then the element level clocks: controls
-    change 20 ns after each phase 1 rise, and the input from 85 to 95 ns after it for the next clock."""
+def loop_sources(schedule, levels=True):
+    """PWL sources of the loop filter run, the clocks of schedule and then the element level clocks (with
+    levels False the silent set's zero clocks): controls change 20 ns after each phase 1 rise, and the input
+    from 85 to 95 ns after it for the next clock."""
     edge = 0.1e-9
-    clocks = schedule + level_schedule()
+    clocks = schedule + level_schedule(levels)
     names = [f"{kind}{element}" for kind in "pnz" for element in range(ELEMENTS)] + [f"bin{bit}" for bit in range(4)]
     levels = {name: [] for name in names}
     for inputs, codes, dac2 in clocks:
@@ -184,9 +209,11 @@ def loop_sources(schedule):
 
 
 
-def loop_parameters(table, schedule, capacitances, dac2):
+def loop_parameters(table, schedule, capacitances, dac2, levels=True):
     """Least-squares fit of both integrators to the end-of-phase-2 values of every fitted clock, and the
-    element levels from the level clocks after them.
+    element levels from the level clocks after them. With levels False (a silent set's run, which stops
+    after the level clocks' leading zero clocks) the +1 less -1 difference is the fit's own, with its
+    standard error as the uncertainty, and no square part is measured.
 
     DAC2's bits take the proportions of their measured capacitances in dac2 (each bit's p and n units
     together), and the fit finds only their common scale in volts of I2, since the factor from DAC2's
@@ -197,7 +224,7 @@ def loop_parameters(table, schedule, capacitances, dac2):
         raise BlockError("the loop filter schedule does not end on the two zero clocks that the element level "
                          "clocks follow")
     time = table[:, 0]
-    count = len(schedule) + len(level_schedule())
+    count = run_clocks(schedule, levels)
     if not np.isfinite(table).all() or time[-1] < phase2_ends(count)[-1]:
         raise BlockError(f"the loop filter table is not finite or ends at {time[-1] * 1e9:.1f} ns, "
                          f"before the last phase 2 of {count} clocks")
@@ -228,7 +255,45 @@ def loop_parameters(table, schedule, capacitances, dac2):
         if not spread <= bound:
             raise BlockError(f"loop filter {name} leaves a residual of {spread * 1e6:.1f} uV, "
                              f"above its bound of {bound * 1e6:.0f} uV")
-    levels = level_measure(first[len(schedule) - 1:], weights)
+    if not levels:
+        difference, uncertainty = fit_difference(np.array(rows1), np.array(steps1), fit1)
+        measured = {"element_difference_v": difference, "element_difference_uncertainty_v": uncertainty,
+                    "level_clocks": False}
+        say(f"loop filter fit: +1 less -1 element level {difference * 1e6:+.2f} uV, standard error "
+            f"{uncertainty * 1e6:.2f} uV, fit1 residual {spread1 * 1e6:.1f} uV; no element level clocks in this "
+            f"silent set, so no square part")
+    else:
+        measured = level_measure(first[len(schedule) - 1:], weights)
+        report_levels(fit1, spread1, measured)
+
+    # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
+    tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
+    return {
+        "input_gain": fit1[0], "offset1_v": fit1[1], "fit1_plus_v": fit1[2], "fit1_minus_v": fit1[3],
+        "element_level_v": (fit1[2] + fit1[3]) / 2, **measured,
+        "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
+        "dac2_scale_v": float(fit2[2]), "dac2_weights_v": [float(weight) for weight in fit2[2] * proportions],
+        "fit2_residual_v": spread2,
+        "tau1_s": tau1, "slew1_v_per_s": slope1,
+    }
+
+
+def fit_difference(rows, steps, fit):
+    """The fit's +1 less -1 element level and its standard error, from the residual's variance over the
+    fit's degrees of freedom and the inverse of the normal matrix."""
+    freedom = len(steps) - len(fit)
+    if freedom < 1:
+        raise BlockError(f"the loop filter fit has {len(steps)} clocks for {len(fit)} figures, "
+                         f"so its element levels have no standard error")
+    variance = float(np.sum((rows @ fit - steps) ** 2)) / freedom
+    contrast = np.zeros(len(fit))
+    contrast[2], contrast[3] = 1.0, -1.0
+    uncertainty = float(np.sqrt(variance * contrast @ np.linalg.inv(rows.T @ rows) @ contrast))
+    return float(fit[2] - fit[3]), uncertainty
+
+
+def report_levels(fit1, spread1, levels):
+    """Print the fit's and the level clocks' element level figures."""
     say(f"loop filter fit: +1 less -1 element level {(fit1[2] - fit1[3]) * 1e6:+.2f} uV, fit1 residual "
         f"{spread1 * 1e6:.1f} uV; element level clocks: {levels['element_difference_v'] * 1e6:+.3f} uV an element "
         f"({', '.join(f'{value * 1e6:+.3f}' for value in levels['element_difference_orders_v'])} uV in the two "
@@ -239,17 +304,6 @@ def loop_parameters(table, schedule, capacitances, dac2):
         f"a pair of level clocks that the elements do not give; group residual {levels['level_residual_v'] * 1e6:.3f} "
         f"uV rms ({', '.join(f'{value * 1e6:+.2f}' for value in levels['level_group_residuals_v'])} uV in run order, "
         f"eight, fours and pairs, then pairs, fours and eight)")
-
-    # settle the full-scale DAC1 step; the second integrator settles into the flash in the flash trip run
-    tau1, slope1 = phase2_settling(time, table[:, 1], len(schedule) - 4)
-    return {
-        "input_gain": fit1[0], "offset1_v": fit1[1], "fit1_plus_v": fit1[2], "fit1_minus_v": fit1[3],
-        "element_level_v": (fit1[2] + fit1[3]) / 2, **levels,
-        "fit1_residual_v": spread1, "interstage_gain": fit2[0], "offset2_v": fit2[1],
-        "dac2_scale_v": float(fit2[2]), "dac2_weights_v": [float(weight) for weight in fit2[2] * proportions],
-        "fit2_residual_v": spread2,
-        "tau1_s": tau1, "slew1_v_per_s": slope1,
-    }
 
 
 def partition_rows(sizes, weights):

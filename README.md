@@ -352,14 +352,14 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 |---|---|---|
 | dac1_elements | DAC1 (extracted) held in phase 2, each element at +1 in turn, 1 MHz AC on each reference | the bottom-to-top capacitance of every element's p and n unit and of the half element |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates, as the dac2_weights bench runs it | the bottom-to-top capacitance of every bit's p and n units, whose proportions set the four DAC2 weights |
-| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 67 level clocks in which every group of two partitions of the eight elements in both orders (the eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, the pairs 0-7, 1-6, 2-5 and 3-4, then back) goes to +1 and then to -1 with the input that it gives back; the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks from the tenth on whose I1 is within 20 mV of zero; from the level clocks, the difference of the +1 and -1 element steps with its uncertainty, the part that grows with the square of a group (a cubic input term), the part that does not grow with the elements, and the groups' residual |
+| loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 67 level clocks in which every group of two partitions of the eight elements in both orders (the eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, the pairs 0-7, 1-6, 2-5 and 3-4, then back) goes to +1 and then to -1 with the input that it gives back (a silent set runs 24 zero clocks in their place); the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks after the fitted ones whose I1 is within 20 mV of zero; from the level clocks (in a silent set from the fitted clocks' element clocks, with no square part), the difference of the +1 and -1 element steps with its uncertainty, the part that grows with the square of a group (a cubic input term), the part that does not grow with the elements, and the groups' residual |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm at the level that centres the output common mode with the input at the OTA's offset (found in three passes, since an offset clips the outputs at zero input), OTA1 between its choppers held straight, DC sweep about the offset, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
 | int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
 The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of 1efbc95 the model bench's searches took 62, 92, 90, 61, 124, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up, and each record lay within 0.35 nV of the search's readings. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
-The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
+The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. A silent set (the DC and sine benches', whose model runs without noise to compare codes with the transistors) runs the loop filter deck's 22 fitted clocks and then 24 zero clocks, in place of the 4 zero and 67 level clocks, and reads OTA1's offset over the zero clocks as the full set reads it over its zero and level clocks: its model takes the +1 less -1 difference of the fit's own element clocks where it exceeds three of the fit's standard errors, and draws no square part, which only the level clocks measure. The largest square part so far (ss_cold, clean-clone run of 1efbc95) left 29.7 uV in band at -3 dBFS, about 0.015 mV at the DC bench's 0.25 V input against model_agreement's 4 mV, and the chopper step is read across phase 1, where no element integrates. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
 The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 6 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
@@ -453,7 +453,7 @@ The first table gives the CPU minutes of each bench in that run, sampled every s
 
 The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
 
-Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 93 clocks (22 fitted, 4 zero and 67 level clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
+Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 93 clocks in a full set (22 fitted, 4 zero and 67 level clocks) and 46 in a silent set (22 fitted and 24 zero clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|

@@ -543,6 +543,21 @@ What failed, in the order met:
 
 Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC deck at tt, run alone side by side on one thread each, took 397.3 s of CPU, 69370 Newton iterations and 17578 time points with this cut against 207.4 s, 51166 and 12734 for the StrongARM flash of 1efbc95, 1.92 times the CPU. Over clocks 20 to 60 it took 245 time points a clock against 177: 54 more in the 9 to 20 ns after each rise, where the delayed edges and their marks lie (the marks from 13 to 17 ns serve only the slow corners, and at tt took 24.6 points a clock there against 1.9), and 13 more elsewhere. Five marks a clock placed about each corner's own edges (9.5 to 13.5 ns after the rise at tt, 13 to 17 ns at ss_cold, 7.5 to 11.5 ns at ff_cold) ran clocks 1 to 60 at all three corners, with 16603, 16600 and 16053 time points and 68781, 68800 and 64116 iterations, against 17578 and 69370 at tt with the nine marks, so the marks cost about 5 % of the points and 1 % of the iterations; the rest of the 1.34 times the iterations comes with the switching at the delayed edges themselves. The full DC run at tt with the 1 ns marks took 35135 time points (293 a clock) and 138399 Newton iterations against 25330 (211 a clock) and 101164 in the clean-clone run of 1efbc95, and at ss_cold 32364 (270 a clock) and 132096 against 25021 and 104421. Each whole-circuit transient so costs about 1.9 times as much, about 6 to 7 CPU minutes more a DC bench. The block sets change little (the model bench's at ss_hot 375 s of CPU against 341 s), since the trip search needs fewer tests with the trip points on their line. Counted against the run of 1efbc95 (220.8 CPU minutes): about +52 for the eight DC benches, +8 for the sine and data-weighted records, +8 for the block sets, +18 for start-up with the whole flash, +9 for ota2_loop, +22 for comparator_trip with its 20 samples and the planted fault's 20, +5 for comparator_check, about 340 to 350 CPU minutes in all, and about 55 minutes of CI, since the sine bench starts when the first DC bench ends. That is over the cap of 330 and 50, so this cut stays off the main line. What has to come down is the whole-circuit transient: fewer MOSFETs a comparator (one stage did not hold the offset with this latch), delayed edges that fall within a narrow window at every corner so that fewer marks cover them, or switch phases that need no edge inside phase 1; then comparator_trip's 40 searches and the start-up bench's whole flash. Outside the flash, the nine silent block sets of the DC and sine benches run the loop filter's 67 element-level clocks (about 2 CPU minutes a set at 1.9 to 2.2 s a clock, about 19 in all in the run of 0ec2107), whose +1 and -1 difference of a few uV the silent models draw beside comparisons that resolve millivolts; that is the largest cost that could pay for the flash without touching a transistor deck, and it has not been tried.
 
+## Offset-storage flash: its sign-off cost cut on the branch, still over the cap
+
+The branch offset-storage-flash (04c57cb) took four cuts of its sign-off cost, each a scratch run on that tree (`signoff sim signoff/modulator.toml BENCH --corner ...`, schematic, with up to six ngspice runs sharing the eight cores):
+
+- The silent block sets of the DC and sine benches run the loop filter deck's 22 fitted clocks and four zero clocks, not the 67 element level clocks after them. Their silent model takes the +1 less -1 element difference from the fitted clocks' own element clocks, with the fit's standard error (2.04 and 1.65 uV at tt and tt sample 1), and draws no square part, which only the level clocks measure. The silent set's loop filter run at tt took 65 s of CPU for 26 clocks. The change does not depend on the flash, so the main line takes it too.
+- comparator_trip bisects a bracket of +-4 mV about the threshold in 6 trials and then +-1 mV about that result in 4, with a search on +-16 mV in 8 trials where a bracket's edge is reached, against 8 and 8 trials on +-16 mV before: 10 trials a sample, 0.343 mV over the 20 samples against 0.351 mV with 16 trials, in 9.5 CPU minutes. The planted fault (the first stage's loads at 10 um) read 4.13 mV, its searches mostly 18 trials, in 14.3 CPU minutes on two cores.
+- ota2_loop starts every operating point at gmin stepping (noopiter), since Newton from zero failed on each of the 39 at tt: 172.8 s of analysis against 208.7 s, every printed figure within 1e-6 of itself.
+- The start-up bench carries a start-up equivalent of the flash (benches/flash_load.spice there): its drive, and in each comparator the I2 and tap switches, input capacitors, input clamps and both gain stages, without the latches (280 MOSFETs against 589). It read 16.52 and 21.74 mV at tt and ff_cold against 16.39 and 21.73 mV with the whole flash, 0.14 and 0.01 mV off against a tenth of the margin of 0.86 and 0.33 mV, and 13.80 mV at ss_cold, in 284 and 291 s of CPU against 452 and 464 s.
+
+The flash trip run now prints the pull at the strobe: I2 from the phase 1 rise to the crossing of comparator 14's output (+175 mV threshold) in the test clocks whose decision changed that output moved by +25.9 uV at tt and +24.3 and +70.2 uV at tt samples 1 and 2 in the DC bench's searches, and by +175.6 uV (239.4 uV at most) at ss_hot in the model bench's.
+
+What the runs read: the model bench at ss_hot gave 75.98 dB, threshold gain 0.9982, element_test_refused 0, decision noise 1.136 mV, and an error table of 23.1 uV of quantisation, 38.0 uV of DAC2, 37.1 uV of kT/C, 18.7 uV of OTA1 white noise and 3.5 uV of decision noise; the DC bench at tt and samples 1 and 2 met every row (dc_error 1.04 mV at tt and 0 at both samples, agreement 1.04 mV, chop_step -0.04 and +0.37, power 1.13 mW) with 244, 235 and 240 time points a clock.
+
+What it costs, counted against the clean-clone run of 0ec2107 (228.7 CPU minutes on the same kind of machine): the DC bench at tt took 26.5 CPU minutes (transistor run 21 minutes and 139551 Newton iterations, silent set 5.0 minutes with the flash trip search at 198 s for 40 clocks, 4.9 s a clock) against 14.5; the model bench at ss_hot 9.8 against 5.9 (loop filter 207 s for 93 clocks, flash trip 238 s for 49 clocks); each start-up corner 4.7 against 1.7; ota2_loop 2.9 a corner against 0.7; comparator_trip 9.5 against about 1.2, and its planted fault 14.3 more, which the main line does not run. The run would take about 340 to 370 CPU minutes and over 50 minutes against the cap of 330 and 50, so the cut stays off the main line. The whole-circuit transient and the flash trip run, at 1.4 times the Newton iterations and about 1.9 times the CPU a clock, are what has to come down; the start-up equivalent and the cost cuts above do not reach it.
+
 ## Still inputs of the DC sweep
 
 The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (model, scratch runs of the ideal loop on the working tree of 0610033; `tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
