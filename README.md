@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 0ec2107, which runs `signoff run` on both configurations, unless a table names another run; the clean-clone run of 6195e5b, which adds one test, printed the same figures in every bench and took the same Newton iterations, and the cost section gives its times. No deck changed since the clean-clone run of 1efbc95, and every bench of the two runs printed the same figures and took the same Newton iterations, but for the model bench's DC sweep, which now takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 0ec2107 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 7b39000, which runs `signoff run` on both configurations, unless a table names another run, and the cost section gives its times. Against the clean-clone run of 0ec2107 the DC and sine benches' silent block sets run 24 zero clocks in place of the element level clocks, and both kinds of set read OTA1's loop offset from the clocks after the fitted ones (Behavioural model). Every transistor run printed the same figures and took the same Newton iterations as in that run. The offsets moved by at most 0.8 uV in the model bench's full sets and 1.2 uV in the DC bench's silent sets, and the model's records, which follow them clock by clock, moved the model's figures: its SNDR by -0.20 to +0.51 dB, the mismatch suppression by up to 1.0 dB and the chop_step figures by up to 0.04 of their scale. No deck changed since the clean-clone run of 1efbc95 but the loop filter run's schedule, and the model bench's DC sweep takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 7b39000 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -41,30 +41,30 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | dc_error_mismatch (mV, four samples at tt) | at most 10 | 1.04, 0, 1.04, 0 | | | |
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
-| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.6 |  |  |  |
+| sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
 | model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
 | clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 2 | 10, 0 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +131.2 | +110.2, +70.7 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +127.0 | +110.2, +63.6 |
 
 At the four mismatch samples at tt the DC bench runs its own block runs, which draw the circuit's own devices there (see Behavioural model), and compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset, against the transistors' step and its uncertainty. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| OTA1's offset in the loop filter block run (mV) | | -1.295 | -0.347 | -0.650 | +1.137 |
-| I1 step straight to crossed, transistors and model (uV) | | -2622.3, -2619.4 | -694.1, -701.4 | -1281.0, -1313.6 | +2319.9, +2299.5 |
+| OTA1's offset in the DC bench's loop filter block run (mV) | | -1.295 | -0.347 | -0.651 | +1.138 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622.3, -2618.7 | -694.1, -702.5 | -1281.0, -1316.1 | +2319.9, +2301.3 |
 | transistors' step uncertainty (uV, standard error of the toggle steps about each direction's mean) | | 6.95 | 5.91 | 4.68 | 5.04 |
-| chop_step (step_deviation: model step less the transistors', over the larger of 5 % of it and two uncertainties) | -1 to +1 | -0.023 | +0.211 | +0.509 | -0.176 |
-| step_ratio (model step over the transistors', reported) | | 0.999 | 1.011 | 1.025 | 0.991 |
+| chop_step (step_deviation: model step less the transistors', over the larger of 5 % of it and two uncertainties) | -1 to +1 | -0.028 | +0.242 | +0.548 | -0.160 |
+| step_ratio (model step over the transistors', reported) | | 0.999 | 1.012 | 1.027 | 0.992 |
 | mean code agreement (mV, reported) | | 2.08 | 1.04 | 0 | 0 |
-| codes equal in clocks 24 to 119 (reported) | | 38 | 40 | 28 | 51 |
-| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 20 | 0, 4 |
+| codes equal in clocks 24 to 119 (reported) | | 38 | 42 | 29 | 53 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 12 | 0, 4 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.6 | +10.8, +91.5 | +26.6, +95.4 | +15.9, +42.7 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.7 | +10.8, +87.1 | +26.6, +95.5 | +15.9, +43.3 |
 
-The model's step follows the transistors' within 2.6 %, and within 0.51 of the row's scale at every sample. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 20 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
+The model's step follows the transistors' within 2.8 %, and within 0.55 of the row's scale at every sample. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 12 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -99,18 +99,18 @@ These noise figures sense the charge that the units carry away, where the earlie
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.5 | 73.7 | 73.7 | 74.2 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.5 | 73.7 | 73.7 | 74.2 |
+| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.4 | 73.5 | 73.7 | 74.1 |
+| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.5 | 73.7 | 74.1 |
 | SNDR with the chopper off (dB, reported) |  | 74.1 | 73.1 | 73.4 | 73.8 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.1 | 75.5 | 75.1 | 75.4 |
-| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.6 | 11.6 | 10.2 | 11.7 |
-| lowest frozen position (dB, reported) |  | 6.5 | 6.8 | 4.8 | 6.8 |
-| highest frozen position (dB, reported) |  | 14.4 | 14.4 | 13.0 | 14.4 |
-| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 3 | 3 | 5 | 5 |
-| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0076 | 0.0080 | 0.0073 | 0.0077 |
+| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.1 | 75.7 | 75.0 | 75.3 |
+| mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.7 | 11.8 | 10.5 | 11.0 |
+| lowest frozen position (dB, reported) |  | 6.7 | 7.0 | 5.3 | 6.0 |
+| highest frozen position (dB, reported) |  | 14.5 | 14.6 | 13.5 | 13.8 |
+| element_test_refused (draws of 200 at 6 mV that every level refuses) | at most 0 | 3 | 3 | 4 | 5 |
+| calibration (%, worst recovered element error of eight sets on the SNDR row's four draws and the worst-conditioned accepted draw, each at its chosen level, chopper on) | at most 0.02 | 0.0079 | 0.0080 | 0.0062 | 0.0072 |
 | element recovery with the chopper off (%, the first draw, reported) |  | 0.0271 | 0.0299 | 0.0252 | 0.0235 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -2.4 | 1.5 | -32.9 | -10.8 |
-| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.0 | 78.3 | 77.2 | 78.2 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -1.6 | 1.9 | -30.9 | -9.7 |
+| SNDR with OTA1's offset at 3 sigma (dB, 20.1 kHz tone, no draws, reported) |  | 79.1 | 78.4 | 77.2 | 78.4 |
 
 The model's figures rest on the corrected measures: the OTA's noise referred through the units' charge, the I1 step with the capacitance outside the input quad (k = 1.010 to 1.012), OTA1's offset as the loop filter run holds it, the +1 and -1 element levels and the square part from the level clocks, and trip points resolved to 0.5 mV. The OTA transfer tables are read about each OTA's own offset at its centred common mode, DAC2's weights follow their own block run, and kT/C takes the top-plate wiring. At a corner each of the four draws also draws every DAC2 unit at the kit's sigma, so DAC2's random mismatch reaches the SNDR and the error table there. The level groups over partitions of the eight elements in both orders give the +1 and -1 difference, a constant rest and a square part. At ss_cold and ff_cold the square part stands at 3.6 and 3.1 of its uncertainties, so the model draws it as a cubic input term and takes the difference, at its cubic reading, beside it; ss_cold fell from 75.9 to 73.7 dB with both drawn, where before it had left both out. At tt, ss_hot and the four samples neither part stands out.
 
@@ -123,9 +123,9 @@ The model's figures rest on the corrected measures: the OTA's noise referred thr
 | groups' residual (rms, bound 7) | 1.18 | 0.15 | 0.33 | 0.27 | 1.68 | 1.51 | 0.94 | 1.39 |
 | taken by the model | no | no | both (cubic -9.24e-4 / V^2) | both (cubic -5.37e-4 / V^2) | no | no | no | no |
 
-With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 33 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 77.2 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
+With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), I2 passes the edges of the flash's range by up to 31 mV at the -3 dBFS peaks at ss_cold, and the SNDR of the same tone stays at 77.2 dB or more, so the loop does not overload. The 3 mV column is the comparator's next bound.
 
-The element test searched its level over 200 draws at every corner. At tt, +0.175 V was refused for 58 draws (97 at ss_cold), and the draws that every level refused were 70, 158 and 188 at tt and ss_hot, 70, 89, 121, 158 and 172 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.401 to 0.403 at their chosen levels and recovered within 0.008 %.
+The element test searched its level over 200 draws at every corner. The draws that every level refused were 70, 158 and 188 at tt and ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.402 to 0.403 at their chosen levels and recovered within 0.008 %.
 
 The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
@@ -142,46 +142,46 @@ The error table gives the in-band power of each part of the error at -3 dBFS (th
 | I1 step at the chopper toggles | 0.0 | 0.0 | 0.0 | 0.0 |
 | DAC2 weights with the worst draw's units | 12.9 | 2.5 | 33.8 | 12.9 |
 | root sum of the parts | 75.7 | 80.5 | 76.0 | 74.7 |
-| full model | 75.7 | 80.8 | 81.6 | 78.6 |
+| full model | 76.5 | 80.9 | 81.4 | 79.3 |
 | ideal loop alone | 22.1 | 23.1 | 19.1 | 20.9 |
 
-Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot. At ss_cold DAC2's drawn units, the cubic input term and the +1 and -1 difference come next, each near 30 uV, and the full model there reads 5.6 uV above the root sum, since the difference and the cubic term both move the in-band error with the signal and do not add as independent parts. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at ss_hot and 33.8 uV at ss_cold. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, with every unit drawn at 0.222 %, DAC2's part has a median of 9.99 uV and a 90th percentile of 24.78 uV, and 26 dies lie above 20 uV (`python3 -m model.dac2_sizing` at 1efbc95). With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner.
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot. At ss_cold DAC2's drawn units, the cubic input term and the +1 and -1 difference come next, each near 30 uV, and the full model there reads 5.4 uV above the root sum, since the difference and the cubic term both move the in-band error with the signal and do not add as independent parts. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at ss_hot and 33.8 uV at ss_cold. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, with every unit drawn at 0.222 %, DAC2's part has a median of 9.99 uV and a 90th percentile of 24.78 uV, and 26 dies lie above 20 uV (`python3 -m model.dac2_sizing` at 1efbc95). With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner.
 
-At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted +0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.409, 0.451, 0.594 and 0.645). DAC2's part from the samples' own bits reads 2.6 to 8.9 uV, within the 20 uV of the dac2_part row.
+At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted -0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.477, 0.451, 0.594 and 0.652). DAC2's part from the samples' own bits reads 2.6 to 8.9 uV, within the 20 uV of the dac2_part row.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.3 | 76.4 | 78.4 | 78.4 |
+| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.1 | 77.0 | 78.3 | 78.2 |
 | SNDR with the chopper off (dB, reported) |  | 74.0 | 76.3 | 77.6 | 77.9 |
-| mismatch suppression (dB, reported, with the lowest and highest position) |  | 14.6 (3.0 to 17.9) | 11.1 (8.3 to 13.7) | 16.7 (10.0 to 20.1) | 9.9 (0.2 to 13.8) |
-| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0045 | 0.0041 | 0.0048 | 0.0036 |
+| mismatch suppression (dB, reported, with the lowest and highest position) |  | 15.0 (3.6 to 18.3) | 10.9 (8.2 to 13.5) | 16.6 (9.9 to 20.1) | 10.0 (0.8 to 13.9) |
+| calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0047 | 0.0042 | 0.0049 | 0.0036 |
 | dac2_part (uV, DAC2's in-band part at -3 dBFS from the sample's own bits on the ideal loop of its own coefficients, the worse of 20.1 and 120.0 kHz) | at most 20 | 6.47 | 8.87 | 7.68 | 2.55 |
-| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.8 | 76.8 | 78.3 | 78.3 |
-| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -18.5 | -10.5 | -2.2 | -28.2 |
+| SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.7 | 77.0 | 78.3 | 78.4 |
+| I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -17.8 | -8.4 | -0.3 | -29.1 |
 | error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 68.7, 6.5, 6.5, 0.3 | 42.9, 7.7, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.2, 9.4, 2.6, 0.3 |
-| root sum of the parts, full model (uV) | | 78.9, 78.3 | 58.4, 58.6 | 48.3, 48.1 | 48.8, 49.1 |
+| root sum of the parts, full model (uV) | | 78.9, 78.3 | 58.4, 58.2 | 48.3, 48.4 | 48.8, 48.6 |
 
 ### Data-weighted rotation (dwa_en high)
 
-The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 0ec2107, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes over 129 inputs from -0.4 to +0.4 V: the 12.5 mV grid and 1 mV steps within 4 mV of each of the eight quantizer levels inside it, (n - 7.5) x 0.1 V (16384 clocks an input after 512 of warm-up, the model's noise from fixed seeds that both modes share at an input, the in-band element error with the DC bin and its two neighbours left out). On the project's ideal coefficients the loop holds one code on a quantizer level and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while just beside a level the pattern drifts and data-weighted rotation leaves idle tones in band. The sweep runs for the block runs' own elements and for two element sets drawn at the kit's unit sigma (0.156 %, seeds 7001 and 7002), and it writes the own elements' figures to `dc_sweep.txt` beside its log.
+The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 7b39000, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes over 129 inputs from -0.4 to +0.4 V: the 12.5 mV grid and 1 mV steps within 4 mV of each of the eight quantizer levels inside it, (n - 7.5) x 0.1 V (16384 clocks an input after 512 of warm-up, the model's noise from fixed seeds that both modes share at an input, the in-band element error with the DC bin and its two neighbours left out). On the project's ideal coefficients the loop holds one code on a quantizer level and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while just beside a level the pattern drifts and data-weighted rotation leaves idle tones in band. The sweep runs for the block runs' own elements and for two element sets drawn at the kit's unit sigma (0.156 %, seeds 7001 and 7002), and it writes the own elements' figures to `dc_sweep.txt` beside its log.
 
 | Figure (model, the model bench's own block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 28.5 | 28.9 | 26.6 | 28.1 |
-| mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.6 | 11.6 | 10.2 | 11.7 |
-| SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 78.9, 79.2 | 78.4, 78.4 | 77.2, 77.2 | 78.4, 78.2 |
-| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 5.7, 1.3 | 5.6, 1.2 | 4.7, 1.1 | 6.0, 1.4 |
-| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 8.95, 3.41 | 9.05, 3.88 | 8.74, 2.30 | 9.24, 2.70 |
+| mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 28.2 | 28.8 | 27.4 | 27.9 |
+| mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.7 | 11.8 | 10.5 | 11.0 |
+| SNDR at -3 dBFS, 20.1 kHz, no draws, barrel shifting and data-weighted (dB, reported) | | 79.1, 79.0 | 78.4, 78.4 | 77.1, 77.1 | 78.3, 78.1 |
+| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 5.7, 1.3 | 5.7, 1.2 | 4.7, 1.1 | 6.1, 1.4 |
+| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 8.51, 3.31 | 8.80, 4.00 | 8.87, 2.96 | 8.43, 2.56 |
 
 | Figure (model, each sample's own block runs) | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| mismatch_suppression_dwa_mismatch (dB) | at least 20 | 29.9 | 28.1 | 30.8 | 28.1 |
-| mismatch suppression, barrel shifting (dB, reported) | | 14.6 | 11.1 | 16.7 | 9.9 |
-| SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.3, 74.3 | 76.4, 77.1 | 78.4, 78.2 | 78.4, 78.4 |
-| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 13.6, 3.1 | 15.8, 2.6 | 19.1, 4.5 | 21.6, 3.1 |
-| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 9.50, 4.27 | 8.46, 6.00 | 8.18, 4.10 | 8.96, 4.09 |
+| mismatch_suppression_dwa_mismatch (dB) | at least 20 | 30.0 | 28.3 | 29.8 | 28.2 |
+| mismatch suppression, barrel shifting (dB, reported) | | 15.0 | 10.9 | 16.6 | 10.0 |
+| SNDR at -3 dBFS, barrel shifting and data-weighted (dB, reported) | | 74.1, 74.3 | 77.0, 77.0 | 78.3, 78.5 | 78.2, 78.4 |
+| largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 13.7, 2.8 | 17.7, 2.7 | 19.0, 4.5 | 21.1, 3.0 |
+| least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 9.91, 4.74 | 8.93, 6.01 | 7.91, 4.88 | 9.33, 4.72 |
 
-Data-weighted rotation removes 26.6 to 30.8 dB of in-band element error at the corners and samples, against 9.9 to 16.7 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.7 dB with the mode (sample 2), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones, which rise near mid-scale, where the codes give out few elements a clock, and just beside a quantizer level, where the loop's pattern drifts slowly. With the block runs' own elements its largest figure over the 129 inputs is 1.1 to 1.4 uV at the corners, at -0.354 V (one of the 1 mV steps beside -0.35 V) at tt, ss_hot and ff_cold, and 2.6 to 4.5 uV at the samples, 4.5 uV at +0.051 V at sample 3, beside the +0.05 V level. Its least margin below barrel shifting over the inputs is 8.2 to 9.5 dB with the own elements at every corner and sample, and 2.3 to 6.0 dB with the lower of the two drawn element sets (2.30 dB at +0.1125 V at ss_cold, 3.41 dB at +0.048 V at tt), so the margin between the modes depends on the element set and is smallest beside a level. The model bench prints each level's largest figure in both modes for every set (doc/dc_sweep.png draws the own elements' sweep, from `python3 doc/plots.py` on the sweep files of the run of 0ec2107). The figures move by up to about 15 % with the noise seeds.
+Data-weighted rotation removes 27.4 to 30.0 dB of in-band element error at the corners and samples, against 10.0 to 16.6 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.3 dB with the mode (ff_cold), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones, which rise near mid-scale, where the codes give out few elements a clock, and just beside a quantizer level, where the loop's pattern drifts slowly. With the block runs' own elements its largest figure over the 129 inputs is 1.1 to 1.4 uV at the corners, at -0.354 V (one of the 1 mV steps beside -0.35 V) at tt and ss_hot and at -0.346 V at ss_cold and ff_cold, and 2.7 to 4.5 uV at the samples. Its least margin below barrel shifting over the inputs is 7.9 to 9.9 dB with the own elements at every corner and sample, and 2.6 to 6.0 dB with the lower of the two drawn element sets (2.56 dB at -0.0125 V at ff_cold, 3.31 dB at +0.0875 V at tt), so the margin between the modes depends on the element set. The model bench prints each level's largest figure in both modes for every set (doc/dc_sweep.png draws the own elements' sweep, from `python3 doc/plots.py` on the sweep files of the run of 7b39000). The figures move by up to about 15 % with the noise seeds.
 
 | Row (transistors with the extracted DAC1, dwa_en high through reset, +0.03 V, 80 clocks) | Bound | tt |
 |---|---|---|
@@ -428,53 +428,53 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 6195e5b (8 cores, an empty HOME, the shared folder beside the clone) took 302.6 CPU minutes (300.1 user and 2.5 system minutes of the whole `.ci/run`) and 46.9 minutes of wall time, with the speed reference deck (`make speed-reference`) at 11.5 s of CPU before the tests, so 26.3 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 702 tests passed. The clean-clone run of 0ec2107 an hour before, on the same machine with the same decks, took 228.7 CPU minutes (226.7 user, 2.0 system) and 36.3 minutes with the reference deck at 11.1 s (20.6 CPU minutes a second of it). Every bench of the two runs took the same Newton iterations and printed the same figures, so the 1.32 times the CPU is the machine's, which the reference deck, run alone before the tests, did not show. Against the clean-clone run of 1efbc95 (220.8 CPU minutes and 35.0 minutes, reference deck 11.5 s, 19.2 CPU minutes a second of it), the change runs the model bench's DC sweep at 129 inputs for three element sets in place of 65 inputs for one, 11.3 to 12.5 s of CPU a model bench against about 3.1 s in the run of 0ec2107, about 1.1 CPU minutes over the eight model benches by count; no deck changed, and every bench took the same Newton iterations as in that run (the data-weighted record 74146, the DC bench at tt 248530). The run is under the cap of 330 CPU minutes and 50 minutes, by 27 CPU minutes and 3 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
+The clean-clone `.ci/run` of 7b39000 (8 cores, an empty HOME, the shared folder beside the clone) took 303.5 CPU minutes (300.9 user and 2.5 system minutes of the whole `.ci/run`) and 47.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 17.2 s of CPU before the tests, so 17.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 706 tests passed. Against the clean-clone run of 6195e5b (302.6 CPU minutes, 46.9 minutes, reference deck 11.5 s, 26.3 CPU minutes a second of it) the change runs each of the nine silent block sets' loop filter run on 46 clocks in place of 93, so its 47 level clocks and their Newton iterations go: the DC bench's loop filter run at tt took 31951 Newton iterations against 64208, and the silent sets' loop filter runs took 2.80 to 3.41 s of CPU a clock over 46 clocks (129 to 157 s a run, 21.6 CPU minutes over the nine) against 2.52 to 2.74 s over 93 (234 to 255 s, 36.7 CPU minutes) in that run, 15.1 CPU minutes less as sampled and about 22 at this run's cost a clock. Every transistor run and every other block run took the same Newton iterations as in that run. The reference deck read 1.50 times its time in the run of 6195e5b, so by the reference the run took about 0.67 of that run's CPU, and on the same machine an hour before the run of 6195e5b the run of 0ec2107 took 228.7 CPU minutes for the same work with the reference at 11.1 s, so the machine's speed moves the run by more than the reference deck shows. The run is under the cap of 330 CPU minutes and 50 minutes, by 26.5 CPU minutes and 2.7 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
 
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (20.0 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (24.1 to 36.1 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 33.1 to 41.8 minutes) and the faults ran last on one to five cores.
+signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (21.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (21.9 to 33.8 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 33.1 to 41.7 minutes) and the faults ran last on one to five cores, and signoff ended 44.3 minutes after it started.
 
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 299.7 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
+The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 300.8 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
 |---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 17.5 | 16.4 (a second transistor run with a short first step) | 19.7 | 19.0 | 21.6, 20.2, 19.4, 20.5 | 154.4 |
-| modulator_dc, Newton iterations (thousands) | 249 | 230 | at least 266 | 276 | 299, 282, 266, at least 295 | at least 2163 |
-| modulator_sine, transistors and its block runs, CPU minutes | 19.2 | | | | | 19.2 |
-| modulator_sine, Newton iterations (thousands) | 259 | | | | | 259 |
-| modulator_dwa, transistors, CPU minutes | 8.2 | | | | | 8.2 |
+| modulator_dc, transistors with their block runs, CPU minutes | 17.8 | 16.9 (a second transistor run with a short first step) | 19.2 | 19.1 | 22.2, 20.5, 20.1, 21.3 | 156.9 |
+| modulator_dc, Newton iterations (thousands) | 216 | 198 | at least 231 | 243 | 267, 249, 234, at least 262 | at least 1902 |
+| modulator_sine, transistors and its block runs, CPU minutes | 16.6 | | | | | 16.6 |
+| modulator_sine, Newton iterations (thousands) | 226 | | | | | 226 |
+| modulator_dwa, transistors, CPU minutes | 7.1 | | | | | 7.1 |
 | modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 8.8 | 9.3 | 10.0 (the trip search a second time) | 8.7 | 9.9, 9.1, 7.9, 9.0 | 72.6 |
+| model, block runs and model, CPU minutes | 8.0 | 8.5 | 9.4 (the trip search a second time) | 8.1 | 9.6, 8.3, 7.9, 8.8 | 68.5 |
 | model, Newton iterations (thousands) | 174 | 180 | at least 201 | 189 | 225, 210, 199, at least 236 | at least 1613 |
-| int1_settle (dac1), CPU minutes | 4.3 | 3.8 | 4.4 | 4.7 | | 17.2 |
-| startup, CPU minutes | 2.5 | 2.2 | 2.2 | 2.5 | | 9.4 |
-| ota1_loop and ota2_loop, CPU minutes | 1.8 | 1.2 | 2.1 | 2.1 | | 7.2 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.6 |
-| faults (the OTA cascode fault among them), CPU minutes | | | | | | 3.2 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 2.7 |
+| int1_settle (dac1), CPU minutes | 5.7 | 4.9 | 5.5 | 6.0 | | 22.1 |
+| startup, CPU minutes | 2.4 | 2.1 | 2.2 | 2.6 | | 9.3 |
+| ota1_loop and ota2_loop, CPU minutes | 2.1 | 1.5 | 2.4 | 2.2 | | 8.1 |
+| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.7 |
+| faults (the OTA cascode fault among them), CPU minutes | | | | | | 2.9 |
+| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 3.6 |
 
-The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4).
+The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4), each as in the run of 6195e5b.
 
 Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 93 clocks in a full set (22 fitted, 4 zero and 67 level clocks) and 46 in a silent set (22 fitted and 24 zero clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
 
 | Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
 |---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 93 x 2.47 | 61 (53) x 2.52 | 49 | 12 | 0 | 7.42 |  |
-| model ss_cold (a run tried again) | full | 93 x 2.53 | 90 (82) x 2.63 | 39 | 17 | 0 | 8.80 |  |
-| model ss_hot | full | 93 x 2.29 | 92 (84) x 2.40 | 35 | 15 | 0 | 8.07 |  |
-| model tt | full | 93 x 2.54 | 62 (54) x 2.35 | 45 | 15 | 0 | 7.37 |  |
-| model tt sample 1 (a run tried again) | full | 93 x 2.29 | 124 (116) x 2.20 | 45 | 25 | 5 | 9.35 |  |
-| model tt sample 2 | full | 93 x 2.52 | 104 (96) x 2.01 | 43 | 22 | 4 | 8.53 |  |
-| model tt sample 3 | full | 93 x 2.16 | 98 (90) x 1.88 | 34 | 18 | 5 | 7.37 |  |
-| model tt sample 4 (a run tried again) | full | 93 x 2.27 | 117 (109) x 1.87 | 50 | 20 | 5 | 8.42 |  |
-| modulator_dc ff_cold | silent | 93 x 2.69 | 40 (32) x 2.45 | 50 | 2 | 0 | 6.67 | 12.40 |
-| modulator_dc ss_cold (a run tried again) | silent | 93 x 2.74 | 55 (47) x 3.05 | 41 | 2 | 0 | 7.77 | 11.93 |
-| modulator_dc ss_hot | silent | 93 x 2.52 | 46 (38) x 2.11 | 36 | 2 | 0 | 6.15 | 10.30, two tries |
-| modulator_dc tt | silent | 93 x 2.57 | 41 (33) x 2.32 | 40 | 2 | 0 | 6.27 | 11.22 |
-| modulator_dc tt sample 1 (a run tried again) | silent | 93 x 2.65 | 91 (83) x 2.58 | 40 | 2 | 7 | 8.83 | 12.82 |
-| modulator_dc tt sample 2 | silent | 93 x 2.58 | 78 (70) x 2.51 | 40 | 2 | 8 | 8.10 | 12.12 |
-| modulator_dc tt sample 3 | silent | 93 x 2.60 | 63 (55) x 2.49 | 37 | 2 | 6 | 7.40 | 12.07 |
-| modulator_dc tt sample 4 (a run tried again) | silent | 93 x 2.61 | 73 (65) x 2.67 | 50 | 2 | 8 | 8.30 | 12.27 |
-| modulator_sine tt | silent | 93 x 2.74 | 41 (33) x 2.27 | 43 | 2 | 0 | 6.55 | 12.68 |
+| model ff_cold | full | 93 x 2.30 | 61 (53) x 2.21 | 48 | 12 | 0 | 6.82 |  |
+| model ss_cold (a run tried again) | full | 93 x 2.49 | 90 (82) x 2.22 | 40 | 18 | 0 | 8.17 |  |
+| model ss_hot | full | 93 x 2.25 | 92 (84) x 1.97 | 37 | 17 | 0 | 7.40 |  |
+| model tt | full | 93 x 2.38 | 62 (54) x 2.08 | 40 | 16 | 0 | 6.77 |  |
+| model tt sample 1 (a run tried again) | full | 93 x 2.27 | 124 (116) x 2.09 | 44 | 19 | 5 | 8.97 |  |
+| model tt sample 2 | full | 93 x 2.10 | 104 (96) x 2.06 | 38 | 18 | 5 | 7.83 |  |
+| model tt sample 3 | full | 93 x 2.20 | 98 (90) x 1.84 | 35 | 20 | 5 | 7.42 |  |
+| model tt sample 4 (a run tried again) | full | 93 x 2.11 | 117 (109) x 1.97 | 49 | 19 | 6 | 8.35 |  |
+| modulator_dc ff_cold | silent | 46 x 3.22 | 40 (32) x 3.35 | 60 | 2 | 0 | 5.73 | 13.33 |
+| modulator_dc ss_cold (a run tried again) | silent | 46 x 3.28 | 55 (47) x 3.53 | 46 | 2 | 0 | 6.55 | 12.63 |
+| modulator_dc ss_hot | silent | 46 x 2.89 | 46 (38) x 2.83 | 39 | 2 | 0 | 5.07 | 11.87, two tries |
+| modulator_dc tt | silent | 46 x 3.13 | 41 (33) x 3.20 | 47 | 2 | 0 | 5.40 | 12.35 |
+| modulator_dc tt sample 1 (a run tried again) | silent | 46 x 3.41 | 91 (83) x 3.03 | 49 | 2 | 9 | 8.22 | 13.98 |
+| modulator_dc tt sample 2 | silent | 46 x 3.09 | 78 (70) x 2.96 | 49 | 2 | 8 | 7.20 | 13.30 |
+| modulator_dc tt sample 3 | silent | 46 x 3.13 | 63 (55) x 3.11 | 41 | 2 | 9 | 6.53 | 13.62 |
+| modulator_dc tt sample 4 (a run tried again) | silent | 46 x 3.17 | 73 (65) x 3.22 | 65 | 2 | 7 | 7.58 | 13.73 |
+| modulator_sine tt | silent | 46 x 2.80 | 41 (33) x 2.68 | 39 | 2 | 0 | 4.67 | 11.98 |
 
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 7.37 to 9.35 minutes and the silent sets 6.15 to 8.83, over at all seventeen, so the pending list keeps block-run-cost; in the run of 0ec2107 the same sets took 5.40 to 7.22 and 4.75 to 6.68 minutes, and in the run of 1efbc95, with the same clocks, 5.15 to 6.98 and 4.40 to 6.48, and the 32 level clocks that the partitions added then cost 0.9 to 1.1 CPU minutes a set. On an idle machine, one bench at a time on the working tree of 031ecad with these changes, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 1.4 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
+A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 6.77 to 8.97 minutes and the silent sets 4.67 to 8.22, over at all seventeen, so the pending list keeps block-run-cost; in the run of 6195e5b the same full sets took 7.37 to 9.35 minutes and the silent sets, with 93 loop filter clocks, 6.15 to 8.83, and in the run of 0ec2107 5.40 to 7.22 and 4.75 to 6.68. On an idle machine, one bench at a time on the working tree of 031ecad, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 2 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
 
 The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc, b6d7faf and fb4a360, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1; the DC bench's flash trip search at ss_cold stopped as well, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.

@@ -547,7 +547,7 @@ Cost. The whole circuit holds 1103 MOSFETs against 848. Clocks 1 to 60 of the DC
 
 The branch offset-storage-flash (04c57cb) took four cuts of its sign-off cost, each a scratch run on that tree (`signoff sim signoff/modulator.toml BENCH --corner ...`, schematic, with up to six ngspice runs sharing the eight cores):
 
-- The silent block sets of the DC and sine benches run the loop filter deck's 22 fitted clocks and four zero clocks, not the 67 element level clocks after them. Their silent model takes the +1 less -1 element difference from the fitted clocks' own element clocks, with the fit's standard error (2.04 and 1.65 uV at tt and tt sample 1), and draws no square part, which only the level clocks measure. The silent set's loop filter run at tt took 65 s of CPU for 26 clocks. The change does not depend on the flash, so the main line takes it too.
+- The silent block sets of the DC and sine benches run the loop filter deck's 22 fitted clocks and four zero clocks, not the 67 element level clocks after them. Their silent model takes the +1 less -1 element difference from the fitted clocks' own element clocks, with the fit's standard error (2.04 and 1.65 uV at tt and tt sample 1), and draws no square part, which only the level clocks measure. The silent set's loop filter run at tt took 65 s of CPU for 26 clocks. The change does not depend on the flash, so the main line takes it too, but not in that form: on the main line's DC bench at tt and samples 1 and 2 (scratch run on the working tree of 963f7ed with the change) OTA1's offset, read from clock 10 over the 15 quiet clocks that the 26 left, came to -0.3504 mV at sample 2 against -0.3469 mV over the 82 of the full run, and chop_step moved from +0.211 to +0.418 of its scale (-0.023 to +0.016 at sample 1). The readings in the fitted clocks, whose DAC2 bits and full-scale inputs step the OTA's input, scattered by 6.6 uV against 4.3 uV after them. The silent set therefore runs 24 zero clocks after the fitted ones, and both sets read the offset from the first clock after the fitted ones: -0.3474 and -1.2951 mV at samples 2 and 1 over 24 clocks against -0.3469 and -1.2954 mV, chop_step +0.242 and -0.028, every other row as before (scratch run on the working tree of 7b39000), the silent loop filter run 46 clocks in 122 to 127 s of CPU on a loaded machine.
 - comparator_trip bisects a bracket of +-4 mV about the threshold in 6 trials and then +-1 mV about that result in 4, with a search on +-16 mV in 8 trials where a bracket's edge is reached, against 8 and 8 trials on +-16 mV before: 10 trials a sample, 0.343 mV over the 20 samples against 0.351 mV with 16 trials, in 9.5 CPU minutes. The planted fault (the first stage's loads at 10 um) read 4.13 mV, its searches mostly 18 trials, in 14.3 CPU minutes on two cores.
 - ota2_loop starts every operating point at gmin stepping (noopiter), since Newton from zero failed on each of the 39 at tt: 172.8 s of analysis against 208.7 s, every printed figure within 1e-6 of itself.
 - The start-up bench carries a start-up equivalent of the flash (benches/flash_load.spice there): its drive, and in each comparator the I2 and tap switches, input capacitors, input clamps and both gain stages, without the latches (280 MOSFETs against 589). It read 16.52 and 21.74 mV at tt and ff_cold against 16.39 and 21.73 mV with the whole flash, 0.14 and 0.01 mV off against a tenth of the margin of 0.86 and 0.33 mV, and 13.80 mV at ss_cold, in 284 and 291 s of CPU against 452 and 464 s.
