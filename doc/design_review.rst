@@ -496,7 +496,7 @@ The corrected measures of the last step were then read again as at a design revi
      - A gain stage of about 5 at 1.08 V has no tail headroom with diode loads, and with resistor loads its gain falls as 1/T.
      - moderate
      - The design shows the stage's gain and its tail's headroom at 1.08 V at -40 C and 125 C, and budgets the latch's division at the lowest gain.
-     - Not run yet. The stage's gain and tail headroom at 1.08 V at -40 C and 125 C are not printed; the design run on the branch offset-storage-flash (91aea1e), not the main line covers tt alone.
+     - On the branch offset-storage-flash, not the main line: ``ota2_loop`` there prints comparator 14's gain-stage tails and pairs in the phase 2 network at every corner. At 2 um the tails stood -42 and -36 mV out of saturation at ss_hot and -22 and -16 mV at ss_cold; at 8 um (f189f34) +57 to +73 mV, and the design run gave a gain at the strobe of 10.8, 9.9 and 15.4 at tt, ss_hot and ss_cold, so the latch's division is budgeted at 9.9 (scratch runs, failure notes).
    * - R78
      - The flash's connection to I2 at the phase 2d fall left its pull at the strobe, and more of it than the restore alone explains.
      - serious

@@ -558,6 +558,10 @@ What the runs read: the model bench at ss_hot gave 75.98 dB, threshold gain 0.99
 
 What it costs, counted against the clean-clone run of 0ec2107 (228.7 CPU minutes on the same kind of machine): the DC bench at tt took 26.5 CPU minutes (transistor run 21 minutes and 139551 Newton iterations, silent set 5.0 minutes with the flash trip search at 198 s for 40 clocks, 4.9 s a clock) against 14.5; the model bench at ss_hot 9.8 against 5.9 (loop filter 207 s for 93 clocks, flash trip 238 s for 49 clocks); each start-up corner 4.7 against 1.7; ota2_loop 2.9 a corner against 0.7; comparator_trip 9.5 against about 1.2, and its planted fault 14.3 more, which the main line does not run. The run would take about 340 to 370 CPU minutes and over 50 minutes against the cap of 330 and 50, so the cut stays off the main line. The whole-circuit transient and the flash trip run, at 1.4 times the Newton iterations and about 1.9 times the CPU a clock, are what has to come down; the start-up equivalent and the cost cuts above do not reach it.
 
+## Offset-storage comparator: gain-stage tails out of saturation at 1.08 V
+
+ota2_loop on the branch offset-storage-flash now prints, after its phase 2 operating point, the gain-stage devices of comparator 14 with the stages following I2 (`signoff sim signoff/modulator.toml ota2_loop --corner ss_hot,ss_cold,tt,ff_cold`, schematic). With the tails at 2 um by 1 um (04c57cb) the first and second stage tails stood at vds less vdsat of -42 and -36 mV at ss_hot and -22 and -16 mV at ss_cold, carrying 8.96 and 8.73 uA of their 10 uA, against +98 and +125 mV at tt and +249 and +294 mV at ff_cold. A 2 um tail at 10 uA has a vdsat of 0.29 V at tt and 0.34 V at ss_hot, while the pairs' sources sit 0.30 V (ss_hot) and 0.23 V (ss_cold) below vdd at 1.08 V. The fix, on the branch at f189f34: both tails and the flash's bias diode at 8 um by 1 um, which brings vdsat to 0.22 and 0.15 V at ss_hot and ss_cold, the margins to +73 and +57 mV at ss_hot and +69 and +58 mV at ss_cold, and the tail currents to 9.8 and 9.4 uA. With it comparator_offset read 0.331 mV over the 20 samples (0.343 mV before), the gain at the strobe 10.8, 9.9 and 15.4 at tt, ss_hot and ss_cold (`python3 benches/comparator_design.py --seeds 2 --whole-only`, against 10.3, 9.1 and 14.5), comparator_check found no wrong or late decision at the four corners (0.1 mV decisions in 4.38 to 5.14 ns), the OTA2 rows read as before, the start-up row 16.15 and 21.74 mV at ss_hot and ff_cold with the start-up equivalent, and the model bench at ss_hot 76.24 dB, threshold gain 0.9981, element_test_refused 0, with 23.0 uV of quantisation and 37.9 uV of DAC2 in its error table (scratch runs on the tree of f189f34).
+
 ## Still inputs of the DC sweep
 
 The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (model, scratch runs of the ideal loop on the working tree of 0610033; `tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
