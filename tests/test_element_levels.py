@@ -57,8 +57,8 @@ def loop_table(difference_v=DIFFERENCE_V, gain=GAIN, noise_v=NOISE_V, seed=3, mi
     whatever the number of its elements. The element missing, where given, gives nothing at +1 and -1
     in the level clocks. kick, a (clock, volts) pair, adds a step to one clock, and cubic (per V^2) and
     fifth (per V^4) bend every clock's input as the first integrator samples it,
-    gain (x + cubic x^3 + fifth x^5). With levels False the run is a silent set's, which stops after the
-    level clocks' leading zero clocks."""
+    gain (x + cubic x^3 + fifth x^5). With levels False the run is a silent set's, which runs its zero clocks
+    in place of the level clocks."""
     schedule = loop_filter.loop_schedule()
     clocks = schedule + loop_filter.level_schedule(levels)
     inputs = [clock[0] for clock in clocks] + [loop_filter.LEVEL_BASE_V]
@@ -645,7 +645,7 @@ def silent(difference_v, noise_v, seed=3):
 def test_silent_set_takes_the_fits_difference():
     """A silent set runs zero clocks in place of the level clocks: its difference is the fit's own, doubled, removed and reversed with
     the planted one, and its record holds no square part."""
-    print("silent set, fitted clocks and four zero clocks")
+    print("silent set, fitted clocks and 24 zero clocks")
     for planted in (40e-6, 80e-6, 0.0, -40e-6):
         loop = silent(planted, NOISE_V)
         print(f"  planted {planted * 1e6:+.1f} uV an element: measured {loop['element_difference_v'] * 1e6:+.3f} uV, "
