@@ -428,7 +428,7 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 7b39000 (8 cores, an empty HOME, the shared folder beside the clone) took 303.5 CPU minutes (300.9 user and 2.5 system minutes of the whole `.ci/run`) and 47.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 17.2 s of CPU before the tests, so 17.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 706 tests passed. Against the clean-clone run of 6195e5b (302.6 CPU minutes, 46.9 minutes, reference deck 11.5 s, 26.3 CPU minutes a second of it) the change runs each of the nine silent block sets' loop filter run on 46 clocks in place of 93, so its 47 level clocks and their Newton iterations go: the DC bench's loop filter run at tt took 31951 Newton iterations against 64208, and the silent sets' loop filter runs took 2.80 to 3.41 s of CPU a clock over 46 clocks (129 to 157 s a run, 21.6 CPU minutes over the nine) against 2.52 to 2.74 s over 93 (234 to 255 s, 36.7 CPU minutes) in that run, 15.1 CPU minutes less as sampled and about 22 at this run's cost a clock. Every transistor run and every other block run took the same Newton iterations as in that run. The reference deck read 1.50 times its time in the run of 6195e5b, so by the reference the run took about 0.67 of that run's CPU, and on the same machine an hour before the run of 6195e5b the run of 0ec2107 took 228.7 CPU minutes for the same work with the reference at 11.1 s, so the machine's speed moves the run by more than the reference deck shows. The run is under the cap of 330 CPU minutes and 50 minutes, by 26.5 CPU minutes and 2.7 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
+The clean-clone `.ci/run` of 7b39000 (8 cores, an empty HOME, the shared folder beside the clone) took 303.5 CPU minutes (300.9 user and 2.5 system minutes of the whole `.ci/run`) and 47.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 17.2 s of CPU before the tests, so 17.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 706 tests passed. Against the clean-clone run of 6195e5b (302.6 CPU minutes, 46.9 minutes, reference deck 11.5 s, 26.3 CPU minutes a second of it) the change runs each of the nine silent block sets' loop filter run on 46 clocks in place of 93, so its 47 level clocks and their Newton iterations go: the DC bench's loop filter run at tt took 31951 Newton iterations against 64208, and the silent sets' loop filter runs took 2.80 to 3.41 s of CPU a clock over 46 clocks (129 to 157 s a run, 21.6 CPU minutes over the nine) against 2.52 to 2.74 s over 93 (234 to 255 s, 36.7 CPU minutes) in that run, 15.1 CPU minutes less as sampled and about 22 at this run's cost a clock. Every transistor run and every other block run took the same Newton iterations as in that run. The reference deck read 1.50 times its time in the run of 6195e5b, so by the reference the run took about 0.67 of that run's CPU, and on the same machine an hour before the run of 6195e5b the run of 0ec2107 took 228.7 CPU minutes for the same work with the reference at 11.1 s, so the machine's speed moves the run by more than the reference deck shows. The clean-clone run of 0d4abe7, which renames one variable of the loop filter's source generator and writes byte-identical sources, printed the same figures in every bench and took 271.9 CPU minutes (269.5 user, 2.4 system) and 43.2 minutes with the reference deck at 12.5 s (21.8 CPU minutes a second of it). The run of 7b39000 is under the cap of 330 CPU minutes and 50 minutes, by 26.5 CPU minutes and 2.7 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
 
 signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (21.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (21.9 to 33.8 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 33.1 to 41.7 minutes) and the faults ran last on one to five cores, and signoff ended 44.3 minutes after it started.
 
