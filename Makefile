@@ -1,5 +1,7 @@
 # Modulator build
 
+SHELL := /bin/bash
+
 IVERILOG       ?= iverilog
 IVERILOG_FLAGS  = -g2012 -Wall -Wno-timescale
 BUILD_DIR       = build
@@ -35,14 +37,14 @@ benches:
 
 # Convert +0.25 V at tt, show the bench's log as it grows, then print its codes and figures
 # The log is followed until signoff ends, and the recipe exits with signoff's own code.
-RUN_DIR     = $(BUILD_DIR)/signoff/modulator.sim.modulator_dc
-RUN_LOG     = $(RUN_DIR)/spec/modulator_dc/tt/command.log
+RUN_DIR     = $(BUILD_DIR)/signoff/modulator.sim.modulator
+RUN_LOG     = $(RUN_DIR)/spec/modulator/tt/command.log
 RUN_FIGURES = 'clock codes: ' 'clock pointers: ' 'mean code over clocks ' 'dc_error_mv = ' \
               'supply power ' 'power_mw = ' 'agreement_mv = '
 
 run: logic layout
 	@rm -f $(RUN_LOG); \
-	signoff sim signoff/modulator.toml modulator_dc --corner tt --samples 0 --out $(RUN_DIR) & signoff=$$!; \
+	signoff sim signoff/modulator.toml modulator --corner tt --samples 0 --out $(RUN_DIR) & signoff=$$!; \
 	while kill -0 $$signoff 2>/dev/null && [ ! -f $(RUN_LOG) ]; do sleep 1; done; \
 	if [ -f $(RUN_LOG) ]; then tail -n +1 -F --pid=$$signoff $(RUN_LOG); fi; \
 	wait $$signoff; status=$$?; \
@@ -50,7 +52,7 @@ run: logic layout
 	  echo "make run: signoff sim left no bench log at $(RUN_LOG)" >&2; \
 	  [ $$status -ne 0 ] || status=1; exit $$status; \
 	fi; \
-	echo; echo "DC bench at tt ($(RUN_LOG)):"; \
+	echo; echo "Modulator bench at tt ($(RUN_LOG)):"; \
 	for figure in $(RUN_FIGURES); do \
 	  grep -m 1 -e "^$$figure" $(RUN_LOG) || { \
 	    echo "make run: $(RUN_LOG) holds no line '$$figure'" >&2; [ $$status -ne 0 ] || status=1; }; \
@@ -63,24 +65,36 @@ speed-reference:
 
 # Machine speed, unit tests, then every sign-off configuration whole on the drawn DAC1
 # The configurations run side by side, each signoff run in its own build/signoff/NAME
-# with its output in build/signoff-NAME.log, which is printed once all have ended.
-# The recipe fails when any of them fails.
+# with its output in build/signoff-NAME.log, which is printed once all have ended,
+# with the run's CPU over its wall time on this machine's cores and its cost from
+# benches/run_cost.py. The recipe fails when any of them fails.
+# A command bench holds one of signoff's cores but runs its transistor run and its
+# block runs side by side, so the modulator configuration is given two cores more
+# than the machine has, which starts the sine bench with the eight modulator benches.
 test: logic layout
 	python3 benches/speed_reference.py
 	@echo "pending list (signoff/pending), every figure not yet met and every item not yet built:"
 	@cat signoff/pending
 	python3 -m pytest -q tests
-	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
-	  log=$(BUILD_DIR)/signoff-$$(basename $$config .toml).log; \
-	  echo "signoff run $$config > $$log"; \
-	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	@cores=$$(nproc); start=$$(date +%s); pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); log=$(BUILD_DIR)/signoff-$$name.log; \
+	  jobs=$$cores; [ $$name != modulator ] || jobs=$$(( cores + 2 )); \
+	  echo "signoff run $$config -j $$jobs > $$log"; \
+	  signoff run $$config -j $$jobs > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	wall=$$(( $$(date +%s) - start )); \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  log=$(BUILD_DIR)/signoff-$$(basename $$config .toml).log; \
 	  echo; echo "== signoff run $$config ($$log)"; cat $$log; \
 	done; \
-	[ $$status -eq 0 ] || echo "make test: a signoff run failed" >&2; \
+	times | tail -n 1 | tr 'ms' '  ' | awk -v wall=$$wall -v cores=$$cores '{ cpu = 60 * $$1 + $$2 + 60 * $$3 + $$4; \
+	  printf "\nsign-off run: %.1f CPU minutes (%.1f user, %.1f system) in %.1f minutes on %d cores, %.1f %% of the cores kept busy\n", \
+	  cpu / 60, ($$1 * 60 + $$2) / 60, ($$3 * 60 + $$4) / 60, wall / 60, cores, 100 * cpu / (cores * wall) }'; \
+	echo; echo "cost of the sign-off run (benches/run_cost.py):"; \
+	python3 benches/run_cost.py $(addprefix $(BUILD_DIR)/signoff/,$(notdir $(SIGNOFF_CONFIGS:.toml=))) || status=1; \
+	[ $$status -eq 0 ] || echo "make test: a signoff run or its cost report failed" >&2; \
 	exit $$status
 
 clean:

@@ -1,83 +1,245 @@
-"""Cost of a sign-off run, read from its build folder: the counted schedule of every set of block runs and the
-Newton iterations of each bench.
+"""Cost of a sign-off run, read from its build folders: every ngspice run's MOSFETs, Newton iterations and
+MOSFET evaluations, the counted schedule of every set of block runs, and the model's own Python CPU.
 
     python3 benches/run_cost.py build/signoff/modulator [build/signoff/dac1 ...]
 
-A whole-circuit command bench with no block runs (modulator_dwa) gives its transistor runs'
-CPU and iterations, and a deck bench the iterations of its runs.
+A MOSFET evaluation is one kit MOSFET instance of a run's netlist evaluated in one Newton
+iteration, so a run's count is its MOSFETs times its iterations and does not follow the
+machine's speed. The MOSFETs are counted in the run.sp that the run simulated, its
+includes written out and every subcircuit instance expanded; an instance with m = N is
+one device to ngspice and counts once.
 
-Every ngspice run of a bench command says its CPU time and its Newton iterations in the
-bench's command.log ("... run ended after W s, C s of CPU time, N Newton iterations"), and
-every deck that signoff runs prints its iterations with 'rusage totiter' in its run.log. A set
-of block runs is one corner's or sample's: its clocks (the loop filter run's fitted and level
-clocks, the flash trip search's warm-up and test clocks) and the CPU a clock that they took.
-At a mismatch sample the read-back of the drawn parameters (parse and print, no analysis)
-counts beside the block runs. A run that stopped and was run again counts with every try. The flash trip search's paused
-session prints its iterations only when it reaches its end, so a try of it that stopped gives
-its CPU time alone, and its set's iterations are then marked as a least count. A log that lacks
-a figure, or a line that names a run's end but cannot be read, stops the script.
+Every ngspice run of a bench command says where it runs ("NAME run in FOLDER") and its CPU
+time and Newton iterations when it ends ("NAME run ended after W s, C s of CPU time, N
+Newton iterations") in the bench's command.log, and every deck run that signoff makes
+prints its iterations with 'rusage totiter' in its run.log beside its run.sp. A set of block
+runs is one corner's or sample's: full where it holds the int1_noise run, silent where not.
+At a mismatch sample the read-back of the drawn parameters parses and prints, with no
+analysis, so it counts no iteration. A run that stopped and was run again counts with every
+try. The flash trip search's paused session prints its iterations only when it reaches its
+end, so a try of it that stopped gives its CPU time alone, and its set's counts are then
+least counts. A log that lacks a figure, a line that names a run's end but cannot be read,
+a run whose folder or netlist cannot be read, or an instance of a subcircuit that neither
+the netlist nor the kit's device list defines stops the script.
 """
 
+import dataclasses
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from model.blocks import loop_filter  # noqa: E402
 
 ENDED = re.compile(r"^(?P<name>.+?) run ended after (?P<wall>\d+) s, (?P<cpu>\d+) s of CPU time"
                    r"(?:, (?P<iterations>\d+) Newton iterations)?(?:, exit code -?\d+)?$")
+STARTED = re.compile(r"^(?P<name>.+?) run in (?P<folder>\S+)$")
 SEARCHED = re.compile(r"^flash trip search: (?P<tests>\d+) levels tested after (?P<warm>\d+) warm-up clocks")
+PYTHON_CPU = re.compile(r"^model Python CPU: (?P<cpu>\d+(?:\.\d+)?) s\b")
 DECK_ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 BLOCKS = ("dac1_elements", "dac2_weights", "int1_noise", "ota_transfer", "loop_filter", "flash_trip")
 # the noise run that only a full set makes
 NOISE_BLOCKS = ("int1_noise",)
-COMMAND_BENCHES = ("model", "modulator_dc", "modulator_sine")
-# whole-circuit command benches with no block runs of their own
-TRANSISTOR_BENCHES = ("modulator_dwa",)
+
+# Kit devices by subcircuit name: the MOSFETs, and the passives that hold none
+KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_PASSIVES = ("cap_cmim", "rppd", "rsil", "rhigh", "cap_rfcmim", "dantenna", "dpantenna", "ptap1", "ntap1",
+                "bondpad")
+INCLUDE = re.compile(r"^\.inc(?:lude)?\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 
 
 class CostError(Exception):
     pass
 
 
-def ended_runs(log_text, where):
-    """(name, CPU s, iterations) of every run that a command log says has ended, in their order."""
-    runs = []
-    for line in log_text.splitlines():
-        if " run ended after " not in line:
+# MOSFETs of a netlist
+
+def logical_lines(path, depth=0):
+    """A netlist's lines with continuations joined, comments and .control blocks dropped and .include files
+    written out. A relative include is found beside the file or else in the project, as ngspice's sourcepath
+    finds it. .lib sections are the kit's models and are left out."""
+    path = Path(path)
+    if depth > 8:
+        raise CostError(f"{path}: includes nest too deep")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CostError(f"{path} cannot be read: {error}") from None
+    joined = []
+    for raw in text.splitlines():
+        line = "" if raw.lstrip().startswith("*") else re.split(r"(?:^|\s)[$;]", raw)[0].strip()
+        if not line:
             continue
-        found = ENDED.match(line.strip())
-        if not found:
-            raise CostError(f"{where}: unread run line '{line.strip()}'")
-        # a read-back run parses its deck and prints the drawn parameters, with no analysis
-        if found["iterations"] is None and not found["name"].startswith(("block flash_trip", "read-back ")):
-            raise CostError(f"{where}: '{found['name']}' gives no Newton iterations")
-        runs.append((found["name"], int(found["cpu"]),
-                     None if found["iterations"] is None else int(found["iterations"])))
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines, control = [], False
+    for line in joined:
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control:
+            continue
+        elif found := INCLUDE.match(line):
+            target = Path(found[1])
+            if not target.is_absolute():
+                target = path.parent / target if (path.parent / target).is_file() else ROOT / target
+            lines += logical_lines(target, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_subcircuit(words):
+    """The subcircuit name of an x instance: its last word before the first parameter."""
+    ports = 1
+    while ports < len(words) and "=" not in words[ports] and words[ports].lower() != "params:":
+        ports += 1
+    if ports < 3:
+        raise CostError(f"instance '{' '.join(words)}' names no subcircuit")
+    return words[ports - 1].lower()
+
+
+def mosfet_count(deck):
+    """Kit MOSFET instances that a run of deck simulates, every subcircuit expanded from the top level."""
+    definitions, top, current = {}, [], None
+    for line in logical_lines(deck):
+        words = line.split()
+        word = words[0].lower()
+        if word == ".subckt":
+            if len(words) < 2:
+                raise CostError(f"{deck}: a .subckt line with no name")
+            current = words[1].lower()
+            definitions.setdefault(current, []).append([])
+        elif word.startswith(".ends"):
+            current = None
+        elif word[0] in "xm":
+            (top if current is None else definitions[current][-1]).append(words)
+
+    counted = {}
+
+    def devices(words):
+        if words[0][0].lower() == "m":
+            return 1
+        name = instance_subcircuit(words)
+        if name in KIT_MOSFETS:
+            return 1
+        if name in KIT_PASSIVES:
+            return 0
+        if name not in definitions:
+            raise CostError(f"{deck}: instance {words[0]} of subcircuit {name}, which neither the netlist nor the "
+                            f"kit's device list defines")
+        if name not in counted:
+            # A deck that includes a cell the netlist holds too defines it twice, which is
+            # read as one cell only where both copies hold the same MOSFETs.
+            counted[name] = None
+            counts = {sum(devices(inner) for inner in body) for body in definitions[name]}
+            if len(counts) > 1:
+                raise CostError(f"{deck}: .subckt {name} is defined {len(definitions[name])} times with "
+                                f"{', '.join(str(count) for count in sorted(counts))} MOSFETs")
+            counted[name] = counts.pop()
+        elif counted[name] is None:
+            raise CostError(f"{deck}: subcircuit {name} instantiates itself")
+        return counted[name]
+
+    return sum(devices(words) for words in top)
+
+
+# Runs of one bench condition
+
+@dataclasses.dataclass
+class Run:
+    """One ngspice run: where it ran, its CPU seconds (None for a deck run, whose CPU signoff keeps), its Newton
+    iterations (None where a stopped try printed none) and its netlist's MOSFETs."""
+    bench: str
+    condition: str
+    name: str
+    folder: Path
+    cpu_s: int
+    iterations: int
+    mosfets: int
+
+    @property
+    def evaluations(self):
+        return None if self.iterations is None else self.mosfets * self.iterations
+
+
+def netlist_mosfets(folder, cache):
+    deck = Path(folder) / "run.sp"
+    if deck not in cache:
+        cache[deck] = mosfet_count(deck)
+    return cache[deck]
+
+
+def command_runs(log_text, condition_folder, bench, where, cache):
+    """Every run that a command log says has ended, in order, each with the folder that it said it ran in."""
+    runs, folders = [], {}
+    for line in log_text.splitlines():
+        line = line.strip()
+        if " run ended after " in line:
+            found = ENDED.match(line)
+            if not found:
+                raise CostError(f"{where}: unread run line '{line}'")
+            name = found["name"]
+            reading = name.startswith("read-back ")
+            # a read-back run parses its deck and prints the drawn parameters, with no analysis
+            if found["iterations"] is None and not name.startswith(("block flash_trip", "read-back ")):
+                raise CostError(f"{where}: '{name}' gives no Newton iterations")
+            if name not in folders:
+                raise CostError(f"{where}: '{name}' ended, but the log does not say where it ran")
+            iterations = 0 if reading else None if found["iterations"] is None else int(found["iterations"])
+            runs.append(Run(bench, condition_folder.name, name, folders[name], int(found["cpu"]), iterations,
+                            0 if reading else netlist_mosfets(folders[name], cache)))
+        elif found := STARTED.match(line):
+            folder = Path(found["folder"])
+            folders[found["name"]] = folder if folder.is_absolute() else condition_folder / folder
     return runs
 
 
+def deck_run(folder, bench, cache):
+    """The run of a deck bench at one condition: the last rusage line of its run.log and its run.sp's MOSFETs."""
+    log = Path(folder) / "run.log"
+    found = DECK_ITERATIONS.findall(log.read_text(errors="replace"))
+    if not found:
+        raise CostError(f"{log}: no 'Total iterations' line")
+    return Run(bench, Path(folder).name, "deck", Path(folder), None, int(found[-1]), netlist_mosfets(folder, cache))
+
+
 def least(counts):
-    """Sum of iteration counts, and whether a try that printed none leaves it a least count."""
+    """Sum of counts, and whether a try that printed none leaves it a least count."""
     return sum(count for count in counts if count is not None), any(count is None for count in counts)
 
 
-def block_set(log_text, runs, where, full):
-    """CPU seconds, iterations and clocks of each block run of one set, from its log and its ended runs, every
-    try of a run summed."""
+def shown(counts, scale=1):
+    """A count as the report prints it, 'at least' where a try printed none."""
+    total, short = least(counts)
+    text = f"{total / scale:.1f}" if scale != 1 else str(total)
+    return f"at least {text}" if short else text
+
+
+def block_set(log_text, runs, where):
+    """CPU seconds, iterations, evaluations and clocks of each block run of one set, every try of a run summed,
+    and whether the set is full. None where the log holds no block run."""
     blocks = {}
-    for name, cpu, iterations in runs:
-        if not name.startswith("block "):
+    for run in runs:
+        if not run.name.startswith("block "):
             continue
-        block = name.split()[1]
+        block = run.name.split()[1]
         if block not in BLOCKS:
-            raise CostError(f"{where}: unknown block run '{name}'")
-        spent = blocks.setdefault(block, {"cpu_s": 0, "iterations": [], "tries": 0})
-        spent["cpu_s"] += cpu
-        spent["iterations"].append(iterations)
+            raise CostError(f"{where}: unknown block run '{run.name}'")
+        spent = blocks.setdefault(block, {"cpu_s": 0, "iterations": [], "evaluations": [], "tries": 0})
+        spent["cpu_s"] += run.cpu_s
+        spent["iterations"].append(run.iterations)
+        spent["evaluations"].append(run.evaluations)
         spent["tries"] += 1
+    if not blocks:
+        return None
+    full = any(block in blocks for block in NOISE_BLOCKS)
     wanted = [block for block in BLOCKS if full or block not in NOISE_BLOCKS]
     if missing := [block for block in wanted if block not in blocks]:
         raise CostError(f"{where}: no end of the {', '.join(missing)} run")
@@ -87,90 +249,119 @@ def block_set(log_text, runs, where, full):
     blocks["flash_trip"]["clocks"] = int(searches[0]["warm"]) + int(searches[0]["tests"])
     blocks["flash_trip"]["tests"] = int(searches[0]["tests"])
     blocks["loop_filter"]["clocks"] = loop_filter.run_clocks(loop_filter.loop_schedule(), full)
-    return blocks
+    return full, blocks
 
 
-def transistor_runs(runs):
-    """CPU seconds of the whole-circuit runs among a command log's ended runs, every try summed, and the tries."""
-    spent = [cpu for name, cpu, _ in runs if name.startswith("transistor")]
-    return sum(spent), len(spent)
+@dataclasses.dataclass
+class Configuration:
+    """What one configuration's build folder holds: its runs, its block sets and the model's Python CPU."""
+    name: str
+    runs: list
+    sets: list
+    python_s: dict
 
 
-def shown(counts):
-    """An iteration count as the report prints it, 'at least' where a try printed none."""
-    total, short = least(counts)
-    return f"at least {total}" if short else str(total)
-
-
-def deck_iterations(folder):
-    """Newton iterations of a deck bench's runs, the last rusage line of each run.log."""
-    total, runs = 0, 0
-    for log in sorted(Path(folder).glob("*/run.log")):
-        found = DECK_ITERATIONS.findall(log.read_text(errors="replace"))
-        if not found:
-            raise CostError(f"{log}: no 'Total iterations' line")
-        total += int(found[-1])
-        runs += 1
-    if not runs:
-        raise CostError(f"{folder}: no run.log")
-    return total, runs
-
-
-def report(build):
-    """Lines of the counted schedule and the iterations of the configuration built in build."""
+def read(build):
+    """Every ngspice run, block set and model Python CPU line of the configuration built in build."""
     spec = Path(build) / "spec"
     if not spec.is_dir():
         raise CostError(f"{spec} is missing")
-    lines = [f"configuration {Path(build).name}"]
-    sets = []
-    for bench in COMMAND_BENCHES:
-        for folder in sorted(spec.glob(f"{bench}/*")):
+    runs, sets, python_s, cache = [], [], {}, {}
+    for bench_folder in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for folder in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
+            where = f"{bench_folder.name} {folder.name}"
             log = folder / "command.log"
-            if not log.is_file():
-                raise CostError(f"{log} is missing")
-            text = log.read_text(errors="replace")
-            where = f"{bench} {folder.name}"
-            runs = ended_runs(text, where)
-            sets.append((where, bench == "model", block_set(text, runs, where, bench == "model"),
-                         transistor_runs(runs), [iterations for name, _, iterations in runs
-                                                        if not name.startswith("read-back ")],
-                         sum(cpu for name, cpu, _ in runs if name.startswith("read-back "))))
-    if sets:
-        lines.append("| set | kind | loop filter clocks x s a clock | flash trip clocks (tests) x s a clock | "
-                     "OTA transfer s | other blocks s | read-back s | block runs CPU min | transistor CPU min | "
-                     "Newton iterations |")
-        lines.append("|---|---|---|---|---|---|---|---|---|---|")
-    for where, full, blocks, (transistor_s, tries), iterations, read_back_s in sets:
+            if log.is_file():
+                text = log.read_text(errors="replace")
+                found = command_runs(text, folder, bench_folder.name, where, cache)
+                runs += found
+                if (blocks := block_set(text, found, where)) is not None:
+                    sets.append((where, *blocks, found))
+                cpu = [PYTHON_CPU.match(line.strip()) for line in text.splitlines()
+                       if line.strip().startswith("model Python CPU:")]
+                if cpu:
+                    if len(cpu) != 1 or cpu[0] is None:
+                        raise CostError(f"{where}: {len(cpu)} readable model Python CPU lines, not one")
+                    python_s[where] = float(cpu[0]["cpu"])
+            elif (folder / "run.log").is_file():
+                runs.append(deck_run(folder, bench_folder.name, cache))
+    if not runs:
+        raise CostError(f"{spec} holds no ngspice run")
+    return Configuration(Path(build).name, runs, sets, python_s)
+
+
+def set_lines(configuration):
+    """The counted schedule of every block set."""
+    if not configuration.sets:
+        return []
+    lines = ["| set | kind | loop filter clocks x s a clock | flash trip clocks (tests) x s a clock | OTA transfer s | "
+             "other blocks s | read-back s | block runs CPU min | transistor CPU min | Newton iterations | "
+             "MOSFET evaluations (millions) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for where, full, blocks, runs in configuration.sets:
         loop, trip = blocks["loop_filter"], blocks["flash_trip"]
-        other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", *NOISE_BLOCKS)
-                    if name in blocks)
+        other = sum(blocks[name]["cpu_s"] for name in ("dac1_elements", "dac2_weights", *NOISE_BLOCKS) if name in blocks)
+        read_back_s = sum(run.cpu_s for run in runs if run.name.startswith("read-back "))
+        transistors = [run for run in runs if run.name.startswith("transistor")]
         total = sum(block["cpu_s"] for block in blocks.values()) + read_back_s
         tried = "" if loop["tries"] == trip["tries"] == 1 else " (a run tried again)"
+        transistor_min = f"{sum(run.cpu_s for run in transistors) / 60:.2f}" if transistors else ""
+        if len(transistors) > 1:
+            transistor_min += f" ({len(transistors)} tries)"
         lines.append(f"| {where}{tried} | {'full' if full else 'silent'} | "
                      f"{loop['clocks']} x {loop['cpu_s'] / loop['clocks']:.2f} | "
                      f"{trip['clocks']} ({trip['tests']}) x {trip['cpu_s'] / trip['clocks']:.2f} | "
                      f"{blocks['ota_transfer']['cpu_s']} | {other} | {read_back_s} | {total / 60:.2f} | "
-                     f"{transistor_s / 60:.2f}" + (f" ({tries} tries)" if tries > 1 else "") + f" | {shown(iterations)} |")
-    for bench in TRANSISTOR_BENCHES:
-        for folder in sorted(spec.glob(f"{bench}/*")):
-            log = folder / "command.log"
-            if not log.is_file():
-                raise CostError(f"{log} is missing")
-            where = f"{bench} {folder.name}"
-            runs = ended_runs(log.read_text(errors="replace"), where)
-            transistor_s, tries = transistor_runs(runs)
-            if not tries or len(runs) != tries:
-                raise CostError(f"{where}: {tries} transistor runs of {len(runs)} ended runs, where only "
-                                f"transistor runs belong")
-            lines.append(f"transistor bench {where}: {transistor_s / 60:.2f} CPU minutes, "
-                         f"{shown([iterations for _, _, iterations in runs])} Newton iterations over {tries} runs")
-    ngspice_benches = COMMAND_BENCHES + TRANSISTOR_BENCHES
-    for folder in sorted(path for path in spec.iterdir() if path.is_dir() and path.name not in ngspice_benches):
-        if not any(folder.glob("*/run.log")):
-            continue
-        total, runs = deck_iterations(folder)
-        lines.append(f"deck bench {folder.name}: {total} Newton iterations over {runs} runs")
+                     f"{transistor_min} | {shown([run.iterations for run in runs])} | "
+                     f"{shown([run.evaluations for run in runs], 1e6)} |")
     return lines
+
+
+def run_lines(configuration):
+    """One row an ngspice run that analysed its circuit."""
+    lines = ["| bench | condition | run | MOSFETs | Newton iterations | MOSFET evaluations (millions) | CPU s |",
+             "|---|---|---|---|---|---|---|"]
+    for run in configuration.runs:
+        if run.name.startswith("read-back "):
+            continue
+        lines.append(f"| {run.bench} | {run.condition} | {run.name} | {run.mosfets} | {shown([run.iterations])} | "
+                     f"{shown([run.evaluations], 1e6)} | {'' if run.cpu_s is None else run.cpu_s} |")
+    return lines
+
+
+def bench_lines(configuration):
+    """MOSFET evaluations and iterations summed by bench, and the configuration's total."""
+    benches = {}
+    for run in configuration.runs:
+        benches.setdefault(run.bench, []).append(run)
+    lines = ["| bench | ngspice runs | Newton iterations (thousands) | MOSFET evaluations (millions) |",
+             "|---|---|---|---|"]
+    for bench, runs in benches.items():
+        analysed = [run for run in runs if not run.name.startswith("read-back ")]
+        lines.append(f"| {bench} | {len(analysed)} | {shown([run.iterations for run in runs], 1e3)} | "
+                     f"{shown([run.evaluations for run in runs], 1e6)} |")
+    lines.append(f"configuration {configuration.name}: {shown([run.evaluations for run in configuration.runs], 1e6)} "
+                 f"million MOSFET evaluations")
+    return lines
+
+
+def python_lines(configuration):
+    return [f"model Python CPU at {where}: {seconds / 60:.2f} minutes"
+            for where, seconds in configuration.python_s.items()]
+
+
+def report(build):
+    """Lines of the cost of the configuration built in build."""
+    configuration = read(build)
+    lines = [f"configuration {configuration.name}"]
+    lines += set_lines(configuration) + run_lines(configuration) + bench_lines(configuration)
+    return lines + python_lines(configuration)
+
+
+def total_line(builds):
+    """The MOSFET evaluations of every configuration given, summed."""
+    runs = [run for build in builds for run in read(build).runs]
+    return f"sign-off run: {shown([run.evaluations for run in runs], 1e6)} million MOSFET evaluations"
 
 
 def main(arguments):
@@ -178,6 +369,7 @@ def main(arguments):
         raise CostError("give one or more sign-off build folders, for example build/signoff/modulator")
     for build in arguments:
         print("\n".join(report(build)))
+    print(total_line(arguments))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import model as model_bench  # noqa: E402
+from benches import modulator as model_bench  # noqa: E402
 from model import blocks, spectrum  # noqa: E402
 from model.blocks import loop_filter  # noqa: E402
 from model.modulator import Parameters, simulate  # noqa: E402
@@ -25,7 +25,7 @@ TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ss_cold": -40.0, "ff_cold": -40.0}
 
 def block_folders(run):
     """Block-run folders of the model bench at the four corners of one sign-off run."""
-    folders = {corner: Path(run) / "spec" / "model" / corner / "blocks" for corner in TEMPERATURES}
+    folders = {corner: Path(run) / "spec" / "modulator" / corner / "blocks" for corner in TEMPERATURES}
     missing = [str(folder) for folder in folders.values() if not (folder / "blocks.json").is_file()]
     if missing:
         raise SystemExit(f"plots: no block record in {', '.join(missing)}")
@@ -40,7 +40,7 @@ def load(corner, folder):
 def sample_elements(run):
     """Element capacitances of the mismatch sample whose elements spread the most."""
     found = {}
-    for path in sorted((Path(run) / "spec" / "model").glob("tt_sample_*/blocks/blocks.json")):
+    for path in sorted((Path(run) / "spec" / "modulator").glob("tt_sample_*/blocks/blocks.json")):
         elements = json.loads(path.read_text())["elements"]
         units = np.add(elements["p_f"], elements["n_f"])
         found[path.parts[-3]] = (float(np.std(units / units.mean())), elements)
@@ -54,8 +54,7 @@ def worst_tone(parameters, record):
     """Tone and draw with the lowest SNDR, as the model bench reports it at a corner, with the draw's DAC2."""
     worst = None
     for errors, model in model_bench.trip_draws(parameters, record).values():
-        for frequency in model_bench.TONES_HZ:
-            bin_number = spectrum.coherent_bin(frequency, model_bench.LENGTH)
+        for bin_number in model_bench.tone_bins():
             sndr, run = model_bench.tone_sndr(model, bin_number, errors)
             if worst is None or sndr < worst[0]:
                 worst = (sndr, bin_number, run, errors, model.dac2_weights_v)
@@ -68,7 +67,7 @@ def amplitude_plot(corner, record, errors, dac2_weights_v, sample, path):
     record = dict(record, elements=elements)
     parameters = Parameters.from_blocks(record, TEMPERATURES[corner], corner)
     parameters.dac2_weights_v = list(dac2_weights_v)
-    bin_number = spectrum.coherent_bin(model_bench.TONES_HZ[0], model_bench.LENGTH)
+    bin_number = spectrum.coherent_bin(model_bench.SUPPRESSION_TONE_HZ, model_bench.LENGTH)
     amplitudes = np.arange(-60, 0, 3.0).tolist() + [-1.0]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for label, frozen in (("rotating", None), ("frozen at 0", 0)):
@@ -115,7 +114,7 @@ def spectrum_plot(corner, sndr, bin_number, record, path):
 
 
 def mismatch_plot(corner, parameters, path):
-    bin_number = spectrum.coherent_bin(model_bench.TONES_HZ[0], model_bench.LENGTH)
+    bin_number = spectrum.coherent_bin(model_bench.SUPPRESSION_TONE_HZ, model_bench.LENGTH)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for label, frozen in (("rotating", None), ("frozen at 0", 0)):
         _, record = model_bench.tone_sndr(parameters, bin_number, None, frozen=frozen)
@@ -143,7 +142,7 @@ def read_sweep(path):
     if not path.is_file():
         raise SystemExit(f"plots: no DC sweep file {path}")
     lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# benches/model.py at "):
+    if not lines or not lines[0].startswith("# benches/modulator.py at "):
         raise SystemExit(f"plots: {path} does not begin with the model bench's header line")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -175,7 +174,7 @@ def sweep_plot(run, cases, path):
     """In-band element error of the DC sweep in both modes, one panel a corner or sample."""
     figure, panels = plt.subplots(1, len(cases), figsize=(6, 3.2), dpi=100, sharey=True)
     for axes, case in zip(np.atleast_1d(panels), cases):
-        levels, barrel, weighted = read_sweep(Path(run) / "spec" / "model" / case / model_bench.SWEEP_FILE)
+        levels, barrel, weighted = read_sweep(Path(run) / "spec" / "modulator" / case / model_bench.SWEEP_FILE)
         axes.semilogy(levels, barrel, marker=".", linewidth=0.8, label="barrel shifting")
         axes.semilogy(levels, weighted, marker=".", linewidth=0.8, label="data-weighted")
         axes.set_title(case.replace("_", " "), fontsize=9)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import model as bench
+from benches import modulator as bench
 from model import dac2, spectrum
 from model.modulator import ModelError, Parameters
 
@@ -43,7 +43,7 @@ def scaled_areas(areas, factor):
 
 
 def die_parts(parameters, record, areas, bases):
-    """The worse tone's DAC2 part of every die, in V rms."""
+    """The worst tone's DAC2 part of every die, in V rms."""
     parts = []
     for die in range(DIES):
         drawn = dac2.drawn(record["dac2"], areas, DIE_SEED + die)
@@ -60,7 +60,7 @@ def main():
     print(f"DAC2 part at -3 dBFS on the ideal loop of the block record of tests/test_model.py (input gain "
           f"{parameters.input_gain}, interstage gain {parameters.interstage_gain}, DAC2 scale "
           f"{sum(parameters.dac2_weights_v):.3f} V), {bench.LENGTH} clocks, {bench.TABLE_PHASES} tone phases, "
-          f"the worse of {', '.join(f'{tone / 1e3:.0f} kHz' for tone in bench.TONES_HZ)}", flush=True)
+          f"the worst of {', '.join(bench.kilohertz(tone) for tone in bench.tone_bins())}", flush=True)
     bases = bench.dac2_bases(parameters)
 
     # known share patterns

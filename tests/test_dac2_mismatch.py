@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import model as bench  # noqa: E402
+from benches import modulator as bench  # noqa: E402
 from model import dac2, spectrum  # noqa: E402
 from model.modulator import ModelError  # noqa: E402
 import test_model  # noqa: E402
@@ -72,7 +72,7 @@ def table_part_v(weights_v, bin_number):
 def test_dac2_part_of_a_planted_msb_error_matches_the_referred_error(monkeypatch):
     monkeypatch.setattr(bench, "LENGTH", 16384)
     monkeypatch.setattr(bench, "TABLE_PHASES", 2)
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     share = 0.001
     parts = {}
     for name, planted in (("planted", share), ("doubled", 2 * share), ("reversed", -share), ("removed", 0.0)):
@@ -103,7 +103,7 @@ def part_bound_v():
     import tomllib
     rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "dac2_part")
-    assert row["figure"] == "model.dac2_part_uv" and row["unit"] == "uV" and "min" not in row
+    assert row["figure"] == "modulator.dac2_part_uv" and row["unit"] == "uV" and "min" not in row
     return row["max"] * 1e-6
 
 
@@ -117,8 +117,8 @@ def figure_v(shares, bases=None):
 
 def test_dac2_part_passes_one_small_bit_error_and_fails_the_alternating_pattern():
     # each bit at 0.0229 % of the total, alternating in sign, passes the old bit share
-    # bound and puts DAC2's part above its line; bit 0 alone at 0.030 % fails the old bound
-    # and leaves the part far under it
+    # bound and puts DAC2's part above its line at the 41.63 kHz tone; bit 0 alone at
+    # 0.030 % fails the old bound and leaves the part far under it
     binary = 2.0 ** np.arange(4) / 15
     bound = part_bound_v()
     bases = bench.dac2_bases(ideal_parameters())
@@ -127,9 +127,10 @@ def test_dac2_part_passes_one_small_bit_error_and_fails_the_alternating_pattern(
     for name, parts in (("alternating 0.0229 %", alternating), ("bit 0 alone 0.030 %", lowest)):
         print(f"{name}: " + ", ".join(f"{part * 1e6:.3f} uV" for part in parts.values())
               + f", bound {bound * 1e6:.0f} uV")
-    assert max(alternating.values()) == pytest.approx(24.0e-6, rel=0.02)
+    third = bench.harmonic_bin(3, bench.LENGTH)
+    assert max(alternating.values()) == alternating[third] == pytest.approx(39.1e-6, rel=0.02)
     assert max(alternating.values()) > bound
-    assert max(lowest.values()) == pytest.approx(4.85e-6, rel=0.02)
+    assert max(lowest.values()) == pytest.approx(5.33e-6, rel=0.02)
     assert max(lowest.values()) < bound
     assert dac2.mismatch_pct(binary_record(binary + np.array([-0.0229, 0.0229, -0.0229, 0.0229]) / 100)) < 0.023
     assert dac2.mismatch_pct(binary_record(dac2.planted_shares(0, 0.030 / 100))) > 0.023
@@ -145,8 +146,15 @@ def test_dac2_part_of_a_planted_msb_error_doubles_vanishes_and_keeps_its_size():
     for number in parts["planted"]:
         assert parts["planted"][number] > 2e-6
         assert parts["doubled"][number] == pytest.approx(2 * parts["planted"][number], rel=0.05)
-        assert parts["reversed"][number] == pytest.approx(parts["planted"][number], rel=0.05)
         assert parts["removed"][number] == 0.0
+
+    # Reversed, a part of a few uV keeps its cross term with the tone's own quantization, 7 % at 99.98 kHz,
+    # so its size is held at the first rows' tones and at the figure, the worst tone.
+    for number in [spectrum.coherent_bin(tone, bench.LENGTH) for tone in (20e3, 120e3)]:
+        assert parts["reversed"][number] == pytest.approx(parts["planted"][number], rel=0.05)
+    figures = {name: max(values.values()) for name, values in parts.items()}
+    assert figures["reversed"] == pytest.approx(figures["planted"], rel=0.05)
+    assert figures["doubled"] == pytest.approx(2 * figures["planted"], rel=0.05)
 
 
 @pytest.mark.parametrize("weights", [None, [0.05, 0.1, 0.2], [0.05, float("nan"), 0.2, 0.4], [0.05, -0.1, 0.2, 0.4],
@@ -308,3 +316,23 @@ def test_figure_takes_the_worse_of_two_unequal_bits_in_both_orders():
 def test_figure_of_a_missing_or_garbled_record_fails(garbled):
     with pytest.raises(ModelError, match="DAC2"):
         dac2.mismatch_pct(garbled)
+
+
+def test_tone_set_finds_a_bit_error_whose_third_harmonic_lands_at_the_band_edge():
+    # bit 2 of the block record's ideal loop 0.0239 % of the total high reads 19.9 uV at 20.14 kHz and
+    # 32.0 uV at 41.63 kHz, whose third harmonic falls in the band's top bin
+    parameters = test_model.Parameters.from_blocks(test_model.block_record(), 27.0, "ideal loop")
+    parameters.dac2_weights_v = [float(weight) for weight in sum(parameters.dac2_weights_v)
+                                 * dac2.planted_shares(2, 0.0239 / 100)]
+    parts = bench.dac2_parts(parameters)
+    third = bench.harmonic_bin(3, bench.LENGTH)
+    edge = int(spectrum.BAND_HZ * bench.LENGTH / spectrum.CLOCK_HZ)
+    shown = ", ".join(f"{bench.kilohertz(tone)} {part * 1e6:.2f} uV" for tone, part in parts.items())
+    print(f"DAC2 part by tone: {shown}")
+    assert third in bench.tone_bins() and edge - 3 < 3 * third <= edge
+    assert parts[spectrum.coherent_bin(20e3, bench.LENGTH)] == pytest.approx(19.9e-6, abs=0.3e-6)
+    assert max(parts.values()) == parts[third] == pytest.approx(32.0e-6, abs=0.3e-6)
+
+    # the two tones of the first rows alone miss it by a third
+    old = [spectrum.coherent_bin(tone, bench.LENGTH) for tone in (20e3, 120e3)]
+    assert max(parts[tone] for tone in old) < 0.7 * max(parts.values())

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import model as bench  # noqa: E402
+from benches import modulator as bench  # noqa: E402
 from model import dac2, ideal  # noqa: E402
 from model.modulator import ModelError, simulate, simulate_many  # noqa: E402
 from test_model import ideal_parameters  # noqa: E402

@@ -601,7 +601,7 @@ def test_schedule_must_end_on_the_zero_clocks_that_open_the_level_clocks():
 
 
 def test_ideal_loop_and_the_other_parts_have_no_cubic_input_term():
-    from benches import model as bench
+    from benches import modulator as bench
     from model import ideal
 
     parameters = Parameters.from_blocks(block_record(0.0, 0.5e-6, 0.5e-6, 0.1e-6), 27.0, "tt")
@@ -615,7 +615,7 @@ def test_ideal_loop_and_the_other_parts_have_no_cubic_input_term():
 
 
 def test_error_table_shows_the_cubic_input_term(monkeypatch):
-    from benches import model as bench
+    from benches import modulator as bench
     from model import ideal, spectrum
 
     monkeypatch.setattr(bench, "LENGTH", 16384)
@@ -624,7 +624,7 @@ def test_error_table_shows_the_cubic_input_term(monkeypatch):
     parameters = test_model.ideal_parameters()
     parameters.first, parameters.second = ideal.perfect(parameters.first), ideal.perfect(parameters.second)
     parameters.first.input_cubic_per_v2 = cubic
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     table, _, _, _ = bench.error_table(parameters, bin_number, None)
 
     # x + c3 x^3 puts a third harmonic of c3 A^3 / 4 in band, A / sqrt(2) rms

@@ -279,7 +279,7 @@ def test_record_without_noise_serves_a_silent_model_only():
 
 def test_bench_without_its_corner_exits_non_zero(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    for bench in ("model.py", "modulator_dc.py"):
+    for bench in ("modulator.py", "modulator_sine.py"):
         done = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=tmp_path,
                               capture_output=True, text=True, env=environment)
         print(f"{bench}: exit {done.returncode}, {done.stderr.strip()}")

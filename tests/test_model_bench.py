@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import pytest  # noqa: E402
 
-from benches import model as bench  # noqa: E402
+from benches import modulator as bench  # noqa: E402
 from model import dac2, ideal, noise, spectrum  # noqa: E402
 from model.modulator import CLOCK_HZ, ModelError, simulate  # noqa: E402
 import test_model  # noqa: E402
@@ -116,7 +116,7 @@ def test_a_sample_searches_its_own_trip_points(monkeypatch):
 
 
 @pytest.mark.parametrize("tones_hz", [(20e3, 120e3), (120e3, 20e3)])
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
+def test_model_figures_print_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     # a short run of the whole bench on an ideal loop with a chopped OTA offset
     # the block record that corner.parameters writes beside the parameters, with the MSB's p side 0.1 % high
     # and the parameters' DAC2 with its MSB's share 0.1 % of the total high, which the DAC2 part reads
@@ -125,11 +125,6 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     record = test_model.block_record()
     record["dac2"]["p_f"][3] *= 1.001
 
-    def block_runs(folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "blocks.json").write_text(json.dumps(record))
-        return parameters
-
     tables = []
 
     def error_table(model, case):
@@ -137,7 +132,6 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
         return print_error_table(model, case)
 
     print_error_table = bench.print_error_table
-    monkeypatch.setattr(bench.corner, "parameters", block_runs)
     monkeypatch.setattr(bench, "print_error_table", error_table)
     monkeypatch.setattr(bench, "TONES_HZ", tones_hz)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -148,7 +142,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
                         ("SWEEP_INPUTS_V", (-0.1, 0.049, 0.05, 0.0513, 0.2)), ("SWEEP_LEVELS_V", (0.05,)),
                         ("SWEEP_WINDOW_STEPS", 2), ("SWEEP_ELEMENT_SEEDS", (7001, 7002))):
         monkeypatch.setattr(bench, name, value)
-    bench.main()
+    bench.model_figures(parameters, record, tmp_path)
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and line.split(" = ")[0].isidentifier())
     print(f"figures: {figures}")
@@ -177,7 +171,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     lines = (tmp_path / bench.SWEEP_FILE).read_text().splitlines()
     sweep = np.loadtxt(tmp_path / bench.SWEEP_FILE)
     print(lines[0])
-    assert lines[0].startswith("# benches/model.py at ") and len(lines) == 6 and sweep.shape == (5, 3)
+    assert lines[0].startswith("# benches/modulator.py at ") and len(lines) == 6 and sweep.shape == (5, 3)
     assert all(column in lines[0] for column in ("input_v (", "barrel_uv and dwa_uv (", "in uV rms"))
     assert sweep[:, 0].tolist() == [-0.1, 0.049, 0.05, 0.0513, 0.2]
     assert float(figures["dc_sweep_barrel_worst_uv"]) == pytest.approx(sweep[:, 1].max(), abs=1e-3)
@@ -198,135 +192,136 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, tones_hz):
     assert dac2.mismatch_pct(record["dac2"]) == pytest.approx((16.008 / 30.008 - 8 / 15) * 100, rel=1e-6)
 
 
-def stand_in_run(modulator_dc, step_gain=None, offset_v=1e-3):
+def stand_in_run(step_gain=None, offset_v=1e-3):
     """A transistor DC record stood in by the full model, each vector indexed by clock number."""
     record = test_model.block_record()
     record["ota1"]["loop_offset_v"] = offset_v
     full = test_model.Parameters.from_blocks(record, 27.0, "tt")
     if step_gain is not None:
         full.chop_step_gain = step_gain
-    run = simulate(full, np.full(modulator_dc.CLOCKS, modulator_dc.INPUT_V), noise=False)
+    run = simulate(full, np.full(bench.CLOCKS, bench.INPUT_V), noise=False)
 
     def by_clock(values):
-        return np.concatenate([[0.0], np.asarray(values, dtype=float)[:modulator_dc.CLOCKS - 1]])
+        return np.concatenate([[0.0], np.asarray(values, dtype=float)[:bench.CLOCKS - 1]])
 
     # states 0.5 ns before phase 2 of clock 23 falls, ahead of the toggle before clock 24
-    start = modulator_dc.SETTLE_CLOCKS - 2
-    values = {name: "0" for name in modulator_dc.FIGURES}
+    start = bench.SETTLE_CLOCKS - 2
+    values = {name: "0" for name in bench.FIGURES}
     values |= {"start_i1_v": str(run.first[start]), "start_i2_v": str(run.second[start]), "mean_code": "10"}
     return values, by_clock(run.codes), by_clock(run.sampled), by_clock(run.first)
 
 
-def dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, run, sample=None, offset_v=1e-3):
-    """Run the DC bench on a stand-in record and the block record's parameters. Returns its figures."""
+def dc_bench(monkeypatch, capsys, tmp_path, run, sample=None, offset_v=1e-3):
+    """Run the modulator bench on a stand-in record and the block record's parameters, with the model's noise
+    figures stood in by a note of what they were given. Returns its output and figures."""
     record = test_model.block_record()
-    del record["noise"]
     record["ota1"]["loop_offset_v"] = offset_v
-    asked = {}
+    asked, given = {}, []
 
     def block_runs(folder, noise=True):
         asked.update(noise=noise)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "blocks.json").write_text(json.dumps(record))
         return test_model.Parameters.from_blocks(record, 27.0, "tt", noise)
 
-    monkeypatch.setattr(modulator_dc.corner, "parameters", block_runs)
-    monkeypatch.setattr(modulator_dc, "transistor_run", lambda folder: run)
+    monkeypatch.setattr(bench.corner, "parameters", block_runs)
+    monkeypatch.setattr(bench, "transistor_run", lambda folder: run)
+    monkeypatch.setattr(bench, "model_figures", lambda parameters, record, folder: given.append((parameters, record)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     if sample:
         monkeypatch.setenv("SIGNOFF_SEED", str(sample))
     else:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    modulator_dc.main()
+    bench.main()
     out = capsys.readouterr().out
-    assert asked == {"noise": False}
+
+    # one full set of block runs serves the comparison and the model's figures
+    assert asked == {"noise": True}
+    assert len(given) == 1 and given[0][1] == record and given[0][0].ota_white_v is not None
     return out, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
                  if " = " in line and line.split(" = ")[0].isidentifier()}
 
 
-def test_dc_bench_runs_a_silent_model_on_block_runs_without_noise(tmp_path, monkeypatch, capsys):
-    from benches import modulator_dc
-
+def test_dc_bench_runs_a_silent_model_on_the_full_block_runs(tmp_path, monkeypatch, capsys):
     # the same loop from the same states agrees exactly, codes and I1 alike
-    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, stand_in_run(modulator_dc))
+    out, figures = dc_bench(monkeypatch, capsys, tmp_path, stand_in_run())
     print(out.splitlines()[-3:])
     assert figures["agreement_mv"] == 0.0
     assert "step_error_uv" not in figures
     assert "codes equal in 96 of 96 clocks" in out
     assert "I1 at the end of phase 1 differs by 0.000 mV rms" in out
+    assert "model Python CPU: " in out
 
 
 def test_toggle_step_of_a_known_record():
-    from benches import modulator_dc
 
     # I1 holds 10 mV through each phase 2 and steps by +-2 mV at each toggle
-    directions = modulator_dc.toggle_directions(24, 6)
+    directions = bench.toggle_directions(24, 6)
     integrated = np.full(6, 0.010)
     sampled = integrated + 0.002 * directions
-    steps = modulator_dc.toggle_steps(sampled, integrated, 0.010)
+    steps = bench.toggle_steps(sampled, integrated, 0.010)
     print(f"directions {directions}, steps {steps}")
     assert np.allclose(steps, 0.002 * directions)
-    assert modulator_dc.step_amplitude(steps, directions) == pytest.approx(0.002)
-    assert modulator_dc.step_amplitude(-steps, directions) == pytest.approx(-0.002)
-    assert modulator_dc.step_amplitude(2 * steps, directions) == pytest.approx(0.004)
+    assert bench.step_amplitude(steps, directions) == pytest.approx(0.002)
+    assert bench.step_amplitude(-steps, directions) == pytest.approx(-0.002)
+    assert bench.step_amplitude(2 * steps, directions) == pytest.approx(0.004)
     assert list(directions) == [1, -1, 1, -1, 1, -1]
 
     # clocks 1 to 3 run straight, so the first toggle comes before clock 4
-    assert list(modulator_dc.toggle_directions(1, 6)) == [0, 0, 0, 1, -1, 1]
+    assert list(bench.toggle_directions(1, 6)) == [0, 0, 0, 1, -1, 1]
     with pytest.raises(ModelError):
-        modulator_dc.step_amplitude(steps[:3], directions)
+        bench.step_amplitude(steps[:3], directions)
     with pytest.raises(ModelError):
-        modulator_dc.step_amplitude(steps[:4], np.zeros(4))
+        bench.step_amplitude(steps[:4], np.zeros(4))
 
 
 def test_excursions_count_codes_two_or_more_from_the_level():
-    from benches import modulator_dc
-    assert modulator_dc.excursions([10, 11, 9, 12, 8, 13, 7, 10]) == 4
-    assert modulator_dc.excursions([10] * 8) == 0
+    assert bench.excursions([10, 11, 9, 12, 8, 13, 7, 10]) == 4
+    assert bench.excursions([10] * 8) == 0
 
 
 def test_gap_kick_keeps_what_every_toggle_shares():
-    from benches import modulator_dc
 
     # each toggle steps I1 by +-2 mV from the offset and by -90 uV from a kick
-    directions = modulator_dc.toggle_directions(24, 8)
+    directions = bench.toggle_directions(24, 8)
     integrated = np.full(8, 0.100)
     sampled = integrated + 0.002 * directions - 90e-6
-    steps = modulator_dc.toggle_steps(sampled, integrated, 0.100)
+    steps = bench.toggle_steps(sampled, integrated, 0.100)
     print(f"steps {steps * 1e6} uV")
-    assert modulator_dc.gap_kick(steps, directions) == pytest.approx(-90e-6)
-    assert modulator_dc.gap_kick(2 * steps, directions) == pytest.approx(-180e-6)
-    assert modulator_dc.gap_kick(-steps, directions) == pytest.approx(90e-6)
+    assert bench.gap_kick(steps, directions) == pytest.approx(-90e-6)
+    assert bench.gap_kick(2 * steps, directions) == pytest.approx(-180e-6)
+    assert bench.gap_kick(-steps, directions) == pytest.approx(90e-6)
 
     # the offset's step alone leaves no kick, in either order of the directions
-    assert modulator_dc.gap_kick(0.002 * directions, directions) == pytest.approx(0.0, abs=1e-12)
-    assert modulator_dc.gap_kick(-0.002 * directions, -directions) == pytest.approx(0.0, abs=1e-12)
+    assert bench.gap_kick(0.002 * directions, directions) == pytest.approx(0.0, abs=1e-12)
+    assert bench.gap_kick(-0.002 * directions, -directions) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(ModelError, match="one direction"):
-        modulator_dc.gap_kick(steps[::2], directions[::2])
+        bench.gap_kick(steps[::2], directions[::2])
     with pytest.raises(ModelError):
-        modulator_dc.gap_kick(steps[:3], directions)
+        bench.gap_kick(steps[:3], directions)
 
 
 def test_level_step_takes_phase_2_of_the_level_clocks_alone():
-    from benches import modulator_dc
 
     # phase 2 moves I1 by +60 uV at code 10 and by -20 mV at code 11
     codes = np.array([10, 10, 11, 9, 10, 10])
     sampled = np.array([0.100, 0.1001, 0.1002, 0.0802, 0.1203, 0.1004])
     phase2 = np.where(codes == 10, 60e-6, np.where(codes == 11, -0.020, 0.020))
     integrated = sampled + phase2
-    assert modulator_dc.level_step(codes, sampled, integrated) == pytest.approx(60e-6)
-    assert modulator_dc.level_step(codes, sampled, sampled + 2 * phase2) == pytest.approx(120e-6)
-    assert modulator_dc.level_step(codes, integrated, sampled) == pytest.approx(-60e-6)
+    assert bench.level_step(codes, sampled, integrated) == pytest.approx(60e-6)
+    assert bench.level_step(codes, sampled, sampled + 2 * phase2) == pytest.approx(120e-6)
+    assert bench.level_step(codes, integrated, sampled) == pytest.approx(-60e-6)
     with pytest.raises(ModelError, match="no clock at code 10"):
-        modulator_dc.level_step(codes + 3, sampled, integrated)
+        bench.level_step(codes + 3, sampled, integrated)
     with pytest.raises(ModelError):
-        modulator_dc.level_step(codes[:4], sampled, integrated)
+        bench.level_step(codes[:4], sampled, integrated)
 
 
 def step_bounds():
     import tomllib
     rows = tomllib.loads((ROOT / "signoff" / "modulator.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "chop_step")
-    assert row["figure"] == "modulator_dc.step_deviation" and row["samples"] == 4
+    assert row["figure"] == "modulator.step_deviation" and row["samples"] == 4
     return row["min"], row["max"]
 
 
@@ -334,18 +329,18 @@ def step_bounds():
 TOGGLE_SCATTER_V = 65e-6
 
 
-def scattered(modulator_dc, run, scatter_v, shift_v=0.0, seed=5):
+def scattered(run, scatter_v, shift_v=0.0, seed=5):
     """A stand-in record whose toggle steps scatter by exactly scatter_v about the mean of their own direction,
     with the mean step moved by shift_v in the direction of the toggles."""
     values, codes, sampled, integrated = run
-    directions = modulator_dc.toggle_directions(modulator_dc.SETTLE_CLOCKS,
-                                                modulator_dc.CLOCKS - modulator_dc.SETTLE_CLOCKS)
+    directions = bench.toggle_directions(bench.SETTLE_CLOCKS,
+                                                bench.CLOCKS - bench.SETTLE_CLOCKS)
     draws = np.random.default_rng(seed).standard_normal(len(directions))
     for direction in (1, -1):
         own = directions == direction
         draws[own] = (draws[own] - draws[own].mean()) / draws[own].std(ddof=1)
     sampled = np.array(sampled, dtype=float)
-    sampled[modulator_dc.SETTLE_CLOCKS:] += scatter_v * draws + shift_v * directions
+    sampled[bench.SETTLE_CLOCKS:] += scatter_v * draws + shift_v * directions
     return values, codes, sampled, integrated
 
 
@@ -354,40 +349,38 @@ def printed_uncertainty(out):
 
 
 def test_step_uncertainty_of_a_known_record():
-    from benches import modulator_dc
 
     # steps of +-2 mV, a -90 uV kick at every toggle, and a scatter of +-a and +-b in the two directions
-    directions = modulator_dc.toggle_directions(24, 8)
+    directions = bench.toggle_directions(24, 8)
     pattern = np.array([1, 1, -1, -1, 1, 1, -1, -1])
     for plus_v, minus_v in ((30e-6, 10e-6), (10e-6, 30e-6)):
         scatter = np.where(directions > 0, plus_v, minus_v) * pattern
         steps = 0.002 * directions - 90e-6 + scatter
         due = np.sqrt((plus_v ** 2 + minus_v ** 2) / 3) / 2
-        found = modulator_dc.step_uncertainty(steps, directions)
+        found = bench.step_uncertainty(steps, directions)
         print(f"scatter {plus_v * 1e6:.0f} and {minus_v * 1e6:.0f} uV: uncertainty {found * 1e6:.3f} uV, "
               f"due {due * 1e6:.3f} uV")
         assert found == pytest.approx(due, rel=1e-9)
-        assert modulator_dc.step_uncertainty(0.002 * directions + 2 * scatter, directions) == \
+        assert bench.step_uncertainty(0.002 * directions + 2 * scatter, directions) == \
             pytest.approx(2 * due, rel=1e-9)
-        assert modulator_dc.step_uncertainty(scatter, directions) == pytest.approx(due, rel=1e-9)
-        assert modulator_dc.step_uncertainty(-steps, directions) == pytest.approx(due, rel=1e-9)
-        assert modulator_dc.step_uncertainty(0.002 * directions - 90e-6, directions) == pytest.approx(0, abs=1e-12)
+        assert bench.step_uncertainty(scatter, directions) == pytest.approx(due, rel=1e-9)
+        assert bench.step_uncertainty(-steps, directions) == pytest.approx(due, rel=1e-9)
+        assert bench.step_uncertainty(0.002 * directions - 90e-6, directions) == pytest.approx(0, abs=1e-12)
 
     # one toggle of a direction, a garbled step or a mismatched record leaves no uncertainty
     steps = 0.002 * directions + 30e-6 * pattern
     with pytest.raises(ModelError, match="cannot be formed"):
-        modulator_dc.step_uncertainty(steps[:3], directions[:3])
+        bench.step_uncertainty(steps[:3], directions[:3])
     with pytest.raises(ModelError, match="cannot be formed"):
-        modulator_dc.step_uncertainty(steps[::2], directions[::2])
+        bench.step_uncertainty(steps[::2], directions[::2])
     for broken in (np.concatenate([steps[:-1], [np.nan]]), np.concatenate([[np.inf], steps[1:]]), steps[:7],
                    np.stack([steps, steps])):
         with pytest.raises(ModelError):
-            modulator_dc.step_uncertainty(broken, directions)
+            bench.step_uncertainty(broken, directions)
 
 
 def test_step_deviation_takes_the_larger_of_its_two_scales():
-    from benches import modulator_dc
-    deviation = modulator_dc.step_deviation
+    deviation = bench.step_deviation
 
     # 5 % of a 2 mV step is 100 uV, against two uncertainties of 20 uV and of 160 uV
     assert deviation(2.10e-3, 2.00e-3, 10e-6) == pytest.approx(1.0)
@@ -418,14 +411,13 @@ def test_step_deviation_takes_the_larger_of_its_two_scales():
 @pytest.mark.parametrize("change, step_gain", [("doubled", 2 * 1.0113), ("removed", 0.0), ("reversed", -1.0113)])
 def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys, change, step_gain, offset_v,
                                                            scatter_v):
-    from benches import modulator_dc
 
     # a 1 mV offset, as at the first mismatch samples, with the stand-in's step changed
-    honest_run = scattered(modulator_dc, stand_in_run(modulator_dc, offset_v=offset_v), scatter_v)
-    changed_run = scattered(modulator_dc, stand_in_run(modulator_dc, step_gain, offset_v), scatter_v)
-    honest_out, honest = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "honest", honest_run, sample=1,
+    honest_run = scattered(stand_in_run(offset_v=offset_v), scatter_v)
+    changed_run = scattered(stand_in_run(step_gain, offset_v), scatter_v)
+    honest_out, honest = dc_bench(monkeypatch, capsys, tmp_path / "honest", honest_run, sample=1,
                                   offset_v=offset_v)
-    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "changed", changed_run, sample=1,
+    out, figures = dc_bench(monkeypatch, capsys, tmp_path / "changed", changed_run, sample=1,
                             offset_v=offset_v)
     low, high = step_bounds()
     deviation = figures.get("step_deviation")
@@ -447,13 +439,12 @@ def test_step_row_fails_a_step_doubled_removed_or_reversed(tmp_path, monkeypatch
 
 
 def test_step_row_has_no_figure_without_an_uncertainty(tmp_path, monkeypatch, capsys):
-    from benches import modulator_dc
 
     # a step that is not a number leaves the transistors' step with no uncertainty, and the row with no figure
-    values, codes, sampled, integrated = stand_in_run(modulator_dc)
+    values, codes, sampled, integrated = stand_in_run()
     sampled = np.array(sampled, dtype=float)
-    sampled[modulator_dc.SETTLE_CLOCKS + 5] = np.nan
-    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path, (values, codes, sampled, integrated), sample=1)
+    sampled[bench.SETTLE_CLOCKS + 5] = np.nan
+    out, figures = dc_bench(monkeypatch, capsys, tmp_path, (values, codes, sampled, integrated), sample=1)
     print([line for line in out.splitlines() if "step" in line])
     assert "(no uncertainty, a toggle step is not a number)" in out
     assert "no step_deviation:" in out and "step_deviation" not in figures
@@ -462,13 +453,12 @@ def test_step_row_has_no_figure_without_an_uncertainty(tmp_path, monkeypatch, ca
 @pytest.mark.parametrize("shift_sign", [1, -1])
 @pytest.mark.parametrize("offset_v", [0.1e-3, -0.1e-3])
 def test_step_row_passes_a_correct_model_at_a_small_offset(tmp_path, monkeypatch, capsys, offset_v, shift_sign):
-    from benches import modulator_dc
 
     # a 0.1 mV offset, and steps scattering by 65 uV a toggle whose mean lies 1.8 uncertainties off the model's
     uncertainty = TOGGLE_SCATTER_V / np.sqrt(96)
-    run = scattered(modulator_dc, stand_in_run(modulator_dc, offset_v=offset_v), TOGGLE_SCATTER_V,
+    run = scattered(stand_in_run(offset_v=offset_v), TOGGLE_SCATTER_V,
                     shift_sign * 1.8 * uncertainty)
-    out, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / "correct", run, sample=3, offset_v=offset_v)
+    out, figures = dc_bench(monkeypatch, capsys, tmp_path / "correct", run, sample=3, offset_v=offset_v)
     low, high = step_bounds()
     with capsys.disabled():
         print(f"offset {offset_v * 1e3:+.1f} mV, mean moved {shift_sign * 1.8:+.1f} uncertainties: step_ratio "
@@ -482,7 +472,7 @@ def test_step_row_passes_a_correct_model_at_a_small_offset(tmp_path, monkeypatch
 
     # a model whose step is doubled, removed or reversed still fails there
     for scale in (2, 0, -1):
-        _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / f"model_{scale}", run, sample=3,
+        _, figures = dc_bench(monkeypatch, capsys, tmp_path / f"model_{scale}", run, sample=3,
                               offset_v=scale * offset_v)
         with capsys.disabled():
             print(f"model offset {scale * offset_v * 1e3:+.1f} mV: step_deviation {figures['step_deviation']:+.3f}")
@@ -501,14 +491,13 @@ SAMPLE_STEPS = {
 
 
 def test_step_row_fails_a_model_with_the_quad_gates_as_cp_at_every_sample():
-    from benches import modulator_dc
 
     # The model that took the input quad's gate capacitance as Cp read a ratio of 1.140 at a sample whose
     # correct ratio was at most 1.027, so its step is at least 1.140 / 1.027 times the correct model's.
     low, high = step_bounds()
     for sample, (transistor_step, ratio, uncertainty) in SAMPLE_STEPS.items():
-        correct = modulator_dc.step_deviation(ratio * transistor_step, transistor_step, uncertainty)
-        gates = modulator_dc.step_deviation(ratio * 1.140 / 1.027 * transistor_step, transistor_step, uncertainty)
+        correct = bench.step_deviation(ratio * transistor_step, transistor_step, uncertainty)
+        gates = bench.step_deviation(ratio * 1.140 / 1.027 * transistor_step, transistor_step, uncertainty)
         print(f"sample {sample}: step {transistor_step * 1e6:+.0f} uV, uncertainty {uncertainty * 1e6:.1f} uV, "
               f"step_deviation {correct:+.3f}, with the quad's gates as Cp {gates:+.3f}")
         assert low <= correct <= high
@@ -573,7 +562,7 @@ def test_mismatch_suppression_of_one_element_error(monkeypatch):
     errors = np.zeros(8)
     errors[3] = 0.002
     elements = 0.02 * (1 + errors)
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     inputs = np.concatenate([np.zeros(bench.WARM_UP), spectrum.tone(bench.AMPLITUDE_V, bin_number, bench.LENGTH)])
     barrel_codes, rotating = plan_loop(inputs, elements, elements)
     weighted_codes, weighted = plan_loop(inputs, elements, elements, weighted=True)
@@ -703,7 +692,7 @@ def test_error_table_recovers_parts_of_known_size(monkeypatch):
     # plan_loop gives at the table's phases
     monkeypatch.setattr(bench, "LENGTH", 16384)
     monkeypatch.setattr(bench, "TABLE_PHASES", 4)
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     for scale in (1, 2):
         parameters = perfect_parameters()
         parameters.ktc_noise_v = scale * 200e-6
@@ -742,7 +731,7 @@ def test_error_table_takes_each_part_from_its_own_figure(monkeypatch):
     # the same size in every noise figure in turn lands in that part only
     monkeypatch.setattr(bench, "LENGTH", 8192)
     monkeypatch.setattr(bench, "TABLE_PHASES", 2)
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     for name, part in (("ktc_noise_v", "ktc"), ("ota_white_v", "ota_white")):
         parameters = perfect_parameters()
         setattr(parameters, name, 300e-6)
@@ -770,7 +759,7 @@ def white_part_table(monkeypatch, in_band_v):
         return simulate(model, inputs_v, *arguments, seed=seed, **keywords)
 
     monkeypatch.setattr(bench, "simulate", recording)
-    bin_number = spectrum.coherent_bin(bench.TONES_HZ[0], bench.LENGTH)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
     table, _, _, _ = bench.error_table(parameters, bin_number, None)
     assert len(drawn) == bench.TABLE_PHASES
     due = np.sqrt(np.mean([plan_in_band_power(values[bench.WARM_UP - 2:-2], bin_number) for values in drawn]))
@@ -804,14 +793,13 @@ def test_error_table_reads_a_small_white_part_at_its_in_band_share(monkeypatch, 
 
 
 def test_step_row_fails_a_model_with_its_step_doubled_removed_or_reversed(tmp_path, monkeypatch, capsys):
-    from benches import modulator_dc
 
     # the model's offset doubled, removed and reversed against a stand-in with 1 mV, in both signs
     low, high = step_bounds()
     for offset_v in (1e-3, -1e-3):
         for scale, expected in ((2, 20.0), (0, -20.0), (-1, -40.0)):
-            _, figures = dc_bench(modulator_dc, monkeypatch, capsys, tmp_path / f"{offset_v}_{scale}",
-                                  stand_in_run(modulator_dc, offset_v=offset_v), sample=2, offset_v=scale * offset_v)
+            _, figures = dc_bench(monkeypatch, capsys, tmp_path / f"{offset_v}_{scale}",
+                                  stand_in_run(offset_v=offset_v), sample=2, offset_v=scale * offset_v)
             with capsys.disabled():
                 print(f"model offset {scale * offset_v * 1e3:+.1f} mV against {offset_v * 1e3:+.1f} mV: step_ratio "
                       f"{figures['step_ratio']:.4f}, step_deviation {figures['step_deviation']:+.3f}")

@@ -122,7 +122,7 @@ def test_a_traced_rc_deck_gives_the_untraced_figures(tmp_path, capsys, monkeypat
 SIGNOFF = """
     import os, sys, time
     folder = sys.argv[sys.argv.index("--out") + 1]
-    log = os.path.join(folder, "spec", "modulator_dc", "tt", "command.log")
+    log = os.path.join(folder, "spec", "modulator", "tt", "command.log")
     print("signoff stand-in started", flush=True)
     if os.environ.get("STAND_IN_LOG") != "none":
         os.makedirs(os.path.dirname(log), exist_ok=True)
@@ -153,7 +153,7 @@ def make_run(tmp_path, **settings):
 def test_make_run_shows_the_log_as_it_grows_and_then_the_figures(tmp_path):
     done = make_run(tmp_path)
     assert done.returncode == 0
-    shown, _, summary = done.stdout.partition("DC bench at tt")
+    shown, _, summary = done.stdout.partition("Modulator bench at tt")
     assert "transistor run at clock 10 of 120" in shown and "agreement_mv = 0.0000" in shown
     assert shown.index("block loop_filter") < shown.index("signoff stand-in ended")
     assert summary.splitlines()[1:] == ["clock codes: 0 13 10", "clock pointers: 0 0 0",

@@ -1,4 +1,4 @@
-"""Model figures at one corner or sample from its own block runs."""
+"""Whole-circuit DC record on transistors, and the model from the same block runs."""
 
 import copy
 import dataclasses
@@ -6,23 +6,57 @@ import functools
 import json
 import math
 import os
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner, dac2, ideal, procedure, spectrum  # noqa: E402
-from model.modulator import CLOCK_HZ, ELEMENTS, LEVEL_STEP_V, ModelError, simulate, simulate_many  # noqa: E402
+from model.modulator import (CLOCK_HZ, ELEMENTS, LEVEL_STEP_V, ModelError, chop_states, simulate,  # noqa: E402
+                             simulate_many)
 from model.noise import flicker, records, white  # noqa: E402
+
+# DC record
+DECK = ROOT / "benches" / "modulator_dc.sp"
+SETTLE_CLOCKS = 24
+CLOCKS = 120
+INPUT_V = 0.25
+FIGURES = ["dc_error_mv", "power_mw", "code_errors", "pointer_errors", "element_errors", "chopper_errors"]
+NUMBERS = r'"?([-+\deE. ]+)"?'
+LEVEL_CODE = 10
+EXCURSION_CODES = 2
+STEP_SHARE = 0.05
+STEP_UNCERTAINTIES = 2
 
 # SNDR records
 LENGTH = 65536
 WARM_UP = 512
 AMPLITUDE_V = 0.8 * 10 ** (-3 / 20)
-TONES_HZ = (20e3, 120e3)
+SPREAD_TONES_HZ = (10e3, 20e3, 31e3, 50e3, 83e3, 100e3, 120e3)
+# The harmonic tones put their second, third or fifth harmonic in the band's top bins, where
+# the first-order shaped DAC2 error and the second-order shaped trip-point errors are least
+# suppressed, so each is the highest odd bin whose harmonic still lies in the band.
+HARMONICS = (2, 3, 5)
+# The suppression and overload records keep the tone of their rows.
+SUPPRESSION_TONE_HZ = 20e3
+
+
+def harmonic_bin(harmonic, length):
+    """The highest odd bin of a record of length clocks whose harmonic lies in the band."""
+    if not isinstance(harmonic, int) or harmonic < 2:
+        raise ModelError(f"no harmonic tone for harmonic {harmonic!r}")
+    top = int(spectrum.BAND_HZ * length / CLOCK_HZ) // harmonic
+    return top if top % 2 else top - 1
+
+
+TONES_HZ = tuple(sorted(SPREAD_TONES_HZ + tuple(harmonic_bin(harmonic, LENGTH) * CLOCK_HZ / LENGTH
+                                                 for harmonic in HARMONICS)))
 TRIP_SIGMA_V = 6e-3
 TRIP_SIGMA_NEXT_V = 3e-3
 TRIP_DRAWS = 4
@@ -88,6 +122,200 @@ SWEEP_ELEMENT_SEEDS = (7001, 7002)
 SWEEP_SEED = 30000
 
 
+def printed_vector(log, name, count):
+    """A vector that the deck echoed as 'name: v0 v1 ...', one value a clock."""
+    found = re.search(name + ": " + NUMBERS, log)
+    if not found:
+        raise ModelError(f"the transistor run printed no {name}")
+    values = [float(word) for word in found[1].split()]
+    if len(values) != count:
+        raise ModelError(f"the transistor run printed {len(values)} values of {name}, not {count}")
+    return np.array(values)
+
+
+def transistor_run(folder):
+    """Run the DC deck after this corner's header and netlist.
+
+    Returns its printed figures, and its codes and I1 at the end of phase 1 and
+    of phase 2, each indexed by clock number.
+    """
+    log, values, _ = corner.transistor_run(DECK, folder, FIGURES + ["start_i1_v", "start_i2_v", "mean_code"])
+    codes = printed_vector(log, "clock codes", CLOCKS)
+    sampled = printed_vector(log, "clock i1 sampled", CLOCKS)
+    integrated = printed_vector(log, "clock i1 integrated", CLOCKS)
+    return values, codes, sampled, integrated
+
+
+def toggle_steps(sampled, integrated, start_v):
+    """I1 step across each gap before phase 1: I1 at the end of phase 1 less I1 at the end of the phase 2 before it.
+
+    CI1 keeps its charge in phase 1, so the step leaves out the loop's own
+    integration and holds the toggle and what else the gap and phase 1 move the
+    same way at every clock, which step_amplitude cancels. sampled and
+    integrated hold one value a clock from the first clock on, and start_v is I1
+    at the end of the phase 2 before the first clock.
+    """
+    before = np.concatenate([[start_v], integrated[:-1]])
+    return np.asarray(sampled) - before
+
+
+def step_amplitude(steps, directions):
+    """Mean step per toggle, signed by the toggle's direction (+1 straight to crossed, -1 back, 0 none)."""
+    directions = np.asarray(directions, dtype=float)
+    toggles = np.abs(directions).sum()
+    if len(steps) != len(directions) or toggles == 0:
+        raise ModelError(f"{len(steps)} steps against {len(directions)} toggle directions, {toggles:.0f} toggles")
+    return float(np.dot(steps, directions) / toggles)
+
+
+def step_uncertainty(steps, directions):
+    """Standard error of step_amplitude, from the scatter of the steps about the mean of their own direction.
+
+    The scatter is taken about each direction's own mean because what moves I1 the
+    same way at every toggle (the gap kick) cancels in step_amplitude over equal
+    counts of both directions, and would otherwise count as scatter. The steps are
+    taken as independent from toggle to toggle, though they follow the code of
+    their clock. In a scratch run of this bench at tt samples 1 and 2 on the working
+    tree of 0adb2b6 (transistors, extracted DAC1) the steps scattered by 51 to 70 uV,
+    which gave 6.95 and 5.91 uV, and batch means of one to eight toggle pairs gave
+    3.1 to 6.6 and 3.9 to 6.9 uV.
+    """
+    steps, directions = np.asarray(steps, dtype=float), np.asarray(directions, dtype=float)
+    if steps.shape != directions.shape or steps.ndim != 1:
+        raise ModelError(f"{steps.shape} steps against {directions.shape} toggle directions")
+    if not np.isfinite(steps).all():
+        raise ModelError("a toggle step is not a number")
+    toggles = np.abs(directions).sum()
+    variance = 0.0
+    for direction in (1, -1):
+        own = steps[directions == direction]
+        if len(own) < 2:
+            raise ModelError(f"{len(own)} toggles of direction {direction:+d}, so their scatter cannot be formed")
+        variance += len(own) * own.var(ddof=1)
+    return float(np.sqrt(variance) / toggles)
+
+
+def step_deviation(model_step, transistor_step, uncertainty):
+    """The model's step less the transistors' over the larger of 5 % of the transistors' step and two of its
+    uncertainties.
+
+    The scale takes the sign of the transistors' step, so a model step too large in size reads
+    positive at either sign of OTA1's offset.
+    """
+    if uncertainty is None:
+        raise ModelError("the transistors' I1 step has no uncertainty")
+    if not all(np.isfinite(value) for value in (model_step, transistor_step, uncertainty)):
+        raise ModelError(f"no model step ({model_step}), transistor step ({transistor_step}) or its uncertainty "
+                         f"({uncertainty}) to compare")
+    if uncertainty < 0:
+        raise ModelError(f"the transistors' step uncertainty is negative ({uncertainty:.3g} V)")
+    if transistor_step == 0:
+        raise ModelError("the transistors' I1 step is zero, so the model's step has no scale to be judged on")
+    scale = max(STEP_SHARE * abs(transistor_step), STEP_UNCERTAINTIES * uncertainty)
+    return float((model_step - transistor_step) / (np.sign(transistor_step) * scale))
+
+
+def toggle_directions(first_clock, clocks):
+    """Direction of the chopper toggle in the gap before each clock: +1 straight to crossed, -1 back, 0 none."""
+    signs = chop_states(first_clock - 1, clocks + 1)
+    return (signs[:-1] - signs[1:]) / 2
+
+
+def gap_kick(steps, directions):
+    """Mean I1 step across the gap and phase 1 that does not follow the toggle's direction.
+
+    steps are the steps of toggle_steps. The mean over each toggle direction is taken
+    first, so OTA1's offset, whose step changes sign with the direction, cancels, and
+    what is left moves I1 the same way at every toggle.
+    """
+    steps, directions = np.asarray(steps, dtype=float), np.asarray(directions, dtype=float)
+    if len(steps) != len(directions):
+        raise ModelError(f"{len(steps)} steps against {len(directions)} toggle directions")
+    if not ((directions > 0).any() and (directions < 0).any()):
+        raise ModelError("the record holds toggles of one direction only, so the offset's step cannot cancel")
+    return float((steps[directions > 0].mean() + steps[directions < 0].mean()) / 2)
+
+
+def level_step(codes, sampled, integrated):
+    """Mean I1 step of phase 2 over the clocks whose code is the level code, code 10.
+
+    I1 at the end of phase 2 less I1 at the end of phase 1 of the same clock, so the
+    gap and phase 1 are left out. With the input exactly on the code's level, this
+    step less the one across the gap sets how fast I1 and I2 creep, and so how soon
+    the loop leaves the level.
+    """
+    codes, sampled, integrated = (np.asarray(values, dtype=float) for values in (codes, sampled, integrated))
+    if not len(codes) == len(sampled) == len(integrated):
+        raise ModelError(f"{len(codes)} codes against {len(sampled)} and {len(integrated)} I1 values")
+    level = codes == LEVEL_CODE
+    if not level.any():
+        raise ModelError(f"no clock at code {LEVEL_CODE}, so there is no level step")
+    return float(np.mean((integrated - sampled)[level]))
+
+
+def excursions(codes):
+    """Clocks whose code lies two or more codes from the +0.25 V level, code 10."""
+    return int(np.sum(np.abs(np.asarray(codes) - LEVEL_CODE) >= EXCURSION_CODES))
+
+
+def chopper_step(parameters, transistor_steps, model_steps, directions):
+    """Mean step per toggle of the transistors and of the model, and the transistors' uncertainty, printed
+    beside OTA1's offset. The uncertainty is None where it cannot be formed.
+    """
+    transistor_step = step_amplitude(transistor_steps, directions)
+    model_step = step_amplitude(model_steps, directions)
+    try:
+        uncertainty = step_uncertainty(transistor_steps, directions)
+        known = f"uncertainty {uncertainty * 1e6:.2f} uV"
+    except ModelError as error:
+        uncertainty, known = None, f"no uncertainty, {error}"
+    print(f"I1 step at the chopper toggles, straight to crossed: transistors {transistor_step * 1e6:+.2f} uV "
+          f"({known}), model {model_step * 1e6:+.2f} uV (OTA1 offset {parameters.ota_offset_v * 1e3:+.4f} mV in "
+          f"the loop filter block run, {parameters.chop_step_gain:.4f} times each change of it)")
+    return transistor_step, model_step, uncertainty
+
+
+def compare(parameters, values, codes, sampled, integrated):
+    """The model from the transistor run's states at clock 24, clock by clock on the codes and on I1."""
+    start = (float(values["start_i1_v"]), float(values["start_i2_v"]))
+    clocks = CLOCKS - SETTLE_CLOCKS
+    model = simulate(parameters, np.full(clocks, INPUT_V), noise=False, start=start, first_clock=SETTLE_CLOCKS)
+    window = slice(SETTLE_CLOCKS, CLOCKS)
+    transistor_codes, transistor_sampled = codes[window], sampled[window]
+    print(f"model codes: {' '.join(str(code) for code in model.codes)}")
+    print("clock, code and I1 at the end of phase 1 (mV), transistors and model:")
+    for clock in range(clocks):
+        print(f"  {SETTLE_CLOCKS + clock:3d}  {transistor_codes[clock]:4.0f} {model.codes[clock]:3d}  "
+              f"{transistor_sampled[clock] * 1e3:9.3f} {model.sampled[clock] * 1e3:9.3f}")
+    equal = int(np.sum(transistor_codes == model.codes))
+    difference = transistor_sampled - model.sampled
+    print(f"codes equal in {equal} of {clocks} clocks; I1 at the end of phase 1 differs by "
+          f"{np.sqrt(np.mean(difference ** 2)) * 1e3:.3f} mV rms, {np.abs(difference).max() * 1e3:.3f} mV at most")
+
+    # chopper step of I1 at each toggle
+    directions = toggle_directions(SETTLE_CLOCKS, clocks)
+    transistor_steps = toggle_steps(transistor_sampled, integrated[window], start[0])
+    model_steps = toggle_steps(model.sampled, model.first, start[0])
+    step = chopper_step(parameters, transistor_steps, model_steps, directions)
+
+    # clocks away from the level, and the creep at the level that leads there
+    print(f"clocks of {SETTLE_CLOCKS} to {CLOCKS - 1} two or more codes from code {LEVEL_CODE}: "
+          f"transistors {excursions(transistor_codes)}, model {excursions(model.codes)}")
+    transistor_kick = gap_kick(transistor_steps, directions)
+    model_kick = gap_kick(model_steps, directions)
+    transistor_creep = level_step(transistor_codes, transistor_sampled, integrated[window])
+    model_creep = level_step(model.codes, model.sampled, model.first)
+    print(f"I1 across the gap and phase 1, mean of both toggle directions: transistors {transistor_kick * 1e6:+.1f} uV, "
+          f"model {model_kick * 1e6:+.1f} uV; I1 in phase 2 of the clocks at code {LEVEL_CODE}: "
+          f"transistors {transistor_creep * 1e6:+.1f} uV, model {model_creep * 1e6:+.1f} uV")
+
+    transistor_mean = float(np.mean(transistor_codes))
+    model_mean = float(np.mean(model.codes))
+    print(f"mean code over clocks {SETTLE_CLOCKS} to {CLOCKS - 1}: transistors {transistor_mean:.4f}, "
+          f"model {model_mean:.4f}")
+    return abs(model_mean - transistor_mean) * 100, step
+
+
 def tone_sndr(parameters, bin_number, trip_errors, frozen=None, seed=None, chop=True, weighted=False):
     inputs = np.concatenate([np.zeros(WARM_UP), spectrum.tone(AMPLITUDE_V, bin_number, LENGTH)])
     record = simulate(parameters, inputs, trip_errors, frozen=frozen, seed=bin_number if seed is None else seed,
@@ -136,20 +364,38 @@ def trip_draws(parameters, record, sigma_v=TRIP_SIGMA_V):
     return draws
 
 
-def worst_sndr(parameters, record, sigma_v=TRIP_SIGMA_V, chop=True):
-    """Least SNDR over the draws and tones.
+def tone_bins(tones_hz=None):
+    """The coherent bin of every tone of the set, each once, in order."""
+    bins = sorted({spectrum.coherent_bin(frequency, LENGTH) for frequency in (TONES_HZ if tones_hz is None
+                                                                              else tones_hz)})
+    if not bins:
+        raise ModelError("the tone set is empty")
+    return bins
 
-    Returns the SNDR, the draw's name, its trip errors, the tone's bin and the draw's parameters.
+
+def kilohertz(bin_number):
+    return f"{bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz"
+
+
+def worst_sndr(parameters, record, sigma_v=TRIP_SIGMA_V, chop=True, bins=None):
+    """Least SNDR over the draws and the tone set, or the given bins.
+
+    Prints each draw's SNDR at every tone and the tone that set the figure. Returns
+    the SNDR, the draw's name, its trip errors, the tone's bin and the draw's parameters.
     """
+    bins = tone_bins() if bins is None else bins
     worst = None
     for name, (errors, model) in trip_draws(parameters, record, sigma_v).items():
-        for frequency in TONES_HZ:
-            bin_number = spectrum.coherent_bin(frequency, LENGTH)
+        sndrs = []
+        for bin_number in bins:
             sndr, _ = tone_sndr(model, bin_number, errors, chop=chop)
-            print(f"chopper {'on' if chop else 'off'}, {name}, tone {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz: "
-                  f"SNDR {sndr:.2f} dB", flush=True)
+            sndrs.append(sndr)
             if worst is None or sndr < worst[0]:
                 worst = (sndr, name, errors, bin_number, model)
+        print(f"chopper {'on' if chop else 'off'}, {name}, SNDR in dB at "
+              + ", ".join(f"{kilohertz(bin_number)} {sndr:.2f}" for bin_number, sndr in zip(bins, sndrs)), flush=True)
+    print(f"chopper {'on' if chop else 'off'}, trip points at {sigma_v * 1e3:.0f} mV: least SNDR {worst[0]:.3f} dB at "
+          f"{kilohertz(worst[3])}, {worst[1]}", flush=True)
     return worst
 
 
@@ -162,7 +408,7 @@ def overload_margin(parameters):
     """
     trips = np.sort(parameters.trips_v)
     half_step = (trips[-1] - trips[0]) / (len(trips) - 1) / 2
-    bin_number = spectrum.coherent_bin(TONES_HZ[0], LENGTH)
+    bin_number = spectrum.coherent_bin(SUPPRESSION_TONE_HZ, LENGTH)
     margins, sndrs = [], []
     for sign in (1, -1):
         shifted = copy.deepcopy(parameters)
@@ -201,7 +447,7 @@ def mismatch_suppression(parameters):
     positions against barrel shifting and against data-weighted rotation, and
     the barrel figure of each position.
     """
-    bin_number = spectrum.coherent_bin(TONES_HZ[0], LENGTH)
+    bin_number = spectrum.coherent_bin(SUPPRESSION_TONE_HZ, LENGTH)
     barrel_sndr, rotating = tone_sndr(parameters, bin_number, None)
     rotating_rms = spectrum.in_band_rms(rotating.element_error_v[WARM_UP:], bin_number)
     if not rotating_rms > 0:
@@ -387,7 +633,7 @@ def least_margin(inputs_v, barrel_v, weighted_v):
 
 def write_sweep(path, label, inputs_v, barrel_v, weighted_v):
     """Write the sweep as three columns under one header line that names the bench, the corner and the columns."""
-    lines = [f"# benches/model.py at {label}, DC sweep of {SWEEP_CLOCKS} clocks an input after {WARM_UP} of warm-up, "
+    lines = [f"# benches/modulator.py at {label}, DC sweep of {SWEEP_CLOCKS} clocks an input after {WARM_UP} of warm-up, "
              f"the block runs' own elements: input_v (DC input in V, the {SWEEP_STEP_V * 1e3:.1f} mV grid and "
              f"{SWEEP_FINE_STEP_V * 1e3:.0f} mV steps within {SWEEP_WINDOW_STEPS * SWEEP_FINE_STEP_V * 1e3:.0f} mV of "
              f"each quantizer level), barrel_uv and dwa_uv (in-band element error in uV rms with barrel shifting and "
@@ -605,8 +851,7 @@ def print_error_table(parameters, case):
 def dac2_bases(parameters):
     """The ideal loop's remainders at each tone, which every DAC2 part of the same coefficients is taken against."""
     floor = ideal.ideal(parameters)
-    return {bin_number: remainders(floor, table_runs(floor, bin_number))
-            for bin_number in (spectrum.coherent_bin(frequency, LENGTH) for frequency in TONES_HZ)}
+    return {bin_number: remainders(floor, table_runs(floor, bin_number)) for bin_number in tone_bins()}
 
 
 def dac2_parts(parameters, bases=None):
@@ -850,10 +1095,30 @@ def element_test(parameters, folder, cases, chop=True):
     return worst
 
 
-def main():
-    folder = Path(corner.environment("SIGNOFF_DIR"))
-    parameters = corner.parameters(folder / "blocks")
-    record = block_record(folder / "blocks")
+def dc_figures(parameters, values, codes, sampled, integrated):
+    """Print the transistor run's figures, and the model's agreement or chopper step from the same states."""
+    for name in FIGURES:
+        print(f"{name} = {values[name]}", flush=True)
+    agreement_mv, (transistor_step, model_step, uncertainty) = compare(parameters, values, codes, sampled, integrated)
+    if at_sample():
+        # The agreement row is judged at the corners; at a sample the step is.
+        print(f"mean code agreement at this sample (reported): {agreement_mv:.4f} mV")
+        print(f"step_error_uv = {abs(model_step - transistor_step) * 1e6:.3f}")
+        if transistor_step:
+            print(f"step_ratio = {model_step / transistor_step:.5f}")
+        try:
+            deviation = step_deviation(model_step, transistor_step, uncertainty)
+        except ModelError as error:
+            print(f"no step_deviation: {error}")
+        else:
+            print(f"step_deviation = {deviation:.4f}")
+    else:
+        print(f"agreement_mv = {agreement_mv:.4f}", flush=True)
+
+
+def model_figures(parameters, record, folder):
+    """Print the model's figures with noise: the SNDR over the tone set, the suppression, the sweep, the error
+    table, DAC2's part, the overload margin and the element test."""
     print(f"model at {parameters.label}: white input noise {parameters.white_noise_v * 1e6:.1f} uV rms a clock "
           f"(kT/C {parameters.ktc_noise_v * 1e6:.1f} uV, OTA {parameters.ota_white_v * 1e6:.1f} uV), "
           f"OTA flicker {parameters.ota_flicker_k:.3g} V^2 / f", flush=True)
@@ -861,9 +1126,14 @@ def main():
     print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV as the loop filter run holds it, I1 step "
           f"{parameters.chop_step_gain:.3f} times each change of it at a chopper toggle", flush=True)
 
+    print("tone set at -3 dBFS: " + ", ".join(kilohertz(bin_number) for bin_number in tone_bins()) + ", the "
+          + ", ".join(f"{kilohertz(harmonic_bin(harmonic, LENGTH))} tone's harmonic {harmonic} at "
+                      f"{kilohertz(harmonic * harmonic_bin(harmonic, LENGTH))}" for harmonic in HARMONICS), flush=True)
     sndr, draw, trip_errors, bin_number, drawn = worst_sndr(parameters, record)
-    sndr_unchopped = worst_sndr(parameters, record, chop=False)[0]
-    sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V)[0]
+
+    # the chopper off and the next bound at the tone that set the row
+    sndr_unchopped = worst_sndr(parameters, record, chop=False, bins=[bin_number])[0]
+    sndr_next = None if at_sample() else worst_sndr(parameters, record, TRIP_SIGMA_NEXT_V, bins=[bin_number])[0]
     suppression = mismatch_suppression(parameters)
     sweep = print_sweep(parameters, folder)
     table = print_error_table(drawn, (sndr, draw, trip_errors, bin_number))
@@ -875,6 +1145,7 @@ def main():
                                                              cases=cases[:1])
 
     print("SNDR and element recovery are estimates: their noise includes the OTA noise estimate from .noise")
+    print(f"the SNDR rows' tone: {kilohertz(bin_number)}, {draw}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"mismatch_suppression_db = {suppression.barrel_db:.3f}")
     print(f"mismatch_suppression_dwa_db = {suppression.weighted_db:.3f}")
@@ -882,8 +1153,8 @@ def main():
     print(f"error_pct = {error:.5f}")
     print("DAC2's part at -3 dBFS as its block run measured it, " + ("the sample's own units" if at_sample() else
           "the schematic's units with none drawn") + ", on the ideal loop of this run's coefficients: "
-          + ", ".join(f"{part * 1e6:.3f} uV at {bin_number * CLOCK_HZ / LENGTH / 1e3:.2f} kHz"
-                      for bin_number, part in dac2_part.items()) + ", the worse taken")
+          + ", ".join(f"{part * 1e6:.3f} uV at {kilohertz(tone)}" for tone, part in dac2_part.items())
+          + f", the worst taken, at {kilohertz(max(dac2_part, key=dac2_part.get))}")
     print(f"dac2_part_uv = {max(dac2_part.values()) * 1e6:.3f}")
     print("reported: the chopper off, the trip points drawn at the comparator's next bound, I2's margin and the "
           "SNDR with the OTA offset at 3 sigma, the mismatch suppression's range over the frozen positions, and the "
@@ -912,9 +1183,26 @@ def main():
     print(f"dc_sweep_margin_drawn_db = {sweep.drawn_margin[1]:.3f}")
 
 
+def main():
+    folder = Path(corner.environment("SIGNOFF_DIR"))
+    # One full set of block runs serves the comparison with the transistors and
+    # the model rows. It needs nothing of the whole-circuit run, so it goes
+    # beside it, each ngspice run in its own folder on one thread. At a sample
+    # every block deck draws the whole circuit's own devices, so the model's
+    # flash is the circuit's there too.
+    with ThreadPoolExecutor(1) as pool:
+        block_runs = pool.submit(corner.parameters, folder / "blocks")
+        values, codes, sampled, integrated = transistor_run(folder / "transistors")
+        parameters = block_runs.result()
+    record = block_record(folder / "blocks")
+    dc_figures(parameters, values, codes, sampled, integrated)
+    model_figures(parameters, record, folder)
+    print(f"model Python CPU: {time.process_time():.1f} s, block runs' parsing and fits included")
+
+
 if __name__ == "__main__":
     try:
         main()
     except (ModelError, blocks.BlockError, procedure.RecordError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"modulator: {error}", file=sys.stderr)
         sys.exit(1)
