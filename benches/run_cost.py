@@ -9,6 +9,9 @@ machine's speed. The MOSFETs are counted in the run.sp that the run simulated, i
 includes written out and every subcircuit instance expanded; an instance with m = N is
 one device to ngspice and counts once.
 
+The runs that a planted fault makes in its copy of the project (faults/NAME/run/spec) count
+beside the spec's, under the fault's name.
+
 Every ngspice run of a bench command says where it runs ("NAME run in FOLDER") and its CPU
 time and Newton iterations when it ends ("NAME run ended after W s, C s of CPU time, N
 Newton iterations") in the bench's command.log, and every deck run that signoff makes
@@ -261,19 +264,29 @@ class Configuration:
     python_s: dict
 
 
-def read(build):
-    """Every ngspice run, block set and model Python CPU line of the configuration built in build."""
+def bench_folders(build):
+    """(bench name, folder) of every bench that the configuration built in build ran: its spec's, and those
+    that each planted fault ran in its copy of the project, named after the fault."""
     spec = Path(build) / "spec"
     if not spec.is_dir():
         raise CostError(f"{spec} is missing")
+    found = [(path.name, path) for path in sorted(spec.iterdir()) if path.is_dir()]
+    for fault_spec in sorted(Path(build).glob("faults/*/run/spec")):
+        fault = fault_spec.parents[1].name
+        found += [(f"fault {fault}: {path.name}", path) for path in sorted(fault_spec.iterdir()) if path.is_dir()]
+    return found
+
+
+def read(build):
+    """Every ngspice run, block set and model Python CPU line of the configuration built in build."""
     runs, sets, python_s, cache = [], [], {}, {}
-    for bench_folder in sorted(path for path in spec.iterdir() if path.is_dir()):
+    for bench, bench_folder in bench_folders(build):
         for folder in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
-            where = f"{bench_folder.name} {folder.name}"
+            where = f"{bench} {folder.name}"
             log = folder / "command.log"
             if log.is_file():
                 text = log.read_text(errors="replace")
-                found = command_runs(text, folder, bench_folder.name, where, cache)
+                found = command_runs(text, folder, bench, where, cache)
                 runs += found
                 if (blocks := block_set(text, found, where)) is not None:
                     sets.append((where, *blocks, found))
@@ -284,9 +297,9 @@ def read(build):
                         raise CostError(f"{where}: {len(cpu)} readable model Python CPU lines, not one")
                     python_s[where] = float(cpu[0]["cpu"])
             elif (folder / "run.log").is_file():
-                runs.append(deck_run(folder, bench_folder.name, cache))
+                runs.append(deck_run(folder, bench, cache))
     if not runs:
-        raise CostError(f"{spec} holds no ngspice run")
+        raise CostError(f"{Path(build) / 'spec'} holds no ngspice run")
     return Configuration(Path(build).name, runs, sets, python_s)
 
 

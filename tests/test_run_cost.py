@@ -110,6 +110,10 @@ def build(tmp_path, full_log=FULL_LOG.format(loop_cpu=LOOP_CLOCKS * 2), silent_l
         (condition / "run.log").write_text(deck + f"Total iterations = {iterations}\n")
         (condition / "run.sp").write_text(block.replace(str(tmp_path / "cells.spice"), "cells.spice"))
         (condition / "cells.spice").write_text(CELLS)
+    fault = tmp_path / "modulator" / "faults" / "ota_cascode_length" / "run" / "spec" / "startup" / "tt"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("Total iterations = 11\n")
+    (fault / "run.sp").write_text(whole)
     (spec / "logic" / "tt").mkdir(parents=True)
     (spec / "logic" / "tt" / "command.log").write_text("logic_failures = 0\n")
     condition = spec / "modulator_dwa" / "tt"
@@ -182,7 +186,10 @@ def test_counted_schedule_and_evaluations_of_a_full_and_a_silent_set(tmp_path):
     assert "| startup | 2 | 0.0 | 0.0 |" in lines
     assert "| modulator_dwa | tt | transistor | 9 | 74146 | 0.7 | 461 |" in lines
     assert "model Python CPU at modulator tt: 5.21 minutes" in lines
-    total = (BLOCK_MOSFETS * (full_blocks + silent_blocks + 12) + WHOLE_MOSFETS * (3e6 + 74146)) / 1e6
+
+    # a planted fault's runs count under its name
+    assert "| fault ota_cascode_length: startup | tt | deck | 9 | 11 | 0.0 |  |" in lines
+    total = (BLOCK_MOSFETS * (full_blocks + silent_blocks + 12) + WHOLE_MOSFETS * (3e6 + 74146 + 11)) / 1e6
     assert f"configuration modulator: at least {total:.1f} million MOSFET evaluations" in lines
     assert run_cost.total_line([folder, folder]) == f"sign-off run: at least {2 * total:.1f} million MOSFET evaluations"
 
