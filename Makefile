@@ -66,11 +66,15 @@ speed-reference:
 # Machine speed, unit tests, then every sign-off configuration whole on the drawn DAC1
 # The configurations run side by side, each signoff run in its own build/signoff/NAME
 # with its output in build/signoff-NAME.log, which is printed once all have ended,
-# with the run's CPU over its wall time on this machine's cores and its cost from
-# benches/run_cost.py. The recipe fails when any of them fails.
+# with the run's cost from benches/run_cost.py and its CPU over its wall time on
+# this machine's cores. The recipe fails when any of them fails.
+# The shell's times, written to a file since a pipe would read a subshell's, gives
+# the CPU of every process that the runs waited for.
 # A command bench holds one of signoff's cores but runs its transistor run and its
-# block runs side by side, so the modulator configuration is given two cores more
-# than the machine has, which starts the sine bench with the eight modulator benches.
+# block runs side by side, and signoff starts the benches in the order of the rows.
+# The modulator configuration is therefore given three times the machine's cores, so
+# that the short decks and the data-weighted record, whose rows come after the loop
+# benches', run beside the eight modulator benches and not after them.
 test: logic layout
 	python3 benches/speed_reference.py
 	@echo "pending list (signoff/pending), every figure not yet met and every item not yet built:"
@@ -79,7 +83,7 @@ test: logic layout
 	@cores=$$(nproc); start=$$(date +%s); pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); log=$(BUILD_DIR)/signoff-$$name.log; \
-	  jobs=$$cores; [ $$name != modulator ] || jobs=$$(( cores + 2 )); \
+	  jobs=$$cores; [ $$name != modulator ] || jobs=$$(( 3 * cores )); \
 	  echo "signoff run $$config -j $$jobs > $$log"; \
 	  signoff run $$config -j $$jobs > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -89,11 +93,10 @@ test: logic layout
 	  log=$(BUILD_DIR)/signoff-$$(basename $$config .toml).log; \
 	  echo; echo "== signoff run $$config ($$log)"; cat $$log; \
 	done; \
-	times | tail -n 1 | tr 'ms' '  ' | awk -v wall=$$wall -v cores=$$cores '{ cpu = 60 * $$1 + $$2 + 60 * $$3 + $$4; \
-	  printf "\nsign-off run: %.1f CPU minutes (%.1f user, %.1f system) in %.1f minutes on %d cores, %.1f %% of the cores kept busy\n", \
-	  cpu / 60, ($$1 * 60 + $$2) / 60, ($$3 * 60 + $$4) / 60, wall / 60, cores, 100 * cpu / (cores * wall) }'; \
+	times > $(BUILD_DIR)/signoff-times.txt; \
 	echo; echo "cost of the sign-off run (benches/run_cost.py):"; \
-	python3 benches/run_cost.py $(addprefix $(BUILD_DIR)/signoff/,$(notdir $(SIGNOFF_CONFIGS:.toml=))) || status=1; \
+	python3 benches/run_cost.py --times $(BUILD_DIR)/signoff-times.txt --wall $$wall --cores $$cores \
+	  $(addprefix $(BUILD_DIR)/signoff/,$(notdir $(SIGNOFF_CONFIGS:.toml=))) || status=1; \
 	[ $$status -eq 0 ] || echo "make test: a signoff run or its cost report failed" >&2; \
 	exit $$status
 

@@ -1,7 +1,7 @@
 """Cost of a sign-off run, read from its build folders: every ngspice run's MOSFETs, Newton iterations and
 MOSFET evaluations, the counted schedule of every set of block runs, and the model's own Python CPU.
 
-    python3 benches/run_cost.py build/signoff/modulator [build/signoff/dac1 ...]
+    python3 benches/run_cost.py [--times FILE --wall SECONDS --cores N] build/signoff/modulator [build/signoff/dac1 ...]
 
 A MOSFET evaluation is one kit MOSFET instance of a run's netlist evaluated in one Newton
 iteration, so a run's count is its MOSFETs times its iterations and does not follow the
@@ -24,6 +24,10 @@ end, so a try of it that stopped gives its CPU time alone, and its set's counts 
 least counts. A log that lacks a figure, a line that names a run's end but cannot be read,
 a run whose folder or netlist cannot be read, or an instance of a subcircuit that neither
 the netlist nor the kit's device list defines stops the script.
+
+With --times, FILE holds what bash's times printed in the shell that ran the sign-off, whose
+second line is the user and system time of every process it waited for, and the report ends
+with that CPU over the wall time on the given cores.
 """
 
 import dataclasses
@@ -377,12 +381,50 @@ def total_line(builds):
     return f"sign-off run: {shown([run.evaluations for run in runs], 1e6)} million MOSFET evaluations"
 
 
+TIMES = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s$")
+
+
+def share_line(times_text, wall_s, cores):
+    """The sign-off run's CPU over its wall time on the machine's cores, from what bash's times printed in the
+    shell that ran it: its own user and system time on the first line, its children's on the second."""
+    lines = times_text.strip().splitlines()
+    found = TIMES.match(lines[1].strip()) if len(lines) == 2 else None
+    if not found:
+        raise CostError(f"'{times_text.strip()[:80]}' is not the two lines of bash's times")
+    try:
+        wall_s, cores = float(wall_s), int(cores)
+    except ValueError:
+        raise CostError(f"no wall time ({wall_s}) or core count ({cores}) to share the CPU over") from None
+    if not wall_s > 0 or cores < 1:
+        raise CostError(f"a wall time of {wall_s} s on {cores} cores keeps no core busy")
+    user_s = 60 * int(found[1]) + float(found[2])
+    system_s = 60 * int(found[3]) + float(found[4])
+    cpu_s = user_s + system_s
+    return (f"sign-off run: {cpu_s / 60:.1f} CPU minutes ({user_s / 60:.1f} user, {system_s / 60:.1f} system) in "
+            f"{wall_s / 60:.1f} minutes on {cores} cores, {100 * cpu_s / (cores * wall_s):.1f} % of the cores kept "
+            f"busy")
+
+
 def main(arguments):
+    """Print the cost of each build folder given; with --times FILE --wall S --cores N first, also the share of
+    the cores that the run kept busy."""
+    timed = None
+    if arguments[:1] == ["--times"]:
+        if len(arguments) < 6 or arguments[2] != "--wall" or arguments[4] != "--cores":
+            raise CostError("give --times FILE --wall SECONDS --cores N before the build folders")
+        try:
+            times_text = Path(arguments[1]).read_text()
+        except OSError as error:
+            raise CostError(f"{arguments[1]} cannot be read: {error}") from None
+        timed = share_line(times_text, arguments[3], arguments[5])
+        arguments = arguments[6:]
     if not arguments:
         raise CostError("give one or more sign-off build folders, for example build/signoff/modulator")
     for build in arguments:
         print("\n".join(report(build)))
     print(total_line(arguments))
+    if timed:
+        print(timed)
 
 
 if __name__ == "__main__":

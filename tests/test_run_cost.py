@@ -229,3 +229,31 @@ def test_deck_without_iterations_and_missing_folder_stop_the_report(tmp_path):
         run_cost.report(tmp_path / "nothing")
     result = subprocess.run([sys.executable, str(Path(run_cost.__file__))], capture_output=True, text=True)
     assert result.returncode != 0 and "give one or more" in result.stderr
+
+
+def test_share_of_the_cores_from_the_shell_times():
+    # 10 minutes of user and 2 of system time over 100 s of wall on 8 cores keep 90 % of them busy
+    times = "0m0.012s 0m0.004s\n10m0.000s 2m0.000s\n"
+    line = run_cost.share_line(times, 100, 8)
+    print(line)
+    assert line == "sign-off run: 12.0 CPU minutes (10.0 user, 2.0 system) in 1.7 minutes on 8 cores, 90.0 % of the cores kept busy"
+    assert "45.0 %" in run_cost.share_line(times, 200, 8) and "180.0 %" in run_cost.share_line(times, 100, 4)
+
+    # the shell's own first line does not count, and a garbled, missing or empty figure stops the report
+    assert run_cost.share_line("9m0.000s 9m0.000s\n10m0.000s 2m0.000s", 100, 8) == line
+    for text, wall, cores in ((times.splitlines()[1], 100, 8), ("0m0s 0m0s\n10m 2m", 100, 8), (times, 0, 8),
+                              (times, 100, 0), (times, "long", 8)):
+        with pytest.raises(run_cost.CostError):
+            run_cost.share_line(text, wall, cores)
+
+
+def test_main_prints_the_share_after_the_cost(tmp_path, capsys):
+    folder = build(tmp_path)
+    (tmp_path / "times.txt").write_text("0m0.012s 0m0.004s\n10m0.000s 2m0.000s\n")
+    run_cost.main(["--times", str(tmp_path / "times.txt"), "--wall", "100", "--cores", "8", str(folder)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2].startswith("sign-off run: at least ") and lines[-1].endswith("90.0 % of the cores kept busy")
+    with pytest.raises(run_cost.CostError, match="cannot be read"):
+        run_cost.main(["--times", str(tmp_path / "none.txt"), "--wall", "100", "--cores", "8", str(folder)])
+    with pytest.raises(run_cost.CostError, match="before the build folders"):
+        run_cost.main(["--times", str(tmp_path / "times.txt"), str(folder)])
