@@ -522,3 +522,13 @@ The corrected measures of the last step were then read again as at a design revi
      - minor
      - The row gives the CPU minutes a second of the reference deck against the goal of about 11, and the cap of 330 CPU minutes and 50 minutes alone.
      - The signoff-cost row of the pending list, from the clean-clone run of 1efbc95 on.
+   * - R83
+     - The SNDR rows and DAC2's part were taken at 20.1 and 120 kHz, where no harmonic of the tone lands in the band's top bins. There the first-order shaped DAC2 error and the second-order shaped trip-point errors are least suppressed, so the worst tone of the band read 3.4 dB below the row's two tones at ss_hot.
+     - serious
+     - Every SNDR row, DAC2's part and the error table take the worst of ten tones: the highest odd bins whose second, third and fifth harmonics lie in the band (62.38, 41.63 and 24.78 kHz) beside 10, 20, 31, 50, 83, 100 and 120 kHz. The chopper-off and 3 mV figures run at the tone that set the row, and the sizing study takes the worst tone.
+     - ``modulator`` at every corner and sample in the clean-clone run of 9c57efd, which prints each draw's SNDR at every tone and the tone that set the row: 70.16 dB at ss_hot and ss_cold, both at 41.63 kHz, with the row met by 0.16 dB. ``tests/test_dac2_mismatch.py`` fails if the tone set misses a DAC2 bit error's third harmonic at the band edge (bit 2 0.0239 % high reads 19.9 uV at 20.14 kHz and 32.0 uV at 41.63 kHz on the ideal loop). ``python3 -m model.dac2_sizing`` at df33b75 gives the dies' figures at the worst tone.
+   * - R85
+     - A cost cap in CPU minutes did not hold across machines of this kind. The fresh clone of 9da2303 took 491 CPU minutes and 84.3 minutes of CI where the same decks had taken 271.9 and 43.2, and the CPU minutes per second of the reference deck moved with the machine too.
+     - serious
+     - The run is counted in MOSFET evaluations (each ngspice run's MOSFETs times its Newton iterations), which do not follow the machine, and the share of the cores kept busy is printed. The DC and model benches become one bench a condition whose one full set of block runs serves both, so eight silent sets leave, and the modulator configuration is given enough of signoff's cores that the short decks run beside the long benches.
+     - ``benches/run_cost.py`` in every ``make test``, with ``tests/test_run_cost.py`` (a netlist of known MOSFETs, garbled and missing figures, the share from the shell's times). In the clean-clone run of 9c57efd the run took 1905.6 million MOSFET evaluations (least counts) against 2270.5 million for a fresh clone of 9da2303 run the same way, 0.839 of it, and kept 95.6 % of the 8 cores busy (246.6 CPU minutes in 32.2 minutes, cost record).

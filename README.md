@@ -21,7 +21,7 @@ Both integrators sample on phase 1 and integrate on phase 2. With a1 = b1 = 0.2,
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7b39000, which runs `signoff run` on both configurations, unless a table names another run, and the cost section gives its times. Against the clean-clone run of 0ec2107 the DC and sine benches' silent block sets run 24 zero clocks in place of the element level clocks, and both kinds of set read OTA1's loop offset from the clocks after the fitted ones (Behavioural model). Every transistor run printed the same figures and took the same Newton iterations as in that run. The offsets moved by at most 0.8 uV in the model bench's full sets and 1.2 uV in the DC bench's silent sets, and the model's records, which follow them clock by clock, moved the model's figures: its SNDR by -0.20 to +0.51 dB, the mismatch suppression by up to 1.0 dB and the chop_step figures by up to 0.04 of their scale. No deck changed since the clean-clone run of 1efbc95 but the loop filter run's schedule, and the model bench's DC sweep takes 1 mV steps beside each quantizer level and two drawn element sets (Data-weighted rotation). Its transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them. The figures of the pointer adders come from the run of b6d7faf. In the run of 7b39000 the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every figure below comes from the clean-clone `.ci/run` of commit 9c57efd, which runs `signoff run` on both configurations, unless a table names another run, and the cost section gives its cost. Against a fresh clone of 9da2303 run the same way, the DC and model benches are one bench a condition, modulator, whose one full set of block runs serves both its comparison with the transistors and its model rows, and every SNDR row, DAC2's part and the error table take the worst of ten tones across the band (Behavioural model). No circuit, transistor deck or block deck changed, so every transistor run and every full set took the same Newton iterations as in that run, and every other bench printed the same figures. The comparison with the transistors moved by a code or less in the mean and by at most 0.07 of the chop_step row's scale, and the SNDR rows fell by up to 3.4 dB at the worst tone (failure notes). The transistor runs are those of the runs of f2e3811, b6d7faf and fb4a360, since no circuit and no transistor deck changed since them, and the figures of the pointer adders come from the run of b6d7faf. In the run of 9c57efd the dac1 configuration ended SIGNOFF PASS. The modulator configuration ended SIGNOFF OPEN: 42 of its 43 spec items passed, the element_test_refused row (3 to 5 draws of 200 refused at every level against none allowed) stands on the pending list, and its faults group caught all six planted faults. Each row says whether its figure comes from the schematic, the extracted DAC1 in the schematic of the rest, the behavioural model or a .noise estimate. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ### Drawn DAC1 (extracted)
 
@@ -42,29 +42,29 @@ The dac1 configuration ended SIGNOFF PASS: no DRC violations in the kit's KLayou
 | power (mW, every bench source) | at most 2.0 | 0.757 | 0.642 | 0.657 | 0.895 |
 | sine_tracking (dB, -3 dBFS at 125 kHz, 24 + 96 clocks) | at least 40 | 57.7 |  |  |  |
 | sine_agreement (dB, model against transistors on the decimated sine) | at least 34 | 51.4 |  |  |  |
-| model_agreement (mV, model against transistors over clocks 24 to 119, modulator_dc's own block runs) | at most 4 | 0 | 1.04 | 1.04 | 1.04 |
+| model_agreement (mV, model against transistors over clocks 24 to 119, the modulator bench's full set of block runs) | at most 4 | 1.04 | 1.04 | 1.04 | 0 |
 | pointer_dc, code_dc, elements_dc, chopper_dc (clocks off their checks; also 0 in the four samples) | 0 | 0 | 0 | 0 | 0 |
 | pointer_sine, elements_sine, chopper_sine | 0 | 0 |  |  |  |
 | clocks two or more codes from code 10, transistors and model (reported) | | 0, 0 | 0, 0 | 6, 2 | 10, 0 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -25.8 | -114.2 | -87.1 | -106.8 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +73.7 | +139.9, +77.1 | +144.4, +127.0 | +110.2, +63.6 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +13.3, +74.3 | +139.9, +77.1 | +144.4, +130.2 | +110.2, +67.9 |
 
-At the four mismatch samples at tt the DC bench runs its own block runs, which draw the circuit's own devices there (see Behavioural model), and compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset, against the transistors' step and its uncertainty. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
+At the four mismatch samples at tt the modulator bench's full set of block runs draws the circuit's own devices (see Behavioural model), and the bench compares the model with the transistors as at a corner, clock by clock on the codes and on I1 from clock 24 on. It also compares the chopper's I1 step across each toggle, which in the model is 1 + Cp/CI1 times the change of OTA1's offset, against the transistors' step and its uncertainty. The agreement of the mean codes is reported there, and the agreement row is judged at the corners.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| OTA1's offset in the DC bench's loop filter block run (mV) | | -1.295 | -0.347 | -0.651 | +1.138 |
-| I1 step straight to crossed, transistors and model (uV) | | -2622.3, -2618.7 | -694.1, -702.5 | -1281.0, -1316.1 | +2319.9, +2301.3 |
+| OTA1's offset in the full set's loop filter block run (mV) | | -1.2946 | -0.3463 | -0.6495 | +1.1370 |
+| I1 step straight to crossed, transistors and model (uV) | | -2622.3, -2617.6 | -694.1, -700.1 | -1281.0, -1313.3 | +2319.9, +2299.1 |
 | transistors' step uncertainty (uV, standard error of the toggle steps about each direction's mean) | | 6.95 | 5.91 | 4.68 | 5.04 |
-| chop_step (step_deviation: model step less the transistors', over the larger of 5 % of it and two uncertainties) | -1 to +1 | -0.028 | +0.242 | +0.548 | -0.160 |
-| step_ratio (model step over the transistors', reported) | | 0.999 | 1.012 | 1.027 | 0.992 |
-| mean code agreement (mV, reported) | | 2.08 | 1.04 | 0 | 0 |
-| codes equal in clocks 24 to 119 (reported) | | 38 | 42 | 29 | 53 |
-| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 12 | 0, 4 |
+| chop_step (step_deviation: model step less the transistors', over the larger of 5 % of it and two uncertainties) | -1 to +1 | -0.036 | +0.174 | +0.503 | -0.180 |
+| step_ratio (model step over the transistors', reported) | | 0.998 | 1.009 | 1.025 | 0.991 |
+| mean code agreement (mV, reported) | | 0 | 1.04 | 1.04 | 0 |
+| codes equal in clocks 24 to 119 (reported) | | 36 | 41 | 29 | 59 |
+| clocks two or more codes from code 10, transistors and model (reported) | | 22, 15 | 0, 0 | 24, 17 | 0, 2 |
 | I1 across the gap and phase 1, mean of both toggle directions, transistors (uV, reported; the model's is 0) | | -78.6 | -38.4 | -66.8 | -75.2 |
-| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +122.7 | +10.8, +87.1 | +26.6, +95.5 | +15.9, +43.3 |
+| I1 in phase 2 of the code 10 clocks, transistors and model (uV, reported) | | +46.7, +113.9 | +10.8, +94.9 | +26.6, +97.2 | +15.9, +43.5 |
 
-The model's step follows the transistors' within 2.8 %, and within 0.55 of the row's scale at every sample. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 12 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
+The model's step follows the transistors' within 2.6 %, and within 0.51 of the row's scale at every sample. Before the block runs drew the circuit's own devices, the static offset of the OTA transfer run (+0.78 and +0.91 mV at samples 1 and 2) gave the step the wrong sign, and the trip search's flash was another than the circuit's: at sample 1 the circuit's own comparators 8 and 9 sit near +37.5 and +43.1 mV (bracketed from its decisions in a scratch run of 8bd0ac1), where the unaligned trip search measured +29.8 and +53.0 mV and the model left code 10 in 1 clock of 96 against the transistors' 22. The aligned search puts them at +37.08 and +42.86 mV, and the model now leaves it in 15 clocks at sample 1 and 17 at sample 3, against the transistors' 22 and 24, in pairs of code 8 and code 12 that the narrow code 9 bin gives. At ss_cold and ff_cold, where there is no mismatch, the input sits exactly on code 10's level, so the count follows how fast I1 creeps at code 10 and on which side of comparator 8's trip point the clock after a code 11 lands I2. The model creeps about 70 uV a clock faster, about 30 uV of it a kick of the chopper's toggles that the loop filter run, which holds the chopper straight, does not see. Moved by that much, the model's worst SNDR changed by at most 0.15 dB and its overload margin by about its own spread over noise seeds (scratch runs, see the failure notes), so the kick is not drawn in the model.
 
 The DC error includes the chopper's residual offset, and its resolution is 1.04 mV, one code in the 96-clock mean. The whole-circuit DC transients ran at xtrtol 7 with 165.5 to 196.9 time points a clock, and each reached its last clock on the first try but the one at ss_hot, which stopped on "timestep too small" and reached its last clock on its second try, with a 0.1 ns first step. The sine run starts with a 0.1 ns first step and took 192.8 time points a clock. The chopper cell's own toggle bench (chopper_toggle, schematic) read 0 clocks off chop at every corner.
 
@@ -95,14 +95,15 @@ The DC error includes the chopper's residual offset, and its resolution is 1.04 
 
 These noise figures sense the charge that the units carry away, where the earlier ones sensed the charge on CI1 and so also counted the OTA's own input and quad capacitance: in the clean-clone run of 9995a48 the same networks read 68.8, 68.4, 53.7 and 88.6 uV in all and 33.8, 35.4, 25.7 and 33.5 uV of OTA white noise, about 1.6 to 2 times the figures above in amplitude. The first OTA1 measured 38.8, 38.8, 26.0 and 39.0 uV of white noise and 1.90, 2.50, 1.43 and 1.51e-10 V^2 of flicker coefficient at the same corners on the old referral (clean-clone run of 3e1745e). The redesigned OTA1 alone gave 27.2 uV at tt and 27.4 uV at ss_hot before its chopper was placed, and the chopper's switches add the rest. The CMFB's larger share and the replica that sets its reference took the start-up error at ss_cold from 32.7 mV (clean-clone run of 28adc73) to the figure above.
 
-### Model (the model bench's own block runs of each corner's netlist)
+### Model (the modulator bench's full set of block runs of each corner's netlist)
 
 | Row | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model_sndr (dB, chopper on, worse of two tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 74.4 | 73.5 | 73.7 | 74.1 |
-| model_sndr_76 (dB, stretch) | at least 76 | 74.4 | 73.5 | 73.7 | 74.1 |
-| SNDR with the chopper off (dB, reported) |  | 74.1 | 73.1 | 73.4 | 73.8 |
-| SNDR with the draws at 3 mV, chopper on (dB, reported) |  | 76.1 | 75.7 | 75.0 | 75.3 |
+| model_sndr (dB, chopper on, worst of ten tones and four draws of trip points at 6 mV and DAC2 units at 0.222 %, includes the noise estimate) | at least 70 | 71.13 | 70.16 | 70.17 | 71.12 |
+| the tone that set the row (kHz) and the margin on 70 dB (dB) | | 62.38, 1.13 | 41.63, 0.16 | 41.63, 0.17 | 41.63, 1.12 |
+| model_sndr_76 (dB, stretch) | at least 76 | 71.13 | 70.16 | 70.17 | 71.12 |
+| SNDR with the chopper off at the row's tone (dB, reported) |  | 70.97 | 69.95 | 70.15 | 70.78 |
+| SNDR with the draws at 3 mV at the row's tone, chopper on (dB, reported) |  | 75.71 | 72.62 | 71.74 | 73.28 |
 | mismatch_suppression (dB, stretch, power mean over the eight frozen positions, signal bins left out) | at least 20 | 11.7 | 11.8 | 10.5 | 11.0 |
 | lowest frozen position (dB, reported) |  | 6.7 | 7.0 | 5.3 | 6.0 |
 | highest frozen position (dB, reported) |  | 14.5 | 14.6 | 13.5 | 13.8 |
@@ -127,45 +128,46 @@ With OTA1's offset at plus or minus three times the ota1_offset bound (4.5 mV), 
 
 The element test searched its level over 200 draws at every corner. The draws that every level refused were 70, 158 and 188 at tt and ss_hot, 70, 89, 121 and 158 at ss_cold, and 70, 89, 121, 158 and 188 at ff_cold. The worst-conditioned accepted draws had a smallest singular value of 0.402 to 0.403 at their chosen levels and recovered within 0.008 %.
 
-The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
+The error table gives the in-band power of each part of the error at -3 dBFS (the row's tone, the worst of the ten: 62.38 kHz at tt and 41.63 kHz at the other corners, with the signal bins left out and every harmonic counted), each from a run of that part alone on the ideal loop of the corner's coefficients (OTAs of unbounded gain that settle at once, equal elements, binary DAC2 weights, equally spaced trip points, no noise and no offset), over four tone phases and noise seeds. Quantisation takes the row's trip points (the worst draw at a corner) and element mismatch is its run's own element error, each the whole power of its sequence. Every other run is first taken less the ideal loop's response to its own quantisation error, clock by clock, and its part is the in-band power of that remainder less its reference's (the ideal loop's, or for the I1 step the chopped offset and flicker run's), so no part keeps a cross term with the quantisation error and none is negative. ss_hot is the worst corner.
 
-| Part (uV rms in band, model) | tt | ss_hot | ss_cold | ff_cold |
+| Part (uV rms in band, model, at the row's tone and worst draw) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| kT/C, with the top-plate wiring | 33.8 | 37.1 | 28.4 | 31.4 |
+| kT/C, with the top-plate wiring | 33.8 | 37.0 | 28.3 | 31.4 |
 | OTA1 white, with its chopper switches | 17.0 | 18.7 | 12.1 | 16.1 |
 | OTA1 offset and flicker, chopped | 1.3 | 1.5 | 1.2 | 1.1 |
-| quantisation with the row's trip points | 64.2 | 68.9 | 45.6 | 58.6 |
-| element mismatch with rotation | 3.6 | 3.3 | 3.2 | 4.0 |
-| difference of the +1 and -1 levels | 0.0 | 0.0 | 26.7 | 20.6 |
+| quantisation with the row's trip points | 105.8 | 112.4 | 84.9 | 70.4 |
+| element mismatch with rotation | 3.7 | 3.4 | 3.3 | 4.0 |
+| difference of the +1 and -1 levels | 0.0 | 0.0 | 26.2 | 20.2 |
 | cubic input term from the level clocks' square part | 0.0 | 0.0 | 29.7 | 17.3 |
-| OTA gain across the swing and settling | 0.3 | 1.6 | 0.9 | 0.1 |
+| OTA gain across the swing and settling | 0.2 | 1.9 | 0.8 | 0.1 |
 | I1 step at the chopper toggles | 0.0 | 0.0 | 0.0 | 0.0 |
-| DAC2 weights with the worst draw's units | 12.9 | 2.5 | 33.8 | 12.9 |
-| root sum of the parts | 75.7 | 80.5 | 76.0 | 74.7 |
-| full model | 76.5 | 80.9 | 81.4 | 79.3 |
-| ideal loop alone | 22.1 | 23.1 | 19.1 | 20.9 |
+| DAC2 weights with the worst draw's units | 2.6 | 19.5 | 19.0 | 58.2 |
+| root sum of the parts | 112.4 | 121.5 | 100.5 | 101.5 |
+| full model | 112.0 | 125.5 | 121.7 | 112.1 |
+| ideal loop alone | 22.0 | 23.4 | 18.7 | 21.3 |
 
-Quantisation with the 6 mV trip-point draws is the largest part at every corner, and kT/C the next at tt and ss_hot. At ss_cold DAC2's drawn units, the cubic input term and the +1 and -1 difference come next, each near 30 uV, and the full model there reads 5.4 uV above the root sum, since the difference and the cubic term both move the in-band error with the signal and do not add as independent parts. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.5 uV at ss_hot and 33.8 uV at ss_cold. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, with every unit drawn at 0.222 %, DAC2's part has a median of 9.99 uV and a 90th percentile of 24.78 uV, and 26 dies lie above 20 uV (`python3 -m model.dac2_sizing` at 1efbc95). With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner.
+Quantisation with the 6 mV trip-point draws is the largest part at every corner, 70 to 112 uV at the worst tone against 46 to 69 uV at the 20.1 and 120 kHz tones of the first rows (clean-clone run of 7b39000), and kT/C the next at tt and ss_hot. At ss_cold the cubic input term and the +1 and -1 difference come next (29.7 and 26.2 uV), and the full model there reads 21.2 uV above the root sum, since the difference and the cubic term both move the in-band error with the signal and do not add as independent parts. The DAC2 part is that of the draw whose SNDR is the worst, so it follows the draw: 2.6 uV at tt and 58.2 uV at ff_cold, where draw 4's units set the row at 41.63 kHz. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, with every unit drawn at 0.222 %, DAC2's part at the worst tone has a median of 15.89 uV and a 90th percentile of 39.69 uV, and 61 dies lie above 20 uV; with units of twice the area the figures are 11.30 uV, 28.02 uV and 30 dies (`python3 -m model.dac2_sizing` at df33b75, against 9.99 uV, 24.78 uV and 26 dies at the two tones at 1efbc95). With the parts taken in the signal, the I1 step's part is below 0.01 uV at every corner.
 
-At the four mismatch samples at tt the model bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that the DC bench simulates, and no draws are added. The element test's level search accepted -0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.477, 0.451, 0.594 and 0.652). DAC2's part from the samples' own bits reads 2.6 to 8.9 uV, within the 20 uV of the dac2_part row.
+At the four mismatch samples at tt the modulator bench's block runs draw the circuit's own devices, so the element capacitances, DAC2 bits, trip points and offsets are those of the die that its transistor run simulates, and no draws are added. The element test's level search accepted -0.275 V at sample 1, -0.175 V at sample 2 and +0.175 V at samples 3 and 4 (smallest singular values 0.477, 0.451, 0.594 and 0.652). DAC2's part from the samples' own bits reads 6.7 to 13.8 uV at the worst tone, within the 20 uV of the dac2_part row.
 
 | Figure | Bound | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|---|
-| model_sndr_mismatch (dB, chopper on, worse of two tones) | at least 70 | 74.1 | 77.0 | 78.3 | 78.2 |
-| SNDR with the chopper off (dB, reported) |  | 74.0 | 76.3 | 77.6 | 77.9 |
+| model_sndr_mismatch (dB, chopper on, worst of ten tones) | at least 70 | 74.13 | 74.63 | 76.82 | 78.01 |
+| the tone that set the row (kHz) | | 20.14 | 31.13 | 62.38 | 24.78 |
+| SNDR with the chopper off at the row's tone (dB, reported) |  | 74.00 | 74.29 | 76.36 | 77.32 |
 | mismatch suppression (dB, reported, with the lowest and highest position) |  | 15.0 (3.6 to 18.3) | 10.9 (8.2 to 13.5) | 16.6 (9.9 to 20.1) | 10.0 (0.8 to 13.9) |
 | calibration_mismatch (%, at the sample's chosen level) | at most 0.02 | 0.0047 | 0.0042 | 0.0049 | 0.0036 |
-| dac2_part (uV, DAC2's in-band part at -3 dBFS from the sample's own bits on the ideal loop of its own coefficients, the worse of 20.1 and 120.0 kHz) | at most 20 | 6.47 | 8.87 | 7.68 | 2.55 |
+| dac2_part (uV, DAC2's in-band part at -3 dBFS from the sample's own bits on the ideal loop of its own coefficients, the worst of the ten tones) | at most 20 | 8.32 | 13.79 | 11.17 | 6.68 |
 | SNDR with OTA1's offset at 3 sigma (dB, reported) |  | 74.7 | 77.0 | 78.3 | 78.4 |
 | I2 margin to the flash's overload edges, OTA1 offset at 3 sigma (mV, reported) |  | -17.8 | -8.4 | -0.3 | -29.1 |
-| error table: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 68.7, 6.5, 6.5, 0.3 | 42.9, 7.7, 8.9, 0.3 | 27.5, 8.9, 7.7, 0.3 | 29.2, 9.4, 2.6, 0.3 |
-| root sum of the parts, full model (uV) | | 78.9, 78.3 | 58.4, 58.2 | 48.3, 48.4 | 48.8, 48.6 |
+| error table at the row's tone: quantisation, element mismatch, DAC2, OTA gain and settling (uV, model) | | 68.7, 6.5, 6.5, 0.3 | 64.0, 7.6, 10.4, 0.3 | 45.2, 8.9, 1.4, 0.2 | 36.5, 9.7, 2.6, 0.3 |
+| root sum of the parts, full model (uV) | | 78.9, 78.3 | 75.4, 73.4 | 59.6, 60.6 | 53.5, 52.3 |
 
 ### Data-weighted rotation (dwa_en high)
 
-The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 7b39000, whose data-weighted transistor record is that of b6d7faf. The model bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes over 129 inputs from -0.4 to +0.4 V: the 12.5 mV grid and 1 mV steps within 4 mV of each of the eight quantizer levels inside it, (n - 7.5) x 0.1 V (16384 clocks an input after 512 of warm-up, the model's noise from fixed seeds that both modes share at an input, the in-band element error with the DC bin and its two neighbours left out). On the project's ideal coefficients the loop holds one code on a quantizer level and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while just beside a level the pattern drifts and data-weighted rotation leaves idle tones in band. The sweep runs for the block runs' own elements and for two element sets drawn at the kit's unit sigma (0.156 %, seeds 7001 and 7002), and it writes the own elements' figures to `dc_sweep.txt` beside its log.
+The second allocation mode, data-weighted rotation, is described under Timing. Its rows are the project's own, and every figure of this section comes from the clean-clone run of 9c57efd, which gave the same figures as that of 7b39000, and whose data-weighted transistor record is that of b6d7faf. The modulator bench runs one more rotating record in this mode beside the eight frozen ones that both modes share, and a DC sweep in both modes over 129 inputs from -0.4 to +0.4 V: the 12.5 mV grid and 1 mV steps within 4 mV of each of the eight quantizer levels inside it, (n - 7.5) x 0.1 V (16384 clocks an input after 512 of warm-up, the model's noise from fixed seeds that both modes share at an input, the in-band element error with the DC bin and its two neighbours left out). On the project's ideal coefficients the loop holds one code on a quantizer level and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while just beside a level the pattern drifts and data-weighted rotation leaves idle tones in band. The sweep runs for the block runs' own elements and for two element sets drawn at the kit's unit sigma (0.156 %, seeds 7001 and 7002), and it writes the own elements' figures to `dc_sweep.txt` beside its log.
 
-| Figure (model, the model bench's own block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
+| Figure (model, the modulator bench's full set of block runs) | Bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | mismatch_suppression_dwa (dB, power mean over the eight frozen positions, signal bins left out) | at least 20 | 28.2 | 28.8 | 27.4 | 27.9 |
 | mismatch_suppression, barrel shifting (dB, stretch) | at least 20 | 11.7 | 11.8 | 10.5 | 11.0 |
@@ -181,7 +183,7 @@ The second allocation mode, data-weighted rotation, is described under Timing. I
 | largest in-band element error over the DC sweep's inputs, barrel shifting and data-weighted (uV, reported) | | 13.7, 2.8 | 17.7, 2.7 | 19.0, 4.5 | 21.1, 3.0 |
 | least margin of data-weighted rotation below barrel shifting over the sweep, own elements and the lower of the two drawn sets (dB, reported) | | 9.91, 4.74 | 8.93, 6.01 | 7.91, 4.88 | 9.33, 4.72 |
 
-Data-weighted rotation removes 27.4 to 30.0 dB of in-band element error at the corners and samples, against 10.0 to 16.6 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.3 dB with the mode (ff_cold), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones, which rise near mid-scale, where the codes give out few elements a clock, and just beside a quantizer level, where the loop's pattern drifts slowly. With the block runs' own elements its largest figure over the 129 inputs is 1.1 to 1.4 uV at the corners, at -0.354 V (one of the 1 mV steps beside -0.35 V) at tt and ss_hot and at -0.346 V at ss_cold and ff_cold, and 2.7 to 4.5 uV at the samples. Its least margin below barrel shifting over the inputs is 7.9 to 9.9 dB with the own elements at every corner and sample, and 2.6 to 6.0 dB with the lower of the two drawn element sets (2.56 dB at -0.0125 V at ff_cold, 3.31 dB at +0.0875 V at tt), so the margin between the modes depends on the element set. The model bench prints each level's largest figure in both modes for every set (doc/dc_sweep.png draws the own elements' sweep, from `python3 doc/plots.py` on the sweep files of the run of 7b39000). The figures move by up to about 15 % with the noise seeds.
+Data-weighted rotation removes 27.4 to 30.0 dB of in-band element error at the corners and samples, against 10.0 to 16.6 dB for barrel shifting, and its rows hold 20 dB everywhere. The SNDR moves by at most 0.3 dB with the mode (ff_cold), because element mismatch is a small part of the error table at the kit's mismatch. At DC inputs data-weighted rotation leaves idle tones, which rise near mid-scale, where the codes give out few elements a clock, and just beside a quantizer level, where the loop's pattern drifts slowly. With the block runs' own elements its largest figure over the 129 inputs is 1.1 to 1.4 uV at the corners, at -0.354 V (one of the 1 mV steps beside -0.35 V) at tt and ss_hot and at -0.346 V at ss_cold and ff_cold, and 2.7 to 4.5 uV at the samples. Its least margin below barrel shifting over the inputs is 7.9 to 9.9 dB with the own elements at every corner and sample, and 2.6 to 6.0 dB with the lower of the two drawn element sets (2.56 dB at -0.0125 V at ff_cold, 3.31 dB at +0.0875 V at tt), so the margin between the modes depends on the element set. The modulator bench prints each level's largest figure in both modes for every set (doc/dc_sweep.png draws the own elements' sweep, from `python3 doc/plots.py` on the sweep files of the run of 9c57efd). The figures move by up to about 15 % with the noise seeds.
 
 | Row (transistors with the extracted DAC1, dwa_en high through reset, +0.03 V, 80 clocks) | Bound | tt |
 |---|---|---|
@@ -215,13 +217,13 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 | Command | What it does |
 |---|---|
 | `make layout` | draws DAC1 into `build/layout/dac1.gds` with the kit's PCells |
-| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks. While it runs, it shows the DC bench's log as it grows, with each block run as it starts and as it ends (wall and CPU time) and the transistor run every 10 clocks. It then prints every clock's code and pointer, the mean code of clocks 24 to 119 on transistors and in the model, its input-referred error, the power and the model's agreement, and it fails as `signoff sim` does. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator_dc --corner tt` to add them |
-| `make test` | builds the logic and the layout, times the machine on the speed reference deck, prints the pending list (`signoff/pending`), runs the pytest suite and then `signoff run` on each configuration in `signoff/`, side by side, each in its own `build/signoff/NAME` with its output in `build/signoff-NAME.log`; it prints each log once all have ended and fails when any of them fails, so each configuration's verdict is the last line of its log |
-| `python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1` | reads a sign-off run's build folders and prints the counted schedule of every set of block runs (each run's clocks and CPU a clock) and the Newton iterations of each bench, from the lines that its ngspice runs printed; a missing or unreadable figure stops it |
+| `make run` | builds the logic and the layout and converts +0.25 V differential at the typical corner (1.2 V, 27 C) for 120 clocks. While it runs, it shows the modulator bench's log as it grows, with each block run as it starts and as it ends (wall and CPU time), the transistor run every 10 clocks and then the model's figures. It then prints every clock's code and pointer, the mean code of clocks 24 to 119 on transistors and in the model, its input-referred error, the power and the model's agreement, and it fails as `signoff sim` does. It leaves out the four mismatch samples: run `signoff sim signoff/modulator.toml modulator --corner tt` to add them |
+| `make test` | builds the logic and the layout, times the machine on the speed reference deck, prints the pending list (`signoff/pending`), runs the pytest suite and then `signoff run` on each configuration in `signoff/`, side by side, each in its own `build/signoff/NAME` with its output in `build/signoff-NAME.log` (the modulator configuration with `-j` three times the machine's cores, so that its short decks run beside the eight modulator benches); it prints each log once all have ended, then the run's MOSFET evaluations and its CPU over its wall time on the machine's cores (`benches/run_cost.py`), and fails when any of them fails, so each configuration's verdict is the last line of its log |
+| `python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1` | reads a sign-off run's build folders and prints every ngspice run's MOSFETs (counted in the netlist that it simulated), Newton iterations and MOSFET evaluations, their sums by bench and over the run, the counted schedule of every set of block runs and the model's own Python CPU a condition; `make test` runs it with `--times`, which adds the share of the cores that the run kept busy. A missing or unreadable figure stops it |
 | `signoff sim signoff/modulator.toml modulator_dwa --corner tt` | converts +0.03 V differential for 80 clocks at tt with dwa_en high and checks both pointers and every element control against the allocation model rebuilt from the record's codes (about 7 CPU minutes) |
 | `make speed-reference` | runs the fixed ring-oscillator deck `benches/speed_reference.sp` (31 kit inverters at tt, 30 ns at a 2 ps largest step) and prints its CPU time, which sets a run's bench costs against another machine's |
 | `python3 -m model.procedure RECORD ...` | recovers the DAC1 element errors from eight frozen-pointer records (see Element test procedure) |
-| `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the model bench's block runs at the four corners of a sign-off run, and the DC sweep of both allocation modes from the model bench's `dc_sweep.txt` at the worst corner and at the mismatch sample whose elements spread the most |
+| `python3 doc/plots.py build/signoff/modulator` | draws the datasheet plots from the modulator bench's block runs at the four corners of a sign-off run, and the DC sweep of both allocation modes from the modulator bench's `dc_sweep.txt` at the worst corner and at the mismatch sample whose elements spread the most |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -307,7 +309,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator_dc | command `benches/modulator_dc.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with its own block runs beside it at every corner and sample, then the model from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_deviation at a sample, with step_ratio, step_error_uv and the transistors' step uncertainty reported |
+| modulator | command `benches/modulator.py`: the deck `benches/modulator_dc.sp` (whole circuit with its logic and the extracted DAC1, +0.25 V differential DC, 120 clocks from discharged capacitors) through the corner's header and netlist, with one full set of block runs beside it at every corner and sample; then the model silent from the transistor run's states at the end of phase 2 of clock 23, compared clock by clock on the codes and on I1 at the end of phase 1, and at a sample also on the I1 step at the chopper toggles; then the model with noise on the same parameters at ten tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and, at the tone that set the row, off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | dc_error_mv (error of the mean of clocks 24 to 119, input-referred), power_mw (every bench source, V x mean(I) over the same clocks), pointer_errors, code_errors, element_errors, chopper_errors, agreement_mv at a corner (reported at a sample), step_deviation at a sample, with step_ratio, step_error_uv and the transistors' step uncertainty reported; sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_part_uv (DAC2's in-band part at -3 dBFS, its block run's p-plus-n bits on the ideal loop of the run's own coefficients, the worst tone); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv (the largest of each mode over the inputs), dc_sweep_margin_db and dc_sweep_margin_drawn_db (the least margin of data-weighted rotation below barrel shifting with the own elements and with the lower of two drawn element sets), and the sweep in `dc_sweep.txt` beside the log |; the model's own Python CPU time |
 | modulator_sine | command `benches/modulator_sine.py`: the deck `benches/modulator_sine.sp` (the same circuit, -3 dBFS sine at 125 kHz, 24 + 96 clocks, started with a 0.1 ns first step) with its own block runs beside it, then the model on the same sine from the transistor run's states at clock 24. `benches/sine_tracking.py` filters the codes with a sinc3 (D = 8) evaluated at every clock, fits the known-frequency sine and checks its amplitude and phase against the input, and compares the decimated model and transistor outputs | tracking_db, gain_error_db, phase_error_deg, pointer_errors, element_errors, agreement_db (rms difference of the two decimated outputs below the decimated sine) |
 | modulator_dwa | command `benches/modulator_dwa.py`: the deck `benches/modulator_dwa.sp` (the same circuit with dwa_en held high through reset, +0.03 V differential DC, which gives codes 6 to 9 so that both pointers move, 80 clocks) at tt, no block runs. The command rebuilds both pointers from the record's codes with `model/allocation.py` and checks each clock's ptr and its p, n and z words against them | pointer_errors, element_errors, code_errors, chopper_errors, dc_error_mv (reported) |
 | ota1_loop, ota2_loop | each OTA in its phase 1 and phase 2 integrator networks, loop opened by a voltage and current injection probe, CMFB in its static state; OTA1 between its choppers held straight with the integrator's 5 fF wire loads on the quad-side nodes, OTA2 loaded by the 15 comparators with their clock in each phase's state | dc_gain_db, pm_deg, cm_pm_deg (each the worse network), cm_crossover_mhz (the common-mode loop's lower crossover, reported), dc_gain_lo_db and dc_gain_hi_db at the -3 dBFS swing ends (0.475 and 0.725 V) and swing_gain_db, the worse of them, an operating-point table |
@@ -315,7 +317,6 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | int1_settle | first integrator with the extracted DAC1 and its switches and the chopper driven as the logic drives it, the second integrator as load, codes 8, 7, 7 and 8 in turn while OTA1's common mode settles, then at clock 32 a +0.8 V step with every element at zero, the step's phase 2 held 240 ns as the reference | settle_ns to 0.1 %, cm_mv (I1's common mode at the step) and cm_drift_mv (its change over the clock before) |
 | int1_noise | .noise of the first integrator's phase 1 and phase 2 networks with real switches and the chopper held straight, sensed as the charge that the units and the top-plate wiring carry away, with a referral check source in series with one OTA input; `benches/int1_noise.py` checks the referral, folds the sampled totals into the band and splits the OTA's share, its chopper switches included, into a white and a flicker part | noise_uv, ota_noise_uv, ota_white_uv, ota_flicker_k, ota_flicker_uv, chopper_noise_uv (estimates) |
 | startup | both integrators with CMFB, bias and the chopper toggling, supply ramp from discharged capacitors | cm_error_mv during clock 40 |
-| model | command `benches/model.py`: its own block runs of the corner or mismatch sample, then the model at two tones (with four draws of trip points and DAC2 units at a corner) with the chopper on and off, the mismatch suppression over the eight frozen positions in both allocation modes, a DC sweep of both modes, the error table, the overload check, and model records at the eight frozen positions for eight element sets through the test procedure | sndr_db (estimate), mismatch_suppression_db, mismatch_suppression_dwa_db, error_pct, dac2_part_uv (DAC2's in-band part at -3 dBFS, its block run's p-plus-n bits on the ideal loop of the run's own coefficients, the worse tone); reported: sndr_unchopped_db, sndr_3mv_db, overload_margin_mv, offset_sndr_db, error_unchopped_pct, mismatch_suppression_lowest_db and _highest_db, error_*_uv (each part of the error table), error_root_sum_uv, error_total_uv, ideal_floor_uv, sndr_barrel_db and sndr_dwa_db (the suppression's two rotating records), dc_sweep_barrel_worst_uv and dc_sweep_dwa_worst_uv (the largest of each mode over the inputs), dc_sweep_margin_db and dc_sweep_margin_drawn_db (the least margin of data-weighted rotation below barrel shifting with the own elements and with the lower of two drawn element sets), and the sweep in `dc_sweep.txt` beside the log |
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates | weight_error_pct (worst bit and side against its binary weight of the mean unit) |
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py` in both allocation modes, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate, with the pointer adders' paths from therm reported on their own | setup_slack_ns, hold_slack_ns, route_violations; each corner's pointer adder setup and hold slack (reported) |
@@ -325,7 +326,7 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 
 An earlier bench, flash_kickback, read codes 9 to 11 of the flash on OTA2 in its phase 1 network with the CMFB frozen and I2's common mode held at 0.6 V. It is retired, because the flash trip block run holds the kickback in the loop's own network, with the CMFB running and the top plates switching, and there I2's common mode stands 9.7 mV below the taps' 1 ns before the rise at ss_cold and 42.5 mV above them 2 ns after it at ss_hot, which flash_kickback could not see (failure notes).
 
-The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles less the transistors' to within the larger of 5 % of the transistors' step and two of its uncertainties at each mismatch sample (chop_step, step_deviation within -1 and +1), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, DAC2's in-band part at -3 dBFS from the sample's own bits to 20 uV at each mismatch sample (dac2_part), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the data-weighted record's pointer_errors, element_errors, code_errors and chopper_errors to zero at tt (pointer_dwa, elements_dwa, code_dwa and chopper_dwa), the model's mismatch suppression with data-weighted rotation to 20 dB at every corner and every mismatch sample (mismatch_suppression_dwa and mismatch_suppression_dwa_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the model bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count. With dwa_mode 1 the record leaves the pointer and element counts out and prints every clock's p, n and z words, and `benches/modulator_dwa.py` counts pointer_errors as clocks whose ptr is not the plus pointer that the allocation model rebuilds from the record's codes, and element_errors as clocks whose words are not those of the clock's code at both rebuilt pointers (`tests/test_dwa_record.py`, on written records and on the record run on sources).
+The whole-circuit benches share their transient and record in `benches/modulator_run.spice`, and their transistor-run step in `model/corner.py`. No bench reads a file that another bench wrote: each runs the simulations that it needs in its own folder. The loop benches are written by `benches/loop_benches.py` (`make benches`), and a test keeps them equal to its output. The project's own rows in `signoff/modulator.toml` hold the trip-point sigma to 6 mV over 20 samples at tt, pointer_errors, code_errors, element_errors and chopper_errors to zero (chopper_dc and chopper_sine), the chopper cell's toggle_errors to zero at every corner (chopper_toggle), the model's I1 step at the chopper toggles less the transistors' to within the larger of 5 % of the transistors' step and two of its uncertainties at each mismatch sample (chop_step, step_deviation within -1 and +1), the element test's refused draws to none of 200 at every corner (element_test_refused), the element recovery to 0.02 % at each mismatch sample (calibration_mismatch), the DAC2 weight error to 0.2 % at every corner, DAC2's in-band part at -3 dBFS from the sample's own bits to 20 uV at each mismatch sample (dac2_part), the model SNDR to 70 dB at each of the four mismatch samples (model_sndr_mismatch), the data-weighted record's pointer_errors, element_errors, code_errors and chopper_errors to zero at tt (pointer_dwa, elements_dwa, code_dwa and chopper_dwa), the model's mismatch suppression with data-weighted rotation to 20 dB at every corner and every mismatch sample (mismatch_suppression_dwa and mismatch_suppression_dwa_mismatch), the sine agreement to 34 dB at tt, OTA1's swing-end gain to 55 dB at every corner (ota1_swing_gain), and OTA1's offset sigma to 1.5 mV over 20 samples at tt (ota1_offset), whose bound sets the modulator bench's overload check. Each clock of a record is sampled 100 ns after its phase 1 rise: code_errors counts clocks whose code is not the number of comparators set, pointer_errors clocks off the release sequence, element_errors clocks whose DAC1 element controls p, n and z are not those that the clock's code and pointer give, and chopper_errors clocks from clock 2 on whose chopper enables (cs high and cx low straight, cx high and cs low crossed) are not the state of chop of the clock before. `tests/test_record_checks.py` runs the record on a deck of sources with known answers, and `tests/test_chopper_toggle.py` the toggle bench's count. With dwa_mode 1 the record leaves the pointer and element counts out and prints every clock's p, n and z words, and `benches/modulator_dwa.py` counts pointer_errors as clocks whose ptr is not the plus pointer that the allocation model rebuilds from the record's codes, and element_errors as clocks whose words are not those of the clock's code at both rebuilt pointers (`tests/test_dwa_record.py`, on written records and on the record run on sources).
 
 ### Noise estimate
 
@@ -344,7 +345,7 @@ The chopper is held straight in both networks, so its switches are in series wit
 
 Here c3 is the cubic input term that the level clocks' square part gives (zero where it does not stand out), w the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset as the loop filter run holds it. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The DC and sine benches run their block runs beside their whole-circuit run, and leave int1_noise out, because their model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The modulator bench runs one full set beside its whole-circuit run and takes both its comparison with the transistors and its model rows from it. The sine bench runs a silent set beside its whole-circuit run and leaves int1_noise out, because its model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
 The kit draws each device's mismatch at parse time from one seeded stream, in the order in which ngspice expands the subcircuits, and a kit device takes a fixed share of it whatever its size: a MOSFET as much as 24 agauss calls written in a deck, a cap_cmim 2 and an rppd 3 (`tests/test_aligned.py` probes these shares on the installed kit). A block deck that placed its devices in another order than the whole circuit would measure another die at the same seed. Every block deck is therefore generated at run time from the circuit's netlist (`model/blocks/aligned.py`): its instances come in the order of the whole circuit of `benches/modulator_dc.sp` (clocks, bias, ladder, both integrators, flash, logic), and each circuit device that it leaves out is replaced in place by a grounded resistor whose value takes that device's share of agauss calls, so it draws as the device does and simulates as nothing. A deck's own devices, such as the noise deck's sampling units, come after all of the circuit's. At a mismatch sample the bench first parses the whole circuit and every aligned deck and compares the drawn parameters of every device that a deck simulates (delvto, factuo, w and l of a MOSFET, the scale of a cap_cmim, the three draws of an rppd), read back by name, exactly with the circuit's; a deck that draws one parameter otherwise stops the bench. The check took about 4 s of CPU at each sample in the clean-clone run of f2e3811.
 
@@ -355,15 +356,15 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 67 level clocks in which every group of two partitions of the eight elements in both orders (the eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, the pairs 0-7, 1-6, 2-5 and 3-4, then back) goes to +1 and then to -1 with the input that it gives back (a silent set runs 24 zero clocks in their place); the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks after the fitted ones whose I1 is within 20 mV of zero; from the level clocks (in a silent set from the fitted clocks' element clocks, with no square part), the difference of the +1 and -1 element steps with its uncertainty, the part that grows with the square of a group (a cubic input term), the part that does not grow with the elements, and the groups' residual |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm at the level that centres the output common mode with the input at the OTA's offset (found in three passes, since an offset clips the outputs at zero input), OTA1 between its choppers held straight, DC sweep about the offset, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
 | flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
-| int1_noise | the int1_noise deck and its script, in the model bench only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
+| int1_noise | the int1_noise deck and its script, in a full set only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
 
-The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the DC and sine benches, whose silent model compares mean codes and a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone run of 1efbc95 the model bench's searches took 62, 92, 90, 61, 124, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up, and each record lay within 0.35 nV of the search's readings. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
+The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the sine bench's silent set, whose silent model compares a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of 1efbc95 and 9c57efd the full sets' searches took 62, 92, 90, 61, 124, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up, and each record lay within 0.35 nV of the search's readings. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 
-The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. A silent set (the DC and sine benches', whose model runs without noise to compare codes with the transistors) runs the loop filter deck's 22 fitted clocks and then 24 zero clocks, in place of the 4 zero and 67 level clocks, and reads OTA1's offset over the zero clocks as the full set reads it over its zero and level clocks: its model takes the +1 less -1 difference of the fit's own element clocks where it exceeds three of the fit's standard errors, and draws no square part, which only the level clocks measure. The largest square part so far (ss_cold, clean-clone run of 1efbc95) left 29.7 uV in band at -3 dBFS, about 0.015 mV at the DC bench's 0.25 V input against model_agreement's 4 mV, and the chopper step is read across phase 1, where no element integrates. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
+The element steps are the mean step of the loop_filter fit, plus and minus half the difference of the +1 and -1 steps, shared out in proportion to each element's capacitance, so an extraction difference between elements, or a sample's random capacitor mismatch, reaches the model as an element error. The difference comes from the level clocks, each compared with a zero clock that ends on the same input edge and follows a zero clock: the sum of a group's +1 and -1 steps less those of their zero clocks is the difference times the group's summed weights, plus a part that does not grow with the elements, plus what a static input nonlinearity leaves. A group's two inputs lie symmetric about 0.05 V and not about zero, so a cubic input term leaves a part that grows with the square of the group's size. Each order runs every size over a partition of the eight elements: the group of eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, and the pairs 0-7, 1-6, 2-5 and 3-4, each mirrored about the half tile in the middle of DAC1's row of switch tiles, so that a linear drift along the row or an even and odd pattern leaves every group of a size the same mean. The groups of a size share their two reference clocks. The solve takes each size's partition sum, so the difference is the mean over all eight elements, weighted by their capacitances, with the constant rest and the square part beside it. The first order runs eight, fours and pairs, and the second the same groups backwards, so a memory of the run longer than one clock moves the two apart. Each part is the mean of the two orders, and its uncertainty is the root sum square of their spread, the groups' scatter about the solved parts within each size, and the numerical part (0.375 uV a step, from a reltol change in scratch runs). The groups' residual about the solve is printed and must stay within 7 uV rms, or the block run stops. The model takes each part that exceeds three of its uncertainties. A square part is drawn as a cubic term c3 u^3 of the input that the first integrator samples, c3 = -s/(6 x 0.05 V x (0.1 V)^2 x g1) for a square part s. A fifth-order input term alone leaves -5.12 times its square part in the difference, so where the square part stands out the model takes the difference at the larger of its cubic and fifth-order readings that stands out, which keeps it from being optimistic about either. A silent set (the sine bench's, whose model runs without noise to compare the decimated sine with the transistors) runs the loop filter deck's 22 fitted clocks and then 24 zero clocks, in place of the 4 zero and 67 level clocks, and reads OTA1's offset over the zero clocks as the full set reads it over its zero and level clocks: its model takes the +1 less -1 difference of the fit's own element clocks where it exceeds three of the fit's standard errors, and draws no square part, which only the level clocks measure. The largest square part so far (ss_cold, clean-clone run of 1efbc95) left 29.7 uV in band at -3 dBFS, about 0.015 mV at the modulator bench's 0.25 V input against model_agreement's 4 mV, and the chopper step is read across phase 1, where no element integrates. The noise is drawn as it was measured, from fixed seeds. kT/C is white, with 4kT (C + Ctw)/Cs^2 a clock at the corner's temperature (C the sampling capacitance with the half element, Cs the part that samples the input, Ctw the top-plate wiring of int1_noise's referral, 30 fF a side in its deck against 23.5 fF in the extracted DAC1). The OTA's white part is spread over every clock. Its flicker part is a 1/f sequence of density K/f (`model/noise.py`, spectral shaping of white noise over at least four times the record), over each SNDR record and continuous over the eight records of an element test. A record that lacks any figure stops the model with a message, and it never falls back to an ideal value.
 
-The model bench runs two coherent tones at -3 dBFS (20.1 kHz, whose third and fifth harmonics fall in band, and 120.0 kHz) for 65536 clocks each with a Hann window, counts every in-band bin other than the tone as noise or distortion, and reports the worse tone. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 6 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound. It runs the SNDR with the chopper on (sndr_db, the row) and off (sndr_unchopped_db, reported). The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
+The modulator bench runs ten coherent tones at -3 dBFS for 65536 clocks each with a Hann window: the highest odd bins whose second, third and fifth harmonics still lie in the band (62.38, 41.63 and 24.78 kHz), where the first-order shaped DAC2 error and the second-order shaped trip-point errors are least suppressed, beside 10.13, 20.14, 31.13, 50.17, 83.13, 99.98 and 120.00 kHz. It counts every in-band bin other than the tone as noise or distortion, prints each draw's SNDR at every tone, and reports the worst tone and names it. A corner has no mismatch, so there the bench adds four fixed-seed draws, each of fifteen trip-point errors at the comparator row's 6 mV bound and of every DAC2 unit, p and n sides on their own, at the kit's capacitor sigma for the unit's area (0.222 % for the 20.3 um2 units, seeds 9001 to 9004), and reports the worst, and it reports the same four draws at 3 mV (sndr_3mv_db), the comparator's next bound, at the tone that set the row. It runs the SNDR with the chopper on (sndr_db, the row) and, at that tone, off (sndr_unchopped_db, reported). DAC2's part and the error table take the worst tone too. The overload check runs the 20.1 kHz tone with OTA1's offset moved by plus and minus three times the ota1_offset bound (4.5 mV) and reports the least distance of I2 from the flash's overload edges, half a trip spacing beyond the outer trip points (overload_margin_mv, negative where I2 passes an edge), and the lower SNDR (offset_sndr_db). At a mismatch sample the block runs measure the circuit's own random element capacitances, DAC2 bits, trip points and offsets, and no draws are added. Its SNDR is an estimate, since it includes the .noise estimate. mismatch_suppression_db compares the in-band power of the element error with the pointer frozen at each of the eight positions against rotation, with the tone's signal bins left out of both records, since a frozen pointer turns much of the element error into a gain error that costs no SNDR. It is the power mean over the positions, and the lowest and highest position are reported. The bench also prints an error table: the in-band power at -3 dBFS of each part of the error, each from a run of that part alone on the ideal loop of the corner's coefficients, with their root sum against the full model's total (see below). For the element test the bench first runs the tester's level search (see Element test procedure) on short model records of 1088 clocks at position 0 over 200 fixed-seed trip-point draws at the comparator row's bound, seeds 1 to 200, which hold the SNDR row's four and draw 11, whose comparators 8 and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V. It prints the count refused at every level and the levels chosen, and element_test_refused, the draws that every level refuses. At a sample the search runs once on the sample's own trip points. It then writes model records of 16384 clocks at each chosen level with the pointer frozen at each position, for the SNDR row's four draws and the worst-conditioned accepted draw (at a sample, the sample itself), for eight injected sets of element errors (a known alternating set of +-0.5 % and seven fixed-seed random sets, largest 0.5 %, sum zero), each with its own noise seeds, and runs them through the test procedure. The eight records of one set are taken as a tester would, 1 ms apart, with the OTA's flicker noise running on through the gaps. error_pct is the worst difference between a recovered error and the model's element error against the mean (the injected error together with the extracted or sampled one) over those devices, with the chopper on, and a device that the search or the procedure refuses prints 100 %. At a corner the bench repeats the recovery of the first draw with the chopper off (error_unchopped_pct, reported).
 
-`modulator_dc` runs the transistor deck, then the model silent from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also compares, where OTA1's offset is real, the I1 step across the chopper toggles: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The transistors' step has an uncertainty, the standard error of the toggle steps about each direction's mean (about 6 to 7 uV). step_deviation, the row's figure, is the model's step less the transistors', taken in the direction of the transistors' step, over the larger of 5 % of the transistors' step and two of its uncertainties, so a correct model meets it on a die whose offset is too small for a 5 % ratio to judge. step_ratio and step_error_uv, the ratio and the difference of the two steps, are reported. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
+`modulator` runs the transistor deck, then the model silent on its full set's parameters from the transistor run's own integrator states at the end of phase 2 of clock 23, ahead of the chopper toggle that the model applies itself, and prints agreement_mv at a corner, the difference of the two means over clocks 24 to 119, input-referred (at a sample it is reported, not judged). At every corner and sample it prints each clock's code and I1 at the end of phase 1 of both, the clocks two or more codes from code 10 in each, and two I1 steps of each: across the gap and phase 1, as the mean of the two toggle directions so that OTA1's offset cancels, and in phase 2 of the clocks at code 10. At a sample it also compares, where OTA1's offset is real, the I1 step across the chopper toggles: I1 at the end of phase 1 less I1 at the end of the phase 2 before it, signed by the toggle's direction and averaged over the record, so that what moves I1 the same way at every toggle cancels. The transistors' step has an uncertainty, the standard error of the toggle steps about each direction's mean (about 6 to 7 uV). step_deviation, the row's figure, is the model's step less the transistors', taken in the direction of the transistors' step, over the larger of 5 % of the transistors' step and two of its uncertainties, so a correct model meets it on a die whose offset is too small for a 5 % ratio to judge. step_ratio and step_error_uv, the ratio and the difference of the two steps, are reported. The block runs at a sample draw the whole circuit's own devices (see Behavioural model), so the model's flash, elements, DAC2 and OTAs there are the circuit's. `modulator_sine` does the same on the sine at tt, and its agreement_db compares the two sinc3-decimated outputs over clocks 24 to 119 (model code k belongs to transistor clock 24 + k).
 
 ## Element test procedure
 
@@ -400,7 +401,7 @@ Clocks 1 to 64 are settling clocks. They cover the release sequence and the star
 
 The procedure refuses with a message and a non-zero exit, writing nothing, a record that breaks a rule above, two records at one position or a missing position, a usage matrix whose smallest singular value is below 0.3 (which refuses +0.05 V, where every element sits at zero), and an `--output` that names one of the records. The element errors are given in % of the mean element and sum to zero. The offset is input-referred in mV, such that the DC input plus the offset equals the record's mean DAC1 level with a nominal 0.05 V half element, so an error of the half element shows up in the offset.
 
-The procedure's own tests run on records of an ideal loop (`tests/record_writer.py`, ideal integrators and trip points, 0.215 mV of white input noise a clock, the pointer of `model/allocation.py`), so their figures show the procedure's arithmetic and not what a tester will see. On 16384-clock records at +0.175 V they recover every injected set within 0.0054 % of a unit element, and within 2.3e-6 % with the noise off, and the smallest singular value is 0.49 to 0.50 (0.003 at +0.05 V), from `python3 -m pytest -s tests/test_procedure.py` on a025cbb. The figure for the circuit is the model bench's error_pct, whose records carry the measured white and 1/f noise.
+The procedure's own tests run on records of an ideal loop (`tests/record_writer.py`, ideal integrators and trip points, 0.215 mV of white input noise a clock, the pointer of `model/allocation.py`), so their figures show the procedure's arithmetic and not what a tester will see. On 16384-clock records at +0.175 V they recover every injected set within 0.0054 % of a unit element, and within 2.3e-6 % with the noise off, and the smallest singular value is 0.49 to 0.50 (0.003 at +0.05 V), from `python3 -m pytest -s tests/test_procedure.py` on a025cbb. The figure for the circuit is the modulator bench's error_pct, whose records carry the measured white and 1/f noise.
 
 ## Allocation logic bench and flow
 
@@ -428,53 +429,4 @@ The timing script also reports the pointer adders, the paths from therm to the p
 
 ## Cost of the sign-off run
 
-The clean-clone `.ci/run` of 7b39000 (8 cores, an empty HOME, the shared folder beside the clone) took 303.5 CPU minutes (300.9 user and 2.5 system minutes of the whole `.ci/run`) and 47.3 minutes of wall time, with the speed reference deck (`make speed-reference`) at 17.2 s of CPU before the tests, so 17.6 CPU minutes for each second of the reference deck. It ended with dac1 SIGNOFF PASS, modulator SIGNOFF OPEN with 42 of 43 spec items passed and element_test_refused open on the pending list, faults 6 of 6, and 706 tests passed. Against the clean-clone run of 6195e5b (302.6 CPU minutes, 46.9 minutes, reference deck 11.5 s, 26.3 CPU minutes a second of it) the change runs each of the nine silent block sets' loop filter run on 46 clocks in place of 93, so its 47 level clocks and their Newton iterations go: the DC bench's loop filter run at tt took 31951 Newton iterations against 64208, and the silent sets' loop filter runs took 2.80 to 3.41 s of CPU a clock over 46 clocks (129 to 157 s a run, 21.6 CPU minutes over the nine) against 2.52 to 2.74 s over 93 (234 to 255 s, 36.7 CPU minutes) in that run, 15.1 CPU minutes less as sampled and about 22 at this run's cost a clock. Every transistor run and every other block run took the same Newton iterations as in that run. The reference deck read 1.50 times its time in the run of 6195e5b, so by the reference the run took about 0.67 of that run's CPU, and on the same machine an hour before the run of 6195e5b the run of 0ec2107 took 228.7 CPU minutes for the same work with the reference at 11.1 s, so the machine's speed moves the run by more than the reference deck shows. The clean-clone run of 0d4abe7, which renames one variable of the loop filter's source generator and writes byte-identical sources, printed the same figures in every bench and took 271.9 CPU minutes (269.5 user, 2.4 system) and 43.2 minutes with the reference deck at 12.5 s (21.8 CPU minutes a second of it). The run of 7b39000 is under the cap of 330 CPU minutes and 50 minutes, by 26.5 CPU minutes and 2.7 minutes, and over the goal of about 11 CPU minutes a second of the reference deck and 30 minutes.
-
-signoff starts the benches in the order in which the rows first name them, the locked limits file's rows first, as the folders' times in this run show: the eight DC benches and the four int1_settle runs at once, the sine bench when the first DC bench ended (21.3 minutes after signoff started), then the loop benches, start-up, int1_noise, the model benches and the data-weighted record (21.9 to 33.8 minutes) and the rest. The faults run after every spec item, so the last model benches (tt samples 3 and 4, 33.1 to 41.7 minutes) and the faults ran last on one to five cores, and signoff ended 44.3 minutes after it started.
-
-The first table gives the CPU minutes of each bench in that run, sampled every second from its processes by the SIGNOFF_DIR or the working folder of each (up to twelve share the eight cores at the start, and the block runs add their own processes beside them; runs shorter than the sampling step are missed, and the sampled total reads 300.8 minutes), and its Newton iterations, summed over its ngspice runs from what each run printed (`python3 benches/run_cost.py build/signoff/modulator build/signoff/dac1`), which do not depend on the machine's speed. A flash trip search that stopped prints no iterations for its stopped try, so those counts are least counts. The sampler is a scratch script outside the project.
-
-| Bench | tt | ss_hot | ss_cold | ff_cold | Samples at tt | Total |
-|---|---|---|---|---|---|---|
-| modulator_dc, transistors with their block runs, CPU minutes | 17.8 | 16.9 (a second transistor run with a short first step) | 19.2 | 19.1 | 22.2, 20.5, 20.1, 21.3 | 156.9 |
-| modulator_dc, Newton iterations (thousands) | 216 | 198 | at least 231 | 243 | 267, 249, 234, at least 262 | at least 1902 |
-| modulator_sine, transistors and its block runs, CPU minutes | 16.6 | | | | | 16.6 |
-| modulator_sine, Newton iterations (thousands) | 226 | | | | | 226 |
-| modulator_dwa, transistors, CPU minutes | 7.1 | | | | | 7.1 |
-| modulator_dwa, Newton iterations (thousands) | 74 | | | | | 74 |
-| model, block runs and model, CPU minutes | 8.0 | 8.5 | 9.4 (the trip search a second time) | 8.1 | 9.6, 8.3, 7.9, 8.8 | 68.5 |
-| model, Newton iterations (thousands) | 174 | 180 | at least 201 | 189 | 225, 210, 199, at least 236 | at least 1613 |
-| int1_settle (dac1), CPU minutes | 5.7 | 4.9 | 5.5 | 6.0 | | 22.1 |
-| startup, CPU minutes | 2.4 | 2.1 | 2.2 | 2.6 | | 9.3 |
-| ota1_loop and ota2_loop, CPU minutes | 2.1 | 1.5 | 2.4 | 2.2 | | 8.1 |
-| comparator_trip and ota1_offset (20 samples each), int1_noise, chopper_toggle, dac2_weights, logic, flow, CPU minutes | | | | | | 5.7 |
-| faults (the OTA cascode fault among them), CPU minutes | | | | | | 2.9 |
-| speed reference, pytest, DRC, LVS, extraction, signoff itself, CPU minutes | | | | | | 3.6 |
-
-The deck benches' Newton iterations over their runs were: int1_settle 274456 (4 runs), comparator_trip 705593 (20), ota1_offset 179608 (20), startup 145994 (4), ota1_loop 119440 (4), int1_noise 49160 (4), ota2_loop 47119 (4), chopper_toggle 45054 (4) and dac2_weights 2769 (4), each as in the run of 6195e5b.
-
-Each model, DC and sine bench runs its own set of block runs. A full set is the model bench's (trip points to 0.5 mV, the noise estimate); a silent set is the DC and sine benches' (trip points to 2 mV, no noise estimate). The counted schedule gives each set's clocks and the CPU a clock that they took in the same run, as `benches/run_cost.py` reads them from the bench logs: the loop filter run's 93 clocks in a full set (22 fitted, 4 zero and 67 level clocks) and 46 in a silent set (22 fitted and 24 zero clocks), and the flash trip search's 8 warm-up clocks and its test clocks. Where a run stopped and ran again, its CPU holds every try and its clocks the last try's. The DC and sine benches run their block runs beside their transistor run, so two ngspice runs of one bench share the machine with the others.
-
-| Set | Kind | Loop filter, clocks x CPU s a clock | Flash trip search, clocks (tests) x CPU s a clock | OTA transfer (CPU s) | DAC1, DAC2 and noise runs (CPU s) | Read-back (CPU s) | Block runs (CPU minutes) | Transistor run (CPU minutes) |
-|---|---|---|---|---|---|---|---|---|
-| model ff_cold | full | 93 x 2.30 | 61 (53) x 2.21 | 48 | 12 | 0 | 6.82 |  |
-| model ss_cold (a run tried again) | full | 93 x 2.49 | 90 (82) x 2.22 | 40 | 18 | 0 | 8.17 |  |
-| model ss_hot | full | 93 x 2.25 | 92 (84) x 1.97 | 37 | 17 | 0 | 7.40 |  |
-| model tt | full | 93 x 2.38 | 62 (54) x 2.08 | 40 | 16 | 0 | 6.77 |  |
-| model tt sample 1 (a run tried again) | full | 93 x 2.27 | 124 (116) x 2.09 | 44 | 19 | 5 | 8.97 |  |
-| model tt sample 2 | full | 93 x 2.10 | 104 (96) x 2.06 | 38 | 18 | 5 | 7.83 |  |
-| model tt sample 3 | full | 93 x 2.20 | 98 (90) x 1.84 | 35 | 20 | 5 | 7.42 |  |
-| model tt sample 4 (a run tried again) | full | 93 x 2.11 | 117 (109) x 1.97 | 49 | 19 | 6 | 8.35 |  |
-| modulator_dc ff_cold | silent | 46 x 3.22 | 40 (32) x 3.35 | 60 | 2 | 0 | 5.73 | 13.33 |
-| modulator_dc ss_cold (a run tried again) | silent | 46 x 3.28 | 55 (47) x 3.53 | 46 | 2 | 0 | 6.55 | 12.63 |
-| modulator_dc ss_hot | silent | 46 x 2.89 | 46 (38) x 2.83 | 39 | 2 | 0 | 5.07 | 11.87, two tries |
-| modulator_dc tt | silent | 46 x 3.13 | 41 (33) x 3.20 | 47 | 2 | 0 | 5.40 | 12.35 |
-| modulator_dc tt sample 1 (a run tried again) | silent | 46 x 3.41 | 91 (83) x 3.03 | 49 | 2 | 9 | 8.22 | 13.98 |
-| modulator_dc tt sample 2 | silent | 46 x 3.09 | 78 (70) x 2.96 | 49 | 2 | 8 | 7.20 | 13.30 |
-| modulator_dc tt sample 3 | silent | 46 x 3.13 | 63 (55) x 3.11 | 41 | 2 | 9 | 6.53 | 13.62 |
-| modulator_dc tt sample 4 (a run tried again) | silent | 46 x 3.17 | 73 (65) x 3.22 | 65 | 2 | 7 | 7.58 | 13.73 |
-| modulator_sine tt | silent | 46 x 2.80 | 41 (33) x 2.68 | 39 | 2 | 0 | 4.67 | 11.98 |
-
-A full set is to take at most 6 CPU minutes and a silent set at most 4. In this run the full sets took 6.77 to 8.97 minutes and the silent sets 4.67 to 8.22, over at all seventeen, so the pending list keeps block-run-cost; in the run of 6195e5b the same full sets took 7.37 to 9.35 minutes and the silent sets, with 93 loop filter clocks, 6.15 to 8.83, and in the run of 0ec2107 5.40 to 7.22 and 4.75 to 6.68. On an idle machine, one bench at a time on the working tree of 031ecad, the model bench's set at tt took 4.53 minutes (loop filter 61 x 1.89 s, trip search 64 x 1.64 s) and the DC bench's at tt 4.08 (loop filter 61 x 2.15 s beside its transistor run, trip search 41 x 1.76 s), so under the load of the whole run a clock cost up to about 2 times as much, and the samples' trip points, which scatter about their line by the comparators' own offsets, took 90 to 116 test clocks in the model bench and 55 to 83 in the DC bench in this run, against 54 and 33 at tt. The trip search brackets each trip point by its decisions alone, since the latch's analog lead did not follow the overdrive (failure notes).
-
-The whole-circuit transients run at `xtrtol = 7` with the d_cosim delay at 10 ns, longer than the 5 ns largest step, which took 165 to 197 time points a clock in this run (190 in the data-weighted record). A DC run that stops on "timestep too small" at that setting is run again by the bench command with a first step of 0.1 ns, and then at trtol 1, and the record of the run that reaches its last clock stands: the DC run at ss_hot stopped and finished on the second try. Every record check was 0 in every run. A block run that stops on a time step is run again with a first step of 0.01 ns and then with gear integration, and the flash trip run's second try also moves every level 0.1 mV. In this run, as in those of f2e3811, 1edacfc, b6d7faf and fb4a360, the model bench's flash trip search stopped at ss_cold and the model and DC benches' at tt sample 4, and the loop filter run of both at tt sample 1; the DC bench's flash trip search at ss_cold stopped as well, and each ran to its end on its second try (failure notes). The time follows the devices and the clock edges, and dac1_drive's gates cannot go into the synthesised logic, since they open DAC1's switches on phase 2 delayed and the logic reaches the transient through d_cosim 10 ns after its inputs change. The failure notes give the split and the settings tried.
+The sign-off run is counted in MOSFET evaluations (each ngspice run's MOSFETs times its Newton iterations), which do not follow the machine's speed. `make test` prints the count at its end with the share of the cores that the run kept busy, and [doc/cost.md](doc/cost.md) gives each bench's count and the counted schedule of the block runs. In the clean-clone run of 9c57efd the sign-off took at least 1905.6 million MOSFET evaluations, 0.839 of the at least 2270.5 million of a fresh clone of 9da2303 run the same way, in 246.6 CPU minutes and 32.2 minutes on 8 cores (95.6 % of them kept busy). The whole CI took 35.4 minutes with the speed reference deck at 12.8 s, about 83 minutes at a 30 s reference. The clean-clone run of 0d4abe7, on the decks of 9da2303, took 271.9 CPU minutes and 43.2 minutes of CI at 12.5 s, and a clean clone of 9da2303 took 491 CPU minutes and 84.3 minutes at 29.0 s. With the offset-storage flash in, the run is to stay within 1.2 times the count of 9da2303 (pending list).

@@ -85,7 +85,7 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 10.0 to 16.6 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
 
-| Figure (model, the model bench's own block runs, clean-clone run of 7b39000) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
+| Figure (model, the modulator bench's full set of block runs, clean-clone run of 9c57efd, the same figures as in that of 7b39000) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
 |---|---|---|---|---|---|---|
 | Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.7 | 11.8 | 10.5 | 11.0 | 15.0, 10.9, 16.6, 10.0 |
 | | data-weighted | 28.2 | 28.8 | 27.4 | 27.9 | 30.0, 28.3, 29.8, 28.2 |
@@ -96,13 +96,13 @@ Barrel shifting, the default, moves the element error to tones near fs/8 that th
 | Least margin of data-weighted rotation below barrel shifting over the sweep (dB) | own elements | 8.51 | 8.80 | 8.87 | 8.43 | 9.91, 8.93, 7.91, 9.33 |
 | | lower of two drawn element sets | 3.31 | 4.00 | 2.96 | 2.56 | 4.74, 6.01, 4.88, 4.72 |
 
-At the kit's mismatch the mode moves the SNDR by at most 0.3 dB, because element mismatch is a small part of the error at -3 dBFS (the model bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (129 inputs from -0.4 to +0.4 V: a 12.5 mV grid and 1 mV steps within 4 mV of each quantizer level, 16384 clocks an input with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock, and just beside a level, where the loop's code pattern drifts slowly. The largest data-weighted figure is 1.1 to 1.4 uV at the corners and at most 4.5 uV at the samples. Data-weighted rotation stays 7.9 dB or more below barrel shifting at each of the 129 inputs with each corner's and sample's own elements, and 2.5 dB or more with two element sets drawn at the kit's unit sigma, so its margin over barrel shifting at a DC input depends on the die's elements. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
+At the kit's mismatch the mode moves the SNDR by at most 0.3 dB, because element mismatch is a small part of the error at -3 dBFS (the modulator bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (129 inputs from -0.4 to +0.4 V: a 12.5 mV grid and 1 mV steps within 4 mV of each quantizer level, 16384 clocks an input with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock, and just beside a level, where the loop's code pattern drifts slowly. The largest data-weighted figure is 1.1 to 1.4 uV at the corners and at most 4.5 uV at the samples. Data-weighted rotation stays 7.9 dB or more below barrel shifting at each of the 129 inputs with each corner's and sample's own elements, and 2.5 dB or more with two element sets drawn at the kit's unit sigma, so its margin over barrel shifting at a DC input depends on the die's elements. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
 
 ![DAC1 element error against DC input in both modes](dc_sweep.png)
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit 7b39000 (`signoff run` on both configurations), whose transistor figures are those of the runs of f2e3811, b6d7faf and fb4a360, and the logic's from the run of b6d7faf. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit 9c57efd (`signoff run` on both configurations), whose transistor figures are those of the runs of f2e3811, b6d7faf and fb4a360, and the logic's from the run of b6d7faf. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
@@ -110,17 +110,17 @@ The figures come from the clean-clone `.ci/run` of commit 7b39000 (`signoff run`
 | DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
 | Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
 | Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, 20.1 kHz and 120.0 kHz, 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 73.5 | 74.4 | 74.4 | at least 70 | model with the noise estimate |
-| SNDR, chopper off (dB) | the same with chop_en low | 73.1 | 74.1 | 74.1 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same with the draws at the comparator's next bound | 75.0 | 76.1 | 76.1 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices | 74.1 |  | 78.3 | at least 70 | model with the noise estimate |
-| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 73.5 dB, 0.642 mW) | | 156.4 | | reported | model and extracted |
+| SNDR (dB) | -3 dBFS, the worst of ten tones from 10.13 to 120.00 kHz (41.63 kHz at ss_hot, ss_cold and ff_cold, 62.38 kHz at tt), 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 70.16 | 71.13 | 71.13 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same at the row's tone with chop_en low | 69.95 | 70.97 | 70.97 | reported | model with the noise estimate |
+| SNDR, trip points at 3 mV (dB) | the same at the row's tone with the draws at the comparator's next bound | 71.74 | 75.71 | 75.71 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices, the worst of the ten tones | 74.13 |  | 78.01 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 70.16 dB at the worst tone, 0.642 mW) | | 153.1 | | reported | model and extracted |
 | Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.5 | 11.7 | 11.8 | at least 20 (stretch) | model, extracted elements |
 | Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 27.4 | 28.2 | 28.8 | at least 20 | model, extracted elements |
 | Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 28.2 | | 30.0 | at least 20 | model |
 | Pointer and element errors, data-weighted rotation | +0.03 V, 80 clocks at tt, dwa_en high, against the model rebuilt from the record's codes | | 0 | | 0 | extracted |
-| Model against transistors (mV) | mean code of clocks 24 to 119 | 0.00 | 0.00 | 1.04 | at most 4 | model and extracted |
-| Chopper step, model less transistors over the larger of 5 % of the transistors' step and two of its uncertainties | I1 step at the toggles, +0.25 V, four mismatch samples at tt | -0.16 | | +0.55 | -1 to +1 | model and extracted |
+| Model against transistors (mV) | mean code of clocks 24 to 119, the model on the same full set of block runs as its SNDR | 0.00 | 1.04 | 1.04 | at most 4 | model and extracted |
+| Chopper step, model less transistors over the larger of 5 % of the transistors' step and two of its uncertainties | I1 step at the toggles, +0.25 V, four mismatch samples at tt | -0.18 | | +0.50 | -1 to +1 | model and extracted |
 | Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
@@ -136,7 +136,7 @@ The figures come from the clean-clone `.ci/run` of commit 7b39000 (`signoff run`
 | Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
 | Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| DAC2's in-band part with mismatch (uV) | -3 dBFS, each sample's own p-plus-n bits on the ideal loop of its own coefficients, worse of 20.1 and 120.0 kHz, four mismatch samples at tt | 2.55 | | 8.87 | at most 20 | model on the model bench's schematic block run |
+| DAC2's in-band part with mismatch (uV) | -3 dBFS, each sample's own p-plus-n bits on the ideal loop of its own coefficients, the worst of the ten tones, four mismatch samples at tt | 6.68 | | 13.79 | at most 20 | model on the modulator bench's schematic block run |
 | Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0062 | 0.0079 | 0.0080 | at most 0.02 | model |
 | Element recovery with mismatch (%) | the same on the four mismatch samples at tt, each at the level that its own search chose | 0.0036 | | 0.0049 | at most 0.02 | model |
 | Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 3 | 5 | none | model |
@@ -145,7 +145,7 @@ The figures come from the clean-clone `.ci/run` of commit 7b39000 (`signoff run`
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner, as the model bench's error table shows, and DAC2's drawn units add 2.5 to 33.8 uV at the corners. At ss_cold and ff_cold the model also draws the static input nonlinearity and the +1 and -1 level difference that the loop filter run's level clocks measure, 29.7 and 26.7 uV in band at ss_cold. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
+The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner and tone, as the modulator bench's error table shows, and DAC2's drawn units add 2.6 to 58.2 uV at the corners. A tone whose third harmonic lands at the band edge (41.63 kHz) is the worst at three corners, and the 20.1 and 120 kHz tones that the first rows took read up to 3.4 dB higher. At ss_cold and ff_cold the model also draws the static input nonlinearity and the +1 and -1 level difference that the loop filter run's level clocks measure, 29.7 and 26.2 uV in band at ss_cold. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -204,7 +204,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the model bench's block runs of the clean-clone run of 7b39000. The DC sweep plot under Data-weighted rotation draws the model bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the modulator bench's block runs of the clean-clone run of 9c57efd. The spectrum is that of the worst corner's worst tone and draw. The DC sweep plot under Data-weighted rotation draws the modulator bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

@@ -565,3 +565,36 @@ ota2_loop on the branch offset-storage-flash now prints, after its phase 2 opera
 ## Still inputs of the DC sweep
 
 The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (model, scratch runs of the ideal loop on the working tree of 0610033; `tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
+
+## SNDR rows missed the band's worst tone
+
+The model bench took its SNDR rows and DAC2's part at 20.1 and 120 kHz, where no harmonic of the tone lands near the band edge. A tone whose second, third or fifth harmonic lands in the band's top bins (62.38, 41.63 and 24.78 kHz at 65536 clocks) meets the first-order shaped DAC2 error and the second-order shaped trip-point errors where they are least suppressed. Every SNDR row, DAC2's part and the error table now take the worst of ten tones, those three beside 10, 20, 31, 50, 83, 100 and 120 kHz, and the chopper-off and 3 mV figures run at the tone that set the row. On the same block runs (model, fresh clone of 9da2303 against the clean-clone run of 9c57efd) the figures moved as follows.
+
+| Model, chopper on, 6 mV draws at a corner | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|---|---|---|
+| SNDR at 20.1 and 120 kHz (dB) | 74.37 | 73.52 | 73.68 | 74.10 | 74.13 | 76.95 | 78.34 | 78.16 |
+| SNDR at the worst of ten tones (dB) | 71.13 | 70.16 | 70.17 | 71.12 | 74.13 | 74.63 | 76.82 | 78.01 |
+| tone that set the row (kHz) | 62.38 | 41.63 | 41.63 | 41.63 | 20.14 | 31.13 | 62.38 | 24.78 |
+| DAC2's part at the samples, two tones and ten (uV) | | | | | 6.47, 8.32 | 8.87, 13.79 | 7.68, 11.17 | 2.55, 6.68 |
+
+The 70 dB row now holds by 0.16 dB at ss_hot and ss_cold, where quantisation with the 6 mV trip-point draws sets it, so the offset-storage flash is the next step. Over 150 fixed-seed dies on the ideal loop of the block record of tests/test_model.py, DAC2's part at the worst tone has a median of 15.89 uV and a 90th percentile of 39.69 uV with 61 dies above 20 uV at the units of cells/dac2.spice, and 11.30 uV, 28.02 uV and 30 dies with units of twice that area (`python3 -m model.dac2_sizing` at df33b75), against 9.99 uV, 24.78 uV and 26 dies at the two tones (at 1efbc95).
+
+## Model comparison on the full set of block runs
+
+The DC bench compared the transistors with a silent model on its own silent set of block runs (trip points to 2 mV, the loop filter run without its element level clocks). The modulator bench now runs one full set (trip points to 0.5 mV, the level clocks, the noise estimate) and takes the comparison and the model rows from it, so the agreement and chopper rows judge the parameters that give the SNDR. The transistor runs are unchanged, and the comparison moved by a code or less in the mean.
+
+| Transistors against the silent model, clocks 24 to 119 | tt | ss_hot | ss_cold | ff_cold | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
+|---|---|---|---|---|---|---|---|---|
+| agreement (mV), silent set of 9da2303 and full set of 9c57efd | 0, 1.04 | 1.04, 1.04 | 1.04, 1.04 | 1.04, 0 | 2.08, 0 | 1.04, 1.04 | 0, 1.04 | 0, 0 |
+| codes equal of 96, the same two runs | 53, 55 | 69, 69 | 41, 40 | 50, 48 | 38, 36 | 42, 41 | 29, 29 | 53, 59 |
+| chop_step (step_deviation), the same two runs | | | | | -0.028, -0.036 | +0.242, +0.174 | +0.548, +0.503 | -0.160, -0.180 |
+
+The agreement at the corners and samples is reported at its resolution of one code in 96 clocks (1.04 mV), and the row's bound is 4 mV. Both sets fit the same 22 clocks of the loop filter run. The full set takes the +1 and -1 levels from its 67 level clocks and reads OTA1's offset over the 71 clocks after the fitted ones, where the silent set took the fit's own +1 less -1 difference and read the offset over 24 zero clocks, so the offset moved by 0.2 to 0.7 uV at the corners and 0.5 to 1.4 uV at the samples (-1.2946, -0.3463, -0.6495 and +1.1370 mV there). The model's creep at code 10, which decides where the input on code 10's level leaves it, moved with the fit, so a code 11 and 9 pair fell one clock earlier or later within the 96 clocks at tt and ff_cold. The chopper step's deviation moved by at most 0.07 of the row's scale and stays within 0.51 of it.
+
+## Sign-off run counted in CPU minutes
+
+The sign-off run was held to a cap in CPU minutes, which did not hold across machines of this kind: a fresh clone of 9da2303 took 491 CPU minutes and 84.3 minutes of CI on a machine whose speed reference deck read 29.0 s, where the same decks had taken 271.9 CPU minutes and 43.2 minutes at 12.5 s. The run is now counted in MOSFET evaluations, each ngspice run's MOSFETs (the kit MOSFET instances of its run.sp, every subcircuit expanded) times its Newton iterations, which `benches/run_cost.py` prints for every run, bench and configuration at the end of `make test`. A fresh clone of 9da2303, its two signoff runs side by side as `make test` ran them, took at least 2270.5 million evaluations (its eight silent sets 365.3 million), with the same iterations in every bench as the clean-clone runs of 7b39000 and 0d4abe7. The merged bench removes the eight silent sets, and the clean-clone run of 9c57efd took at least 1905.6 million, 0.839 of it. The counts are least counts where a flash trip try stopped before it printed its iterations.
+
+## Sign-off CPU read as zero and the data-weighted record run last
+
+The first clean-clone run of the merged bench (e95b4ea) printed 0.0 CPU minutes for the sign-off, because `make test` piped the shell's `times` into awk, and a pipe runs the builtin in a subshell that has waited for no process. The times are now written to a file in the shell that ran the sign-off, and `benches/run_cost.py --times` reads them and prints the share of the cores. The same run gave the modulator configuration two of signoff's cores more than the machine has. signoff holds one core for a command bench, though the modulator bench runs up to five ngspice runs at once, and starts the benches in the order of the rows, so the decks ran one or two at a time beside the eight modulator benches, and the data-weighted record started 26 minutes in and ran alone for its last 8 minutes of the 34.3. With three times the machine's cores (clean-clone run of 9c57efd) every bench started within the first minutes, the sign-off kept 95.6 % of the cores busy and took 32.2 minutes.
