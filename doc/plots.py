@@ -1,4 +1,4 @@
-"""Datasheet plots from the model bench's block runs of a sign-off run."""
+"""Datasheet plots from the modulator bench's block runs of a sign-off run."""
 
 import json
 import os
@@ -24,7 +24,7 @@ TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ss_cold": -40.0, "ff_cold": -40.0}
 
 
 def block_folders(run):
-    """Block-run folders of the model bench at the four corners of one sign-off run."""
+    """Block-run folders of the modulator bench at the four corners of one sign-off run."""
     folders = {corner: Path(run) / "spec" / "modulator" / corner / "blocks" for corner in TEMPERATURES}
     missing = [str(folder) for folder in folders.values() if not (folder / "blocks.json").is_file()]
     if missing:
@@ -51,7 +51,7 @@ def sample_elements(run):
 
 
 def worst_tone(parameters, record):
-    """Tone and draw with the lowest SNDR, as the model bench reports it at a corner, with the draw's DAC2."""
+    """Tone and draw with the lowest SNDR, as the modulator bench reports it at a corner, with the draw's DAC2."""
     worst = None
     for errors, model in model_bench.trip_draws(parameters, record).values():
         for bin_number in model_bench.tone_bins():
@@ -137,13 +137,13 @@ def mismatch_plot(corner, parameters, path):
 
 
 def read_sweep(path):
-    """Levels and the barrel and data-weighted in-band element error (uV) of one model bench's DC sweep file."""
+    """Levels and the barrel and data-weighted in-band element error (uV) of one modulator bench's DC sweep file."""
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"plots: no DC sweep file {path}")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# benches/modulator.py at "):
-        raise SystemExit(f"plots: {path} does not begin with the model bench's header line")
+        raise SystemExit(f"plots: {path} does not begin with the modulator bench's header line")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
@@ -157,7 +157,7 @@ def read_sweep(path):
         raise SystemExit(f"plots: {path} holds {len(rows)} inputs, not {len(model_bench.SWEEP_INPUTS_V)}")
     table = np.array(rows)
     if not np.allclose(table[:, 0], model_bench.SWEEP_INPUTS_V, atol=1e-6):
-        raise SystemExit(f"plots: the inputs of {path} are not those of the model bench's sweep")
+        raise SystemExit(f"plots: the inputs of {path} are not those of the modulator bench's sweep")
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -184,7 +184,7 @@ def sweep_plot(run, cases, path):
               flush=True)
     np.atleast_1d(panels)[0].set_ylabel("element error in band (uV rms)")
     np.atleast_1d(panels)[0].legend(fontsize=8)
-    figure.suptitle(f"DAC1 element error against DC input, DC bins left out (model bench, {run_name(run)})",
+    figure.suptitle(f"DAC1 element error against DC input, DC bins left out (modulator bench, {run_name(run)})",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
@@ -221,7 +221,7 @@ def main():
     worst = None
     for corner, folder in folders.items():
         parameters = load(corner, folder)
-        # the corner's draws take DAC2's unit areas from the netlist that its model bench simulated
+        # the corner's draws take DAC2's unit areas from the netlist that its modulator bench simulated
         os.environ["SIGNOFF_NETLIST"] = str(folder.parent / "cells.spice")
         os.environ.pop("SIGNOFF_SEED", None)
         sndr, bin_number, record, errors, dac2_weights_v = worst_tone(parameters,

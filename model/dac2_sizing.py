@@ -18,7 +18,7 @@ from test_model import block_record  # noqa: E402
 BUDGET_V = 20e-6
 CELL = Path(__file__).resolve().parents[1] / "cells" / "dac2.spice"
 DIES = 150
-# The die seeds stay clear of the model bench's trip-point, DAC2 and sweep seeds.
+# The die seeds stay clear of the modulator bench's trip-point, DAC2 and sweep seeds.
 DIE_SEED = 40000
 # Bit share errors in % of the total, summing to zero
 PATTERNS = {"alternating 0.0229 %": [-0.0229, 0.0229, -0.0229, 0.0229],

@@ -1,4 +1,4 @@
-"""DC sweep of the model bench in both allocation modes."""
+"""DC sweep of the modulator bench's model in both allocation modes."""
 
 import re
 import sys

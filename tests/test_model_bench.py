@@ -1,4 +1,4 @@
-"""Injected sets and test-record noise of the model bench."""
+"""The modulator bench: its comparison with the transistors, the injected sets, the test-record noise and the model's figures."""
 
 import json
 import sys

@@ -128,7 +128,7 @@ def devices(lines, subckts, prefix=""):
 
 
 def circuit(netlist):
-    """The whole circuit as the DC bench simulates it, with the cells of the corner's netlist."""
+    """The whole circuit as the modulator bench simulates it, with the cells of the corner's netlist."""
     deck = parse(inline(CIRCUIT).partition("\n")[2])
     cells = parse(Path(netlist).read_text())
     return Netlist(deck.top, cells.subckts | deck.subckts)

@@ -14,9 +14,9 @@ TRIP_SPACING_V = 0.025
 # left up to 2.5 mV of search error in every trip point, which the model drew as a real
 # trip error.
 TRIP_RESOLUTION_V = 0.5e-3
-# The silent model of the DC and sine benches compares mean codes and a decimated sine with
-# the transistors, which trip errors of 1 mV move by less than their rows resolve, so their
-# searches end at 2 mV brackets, in about 35 fewer clocks at a mismatch sample.
+# The silent model of the sine bench compares a decimated sine with the transistors, which
+# trip errors of 1 mV move by less than its row resolves, so its search ends at 2 mV
+# brackets, in about 35 fewer clocks at a mismatch sample.
 SILENT_TRIP_RESOLUTION_V = 2e-3
 # Brackets up to two of these wide set the line through the trip points, and a middle
 # that misses it by more than two is an outlier.

@@ -73,7 +73,7 @@ LEVEL_HOLD_V = 50e-3
 # 0.9 uV of standard error at a spread of 4.3 uV), and takes the +1 less -1 difference from the
 # fit's own element clocks, with the fit's standard error as its uncertainty. Its model draws
 # no square part, which only the level clocks measure. At -3 dBFS the largest square part of
-# the run of 1efbc95 (ss_cold) left 29.7 uV in band, about 0.015 mV at the DC bench's 0.25 V
+# the run of 1efbc95 (ss_cold) left 29.7 uV in band, about 0.015 mV at the modulator bench's 0.25 V
 # input against the 4 mV of model_agreement, and the chopper step is read across phase 1,
 # where no element integrates.
 # OTA1's offset in the loop is read in clocks whose I1 is this near zero, and its spread
