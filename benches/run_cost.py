@@ -230,8 +230,8 @@ def shown(counts, scale=1):
 
 
 def block_set(log_text, runs, where):
-    """CPU seconds, iterations, evaluations and clocks of each block run of one set, every try of a run summed,
-    and whether the set is full. None where the log holds no block run."""
+    """CPU seconds, tries and clocks of each block run of one set, every try of a run summed, and whether the set
+    is full. None where the log holds no block run."""
     blocks = {}
     for run in runs:
         if not run.name.startswith("block "):
@@ -239,10 +239,8 @@ def block_set(log_text, runs, where):
         block = run.name.split()[1]
         if block not in BLOCKS:
             raise CostError(f"{where}: unknown block run '{run.name}'")
-        spent = blocks.setdefault(block, {"cpu_s": 0, "iterations": [], "evaluations": [], "tries": 0})
+        spent = blocks.setdefault(block, {"cpu_s": 0, "tries": 0})
         spent["cpu_s"] += run.cpu_s
-        spent["iterations"].append(run.iterations)
-        spent["evaluations"].append(run.evaluations)
         spent["tries"] += 1
     if not blocks:
         return None
@@ -369,15 +367,19 @@ def python_lines(configuration):
 
 def report(build):
     """Lines of the cost of the configuration built in build."""
-    configuration = read(build)
+    return report_lines(read(build))
+
+
+def report_lines(configuration):
+    """Lines of the cost of one configuration that read gave."""
     lines = [f"configuration {configuration.name}"]
     lines += set_lines(configuration) + run_lines(configuration) + bench_lines(configuration)
     return lines + python_lines(configuration)
 
 
-def total_line(builds):
-    """The MOSFET evaluations of every configuration given, summed."""
-    runs = [run for build in builds for run in read(build).runs]
+def total_line(configurations):
+    """The MOSFET evaluations of every configuration that read gave, summed."""
+    runs = [run for configuration in configurations for run in configuration.runs]
     return f"sign-off run: {shown([run.evaluations for run in runs], 1e6)} million MOSFET evaluations"
 
 
@@ -420,9 +422,10 @@ def main(arguments):
         arguments = arguments[6:]
     if not arguments:
         raise CostError("give one or more sign-off build folders, for example build/signoff/modulator")
-    for build in arguments:
-        print("\n".join(report(build)))
-    print(total_line(arguments))
+    configurations = [read(build) for build in arguments]
+    for configuration in configurations:
+        print("\n".join(report_lines(configuration)))
+    print(total_line(configurations))
     if timed:
         print(timed)
 

@@ -191,7 +191,7 @@ def test_counted_schedule_and_evaluations_of_a_full_and_a_silent_set(tmp_path):
     assert "| fault ota_cascode_length: startup | tt | deck | 9 | 11 | 0.0 |  |" in lines
     total = (BLOCK_MOSFETS * (full_blocks + silent_blocks + 12) + WHOLE_MOSFETS * (3e6 + 74146 + 11)) / 1e6
     assert f"configuration modulator: at least {total:.1f} million MOSFET evaluations" in lines
-    assert run_cost.total_line([folder, folder]) == f"sign-off run: at least {2 * total:.1f} million MOSFET evaluations"
+    assert run_cost.total_line([run_cost.read(folder)] * 2) == f"sign-off run: at least {2 * total:.1f} million MOSFET evaluations"
 
 
 @pytest.mark.parametrize("change, message", [
