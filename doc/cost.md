@@ -32,6 +32,8 @@ Scaled to a 30 s reference deck, the CI of 9c57efd would take about 83 minutes. 
 | planted faults: ota_cascode_length on ota1_loop, chopper_crossed_enable_input on chopper_toggle, dac2_msb_units on dac2_weights | 12 | 37.3 | 37.3 | 167.8 |
 | total | | at least 2270.5 | at least 1905.6 | |
 
+The command benches' CPU is each ngspice run's own, as the bench read it from the run's resources (the set table below), and the whole sign-off's is the shell's. The deck benches' CPU is not given: signoff keeps its deck runs' resources to itself, and ngspice's 'Total analysis time' is the run's elapsed time under the run's load (1716.8 s for the tt transistor run, against the 685 s of CPU that its bench read). Their Newton iterations and MOSFET evaluations are given instead.
+
 The merged bench runs one full set of block runs a condition where the DC and model benches ran a silent and a full set, so the eight silent sets leave: 365.3 million evaluations of 9da2303's run (their loop filter runs 16.6 and flash trip searches 14.2 million at tt). Every transistor run, every full set and every other bench took the same iterations as before. The whole-circuit transients took 165.5 to 196.9 time points a clock (190.2 in the data-weighted record, 192.8 in the sine record), and the transistor run at ss_hot reached its last clock on its second try with a 0.1 ns first step, as before.
 
 The model's own Python CPU is printed by each modulator bench with the block runs' parsing and fits: 1.51 to 1.60 minutes at the corners and 0.79 to 0.82 at the samples in this run, under its load. On the block records of the fresh clone of 9da2303, eight scratch runs side by side of its model bench's model part and of the modulator bench's, each without its block runs, took 70.8 to 72.8 s and 85.0 to 91.5 s at the corners and 36.4 to 37.9 s and 47.0 to 48.6 s at the samples: the tone set adds 9 to 19 s a condition, within the minute that it may add.
