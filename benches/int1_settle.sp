@@ -46,7 +46,7 @@ rphi2 phi2_s phi2_in 50
 vphi2d phi2d_s phi2d_long pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n 32)
 vphi2d_long phi2d_long 0 pwl(0 0 4067.5n 0 4067.7n {vdd})
 rphi2d phi2d_s phi2d_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
 
 * input step 20 ns before the phase 1 rise of clock 32
 vinp_src inp_s 0 pwl(0 0.6 3985n 0.6 3985.2n 1.0)
@@ -81,9 +81,33 @@ xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n code7 code7 code7 code8
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-* flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)
-cflash_p i2p 0 460f
-cflash_n i2n 0 460f
+
+* flash input capacitors on I2
+* Each comparator's input capacitors, in series with its stage inputs, join
+* I2 at the phase 2 rise and go to the taps 10 ns after the phase 1 rise. The
+* whole flash held in phase 2 showed I2 65 to 66 fF a side in common mode and
+* 122 to 125 fF in difference (AC at tt and ff_cold), so each plate here has
+* 65 fF to ground and 28.5 fF across, and takes the taps' mean from vcm. Each
+* switch stands for the cell's fifteen, and bench sources stand for the drive.
+* The long phase 2 of clock 32 keeps the plates on I2.
+vi2on i2on_s i2on_long pulse(0 {vdd} 67.5n 0.2n 0.2n 72.3n 125n 32)
+vi2on_long i2on_long 0 pwl(0 0 4067.5n 0 4067.7n {vdd})
+ri2on i2on_s i2on 50
+ei2onb i2onb 0 vdd i2on 1
+vtapon tapon_s 0 pulse(0 {vdd} 15.5n 0.2n 0.2n 50.3n 125n 33)
+rtapon tapon_s tapon 50
+etaponb taponb 0 vdd tapon 1
+xs1pn i2p i2on fp 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15
+xs1pp i2p i2onb fp vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15
+xs1nn i2n i2on fn 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15
+xs1np i2n i2onb fn vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=15
+xs2pn vcm tapon fp 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=15
+xs2pp vcm taponb fp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=15
+xs2nn vcm tapon fn 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=15
+xs2np vcm taponb fn vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=15
+xcfp fp 0 cap_cmim w=6.53u l=6.53u   $ 65 fF
+xcfn fn 0 cap_cmim w=6.53u l=6.53u
+xcfd fp fn cap_cmim w=4.306u l=4.306u   $ 28.5 fF
 
 .ic v(xint1.vgp)=0.3 v(xint1.vgn)=0.3 v(xint2.vgp)=0.3 v(xint2.vgn)=0.3
 .option method=gear reltol=1e-4

@@ -1,11 +1,19 @@
 """Generator of the two OTA loop benches, ota1_loop.sp and ota2_loop.sp.
 
 Run it from the project root (make benches) after a change to the OTA's
-integrator networks; the benches are committed as it writes them.
+integrator networks; the benches are committed as it writes them. OTA2's bench
+carries the front of the flash, which it copies from the comparator cell, so a
+change to that cell needs the benches written again. With --whole-flash the
+OTA2 bench carries the whole flash instead, the form that the front is checked
+against.
 """
 
 import math
+import re
 import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # first integrator output load per side, equal to the integrator's xcop and xcon
 OUTPUT_LOAD_FF = 1250
@@ -27,6 +35,57 @@ BIAS_DEVICES = [("xmnf", "p"), ("xmn", "n"), ("xmpf", "n"), ("xmp", "p")]
 OTA_DEVICES = {1: CORE_DEVICES + [("xrt", "p"), ("xrip", "p"), ("xrin", "p"), ("xrl", "p"), ("xrc", "p"),
                                   ("xrs", "n"), ("xrcd", "n")] + BIAS_DEVICES,
                2: CORE_DEVICES + [("xmrf", "p"), ("xmr", "n")] + BIAS_DEVICES}
+
+
+# the fifteen comparators of the flash, each of which OTA2 sees through its own I2 switches
+COMPARATORS = 15
+
+# gain stage inputs held at vcmi at DC, per comparator
+STAGE_HOLD_OHM = 1e9
+
+# comparator devices that OTA2 sees in phase 2: the I2 and tap switches, the input
+# capacitors and clamps, and both gain stages; the latch sits behind the coupling
+# capacitors and is left out
+FRONT_DEVICES = ("xs1pn", "xs1pp", "xs1nn", "xs1np", "xs2pn", "xs2pp", "xs2nn", "xs2np", "xcip", "xcin",
+                 "xazp", "xazn", "xpt", "xpa", "xpb", "xr1p", "xr1n", "xqt", "xqa", "xqb", "xr2p", "xr2n",
+                 "cw_op", "cw_on", "cw_dp", "cw_dn")
+I2_SWITCHES = ("xs1pn", "xs1pp", "xs1nn", "xs1np")
+
+
+def cell_devices(path, subckt):
+    """Devices of one subcircuit by instance name, each as its nodes and the rest of its line, comments
+    dropped."""
+    devices, inside = {}, False
+    for raw in (ROOT / path).read_text().splitlines():
+        line = re.split(r"\s\$", raw)[0].strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xc":
+            parameters = [i for i, word in enumerate(words) if "=" in word] or [len(words)]
+            count = 3 if words[0][0] == "c" else parameters[0] - 1
+            devices[words[0]] = (words[1:count], words[count:])
+    return devices
+
+
+def copied(devices, names, nodes, suffix, multiple=1):
+    """Copies of cell devices, ports renamed by nodes and internal nodes given the suffix; a copy
+    stands for multiple devices in parallel."""
+    lines = []
+    for name in names:
+        pins, rest = devices[name]
+        pins = [nodes.get(pin, f"{pin}{suffix}") for pin in pins]
+        if name[0] == "c":
+            value = rest[0]
+            rest = [f"{float(value[:-1]) * multiple:g}{value[-1]}"] + rest[1:]
+        elif multiple > 1:
+            rest = rest + [f"m={multiple}"]
+        lines.append(" ".join([f"{name}{suffix}"] + pins + rest))
+    return lines
 
 
 def operating_table(instance, ota):
@@ -61,7 +120,7 @@ def tg(name, a, b, on, wn=4, wp=4):
     gn, gp = ('vdd', '0') if on else ('0', 'vdd')
     return [mos(name + 'n', a, gn, b, '0', 'n', wn), mos(name + 'p', a, gp, b, 'vdd', 'p', wp)]
 
-def network(ota, ph):
+def network(ota, ph, whole_flash=False):
     """one OTA in one phase network, with the loop probe of every injection"""
     k = f"{ph}"
     L = []
@@ -98,6 +157,11 @@ def network(ota, ph):
         L.append("* output capacitors of the first integrator")
         L.append(cap(f"xcop{k}", f"oap{k}", "0", OUTPUT_LOAD_FF))
         L.append(cap(f"xcon{k}", f"oan{k}", "0", OUTPUT_LOAD_FF))
+        L.append("")
+    else:
+        L.append("* output capacitors of the second integrator")
+        level = cell_devices("levels/integrator2.spice", "integrator2")
+        L += copied(level, ("xcop", "xcon"), {"i2p": f"oap{k}", "i2n": f"oan{k}", "vss": "0"}, k)
         L.append("")
     L.append("* integration capacitors")
     L.append(cap(f"xci{k}p", f"outp{k}", f"inn{k}", ci))
@@ -175,18 +239,50 @@ def network(ota, ph):
             if ph == 2:
                 L += tg(f"xsv{s}{k}", f"cb{s}{k}", 'vcm', True)
     else:
-        clock = '0' if ph == 1 else 'vdd'
-        state = 'evaluating' if ph == 1 else 'in reset'
-        L.append(f"* flash, clocks {state}")
-        if ph == 1:
-            L.append("* An evaluating latch held at DC settles at its balance point, with the input")
-            L.append("* pairs conducting as they do while the flash decides.")
-        for j in range(15):
-            L.append(f"xcmp{k}_{j+1} outp{k} outn{k} rp{j+1} rn{j+1} {clock} q{k}_{j+1} qb{k}_{j+1} vdd 0 comparator")
-        L.append("* kickback dummies of the flash on the OTA2 outputs")
-        for s in 'pn':
-            L.append(f"xkb{s}{k} {clock} out{s}{k} {clock} vdd sg13_lv_pmos w=3.8u l=0.4u ad=1.29p as=1.29p pd=8.28u ps=8.28u m=15")
+        L.append("")
+        L += flash_load(ph, whole_flash)
     L.append("")
+    return L
+
+def flash_load(ph, whole_flash):
+    """The flash on the OTA2 outputs of one network, held in that phase's state."""
+    k = ph
+    nodes = {"vdd": "vdd", "vss": "0", "vcmi": "vcmi"}
+    L = []
+    if whole_flash:
+        held = {1: ("vdd", "0", "vdd", "0", "vdd", "0"), 2: ("0", "vdd", "0", "vdd", "0", "vdd")}[ph]
+        taps = " ".join(f"tp{j}" for j in range(1, 8)) + " " + " ".join(f"tn{j}" for j in range(1, 8))
+        therm = " ".join(f"therm{k}_{j}" for j in range(COMPARATORS))
+        L.append(f"* whole flash, phase {ph} state, bias from a copy of the bias cell's diode")
+        L.append(f"iibf{k} vdd ibf{k} 10u")
+        L += copied(cell_devices("cells/bias.spice", "bias"), ("xdiode",), {"ibias": f"ibf{k}", "vss": "0"}, k)
+        L.append(f"xflash{k} outp{k} outn{k} {taps} vcm vcmi ibf{k} {' '.join(held)} {therm} vdd 0 flash")
+        L.append("* stage inputs at vcmi and latch inputs at vbl, as the clamps left them")
+        for j in range(COMPARATORS):
+            for s in "pn":
+                L.append(f"rhg{s}{k}_{j} xflash{k}.xc{j}.g{s} vcmi {STAGE_HOLD_OHM:g}")
+                L.append(f"rhl{s}{k}_{j} xflash{k}.xc{j}.l{s} xflash{k}.vbl {STAGE_HOLD_OHM:g}")
+        return L
+    comparator = cell_devices("cells/comparator.spice", "comparator")
+    if ph == 1:
+        L.append("* flash I2 switches, open: the input capacitors sit on the taps")
+        nodes.update({"ip": f"outp{k}", "in": f"outn{k}", "op": "vcm", "on": "vcm", "i2on": "0", "i2onb": "vdd"})
+        L += copied(comparator, I2_SWITCHES, nodes, f"f{k}", COMPARATORS)
+        return L
+    L.append("* flash front, phase 2: I2 switches closed, tap switches and clamps open")
+    L.append("* The comparators see the same I2, so each device stands for its fifteen")
+    L.append("* copies, and the open tap switches end on vcm. The stage inputs keep the")
+    L.append("* charge that the clamps left at vcmi, and 1 GOhm a comparator holds them there")
+    L.append("* at DC against their gate leakage, which floated them to about 0.74 V at tt.")
+    drive = cell_devices("levels/flash.spice", "flash_drive")
+    L.append(f"iibf{k} vdd ibf{k} 10u")
+    L += copied(cell_devices("cells/bias.spice", "bias"), ("xdiode",), {"ibias": f"ibf{k}", "vss": "0"}, f"f{k}")
+    L += copied(drive, ("xbn", "xbp", "xcbp"), {"ibias": f"ibf{k}", "vbp": f"vbp{k}", "vdd": "vdd", "vss": "0"}, f"f{k}")
+    nodes.update({"ip": f"outp{k}", "in": f"outn{k}", "rp": "vcm", "rn": "vcm", "i2on": "vdd", "i2onb": "0",
+                  "tapon": "0", "taponb": "vdd", "azi": "0", "vbp": f"vbp{k}"})
+    L += copied(comparator, FRONT_DEVICES, nodes, f"f{k}", COMPARATORS)
+    for s in "pn":
+        L.append(f"rhg{s}f{k} g{s}f{k} vcmi {STAGE_HOLD_OHM / COMPARATORS:.4g}")
     return L
 
 INJECTIONS = [("differential voltage", "vinj", "180"), ("differential current", "iinj", "180"),
@@ -370,15 +466,15 @@ rusage time totiter traniter tranpoints""")
     c.append(".endc")
     return "\n".join(c)
 
-def deck(ota, path):
+def deck(ota, path, whole_flash=False):
     L = [f"OTA{ota} loop gain in its phase 1 and phase 2 integrator networks",
          "* Generated by benches/loop_benches.py (make benches); edit the generator, not this file.", ""]
     if ota == 1:
         L += [".include cells/ota1.spice", ".include cells/chopper.spice", ".include cells/cmfb.spice"]
     else:
         L += [".include cells/ota.spice", ".include cells/cmfb.spice"]
-    if ota == 2:
-        L.append(".include cells/comparator.spice")
+    if ota == 2 and whole_flash:
+        L += [".include cells/comparator.spice", ".include levels/flash.spice"]
     L.append(f".param iib={30 if ota == 1 else 20}u")
     if ota == 1:
         L.append("")
@@ -387,19 +483,16 @@ def deck(ota, path):
         L.append(".option noopiter")
     if ota == 2:
         L.append("")
-        L.append("* Newton from zero wanders among the latch solutions of the 30 comparators and")
-        L.append("* falls back to a transient, so every operating point is found by source stepping.")
-        L.append("* The 10 TOhm shunts give the floating latch and tail nodes a DC path. They load")
-        L.append("* the 1 to 6 GOhm DC paths of the bench by under 0.1 %.")
-        L.append(".option noopiter gminsteps=0 rshunt=1e13")
+        L.append("* Newton from zero failed on every operating point of this run at tt and fell")
+        L.append("* back to gmin stepping, so each one starts there.")
+        L.append(".option noopiter")
     L += ["", "* supplies and references", "vdd vdd 0 {vdd}", "vrefp vrefp 0 1.0", "vrefn vrefn 0 0.2", "vcm vcm 0 0.6", "vcmi vcmi 0 0.3"]
-    if ota == 2:
+    if ota == 2 and whole_flash:
         L.append("")
-        L.append("* flash thresholds")
-        for j in range(15):
-            t = (j - 7) * 0.0125
-            L.append(f"vrp{j+1} rp{j+1} 0 {0.6 + t:.4f}")
-            L.append(f"vrn{j+1} rn{j+1} 0 {0.6 - t:.4f}")
+        L.append("* flash taps")
+        for j in range(1, 8):
+            L.append(f"vtp{j} tp{j} 0 {0.6 + j * 0.0125:.4f}")
+            L.append(f"vtn{j} tn{j} 0 {0.6 - j * 0.0125:.4f}")
     L.append("")
     rb = {}
     for ph in (1, 2):
@@ -408,7 +501,7 @@ def deck(ota, path):
         L.append(f"vsrcn{ph} srcn{ph} 0 dc 0.3")
         L.append(f"vcf{ph} cmhold{ph} 0 dc 0.4")
         L.append("")
-        L += network(ota, ph)
+        L += network(ota, ph, whole_flash)
         ci = 2500 if ota == 1 else 1000
         crest = {(1, 2): 680, (1, 1): 170, (2, 2): 2750, (2, 1): 170}[(ota, ph)]
         rb[ph] = 1e9 * ci / crest
@@ -417,8 +510,11 @@ def deck(ota, path):
     open(path, 'w').write("\n".join(L) + "\n")
 
 if __name__ == "__main__":
-    first = sys.argv[1] if len(sys.argv) > 1 else "benches/ota1_loop.sp"
-    second = sys.argv[2] if len(sys.argv) > 2 else "benches/ota2_loop.sp"
-    print(f"writing {first} and {second}")
+    arguments = sys.argv[1:]
+    whole_flash = "--whole-flash" in arguments
+    paths = [argument for argument in arguments if argument != "--whole-flash"]
+    first = paths[0] if len(paths) > 0 else "benches/ota1_loop.sp"
+    second = paths[1] if len(paths) > 1 else "benches/ota2_loop.sp"
+    print(f"writing {first} and {second}" + (" with the whole flash" if whole_flash else ""))
     deck(1, first)
-    deck(2, second)
+    deck(2, second, whole_flash)

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner, dac2, ideal, procedure, spectrum  # noqa: E402
+from model.blocks import flash_trip  # noqa: E402
 from model.modulator import (CLOCK_HZ, ELEMENTS, LEVEL_STEP_V, ModelError, chop_states, simulate,  # noqa: E402
                              simulate_many)
 from model.noise import flicker, records, white  # noqa: E402
@@ -57,8 +58,10 @@ def harmonic_bin(harmonic, length):
 
 TONES_HZ = tuple(sorted(SPREAD_TONES_HZ + tuple(harmonic_bin(harmonic, LENGTH) * CLOCK_HZ / LENGTH
                                                  for harmonic in HARMONICS)))
-TRIP_SIGMA_V = 6e-3
-TRIP_SIGMA_NEXT_V = 3e-3
+# the specification's SNDR, which the bench prints each condition's margin to
+SNDR_ROW_DB = 70
+TRIP_SIGMA_V = 1e-3
+TRIP_SIGMA_NEXT_V = 0.5e-3
 TRIP_DRAWS = 4
 # Each trip-point draw at a corner draws DAC2's units from seed DAC2_SEED + draw
 DAC2_SEED = 9000
@@ -73,7 +76,8 @@ OFFSET_SIGMA_V = 1.5e-3
 # the input sets the mix of the two codes. On a level the loop's limit cycles,
 # which move with the device's offset and noise, would set it. The search draws
 # include the SNDR row's four (seeds 1 to 4) and seed 11, whose comparators 8
-# and 9 at +4.5 and -11.1 mV leave the code 9 bin narrow at +0.175 V.
+# and 9 (+0.75 and -1.85 mV at the 1 mV row, +4.5 and -11.1 mV at the 6 mV row
+# before it) leave the code 9 bin narrowest at +0.175 V.
 RECORD_CLOCKS = 16384
 RECORD_GAP_CLOCKS = 8000
 LARGEST_PCT = 0.5
@@ -357,7 +361,7 @@ def trip_draws(parameters, record, sigma_v=TRIP_SIGMA_V):
     draws = {}
     for draw in range(1, TRIP_DRAWS + 1):
         model, drawn = dac2_draw(parameters, record, areas, draw)
-        name = f"draw {draw} (trip points at {sigma_v * 1e3:.0f} mV, DAC2 units at {units} %)"
+        name = f"draw {draw} (trip points at {sigma_v * 1e3:g} mV, DAC2 units at {units} %)"
         print(f"{name}: DAC2 from seed {DAC2_SEED + draw}, worst bit {dac2.mismatch_pct(drawn):.4f} % of the total "
               f"off its binary share")
         draws[name] = (draw_errors(draw, sigma_v), model)
@@ -394,7 +398,7 @@ def worst_sndr(parameters, record, sigma_v=TRIP_SIGMA_V, chop=True, bins=None):
                 worst = (sndr, name, errors, bin_number, model)
         print(f"chopper {'on' if chop else 'off'}, {name}, SNDR in dB at "
               + ", ".join(f"{kilohertz(bin_number)} {sndr:.2f}" for bin_number, sndr in zip(bins, sndrs)), flush=True)
-    print(f"chopper {'on' if chop else 'off'}, trip points at {sigma_v * 1e3:.0f} mV: least SNDR {worst[0]:.3f} dB at "
+    print(f"chopper {'on' if chop else 'off'}, trip points at {sigma_v * 1e3:g} mV: least SNDR {worst[0]:.3f} dB at "
           f"{kilohertz(worst[3])}, {worst[1]}", flush=True)
     return worst
 
@@ -738,6 +742,7 @@ def error_parts(parameters):
                                     second=parameters.second), "floor"),
         "chop_step": ("I1 step at the chopper toggles", alone(chop_step_gain=parameters.chop_step_gain, **chopped),
                       "ota_offset_flicker"),
+        "decision": ("comparator decision noise", alone(decision_noise_v=parameters.decision_noise_v), "whole"),
         "dac2": ("DAC2 weights of the sample" if at_sample() else "DAC2 weights with the draw's units",
                  alone(dac2_weights_v=list(parameters.dac2_weights_v)), "floor"),
     }
@@ -808,6 +813,11 @@ def error_table(parameters, bin_number, trip_errors):
     for name, (_, model, reference) in error_parts(parameters).items():
         if name == "quantization":
             part = powers(record.levels_v[WARM_UP:] for record in runs_of(model, trip_errors))
+        elif reference == "whole":
+            # Decision noise moves the codes as quantization does, so the remainder takes it out with the
+            # run's own quantization error. Its part is the whole power less the ideal loop's, phase by phase.
+            part = powers(record.levels_v[WARM_UP:] for record in runs_of(model)) \
+                - powers(record.levels_v[WARM_UP:] for record in floor_records)
         elif name == "element_mismatch":
             part = powers(record.element_error_v[WARM_UP:] for record in runs_of(model))
         else:
@@ -816,6 +826,11 @@ def error_table(parameters, bin_number, trip_errors):
         table[name] = (float(part.mean()), float(part.std(ddof=1) / np.sqrt(len(part))))
     total = float(powers(record.levels_v[WARM_UP:] for record in runs_of(parameters, trip_errors)).mean())
     return table, float(floor_power), float(kept_power), total
+
+
+def signed_root(power):
+    """Root of a power that may be a difference of powers, with its sign."""
+    return math.copysign(math.sqrt(abs(power)), power)
 
 
 def print_error_table(parameters, case):
@@ -830,19 +845,21 @@ def print_error_table(parameters, case):
     print(f"  the ideal loop: {floor * 1e12:.1f} uV^2, of which {kept * 1e12:.2f} uV^2 is left after its own "
           f"quantization error's response is taken out clock by clock")
     how = {"floor": "its run's remainder less the ideal loop's", None: "its run's whole power",
+           "whole": "its run's whole power less the ideal loop's",
            "ota_offset_flicker": "its run's remainder less the chopped offset and flicker run's"}
     for name, (title, _, reference) in error_parts(parameters).items():
         power, error = table[name]
         taken = "its run's element error" if name == "element_mismatch" else how[reference]
         print(f"  {title}, taken as {taken}: {power * 1e12:.1f} uV^2, standard error {error * 1e12:.1f} uV^2, "
-              f"{math.sqrt(power) * 1e6:.2f} uV", flush=True)
+              f"{signed_root(power) * 1e6:.2f} uV", flush=True)
     print("  a run's remainder is its levels less the ideal loop's response to the run's own quantization error, "
-          "and a part with a reference is the in-band power of its remainder less the reference's, so no part is "
-          "negative")
+          "and a part with a reference is the in-band power of its remainder less the reference's, so no such part "
+          "is negative; the decision noise is a difference of whole powers, which scatter can leave below zero, and "
+          "its uV carry the sign of its power")
     root_sum = math.sqrt(sum(power for power, _ in table.values()))
     print(f"  root sum {root_sum * 1e6:.2f} uV, full model {math.sqrt(total) * 1e6:.2f} uV at the same phases and "
           f"seeds, table {time.process_time() - started:.1f} s CPU", flush=True)
-    lines = [f"error_{name}_uv = {math.sqrt(power) * 1e6:.3f}" for name, (power, _) in table.items()]
+    lines = [f"error_{name}_uv = {signed_root(power) * 1e6:.3f}" for name, (power, _) in table.items()]
     lines += [f"error_root_sum_uv = {root_sum * 1e6:.3f}", f"error_total_uv = {math.sqrt(total) * 1e6:.3f}",
               f"ideal_floor_uv = {math.sqrt(floor) * 1e6:.3f}"]
     return lines
@@ -1020,7 +1037,7 @@ def search_draws(parameters):
         if draw in (1, 2, 3, 4, 11):
             print(f"  draw {draw}: " + ", ".join(f"{value:+.3f} V {smallest:.3f}" for value, smallest in tried)
                   + (f", chose {level:+.3f} V" if level is not None else ", refused at every level"))
-    print(f"level search over {SEARCH_DRAWS} trip-point draws at {TRIP_SIGMA_V * 1e3:.0f} mV, short records of "
+    print(f"level search over {SEARCH_DRAWS} trip-point draws at {TRIP_SIGMA_V * 1e3:g} mV, short records of "
           f"{SHORT_CLOCKS} clocks at position {SHORT_POSITION}, check bound {procedure.CHECK_SINGULAR_VALUE}, "
           f"{time.process_time() - started:.1f} s CPU")
     for level in procedure.LEVELS_V:
@@ -1044,14 +1061,14 @@ def device_cases(parameters):
     chosen = search_draws(parameters)
     refused = [draw for draw, result in chosen.items() if result is None]
     accepted = {draw: result for draw, result in chosen.items() if result is not None}
-    cases = [(f"draw {draw} at {TRIP_SIGMA_V * 1e3:.0f} mV", draw_errors(draw), chosen[draw] and chosen[draw][0])
+    cases = [(f"draw {draw} at {TRIP_SIGMA_V * 1e3:g} mV", draw_errors(draw), chosen[draw] and chosen[draw][0])
              for draw in range(1, TRIP_DRAWS + 1)]
     if accepted:
         worst = min(accepted, key=lambda draw: accepted[draw][1])
         print(f"worst-conditioned accepted draw: {worst}, {accepted[worst][0]:+.3f} V, smallest singular value "
               f"{accepted[worst][1]:.3f}")
         if worst > TRIP_DRAWS:
-            cases.append((f"draw {worst} at {TRIP_SIGMA_V * 1e3:.0f} mV", draw_errors(worst), accepted[worst][0]))
+            cases.append((f"draw {worst} at {TRIP_SIGMA_V * 1e3:g} mV", draw_errors(worst), accepted[worst][0]))
     if refused:
         print(f"draws that every level refuses: {', '.join(str(draw) for draw in refused)}")
     return cases, len(refused)
@@ -1121,7 +1138,13 @@ def model_figures(parameters, record, folder):
     table, DAC2's part, the overload margin and the element test."""
     print(f"model at {parameters.label}: white input noise {parameters.white_noise_v * 1e6:.1f} uV rms a clock "
           f"(kT/C {parameters.ktc_noise_v * 1e6:.1f} uV, OTA {parameters.ota_white_v * 1e6:.1f} uV), "
-          f"OTA flicker {parameters.ota_flicker_k:.3g} V^2 / f", flush=True)
+          f"OTA flicker {parameters.ota_flicker_k:.3g} V^2 / f, comparator decision noise "
+          f"{parameters.decision_noise_v * 1e3:.3f} mV rms of I2 each decision", flush=True)
+
+    comparator = record["comparator"]
+    print(f"comparator 14 held deciding: a gain of {comparator['latch_gain']:.2f} from I2 to the latch inputs and "
+          f"{comparator['stage_gain']:.3f} to the first stage, {comparator['stage_node_f'] * 1e15:.1f} fF on each "
+          f"stage input", flush=True)
 
     print(f"OTA1 offset {parameters.ota_offset_v * 1e3:+.3f} mV as the loop filter run holds it, I1 step "
           f"{parameters.chop_step_gain:.3f} times each change of it at a chopper toggle", flush=True)
@@ -1145,7 +1168,8 @@ def model_figures(parameters, record, folder):
                                                              cases=cases[:1])
 
     print("SNDR and element recovery are estimates: their noise includes the OTA noise estimate from .noise")
-    print(f"the SNDR rows' tone: {kilohertz(bin_number)}, {draw}")
+    print(f"the SNDR rows' tone: {kilohertz(bin_number)}, {draw}; {sndr - SNDR_ROW_DB:+.2f} dB from the "
+          f"{SNDR_ROW_DB:.0f} dB of the model_sndr rows")
     print(f"sndr_db = {sndr:.3f}")
     print(f"mismatch_suppression_db = {suppression.barrel_db:.3f}")
     print(f"mismatch_suppression_dwa_db = {suppression.weighted_db:.3f}")
@@ -1161,7 +1185,7 @@ def model_figures(parameters, record, folder):
           "error table from the model in uV rms in band at -3 dBFS")
     print(f"sndr_unchopped_db = {sndr_unchopped:.3f}")
     if sndr_next is not None:
-        print(f"sndr_3mv_db = {sndr_next:.3f}")
+        print(f"sndr_next_db = {sndr_next:.3f}")
     print(f"overload_margin_mv = {margin * 1e3:.2f}")
     print(f"offset_sndr_db = {offset_sndr:.3f}")
     if error_unchopped is not None:
@@ -1195,6 +1219,9 @@ def main():
         values, codes, sampled, integrated = transistor_run(folder / "transistors")
         parameters = block_runs.result()
     record = block_record(folder / "blocks")
+    gain, offset = flash_trip.threshold_gain(parameters.trips_v)
+    print(f"flash trip run: the line through the fifteen trip points has an offset of {offset * 1e3:+.3f} mV")
+    print(f"threshold_gain = {gain:.5f}")
     dc_figures(parameters, values, codes, sampled, integrated)
     model_figures(parameters, record, folder)
     print(f"model Python CPU: {time.process_time():.1f} s, block runs' parsing and fits included")

@@ -21,7 +21,7 @@ vinn_src inn_s 0 {0.6 - vin_diff/2}
 save v(code3) v(code2) v(code1) v(code0) v(ptr2) v(ptr1) v(ptr0)
 + v(vdd_src) v(vrefp_s) v(vrefn_s) v(vbias_s) v(inp_s) v(inn_s)
 + i(vsup) i(vrefp_src) i(vrefn_src) i(vbias_sup) i(vinp_src) i(vinn_src)
-+ v(phi1_s) v(phi1d_s) v(phi2_s) v(phi2d_s) i(vphi1) i(vphi1d) i(vphi2) i(vphi2d)
++ v(phi1_s) v(phi1d_s) v(phi2_s) v(phi2d_s) v(phi1h_s) i(vphi1) i(vphi1d) i(vphi2) i(vphi2d) i(vphi1h)
 + v(xcore.i1p) v(xcore.i1n) v(xcore.i2p) v(xcore.i2n)
 .include benches/modulator_run.spice
 
@@ -77,7 +77,7 @@ let p_refn = v(vrefn_s)*i(vrefn_src)
 let p_bias = v(vbias_s)*i(vbias_sup)
 let p_inp = v(inp_s)*i(vinp_src)
 let p_inn = v(inn_s)*i(vinn_src)
-let p_clk = v(phi1_s)*i(vphi1) + v(phi1d_s)*i(vphi1d) + v(phi2_s)*i(vphi2) + v(phi2d_s)*i(vphi2d)
+let p_clk = v(phi1_s)*i(vphi1) + v(phi1d_s)*i(vphi1d) + v(phi2_s)*i(vphi2) + v(phi2d_s)*i(vphi2d) + v(phi1h_s)*i(vphi1h)
 meas tran m_sup avg p_sup from=$&t0 to=$&t1
 meas tran m_refp avg p_refp from=$&t0 to=$&t1
 meas tran m_refn avg p_refn from=$&t0 to=$&t1

@@ -15,7 +15,10 @@
 
 * supply and references through their source impedance, ramped over 50 ns
 * because a step from zero stopped trapezoidal integration at ss_hot
-vsup vdd_src 0 pwl(0 0 50n {vdd})
+* The supply ramp has a corner every 5 ns, because with the offset-storage flash
+* a step of 3.6 ns across the ramp stopped the run at ss_cold at 26.1 ns.
+vsup vdd_src 0 pwl(0 0 5n {0.1*vdd} 10n {0.2*vdd} 15n {0.3*vdd} 20n {0.4*vdd} 25n {0.5*vdd}
++ 30n {0.6*vdd} 35n {0.7*vdd} 40n {0.8*vdd} 45n {0.9*vdd} 50n {vdd})
 rsup vdd_src vdd 0.5
 vrefp_src vrefp_s 0 pwl(0 0 50n 1.0)
 rrefp vrefp_s vrefp 10
@@ -27,7 +30,7 @@ vbias_sup vbias_s 0 pwl(0 0 50n {vdd})
 ibias_src vbias_s ibias 10u
 rbias vbias_s ibias 10Meg
 
-* four non-overlapping phases, 0.2 ns edges, 50 Ohm drivers
+* four non-overlapping phases and the flash handover, 0.2 ns edges, 50 Ohm drivers
 vphi1 phi1_s 0 pulse(0 {vdd} {first_rise} 0.2n 0.2n 59.8n {tclk})
 rphi1 phi1_s phi1_in 50
 vphi1d phi1d_s 0 pulse(0 {vdd} {first_rise} 0.2n 0.2n 60.8n {tclk})
@@ -36,6 +39,8 @@ vphi2 phi2_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 59.8n {tclk})
 rphi2 phi2_s phi2_in 50
 vphi2d phi2d_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 60.8n {tclk})
 rphi2d phi2d_s phi2d_in 50
+vphi1h phi1h_s 0 pulse(0 {vdd} {first_rise + 10n} 0.2n 0.2n 29.8n {tclk})
+rphi1h phi1h_s phi1h_in 50
 
 * reset released at 60 ns, chopper enabled with the supply, test pins low
 * The deck sets dwa_mode to 1 for data-weighted rotation, held through reset.
@@ -52,7 +57,7 @@ vdwa_en dwa_en_s 0 pwl(0 0 50n {vdd*dwa_mode})
 rdwa_en dwa_en_s dwa_en 1k
 
 * device under test
-xcore inp inn vrefp vrefn ibias phi1_in phi1d_in phi2_in phi2d_in
+xcore inp inn vrefp vrefn ibias phi1_in phi1d_in phi2_in phi2d_in phi1h_in
 + rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 code3 code2 code1 code0 ptr2 ptr1 ptr0 vdd 0 modulator_core
 
 * output loads

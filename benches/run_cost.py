@@ -46,9 +46,9 @@ STARTED = re.compile(r"^(?P<name>.+?) run in (?P<folder>\S+)$")
 SEARCHED = re.compile(r"^flash trip search: (?P<tests>\d+) levels tested after (?P<warm>\d+) warm-up clocks")
 PYTHON_CPU = re.compile(r"^model Python CPU: (?P<cpu>\d+(?:\.\d+)?) s\b")
 DECK_ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
-BLOCKS = ("dac1_elements", "dac2_weights", "int1_noise", "ota_transfer", "loop_filter", "flash_trip")
-# the noise run that only a full set makes
-NOISE_BLOCKS = ("int1_noise",)
+BLOCKS = ("dac1_elements", "dac2_weights", "int1_noise", "comparator_noise", "ota_transfer", "loop_filter", "flash_trip")
+# the noise runs that only a full set makes
+NOISE_BLOCKS = ("int1_noise", "comparator_noise")
 
 # Kit devices by subcircuit name: the MOSFETs, and the passives that hold none
 KIT_MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")

@@ -1,12 +1,14 @@
 start-up testbench
 * Supply, references and input ramp from zero over 2 us with every capacitor
 * discharged. Both integrators run their own CMFB and bias, with codes 7 and
-* 8 alternating so that neither integrator drifts. The figure is the worst
+* 8 alternating so that neither integrator drifts, and the flash's input
+* capacitors switch between I2 and the taps. The figure is the worst
 * output common-mode error of either integrator during clock 40, switching
 * glitches included; the settled error at the end of each phase is printed too.
 
 .include levels/integrator1.spice
 .include levels/integrator2.spice
+.include benches/flash_load.spice
 
 * ramped supply, references and input
 vsup vdd_src 0 pwl(0 0 2u {vdd})
@@ -35,7 +37,9 @@ vphi2 phi2_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 59.8n 125n)
 rphi2 phi2_s phi2_in 50
 vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
 rphi2d phi2d_s phi2d_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
+vphi1h phi1h_s 0 pulse(0 {vdd} 15n 0.2n 0.2n 29.8n 125n)
+rphi1h phi1h_s phi1h_in 50
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
 
 * codes 7 and 8 on alternate clocks, changed 20 ns after each phase 1 rise
 vodd odd_s 0 pulse(0 {vdd} 25n 0.2n 0.2n 124.8n 250n)
@@ -59,9 +63,11 @@ xint1 inp inn vrefp vrefn vcm vcmi i1p i1n
 + chop ib1 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator1
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n odd odd odd even
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
-* flash input gates in reset, 15 x 30 fF (one comparator measured by AC at tt)
-cflash_p i2p 0 460f
-cflash_n i2n 0 460f
+
+* flash as I2, the taps and vcmi see it
+xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
++ phi1 phi1b phi1d phi2 phi1h phi1hb
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash_load
 
 * gear at reltol 1e-3 read the ff_cold figure 0.7 mV above reltol 1e-4 in
 * 57 % of its time, so the figure errs on the safe side. A largest step of

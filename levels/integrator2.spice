@@ -7,14 +7,18 @@ xs2 i1p i1n vcm vcmi topp topn vgp vgn phi1 phi1d phi1db phi2 phi2d phi2db vdd v
 xdac2 vrefp vrefn vcm topp topn bin0 bin1 bin2 bin3 phi1d phi1db phi2d vdd vss dac2
 
 * amplifier
-* OTA2 has no output capacitor of its own, because the flash input gates (about
-* 0.67 pF a side while the flash evaluates) hold its phase 1 crossover.
 xota vgn vgp i2p i2n cmfb vbcm ib vdd vss ota
 xcmfb i2p i2n cmfb vcm vbcm phi1 phi1b phi2 phi2b vdd vss cmfb
 
 * integrating capacitors
 xcip vgp i2p cap_cmim w=25.77u l=25.77u   $ CI2 = 1 pF
 xcin vgn i2n cap_cmim w=25.77u l=25.77u
+
+* output capacitors
+* The flash shows OTA2 only its switched input capacitors, and none in phase
+* 1, so these hold the phase 1 crossover.
+xcop i2p vss cap_cmim w=19.15u l=19.15u   $ 0.55 pF
+xcon i2n vss cap_cmim w=19.15u l=19.15u
 
 * wiring
 cw_vgp vgp vss 20f    $ estimated virtual-ground route

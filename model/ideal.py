@@ -52,6 +52,7 @@ def ideal(parameters):
     model.trips_v = uniform_trips(parameters.trips_v)
     model.ktc_noise_v = 0.0
     model.ota_white_v = 0.0
+    model.decision_noise_v = 0.0
     model.ota_flicker_k = 0.0
     model.ota_offset_v = 0.0
     model.chop_step_gain = 1.0

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.blocks import loop_filter, say
+from model.blocks import comparator_noise, loop_filter, say
 from model.noise import flicker, white
 from model.allocation import ZERO_CODE, element_counts, element_levels, release_sequence, weighted_levels
 
@@ -27,6 +27,7 @@ REQUIRED = {
     "ota1": ["levels_v", "gains", "clip_v", "offset_v", "loop_offset_v", "outside_f"],
     "ota2": ["levels_v", "gains", "clip_v"],
     "noise": ["ota_white_uv", "ota_flicker_k", "top_wiring_f"],
+    "comparator": list(comparator_noise.FIGURES),
 }
 # Only the loop filter run's element level clocks measure the square part, and a silent set's run
 # leaves them out (model/blocks/loop_filter.py), so a silent model may lack it.
@@ -36,6 +37,10 @@ SQUARE_PART = ("level_square_v", "level_square_uncertainty_v")
 # numerical part of the loop filter run's level clocks, the scatter of its groups and the
 # spread between its two orders.
 DIFFERENCE_SIGMAS = 3
+# A record's decision noise is drawn from its seed on a stream of its own, so that the white and
+# 1/f draws of the same seed stay as they were.
+DECISION_STREAM = 2
+DECISION_SEED = 1
 
 
 class ModelError(Exception):
@@ -103,6 +108,7 @@ class Parameters:
     ota_flicker_k: float | None
     ota_offset_v: float
     chop_step_gain: float
+    decision_noise_v: float = 0.0
     chop: bool = True
     label: str = ""
     notes: list = field(default_factory=list)
@@ -115,7 +121,7 @@ class Parameters:
         only a silent model.
         """
         required = {group: [name for name in names if noise or name not in SQUARE_PART]
-                    for group, names in REQUIRED.items() if noise or group != "noise"}
+                    for group, names in REQUIRED.items() if noise or group not in ("noise", "comparator")}
         missing = [f"{group}.{name}" for group, names in required.items() for name in names
                    if name not in blocks.get(group, {})]
         if "trips_v" not in blocks or len(blocks["trips_v"]) != 15:
@@ -137,6 +143,7 @@ class Parameters:
         # their wiring. Ctw is the top-plate wiring that the int1_noise run refers its noise
         # through (30 fF a side in its deck, against about 23.5 fF in the extracted DAC1).
         ktc_noise_v = ota_white_v = flicker_k = None
+        decision_noise_v = 0.0
         if noise:
             wiring_f = blocks["noise"]["top_wiring_f"]
             if not 0 <= wiring_f < sampling_f:
@@ -150,6 +157,7 @@ class Parameters:
             flicker_k = float(blocks["noise"]["ota_flicker_k"])
             if not math.isfinite(flicker_k) or flicker_k < 0:
                 raise ModelError(f"the OTA flicker coefficient {flicker_k} is not a noise density")
+            decision_noise_v = comparator_noise.decision_noise(blocks["comparator"], temperature_c)
 
         # scale DAC2's measured bit proportions by the loop filter fit
         sides = [blocks["dac2"]["p_f"], blocks["dac2"]["n_f"]]
@@ -222,7 +230,7 @@ class Parameters:
             second=integrator(blocks["ota2"], loop["interstage_gain"] + dac2_ratio, loop["tau2_s"], loop["slew2_v_per_s"]),
             ktc_noise_v=ktc_noise_v, ota_white_v=ota_white_v,
             ota_flicker_k=flicker_k, ota_offset_v=float(blocks["ota1"]["loop_offset_v"]),
-            chop_step_gain=1 + parasitic_f / integrating_f, label=label)
+            chop_step_gain=1 + parasitic_f / integrating_f, decision_noise_v=decision_noise_v, label=label)
 
     @property
     def white_noise_v(self):
@@ -235,6 +243,13 @@ class Parameters:
     def input_noise(self, clocks, seed):
         """Input-referred white noise of one record from one seed, and the OTA's 1/f noise from the next."""
         return white(self.white_noise_v, clocks, seed), flicker(self.ota_flicker_k, clocks, seed + 1, CLOCK_HZ)
+
+    def decisions(self, clocks, seed):
+        """Decision noise of every comparator in every clock from the seed after the input's two, one row a
+        clock in the order of the sorted trip points, or None without it."""
+        if not self.decision_noise_v:
+            return None
+        return np.random.default_rng([seed, DECISION_STREAM]).normal(0.0, self.decision_noise_v, (clocks, 15))
 
 
 @dataclass
@@ -404,6 +419,8 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
     plus, minus = starting_pointers(weighted, first_clock, start_pointers) or (0, 0)
     trips, pointers, inputs, toggles, dac1, error, dac2 = prepared(parameters, inputs_v, trip_errors_v, frozen, noise,
                                                                    seed, first_clock, noise_v, ota_v, chop, weighted)
+    decisions = parameters.decisions(clocks, seed) if noise else None
+    decisions = decisions.tolist() if decisions is not None else None
 
     # clock by clock
     inputs, toggles = inputs.tolist(), toggles.tolist()
@@ -424,6 +441,13 @@ def simulate(parameters, inputs_v, trip_errors_v=None, frozen=None, noise=True, 
         moving = 1 if first_clock == 1 else 0
     for clock in range(clocks):
         code = find(trips, second)
+
+        # Decision noise can turn only the two comparators whose trip points lie either side of I2,
+        # since the next ones lie a flash step further off.
+        if decisions is not None:
+            row = decisions[clock]
+            code += int(code < 15 and second > trips[code] + row[code]) \
+                - int(code > 0 and second <= trips[code - 1] + row[code - 1])
         if weighted:
             pointer = plus if code >= ZERO_CODE else minus
             pluses[clock], minuses[clock] = plus, minus
@@ -489,7 +513,7 @@ def same(one, other):
     return one == other
 
 
-SHARED = ("input_gain", "offset1_v", "interstage_gain", "offset2_v", "dac2_weights_v", "trips_v", "first", "second",
+SHARED = ("decision_noise_v", "input_gain", "offset1_v", "interstage_gain", "offset2_v", "dac2_weights_v", "trips_v", "first", "second",
           "ota_offset_v", "chop_step_gain", "chop")
 
 
@@ -566,9 +590,11 @@ def simulate_many(models, inputs_v, trip_errors_v=None, frozen=None, noise_v=Non
     first_states = np.zeros((count, clocks))
     second_states = np.zeros((count, clocks))
     element_error = np.zeros((count, clocks))
+    deciding = np.random.default_rng([DECISION_SEED, DECISION_STREAM]) if first_model.decision_noise_v else None
     for clock in range(clocks):
-        # the count of a record's sorted trip points below I2, as bisect_left gives it
-        code = np.count_nonzero(trips < second[:, None], axis=1)
+        # the count of a record's sorted trip points below I2, as bisect_left gives it, each with its decision noise
+        noisy = trips if deciding is None else trips + deciding.normal(0.0, first_model.decision_noise_v, trips.shape)
+        code = np.count_nonzero(noisy < second[:, None], axis=1)
         if any_rotating:
             pointer = np.where(rotating, np.where(code >= ZERO_CODE, plus, minus), pointers[:, clock])
             pluses[:, clock], minuses[:, clock] = plus, minus

@@ -133,4 +133,6 @@ def test_every_modulator_block_deck_draws_the_circuit_devices(tmp_path, sample, 
         decks.append((name, aligned.deck(deck, netlist, places)[1], places, files))
     counts = aligned.check(decks, tmp_path / "check", header, netlist)
     print(counts)
-    assert set(counts) == set(aligned.PLACES) and min(counts.values()) > 100
+    assert set(counts) == set(aligned.PLACES)
+    # the comparator noise deck places one comparator of 37 devices, the flash drive and the bias cell
+    assert counts.pop("comparator_noise") > 37 + 30 and min(counts.values()) > 100

@@ -3,7 +3,8 @@
 import pytest
 
 from model import blocks
-from model.blocks import aligned, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
+from model.blocks import (aligned, comparator_noise, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter,
+                          ota_transfer)
 
 
 @pytest.mark.parametrize("noise, sample", [(True, False), (False, False), (True, True), (False, True)])
@@ -47,8 +48,9 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
 
     monkeypatch.setattr(flash_trip, "trip_search", search)
     monkeypatch.setattr(int1_noise, "noise_estimate", lambda folder: {"ota_white_uv": 30.0, "folder": folder.name})
+    monkeypatch.setattr(comparator_noise, "noise_figures", lambda log: {"log": log})
     record = blocks.measure(header, "netlist", tmp_path, noise)
-    runs = ["dac1_elements", "dac2_weights", "loop_filter", "ota_transfer"] + ["int1_noise"] * noise
+    runs = ["dac1_elements", "dac2_weights", "loop_filter", "ota_transfer"] + ["int1_noise", "comparator_noise"] * noise
     assert sorted(decks) == sorted(runs)
     assert sorted(checked) == (sorted((name, f"aligned {name}") for name in runs + ["flash_trip"]) if sample else [])
     assert record["dac2"] == {"log": "dac2_weights log"}
@@ -57,6 +59,7 @@ def test_noise_estimate_runs_only_when_asked_and_a_sample_checks_its_draws_first
     assert record["loop"] == {"fit": "integrators.txt", "dac2": "dac2_weights log", "tau2_s": 5e-9,
                               "slew2_v_per_s": 3e8}
     assert ("noise" in record) == noise
+    assert record.get("comparator") == ({"log": "comparator_noise log"} if noise else None)
     assert len(record["trips_v"]) == 15
     assert resolutions == [flash_trip.TRIP_RESOLUTION_V if noise else flash_trip.SILENT_TRIP_RESOLUTION_V]
     # a silent set's loop filter run leaves out the element level clocks, and the fit and the offset know it

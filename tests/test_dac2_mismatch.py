@@ -261,7 +261,7 @@ def test_a_corner_draws_dac2_beside_every_trip_draw(monkeypatch):
     for number, (name, (errors, model)) in enumerate(draws.items(), 1):
         expected = dac2.weights(dac2.drawn(test_model.block_record()["dac2"], areas, bench.DAC2_SEED + number), 0.75)
         print(f"{name}: DAC2 {np.round(model.dac2_weights_v, 6).tolist()} V")
-        assert "trip points at 6 mV" in name and "DAC2 units at 0.222 %" in name
+        assert "trip points at 1 mV" in name and "DAC2 units at 0.222 %" in name
         assert np.array_equal(errors, bench.draw_errors(number))
         assert model.dac2_weights_v == expected != parameters.dac2_weights_v
         assert sum(model.dac2_weights_v) == pytest.approx(0.75, rel=1e-12)

@@ -140,7 +140,7 @@ def test_plan_steps_through_the_staircase():
             break
     assert source is None and len(plan.tests) == len(levels)
     # the mean landing error is taken out from the fourth clock, so the late levels land on their aims
-    tested = np.array([level for level, _ in plan.tests])
+    tested = np.array([test[0] for test in plan.tests])
     assert np.max(np.abs(tested[5:] - levels[5:])) < 1e-6
     assert plan.reached[flash_trip.TRIP_SETTLE_CLOCK + 1] == pytest.approx(flash_trip.TRIP_SETTLE_STEP_V, abs=1e-3)
 

@@ -179,13 +179,65 @@ def test_decisions_read_from_a_trip_table():
     columns = [time, second]
     for comparator in range(15):
         threshold = (comparator - 7) * flash_trip.TRIP_SPACING_V
-        high = (second > threshold) & (time > rise + 10e-9)
+        high = (second > threshold) & (time > rise + (9e-9 if comparator == 8 else 2e-9))
         columns += [time, np.where(high, 1.2, 0.0)]
     table = np.column_stack(columns + [time, np.full_like(time, 0.6), time, np.full_like(time, 1.2)])
-    before, decided = flash_trip.trip_decisions(table, len(levels))
+    before, decided, early = flash_trip.trip_decisions(table, len(levels))
     assert np.allclose(before, [-0.02, 0.01, 0.03])
-    assert decided.shape == (3, 15)
+    assert decided.shape == early.shape == (3, 15)
     assert [list(np.nonzero(row)[0]) for row in decided] == [list(range(7)), list(range(8)), list(range(9))]
+    # comparator 8 sets its output 9 ns after the rise, after the decision instant
+    assert [list(np.nonzero(row != first)[0]) for row, first in zip(decided, early)] == [[], [], [8]]
+
+
+def test_a_late_decision_closes_its_bracket():
+    print("bracketing a comparator whose decision at 1.2 mV came after the decision instant")
+    levels = [0.0005, 0.0012, 0.0030]
+    tests = flash_decisions((np.arange(15) - 7) * flash_trip.TRIP_SPACING_V + 0.002, levels)
+    late = np.zeros(15, dtype=bool)
+    late[7] = True
+    tests = [(level, high, late if level == 0.0012 else np.zeros(15, dtype=bool)) for level, high in tests]
+    assert flash_trip.trip_brackets(tests)[7] == (0.0012, 0.0012)
+    assert flash_trip.resolved(*flash_trip.trip_brackets(tests)[7])
+    # without the late flag the same levels leave the bracket open between 1.2 and 3.0 mV
+    plain = [(level, high) for level, high, _ in tests]
+    assert flash_trip.trip_brackets(plain)[7] == (0.0012, 0.0030)
+
+
+def test_threshold_gain_is_the_slope_through_the_trip_points():
+    print("fitting the threshold gain of trip points at 1.01 of their thresholds and 2 mV off")
+    thresholds = (np.arange(15) - 7) * flash_trip.TRIP_SPACING_V
+    gain, offset = flash_trip.threshold_gain(1.01 * thresholds + 0.002)
+    assert (gain, offset) == pytest.approx((1.01, 0.002), abs=1e-12)
+    assert flash_trip.threshold_gain(2.02 * thresholds)[0] == pytest.approx(2.02)
+    assert flash_trip.threshold_gain((1.01 * thresholds)[::-1])[0] == pytest.approx(-1.01)
+
+
+def pull_table(pull_v, tests):
+    """A trip table whose I2 moves by pull_v from each rise to the 3 ns crossing of comparator 14's output."""
+    time = np.arange(0.0, ngspice.FIRST_RISE_S + (flash_trip.TRIP_WARM_UP + len(tests)) * ngspice.CLOCK_S, 0.1e-9)
+    clock = np.clip(np.floor((time - ngspice.FIRST_RISE_S) / ngspice.CLOCK_S).astype(int), 0, None)
+    since = time - (ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S)
+    second = 0.175 + pull_v * np.clip(since / 3e-9, 0, 1)
+    decided = [False] * flash_trip.TRIP_WARM_UP + [bool(test[1][14]) for test in tests]
+    high = np.array([decided[min(index, len(decided) - 1)] for index in clock])
+    earlier = np.array([decided[max(min(index, len(decided) - 1) - 1, 0)] for index in clock])
+    output = np.where(since < 3e-9, np.where(earlier, 1.2, 0.0), np.where(high, 1.2, 0.0))
+    columns = [time, second] + [column for _ in range(14) for column in (time, np.zeros_like(time))]
+    columns += [time, output, time, np.full_like(time, 0.6), time, np.full_like(time, 1.2)]
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("pull_v", [30e-6, 60e-6, -30e-6])
+def test_strobe_pull_reads_i2_at_the_output_crossing(pull_v):
+    print(f"reading the pull of a synthetic trip table whose I2 moves {pull_v * 1e6:+.0f} uV to the crossing")
+    highs = [True, False, False, True]
+    tests = [(0.175, np.array([False] * 14 + [high]), np.zeros(15, dtype=bool)) for high in highs]
+    mean, largest = flash_trip.strobe_pull(pull_table(pull_v, tests), tests, flash_trip.TRIP_WARM_UP + len(tests))
+    assert mean == pytest.approx(pull_v, rel=0.05)
+    assert largest == pytest.approx(pull_v, rel=0.05)
+    steady = [(0.175, np.array([False] * 15), np.zeros(15, dtype=bool))] * 4
+    assert flash_trip.strobe_pull(pull_table(pull_v, steady), steady, flash_trip.TRIP_WARM_UP + 4) is None
 
 
 def test_unsettled_common_mode_fails():
@@ -350,12 +402,14 @@ class TripBench:
         clock = len(self.reached) - 2
         instant = ngspice.FIRST_RISE_S + clock * ngspice.CLOCK_S - 1e-9
         times = self.times()
-        if "[after]" in expressions[1]:
+        if "_next]" in expressions[1]:
             before = float(np.interp(instant, times, self.second(times)))
         else:
             before = float(self.second(times[times <= instant][-1]))
+        early = self.decided(instant + 1e-9 + flash_trip.TRIP_DECIDE_S)
         return ([self.now, before, float(self.second(self.now))]
-                + [0.6 if high else -0.6 for high in self.decided(self.now)])
+                + [0.6 if high else -0.6 for high in self.decided(self.now)]
+                + [0.6 if high else -0.6 for high in early][:len(expressions) - 18])
 
     def write(self, path):
         """The record, I2 SHIFT_V off and the decisions of clock FLIP flipped, where set."""
@@ -402,7 +456,7 @@ def test_search_reads_i2_as_its_record_does(tmp_path, monkeypatch):
     interpolated = np.interp(instants, table[:, 0], table[:, 1])
     last = [table[table[:, 0] <= instant][-1, 1] for instant in instants]
     apart = np.abs(interpolated - last)
-    tested = np.array([level for level, _ in plans[0].tests])
+    tested = np.array([test[0] for test in plans[0].tests])
     print(f"interpolated against last time point: {apart.min() * 1e6:.2f} to {apart.max() * 1e6:.2f} uV; "
           f"tested levels within {np.max(np.abs(tested - interpolated)) * 1e9:.3f} nV of the record's; "
           f"worst miss {np.max(np.abs(np.subtract(found, TripBench.TRIPS))) * 1e3:.3f} mV")

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -18,9 +20,15 @@ def generated(tmp_path):
 
 
 def instance(deck, name):
-    lines = [line for line in deck.splitlines() if line.split()[:1] == [name]]
+    lines = [line.split(" $")[0] for line in deck.splitlines() if line.split()[:1] == [name]]
     assert len(lines) == 1, f"{name} appears {len(lines)} times"
     return lines[0].split()
+
+
+def geometry(fields):
+    """An instance's model and parameters, without its multiplier."""
+    model = next(i for i, word in enumerate(fields) if word.startswith(("sg13_", "rppd", "cap_cmim")))
+    return [word for word in fields[model:] if not word.startswith("m=")]
 
 
 def test_loop_benches_match_generator(tmp_path):
@@ -71,6 +79,65 @@ def test_output_load_matches_integrator(tmp_path):
         assert abs(float(fields[4].removeprefix("w=").removesuffix("u")) - side) < 0.01
         assert instance(first, name + "1")[4] == instance(first, name + "2")[4] == f"w={side:.3f}u"
     assert abs(loop_benches.side(loop_benches.OUTPUT_LOAD_FF) - side) < 1e-3
+
+
+def test_ota2_output_load_matches_integrator(tmp_path):
+    print("comparing the OTA2 output capacitors with the second integrator")
+    _, second = generated(tmp_path)
+    level = (ROOT / "levels" / "integrator2.spice").read_text()
+    for name, pin in (("xcop", "oap"), ("xcon", "oan")):
+        fields = instance(level, name)
+        for k in (1, 2):
+            load = instance(second, f"{name}{k}")
+            assert load[1:3] == [f"{pin}{k}", "0"]
+            assert load[3:] == fields[3:], f"{name}{k} is {load[3:]}, the integrator has {fields[3:]}"
+
+
+def test_ota2_sees_flash_front_in_phase_2(tmp_path):
+    print("checking the flash front on the OTA2 outputs in each phase")
+    _, second = generated(tmp_path)
+    cell = (ROOT / "cells" / "comparator.spice").read_text()
+    count = loop_benches.COMPARATORS
+    for name in loop_benches.FRONT_DEVICES:
+        fields = instance(second, f"{name}f2")
+        if name.startswith("c"):
+            assert farads(fields[3]) == pytest.approx(count * farads(instance(cell, name)[3]))
+        else:
+            assert f"m={count}" in fields, f"{name}f2 stands for one comparator"
+            assert geometry(fields) == geometry(instance(cell, name)), f"{name}f2 is not the cell's"
+    # I2 switches closed on the outputs in phase 2, open onto vcm in phase 1
+    assert instance(second, "xs1pnf2")[1:5] == ["outp2", "vdd", "opf2", "0"]
+    assert instance(second, "xs1ppf2")[1:5] == ["outp2", "0", "opf2", "vdd"]
+    assert instance(second, "xs1nnf2")[1:5] == ["outn2", "vdd", "onf2", "0"]
+    assert instance(second, "xs1pnf1")[1:5] == ["outp1", "0", "vcm", "0"]
+    assert instance(second, "xs1ppf1")[1:5] == ["outp1", "vdd", "vcm", "vdd"]
+    assert instance(second, "xs1nnf1")[1:5] == ["outn1", "0", "vcm", "0"]
+    # tap switches and input clamps open in phase 2
+    assert instance(second, "xs2pnf2")[2] == "0" and instance(second, "xs2ppf2")[2] == "vdd"
+    assert instance(second, "xazpf2")[2] == instance(second, "xaznf2")[2] == "0"
+    # the phase 1 network holds no input capacitor
+    assert not [line for line in second.splitlines() if line.startswith(("xcipf1", "xcinf1", "xpaf1"))]
+    for s in "pn":
+        hold = instance(second, f"rhg{s}f2")
+        assert hold[1:3] == [f"g{s}f2", "vcmi"]
+        assert float(hold[3]) == pytest.approx(loop_benches.STAGE_HOLD_OHM / count, rel=1e-3)
+
+
+def test_whole_flash_held_in_each_phase(tmp_path):
+    print("checking the whole-flash form of the OTA2 bench")
+    first, second = tmp_path / "ota1_loop.sp", tmp_path / "ota2_loop.sp"
+    subprocess.run([sys.executable, "benches/loop_benches.py", "--whole-flash", str(first), str(second)],
+                   cwd=ROOT, check=True)
+    deck = second.read_text()
+    assert ".include levels/flash.spice" in deck
+    # phi1 phi1b phi1d phi2 phi1h phi1hb after the handover in phase 1, and in phase 2
+    held = {1: ["vdd", "0", "vdd", "0", "vdd", "0"], 2: ["0", "vdd", "0", "vdd", "0", "vdd"]}
+    for k in (1, 2):
+        flash = instance(deck, f"xflash{k}")
+        assert flash[1:3] == [f"outp{k}", f"outn{k}"] and flash[-1] == "flash"
+        assert flash[20:26] == held[k]
+        assert len([line for line in deck.splitlines() if line.startswith(f"rhgp{k}_")]) == loop_benches.COMPARATORS
+    assert first.read_text() == (ROOT / "benches" / "ota1_loop.sp").read_text()
 
 
 def farads(text):

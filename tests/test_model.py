@@ -45,6 +45,8 @@ def block_record():
         "trips_v": [(k - 7) * 0.025 for k in range(15)],
         "noise": {"ota_noise_uv": 50.0, "ota_white_uv": 30.0, "ota_flicker_k": 1.6e-10, "noise_uv": 70.0,
                   "top_wiring_f": 30e-15},
+        "comparator": {"stage_gain": 0.75, "latch_gain": 8.3, "stage_node_f": 50e-15, "latch_node_f": 37e-15,
+                       "stage_noise_v2": 2.3e-5},
     }
 
 
@@ -457,6 +459,8 @@ DEFAULT_RECORDS = {
 def test_default_mode_gives_the_records_it_gave_before():
     import hashlib
     model = Parameters.from_blocks(block_record(), 27.0, "tt")
+    # decision noise came later and has tests of its own (tests/test_comparator_noise.py)
+    model.decision_noise_v = 0.0
     model.element_plus_v = list(np.multiply(model.element_plus_v, 1 + 0.004 * np.sin(np.arange(8))))
     model.element_minus_v = list(np.multiply(model.element_minus_v, 1 + 0.003 * np.cos(np.arange(8))))
     inputs = 0.55 * np.sin(2 * np.pi * np.arange(3000) * 7 / 1024)

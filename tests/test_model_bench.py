@@ -39,9 +39,9 @@ def test_search_draws_hold_the_sndr_draws_and_the_narrow_bin_draw(monkeypatch):
         drawn, _ = bench.dac2_draw(parameters, record, dac2.unit_areas(ROOT / "cells" / "dac2.spice"), number)
         assert model.dac2_weights_v == drawn.dac2_weights_v != parameters.dac2_weights_v, name
     narrow = bench.draw_errors(11) * 1e3
-    print(f"draw 11: comparator 8 at {narrow[8]:+.2f} mV, comparator 9 at {narrow[9]:+.2f} mV")
+    print(f"draw 11: comparator 8 at {narrow[8]:+.3f} mV, comparator 9 at {narrow[9]:+.3f} mV")
     assert bench.SEARCH_DRAWS >= 200
-    assert narrow[8] == pytest.approx(4.48, abs=0.01) and narrow[9] == pytest.approx(-11.08, abs=0.01)
+    assert narrow[8] == pytest.approx(0.747, abs=0.001) and narrow[9] == pytest.approx(-1.847, abs=0.001)
 
 
 def test_flicker_runs_on_across_the_records_and_their_gaps():
@@ -148,7 +148,7 @@ def test_model_figures_print_every_figure(tmp_path, monkeypatch, capsys, tones_h
     print(f"figures: {figures}")
     for name in ("sndr_db", "mismatch_suppression_db", "mismatch_suppression_dwa_db", "sndr_barrel_db",
                  "sndr_dwa_db", "dc_sweep_barrel_worst_uv", "dc_sweep_dwa_worst_uv", "error_pct",
-                 "element_test_refused", "sndr_unchopped_db", "sndr_3mv_db", "dc_sweep_margin_db",
+                 "element_test_refused", "sndr_unchopped_db", "sndr_next_db", "dc_sweep_margin_db",
                  "dc_sweep_margin_drawn_db",
                  "overload_margin_mv", "offset_sndr_db", "error_unchopped_pct", "mismatch_suppression_lowest_db",
                  "mismatch_suppression_highest_db", "error_root_sum_uv", "error_total_uv", "ideal_floor_uv",
@@ -830,3 +830,27 @@ def test_sweep_measure_reads_a_known_tone_with_the_dc_left_out():
                    np.concatenate([tone[:-1], [np.nan]]), np.concatenate([[np.inf], tone[1:]])):
         with pytest.raises(ModelError):
             bench.sweep_rms(broken)
+
+
+def test_error_table_takes_the_decision_noise_as_shaped_quantization(monkeypatch):
+    # Decision noise of sigma at the flash adds about sigma^2 / (step^2 / 12) of the ideal loop's own in-band
+    # quantization power, since the loop shapes both alike; the ideal loop's quantization error is not quite
+    # white, so the check allows a factor below 2 about that.
+    monkeypatch.setattr(bench, "LENGTH", 16384)
+    monkeypatch.setattr(bench, "TABLE_PHASES", 4)
+    bin_number = spectrum.coherent_bin(bench.SUPPRESSION_TONE_HZ, bench.LENGTH)
+    parts = {}
+    for noise_v in (0.0, 2e-3, 4e-3):
+        parameters = perfect_parameters()
+        parameters.decision_noise_v = noise_v
+        figures = table_figures(bench.print_error_table(parameters, (None, "ideal trip points", None, bin_number)))
+        parts[noise_v] = figures["error_decision_uv"]
+        expected = figures["ideal_floor_uv"] * noise_v / (0.025 / np.sqrt(12))
+        print(f"decision noise {noise_v * 1e3:.0f} mV: {parts[noise_v]:.2f} uV in band, about {expected:.2f} uV "
+              f"expected from the ideal loop's {figures['ideal_floor_uv']:.2f} uV")
+        if noise_v:
+            assert 0.7 * expected < parts[noise_v] < 2 * expected
+        for name in ("ktc", "ota_white", "element_mismatch", "dac2"):
+            assert abs(figures[f"error_{name}_uv"]) < 1.0, name
+    assert parts[0.0] == 0.0
+    assert 2.5 < (parts[4e-3] / parts[2e-3]) ** 2 < 6

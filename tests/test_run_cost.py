@@ -17,11 +17,13 @@ SILENT_CLOCKS = len(loop_filter.loop_schedule()) + loop_filter.SILENT_ZERO_CLOCK
 FULL_LOG = """block dac1_elements run in blocks/dac1_elements
 block dac2_weights run in blocks/dac2_weights
 block int1_noise run in blocks/int1_noise
+block comparator_noise run in blocks/comparator_noise
 block ota_transfer run in blocks/ota_transfer
 block loop_filter run in blocks/loop_filter
 block dac1_elements run ended after 1 s, 1 s of CPU time, 190 Newton iterations
 block dac2_weights run ended after 1 s, 2 s of CPU time, 654 Newton iterations
 block int1_noise run ended after 13 s, 13 s of CPU time, 11653 Newton iterations
+block comparator_noise run ended after 1 s, 1 s of CPU time, 1152 Newton iterations
 block ota_transfer run ended after 37 s, 37 s of CPU time, 53692 Newton iterations
 block loop_filter run ended after 115 s, {loop_cpu} s of CPU time, 42386 Newton iterations
 block flash_trip run in blocks/flash_trip
@@ -163,8 +165,8 @@ def test_counted_schedule_and_evaluations_of_a_full_and_a_silent_set(tmp_path):
     silent = next(line for line in lines if line.startswith("| modulator_sine tt"))
     # the loop filter run at 2 s a clock, the trip search's 64 clocks at 1.5 s
     assert f"| {LOOP_CLOCKS} x 2.00 |" in full and "| 64 (56) x 1.50 |" in full
-    cpu = (1 + 2 + 13 + 37 + 2 * LOOP_CLOCKS + 96) / 60
-    assert f"| 37 | 16 | 0 | {cpu:.2f} | 10.00 |" in full and "| full |" in full
+    cpu = (1 + 2 + 13 + 1 + 37 + 2 * LOOP_CLOCKS + 96) / 60
+    assert f"| 37 | 17 | 0 | {cpu:.2f} | 10.00 |" in full and "| full |" in full
     # both tries of the trip search count, 122 s over 41 clocks, and the transistor run stands apart
     assert "| 41 (33) x 2.98 |" in silent and "| silent |" in silent and "(a run tried again)" in silent
     assert f"| {SILENT_CLOCKS} x {130 / SILENT_CLOCKS:.2f} |" in silent
@@ -172,7 +174,7 @@ def test_counted_schedule_and_evaluations_of_a_full_and_a_silent_set(tmp_path):
 
     # each run's MOSFETs times its iterations; the stopped try printed none, so the silent set's count is a
     # least one, and the read-back runs count nothing
-    full_blocks = 190 + 654 + 11653 + 53692 + 42386 + 45829
+    full_blocks = 190 + 654 + 11653 + 1152 + 53692 + 42386 + 45829
     assert full.endswith(f"| {full_blocks + 1000000} | {(BLOCK_MOSFETS * full_blocks + WHOLE_MOSFETS * 1e6) / 1e6:.1f} |")
     silent_blocks = 190 + 654 + 53000 + 42000 + 9000
     assert silent.endswith(f"| at least {silent_blocks + 2000000} | "

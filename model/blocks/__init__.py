@@ -6,7 +6,8 @@ from pathlib import Path
 
 from model.blocks.ngspice import (CLOCK_S, DECKS, ELEMENTS, FIRST_RISE_S, ROOT, BlockError, read_columns, run_deck,  # noqa: F401
                                   run_tries, say)
-from model.blocks import aligned, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter, ota_transfer
+from model.blocks import (aligned, comparator_noise, dac1_elements, dac2_weights, flash_trip, int1_noise, loop_filter,
+                          ota_transfer)
 
 # A mismatch sample's header takes the kit's mismatch sections; a corner's header sets a seed too.
 MISMATCH_SECTION = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", re.I | re.M)
@@ -31,7 +32,8 @@ def measure(header, netlist, folder, noise=True):
              ("ota_transfer", DECKS / "ota_transfer.sp", None),
              ("dac2_weights", DECKS / "dac2_weights.sp", None)]
     if noise:
-        decks.append(("int1_noise", ROOT / "benches" / "int1_noise.sp", None))
+        decks += [("int1_noise", ROOT / "benches" / "int1_noise.sp", None),
+                  ("comparator_noise", DECKS / "comparator_noise.sp", None)]
     searched = ("flash_trip", DECKS / "flash_trip.sp", None)
     texts = {name: aligned.deck(deck, netlist, aligned.PLACES[name]) for name, deck, _ in decks + [searched]}
     if MISMATCH_SECTION.search(Path(header).read_text()):
@@ -43,7 +45,8 @@ def measure(header, netlist, folder, noise=True):
     with ThreadPoolExecutor(4) as pool:
         runs = [pool.submit(run_deck, deck, noise_folder if name == "int1_noise" else folder / name, header, netlist,
                             files, texts[name]) for name, deck, files in decks]
-        elements_log, _, transfer_log, dac2_log = [run.result() for run in runs][:4]
+        logs = {name: run.result() for (name, _, _), run in zip(decks, runs)}
+    elements_log, transfer_log, dac2_log = logs["dac1_elements"], logs["ota_transfer"], logs["dac2_weights"]
     capacitances = dac1_elements.element_capacitances(elements_log)
     dac2 = dac2_weights.bit_capacitances(dac2_log)
 
@@ -64,4 +67,5 @@ def measure(header, netlist, folder, noise=True):
     loop |= settling2
     if noise:
         record["noise"] = int1_noise.noise_estimate(noise_folder)
+        record["comparator"] = comparator_noise.noise_figures(logs["comparator_noise"])
     return record

@@ -34,6 +34,7 @@ PLACES = {
     "int1_noise": {"xchop": "xcore.xint1.xchop", "xota": "xcore.xint1.xota", "xcop": "xcore.xint1.xcop",
                    "xcon": "xcore.xint1.xcon", "xcmfb": "xcore.xint1.xcmfb", "xcip": "xcore.xint1.xcip",
                    "xcin": "xcore.xint1.xcin"},
+    "comparator_noise": {"xbias": "xcore.xbias", "xdrive": "xcore.xflash.xdrive", "xc14": "xcore.xflash.xc14"},
     "flash_trip": {"xclocks": "xcore.xclocks", "xbias": "xcore.xbias", "xladder": "xcore.xladder",
                    "xint2": "xcore.xint2", "xflash": "xcore.xflash"},
 }

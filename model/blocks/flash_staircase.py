@@ -9,7 +9,7 @@ import numpy as np
 
 from model.blocks import aligned
 from model.blocks.flash_trip import (TRIP_REACH_V, TRIP_SPACING_V, TRIP_WARM_UP, TripPlan, check_warm_up,
-                                     paused_clock, trip_brackets, trip_tries)
+                                     paused_clock, threshold_gain, trip_brackets, trip_tries)
 from model.blocks.ngspice import (CLOCK_S, DECKS, FIRST_RISE_S, BlockError, Session, read_columns,
                                    run_tries, say)
 
@@ -66,9 +66,9 @@ class StaircasePlan(TripPlan):
         super().__init__(loop, shift_v)
         self.levels = list(levels)
 
-    def next(self, before, now, decided):
+    def next(self, before, now, decided, late=None):
         """I1 source level of the next clock, or None once the last level's decisions are in."""
-        clock = self.take(before, decided)
+        clock = self.take(before, decided, late)
         if clock + 2 < TRIP_WARM_UP:
             return self.warm_up(clock, now)
         step = clock + 2 - TRIP_WARM_UP
@@ -94,8 +94,8 @@ def staircase_run(name, title, body, folder, header, netlist, files, loop, level
         stop = FIRST_RISE_S + (clocks + 2) * CLOCK_S
         command = f"{first_step}{stop:.4e} 0 5n uic"
         for clock in range(clocks + 1):
-            before, second, decided = paused_clock(session, name, clock, level, command)
-            level = plan.next(before, second, decided)
+            before, second, decided, late = paused_clock(session, name, clock, level, command)
+            level = plan.next(before, second, decided, late)
             if clock % 50 == 0:
                 say(f"staircase at clock {clock} of {clocks}, I2 {before * 1e3:+.2f} mV")
             if level is None:
@@ -113,7 +113,7 @@ def staircase_run(name, title, body, folder, header, netlist, files, loop, level
     readings = staircase_readings(read_columns(Path(folder) / "staircase.txt", 2 * len(STAIRCASE_COLUMNS)),
                                   len(plan.reached))
     if len(readings["decided"]) != len(plan.tests) or any(
-            (row != high).any() for row, (_, high) in zip(readings["decided"], plan.tests)):
+            (row != test[1]).any() for row, test in zip(readings["decided"], plan.tests)):
         raise BlockError(f"{name} run: the record's decisions differ from those read while it ran")
     return len(plan.reached)
 
@@ -174,13 +174,6 @@ def staircase_trips(levels, decided):
     return trips
 
 
-def threshold_gain(trips):
-    """Slope and offset of the least-squares line through fifteen trip points against their thresholds."""
-    if len(trips) != 15:
-        raise BlockError(f"{len(trips)} trip points, not 15")
-    thresholds = (np.arange(15) - 7) * TRIP_SPACING_V
-    gain, offset = np.polyfit(thresholds, trips, 1)
-    return float(gain), float(offset)
 
 
 def report(readings, trips, searched=None):

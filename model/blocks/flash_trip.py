@@ -36,10 +36,13 @@ TRIP_REACH_V = 0.045
 TRIP_OVERLAP_V = 1e-3
 # The CMFB of the second integrator leaves about 0.7 of its error each clock from start-up
 # (a scratch integrator run at ss_cold), and the trip points follow the common mode of I2,
-# so the search waits eight clocks, with I2 held at zero, before its first test. It starts
+# so the search waits ten clocks, with I2 held at zero, before its first test. Eight were
+# enough until the offset-storage flash, whose input capacitors switch 0.34 pF a side between
+# I2 and the taps: with eight, I2's common mode at ss_hot still moved 2.1 mV in the last one
+# (a scratch run of an earlier cut of the same cell). It starts
 # at the middle comparator, whose threshold is zero, so I2 does not jump from zero to a far
 # level (which moved that trip point 3.6 mV at tt while the common mode settled).
-TRIP_WARM_UP = 8
+TRIP_WARM_UP = 10
 # In the warm-up, phase 2 of clock TRIP_SETTLE_CLOCK steps I2 from zero by the largest
 # step that the loop filter run settled before it left the flash out (DAC2 to code 2,
 # 275 mV at tt), and the next clock steps it back. The time constant and slew rate of
@@ -60,6 +63,10 @@ TRIP_SETTLED_V = 2e-3
 TRIP_PAUSE_S = 115e-9
 TRIP_READ_S = 1e-9
 TRIP_READ_V = 0.1e-6
+# A decision is read at the pause and again TRIP_DECIDE_S after the rise, where it must be
+# final. A comparator whose SR latch changes after that instant decided within its noise of
+# its trip point, so that test closes its bracket at the level itself, and the search says so.
+TRIP_DECIDE_S = 8e-9
 # The run at ss_hot on the records of cca374d stopped on "timestep too small" 2.4 ns after
 # rise 44, with I2 within 0.5 mV of comparator 14's trip point, and stopped at the same time
 # point again with a short first step, since the levels were the same. A run that stops is
@@ -87,7 +94,8 @@ def check_warm_up(time, common):
 
 
 def trip_decisions(table, count):
-    """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it."""
+    """I2 read 1 ns before every phase 1 rise after the warm-up, and the decision of each comparator on it, read
+    40 ns after the rise and TRIP_DECIDE_S after it."""
     time, second = table[:, 0], table[:, 1]
     if time[-1] < FIRST_RISE_S + (count - 1) * CLOCK_S + 40e-9:
         raise BlockError(f"the flash trip table ends at {time[-1] * 1e9:.1f} ns, before its last decision")
@@ -95,22 +103,65 @@ def trip_decisions(table, count):
     check_warm_up(time, table[:, 2 + 2 * 15 + 1])
     rises = [FIRST_RISE_S + clock * CLOCK_S for clock in range(TRIP_WARM_UP, count)]
     before = np.interp([rise - TRIP_READ_S for rise in rises], time, second)
-    decided = np.array([np.interp([rise + 40e-9 for rise in rises], time, table[:, 2 + 2 * comparator + 1])
-                        for comparator in range(15)]).T > supply / 2
-    return before, decided
+
+    def read(delay):
+        return np.array([np.interp([rise + delay for rise in rises], time, table[:, 2 + 2 * comparator + 1])
+                         for comparator in range(15)]).T > supply / 2
+
+    return before, read(40e-9), read(TRIP_DECIDE_S)
+
+
+def strobe_pull(table, tests, count):
+    """How far I2 moved from the phase 1 rise to the crossing of comparator 14's output, in the test clocks whose
+    decision turned that output, as (mean, largest) in V, or None where no test turned it.
+
+    The input capacitors stay on I2 until the handover, so what is left at the strobe of
+    their charge and of the comparators' kickback shows here."""
+    time, second, output = table[:, 0], table[:, 1], table[:, 2 + 2 * 14 + 1]
+    supply = table[-1, -1]
+    pulls = []
+    for clock, previous, test in zip(range(TRIP_WARM_UP + 1, count), tests, tests[1:]):
+        if previous[1][14] == test[1][14]:
+            continue
+        rise = FIRST_RISE_S + clock * CLOCK_S
+        window = (time >= rise) & (time <= rise + TRIP_DECIDE_S)
+        above = output[window] > supply / 2
+        turned = np.flatnonzero(above != above[0])
+        if not turned.size:
+            raise BlockError(f"comparator 14 turned at clock {clock} but its output did not cross within "
+                             f"{TRIP_DECIDE_S * 1e9:.0f} ns of the rise")
+        index = np.flatnonzero(window)[turned[0]]
+        start, end = output[index - 1], output[index]
+        crossing = time[index - 1] + (supply / 2 - start) / (end - start) * (time[index] - time[index - 1])
+        pulls.append(float(np.interp(crossing, time, second) - np.interp(rise, time, second)))
+    if not pulls:
+        return None
+    return float(np.mean(pulls)), max(pulls, key=abs)
+
+
+def threshold_gain(trips):
+    """Slope and offset of the least-squares line through fifteen trip points against their thresholds."""
+    if len(trips) != 15:
+        raise BlockError(f"{len(trips)} trip points, not 15")
+    thresholds = (np.arange(15) - 7) * TRIP_SPACING_V
+    gain, offset = np.polyfit(thresholds, np.asarray(trips, dtype=float), 1)
+    return float(gain), float(offset)
 
 
 def trip_brackets(tests):
-    """Highest level decided low and lowest decided high of every comparator, from (level, decisions) pairs.
+    """Highest level decided low and lowest decided high of every comparator, from (level, decisions) pairs or
+    (level, decisions, late) triples.
 
     Only levels within TRIP_REACH_V of a comparator's threshold count for it, because a
-    comparator input driven far out of its range can decide either way."""
+    comparator input driven far out of its range can decide either way. A late decision
+    counts as both, which closes the bracket at its level."""
     brackets = []
     for comparator in range(15):
         threshold = (comparator - 7) * TRIP_SPACING_V
-        near = [(level, high[comparator]) for level, high in tests if abs(level - threshold) <= TRIP_REACH_V]
-        lows = [level for level, high in near if not high]
-        highs = [level for level, high in near if high]
+        near = [(test[0], test[1][comparator], len(test) > 2 and test[2][comparator]) for test in tests
+                if abs(test[0] - threshold) <= TRIP_REACH_V]
+        lows = [level for level, high, late in near if late or not high]
+        highs = [level for level, high, late in near if late or high]
         low = max(lows) if lows else None
         high = min(highs) if highs else None
 
@@ -311,12 +362,14 @@ class TripPlan:
         self.aimed.append(None)
         return self.source(self.shift_v, 0.0)
 
-    def take(self, before, decided):
-        """Record a clock's I2 before its rise and its decisions, refit the landing, and return the clock."""
+    def take(self, before, decided, late=None):
+        """Record a clock's I2 before its rise, its decisions and which of them came late, refit the landing, and
+        return the clock."""
         clock = len(self.reached)
         self.reached.append(float(before))
         if clock >= TRIP_WARM_UP:
-            self.tests.append((self.reached[clock], np.array(decided, dtype=bool)))
+            late = np.zeros(15, dtype=bool) if late is None else np.array(late, dtype=bool)
+            self.tests.append((self.reached[clock], np.array(decided, dtype=bool), late))
         self.fit_landing(clock)
         return clock
 
@@ -326,9 +379,9 @@ class TripPlan:
             return None
         return self.source((TRIP_SETTLE_STEP_V if clock + 2 == TRIP_SETTLE_CLOCK + 1 else 0.0) + self.shift_v, now)
 
-    def next(self, before, now, decided):
+    def next(self, before, now, decided, late=None):
         """I1 source level of the next clock, or None once every bracket is narrow enough."""
-        clock = self.take(before, decided)
+        clock = self.take(before, decided, late)
         if clock + 2 < TRIP_WARM_UP:
             self.aimed.append(None)
             return self.warm_up(clock, now)
@@ -361,16 +414,26 @@ TRIP_COLUMNS = ["i2"] + [f"v(therm{comparator})" for comparator in range(15)] + 
 
 def pause_readings(session, rise):
     """Time of the pause, I2 TRIP_READ_S before the rise interpolated between the time points on either
-    side of that instant, I2 at the pause, and each comparator's decision at the pause."""
-    instant = rise - TRIP_READ_S
-    session.command(f"let before = floor(mean(time le {instant:.9e}) * length(time) + 0.5) - 1\n"
-                    f"let after = before + 1\n"
-                    f"let weight = ({instant:.9e} - time[before]) / (time[after] - time[before])")
-    now, before, second, *decided = session.values(
-        ["time[last]", "v(i2p)[before] - v(i2n)[before] + (v(i2p)[after] - v(i2n)[after] "
-         "- v(i2p)[before] + v(i2n)[before]) * weight", "v(i2p)[last] - v(i2n)[last]"]
-        + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)])
-    return now, before, second, [value > 0 for value in decided]
+    side of that instant, I2 at the pause, each comparator's decision at the pause, and whether it differs from
+    the decision read TRIP_DECIDE_S after the rise."""
+    lines = []
+    for name, instant in (("before", rise - TRIP_READ_S), ("decide", rise + TRIP_DECIDE_S)):
+        lines += [f"let {name} = floor(mean(time le {instant:.9e}) * length(time) + 0.5) - 1",
+                  f"let {name}_next = {name} + 1",
+                  f"let {name}_weight = ({instant:.9e} - time[{name}]) / (time[{name}_next] - time[{name}])"]
+    session.command("\n".join(lines))
+
+    def interpolated(vector, name):
+        return f"{vector}[{name}] + ({vector}[{name}_next] - {vector}[{name}]) * {name}_weight"
+
+    now, before, second, *outputs = session.values(
+        ["time[last]", f"{interpolated('v(i2p)', 'before')} - ({interpolated('v(i2n)', 'before')})",
+         "v(i2p)[last] - v(i2n)[last]"]
+        + [f"v(therm{comparator})[last] - v(vdd)[last] / 2" for comparator in range(15)]
+        + [f"{interpolated(f'v(therm{comparator})', 'decide')} - v(vdd)[last] / 2" for comparator in range(15)])
+    decided = [value > 0 for value in outputs[:15]]
+    late = [(early > 0) != final for early, final in zip(outputs[15:], decided)]
+    return now, before, second, decided, late
 
 
 def paused_clock(session, name, clock, level, command):
@@ -382,10 +445,10 @@ def paused_clock(session, name, clock, level, command):
                              f"delete all\nstop when time > {pause:.6e}\n{command}")
     if "simulation interrupted" not in output:
         raise BlockError(f"{name} run did not pause in phase 2 of clock {clock}")
-    now, before, second, decided = pause_readings(session, rise)
+    now, before, second, decided, late = pause_readings(session, rise)
     if not pause < now <= pause + 5e-9:
         raise BlockError(f"{name} run paused at {now * 1e9:.3f} ns, not in the 5 ns after {pause * 1e9:.1f} ns")
-    return before, second, decided
+    return before, second, decided, late
 
 
 def trip_run(name, title, body, folder, header, netlist, files, loop):
@@ -402,8 +465,12 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
         stop = FIRST_RISE_S + (TRIP_WARM_UP + TRIP_TESTS + 2) * CLOCK_S
         command = f"{first_step}{stop:.4e} 0 5n uic"
         for clock in range(TRIP_WARM_UP + TRIP_TESTS + 1):
-            before, second, decided = paused_clock(session, name, clock, level, command)
-            level = plan.next(before, second, decided)
+            before, second, decided, late = paused_clock(session, name, clock, level, command)
+            for comparator in np.flatnonzero(late) if clock >= TRIP_WARM_UP else []:
+                say(f"flash trip run: comparator {comparator} changed its decision after "
+                    f"{TRIP_DECIDE_S * 1e9:.0f} ns at clock {clock}, I2 {before * 1e3:+.4f} mV, which closes its "
+                    f"bracket there")
+            level = plan.next(before, second, decided, late)
             if level is None:
                 break
             command = "resume"
@@ -413,20 +480,30 @@ def trip_run(name, title, body, folder, header, netlist, files, loop):
     finally:
         session.close()
 
-    # check the record, read 1 ns before and 40 ns after each rise, against the readings of the run
+    # check the record, read 1 ns before and 40 ns and TRIP_DECIDE_S after each rise, against the readings of the run
     table = read_columns(Path(folder) / "flash_trip.txt", 2 * len(TRIP_COLUMNS))
-    before, decided = trip_decisions(table, len(plan.reached))
+    before, decided, early = trip_decisions(table, len(plan.reached))
     live = plan.tests
-    if len(live) != len(before) or any((row != high).any() for row, (_, high) in zip(decided, live)):
+    if len(live) != len(before) or any((row != high).any() or ((row != first) != late).any()
+                                       for row, first, (_, high, late) in zip(decided, early, live)):
         raise BlockError(f"{name} run: the record's decisions differ from those read while it ran")
-    if len(live) and np.max(np.abs(before - [level for level, _ in live])) > TRIP_READ_V:
+    if len(live) and np.max(np.abs(before - [test[0] for test in live])) > TRIP_READ_V:
         raise BlockError(f"{name} run: the record's I2 levels differ by more than {TRIP_READ_V * 1e6:.1f} uV "
                          f"from those read while it ran")
     tau, slope = phase2_settling(table[:, 0], table[:, 1], TRIP_SETTLE_CLOCK)
+    late = sum(int(test[2].sum()) for test in live)
     say(f"flash trip search: {len(live)} levels tested after {TRIP_WARM_UP} warm-up clocks, "
         f"I2 steps corrected by {plan.correction * 1e3:+.2f} mV, record within "
-        f"{np.max(np.abs(before - [level for level, _ in live]), initial=0.0) * 1e9:.2f} nV of the readings")
-    return trip_points(trip_brackets(live)), {"tau2_s": tau, "slew2_v_per_s": slope}
+        f"{np.max(np.abs(before - [test[0] for test in live]), initial=0.0) * 1e9:.2f} nV of the readings, "
+        f"{late} decision{'' if late == 1 else 's'} changed after {TRIP_DECIDE_S * 1e9:.0f} ns")
+    pull = strobe_pull(table, live, len(plan.reached))
+    say("flash trip run: I2 moved by " + (f"{pull[0] * 1e6:+.1f} uV in the mean and {pull[1] * 1e6:+.1f} uV at "
+        "most" if pull else "(no test turned comparator 14)") + " from the phase 1 rise to the crossing of "
+        "comparator 14's output, in the tests that turned it")
+    trips = trip_points(trip_brackets(live))
+    gain, offset = threshold_gain(trips)
+    say(f"flash trip run: threshold gain {gain:.4f}, offset {offset * 1e3:+.3f} mV")
+    return trips, {"tau2_s": tau, "slew2_v_per_s": slope}
 
 
 @contextlib.contextmanager

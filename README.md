@@ -11,9 +11,9 @@ The first integrator's sampling capacitor is also its feedback DAC, split into e
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
-          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
-          |   p/n/z x 8 (rotated)                                                |              with SR latches on the
-          |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ rppd ladder: therm[14:0]
+          |        ^                                                      bin[3:0] (plain)      15 offset-storage comparators
+          |   p/n/z x 8 (rotated)                                                |              (40 fF inputs, two stages, StrongARM
+          |        +---------- allocation logic (SystemVerilog, d_cosim) <------------------------ and SR latches) on the rppd ladder: therm[14:0]
           |                     plus and minus pointers with reset synchroniser, freeze, ptr_set, chop_en, dwa_en, code[3:0], ptr[2:0], chop to OTA1
 ```
 
@@ -242,13 +242,13 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | dac1_drive | `cells/dac1_drive.spice` | gating of p, n and z by phase 2d and the active-high copies that the switches need | 144 |
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
-| comparator | `cells/comparator.spice` | four-input StrongARM latch with 8 um by 0.4 um PMOS input pairs and a NOR SR latch | 21 |
-| flash | `levels/flash.spice` | fifteen comparators on the ladder taps, one shared clock inverter, one kickback dummy on each of the 17 input nodes | 334 |
+| comparator | `cells/comparator.spice` | offset-storage comparator: 40 fF input capacitors switched between I2 and the comparator's tap pair, NMOS input clamps to vcmi, two resistor-loaded PMOS gain stages, 30 fF coupling capacitors with NMOS clamps to vbl, a strobed StrongARM latch and a NOR SR latch | 37 |
+| flash | `levels/flash.spice` | fifteen comparators on the ladder taps and one flash_drive: the gain-stage and latch biases, the NOR latch that holds the input capacitors on I2 from the phase 2 rise to the handover, and the gates of the strobe, the tap switches and the two clamps | 589 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
-| clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
+| clocks | `cells/clocks.spice` | buffers and complements of the four bench phases and of the flash's handover phase | 30 |
 | allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, barrel shifting or data-weighted rotation, plus and minus pointers with a reset synchroniser, freeze, chop_en, dwa_en and ptr_set through two-flop synchronisers, chop | logic |
 
-OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2 takes the flash's input gates (about 460 fF per side) as its load instead. The whole circuit (`levels/modulator_core.spice`) holds 848 MOSFETs, 334 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2's (0.55 pF per output) at the second's, since the flash shows OTA2 only its switched input capacitors in phase 2 and nothing in phase 1. The whole circuit (`levels/modulator_core.spice`) holds 1109 MOSFETs, 589 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
@@ -258,6 +258,7 @@ OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are se
 | vrefp, vrefn | in | references, 1.0 V and 0.2 V |
 | ibias | in | bias current, 10 uA into the pin |
 | phi1_in, phi1d_in, phi2_in, phi2d_in | in | non-overlapping phases at 8 MHz |
+| phi1h_in | in | flash handover phase: rises 10 ns after phase 1 and falls 20 ns before it |
 | rst_n | in | active-low reset of the pointer, asserted at once and released through a synchroniser |
 | freeze, ptr_set2..0 | in | test mode: freeze high loads ptr_set into the pointer and holds it, two clocks after the change |
 | chop_en | in | high: OTA1 is chopped, the chopper changes state in every clock; low: the chopper stays straight. Passes a two-flop synchroniser |
@@ -268,7 +269,20 @@ OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are se
 
 ### Timing
 
-The bench supplies four phases at 8 MHz with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
+The bench supplies four phases at 8 MHz with 0.2 ns edges and the flash's handover phase. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1 for bottom-plate sampling. Phase 2 and phase 2d follow 2.5 ns later in the same pattern. The handover phase rises 10 ns after phase 1 and falls 20 ns before it. The comparators decide on the phase 1 rise, the SR latches hold the decision until the next rise, and the logic settles the DAC controls long before phase 2. The flash's input capacitors stay on I2 through phase 2 and the gap after it, so that OTA2's own settling absorbs their charge, and leave it only once the SR latches hold the decision.
+
+| Time from the phase 1 rise (ns) | Flash |
+|---|---|
+| -2.5 | phase 2 falls, I2 is final, the input capacitors are still on I2 |
+| 0 | the latches strobe |
+| 0 to 9 | the latches decide and the SR latches update therm[14:0] |
+| 10 | the handover phase rises: the input capacitors leave I2, the latches reset, then the taps join (break before make) and both clamps close |
+| 40 | the handover phase falls and the input clamps open, 20 ns ahead of the output clamps so that the second stage has settled from their release |
+| 60 | phase 1 falls and the output clamps open |
+| 61 | phase 1d falls and the taps leave |
+| 62.5 | phase 2 rises and the input capacitors join I2 |
+
+A decision must be final 8 ns after the strobe (comparator_check), so the handover at 10 ns leaves the slowest corner's decision its margin. Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
 
 rst_n clears the pointer at once, and its release reaches the pointer through a two-flop synchroniser on phase 1. The pointer therefore leaves reset at the second phase 1 rise after rst_n rises and first advances at the third. The freeze and ptr_set synchronisers are not reset, so a freeze held through reset loads ptr_set at clock 3, and a change of freeze or ptr_set that clock k samples acts at clock k + 2. If rst_n rises exactly on a phase 1 rise, that rise may or may not count as clock 1.
 

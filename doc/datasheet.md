@@ -11,7 +11,7 @@ You integrate the IP as `levels/modulator_core.spice` with the leaf cells under 
           |        ^                                         |     CI1 = 2.5 pF                     |     CI2 = 1 pF         |
           |        |   half element (31.25 fF, +1) ----------+        [DAC2: 4-bit binary, shared top plates]-+            |
           |   dac1_drive (phase 2d gating)                                       ^                                       v
-          |        ^                                                      bin[3:0] (plain)      15 StrongARM comparators
+          |        ^                                                      bin[3:0] (plain)      15 offset-storage comparators
           |   p/n/z x 8 (rotated)                                                |              with SR latches on the
           |        +---------- allocation logic (SystemVerilog) <---------------------------------- rppd ladder: therm[14:0]
           |                     plus and minus pointers with reset synchroniser, freeze, ptr_set, chop_en, dwa_en, code[3:0], ptr[2:0], chop to OTA1
@@ -29,6 +29,7 @@ DAC1's elements are the input sampling capacitors, so at every phase 1 rise the 
 | vrefp, vrefn | analog in | references, 1.0 V and 0.2 V, each from a source of at most 10 Ohm |
 | ibias | analog in | bias current, 10 uA into the pin |
 | phi1_in, phi1d_in, phi2_in, phi2d_in | clock in | four non-overlapping phases at 8 MHz (see Timing) |
+| phi1h_in | clock in | the flash's handover phase, 10 ns after the phase 1 rise to 20 ns before its fall (see Timing) |
 | rst_n | digital in | active-low reset of the element pointer and of chop |
 | chop_en | digital in | high for normal operation: OTA1 is chopped. Low holds the chopper straight, for characterisation. Passes a two-flop synchroniser |
 | dwa_en | digital in | low for dynamic barrel shifting (the default), high for data-weighted rotation (see Data-weighted rotation). Passes a two-flop synchroniser |
@@ -45,15 +46,18 @@ DAC1's elements are the input sampling capacitors, so at every phase 1 rise the 
 
 ## Timing
 
-The phases come from the host with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1. Phase 2 and phase 2d follow 2.5 ns after phase 1 falls in the same pattern.
+The phases come from the host with 0.2 ns edges. Phase 1 and phase 1d rise together, and phase 1d falls 1 ns after phase 1. Phase 2 and phase 2d follow 2.5 ns after phase 1 falls in the same pattern. The handover phase rises 10 ns after phase 1 and falls 20 ns before it, so that the flash hands its input capacitors from I2 to the taps only once its SR latches hold the decision.
 
 | Event (ns from the phase 1 rise) | Action |
 |---|---|
-| 0 | the comparators decide on I2, the pointer register advances and chop toggles |
+| -2.5 | phase 2 falls, I2 is final with the flash's input capacitors still on it |
+| 0 | the comparators strobe on I2, the pointer register advances and chop toggles |
 | 0 to 8 | the StrongARM latches decide, the SR latches update therm[14:0] |
 | 8 to 30 | the logic settles the DAC controls and code[3:0] |
+| 10 | the handover phase rises: the input capacitors leave I2, the latches reset, the taps join and the gain stages are auto-zeroed |
 | 0 to 60 | DAC1 and Ca2 sample, the half element and DAC2 reset |
-| 62.5 to 122.5 | both integrators integrate, the chopper's master latch takes chop |
+| 40 to 61 | the input clamps open (40, handover phase fall), then the output clamps (60, phase 1 fall), then the taps leave (61, phase 1d fall) |
+| 62.5 to 122.5 | both integrators integrate with the flash's input capacitors on I2, the chopper's master latch takes chop |
 | 122.5 to 123.5 | the chopper's quads change state (phase 2 low, phase 2d high), before the next phase 1 |
 
 Clock n of a record is the n-th phase 1 rise after rst_n rises. Its code is decided on I2 of clock n - 1, and the input sampled in clock n reaches the code of clock n + 2.
