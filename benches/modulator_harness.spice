@@ -15,10 +15,18 @@
 
 * supply and references through their source impedance, ramped over 50 ns
 * because a step from zero stopped trapezoidal integration at ss_hot
-* The supply ramp has a corner every 5 ns, because with the offset-storage flash
-* a step of 3.6 ns across the ramp stopped the run at ss_cold at 26.1 ns.
-vsup vdd_src 0 pwl(0 0 5n {0.1*vdd} 10n {0.2*vdd} 15n {0.3*vdd} 20n {0.4*vdd} 25n {0.5*vdd}
-+ 30n {0.6*vdd} 35n {0.7*vdd} 40n {0.8*vdd} 45n {0.9*vdd} 50n {vdd})
+* The supply ramp has a corner every 1 ns, because with the offset-storage flash
+* a step of 3.6 ns across a plain ramp stopped the run at ss_cold at 26.1 ns, and
+* with a corner every 5 ns it stopped at ff_cold at 22.1 ns.
+vsup vdd_src 0 pwl(0 0 1n {0.02*vdd} 2n {0.04*vdd} 3n {0.06*vdd} 4n {0.08*vdd} 5n {0.1*vdd}
++ 6n {0.12*vdd} 7n {0.14*vdd} 8n {0.16*vdd} 9n {0.18*vdd} 10n {0.2*vdd} 11n {0.22*vdd}
++ 12n {0.24*vdd} 13n {0.26*vdd} 14n {0.28*vdd} 15n {0.3*vdd} 16n {0.32*vdd} 17n {0.34*vdd}
++ 18n {0.36*vdd} 19n {0.38*vdd} 20n {0.4*vdd} 21n {0.42*vdd} 22n {0.44*vdd} 23n {0.46*vdd}
++ 24n {0.48*vdd} 25n {0.5*vdd} 26n {0.52*vdd} 27n {0.54*vdd} 28n {0.56*vdd} 29n {0.58*vdd}
++ 30n {0.6*vdd} 31n {0.62*vdd} 32n {0.64*vdd} 33n {0.66*vdd} 34n {0.68*vdd} 35n {0.7*vdd}
++ 36n {0.72*vdd} 37n {0.74*vdd} 38n {0.76*vdd} 39n {0.78*vdd} 40n {0.8*vdd} 41n {0.82*vdd}
++ 42n {0.84*vdd} 43n {0.86*vdd} 44n {0.88*vdd} 45n {0.9*vdd} 46n {0.92*vdd} 47n {0.94*vdd}
++ 48n {0.96*vdd} 49n {0.98*vdd} 50n {1*vdd})
 rsup vdd_src vdd 0.5
 vrefp_src vrefp_s 0 pwl(0 0 50n 1.0)
 rrefp vrefp_s vrefp 10

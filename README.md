@@ -335,8 +335,8 @@ Each bench is one plain ngspice deck or one command under `benches/`, fed throug
 | logic | command `benches/logic.py`: Icarus bench of `rtl/allocation.sv` against vectors from `model/allocation.py` in both allocation modes, and the reset test | failures, reset_unknowns |
 | flow | command `flow/run_flow.py`: stock OpenROAD flow of the allocation logic, timed at the slow and fast corners with a 5 % derate, with the pointer adders' paths from therm reported on their own | setup_slack_ns, hold_slack_ns, route_violations; each corner's pointer adder setup and hold slack (reported) |
 | chopper_toggle | the chopper cell from the clock buffers, chop from a 2 kOhm logic output toggling 10 ns after each phase 1 rise and held low for two clocks, a 20 mV offset on each side of both quads read at the end of every phase 1, 12 clocks | toggle_errors |
-| comparator_trip | one comparator at the +175 mV threshold through its source impedance, trip point found by a count-bounded search | trip_mv, hysteresis_mv |
-| comparator_check | one comparator at +-2 mV around +-175 mV thresholds, run by `signoff sim` while designing (the sign-off run skips it, as no row uses it) | decisions_wrong, decision_ns |
+| comparator_trip | comparator 14 on one flash drive, from the bias cell and the clock buffers, with I2 and the taps through their source impedance and the drive lines loaded as by the other fourteen; each trial one auto-zero and one decision, bisected in 7 trials over +-4 mV to 62.5 uV (and 9 more beyond an edge that is met), from the SR latch low | trip_mv |
+| comparator_check | the same comparator: its own trip points at +175 mV and, taps swapped, at -175 mV from either SR latch state, then 16 decisions in one transient, each 0.1 mV past the trip point of the state held or at +-350 mV, with full-scale steps before 0.1 mV decisions from both sides, repeats and toggles | decisions_failed (wrong, or not past 0.1 or 0.9 of vdd from 8 ns after the strobe to the next strobe), decisions_wrong, decisions_late and decision_ns reported |
 
 An earlier bench, flash_kickback, read codes 9 to 11 of the flash on OTA2 in its phase 1 network with the CMFB frozen and I2's common mode held at 0.6 V. It is retired, because the flash trip block run holds the kickback in the loop's own network, with the CMFB running and the top plates switching, and there I2's common mode stands 9.7 mV below the taps' 1 ns before the rise at ss_cold and 42.5 mV above them 2 ns after it at ss_hot, which flash_kickback could not see (failure notes).
 
@@ -359,7 +359,7 @@ The chopper is held straight in both networks, so its switches are in series wit
 
 Here c3 is the cubic input term that the level clocks' square part gives (zero where it does not stand out), w the white input noise (kT/C and the OTA's white part), f the OTA's 1/f noise and Vos its offset as the loop filter run holds it. The block runs hold the chopper straight (s = +1), so their fitted offsets already hold -Vos, and the model adds only the chopped change. With chop_en low (s = +1 in every clock) the model gives the unchopped figures. Each integrator then slews and settles with its measured slew rate and time constant for the 60 ns of phase 2, loses the share of its output that its finite gain at that output level leaks, and clips at its measured range. The allocation and the release sequence come from `model/allocation.py`, the same function that writes the logic bench's expected vectors.
 
-Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer and int1_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The modulator bench runs one full set beside its whole-circuit run and takes both its comparison with the transistors and its model rows from it. The sine bench runs a silent set beside its whole-circuit run and leaves int1_noise out, because its model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
+Every parameter comes from block runs of the corner's or sample's own netlist (`model/blocks/`, one file a run with the ngspice helpers that they share in `model/blocks/ngspice.py`, decks in `benches/blocks/`). Each bench that needs them runs them itself, in its own folder `SIGNOFF_DIR/blocks`, each ngspice run in a folder of its own with one thread, and writes the figures it used to `blocks.json` beside their decks and logs. dac1_elements, dac2_weights, loop_filter, ota_transfer, int1_noise and comparator_noise need no other run's figures and run side by side, and flash_trip follows them, since it aims from the loop fit. The modulator bench runs one full set beside its whole-circuit run and takes both its comparison with the transistors and its model rows from it. The sine bench runs a silent set beside its whole-circuit run and leaves int1_noise out, because its model runs silent as the transistors do. A model built without the noise figures refuses to draw noise. No bench reads another bench's block runs.
 
 The kit draws each device's mismatch at parse time from one seeded stream, in the order in which ngspice expands the subcircuits, and a kit device takes a fixed share of it whatever its size: a MOSFET as much as 24 agauss calls written in a deck, a cap_cmim 2 and an rppd 3 (`tests/test_aligned.py` probes these shares on the installed kit). A block deck that placed its devices in another order than the whole circuit would measure another die at the same seed. Every block deck is therefore generated at run time from the circuit's netlist (`model/blocks/aligned.py`): its instances come in the order of the whole circuit of `benches/modulator_dc.sp` (clocks, bias, ladder, both integrators, flash, logic), and each circuit device that it leaves out is replaced in place by a grounded resistor whose value takes that device's share of agauss calls, so it draws as the device does and simulates as nothing. A deck's own devices, such as the noise deck's sampling units, come after all of the circuit's. At a mismatch sample the bench first parses the whole circuit and every aligned deck and compares the drawn parameters of every device that a deck simulates (delvto, factuo, w and l of a MOSFET, the scale of a cap_cmim, the three draws of an rppd), read back by name, exactly with the circuit's; a deck that draws one parameter otherwise stops the bench. The check took about 4 s of CPU at each sample in the clean-clone run of f2e3811.
 
@@ -369,8 +369,9 @@ The kit draws each device's mismatch at parse time from one seeded stream, in th
 | dac2_weights | DAC2 held in phase 2, each bit in turn against the others, 1 MHz AC on vrefp into the two top plates, as the dac2_weights bench runs it | the bottom-to-top capacitance of every bit's p and n units, whose proportions set the four DAC2 weights |
 | loop_filter | both integrators with their real OTAs, DAC1, DAC2 and sampler2, the chopper held straight, 22 fitted clocks of chosen codes and inputs, then four zero clocks and 67 level clocks in which every group of two partitions of the eight elements in both orders (the eight, the fours 0, 1, 6, 7 and 2, 3, 4, 5, the pairs 0-7, 1-6, 2-5 and 3-4, then back) goes to +1 and then to -1 with the input that it gives back (a silent set runs 24 zero clocks in their place); the flash is left out, since it only loads OTA2 | input gain g1, offsets c1 and c2, the mean element step, a2, the scale of the DAC2 weights (their proportions come from the dac2_weights run), the time constant and slew rate of the first integrator; OTA1's offset Vos, its input between the choppers at the end of phase 1 in the clocks after the fitted ones whose I1 is within 20 mV of zero; from the level clocks (in a silent set from the fitted clocks' element clocks, with no square part), the difference of the +1 and -1 element steps with its uncertainty, the part that grows with the square of a group (a cubic input term), the part that does not grow with the elements, and the groups' residual |
 | ota_transfer | each OTA open loop with its CMFB frozen and its control held through 1 MOhm at the level that centres the output common mode with the input at the OTA's offset (found in three passes, since an offset clips the outputs at zero input), OTA1 between its choppers held straight, DC sweep about the offset, and a 1 MHz AC run of OTA1's input with every chopper switch off | gain at 19 output levels across the swing, clipping range, OTA1's static offset (the zero crossing, reported) and the capacitance outside OTA1's input quad (the quad's outer junctions), which with the 20 fF virtual-ground route gives Cp; the OTA's gates inside the quad keep their charge across a toggle and are not in it |
-| flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: eight warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock | the fifteen trip points in I2 volts, kickback included; the time constant and slew rate of the second integrator, settling into the flash |
+| flash_trip | the second integrator and the flash from their own clock buffers in one transient, with 20 pF on the supply for the blocks that it leaves out, which the driver pauses 115 ns after every phase 1 rise to read I2 before the rise and the rise's decisions and to set the I1 source of the next clock: ten warm-up clocks with I2 at zero but for one 275 mV step, then one level a clock; a decision that changes after 8 ns closes its comparator's bracket at its level and is printed | the fifteen trip points in I2 volts, the input capacitors' pull and the kickback included, and the threshold gain through them; the time constant and slew rate of the second integrator, settling into the flash; the pull left at the strobe, I2 from the phase 1 rise to the crossing of comparator 14's output (reported) |
 | int1_noise | the int1_noise deck and its script, in a full set only | ota_white_uv, ota_flicker_k, and the top-plate wiring Ctw that its referral counts |
+| comparator_noise | comparator 14 held deciding (input capacitors on I2, both clamps open, latch in reset) on the flash drive, in a full set only: 1 MHz AC gains from I2 to the first stage and to the latch inputs, the capacitance on each clamped node, and a .noise run of the gain stages at the latch inputs from 1 MHz to 100 GHz | the decision noise, the input clamps' kT/C referred through the input divider, the stages' noise twice (stored by the output clamps and present at the strobe) and the output clamps' kT/C, both referred through the stages' gain |
 
 The loop_filter fit takes DAC2's bit proportions as the dac2_weights run measures them and fits only their scale. It must leave a residual of at most 100 uV on the first integrator's steps and 1 mV on the second's, about four and two times the largest residuals seen at the four corners, or the block run stops. The flash trip search runs in ngspice's pipe mode (`ngspice -p`), one command at a time from `model/blocks/flash_trip.py`. The I1 source changes in phase 2 with the sampling switches open, through a 2 ns RC. Each level is aimed by every decision before it, one clock late, since a decision is known only after the next level is already set. It takes the innermost comparator whose bracket is still wider than 0.5 mV, other than the one whose level is in flight, so two comparators take turns, and the inner trip points set the line that aims the outer ones. Each level is the median of where the comparator's trip point is expected inside its bracket: about a least-squares line through the narrow brackets found so far, with the scatter of the resolved trip points about it, and with a tenth of the odds spread evenly over the 45 mV reach. A level within the resolution of a side moves out to 0.45 mV from it, and a bracket of up to 1 mV is halved. Each clock's landing is corrected by a fit of the landing errors so far on the clock's step, the step's sign, the step before and the level with its square. I2 1 ns before each rise is read at the pause by interpolation between the time points on either side of that instant, and the trip points come from these readings. The search ends when every trip point is bracketed within 0.5 mV (2 mV in the sine bench's silent set, whose silent model compares a decimated sine), after at most 150 test clocks, and a trip point is the middle of its bracket. It stops when a trip point lies more than 45 mV from its threshold, when a comparator decides both ways more than 1 mV apart, or when the common mode of I2 still moves more than 2 mV in the last warm-up clock. The written record is read the same way (I2 1 ns before each rise, the decisions 40 ns after it), and the run stops if its decisions differ from those read during the run, or its levels by more than 0.1 uV, since both readings interpolate the same time points. A run that stops on a time step is run again with a short first step and every level, the warm-up's too, 0.1 mV higher inside its bracket, since a stop recurs on the same levels, and then with gear integration. The deck carries 20 pF on the supply for the blocks that it leaves out; without it the search at tt sample 1 stopped at node vdd on all three tries in the clean-clone run of 7af6513. In the clean-clone runs of 1efbc95 and 9c57efd the full sets' searches took 62, 92, 90, 61, 124, 104, 98 and 117 clocks at tt, ss_hot, ss_cold, ff_cold and the four samples, eight of them warm-up, and each record lay within 0.35 nV of the search's readings. The deck runs at trtol 7, where two searches of the same netlist with different level sequences give trip points up to 1.6 mV apart and trtol 1 moves the outer ones by up to 2 mV; trtol 1 would cost 1.7 times the CPU a clock, and the failure notes give the runs. The second integrator's time constant and slew rate come from the 275 mV warm-up step. At ss_cold the fit reads 2.68 ns and 113 V/us (clean-clone runs of 37a38e0 and 9995a48), because I2 there still moves on a tail of about 12 ns at the end of the window, which the fit takes as settled; the interstage gain carries that unsettled part, and the failure notes give the details.
 

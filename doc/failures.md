@@ -562,6 +562,24 @@ What it costs, counted against the clean-clone run of 0ec2107 (228.7 CPU minutes
 
 ota2_loop on the branch offset-storage-flash now prints, after its phase 2 operating point, the gain-stage devices of comparator 14 with the stages following I2 (`signoff sim signoff/modulator.toml ota2_loop --corner ss_hot,ss_cold,tt,ff_cold`, schematic). With the tails at 2 um by 1 um (04c57cb) the first and second stage tails stood at vds less vdsat of -42 and -36 mV at ss_hot and -22 and -16 mV at ss_cold, carrying 8.96 and 8.73 uA of their 10 uA, against +98 and +125 mV at tt and +249 and +294 mV at ff_cold. A 2 um tail at 10 uA has a vdsat of 0.29 V at tt and 0.34 V at ss_hot, while the pairs' sources sit 0.30 V (ss_hot) and 0.23 V (ss_cold) below vdd at 1.08 V. The fix, on the branch at f189f34: both tails and the flash's bias diode at 8 um by 1 um, which brings vdsat to 0.22 and 0.15 V at ss_hot and ss_cold, the margins to +73 and +57 mV at ss_hot and +69 and +58 mV at ss_cold, and the tail currents to 9.8 and 9.4 uA. With it comparator_offset read 0.331 mV over the 20 samples (0.343 mV before), the gain at the strobe 10.8, 9.9 and 15.4 at tt, ss_hot and ss_cold (`python3 benches/comparator_design.py --seeds 2 --whole-only`, against 10.3, 9.1 and 14.5), comparator_check found no wrong or late decision at the four corners (0.1 mV decisions in 4.38 to 5.14 ns), the OTA2 rows read as before, the start-up row 16.15 and 21.74 mV at ss_hot and ff_cold with the start-up equivalent, and the model bench at ss_hot 76.24 dB, threshold gain 0.9981, element_test_refused 0, with 23.0 uV of quantisation and 37.9 uV of DAC2 in its error table (scratch runs on the tree of f189f34).
 
+## Offset-storage flash on the main line: the seventh cut
+
+The seventh cut is the sixth cut's cell (37 MOSFETs) rebuilt from its failure notes, with the delayed phase 1 edges taken from a fifth bench phase, the handover phase, in place of the RC, the inverter chain and the breakpoint marks that covered its spread over the corners. The flash drive holds a NOR latch that sets i2on at the phase 2 rise and clears it as the handover phase rises 10 ns after phase 1, so the input capacitors stay on I2 from the phase 2 rise through the strobe. The strobe is the NAND of phase 1 and i2on, the taps join once i2onb has risen (break before make) and leave at the phase 1d fall, and the clamps close after I2 has left. The drive holds 34 MOSFETs, the flash 589 and the whole circuit 1114. What failed on the way, each in `signoff sim` runs of the working tree (schematic with the extracted DAC1):
+
+1. The input clamps 2 ns ahead of the output clamps. With the handover phase falling 2 ns before phase 1, comparator_check at ss_cold placed the comparator's own trip points 1.594 mV outside both outer thresholds, against 0.22 mV at tt. The second stage's output (78 kOhm on the 30 fF coupling capacitor, about 2.5 ns) was still settling from the input clamps' release, about 40 mV of dp less dn, when the output clamps opened, so the coupling capacitors stored part of it. The handover phase now falls 20 ns before phase 1, and the trip points read +0.094 mV at ss_cold and -0.031 mV at tt (`signoff sim signoff/modulator.toml comparator_check --corner ss_cold,tt`).
+2. The supply ramp at ss_cold. The DC run stopped on "timestep too small" 26.1 ns into the 50 ns ramp on its first two tries, after a step of 3.6 ns across the ramp, with the fifteen latches at 0.23 V and within 1 mV of each other. A 20 mV .ic on each latch did not move the stop. A ramp with a corner every 5 ns, as the fifth cut had, ran the same deck past it (a scratch run of 300 ns), but in the clean-clone run of 6f8cead, with that ramp, the DC run at ff_cold stopped at 22.1 ns on both of its first tries, while the flash drive's gates woke at 0.58 V and closed the sixty clamps together, and reached its end only at trtol 1. With a corner every 1 ns the first 400 ns of the DC decks of all four corners and four samples ran on their first try (scratch runs of that run's netlists), and the harness and the flash trip deck now ramp so.
+3. The latch without the reset devices of its pair drains (35 MOSFETs). It read 0.339 mV over the comparator row's 20 samples, but comparator_check counted 4 to 6 wrong decisions at every corner after the full-scale steps, so the cell keeps its 37 devices.
+4. The first cut's planted fault, the first stage's loads drawn at 10 um, passed comparator_check at every corner (0.1 mV decisions in 4.88 to 6.19 ns), since a corner carries no mismatch and the fault shows only in the trip-point sigma. The planted fault is now the latch's reset devices tied off, which comparator_check catches with 8 wrong decisions at each corner.
+5. The decision noise run printed its gains twice, once by print and once by echo, and the block run stopped on the duplicate. It prints each figure once.
+
+The handover phase took the whole-circuit transient at tt from 293 time points a clock on the branch to 246, with 140479 Newton iterations against the branch's 138399 (DC run of 120 clocks at tt), and at ss_cold 226 points a clock and 131955 iterations against 270 and 132096. Over clocks 15 to 29 of a 30-clock scratch run at tt the transient took 245 points a clock against 180 for the StrongARM flash: 13 more in the nanosecond after the handover, 20 more in the 3 ns after that while the gain stages recover from their stored decision, 18 more where the input clamps open, and a few at the strobe.
+
+The benches that take the flash only as a load carry equivalents of it, each shown against the whole flash at tt and ff_cold (`signoff sim` runs of the working tree and of a copy of it with the whole flash in place):
+
+- ota2_loop holds, in its phase 2 network, each comparator's I2 and tap switches, input capacitors, input clamps and both gain stages, copied from the cell by the generator, with the I2 switches closed, the tap switches open and the clamps open, and in its phase 1 network the open I2 switches. Both networks carry the second integrator's 0.55 pF output capacitors. Held at DC, the first-stage inputs behind the input capacitors floated to 0.737 V at tt on their gate leakage against the 10 TOhm shunts, so the first stage ran off its bias and showed I2 108 fF a side instead of 122 fF. They are held to vcmi through 1 GOhm a comparator (a corner near 3 kHz, far below the 20 to 50 MHz crossovers). With no latch in the deck no node floats, so it drops the shunts and source stepping and starts every operating point at gmin stepping (noopiter), which all 39 reach directly at every corner. The equivalent moved every figure by at most 0.0035 degrees and 1e-5 dB against the whole flash.
+- The start-up bench carries the flash without its latches, second stages and strobe (benches/flash_load.spice, 740 MOSFETs in the deck against 1114 with the whole flash). With the handover phase falling 2 ns before phase 1 it read 13.275 and 17.717 mV at tt and ff_cold against 13.255 and 17.637 mV with the whole flash, 0.02 and 0.08 mV off against a tenth of the margin of 1.17 and 0.74 mV. A form with both gain stages and the whole drive (799 MOSFETs) read 13.257 and 17.640 mV. With the handover phase falling 20 ns before phase 1 the bench reads 12.25 to 17.93 mV at the four corners, and the whole flash read 17.853 mV at ff_cold against 17.934 mV, 0.08 mV off; the whole-flash deck at tt stopped on "timestep too small" at 4.26 us (node vdd), so the equivalence at tt rests on the earlier timing.
+- int1_settle switches an equivalent of the input capacitors onto I2 from the phase 2 rise to the handover: 65 fF a side to ground and 28.5 fF across, from an AC run of the whole flash held in phase 2 (65 to 66 fF a side in common mode and 122 to 125 fF in difference at tt and ff_cold), behind copies of the cell's I2 and tap switches. It read 25.821 and 21.291 ns at tt and ff_cold against 25.828 and 21.304 ns with the whole flash, against a tenth of the margin of 2.4 and 2.9 ns.
+
 ## Still inputs of the DC sweep
 
 The DC sweep's 12.5 mV grid was to gain 1 mV steps beside the inputs where the loop sits still. A search on the ideal loop of the tt block record of the clean-clone run of 1efbc95 found no point of the grid with a short repeating code pattern, because that loop keeps the corner's fitted input gain and offset: its levels sit about 0.2 mV from the nominal points (+0.04978 V for +0.05 V at tt), and 0.22 mV off a level the codes already split about evenly between three codes. On the project's ideal coefficients (exact gain, offset and trip points) the levels are exact. There the loop holds one code at each quantizer level, (n - 7.5) x 0.1 V, and repeats a pattern of 4, 8 or 16 clocks at every other point of the 12.5 mV grid, which puts every tone of the element error above the band, while 1 or 2 mV beside a level no pattern of 16 clocks or less repeats. With 215 uV of white noise and three element sets at 0.15 % a unit, data-weighted rotation read 0.17 to 0.49 uV on +0.05 V and 2.6 to 7.5 uV within 2 mV of it (model, scratch runs of the ideal loop on the working tree of 0610033; `tests/test_dc_sweep.py` holds the pattern lengths). The fine steps therefore sit within 4 mV of the eight quantizer levels inside the sweep, and the sweep runs for the block runs' own elements and two drawn element sets.
