@@ -27,7 +27,7 @@ vphi2 phi2_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 59.8n {tclk})
 rphi2 phi2_s phi2_in 50
 vphi2d phi2d_s 0 pulse(0 {vdd} {first_rise + 62.5n} 0.2n 0.2n 60.8n {tclk})
 rphi2d phi2d_s phi2d_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * phase line loads of the other blocks
 * Sized so that the chopper sees the phase edges of a 12-clock whole-circuit

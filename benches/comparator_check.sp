@@ -35,10 +35,10 @@ vphi2d phi2d_s 0 pulse(0 {vdd} 27.5n 0.2n 0.2n 60.8n 125n)
 rphi2d phi2d_s phi2d_in 50
 vphi1h phi1h_s 0 pulse({vdd} 0 5n 0.2n 0.2n 94.8n 125n)
 rphi1h phi1h_s phi1h_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * flash bias and handover
-xdrive ibias phi1 phi1b phi1d phi2 phi1h phi1hb vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd 0 flash_drive
+xdrive ibias phi1 phi1b phi1d phi2 phi1h_in vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd 0 flash_drive
 
 * loads of the other 14 comparators on the drive lines, as in the trip deck
 cl_i2on i2on 0 18f

@@ -38,7 +38,17 @@ cw_op op vss 1f
 cw_on on vss 1f
 .ends comparator_front
 
-.subckt front_drive ibias phi1d phi2 phi1h phi1hb vbp i2on i2onb tapon taponb azi vdd vss
+.subckt front_drive ibias phi1d phi2 phi1h_in vbp i2on i2onb tapon taponb azi vdd vss
+
+* handover phase buffer
+xhn1 h1 phi1h_in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp1 h1 phi1h_in vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn2 phi1h h1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp2 phi1h h1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn3 phi1hb phi1h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp3 phi1hb phi1h vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cw_phi1h phi1h vss 5f
+cw_phi1hb phi1hb vss 5f
 
 * gain stage bias
 xbn vbp ibias vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -80,11 +90,11 @@ cw_azi azi vss 20f
 .ends front_drive
 
 .subckt flash_load i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi1d phi2 phi1h phi1hb
++ phi1 phi1b phi1d phi2 phi1h_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss
 
 * bias and handover
-xdrive ibias phi1d phi2 phi1h phi1hb vbp i2on i2onb tapon taponb azi vdd vss front_drive
+xdrive ibias phi1d phi2 phi1h_in vbp i2on i2onb tapon taponb azi vdd vss front_drive
 cw_ibias ibias vss 20f
 
 * comparator fronts

@@ -46,7 +46,7 @@ rphi2 phi2_s phi2_in 50
 vphi2d phi2d_s phi2d_long pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n 32)
 vphi2d_long phi2d_long 0 pwl(0 0 4067.5n 0 4067.7n {vdd})
 rphi2d phi2d_s phi2d_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * input step 20 ns before the phase 1 rise of clock 32
 vinp_src inp_s 0 pwl(0 0.6 3985n 0.6 3985.2n 1.0)

@@ -250,7 +250,7 @@ def flash_load(ph, whole_flash):
     nodes = {"vdd": "vdd", "vss": "0", "vcmi": "vcmi"}
     L = []
     if whole_flash:
-        held = {1: ("vdd", "0", "vdd", "0", "vdd", "0"), 2: ("0", "vdd", "0", "vdd", "0", "vdd")}[ph]
+        held = {1: ("vdd", "0", "vdd", "0", "vdd"), 2: ("0", "vdd", "0", "vdd", "0")}[ph]
         taps = " ".join(f"tp{j}" for j in range(1, 8)) + " " + " ".join(f"tn{j}" for j in range(1, 8))
         therm = " ".join(f"therm{k}_{j}" for j in range(COMPARATORS))
         L.append(f"* whole flash, phase {ph} state, bias from a copy of the bias cell's diode")

@@ -39,7 +39,7 @@ vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
 rphi2d phi2d_s phi2d_in 50
 vphi1h phi1h_s 0 pulse(0 {vdd} 15n 0.2n 0.2n 29.8n 125n)
 rphi1h phi1h_s phi1h_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * codes 7 and 8 on alternate clocks, changed 20 ns after each phase 1 rise
 vodd odd_s 0 pulse(0 {vdd} 25n 0.2n 0.2n 124.8n 250n)
@@ -66,7 +66,7 @@ xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n odd odd odd even
 
 * flash as I2, the taps and vcmi see it
 xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi1d phi2 phi1h phi1hb
++ phi1 phi1b phi1d phi2 phi1h_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash_load
 
 * gear at reltol 1e-3 read the ff_cold figure 0.7 mV above reltol 1e-4 in

@@ -1,7 +1,7 @@
 * clock phase buffers
 * Each bench phase passes a small input inverter, a large driver and a large
 * complement driver, so every switch sees sharp edges on both polarities.
-.subckt clocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd vss
+.subckt clocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 
 * phase 1
 xn1a a1 phi1_in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u     $ small input stage, light load on the bench line
@@ -35,16 +35,6 @@ xp4b phi2d a4 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6
 xn4c phi2db phi2d vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xp4c phi2db phi2d vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
-* flash handover
-* Rises 10 ns after phase 1 and falls 20 ns before it. Only the flash's
-* handover latch and auto-zero gates take it.
-xn5a a5 phi1h_in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xp5a a5 phi1h_in vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn5b phi1h a5 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xp5b phi1h a5 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn5c phi1hb phi1h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xp5c phi1hb phi1h vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-
 * wiring
 cw1 phi1 vss 150f      $ estimated phase line across flash and both integrators
 cw1b phi1b vss 60f     $ estimated
@@ -54,6 +44,4 @@ cw2 phi2 vss 100f      $ estimated
 cw2b phi2b vss 60f     $ estimated
 cw4 phi2d vss 150f     $ estimated
 cw4b phi2db vss 150f   $ estimated
-cw5 phi1h vss 20f      $ estimated
-cw5b phi1hb vss 20f    $ estimated
 .ends clocks

@@ -1,6 +1,19 @@
 * flash bias and handover
 * Shared by the 15 comparators, and placed alone by the comparator benches.
-.subckt flash_drive ibias phi1 phi1b phi1d phi2 phi1h phi1hb vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd vss
+.subckt flash_drive ibias phi1 phi1b phi1d phi2 phi1h_in vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd vss
+
+* handover phase buffer
+* Only the flash takes the handover phase, so its buffer sits here rather than
+* in the clock buffers, after both integrators in the kit's instance order,
+* which keeps the mismatch draws of every block but the flash.
+xhn1 h1 phi1h_in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ small input stage, light load on the bench line
+xhp1 h1 phi1h_in vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn2 phi1h h1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp2 phi1h h1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xhn3 phi1hb phi1h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp3 phi1hb phi1h vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cw_phi1h phi1h vss 5f   $ estimated
+cw_phi1hb phi1hb vss 5f
 
 * gain stage bias
 xbn vbp ibias vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u   $ copy of the bias cell's diode, 10 uA
@@ -81,11 +94,11 @@ cw_azo azo vss 20f
 * its input capacitors on I2 from the phase 2 rise, strobes at the phase 1
 * rise, and hands the capacitors to its taps on the handover phase.
 .subckt flash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi1d phi2 phi1h phi1hb
++ phi1 phi1b phi1d phi2 phi1h_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss
 
 * bias and handover
-xdrive ibias phi1 phi1b phi1d phi2 phi1h phi1hb vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd vss flash_drive
+xdrive ibias phi1 phi1b phi1d phi2 phi1h_in vbp vbl i2on i2onb tapon taponb azi azo strobeb vdd vss flash_drive
 cw_ibias ibias vss 20f   $ estimated route from the bias cell
 
 * comparators

@@ -5,7 +5,7 @@
 + rst_n freeze chop_en dwa_en ptr_set2 ptr_set1 ptr_set0 code3 code2 code1 code0 ptr2 ptr1 ptr0 vdd vss
 
 * clocks and bias
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd vss clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss clocks
 xbias ibias ib1 ib2 vdd vss bias
 
 * references
@@ -20,7 +20,7 @@ xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n bin0 bin1 bin2 bin3
 
 * quantizer
 xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi1d phi2 phi1h phi1hb
++ phi1 phi1b phi1d phi2 phi1h_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss flash
 
 * allocation logic

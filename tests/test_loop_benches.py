@@ -130,12 +130,12 @@ def test_whole_flash_held_in_each_phase(tmp_path):
                    cwd=ROOT, check=True)
     deck = second.read_text()
     assert ".include levels/flash.spice" in deck
-    # phi1 phi1b phi1d phi2 phi1h phi1hb after the handover in phase 1, and in phase 2
-    held = {1: ["vdd", "0", "vdd", "0", "vdd", "0"], 2: ["0", "vdd", "0", "vdd", "0", "vdd"]}
+    # phi1 phi1b phi1d phi2 phi1h_in after the handover in phase 1, and in phase 2
+    held = {1: ["vdd", "0", "vdd", "0", "vdd"], 2: ["0", "vdd", "0", "vdd", "0"]}
     for k in (1, 2):
         flash = instance(deck, f"xflash{k}")
         assert flash[1:3] == [f"outp{k}", f"outn{k}"] and flash[-1] == "flash"
-        assert flash[20:26] == held[k]
+        assert flash[20:25] == held[k]
         assert len([line for line in deck.splitlines() if line.startswith(f"rhgp{k}_")]) == loop_benches.COMPARATORS
     assert first.read_text() == (ROOT / "benches" / "ota1_loop.sp").read_text()
 

@@ -18,9 +18,8 @@ vphi1 phi1 0 {vdd}
 vphi1b phi1b 0 0
 vphi1d phi1d 0 {vdd}
 vphi2 phi2 0 0
-vphi1h phi1h 0 {vdd}
-vphi1hb phi1hb 0 0
-xdrive ibias phi1 phi1b phi1d phi2 phi1h phi1hb vbp vbl di2on di2onb dtapon dtaponb dazi dazo dstrobeb vdd 0 flash_drive
+vphi1h phi1h_in 0 {vdd}
+xdrive ibias phi1 phi1b phi1d phi2 phi1h_in vbp vbl di2on di2onb dtapon dtaponb dazi dazo dstrobeb vdd 0 flash_drive
 
 * switch states while the comparator decides
 vi2on i2on 0 {vdd}

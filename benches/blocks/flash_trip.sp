@@ -52,7 +52,7 @@ vphi2d phi2d_s 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.8n 125n)
 rphi2d phi2d_s phi2d_in 50
 vphi1h phi1h_s 0 pulse(0 {vdd} 15n 0.2n 0.2n 29.8n 125n)
 rphi1h phi1h_s phi1h_in 50
-xclocks phi1_in phi1d_in phi2_in phi2d_in phi1h_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1h phi1hb vdd 0 clocks
+xclocks phi1_in phi1d_in phi2_in phi2d_in phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 clocks
 
 * I1 levels set by the driver in phase 2, each change through a 2 ns RC, as the
 * 2 ns edges of the staircase that the rounds ran; DAC2 at code 8
@@ -73,7 +73,7 @@ rhigh high_s high 2k
 xint2 i1p i1n vrefp vrefn vcm vcmi i2p i2n low low low high
 + ib2 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 integrator2
 xflash i2p i2n tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vcm vcmi ibias
-+ phi1 phi1b phi1d phi2 phi1h phi1hb
++ phi1 phi1b phi1d phi2 phi1h_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd 0 flash
 
 .ic v(xint2.vgp)=0.3 v(xint2.vgn)=0.3

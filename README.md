@@ -243,12 +243,12 @@ Each leaf block is one hand-written subcircuit under `cells/`, with the reason f
 | dac2 | `cells/dac2.spice` | four binary bits of 31.25 fF units per side, reset and reference switches and their gating | 88 |
 | sampler2 | `cells/sampler2.spice` | Ca2 with its input and reset gates and the top-plate switches that DAC2 shares | 12 |
 | comparator | `cells/comparator.spice` | offset-storage comparator: 40 fF input capacitors switched between I2 and the comparator's tap pair, NMOS input clamps to vcmi, two resistor-loaded PMOS gain stages, 30 fF coupling capacitors with NMOS clamps to vbl, a strobed StrongARM latch and a NOR SR latch | 37 |
-| flash | `levels/flash.spice` | fifteen comparators on the ladder taps and one flash_drive: the gain-stage and latch biases, the NOR latch that holds the input capacitors on I2 from the phase 2 rise to the handover, and the gates of the strobe, the tap switches and the two clamps | 589 |
+| flash | `levels/flash.spice` | fifteen comparators on the ladder taps and one flash_drive: the handover phase's buffer, the gain-stage and latch biases, the NOR latch that holds the input capacitors on I2 from the phase 2 rise to the handover, and the gates of the strobe, the tap switches and the two clamps | 595 |
 | ladder | `cells/ladder.spice` | 64 rppd units of 12.5 mV from vrefp to vrefn with the fourteen flash taps, vcm (0.6 V) and vcmi (0.3 V), cap_cmim decoupling | 0 |
-| clocks | `cells/clocks.spice` | buffers and complements of the four bench phases and of the flash's handover phase | 30 |
+| clocks | `cells/clocks.spice` | buffers and complements of the four bench phases | 24 |
 | allocation | `rtl/allocation.sv` | popcount, thermometer to three-level codes, barrel shifting or data-weighted rotation, plus and minus pointers with a reset synchroniser, freeze, chop_en, dwa_en and ptr_set through two-flop synchronisers, chop | logic |
 
-OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2's (0.55 pF per output) at the second's, since the flash shows OTA2 only its switched input capacitors in phase 2 and nothing in phase 1. The whole circuit (`levels/modulator_core.spice`) holds 1109 MOSFETs, 589 of them in the flash and 65 in the chopper. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
+OTA1's output capacitors (1.25 pF per output, outside the choppers on I1) are set at the first integrator's level, and OTA2's (0.55 pF per output) at the second's, since the flash shows OTA2 only its switched input capacitors in phase 2 and nothing in phase 1. The whole circuit (`levels/modulator_core.spice`) holds 1114 MOSFETs, 595 of them in the flash and 65 in the chopper. The handover phase's buffer sits in the flash drive, which the kit expands after both integrators, so the mismatch samples keep the dies of every block but the flash. The allocation logic runs inside the ngspice transient through d_cosim with Icarus (`rtl/allocation_bridge.spice`). Its clock input passes an adc_bridge with one threshold at half the supply, because a bridge with two thresholds passes an unknown state that Verilog counts as a second rising edge. The data inputs pass bridges with thresholds at 0.35 and 0.65 of the supply. Each output leaves a dac_bridge with 0.1 ns edges through a 2 kOhm rppd resistor that stands for a standard-cell output. `make logic` compiles the logic into `build/logic/`.
 
 ### Ports of modulator_core
 
