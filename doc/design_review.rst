@@ -476,52 +476,52 @@ The corrected measures of the last step were then read again as at a design revi
      - The offset-storage flash leaves OTA2 without the flash's gates that hold its phase 1 margin.
      - serious
      - integrator2 gets an output capacitor a side (about 0.55 pF at the present OTA2, 1.3 pF with its current doubled), and ota2_loop and the start-up bench take the new flash's switched capacitors and the output capacitor at every corner.
-     - Scratch runs of ``ota2_loop`` on the branch offset-storage-flash (91aea1e), not the main line, with 0.55 pF output capacitors and the whole flash held in each network's state: phase margins of 75.5, 75.8, 76.6 and 74.4 degrees at tt, ss_hot, ss_cold and ff_cold (failure notes). The start-up bench there carries the whole flash. Neither is in the circuit of the main line.
+     - ``ota2_loop`` at every corner in the clean-clone run of 967deaa, with integrator2's 0.55 pF output capacitors and, in its phase 2 network, each comparator's switches, input capacitors, input clamps and gain stages at m = 15 (shown within 0.0035 degrees of the whole flash at tt and ff_cold in scratch runs, failure notes): phase margins of 74.9, 75.3, 76.1, 73.7 degrees and gains of 71.7, 66.6, 71.6, 74.9 dB at tt, ss_hot, ss_cold and ff_cold. The start-up bench carries the flash without its latches (R80).
    * - R74
      - Input offset storage around one stage of gain 5 leaves the stage's own offset and overstates the gain that divides the latch's offset, about 2.1 mV in all against 0.6 to 0.8 mV.
      - serious
      - Two stages or output offset storage, a gain at the strobe of at least about 8 at the weakest corner, and a design run over at least 60 fixed-seed samples that prints the gain at the strobe and the sigma split by stage, switches and latch at tt, ss_hot and ss_cold.
-     - A 20-seed design run at tt on the branch offset-storage-flash (91aea1e), not the main line (``benches/comparator_design.py`` there): two stages with output offset storage, a gain of 10.3 at the strobe and 0.39 mV (gain stages 0.16, switches 0.16, latch 0.49 mV); one stage read 1.11 mV at a gain of 3.1. Over 60 seeds on the cell as it stands there, 0.355 mV (gain stages 0.127, switches 0.129, latch 0.346 mV) and a gain at the strobe of 10.3, 9.1 and 14.5 at tt, ss_hot and ss_cold (failure notes).
+     - ``comparator_trip`` at tt over the row's 20 samples in the clean-clone run of 967deaa: 0.301 mV against the 1 mV row, with two stages and output offset storage. The ``comparator_noise`` block run of each full set prints the gain from I2 to the latch inputs at the strobe, 8.27, 8.51, 10.87, 9.79 at tt, ss_hot, ss_cold and ff_cold. The 60-seed design run that split the sigma by stage, switches and latch ran on the branch offset-storage-flash and is not on the main line; there it read 0.355 mV (gain stages 0.127, switches 0.129, latch 0.346 mV), and one stage read 1.11 mV at a gain of 3.1 (failure notes).
    * - R75
      - The flash's own connection to I2 pulls I2 at the trip search's reading instant and at the strobe.
      - serious
      - The latch strobes where under 0.5 % of the pull remains, the search and its record read I2 where it is final, and a trip run prints I2 before the connection and at the strobe at every corner.
-     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line, where the capacitors follow I2 through phase 2 and the latch strobes at the phase 1 rise: the flash trip run's threshold gain read 0.9986 at ss_hot and 0.9962 at ss_cold (failure notes). On the same branch at 04c57cb the trip run prints the pull at the strobe, I2 from the phase 1 rise to the crossing of comparator 14's output: +25.9 uV at tt in the DC bench's search and +175.6 uV at ss_hot in the model bench's (scratch runs, failure notes). I2 before the connection, at the phase 2 rise, is not printed.
+     - The flash trip block run of every corner and sample in the clean-clone run of 967deaa reads I2 1 ns before each rise, after the phase 2 fall, and prints the pull left at the strobe, I2 from the phase 1 rise to the crossing of comparator 14's output in the tests that turned it: -21.3, +175.3, +189.1, -35.7 uV in the mean at tt, ss_hot, ss_cold and ff_cold. The threshold_gain rows hold the line through the trip points (R78). I2 before the connection, at the phase 2 rise, is not printed.
    * - R76
      - The budget booked DAC2 at 20 uV while the plan's own fixed draw at ss_hot is 27 uV, so the total was 76.2 dB and not 76.0 dB.
      - moderate
      - The budget books 27 uV and 76.2 dB with 0.2 dB of margin, and OTA2's current doubles only if the doubled integrator's residual at ss_cold is OTA2's speed.
-     - Not run yet. DAC2 doubled comes after the offset-storage flash, which is not in the circuit of the main line.
+     - Not run yet. DAC2 doubled comes after the offset-storage flash, which is now in the circuit.
    * - R77
      - A gain stage of about 5 at 1.08 V has no tail headroom with diode loads, and with resistor loads its gain falls as 1/T.
      - moderate
      - The design shows the stage's gain and its tail's headroom at 1.08 V at -40 C and 125 C, and budgets the latch's division at the lowest gain.
-     - On the branch offset-storage-flash, not the main line: ``ota2_loop`` there prints comparator 14's gain-stage tails and pairs in the phase 2 network at every corner. At 2 um the tails stood -42 and -36 mV out of saturation at ss_hot and -22 and -16 mV at ss_cold; at 8 um (f189f34) +57 to +73 mV, and the design run gave a gain at the strobe of 10.8, 9.9 and 15.4 at tt, ss_hot and ss_cold, so the latch's division is budgeted at 9.9 (scratch runs, failure notes).
+     - The cell's tails are 8 um by 1 um, as the branch's tail runs chose them (+57 to +73 mV of vds less vdsat at ss_hot and ss_cold there, failure notes); the main line prints no tail's headroom. The ``comparator_noise`` block run prints the gain at the strobe at every corner in the clean-clone run of 967deaa (8.27, 8.51, 10.87, 9.79 at tt, ss_hot, ss_cold and ff_cold), and the model draws the decision noise at each corner's own gain.
    * - R78
      - The flash's connection to I2 at the phase 2d fall left its pull at the strobe, and more of it than the restore alone explains.
      - serious
      - The capacitors follow I2 through all of phase 2 and the gap, leave it on a delayed phase 1 edge after the decision, and hold the taps for the auto-zero in phase 1, break before make; a row of the project's own holds the flash trip run's threshold gain within 0.98 to 1.02.
-     - Scratch model bench runs on the branch offset-storage-flash (91aea1e), not the main line: threshold gain 0.9986 and 0.9962 at ss_hot and ss_cold. The row is on that branch only (failure notes).
+     - The threshold_gain and threshold_gain_mismatch rows on the flash trip block runs of ``modulator`` in the clean-clone run of 967deaa: 0.9998, 0.9983, 0.9984, 0.9996 at tt, ss_hot, ss_cold and ff_cold and 0.9961, 1.0014, 1.0051, 0.9986 at the four samples, against 0.98 to 1.02.
    * - R79
      - A decision changed 61 ns after the rise.
      - serious
      - comparator_check gets the case, a full-scale step on the clock before and then 0.1 mV of overdrive about the comparator's own trip point, under a row of the project's own at every corner, and the trip search closes a bracket on a decision that changes after its reading instant and says so in its record.
-     - Scratch runs of ``comparator_check`` on the branch offset-storage-flash (91aea1e), not the main line: no wrong or late decision at the four corners, 0.1 mV decisions in 4.35 to 5.14 ns; ``tests/test_flash_trip.py`` there (late changes in both directions, seen at the pause and only in the record, close their brackets and are reported). Neither is on the main line.
+     - The comparator_check row at every corner in the clean-clone run of 967deaa: no decisions failed, 0.1 mV decisions about the comparator's own trip points after full-scale steps from both sides, slowest 4.55, 5.13, 5.30, 4.38 ns at tt, ss_hot, ss_cold and ff_cold; its planted fault (the latch reset tied off) caught. The trip search closes a bracket on a decision that changes after 8 ns and prints it (``tests/test_flash_trip.py``: a late decision read from a record, a bracket closed by one); no such decisions in the run.
    * - R80
      - The flash switches a common-mode load between I2 and the taps in any phase arrangement.
      - serious
      - The start-up row is met with the real flash, or with an equivalent shown to move it by less than a tenth of its margin.
-     - Scratch start-up runs on the branch offset-storage-flash (91aea1e), not the main line: with 2 um I2 switches 19.5 to 25.1 mV, the excess the second integrator's common mode from the switches' channel charge at each phase 2 rise; with 0.5 um switches 16.4, 16.1, 13.8 and 21.7 mV at tt, ss_hot, ss_cold and ff_cold. A switched equivalent was 1.2 to 1.8 mV off, over a tenth of the margin; at 04c57cb a start-up equivalent with each comparator's switches, capacitors, clamps and gain stages read 0.14 and 0.01 mV off the whole flash at tt and ff_cold, under a tenth of the margin, and the start-up bench there carries it (failure notes). Neither is on the main line.
+     - The startup row at every corner in the clean-clone run of 967deaa: 13.3, 12.2, 14.3, 17.9 mV at tt, ss_hot, ss_cold and ff_cold, with the flash without its latches, second stages and strobe (``benches/flash_load.spice``), which read 0.02 and 0.08 mV off the whole flash at tt and ff_cold in scratch runs, against a tenth of the margin of 1.17 and 0.74 mV (failure notes).
    * - R81
      - The DC sweep's 12.5 mV grid lands where the loop sits still and misses the data-weighted mode's idle peaks 1 to 2 mV beside a level.
      - minor
      - The sweep adds 1 mV steps within 4 mV of each quantizer level ((n - 7.5) x 0.1 V, where the ideal loop holds one code; at every other point of the 12.5 mV grid it repeats a pattern of 4, 8 or 16 clocks), prints each level's largest in-band figure in both modes, and prints the least margin between the modes for the block runs' own elements and two drawn element sets.
-     - ``model`` at every corner and sample (the clean-clone run of 0ec2107: data-weighted rotation 8.2 to 9.5 dB below barrel shifting at its least with the own elements, and 2.3 to 6.0 dB with the lower of the two drawn sets, at ss_cold 2.30 dB at +0.1125 V), ``tests/test_dc_sweep.py`` (the fine grid's inputs, the pattern lengths of the ideal loop, the per-level worst in both orders, a margin of 6 dB read as +6 and -6 dB when the modes are swapped, the drawn sets, garbled grids and figures refused).
+     - ``modulator`` at every corner and sample in the clean-clone run of 967deaa (data-weighted rotation 7.5 to 11.1 dB below barrel shifting at its least with the own elements), ``tests/test_dc_sweep.py`` (the fine grid's inputs, the pattern lengths of the ideal loop, the per-level worst in both orders, a margin of 6 dB read as +6 and -6 dB when the modes are swapped, the drawn sets, garbled grids and figures refused).
    * - R82
      - The signoff-cost row stated the goal in the wrong units and cited a cap without a source.
      - minor
      - The row gives the CPU minutes a second of the reference deck against the goal of about 11, and the cap of 330 CPU minutes and 50 minutes alone.
-     - The signoff-cost row of the pending list, from the clean-clone run of 1efbc95 on.
+     - The signoff-cost row of the pending list. The cap in CPU minutes that it stated gave way to the count in MOSFET evaluations (R85).
    * - R83
      - The SNDR rows and DAC2's part were taken at 20.1 and 120 kHz, where no harmonic of the tone lands in the band's top bins. There the first-order shaped DAC2 error and the second-order shaped trip-point errors are least suppressed, so the worst tone of the band read 3.4 dB below the row's two tones at ss_hot.
      - serious
@@ -531,4 +531,4 @@ The corrected measures of the last step were then read again as at a design revi
      - A cost cap in CPU minutes did not hold across machines of this kind. The fresh clone of 9da2303 took 491 CPU minutes and 84.3 minutes of CI where the same decks had taken 271.9 and 43.2, and the CPU minutes per second of the reference deck moved with the machine too.
      - serious
      - The run is counted in MOSFET evaluations (each ngspice run's MOSFETs times its Newton iterations), which do not follow the machine, and the share of the cores kept busy is printed. The DC and model benches become one bench a condition whose one full set of block runs serves both, so eight silent sets leave, and the modulator configuration is given enough of signoff's cores that the short decks run beside the long benches.
-     - ``benches/run_cost.py`` in every ``make test``, with ``tests/test_run_cost.py`` (a netlist of known MOSFETs, garbled and missing figures, the share from the shell's times). In the clean-clone run of 9c57efd the run took 1905.6 million MOSFET evaluations (least counts) against 2270.5 million for a fresh clone of 9da2303 run the same way, 0.839 of it, and kept 95.6 % of the 8 cores busy (246.6 CPU minutes in 32.2 minutes, cost record).
+     - ``benches/run_cost.py`` in every ``make test``, with ``tests/test_run_cost.py`` (a netlist of known MOSFETs, garbled and missing figures, the share from the shell's times). In the clean-clone run of 9c57efd the run took 1905.6 million MOSFET evaluations (least counts) against 2270.5 million for a fresh clone of 9da2303 run the same way, 0.839 of it, and kept 95.6 % of the 8 cores busy (246.6 CPU minutes in 32.2 minutes, cost record). With the offset-storage flash, the clean-clone run of 967deaa took at least 2723.2 million, 1.1994 of 9da2303's, a least count against the 1.2 bound, with 88.8 % of the 8 cores busy (cost record).

@@ -54,6 +54,230 @@ The modulator configuration runs with `-j` three times the machine's cores. sign
 
 A set's iterations and evaluations include its bench's transistor run. On three times the cores the loop filter runs took 2.41 to 2.72 CPU s a clock and the trip searches 2.61 to 2.98, against 2.10 to 2.49 and 1.84 to 2.22 in the model benches of the run of 7b39000, under the heavier load of more runs at once.
 
+## The offset-storage flash in the clean-clone run of 967deaa
+
+The clean-clone `.ci/run` of 967deaa (8 cores, an empty HOME, the shared folder beside the clone) ends dac1 SIGNOFF PASS and modulator SIGNOFF PASS with the offset-storage flash in the circuit. Its sign-off took at least 2723.2 million MOSFET evaluations, 1.1994 of the at least 2270.5 million of 9da2303, against the bound of 1.2 with the flash in. The count is a least count, because the flash trip searches at tt and tt sample 3 each had a try that stopped before it printed its iterations, so the bound is not shown met and stays on the pending list. The sign-off took 404.5 CPU minutes (401.9 user, 2.6 system) in 56.9 minutes, 88.8 % of the 8 cores kept busy, and the whole `.ci/run` 61.7 minutes at a 15.7 s reference deck, about 118 minutes scaled to a 30 s reference.
+
+The flash added 817.7 million evaluations to the run of 9c57efd, counted bench by bench:
+
+| Bench | 9c57efd, MOSFET evaluations (millions) | 967deaa, MOSFET evaluations (millions) | Added |
+|---|---|---|---|
+| chopper_toggle | 4.0 | 4.0 | +0.0 |
+| comparator_check | 0.0 | 48.7 | +48.7 |
+| comparator_trip | 16.2 | 36.6 | +20.4 |
+| dac2_weights | 0.2 | 0.2 | +0.0 |
+| fault chopper_crossed_enable_input: chopper_toggle | 4.8 | 4.8 | +0.0 |
+| fault comparator_latch_reset: comparator_check | 0.0 | 48.2 | +48.2 |
+| fault dac2_msb_units: dac2_weights | 0.2 | 0.2 | +0.0 |
+| fault ota_cascode_length: ota1_loop | 32.3 | 32.3 | +0.0 |
+| int1_noise | 8.8 | 8.8 | +0.0 |
+| int1_settle | 142.4 | 156.3 | +13.9 |
+| modulator | at least 1335.3 | at least 1893.8 | +558.5 |
+| modulator_dwa | 63.2 | 96.6 | +33.4 |
+| modulator_sine | 133.6 | 200.2 | +66.6 |
+| ota1_loop | 34.9 | 34.9 | +0.0 |
+| ota1_offset | 19.6 | 19.6 | +0.0 |
+| ota2_loop | 34.1 | 5.7 | -28.4 |
+| startup | 75.8 | 132.2 | +56.4 |
+| total | 1905.4 | 2723.1 | +817.7 |
+
+Each whole-circuit transient holds 1114 MOSFETs against 853 and took about 1.3 times the Newton iterations, so the eight modulator conditions, the sine record and the data-weighted record carry most of the increase. Against the branch's sixth cut, which took the delayed edges from an RC and inverter chain with breakpoint marks, the handover on a bench phase took the DC transient at tt from 293 to 231 time points a clock and from 138399 to 128542 Newton iterations. The other cuts: OTA2's loop bench carries only the flash's front (113 MOSFETs against 724, 5.7 million against 34.1), the start-up bench the flash without its latches (740 MOSFETs against 1114 with the whole flash), the settling bench a switched equivalent of the input capacitors, the comparator row's search 7 trials a sample on 104 MOSFETs, and the planted comparator fault runs comparator_check at the four corners (48.2 million) rather than the 20-sample trip deck. The latch without its pair-drain resets, 30 MOSFETs fewer in the whole circuit, failed comparator_check (failure notes). At ss_hot the whole-circuit run stopped on its time step 2.1 ns after the phase 1 rise of clock 46 and ran again with a 0.1 ns first step, and its two tries count.
+
+| Set (clean-clone run of 967deaa) | Kind | loop filter clocks x s a clock | flash trip clocks (tests) x s a clock | OTA transfer s | other blocks s | read-back s | block runs CPU min | transistor CPU min | Newton iterations | MOSFET evaluations (millions) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| modulator ff_cold | full | 93 x 3.09 | 50 (40) x 7.10 | 60 | 15 | 0 | 11.95 | 20.53 | 323809 | 226.0 |
+| modulator ss_cold | full | 93 x 3.12 | 60 (50) x 6.63 | 49 | 22 | 0 | 12.65 | 21.83 | 331200 | 240.0 |
+| modulator ss_hot | full | 93 x 2.89 | 51 (41) x 6.29 | 40 | 22 | 0 | 10.87 | 26.27 (2 tries) | 337137 | 264.9 |
+| modulator tt (a run tried again) | full | 93 x 2.96 | 51 (41) x 13.78 | 47 | 18 | 0 | 17.38 | 20.75 | at least 327955 | at least 238.0 |
+| modulator tt_sample_1 | full | 93 x 3.01 | 59 (49) x 6.75 | 50 | 26 | 7 | 12.68 | 20.75 | 322608 | 228.0 |
+| modulator tt_sample_2 | full | 93 x 3.00 | 54 (44) x 6.74 | 50 | 25 | 7 | 12.08 | 20.92 | 320589 | 227.4 |
+| modulator tt_sample_3 (a run tried again) | full | 93 x 3.04 | 54 (44) x 11.33 | 46 | 26 | 7 | 16.23 | 21.05 | at least 335703 | at least 243.6 |
+| modulator tt_sample_4 | full | 93 x 3.04 | 52 (42) x 6.71 | 62 | 28 | 9 | 12.18 | 21.07 | 332834 | 225.8 |
+| modulator_sine tt | silent | 46 x 3.09 | 41 (31) x 7.05 | 50 | 2 | 0 | 8.05 | 21.33 | 256368 | 200.2 |
+
+Every ngspice run of the sign-off, as `benches/run_cost.py` printed it at the end of that run:
+
+| bench | condition | run | MOSFETs | Newton iterations | MOSFET evaluations (millions) | CPU s |
+|---|---|---|---|---|---|---|
+| chopper_toggle | ff_cold | deck | 89 | 11762 | 1.0 |  |
+| chopper_toggle | ss_cold | deck | 89 | 11302 | 1.0 |  |
+| chopper_toggle | ss_hot | deck | 89 | 10609 | 0.9 |  |
+| chopper_toggle | tt | deck | 89 | 11381 | 1.0 |  |
+| comparator_check | ff_cold | deck | 104 | 122370 | 12.7 |  |
+| comparator_check | ss_cold | deck | 104 | 120929 | 12.6 |  |
+| comparator_check | ss_hot | deck | 104 | 108107 | 11.2 |  |
+| comparator_check | tt | deck | 104 | 117331 | 12.2 |  |
+| comparator_trip | tt_sample_1 | deck | 104 | 17827 | 1.9 |  |
+| comparator_trip | tt_sample_10 | deck | 104 | 17707 | 1.8 |  |
+| comparator_trip | tt_sample_11 | deck | 104 | 17806 | 1.9 |  |
+| comparator_trip | tt_sample_12 | deck | 104 | 17312 | 1.8 |  |
+| comparator_trip | tt_sample_13 | deck | 104 | 17410 | 1.8 |  |
+| comparator_trip | tt_sample_14 | deck | 104 | 17569 | 1.8 |  |
+| comparator_trip | tt_sample_15 | deck | 104 | 17588 | 1.8 |  |
+| comparator_trip | tt_sample_16 | deck | 104 | 17968 | 1.9 |  |
+| comparator_trip | tt_sample_17 | deck | 104 | 17477 | 1.8 |  |
+| comparator_trip | tt_sample_18 | deck | 104 | 17440 | 1.8 |  |
+| comparator_trip | tt_sample_19 | deck | 104 | 16936 | 1.8 |  |
+| comparator_trip | tt_sample_2 | deck | 104 | 17651 | 1.8 |  |
+| comparator_trip | tt_sample_20 | deck | 104 | 17965 | 1.9 |  |
+| comparator_trip | tt_sample_3 | deck | 104 | 17476 | 1.8 |  |
+| comparator_trip | tt_sample_4 | deck | 104 | 17903 | 1.9 |  |
+| comparator_trip | tt_sample_5 | deck | 104 | 17570 | 1.8 |  |
+| comparator_trip | tt_sample_6 | deck | 104 | 17749 | 1.8 |  |
+| comparator_trip | tt_sample_7 | deck | 104 | 17748 | 1.8 |  |
+| comparator_trip | tt_sample_8 | deck | 104 | 17411 | 1.8 |  |
+| comparator_trip | tt_sample_9 | deck | 104 | 17264 | 1.8 |  |
+| dac2_weights | ff_cold | deck | 88 | 610 | 0.1 |  |
+| dac2_weights | ss_cold | deck | 88 | 755 | 0.1 |  |
+| dac2_weights | ss_hot | deck | 88 | 750 | 0.1 |  |
+| dac2_weights | tt | deck | 88 | 654 | 0.1 |  |
+| int1_noise | ff_cold | deck | 180 | 9334 | 1.7 |  |
+| int1_noise | ss_cold | deck | 180 | 15355 | 2.8 |  |
+| int1_noise | ss_hot | deck | 180 | 13040 | 2.3 |  |
+| int1_noise | tt | deck | 180 | 11431 | 2.1 |  |
+| modulator | ff_cold | block dac2_weights | 88 | 610 | 0.1 | 1 |
+| modulator | ff_cold | block dac1_elements | 106 | 140 | 0.0 | 1 |
+| modulator | ff_cold | block comparator_noise | 80 | 1108 | 0.1 | 1 |
+| modulator | ff_cold | block int1_noise | 180 | 9216 | 1.7 | 12 |
+| modulator | ff_cold | block ota_transfer | 145 | 70035 | 10.2 | 60 |
+| modulator | ff_cold | block loop_filter | 519 | 65666 | 34.1 | 287 |
+| modulator | ff_cold | block flash_trip | 758 | 48474 | 36.7 | 355 |
+| modulator | ff_cold | transistor | 1114 | 128560 | 143.2 | 1232 |
+| modulator | ss_cold | block dac1_elements | 106 | 198 | 0.0 | 1 |
+| modulator | ss_cold | block dac2_weights | 88 | 755 | 0.1 | 1 |
+| modulator | ss_cold | block comparator_noise | 80 | 1108 | 0.1 | 1 |
+| modulator | ss_cold | block int1_noise | 180 | 15042 | 2.7 | 19 |
+| modulator | ss_cold | block ota_transfer | 145 | 54463 | 7.9 | 49 |
+| modulator | ss_cold | block loop_filter | 519 | 67517 | 35.0 | 290 |
+| modulator | ss_cold | block flash_trip | 758 | 55783 | 42.3 | 398 |
+| modulator | ss_cold | transistor | 1114 | 136334 | 151.9 | 1310 |
+| modulator | ss_hot | block dac2_weights | 88 | 750 | 0.1 | 1 |
+| modulator | ss_hot | block dac1_elements | 106 | 192 | 0.0 | 1 |
+| modulator | ss_hot | block comparator_noise | 80 | 700 | 0.1 | 1 |
+| modulator | ss_hot | block int1_noise | 180 | 13721 | 2.5 | 19 |
+| modulator | ss_hot | block ota_transfer | 145 | 45220 | 6.6 | 40 |
+| modulator | ss_hot | block loop_filter | 519 | 61823 | 32.1 | 269 |
+| modulator | ss_hot | transistor | 1114 | 48774 | 54.3 | 512 |
+| modulator | ss_hot | block flash_trip | 758 | 43729 | 33.1 | 321 |
+| modulator | ss_hot | transistor with a short first step | 1114 | 122228 | 136.2 | 1064 |
+| modulator | tt | block dac1_elements | 106 | 190 | 0.0 | 1 |
+| modulator | tt | block dac2_weights | 88 | 654 | 0.1 | 1 |
+| modulator | tt | block comparator_noise | 80 | 1152 | 0.1 | 1 |
+| modulator | tt | block int1_noise | 180 | 11653 | 2.1 | 15 |
+| modulator | tt | block ota_transfer | 145 | 53692 | 7.8 | 47 |
+| modulator | tt | block loop_filter | 519 | 64137 | 33.3 | 275 |
+| modulator | tt | block flash_trip | 758 | at least 0 | at least 0.0 | 246 |
+| modulator | tt | block flash_trip with a short first step and shifted levels | 758 | at least 0 | at least 0.0 | 20 |
+| modulator | tt | block flash_trip with gear integration | 758 | 67935 | 51.5 | 437 |
+| modulator | tt | transistor | 1114 | 128542 | 143.2 | 1245 |
+| modulator | tt_sample_1 | block dac2_weights | 88 | 705 | 0.1 | 1 |
+| modulator | tt_sample_1 | block dac1_elements | 106 | 188 | 0.0 | 1 |
+| modulator | tt_sample_1 | block comparator_noise | 80 | 1148 | 0.1 | 1 |
+| modulator | tt_sample_1 | block int1_noise | 180 | 18312 | 3.3 | 23 |
+| modulator | tt_sample_1 | block ota_transfer | 145 | 56425 | 8.2 | 50 |
+| modulator | tt_sample_1 | block loop_filter | 519 | 64288 | 33.4 | 280 |
+| modulator | tt_sample_1 | block flash_trip | 758 | 54142 | 41.0 | 398 |
+| modulator | tt_sample_1 | transistor | 1114 | 127400 | 141.9 | 1245 |
+| modulator | tt_sample_2 | block dac1_elements | 106 | 186 | 0.0 | 1 |
+| modulator | tt_sample_2 | block dac2_weights | 88 | 705 | 0.1 | 1 |
+| modulator | tt_sample_2 | block comparator_noise | 80 | 1144 | 0.1 | 1 |
+| modulator | tt_sample_2 | block int1_noise | 180 | 17661 | 3.2 | 22 |
+| modulator | tt_sample_2 | block ota_transfer | 145 | 56795 | 8.2 | 50 |
+| modulator | tt_sample_2 | block loop_filter | 519 | 64194 | 33.3 | 279 |
+| modulator | tt_sample_2 | block flash_trip | 758 | 50349 | 38.2 | 364 |
+| modulator | tt_sample_2 | transistor | 1114 | 129555 | 144.3 | 1255 |
+| modulator | tt_sample_3 | block dac1_elements | 106 | 184 | 0.0 | 1 |
+| modulator | tt_sample_3 | block dac2_weights | 88 | 710 | 0.1 | 1 |
+| modulator | tt_sample_3 | block comparator_noise | 80 | 1148 | 0.1 | 1 |
+| modulator | tt_sample_3 | block int1_noise | 180 | 18011 | 3.2 | 23 |
+| modulator | tt_sample_3 | block ota_transfer | 145 | 49371 | 7.2 | 46 |
+| modulator | tt_sample_3 | block loop_filter | 519 | 64182 | 33.3 | 283 |
+| modulator | tt_sample_3 | block flash_trip | 758 | at least 0 | at least 0.0 | 66 |
+| modulator | tt_sample_3 | block flash_trip with a short first step and shifted levels | 758 | at least 0 | at least 0.0 | 47 |
+| modulator | tt_sample_3 | block flash_trip with gear integration | 758 | 71275 | 54.0 | 499 |
+| modulator | tt_sample_3 | transistor | 1114 | 130822 | 145.7 | 1263 |
+| modulator | tt_sample_4 | block dac1_elements | 106 | 186 | 0.0 | 1 |
+| modulator | tt_sample_4 | block dac2_weights | 88 | 706 | 0.1 | 1 |
+| modulator | tt_sample_4 | block comparator_noise | 80 | 1152 | 0.1 | 1 |
+| modulator | tt_sample_4 | block int1_noise | 180 | 19392 | 3.5 | 25 |
+| modulator | tt_sample_4 | block ota_transfer | 145 | 71400 | 10.4 | 62 |
+| modulator | tt_sample_4 | block loop_filter | 519 | 64947 | 33.7 | 283 |
+| modulator | tt_sample_4 | block flash_trip | 758 | 47495 | 36.0 | 349 |
+| modulator | tt_sample_4 | transistor | 1114 | 127556 | 142.1 | 1264 |
+| modulator_dwa | tt | transistor | 1114 | 86701 | 96.6 | 904 |
+| modulator_sine | tt | block dac1_elements | 106 | 190 | 0.0 | 1 |
+| modulator_sine | tt | block dac2_weights | 88 | 654 | 0.1 | 1 |
+| modulator_sine | tt | block ota_transfer | 145 | 53692 | 7.8 | 50 |
+| modulator_sine | tt | block loop_filter | 519 | 31957 | 16.6 | 142 |
+| modulator_sine | tt | block flash_trip | 758 | 37870 | 28.7 | 289 |
+| modulator_sine | tt | transistor with a short first step | 1114 | 132005 | 147.1 | 1280 |
+| ota1_loop | ff_cold | deck | 292 | 32722 | 9.6 |  |
+| ota1_loop | ss_cold | deck | 292 | 41233 | 12.0 |  |
+| ota1_loop | ss_hot | deck | 292 | 22855 | 6.7 |  |
+| ota1_loop | tt | deck | 292 | 22630 | 6.6 |  |
+| ota1_offset | tt_sample_1 | deck | 109 | 11299 | 1.2 |  |
+| ota1_offset | tt_sample_10 | deck | 109 | 9216 | 1.0 |  |
+| ota1_offset | tt_sample_11 | deck | 109 | 8131 | 0.9 |  |
+| ota1_offset | tt_sample_12 | deck | 109 | 10767 | 1.2 |  |
+| ota1_offset | tt_sample_13 | deck | 109 | 8886 | 1.0 |  |
+| ota1_offset | tt_sample_14 | deck | 109 | 7344 | 0.8 |  |
+| ota1_offset | tt_sample_15 | deck | 109 | 9930 | 1.1 |  |
+| ota1_offset | tt_sample_16 | deck | 109 | 8296 | 0.9 |  |
+| ota1_offset | tt_sample_17 | deck | 109 | 9363 | 1.0 |  |
+| ota1_offset | tt_sample_18 | deck | 109 | 7439 | 0.8 |  |
+| ota1_offset | tt_sample_19 | deck | 109 | 9175 | 1.0 |  |
+| ota1_offset | tt_sample_2 | deck | 109 | 9492 | 1.0 |  |
+| ota1_offset | tt_sample_20 | deck | 109 | 8676 | 0.9 |  |
+| ota1_offset | tt_sample_3 | deck | 109 | 8339 | 0.9 |  |
+| ota1_offset | tt_sample_4 | deck | 109 | 7348 | 0.8 |  |
+| ota1_offset | tt_sample_5 | deck | 109 | 11080 | 1.2 |  |
+| ota1_offset | tt_sample_6 | deck | 109 | 9208 | 1.0 |  |
+| ota1_offset | tt_sample_7 | deck | 109 | 7729 | 0.8 |  |
+| ota1_offset | tt_sample_8 | deck | 109 | 10640 | 1.2 |  |
+| ota1_offset | tt_sample_9 | deck | 109 | 7250 | 0.8 |  |
+| ota2_loop | ff_cold | deck | 113 | 14847 | 1.7 |  |
+| ota2_loop | ss_cold | deck | 113 | 12410 | 1.4 |  |
+| ota2_loop | ss_hot | deck | 113 | 10897 | 1.2 |  |
+| ota2_loop | tt | deck | 113 | 12350 | 1.4 |  |
+| startup | ff_cold | deck | 740 | 48953 | 36.2 |  |
+| startup | ss_cold | deck | 740 | 42320 | 31.3 |  |
+| startup | ss_hot | deck | 740 | 41518 | 30.7 |  |
+| startup | tt | deck | 740 | 45801 | 33.9 |  |
+| fault chopper_crossed_enable_input: chopper_toggle | ff_cold | deck | 89 | 13397 | 1.2 |  |
+| fault chopper_crossed_enable_input: chopper_toggle | ss_cold | deck | 89 | 14586 | 1.3 |  |
+| fault chopper_crossed_enable_input: chopper_toggle | ss_hot | deck | 89 | 13133 | 1.2 |  |
+| fault chopper_crossed_enable_input: chopper_toggle | tt | deck | 89 | 13231 | 1.2 |  |
+| fault comparator_latch_reset: comparator_check | ff_cold | deck | 104 | 121442 | 12.6 |  |
+| fault comparator_latch_reset: comparator_check | ss_cold | deck | 104 | 119386 | 12.4 |  |
+| fault comparator_latch_reset: comparator_check | ss_hot | deck | 104 | 107013 | 11.1 |  |
+| fault comparator_latch_reset: comparator_check | tt | deck | 104 | 115578 | 12.0 |  |
+| fault dac2_msb_units: dac2_weights | ff_cold | deck | 88 | 610 | 0.1 |  |
+| fault dac2_msb_units: dac2_weights | ss_cold | deck | 88 | 755 | 0.1 |  |
+| fault dac2_msb_units: dac2_weights | ss_hot | deck | 88 | 750 | 0.1 |  |
+| fault dac2_msb_units: dac2_weights | tt | deck | 88 | 641 | 0.1 |  |
+| fault ota_cascode_length: ota1_loop | ff_cold | deck | 292 | 26370 | 7.7 |  |
+| fault ota_cascode_length: ota1_loop | ss_cold | deck | 292 | 38115 | 11.1 |  |
+| fault ota_cascode_length: ota1_loop | ss_hot | deck | 292 | 20626 | 6.0 |  |
+| fault ota_cascode_length: ota1_loop | tt | deck | 292 | 25567 | 7.5 |  |
+| bench | ngspice runs | Newton iterations (thousands) | MOSFET evaluations (millions) |
+|---|---|---|---|
+| chopper_toggle | 4 | 45.1 | 4.0 |
+| comparator_check | 4 | 468.7 | 48.7 |
+| comparator_trip | 20 | 351.8 | 36.6 |
+| dac2_weights | 4 | 2.8 | 0.2 |
+| int1_noise | 4 | 49.2 | 8.8 |
+| modulator | 69 | at least 2631.8 | at least 1893.8 |
+| modulator_dwa | 1 | 86.7 | 96.6 |
+| modulator_sine | 6 | 256.4 | 200.2 |
+| ota1_loop | 4 | 119.4 | 34.9 |
+| ota1_offset | 20 | 179.6 | 19.6 |
+| ota2_loop | 4 | 50.5 | 5.7 |
+| startup | 4 | 178.6 | 132.2 |
+| fault chopper_crossed_enable_input: chopper_toggle | 4 | 54.3 | 4.8 |
+| fault comparator_latch_reset: comparator_check | 4 | 463.4 | 48.2 |
+| fault dac2_msb_units: dac2_weights | 4 | 2.8 | 0.2 |
+| fault ota_cascode_length: ota1_loop | 4 | 110.7 | 32.3 |
+
 ## The clean-clone run of 7b39000
 
 This is the record of the run of 7b39000, before the DC and model benches were merged and the run was counted in MOSFET evaluations. Its figures are CPU minutes and Newton iterations.

@@ -87,18 +87,18 @@ You hold chop_en high in normal operation and during the element test. With chop
 
 ### Data-weighted rotation
 
-Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 10.0 to 16.6 dB of in-band element error at -3 dBFS. If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
+Barrel shifting, the default, moves the element error to tones near fs/8 that the code modulates, and the code's own high-frequency content folds part of it back into the band. With the elements of the mismatch samples it removes 10.0 to 17.4 dB of in-band element error at -3 dBFS (clean-clone run of 967deaa). If you need more, hold dwa_en high. The logic then allocates by data-weighted rotation: the +1 elements of a code start at a plus pointer and the -1 elements at a minus pointer, and each pointer moves on by the elements that it gave out, so each sign uses every element equally to within one use and its error is first-order shaped. ptr shows the plus pointer. The pointers after reset and at a change of mode are given under Timing. freeze overrides both modes, so you measure the elements in the same way in either.
 
-| Figure (model, the modulator bench's full set of block runs, clean-clone run of 9c57efd, the same figures as in that of 7b39000) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
+| Figure (model, the modulator bench's full set of block runs, clean-clone run of 967deaa) | Mode | tt | ss_hot | ss_cold | ff_cold | Samples 1 to 4 at tt |
 |---|---|---|---|---|---|---|
-| Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.7 | 11.8 | 10.5 | 11.0 | 15.0, 10.9, 16.6, 10.0 |
-| | data-weighted | 28.2 | 28.8 | 27.4 | 27.9 | 30.0, 28.3, 29.8, 28.2 |
-| SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 79.1 | 78.4 | 77.1 | 78.3 | 74.1, 77.0, 78.3, 78.2 |
-| | data-weighted | 79.0 | 78.4 | 77.1 | 78.1 | 74.3, 77.0, 78.5, 78.4 |
-| Largest in-band element error over the DC sweep's inputs (uV rms) | barrel shifting | 5.7 | 5.7 | 4.7 | 6.1 | 13.7, 17.7, 19.0, 21.1 |
-| | data-weighted | 1.3 | 1.2 | 1.1 | 1.4 | 2.8, 2.7, 4.5, 3.0 |
-| Least margin of data-weighted rotation below barrel shifting over the sweep (dB) | own elements | 8.51 | 8.80 | 8.87 | 8.43 | 9.91, 8.93, 7.91, 9.33 |
-| | lower of two drawn element sets | 3.31 | 4.00 | 2.96 | 2.56 | 4.74, 6.01, 4.88, 4.72 |
+| Element error suppression (dB), power mean over the eight frozen positions, signal bins left out | barrel shifting | 11.7 | 11.5 | 11.6 | 11.5 | 15.9, 11.3, 17.4, 10.0 |
+| | data-weighted | 28.2 | 28.7 | 28.6 | 28.0 | 29.3, 28.5, 30.3, 27.2 |
+| SNDR at -3 dBFS (dB), 20.1 kHz, own trip points and elements, no draws | barrel shifting | 78.9 | 78.6 | 78.4 | 78.6 | 79.0, 78.8, 78.8, 79.0 |
+| | data-weighted | 79.0 | 78.6 | 78.1 | 78.6 | 78.8, 79.0, 78.8, 79.3 |
+| Largest in-band element error over the DC sweep's inputs (uV rms) | barrel shifting | 5.6 | 5.0 | 5.1 | 6.1 | 12.8, 12.4, 12.9, 15.6 |
+| | data-weighted | 1.3 | 1.2 | 1.2 | 1.4 | 3.1, 2.4, 4.5, 2.7 |
+| Least margin of data-weighted rotation below barrel shifting over the sweep (dB) | own elements | 8.85 | 9.14 | 8.75 | 8.86 | 9.02, 9.93, 7.52, 11.12 |
+| | lower of two drawn element sets | 3.93 | 3.81 | 4.12 | 4.01 | 4.14, 4.33, 3.06, 3.69 |
 
 At the kit's mismatch the mode moves the SNDR by at most 0.3 dB, because element mismatch is a small part of the error at -3 dBFS (the modulator bench's error table). At DC inputs data-weighted rotation leaves idle tones. The DC sweep (129 inputs from -0.4 to +0.4 V: a 12.5 mV grid and 1 mV steps within 4 mV of each quantizer level, 16384 clocks an input with the model's noise, DC bins left out) shows them rising near mid-scale, where the codes give out few elements a clock, and just beside a level, where the loop's code pattern drifts slowly. The largest data-weighted figure is 1.1 to 1.4 uV at the corners and at most 4.5 uV at the samples. Data-weighted rotation stays 7.9 dB or more below barrel shifting at each of the 129 inputs with each corner's and sample's own elements, and 2.5 dB or more with two element sets drawn at the kit's unit sigma, so its margin over barrel shifting at a DC input depends on the die's elements. A whole-circuit DC record at tt with dwa_en high (+0.03 V, 80 clocks, transistors with the extracted DAC1) gave no pointer, element, code or chopper error against the allocation model rebuilt from its own codes.
 
@@ -106,50 +106,54 @@ At the kit's mismatch the mode moves the SNDR by at most 0.3 dB, because element
 
 ## Electrical characteristics
 
-The figures come from the clean-clone `.ci/run` of commit 9c57efd (`signoff run` on both configurations), whose transistor figures are those of the runs of f2e3811, b6d7faf and fb4a360, and the logic's from the run of b6d7faf. Min and max are over the four corners (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 125 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C), typical is tt. chop_en is high unless a row says otherwise.
+The figures come from the clean-clone `.ci/run` of commit 967deaa (`signoff run` on both configurations), and the logic's from the run of b6d7faf, whose RTL and flow have not changed. Min and max are over the four corners (and over the four mismatch samples where the condition says so), and typ is the tt figure.
 
 | Parameter | Condition | Min | Typ | Max | Bound | Source |
 |---|---|---|---|---|---|---|
-| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed, chopper residual included | 0 | 0 | 1.04 | at most 10 | extracted |
-| DC error with mismatch (mV) | the same, four mismatch samples at tt | 0 | | 1.04 | at most 10 | extracted |
-| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.642 | 0.757 | 0.895 | at most 2.0 | extracted |
-| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 57.7 | 57.7 | 57.7 | at least 40 | extracted |
-| SNDR (dB) | -3 dBFS, the worst of ten tones from 10.13 to 120.00 kHz (41.63 kHz at ss_hot, ss_cold and ff_cold, 62.38 kHz at tt), 125 kHz band, four draws of trip points at 6 mV and of DAC2's units at the kit's sigma | 70.16 | 71.13 | 71.13 | at least 70 | model with the noise estimate |
-| SNDR, chopper off (dB) | the same at the row's tone with chop_en low | 69.95 | 70.97 | 70.97 | reported | model with the noise estimate |
-| SNDR, trip points at 3 mV (dB) | the same at the row's tone with the draws at the comparator's next bound | 71.74 | 75.71 | 75.71 | reported | model with the noise estimate |
-| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices, the worst of the ten tones | 74.13 |  | 78.01 | at least 70 | model with the noise estimate |
-| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_hot, 70.16 dB at the worst tone, 0.642 mW) | | 153.1 | | reported | model and extracted |
-| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 10.5 | 11.7 | 11.8 | at least 20 (stretch) | model, extracted elements |
-| Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 27.4 | 28.2 | 28.8 | at least 20 | model, extracted elements |
-| Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 28.2 | | 30.0 | at least 20 | model |
+| DC error (mV) | +0.25 V, mean of clocks 24 to 119, untrimmed, chopper residual included | 0.00 | 1.04 | 1.04 | at most 10 | extracted |
+| DC error with mismatch (mV) | the same, four mismatch samples at tt | 0.00 | | 1.04 | at most 10 | extracted |
+| Power (mW) | every bench source, bound at tt (1.2 V, 27 C) | 0.976 | 1.145 | 1.345 | at most 2.0 | extracted |
+| Sine tracking (dB) | -3 dBFS at 125 kHz, 24 + 96 clocks | 58.4 | 58.4 | 58.4 | at least 40 | extracted |
+| SNDR (dB) | -3 dBFS, the worst of ten tones from 10.13 to 120.00 kHz (41.63 kHz, whose third harmonic lands at the band edge, at every corner), 125 kHz band, four draws of trip points at 1 mV and of DAC2's units at the kit's sigma, decision noise included | 73.19 | 74.00 | 74.06 | at least 70 | model with the noise estimate |
+| SNDR, chopper off (dB) | the same at the row's tone with chop_en low | 73.20 | 73.79 | 73.79 | reported | model with the noise estimate |
+| SNDR, trip points at 0.5 mV (dB) | the same at the row's tone with the draws at the comparator's next bound | 73.53 | 74.18 | 74.18 | reported | model with the noise estimate |
+| SNDR with mismatch (dB) | four mismatch samples at tt, the samples' own devices, the worst of the ten tones | 78.45 | | 78.78 | at least 70 | model with the noise estimate |
+| Schreier figure of merit (dB) | SNDR + 10 log10(125 kHz / power) at the worst corner (ss_cold, 73.19 dB at the worst tone, 0.982 mW) | | 154.2 | | reported | model and extracted |
+| Element error suppression by rotation (dB) | in band without the signal bins, power mean over the eight frozen positions against rotation | 11.5 | 11.7 | 11.7 | at least 20 (stretch) | model, extracted elements |
+| Element error suppression, data-weighted rotation (dB) | the same with dwa_en high | 28.0 | 28.2 | 28.7 | at least 20 | model, extracted elements |
+| Element error suppression, data-weighted rotation, with mismatch (dB) | the same, four mismatch samples at tt, the samples' own elements | 27.2 | | 30.3 | at least 20 | model |
 | Pointer and element errors, data-weighted rotation | +0.03 V, 80 clocks at tt, dwa_en high, against the model rebuilt from the record's codes | | 0 | | 0 | extracted |
-| Model against transistors (mV) | mean code of clocks 24 to 119, the model on the same full set of block runs as its SNDR | 0.00 | 1.04 | 1.04 | at most 4 | model and extracted |
-| Chopper step, model less transistors over the larger of 5 % of the transistors' step and two of its uncertainties | I1 step at the toggles, +0.25 V, four mismatch samples at tt | -0.18 | | +0.50 | -1 to +1 | model and extracted |
-| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 51.4 | 51.4 | 51.4 | at least 34 | model and extracted |
+| Model against transistors (mV) | mean code of clocks 24 to 119, the model on the same full set of block runs as its SNDR | 0.00 | 0.00 | 0.00 | at most 4 | model and extracted |
+| Chopper step, model less transistors over the larger of 5 % of the transistors' step and two of its uncertainties | I1 step at the toggles, +0.25 V, four mismatch samples at tt | -0.23 | | +0.47 | -1 to +1 | model and extracted |
+| Model against transistors on the sine (dB) | decimated outputs, below the decimated sine | 53.3 | 53.3 | 53.3 | at least 34 | model and extracted |
 | First integrator noise (uV) | in band, input-referred, OTA1 unchopped | 38.5 | 44.2 | 53.2 | reported | estimate from .noise |
 | OTA1 white noise (uV) | in band, input-referred, with its straight chopper switches | 12.1 | 17.1 | 18.7 | reported | estimate from .noise |
 | Chopper switch noise (uV) | in band, input-referred, part of the white noise above | 6.3 | 6.9 | 8.4 | reported | estimate from .noise |
 | OTA1 flicker noise (uV) | K/f from 1 Hz to 125 kHz, input-referred, without chopping; chopping moves it to 4 MHz | 20.1 | 23.9 | 28.7 | reported | estimate from .noise |
 | OTA1 offset sigma (mV) | 20 mismatch samples at tt, chopper held straight | | 0.59 | | at most 1.5 | schematic |
-| First integrator settling (ns) | full-scale step to 0.1 % at clock 32, chopper toggling | 21.3 | 25.8 | 31.0 | at most 50 | extracted |
+| First integrator settling (ns) | full-scale step to 0.1 % at clock 32, chopper toggling, the flash's input capacitors switched onto I2 | 21.3 | 25.8 | 31.1 | at most 50 | extracted |
 | OTA1 DC gain (dB) | in its integrator network, chopper held straight | 72.2 | 77.1 | 80.1 | at least 55 | schematic |
 | OTA1 gain at the -3 dBFS swing ends (dB) | outputs held at 0.475 and 0.725 V | 70.5 | 76.8 | 80.0 | at least 55 | schematic |
 | OTA1 phase margin (deg) | worse of the two phase networks, quad-side wire loads | 68.0 | 82.0 | 82.0 | at least 60 | schematic |
-| OTA2 DC gain (dB) | in its integrator network | 66.6 | 71.7 | 74.9 | at least 55 | schematic |
-| OTA2 phase margin (deg) | worse of the two phase networks | 75.4 | 76.9 | 77.4 | at least 60 | schematic |
-| Start-up (mV) | common-mode error in clock 40 from power-up | 15.2 | 15.3 | 20.2 | at most 25 | schematic |
-| Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 4.82 | 4.82 | 4.82 | at most 6 | schematic |
+| OTA2 DC gain (dB) | in its integrator network, the flash's front on I2 in phase 2, 0.55 pF output capacitors | 66.6 | 71.7 | 74.9 | at least 55 | schematic |
+| OTA2 phase margin (deg) | worse of the two phase networks | 73.7 | 74.9 | 76.1 | at least 60 | schematic |
+| Start-up (mV) | common-mode error in clock 40 from power-up, the flash without its latches | 12.2 | 13.3 | 17.9 | at most 25 | schematic |
+| Comparator trip-point sigma (mV) | 20 mismatch samples at tt | 0.301 | 0.301 | 0.301 | at most 1 | schematic |
+| Comparator decisions failed | 16 decisions at +-175 mV, 0.1 mV about its own trip points after full-scale steps, final 8 ns after the strobe | 0 | 0 | 0 | none | schematic |
+| Comparator decision time (ns) | strobe to the SR latch's later crossing at 0.1 mV of overdrive | 4.38 | 4.55 | 5.30 | reported | schematic |
+| Flash threshold gain | slope of the fifteen trip points against their thresholds, the second integrator settling into the flash, corners and four samples | 0.9961 | 0.9998 | 1.0051 | 0.98 to 1.02 | schematic with the extracted DAC1 |
+| Comparator decision noise (mV) | rms of I2 a decision: the input clamps' kT/C, the gain stages' stored and present noise and the output clamps' kT/C | 0.805 | 0.982 | 1.167 | reported | .noise estimate |
 | DAC2 weight error (%) | worst bit and side against its binary weight | 0.0004 | 0.0009 | 0.0009 | at most 0.2 | schematic |
-| DAC2's in-band part with mismatch (uV) | -3 dBFS, each sample's own p-plus-n bits on the ideal loop of its own coefficients, the worst of the ten tones, four mismatch samples at tt | 6.68 | | 13.79 | at most 20 | model on the modulator bench's schematic block run |
-| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 6 mV, 1/f noise | 0.0062 | 0.0079 | 0.0080 | at most 0.02 | model |
-| Element recovery with mismatch (%) | the same on the four mismatch samples at tt, each at the level that its own search chose | 0.0036 | | 0.0049 | at most 0.02 | model |
-| Devices refused by the element test | of 200 trip-point draws at 6 mV, no level of the sequence passing | 3 | 3 | 5 | none | model |
-| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0235 | 0.0271 | 0.0299 | reported | model |
+| DAC2's in-band part with mismatch (uV) | -3 dBFS, each sample's own p-plus-n bits on the ideal loop of its own coefficients, the worst of the ten tones, four mismatch samples at tt | 7.05 | | 13.73 | at most 20 | model on the modulator bench's schematic DAC2 |
+| Element recovery (%) | 16384-clock records at the level that each device's search chose, worst of eight injected sets on five devices with trip-point draws at 1 mV, 1/f noise | 0.0059 | 0.0070 | 0.0078 | at most 0.02 | model |
+| Element recovery with mismatch (%) | the same on the four mismatch samples at tt, each at the level that its own search chose | 0.0040 | | 0.0041 | at most 0.02 | model |
+| Devices refused by the element test | of 200 trip-point draws at 1 mV, no level of the sequence passing | 0 | 0 | 0 | none | model |
+| Element recovery, chopper off (%) | the first draw with chop_en low | 0.0232 | 0.0271 | 0.0323 | reported | model |
 | Logic setup slack (ns) | slow and fast corners, 5 % derate | 4.62 | 4.62 | 4.62 | at least 0 | routed logic |
 | Logic hold slack (ns) | slow and fast corners, 5 % derate | 0.103 | 0.103 | 0.103 | at least 0 | routed logic |
 | chop output delay (ns) | after the phase 1 rise, slow corner | | 0.90 | | at most 15 | routed logic |
 
-The model SNDR includes fifteen random trip-point errors at the 6 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. With the chopper the worst element recovery of five devices is at most 0.010 %, where the first draw alone with chop_en low recovers within 0.023 to 0.030 %, since OTA1's 1/f noise then moves the record means, and the chopper adds up to 0.4 dB of SNDR. Quantisation with the 6 mV trip-point draws, then kT/C, set the SNDR at the worst corner and tone, as the modulator bench's error table shows, and DAC2's drawn units add 2.6 to 58.2 uV at the corners. A tone whose third harmonic lands at the band edge (41.63 kHz) is the worst at three corners, and the 20.1 and 120 kHz tones that the first rows took read up to 3.4 dB higher. At ss_cold and ff_cold the model also draws the static input nonlinearity and the +1 and -1 level difference that the loop filter run's level clocks measure, 29.7 and 26.2 uV in band at ss_cold. The element test refuses 3 to 5 of 200 devices at the comparator's 6 mV bound, whose trip-point errors leave a code bin narrow at every level, and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens, and they are about half those of the earlier referral through the charge on CI1.
+The model SNDR includes fifteen random trip-point errors at the 1 mV bound of the comparator row and every DAC2 unit drawn at the kit's capacitor sigma (worst of four draws) at a corner, or the sample's own devices at a mismatch sample, each comparator's decision noise from the comparator noise block run, and the white noise of kT/C and of OTA1 and its chopper switches, and OTA1's 1/f noise and offset with the chopper's sign, from the .noise estimate and the loop filter run. kT/C (28.4 to 37.0 uV) and DAC2's drawn units (62.1 to 62.4 uV) are the largest parts of the error at the worst corner and tone, with quantisation at 22.6 to 23.9 uV, as the modulator bench's error table shows. At ss_cold and ff_cold the model also draws the static input nonlinearity and the +1 and -1 level difference that the loop filter run's level clocks measure. The element test refuses 0 to 0 of 200 devices at the comparator's 1 mV bound and none of the four mismatch samples. The OTA noise figures sense the charge that the units carry away when phase 2 opens.
 
 Sources: *schematic* is a transistor-level simulation of the schematic netlists, *extracted* uses the extracted DAC1 (capacitance only) in the schematic of the rest, *model* is the behavioural model (`model/`) fed by block runs of the same corner's netlist, and *estimate* is a .noise analysis folded into the band, since ngspice has no periodic noise analysis and its devices are silent in a transient. Every model SNDR includes the OTA noise estimate.
 
@@ -208,7 +212,7 @@ The procedure weights each record's settled clocks evenly, with raised-cosine en
 
 ## Plots
 
-The plots come from `python3 doc/plots.py build/signoff/modulator` on the modulator bench's block runs of the clean-clone run of 9c57efd. The spectrum is that of the worst corner's worst tone and draw. The DC sweep plot under Data-weighted rotation draws the modulator bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
+The plots come from `python3 doc/plots.py build/signoff/modulator` on the modulator bench's block runs of the clean-clone run of 967deaa. The spectrum is that of the worst corner's worst tone and draw. The DC sweep plot under Data-weighted rotation draws the modulator bench's sweep files of that run at the worst corner (ss_hot) and at the mismatch sample whose elements spread the most (sample 3). The amplitude plot runs the model at the worst corner and its worst trip-point draw, with the element capacitances of the mismatch sample whose elements spread the most, with the chopper on.
 
 ![Model output spectrum](spectrum.png)
 

@@ -573,7 +573,9 @@ The seventh cut is the sixth cut's cell (37 MOSFETs) rebuilt from its failure no
 5. The decision noise run printed its gains twice, once by print and once by echo, and the block run stopped on the duplicate. It prints each figure once.
 6. The handover phase's buffer in the clock buffers. In the clean-clone run of 6f8cead its six MOSFETs sat in cells/clocks.spice, which the kit expands first, so every block after it drew other mismatch and the four samples were other dies. On those dies sample 4's DAC2 read 40.2 uV at the worst tone against the dac2_part row's 20 uV (8.6, 19.3 and 9.1 uV at samples 1 to 3), which the sizing study's one die in about 2.5 above 20 uV at the present units leads one to expect, and sample 1's chopper step deviation read 1.59 against the chop_step row's 1 (+0.02, -0.28 and -0.48 at samples 2 to 4). That run was stopped at its last condition. The buffer now sits in the flash drive, which the kit expands after both integrators, so the samples are again the dies of the runs before the flash changed for the ladder, DAC1, OTA1, DAC2, OTA2 and their CMFBs, and only the flash draws anew. The DAC2 dies above 20 uV are what doubling DAC2's units addresses; the chopper step at sample 1 of those dies is not explained yet.
 
-The handover phase took the whole-circuit transient at tt from 293 time points a clock on the branch to 246, with 140479 Newton iterations against the branch's 138399 (DC run of 120 clocks at tt), and at ss_cold 226 points a clock and 131955 iterations against 270 and 132096. Over clocks 15 to 29 of a 30-clock scratch run at tt the transient took 245 points a clock against 180 for the StrongARM flash: 13 more in the nanosecond after the handover, 20 more in the 3 ns after that while the gain stages recover from their stored decision, 18 more where the input clamps open, and a few at the strobe.
+In the clean-clone run of 967deaa, the first with the buffer in the flash drive and the ramp's 1 ns corners, the comparator row read 0.301 mV over its 20 samples, comparator_check failed no decision at any corner (slowest 0.1 mV decision 4.55, 5.13, 5.30, 4.38 ns at tt, ss_hot, ss_cold and ff_cold), the threshold gain read 0.9998, 0.9983, 0.9984, 0.9996 at the corners and 0.9961, 1.0014, 1.0051, 0.9986 at the samples, model_sndr 74.00, 73.87, 73.19, 74.06 dB at the corners and 78.78, 78.45, 78.62, 78.70 dB at the samples, element_test_refused 0 everywhere, and start-up 13.3, 12.2, 14.3, 17.9 mV. Both configurations ended SIGNOFF PASS, and the run took at least 2723.2 million MOSFET evaluations (1.1994 of 9da2303's, cost record). Its DC transients took 220 to 235 time points a clock, the one at ss_hot stopped on its time step 2.1 ns after a rise and ran again with a 0.1 ns first step, and the flash trip searches at tt and tt sample 3 each stopped on their time step 2.6 to 3.4 ns after a rise, while the latches decided, on their first two tries (at clocks 35 and 1 at tt, 8 and 5 at the sample) and reached their end with gear integration. Stops while the latches decide recur in the noiseless transient, and a latch whose decision ngspice integrates without a stop is still to be found.
+
+The handover phase took the whole-circuit transient at tt from 293 time points a clock on the branch to 231, with 128542 Newton iterations against the branch's 138399 (DC run of 120 clocks at tt, clean-clone run of 967deaa), and at ss_cold 235 points a clock and 136334 iterations against 270 and 132096. Over clocks 15 to 29 of a 30-clock scratch run at tt the transient took 245 points a clock against 180 for the StrongARM flash: 13 more in the nanosecond after the handover, 20 more in the 3 ns after that while the gain stages recover from their stored decision, 18 more where the input clamps open, and a few at the strobe.
 
 The benches that take the flash only as a load carry equivalents of it, each shown against the whole flash at tt and ff_cold (`signoff sim` runs of the working tree and of a copy of it with the whole flash in place):
 
