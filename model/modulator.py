@@ -245,8 +245,8 @@ class Parameters:
         return white(self.white_noise_v, clocks, seed), flicker(self.ota_flicker_k, clocks, seed + 1, CLOCK_HZ)
 
     def decisions(self, clocks, seed):
-        """Decision noise of every comparator in every clock from the seed after the input's two, one row a
-        clock in the order of the sorted trip points, or None without it."""
+        """Decision noise of every comparator in every clock, drawn from the record's seed on the stream
+        DECISION_STREAM, one row a clock in the order of the sorted trip points, or None without it."""
         if not self.decision_noise_v:
             return None
         return np.random.default_rng([seed, DECISION_STREAM]).normal(0.0, self.decision_noise_v, (clocks, 15))

@@ -81,6 +81,30 @@ The flash added 817.7 million evaluations to the run of 9c57efd, counted bench b
 | startup | 75.8 | 132.2 | +56.4 |
 | total | 1905.4 | 2723.1 | +817.7 |
 
+Each bench's ngspice runs and Newton iterations in the same run, as `benches/run_cost.py` printed them, int1_settle from the dac1 configuration:
+
+| Bench | ngspice runs | Newton iterations (thousands) | MOSFET evaluations (millions) |
+|---|---|---|---|
+| int1_settle | 4 | 296.6 | 156.3 |
+| chopper_toggle | 4 | 45.1 | 4.0 |
+| comparator_check | 4 | 468.7 | 48.7 |
+| comparator_trip | 20 | 351.8 | 36.6 |
+| dac2_weights | 4 | 2.8 | 0.2 |
+| int1_noise | 4 | 49.2 | 8.8 |
+| modulator | 69 | at least 2631.8 | at least 1893.8 |
+| modulator_dwa | 1 | 86.7 | 96.6 |
+| modulator_sine | 6 | 256.4 | 200.2 |
+| ota1_loop | 4 | 119.4 | 34.9 |
+| ota1_offset | 20 | 179.6 | 19.6 |
+| ota2_loop | 4 | 50.5 | 5.7 |
+| startup | 4 | 178.6 | 132.2 |
+| fault chopper_crossed_enable_input: chopper_toggle | 4 | 54.3 | 4.8 |
+| fault comparator_latch_reset: comparator_check | 4 | 463.4 | 48.2 |
+| fault dac2_msb_units: dac2_weights | 4 | 2.8 | 0.2 |
+| fault ota_cascode_length: ota1_loop | 4 | 110.7 | 32.3 |
+
+The command benches' CPU is each ngspice run's own, in the set table and the per-run table below; the deck benches' CPU is not recorded, since ngspice's analysis time is elapsed time.
+
 Each whole-circuit transient holds 1114 MOSFETs against 853 and took about 1.3 times the Newton iterations, so the eight modulator conditions, the sine record and the data-weighted record carry most of the increase. Against the branch's sixth cut, which took the delayed edges from an RC and inverter chain with breakpoint marks, the handover on a bench phase took the DC transient at tt from 293 to 231 time points a clock and from 138399 to 128542 Newton iterations. The other cuts: OTA2's loop bench carries only the flash's front (113 MOSFETs against 724, 5.7 million against 34.1), the start-up bench the flash without its latches (740 MOSFETs against 1114 with the whole flash), the settling bench a switched equivalent of the input capacitors, the comparator row's search 7 trials a sample on 104 MOSFETs, and the planted comparator fault runs comparator_check at the four corners (48.2 million) rather than the 20-sample trip deck. The latch without its pair-drain resets, 30 MOSFETs fewer in the whole circuit, failed comparator_check (failure notes). At ss_hot the whole-circuit run stopped on its time step 2.1 ns after the phase 1 rise of clock 46 and ran again with a 0.1 ns first step, and its two tries count.
 
 | Set (clean-clone run of 967deaa) | Kind | loop filter clocks x s a clock | flash trip clocks (tests) x s a clock | OTA transfer s | other blocks s | read-back s | block runs CPU min | transistor CPU min | Newton iterations | MOSFET evaluations (millions) |
@@ -259,24 +283,6 @@ Every ngspice run of the sign-off, as `benches/run_cost.py` printed it at the en
 | fault ota_cascode_length: ota1_loop | ss_cold | deck | 292 | 38115 | 11.1 |  |
 | fault ota_cascode_length: ota1_loop | ss_hot | deck | 292 | 20626 | 6.0 |  |
 | fault ota_cascode_length: ota1_loop | tt | deck | 292 | 25567 | 7.5 |  |
-| bench | ngspice runs | Newton iterations (thousands) | MOSFET evaluations (millions) |
-|---|---|---|---|
-| chopper_toggle | 4 | 45.1 | 4.0 |
-| comparator_check | 4 | 468.7 | 48.7 |
-| comparator_trip | 20 | 351.8 | 36.6 |
-| dac2_weights | 4 | 2.8 | 0.2 |
-| int1_noise | 4 | 49.2 | 8.8 |
-| modulator | 69 | at least 2631.8 | at least 1893.8 |
-| modulator_dwa | 1 | 86.7 | 96.6 |
-| modulator_sine | 6 | 256.4 | 200.2 |
-| ota1_loop | 4 | 119.4 | 34.9 |
-| ota1_offset | 20 | 179.6 | 19.6 |
-| ota2_loop | 4 | 50.5 | 5.7 |
-| startup | 4 | 178.6 | 132.2 |
-| fault chopper_crossed_enable_input: chopper_toggle | 4 | 54.3 | 4.8 |
-| fault comparator_latch_reset: comparator_check | 4 | 463.4 | 48.2 |
-| fault dac2_msb_units: dac2_weights | 4 | 2.8 | 0.2 |
-| fault ota_cascode_length: ota1_loop | 4 | 110.7 | 32.3 |
 
 ## The clean-clone run of 7b39000
 
